@@ -1,0 +1,43 @@
+# NookClock build
+SHELL := /bin/bash
+PYTHON ?= .venv/bin/python
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+KIT_CELLS := DFFHQNx1_ASAP7_75t_L
+XSCHEM_HOME := $(CURDIR)/build/xschem_home
+
+.PHONY: all netlists venv test loop signoff clean
+
+all: netlists
+
+venv: .venv/.done
+
+.venv/.done: requirements.txt
+	python3 -m venv .venv
+	.venv/bin/python -m pip install --no-cache-dir -q -r requirements.txt
+	touch $@
+
+test: venv netlists
+	$(PYTHON) -m pytest -q tests
+
+# main job: the loop bench at tt, by hand
+loop: venv netlists
+	$(PYTHON) -m nookclock.loopbench --corner tt --out build/loop/tt
+
+signoff: venv netlists
+	signoff run signoff/nookclock.toml
+
+netlists: $(NETLISTS) $(KIT_CELLS:%=build/netlist/%.spice)
+
+# xschem exits 1 with no netlist when HOME has no .xschem folder
+build/netlist/%.spice: cells/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
+	@mkdir -p build/netlist $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o build/netlist $< >/dev/null
+	@grep -q '^\.subckt $*' $@
+
+build/netlist/%_ASAP7_75t_L.spice: tools/kitcell.py
+	@mkdir -p build/netlist
+	python3 tools/kitcell.py $*_ASAP7_75t_L > $@
+
+clean:
+	rm -rf build
