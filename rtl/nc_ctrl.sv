@@ -1,0 +1,156 @@
+`timescale 1ns / 1ps
+
+// Loop logic of the PLL at the reference rate: registers, start-up sequencer,
+// PI filter with gears, and the lock detector with its cycle-slip counter.
+// The decision early is retimed on the falling reference edge, so it reaches
+// the filter as a half-cycle path and is used on the next rising edge.
+// The loss-of-lock thresholds are set per corner from the noisy loop model.
+module nc_ctrl #(
+    parameter int SLEW_LIMIT = 16,
+    parameter int DSUM_LIMIT = 48
+) (
+    input  logic        ref_clk,
+    input  logic        rst_n,
+
+    input  logic        reg_wr,
+    input  logic [3:0]  reg_addr,
+    input  logic [15:0] reg_wdata,
+    output logic [15:0] reg_rdata,
+
+    input  logic        early,
+    input  logic        fb,
+
+    output logic [7:0]  band,
+    output logic [14:0] fine_t,
+    output logic [4:0]  fine_b,
+    output logic [14:0] prop,
+    output logic [3:0]  ratio,
+    output logic        realign,
+    output logic        ring_run,
+    output logic        iref_en,
+    output logic        lock,
+    output logic        loss_of_lock
+);
+
+  logic       enable;
+  logic       preset;
+  logic       ratio_step;
+  logic [6:0] acq_kick;
+  logic [3:0] acq_shift;
+  logic [6:0] mid_kick;
+  logic [3:0] mid_shift;
+  logic [2:0] track_kick;
+  logic [3:0] track_shift;
+  logic [7:0] preset_band;
+  logic [8:0] preset_fine;
+  logic [1:0] preset_gear;
+
+  logic       run;
+  logic       load;
+  logic [8:0] load_fine;
+  logic [1:0] load_gear;
+  logic       reenter;
+  logic       step;
+  logic       not_built_event;
+  logic       cal_fail_event;
+
+  logic [8:0] fine;
+  logic [1:0] gear;
+  logic       loss_event;
+  logic       settling;
+
+  nc_regs u_regs (
+      .ref_clk        (ref_clk),
+      .rst_n          (rst_n),
+      .reg_wr         (reg_wr),
+      .reg_addr       (reg_addr),
+      .reg_wdata      (reg_wdata),
+      .reg_rdata      (reg_rdata),
+      .enable         (enable),
+      .preset         (preset),
+      .ratio          (ratio),
+      .ratio_step     (ratio_step),
+      .acq_kick       (acq_kick),
+      .acq_shift      (acq_shift),
+      .mid_kick       (mid_kick),
+      .mid_shift      (mid_shift),
+      .track_kick     (track_kick),
+      .track_shift    (track_shift),
+      .preset_band    (preset_band),
+      .preset_fine    (preset_fine),
+      .preset_gear    (preset_gear),
+      .lock           (lock),
+      .loss_event     (loss_event),
+      .settling       (settling),
+      .cal_fail_event (cal_fail_event),
+      .not_built_event(not_built_event),
+      .gear           (gear),
+      .band           (band),
+      .fine           (fine),
+      .loss_of_lock   (loss_of_lock)
+  );
+
+  nc_seq u_seq (
+      .ref_clk        (ref_clk),
+      .rst_n          (rst_n),
+      .enable         (enable),
+      .preset         (preset),
+      .preset_band    (preset_band),
+      .preset_fine    (preset_fine),
+      .preset_gear    (preset_gear),
+      .ratio_step     (ratio_step),
+      .loss_event     (loss_event),
+      .iref_en        (iref_en),
+      .ring_run       (ring_run),
+      .realign        (realign),
+      .run            (run),
+      .band           (band),
+      .load           (load),
+      .load_fine      (load_fine),
+      .load_gear      (load_gear),
+      .reenter        (reenter),
+      .step           (step),
+      .not_built_event(not_built_event),
+      .cal_fail_event (cal_fail_event)
+  );
+
+  nc_filter u_filter (
+      .ref_clk    (ref_clk),
+      .rst_n      (rst_n),
+      .run        (run),
+      .load       (load),
+      .load_fine  (load_fine),
+      .load_gear  (load_gear),
+      .reenter    (reenter),
+      .early      (early),
+      .acq_kick   (acq_kick),
+      .acq_shift  (acq_shift),
+      .mid_kick   (mid_kick),
+      .mid_shift  (mid_shift),
+      .track_kick (track_kick),
+      .track_shift(track_shift),
+      .fine_t     (fine_t),
+      .fine_b     (fine_b),
+      .prop       (prop),
+      .fine       (fine),
+      .gear       (gear)
+  );
+
+  nc_lockdet #(
+      .SLEW_LIMIT(SLEW_LIMIT),
+      .DSUM_LIMIT(DSUM_LIMIT)
+  ) u_lockdet (
+      .ref_clk   (ref_clk),
+      .rst_n     (rst_n),
+      .run       (run),
+      .gear      (gear),
+      .fine      (fine),
+      .early     (early),
+      .fb        (fb),
+      .ratio_step(step),
+      .lock      (lock),
+      .loss_event(loss_event),
+      .settling  (settling)
+  );
+
+endmodule

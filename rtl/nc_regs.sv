@@ -1,0 +1,172 @@
+`timescale 1ns / 1ps
+
+// Register block of the loop logic. Writes land on the rising reference edge
+// with reg_wr high and reads are a plain mux on reg_addr. A ratio outside
+// 16..24 or a write to a reserved address changes nothing and sets the sticky
+// bad_write. Sticky status bits clear when a one is written to them.
+module nc_regs (
+    input  logic        ref_clk,
+    input  logic        rst_n,
+
+    input  logic        reg_wr,
+    input  logic [3:0]  reg_addr,
+    input  logic [15:0] reg_wdata,
+    output logic [15:0] reg_rdata,
+
+    output logic        enable,
+    output logic        preset,
+    output logic [3:0]  ratio,
+    output logic        ratio_step,
+    output logic [6:0]  acq_kick,
+    output logic [3:0]  acq_shift,
+    output logic [6:0]  mid_kick,
+    output logic [3:0]  mid_shift,
+    output logic [2:0]  track_kick,
+    output logic [3:0]  track_shift,
+    output logic [7:0]  preset_band,
+    output logic [8:0]  preset_fine,
+    output logic [1:0]  preset_gear,
+
+    input  logic        lock,
+    input  logic        loss_event,
+    input  logic        settling,
+    input  logic        cal_fail_event,
+    input  logic        not_built_event,
+    input  logic [1:0]  gear,
+    input  logic [7:0]  band,
+    input  logic [8:0]  fine,
+
+    output logic        loss_of_lock
+);
+
+  localparam logic [3:0] ADDR_CTRL        = 4'h0;
+  localparam logic [3:0] ADDR_RATIO       = 4'h1;
+  localparam logic [3:0] ADDR_GEAR_ACQ    = 4'h2;
+  localparam logic [3:0] ADDR_GEAR_MID    = 4'h3;
+  localparam logic [3:0] ADDR_GEAR_TRACK  = 4'h4;
+  localparam logic [3:0] ADDR_PRESET_BAND = 4'h5;
+  localparam logic [3:0] ADDR_PRESET_FINE = 4'h6;
+  localparam logic [3:0] ADDR_PRESET_GEAR = 4'h7;
+  localparam logic [3:0] ADDR_STATUS      = 4'h8;
+  localparam logic [3:0] ADDR_BAND        = 4'h9;
+  localparam logic [3:0] ADDR_FINE        = 4'hA;
+
+  logic [4:0] ratio_n;
+  logic       cal_fail;
+  logic       bad_write;
+  logic       not_built;
+
+  // MMD modulus N - 16, since N stays within 16..24
+  assign ratio = ratio_n[3:0];
+
+  // write decode
+  logic reserved_write;
+  logic ratio_write;
+  logic ratio_valid;
+  logic status_write;
+
+  assign reserved_write = reg_wr && (reg_addr > ADDR_FINE);
+  assign ratio_write    = reg_wr && (reg_addr == ADDR_RATIO);
+  assign ratio_valid    = (reg_wdata >= 16'd16) && (reg_wdata <= 16'd24);
+  assign status_write   = reg_wr && (reg_addr == ADDR_STATUS);
+
+  // control and gear fields
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      enable      <= 1'b0;
+      preset      <= 1'b0;
+      ratio_n     <= 5'd16;
+      ratio_step  <= 1'b0;
+      acq_kick    <= 7'd32;
+      acq_shift   <= 4'd2;
+      mid_kick    <= 7'd4;
+      mid_shift   <= 4'd2;
+      track_kick  <= 3'd3;
+      track_shift <= 4'd5;
+      preset_band <= 8'd128;
+      preset_fine <= 9'd256;
+      preset_gear <= 2'd0;
+    end else begin
+      ratio_step <= 1'b0;
+      if (reg_wr) begin
+        case (reg_addr)
+          ADDR_CTRL: begin
+            enable <= reg_wdata[0];
+            preset <= reg_wdata[1];
+          end
+          ADDR_RATIO:
+            if (ratio_valid) begin
+              ratio_n    <= reg_wdata[4:0];
+              ratio_step <= (reg_wdata[4:0] != ratio_n);
+            end
+          ADDR_GEAR_ACQ: begin
+            acq_kick  <= reg_wdata[6:0];
+            acq_shift <= reg_wdata[11:8];
+          end
+          ADDR_GEAR_MID: begin
+            mid_kick  <= reg_wdata[6:0];
+            mid_shift <= reg_wdata[11:8];
+          end
+          ADDR_GEAR_TRACK: begin
+            track_kick  <= reg_wdata[2:0];
+            track_shift <= reg_wdata[11:8];
+          end
+          ADDR_PRESET_BAND: preset_band <= reg_wdata[7:0];
+          ADDR_PRESET_FINE: preset_fine <= reg_wdata[8:0];
+          ADDR_PRESET_GEAR: preset_gear <= reg_wdata[1:0];
+          default: ;
+        endcase
+      end
+    end
+  end
+
+  // sticky flags, a new event wins over a clear in the same cycle
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      loss_of_lock <= 1'b0;
+      cal_fail     <= 1'b0;
+      bad_write    <= 1'b0;
+      not_built    <= 1'b0;
+    end else begin
+      if (loss_event)
+        loss_of_lock <= 1'b1;
+      else if (status_write && reg_wdata[1])
+        loss_of_lock <= 1'b0;
+
+      if (cal_fail_event)
+        cal_fail <= 1'b1;
+      else if (status_write && reg_wdata[3])
+        cal_fail <= 1'b0;
+
+      if (reserved_write || (ratio_write && !ratio_valid))
+        bad_write <= 1'b1;
+      else if (status_write && reg_wdata[4])
+        bad_write <= 1'b0;
+
+      if (not_built_event)
+        not_built <= 1'b1;
+      else if (status_write && reg_wdata[5])
+        not_built <= 1'b0;
+    end
+  end
+
+  // read mux
+  always_comb begin
+    case (reg_addr)
+      ADDR_CTRL:        reg_rdata = {14'd0, preset, enable};
+      ADDR_RATIO:       reg_rdata = {11'd0, ratio_n};
+      ADDR_GEAR_ACQ:    reg_rdata = {4'd0, acq_shift, 1'b0, acq_kick};
+      ADDR_GEAR_MID:    reg_rdata = {4'd0, mid_shift, 1'b0, mid_kick};
+      ADDR_GEAR_TRACK:  reg_rdata = {4'd0, track_shift, 5'd0, track_kick};
+      ADDR_PRESET_BAND: reg_rdata = {8'd0, preset_band};
+      ADDR_PRESET_FINE: reg_rdata = {7'd0, preset_fine};
+      ADDR_PRESET_GEAR: reg_rdata = {14'd0, preset_gear};
+      ADDR_STATUS:      reg_rdata = {8'd0, gear, not_built, bad_write, cal_fail,
+                                     settling, loss_of_lock, lock};
+      ADDR_BAND:        reg_rdata = {8'd0, band};
+      ADDR_FINE:        reg_rdata = {7'd0, fine};
+      default:          reg_rdata = 16'd0;
+    endcase
+  end
+
+endmodule

@@ -1,0 +1,115 @@
+"""Known answers of the phase recurrence."""
+
+import numpy as np
+import pytest
+
+from nookclock.recurrence import LoopParameters, PhaseRecurrence
+
+
+def quiet(**changes) -> LoopParameters:
+    return LoopParameters(detector_sigma_ps=0.0, **changes)
+
+
+def test_slow_fine_code_ramps_phase_later():
+    rec = PhaseRecurrence(quiet(fine_match=250.0), phase_ps=-10.0)
+    phases = [rec.advance(260, 8) for _ in range(5)]
+    assert np.allclose(np.diff([-10.0] + phases), 4.8)
+    assert phases[-1] == pytest.approx(14.0)
+
+
+def test_fast_fine_code_ramps_phase_earlier():
+    rec = PhaseRecurrence(quiet(fine_match=250.0))
+    for _ in range(10):
+        rec.advance(247, 8)
+    assert rec.phase_ps == pytest.approx(-14.4)
+
+
+def test_prop_kick_sign_and_size():
+    rec = PhaseRecurrence(quiet(fine_match=300.0))
+    assert rec.step_ps(300, 11) == pytest.approx(0.18)
+    assert rec.step_ps(300, 5) == pytest.approx(-0.18)
+    assert rec.step_ps(300, 8) == 0.0
+
+
+def test_fractional_fine_code_from_the_sigma_delta():
+    rec = PhaseRecurrence(quiet(fine_match=100.25))
+    assert rec.step_ps(100, 8) == pytest.approx(-0.12)
+
+
+def test_decision_follows_the_phase_sign():
+    rec = PhaseRecurrence(quiet(), phase_ps=-3.0)
+    assert rec.decide() == 1
+    rec = PhaseRecurrence(quiet(), phase_ps=3.0)
+    assert rec.decide() == 0
+
+
+def test_decision_wraps_beyond_half_a_period():
+    # fb 2.1 ns early is 1.9 ns late for the next reference edge
+    assert PhaseRecurrence(quiet(), phase_ps=-2100.0).decide() == 0
+    assert PhaseRecurrence(quiet(), phase_ps=-1900.0).decide() == 1
+    assert PhaseRecurrence(quiet(), phase_ps=-4003.0).decide() == 1
+
+
+def test_fast_shift_of_five_percent():
+    rec = PhaseRecurrence(quiet(fine_match=256.0))
+    rec.shift_frequency(0.05)
+    rec.advance(256, 8)
+    assert rec.phase_ps == pytest.approx(4000.0 / 1.05 - 4000.0)
+    assert rec.phase_ps == pytest.approx(-190.476, abs=1e-3)
+
+
+def test_slipping_phase_gives_a_beat_of_early_and_late():
+    rec = PhaseRecurrence(quiet(fine_match=256.0))
+    rec.shift_frequency(0.05)
+    decisions = []
+    for _ in range(210):
+        decisions.append(rec.decide())
+        rec.advance(256, 8)
+    # 4000 / 190.5 = 21 cycles a beat, about half of them early
+    assert 0.4 < np.mean(decisions) < 0.6
+    changes = np.count_nonzero(np.diff(decisions))
+    assert 18 <= changes <= 21
+
+
+def test_noise_is_seeded_and_has_the_stated_sigma():
+    params = LoopParameters(detector_sigma_ps=1.5, seed=7)
+    first, second = PhaseRecurrence(params), PhaseRecurrence(params)
+    draws = []
+    for _ in range(20000):
+        assert first.decide() == second.decide()
+        draws.append(first.last_noise_ps)
+    assert np.std(draws) == pytest.approx(1.5, rel=0.03)
+
+
+def test_noise_blurs_decisions_near_zero_phase():
+    rec = PhaseRecurrence(LoopParameters(detector_sigma_ps=1.0, seed=3), phase_ps=-0.5)
+    early = np.mean([rec.decide() for _ in range(20000)])
+    # P(n < 0.5 ps) for sigma 1 ps
+    assert early == pytest.approx(0.6915, abs=0.015)
+
+
+def test_fb_edge_time_ahead_of_the_recurrence():
+    rec = PhaseRecurrence(quiet(fine_match=256.0), phase_ps=5.0)
+    rec.advance(266, 8)
+    assert rec.fb_edge_ps(1) == pytest.approx(4000.0 + 9.8)
+    assert rec.fb_edge_ps(3) == pytest.approx(12000.0 + 9.8 + 2 * 4.8)
+    with pytest.raises(ValueError):
+        rec.fb_edge_ps(0)
+
+
+@pytest.mark.parametrize("fine, prop", [(512, 8), (-1, 8), (float("nan"), 8), (256, 16), (256, 2.5)])
+def test_codes_out_of_range_fail(fine, prop):
+    rec = PhaseRecurrence(quiet())
+    with pytest.raises(ValueError):
+        rec.advance(fine, prop)
+
+
+def test_bad_parameters_fail():
+    with pytest.raises(ValueError):
+        PhaseRecurrence(quiet(), phase_ps=float("inf"))
+    with pytest.raises(ValueError):
+        PhaseRecurrence(LoopParameters(detector_sigma_ps=-1.0))
+    with pytest.raises(ValueError):
+        PhaseRecurrence(quiet(fb_high_fraction=1.2))
+    with pytest.raises(ValueError):
+        PhaseRecurrence(quiet()).shift_frequency(float("nan"))

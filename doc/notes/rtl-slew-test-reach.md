@@ -1,0 +1,13 @@
+# Integrator slew test cannot fire in the tracking gear
+
+## What was seen
+
+In 200,000 cycles of noisy tracking on the recurrence (tests/test_rtl_lockdet.py) the integrator never moved by even one LSB within a 256-cycle window. A fast 5% frequency shift did not move it either before the slip counter fired.
+
+## Cause
+
+The tracking gear's integral gain is 1/32 LSB a decision (GEAR_TRACK shift 5). Even 256 decisions of one sign move the integrator by only 8 LSB, so a slew limit of 16 LSB in 256 cycles can never be exceeded while tracking. The test only has reach in the intermediate gear (1/4 LSB a decision), where the detector is armed again 200 cycles after a ratio step.
+
+## Fix
+
+None in the logic yet. SLEW_LIMIT is a parameter of nc_ctrl, so it can be set below 256 times the tracking gain (for example 6 LSB at shift 5) once the loop model has set the tracking gain for each corner. Until then the decision-sum test and the slip counter are the ones that act in tracking.
