@@ -1,0 +1,1 @@
+"""NookClock benches, measurements and loop model."""

@@ -1,0 +1,246 @@
+import os
+
+import numpy as np
+import pytest
+
+from nookclock import loopbench, measure, spice
+from nookclock.loopbench import Codes
+from nookclock.measure import MeasureError
+from nookclock.spice import SimulationError
+
+T = loopbench.REF_PERIOD
+
+
+# code lines
+
+def test_code_lines_follow_the_interface():
+    levels = Codes(band=0b10100101, fine=327, units=11, ratio=24).levels()
+    assert [levels[f"band{k}"] for k in range(7, -1, -1)] == [1, 0, 1, 0, 0, 1, 0, 1]
+    assert sum(levels[f"fine_t{k}"] for k in range(15)) == 10
+    assert levels["fine_t9"] == 1 and levels["fine_t10"] == 0
+    assert [levels[f"fine_b{k}"] for k in range(4, -1, -1)] == [0, 0, 1, 1, 1]
+    assert [levels[f"prop{k}"] for k in range(15)] == [1] * 11 + [0] * 4
+    assert [levels[f"ratio{k}"] for k in range(3, -1, -1)] == [1, 0, 0, 0]
+    assert (levels["ring_run"], levels["realign"], levels["iref_en"]) == (1, 0, 1)
+
+
+@pytest.mark.parametrize("codes", [Codes(256, 0), Codes(0, 512), Codes(0, 0, 16), Codes(-1, 0)])
+def test_codes_out_of_range_fail(codes):
+    with pytest.raises(ValueError):
+        codes.levels()
+
+
+def test_line_sources_step_only_the_lines_that_change():
+    schedule = [(0.0, Codes(4, 256)), (2e-9, Codes(5, 256))]
+    text = loopbench.line_sources(schedule, 0.7)
+    lines = {line.split()[0]: line for line in text.splitlines()}
+    assert lines["Vl_band0"] == "Vl_band0 s_band0 vss PWL(0 0 2.000000000e-09 0 2.020000000e-09 0.7)"
+    assert lines["Vl_band2"] == "Vl_band2 s_band2 vss PWL(0 0.7)"
+    assert lines["Rl_band0"] == "Rl_band0 s_band0 band0 {1k*rfac}"
+
+
+def test_logic_vector_order_matches_the_port_order():
+    text = loopbench.logic_bridges(0.7)
+    digital = text.splitlines()[0].split("]")[0].split("[")[1].split()
+    assert digital == [f"d_{name}" for name in loopbench.LINES]
+    assert loopbench.LINES[:4] == ["iref_en", "ring_run", "realign", "ratio3"]
+    assert loopbench.LINES[-1] == "prop0" and len(loopbench.LINES) == 50
+    assert loopbench.top_instance().split()[8:58] == loopbench.LINES
+
+
+# reference placement
+
+def test_reference_pwl_centres_its_edges():
+    text = loopbench.reference_pwl([1e-9, 5e-9], 0.7)
+    points = [tuple(map(float, line.split()[1:])) for line in text.splitlines()]
+    time = np.array([p[0] for p in points])
+    value = np.array([p[1] for p in points])
+    assert measure.crossings(time, value, 0.35, "rise") == pytest.approx([1e-9, 5e-9], abs=1e-18)
+    assert measure.crossings(time, value, 0.35, "fall") == pytest.approx([3e-9, 7e-9], abs=1e-18)
+    with pytest.raises(SimulationError):
+        loopbench.reference_pwl([1e-9, 3.01e-9], 0.7)
+
+
+def test_settling_reference_meets_fb_with_the_phase_error():
+    edges, first = loopbench.settle_edges(3, 4.2e-9, 40e-12, 6)
+    assert first == 4 and len(edges) == 10
+    assert edges[:4] == pytest.approx([1e-9 + k * T for k in range(4)])
+    assert edges[4] - edges[3] == pytest.approx(4.2e-9 - 40e-12)
+    assert np.diff(edges[4:]) == pytest.approx([T] * 5)
+    # fb at the start edge plus the latency lands 40 ps after its reference edge
+    assert (edges[3] + 4.2e-9) - edges[first] == pytest.approx(40e-12)
+
+
+def test_settling_reference_with_a_latency_of_two_periods():
+    edges, first = loopbench.settle_edges(3, 8.3e-9, -40e-12, 3)
+    assert first == 5 and len(edges) == 8
+    assert edges[4] - edges[3] == pytest.approx(T)
+    assert edges[5] - edges[3] == pytest.approx(8.34e-9)
+
+
+def test_reference_keeps_its_edges_apart_for_a_short_latency():
+    edges, first = loopbench.settle_edges(3, 0.25e-9, 40e-12, 3)
+    assert first == 4
+    assert edges[4] - edges[3] == pytest.approx(0.21e-9 + T)
+    for gap in (0.59 * T, 1.55 * T, 1.65 * T, 2.61 * T):
+        edges, first = loopbench.settle_edges(0, gap, 0.0, 2)
+        assert np.all(np.diff(edges) > 0.55 * T)
+        assert (edges[0] + gap) % T == pytest.approx(edges[first] % T)
+
+
+def test_transistor_reference_steps_late_at_the_step_cycle():
+    edges, first = loopbench.transistor_edges(3, 4.1e-9, 6, 4, 5e-12)
+    assert first == 4 and len(edges) == 10
+    assert edges[4] - edges[3] == pytest.approx(4.1e-9)
+    assert np.diff(edges[4:]) == pytest.approx([T, T, T, T + 5e-12, T])
+
+
+def test_detector_reference_pairs_each_source_edge():
+    time = np.linspace(0, 12e-9, 12001)
+    edges = [1e-9, 5e-9, 9e-9]
+    pd_clk = np.full_like(time, 0.7)
+    for edge in edges:
+        pd_clk[(time > edge + 20e-12) & (time < edge + 2e-9)] = 0.0
+    vectors = {"time": time, "xtop.pd_clk": pd_clk}
+    found = loopbench.detector_reference(vectors, 0.7, edges)
+    assert found == pytest.approx([e + 20.5e-12 for e in edges], abs=1e-13)
+    with pytest.raises(MeasureError):
+        loopbench.detector_reference(vectors, 0.7, edges + [11e-9])
+
+
+# logic records
+
+def test_gear_ladder_collapses_repeats():
+    records = [{"status": gear << 6} for gear in (0, 0, 1, 1, 1, 2, 2)]
+    assert loopbench.gear_ladder(records) == [0, 1, 2]
+    records = [{"status": gear << 6} for gear in (0, 1, 0, 1, 2)]
+    assert loopbench.gear_ladder(records) == [0, 1, 0, 1, 2]
+
+
+def test_start_edge_of_the_logic(tmp_path):
+    cycle = loopbench.start_cycle(tmp_path, loopbench.register_parameters(128, 256, 2))
+    records = spice.read_records(tmp_path / "records.txt", loopbench.RECORD_FIELDS)["c"]
+    by_cycle = {record["cycle"]: record for record in records}
+    assert by_cycle[cycle]["run"] & 0b011 == 0b001
+    assert by_cycle[cycle + 1]["run"] & 0b011 == 0b010
+    assert by_cycle[cycle + 1]["band"] == 128
+
+
+# ngspice and Icarus behaviour the benches rely on
+
+COSIM_VERILOG = """`timescale 1fs / 1fs
+module order(input [0:0] din, output reg [2:0] dout);
+  initial dout = 3'b000;
+  initial #1000000 dout = 3'b100;
+  initial #2000000 dout = 3'b110;
+  initial #3000000 dout = 3'b111;
+endmodule
+"""
+
+COSIM_DECK = """* d_cosim vector order
+Vin in 0 0
+Ain [in] [ind] tologic
+.model tologic adc_bridge(in_low=0.5 in_high=0.5)
+Alogic [ind] [d2 d1 d0] logic
+.model logic d_cosim simulation="ivlng" sim_args=["order.vvp"] delay=10e-12
+Aout [d2 d1 d0] [a2 a1 a0] toanalog
+.model toanalog dac_bridge(out_low=0 out_high=1 t_rise=20p t_fall=20p)
+R2 a2 0 1k
+R1 a1 0 1k
+R0 a0 0 1k
+.control
+tran 1p 4n 0 0.5p
+write order.raw a2 a1 a0
+.endc
+.end
+"""
+
+
+def test_first_node_of_a_cosim_vector_is_the_msb(tmp_path):
+    (tmp_path / "order.v").write_text(COSIM_VERILOG)
+    spice.compile_verilog([tmp_path / "order.v"], tmp_path / "order.vvp", "order", folder=tmp_path)
+    (tmp_path / "order.sp").write_text(COSIM_DECK)
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    spice.run_ngspice(tmp_path / "order.sp", tmp_path, env={**os.environ, "SPICE_USERINIT_DIR": str(tmp_path)})
+    vectors = spice.read_raw(tmp_path / "order.raw")
+    rise = {name: measure.crossings(vectors["time"], vectors[name], 0.5, "rise") for name in ("a2", "a1", "a0")}
+    # the first node rises first and each bridge crossing is exact
+    assert rise["a2"] == pytest.approx([1e-9 + 10e-12 + 10e-12], abs=5e-14)
+    assert rise["a1"] == pytest.approx([2e-9 + 20e-12], abs=5e-14)
+    assert rise["a0"] == pytest.approx([3e-9 + 20e-12], abs=5e-14)
+
+
+STOP_DECK = """* stop condition
+V1 a 0 PWL(0 0 1n 1)
+R1 a 0 1k
+.control
+stop when v(a) gt 0.5
+tran 1p 1n
+write stop.raw a
+.endc
+.end
+"""
+
+
+def test_met_stop_condition_is_no_failure(tmp_path):
+    (tmp_path / "stop.sp").write_text(STOP_DECK)
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    log = spice.run_ngspice(tmp_path / "stop.sp", tmp_path,
+                            env={**os.environ, "SPICE_USERINIT_DIR": str(tmp_path)})
+    assert "condition met" in log
+    vectors = spice.read_raw(tmp_path / "stop.raw")
+    assert 0.5e-9 <= vectors["time"][-1] < 0.6e-9
+    with pytest.raises(SimulationError):
+        spice.check_reached(vectors, 1e-9, "stop")
+
+
+def test_failed_ngspice_run_fails(tmp_path):
+    (tmp_path / "bad.sp").write_text("* no such model\nX1 a b nosuchcell\n.control\ntran 1p 1n\n.endc\n.end\n")
+    with pytest.raises(SimulationError):
+        spice.run_ngspice(tmp_path / "bad.sp", tmp_path)
+
+
+# files
+
+def test_template_with_a_missing_value_fails():
+    assert spice.fill("a @ONE@ b", {"ONE": 1}) == "a 1 b"
+    with pytest.raises(SimulationError):
+        spice.fill("a @ONE@ @TWO@", {"ONE": 1})
+
+
+def test_every_deck_template_is_filled_by_the_bench():
+    names = {"HEADER", "NETLIST", "ROOT", "OPTIONS", "MAX_STEP", "STEP", "STOP", "RAW", "VDD",
+             "HALF_VDD", "REF_PWL", "LOGIC_DELAY", "TOP"}
+    extra = {"fit.sp": {"LINES"}, "settle.sp": {"VVP", "FB_EDGE", "FB_RES"},
+             "tran.sp": {"VVP", "LINES", "LOGIC_OUT"}}
+    for template, more in extra.items():
+        text = (loopbench.BENCH / template).read_text()
+        spice.fill(text, {name: "x" for name in names | more})
+
+
+def test_records_that_are_garbled_fail(tmp_path):
+    path = tmp_path / "records.txt"
+    path.write_text("c 1 2 3 4 5 6 7 8 9 10 11\n")
+    assert spice.read_records(path, loopbench.RECORD_FIELDS)["c"][0]["ratio"] == 11
+    path.write_text("c 1 2 3 4 5 6 7 8 9 10 11\nc 1 2 3 x 5 6 7 8 9 10 11\n")
+    with pytest.raises(SimulationError):
+        spice.read_records(path, loopbench.RECORD_FIELDS)
+    path.write_text("c 1 2 3\n")
+    with pytest.raises(SimulationError):
+        spice.read_records(path, loopbench.RECORD_FIELDS)
+    with pytest.raises(SimulationError):
+        spice.read_records(tmp_path / "none.txt", loopbench.RECORD_FIELDS)
+
+
+def test_raw_file_cut_short_fails(tmp_path):
+    header = ("Title: t\nDate: d\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 2\n"
+              "No. Points: 3\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\nBinary:\n")
+    data = np.array([[0, 0.1], [1, 0.2], [2, 0.3]], dtype="<f8").tobytes()
+    (tmp_path / "good.raw").write_bytes(header.encode() + data)
+    vectors = spice.read_raw(tmp_path / "good.raw")
+    assert list(vectors["a"]) == [0.1, 0.2, 0.3]
+    (tmp_path / "short.raw").write_bytes(header.encode() + data[:-8])
+    with pytest.raises(SimulationError):
+        spice.read_raw(tmp_path / "short.raw")
+    with pytest.raises(SimulationError):
+        spice.check_reached(vectors, 3.0, "short")
