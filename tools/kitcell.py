@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Copy one ASAP7 standard cell out of the kit's SPICE netlist, in the form ngspice runs: N devices, no w."""
+"""Copy one ASAP7 standard cell and its parasitic subcircuits out of the kit's SPICE netlist, as ngspice runs it."""
 
 import os
 import re
@@ -9,11 +9,13 @@ from pathlib import Path
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/netlist/asap7sc7p5t_28_L.sp"
 
 
-def cell_text(name, text):
-    match = re.search(rf"(?ims)^\.subckt {re.escape(name)}\b.*?^\.ends\b[^\n]*", text)
+def cell_text(name, text, done=None):
+    done = set() if done is None else done
+    done.add(name)
+    match = re.search(rf"(?ims)^\.subckt {re.escape(name)}\s.*?^\.ends\b[^\n]*", text)
     if not match:
         raise SystemExit(f"kitcell: no cell {name} in {KIT}")
-    lines = []
+    lines, parts = [], []
     for line in match[0].replace("\n+", " ").split("\n"):
         if line.startswith("*") or not line.strip():
             continue
@@ -21,8 +23,12 @@ def cell_text(name, text):
         if line[:1] in "Mm":
             line = "N" + line[1:]
             line = re.sub(r"(?i)\sW=\S+", "", line)
+        if line[:1] in "Xx":
+            part = line.split()[-1]
+            if part not in done:
+                parts.append(cell_text(part, text, done))
         lines.append(line)
-    return "\n".join(lines) + "\n"
+    return "".join(parts) + "\n".join(lines) + "\n"
 
 
 if __name__ == "__main__":
