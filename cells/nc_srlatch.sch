@@ -4,13 +4,13 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -1000 -600 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -1000 -570 0 0 {name=p2 lab=vss}
-C {ipin.sym} -1000 -540 0 0 {name=p3 lab=sb}
-C {ipin.sym} -1000 -510 0 0 {name=p4 lab=rb}
-C {opin.sym} -1000 -480 0 0 {name=p5 lab=q}
-C {opin.sym} -1000 -450 0 0 {name=p6 lab=qb}
-T {NAND SR latch, active-low set and reset. It holds while both inputs are high.} -1000 -720 0 0 0.3 0.3 {}
+C {iopin.sym} -1000 -1000 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -1000 -970 0 0 {name=p2 lab=vss}
+C {ipin.sym} -1000 -940 0 0 {name=p3 lab=sb}
+C {ipin.sym} -1000 -910 0 0 {name=p4 lab=rb}
+C {opin.sym} -1000 -880 0 0 {name=p5 lab=q}
+C {opin.sym} -1000 -850 0 0 {name=p6 lab=qb}
+T {NAND SR latch, active-low set and reset. It holds while both inputs are high.} -1000 -1200 0 0 0.3 0.3 {}
 C {nc_pfet.sym} -400 -200 0 0 {name=N1 model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} -380 -170 0 0 {name=l1 lab=q}
 C {lab_pin.sym} -420 -200 0 0 {name=l2 lab=sb}

@@ -1,13 +1,14 @@
 * nc_bbpd bang-bang phase detector: StrongARM, SR latch and retiming flop
 
 * clk is the inverted reference (pd_clk of nc_refbuf). The StrongARM samples fb on
-* its falling edge, the rising reference edge, and the flop retimes on its rising
-* edge, the falling reference edge. early is 1 when fb was already high.
+* its falling edge, which is the rising reference edge, and the flop retimes on its
+* rising edge, the falling reference edge. early is 1 when fb was already high.
 .subckt nc_bbpd vdd vss clk fb early
 
 * threshold at half the supply
-* The split decoupling keeps vref at vdd/2 through supply steps and soaks up the
-* StrongARM kickback.
+* fb is compared with vdd/2 rather than with its own inverse, because an inverter
+* would add its delay and its mismatch to the decision. The split decoupling holds
+* vref at vdd/2 through supply steps and absorbs the StrongARM kickback.
 R1 vdd vref {40k*rfac}
 R2 vref vss {40k*rfac}
 C1 vdd vref {10f*cfac}
