@@ -1,7 +1,7 @@
 * mmd_restart: first fb edge after hold, three nc_mmd copies from different states
 .include $ROOT/spice/nc_mmd.sp
 
-.param fin=6e9 tper={1/fin} trel=2n
+.param fin=6e9 tper={1/fin} trel=1.3n
 .param tstop={trel+20*tper}
 
 Vdd vdd 0 {vdd}
@@ -12,7 +12,7 @@ Vss vss 0 0
 * like the DCO's clk_fb. run drops just after hold rises and comes back with the hold
 * release, when the oscillator is high, so the first clock edge is a fall.
 Vosc osc 0 pulse(0 {vdd} {0.75*tper} 15p 15p {0.5*tper-15p} {tper})
-Vrun runs 0 pwl(0 {vdd} 1.05n {vdd} 1.07n 0 {trel} 0 {trel+20p} {vdd})
+Vrun runs 0 pwl(0 {vdd} 0.35n {vdd} 0.37n 0 {trel} 0 {trel+20p} {vdd})
 Rrun runs run {1k*rfac}
 Crun run vss {0.5f*cfac}
 Ng1 gate osc vdd vdd pmos_lvt l=20n nfin=4
@@ -31,7 +31,7 @@ Cw3 clkb vss {0.15f*cfac}
 Cw4 clk vss {0.5f*cfac}
 
 * logic lines: hold and N = 24
-Vhold holds 0 pwl(0 0 1n 0 1.02n {vdd} {trel} {vdd} {trel+20p} 0)
+Vhold holds 0 pwl(0 0 0.3n 0 0.32n {vdd} {trel} {vdd} {trel+20p} 0)
 Rhold holds hold {1k*rfac}
 Vr3 r3 0 {vdd}
 Vr2 r2 0 0
@@ -71,7 +71,9 @@ Cfc fbc vss {2.5f*cfac}
 .ic v(xc.x4.q1)=0 v(xc.x4.q2b)={vdd} v(xc.x4.mob)=0
 .ic v(xc.x5.q1)=0 v(xc.x6.q1)={vdd}
 
-.options method=trap
+* rshunt puts 70 pA on every node: at -40 C the models leak too little for the
+* operating point to converge, and 70 pA moves a held node by under 1 mV in 4 ns.
+.options method=trap rshunt=1e10
 .tran 1p {tstop}
 
 * first fb rise after the hold release

@@ -13,7 +13,7 @@ C {lab_pin.sym} 20 30 0 0 {name=l1 lab=s1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=in}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {stage 1: 15 fins, a light load on q, 8 fins} 60 -10 0 0 0.15 0.15 {}
+T {stage 1, 8 fins: light load on q} 60 -10 0 0 0.15 0.15 {}
 C {nc_nfet.sym} 500 0 0 0 {name=N2 model=nmos_lvt l=20n nfin=7}
 C {lab_pin.sym} 520 -30 0 0 {name=l5 lab=s1}
 C {lab_pin.sym} 480 0 0 0 {name=l6 lab=in}
@@ -25,7 +25,7 @@ C {lab_pin.sym} 20 230 0 0 {name=l9 lab=s2}
 C {lab_pin.sym} -20 200 0 0 {name=l10 lab=s1}
 C {lab_pin.sym} 20 170 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 20 200 0 0 {name=l12 lab=vdd}
-T {stage 2: fanout 3.3, 26 fins} 60 190 0 0 0.15 0.15 {}
+T {stage 2, 26 fins: fanout 3.3} 60 190 0 0 0.15 0.15 {}
 C {nc_nfet.sym} 500 200 0 0 {name=N4 model=nmos_lvt l=20n nfin=23}
 C {lab_pin.sym} 520 170 0 0 {name=l13 lab=s2}
 C {lab_pin.sym} 480 200 0 0 {name=l14 lab=s1}
@@ -37,7 +37,7 @@ C {lab_pin.sym} 20 430 0 0 {name=l17 lab=s3}
 C {lab_pin.sym} -20 400 0 0 {name=l18 lab=s2}
 C {lab_pin.sym} 20 370 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 20 400 0 0 {name=l20 lab=vdd}
-T {stage 3: fanout 3.3, 85 fins} 60 390 0 0 0.15 0.15 {}
+T {stage 3, 85 fins: fanout 3.3} 60 390 0 0 0.15 0.15 {}
 C {nc_nfet.sym} 500 400 0 0 {name=N6 model=nmos_lvt l=20n nfin=75}
 C {lab_pin.sym} 520 370 0 0 {name=l21 lab=s3}
 C {lab_pin.sym} 480 400 0 0 {name=l22 lab=s2}
@@ -49,7 +49,7 @@ C {lab_pin.sym} 20 630 0 0 {name=l25 lab=out}
 C {lab_pin.sym} -20 600 0 0 {name=l26 lab=s3}
 C {lab_pin.sym} 20 570 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 20 600 0 0 {name=l28 lab=vdd}
-T {stage 4: fanout 3.3 into 100 fF, 7 ps edges, 280 fins} 60 590 0 0 0.15 0.15 {}
+T {stage 4, 280 fins: fanout 3.3 into 100 fF, 7 ps edges} 60 590 0 0 0.15 0.15 {}
 C {nc_nfet.sym} 500 600 0 0 {name=N8 model=nmos_lvt l=20n nfin=245}
 C {lab_pin.sym} 520 570 0 0 {name=l29 lab=out}
 C {lab_pin.sym} 480 600 0 0 {name=l30 lab=s3}
