@@ -15,10 +15,10 @@ C {ipin.sym} -600 -610 0 0 {name=p8 lab=band[2]}
 C {ipin.sym} -600 -640 0 0 {name=p9 lab=band[1]}
 C {ipin.sym} -600 -670 0 0 {name=p10 lab=band[0]}
 T {Binary switched capacitors: code 0 leaves every capacitor floating} 0 0 0 0 0.25 0.25 {}
-C {nc_cap.sym} 0 160 0 0 {name=Cfix value=\{10f*cfac\}}
+C {nc_cap.sym} 0 160 0 0 {name=Cfix value=\{5f*cfac\}}
 C {lab_pin.sym} 0 130 0 0 {name=l1 lab=node}
 C {lab_pin.sym} 0 190 0 0 {name=l2 lab=vss}
-T {fixed load: puts the top of the range 6% above 6.3 GHz at ss} 70 195 0 0 0.15 0.15 {}
+T {fixed load: keeps the band step under 1.5% at ss} 70 195 0 0 0.15 0.15 {}
 C {nc_cap.sym} 0 320 0 0 {name=Cb0 value=\{1.07f*cfac\}}
 C {lab_pin.sym} 0 290 0 0 {name=l3 lab=node}
 C {lab_pin.sym} 0 350 0 0 {name=l4 lab=b0}

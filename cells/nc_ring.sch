@@ -17,7 +17,7 @@ C {lab_pin.sym} 20 190 0 0 {name=l1 lab=vrm}
 C {lab_pin.sym} -20 160 0 0 {name=l2 lab=vbp}
 C {lab_pin.sym} 20 130 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 160 0 0 {name=l4 lab=vdd}
-T {1600 fins: about 50 mV drop at the 6 GHz current} 70 195 0 0 0.15 0.15 {}
+T {1600 fins: about 35 mV drop at tt} 70 195 0 0 0.15 0.15 {}
 C {nc_pfet.sym} 420 160 0 0 {name=Nh2 model=pmos_lvt l=20n nfin=1600}
 C {lab_pin.sym} 440 190 0 0 {name=l5 lab=vr}
 C {lab_pin.sym} 400 160 0 0 {name=l6 lab=vbp}

@@ -106,6 +106,8 @@ list of open items, ``signoff/pending``.
      - Trial windows W = 1, 2, 4, 4, 8, 8, 16, 16 so the largest remaining error cannot alias, and a model
        detector that samples the fb level at the reference edge as the StrongARM does.
      - Band search (open item ``logic-band-search``). The rule is written at the stub in ``rtl/nc_seq.sv``.
+       It replaces the W of at least 4 of R2, which assumed a restart that adds up to one DCO period. With
+       the asynchronous hold of C3 the restart latency is fixed, so a short first trial is safe.
    * - C3
      - serious
      - A synchronous MMD hold cannot set the count while the ring is stopped, so after a restart the first fb
@@ -121,3 +123,11 @@ list of open items, ``signoff/pending``.
      - One kick for every corner, with a narrower gain spread, or a kick that adapts from decision statistics,
        run in every row.
      - The model bench (open item ``logic-kick-over-corners``).
+   * - B1
+     - moderate
+     - Found while building the logic. In tracking the integral gain is 1/32 LSB a decision, so the integrator
+       moves at most 8 LSB in 256 cycles and the 16 LSB slew test of R1 can never fire there.
+     - None yet. In tracking the decision-sum test and the slip counter of C1 carry loss of lock. The slew and
+       decision-sum limits are parameters of ``nc_ctrl``, to be set from the noisy model at every corner.
+     - ``tests/test_rtl_slip.py`` shows a 5% shift caught by the slip counter alone. Setting the limits waits
+       for the model (open item ``bench-model``).

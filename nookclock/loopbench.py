@@ -1,11 +1,8 @@
-"""Loop bench: block fits, the settling run and the transistor run at one corner.
-
-Run by signoff as `python -m nookclock.loopbench` with the SIGNOFF_* environment,
-or by hand with --corner and --out.
-"""
+"""Loop bench at one corner: block fits, the settling run and the transistor run."""
 
 import argparse
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -52,6 +49,7 @@ FIT_SETTLE = 0.4e-9
 START_SETTLE = 1.0e-9
 
 OPTIONS = ".option method=trap reltol=1e-4 chgtol=1e-16 itl1=2000"
+OP_OPTIONS = ".option method=trap reltol=1e-3 chgtol=1e-16 itl1=2000"
 MAX_STEP = "100p"
 
 # code and control lines, in the order of nookclock's ports and of the logic's output vector
@@ -61,6 +59,9 @@ LINES = (["iref_en", "ring_run", "realign"]
          + [f"fine_t{k}" for k in range(14, -1, -1)]
          + [f"fine_b{k}" for k in range(4, -1, -1)]
          + [f"prop{k}" for k in range(14, -1, -1)])
+
+# lines that the transistor run's logic sends inverted, so that they are high at the operating point
+INVERTED = ("iref_en", "realign")
 
 RECORD_FIELDS = {"c": ["cycle", "time_fs", "band", "fine", "prop", "early", "lock", "loss_of_lock",
                        "status", "run", "ratio"]}
@@ -170,12 +171,18 @@ def line_sources(schedule, vdd):
 
 
 def logic_bridges(vdd):
-    """The logic's output vector through dac_bridge and 1 kohm into the code lines."""
-    analog = " ".join(f"a_{name}" for name in LINES)
-    digital = " ".join(f"d_{name}" for name in LINES)
-    out = [f"Alines [{digital}] [{analog}] lines_out",
-           f".model lines_out dac_bridge(out_low=0 out_high={vdd:.6g} out_undef={vdd / 2:.6g} "
-           f"t_rise={LINE_EDGE:.3g} t_fall={LINE_EDGE:.3g})"]
+    """The logic's output vector through dac_bridge and 1 kohm into the code lines.
+
+    The INVERTED lines come inverted from the logic and their bridge swaps the levels back.
+    """
+    straight = [name for name in LINES if name not in INVERTED]
+    out = [f"Alines [{' '.join(f'd_{name}' for name in straight)}] "
+           f"[{' '.join(f'a_{name}' for name in straight)}] lines_out",
+           f"Ainverted [{' '.join(f'd_{name}' for name in INVERTED)}] "
+           f"[{' '.join(f'a_{name}' for name in INVERTED)}] inverted_out"]
+    for model, low, high in (("lines_out", 0, vdd), ("inverted_out", vdd, 0)):
+        out.append(f".model {model} dac_bridge(out_low={low:.6g} out_high={high:.6g} out_undef={vdd / 2:.6g} "
+                   f"t_rise={LINE_EDGE:.3g} t_fall={LINE_EDGE:.3g})")
     for name in LINES:
         out.append(f"Rl_{name} a_{name} {name} {{1k*rfac}}")
     return "\n".join(out)
@@ -196,8 +203,25 @@ def common_values(bench, name, stop, ref_edges):
 
 
 def run_deck(folder, name, template, values):
+    """Operating point at the looser tolerance, then the transient from it.
+
+    The operating point with the MMD's held dynamic nodes does not converge at
+    reltol=1e-4, so a first run finds it at 1e-3 and every node voltage is then
+    pinned with .ic for the transient's own operating point.
+    """
+    text = (BENCH / template).read_text()
+    op_name = f"{name}_op"
+    op_text = re.sub(r"(?ms)^\.control$.*?^\.endc$", f".control\nop\nwrite {op_name}.raw\n.endc", text)
+    op_values = dict(values, OPTIONS=OP_OPTIONS, INITIAL="")
+    (folder / f"{op_name}.sp").write_text(spice.fill(op_text, op_values))
+    spice.run_ngspice(folder / f"{op_name}.sp", folder)
+    point = spice.read_raw(folder / f"{op_name}.raw")
+    pins = [f".ic v({node})={value[0]:.9g}" for node, value in point.items()
+            if "#" not in node and not node.startswith("i(")]
+    (folder / f"{name}.ic").write_text("\n".join(pins) + "\n")
+
     deck = folder / f"{name}.sp"
-    deck.write_text(spice.fill((BENCH / template).read_text(), values))
+    deck.write_text(spice.fill(text, dict(values, INITIAL=f".include {name}.ic")))
     log = spice.run_ngspice(deck, folder)
     return spice.read_raw(folder / f"{name}.raw"), log
 
@@ -252,8 +276,8 @@ def start_cycle(folder, parameters):
 
 # fits
 
-def run_fit(bench, name, windows):
-    """One transient of nookclock with bench-driven codes, a window of codes after another.
+def run_fit(bench, name, windows, template="fit.sp", dco_node="xtop.clk_fb"):
+    """One transient with bench-driven codes, a window of codes after another.
 
     The ring and the MMD start together at the first window. Returns the vectors,
     one row (band, fine, prop units, period) a window, and the start time.
@@ -273,10 +297,10 @@ def run_fit(bench, name, windows):
 
     values = common_values(bench, name, stop, edges)
     values["LINES"] = line_sources(schedule, bench.vdd)
-    vectors, _ = run_deck(folder, name, "fit.sp", values)
+    vectors, _ = run_deck(folder, name, template, values)
     spice.check_reached(vectors, stop, name)
 
-    dco = crossings(vectors, "xtop.clk_fb", bench.vdd / 2, "rise")
+    dco = crossings(vectors, dco_node, bench.vdd / 2, "rise")
     rows = []
     for begin, end, codes in spans:
         period = measure.mean_period(dco[(dco > begin) & (dco < end)])
@@ -288,7 +312,7 @@ def fit_band(bench):
     windows = [(1.6e-9, 0.3e-9, Codes(band, 256)) for band in BAND_CODES]
     windows[0] = (2.0e-9, START_SETTLE, windows[0][2])
     name = f"fit_band_{bench.corner}"
-    _, rows, _, _ = run_fit(bench, name, windows)
+    _, rows, _, _ = run_fit(bench, name, windows, "band.sp", "clk_fb")
     for band, _, _, period in rows:
         say(f"# {name}: band {band:3d} fine 256 period {period * 1e12:.3f} ps ({1e-9 / period:.4f} GHz)")
     return [row[0] for row in rows], [row[3] for row in rows]
@@ -297,18 +321,24 @@ def fit_band(bench):
 def fit_fine(bench, band, fine):
     low = max(0, fine - FINE_SPAN)
     high = min(511, fine + FINE_SPAN)
-    windows = [(4.5e-9, START_SETTLE, Codes(band, fine)),
+    windows = [(9.0e-9, 6.0e-9, Codes(band, fine)),
                (2.0e-9, FIT_SETTLE, Codes(band, low)),
                (2.0e-9, FIT_SETTLE, Codes(band, high)),
                (2.0e-9, FIT_SETTLE, Codes(band, fine, 1)),
                (2.0e-9, FIT_SETTLE, Codes(band, fine, 15)),
-               (2.0e-9, FIT_SETTLE, Codes(band + 1 if band < 255 else band - 1, fine))]
+               (2.0e-9, FIT_SETTLE, Codes(band + 1 if band < 255 else band - 1, fine)),
+               (2.0e-9, FIT_SETTLE, Codes(band, fine))]
     name = f"fit_fine_{bench.corner}"
     vectors, rows, start, edges = run_fit(bench, name, windows)
-    law, residual = fit.fit_dco(rows, band_ref=band, fine_ref=fine)
-    for row, error in zip(rows, residual):
+
+    # The first window holds the ring's start-up, so the law comes from the later ones.
+    law, residual = fit.fit_dco(rows[1:], band_ref=band, fine_ref=fine)
+    say(f"# {name}: band {band} fine {fine} period {rows[0][3] * 1e12:.4f} ps 6 to 9 ns after the start")
+    for row, error in zip(rows[1:], residual):
         say(f"# {name}: band {row[0]} fine {row[1]} prop {row[2]:2d} period {row[3] * 1e12:.4f} ps "
             f"(fit residual {error * 1e15:+.2f} fs)")
+    say(f"# {name}: the period moved {(rows[-1][3] - rows[0][3]) * 1e15:+.1f} fs at the same codes "
+        f"from 6 to 9 ns to 19 to 21 ns after the start")
     return law, vectors, start, edges
 
 
@@ -607,8 +637,13 @@ def main(argv=None):
         if any(count != RATIO_N for count in mmd.counts):
             raise DesignFailure(f"fit_fine_{bench.corner}: MMD counted {mmd.counts}, not {RATIO_N}")
 
+        fits_cpu = spice.child_cpu_seconds() - bench.cpu_start
         settled = settling_run(bench, law, band, fine_lock, mmd)
+        settle_cpu = spice.child_cpu_seconds() - bench.cpu_start - fits_cpu
         limit, decision, kick, problems = transistor_run(bench, settled, mmd.latency)
+        tran_cpu = spice.child_cpu_seconds() - bench.cpu_start - fits_cpu - settle_cpu
+        say(f"# CPU seconds: fits {fits_cpu:.0f}, settling run {settle_cpu:.0f}, "
+            f"transistor pre-run and run {tran_cpu:.0f}")
     except DesignFailure as failure:
         say(f"# loop bench: {failure}")
         say("locked = 0")

@@ -41,8 +41,11 @@ def test_line_sources_step_only_the_lines_that_change():
 
 def test_logic_vector_order_matches_the_port_order():
     text = loopbench.logic_bridges(0.7)
-    digital = text.splitlines()[0].split("]")[0].split("[")[1].split()
-    assert digital == [f"d_{name}" for name in loopbench.LINES]
+    lines = text.splitlines()
+    digital = lines[0].split("]")[0].split("[")[1].split()
+    assert digital == [f"d_{name}" for name in loopbench.LINES if name not in ("iref_en", "realign")]
+    assert lines[1] == "Ainverted [d_iref_en d_realign] [a_iref_en a_realign] inverted_out"
+    assert "inverted_out dac_bridge(out_low=0.7 out_high=0 " in text
     assert loopbench.LINES[:4] == ["iref_en", "ring_run", "realign", "ratio3"]
     assert loopbench.LINES[-1] == "prop0" and len(loopbench.LINES) == 50
     assert loopbench.top_instance().split()[8:58] == loopbench.LINES
@@ -209,9 +212,9 @@ def test_template_with_a_missing_value_fails():
 
 
 def test_every_deck_template_is_filled_by_the_bench():
-    names = {"HEADER", "NETLIST", "ROOT", "OPTIONS", "MAX_STEP", "STEP", "STOP", "RAW", "VDD",
+    names = {"HEADER", "NETLIST", "ROOT", "OPTIONS", "INITIAL", "MAX_STEP", "STEP", "STOP", "RAW", "VDD",
              "HALF_VDD", "REF_PWL", "LOGIC_DELAY", "TOP"}
-    extra = {"fit.sp": {"LINES"}, "settle.sp": {"VVP", "FB_EDGE", "FB_RES"},
+    extra = {"fit.sp": {"LINES"}, "band.sp": {"LINES"}, "settle.sp": {"VVP", "FB_EDGE", "FB_RES"},
              "tran.sp": {"VVP", "LINES", "LOGIC_OUT"}}
     for template, more in extra.items():
         text = (loopbench.BENCH / template).read_text()

@@ -3,6 +3,9 @@
 // d_cosim top of the transistor run: the loop logic alone. Every code line
 // leaves for the transistor blocks, and ref_clk, early and fb come back.
 // The first element of each vector in the deck is its most significant bit.
+// iref_en and realign leave inverted and their bridges invert them back,
+// because d_cosim outputs start at zero: the reference then runs and the MMD
+// is held at the operating point, which does not converge otherwise.
 module nc_loop_tran #(
     parameter integer RATIO_N     = 24,
     parameter integer PRESET_BAND = 128,
@@ -43,7 +46,7 @@ module nc_loop_tran #(
   logic        loss_of_lock;
   logic        done;
 
-  assign dout = {iref_en, ring_run, realign, ratio, band, fine_t, fine_b, prop};
+  assign dout = {~iref_en, ring_run, ~realign, ratio, band, fine_t, fine_b, prop};
 
   nc_loop_regs #(
       .RATIO_N(RATIO_N), .PRESET_BAND(PRESET_BAND), .PRESET_FINE(PRESET_FINE),

@@ -3,6 +3,7 @@
 .include @NETLIST@
 .include @ROOT@/spice/nc_bbpd.sp
 @OPTIONS@
+@INITIAL@
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0

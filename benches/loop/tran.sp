@@ -6,6 +6,7 @@
 .include @ROOT@/spice/nc_mmd.sp
 .include @ROOT@/spice/nookclock.sp
 @OPTIONS@
+@INITIAL@
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0

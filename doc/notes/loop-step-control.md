@@ -3,6 +3,7 @@
 Every loop deck (block fits, settling run, transistor run) uses one step control:
 
     .option method=trap reltol=1e-4 chgtol=1e-16 itl1=2000
+    .include NAME.ic      (every node pinned to an operating point found at reltol=1e-3)
     set xtrtol=7          (in .control, before tran)
     tran 1p STOP 0 100p
 
@@ -14,7 +15,7 @@ The settling-run deck (nc_refbuf and nc_bbpd on transistors) stopped on the firs
 
 ## Operating point
 
-With reltol=1e-4 the operating point of the whole nookclock block failed (gmin and source stepping both gave up) at some codes. It converges when Newton may take more iterations, so the decks set itl1=2000.
+With reltol=1e-4 the operating point of the DCO failed (gmin and source stepping both gave up) at some codes, and more Newton iterations (itl1=2000) cured that. With the MMD in place it failed at every setting we tried (itl1 up to 5000, vntol 1e-5, gmin 1e-10, more gmin and source steps): the fb shaper's cells hold dynamic nodes that only leakage defines while the ring is stopped. At reltol=1e-3 it converges. Every loop deck therefore runs twice: a first ngspice run finds the operating point at reltol=1e-3, and the transient's own operating point is then computed with every node voltage pinned by .ic to that solution and released at the first step. Pinning with uic instead does not work, because the kit devices start from zero charge and the first step moves every node.
 
 ## trtol under XSPICE
 

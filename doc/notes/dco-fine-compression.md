@@ -1,0 +1,21 @@
+# Fine code compressed at low codes
+
+## What was seen
+
+With one falling-edge helper the fine LSB at 6 GHz (tt, schematic) was 0.5e-4 near
+code 0 and 1.0e-4 near code 511. With helpers on both edges but small, dense helper
+devices (24-fin input, 32-fin source, 8-fin diode) it was 0.48e-4 near code 0 and
+1.48e-4 near code 511.
+
+## Cause
+
+A helper current i on one edge of a node driven by a stage current I shortens that
+edge by a factor 1/(1 + i/I), so the frequency gain per unit of helper current falls
+as (1 + i/I)^-2. A 6% fine range on one edge needs i/I near 0.56, which gives a 2.4x
+spread. The dense helper devices also left saturation at the high DAC currents.
+
+## Fix
+
+The helper is split over both edges of the node, which halves i/I per edge, and the
+helper devices are larger and less dense (48-fin input, 64-fin source from a 12-fin
+diode) so they stay in saturation up to the full DAC current.
