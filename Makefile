@@ -1,5 +1,6 @@
 # NookClock build
 SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 PYTHON ?= .venv/bin/python
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
@@ -22,7 +23,10 @@ test: venv netlists
 
 # main job: the loop bench at tt, by hand
 loop: venv netlists
-	$(PYTHON) -m nookclock.loopbench --corner tt --out build/loop/tt
+	@mkdir -p build/loop/tt
+	$(PYTHON) -m nookclock.loopbench --corner tt --out build/loop/tt | tee build/loop/tt/bench.log
+	@echo; echo "Loop bench at tt (schematic netlists; settling run behavioural DCO and MMD, transistor run all blocks)"
+	@awk -F' = ' '/^[a-z_]+ = /{printf "  %-26s %s\n", $$1, $$2}' build/loop/tt/bench.log
 
 signoff: venv netlists
 	signoff run signoff/nookclock.toml
