@@ -71,10 +71,11 @@ Cfc fbc vss {2.5f*cfac}
 .ic v(xc.x4.q1)=0 v(xc.x4.q2b)={vdd} v(xc.x4.mob)=0
 .ic v(xc.x5.q1)=0 v(xc.x6.q1)={vdd}
 
-* rshunt puts 70 pA on every node: at -40 C the models leak too little for the
-* operating point to converge, and 70 pA moves a held node by under 1 mV in 4 ns.
+* Start from the .ic states with no operating point, since at -40 C the models leak too
+* little for one to converge. rshunt adds 70 pA to every node, which moves a held node by
+* under 1 mV in 4 ns.
 .options method=trap rshunt=1e10
-.tran 1p {tstop}
+.tran 1p {tstop} uic
 
 * first fb rise after the hold release
 .meas tran t_release when v(hold)={vdd/2} fall=1

@@ -69,7 +69,7 @@ with the transistor reference buffer and detector and the RTL through d_cosim.
 | MMD count at N = 24, fb delay after a DCO edge | 24 every cycle, 56 ps | fit run `fit_fine_tt`, schematic |
 | Settling run, 40 ps start phase error | gears acquisition, intermediate, tracking, lock after 194 cycles | settling run `settle_tt`, behavioural DCO and MMD |
 | Settling run, phase error over the last 64 cycles | 1.22 ps peak to peak | settling run `settle_tt`, behavioural DCO and MMD, noiseless |
-| MMD restart, spread of the first fb edge over three states | 0.24 ps | `signoff sim ... mmd_restart --corner tt`, schematic |
+| MMD restart, spread of the first fb edge over three states | 0.05 ps (ss 0.04, ff 0.04) | `signoff sim signoff/nookclock.toml mmd_restart`, schematic |
 
 The phase error of the settling run is a noiseless limit cycle, not random jitter. No random-jitter estimate
 has been made yet.
