@@ -260,7 +260,7 @@ def register_parameters(band, fine, gear):
 def start_cycle(folder, parameters):
     """Reference edge on which the logic releases the ring and the MMD, from the logic alone."""
     vvp = spice.compile_verilog(
-        [BENCH / "nc_loop_clock.sv", BENCH / "nc_loop_log.sv", BENCH / "nc_loop_regs.sv"] + rtl_sources(),
+        [BENCH / "nc_loop_clock.sv", BENCH / "nc_loop_logic.sv", BENCH / "nc_loop_log.sv", BENCH / "nc_loop_regs.sv"] + rtl_sources(),
         folder / "clock.vvp", "nc_loop_clock", parameters, folder)
     result = subprocess.run(["vvp", "-n", vvp.name], cwd=folder, capture_output=True, text=True)
     if result.returncode != 0:
@@ -454,8 +454,8 @@ def settling_run(bench, law, band, fine_lock, mmd):
         "REF_T0_FS": REF_T0 * 1e15, "REF_FS": REF_PERIOD * 1e15,
     })
     vvp = spice.compile_verilog(
-        [BENCH / "nc_loop_settle.sv", BENCH / "nc_behav_dco.sv", BENCH / "nc_loop_log.sv",
-         BENCH / "nc_loop_regs.sv"] + rtl_sources(),
+        [BENCH / "nc_loop_settle.sv", BENCH / "nc_behav_dco.sv", BENCH / "nc_loop_logic.sv",
+         BENCH / "nc_loop_log.sv", BENCH / "nc_loop_regs.sv"] + rtl_sources(),
         folder / "settle.vvp", "nc_loop_settle", parameters, folder)
 
     values = common_values(bench, name, stop, edges)
@@ -533,7 +533,7 @@ def transistor_run(bench, settled, latency_guess):
     registers = register_parameters(settled.band, settled.fine, 2)
     start_edge = start_cycle(folder, registers)
     vvp = spice.compile_verilog(
-        [BENCH / "nc_loop_tran.sv", BENCH / "nc_loop_log.sv", BENCH / "nc_loop_regs.sv"] + rtl_sources(),
+        [BENCH / "nc_loop_tran.sv", BENCH / "nc_loop_logic.sv", BENCH / "nc_loop_log.sv", BENCH / "nc_loop_regs.sv"] + rtl_sources(),
         folder / "tran.vvp", "nc_loop_tran", registers, folder)
     half = bench.vdd / 2
 

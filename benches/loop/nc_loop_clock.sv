@@ -14,12 +14,6 @@ module nc_loop_clock #(
 );
 
   logic        ref_clk;
-  logic        rst_n;
-  logic        reg_wr;
-  logic [3:0]  reg_addr;
-  logic [15:0] reg_wdata;
-  logic [15:0] reg_rdata;
-  logic        enabled;
   logic [7:0]  band;
   logic [14:0] fine_t;
   logic [4:0]  fine_b;
@@ -32,23 +26,13 @@ module nc_loop_clock #(
   logic        loss_of_lock;
   logic        done;
 
-  nc_loop_regs #(
+  nc_loop_logic #(
       .RATIO_N(RATIO_N), .PRESET_BAND(PRESET_BAND), .PRESET_FINE(PRESET_FINE),
       .PRESET_GEAR(PRESET_GEAR), .GEAR_ACQ(GEAR_ACQ), .GEAR_MID(GEAR_MID),
       .GEAR_TRACK(GEAR_TRACK)
-  ) regs (
-      .ref_clk, .rst_n, .reg_wr, .reg_addr, .reg_wdata, .enabled
-  );
-
-  nc_ctrl ctrl (
-      .ref_clk, .rst_n, .reg_wr, .reg_addr, .reg_wdata, .reg_rdata, .early(1'b0), .fb(1'b0),
-      .band, .fine_t, .fine_b, .prop, .ratio, .realign, .ring_run, .iref_en,
-      .lock, .loss_of_lock
-  );
-
-  nc_loop_log log (
-      .ref_clk, .early(1'b0), .band, .fine_t, .fine_b, .prop, .ratio, .realign, .ring_run,
-      .iref_en, .lock, .loss_of_lock, .status(reg_rdata), .done
+  ) logic_run (
+      .ref_clk, .early(1'b0), .fb(1'b0), .band, .fine_t, .fine_b, .prop, .ratio, .realign, .ring_run,
+      .iref_en, .lock, .loss_of_lock, .done
   );
 
   initial begin

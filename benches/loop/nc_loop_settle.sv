@@ -38,13 +38,6 @@ module nc_loop_settle #(
   assign early   = din[0];
   assign dout    = {fb, done};
 
-  logic        rst_n;
-  logic        reg_wr;
-  logic [3:0]  reg_addr;
-  logic [15:0] reg_wdata;
-  logic [15:0] reg_rdata;
-  logic        enabled;
-
   logic [7:0]  band;
   logic [14:0] fine_t;
   logic [4:0]  fine_b;
@@ -56,18 +49,13 @@ module nc_loop_settle #(
   logic        lock;
   logic        loss_of_lock;
 
-  nc_loop_regs #(
+  nc_loop_logic #(
       .RATIO_N(RATIO_N), .PRESET_BAND(PRESET_BAND), .PRESET_FINE(PRESET_FINE),
       .PRESET_GEAR(PRESET_GEAR), .GEAR_ACQ(GEAR_ACQ), .GEAR_MID(GEAR_MID),
-      .GEAR_TRACK(GEAR_TRACK)
-  ) regs (
-      .ref_clk, .rst_n, .reg_wr, .reg_addr, .reg_wdata, .enabled
-  );
-
-  nc_ctrl ctrl (
-      .ref_clk, .rst_n, .reg_wr, .reg_addr, .reg_wdata, .reg_rdata, .early, .fb,
-      .band, .fine_t, .fine_b, .prop, .ratio, .realign, .ring_run, .iref_en,
-      .lock, .loss_of_lock
+      .GEAR_TRACK(GEAR_TRACK), .HOLD(HOLD)
+  ) logic_run (
+      .ref_clk, .early, .fb, .band, .fine_t, .fine_b, .prop, .ratio, .realign, .ring_run,
+      .iref_en, .lock, .loss_of_lock, .done
   );
 
   nc_behav_dco #(
@@ -77,11 +65,6 @@ module nc_loop_settle #(
       .REF_T0_FS(REF_T0_FS), .REF_FS(REF_FS)
   ) dco (
       .band, .fine_t, .fine_b, .prop, .ratio, .ring_run, .realign, .fb
-  );
-
-  nc_loop_log #(.HOLD(HOLD)) log (
-      .ref_clk, .early, .band, .fine_t, .fine_b, .prop, .ratio, .realign, .ring_run,
-      .iref_en, .lock, .loss_of_lock, .status(reg_rdata), .done
   );
 
 endmodule

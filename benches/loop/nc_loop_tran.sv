@@ -2,7 +2,8 @@
 
 // d_cosim top of the transistor run: the loop logic alone. Every code line
 // leaves for the transistor blocks, and ref_clk, early and fb come back.
-// The first element of each vector in the deck is its most significant bit.
+// The 50 lines leave on two ports because a d_cosim port wider than 32 bits
+// hangs ngspice. The deck's vector is the ports in order, each MSB first.
 // iref_en and realign leave inverted and their bridges invert them back,
 // because d_cosim outputs start at zero: the reference then runs and the MMD
 // is held at the operating point, which does not converge otherwise.
@@ -16,7 +17,8 @@ module nc_loop_tran #(
     parameter integer GEAR_TRACK  = -1
 ) (
     input  logic [2:0]  din,
-    output logic [49:0] dout
+    output logic [31:0] dout_high,
+    output logic [17:0] dout_low
 );
 
   logic ref_clk;
@@ -26,13 +28,6 @@ module nc_loop_tran #(
   assign ref_clk = din[2];
   assign early   = din[1];
   assign fb      = din[0];
-
-  logic        rst_n;
-  logic        reg_wr;
-  logic [3:0]  reg_addr;
-  logic [15:0] reg_wdata;
-  logic [15:0] reg_rdata;
-  logic        enabled;
 
   logic [7:0]  band;
   logic [14:0] fine_t;
@@ -46,25 +41,15 @@ module nc_loop_tran #(
   logic        loss_of_lock;
   logic        done;
 
-  assign dout = {~iref_en, ring_run, ~realign, ratio, band, fine_t, fine_b, prop};
+  assign {dout_high, dout_low} = {~iref_en, ring_run, ~realign, ratio, band, fine_t, fine_b, prop};
 
-  nc_loop_regs #(
+  nc_loop_logic #(
       .RATIO_N(RATIO_N), .PRESET_BAND(PRESET_BAND), .PRESET_FINE(PRESET_FINE),
       .PRESET_GEAR(PRESET_GEAR), .GEAR_ACQ(GEAR_ACQ), .GEAR_MID(GEAR_MID),
       .GEAR_TRACK(GEAR_TRACK)
-  ) regs (
-      .ref_clk, .rst_n, .reg_wr, .reg_addr, .reg_wdata, .enabled
-  );
-
-  nc_ctrl ctrl (
-      .ref_clk, .rst_n, .reg_wr, .reg_addr, .reg_wdata, .reg_rdata, .early, .fb,
-      .band, .fine_t, .fine_b, .prop, .ratio, .realign, .ring_run, .iref_en,
-      .lock, .loss_of_lock
-  );
-
-  nc_loop_log log (
-      .ref_clk, .early, .band, .fine_t, .fine_b, .prop, .ratio, .realign, .ring_run,
-      .iref_en, .lock, .loss_of_lock, .status(reg_rdata), .done
+  ) logic_run (
+      .ref_clk, .early, .fb, .band, .fine_t, .fine_b, .prop, .ratio, .realign, .ring_run,
+      .iref_en, .lock, .loss_of_lock, .done
   );
 
 endmodule
