@@ -3,19 +3,14 @@
 import cocotb
 import numpy as np
 
-from loop_harness import ACQUISITION, LoopHarness, preset_start, save_figures, settings, start
+from loop_harness import ACQUISITION, save_figures, settings, started_loop
 from trace_figures import first_cycle, gear_sequence
-from nookclock.recurrence import LoopParameters
 
 
 @cocotb.test()
 async def gear_ladder(dut):
     case = settings()
-    await start(dut)
-    await preset_start(dut, band=128, fine=case["preset_fine"], gear=ACQUISITION)
-    params = LoopParameters(fine_match=case["fine_match"],
-                            detector_sigma_ps=case["sigma_ps"], seed=case["seed"])
-    loop = LoopHarness(dut, params, case["phase_ps"])
+    loop = await started_loop(dut, case, case["preset_fine"], ACQUISITION, case["phase_ps"])
     await loop.run(case["cycles"])
     trace = loop.arrays()
 

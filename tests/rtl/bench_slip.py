@@ -3,20 +3,14 @@
 import cocotb
 import numpy as np
 
-from loop_harness import (LOSS_BIT, STATUS, TRACKING, LoopHarness, preset_start, read, save_figures,
-                     settings, start, write)
+from loop_harness import LOSS_BIT, STATUS, TRACKING, read, save_figures, settings, started_loop, write
 from trace_figures import first_cycle, window_margins
-from nookclock.recurrence import LoopParameters
 
 
 @cocotb.test()
 async def frequency_shift(dut):
     case = settings()
-    await start(dut)
-    await preset_start(dut, band=128, fine=round(case["fine_match"]), gear=TRACKING)
-    params = LoopParameters(fine_match=case["fine_match"],
-                            detector_sigma_ps=case["sigma_ps"], seed=case["seed"])
-    loop = LoopHarness(dut, params, 0.0)
+    loop = await started_loop(dut, case, round(case["fine_match"]), TRACKING)
     shift_at = case["shift_at"]
     await loop.run(shift_at + case["after_cycles"], shift_at=shift_at, shift=case["shift"])
     trace = loop.arrays()
@@ -56,11 +50,7 @@ async def frequency_shift(dut):
 @cocotb.test()
 async def slip_blocks_lock(dut):
     case = settings()
-    await start(dut)
-    await preset_start(dut, band=128, fine=round(case["fine_match"]), gear=TRACKING)
-    params = LoopParameters(fine_match=case["fine_match"],
-                            detector_sigma_ps=case["sigma_ps"], seed=case["seed"])
-    loop = LoopHarness(dut, params, 0.0)
+    loop = await started_loop(dut, case, round(case["fine_match"]), TRACKING)
     await loop.run(case["after_cycles"], shift_at=0, shift=case["shift"])
     trace = loop.arrays()
     worst_sum, _ = window_margins(trace["early"], trace["integ"])

@@ -177,3 +177,10 @@ class LoopHarness:
     def arrays(self) -> dict:
         return {key: np.asarray(value) for key, value in self.trace.items()}
 
+
+async def started_loop(dut, case: dict, fine: int, gear: int, phase_ps: float = 0.0) -> "LoopHarness":
+    """Reset, preset start at band 128, and a recurrence with the case's frequency, noise and seed."""
+    await start(dut)
+    await preset_start(dut, band=128, fine=fine, gear=gear)
+    params = LoopParameters(fine_match=case["fine_match"], detector_sigma_ps=case["sigma_ps"], seed=case["seed"])
+    return LoopHarness(dut, params, phase_ps)
