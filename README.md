@@ -73,3 +73,9 @@ with the transistor reference buffer and detector and the RTL through d_cosim.
 
 The phase error of the settling run is a noiseless limit cycle, not random jitter. No random-jitter estimate
 has been made yet.
+
+The loop is not closed on transistors yet. The 20-cycle transistor run of the loop bench has not been seen to
+finish at tt: its start-up pre-run alone took more than 22 CPU minutes. So the row lock_tt is still open, and
+the CPU time of one all-transistor reference cycle is not known yet. The loop bench prints its own CPU seconds
+(`cpu_s`); at tt the band fit took about 2 CPU minutes, the fine and MMD fit about 15 and the settling run
+about 2.
