@@ -132,11 +132,13 @@ def test_start_edge_of_the_logic(tmp_path):
 # ngspice and Icarus behaviour the benches rely on
 
 COSIM_VERILOG = """`timescale 1fs / 1fs
-module order(input [0:0] din, output reg [2:0] dout);
+module order(input [0:0] din, output reg [2:0] dout, output reg [30:0] more);
   initial dout = 3'b000;
+  initial more = 31'd0;
   initial #1000000 dout = 3'b100;
   initial #2000000 dout = 3'b110;
   initial #3000000 dout = 3'b111;
+  initial #3500000 more = 31'd1;
 endmodule
 """
 
@@ -144,16 +146,17 @@ COSIM_DECK = """* d_cosim vector order
 Vin in 0 0
 Ain [in] [ind] tologic
 .model tologic adc_bridge(in_low=0.5 in_high=0.5)
-Alogic [ind] [d2 d1 d0] logic
+Alogic [ind] [d2 d1 d0 @MORE_DIGITAL@] logic
 .model logic d_cosim simulation="ivlng" sim_args=["order.vvp"] delay=10e-12
-Aout [d2 d1 d0] [a2 a1 a0] toanalog
+Aout [d2 d1 d0 @MORE_DIGITAL@] [a2 a1 a0 @MORE_ANALOG@] toanalog
 .model toanalog dac_bridge(out_low=0 out_high=1 t_rise=20p t_fall=20p)
 R2 a2 0 1k
 R1 a1 0 1k
 R0 a0 0 1k
+@MORE_LOADS@
 .control
 tran 1p 4n 0 0.5p
-write order.raw a2 a1 a0
+write order.raw a2 a1 a0 m0 m30
 .endc
 .end
 """
@@ -162,7 +165,11 @@ write order.raw a2 a1 a0
 def test_first_node_of_a_cosim_vector_is_the_msb(tmp_path):
     (tmp_path / "order.v").write_text(COSIM_VERILOG)
     spice.compile_verilog([tmp_path / "order.v"], tmp_path / "order.vvp", "order", folder=tmp_path)
-    (tmp_path / "order.sp").write_text(COSIM_DECK)
+    more = range(30, -1, -1)
+    (tmp_path / "order.sp").write_text(spice.fill(COSIM_DECK, {
+        "MORE_DIGITAL": " ".join(f"e{k}" for k in more),
+        "MORE_ANALOG": " ".join(f"m{k}" for k in more),
+        "MORE_LOADS": "\n".join(f"Rm{k} m{k} 0 1k" for k in more)}))
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     spice.run_ngspice(tmp_path / "order.sp", tmp_path, env={**os.environ, "SPICE_USERINIT_DIR": str(tmp_path)})
     vectors = spice.read_raw(tmp_path / "order.raw")
@@ -171,6 +178,9 @@ def test_first_node_of_a_cosim_vector_is_the_msb(tmp_path):
     assert rise["a2"] == pytest.approx([1e-9 + 10e-12 + 10e-12], abs=5e-14)
     assert rise["a1"] == pytest.approx([2e-9 + 20e-12], abs=5e-14)
     assert rise["a0"] == pytest.approx([3e-9 + 20e-12], abs=5e-14)
+    # a second port follows the first, here 34 lines in all
+    assert measure.crossings(vectors["time"], vectors["m0"], 0.5, "rise") == pytest.approx([3.52e-9], abs=5e-14)
+    assert measure.crossings(vectors["time"], vectors["m30"], 0.5, "rise").size == 0
 
 
 STOP_DECK = """* stop condition

@@ -17,5 +17,9 @@ spread. The dense helper devices also left saturation at the high DAC currents.
 ## Fix
 
 The helper is split over both edges of the node, which halves i/I per edge, and the
-helper devices are larger and less dense (48-fin input, 64-fin source from a 12-fin
-diode) so they stay in saturation up to the full DAC current.
+helper devices are larger and less dense (48-fin input, 51-fin source from a 12-fin
+diode) so they stay in saturation up to the full DAC current. The LSB at band 53
+(tt) is now 0.79e-4 over codes 0 to 32, 1.17e-4 over 256 to 288 and 1.57e-4 over
+479 to 511. The remaining spread is the (1 + i/I)^-2 law itself, so the fine code
+meets the 0.8e-4 to 1.8e-4 window only inside the re-banking window, not at its
+rails.

@@ -14,5 +14,7 @@ capacitor), so the start-up kick stayed on long after the core had started.
 ## Fix
 
 The start-up NOR now senses the resistor node ra, which rises as soon as the core
-carries current. vbp settles in about 20 ns with no undershoot, and the filter
-capacitors are 200 fF.
+carries current, and vbp settles without the undershoot. With the final filters
+(1 pF on vbp, 500 fF on vbn) and three times the branch current, vbn reaches 95% of
+its final value 37 ns after enable at ss and 13 ns at ff, inside the 16 reference
+cycles that the sequencer waits (3200-fin header load on vbp).

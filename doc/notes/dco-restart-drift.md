@@ -17,5 +17,5 @@ off also move their DC level over several nanoseconds.
 The reference now runs three times the current with a 1 pF filter on vbp, which
 cuts the dip to 2 mV. The bottom-plate drift remains, about 0.3% in the first 10 ns
 after a cold start, so the bench waits 10 ns before its first window. The band
-search sees less than this because the plates keep their level while the ring is
-stopped between trials.
+search should see less than this, since the plates keep most of their level while
+the ring is stopped between trials, but that has not been simulated.

@@ -10,8 +10,11 @@ The loop runs put the logic, and in the settling run the behavioural DCO and MMD
 | Input timing | adc_bridge reports a crossing at the first time point after it, so an input reaches Icarus up to one analog step late (9.7 ps with a 10 ps step). |
 | Vector order | The first node of a deck vector is the most significant bit of a Verilog port declared [N-1:0]. |
 | Time base | ivlng takes its tick from the time unit of the top module, so the bench tops use 1fs/1fs. |
+| Port width | A port wider than 32 bits hangs ngspice at the first time step (the main thread spins in ivlng's step()). 32 bits work, and several ports concatenate in the order they are declared. |
 
 ## Consequences for the benches
+
+The transistor run sends 50 code and control lines, so its logic top has two output ports of 32 and 18 bits. The first version had one 50-bit port, and the pre-run sat at time zero for ten minutes before we found the limit with a small deck (widths 2, 20 and 32 ran, 33 and 50 hung).
 
 Only fb leaves the behavioural MMD, and it leaves exactly. The settling run checks this on every run: the fb crossings at the detector must sit at a constant offset from the edge times that the Verilog model logs (the spread over a whole run was a few femtoseconds).
 
