@@ -36,10 +36,16 @@ SETTLE_CYCLES = 1200
 FB_RESISTANCE = 100
 
 # transistor run
-TRAN_CYCLES = 20
-STEP_CYCLE = 12
-STEP = 5e-12
-SKIP_CYCLES = 2
+RELEASE_EDGE = 0.5e-9
+PRE_MARGIN = 0.3e-9
+TRAN_CYCLES = 16
+LIMIT_FROM = 1
+STEP_LATE = 10
+STEP_EARLY = 13
+STEP = 6e-12
+SNAP_START = 0.3e-9
+SNAP_RUN = 4.0e-9
+SNAP_WINDOW = 1.5e-9
 
 # fits
 BAND_CODES = (0, 51, 102, 153, 204, 255)
@@ -48,8 +54,9 @@ FINE_ITERATIONS = 3
 FIT_SETTLE = 0.4e-9
 START_SETTLE = 1.0e-9
 
-OPTIONS = ".option method=trap reltol=1e-4 chgtol=1e-16 itl1=2000"
-OP_OPTIONS = ".option method=trap reltol=1e-3 chgtol=1e-16 itl1=2000"
+# rshunt gives the held dynamic nodes a path at ss and ff, and moves the tt period by 0.0002 ps
+OPTIONS = ".option method=trap reltol=1e-4 chgtol=1e-16 itl1=2000 rshunt=1e10 klu"
+OP_OPTIONS = ".option method=trap reltol=1e-3 chgtol=1e-16 itl1=2000 rshunt=1e10"
 MAX_STEP = "100p"
 
 # code and control lines, in the order of nookclock's ports and of the logic's output vector
@@ -60,8 +67,6 @@ LINES = (["iref_en", "ring_run", "realign"]
          + [f"fine_b{k}" for k in range(4, -1, -1)]
          + [f"prop{k}" for k in range(14, -1, -1)])
 
-# lines that the transistor run's logic sends inverted, so that they are high at the operating point
-INVERTED = ("iref_en", "realign")
 
 RECORD_FIELDS = {"c": ["cycle", "time_fs", "band", "fine", "prop", "early", "lock", "loss_of_lock",
                        "status", "run", "ratio"]}
@@ -132,10 +137,11 @@ class MmdFit:
 @dataclass
 class Settled:
     band: int
-    fine: int
+    fine: float
     lock_cycles: int
     start_phase: float
     limit_cycle: float
+    phase: float
 
 
 # deck pieces
@@ -170,16 +176,19 @@ def line_sources(schedule, vdd):
     return "\n".join(out)
 
 
-def logic_bridges(vdd):
+def logic_bridges(vdd, held):
     """The logic's output vector through dac_bridge and 1 kohm into the code lines.
 
-    The INVERTED lines come inverted from the logic and their bridge swaps the levels back.
+    A line held high at the start comes inverted from the logic and its bridge swaps
+    the levels back, so every line sits at its held level while d_cosim outputs zero.
     """
-    straight = [name for name in LINES if name not in INVERTED]
+    levels = held.levels()
+    straight = [name for name in LINES if not levels[name]]
+    inverted = [name for name in LINES if levels[name]]
     out = [f"Alines [{' '.join(f'd_{name}' for name in straight)}] "
            f"[{' '.join(f'a_{name}' for name in straight)}] lines_out",
-           f"Ainverted [{' '.join(f'd_{name}' for name in INVERTED)}] "
-           f"[{' '.join(f'a_{name}' for name in INVERTED)}] inverted_out"]
+           f"Ainverted [{' '.join(f'd_{name}' for name in inverted)}] "
+           f"[{' '.join(f'a_{name}' for name in inverted)}] inverted_out"]
     for model, low, high in (("lines_out", 0, vdd), ("inverted_out", vdd, 0)):
         out.append(f".model {model} dac_bridge(out_low={low:.6g} out_high={high:.6g} out_undef={vdd / 2:.6g} "
                    f"t_rise={LINE_EDGE:.3g} t_fall={LINE_EDGE:.3g})")
@@ -202,28 +211,66 @@ def common_values(bench, name, stop, ref_edges):
     }
 
 
-def run_deck(folder, name, template, values):
+def run_deck(folder, name, template, values, forced=None, bias=None, start=None):
     """Operating point at the looser tolerance, then the transient from it.
 
     The operating point with the MMD's held dynamic nodes does not converge at
     reltol=1e-4, so a first run finds it at 1e-3 and every node voltage is then
-    pinned with .ic for the transient's own operating point.
+    pinned with .ic for the transient's own operating point. forced holds node
+    voltages (a running ring) that the operating point must keep: .ic holds
+    them only in a transient's own operating point, so the first run is then a
+    transient of one femtosecond. bias names the current reference's instance,
+    whose state is checked before the transient. start names the .ic file of an
+    earlier run of the same circuit whose operating point this run shares.
     """
     text = (BENCH / template).read_text()
+    if start is not None:
+        return transient(folder, name, text, values, start)
     op_name = f"{name}_op"
-    op_text = re.sub(r"(?ms)^\.control$.*?^\.endc$", f".control\nop\nwrite {op_name}.raw\n.endc", text)
-    op_values = dict(values, OPTIONS=OP_OPTIONS, INITIAL="")
+    analysis = "tran 1f 1f" if forced else "op"
+    op_text = re.sub(r"(?ms)^\.control$.*?^\.endc$", f".control\n{analysis}\nwrite {op_name}.raw\n.endc", text)
+    op_values = dict(values, OPTIONS=OP_OPTIONS, INITIAL=ic_lines(forced or {}))
     (folder / f"{op_name}.sp").write_text(spice.fill(op_text, op_values))
+    say(f"# run {op_name} starts")
     spice.run_ngspice(folder / f"{op_name}.sp", folder)
-    point = spice.read_raw(folder / f"{op_name}.raw")
-    pins = [f".ic v({node})={value[0]:.9g}" for node, value in point.items()
-            if "#" not in node and not node.startswith("i(")]
-    (folder / f"{name}.ic").write_text("\n".join(pins) + "\n")
+    point = {node: value[0] for node, value in spice.read_raw(folder / f"{op_name}.raw").items()}
+    if bias is not None:
+        check_bias(point, bias, op_name)
+    pins = {node: value for node, value in point.items() if "#" not in node and not node.startswith("i(")}
+    (folder / f"{name}.ic").write_text(ic_lines(pins) + "\n")
+    return transient(folder, name, text, values, f"{name}.ic")
 
+
+def transient(folder, name, text, values, pins):
     deck = folder / f"{name}.sp"
-    deck.write_text(spice.fill(text, dict(values, INITIAL=f".include {name}.ic")))
+    deck.write_text(spice.fill(text, dict(values, INITIAL=f".include {pins}")))
+    cpu = spice.child_cpu_seconds()
+    say(f"# run {name} starts")
     log = spice.run_ngspice(deck, folder)
-    return spice.read_raw(folder / f"{name}.raw"), log
+    cpu = spice.child_cpu_seconds() - cpu
+    say(f"# run {name} ends after {cpu:.0f} CPU s")
+    return spice.read_raw(folder / f"{name}.raw"), log, cpu
+
+
+def ic_lines(voltages):
+    return "\n".join(f".ic v({node})={value:.9g}" for node, value in voltages.items())
+
+
+# The start-up kick of nc_iref must be off once the core runs, or the
+# reference sits in its second, stuck state.
+BIAS_LIMITS = {"st": (None, 0.1)}
+
+
+def check_bias(point, instance, name):
+    """Fail when the current reference's operating point is not its running state."""
+    for node, (low, high) in BIAS_LIMITS.items():
+        key = f"{instance}.{node}"
+        if key not in point:
+            raise SimulationError(f"{name}: no node {key} in the operating point")
+        value = float(point[key])
+        if (low is not None and value < low) or (high is not None and value > high):
+            raise DesignFailure(f"{name}: current reference in a wrong state, {key} = {value:.4f} V "
+                                f"outside {low} .. {high}")
 
 
 def crossings(vectors, node, level, direction):
@@ -276,8 +323,11 @@ def start_cycle(folder, parameters):
 
 # fits
 
-def run_fit(bench, name, windows, template="fit.sp", dco_node="xtop.clk_fb"):
-    """One transient with bench-driven codes, a window of codes after another.
+DCO_SAVE = "save clk_fb ring_run realign fb"
+
+
+def run_fit(bench, name, windows):
+    """One transient of the DCO deck with bench-driven codes, a window of codes after another.
 
     The ring and the MMD start together at the first window. Returns the vectors,
     one row (band, fine, prop units, period) a window, and the start time.
@@ -293,26 +343,26 @@ def run_fit(bench, name, windows, template="fit.sp", dco_node="xtop.clk_fb"):
         spans.append((time + settle, time + length, codes))
         time += length
     stop = time
-    edges = [REF_T0 + k * REF_PERIOD for k in range(int(stop / REF_PERIOD) + 1)]
 
-    values = common_values(bench, name, stop, edges)
-    values["LINES"] = line_sources(schedule, bench.vdd)
-    vectors, _ = run_deck(folder, name, template, values)
+    values = common_values(bench, name, stop, [REF_T0])
+    values.update({"LINES": line_sources(schedule, bench.vdd), "SAVE": DCO_SAVE,
+                   "WRITE": f"write {name}.raw clk_fb ring_run realign fb"})
+    vectors, _, _ = run_deck(folder, name, "band.sp", values, bias="xiref")
     spice.check_reached(vectors, stop, name)
 
-    dco = crossings(vectors, dco_node, bench.vdd / 2, "rise")
+    dco = crossings(vectors, "clk_fb", bench.vdd / 2, "rise")
     rows = []
     for begin, end, codes in spans:
         period = measure.mean_period(dco[(dco > begin) & (dco < end)])
         rows.append((codes.band, codes.fine, codes.units, period))
-    return vectors, rows, start, edges
+    return vectors, rows, start
 
 
 def fit_band(bench):
     windows = [(1.6e-9, 0.3e-9, Codes(band, 256)) for band in BAND_CODES]
     windows[0] = (2.0e-9, START_SETTLE, windows[0][2])
     name = f"fit_band_{bench.corner}"
-    _, rows, _, _ = run_fit(bench, name, windows, "band.sp", "clk_fb")
+    _, rows, _ = run_fit(bench, name, windows)
     for band, _, _, period in rows:
         say(f"# {name}: band {band:3d} fine 256 period {period * 1e12:.3f} ps ({1e-9 / period:.4f} GHz)")
     return [row[0] for row in rows], [row[3] for row in rows]
@@ -321,25 +371,25 @@ def fit_band(bench):
 def fit_fine(bench, band, fine):
     low = max(0, fine - FINE_SPAN)
     high = min(511, fine + FINE_SPAN)
-    windows = [(9.0e-9, 6.0e-9, Codes(band, fine)),
-               (2.0e-9, FIT_SETTLE, Codes(band, low)),
-               (2.0e-9, FIT_SETTLE, Codes(band, high)),
-               (2.0e-9, FIT_SETTLE, Codes(band, fine, 1)),
-               (2.0e-9, FIT_SETTLE, Codes(band, fine, 15)),
-               (2.0e-9, FIT_SETTLE, Codes(band + 1 if band < 255 else band - 1, fine)),
-               (2.0e-9, FIT_SETTLE, Codes(band, fine))]
+    windows = [(6.0e-9, 4.0e-9, Codes(band, fine)),
+               (1.6e-9, FIT_SETTLE, Codes(band, low)),
+               (1.6e-9, FIT_SETTLE, Codes(band, high)),
+               (1.6e-9, FIT_SETTLE, Codes(band, fine, 1)),
+               (1.6e-9, FIT_SETTLE, Codes(band, fine, 15)),
+               (1.6e-9, FIT_SETTLE, Codes(band + 1 if band < 255 else band - 1, fine)),
+               (1.6e-9, FIT_SETTLE, Codes(band, fine))]
     name = f"fit_fine_{bench.corner}"
-    vectors, rows, start, edges = run_fit(bench, name, windows)
+    vectors, rows, start = run_fit(bench, name, windows)
 
     # The first window holds the ring's start-up, so the law comes from the later ones.
     law, residual = fit.fit_dco(rows[1:], band_ref=band, fine_ref=fine)
-    say(f"# {name}: band {band} fine {fine} period {rows[0][3] * 1e12:.4f} ps 6 to 9 ns after the start")
+    say(f"# {name}: band {band} fine {fine} period {rows[0][3] * 1e12:.4f} ps 4 to 6 ns after the start")
     for row, error in zip(rows[1:], residual):
         say(f"# {name}: band {row[0]} fine {row[1]} prop {row[2]:2d} period {row[3] * 1e12:.4f} ps "
             f"(fit residual {error * 1e15:+.2f} fs)")
     say(f"# {name}: the period moved {(rows[-1][3] - rows[0][3]) * 1e15:+.1f} fs at the same codes "
-        f"from 6 to 9 ns to 19 to 21 ns after the start")
-    return law, vectors, start, edges
+        f"from 4 to 6 ns to 14 to 15.6 ns after the start")
+    return law, vectors, start
 
 
 def choose_codes(bench):
@@ -349,12 +399,12 @@ def choose_codes(bench):
     band, fine_guess = fit.pick_band(bands, periods, TARGET_PERIOD, slope_guess, 256)
     fine = int(round(fine_guess))
     for _ in range(FINE_ITERATIONS):
-        law, vectors, start, edges = fit_fine(bench, band, min(max(fine, 0), 511))
+        law, vectors, start = fit_fine(bench, band, min(max(fine, 0), 511))
         target = law.fine_for(TARGET_PERIOD, band)
         if abs(target - fine) <= FINE_SPAN:
             if not 0 <= target <= 511:
                 raise FitError(f"fine code {target:.1f} for 6.0 GHz lies outside 0..511 at band {band}")
-            return band, target, law, vectors, start, edges
+            return band, target, law, vectors, start
         if not 32 <= target <= 480:
             band += int(round((target - 256) * law.fine / law.band))
             band = min(max(band, 0), 255)
@@ -363,12 +413,30 @@ def choose_codes(bench):
     raise FitError("the fine fit did not settle on a code for 6.0 GHz")
 
 
-def fit_mmd(bench, vectors, start, edges, law, band):
+def fit_reference(bench):
+    """Delays of the reference buffer: source edge to the detector's edge, and that to ref_clk."""
+    name = f"fit_ref_{bench.corner}"
+    folder = bench.run_folder(name)
+    edges = [REF_T0, REF_T0 + REF_PERIOD]
+    values = common_values(bench, name, edges[-1] + REF_PERIOD / 4, edges)
+    values["MAX_STEP"] = "20p"
+    vectors, _, _ = run_deck(folder, name, "ref.sp", values)
+    reference = detector_reference(vectors, bench.vdd, edges, "pd_clk")
+    ref_clk = crossings(vectors, "ref_clk", bench.vdd / 2, "rise")
+    ref_clk = np.array([ref_clk[ref_clk > edge][0] for edge in reference])
+    ref_delay = float(np.mean(reference - np.array(edges)))
+    clk_delay = float(np.mean(ref_clk - reference))
+    say(f"# {name}: detector edge {ref_delay * 1e12:.1f} ps after the source edge, ref_clk "
+        f"{clk_delay * 1e12:.1f} ps after the detector edge")
+    return ref_delay, clk_delay
+
+
+def fit_mmd(bench, vectors, start, law, band, ref_delay, clk_delay):
     """Start-up latency, fb timing and fb edge of the transistor MMD from the fine run."""
     half = bench.vdd / 2
     fb = crossings(vectors, "fb", half, "rise")
     fb_fall = crossings(vectors, "fb", half, "fall")
-    dco = crossings(vectors, "xtop.clk_fb", half, "rise")
+    dco = crossings(vectors, "clk_fb", half, "rise")
     fb = fb[fb > start]
     if fb.size < 3:
         raise MeasureError("fewer than three fb edges in the fine run")
@@ -384,14 +452,8 @@ def fit_mmd(bench, vectors, start, edges, law, band):
     rise = fit.edge_time(vectors["time"], vectors["fb"], 0.2 * bench.vdd, 0.8 * bench.vdd)
     fb_ramp = fit.ramp_for(float(np.median(rise)))
 
-    # reference at the detector against the source, and ref_clk against it
-    reference = detector_reference(vectors, bench.vdd, edges[:2])
-    ref_delay = float(reference[0] - edges[0])
-    ref_clk = crossings(vectors, "ref_clk", half, "rise")
-    ref_clk_delay = float(ref_clk[ref_clk > edges[0]][0] - reference[0])
-
     # The logic raises ring_run one bridge delay after ref_clk, where the bench raised it at start.
-    latency = ref_clk_delay + LOGIC_DELAY + float(fb[0] - start)
+    latency = clk_delay + LOGIC_DELAY + float(fb[0] - start)
     say(f"# fit_fine_{bench.corner}: MMD counts {counts}, first fb {(fb[0] - start) * 1e12:.1f} ps after "
         f"the start, fb {fb_delay * 1e12:.1f} ps after a DCO edge, high {np.mean(high) * 1e12:.0f} ps "
         f"({fb_high} DCO cycles), fb 20-80% {np.median(rise) * 1e12:.1f} ps")
@@ -460,7 +522,7 @@ def settling_run(bench, law, band, fine_lock, mmd):
 
     values = common_values(bench, name, stop, edges)
     values.update({"VVP": vvp, "FB_EDGE": f"{mmd.fb_ramp:.4g}", "FB_RES": FB_RESISTANCE})
-    vectors, log = run_deck(folder, name, "settle.sp", values)
+    vectors, log, _ = run_deck(folder, name, "settle.sp", values)
     records = spice.read_records(folder / "records.txt", RECORD_FIELDS)["c"]
     fb_events = spice.read_records(folder / "fb_edges.txt", FB_FIELDS)["f"]
 
@@ -498,100 +560,230 @@ def settling_run(bench, law, band, fine_lock, mmd):
         raise DesignFailure(f"{name}: lock held {held} cycles at the end, {HOLD} needed")
 
     tail = running[-64:]
-    fine = int(round(np.mean([record["fine"] for record in tail])))
+    fine = float(np.mean([record["fine"] for record in tail]))
     band_end = tail[-1]["band"]
 
     reference = detector_reference(vectors, bench.vdd, edges[first_edge:len(records) - 1], "pd_clk")
     errors = measure.phase_errors(fb, reference, REF_PERIOD / 4)
     start_phase = float(errors[0])
     limit = measure.peak_to_peak(errors[-64:])
+    phase = float(np.mean(errors[-64:]))
     say(f"# {name}: start phase error {start_phase * 1e12:+.1f} ps, lock after "
-        f"{locked_from - start_edge} cycles, held {held}, settled band {band_end} fine {fine}, "
-        f"phase error over the last 64 cycles {limit * 1e12:.2f} ps peak to peak")
-    return Settled(band_end, fine, locked_from - start_edge, start_phase, limit)
+        f"{locked_from - start_edge} cycles, held {held}, settled band {band_end} fine {fine:.2f}, "
+        f"phase error over the last 64 cycles {limit * 1e12:.2f} ps peak to peak about {phase * 1e12:+.2f} ps")
+    return Settled(band_end, fine, locked_from - start_edge, start_phase, limit, phase)
 
 
 # transistor run
 
-def transistor_edges(start_edge, latency, cycles, step_cycle, step):
-    """Reference for the transistor run: on the fb edges, late by step from step_cycle on."""
-    return placed_edges(start_edge, latency, cycles, step_cycle, step)
+TRACK_GEAR = 2
+FRAC_BITS = 12
+
+# nodes of the DCO deck that the top holds at the start, named as inside nookclock
+TOP_NODES = ("vbp", "vbn", "clk_out", "clk_fb", "div_q", "div_qb")
+TOP_BLOCKS = ("xiref.", "xdco.", "xdiv2.", "xclkbuf.")
 
 
-def transistor_deck(bench, name, folder, vvp, edges, stop):
-    values = common_values(bench, name, stop, edges)
-    values.update({"VVP": vvp, "LINES": logic_bridges(bench.vdd),
-                   "LOGIC_OUT": " ".join(f"d_{line}" for line in LINES)})
-    vectors, log = run_deck(folder, name, "tran.sp", values)
-    spice.check_reached(vectors, stop, name)
-    return vectors, log
+@dataclass
+class TranResult:
+    limit_cycle: float
+    decisions: list
+    kicks: list
+    prop_gain: float
+    cpu_per_ns: float
+    problems: list
 
 
-def transistor_run(bench, settled, latency_guess):
-    name = f"tran_{bench.corner}"
+def held_word(codes):
+    """The code lines as one number, LINES[0] the most significant bit."""
+    levels = codes.levels()
+    word = 0
+    for name in LINES:
+        word = word << 1 | levels[name]
+    return word
+
+
+def snapshot_state(vectors):
+    """Last point of the DCO deck for the nodes that the top shares with it, with the top's names."""
+    state = {}
+    for node, value in vectors.items():
+        if "#" in node or node == "time" or node.startswith("i("):
+            continue
+        if node in TOP_NODES or node.startswith(TOP_BLOCKS):
+            state[f"xtop.{node}"] = float(value[-1])
+        elif node == "tile_clk":
+            state[node] = float(value[-1])
+    if not any(node.startswith("xtop.xdco.xring.") for node in state):
+        raise SimulationError("the DCO deck wrote no ring nodes")
+    return state
+
+
+def snapshot_run(bench, band, fine):
+    """The DCO with its loads at the hand-over codes: the period it runs at, and its node
+    voltages at the end, which start the ring of the transistor run."""
+    name = f"snap_{bench.corner}"
     folder = bench.run_folder(name)
-    registers = register_parameters(settled.band, settled.fine, 2)
-    start_edge = start_cycle(folder, registers)
-    vvp = spice.compile_verilog(
-        [BENCH / "nc_loop_tran.sv", BENCH / "nc_loop_logic.sv", BENCH / "nc_loop_log.sv", BENCH / "nc_loop_regs.sv"] + rtl_sources(),
-        folder / "tran.vvp", "nc_loop_tran", registers, folder)
+    schedule = [(0.0, Codes(band, fine, ring_run=0, realign=1)), (SNAP_START, Codes(band, fine))]
+    stop = SNAP_START + SNAP_RUN
+    values = common_values(bench, name, stop, [REF_T0])
+    values.update({"LINES": line_sources(schedule, bench.vdd), "SAVE": "", "WRITE": f"write {name}.raw"})
+    vectors, _, _ = run_deck(folder, name, "band.sp", values, bias="xiref")
+    spice.check_reached(vectors, stop, name)
+    dco = crossings(vectors, "clk_fb", bench.vdd / 2, "rise")
+    period = measure.mean_period(dco[dco > stop - SNAP_WINDOW])
+    before = measure.mean_period(dco[(dco > stop - 2 * SNAP_WINDOW) & (dco <= stop - SNAP_WINDOW)])
+    say(f"# {name}: band {band} fine {fine} prop 8, period {period * 1e12:.4f} ps over the last "
+        f"{SNAP_WINDOW * 1e9:.1f} ns, {(period - before) / period * 1e6:+.0f} ppm against the window before")
+    return period, snapshot_state(vectors)
+
+
+def step_shift(m):
+    """Reference displacement of measured cycle m: late from STEP_LATE, early from STEP_EARLY."""
+    if m >= STEP_EARLY:
+        return -STEP
+    if m >= STEP_LATE:
+        return STEP
+    return 0.0
+
+
+def transistor_deck(bench, name, folder, vvp, edges, stop, held, state, start=None):
+    values = common_values(bench, name, stop, edges)
+    values.update({"VVP": vvp, "LINES": logic_bridges(bench.vdd, held),
+                   "LOGIC_OUT": " ".join(f"d_{line}" for line in LINES)})
+    vectors, log, cpu = run_deck(folder, name, "tran.sp", values, forced=state, bias="xtop.xiref", start=start)
+    spice.check_reached(vectors, stop, name)
+    return vectors, cpu
+
+
+def reference_records(folder, edges):
+    """Logic records of the bench's reference edges, leaving out the fast start."""
+    records = spice.read_records(folder / "records.txt", RECORD_FIELDS)["c"]
+    found = []
+    for edge in edges:
+        near = [record for record in records
+                if 0 <= record["time_fs"] * 1e-15 - edge < REF_PERIOD / 4]
+        if len(near) != 1:
+            raise MeasureError(f"{len(near)} logic records for the reference edge at {edge:.6g} s")
+        found.append(near[0])
+    return found
+
+
+def prop_response(fb, records, law):
+    """Least-squares gain of the fb period on the prop units, from the waveform.
+
+    Each fb cycle runs on the codes that the logic recorded at its end. Returns the
+    gain in seconds of fb period per prop unit, and the one that the fit predicts.
+    """
+    spans = np.diff(fb)
+    units = np.array([measure.prop_kicks([record["prop"]])[0] for record in records], dtype=float)
+    fine = np.array([record["fine"] for record in records], dtype=float)
+    if spans.size != units.size or spans.size < 4:
+        raise MeasureError(f"{spans.size} fb cycles against {units.size} logic records")
+    if np.unique(units).size < 2:
+        raise DesignFailure("the prop code did not move, so the DCO's response cannot be seen")
+    design = np.column_stack([np.ones_like(units), units])
+    if np.unique(fine).size > 1:
+        design = np.column_stack([design, fine - fine.mean()])
+    solution, _, rank, _ = np.linalg.lstsq(design, spans, rcond=None)
+    if rank < design.shape[1]:
+        raise MeasureError("the prop and fine codes do not separate in the transistor run")
+    return float(solution[1]), RATIO_N * law.prop
+
+
+def transistor_run(bench, settled, law):
+    name = f"tran_{bench.corner}"
     half = bench.vdd / 2
 
-    # pre-run to the first fb edge for the start-up latency
+    # hand-over: the fine code and fraction that give the target period on transistors
+    fine_start = int(round(settled.fine))
+    period, state = snapshot_run(bench, settled.band, fine_start)
+    slope = law.fine + 2 * law.fine2 * (fine_start - law.fine_ref)
+    fine_real = fine_start + (TARGET_PERIOD - period) / slope
+    if not 0 <= fine_real < 511:
+        raise DesignFailure(f"{name}: the hand-over fine code {fine_real:.2f} lies outside the DAC")
+    preset = int(np.floor(fine_real))
+    fraction = int(round((fine_real - preset) * (1 << FRAC_BITS)))
+    if fraction == 1 << FRAC_BITS:
+        preset, fraction = preset + 1, 0
+    say(f"# {name}: settled fine {settled.fine:.2f} in the settling run; on transistors fine {fine_start} "
+        f"gives {period * 1e12:.4f} ps, so the integrator starts at {fine_real:.3f}")
+
+    folder = bench.run_folder(name)
+    held = Codes(settled.band, fine_start, 8, ratio=RATIO_N, iref_en=1, ring_run=1, realign=1)
+    parameters = register_parameters(settled.band, preset, TRACK_GEAR)
+    parameters.update({"PRESET_FRAC": fraction, "HELD": f"50'd{held_word(held)}"})
+    vvp = spice.compile_verilog(
+        [BENCH / "nc_loop_tran.sv", BENCH / "nc_loop_logic.sv", BENCH / "nc_loop_log.sv", BENCH / "nc_loop_regs.sv"] + rtl_sources(),
+        folder / "tran.vvp", "nc_loop_tran", parameters, folder)
+
+    # pre-run to the first fb edge after the MMD's release
     pre = f"pre_{bench.corner}"
-    edges = [REF_T0 + k * REF_PERIOD for k in range(start_edge + int(latency_guess / REF_PERIOD) + 3)]
-    stop = edges[start_edge] + latency_guess + REF_PERIOD / 2
-    vectors, _ = transistor_deck(bench, pre, folder, vvp, edges, stop)
+    stop = RELEASE_EDGE + 16 * TARGET_PERIOD + PRE_MARGIN
+    vectors, pre_cpu = transistor_deck(bench, pre, folder, vvp, [RELEASE_EDGE], stop, held, state)
     fb = crossings(vectors, "fb", half, "rise")
-    fb = fb[fb > edges[start_edge]]
+    fb = fb[fb > RELEASE_EDGE]
     if fb.size == 0:
-        raise DesignFailure(f"{pre}: no fb edge within {(stop - edges[start_edge]) * 1e9:.2f} ns of the start")
-    start_reference = detector_reference(vectors, bench.vdd, edges[start_edge:start_edge + 1])[0]
-    latency = float(fb[0] - start_reference)
-    say(f"# {pre}: start on reference edge {start_edge}, first fb {latency * 1e12:.1f} ps after it "
-        f"at the detector (fit estimate {latency_guess * 1e12:.1f} ps)")
+        raise DesignFailure(f"{pre}: no fb edge within {(stop - RELEASE_EDGE) * 1e9:.2f} ns of the release")
+    release = detector_reference(vectors, bench.vdd, [RELEASE_EDGE])[0]
+    first = float(fb[0]) - settled.phase - (release - RELEASE_EDGE)
+    say(f"# {pre}: first fb {(fb[0] - release) * 1e12:.1f} ps after the releasing reference edge at the detector, "
+        f"{pre_cpu:.0f} CPU s for {stop * 1e9:.2f} ns")
 
-    # 20 cycles in lock, with the reference placed on fb and a step late in the run
-    (folder / "records.txt").unlink()
-    edges, first_edge = transistor_edges(start_edge, latency, TRAN_CYCLES, STEP_CYCLE, STEP)
+    # measured cycles, the reference placed at the settled phase and stepped late, then early
+    edges = [RELEASE_EDGE] + [first + m * REF_PERIOD + step_shift(m) for m in range(TRAN_CYCLES)]
     stop = edges[-1] + REF_PERIOD / 4
-    vectors, _ = transistor_deck(bench, name, folder, vvp, edges, stop)
-    records = {record["cycle"]: record for record in
-               spice.read_records(folder / "records.txt", RECORD_FIELDS)["c"]}
+    (folder / "records.txt").unlink()
+    # The reference is low until the releasing edge in both runs, so they share an operating point.
+    vectors, cpu = transistor_deck(bench, name, folder, vvp, edges, stop, held, state, start=f"{pre}.ic")
+    cpu_per_ns = cpu / (stop * 1e9)
+    records = reference_records(folder, edges[1:])
 
     fb = crossings(vectors, "fb", half, "rise")
-    fb = fb[fb > edges[start_edge]]
-    reference = detector_reference(vectors, bench.vdd, edges[first_edge:])
+    fb = fb[fb > RELEASE_EDGE]
+    reference = detector_reference(vectors, bench.vdd, edges[1:])
     errors = measure.phase_errors(fb, reference, REF_PERIOD / 4)
     fb_lock = np.array([fb[np.argmin(np.abs(fb - edge))] for edge in reference])
     dco = crossings(vectors, "xtop.clk_fb", half, "rise")
     counts = measure.edges_between(dco, fb_lock)
 
-    kicks = []
-    for m in range(TRAN_CYCLES):
-        record = records.get(first_edge + m)
-        if record is None:
-            raise MeasureError(f"{name}: no logic record for reference edge {first_edge + m}")
-        kicks.append((record["early"], measure.prop_kicks([record["prop"]])[0], record["status"] >> 6 & 3))
-    say(f"# {name}: phase error fb minus reference (ps) by cycle: "
-        + " ".join(f"{value * 1e12:+.2f}" for value in errors))
-    say(f"# {name}: DCO cycles per fb cycle: {' '.join(str(c) for c in counts)}")
-    say(f"# {name}: early / prop kick / gear at each edge: "
-        + " ".join(f"{e}/{k:+d}/{g}" for e, k, g in kicks))
+    decisions = [record["early"] for record in records[1:]]
+    units = [measure.prop_kicks([record["prop"]])[0] for record in records]
+    gears = [record["status"] >> 6 & 3 for record in records]
+    prop_gain, prop_expected = prop_response(fb_lock, records[1:], law)
 
-    limit = measure.peak_to_peak(errors[SKIP_CYCLES:STEP_CYCLE])
-    decision = kicks[STEP_CYCLE + 1][0]
-    kick = kicks[STEP_CYCLE + 2][1]
+    say(f"# {name}: phase error fb minus reference at the detector (ps) by cycle: "
+        + " ".join(f"{value * 1e12:+.2f}" for value in errors))
+    say(f"# {name}: reference moved {STEP * 1e12:+.0f} ps from cycle {STEP_LATE} and "
+        f"{-STEP * 1e12:+.0f} ps from cycle {STEP_EARLY}")
+    say(f"# {name}: DCO cycles per fb cycle: {' '.join(str(c) for c in counts)}")
+    say(f"# {name}: decision (1 early) at each edge: {' '.join(str(d) for d in decisions)}")
+    say(f"# {name}: prop kick in units at each edge: {' '.join(f'{k:+d}' for k in units)}")
+    say(f"# {name}: fb period against prop from the waveform {prop_gain * 1e15:+.1f} fs a unit, "
+        f"the fit predicts {prop_expected * 1e15:+.1f}")
+
     problems = []
     if any(count != RATIO_N for count in counts):
         problems.append(f"MMD counted {sorted(set(int(c) for c in counts))} DCO cycles, not {RATIO_N}")
-    if any(gear != 2 for _, _, gear in kicks):
+    if any(gear != TRACK_GEAR for gear in gears):
         problems.append("the logic left the tracking gear")
-    if decision != 1:
-        problems.append(f"the decision after the {STEP * 1e12:.0f} ps reference step was late, not early")
-    if kick <= 0:
-        problems.append(f"the kick after the step was {kick:+d} units, not above 8")
-    return limit, decision, kick, problems
+    before = decisions[:STEP_LATE]
+    if sum(1 for a, b in zip(before, before[1:]) if a != b) < 2:
+        problems.append(f"the decisions before the step changed sign fewer than twice: {before}")
+    late_step = decisions[STEP_LATE:STEP_EARLY]
+    early_step = decisions[STEP_EARLY:]
+    if not all(late_step):
+        problems.append(f"decisions after the reference moved late were {late_step}, not all early")
+    if any(early_step):
+        problems.append(f"decisions after the reference moved early were {early_step}, not all late")
+    for m, decision in enumerate(decisions[:-1]):
+        kick = units[m + 2]
+        if (kick > 0) != bool(decision) or kick == 0:
+            problems.append(f"decision {decision} at cycle {m} drew a kick of {kick:+d} units")
+    if not 0.5 <= prop_gain / prop_expected <= 2.0:
+        problems.append(f"the DCO answered a prop unit with {prop_gain * 1e15:+.1f} fs of fb period, "
+                        f"against {prop_expected * 1e15:+.1f} from the fit")
+    limit = measure.peak_to_peak(errors[LIMIT_FROM:STEP_LATE])
+    return TranResult(limit, decisions, units, prop_gain, cpu_per_ns, problems)
 
 
 # bench
@@ -629,8 +821,9 @@ def main(argv=None):
     try:
         bench = bench_from_environment(arguments)
         say(f"# loop bench at corner {bench.corner}, vdd {bench.vdd} V, in {bench.folder}")
-        band, fine_lock, law, vectors, start, edges = choose_codes(bench)
-        mmd = fit_mmd(bench, vectors, start, edges, law, band)
+        band, fine_lock, law, vectors, start = choose_codes(bench)
+        ref_delay, clk_delay = fit_reference(bench)
+        mmd = fit_mmd(bench, vectors, start, law, band, ref_delay, clk_delay)
         say(f"# fits at {bench.corner}: band {band}, fine {fine_lock:.1f} for 6.0 GHz, fine LSB "
             f"{law.fine / TARGET_PERIOD * 1e6:.1f} ppm of the period, prop unit {law.prop / TARGET_PERIOD * 1e6:.2f} ppm, "
             f"band step {law.band / TARGET_PERIOD * 100:.3f}%, start-up latency {mmd.latency * 1e12:.1f} ps")
@@ -640,10 +833,10 @@ def main(argv=None):
         fits_cpu = spice.child_cpu_seconds() - bench.cpu_start
         settled = settling_run(bench, law, band, fine_lock, mmd)
         settle_cpu = spice.child_cpu_seconds() - bench.cpu_start - fits_cpu
-        limit, decision, kick, problems = transistor_run(bench, settled, mmd.latency)
+        result = transistor_run(bench, settled, law)
         tran_cpu = spice.child_cpu_seconds() - bench.cpu_start - fits_cpu - settle_cpu
         say(f"# CPU seconds: fits {fits_cpu:.0f}, settling run {settle_cpu:.0f}, "
-            f"transistor pre-run and run {tran_cpu:.0f}")
+            f"hand-over, pre-run and transistor run {tran_cpu:.0f}")
     except DesignFailure as failure:
         say(f"# loop bench: {failure}")
         say("locked = 0")
@@ -655,22 +848,24 @@ def main(argv=None):
         return 1
 
     corner = bench.corner
-    for problem in problems:
+    for problem in result.problems:
         say(f"# tran_{corner}: {problem}")
     say(f"# locked: settling run settle_{corner} (behavioural DCO and MMD fitted at {corner}, transistor "
         f"reference buffer and detector) locked after {settled.lock_cycles} cycles and held {HOLD}, and "
-        f"transistor run tran_{corner} (every block on transistors) "
-        + ("passed its checks" if not problems else "failed its checks"))
-    say(f"locked = {0 if problems else 1}")
+        f"transistor run tran_{corner} (every block on transistors, {TRAN_CYCLES} reference cycles) "
+        + ("passed its checks" if not result.problems else "failed its checks"))
+    say(f"locked = {0 if result.problems else 1}")
     say(f"# limit_cycle_pp_ps: transistor run tran_{corner}, detector phase error over reference cycles "
-        f"{SKIP_CYCLES} to {STEP_CYCLE - 1} after the start in lock, before the step")
-    say(f"limit_cycle_pp_ps = {limit * 1e12:.3f}")
+        f"{LIMIT_FROM} to {STEP_LATE - 1} after the start in lock, before the step")
+    say(f"limit_cycle_pp_ps = {result.limit_cycle * 1e12:.3f}")
     say(f"# settle_*: settling run settle_{corner}")
     say(f"settle_lock_cycles = {settled.lock_cycles}")
     say(f"settle_start_phase_ps = {settled.start_phase * 1e12:.2f}")
     say(f"settle_limit_cycle_pp_ps = {settled.limit_cycle * 1e12:.3f}")
-    say(f"# step_kick_units: transistor run tran_{corner}, prop kick two edges after the {STEP * 1e12:.0f} ps step")
-    say(f"step_kick_units = {kick}")
+    say(f"# prop_response_fs: transistor run tran_{corner}, fb period per prop unit from the waveform")
+    say(f"prop_response_fs = {result.prop_gain * 1e15:.2f}")
+    say(f"# top_cpu_s_per_ns: transistor run tran_{corner}, every block on transistors, ring running")
+    say(f"top_cpu_s_per_ns = {result.cpu_per_ns:.2f}")
     say(f"# cpu_s: CPU seconds of the bench's ngspice, Icarus and vvp children")
     say(f"cpu_s = {spice.child_cpu_seconds() - bench.cpu_start:.1f}")
     return 0

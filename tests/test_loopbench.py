@@ -40,11 +40,12 @@ def test_line_sources_step_only_the_lines_that_change():
 
 
 def test_logic_vector_order_matches_the_port_order():
-    text = loopbench.logic_bridges(0.7)
+    held = Codes(band=1, fine=0, units=0, ratio=16, iref_en=1, ring_run=0, realign=1)
+    text = loopbench.logic_bridges(0.7, held)
     lines = text.splitlines()
     digital = lines[0].split("]")[0].split("[")[1].split()
-    assert digital == [f"d_{name}" for name in loopbench.LINES if name not in ("iref_en", "realign")]
-    assert lines[1] == "Ainverted [d_iref_en d_realign] [a_iref_en a_realign] inverted_out"
+    assert digital == [f"d_{name}" for name in loopbench.LINES if name not in ("iref_en", "realign", "band0")]
+    assert lines[1] == "Ainverted [d_iref_en d_realign d_band0] [a_iref_en a_realign a_band0] inverted_out"
     assert "inverted_out dac_bridge(out_low=0.7 out_high=0 " in text
     assert loopbench.LINES[:4] == ["iref_en", "ring_run", "realign", "ratio3"]
     assert loopbench.LINES[-1] == "prop0" and len(loopbench.LINES) == 50
@@ -91,11 +92,76 @@ def test_reference_keeps_its_edges_apart_for_a_short_latency():
         assert (edges[0] + gap) % T == pytest.approx(edges[first] % T)
 
 
-def test_transistor_reference_steps_late_at_the_step_cycle():
-    edges, first = loopbench.transistor_edges(3, 4.1e-9, 6, 4, 5e-12)
-    assert first == 4 and len(edges) == 10
-    assert edges[4] - edges[3] == pytest.approx(4.1e-9)
-    assert np.diff(edges[4:]) == pytest.approx([T, T, T, T + 5e-12, T])
+def test_transistor_reference_steps_late_then_early():
+    shifts = [loopbench.step_shift(m) for m in range(loopbench.TRAN_CYCLES)]
+    late, early = loopbench.STEP_LATE, loopbench.STEP_EARLY
+    assert shifts[:late] == [0.0] * late
+    assert shifts[late:early] == [loopbench.STEP] * (early - late)
+    assert shifts[early:] == [-loopbench.STEP] * (loopbench.TRAN_CYCLES - early)
+    assert loopbench.STEP > 0 and loopbench.STEP_EARLY - loopbench.STEP_LATE >= 3
+
+
+def test_held_word_puts_the_first_line_first():
+    held = Codes(band=0, fine=0, units=0, ratio=16, iref_en=1, ring_run=0, realign=0)
+    assert loopbench.held_word(held) == 1 << 49
+    held = Codes(band=0, fine=0, units=1, ratio=16, iref_en=0, ring_run=0, realign=0)
+    assert loopbench.held_word(held) == 1
+
+
+def test_snapshot_state_takes_the_last_point_with_the_top_names():
+    vectors = {"time": np.array([0.0, 1.0]), "xdco.xring.n1": np.array([0.1, 0.2]), "vbp": np.array([0.3, 0.31]),
+               "tile_clk": np.array([0.0, 0.7]), "xmmd.x1.q1": np.array([0.0, 0.7]), "band7": np.array([0.7, 0.7]),
+               "xdco.xring.n1#dbody": np.array([0.0, 0.1])}
+    state = loopbench.snapshot_state(vectors)
+    assert state == {"xtop.xdco.xring.n1": 0.2, "xtop.vbp": 0.31, "tile_clk": 0.7}
+    with pytest.raises(SimulationError):
+        loopbench.snapshot_state({"time": np.array([0.0]), "vbp": np.array([0.3])})
+
+
+def test_bias_check_fails_on_a_stuck_reference():
+    loopbench.check_bias({"xiref.st": 0.02}, "xiref", "deck")
+    with pytest.raises(loopbench.DesignFailure):
+        loopbench.check_bias({"xiref.st": 0.4}, "xiref", "deck")
+    with pytest.raises(SimulationError):
+        loopbench.check_bias({"xiref.vbp": 0.3}, "xiref", "deck")
+
+
+def _records(units, fine):
+    return [{"prop": (1 << u) - 1, "fine": f} for u, f in zip(units, fine)]
+
+
+def test_prop_response_recovers_the_gain_and_its_sign():
+    law = loopbench.fit.DcoLaw(54, 256, 166e-12, 18e-15, 0.0, 2.5e-15, 1e-12)
+    units = [11, 11, 5, 5, 11, 5, 8, 11, 5, 5]
+    fine = [300, 301, 300, 301, 300, 300, 301, 301, 300, 301]
+    spans = [4e-9 + 60e-15 * (u - 8) + 430e-15 * (f - 300.5) for u, f in zip(units, fine)]
+    fb = np.concatenate([[0.0], np.cumsum(spans)])
+    gain, expected = loopbench.prop_response(fb, _records(units, fine), law)
+    assert gain == pytest.approx(60e-15, rel=1e-3)
+    assert expected == pytest.approx(24 * 2.5e-15)
+    swapped = [4e-9 - 60e-15 * (u - 8) + 430e-15 * (f - 300.5) for u, f in zip(units, fine)]
+    gain, _ = loopbench.prop_response(np.concatenate([[0.0], np.cumsum(swapped)]), _records(units, fine), law)
+    assert gain == pytest.approx(-60e-15, rel=1e-3)
+
+
+def test_prop_response_fails_without_kicks_or_with_a_short_record():
+    law = loopbench.fit.DcoLaw(54, 256, 166e-12, 18e-15, 0.0, 2.5e-15, 1e-12)
+    fb = np.arange(7) * 4e-9
+    with pytest.raises(loopbench.DesignFailure):
+        loopbench.prop_response(fb, _records([8] * 6, [300] * 6), law)
+    with pytest.raises(MeasureError):
+        loopbench.prop_response(fb, _records([8, 9] * 2, [300] * 4), law)
+
+
+def test_reference_records_pair_edges_and_skip_the_fast_start(tmp_path):
+    path = tmp_path / "records.txt"
+    lines = [f"c {k} {k * 2000} 54 300 255 0 0 0 128 7 8" for k in range(30)]
+    lines += ["c 30 520000 54 300 255 0 0 0 128 6 8", "c 31 3540000 54 301 511 1 0 0 128 6 8"]
+    path.write_text("\n".join(lines) + "\n")
+    found = loopbench.reference_records(tmp_path, [0.5e-9, 3.5e-9])
+    assert [record["cycle"] for record in found] == [30, 31]
+    with pytest.raises(MeasureError):
+        loopbench.reference_records(tmp_path, [0.5e-9, 7.5e-9])
 
 
 def test_detector_reference_pairs_each_source_edge():
@@ -224,7 +290,7 @@ def test_template_with_a_missing_value_fails():
 def test_every_deck_template_is_filled_by_the_bench():
     names = {"HEADER", "NETLIST", "ROOT", "OPTIONS", "INITIAL", "MAX_STEP", "STEP", "STOP", "RAW", "VDD",
              "HALF_VDD", "REF_PWL", "LOGIC_DELAY", "TOP"}
-    extra = {"fit.sp": {"LINES"}, "band.sp": {"LINES"}, "settle.sp": {"VVP", "FB_EDGE", "FB_RES"},
+    extra = {"band.sp": {"LINES", "SAVE", "WRITE"}, "ref.sp": set(), "settle.sp": {"VVP", "FB_EDGE", "FB_RES"},
              "tran.sp": {"VVP", "LINES", "LOGIC_OUT"}}
     for template, more in extra.items():
         text = (loopbench.BENCH / template).read_text()

@@ -1,20 +1,23 @@
 `timescale 1fs / 1fs
 
-// d_cosim top of the transistor run: the loop logic alone. Every code line
-// leaves for the transistor blocks, and ref_clk, early and fb come back.
-// The 50 lines leave on two ports because a d_cosim port wider than 32 bits
-// hangs ngspice. The deck's vector is the ports in order, each MSB first.
-// iref_en and realign leave inverted and their bridges invert them back,
-// because d_cosim outputs start at zero: the reference then runs and the MMD
-// is held at the operating point, which does not converge otherwise.
+// d_cosim top of the transistor run: the loop logic alone, started in lock.
+// The register writes and the warm-up run on a fast internal clock in the
+// first picoseconds, while the code lines hold the levels that the ring was
+// started with. The first reference edge then releases the MMD and loads the
+// preset codes, and from there every line follows the logic.
+// d_cosim outputs start at zero, so each line leaves XOR its held level and
+// the deck's bridge for a line held high inverts it back. The 50 lines leave
+// on two ports because a d_cosim port wider than 32 bits hangs ngspice.
 module nc_loop_tran #(
     parameter integer RATIO_N     = 24,
     parameter integer PRESET_BAND = 128,
     parameter integer PRESET_FINE = 256,
+    parameter integer PRESET_FRAC = 0,
     parameter integer PRESET_GEAR = 2,
     parameter integer GEAR_ACQ    = -1,
     parameter integer GEAR_MID    = -1,
-    parameter integer GEAR_TRACK  = -1
+    parameter integer GEAR_TRACK  = -1,
+    parameter [49:0]  HELD        = 50'd0
 ) (
     input  logic [2:0]  din,
     output logic [31:0] dout_high,
@@ -41,14 +44,49 @@ module nc_loop_tran #(
   logic        loss_of_lock;
   logic        done;
 
-  assign {dout_high, dout_low} = {~iref_en, ring_run, ~realign, ratio, band, fine_t, fine_b, prop};
+  // fast start
+  logic fast;
+  logic started;
+  logic live;
+  logic clock;
+
+  initial begin
+    fast    = 1'b0;
+    started = 1'b0;
+    live    = 1'b0;
+    while (!started) begin
+      #1000 fast = 1'b1;
+      #1000 fast = 1'b0;
+    end
+  end
+
+  // The warm-up ends on the edge that sets the preset band, and the logic
+  // loads the codes and releases the MMD on the next edge, a reference edge.
+  always @(negedge fast)
+    if (iref_en && band == 8'(PRESET_BAND))
+      started = 1'b1;
+
+  assign clock = started ? ref_clk : fast;
+
+  // The integrator's fraction is handed over with the fine code, a
+  // femtosecond after the load, because the preset register holds whole codes.
+  always @(posedge ring_run)
+    if (started && !live) begin
+      live = 1'b1;
+      #1 logic_run.ctrl.u_filter.integ[11:0] = 12'(PRESET_FRAC);
+    end
+
+  logic [49:0] lines;
+
+  assign lines = live ? {iref_en, ring_run, realign, ratio, band, fine_t, fine_b, prop} : HELD;
+  assign {dout_high, dout_low} = lines ^ HELD;
 
   nc_loop_logic #(
       .RATIO_N(RATIO_N), .PRESET_BAND(PRESET_BAND), .PRESET_FINE(PRESET_FINE),
       .PRESET_GEAR(PRESET_GEAR), .GEAR_ACQ(GEAR_ACQ), .GEAR_MID(GEAR_MID),
       .GEAR_TRACK(GEAR_TRACK)
   ) logic_run (
-      .ref_clk, .early, .fb, .band, .fine_t, .fine_b, .prop, .ratio, .realign, .ring_run,
+      .ref_clk(clock), .early, .fb, .band, .fine_t, .fine_b, .prop, .ratio, .realign, .ring_run,
       .iref_en, .lock, .loss_of_lock, .done
   );
 
