@@ -5,6 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 
 FINE_MAX = 511
+BAND_MAX = 255
 PROP_UNITS = 15
 
 
@@ -14,7 +15,9 @@ class LoopParameters:
 
     fine_step_ps and prop_step_ps are the phase that one fine LSB or one prop
     unit moves the divided clock in one reference cycle. fine_match is the
-    (real) fine code at which the DCO runs at exactly N times the reference.
+    (real) fine code at which the DCO runs at exactly N times the reference
+    with the band at band_ref, and each band code above band_ref is worth
+    band_step_lsb fine LSB more (a slower DCO).
     """
 
     ref_period_ps: float = 4000.0
@@ -25,6 +28,8 @@ class LoopParameters:
     detector_sigma_ps: float = 1.0
     fb_high_fraction: float = 0.5
     seed: int = 1
+    band_ref: int = 128
+    band_step_lsb: float = 0.0
 
 
 class PhaseRecurrence:
@@ -37,7 +42,7 @@ class PhaseRecurrence:
     Each cycle the bench first calls decide() (the detector at edge k), then
     advance() with the codes that the logic holds from edge k to edge k + 1:
 
-        step_k      = fine_step * (fine_k - fine_match)
+        step_k      = fine_step * (fine_k - fine_match + band_step_lsb * (band_k - band_ref))
                       + prop_step * (prop_k - prop_rest) + shift_step
         phase_k+1   = phase_k + step_k
         early_k     = fb high at reference edge k, seen through timing noise n_k
@@ -70,14 +75,18 @@ class PhaseRecurrence:
         period = self.params.ref_period_ps
         self.shift_step_ps = period / (1.0 + relative) - period
 
-    def step_ps(self, fine: float, prop: int) -> float:
+    def step_ps(self, fine: float, prop: int, band: int | None = None) -> float:
         """Phase step of one reference cycle for the given codes."""
         if not np.isfinite(fine) or not 0 <= fine <= FINE_MAX:
             raise ValueError(f"fine code {fine} outside 0..{FINE_MAX}")
         if int(prop) != prop or not 0 <= prop <= PROP_UNITS:
             raise ValueError(f"prop code {prop} outside 0..{PROP_UNITS}")
         p = self.params
-        return (p.fine_step_ps * (fine - p.fine_match)
+        if band is None:
+            band = p.band_ref
+        if int(band) != band or not 0 <= band <= BAND_MAX:
+            raise ValueError(f"band code {band} outside 0..{BAND_MAX}")
+        return (p.fine_step_ps * (fine - p.fine_match + p.band_step_lsb * (band - p.band_ref))
                 + p.prop_step_ps * (prop - p.prop_rest)
                 + self.shift_step_ps)
 
@@ -89,10 +98,21 @@ class PhaseRecurrence:
         lead = np.mod(-(self.phase_ps + noise), p.ref_period_ps)
         return int(0 < lead <= p.fb_high_fraction * p.ref_period_ps)
 
-    def advance(self, fine: float, prop: int) -> float:
+    def advance(self, fine: float, prop: int, band: int | None = None) -> float:
         """Move to the next edge with the codes held over this cycle."""
-        self.last_step_ps = self.step_ps(fine, prop)
+        self.last_step_ps = self.step_ps(fine, prop, band)
         self.phase_ps += self.last_step_ps
+        self.cycle += 1
+        return self.phase_ps
+
+    def restart(self, phase_ps: float) -> float:
+        """Move to the next edge across a stop of the ring and the MMD: the
+        first fb edge after the release comes phase_ps after its reference edge,
+        whatever the phase was before the stop."""
+        if not np.isfinite(phase_ps):
+            raise ValueError("restart phase must be finite")
+        self.last_step_ps = 0.0
+        self.phase_ps = float(phase_ps)
         self.cycle += 1
         return self.phase_ps
 

@@ -113,3 +113,25 @@ def test_bad_parameters_fail():
         PhaseRecurrence(quiet(fb_high_fraction=1.2))
     with pytest.raises(ValueError):
         PhaseRecurrence(quiet()).shift_frequency(float("nan"))
+
+
+def test_band_code_above_its_reference_is_slower():
+    rec = PhaseRecurrence(quiet(fine_match=256.0, band_step_lsb=64.0, band_ref=100))
+    assert rec.step_ps(256, 8, 101) == pytest.approx(64 * 0.48)
+    assert rec.step_ps(256, 8, 99) == pytest.approx(-64 * 0.48)
+    # a re-bank trades one band code for band_step_lsb fine codes
+    assert rec.step_ps(192, 8, 101) == pytest.approx(0.0)
+    assert rec.step_ps(256, 8) == 0.0
+    with pytest.raises(ValueError):
+        rec.step_ps(256, 8, 256)
+
+
+def test_restart_sets_the_phase_of_the_next_edge():
+    rec = PhaseRecurrence(quiet(fine_match=250.0), phase_ps=-3000.0)
+    rec.advance(240, 8)
+    assert rec.restart(40.0) == 40.0
+    assert rec.cycle == 2 and rec.phase_ps == 40.0
+    # no step is carried across the stop
+    assert rec.fb_edge_ps(4) == pytest.approx(4 * 4000.0 + 40.0)
+    with pytest.raises(ValueError):
+        rec.restart(float("nan"))
