@@ -1,13 +1,17 @@
 `timescale 1ns / 1ps
 
 // Loop logic of the PLL at the reference rate: registers, start-up sequencer,
-// PI filter with gears, and the lock detector with its cycle-slip counter.
-// The decision early is retimed on the falling reference edge, so it reaches
-// the filter as a half-cycle path and is used on the next rising edge.
-// The loss-of-lock thresholds are set per corner from the noisy loop model.
+// PI filter with its gear ladder, and the lock detector with its cycle-slip
+// counter and watchdog. The decision early is retimed on the falling reference
+// edge, so it reaches the filter as a half-cycle path and is used on the next
+// rising edge. The lock and loss-of-lock thresholds are set per corner from
+// the noisy loop model.
+
 module nc_ctrl #(
     parameter int SLEW_LIMIT = 16,
-    parameter int DSUM_LIMIT = 48
+    parameter int DSUM_LIMIT = 48,
+    parameter int LOCK_DSUM  = 24,
+    parameter int BAND_STEP  = 64
 ) (
     input  logic        ref_clk,
     input  logic        rst_n,
@@ -37,7 +41,6 @@ module nc_ctrl #(
   logic       ratio_step;
   logic [6:0] acq_kick;
   logic [3:0] acq_shift;
-  logic [6:0] mid_kick;
   logic [3:0] mid_shift;
   logic [2:0] track_kick;
   logic [3:0] track_shift;
@@ -48,16 +51,28 @@ module nc_ctrl #(
   logic       run;
   logic       load;
   logic [8:0] load_fine;
-  logic [1:0] load_gear;
-  logic       reenter;
+  logic [1:0] load_class;
   logic       step;
   logic       not_built_event;
-  logic       cal_fail_event;
 
   logic [8:0] fine;
-  logic [1:0] gear;
+  logic [2:0] gear;
+  logic [1:0] gear_class;
+  logic       tracking;
+  logic       rail_high;
+  logic       rail_low;
+  logic       railed;
+  logic       restart;
+  logic       slip_fast;
+  logic       slip_slow;
+
   logic       loss_event;
   logic       settling;
+  logic       reacquire;
+  logic       reacquire_up;
+  logic       reacquire_down;
+  logic       cal_fail_event;
+  logic [1:0] failures;
 
   nc_regs u_regs (
       .ref_clk        (ref_clk),
@@ -72,7 +87,6 @@ module nc_ctrl #(
       .ratio_step     (ratio_step),
       .acq_kick       (acq_kick),
       .acq_shift      (acq_shift),
-      .mid_kick       (mid_kick),
       .mid_shift      (mid_shift),
       .track_kick     (track_kick),
       .track_shift    (track_shift),
@@ -85,6 +99,8 @@ module nc_ctrl #(
       .cal_fail_event (cal_fail_event),
       .not_built_event(not_built_event),
       .gear           (gear),
+      .gear_class     (gear_class),
+      .failures       (failures),
       .band           (band),
       .fine           (fine),
       .loss_of_lock   (loss_of_lock)
@@ -99,7 +115,9 @@ module nc_ctrl #(
       .preset_fine    (preset_fine),
       .preset_gear    (preset_gear),
       .ratio_step     (ratio_step),
-      .loss_event     (loss_event),
+      .reacquire      (reacquire),
+      .restart        (restart),
+      .cal_fail_event (cal_fail_event),
       .iref_en        (iref_en),
       .ring_run       (ring_run),
       .realign        (realign),
@@ -107,50 +125,72 @@ module nc_ctrl #(
       .band           (band),
       .load           (load),
       .load_fine      (load_fine),
-      .load_gear      (load_gear),
-      .reenter        (reenter),
+      .load_class     (load_class),
       .step           (step),
-      .not_built_event(not_built_event),
-      .cal_fail_event (cal_fail_event)
+      .not_built_event(not_built_event)
   );
 
   nc_filter u_filter (
-      .ref_clk    (ref_clk),
-      .rst_n      (rst_n),
-      .run        (run),
-      .load       (load),
-      .load_fine  (load_fine),
-      .load_gear  (load_gear),
-      .reenter    (reenter),
-      .early      (early),
-      .acq_kick   (acq_kick),
-      .acq_shift  (acq_shift),
-      .mid_kick   (mid_kick),
-      .mid_shift  (mid_shift),
-      .track_kick (track_kick),
-      .track_shift(track_shift),
-      .fine_t     (fine_t),
-      .fine_b     (fine_b),
-      .prop       (prop),
-      .fine       (fine),
-      .gear       (gear)
+      .ref_clk       (ref_clk),
+      .rst_n         (rst_n),
+      .run           (run),
+      .load          (load),
+      .load_fine     (load_fine),
+      .load_class    (load_class),
+      .reacquire     (reacquire),
+      .reacquire_up  (reacquire_up),
+      .reacquire_down(reacquire_down),
+      .step_enter    (step),
+      .early         (early),
+      .slip_fast     (slip_fast),
+      .slip_slow     (slip_slow),
+      .acq_kick      (acq_kick),
+      .acq_shift     (acq_shift),
+      .mid_shift     (mid_shift),
+      .track_kick    (track_kick),
+      .track_shift   (track_shift),
+      .fine_t        (fine_t),
+      .fine_b        (fine_b),
+      .prop          (prop),
+      .fine          (fine),
+      .gear          (gear),
+      .gear_class    (gear_class),
+      .tracking      (tracking),
+      .rail_high     (rail_high),
+      .rail_low      (rail_low),
+      .railed        (railed),
+      .restart       (restart)
   );
 
   nc_lockdet #(
       .SLEW_LIMIT(SLEW_LIMIT),
-      .DSUM_LIMIT(DSUM_LIMIT)
+      .DSUM_LIMIT(DSUM_LIMIT),
+      .LOCK_DSUM (LOCK_DSUM),
+      .BAND_STEP (BAND_STEP)
   ) u_lockdet (
-      .ref_clk   (ref_clk),
-      .rst_n     (rst_n),
-      .run       (run),
-      .gear      (gear),
-      .fine      (fine),
-      .early     (early),
-      .fb        (fb),
-      .ratio_step(step),
-      .lock      (lock),
-      .loss_event(loss_event),
-      .settling  (settling)
+      .ref_clk       (ref_clk),
+      .rst_n         (rst_n),
+      .start         (load),
+      .run           (run),
+      .tracking      (tracking),
+      .fine          (fine),
+      .band          (band),
+      .early         (early),
+      .fb            (fb),
+      .ratio_step    (step),
+      .railed        (railed),
+      .rail_high     (rail_high),
+      .rail_low      (rail_low),
+      .lock          (lock),
+      .loss_event    (loss_event),
+      .settling      (settling),
+      .reacquire     (reacquire),
+      .reacquire_up  (reacquire_up),
+      .reacquire_down(reacquire_down),
+      .cal_fail_event(cal_fail_event),
+      .failures      (failures),
+      .slip_fast     (slip_fast),
+      .slip_slow     (slip_slow)
   );
 
 endmodule

@@ -1,12 +1,16 @@
 `timescale 1ns / 1ps
 
-// PI loop filter with a three-gear ladder. Each reference edge takes the
-// decision of the previous edge and moves a fractional integrator, which a
-// first-order sigma-delta turns into the 9-bit fine code, while acquisition
-// and the intermediate gear kick the fine code and tracking kicks prop about
-// 8 units. A gear steps down once the integrator holds within 1 LSB of its
-// mean over 16 cycles, and the integrator then takes over the error that the
-// old kick was holding, which is the kick times the window's mean decision.
+// PI loop filter with a ladder of gears. Every reference edge takes the
+// decision of the previous edge, moves a fractional integrator that a
+// first-order sigma-delta turns into the fine code, and adds a kick: fine LSB
+// and prop units above the tracking gear, prop units alone in tracking. Kicks
+// are counted in eighths of a fine LSB, and each step down divides the kick by
+// at most 4. Above tracking, every 16-cycle window ends with the integrator
+// corrected by the kick times the mean decision of its last 8 cycles, and a
+// window in which the phase held throughout and the integrator stayed within
+// a spread scaled to the gear's gain steps down one gear. A one-sided window
+// in acquisition moves the integrator by one and a half kicks and restarts
+// the ring, so that the phase it ran up does not bias the next window.
 module nc_filter #(
     parameter int FRAC = 12
 ) (
@@ -16,13 +20,17 @@ module nc_filter #(
     input  logic        run,
     input  logic        load,
     input  logic [8:0]  load_fine,
-    input  logic [1:0]  load_gear,
-    input  logic        reenter,
+    input  logic [1:0]  load_class,
+    input  logic        reacquire,
+    input  logic        reacquire_up,
+    input  logic        reacquire_down,
+    input  logic        step_enter,
     input  logic        early,
+    input  logic        slip_fast,
+    input  logic        slip_slow,
 
     input  logic [6:0]  acq_kick,
     input  logic [3:0]  acq_shift,
-    input  logic [6:0]  mid_kick,
     input  logic [3:0]  mid_shift,
     input  logic [2:0]  track_kick,
     input  logic [3:0]  track_shift,
@@ -31,12 +39,18 @@ module nc_filter #(
     output logic [4:0]  fine_b,
     output logic [14:0] prop,
     output logic [8:0]  fine,
-    output logic [1:0]  gear
+    output logic [2:0]  gear,
+    output logic [1:0]  gear_class,
+    output logic        tracking,
+    output logic        rail_high,
+    output logic        rail_low,
+    output logic        railed,
+    output logic        restart
 );
 
-  localparam logic [1:0] GEAR_ACQ   = 2'd0;
-  localparam logic [1:0] GEAR_MID   = 2'd1;
-  localparam logic [1:0] GEAR_TRACK = 2'd2;
+  localparam logic [1:0] CLASS_ACQ   = 2'd0;
+  localparam logic [1:0] CLASS_MID   = 2'd1;
+  localparam logic [1:0] CLASS_TRACK = 2'd2;
 
   localparam int IW = 9 + FRAC;
   localparam int SW = IW + 4;
@@ -44,105 +58,185 @@ module nc_filter #(
 
   logic [IW-1:0]   integ;
   logic [FRAC-1:0] sd_acc;
+  logic [9:0]      kick;
 
-  // settling window
-  logic [3:0]         win_count;
-  logic [12:0]        win_sum;
-  logic [8:0]         win_min;
-  logic [8:0]         win_max;
-  logic signed [5:0]  win_dsum;
+  assign fine       = integ[IW-1:FRAC];
+  assign gear_class = tracking ? CLASS_TRACK : (gear == 3'd0) ? CLASS_ACQ : CLASS_MID;
+  assign rail_high  = (integ == IW'(INTEG_MAX));
+  assign rail_low   = (integ == '0);
 
-  assign fine = integ[IW-1:FRAC];
+  // ladder
+  logic [9:0] acq_units;
+  logic [9:0] track_units;
+  logic [9:0] first_mid;
 
-  // gear settings
-  logic [6:0] kick;
+  assign acq_units   = {acq_kick, 3'd0};
+  assign track_units = {7'd0, track_kick};
+
+  function automatic logic [9:0] next_kick(input logic [9:0] units, input logic [9:0] track);
+    next_kick = (units > {track[7:0], 2'd0}) ? 10'((units + 10'd3) >> 2) : track;
+  endfunction
+
+  // number of steps from acquisition to tracking, for the gear index of a preset start
+  function automatic logic [2:0] ladder_depth(input logic [9:0] units, input logic [9:0] track);
+    logic [9:0] k;
+    ladder_depth = 3'd1;
+    k = units;
+    for (int i = 0; i < 6; i++) begin
+      if (k > {track[7:0], 2'd0}) begin
+        k = next_kick(k, track);
+        ladder_depth = ladder_depth + 3'd1;
+      end
+    end
+  endfunction
+
+  assign first_mid = next_kick(acq_units, track_units);
+
+  // integral gain of the gear, two more shifts a step below acquisition
+  logic acquiring;
+
+  assign acquiring = !tracking && (gear == 3'd0);
+
+  logic [4:0] mid_level;
   logic [3:0] shift;
 
-  always_comb begin
-    case (gear)
-      GEAR_ACQ: begin
-        kick  = acq_kick;
-        shift = acq_shift;
-      end
-      GEAR_MID: begin
-        kick  = mid_kick;
-        shift = mid_shift;
-      end
-      default: begin
-        kick  = 7'd0;
-        shift = track_shift;
-      end
-    endcase
-  end
+  assign mid_level = {1'b0, mid_shift} + {1'b0, gear - 3'd1, 1'b0};
 
-  // window with this cycle's sample
-  logic [12:0]       next_sum;
-  logic [8:0]        next_min;
-  logic [8:0]        next_max;
-  logic signed [5:0] next_dsum;
+  assign shift = tracking ? track_shift
+               : acquiring ? acq_shift
+               : (mid_level > {1'b0, track_shift}) ? track_shift
+               : mid_level[3:0];
+
+  // settling window
+  logic [3:0]        win_count;
+  logic [1:0]        win_changes;
+  logic              win_last;
+  logic signed [4:0] first_sum;
+  logic signed [4:0] last_sum;
+  logic [IW-1:0]     win_min;
+  logic [IW-1:0]     win_max;
+  logic              win_fast;
+  logic              win_slow;
+
+  logic signed [4:0] decision;
+  logic signed [4:0] last_next;
   logic              window_end;
+  logic              one_sided;
+  logic              slipped;
+  logic              held;
+  logic              spread_ok;
   logic              settled;
   logic              step_down;
 
-  assign next_sum   = win_sum + 13'(fine);
-  assign next_min   = (fine < win_min) ? fine : win_min;
-  assign next_max   = (fine > win_max) ? fine : win_max;
-  assign next_dsum  = early ? win_dsum + 6'sd1 : win_dsum - 6'sd1;
-  assign window_end = (win_count == 4'd15);
+  assign decision   = early ? 5'sd1 : -5'sd1;
+  assign last_next  = (win_count[3]) ? last_sum + decision : last_sum;
+  assign window_end = !tracking && (win_count == 4'd15);
+  assign one_sided  = (last_next == 5'sd8) || (last_next == -5'sd8);
 
-  // Every sample lies within 1 LSB of the mean when the extremes do, so the
-  // test needs only the sum and the extremes. A window of one-sided decisions
-  // means the kick was not holding the error, so it never counts as settled.
-  assign settled = ({next_max, 4'd0} - next_sum <= 13'd16)
-                && (next_sum - {next_min, 4'd0} <= 13'd16)
-                && (next_dsum != 6'sd16) && (next_dsum != -6'sd16);
-  assign step_down = window_end && settled && (gear != GEAR_TRACK);
+  // A kick that holds an error near its own size overshoots and then pulls
+  // the phase back for up to 14 cycles, but its decisions still change sign
+  // twice in a window. A window whose last 8 decisions agree and whose sign
+  // changed once at most has a frequency error the kick cannot hold.
+  logic [1:0] changes_next;
+  logic       sided;
+
+  assign changes_next = (win_count != 4'd0 && early != win_last && win_changes != 2'd3)
+                      ? win_changes + 2'd1 : win_changes;
+  assign sided        = one_sided && (changes_next < 2'd2);
+  assign slipped    = win_fast || win_slow || slip_fast || slip_slow;
+  assign held       = (first_sum != 5'sd8) && (first_sum != -5'sd8);
+
+  // The integrator's own swing in a +++--- pattern grows with the gain, so
+  // the allowed spread is 2 LSB plus 8 steps of the gain.
+  logic [IW:0] spread;
+  logic [IW:0] spread_limit;
+
+  assign spread       = {1'b0, win_max} - {1'b0, win_min};
+  assign spread_limit = (IW + 1)'(2 << FRAC) + (IW + 1)'((8 << FRAC) >> shift);
+  assign spread_ok    = (spread <= spread_limit);
+  assign settled      = !slipped && !one_sided && held && spread_ok;
+  assign step_down    = window_end && settled;
+
+  // kick * mean of the last 8 decisions, in integrator units
+  logic signed [SW-1:0] kick_step;
+  logic signed [SW-1:0] correction;
+
+  assign kick_step = SW'($signed({1'b0, kick})) <<< (FRAC - 3);
+
+  logic signed [SW-1:0] sided_step;
+
+  assign sided_step = acquiring ? kick_step + (kick_step >>> 1) : kick_step;
+
+  always_comb begin
+    correction = '0;
+    if (window_end) begin
+      if (slipped)
+        correction = (win_fast || slip_fast) ? kick_step : -kick_step;
+      else if (sided)
+        correction = (last_next > 0) ? sided_step : -sided_step;
+      else if (one_sided)
+        correction = (last_next > 0) ? kick_step : -kick_step;
+      else if (held && !acquiring)
+        correction = (SW'($signed({1'b0, kick})) * SW'(first_sum + last_next)) <<< (FRAC - 7);
+      else
+        correction = (SW'($signed({1'b0, kick})) * SW'(last_next)) <<< (FRAC - 6);
+    end
+  end
 
   // integrator update
   logic signed [SW-1:0] gain;
-  logic signed [SW-1:0] correction;
   logic signed [SW-1:0] integ_sum;
   logic [IW-1:0]        integ_next;
 
-  assign gain = SW'((1 << FRAC) >> shift);
-
-  // kick * dsum / 16 LSB, in integrator units
-  always_comb begin
-    correction = '0;
-    if (step_down)
-      correction = (SW'($signed({1'b0, kick})) * SW'(next_dsum)) <<< (FRAC - 4);
-  end
-
+  assign gain      = SW'((1 << FRAC) >> shift);
   assign integ_sum = SW'($signed({1'b0, integ})) + (early ? gain : -gain) + correction;
 
   assign integ_next = (integ_sum < 0) ? '0
                     : (integ_sum > INTEG_MAX) ? INTEG_MAX[IW-1:0]
                     : integ_sum[IW-1:0];
 
-  // sigma-delta and fine kick
+  // a correction that would take the integrator past a rail it has reached
+  logic pushes_out;
+
+  assign pushes_out = window_end && (slipped || one_sided)
+                   && (((integ_sum > INTEG_MAX) && (correction > 0)) || ((integ_sum < 0) && (correction < 0)));
+
+  // reacquisition moves the integrator one acquisition kick the way the frequency error points
+  logic signed [SW-1:0] acq_step;
+  logic signed [SW-1:0] preset_sum;
+  logic [IW-1:0]        integ_preset;
+
+  assign acq_step   = SW'($signed({1'b0, acq_kick})) <<< FRAC;
+  assign preset_sum = SW'($signed({1'b0, integ}))
+                    + (reacquire_up ? acq_step : '0) - (reacquire_down ? acq_step : '0);
+
+  assign integ_preset = (preset_sum < 0) ? '0
+                      : (preset_sum > INTEG_MAX) ? INTEG_MAX[IW-1:0]
+                      : preset_sum[IW-1:0];
+
+  // sigma-delta and kicks
   logic [FRAC:0]      sd_sum;
+  logic [6:0]         fine_units;
+  logic [2:0]         prop_kick;
   logic signed [11:0] fine_kick;
   logic signed [11:0] fine_sum;
   logic [8:0]         fine_code;
+  logic [3:0]         prop_units;
 
-  assign sd_sum    = {1'b0, sd_acc} + {1'b0, integ_next[FRAC-1:0]};
+  assign sd_sum     = {1'b0, sd_acc} + {1'b0, integ_next[FRAC-1:0]};
+  assign fine_units = tracking ? 7'd0 : kick[9:3];
+  assign prop_kick  = tracking ? track_kick : kick[2:0];
 
-  assign fine_kick = (gear == GEAR_TRACK) ? 12'sd0
-                   : early ? 12'($signed({1'b0, kick})) : -12'($signed({1'b0, kick}));
-  assign fine_sum  = 12'($signed({1'b0, integ_next[IW-1:FRAC]}))
-                   + 12'($signed({1'b0, sd_sum[FRAC]})) + fine_kick;
+  assign fine_kick  = early ? 12'($signed({1'b0, fine_units})) : -12'($signed({1'b0, fine_units}));
+  assign fine_sum   = 12'($signed({1'b0, integ_next[IW-1:FRAC]}))
+                    + 12'($signed({1'b0, sd_sum[FRAC]})) + fine_kick;
 
-  assign fine_code = (fine_sum < 0) ? 9'd0
-                   : (fine_sum > 12'sd511) ? 9'd511
-                   : fine_sum[8:0];
+  assign fine_code  = (fine_sum < 0) ? 9'd0
+                    : (fine_sum > 12'sd511) ? 9'd511
+                    : fine_sum[8:0];
 
-  // prop units about the rest of 8
-  logic [3:0] prop_units;
+  assign prop_units = early ? 4'd8 + {1'b0, prop_kick} : 4'd8 - {1'b0, prop_kick};
 
-  assign prop_units = (gear != GEAR_TRACK) ? 4'd8
-                    : early ? 4'd8 + {1'b0, track_kick} : 4'd8 - {1'b0, track_kick};
-
-  // thermometer decode of the next codes
   function automatic logic [14:0] thermometer(input logic [3:0] units);
     for (int i = 0; i < 15; i++)
       thermometer[i] = (units > 4'(i));
@@ -152,62 +246,114 @@ module nc_filter #(
     if (!rst_n) begin
       integ     <= IW'(256) << FRAC;
       sd_acc    <= '0;
-      gear      <= GEAR_ACQ;
-      win_count <= '0;
-      win_sum   <= '0;
-      win_min   <= 9'd511;
-      win_max   <= 9'd0;
-      win_dsum  <= '0;
+      gear      <= '0;
+      tracking  <= 1'b0;
+      kick      <= 10'd256;
+      railed    <= 1'b0;
+      restart   <= 1'b0;
       fine_t    <= thermometer(4'd8);
       fine_b    <= 5'd0;
       prop      <= thermometer(4'd8);
-    end else if (load) begin
-      integ     <= IW'(load_fine) << FRAC;
-      sd_acc    <= '0;
-      gear      <= (load_gear > GEAR_TRACK) ? GEAR_TRACK : load_gear;
-      win_count <= '0;
-      win_sum   <= '0;
-      win_min   <= 9'd511;
-      win_max   <= 9'd0;
-      win_dsum  <= '0;
-      fine_t    <= thermometer(load_fine[8:5]);
-      fine_b    <= load_fine[4:0];
-      prop      <= thermometer(4'd8);
-    end else if (reenter) begin
-      gear      <= GEAR_MID;
-      win_count <= '0;
-      win_sum   <= '0;
-      win_min   <= 9'd511;
-      win_max   <= 9'd0;
-      win_dsum  <= '0;
-      prop      <= thermometer(4'd8);
-    end else if (run) begin
-      integ  <= integ_next;
-      sd_acc <= sd_sum[FRAC-1:0];
-      fine_t <= thermometer(fine_code[8:5]);
-      fine_b <= fine_code[4:0];
-      prop   <= thermometer(prop_units);
-
-      if (window_end) begin
-        win_count <= '0;
-        win_sum   <= '0;
-        win_min   <= 9'd511;
-        win_max   <= 9'd0;
-        win_dsum  <= '0;
-      end else begin
-        win_count <= win_count + 4'd1;
-        win_sum   <= next_sum;
-        win_min   <= next_min;
-        win_max   <= next_max;
-        win_dsum  <= next_dsum;
-      end
-
-      if (step_down)
-        gear <= gear + 2'd1;
     end else begin
-      fine_t <= thermometer(fine[8:5]);
-      fine_b <= fine[4:0];
-      prop   <= thermometer(4'd8);
+      railed  <= 1'b0;
+      restart <= 1'b0;
+
+      if (load) begin
+        integ  <= IW'(load_fine) << FRAC;
+        sd_acc <= '0;
+        case (load_class)
+          CLASS_ACQ: begin
+            gear     <= '0;
+            tracking <= 1'b0;
+            kick     <= acq_units;
+          end
+          CLASS_MID: begin
+            gear     <= 3'd1;
+            tracking <= (first_mid == track_units);
+            kick     <= first_mid;
+          end
+          default: begin
+            gear     <= ladder_depth(acq_units, track_units);
+            tracking <= 1'b1;
+            kick     <= track_units;
+          end
+        endcase
+        fine_t <= thermometer(load_fine[8:5]);
+        fine_b <= load_fine[4:0];
+        prop   <= thermometer(4'd8);
+      end else if (reacquire) begin
+        integ    <= integ_preset;
+        gear     <= '0;
+        tracking <= 1'b0;
+        kick     <= acq_units;
+        fine_t   <= thermometer(integ_preset[IW-1:IW-4]);
+        fine_b   <= integ_preset[IW-5:FRAC];
+        prop     <= thermometer(4'd8);
+      end else if (step_enter && gear != 3'd0) begin
+        gear     <= 3'd1;
+        tracking <= (first_mid == track_units);
+        kick     <= first_mid;
+      end else if (run) begin
+        integ  <= integ_next;
+        sd_acc <= sd_sum[FRAC-1:0];
+        fine_t <= thermometer(fine_code[8:5]);
+        fine_b <= fine_code[4:0];
+        prop   <= thermometer(prop_units);
+        railed  <= pushes_out;
+        restart <= window_end && acquiring && sided && !slipped && !pushes_out;
+
+        if (step_down) begin
+          gear     <= gear + 3'd1;
+          kick     <= next_kick(kick, track_units);
+          tracking <= (kick <= {track_units[7:0], 2'd0});
+        end
+      end else begin
+        fine_t <= thermometer(fine[8:5]);
+        fine_b <= fine[4:0];
+        prop   <= thermometer(4'd8);
+      end
+    end
+  end
+
+  // window bookkeeping, restarted by every change of gear and by a stop
+  logic restart_window;
+
+  assign restart_window = load || reacquire || (step_enter && gear != 3'd0) || !run || tracking
+                       || window_end;
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      win_count   <= '0;
+      win_changes <= '0;
+      win_last    <= 1'b0;
+      first_sum <= '0;
+      last_sum  <= '0;
+      win_min   <= '1;
+      win_max   <= '0;
+      win_fast  <= 1'b0;
+      win_slow  <= 1'b0;
+    end else if (restart_window) begin
+      win_count   <= '0;
+      win_changes <= '0;
+      win_last    <= 1'b0;
+      first_sum <= '0;
+      last_sum  <= '0;
+      win_min   <= '1;
+      win_max   <= '0;
+      win_fast  <= 1'b0;
+      win_slow  <= 1'b0;
+    end else begin
+      win_count   <= win_count + 4'd1;
+      win_changes <= changes_next;
+      win_last    <= early;
+      if (win_count[3])
+        last_sum <= last_next;
+      else
+        first_sum <= first_sum + decision;
+      win_min  <= (integ < win_min) ? integ : win_min;
+      win_max  <= (integ > win_max) ? integ : win_max;
+      win_fast <= win_fast || slip_fast;
+      win_slow <= win_slow || slip_slow;
     end
   end
 

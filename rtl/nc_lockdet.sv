@@ -1,76 +1,103 @@
 `timescale 1ns / 1ps
 
-// Lock and loss-of-lock detector. Lock is asserted when, in the tracking gear,
-// the integrator holds within LOCK_SPREAD LSB of its mean for LOCK_WINDOW
-// cycles with no cycle slip. Once locked, loss of lock fires on an integrator
-// slew or a decision sum beyond its limit within LOSS_WINDOW cycles, or on any
-// slip, except during a ratio step until it settles or SETTLE_LIMIT cycles pass.
+// Lock and loss-of-lock detector with the watchdog of each attempt. Lock is
+// qualified in tracking on a 64-cycle window with the integrator near its
+// mean, the decision sum inside its bound and no slip. Once armed, loss of
+// lock fires on a slew of the frequency word or a decision sum in a 256-cycle
+// window, or on a net slip of two cycles since lock, and reacquisition takes
+// the sign of the error from whichever test fired. Losses, watchdog expiries
+// and railed acquisitions are failures, and the second in a row is cal_fail.
 module nc_lockdet #(
-    parameter int LOCK_WINDOW  = 64,
-    parameter int LOCK_SPREAD  = 2,
-    parameter int LOSS_WINDOW  = 256,
-    parameter int SLEW_LIMIT   = 16,
-    parameter int DSUM_LIMIT   = 48,
-    parameter int SETTLE_LIMIT = 200,
-    parameter int SLIP_WINDOW  = 64
+    parameter int LOCK_WINDOW    = 64,
+    parameter int LOCK_SPREAD    = 2,
+    parameter int LOCK_DSUM      = 24,
+    parameter int LOSS_WINDOW    = 256,
+    parameter int SLEW_LIMIT     = 16,
+    parameter int DSUM_LIMIT     = 48,
+    parameter int SETTLE_LIMIT   = 200,
+    parameter int WATCHDOG_LIMIT = 1000,
+    parameter int BAND_STEP      = 64
 ) (
     input  logic       ref_clk,
     input  logic       rst_n,
 
+    input  logic       start,
     input  logic       run,
-    input  logic [1:0] gear,
+    input  logic       tracking,
     input  logic [8:0] fine,
+    input  logic [7:0] band,
     input  logic       early,
     input  logic       fb,
     input  logic       ratio_step,
+    input  logic       railed,
+    input  logic       rail_high,
+    input  logic       rail_low,
 
     output logic       lock,
     output logic       loss_event,
-    output logic       settling
+    output logic       settling,
+    output logic       reacquire,
+    output logic       reacquire_up,
+    output logic       reacquire_down,
+    output logic       cal_fail_event,
+    output logic [1:0] failures,
+    output logic       slip_fast,
+    output logic       slip_slow
 );
 
-  localparam logic [1:0] GEAR_TRACK = 2'd2;
-
-  localparam int LW = $clog2(LOCK_WINDOW);
+  localparam int LW  = $clog2(LOCK_WINDOW);
   localparam int LSW = 9 + LW;
-  localparam int DW = $clog2(LOSS_WINDOW) + 2;
-  localparam int TW = $clog2(SETTLE_LIMIT + 1);
+  localparam int DW  = $clog2(LOSS_WINDOW) + 2;
+  localparam int TW  = $clog2(SETTLE_LIMIT + 1);
+  localparam int WW  = $clog2(WATCHDOG_LIMIT + 1);
+  localparam int FW  = 18;
 
   // cycle slips
-  logic slip;
+  logic              rebase;
+  logic signed [3:0] drift;
 
-  nc_slip #(
-      .WINDOW(SLIP_WINDOW)
-  ) u_slip (
-      .ref_clk(ref_clk),
-      .rst_n  (rst_n),
-      .fb     (fb),
-      .active (run),
-      .slip   (slip)
+  nc_slip u_slip (
+      .ref_clk  (ref_clk),
+      .rst_n    (rst_n),
+      .fb       (fb),
+      .active   (run),
+      .rebase   (rebase),
+      .slip_fast(slip_fast),
+      .slip_slow(slip_slow),
+      .drift    (drift)
   );
 
-  // lock window
-  logic [LW-1:0]  lock_count;
-  logic [LSW-1:0] lock_sum;
-  logic [8:0]     lock_min;
-  logic [8:0]     lock_max;
-  logic           lock_slipped;
+  logic slip;
 
-  logic [LSW-1:0] lock_sum_next;
-  logic [8:0]     lock_min_next;
-  logic [8:0]     lock_max_next;
-  logic           lock_window_end;
-  logic           qualified;
+  assign slip = slip_fast || slip_slow;
+
+  // lock window
+  logic [LW-1:0]        lock_count;
+  logic [LSW-1:0]       lock_sum;
+  logic [8:0]           lock_min;
+  logic [8:0]           lock_max;
+  logic signed [LW+1:0] lock_dsum;
+  logic                 lock_slipped;
+
+  logic [LSW-1:0]       lock_sum_next;
+  logic [8:0]           lock_min_next;
+  logic [8:0]           lock_max_next;
+  logic signed [LW+1:0] lock_dsum_next;
+  logic                 lock_window_end;
+  logic                 qualified;
 
   assign lock_sum_next   = lock_sum + LSW'(fine);
   assign lock_min_next   = (fine < lock_min) ? fine : lock_min;
   assign lock_max_next   = (fine > lock_max) ? fine : lock_max;
+  assign lock_dsum_next  = early ? lock_dsum + (LW + 2)'(1) : lock_dsum - (LW + 2)'(1);
   assign lock_window_end = (lock_count == LW'(LOCK_WINDOW - 1));
 
-  // within the spread of the mean: extremes against the sum
-  assign qualified = lock_window_end && !lock_slipped && !slip
+  // integrator within the spread of its mean (extremes against the sum), phase held, no slip
+  assign qualified = run && tracking && lock_window_end && !lock_slipped && !slip
                   && ((LSW'(lock_max_next) << LW) - lock_sum_next <= LSW'(LOCK_WINDOW * LOCK_SPREAD))
-                  && (lock_sum_next - (LSW'(lock_min_next) << LW) <= LSW'(LOCK_WINDOW * LOCK_SPREAD));
+                  && (lock_sum_next - (LSW'(lock_min_next) << LW) <= LSW'(LOCK_WINDOW * LOCK_SPREAD))
+                  && (lock_dsum_next <= (LW + 2)'(LOCK_DSUM))
+                  && (lock_dsum_next >= -(LW + 2)'(LOCK_DSUM));
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -78,41 +105,64 @@ module nc_lockdet #(
       lock_sum     <= '0;
       lock_min     <= 9'd511;
       lock_max     <= 9'd0;
+      lock_dsum    <= '0;
       lock_slipped <= 1'b0;
-    end else if (!run || gear != GEAR_TRACK || lock_window_end) begin
+    end else if (!run || !tracking || lock_window_end) begin
       lock_count   <= '0;
       lock_sum     <= '0;
       lock_min     <= 9'd511;
       lock_max     <= 9'd0;
+      lock_dsum    <= '0;
       lock_slipped <= 1'b0;
     end else begin
       lock_count   <= lock_count + LW'(1);
       lock_sum     <= lock_sum_next;
       lock_min     <= lock_min_next;
       lock_max     <= lock_max_next;
+      lock_dsum    <= lock_dsum_next;
       lock_slipped <= lock_slipped || slip;
     end
   end
 
+  // Frequency word: the band step in fine LSB is a parameter until it is
+  // learned, so that a re-bank, which trades one band code for that many fine
+  // codes, leaves the word where it was.
+  logic [FW-1:0] word;
+
+  assign word = FW'(fine) + FW'(band) * FW'(BAND_STEP);
+
   // loss-of-lock window
   logic                 armed;
   logic [DW-1:0]        loss_count;
-  logic [8:0]           loss_start;
+  logic [FW-1:0]        loss_start;
   logic signed [DW-1:0] loss_dsum;
 
   logic signed [DW-1:0] loss_dsum_next;
-  logic signed [9:0]    slew;
-  logic                 slewed;
-  logic                 biased;
+  logic signed [FW:0]   slew;
+  logic                 slew_up;
+  logic                 slew_down;
+  logic                 sum_up;
+  logic                 sum_down;
+  logic                 drift_up;
+  logic                 drift_down;
   logic                 lost;
+  logic                 lost_up;
+  logic                 lost_down;
 
   assign loss_dsum_next = early ? loss_dsum + DW'(1) : loss_dsum - DW'(1);
-  assign slew   = $signed({1'b0, fine}) - $signed({1'b0, loss_start});
-  assign slewed = (loss_count != '0)
-               && ((slew > 10'(SLEW_LIMIT)) || (slew < -10'(SLEW_LIMIT)));
-  assign biased = (loss_count != '0)
-               && ((loss_dsum_next > DW'(DSUM_LIMIT)) || (loss_dsum_next < -DW'(DSUM_LIMIT)));
-  assign lost   = run && armed && (slip || slewed || biased);
+  assign slew       = $signed({1'b0, word}) - $signed({1'b0, loss_start});
+  assign slew_up    = (loss_count != '0) && (slew > (FW + 1)'(SLEW_LIMIT));
+  assign slew_down  = (loss_count != '0) && (slew < -(FW + 1)'(SLEW_LIMIT));
+  assign sum_up     = (loss_count != '0) && (loss_dsum_next > DW'(DSUM_LIMIT));
+  assign sum_down   = (loss_count != '0) && (loss_dsum_next < -DW'(DSUM_LIMIT));
+  assign drift_up   = (drift >= 4'sd2);
+  assign drift_down = (drift <= -4'sd2);
+
+  assign lost       = run && armed && (drift_up || drift_down || slew_up || slew_down || sum_up || sum_down);
+
+  // a fast DCO (fb gaining, decisions early) needs a larger fine code
+  assign lost_up    = drift_up || (!drift_down && (sum_up || (!sum_down && slew_up)));
+  assign lost_down  = drift_down || (!drift_up && (sum_down || (!sum_up && slew_down)));
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -124,7 +174,7 @@ module nc_lockdet #(
     end else begin
       loss_count <= (loss_count == DW'(LOSS_WINDOW - 1)) ? '0 : loss_count + DW'(1);
       if (loss_count == '0) begin
-        loss_start <= fine;
+        loss_start <= word;
         loss_dsum  <= early ? DW'(1) : -DW'(1);
       end else begin
         loss_dsum <= loss_dsum_next;
@@ -132,41 +182,121 @@ module nc_lockdet #(
     end
   end
 
-  // lock, arming and ratio-step settling
+  // watchdog of an attempt, which a slip restart does not end
+  logic [WW-1:0] wait_count;
+  logic          expired;
+
+  assign expired = run && !lock && (wait_count == WW'(WATCHDOG_LIMIT - 1));
+
+  // a slip before lock sends the loop back to acquisition, uncounted
+  logic slip_restart;
+
+  assign slip_restart = run && !lock && !settling && slip;
+
+  // a lock that survives one loss window ends the run of failures
+  logic [DW-1:0] held_count;
+  logic          proven;
+
+  assign proven = lock && (held_count == DW'(LOSS_WINDOW - 1));
+
+  logic failure;
+  logic last_failure;
+
+  // a slip towards a rail that the integrator has reached cannot be acquired
+  logic slip_at_rail;
+
+  assign slip_at_rail = slip_restart && ((slip_fast && rail_high) || (slip_slow && rail_low));
+
+  assign failure      = lost || expired || (run && railed) || slip_at_rail;
+  assign last_failure = failure && (failures != 2'd0);
+
+  // lock, arming, ratio-step settling and failures
   logic [TW-1:0] settle_count;
+  logic          step_spent;
+  logic          step_begins;
+  logic          step_timeout;
+
+  assign step_begins  = ratio_step && lock && !settling && !step_spent;
+  assign step_timeout = settling && (settle_count == TW'(SETTLE_LIMIT - 1));
+
+  // the slip count restarts whenever loss of lock is armed anew
+  assign rebase = run && !lost && !step_begins
+               && ((qualified && !armed) || (!qualified && step_timeout));
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
-      lock         <= 1'b0;
-      armed        <= 1'b0;
-      settling     <= 1'b0;
-      settle_count <= '0;
-      loss_event   <= 1'b0;
-    end else if (!run) begin
-      lock         <= 1'b0;
-      armed        <= 1'b0;
-      settling     <= 1'b0;
-      settle_count <= '0;
-      loss_event   <= 1'b0;
+      lock           <= 1'b0;
+      armed          <= 1'b0;
+      settling       <= 1'b0;
+      settle_count   <= '0;
+      step_spent     <= 1'b0;
+      loss_event     <= 1'b0;
+      wait_count     <= '0;
+      held_count     <= '0;
+      failures       <= '0;
+      reacquire      <= 1'b0;
+      reacquire_up   <= 1'b0;
+      reacquire_down <= 1'b0;
+      cal_fail_event <= 1'b0;
     end else begin
-      loss_event <= lost;
+      loss_event     <= lost;
+      reacquire      <= 1'b0;
+      reacquire_up   <= 1'b0;
+      reacquire_down <= 1'b0;
+      cal_fail_event <= 1'b0;
 
-      if (lost) begin
-        lock     <= 1'b0;
-        armed    <= 1'b0;
-        settling <= 1'b0;
-      end else if (ratio_step) begin
+      // failures and restarts
+      if (start) begin
+        failures <= '0;
+      end else if (last_failure) begin
+        failures       <= 2'd2;
+        cal_fail_event <= 1'b1;
+      end else if (failure) begin
+        failures       <= 2'd1;
+        reacquire      <= 1'b1;
+        reacquire_up   <= lost && lost_up;
+        reacquire_down <= lost && lost_down;
+      end else if (slip_restart) begin
+        reacquire      <= 1'b1;
+        reacquire_up   <= slip_fast;
+        reacquire_down <= slip_slow;
+      end else if (proven) begin
+        failures <= '0;
+      end
+
+      if (start || failure || lock)
+        wait_count <= '0;
+      else if (run)
+        wait_count <= wait_count + WW'(1);
+
+      if (!lock)
+        held_count <= '0;
+      else if (!proven)
+        held_count <= held_count + DW'(1);
+
+      // lock and arming
+      if (!run || lost) begin
+        lock         <= 1'b0;
+        armed        <= 1'b0;
+        settling     <= 1'b0;
+        settle_count <= '0;
+      end else if (step_begins) begin
         armed        <= 1'b0;
         settling     <= 1'b1;
         settle_count <= '0;
       end else if (qualified) begin
-        lock     <= 1'b1;
-        armed    <= 1'b1;
-        settling <= 1'b0;
-      end else if (settling && settle_count != TW'(SETTLE_LIMIT)) begin
+        lock       <= 1'b1;
+        armed      <= 1'b1;
+        settling   <= 1'b0;
+        step_spent <= 1'b0;
+      end else if (settling) begin
+        // the bound runs from the first write of a burst, later writes do not restart it
         settle_count <= settle_count + TW'(1);
-        if (settle_count == TW'(SETTLE_LIMIT - 1))
-          armed <= lock;
+        if (step_timeout) begin
+          settling   <= 1'b0;
+          armed      <= 1'b1;
+          step_spent <= 1'b1;
+        end
       end
     end
   end

@@ -1,9 +1,10 @@
 `timescale 1ns / 1ps
 
 // Register block of the loop logic. Writes land on the rising reference edge
-// with reg_wr high and reads are a plain mux on reg_addr. A ratio outside
-// 16..24 or a write to a reserved address changes nothing and sets the sticky
-// bad_write. Sticky status bits clear when a one is written to them.
+// with reg_wr high and reads are a plain mux on reg_addr. A write that the
+// loop cannot use (a ratio outside 16..24, a gear setting outside its range,
+// a bit set beyond a field, a reserved address) changes nothing and sets the
+// sticky bad_write. Sticky status bits clear when a one is written to them.
 module nc_regs (
     input  logic        ref_clk,
     input  logic        rst_n,
@@ -19,7 +20,6 @@ module nc_regs (
     output logic        ratio_step,
     output logic [6:0]  acq_kick,
     output logic [3:0]  acq_shift,
-    output logic [6:0]  mid_kick,
     output logic [3:0]  mid_shift,
     output logic [2:0]  track_kick,
     output logic [3:0]  track_shift,
@@ -32,7 +32,9 @@ module nc_regs (
     input  logic        settling,
     input  logic        cal_fail_event,
     input  logic        not_built_event,
-    input  logic [1:0]  gear,
+    input  logic [2:0]  gear,
+    input  logic [1:0]  gear_class,
+    input  logic [1:0]  failures,
     input  logic [7:0]  band,
     input  logic [8:0]  fine,
 
@@ -60,15 +62,48 @@ module nc_regs (
   assign ratio = ratio_n[3:0];
 
   // write decode
-  logic reserved_write;
-  logic ratio_write;
-  logic ratio_valid;
-  logic status_write;
+  logic       status_write;
+  logic       usable;
+  logic [6:0] new_kick;
+  logic [3:0] new_shift;
 
-  assign reserved_write = reg_wr && (reg_addr > ADDR_FINE);
-  assign ratio_write    = reg_wr && (reg_addr == ADDR_RATIO);
-  assign ratio_valid    = (reg_wdata >= 16'd16) && (reg_wdata <= 16'd24);
-  assign status_write   = reg_wr && (reg_addr == ADDR_STATUS);
+  assign status_write = reg_wr && (reg_addr == ADDR_STATUS);
+  assign new_kick     = reg_wdata[6:0];
+  assign new_shift    = reg_wdata[11:8];
+
+  // Acquisition kicks run 16 to 64 LSB and tracking kicks 1 to 7 prop units.
+  // Shifts beyond 10 leave too little integral gain to follow drift, and a
+  // tracking gain above a quarter of its kick (kick * 2^shift < 32 in prop
+  // units) takes over from the kick and never qualifies lock.
+  logic ctrl_ok;
+  logic ratio_ok;
+  logic acq_ok;
+  logic mid_ok;
+  logic track_ok;
+  logic band_ok;
+  logic fine_ok;
+  logic gear_ok;
+
+  assign ctrl_ok  = (reg_wdata[15:2] == '0);
+  assign ratio_ok = (reg_wdata >= 16'd16) && (reg_wdata <= 16'd24);
+  assign acq_ok   = (reg_wdata[15:12] == '0) && !reg_wdata[7]
+                 && (new_kick >= 7'd16) && (new_kick <= 7'd64) && (new_shift <= 4'd10);
+  assign mid_ok   = (reg_wdata[15:12] == '0) && (reg_wdata[7:0] == '0) && (new_shift <= 4'd10);
+  assign track_ok = (reg_wdata[15:12] == '0) && (reg_wdata[7:3] == '0) && (reg_wdata[2:0] != '0)
+                 && (new_shift <= 4'd10) && ((14'(reg_wdata[2:0]) << new_shift) >= 14'd32);
+  assign band_ok  = (reg_wdata[15:8] == '0);
+  assign fine_ok  = (reg_wdata[15:9] == '0);
+  assign gear_ok  = (reg_wdata <= 16'd2);
+
+  assign usable = (reg_addr == ADDR_CTRL)        ? ctrl_ok
+                : (reg_addr == ADDR_RATIO)       ? ratio_ok
+                : (reg_addr == ADDR_GEAR_ACQ)    ? acq_ok
+                : (reg_addr == ADDR_GEAR_MID)    ? mid_ok
+                : (reg_addr == ADDR_GEAR_TRACK)  ? track_ok
+                : (reg_addr == ADDR_PRESET_BAND) ? band_ok
+                : (reg_addr == ADDR_PRESET_FINE) ? fine_ok
+                : (reg_addr == ADDR_PRESET_GEAR) ? gear_ok
+                : (reg_addr == ADDR_STATUS);
 
   // control and gear fields
   always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -79,7 +114,6 @@ module nc_regs (
       ratio_step  <= 1'b0;
       acq_kick    <= 7'd32;
       acq_shift   <= 4'd2;
-      mid_kick    <= 7'd4;
       mid_shift   <= 4'd2;
       track_kick  <= 3'd3;
       track_shift <= 4'd5;
@@ -88,25 +122,21 @@ module nc_regs (
       preset_gear <= 2'd0;
     end else begin
       ratio_step <= 1'b0;
-      if (reg_wr) begin
+      if (reg_wr && usable) begin
         case (reg_addr)
           ADDR_CTRL: begin
             enable <= reg_wdata[0];
             preset <= reg_wdata[1];
           end
-          ADDR_RATIO:
-            if (ratio_valid) begin
-              ratio_n    <= reg_wdata[4:0];
-              ratio_step <= (reg_wdata[4:0] != ratio_n);
-            end
+          ADDR_RATIO: begin
+            ratio_n    <= reg_wdata[4:0];
+            ratio_step <= (reg_wdata[4:0] != ratio_n);
+          end
           ADDR_GEAR_ACQ: begin
             acq_kick  <= reg_wdata[6:0];
             acq_shift <= reg_wdata[11:8];
           end
-          ADDR_GEAR_MID: begin
-            mid_kick  <= reg_wdata[6:0];
-            mid_shift <= reg_wdata[11:8];
-          end
+          ADDR_GEAR_MID:    mid_shift <= reg_wdata[11:8];
           ADDR_GEAR_TRACK: begin
             track_kick  <= reg_wdata[2:0];
             track_shift <= reg_wdata[11:8];
@@ -138,7 +168,7 @@ module nc_regs (
       else if (status_write && reg_wdata[3])
         cal_fail <= 1'b0;
 
-      if (reserved_write || (ratio_write && !ratio_valid))
+      if (reg_wr && !usable)
         bad_write <= 1'b1;
       else if (status_write && reg_wdata[4])
         bad_write <= 1'b0;
@@ -156,13 +186,13 @@ module nc_regs (
       ADDR_CTRL:        reg_rdata = {14'd0, preset, enable};
       ADDR_RATIO:       reg_rdata = {11'd0, ratio_n};
       ADDR_GEAR_ACQ:    reg_rdata = {4'd0, acq_shift, 1'b0, acq_kick};
-      ADDR_GEAR_MID:    reg_rdata = {4'd0, mid_shift, 1'b0, mid_kick};
+      ADDR_GEAR_MID:    reg_rdata = {4'd0, mid_shift, 8'd0};
       ADDR_GEAR_TRACK:  reg_rdata = {4'd0, track_shift, 5'd0, track_kick};
       ADDR_PRESET_BAND: reg_rdata = {8'd0, preset_band};
       ADDR_PRESET_FINE: reg_rdata = {7'd0, preset_fine};
       ADDR_PRESET_GEAR: reg_rdata = {14'd0, preset_gear};
-      ADDR_STATUS:      reg_rdata = {8'd0, gear, not_built, bad_write, cal_fail,
-                                     settling, loss_of_lock, lock};
+      ADDR_STATUS:      reg_rdata = {3'd0, failures, gear, gear_class, not_built, bad_write,
+                                     cal_fail, settling, loss_of_lock, lock};
       ADDR_BAND:        reg_rdata = {8'd0, band};
       ADDR_FINE:        reg_rdata = {7'd0, fine};
       default:          reg_rdata = 16'd0;

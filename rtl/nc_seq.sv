@@ -3,8 +3,10 @@
 // Start-up sequencer. Enable turns on the current reference and, after
 // WARMUP cycles, loads the band, fine code and gear, then releases the ring
 // and the MMD together on one reference edge, one edge before the filter
-// starts. A ratio write while running re-enters the intermediate gear, and so
-// does a loss of lock. Enable low stops the ring and holds the MMD.
+// starts. Every reacquisition stops the ring and holds the MMD for one cycle
+// and releases them the same way, so acquisition always starts from the fixed
+// start-up phase. cal_fail stops the loop with its codes held until enable
+// falls, and enable low stops the ring and holds the MMD.
 module nc_seq #(
     parameter int WARMUP = 16
 ) (
@@ -17,7 +19,9 @@ module nc_seq #(
     input  logic [8:0] preset_fine,
     input  logic [1:0] preset_gear,
     input  logic       ratio_step,
-    input  logic       loss_event,
+    input  logic       reacquire,
+    input  logic       restart,
+    input  logic       cal_fail_event,
 
     output logic       iref_en,
     output logic       ring_run,
@@ -26,21 +30,21 @@ module nc_seq #(
     output logic [7:0] band,
     output logic       load,
     output logic [8:0] load_fine,
-    output logic [1:0] load_gear,
-    output logic       reenter,
+    output logic [1:0] load_class,
     output logic       step,
-    output logic       not_built_event,
-    output logic       cal_fail_event
+    output logic       not_built_event
 );
 
-  localparam logic [1:0] GEAR_ACQ = 2'd0;
+  localparam logic [1:0] CLASS_ACQ = 2'd0;
 
   typedef enum logic [2:0] {
     OFF,
     WARM,
     LOAD,
     RELEASE,
-    RUN
+    RUN,
+    STOP,
+    FAIL
   } state_t;
 
   state_t state;
@@ -50,13 +54,11 @@ module nc_seq #(
 
   // Band search stub: the codes stay at the preset values and acquisition
   // starts at once. When built, the search must run each trial from a stopped
-  // ring and a held MMD released on one reference edge, with trial windows
-  // W = 1, 2, 4, 4, 8, 8, 16, 16 reference cycles on bits 7 down to 0 and
-  // then two trials at the result +1 and -1 with W = 16, so that the largest
-  // error still possible at each trial cannot alias into a wrong sign.
-  assign cal_fail_event = 1'b0;
-  assign load_fine      = preset_fine;
-  assign load_gear      = preset ? preset_gear : GEAR_ACQ;
+  // ring and a held MMD released on one reference edge, reading the sign of
+  // each trial from the fb cycle count, with windows W = 1, 2, 4, 4, 8, 8,
+  // 16, 16 on bits 7 down to 0 and two trials at the result +1 and -1.
+  assign load_fine  = preset_fine;
+  assign load_class = preset ? preset_gear : CLASS_ACQ;
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -68,12 +70,10 @@ module nc_seq #(
       run             <= 1'b0;
       band            <= 8'd0;
       load            <= 1'b0;
-      reenter         <= 1'b0;
       step            <= 1'b0;
       not_built_event <= 1'b0;
     end else begin
       load            <= 1'b0;
-      reenter         <= 1'b0;
       step            <= 1'b0;
       not_built_event <= 1'b0;
 
@@ -101,7 +101,7 @@ module nc_seq #(
             end
           end
 
-          LOAD: begin
+          LOAD, STOP: begin
             ring_run <= 1'b1;
             realign  <= 1'b0;
             state    <= RELEASE;
@@ -113,22 +113,25 @@ module nc_seq #(
           end
 
           RUN: begin
-            // Ratio-step prediction stub: the new ratio goes to the MMD as
-            // written and the band stays. When built, the band jump must be
-            // predicted from the present codes and the local period per band
-            // code, rounded to the slow side for a step up, and applied on
-            // the reference edge where the MMD loads the new modulus.
-            if (ratio_step) begin
-              reenter         <= 1'b1;
+            if (cal_fail_event) begin
+              run   <= 1'b0;
+              state <= FAIL;
+            end else if (reacquire || restart) begin
+              ring_run <= 1'b0;
+              realign  <= 1'b1;
+              run      <= 1'b0;
+              state    <= STOP;
+            end else if (ratio_step) begin
+              // Ratio-step prediction stub: the new ratio goes to the MMD as
+              // written and the band stays. When built, band and fine must be
+              // predicted together from the present codes and applied on the
+              // reference edge where the MMD loads the new modulus.
               step            <= 1'b1;
               not_built_event <= 1'b1;
             end
-
-            // Realigned sign test stub: a loss of lock goes straight back to
-            // the intermediate gear without the frequency check.
-            if (loss_event)
-              reenter <= 1'b1;
           end
+
+          FAIL: ;
 
           default: state <= OFF;
         endcase

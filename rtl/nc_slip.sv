@@ -1,21 +1,23 @@
 `timescale 1ns / 1ps
 
-// Cycle-slip counter. A Gray-coded count of fb edges crosses into the
-// reference domain through two flops and is compared with a count of
-// reference edges. In lock the fb edge sits on the reference edge, so the
-// difference flickers by one. A move of two or more within a window is a slip.
+// Cycle-slip counter. A Gray count of fb edges crosses into the reference
+// domain and is compared with a count of reference edges, and in lock the
+// difference flickers by one because fb sits on the reference edge. Two bases
+// are kept: drift is the net count since the last rebase, and the slip pulses
+// follow a base that moves one cycle with every slip they report.
 module nc_slip #(
-    parameter int WINDOW  = 64,
     parameter int HOLDOFF = 4
 ) (
-    input  logic ref_clk,
-    input  logic rst_n,
-    input  logic fb,
-    input  logic active,
-    output logic slip
+    input  logic              ref_clk,
+    input  logic              rst_n,
+    input  logic              fb,
+    input  logic              active,
+    input  logic              rebase,
+    output logic              slip_fast,
+    output logic              slip_slow,
+    output logic signed [3:0] drift
 );
 
-  localparam int WW = $clog2(WINDOW);
   localparam int HW = $clog2(HOLDOFF + 1);
 
   // fb domain, reset is released while the ring is stopped
@@ -49,52 +51,67 @@ module nc_slip #(
     end
   end
 
-  // Gray to binary
   function automatic logic [3:0] gray_to_binary(input logic [3:0] gray);
     for (int i = 0; i < 4; i++)
       gray_to_binary[i] = ^(gray >> i);
   endfunction
 
-  logic [3:0] fb_seen;
+  // difference against the reference count
+  logic [3:0]        ref_count;
+  logic [3:0]        difference;
+  logic [3:0]        follow_base;
+  logic [3:0]        lock_base;
+  logic signed [3:0] follow_delta;
+  logic signed [3:0] lock_delta;
+  logic [HW-1:0]     holdoff_count;
+  logic              ready;
+  logic              first;
 
-  assign fb_seen = gray_to_binary(sync_gray);
-
-  // comparison with the reference count
-  logic [3:0]    ref_count;
-  logic [3:0]    difference;
-  logic [3:0]    window_start;
-  logic [3:0]    delta;
-  logic [WW-1:0] window_count;
-  logic [HW-1:0] holdoff_count;
-  logic          ready;
-
-  assign difference = fb_seen - ref_count;
-  assign delta      = difference - window_start;
-  assign ready      = (holdoff_count == HW'(HOLDOFF));
+  assign difference   = gray_to_binary(sync_gray) - ref_count;
+  assign follow_delta = $signed(difference - follow_base);
+  assign lock_delta   = $signed(difference - lock_base);
+  assign ready        = (holdoff_count == HW'(HOLDOFF));
+  assign first        = (holdoff_count == HW'(HOLDOFF - 1));
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       ref_count     <= '0;
-      window_start  <= '0;
-      window_count  <= '0;
+      follow_base   <= '0;
+      lock_base     <= '0;
       holdoff_count <= '0;
-      slip          <= 1'b0;
+      slip_fast     <= 1'b0;
+      slip_slow     <= 1'b0;
+      drift         <= '0;
     end else begin
       ref_count <= ref_count + 4'd1;
-      slip      <= 1'b0;
+      slip_fast <= 1'b0;
+      slip_slow <= 1'b0;
 
       if (!active) begin
         holdoff_count <= '0;
-        window_count  <= '0;
+        drift         <= '0;
       end else if (!ready) begin
         holdoff_count <= holdoff_count + HW'(1);
-        window_count  <= '0;
+        drift         <= '0;
+        if (first) begin
+          follow_base <= difference;
+          lock_base   <= difference;
+        end
       end else begin
-        window_count <= (window_count == WW'(WINDOW - 1)) ? '0 : window_count + WW'(1);
-        if (window_count == '0)
-          window_start <= difference;
-        else
-          slip <= (delta != 4'd0) && (delta != 4'd1) && (delta != 4'hF);
+        if (follow_delta >= 4'sd2) begin
+          slip_fast   <= 1'b1;
+          follow_base <= follow_base + 4'd1;
+        end else if (follow_delta <= -4'sd2) begin
+          slip_slow   <= 1'b1;
+          follow_base <= follow_base - 4'd1;
+        end
+
+        if (rebase) begin
+          lock_base <= difference;
+          drift     <= '0;
+        end else begin
+          drift <= lock_delta;
+        end
       end
     end
   end
