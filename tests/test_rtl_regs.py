@@ -6,7 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent / "rtl"))
 from bench_runner import run_bench  # noqa: E402
 
-BENCH_TESTS = 6
+BENCH_TESTS = 7
 
 
 def test_registers_reset_and_sequence():

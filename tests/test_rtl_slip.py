@@ -26,7 +26,8 @@ def test_shift_fires_loss_of_lock(name, shift):
     assert figures["locked_before"] == 1 and figures["loss_before"] == 0
     assert figures["loss_delay"] is not None and figures["loss_delay"] <= LOSS_DELAY_LIMIT
     assert figures["sticky_at_end"] == 1 and figures["sticky_cleared"]
-    assert figures["gear_after_loss"] == 1
+    # reacquisition starts from acquisition, never from a lower gear
+    assert figures["gear_after_loss"] == 0
 
 
 def test_quiet_lock_holds():

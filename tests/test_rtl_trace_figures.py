@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "rtl"))
-from trace_figures import first_cycle, gear_sequence, window_margins  # noqa: E402
+from trace_figures import block_sums, first_cycle, gear_kicks, gear_sequence, window_margins  # noqa: E402
 
 
 def test_one_sided_decisions_sum_to_the_window():
@@ -52,3 +52,58 @@ def test_gear_sequence_and_first_cycle():
     assert first_cycle([0, 0]) is None
     with pytest.raises(ValueError):
         gear_sequence([])
+
+
+def test_block_sums_take_whole_windows():
+    early = np.array([1] * 64 + [1, 0] * 32 + [0] * 10)
+    assert block_sums(early, 64) == 64
+    assert block_sums(early[64:128], 64) == 0
+    assert block_sums(np.array([0] * 50 + [1] * 14), 64) == 36
+    with pytest.raises(ValueError):
+        block_sums(early[:10], 64)
+    with pytest.raises(ValueError):
+        block_sums(np.array([2] * 64), 64)
+
+
+def kick_trace(kicks_lsb, prop_kicks, gears, classes, seed=0):
+    """Codes of a filter holding kicks about a slowly moving integrator."""
+    rng = np.random.default_rng(seed)
+    early, fine, prop, integ = [], [], [], []
+    value = 200.3
+    previous = 1
+    for kick, rest in zip(kicks_lsb, prop_kicks):
+        decision = int(rng.integers(0, 2))
+        value += 0.37
+        sign = 1 if previous else -1
+        carry = int(rng.integers(0, 2))
+        early.append(decision)
+        integ.append(value)
+        fine.append(int(np.floor(value)) + carry + sign * kick)
+        prop.append(8 + sign * rest)
+        previous = decision
+    return early, fine, prop, integ, gears, classes
+
+
+def test_gear_kicks_of_a_known_ladder():
+    kicks = [32] * 20 + [8] * 20 + [2] * 20 + [0] * 20 + [0] * 20
+    rests = [0] * 60 + [4] * 20 + [3] * 20
+    gears = [0] * 20 + [1] * 20 + [2] * 20 + [3] * 20 + [4] * 20
+    classes = [0] * 20 + [1] * 60 + [2] * 20
+    assert gear_kicks(*kick_trace(kicks, rests, gears, classes), tracking_class=2) == [
+        (0, 256), (1, 64), (2, 16), (3, 4), (4, 3)]
+
+
+def test_gear_kicks_tell_a_large_kick_from_a_small_one():
+    # a factor of 2 in the kick must show
+    small = gear_kicks(*kick_trace([4] * 30, [0] * 30, [1] * 30, [1] * 30), tracking_class=2)
+    large = gear_kicks(*kick_trace([8] * 30, [0] * 30, [1] * 30, [1] * 30), tracking_class=2)
+    assert small == [(1, 32)] and large == [(1, 64)]
+
+
+def test_gear_kicks_refuse_garbled_traces():
+    early, fine, prop, integ, gears, classes = kick_trace([4] * 10, [0] * 10, [1] * 10, [1] * 10)
+    with pytest.raises(ValueError):
+        gear_kicks(early[:-1], fine, prop, integ, gears, classes, tracking_class=2)
+    integ[3] = float("nan")
+    with pytest.raises(ValueError):
+        gear_kicks(early, fine, prop, integ, gears, classes, tracking_class=2)

@@ -4,7 +4,7 @@ import cocotb
 import numpy as np
 
 from loop_harness import ACQUISITION, save_figures, settings, started_loop
-from trace_figures import first_cycle, gear_sequence, window_margins
+from trace_figures import block_sums, first_cycle, gear_sequence, window_margins
 
 
 @cocotb.test()
@@ -31,6 +31,7 @@ async def noisy_tracking(dut):
             "unlocked_cycles": int(np.count_nonzero(trace["lock"][tracked] == 0)),
             "worst_decision_sum": worst_sum,
             "worst_slew_lsb": worst_slew,
+            "worst_lock_sum": block_sums(trace["early"][tracked], 64),
             "phase_rms_ps": float(np.std(trace["phase"][tracked])),
         })
     save_figures(figures)

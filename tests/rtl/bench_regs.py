@@ -10,7 +10,7 @@ from nookclock.recurrence import LoopParameters
 
 LOCK, LOSS, SETTLING, CAL_FAIL, BAD_WRITE, NOT_BUILT = (1 << bit for bit in range(6))
 RESERVED = range(0xB, 0x10)
-DEFAULTS = {CTRL: 0, RATIO: 16, GEAR_ACQ: 0x0220, GEAR_MID: 0x0204, GEAR_TRACK: 0x0503,
+DEFAULTS = {CTRL: 0, RATIO: 16, GEAR_ACQ: 0x0220, GEAR_MID: 0x0200, GEAR_TRACK: 0x0503,
             PRESET_BAND: 128, PRESET_FINE: 256, PRESET_GEAR: 0, STATUS: 0, BAND: 0, FINE: 256}
 
 
@@ -72,6 +72,33 @@ async def bad_writes_are_ignored_and_flagged(dut):
         assert await read_all(dut) == before
 
 
+# values the loop cannot use: acquisition kicks outside 16..64 LSB, tracking
+# kicks outside 1..7 units, shifts beyond 10, a tracking gain above a quarter
+# of its kick, bits beyond a field, a gear beyond tracking, read-only registers
+REFUSED = [(GEAR_ACQ, 0x0208), (GEAR_ACQ, 0x0241), (GEAR_ACQ, 0x0B20), (GEAR_ACQ, 0x1220),
+           (GEAR_MID, 0x0B00), (GEAR_MID, 0x0204), (GEAR_TRACK, 0x0500), (GEAR_TRACK, 0x0201),
+           (GEAR_TRACK, 0x0B03), (GEAR_TRACK, 0x050B), (PRESET_GEAR, 3), (PRESET_FINE, 512),
+           (PRESET_BAND, 256), (CTRL, 4), (BAND, 1), (FINE, 1)]
+ACCEPTED = [(GEAR_ACQ, 0x0010), (GEAR_ACQ, 0x0A40), (GEAR_ACQ, 0x0020), (GEAR_MID, 0x0000),
+            (GEAR_TRACK, 0x0304), (GEAR_TRACK, 0x0501), (GEAR_TRACK, 0x0A07), (PRESET_GEAR, 2)]
+
+
+@cocotb.test()
+async def unusable_gear_values_are_refused(dut):
+    await start(dut)
+    for address, value in REFUSED:
+        before = await read_all(dut)
+        await write(dut, address, value)
+        status = await read(dut, STATUS)
+        assert status & BAD_WRITE, f"{value:#06x} at {address:#x} not flagged"
+        await write(dut, STATUS, BAD_WRITE)
+        assert await read_all(dut) == before, f"{value:#06x} at {address:#x} changed a register"
+    for address, value in ACCEPTED:
+        await write(dut, address, value)
+        assert await read(dut, STATUS) & BAD_WRITE == 0, f"{value:#06x} at {address:#x} refused"
+        assert await read(dut, address) == value
+
+
 @cocotb.test()
 async def preset_start_releases_ring_and_mmd_together(dut):
     await start(dut)
@@ -95,7 +122,7 @@ async def preset_start_releases_ring_and_mmd_together(dut):
     # codes load 16 edges after iref_en, the release follows on the next edge
     assert release_edge - iref_edge == 17
     assert dut.band.value == 0x5A and fine_code(dut) == 300
-    assert (await read(dut, STATUS)) >> 6 == TRACKING
+    assert (await read(dut, STATUS)) >> 6 & 3 == TRACKING
     assert await read(dut, STATUS) & NOT_BUILT == 0
 
     await write(dut, CTRL, 0)
@@ -118,7 +145,7 @@ async def band_search_stub_flags_not_built(dut):
             break
     assert dut.ring_run.value == 1
     status = await read(dut, STATUS)
-    assert status & NOT_BUILT and status >> 6 == 0, f"status {status:#x}"
+    assert status & NOT_BUILT and status >> 6 & 3 == 0, f"status {status:#x}"
     assert dut.band.value == 77 and await read(dut, FINE) == 256
     await write(dut, STATUS, NOT_BUILT)
     assert await read(dut, STATUS) & NOT_BUILT == 0

@@ -64,3 +64,17 @@ def run_bench(module: str, case: str, settings: dict | None = None, tests: int =
     if not figures.is_file():
         raise RuntimeError(f"bench {module} case {case} wrote no figures")
     return json.loads(figures.read_text())
+
+
+def run_scenario(case: str, settings: dict) -> tuple[dict, dict]:
+    """Run tests/rtl/bench_cases.py for one case; returns its trace as arrays and its other figures."""
+    import numpy as np
+
+    figures = run_bench("bench_cases", case, settings)
+    trace = figures.pop("trace")
+    arrays = {key: np.asarray([np.nan if value is None else value for value in values])
+              for key, values in trace.items()}
+    lengths = {len(values) for values in arrays.values()}
+    if lengths != {settings["cycles"]}:
+        raise RuntimeError(f"case {case}: trace lengths {sorted(lengths)}, {settings['cycles']} cycles expected")
+    return arrays, figures

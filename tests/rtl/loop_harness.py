@@ -118,34 +118,95 @@ class LoopHarness:
     on the falling edge of each cycle the detector decides on the present
     phase, drives early, and the recurrence advances with the codes that the
     logic set on the rising edge. fb edges follow the recurrence in time.
+
+    While ring_run is low or realign high the ring and the MMD are stopped: no
+    fb edge comes and the detector reads late. The first fb edge after a
+    release comes one reference cycle later with restart_ps of phase, as at
+    the preset start.
     """
 
-    def __init__(self, dut, params: LoopParameters, phase_ps: float):
+    def __init__(self, dut, params: LoopParameters, phase_ps: float, restart_ps: float | None = None):
         self.dut = dut
         self.rec = PhaseRecurrence(params, phase_ps)
+        self.restart_ps = phase_ps if restart_ps is None else restart_ps
         self.t0 = get_sim_time("ps") + REF_PERIOD_PS
         self.phase_history = [self.rec.phase_ps]
-        self.trace = {key: [] for key in ("phase", "early", "fine", "prop", "integ",
-                                          "gear", "lock", "loss", "slip", "settling")}
+        self.stopped = False
+        self.first_edge = 0
+        self.restarts = 0
+        self.trace = {key: [] for key in ("phase", "early", "fine", "prop", "band", "integ", "gear",
+                                          "gear_index", "lock", "loss", "slip", "settling", "running",
+                                          "cal_fail", "failures")}
+        self.probes = self._probes()
         self.fb_task = cocotb.start_soon(self._fb_source())
 
-    def _fb_edge(self, m: int) -> float:
+    def _probes(self) -> dict:
+        """Internal signals that the trace records. A signal that an older
+        version of the logic lacks reads as zero, so a bench still runs on it
+        and its checks fail on what it does."""
+        dut = self.dut
+        filt, lockdet, seq = dut.u_filter, dut.u_lockdet, dut.u_seq
+
+        def find(*candidates):
+            for scope, name in candidates:
+                if hasattr(scope, name):
+                    return getattr(scope, name)
+            return None
+
+        return {
+            "gear": find((filt, "gear_class"), (filt, "gear")),
+            "gear_index": find((filt, "gear"),),
+            "slip_fast": find((lockdet, "slip_fast"), (lockdet, "slip")),
+            "slip_slow": find((lockdet, "slip_slow"),),
+            "cal_fail": find((lockdet, "cal_fail_event"), (seq, "cal_fail_event")),
+            "failures": find((lockdet, "failures"),),
+        }
+
+    def _probe(self, name: str) -> int:
+        signal = self.probes[name]
+        if signal is None:
+            return 0
+        value = signal.value
+        return value.to_unsigned() if hasattr(value, "to_unsigned") else int(value)
+
+    def _fb_edge(self, m: int) -> float | None:
         if m < len(self.phase_history):
-            return self.t0 + m * REF_PERIOD_PS + self.phase_history[m]
+            phase = self.phase_history[m]
+            return None if phase is None else self.t0 + m * REF_PERIOD_PS + phase
         return self.t0 + self.rec.fb_edge_ps(m)
+
+    def _ring_running(self) -> bool:
+        return self.dut.ring_run.value == 1 and self.dut.realign.value == 0
 
     async def _fb_source(self):
         dut = self.dut
         m = 0
         while True:
-            wait = round(self._fb_edge(m) - get_sim_time("ps"))
-            await Timer(max(wait, 1), unit="ps")
+            if self.stopped:
+                await RisingEdge(dut.ref_clk)
+                continue
+            m = max(m, self.first_edge)
+            edge = self._fb_edge(m)
+            if edge is None:
+                m += 1
+                continue
+            # wait in short steps, since a stop or a restart can move the edge
+            wait = edge - get_sim_time("ps")
+            if wait >= 1:
+                await Timer(round(min(wait, REF_PERIOD_PS / 4)), unit="ps")
+                continue
+            if self.stopped or m < self.first_edge or not self._ring_running():
+                m += 1
+                continue
             dut.fb.value = 1
             await Timer(FB_HIGH_PS, unit="ps")
             dut.fb.value = 0
             m += 1
 
-    async def run(self, cycles: int, shift_at: int | None = None, shift: float = 0.0) -> None:
+    async def run(self, cycles: int, shift_at: int | None = None, shift: float = 0.0,
+                  ramp: float = 0.0) -> None:
+        """Run the loop; from cycle shift_at on the DCO is faster by shift plus
+        ramp for every cycle since then."""
         dut = self.dut
         rec = self.rec
         filt = dut.u_filter
@@ -155,24 +216,50 @@ class LoopHarness:
             await RisingEdge(dut.ref_clk)
         for _ in range(cycles):
             await FallingEdge(dut.ref_clk)
-            if shift_at is not None and rec.cycle == shift_at:
-                rec.shift_frequency(shift)
+            if shift_at is not None and rec.cycle >= shift_at and (rec.cycle == shift_at or ramp):
+                rec.shift_frequency(shift + ramp * (rec.cycle - shift_at))
             fine = fine_code(dut)
             prop = prop_units(dut)
-            early = rec.decide()
+            band = dut.band.value.to_unsigned()
+            running = self._ring_running()
+            if running and not self.stopped:
+                early = rec.decide()
+                trace["phase"].append(rec.phase_ps)
+            else:
+                # fb is held low, so the detector reads late
+                early = 0
+                trace["phase"].append(float("nan"))
             dut.early.value = early
-            trace["phase"].append(rec.phase_ps)
             trace["early"].append(early)
             trace["fine"].append(fine)
             trace["prop"].append(prop)
+            trace["band"].append(band)
             trace["integ"].append(filt.integ.value.to_unsigned() / 4096.0)
-            trace["gear"].append(filt.gear.value.to_unsigned())
+            trace["gear"].append(self._probe("gear"))
+            trace["gear_index"].append(self._probe("gear_index"))
             trace["lock"].append(int(dut.lock.value))
             trace["loss"].append(int(lockdet.loss_event.value))
-            trace["slip"].append(int(lockdet.slip.value))
+            # 1 for a slip of a fast DCO, 2 for a slow one
+            trace["slip"].append(self._probe("slip_fast") + 2 * self._probe("slip_slow"))
             trace["settling"].append(int(lockdet.settling.value))
-            rec.advance(fine, prop)
-            self.phase_history.append(rec.phase_ps)
+            trace["running"].append(int(running))
+            trace["cal_fail"].append(self._probe("cal_fail"))
+            trace["failures"].append(self._probe("failures"))
+            if not running:
+                self.stopped = True
+                self.first_edge = 1 << 62
+                rec.cycle += 1
+                self.phase_history.append(None)
+            elif self.stopped:
+                # released on this cycle's rising edge
+                self.stopped = False
+                self.restarts += 1
+                rec.restart(self.restart_ps)
+                self.first_edge = rec.cycle
+                self.phase_history.append(rec.phase_ps)
+            else:
+                rec.advance(fine, prop, band)
+                self.phase_history.append(rec.phase_ps)
 
     def arrays(self) -> dict:
         return {key: np.asarray(value) for key, value in self.trace.items()}
@@ -182,5 +269,8 @@ async def started_loop(dut, case: dict, fine: int, gear: int, phase_ps: float = 
     """Reset, preset start at band 128, and a recurrence with the case's frequency, noise and seed."""
     await start(dut)
     await preset_start(dut, band=128, fine=fine, gear=gear)
-    params = LoopParameters(fine_match=case["fine_match"], detector_sigma_ps=case["sigma_ps"], seed=case["seed"])
+    params = LoopParameters(fine_match=case["fine_match"], detector_sigma_ps=case["sigma_ps"], seed=case["seed"],
+                            fine_step_ps=case.get("fine_step_ps", 0.48),
+                            prop_step_ps=case.get("prop_step_ps", 0.06),
+                            band_step_lsb=case.get("band_step_lsb", 0.0))
     return LoopHarness(dut, params, phase_ps)

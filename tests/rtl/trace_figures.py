@@ -36,3 +36,53 @@ def gear_sequence(gears) -> list[tuple[int, int]]:
 def first_cycle(flags) -> int | None:
     hits = np.flatnonzero(np.asarray(flags))
     return int(hits[0]) if hits.size else None
+
+
+def block_sums(early, window: int) -> int:
+    """Largest |decision sum| over consecutive whole windows of the given length."""
+    early = np.asarray(early)
+    if early.size < window or window < 1:
+        raise ValueError("the trace is shorter than one window")
+    if not np.isin(early, (0, 1)).all():
+        raise ValueError("decisions must be 0 or 1")
+    whole = early[:early.size - early.size % window].reshape(-1, window)
+    return int(np.max(np.abs(np.sum(2 * whole - 1, axis=1))))
+
+
+def gear_kicks(early, fine, prop, integ, gear_index, gear_class, tracking_class: int = 2) -> list[tuple[int, int]]:
+    """(gear index, kick in eighths of a fine LSB) for each run of one gear.
+
+    The code held over cycle k carries the kick of decision k - 1 about the
+    integrator after edge k, fine = floor(integ) + carry +- kick LSB with a
+    sigma-delta carry of 0 or 1, and prop = 8 +- the rest in prop units. Cycles
+    on a rail of the fine code tell nothing and are left out.
+    """
+    early, fine, prop = (np.asarray(x, dtype=int) for x in (early, fine, prop))
+    integ, gear_index, gear_class = np.asarray(integ, dtype=float), np.asarray(gear_index), np.asarray(gear_class)
+    if not (early.size == fine.size == prop.size == integ.size == gear_index.size == gear_class.size) or early.size < 2:
+        raise ValueError("traces must be of one length, at least two cycles")
+    if not np.isfinite(integ).all():
+        raise ValueError("integrator trace must be finite")
+    runs = []
+    start = 1
+    for k in range(2, early.size + 1):
+        if k < early.size and gear_index[k] == gear_index[start] and gear_class[k] == gear_class[start]:
+            continue
+        cycles = np.arange(start + 1, k)  # the first cycle of a run may carry the old gear's kick
+        cycles = cycles[(fine[cycles] > 0) & (fine[cycles] < 511)]
+        if cycles.size:
+            prop_units = int(np.max(np.abs(prop[cycles] - 8)))
+            if gear_class[start] == tracking_class:
+                units = prop_units
+            else:
+                offset = fine[cycles] - np.floor(integ[cycles]).astype(int)
+                decided = early[cycles - 1] == 1
+                estimates = []
+                if decided.any():
+                    estimates.append(int(np.min(offset[decided])))
+                if (~decided).any():
+                    estimates.append(int(np.max(-offset[~decided])))
+                units = 8 * min(estimates) + prop_units
+            runs.append((int(gear_index[start]), units))
+        start = k
+    return runs

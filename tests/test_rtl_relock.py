@@ -1,0 +1,94 @@
+"""Loss of lock and reacquisition after a frequency shift in lock, on the noisy recurrence."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent / "rtl"))
+from bench_runner import run_scenario  # noqa: E402
+from trace_figures import first_cycle  # noqa: E402
+
+MATCH = 270.37
+FINE_STEP_PS = 0.48
+SHIFT_AT = 1000
+CAL_FAIL_BIT = 1 << 3
+
+
+def locked_case(shift: float, after: int, seed: int) -> dict:
+    return dict(preset_fine=270, preset_gear=2, phase_ps=0.0, fine_match=MATCH, sigma_ps=1.0, seed=seed,
+                cycles=SHIFT_AT + after, shift_at=SHIFT_AT, shift=shift)
+
+
+def new_match(shift: float) -> float:
+    """Fine code that holds N times the reference once the DCO is faster by shift."""
+    return MATCH + 4000.0 * shift / (1.0 + shift) / FINE_STEP_PS
+
+
+def name_of(shift: float) -> str:
+    return f"{'fast' if shift > 0 else 'slow'}_{abs(shift) * 100:.1f}"
+
+
+# Without re-basing, a 1.0 to 1.7% error that slips one cycle in about 80 never
+# reached the old limit of two slips in one 64-cycle window, and its half beats
+# stayed under the decision-sum limit, so lock was held while slipping.
+# Base RTL (one 64-cycle slip window): no loss in 1000 cycles at +-1.0, +-1.3 and +-1.6%.
+@pytest.mark.parametrize("shift", [0.005, -0.005, 0.010, -0.010, 0.013, -0.013, 0.016, -0.016,
+                                   0.020, -0.020, 0.030, -0.030], ids=name_of)
+def test_shift_in_lock_fires_loss_of_lock(shift):
+    trace, _ = run_scenario(f"sweep_{name_of(shift)}", locked_case(shift, 1000, seed=51))
+    after = slice(SHIFT_AT, None)
+    loss = first_cycle(trace["loss"][after])
+    slip = first_cycle(trace["slip"][after])
+    print(f"shift {shift:+.1%}: loss of lock {loss} cycles after the shift, first slip {slip}")
+    assert trace["lock"][SHIFT_AT - 1] == 1 and not trace["loss"][:SHIFT_AT].any()
+    # two slips of a 0.5% error take 400 cycles, and the decision sum fires sooner
+    assert loss is not None and loss <= 450
+
+
+# Base RTL: after the loss the loop went to the intermediate gear with no
+# frequency check; 2% never relocked and 5% parked in tracking with no cal_fail.
+@pytest.mark.parametrize("shift", [0.008, -0.008, 0.020, -0.020], ids=name_of)
+def test_reacquisition_after_loss(shift):
+    trace, figures = run_scenario(f"relock_{name_of(shift)}", locked_case(shift, 3000, seed=52))
+    after = slice(SHIFT_AT, None)
+    loss = first_cycle(trace["loss"][after])
+    target = new_match(shift)
+    tail = trace["integ"][-200:]
+    relock = None
+    if loss is not None:
+        relock = first_cycle(trace["lock"][SHIFT_AT + loss + 1:])
+    print(f"shift {shift:+.1%}: loss {loss} cycles after the shift, relock {relock} cycles after the loss, "
+          f"{figures['restarts']} restarts, integrator {np.mean(tail):.1f} against {target:.1f}, "
+          f"status {figures['status']:#06x}")
+    assert loss is not None
+    assert relock is not None and trace["lock"][-500:].all()
+    assert abs(np.mean(tail) - target) <= 2.0
+    assert not figures["status"] & CAL_FAIL_BIT
+
+
+@pytest.mark.parametrize("shift", [0.05, -0.05], ids=name_of)
+def test_shift_beyond_the_fine_range_sets_cal_fail(shift):
+    # 5% needs about 400 LSB more or less than 270, past a rail, and re-banking is not built
+    trace, figures = run_scenario(f"railed_{name_of(shift)}", locked_case(shift, 3000, seed=53))
+    after = slice(SHIFT_AT, None)
+    loss = first_cycle(trace["loss"][after])
+    fail = first_cycle(trace["cal_fail"][after])
+    print(f"shift {shift:+.1%}: loss {loss}, cal_fail {fail} cycles after the shift, "
+          f"{figures['restarts']} restarts, status {figures['status']:#06x}")
+    assert loss is not None
+    assert figures["status"] & CAL_FAIL_BIT
+    assert not trace["lock"][SHIFT_AT + loss + 1:].any()
+
+
+# A lock detector that took any 64 slip-free cycles as lock, with loss of lock
+# tied off, held lock through this shift.
+def test_shift_of_0p8_percent_fires_on_the_decision_sum():
+    trace, _ = run_scenario("sum_fast_0.8", locked_case(0.008, 300, seed=54))
+    after = slice(SHIFT_AT, None)
+    loss = first_cycle(trace["loss"][after])
+    slip = first_cycle(trace["slip"][after])
+    print(f"0.8% shift: loss {loss} cycles after it, first slip {slip}")
+    assert loss is not None and loss <= 100
+    assert slip is None or slip > loss
