@@ -1,16 +1,14 @@
 `timescale 1ns / 1ps
 
-// PI loop filter with a ladder of gears. Every reference edge takes the
-// decision of the previous edge, moves a fractional integrator that a
-// first-order sigma-delta turns into the fine code, and adds a kick: fine LSB
-// and prop units above the tracking gear, prop units alone in tracking. Kicks
-// are counted in eighths of a fine LSB, and each step down divides the kick by
-// at most 4. Above tracking, every 16-cycle window ends with the integrator
-// corrected by the kick times the mean decision of its last 8 cycles, and a
-// window in which the phase held throughout and the integrator stayed within
-// a spread scaled to the gear's gain steps down one gear. A one-sided window
-// in acquisition moves the integrator by one and a half kicks and restarts
-// the ring, so that the phase it ran up does not bias the next window.
+// PI loop filter with a ladder of gears whose kicks, counted in eighths of a
+// fine LSB, fall by at most 4 a step. Each edge moves a fractional integrator
+// by the previous decision, a first-order sigma-delta turns it into the fine
+// code, and the kick is added on top (fine LSB and prop units above tracking,
+// prop units alone in tracking). Above tracking every 16-cycle window corrects
+// the integrator by the kick times the mean decision, and a window in which
+// the phase held and the integrator stayed inside a spread scaled to the gain
+// steps down one gear. A window that the acquisition kick could not hold moves
+// the integrator by one and a half kicks and restarts the ring.
 module nc_filter #(
     parameter int FRAC = 12
 ) (
@@ -143,8 +141,9 @@ module nc_filter #(
   assign changes_next = (win_count != 4'd0 && early != win_last && win_changes != 2'd3)
                       ? win_changes + 2'd1 : win_changes;
   assign sided        = one_sided && (changes_next < 2'd2);
-  assign slipped    = win_fast || win_slow || slip_fast || slip_slow;
-  assign held       = (first_sum != 5'sd8) && (first_sum != -5'sd8);
+
+  assign slipped = win_fast || win_slow || slip_fast || slip_slow;
+  assign held    = (first_sum != 5'sd8) && (first_sum != -5'sd8);
 
   // The integrator's own swing in a +++--- pattern grows with the gain, so
   // the allowed spread is 2 LSB plus 8 steps of the gain.
@@ -157,14 +156,14 @@ module nc_filter #(
   assign settled      = !slipped && !one_sided && held && spread_ok;
   assign step_down    = window_end && settled;
 
-  // kick * mean of the last 8 decisions, in integrator units
+  // Window correction in integrator units. The mean decision is taken over
+  // the whole window once the phase held in its first half, and otherwise
+  // over the last 8 cycles, after the phase has been pulled in.
   logic signed [SW-1:0] kick_step;
+  logic signed [SW-1:0] sided_step;
   logic signed [SW-1:0] correction;
 
-  assign kick_step = SW'($signed({1'b0, kick})) <<< (FRAC - 3);
-
-  logic signed [SW-1:0] sided_step;
-
+  assign kick_step  = SW'($signed({1'b0, kick})) <<< (FRAC - 3);
   assign sided_step = acquiring ? kick_step + (kick_step >>> 1) : kick_step;
 
   always_comb begin

@@ -4,9 +4,9 @@
 // qualified in tracking on a 64-cycle window with the integrator near its
 // mean, the decision sum inside its bound and no slip. Once armed, loss of
 // lock fires on a slew of the frequency word or a decision sum in a 256-cycle
-// window, or on a net slip of two cycles since lock, and reacquisition takes
-// the sign of the error from whichever test fired. Losses, watchdog expiries
-// and railed acquisitions are failures, and the second in a row is cal_fail.
+// window, or on a net slip of two cycles since lock, and the test that fired
+// gives the sign for reacquisition. Losses, expired attempts and railed
+// acquisitions count as failures, and the second in a row raises cal_fail.
 module nc_lockdet #(
     parameter int LOCK_WINDOW    = 64,
     parameter int LOCK_SPREAD    = 2,
