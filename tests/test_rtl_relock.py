@@ -8,7 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "rtl"))
 from bench_runner import run_scenario  # noqa: E402
-from trace_figures import first_cycle  # noqa: E402
+from trace_figures import first_cycle, slipped_step_downs  # noqa: E402
 
 MATCH = 270.37
 FINE_STEP_PS = 0.48
@@ -63,7 +63,13 @@ def test_reacquisition_after_loss(shift):
           f"{figures['restarts']} restarts, integrator {np.mean(tail):.1f} against {target:.1f}, "
           f"status {figures['status']:#06x}")
     assert loss is not None
+    # the loss moves the integrator one acquisition kick (32 LSB) the way the error points
+    at_loss = SHIFT_AT + loss
+    moved = float(trace["integ"][at_loss + 2] - trace["integ"][at_loss - 1])
+    print(f"integrator moved {moved:+.2f} LSB on reacquisition")
+    assert np.sign(moved) == np.sign(shift) and abs(abs(moved) - 32) <= 1.0
     assert relock is not None and trace["lock"][-500:].all()
+    assert slipped_step_downs(trace["gear_index"], trace["slip"]) == []
     assert abs(np.mean(tail) - target) <= 2.0
     assert not figures["status"] & CAL_FAIL_BIT
 
@@ -80,6 +86,7 @@ def test_shift_beyond_the_fine_range_sets_cal_fail(shift):
     assert loss is not None
     assert figures["status"] & CAL_FAIL_BIT
     assert not trace["lock"][SHIFT_AT + loss + 1:].any()
+    assert slipped_step_downs(trace["gear_index"], trace["slip"]) == []
 
 
 # A lock detector that took any 64 slip-free cycles as lock, with loss of lock

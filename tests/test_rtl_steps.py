@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "rtl"))
 from bench_runner import run_scenario  # noqa: E402
-from trace_figures import first_cycle, gear_sequence  # noqa: E402
+from trace_figures import first_cycle, gear_sequence, slipped_step_downs  # noqa: E402
 
 RATIO = 0x1
 MATCH = 270.37
@@ -38,6 +38,9 @@ def test_burst_of_ratio_writes_cannot_keep_loss_of_lock_disarmed():
     assert loss is not None and loss <= SETTLE_LIMIT + 150
     # the write lands on the next rising edge and the step takes two more
     assert not settling.size or settling.max() <= first_write + SETTLE_LIMIT + 4
+    # the intermediate gear slips while the step is disarmed, and must not step down on it
+    assert trace["slip"][first_write:first_write + SETTLE_LIMIT].any()
+    assert slipped_step_downs(trace["gear_index"], trace["slip"]) == []
 
 
 # Base RTL: the write sent acquisition to the intermediate gear at once, with

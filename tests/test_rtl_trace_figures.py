@@ -7,7 +7,8 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "rtl"))
-from trace_figures import block_sums, first_cycle, gear_kicks, gear_sequence, window_margins  # noqa: E402
+from trace_figures import (block_sums, first_cycle, gear_kicks, gear_sequence, slipped_step_downs,  # noqa: E402
+                           window_margins)
 
 
 def test_one_sided_decisions_sum_to_the_window():
@@ -107,3 +108,18 @@ def test_gear_kicks_refuse_garbled_traces():
     integ[3] = float("nan")
     with pytest.raises(ValueError):
         gear_kicks(early, fine, prop, integ, gears, classes, tracking_class=2)
+
+
+def test_slipped_step_downs():
+    gears = [0] * 20 + [1] * 20 + [2] * 20
+    slips = [0] * 60
+    assert slipped_step_downs(gears, slips) == []
+    slips[30] = 2
+    assert slipped_step_downs(gears, slips) == [40]
+    # a slip 17 cycles before a step is outside its window, 16 cycles before is inside
+    slips[3] = 1
+    assert slipped_step_downs(gears, slips) == [40]
+    slips[4] = 1
+    assert slipped_step_downs(gears, slips) == [20, 40]
+    with pytest.raises(ValueError):
+        slipped_step_downs(gears, slips[:-1])

@@ -86,3 +86,12 @@ def gear_kicks(early, fine, prop, integ, gear_index, gear_class, tracking_class:
             runs.append((int(gear_index[start]), units))
         start = k
     return runs
+
+
+def slipped_step_downs(gear_index, slip, window: int = 16) -> list[int]:
+    """Cycles at which the gear index rose with a slip in the window before."""
+    gear_index, slip = np.asarray(gear_index), np.asarray(slip)
+    if gear_index.shape != slip.shape or gear_index.size == 0:
+        raise ValueError("gear and slip traces must be non-empty and of equal length")
+    rises = np.flatnonzero(np.diff(gear_index) > 0) + 1
+    return [int(k) for k in rises if slip[max(0, k - window):k].any()]
