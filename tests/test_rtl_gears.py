@@ -16,8 +16,9 @@ CASES = {
     "noisy_slow": dict(sigma_ps=0.7, fine_error=-25.6, phase_ps=-40.0, seed=3),
 }
 PRESET_FINE = 256
-# acquisition and intermediate kicks in fine LSB, the register defaults
-KICKS = (32, 4)
+# kicks in fine LSB at the register defaults: acquisition, and the last
+# intermediate gear before tracking (4 eighths of a LSB)
+KICKS = (32, 0.5)
 CYCLES = 3000
 TAIL = 1000
 
@@ -35,6 +36,7 @@ def test_gear_ladder(name):
           f"over the last {TAIL} cycles; integrator error before and after each step "
           + ", ".join(f"{before:+.2f} -> {after:+.2f}" for before, after in figures["step_errors"]))
 
+    # gear classes: acquisition, the intermediate gears, tracking
     assert [gear for _, gear in figures["gears"]] == [0, 1, 2]
     # The correction takes over the error that the kick was holding, to within
     # the 16-cycle window's view of a +++--- pattern (kick / 8) and 2 LSB of noise.
