@@ -43,8 +43,8 @@ def half_band_locks() -> list[int | None]:
     return cycles
 
 
-# Half a band step. Base RTL: kick 32 with 1/4 LSB of gain and no correction
-# before the step down took 353 to 369 cycles from release to lock.
+# Half a band step. The first landed RTL, with kick 32, 1/4 LSB of gain and no
+# correction before the step down, took 369 cycles from release to lock.
 def test_half_band_step_acquires_and_locks():
     cycles = half_band_locks()
     assert max(cycles) <= 214
@@ -60,8 +60,8 @@ def test_half_band_step_locks_within_150_cycles():
     assert max(half_band_locks()) < 150
 
 
-# Base RTL: with the intermediate shift at 0 the integrator swings more than
-# the fixed +-1 LSB of the step-down test and the gear never settles.
+# In the first landed RTL a shift of 0 let the integrator swing more than
+# the fixed +-1 LSB of the step-down test, and the gear never settled.
 @pytest.mark.parametrize("acq_shift, mid_shift", [(0, 0), (2, 0), (0, 2)])
 def test_gear_ladder_settles_with_a_shift_of_zero(acq_shift, mid_shift):
     registers = [[GEAR_ACQ, (acq_shift << 8) | 32], [GEAR_MID, mid_shift << 8]]
@@ -76,8 +76,8 @@ def test_gear_ladder_settles_with_a_shift_of_zero(acq_shift, mid_shift):
     assert abs(np.mean(tail) - 286.3) <= 2.0
 
 
-# Base RTL: one intermediate gear of 4 LSB between a 32 LSB acquisition kick and
-# a tracking kick of 3 prop units, ratios of 8 and 10.7.
+# The first landed RTL had one intermediate gear of 4 LSB between a 32 LSB kick
+# and a tracking kick of 3 prop units, ratios of 8 and 10.7.
 @pytest.mark.parametrize("acq_kick, track_kick, track_shift", [(32, 3, 5), (64, 1, 5), (16, 7, 5), (16, 4, 5),
                                                                (40, 2, 5)])
 def test_gear_ladder_steps_by_at_most_four(acq_kick, track_kick, track_shift):

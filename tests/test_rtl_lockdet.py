@@ -45,7 +45,8 @@ def test_false_alarms_in_tracking(sigma_ps, seed):
 
 # The integrator test alone passed these windows, since the tracking gain
 # moves the integrator less than 2 LSB in 64 cycles whatever the phase.
-# Base RTL: lock 64 cycles into tracking with the phase still near 20 ps.
+# The first landed RTL locked 64 cycles into tracking with the phase 14 to 21 ps
+# off on average over the lock window.
 @pytest.mark.parametrize("phase_ps, seed", [(30.0, 71), (-30.0, 72)])
 def test_lock_waits_for_the_phase(phase_ps, seed):
     case = dict(preset_fine=270, preset_gear=2, phase_ps=phase_ps, fine_match=270.37, sigma_ps=0.7, seed=seed,
@@ -60,8 +61,8 @@ def test_lock_waits_for_the_phase(phase_ps, seed):
     assert np.mean(np.abs(window)) <= 5.0
 
 
-# A stub that took any 64 slip-free tracking cycles as lock, and the base RTL,
-# both locked on this ramp: the integrator slews less than 2 LSB in a window
+# A stub that took any 64 slip-free tracking cycles as lock, and the first
+# landed RTL, both locked on this ramp: the integrator slews less than 2 LSB in a window
 # while the phase runs away, and no cycle slips in the first 450 cycles.
 def test_slow_ramp_without_slips_keeps_lock_low():
     case = dict(preset_fine=270, preset_gear=2, phase_ps=0.0, fine_match=270.37, sigma_ps=0.7, seed=73,
@@ -73,8 +74,8 @@ def test_slow_ramp_without_slips_keeps_lock_low():
     assert not trace["lock"].any()
 
 
-# Base RTL: nothing watched an attempt that could not qualify lock, so the loop
-# went round its gears for ever with cal_fail low.
+# In the first landed RTL nothing watched an attempt, so this loop asserted
+# lock in passing and never raised cal_fail.
 def test_watchdog_counts_failed_attempts_into_cal_fail():
     # a ramp of 1e-5 a cycle (0.08 LSB) is more than the tracking gain can follow
     case = dict(preset_fine=256, preset_gear=0, phase_ps=40.0, fine_match=256.3, sigma_ps=0.7, seed=74,

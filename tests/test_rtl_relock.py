@@ -33,7 +33,8 @@ def name_of(shift: float) -> str:
 # Without re-basing, a 1.0 to 1.7% error that slips one cycle in about 80 never
 # reached the old limit of two slips in one 64-cycle window, and its half beats
 # stayed under the decision-sum limit, so lock was held while slipping.
-# Base RTL (one 64-cycle slip window): no loss in 1000 cycles at +-1.0, +-1.3 and +-1.6%.
+# The first landed RTL (a slip window re-based every 64 cycles) held lock for
+# 1000 cycles at +-1.3 and +-1.6%.
 @pytest.mark.parametrize("shift", [0.005, -0.005, 0.010, -0.010, 0.013, -0.013, 0.016, -0.016,
                                    0.020, -0.020, 0.030, -0.030], ids=name_of)
 def test_shift_in_lock_fires_loss_of_lock(shift):
@@ -47,8 +48,8 @@ def test_shift_in_lock_fires_loss_of_lock(shift):
     assert loss is not None and loss <= 450
 
 
-# Base RTL: after the loss the loop went to the intermediate gear with no
-# frequency check; 2% never relocked and 5% parked in tracking with no cal_fail.
+# The first landed RTL went to the intermediate gear after the loss with no
+# frequency check: 0.8% and 2% never relocked, and 5% raised no cal_fail.
 @pytest.mark.parametrize("shift", [0.008, -0.008, 0.020, -0.020], ids=name_of)
 def test_reacquisition_after_loss(shift):
     trace, figures = run_scenario(f"relock_{name_of(shift)}", locked_case(shift, 3000, seed=52))

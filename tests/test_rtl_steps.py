@@ -22,8 +22,8 @@ def locked_case(cycles: int, seed: int, **extra) -> dict:
     return case
 
 
-# Base RTL: every write restarted the 200-cycle disarm, so loss of lock stayed
-# disarmed for the whole burst and fired only after it.
+# In the first landed RTL every write restarted the 200-cycle disarm, so loss of
+# lock stayed disarmed for the whole burst and lock stayed asserted through a 2% error.
 def test_burst_of_ratio_writes_cannot_keep_loss_of_lock_disarmed():
     # a 2% error from the first write on stands in for a step gone wrong
     writes = [[LOCKED_AT + 50 * k, RATIO, 23 + k % 2] for k in range(21)]
@@ -43,8 +43,8 @@ def test_burst_of_ratio_writes_cannot_keep_loss_of_lock_disarmed():
     assert slipped_step_downs(trace["gear_index"], trace["slip"]) == []
 
 
-# Base RTL: the write sent acquisition to the intermediate gear at once, with
-# the 30 LSB error that acquisition had not yet removed.
+# In the first landed RTL the write sent acquisition to the intermediate gear at
+# once, with the 30 LSB error that acquisition had not yet removed.
 def test_ratio_write_during_acquisition_finishes_acquisition_first():
     match = 256 + 30.3
     case = dict(preset_fine=256, preset_gear=0, phase_ps=40.0, fine_match=match, sigma_ps=0.7, seed=62,
@@ -59,8 +59,8 @@ def test_ratio_write_during_acquisition_finishes_acquisition_first():
     assert trace["lock"][-100:].all()
 
 
-# Base RTL: the re-bank's 64 LSB move of the fine code is an integrator slew
-# beyond 16 LSB, and loss of lock fired on the cycle after it.
+# In the first landed RTL the re-bank's 64 LSB move of the fine code was an
+# integrator slew beyond 16 LSB, and loss of lock fired on the cycle after it.
 def test_rebank_in_lock_leaves_loss_of_lock_quiet():
     case = locked_case(1200, 63, band_step_lsb=64, rebank_at=500)
     trace, figures = run_scenario("rebank", case)
