@@ -71,6 +71,12 @@ module nc_lockdet #(
 
   assign slip = slip_fast || slip_slow;
 
+  // watchdog of an attempt, which a slip restart does not end
+  logic [WW-1:0] wait_count;
+  logic          expired;
+
+  assign expired = run && !lock && (wait_count == WW'(WATCHDOG_LIMIT - 1));
+
   // lock window
   logic [LW-1:0]        lock_count;
   logic [LSW-1:0]       lock_sum;
@@ -92,8 +98,11 @@ module nc_lockdet #(
   assign lock_dsum_next  = early ? lock_dsum + (LW + 2)'(1) : lock_dsum - (LW + 2)'(1);
   assign lock_window_end = (lock_count == LW'(LOCK_WINDOW - 1));
 
-  // integrator within the spread of its mean (extremes against the sum), phase held, no slip
+  // Integrator within the spread of its mean (extremes against the sum), phase
+  // held and no slip. A pending restart blocks it, because tracking and run
+  // still read high on the edge after a loss and would assert lock for a cycle.
   assign qualified = run && tracking && lock_window_end && !lock_slipped && !slip
+                  && !reacquire && !cal_fail_event && !expired
                   && ((LSW'(lock_max_next) << LW) - lock_sum_next <= LSW'(LOCK_WINDOW * LOCK_SPREAD))
                   && (lock_sum_next - (LSW'(lock_min_next) << LW) <= LSW'(LOCK_WINDOW * LOCK_SPREAD))
                   && (lock_dsum_next <= (LW + 2)'(LOCK_DSUM))
@@ -181,12 +190,6 @@ module nc_lockdet #(
       end
     end
   end
-
-  // watchdog of an attempt, which a slip restart does not end
-  logic [WW-1:0] wait_count;
-  logic          expired;
-
-  assign expired = run && !lock && (wait_count == WW'(WATCHDOG_LIMIT - 1));
 
   // a slip before lock sends the loop back to acquisition, uncounted
   logic slip_restart;

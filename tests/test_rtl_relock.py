@@ -50,9 +50,12 @@ def test_shift_in_lock_fires_loss_of_lock(shift):
 
 # The first landed RTL went to the intermediate gear after the loss with no
 # frequency check: 0.8% and 2% never relocked, and 5% raised no cal_fail.
-@pytest.mark.parametrize("shift", [0.008, -0.008, 0.020, -0.020], ids=name_of)
-def test_reacquisition_after_loss(shift):
-    trace, figures = run_scenario(f"relock_{name_of(shift)}", locked_case(shift, 3000, seed=52))
+# Seed 102 at +1.2% once gave a lock pulse on the edge after the loss, when
+# the lock window ended as the restart was pending.
+@pytest.mark.parametrize("shift, seed", [(0.008, 52), (-0.008, 52), (0.020, 52), (-0.020, 52), (0.012, 102)],
+                         ids=lambda value: name_of(value) if isinstance(value, float) else str(value))
+def test_reacquisition_after_loss(shift, seed):
+    trace, figures = run_scenario(f"relock_{name_of(shift)}_{seed}", locked_case(shift, 3000, seed=seed))
     after = slice(SHIFT_AT, None)
     loss = first_cycle(trace["loss"][after])
     target = new_match(shift)
@@ -69,7 +72,8 @@ def test_reacquisition_after_loss(shift):
     moved = float(trace["integ"][at_loss + 2] - trace["integ"][at_loss - 1])
     print(f"integrator moved {moved:+.2f} LSB on reacquisition")
     assert np.sign(moved) == np.sign(shift) and abs(abs(moved) - 32) <= 1.0
-    assert relock is not None and trace["lock"][-500:].all()
+    # lock needs a whole 64-cycle window in tracking after the restart
+    assert relock is not None and relock >= 64 and trace["lock"][-500:].all()
     assert slipped_step_downs(trace["gear_index"], trace["slip"]) == []
     assert abs(np.mean(tail) - target) <= 2.0
     assert not figures["status"] & CAL_FAIL_BIT
