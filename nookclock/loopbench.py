@@ -323,7 +323,9 @@ def start_cycle(folder, parameters):
 
 # fits
 
-DCO_SAVE = "save clk_fb ring_run realign fb"
+# the net inside nc_mmd that drives its output stage, where the settling run's behavioural fb enters
+FB_STAGE = "xmmd.fbx"
+DCO_SAVE = f"save clk_fb ring_run realign fb {FB_STAGE}"
 
 
 def run_fit(bench, name, windows):
@@ -346,7 +348,7 @@ def run_fit(bench, name, windows):
 
     values = common_values(bench, name, stop, [REF_T0])
     values.update({"LINES": line_sources(schedule, bench.vdd), "SAVE": DCO_SAVE,
-                   "WRITE": f"write {name}.raw clk_fb ring_run realign fb"})
+                   "WRITE": f"write {name}.raw clk_fb ring_run realign fb {FB_STAGE}"})
     vectors, _, _ = run_deck(folder, name, "band.sp", values, bias="xiref")
     spice.check_reached(vectors, stop, name)
 
@@ -432,10 +434,11 @@ def fit_reference(bench):
 
 
 def fit_mmd(bench, vectors, start, law, band, ref_delay, clk_delay):
-    """Start-up latency, fb timing and fb edge of the transistor MMD from the fine run."""
+    """Start-up latency, timing and edge of the transistor MMD from the fine run, taken at the
+    input of its output stage, where the settling run's behavioural MMD drives that stage."""
     half = bench.vdd / 2
-    fb = crossings(vectors, "fb", half, "rise")
-    fb_fall = crossings(vectors, "fb", half, "fall")
+    fb = crossings(vectors, FB_STAGE, half, "rise")
+    fb_fall = crossings(vectors, FB_STAGE, half, "fall")
     dco = crossings(vectors, "clk_fb", half, "rise")
     fb = fb[fb > start]
     if fb.size < 3:
@@ -449,14 +452,14 @@ def fit_mmd(bench, vectors, start, law, band, ref_delay, clk_delay):
     period = law.period(band, law.fine_ref)
     fb_high = int(round(float(np.mean(high)) / period))
 
-    rise = fit.edge_time(vectors["time"], vectors["fb"], 0.2 * bench.vdd, 0.8 * bench.vdd)
+    rise = fit.edge_time(vectors["time"], vectors[FB_STAGE], 0.2 * bench.vdd, 0.8 * bench.vdd)
     fb_ramp = fit.ramp_for(float(np.median(rise)))
 
     # The logic raises ring_run one bridge delay after ref_clk, where the bench raised it at start.
     latency = clk_delay + LOGIC_DELAY + float(fb[0] - start)
     say(f"# fit_fine_{bench.corner}: MMD counts {counts}, first fb {(fb[0] - start) * 1e12:.1f} ps after "
         f"the start, fb {fb_delay * 1e12:.1f} ps after a DCO edge, high {np.mean(high) * 1e12:.0f} ps "
-        f"({fb_high} DCO cycles), fb 20-80% {np.median(rise) * 1e12:.1f} ps")
+        f"({fb_high} DCO cycles), 20-80% {np.median(rise) * 1e12:.1f} ps at the output stage's input")
     return MmdFit(latency, ref_delay, fb_delay, fb_high, fb_ramp, counts)
 
 
