@@ -88,16 +88,32 @@ def run_ngspice(deck, folder, env=None):
     if result.returncode != 0:
         raise SimulationError(f"{deck.name}: ngspice exited with {result.returncode}, see {log}")
 
-    # A met stop condition interrupts the transient with two messages of its own.
+    trouble = log_trouble(text)
+    if trouble:
+        raise SimulationError(f"{deck.name}: {trouble} (see {log})")
+    return text
+
+
+GMIN_STEPPING = re.compile(r"^Note: Starting dynamic gmin stepping$.*?^Note: Dynamic gmin stepping completed$",
+                           re.MULTILINE | re.DOTALL)
+
+
+def log_trouble(text):
+    """The first line of trouble in an ngspice log, or None.
+
+    A met stop condition interrupts the transient with two messages of its own, and
+    a singular matrix that gmin stepping met on its way to a converged operating
+    point is part of that stepping, so neither counts.
+    """
     checked = text
     stop = re.search(r"^.*condition met: stop.*$", text, re.MULTILINE)
     if stop:
         after = STOPPED.sub("", text[stop.end():], count=2)
         checked = text[:stop.start()] + after
+    checked = GMIN_STEPPING.sub(lambda found: re.sub(r"(?m)^Warning: singular matrix:.*$", "", found.group(0)),
+                                checked)
     trouble = TROUBLE.search(checked)
-    if trouble:
-        raise SimulationError(f"{deck.name}: {trouble.group(0).strip()} (see {log})")
-    return text
+    return trouble.group(0).strip() if trouble else None
 
 
 def compile_verilog(sources, output, top, parameters=None, folder=None, includes=()):

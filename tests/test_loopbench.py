@@ -273,6 +273,15 @@ def test_met_stop_condition_is_no_failure(tmp_path):
         spice.check_reached(vectors, 1e-9, "stop")
 
 
+def test_singular_matrix_counts_only_outside_completed_gmin_stepping():
+    stepped = ("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node a\n"
+               "Note: Dynamic gmin stepping completed\n")
+    assert spice.log_trouble("Circuit: x\n" + stepped + "Initial Transient Solution\n") is None
+    assert "singular" in spice.log_trouble("Warning: singular matrix:  check node a\n" + stepped)
+    failed = "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node a\nError: gmin stepping failed\n"
+    assert spice.log_trouble(failed) is not None
+
+
 def test_failed_ngspice_run_fails(tmp_path):
     (tmp_path / "bad.sp").write_text("* no such model\nX1 a b nosuchcell\n.control\ntran 1p 1n\n.endc\n.end\n")
     with pytest.raises(SimulationError):
