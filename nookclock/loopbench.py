@@ -425,7 +425,7 @@ def fit_reference(bench):
     vectors, _, _ = run_deck(folder, name, "ref.sp", values)
     reference = detector_reference(vectors, bench.vdd, edges, "pd_clk")
     ref_clk = crossings(vectors, "ref_clk", bench.vdd / 2, "rise")
-    ref_clk = np.array([ref_clk[ref_clk > edge][0] for edge in reference])
+    ref_clk = np.array([ref_clk[ref_clk > edge - 5e-12][0] for edge in edges])
     ref_delay = float(np.mean(reference - np.array(edges)))
     clk_delay = float(np.mean(ref_clk - reference))
     say(f"# {name}: detector edge {ref_delay * 1e12:.1f} ps after the source edge, ref_clk "
