@@ -4,7 +4,8 @@
 
 With the core's compensation capacitor Cc at 50 fF, the ff run stopped with
 "timestep too small, trouble with node en" 1.5 ns after the enable edge at 0.665 V.
-With 100 fF and a kick device on vbp it failed the same way at tt and ff. Trap with
+With 100 fF and a kick device on vbp it failed the same way at ff, and at tt 7 ns
+after the enable edge at 0.665 V. Trap with
 a 10 ps maximum step, or gear, ran through, and so did Cc at 200 fF. The first
 cell failed in the same way at ff after its enable edge.
 

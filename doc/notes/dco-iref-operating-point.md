@@ -6,8 +6,8 @@ The plain operating point of nc_iref with the DCO as its load failed at random
 with the same netlist and small changes around it: a reordered option, a removed
 wire capacitor or a 1-ohm enable resistor decided whether it converged. When it
 failed, every node was NaN after the first Newton solve, and gmin and source
-stepping then failed too. At -40 C (ff) it failed every time with the DCO attached,
-and converged at 25 C with the same models. Gmin stepping also warns of a singular
+stepping then failed too. At -40 C (ff) it failed in nearly every variant we tried
+with the DCO attached, and the same deck converged at 25 C with the ff models. Gmin stepping also warns of a singular
 matrix at the devices' internal thermal nodes (names ending in #t), which float
 because the models run with shmod=0.
 
