@@ -203,6 +203,7 @@ def top_instance():
 
 def common_values(bench, name, stop, ref_edges):
     return {
+        "CORNER": bench.corner,
         "HEADER": bench.header, "NETLIST": bench.netlist, "ROOT": ROOT,
         "OPTIONS": OPTIONS, "MAX_STEP": MAX_STEP, "STEP": "1p", "STOP": f"{stop:.9e}",
         "RAW": f"{name}.raw", "VDD": f"{bench.vdd:.6g}", "HALF_VDD": f"{bench.vdd / 2:.6g}",
@@ -219,8 +220,8 @@ def run_deck(folder, name, template, values, forced=None, bias=None, start=None)
     pinned with .ic for the transient's own operating point. forced holds node
     voltages (a running ring) that the operating point must keep: .ic holds
     them only in a transient's own operating point, so the first run is then a
-    transient of one femtosecond. bias names the current reference's instance,
-    whose state is checked before the transient. start names the .ic file of an
+    transient of one femtosecond. bias is the path of the block that holds the
+    current reference, whose state is checked before the transient. start names the .ic file of an
     earlier run of the same circuit whose operating point this run shares.
     """
     text = (BENCH / template).read_text()
@@ -235,7 +236,7 @@ def run_deck(folder, name, template, values, forced=None, bias=None, start=None)
     spice.run_ngspice(folder / f"{op_name}.sp", folder)
     point = {node: value[0] for node, value in spice.read_raw(folder / f"{op_name}.raw").items()}
     if bias is not None:
-        check_bias(point, bias, op_name)
+        check_bias(point, values["CORNER"], bias, op_name)
     pins = {node: value for node, value in point.items() if "#" not in node and not node.startswith("i(")}
     (folder / f"{name}.ic").write_text(ic_lines(pins) + "\n")
     return transient(folder, name, text, values, f"{name}.ic")
@@ -256,21 +257,31 @@ def ic_lines(voltages):
     return "\n".join(f".ic v({node})={value:.9g}" for node, value in voltages.items())
 
 
-# The start-up kick of nc_iref must be off once the core runs, or the
-# reference sits in its second, stuck state.
-BIAS_LIMITS = {"st": (None, 0.1)}
+# Bias of nc_iref in its running state at the corner's supply, 10 mV either side. A
+# stuck reference sits near 0.22 V on vbp, a dead one near vdd, and a start-up kick
+# left on lifts the sense node sn.
+BIAS_WINDOWS = {
+    "tt": {"vbp": (0.300, 0.320), "vbn": (0.353, 0.373), "xiref.sn": (-0.05, 0.10)},
+    "ss": {"vbp": (0.290, 0.310), "vbn": (0.338, 0.358), "xiref.sn": (-0.05, 0.10)},
+    "ff": {"vbp": (0.321, 0.341), "vbn": (0.358, 0.378), "xiref.sn": (-0.05, 0.10)},
+}
 
 
-def check_bias(point, instance, name):
-    """Fail when the current reference's operating point is not its running state."""
-    for node, (low, high) in BIAS_LIMITS.items():
-        key = f"{instance}.{node}"
+def check_bias(point, corner, scope, name):
+    """Fail when the current reference's operating point is not its running state.
+
+    scope is the path of the block that holds the reference ("" or "xtop.").
+    """
+    if corner not in BIAS_WINDOWS:
+        raise SimulationError(f"{name}: no bias window for corner {corner}")
+    for node, (low, high) in BIAS_WINDOWS[corner].items():
+        key = f"{scope}{node}"
         if key not in point:
             raise SimulationError(f"{name}: no node {key} in the operating point")
         value = float(point[key])
-        if (low is not None and value < low) or (high is not None and value > high):
+        if not low <= value <= high:
             raise DesignFailure(f"{name}: current reference in a wrong state, {key} = {value:.4f} V "
-                                f"outside {low} .. {high}")
+                                f"outside {low} .. {high} V")
 
 
 def crossings(vectors, node, level, direction):
@@ -349,7 +360,7 @@ def run_fit(bench, name, windows):
     values = common_values(bench, name, stop, [REF_T0])
     values.update({"LINES": line_sources(schedule, bench.vdd), "SAVE": DCO_SAVE,
                    "WRITE": f"write {name}.raw clk_fb ring_run realign fb {FB_STAGE}"})
-    vectors, _, _ = run_deck(folder, name, "band.sp", values, bias="xiref")
+    vectors, _, _ = run_deck(folder, name, "band.sp", values, bias="")
     spice.check_reached(vectors, stop, name)
 
     dco = crossings(vectors, "clk_fb", bench.vdd / 2, "rise")
@@ -630,7 +641,7 @@ def snapshot_run(bench, band, fine):
     stop = SNAP_START + SNAP_RUN
     values = common_values(bench, name, stop, [REF_T0])
     values.update({"LINES": line_sources(schedule, bench.vdd), "SAVE": "", "WRITE": f"write {name}.raw"})
-    vectors, _, _ = run_deck(folder, name, "band.sp", values, bias="xiref")
+    vectors, _, _ = run_deck(folder, name, "band.sp", values, bias="")
     spice.check_reached(vectors, stop, name)
     dco = crossings(vectors, "clk_fb", bench.vdd / 2, "rise")
     period = measure.mean_period(dco[dco > stop - SNAP_WINDOW])
@@ -653,7 +664,7 @@ def transistor_deck(bench, name, folder, vvp, edges, stop, held, state, start=No
     values = common_values(bench, name, stop, edges)
     values.update({"VVP": vvp, "LINES": logic_bridges(bench.vdd, held),
                    "LOGIC_OUT": " ".join(f"d_{line}" for line in LINES)})
-    vectors, log, cpu = run_deck(folder, name, "tran.sp", values, forced=state, bias="xtop.xiref", start=start)
+    vectors, log, cpu = run_deck(folder, name, "tran.sp", values, forced=state, bias="xtop.", start=start)
     spice.check_reached(vectors, stop, name)
     return vectors, cpu
 
