@@ -3,6 +3,9 @@
 .include @NETLIST@
 .include @ROOT@/spice/nc_bbpd.sp
 @OPTIONS@
+* Trap stalled (timestep too small) where a bridge edge entered the fb output stage; this
+* deck has no oscillator, so gear's damping costs nothing here.
+.option method=gear
 @INITIAL@
 
 Vdd vdd 0 {vdd}
