@@ -1,0 +1,261 @@
+"""Fine DAC bench: monotonicity and bit weights of nc_fine_load from one DC sweep of its codes."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from nookclock import spice
+from nookclock.measure import MeasureError
+from nookclock.spice import SimulationError
+
+ROOT = Path(__file__).resolve().parent.parent
+TEMPLATE = ROOT / "benches" / "dac" / "sweep.sp"
+
+CODES = 512
+UNITS = 15
+FINE_AT = 256
+UNITS_AT = 8
+STEP = 0.25
+BITS = 5
+UNIT = 1 << BITS
+BEND_ORDER = 6
+
+
+def say(text=""):
+    print(text, flush=True)
+
+
+# code lines
+
+def binary_bit(k):
+    return lambda code: f"(floor({code}/{2 ** k})-2*floor({code}/{2 ** (k + 1)}))"
+
+
+def thermometer_bit(k, divide):
+    return lambda code: f"u(floor({code}/{divide})-{k}-0.5)"
+
+
+def ramp_level(variable, bit):
+    """Line level that is bit(c) at every whole c and changes linearly over the middle half between.
+
+    A code line that jumps by the full supply at one sweep point left Newton
+    without a solution, so each line moves over a few sweep points instead.
+    """
+    low = bit(f"floor({variable})")
+    high = bit(f"(floor({variable})+1)")
+    ramp = f"min(max(({variable}-floor({variable})-0.25)*2,0),1)"
+    return f"{{vdd}}*({low}+({high}-{low})*{ramp})"
+
+
+def line_expressions():
+    """Level of every code line as a function of v(code) and v(units), in the logic's code meaning."""
+    lines = {}
+    for k in range(15):
+        lines[f"fine_t{k}"] = ramp_level("v(code)", thermometer_bit(k, UNIT))
+    for k in range(BITS):
+        lines[f"fine_b{k}"] = ramp_level("v(code)", binary_bit(k))
+    for k in range(15):
+        lines[f"prop{k}"] = ramp_level("v(units)", thermometer_bit(k, 1))
+    return lines
+
+
+def line_sources():
+    out = []
+    for name, expression in line_expressions().items():
+        out.append(f"B_{name} s_{name} vss V={expression}")
+        out.append(f"R_{name} s_{name} {name} {{1k*rfac}}")
+    return "\n".join(out)
+
+
+def code_ports():
+    return " ".join([f"fine_t{k}" for k in range(14, -1, -1)] + [f"fine_b{k}" for k in range(BITS - 1, -1, -1)]
+                    + [f"prop{k}" for k in range(14, -1, -1)])
+
+
+# measurement
+
+def at_whole_codes(sweep, values, count):
+    """Values at the sweep points 0, 1, ... count-1, which must all be there and in order."""
+    sweep = np.asarray(sweep, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if sweep.ndim != 1 or sweep.shape != values.shape:
+        raise MeasureError("sweep and values must be flat and of equal length")
+    if not (np.all(np.isfinite(sweep)) and np.all(np.isfinite(values))):
+        raise MeasureError("sweep points or values that are not finite")
+    whole = np.abs(sweep - np.round(sweep)) < 1e-6
+    codes = np.round(sweep[whole]).astype(int)
+    if codes.size != count or np.any(codes != np.arange(count)):
+        raise MeasureError(f"the sweep does not hold every code from 0 to {count - 1} once and in order")
+    return values[whole]
+
+
+def step_ratios(current):
+    """Each code step as a share of the mean step, positive when the current falls as the code rises.
+
+    A higher code slows the DCO, so the helper current must fall; a step the
+    other way is negative, and a DAC that runs backwards gives negative shares.
+    """
+    current = np.asarray(current, dtype=float)
+    if current.ndim != 1 or current.size < 2:
+        raise MeasureError("need at least two codes")
+    if not np.all(np.isfinite(current)):
+        raise MeasureError("currents that are not finite")
+    mean = (current[0] - current[-1]) / (current.size - 1)
+    if mean == 0:
+        raise MeasureError("the DAC current does not move over the codes")
+    return (current[:-1] - current[1:]) / abs(mean)
+
+
+def worst_step(currents):
+    """Worst step share over several helpers: (share, lower code of the step, helper name)."""
+    if not currents:
+        raise MeasureError("no helper currents")
+    found = []
+    for name, current in currents.items():
+        ratios = step_ratios(current)
+        code = int(np.argmin(ratios))
+        found.append((float(ratios[code]), code, name))
+    return min(found)
+
+
+def bit_weights(current, order=BEND_ORDER):
+    """Current step of bit 0 to bit 4 and of a thermometer unit, from a least-squares fit over every code.
+
+    The helpers bend the DAC sum smoothly (a helper gains less per microamp at
+    high current), so a polynomial in the code of the given order takes the bend
+    out and leaves the weights of the DAC itself.
+    """
+    current = np.asarray(current, dtype=float)
+    if current.shape != (CODES,):
+        raise MeasureError(f"need {CODES} codes, got {current.size}")
+    if not np.all(np.isfinite(current)):
+        raise MeasureError("currents that are not finite")
+    codes = np.arange(CODES)
+    columns = [-(codes >> k & 1).astype(float) for k in range(BITS)] + [-(codes >> BITS).astype(float)]
+    position = (codes - (CODES - 1) / 2) / ((CODES - 1) / 2)
+    columns += [np.ones(CODES)] + [position ** power for power in range(2, order + 1)]
+    solution, *_ = np.linalg.lstsq(np.array(columns).T, current, rcond=None)
+    return [float(weight) for weight in solution[:BITS + 1]]
+
+
+def local_bit0(current, code):
+    """Mean bit-0 step over the 64 codes around code."""
+    current = np.asarray(current, dtype=float)
+    start = max(0, min(code - UNIT, CODES - 2 * UNIT))
+    low = np.arange(start, start + 2 * UNIT, 2)
+    return float(np.mean(current[low] - current[low + 1]))
+
+
+def prop_unit(current):
+    """Mean current step of one prop unit over the 15 units."""
+    current = np.asarray(current, dtype=float)
+    if current.size != UNITS + 1:
+        raise MeasureError(f"need {UNITS + 1} prop counts, got {current.size}")
+    return float((current[0] - current[-1]) / UNITS)
+
+
+def helper_currents(vectors):
+    """Falling- and rising-edge helper currents, each positive when the helper drives node."""
+    for name in ("v-sweep", "i(vfall)", "i(vrise)"):
+        if name not in vectors:
+            raise SimulationError(f"no vector {name} in the sweep")
+    return vectors["v-sweep"], {"fall": -vectors["i(vfall)"], "rise": vectors["i(vrise)"]}
+
+
+def figures(fine_vectors, prop_vectors):
+    sweep, raw = helper_currents(fine_vectors)
+    currents = {name: at_whole_codes(sweep, value, CODES) for name, value in raw.items()}
+    for name, current in currents.items():
+        if current[0] <= 0:
+            raise MeasureError(f"the {name} helper does not drive node at code 0")
+    units_sweep, raw_prop = helper_currents(prop_vectors)
+    prop_currents = {name: at_whole_codes(units_sweep, value, UNITS + 1) for name, value in raw_prop.items()}
+
+    ratio, code, edge = worst_step(currents)
+    total = currents["fall"] + currents["rise"]
+    weights = bit_weights(total)
+    prop_total = prop_currents["fall"] + prop_currents["rise"]
+    wrong = max(int(np.sum(step_ratios(current) < 0)) for current in currents.values())
+    result = {
+        "worst_step_ratio": ratio,
+        "worst_step_code": code,
+        "wrong_way_steps": wrong,
+        "max_step_ratio": max(float(np.max(step_ratios(current))) for current in currents.values()),
+    }
+    for k in range(1, BITS):
+        result[f"bit{k}"] = weights[k] / weights[0]
+    result["unit"] = weights[BITS] / weights[0]
+    result["prop_unit"] = prop_unit(prop_total) / local_bit0(total, FINE_AT)
+    result["helper_ua"] = float(total[0] * 1e6)
+    result["lsb_na"] = float((total[0] - total[-1]) / (CODES - 1) * 1e9)
+    return result, edge
+
+
+# bench
+
+def run_sweep(corner, folder, header, netlist):
+    values = {
+        "HEADER": header, "NETLIST": netlist, "FINE_AT": FINE_AT, "UNITS_AT": UNITS_AT,
+        "LINES": line_sources(), "CODE_PORTS": code_ports(), "STEP": STEP,
+        "FINE_RAW": "fine.raw", "PROP_RAW": "prop.raw",
+    }
+    deck = folder / f"dac_{corner}.sp"
+    deck.write_text(spice.fill(TEMPLATE.read_text(), values))
+    for raw in ("fine.raw", "prop.raw"):
+        (folder / raw).unlink(missing_ok=True)
+    spice.run_ngspice(deck, folder)
+    return spice.read_raw(folder / "fine.raw"), spice.read_raw(folder / "prop.raw")
+
+
+def setup(arguments):
+    if os.environ.get("SIGNOFF_DIR"):
+        return (os.environ["SIGNOFF_CORNER"], Path(os.environ["SIGNOFF_DIR"]),
+                Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]))
+    if arguments.out is None:
+        raise SimulationError("give --out DIR when not run by signoff")
+    folder = Path(arguments.out).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.sp"
+    header.write_text(spice.corner_header(arguments.corner))
+    cells = [Path(arguments.netlists) / f"{cell}.spice" for cell in ("nc_fine_load", "nc_iref")]
+    missing = [str(path) for path in cells if not path.exists()]
+    if missing:
+        raise SimulationError(f"no netlist {', '.join(missing)}: run make netlists")
+    netlist = folder / "netlist.spice"
+    netlist.write_text("".join(path.read_text() for path in cells))
+    spice.write_spiceinit(folder)
+    return arguments.corner, folder, header, netlist
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="nookclock.dac")
+    parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
+    parser.add_argument("--out", help="run folder for a hand run")
+    parser.add_argument("--netlists", default=str(ROOT / "build" / "netlist"),
+                        help="folder of the leaf-cell netlists for a hand run")
+    arguments = parser.parse_args(argv)
+
+    start = spice.child_cpu_seconds()
+    try:
+        corner, folder, header, netlist = setup(arguments)
+        fine_vectors, prop_vectors = run_sweep(corner, folder, header, netlist)
+        result, edge = figures(fine_vectors, prop_vectors)
+    except (SimulationError, MeasureError, OSError) as fault:
+        say(f"# dac bench stopped: {fault}")
+        say(f"cpu_s = {spice.child_cpu_seconds() - start:.1f}")
+        return 1
+
+    say(f"# dac at {corner}: worst step on the {edge} helper, code {result['worst_step_code']} to "
+        f"{result['worst_step_code'] + 1}; weights relative to bit 0 from the sum of both helpers; "
+        f"prop unit against bit 0 near fine code {FINE_AT}")
+    for name, value in result.items():
+        say(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    say(f"cpu_s = {spice.child_cpu_seconds() - start:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
