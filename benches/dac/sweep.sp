@@ -11,6 +11,7 @@ Ren s_en iref_en {1k*rfac}
 Xiref vdd vss iref_en vbp vbn nc_iref
 Cw_vbp vbp vss {0.5f*cfac}
 Cw_vbn vbn vss {0.5f*cfac}
+.nodeset v(vbp)={vdd-0.4} v(vbn)=0.36
 
 * code lines, set by the fine code and the prop count
 Vcode code vss @FINE_AT@

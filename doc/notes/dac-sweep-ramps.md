@@ -18,9 +18,14 @@ solution even at the first point.
 
 ## Fix
 
-The sweep now runs in quarter codes and each line changes linearly over the
+The sweep now runs in eighths of a code and each line changes linearly over the
 middle half between two whole codes, so each solve starts close to its answer.
-Only the whole codes are measured. The old load then sweeps at tt in 37 CPU s
-and at ss in 15 CPU s, and still has no operating point at ff. The new load,
-whose off units keep their inner net at vdd, sweeps at every corner in 12 to
-21 CPU s.
+Only the whole codes are measured. In quarter codes the new load still fell back
+to gmin stepping at most 16- and 32-fin switchings, and in eighths it does not.
+The old load sweeps at tt in 37 CPU s and at ss in 15 CPU s, and still has no
+operating point at ff. The new load, whose off units keep their inner net at vdd,
+sweeps at every corner in about 15 CPU s.
+
+The first operating point also met a singular matrix on the way (a warning that
+the deck runner rightly treats as a failure) once the prop mirror changed from 8
+to 9 fins. A nodeset of vbp and vbn near the reference's working state removes it.

@@ -23,3 +23,7 @@ diode) so they stay in saturation up to the full DAC current. The LSB at band 53
 479 to 511. The remaining spread is the (1 + i/I)^-2 law itself, so the fine code
 meets the 0.8e-4 to 1.8e-4 window only inside the re-banking window, not at its
 rails.
+
+The DAC that feeds these helpers was later rebuilt (dco-fine-monotonic.md). Its sum
+is about twice as large, so the diode is now 22 fins for the same 51-fin helper
+sources, and the helper currents at code 0 stay within a few percent of those above.

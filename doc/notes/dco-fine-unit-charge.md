@@ -26,3 +26,7 @@ The node now sees two fixed helpers whose devices never change with the code. Th
 codes switch currents inside two current DACs (integral from vbp, proportional from
 vbn), and each DAC sum reaches its helper through a mirror. Only the DC bias of the
 helper moves with the code.
+
+The two DACs have since been merged into one sum at vg, from which both helpers
+take their current (dco-fine-dac.md). The proportional units reach that sum through
+a mirror, so they still switch nothing on the ring node.
