@@ -95,7 +95,7 @@ def at_whole_codes(sweep, values, count):
 def step_ratios(current):
     """Each code step as a share of the mean step, positive when the current falls as the code rises.
 
-    A higher code slows the DCO, so the helper current must fall; a step the
+    A higher code slows the DCO, so the helper current must fall. A step the
     other way is negative, and a DAC that runs backwards gives negative shares.
     """
     current = np.asarray(current, dtype=float)
@@ -249,8 +249,8 @@ def main(argv=None):
         return 1
 
     say(f"# dac at {corner}: worst step on the {edge} helper, code {result['worst_step_code']} to "
-        f"{result['worst_step_code'] + 1}; weights relative to bit 0 from the sum of both helpers; "
-        f"prop unit against bit 0 near fine code {FINE_AT}")
+        f"{result['worst_step_code'] + 1}")
+    say(f"# weights relative to bit 0 from the sum of both helpers, prop unit against bit 0 near code {FINE_AT}")
     for name, value in result.items():
         say(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     say(f"cpu_s = {spice.child_cpu_seconds() - start:.1f}")
