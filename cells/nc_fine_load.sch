@@ -111,18 +111,18 @@ C {nc_cap.sym} 0 640 0 0 {name=Cw4 value=\{0.15f*cfac\}}
 C {lab_pin.sym} 0 610 0 0 {name=l39 lab=vgp}
 C {lab_pin.sym} 0 670 0 0 {name=l40 lab=vss}
 T {DAC bias: every source below runs from vbl with the same current a fin} 0 960 0 0 0.25 0.25 {}
-C {nc_nfet.sym} 0 1120 0 0 {name=Nbn model=nmos_lvt l=20n nfin=1}
+C {nc_nfet.sym} 0 1120 0 0 {name=Nbn model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 20 1090 0 0 {name=l41 lab=vbl}
 C {lab_pin.sym} -20 1120 0 0 {name=l42 lab=vbn}
 C {lab_pin.sym} 20 1150 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 20 1120 0 0 {name=l44 lab=vss}
-T {1 fin: one fin of the reference current} 70 1155 0 0 0.15 0.15 {}
-C {nc_pfet.sym} 420 1120 0 0 {name=Nbd model=pmos_lvt l=20n nfin=31}
+T {4 fins: four fins of the reference current, to stiffen vbl against switching nets} 70 1155 0 0 0.15 0.15 {}
+C {nc_pfet.sym} 420 1120 0 0 {name=Nbd model=pmos_lvt l=20n nfin=124}
 C {lab_pin.sym} 440 1150 0 0 {name=l45 lab=vbl}
 C {lab_pin.sym} 400 1120 0 0 {name=l46 lab=vbl}
 C {lab_pin.sym} 440 1090 0 0 {name=l47 lab=vdd}
 C {lab_pin.sym} 440 1120 0 0 {name=l48 lab=vdd}
-T {31 fins: sets the current a fin, and with it the fine LSB} 490 1155 0 0 0.15 0.15 {}
+T {124 fins: sets the current a fin, and with it the fine LSB} 490 1155 0 0 0.15 0.15 {}
 C {nc_pfet.sym} 840 1120 0 0 {name=Nfix model=pmos_lvt l=20n nfin=3}
 C {lab_pin.sym} 860 1150 0 0 {name=l49 lab=vg}
 C {lab_pin.sym} 820 1120 0 0 {name=l50 lab=vbl}
