@@ -5,7 +5,8 @@
 The rebuilt DAC is monotonic at tt, ss and ff, but not under mismatch. We ran the
 DAC bench at tt on eight netlists of nc_fine_load in which every device carried a
 threshold shift (delvtrand) drawn from 25 mV/sqrt(nfin) one sigma, seeds 1 to 8,
-with nc_iref left nominal. The worst step ranged from -2.3 to -14.9 times the mean
+with nc_iref left nominal. These runs had the first, weaker vbl bias, which
+sets every source alike and so does not bear on the ratios. The worst step ranged from -2.3 to -14.9 times the mean
 step, and the unit came out between 12.7 and 84 times bit 0. The old load on seed 1
 gave a worst step of -3.1 over codes 0 to 510, with 74 steps the wrong way, and its
 sweep stopped short of code 511. Both loads are therefore far from monotonic on a
