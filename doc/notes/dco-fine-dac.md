@@ -12,11 +12,11 @@ Every source in the DAC is a single pmos_lvt device whose gate sits at one local
 bias, vbl, with its source at vdd and its drain at vg through a switch. The switch
 has the same fin count as its source. In every unit that is on, each fin then sees
 the same three voltages and carries the same current, so the weights are fin
-counts and nothing else: a thermometer unit (32 fins) is exactly 32 times bit 0
+counts and nothing else. A thermometer unit (32 fins) is exactly 32 times bit 0
 (1 fin) at any corner, supply or temperature. We rely here on BSIM-CMG scaling every
 current with nfin, which it does.
 
-| Part | Devices | Fins (source, switch) | Weight |
+| Part | Devices | Fins | Weight |
 |---|---|---|---|
 | bias vbl | Nbn at vbn, Nbd diode | 4, 124 | sets bit 0 (about 0.22 uA at tt) |
 | unit k, fine_t[k] | Ntc_k, Nts_k | 32, 32 | 32 LSB |
@@ -37,8 +37,8 @@ last code step and the prop kicks still act there.
 
 vbp is still a port of the cell but is not used inside it. The DAC takes its bias
 from vbn through Nbn, which costs two devices instead of the four of a pmos chain.
-The bias runs at four fins of reference current so that a switching unit cannot
-kick vbl and with it every source (dco-fine-bias-kick.md).
+The bias runs at four fins of reference current so that a switching unit hardly
+moves vbl and with it every source (dco-fine-bias-kick.md).
 
 ## Measured
 
