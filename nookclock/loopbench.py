@@ -34,6 +34,7 @@ FINE_OFFSET = 24
 HOLD = 200
 SETTLE_CYCLES = 1200
 FB_RESISTANCE = 100
+FB_BRIDGE_EDGE = 20e-12
 
 # transistor run
 RELEASE_EDGE = 0.5e-9
@@ -518,7 +519,7 @@ def settling_run(bench, law, band, fine_lock, mmd):
     edges, first_edge = settle_edges(start_edge, mmd.latency, START_PHASE, SETTLE_CYCLES)
     stop = edges[-1] + REF_PERIOD / 2
 
-    out_delay = LOGIC_DELAY + mmd.fb_ramp / 2
+    out_delay = LOGIC_DELAY + FB_BRIDGE_EDGE / 2
     parameters = dict(registers)
     parameters.update({
         "HOLD": HOLD,
@@ -535,7 +536,7 @@ def settling_run(bench, law, band, fine_lock, mmd):
         folder / "settle.vvp", "nc_loop_settle", parameters, folder)
 
     values = common_values(bench, name, stop, edges)
-    values.update({"VVP": vvp, "FB_EDGE": f"{mmd.fb_ramp:.4g}", "FB_RES": FB_RESISTANCE})
+    values.update({"VVP": vvp, "FB_EDGE": f"{FB_BRIDGE_EDGE:.4g}", "FB_RES": FB_RESISTANCE})
     vectors, log, _ = run_deck(folder, name, "settle.sp", values)
     records = spice.read_records(folder / "records.txt", RECORD_FIELDS)["c"]
     fb_events = spice.read_records(folder / "fb_edges.txt", FB_FIELDS)["f"]

@@ -3,9 +3,6 @@
 .include @NETLIST@
 .include @ROOT@/spice/nc_bbpd.sp
 @OPTIONS@
-* Trap stalled (timestep too small) where a bridge edge entered the fb output stage; this
-* deck has no oscillator, so gear's damping costs nothing here.
-.option method=gear
 @INITIAL@
 
 Vdd vdd 0 {vdd}
@@ -32,8 +29,9 @@ Alogic_in [ref_clk early] [ref_clk_d early_d] logic_in
 Aloop [ref_clk_d early_d] [fb_d done_d] loop
 .model loop d_cosim simulation="ivlng" sim_args=["@VVP@"] delay=@LOGIC_DELAY@
 
-* fb leaves the behavioural MMD with the fitted edge of the net that drives the MMD's
-* output stage, and reaches the detector through that stage as on transistors
+* fb leaves the behavioural MMD for the net that drives the MMD's output stage, and
+* reaches the detector through that stage as on transistors. The bridge's edge is
+* 20 ps, slower than the 5 ps of that net, because trap stalled at a faster one.
 Afb [fb_d] [fb_src] fb_out
 .model fb_out dac_bridge(out_low=0 out_high=@VDD@ out_undef=@HALF_VDD@ t_rise=@FB_EDGE@ t_fall=@FB_EDGE@)
 Rfb fb_src fbx {@FB_RES@*rfac}
