@@ -39,10 +39,10 @@ FB_BRIDGE_EDGE = 20e-12
 # transistor run
 RELEASE_EDGE = 0.5e-9
 PRE_MARGIN = 0.3e-9
-TRAN_CYCLES = 16
+TRAN_CYCLES = 14
 LIMIT_FROM = 1
-STEP_LATE = 10
-STEP_EARLY = 13
+STEP_LATE = 9
+STEP_EARLY = 11
 STEP = 6e-12
 SNAP_START = 0.3e-9
 SNAP_RUN = 4.0e-9
@@ -53,6 +53,7 @@ BAND_CODES = (0, 51, 102, 153, 204, 255)
 FINE_SPAN = 48
 FINE_ITERATIONS = 3
 FIT_SETTLE = 0.4e-9
+FIT_MMD_WINDOW = 7.2e-9
 START_SETTLE = 1.0e-9
 
 # rshunt gives the held dynamic nodes a path at ss and ff, and moves the tt period by 0.0002 ps
@@ -373,7 +374,8 @@ def run_fit(bench, name, windows):
 
 
 def fit_band(bench):
-    windows = [(1.6e-9, 0.3e-9, Codes(band, 256)) for band in BAND_CODES]
+    # The MMD stays held, which loads the DCO as a running one does and costs half as much.
+    windows = [(1.6e-9, 0.3e-9, Codes(band, 256, realign=1)) for band in BAND_CODES]
     windows[0] = (2.0e-9, START_SETTLE, windows[0][2])
     name = f"fit_band_{bench.corner}"
     _, rows, _ = run_fit(bench, name, windows)
@@ -385,24 +387,25 @@ def fit_band(bench):
 def fit_fine(bench, band, fine):
     low = max(0, fine - FINE_SPAN)
     high = min(511, fine + FINE_SPAN)
-    windows = [(6.0e-9, 4.0e-9, Codes(band, fine)),
-               (1.6e-9, FIT_SETTLE, Codes(band, low)),
-               (1.6e-9, FIT_SETTLE, Codes(band, high)),
-               (1.6e-9, FIT_SETTLE, Codes(band, fine, 1)),
-               (1.6e-9, FIT_SETTLE, Codes(band, fine, 15)),
-               (1.6e-9, FIT_SETTLE, Codes(band + 1 if band < 255 else band - 1, fine)),
-               (1.6e-9, FIT_SETTLE, Codes(band, fine))]
+    # The MMD runs through the first window for its timing, and is held after it.
+    windows = [(7.2e-9, 5.2e-9, Codes(band, fine)),
+               (1.4e-9, FIT_SETTLE, Codes(band, low, realign=1)),
+               (1.4e-9, FIT_SETTLE, Codes(band, high, realign=1)),
+               (1.4e-9, FIT_SETTLE, Codes(band, fine, 1, realign=1)),
+               (1.4e-9, FIT_SETTLE, Codes(band, fine, 15, realign=1)),
+               (1.4e-9, FIT_SETTLE, Codes(band + 1 if band < 255 else band - 1, fine, realign=1)),
+               (1.4e-9, FIT_SETTLE, Codes(band, fine, realign=1))]
     name = f"fit_fine_{bench.corner}"
     vectors, rows, start = run_fit(bench, name, windows)
 
     # The first window holds the ring's start-up, so the law comes from the later ones.
     law, residual = fit.fit_dco(rows[1:], band_ref=band, fine_ref=fine)
-    say(f"# {name}: band {band} fine {fine} period {rows[0][3] * 1e12:.4f} ps 4 to 6 ns after the start")
+    say(f"# {name}: band {band} fine {fine} period {rows[0][3] * 1e12:.4f} ps 5.2 to 7.2 ns after the start")
     for row, error in zip(rows[1:], residual):
         say(f"# {name}: band {row[0]} fine {row[1]} prop {row[2]:2d} period {row[3] * 1e12:.4f} ps "
             f"(fit residual {error * 1e15:+.2f} fs)")
     say(f"# {name}: the period moved {(rows[-1][3] - rows[0][3]) * 1e15:+.1f} fs at the same codes "
-        f"from 4 to 6 ns to 14 to 15.6 ns after the start")
+        f"from 5.2 to 7.2 ns to 15.2 to 15.6 ns after the start")
     return law, vectors, start
 
 
@@ -452,14 +455,16 @@ def fit_mmd(bench, vectors, start, law, band, ref_delay, clk_delay):
     fb = crossings(vectors, FB_STAGE, half, "rise")
     fb_fall = crossings(vectors, FB_STAGE, half, "fall")
     dco = crossings(vectors, "clk_fb", half, "rise")
-    fb = fb[fb > start]
-    if fb.size < 3:
-        raise MeasureError("fewer than three fb edges in the fine run")
+    fb = fb[(fb > start) & (fb < start + FIT_MMD_WINDOW)]
+    if fb.size < 2:
+        raise MeasureError("fewer than two fb edges while the MMD ran in the fine run")
     counts = list(measure.edges_between(dco, fb))
 
     previous = np.array([dco[dco < edge][-1] for edge in fb])
     fb_delay = float(np.mean(fb - previous))
     falls = np.array([fb_fall[fb_fall > edge][0] for edge in fb[:-1]])
+    if np.any(falls > fb[1:]):
+        raise MeasureError("an fb pulse in the fine run did not fall before the next one")
     high = falls - fb[:-1]
     period = law.period(band, law.fine_ref)
     fb_high = int(round(float(np.mean(high)) / period))
@@ -638,7 +643,7 @@ def snapshot_run(bench, band, fine):
     voltages at the end, which start the ring of the transistor run."""
     name = f"snap_{bench.corner}"
     folder = bench.run_folder(name)
-    schedule = [(0.0, Codes(band, fine, ring_run=0, realign=1)), (SNAP_START, Codes(band, fine))]
+    schedule = [(0.0, Codes(band, fine, ring_run=0, realign=1)), (SNAP_START, Codes(band, fine, realign=1))]
     stop = SNAP_START + SNAP_RUN
     values = common_values(bench, name, stop, [REF_T0])
     values.update({"LINES": line_sources(schedule, bench.vdd), "SAVE": "", "WRITE": f"write {name}.raw"})

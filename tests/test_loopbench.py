@@ -98,7 +98,7 @@ def test_transistor_reference_steps_late_then_early():
     assert shifts[:late] == [0.0] * late
     assert shifts[late:early] == [loopbench.STEP] * (early - late)
     assert shifts[early:] == [-loopbench.STEP] * (loopbench.TRAN_CYCLES - early)
-    assert loopbench.STEP > 0 and loopbench.STEP_EARLY - loopbench.STEP_LATE >= 3
+    assert loopbench.STEP > 0 and loopbench.STEP_EARLY - loopbench.STEP_LATE >= 2
 
 
 def test_held_word_puts_the_first_line_first():
