@@ -34,7 +34,6 @@ FINE_OFFSET = 24
 HOLD = 200
 SETTLE_CYCLES = 1200
 FB_RESISTANCE = 100
-FB_BRIDGE_EDGE = 20e-12
 
 # transistor run
 RELEASE_EDGE = 0.5e-9
@@ -59,6 +58,9 @@ START_SETTLE = 1.0e-9
 # rshunt gives the held dynamic nodes a path at ss and ff, and moves the tt period by 0.0002 ps
 OPTIONS = ".option method=trap reltol=1e-4 chgtol=1e-16 itl1=2000 rshunt=1e10 klu"
 OP_OPTIONS = ".option method=trap reltol=1e-3 chgtol=1e-16 itl1=2000 rshunt=1e10"
+# The settling run holds no ring and no MMD. KLU with rshunt made it four times slower
+# (68 against 17 CPU s for 200 ns at tt), and it needs neither.
+SETTLE_OPTIONS = ".option method=trap reltol=1e-4 chgtol=1e-16 itl1=2000"
 MAX_STEP = "100p"
 
 # code and control lines, in the order of nookclock's ports and of the logic's output vector
@@ -336,9 +338,7 @@ def start_cycle(folder, parameters):
 
 # fits
 
-# the net inside nc_mmd that drives its output stage, where the settling run's behavioural fb enters
-FB_STAGE = "xmmd.fbx"
-DCO_SAVE = f"save clk_fb ring_run realign fb {FB_STAGE}"
+DCO_SAVE = "save clk_fb ring_run realign fb"
 
 
 def run_fit(bench, name, windows):
@@ -361,7 +361,7 @@ def run_fit(bench, name, windows):
 
     values = common_values(bench, name, stop, [REF_T0])
     values.update({"LINES": line_sources(schedule, bench.vdd), "SAVE": DCO_SAVE,
-                   "WRITE": f"write {name}.raw clk_fb ring_run realign fb {FB_STAGE}"})
+                   "WRITE": f"write {name}.raw clk_fb ring_run realign fb"})
     vectors, _, _ = run_deck(folder, name, "band.sp", values, bias="")
     spice.check_reached(vectors, stop, name)
 
@@ -449,11 +449,10 @@ def fit_reference(bench):
 
 
 def fit_mmd(bench, vectors, start, law, band, ref_delay, clk_delay):
-    """Start-up latency, timing and edge of the transistor MMD from the fine run, taken at the
-    input of its output stage, where the settling run's behavioural MMD drives that stage."""
+    """Start-up latency, fb timing and fb edge of the transistor MMD from the fine run."""
     half = bench.vdd / 2
-    fb = crossings(vectors, FB_STAGE, half, "rise")
-    fb_fall = crossings(vectors, FB_STAGE, half, "fall")
+    fb = crossings(vectors, "fb", half, "rise")
+    fb_fall = crossings(vectors, "fb", half, "fall")
     dco = crossings(vectors, "clk_fb", half, "rise")
     fb = fb[(fb > start) & (fb < start + FIT_MMD_WINDOW)]
     if fb.size < 2:
@@ -469,14 +468,14 @@ def fit_mmd(bench, vectors, start, law, band, ref_delay, clk_delay):
     period = law.period(band, law.fine_ref)
     fb_high = int(round(float(np.mean(high)) / period))
 
-    rise = fit.edge_time(vectors["time"], vectors[FB_STAGE], 0.2 * bench.vdd, 0.8 * bench.vdd)
+    rise = fit.edge_time(vectors["time"], vectors["fb"], 0.2 * bench.vdd, 0.8 * bench.vdd)
     fb_ramp = fit.ramp_for(float(np.median(rise)))
 
     # The logic raises ring_run one bridge delay after ref_clk, where the bench raised it at start.
     latency = clk_delay + LOGIC_DELAY + float(fb[0] - start)
     say(f"# fit_fine_{bench.corner}: MMD counts {counts}, first fb {(fb[0] - start) * 1e12:.1f} ps after "
         f"the start, fb {fb_delay * 1e12:.1f} ps after a DCO edge, high {np.mean(high) * 1e12:.0f} ps "
-        f"({fb_high} DCO cycles), 20-80% {np.median(rise) * 1e12:.1f} ps at the output stage's input")
+        f"({fb_high} DCO cycles), fb 20-80% {np.median(rise) * 1e12:.1f} ps")
     return MmdFit(latency, ref_delay, fb_delay, fb_high, fb_ramp, counts)
 
 
@@ -524,7 +523,7 @@ def settling_run(bench, law, band, fine_lock, mmd):
     edges, first_edge = settle_edges(start_edge, mmd.latency, START_PHASE, SETTLE_CYCLES)
     stop = edges[-1] + REF_PERIOD / 2
 
-    out_delay = LOGIC_DELAY + FB_BRIDGE_EDGE / 2
+    out_delay = LOGIC_DELAY + mmd.fb_ramp / 2
     parameters = dict(registers)
     parameters.update({
         "HOLD": HOLD,
@@ -541,7 +540,8 @@ def settling_run(bench, law, band, fine_lock, mmd):
         folder / "settle.vvp", "nc_loop_settle", parameters, folder)
 
     values = common_values(bench, name, stop, edges)
-    values.update({"VVP": vvp, "FB_EDGE": f"{FB_BRIDGE_EDGE:.4g}", "FB_RES": FB_RESISTANCE})
+    values.update({"VVP": vvp, "FB_EDGE": f"{mmd.fb_ramp:.4g}", "FB_RES": FB_RESISTANCE,
+                   "SETTLE_OPTIONS": SETTLE_OPTIONS})
     vectors, log, _ = run_deck(folder, name, "settle.sp", values)
     records = spice.read_records(folder / "records.txt", RECORD_FIELDS)["c"]
     fb_events = spice.read_records(folder / "fb_edges.txt", FB_FIELDS)["f"]

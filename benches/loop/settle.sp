@@ -2,7 +2,7 @@
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/nc_bbpd.sp
-@OPTIONS@
+@SETTLE_OPTIONS@
 @INITIAL@
 
 Vdd vdd 0 {vdd}
@@ -29,14 +29,10 @@ Alogic_in [ref_clk early] [ref_clk_d early_d] logic_in
 Aloop [ref_clk_d early_d] [fb_d done_d] loop
 .model loop d_cosim simulation="ivlng" sim_args=["@VVP@"] delay=@LOGIC_DELAY@
 
-* fb leaves the behavioural MMD for the net that drives the MMD's output stage, and
-* reaches the detector through that stage as on transistors. The bridge's edge is
-* 20 ps, slower than the 5 ps of that net, because trap stalled at a faster one.
+* fb leaves the behavioural MMD with the fitted edge through its source resistance
 Afb [fb_d] [fb_src] fb_out
 .model fb_out dac_bridge(out_low=0 out_high=@VDD@ out_undef=@HALF_VDD@ t_rise=@FB_EDGE@ t_fall=@FB_EDGE@)
-Rfb fb_src fbx {@FB_RES@*rfac}
-Cfbx fbx vss {0.5f*cfac}
-Xfbout vdd vss fbx fb nc_tapbuf
+Rfb fb_src fb {@FB_RES@*rfac}
 
 Adone [done_d] [done] done_out
 .model done_out dac_bridge(out_low=0 out_high=1 out_undef=0 t_rise=20p t_fall=20p)
