@@ -8,10 +8,12 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 
 * ring stand-in
-* A free oscillator gated by run through a NAND, then a tap-sized buffer, stops high
-* like the DCO's clk_fb. run drops just after hold rises and comes back with the hold
-* release, when the oscillator is high, so the first clock edge is a fall.
-Vosc osc 0 pulse(0 {vdd} {0.75*tper} 15p 15p {0.5*tper-15p} {tper})
+* A free oscillator gated by run through a NAND, then the DCO's own tap buffer, so the
+* clock stops high like clk_fb. run drops just after hold rises and comes back with the
+* hold release, while the oscillator is high, so the first clock edge is a fall.
+Vosc oscs 0 pulse(0 {vdd} {0.75*tper} 15p 15p {0.5*tper-15p} {tper})
+Rosc oscs osc {1k*rfac}
+Cosc osc vss {0.5f*cfac}
 Vrun runs 0 pwl(0 {vdd} 0.35n {vdd} 0.37n 0 {trel} 0 {trel+20p} {vdd})
 Rrun runs run {1k*rfac}
 Crun run vss {0.5f*cfac}
@@ -19,16 +21,10 @@ Ng1 gate osc vdd vdd pmos_lvt l=20n nfin=4
 Ng2 gate run vdd vdd pmos_lvt l=20n nfin=4
 Ng3 gate osc gx vss nmos_lvt l=20n nfin=4
 Ng4 gx run vss vss nmos_lvt l=20n nfin=4
-Ng5 mid gate vdd vdd pmos_lvt l=20n nfin=6
-Ng6 mid gate vss vss nmos_lvt l=20n nfin=4
-Ng7 clkb mid vdd vdd pmos_lvt l=20n nfin=12
-Ng8 clkb mid vss vss nmos_lvt l=20n nfin=8
-Ng9 clk clkb vdd vdd pmos_lvt l=20n nfin=12
-Ng10 clk clkb vss vss nmos_lvt l=20n nfin=8
 Cw1 gate vss {0.15f*cfac}
-Cw2 mid vss {0.15f*cfac}
-Cw3 clkb vss {0.15f*cfac}
-Cw4 clk vss {0.5f*cfac}
+Cw2 gx vss {0.15f*cfac}
+Xtap vdd vss gate clk nc_tapbuf
+Cw3 clk vss {0.5f*cfac}
 
 * logic lines: hold and N = 24
 Vhold holds 0 pwl(0 0 0.3n 0 0.32n {vdd} {trel} {vdd} {trel+20p} 0)
@@ -50,32 +46,44 @@ Cr0 ratio0 vss {0.5f*cfac}
 XA vdd vss clk ratio3 ratio2 ratio1 ratio0 hold fba nc_mmd
 XB vdd vss clk ratio3 ratio2 ratio1 ratio0 hold fbb nc_mmd
 XC vdd vss clk ratio3 ratio2 ratio1 ratio0 hold fbc nc_mmd
-Cfa fba vss {2.5f*cfac}
-Cfb fbb vss {2.5f*cfac}
-Cfc fbc vss {2.5f*cfac}
+Vref vref 0 {vdd/2}
+Rck ck vss {1k*rfac}
+XSA vdd vss ck fba vref oa1 oa2 nc_strongarm
+XSB vdd vss ck fbb vref ob1 ob2 nc_strongarm
+XSC vdd vss ck fbc vref oc1 oc2 nc_strongarm
+Cfa fba vss {0.5f*cfac}
+Cfb fbb vss {0.5f*cfac}
+Cfc fbc vss {0.5f*cfac}
 
-* starting states: q1 = q2 = mo = 0 (A), all ones with fb high (B), mixed with win high (C)
-.ic v(xa.x1.q1)=0 v(xa.x1.q2b)={vdd} v(xa.x1.mob)={vdd}
-.ic v(xa.x2.q1)=0 v(xa.x2.q2b)={vdd} v(xa.x2.mob)={vdd}
-.ic v(xa.x3.q1)=0 v(xa.x3.q2b)={vdd} v(xa.x3.mob)={vdd}
-.ic v(xa.x4.q1)=0 v(xa.x4.q2b)={vdd} v(xa.x4.mob)={vdd}
-.ic v(xa.x5.q1)=0 v(xa.x6.q1)=0
-.ic v(xb.x1.q1)={vdd} v(xb.x1.q2b)=0 v(xb.x1.mob)=0
-.ic v(xb.x2.q1)={vdd} v(xb.x2.q2b)=0 v(xb.x2.mob)=0
-.ic v(xb.x3.q1)={vdd} v(xb.x3.q2b)=0 v(xb.x3.mob)=0
-.ic v(xb.x4.q1)={vdd} v(xb.x4.q2b)=0 v(xb.x4.mob)=0
-.ic v(xb.x5.q1)={vdd} v(xb.x6.q1)=0
-.ic v(xc.x1.q1)={vdd} v(xc.x1.q2b)={vdd} v(xc.x1.mob)={vdd}
-.ic v(xc.x2.q1)=0 v(xc.x2.q2b)=0 v(xc.x2.mob)=0
-.ic v(xc.x3.q1)={vdd} v(xc.x3.q2b)=0 v(xc.x3.mob)={vdd}
-.ic v(xc.x4.q1)=0 v(xc.x4.q2b)={vdd} v(xc.x4.mob)=0
-.ic v(xc.x5.q1)=0 v(xc.x6.q1)={vdd}
+* starting states
+* A: every cell at q1 = mo = 0, fb low, modulus latch at 31
+* B: every cell at q1 = mo = 1, fb high, modulus latch at 16
+* C: mixed, with the fb latch high and the clock gate open
+.ic v(xa.x1.q1)=0 v(xa.x1.mob)={vdd}
+.ic v(xa.x2.q1)=0 v(xa.x2.mob)={vdd}
+.ic v(xa.x3.q1)=0 v(xa.x3.mob)={vdd}
+.ic v(xa.x4.q1)=0 v(xa.x4.mob)={vdd}
+.ic v(xa.fbx)=0 v(xa.xmod.s0)=0
+.ic v(xa.xmod.s1)=0 v(xa.xmod.s2)=0
+.ic v(xa.xmod.s3)=0 v(xb.x1.q1)={vdd}
+.ic v(xb.x1.mob)=0 v(xb.x2.q1)={vdd}
+.ic v(xb.x2.mob)=0 v(xb.x3.q1)={vdd}
+.ic v(xb.x3.mob)=0 v(xb.x4.q1)={vdd}
+.ic v(xb.x4.mob)=0 v(xb.fbx)={vdd}
+.ic v(xb.xmod.s0)={vdd} v(xb.xmod.s1)={vdd}
+.ic v(xb.xmod.s2)={vdd} v(xb.xmod.s3)={vdd}
+.ic v(xc.x1.q1)={vdd} v(xc.x1.mob)={vdd}
+.ic v(xc.x2.q1)=0 v(xc.x2.mob)=0
+.ic v(xc.x3.q1)={vdd} v(xc.x3.mob)=0
+.ic v(xc.x4.q1)=0 v(xc.x4.mob)={vdd}
+.ic v(xc.fbx)={vdd} v(xc.xmod.s0)={vdd}
+.ic v(xc.xmod.s1)=0 v(xc.xmod.s2)={vdd}
+.ic v(xc.xmod.s3)=0 v(xc.xgate.en)={vdd}
 
-* Start from the .ic states with no operating point, since at -40 C the models leak too
-* little for one to converge. rshunt adds 70 pA to every node, which moves a held node by
-* under 1 mV in 4 ns.
+* The starting states are set with hold low, where the dynamic TSPC nodes float, so at
+* -40 C the operating point needs rshunt. It adds 70 pA to a node, under 1 mV in 4 ns.
 .options method=trap rshunt=1e10
-.tran 1p {tstop} uic
+.tran 1p {tstop}
 
 * first fb rise after the hold release
 .meas tran t_release when v(hold)={vdd/2} fall=1
