@@ -70,25 +70,25 @@ C {lab_pin.sym} 1480 200 0 0 {name=l34 lab=hold}
 C {lab_pin.sym} 1520 230 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 1520 200 0 0 {name=l36 lab=vss}
 T {reset s = 0, q = 1; en is low under hold} 1560 190 0 0 0.15 0.15 {}
-C {nc_pfet.sym} 2000 200 0 0 {name=Nl0h model=pmos_lvt l=20n nfin=1}
+C {nc_pfet.sym} 2000 200 0 0 {name=Nl0f model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 2020 170 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} 1980 200 0 0 {name=l38 lab=holdb}
 C {lab_pin.sym} 2020 230 0 0 {name=l39 lab=u0}
 C {lab_pin.sym} 2020 200 0 0 {name=l40 lab=vdd}
 T {tie: u high under hold, whatever d is} 2060 190 0 0 0.15 0.15 {}
-C {nc_nfet.sym} 0 400 0 0 {name=Nl0i model=nmos_lvt l=20n nfin=1}
+C {nc_nfet.sym} 0 400 0 0 {name=Nl0g model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 20 370 0 0 {name=l41 lab=w0}
 C {lab_pin.sym} -20 400 0 0 {name=l42 lab=hold}
 C {lab_pin.sym} 20 430 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 20 400 0 0 {name=l44 lab=vss}
 T {tie: w low under hold, whatever d is} 60 390 0 0 0.15 0.15 {}
-C {nc_pfet.sym} 500 400 0 0 {name=Nl0f model=pmos_lvt l=20n nfin=2}
+C {nc_pfet.sym} 500 400 0 0 {name=Nl0h model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 520 370 0 0 {name=l45 lab=vdd}
 C {lab_pin.sym} 480 400 0 0 {name=l46 lab=s0}
 C {lab_pin.sym} 520 430 0 0 {name=l47 lab=q0}
 C {lab_pin.sym} 520 400 0 0 {name=l48 lab=vdd}
 T {2 fins: drives 6 fins of swallow logic} 560 390 0 0 0.15 0.15 {}
-C {nc_nfet.sym} 1000 400 0 0 {name=Nl0g model=nmos_lvt l=20n nfin=2}
+C {nc_nfet.sym} 1000 400 0 0 {name=Nl0i model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 1020 370 0 0 {name=l49 lab=q0}
 C {lab_pin.sym} 980 400 0 0 {name=l50 lab=s0}
 C {lab_pin.sym} 1020 430 0 0 {name=l51 lab=vss}
@@ -124,25 +124,25 @@ C {lab_pin.sym} 980 600 0 0 {name=l70 lab=hold}
 C {lab_pin.sym} 1020 630 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 1020 600 0 0 {name=l72 lab=vss}
 T {reset s = 0, q = 1; en is low under hold} 1060 590 0 0 0.15 0.15 {}
-C {nc_pfet.sym} 1500 600 0 0 {name=Nl1h model=pmos_lvt l=20n nfin=1}
+C {nc_pfet.sym} 1500 600 0 0 {name=Nl1f model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1520 570 0 0 {name=l73 lab=vdd}
 C {lab_pin.sym} 1480 600 0 0 {name=l74 lab=holdb}
 C {lab_pin.sym} 1520 630 0 0 {name=l75 lab=u1}
 C {lab_pin.sym} 1520 600 0 0 {name=l76 lab=vdd}
 T {tie: u high under hold, whatever d is} 1560 590 0 0 0.15 0.15 {}
-C {nc_nfet.sym} 2000 600 0 0 {name=Nl1i model=nmos_lvt l=20n nfin=1}
+C {nc_nfet.sym} 2000 600 0 0 {name=Nl1g model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 2020 570 0 0 {name=l77 lab=w1}
 C {lab_pin.sym} 1980 600 0 0 {name=l78 lab=hold}
 C {lab_pin.sym} 2020 630 0 0 {name=l79 lab=vss}
 C {lab_pin.sym} 2020 600 0 0 {name=l80 lab=vss}
 T {tie: w low under hold, whatever d is} 2060 590 0 0 0.15 0.15 {}
-C {nc_pfet.sym} 0 800 0 0 {name=Nl1f model=pmos_lvt l=20n nfin=2}
+C {nc_pfet.sym} 0 800 0 0 {name=Nl1h model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 20 770 0 0 {name=l81 lab=vdd}
 C {lab_pin.sym} -20 800 0 0 {name=l82 lab=s1}
 C {lab_pin.sym} 20 830 0 0 {name=l83 lab=q1}
 C {lab_pin.sym} 20 800 0 0 {name=l84 lab=vdd}
 T {2 fins: drives 6 fins of swallow logic} 60 790 0 0 0.15 0.15 {}
-C {nc_nfet.sym} 500 800 0 0 {name=Nl1g model=nmos_lvt l=20n nfin=2}
+C {nc_nfet.sym} 500 800 0 0 {name=Nl1i model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 520 770 0 0 {name=l85 lab=q1}
 C {lab_pin.sym} 480 800 0 0 {name=l86 lab=s1}
 C {lab_pin.sym} 520 830 0 0 {name=l87 lab=vss}
@@ -178,25 +178,25 @@ C {lab_pin.sym} 480 1000 0 0 {name=l106 lab=hold}
 C {lab_pin.sym} 520 1030 0 0 {name=l107 lab=vss}
 C {lab_pin.sym} 520 1000 0 0 {name=l108 lab=vss}
 T {reset s = 0, q = 1; en is low under hold} 560 990 0 0 0.15 0.15 {}
-C {nc_pfet.sym} 1000 1000 0 0 {name=Nl2h model=pmos_lvt l=20n nfin=1}
+C {nc_pfet.sym} 1000 1000 0 0 {name=Nl2f model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1020 970 0 0 {name=l109 lab=vdd}
 C {lab_pin.sym} 980 1000 0 0 {name=l110 lab=holdb}
 C {lab_pin.sym} 1020 1030 0 0 {name=l111 lab=u2}
 C {lab_pin.sym} 1020 1000 0 0 {name=l112 lab=vdd}
 T {tie: u high under hold, whatever d is} 1060 990 0 0 0.15 0.15 {}
-C {nc_nfet.sym} 1500 1000 0 0 {name=Nl2i model=nmos_lvt l=20n nfin=1}
+C {nc_nfet.sym} 1500 1000 0 0 {name=Nl2g model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1520 970 0 0 {name=l113 lab=w2}
 C {lab_pin.sym} 1480 1000 0 0 {name=l114 lab=hold}
 C {lab_pin.sym} 1520 1030 0 0 {name=l115 lab=vss}
 C {lab_pin.sym} 1520 1000 0 0 {name=l116 lab=vss}
 T {tie: w low under hold, whatever d is} 1560 990 0 0 0.15 0.15 {}
-C {nc_pfet.sym} 2000 1000 0 0 {name=Nl2f model=pmos_lvt l=20n nfin=2}
+C {nc_pfet.sym} 2000 1000 0 0 {name=Nl2h model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 2020 970 0 0 {name=l117 lab=vdd}
 C {lab_pin.sym} 1980 1000 0 0 {name=l118 lab=s2}
 C {lab_pin.sym} 2020 1030 0 0 {name=l119 lab=q2}
 C {lab_pin.sym} 2020 1000 0 0 {name=l120 lab=vdd}
 T {2 fins: drives 6 fins of swallow logic} 2060 990 0 0 0.15 0.15 {}
-C {nc_nfet.sym} 0 1200 0 0 {name=Nl2g model=nmos_lvt l=20n nfin=2}
+C {nc_nfet.sym} 0 1200 0 0 {name=Nl2i model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 20 1170 0 0 {name=l121 lab=q2}
 C {lab_pin.sym} -20 1200 0 0 {name=l122 lab=s2}
 C {lab_pin.sym} 20 1230 0 0 {name=l123 lab=vss}
@@ -232,25 +232,25 @@ C {lab_pin.sym} -20 1400 0 0 {name=l142 lab=hold}
 C {lab_pin.sym} 20 1430 0 0 {name=l143 lab=vss}
 C {lab_pin.sym} 20 1400 0 0 {name=l144 lab=vss}
 T {reset s = 0, q = 1; en is low under hold} 60 1390 0 0 0.15 0.15 {}
-C {nc_pfet.sym} 500 1400 0 0 {name=Nl3h model=pmos_lvt l=20n nfin=1}
+C {nc_pfet.sym} 500 1400 0 0 {name=Nl3f model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 520 1370 0 0 {name=l145 lab=vdd}
 C {lab_pin.sym} 480 1400 0 0 {name=l146 lab=holdb}
 C {lab_pin.sym} 520 1430 0 0 {name=l147 lab=u3}
 C {lab_pin.sym} 520 1400 0 0 {name=l148 lab=vdd}
 T {tie: u high under hold, whatever d is} 560 1390 0 0 0.15 0.15 {}
-C {nc_nfet.sym} 1000 1400 0 0 {name=Nl3i model=nmos_lvt l=20n nfin=1}
+C {nc_nfet.sym} 1000 1400 0 0 {name=Nl3g model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1020 1370 0 0 {name=l149 lab=w3}
 C {lab_pin.sym} 980 1400 0 0 {name=l150 lab=hold}
 C {lab_pin.sym} 1020 1430 0 0 {name=l151 lab=vss}
 C {lab_pin.sym} 1020 1400 0 0 {name=l152 lab=vss}
 T {tie: w low under hold, whatever d is} 1060 1390 0 0 0.15 0.15 {}
-C {nc_pfet.sym} 1500 1400 0 0 {name=Nl3f model=pmos_lvt l=20n nfin=2}
+C {nc_pfet.sym} 1500 1400 0 0 {name=Nl3h model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 1520 1370 0 0 {name=l153 lab=vdd}
 C {lab_pin.sym} 1480 1400 0 0 {name=l154 lab=s3}
 C {lab_pin.sym} 1520 1430 0 0 {name=l155 lab=q3}
 C {lab_pin.sym} 1520 1400 0 0 {name=l156 lab=vdd}
 T {2 fins: drives 6 fins of swallow logic} 1560 1390 0 0 0.15 0.15 {}
-C {nc_nfet.sym} 2000 1400 0 0 {name=Nl3g model=nmos_lvt l=20n nfin=2}
+C {nc_nfet.sym} 2000 1400 0 0 {name=Nl3i model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 2020 1370 0 0 {name=l157 lab=q3}
 C {lab_pin.sym} 1980 1400 0 0 {name=l158 lab=s3}
 C {lab_pin.sym} 2020 1430 0 0 {name=l159 lab=vss}

@@ -11,13 +11,15 @@ X3 vdd vss fo2 fo3 mo4 mo3 p2 hold nc_div23
 X4 vdd vss fo3 fo4 vdd mo4 p3 hold nc_div23
 
 * modulus latch
-* Every cell takes its swallow decision in the cascade one input cycle after fb rises,
-* which is where the logic writes ratio. The latch is open only while fo4 is high, from
-* just after cell 4's decision to N-6 input cycles into the cycle, so a new modulus
-* counts whole from the next cycle on.
+* The logic writes ratio on a reference edge, close to the swallow decisions that
+* follow an fb rise. The latch is open only while fo4 is high, from the end of that
+* decision cascade to N-7 input cycles after fb rises, so a new modulus counts whole
+* from the next cycle on.
 Xmod vdd vss fo4 hold ratio[3] ratio[2] ratio[1] ratio[0] p3 p2 p1 p0 nc_mmd_latch
 
 * fb latch and output stage
+* fb rises with mo1 and falls N-9 input cycles later. The loop bench drives its
+* behavioural fb through Xout, so keep the output stage a single leaf instance.
 Xfb vdd vss mo1 fo2 fo3 fo4 hold fbx nc_mmd_fb
 Xout vdd vss fbx fb nc_tapbuf
 

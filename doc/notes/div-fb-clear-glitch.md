@@ -6,7 +6,7 @@ The first fb latch of the lean MMD was cleared by mo4 & !mo3 & !fo2. In the cycl
 
 ## Cause
 
-When cell 3 swallows (p2 high), fo3 rises one fo2 period late, so cell 4 clears mo4 four input cycles after fb rises instead of one. mo3 has already fallen by then, so the clear term was true from 2 to 5 cycles after fb and cut the pulse short.
+When cell 3 swallows (p2 high), fo3 rises one fo2 period late, so cell 4 clears mo4 five input cycles after fb rises instead of one. mo3 has already fallen by then, so the clear term was true from 2 to 5 cycles after fb and cut the pulse short.
 
 ## Fix
 
