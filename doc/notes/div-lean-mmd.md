@@ -51,6 +51,6 @@ Schematic netlists, transient with KLU, trap, reltol=1e-4 and chgtol=1e-16. The 
 | mmd_restart first_edge_spread_ps (signoff sim) | 0.038 | 0.049 | 0.020 |
 | operating point with hold high and in standing high, no rshunt, over the 16 ratio codes | 16 of 16 | 16 of 16 | 8 of 16 (15 of 16 with rshunt=1e10) |
 
-At tt, 6 GHz, N = 24, over 3 to 8 ns of the same testbench, the lean MMD took 4.5 CPU s per simulated ns against 16.4 for the first MMD in back-to-back runs, with 863 and 899 time points per ns. The testbench without the MMD takes 0.19 CPU s per ns. The MMD draws 36 uW at 6 GHz, tt, its own output stage included (the first MMD 59 uW in the same run).
+At tt, 6 GHz, N = 24, over 3 to 8 ns of the same testbench, the lean MMD took 3.6 to 6.1 CPU s per simulated ns in five runs (median 5.2) and the first MMD 16.2 and 16.4 in two runs between them, with 863 and 899 time points per ns. The spread is the shared machine's load. The aim of 3 CPU s per ns for the MMD alone is not met. The testbench without the MMD takes 0.19 CPU s per ns. The MMD draws 36 uW at 6 GHz, tt, its own output stage included (the first MMD 59 uW in the same run).
 
 The operating point at ff is taken up in the note on the operating point under hold. The counts at ff were run with rshunt=1e10, from a code that converges.
