@@ -131,3 +131,141 @@ list of open items, ``signoff/pending``.
        decision-sum limits are parameters of ``nc_ctrl``, to be set from the noisy model at every corner.
      - ``tests/test_rtl_slip.py`` shows a 5% shift caught by the slip counter alone. Setting the limits waits
        for the model (open item ``bench-model``).
+
+Review of the first landed loop
+-------------------------------
+
+A second review read the first landing: the eleven leaves, the RTL and the split loop bench, with a profile of
+the transistor deck and a try of the README on a fresh clone. Each case was shown by a short simulation or a
+worked case. A read of the revised plan added E1 to E7, worked by hand and with small recurrences.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 30 30
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - serious
+     - The whole transistor top cost 58 to 106 CPU s per simulated ns, 77 to 82% of it in an MMD built around
+       eight kit flops with their parasitic networks, so ten reference cycles took 40 to 70 CPU minutes.
+     - A lean MMD of our own TSPC cells (218 devices against 666, no kit cell), a fine DAC of 82 devices
+       against 179, KLU, fits on the DCO with its loads and the MMD held where the fits do not need it, and a
+       transistor run started from node voltages.
+     - The loop bench prints ``top_cpu_s_per_ns`` from its transistor run and ``cpu_s`` for the whole bench.
+   * - D2
+     - serious
+     - At ss and ff the whole top had no operating point.
+     - ``rshunt=1e10`` in every loop deck with a ring or an MMD, and a first operating point at the looser
+       tolerance that the transient then pins.
+     - Loop bench at ss and ff.
+   * - D3
+     - serious
+     - nc_iref had a second stable state that a supply dip, a slow ramp or a cold enable could leave it in.
+     - A new core with headroom and a start-up that only pulls the core's diode, and a bias check after every
+       loop deck's operating point.
+     - iref bench rows ``iref_bias_error``, ``iref_settle``, ``iref_unit_current_p`` and
+       ``iref_unit_current_n`` at every corner; ``check_bias`` in ``nookclock/loopbench.py``.
+   * - D4
+     - serious
+     - nc_fine_load stepped the wrong way at every x15 to x16 and x31 to x32 code.
+     - One source a bit or unit, each switch scaled with its source, a unit of 32 fins against bit 0's one.
+     - dac bench row ``dac_monotonic`` at every corner. Under mismatch the DAC is not monotonic yet (open
+       item ``dac-mismatch``).
+   * - D5
+     - serious
+     - The transistor run's checks could not fail: the reference sat at zero phase while the detector flips at
+       +9.8 ps, so every decision read early.
+     - The transistor run places the reference at the settling run's phase, requires sign changes before its
+       steps, steps the reference late and then early across the flip point, and checks from the waveform that
+       the DCO answers a prop unit with the fitted sign and size.
+     - Loop bench transistor run; ``tests/test_loopbench.py`` for its measurements.
+   * - D6
+     - serious
+     - The detector's flip point lay about 10 ps from its reference input.
+     - See the pd bench.
+     - Open item ``bench-pd`` until the pd bench lands.
+   * - D7
+     - serious
+     - A 1.0 to 1.7% frequency error in lock was never flagged, since the slip window was re-based every 64
+       cycles.
+     - Net slips counted from the moment of lock.
+     - ``tests/test_rtl_relock.py`` shift sweep from 0.5 to 3% of both signs.
+   * - D8
+     - serious
+     - After loss of lock the loop did not re-acquire.
+     - Re-acquisition with the sign of the failed test, no step down across a slip, and a watchdog that counts
+       failures into cal_fail.
+     - ``tests/test_rtl_relock.py`` at 0.8, 2 and 5% shifts.
+   * - D9
+     - serious
+     - Half a band step took 353 to 369 cycles to lock.
+     - The integrator is corrected by kick times mean decision at the end of every acquisition window.
+     - ``tests/test_rtl_acquire.py``: 148 to 180 cycles. Under 150 every time is a listed miss (open item
+       ``logic-acquire-150``).
+   * - D10
+     - serious
+     - A shift of 0 kept the step-down test from ever passing.
+     - A settling spread that scales with the gear's gain, and bad_write for unusable register values.
+     - ``tests/test_rtl_acquire.py`` (``test_gear_ladder_settles_with_a_shift_of_zero``), ``tests/rtl/bench_regs.py``.
+   * - D11
+     - serious
+     - The lock-detector tests passed on a stub that locks after any 64 slip-free cycles.
+     - Cases with a slow ramp without slips and a 0.8% shift.
+     - ``tests/test_rtl_lockdet.py`` (slow ramp) and ``tests/test_rtl_relock.py`` (0.8% shift).
+   * - D12
+     - moderate
+     - Bursts of ratio writes kept loss of lock disarmed.
+     - The disarmed time is bounded from the first write of a burst, and acquisition finishes before a step.
+     - ``tests/test_rtl_steps.py``.
+   * - D13
+     - moderate
+     - The settling run drove fb through 100 ohm, and the transistor run started from a rounded fine code.
+     - The transistor run takes the integrator with its fraction, corrected from the period measured on
+       transistors. Driving the settling run's fb through the MMD's output stage made the run stall or back up
+       across d_cosim (``doc/notes/loop-settle-fb-stage.md``).
+     - Loop bench transistor run. The output stage in the settling run is open item ``loop-settle-fb-stage``.
+   * - D14
+     - moderate
+     - The off band capacitors' floating bottom plates drifted the period over tens of ns after a start.
+     - See the osc bench.
+     - Open item ``bench-osc`` until the osc bench lands.
+   * - E1
+     - serious
+     - A band search that reads its sign from the detector aliases.
+     - Each trial's sign from the fb cycle count.
+     - Band search (open item ``logic-band-search``).
+   * - E2
+     - serious
+     - A ratio step that predicts only the band leaves up to a band step to the intermediate gear.
+     - Band and fine predicted together, the step started in the gear that holds the remaining error.
+     - Ratio steps (open item ``logic-ratio-step``).
+   * - E3
+     - serious
+     - The integrator-slew test of loss of lock fired on the sequencer's own re-banks.
+     - Slew measured on the frequency word, both windows restarted on re-arm.
+     - ``tests/test_rtl_steps.py`` (``test_rebank_in_lock_leaves_loss_of_lock_quiet``).
+   * - E4
+     - serious
+     - Lock could not fail in tracking.
+     - Lock also needs the 64-cycle decision sum inside a bound and no slip.
+     - ``tests/test_rtl_lockdet.py`` (``test_lock_waits_for_the_phase``, ``test_watchdog_counts_failed_attempts_into_cal_fail``).
+   * - E5
+     - serious
+     - The CPU table was mis-added and did not fit CI on two cores.
+     - A budget of about 200 CPU minutes with the faults' reruns.
+     - Every bench prints ``cpu_s``; ``.ci/run`` prints its wall time.
+   * - E6
+     - moderate
+     - A rounded hand-over code leaves more frequency error than a tracking kick holds.
+     - The period is measured on transistors at the handed-over codes and the fine code and fraction are
+       corrected from it.
+     - Loop bench transistor run (``snap_*`` and ``tran_*`` lines of its log).
+   * - E7
+     - moderate
+     - One intermediate gear left kick ratios of 4 to 23 a step.
+     - As many gears as keep each step down at a ratio of 4 or less.
+     - ``tests/test_rtl_acquire.py`` (``test_gear_ladder_steps_by_at_most_four``).
