@@ -10,9 +10,9 @@
 Xring vdd vss run vbp n1 n2 n3 nc_ring
 
 * band banks, one on each ring node
-Xbank1 n1 vss band[7] band[6] band[5] band[4] band[3] band[2] band[1] band[0] nc_band_bank
-Xbank2 n2 vss band[7] band[6] band[5] band[4] band[3] band[2] band[1] band[0] nc_band_bank
-Xbank3 n3 vss band[7] band[6] band[5] band[4] band[3] band[2] band[1] band[0] nc_band_bank
+Xbank1 n1 vdd vss band[7] band[6] band[5] band[4] band[3] band[2] band[1] band[0] nc_band_bank
+Xbank2 n2 vdd vss band[7] band[6] band[5] band[4] band[3] band[2] band[1] band[0] nc_band_bank
+Xbank3 n3 vdd vss band[7] band[6] band[5] band[4] band[3] band[2] band[1] band[0] nc_band_bank
 
 * fine and proportional load on n2, driven from n1
 Xfine vdd vss n1 n2
