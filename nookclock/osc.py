@@ -1,0 +1,338 @@
+"""Oscillator bench at one corner: band cover, band steps, overlap, fine and proportional steps, start-up drift."""
+
+import argparse
+import os
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from nookclock import measure, spice
+from nookclock.measure import MeasureError
+from nookclock.spice import SimulationError
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "osc" / "osc.sp"
+
+OPTIONS = ".option method=trap reltol=1e-4 chgtol=1e-16 itl1=2000 rshunt=1e10"
+MAX_STEP = "10p"
+LINE_EDGE = 20e-12
+LOAD_TIME = 0.1e-9
+START = 0.3e-9
+
+# start-up drift: the first 20 ns at a code that leaves bit 6's plate off
+DRIFT_CODES = (191, 0, 8)
+DRIFT_LENGTH = 20e-9
+DRIFT_EARLY = (2.0e-9, 3.5e-9)
+DRIFT_LATE = (18.5e-9, 20.0e-9)
+
+# Code windows (band, fine, prop units, length, settling time), each at least four periods at tt. They go
+# through every band at fine 0 first and change the fine code only at slow bands with a long settling
+# time, because a fine step moves vbp by about 1 mV and the DCO follows it for a nanosecond.
+WINDOWS = (
+    (192, 0, 8, 1.9e-9, 0.45e-9),
+    (255, 0, 8, 2.3e-9, 0.5e-9),
+    (254, 0, 8, 2.3e-9, 0.5e-9),
+    (128, 0, 8, 1.4e-9, 0.3e-9),
+    (127, 0, 8, 1.4e-9, 0.3e-9),
+    (64, 0, 8, 1.0e-9, 0.25e-9),
+    (63, 0, 8, 1.0e-9, 0.25e-9),
+    (32, 0, 8, 0.8e-9, 0.2e-9),
+    (31, 0, 8, 0.8e-9, 0.2e-9),
+    (1, 0, 8, 0.6e-9, 0.15e-9),
+    (0, 0, 8, 0.6e-9, 0.15e-9),
+    (255, 511, 8, 3.5e-9, 1.6e-9),
+    (127, 511, 8, 1.6e-9, 0.4e-9),
+    (0, 511, 8, 0.9e-9, 0.4e-9),
+    (127, 256, 15, 2.1e-9, 1.0e-9),
+    (127, 256, 1, 1.7e-9, 0.6e-9),
+    (127, 256, 15, 1.7e-9, 0.6e-9),
+)
+
+# Windows are laid out at tt and stretched by the corner's slowness.
+CORNER_STRETCH = {"tt": 1.0, "ss": 1.4, "ff": 0.68}
+
+# steps at both ends and at the carries into bits 5, 6 and 7, overlap at the fast end, where the step is widest,
+# and at the carry into bit 7
+STEP_PAIRS = ((0, 1), (31, 32), (63, 64), (127, 128), (191, 192), (254, 255))
+OVERLAP_PAIRS = ((0, 1), (127, 128))
+FINE_BANDS = (0, 127, 255)
+# prop 15 is measured before and after prop 1, so that a slow drift of vbp cancels
+PROP_CODES = ((127, 256, 1), (127, 256, 15))
+LEAST_PERIODS = 3
+
+LINES = (["iref_en", "ring_run"]
+         + [f"band{k}" for k in range(7, -1, -1)]
+         + [f"fine_t{k}" for k in range(14, -1, -1)]
+         + [f"fine_b{k}" for k in range(4, -1, -1)]
+         + [f"prop{k}" for k in range(14, -1, -1)])
+
+
+def say(text=""):
+    print(text, flush=True)
+
+
+class DesignFailure(Exception):
+    """A run that completed but whose bands cannot give the figures (a band order that is broken)."""
+
+
+@dataclass(frozen=True)
+class Codes:
+    band: int
+    fine: int
+    units: int = 8
+    ring_run: int = 1
+
+    def levels(self):
+        if not (0 <= self.band <= 255 and 0 <= self.fine <= 511 and 0 <= self.units <= 15):
+            raise ValueError(f"codes out of range: band {self.band} fine {self.fine} prop {self.units}")
+        value = {"iref_en": 1, "ring_run": self.ring_run}
+        for k in range(8):
+            value[f"band{k}"] = self.band >> k & 1
+        for k in range(15):
+            value[f"fine_t{k}"] = int((self.fine >> 5) > k)
+            value[f"prop{k}"] = int(self.units > k)
+        for k in range(5):
+            value[f"fine_b{k}"] = self.fine >> k & 1
+        return value
+
+
+# schedule
+
+def schedule(corner):
+    """Code changes [(time, Codes)] and measurement spans [(begin, end, (band, fine, units))]."""
+    if corner not in CORNER_STRETCH:
+        raise SimulationError(f"no window plan for corner {corner!r}")
+    stretch = CORNER_STRETCH[corner]
+    band, fine, units = DRIFT_CODES
+    changes = [(0.0, Codes(band, 0, 0, ring_run=0)),
+               (LOAD_TIME, Codes(band, fine, units, ring_run=0)),
+               (START, Codes(band, fine, units))]
+    spans = [(START + DRIFT_LATE[0], START + DRIFT_LATE[1], DRIFT_CODES)]
+    time = START + DRIFT_LENGTH
+    for band, fine, units, length, settle in WINDOWS:
+        changes.append((time, Codes(band, fine, units)))
+        spans.append((time + settle * stretch, time + length * stretch, (band, fine, units)))
+        time += length * stretch
+    return changes, spans, time
+
+
+def line_sources(changes, vdd):
+    """PWL sources through 1 kohm with 20 ps edges for every code and control line."""
+    out = []
+    for name in LINES:
+        levels = [(time, codes.levels()[name]) for time, codes in changes]
+        present = levels[0][1]
+        points = [f"0 {present * vdd:.6g}"]
+        for time, level in levels[1:]:
+            if level != present:
+                points.append(f"{time:.9e} {present * vdd:.6g}")
+                points.append(f"{time + LINE_EDGE:.9e} {level * vdd:.6g}")
+                present = level
+        out.append(f"Vl_{name} s_{name} vss PWL({' '.join(points)})")
+        out.append(f"Rl_{name} s_{name} {name} {{1k*rfac}}")
+    return "\n".join(out)
+
+
+# measurements
+
+def window_period(edges, begin, end):
+    """Mean period of the edges in [begin, end], and the change from its first half to its second (ppm).
+
+    A window with fewer than LEAST_PERIODS periods fails, so a short window is never read.
+    """
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges >= begin) & (edges <= end)]
+    if inside.size < LEAST_PERIODS + 1:
+        raise MeasureError(f"window {begin * 1e9:.3f} to {end * 1e9:.3f} ns holds {max(inside.size - 1, 0)} "
+                           f"periods, need {LEAST_PERIODS}")
+    period = measure.mean_period(inside)
+    half = inside.size // 2
+    first = measure.mean_period(inside[:half + 1]) if half >= 2 else np.diff(inside[:half + 1]).mean()
+    second = measure.mean_period(inside[half:]) if inside.size - half >= 3 else np.diff(inside[half:]).mean()
+    return period, (second - first) / period * 1e6
+
+
+def drift_ppm(edges, start):
+    """Period change from the early to the late drift window after the start, in ppm of the early period."""
+    early, _ = window_period(edges, start + DRIFT_EARLY[0], start + DRIFT_EARLY[1])
+    late, _ = window_period(edges, start + DRIFT_LATE[0], start + DRIFT_LATE[1])
+    return (late - early) / early * 1e6
+
+
+def vbp_change(vectors, start):
+    """Mean vbp in the late drift window less that in the early one (mV)."""
+    time, level = vectors["time"], vectors["vbp"]
+    means = []
+    for begin, end in (DRIFT_EARLY, DRIFT_LATE):
+        inside = (time >= start + begin) & (time <= start + end)
+        if np.count_nonzero(inside) < 2:
+            raise MeasureError(f"no vbp samples from {begin * 1e9:g} to {end * 1e9:g} ns after the start")
+        means.append(np.trapezoid(level[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+    return (means[1] - means[0]) * 1e3
+
+
+def band_figures(periods):
+    """Cover, band steps, overlap, fine LSB and prop unit from {(band, fine, units): period}.
+
+    A band step is the frequency change from band b to b + 1 at fine 0, in % of f at b.
+    The overlap of bands b and b + 1 is the frequency span that both reach, in % of that step.
+    """
+    for key, period in periods.items():
+        if not (np.isfinite(period) and period > 0):
+            raise MeasureError(f"codes {key}: period {period!r} is not a positive number")
+
+    def frequency(band, fine, units=8):
+        key = (band, fine, units)
+        if key not in periods:
+            raise MeasureError(f"no period measured at band {band} fine {fine} prop {units}")
+        return 1.0 / periods[key]
+
+    rest = [1.0 / period for (band, fine, units), period in periods.items() if units == 8]
+    if not rest:
+        raise MeasureError("no period measured with prop at rest")
+    figures = {"cover_low_ghz": min(rest) * 1e-9, "cover_high_ghz": max(rest) * 1e-9}
+
+    steps, overlaps = {}, {}
+    for low, high in STEP_PAIRS:
+        step = frequency(low, 0) - frequency(high, 0)
+        if step <= 0:
+            raise DesignFailure(f"band {high} is not slower than band {low} at fine 0")
+        steps[(low, high)] = step / frequency(low, 0) * 100
+        if (low, high) in OVERLAP_PAIRS:
+            overlaps[(low, high)] = (frequency(high, 0) - frequency(low, 511)) / step * 100
+    worst_step = max(steps, key=steps.get)
+    worst_overlap = min(overlaps, key=overlaps.get)
+    figures.update({"step_max_pct": steps[worst_step], "step_min_pct": min(steps.values()),
+                    "overlap_min_pct": overlaps[worst_overlap]})
+
+    lsb = {band: (periods[(band, 511, 8)] - periods[(band, 0, 8)]) / periods[(band, 0, 8)] / 511 * 1e6
+           for band in FINE_BANDS if (band, 511, 8) in periods and (band, 0, 8) in periods}
+    if len(lsb) != len(FINE_BANDS):
+        raise MeasureError("fine 0 and 511 are not measured at every fine band")
+    (band, fine, low), (_, _, high) = PROP_CODES
+    prop = (frequency(band, fine, low) / frequency(band, fine, high) - 1) / (high - low) * 1e6
+    figures.update({"fine_lsb_min_ppm": min(lsb.values()), "fine_lsb_max_ppm": max(lsb.values()),
+                    "prop_unit_ppm": prop})
+    return figures, steps, overlaps, lsb, worst_step, worst_overlap
+
+
+# run
+
+@dataclass
+class Bench:
+    corner: str
+    vdd: float
+    folder: Path
+    header: Path
+    netlist: Path
+
+
+def bench_from_environment(arguments):
+    if os.environ.get("SIGNOFF_DIR"):
+        return Bench(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), Path(os.environ["SIGNOFF_DIR"]),
+                     Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]))
+    if arguments.out is None:
+        raise SimulationError("give --out DIR when not run by signoff")
+    folder = Path(arguments.out).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.sp"
+    header.write_text(spice.corner_header(arguments.corner))
+    netlists = sorted(Path(arguments.netlists).glob("*.spice"))
+    if not netlists:
+        raise SimulationError(f"no netlists in {arguments.netlists}: run make netlists")
+    netlist = folder / "netlist.spice"
+    netlist.write_text("".join(path.read_text() for path in netlists))
+    spice.write_spiceinit(folder)
+    os.environ["SPICE_USERINIT_DIR"] = str(folder)
+    return Bench(arguments.corner, spice.CORNERS[arguments.corner]["vdd"], folder, header, netlist)
+
+
+def run_transient(bench, changes, stop):
+    """Operating point with the ring stopped, then the transient from it with KLU.
+
+    The operating point runs on the default solver, because KLU meets singular
+    matrices in its gmin stepping here, and every node voltage it finds is pinned
+    with .ic for the transient.
+    """
+    values = {"HEADER": bench.header, "NETLIST": bench.netlist, "ROOT": ROOT, "OPTIONS": OPTIONS,
+              "LINES": line_sources(changes, bench.vdd), "STOP": f"{stop:.9e}", "MAX_STEP": MAX_STEP,
+              "RAW": "osc.raw"}
+    text = DECK.read_text()
+    op_text = re.sub(r"(?ms)^\.control$.*?^\.endc$", ".control\nop\nwrite osc_op.raw\n.endc", text)
+    (bench.folder / "osc_op.sp").write_text(spice.fill(op_text, dict(values, INITIAL="")))
+    spice.run_ngspice(bench.folder / "osc_op.sp", bench.folder)
+    point = spice.read_raw(bench.folder / "osc_op.raw")
+    pins = [f".ic v({node})={value[0]:.9g}" for node, value in point.items()
+            if "#" not in node and not node.startswith("i(")]
+    (bench.folder / "osc.ic").write_text("\n".join(pins) + "\n")
+
+    deck = bench.folder / "osc.sp"
+    deck.write_text(spice.fill(text, dict(values, OPTIONS=OPTIONS + " klu", INITIAL=".include osc.ic")))
+    spice.run_ngspice(deck, bench.folder)
+    vectors = spice.read_raw(bench.folder / "osc.raw")
+    spice.check_reached(vectors, stop, "osc")
+    return vectors, point
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="nookclock.osc")
+    parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
+    parser.add_argument("--out", help="run folder for a hand run")
+    parser.add_argument("--netlists", default=str(ROOT / "build" / "netlist"),
+                        help="folder of the leaf-cell netlists for a hand run")
+    arguments = parser.parse_args(argv)
+    cpu_start = spice.child_cpu_seconds()
+
+    try:
+        bench = bench_from_environment(arguments)
+        say(f"# osc bench at corner {bench.corner}, vdd {bench.vdd} V, in {bench.folder}")
+        changes, spans, stop = schedule(bench.corner)
+        vectors, point = run_transient(bench, changes, stop)
+        say(f"# operating point with the ring stopped: vbp {point['vbp'][0] * 1e3:.1f} mV")
+
+        edges = measure.crossings(vectors["time"], vectors["clk_fb"], bench.vdd / 2, "rise")
+        measured, settle = {}, []
+        for begin, end, key in spans:
+            period, change = window_period(edges, begin, end)
+            measured.setdefault(key, []).append(period)
+            settle.append(change)
+            say(f"# band {key[0]:3d} fine {key[1]:3d} prop {key[2]:2d}: {1e-9 / period:.5f} GHz, "
+                f"period {period * 1e12:.4f} ps, second half minus first {change:+.0f} ppm")
+        periods = {key: float(np.mean(values)) for key, values in measured.items()}
+        drift = drift_ppm(edges, START)
+        drift_vbp = vbp_change(vectors, START)
+        figures, steps, overlaps, lsb, worst_step, worst_overlap = band_figures(periods)
+    except DesignFailure as failure:
+        say(f"# osc bench: {failure}")
+        say(f"cpu_s = {spice.child_cpu_seconds() - cpu_start:.1f}")
+        return 1
+    except (SimulationError, MeasureError, OSError, KeyError, ValueError) as fault:
+        say(f"# osc bench stopped: {fault}")
+        say(f"cpu_s = {spice.child_cpu_seconds() - cpu_start:.1f}")
+        return 1
+
+    for (low, high), step in steps.items():
+        overlap = f", overlap {overlaps[(low, high)]:.0f}% of the step" if (low, high) in overlaps else ""
+        say(f"# bands {low}/{high}: step {step:.3f}% of f{overlap}")
+    for band, value in lsb.items():
+        say(f"# fine LSB at band {band}: {value:.1f} ppm of the period (mean over 511 codes)")
+    say(f"# overlap_min_pct: worst of the band pairs {', '.join(f'{a}/{b}' for a, b in OVERLAP_PAIRS)}, "
+        f"here {worst_overlap[0]}/{worst_overlap[1]}; step_max_pct here {worst_step[0]}/{worst_step[1]}")
+    say("# drift_vbp_mv: change of vbp between the same two windows, which the period follows")
+    say(f"# drift_ppm: period {DRIFT_LATE[0] * 1e9:g} to {DRIFT_LATE[1] * 1e9:g} ns after the start against "
+        f"{DRIFT_EARLY[0] * 1e9:g} to {DRIFT_EARLY[1] * 1e9:g} ns, band {DRIFT_CODES[0]} fine {DRIFT_CODES[1]}")
+    for name in ("cover_low_ghz", "cover_high_ghz", "overlap_min_pct", "step_max_pct", "step_min_pct",
+                 "fine_lsb_min_ppm", "fine_lsb_max_ppm", "prop_unit_ppm"):
+        say(f"{name} = {figures[name]:.4f}")
+    say(f"drift_ppm = {drift:.1f}")
+    say(f"drift_vbp_mv = {drift_vbp:.3f}")
+    say(f"window_settle_max_ppm = {max(abs(value) for value in settle):.1f}")
+    say(f"cpu_s = {spice.child_cpu_seconds() - cpu_start:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
