@@ -5,7 +5,10 @@
 At ss a jump from band 53 to band 127 read 2.402 GHz in the first 30-cycle window
 (1.5 ns after the change) and 2.385 GHz in a later window at the same code, a 0.7%
 difference (schematic, corner run C_ss). At tt a constant code drifts by 3e-4 over
-the 10 ns after the ring starts.
+the 10 ns after the ring starts. With the bank as it was then, band 0 at tt went
+from 101.24 ps in the 1.3 to 2.3 ns window after the start to 101.74 ps at 4.3 to
+5.3 ns, about 5000 ppm in 3 ns, and was still moving (DCO deck with nc_iref and the
+loads of the osc bench, tt).
 
 ## Cause
 
@@ -13,12 +16,22 @@ A capacitor that is switched off leaves its bottom plate floating. Just after th
 switch opens, the plate still sits near vss, so on every low swing of the ring node
 it goes below vss and the off switch conducts in reverse. The plate pumps itself up
 to its final level over many cycles, and until then the capacitor still loads the
-node in part. The bank has no vdd pin, so the plates cannot be parked at a defined
-level.
+node in part.
 
 ## Fix
 
-Not fixed in this cut. The settling is recorded so that the band search and the
-ratio-step prediction allow for it: a band change is followed by a frequency error
-of up to 0.7% at ss that decays over a few tens of nanoseconds. A parking device per
-plate needs a vdd pin on nc_band_bank and is left for a later revision.
+Each capacitor now has a PMOS beside it from the node to its bottom plate, with its
+gate on the same band bit as the switch. When the bit is low the PMOS is on and
+ties the plate to the node, so both plates of the off capacitor move together and it
+carries no charge. Its load on the node is then only the plate's own parasitic. The
+plate swings between the rails with the node, so no junction is forward biased and
+the off switch never conducts in reverse. When the bit is high the PMOS is off and
+the switch grounds the plate as before. The PMOS bulk needs vdd, so nc_band_bank has
+a vdd pin.
+
+Nothing has to settle at a start, since the plate already sits at the node's level
+when the ring is stopped. After a bit turns off, the PMOS brings the plate to the
+node in a few hundred picoseconds. The same 6 ns run at band 0 at tt now drifts
+about 600 ppm, and that part follows vbp, which is still recovering from the start
+(it rose 1.4 mV over the run), not the bank. The osc bench reports the drift from 2
+to 20 ns after a start as drift_ppm.
