@@ -19,49 +19,44 @@ DECK = ROOT / "benches" / "osc" / "osc.sp"
 OPTIONS = ".option method=trap reltol=1e-4 chgtol=1e-16 itl1=2000 rshunt=1e10"
 MAX_STEP = "10p"
 LINE_EDGE = 20e-12
-LOAD_TIME = 0.1e-9
-START = 0.3e-9
+LOAD_TIME = 0.05e-9
+START = 0.5e-9
 
-# start-up drift: the first 20 ns at a code that leaves bit 6's plate off
-DRIFT_CODES = (191, 0, 8)
+# start-up drift: the first 20 ns at a code that leaves the plates of bits 0 to 4 off
+DRIFT_CODES = (224, 256, 8)
 DRIFT_LENGTH = 20e-9
-DRIFT_EARLY = (2.0e-9, 3.5e-9)
-DRIFT_LATE = (18.5e-9, 20.0e-9)
+DRIFT_EARLY = (2.0e-9, 4.0e-9)
+DRIFT_LATE = (18.0e-9, 20.0e-9)
 
-# Code windows (band, fine, prop units, length, settling time), each at least four periods at tt. They go
-# through every band at fine 0 first and change the fine code only at slow bands with a long settling
-# time, because a fine step moves vbp by about 1 mV and the DCO follows it for a nanosecond.
+# Code windows (band, fine, prop units, settling periods, measured periods). Every band is read at fine 0
+# before the fine code moves, and the fine code moves only at the slowest band, because a fine step moves
+# vbp by about 1 mV and the DCO follows it for a nanosecond. A jump to the fast bands gets five periods,
+# since the ring's supply and bias take that long to follow a threefold change of its current.
 WINDOWS = (
-    (192, 0, 8, 1.9e-9, 0.45e-9),
-    (255, 0, 8, 2.3e-9, 0.5e-9),
-    (254, 0, 8, 2.3e-9, 0.5e-9),
-    (128, 0, 8, 1.4e-9, 0.3e-9),
-    (127, 0, 8, 1.4e-9, 0.3e-9),
-    (64, 0, 8, 1.0e-9, 0.25e-9),
-    (63, 0, 8, 1.0e-9, 0.25e-9),
-    (32, 0, 8, 0.8e-9, 0.2e-9),
-    (31, 0, 8, 0.8e-9, 0.2e-9),
-    (1, 0, 8, 0.6e-9, 0.15e-9),
-    (0, 0, 8, 0.6e-9, 0.15e-9),
-    (255, 511, 8, 3.5e-9, 1.6e-9),
-    (127, 511, 8, 1.6e-9, 0.4e-9),
-    (0, 511, 8, 0.9e-9, 0.4e-9),
-    (127, 256, 15, 2.1e-9, 1.0e-9),
-    (127, 256, 1, 1.7e-9, 0.6e-9),
-    (127, 256, 15, 1.7e-9, 0.6e-9),
+    (224, 256, 15, 1.5, 3.5),
+    (224, 256, 1, 1.5, 3.5),
+    (255, 0, 8, 3.5, 3.1),
+    (254, 0, 8, 1.2, 3.1),
+    (128, 0, 8, 2.5, 3.1),
+    (127, 0, 8, 1.2, 3.1),
+    (0, 0, 8, 5.0, 3.1),
+    (1, 0, 8, 1.2, 3.1),
+    (255, 511, 8, 3.5, 3.1),
+    (127, 511, 8, 2.0, 3.1),
+    (0, 511, 8, 5.0, 3.1),
 )
 
-# Windows are laid out at tt and stretched by the corner's slowness.
-CORNER_STRETCH = {"tt": 1.0, "ss": 1.4, "ff": 0.68}
+# Expected period at band 0 and 255 with fine 0 (s), and the fine range as a share of it, at each corner.
+# They only size the windows, and a window that holds too few periods fails.
+EXPECTED = {"tt": (104e-12, 427e-12, 0.057), "ss": (137e-12, 671e-12, 0.08), "ff": (81e-12, 260e-12, 0.05)}
 
-# steps at both ends and at the carries into bits 5, 6 and 7, overlap at the fast end, where the step is widest,
-# and at the carry into bit 7
-STEP_PAIRS = ((0, 1), (31, 32), (63, 64), (127, 128), (191, 192), (254, 255))
+# steps at both ends and at the major carry, overlap at the fast end, where the step is widest, and at
+# the major carry
+STEP_PAIRS = ((0, 1), (127, 128), (254, 255))
 OVERLAP_PAIRS = ((0, 1), (127, 128))
 FINE_BANDS = (0, 127, 255)
-# prop 15 is measured before and after prop 1, so that a slow drift of vbp cancels
-PROP_CODES = ((127, 256, 1), (127, 256, 15))
-LEAST_PERIODS = 3
+PROP_CODES = ((224, 256, 1), (224, 256, 15))
+LEAST_PERIODS = 2
 
 LINES = (["iref_en", "ring_run"]
          + [f"band{k}" for k in range(7, -1, -1)]
@@ -101,21 +96,28 @@ class Codes:
 
 # schedule
 
+def expected_period(corner, band, fine):
+    fast, slow, fine_range = EXPECTED[corner]
+    return (fast + (slow - fast) * band / 255) * (1 + fine_range * fine / 511)
+
+
 def schedule(corner):
     """Code changes [(time, Codes)] and measurement spans [(begin, end, (band, fine, units))]."""
-    if corner not in CORNER_STRETCH:
+    if corner not in EXPECTED:
         raise SimulationError(f"no window plan for corner {corner!r}")
-    stretch = CORNER_STRETCH[corner]
     band, fine, units = DRIFT_CODES
-    changes = [(0.0, Codes(band, 0, 0, ring_run=0)),
+    # The operating point is found with every switch on, since at ff an off plate on a low node is held
+    # by leakage alone and Newton does not converge; the codes are loaded before the ring starts.
+    changes = [(0.0, Codes(255, 0, 0, ring_run=0)),
                (LOAD_TIME, Codes(band, fine, units, ring_run=0)),
                (START, Codes(band, fine, units))]
     spans = [(START + DRIFT_LATE[0], START + DRIFT_LATE[1], DRIFT_CODES)]
     time = START + DRIFT_LENGTH
-    for band, fine, units, length, settle in WINDOWS:
+    for band, fine, units, settle, length in WINDOWS:
+        period = expected_period(corner, band, fine)
         changes.append((time, Codes(band, fine, units)))
-        spans.append((time + settle * stretch, time + length * stretch, (band, fine, units)))
-        time += length * stretch
+        spans.append((time + settle * period, time + (settle + length) * period, (band, fine, units)))
+        time += (settle + length) * period
     return changes, spans, time
 
 

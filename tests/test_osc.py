@@ -38,17 +38,24 @@ def test_codes_out_of_range_fail(codes):
 
 # schedule
 
-def test_schedule_stretches_windows_and_measures_inside_them():
+def test_schedule_sizes_windows_by_the_expected_period():
     changes, spans, stop = osc.schedule("tt")
-    _, slow_spans, slow_stop = osc.schedule("ss")
-    window_time = sum(window[3] for window in osc.WINDOWS)
-    assert stop == pytest.approx(osc.START + osc.DRIFT_LENGTH + window_time)
-    assert slow_stop - osc.START - osc.DRIFT_LENGTH == pytest.approx(1.4 * window_time)
+    _, slow_spans, _ = osc.schedule("ss")
     assert len(spans) == len(osc.WINDOWS) + 1
-    for (time, codes), (begin, end, key) in zip(changes[3:], spans[1:]):
-        assert time < begin < end <= stop + 1e-18
+    for (time, codes), (begin, end, key), window in zip(changes[3:], spans[1:], osc.WINDOWS):
+        period = osc.expected_period("tt", codes.band, codes.fine)
+        assert begin - time == pytest.approx(window[3] * period)
+        assert end - begin == pytest.approx(window[4] * period)
         assert (codes.band, codes.fine, codes.units) == key
+    assert stop == pytest.approx(spans[-1][1])
     assert changes[0][1].ring_run == 0 and changes[2][1].ring_run == 1 and changes[2][0] == osc.START
+    assert slow_spans[-1][1] - slow_spans[-1][0] > spans[-1][1] - spans[-1][0]
+
+
+def test_expected_period_rises_with_band_and_fine():
+    assert osc.expected_period("tt", 0, 0) == pytest.approx(104e-12)
+    assert osc.expected_period("tt", 255, 511) == pytest.approx(427e-12 * 1.057)
+    assert osc.expected_period("ff", 128, 0) < osc.expected_period("tt", 128, 0) < osc.expected_period("ss", 128, 0)
 
 
 def test_schedule_of_an_unknown_corner_fails():
@@ -84,7 +91,7 @@ def test_window_settling_has_the_sign_of_the_drift():
 def test_short_window_fails():
     edges = np.arange(10) * 300e-12
     with pytest.raises(MeasureError):
-        osc.window_period(edges, 0.1e-9, 1.0e-9)
+        osc.window_period(edges, 0.1e-9, 0.7e-9)
 
 
 def test_drift_of_a_clock_that_slows_after_10_ns():
@@ -175,7 +182,7 @@ def test_vbp_change_between_the_drift_windows():
     vectors = {"time": time, "vbp": 0.300 + 0.002 * (time > 10e-9)}
     assert osc.vbp_change(vectors, 0.0) == pytest.approx(2.0, abs=1e-9)
     vectors["vbp"] = 0.300 - 1e5 * time
-    assert osc.vbp_change(vectors, 0.0) == pytest.approx(-1.65, abs=2e-3)
+    assert osc.vbp_change(vectors, 0.0) == pytest.approx(-1.6, abs=2e-3)
 
 
 def test_vbp_change_of_a_short_run_fails():
