@@ -157,6 +157,20 @@ def window_period(edges, begin, end):
     return period, (second - first) / period * 1e6
 
 
+def band_settling(keys, changes):
+    """Largest in-window change (ppm) over the windows that follow a change of the band code alone.
+
+    keys are the windows' codes in order, the drift run's first, and changes their in-window changes.
+    """
+    if len(keys) != len(changes):
+        raise MeasureError("one in-window change is needed for every window")
+    picked = [abs(change) for previous, key, change in zip(keys, keys[1:], changes[1:])
+              if previous[1:] == key[1:] and previous[0] != key[0]]
+    if not picked:
+        raise MeasureError("no window follows a change of the band code alone")
+    return max(picked)
+
+
 def drift_ppm(edges, start):
     """Period change from the early to the late drift window after the start, in ppm of the early period."""
     early, _ = window_period(edges, start + DRIFT_EARLY[0], start + DRIFT_EARLY[1])
@@ -296,8 +310,9 @@ def main(argv=None):
         say(f"# operating point with the ring stopped: vbp {point['vbp'][0] * 1e3:.1f} mV")
 
         edges = measure.crossings(vectors["time"], vectors["clk_fb"], bench.vdd / 2, "rise")
-        measured, settle = {}, []
+        measured, settle, keys = {}, [], []
         for begin, end, key in spans:
+            keys.append(key)
             period, change = window_period(edges, begin, end)
             measured.setdefault(key, []).append(period)
             settle.append(change)
@@ -306,6 +321,7 @@ def main(argv=None):
         periods = {key: float(np.mean(values)) for key, values in measured.items()}
         drift = drift_ppm(edges, START)
         drift_vbp = vbp_change(vectors, START)
+        band_settle = band_settling(keys, settle)
         figures, steps, overlaps, lsb, worst_step, worst_overlap = band_figures(periods)
     except DesignFailure as failure:
         say(f"# osc bench: {failure}")
@@ -331,6 +347,9 @@ def main(argv=None):
         say(f"{name} = {figures[name]:.4f}")
     say(f"drift_ppm = {drift:.1f}")
     say(f"drift_vbp_mv = {drift_vbp:.3f}")
+    say("# band_settle_max_ppm: second half of a window against its first, worst of the windows that follow "
+        "a change of the band code alone")
+    say(f"band_settle_max_ppm = {band_settle:.1f}")
     say(f"window_settle_max_ppm = {max(abs(value) for value in settle):.1f}")
     say(f"cpu_s = {spice.child_cpu_seconds() - cpu_start:.1f}")
     return 0

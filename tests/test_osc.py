@@ -189,3 +189,17 @@ def test_vbp_change_of_a_short_run_fails():
     time = np.linspace(0, 10e-9, 101)
     with pytest.raises(MeasureError):
         osc.vbp_change({"time": time, "vbp": np.full(101, 0.3)}, 0.0)
+
+
+def test_band_settling_reads_only_windows_after_a_band_change():
+    keys = [(224, 256, 8), (224, 256, 15), (255, 0, 8), (254, 0, 8), (128, 0, 8), (255, 511, 8), (0, 511, 8)]
+    changes = [5.0, -900.0, 800.0, -40.0, 120.0, 700.0, -60.0]
+    assert osc.band_settling(keys, changes) == 120.0
+    assert osc.band_settling(keys[::-1], changes[::-1]) == 800.0
+
+
+def test_band_settling_without_a_band_change_fails():
+    with pytest.raises(MeasureError):
+        osc.band_settling([(0, 0, 8), (0, 511, 8)], [1.0, 2.0])
+    with pytest.raises(MeasureError):
+        osc.band_settling([(0, 0, 8), (1, 0, 8)], [1.0])
