@@ -20,4 +20,6 @@ Each window is now set in periods (settling and measured periods) from an
 expected period at each corner, the drift run sits at band 224 with fine 256, which
 is slower, and the bench reads the band step at both ends and at the major carry
 (127 to 128) only, with the prop unit measured right after the drift run so that no
-extra fine step is needed.
+extra fine step is needed. It then took 233 CPU s at tt, 182 at ss and 355 at ff
+(signoff sim, one corner at a time). The ff figure leaves almost no margin on a
+busy machine.

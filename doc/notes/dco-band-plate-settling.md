@@ -31,7 +31,10 @@ a vdd pin.
 
 Nothing has to settle at a start, since the plate already sits at the node's level
 when the ring is stopped. After a bit turns off, the PMOS brings the plate to the
-node in a few hundred picoseconds. The same 6 ns run at band 0 at tt now drifts
-about 600 ppm, and that part follows vbp, which is still recovering from the start
-(it rose 1.4 mV over the run), not the bank. The osc bench reports the drift from 2
-to 20 ns after a start as drift_ppm.
+node within a few periods. The osc bench reads how much the period still moves
+within a window that follows a change of the band code alone (band_settle_max_ppm).
+It was 187 ppm at ss and 168 ppm at ff with the hold, and 1664 ppm at tt with the
+hold PMOS gates tied to vdd, which leaves the plates floating as before. The drift
+from 2 to 20 ns after a start at band 224 hardly tells the two apart (1047 against
+1195 ppm at tt), because the drift of the bias (see the note "Start-up drift that the bank
+does not cause") is most of it.
