@@ -46,12 +46,21 @@ WINDOWS = (
     (0, 511, 8, 5.0, 3.1),
 )
 
+# Carries into bits 5 and 6, read after band 127 at the corners where the deck has the CPU for them.
+# At ff they would take the bench over 6 CPU minutes.
+CARRY_WINDOWS = {
+    "tt": ((64, 0, 8, 2.5, 3.1), (63, 0, 8, 1.2, 3.1), (32, 0, 8, 2.0, 3.1), (31, 0, 8, 1.2, 3.1)),
+    "ss": ((64, 0, 8, 2.5, 3.1), (63, 0, 8, 1.2, 3.1), (32, 0, 8, 2.0, 3.1), (31, 0, 8, 1.2, 3.1)),
+    "ff": (),
+}
+CARRY_PAIRS = ((31, 32), (63, 64))
+
 # Expected period at band 0 and 255 with fine 0 (s), and the fine range as a share of it, at each corner.
 # They only size the windows, and a window that holds too few periods fails.
 EXPECTED = {"tt": (104e-12, 427e-12, 0.057), "ss": (137e-12, 671e-12, 0.08), "ff": (81e-12, 260e-12, 0.05)}
 
-# steps at both ends and at the major carry, overlap at the fast end, where the step is widest, and at
-# the major carry
+# steps at both ends and at the major carry (and at the carries above where they are read), overlap at the
+# fast end, where the step is widest, and at the major carry
 STEP_PAIRS = ((0, 1), (127, 128), (254, 255))
 OVERLAP_PAIRS = ((0, 1), (127, 128))
 FINE_BANDS = (0, 127, 255)
@@ -101,10 +110,21 @@ def expected_period(corner, band, fine):
     return (fast + (slow - fast) * band / 255) * (1 + fine_range * fine / 511)
 
 
+def windows(corner):
+    """The corner's code windows, with its carry windows after band 127 at fine 0."""
+    if corner not in EXPECTED or corner not in CARRY_WINDOWS:
+        raise SimulationError(f"no window plan for corner {corner!r}")
+    split = next(index for index, window in enumerate(WINDOWS) if window[:3] == (127, 0, 8)) + 1
+    return WINDOWS[:split] + CARRY_WINDOWS[corner] + WINDOWS[split:]
+
+
+def step_pairs(corner):
+    return STEP_PAIRS + (CARRY_PAIRS if CARRY_WINDOWS.get(corner) else ())
+
+
 def schedule(corner):
     """Code changes [(time, Codes)] and measurement spans [(begin, end, (band, fine, units))]."""
-    if corner not in EXPECTED:
-        raise SimulationError(f"no window plan for corner {corner!r}")
+    plan = windows(corner)
     band, fine, units = DRIFT_CODES
     # The operating point is found with every switch on, since at ff an off plate on a low node is held
     # by leakage alone and Newton does not converge; the codes are loaded before the ring starts.
@@ -113,7 +133,7 @@ def schedule(corner):
                (START, Codes(band, fine, units))]
     spans = [(START + DRIFT_LATE[0], START + DRIFT_LATE[1], DRIFT_CODES)]
     time = START + DRIFT_LENGTH
-    for band, fine, units, settle, length in WINDOWS:
+    for band, fine, units, settle, length in plan:
         period = expected_period(corner, band, fine)
         changes.append((time, Codes(band, fine, units)))
         spans.append((time + settle * period, time + (settle + length) * period, (band, fine, units)))
@@ -190,7 +210,7 @@ def vbp_change(vectors, start):
     return (means[1] - means[0]) * 1e3
 
 
-def band_figures(periods):
+def band_figures(periods, pairs=STEP_PAIRS):
     """Cover, band steps, overlap, fine LSB and prop unit from {(band, fine, units): period}.
 
     A band step is the frequency change from band b to b + 1 at fine 0, in % of f at b.
@@ -212,7 +232,7 @@ def band_figures(periods):
     figures = {"cover_low_ghz": min(rest) * 1e-9, "cover_high_ghz": max(rest) * 1e-9}
 
     steps, overlaps = {}, {}
-    for low, high in STEP_PAIRS:
+    for low, high in pairs:
         step = frequency(low, 0) - frequency(high, 0)
         if step <= 0:
             raise DesignFailure(f"band {high} is not slower than band {low} at fine 0")
@@ -322,7 +342,7 @@ def main(argv=None):
         drift = drift_ppm(edges, START)
         drift_vbp = vbp_change(vectors, START)
         band_settle = band_settling(keys, settle)
-        figures, steps, overlaps, lsb, worst_step, worst_overlap = band_figures(periods)
+        figures, steps, overlaps, lsb, worst_step, worst_overlap = band_figures(periods, step_pairs(bench.corner))
     except DesignFailure as failure:
         say(f"# osc bench: {failure}")
         say(f"cpu_s = {spice.child_cpu_seconds() - cpu_start:.1f}")

@@ -41,8 +41,8 @@ def test_codes_out_of_range_fail(codes):
 def test_schedule_sizes_windows_by_the_expected_period():
     changes, spans, stop = osc.schedule("tt")
     _, slow_spans, _ = osc.schedule("ss")
-    assert len(spans) == len(osc.WINDOWS) + 1
-    for (time, codes), (begin, end, key), window in zip(changes[3:], spans[1:], osc.WINDOWS):
+    assert len(spans) == len(osc.windows("tt")) + 1
+    for (time, codes), (begin, end, key), window in zip(changes[3:], spans[1:], osc.windows("tt")):
         period = osc.expected_period("tt", codes.band, codes.fine)
         assert begin - time == pytest.approx(window[3] * period)
         assert end - begin == pytest.approx(window[4] * period)
@@ -50,6 +50,21 @@ def test_schedule_sizes_windows_by_the_expected_period():
     assert stop == pytest.approx(spans[-1][1])
     assert changes[0][1].ring_run == 0 and changes[2][1].ring_run == 1 and changes[2][0] == osc.START
     assert slow_spans[-1][1] - slow_spans[-1][0] > spans[-1][1] - spans[-1][0]
+
+
+def test_carry_windows_follow_band_127_where_the_corner_has_them():
+    tt = [window[:3] for window in osc.windows("tt")]
+    ff = [window[:3] for window in osc.windows("ff")]
+    assert tt[tt.index((127, 0, 8)) + 1:tt.index((127, 0, 8)) + 5] == [(64, 0, 8), (63, 0, 8), (32, 0, 8), (31, 0, 8)]
+    assert (31, 0, 8) not in ff and len(ff) == len(osc.WINDOWS)
+    assert set(osc.CARRY_PAIRS) <= set(osc.step_pairs("ss")) and not set(osc.CARRY_PAIRS) & set(osc.step_pairs("ff"))
+
+
+def test_carry_pair_without_its_codes_fails():
+    periods = {key: value for key, value in bank_periods().items() if key[0] not in (31, 32)}
+    osc.band_figures(periods)
+    with pytest.raises(MeasureError):
+        osc.band_figures(periods, osc.step_pairs("tt"))
 
 
 def test_expected_period_rises_with_band_and_fine():
