@@ -20,6 +20,20 @@ weight than the high ones.
 
 From the carry steps measured at bands 31/32, 63/64, 127/128 and 191/192 we trimmed
 bits 5, 6 and 7 to 34.3, 68.7 and 137.2 fF and left bits 0 to 4 as they were. The
-carry steps at tt are now 0.91, 0.80, 0.47 and 0.35% of f, within about a fifth of
-a step of their neighbours. The trim was made at tt only, and the other corners are
-read from their own osc runs.
+trim was made at tt, where the carry steps are now within about a fifth of a step
+of their neighbours. The other corners keep part of the error, because the device
+parasitics do not scale with the capacitors. These are the steps in % of f from the
+osc bench (the carries into bits 5 and 6 are read at tt and ss only):
+
+| Step | tt | ss | ff |
+|---|---|---|---|
+| band 0 to 1 | 0.69 | 0.75 | 0.54 |
+| band 31 to 32 | 0.93 | 1.26 | 0.65 |
+| band 63 to 64 | 0.84 | 1.01 | 0.64 |
+| band 127 to 128 | 0.50 | 0.57 | 0.43 |
+| band 254 to 255 | 0.27 | 0.28 | 0.25 |
+
+The ff figures of the two middle carries come from an earlier window plan of the
+same bench on the same bank. The widest step, 1.26% at ss, is inside the 1.5% of
+the tuning plan. A trim of bits 0 to 4 against the ss carries would take more of
+it, and has not been tried.

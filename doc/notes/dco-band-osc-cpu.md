@@ -18,8 +18,9 @@ bands held more cycles than the measurement needed.
 
 Each window is now set in periods (settling and measured periods) from an
 expected period at each corner, the drift run sits at band 224 with fine 256, which
-is slower, and the bench reads the band step at both ends and at the major carry
-(127 to 128) only, with the prop unit measured right after the drift run so that no
-extra fine step is needed. It then took 233 CPU s at tt, 182 at ss and 355 at ff
-(signoff sim, one corner at a time). The ff figure leaves almost no margin on a
-busy machine.
+is slower, and the prop unit is measured right after the drift run so that no extra
+fine step is needed. At ff the bench reads the band step at both ends and at the
+major carry (127 to 128) only. At tt and ss, which cost less, it also reads the
+carries into bits 5 and 6. Without those carries it took 236 CPU s at tt, 183 at ss
+and 329 to 355 at ff (signoff sim, one corner at a time, two runs at ff). The ff
+figure leaves little margin on a busy machine.

@@ -33,8 +33,10 @@ Nothing has to settle at a start, since the plate already sits at the node's lev
 when the ring is stopped. After a bit turns off, the PMOS brings the plate to the
 node within a few periods. The osc bench reads how much the period still moves
 within a window that follows a change of the band code alone (band_settle_max_ppm).
-With the hold it was 142 ppm at tt, 187 ppm at ss and 168 ppm at ff. With the hold
-PMOS gates tied to vdd, which leaves the plates floating as before, it was 1664 ppm
-at tt. The drift from 2 to 20 ns after a start at band 224 hardly tells the two
-apart (1047 against 1195 ppm at tt), because the drift of the bias (see the note
-"Start-up drift that the bank does not cause") is most of it.
+With the hold it was 436 ppm at tt (band 63 read 1.2 periods after bit 6 was let
+go), 245 ppm at ss and 168 ppm at ff. With the hold PMOS gates tied to vdd, which
+leaves the plates floating as before, it was 1664 ppm at tt in a plan without the
+carry windows, where the same bank with its hold read 142 ppm. The drift from 2 to
+20 ns after a start at band 224 hardly tells the two apart (1047 against 1195 ppm
+at tt), because the drift of the bias (see the note "Start-up drift that the bank
+does not cause") is most of it.
