@@ -30,20 +30,20 @@ DRIFT_LATE = (18.0e-9, 20.0e-9)
 
 # Code windows (band, fine, prop units, settling periods, measured periods). Every band is read at fine 0
 # before the fine code moves, and the fine code moves only at the slowest band, because a fine step moves
-# vbp by about 1 mV and the DCO follows it for a nanosecond. A jump to the fast bands gets five periods,
+# vbp by about 1 mV and the DCO follows it for a nanosecond. A jump to the fast bands gets four periods,
 # since the ring's supply and bias take that long to follow a threefold change of its current.
 WINDOWS = (
-    (224, 256, 15, 1.5, 3.5),
-    (224, 256, 1, 1.5, 3.5),
-    (255, 0, 8, 3.5, 3.1),
+    (224, 256, 15, 1.5, 3.1),
+    (224, 256, 1, 1.5, 3.1),
+    (255, 0, 8, 3.0, 3.1),
     (254, 0, 8, 1.2, 3.1),
     (128, 0, 8, 2.5, 3.1),
     (127, 0, 8, 1.2, 3.1),
-    (0, 0, 8, 5.0, 3.1),
+    (0, 0, 8, 4.0, 3.1),
     (1, 0, 8, 1.2, 3.1),
-    (255, 511, 8, 3.5, 3.1),
+    (255, 511, 8, 3.0, 3.1),
     (127, 511, 8, 2.0, 3.1),
-    (0, 511, 8, 5.0, 3.1),
+    (0, 511, 8, 4.0, 3.1),
 )
 
 # Carries into bits 5 and 6, read after band 127 at the corners where the deck has the CPU for them.
