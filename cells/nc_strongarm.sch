@@ -12,7 +12,8 @@ C {ipin.sym} -1000 -880 0 0 {name=p5 lab=inn}
 C {opin.sym} -1000 -850 0 0 {name=p6 lab=outp}
 C {opin.sym} -1000 -820 0 0 {name=p7 lab=outn}
 T {NMOS-input StrongARM. It evaluates while clk is low, so the falling clk edge samples.} -1000 -1200 0 0 0.3 0.3 {}
-T {outp stays high and outn falls when inp is above inn. Both outputs rest high.} -1000 -1160 0 0 0.3 0.3 {}
+T {inp passes two inverters and inn one, so the pair sees two rising ramps of one shape.} -1000 -1160 0 0 0.3 0.3 {}
+T {outn falls and outp stays high when the rising inp edge leads the falling inn edge. Both outputs rest high.} -1000 -1120 0 0 0.3 0.3 {}
 C {nc_pfet.sym} -400 -950 0 0 {name=N1 model=pmos_lvt l=20n nfin=8}
 C {lab_pin.sym} -380 -920 0 0 {name=l1 lab=ck}
 C {lab_pin.sym} -420 -950 0 0 {name=l2 lab=clk}
@@ -33,13 +34,13 @@ C {lab_pin.sym} 170 450 0 0 {name=l12 lab=vss}
 T {16 fins: the pair reaches full current within a few ps of the edge} 220 440 0 0 0.2 0.2 {}
 C {nc_nfet.sym} -400 250 0 0 {name=N4 model=nmos_lvt l=20n nfin=16}
 C {lab_pin.sym} -380 220 0 0 {name=l13 lab=xp}
-C {lab_pin.sym} -420 250 0 0 {name=l14 lab=inp}
+C {lab_pin.sym} -420 250 0 0 {name=l14 lab=gp}
 C {lab_pin.sym} -380 280 0 0 {name=l15 lab=tail}
 C {lab_pin.sym} -380 250 0 0 {name=l16 lab=vss}
-T {16 fins: pair sigma 8.8 mV, the top of the reviewed 8 to 16} -330 240 0 0 0.2 0.2 {}
+T {16 fins: pair sigma 8.8 mV, 0.2 ps on the input ramps} -330 240 0 0 0.2 0.2 {}
 C {nc_nfet.sym} 700 250 0 0 {name=N5 model=nmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 720 220 0 0 {name=l17 lab=xn}
-C {lab_pin.sym} 680 250 0 0 {name=l18 lab=inn}
+C {lab_pin.sym} 680 250 0 0 {name=l18 lab=gn}
 C {lab_pin.sym} 720 280 0 0 {name=l19 lab=tail}
 C {lab_pin.sym} 720 250 0 0 {name=l20 lab=vss}
 T {same as N4} 770 240 0 0 0.2 0.2 {}
@@ -170,3 +171,48 @@ C {nc_cap.sym} 650 1450 0 0 {name=C8 value=\{0.15f*cfac\}}
 C {lab_pin.sym} 650 1420 0 0 {name=l103 lab=bn}
 C {lab_pin.sym} 650 1480 0 0 {name=l104 lab=vss}
 T {wire load, every local net} -400 1370 0 0 0.2 0.2 {}
+C {nc_pfet.sym} 1900 -950 0 0 {name=N23 model=pmos_lvt l=20n nfin=8}
+C {lab_pin.sym} 1920 -920 0 0 {name=l105 lab=fbb}
+C {lab_pin.sym} 1880 -950 0 0 {name=l106 lab=inp}
+C {lab_pin.sym} 1920 -980 0 0 {name=l107 lab=vdd}
+C {lab_pin.sym} 1920 -950 0 0 {name=l108 lab=vdd}
+T {8 fins: fast first fb stage, the one stage that inn lacks} 1970 -960 0 0 0.2 0.2 {}
+C {nc_nfet.sym} 1900 -800 0 0 {name=N24 model=nmos_lvt l=20n nfin=6}
+C {lab_pin.sym} 1920 -830 0 0 {name=l109 lab=fbb}
+C {lab_pin.sym} 1880 -800 0 0 {name=l110 lab=inp}
+C {lab_pin.sym} 1920 -770 0 0 {name=l111 lab=vss}
+C {lab_pin.sym} 1920 -800 0 0 {name=l112 lab=vss}
+T {6 fins: fall as fast as the rise} 1970 -810 0 0 0.2 0.2 {}
+C {nc_pfet.sym} 1900 -450 0 0 {name=N25 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1920 -420 0 0 {name=l113 lab=gp}
+C {lab_pin.sym} 1880 -450 0 0 {name=l114 lab=fbb}
+C {lab_pin.sym} 1920 -480 0 0 {name=l115 lab=vdd}
+C {lab_pin.sym} 1920 -450 0 0 {name=l116 lab=vdd}
+T {2 fins: slow ramp, still mid-swing when the tail turns on} 1970 -460 0 0 0.2 0.2 {}
+C {nc_nfet.sym} 1900 -300 0 0 {name=N26 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1920 -330 0 0 {name=l117 lab=gp}
+C {lab_pin.sym} 1880 -300 0 0 {name=l118 lab=fbb}
+C {lab_pin.sym} 1920 -270 0 0 {name=l119 lab=vss}
+C {lab_pin.sym} 1920 -300 0 0 {name=l120 lab=vss}
+T {1 fin: same ramp as N28} 1970 -310 0 0 0.2 0.2 {}
+C {nc_pfet.sym} 1900 50 0 0 {name=N27 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1920 80 0 0 {name=l121 lab=gn}
+C {lab_pin.sym} 1880 50 0 0 {name=l122 lab=inn}
+C {lab_pin.sym} 1920 20 0 0 {name=l123 lab=vdd}
+C {lab_pin.sym} 1920 50 0 0 {name=l124 lab=vdd}
+T {same as N25, so gp and gn have one shape} 1970 40 0 0 0.2 0.2 {}
+C {nc_nfet.sym} 1900 200 0 0 {name=N28 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1920 170 0 0 {name=l125 lab=gn}
+C {lab_pin.sym} 1880 200 0 0 {name=l126 lab=inn}
+C {lab_pin.sym} 1920 230 0 0 {name=l127 lab=vss}
+C {lab_pin.sym} 1920 200 0 0 {name=l128 lab=vss}
+T {same as N26} 1970 190 0 0 0.2 0.2 {}
+C {nc_cap.sym} 800 1450 0 0 {name=C9 value=\{0.15f*cfac\}}
+C {lab_pin.sym} 800 1420 0 0 {name=l129 lab=fbb}
+C {lab_pin.sym} 800 1480 0 0 {name=l130 lab=vss}
+C {nc_cap.sym} 950 1450 0 0 {name=C10 value=\{0.15f*cfac\}}
+C {lab_pin.sym} 950 1420 0 0 {name=l131 lab=gp}
+C {lab_pin.sym} 950 1480 0 0 {name=l132 lab=vss}
+C {nc_cap.sym} 1100 1450 0 0 {name=C11 value=\{0.15f*cfac\}}
+C {lab_pin.sym} 1100 1420 0 0 {name=l133 lab=gn}
+C {lab_pin.sym} 1100 1480 0 0 {name=l134 lab=vss}
