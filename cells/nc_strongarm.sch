@@ -37,7 +37,7 @@ C {lab_pin.sym} -380 220 0 0 {name=l13 lab=xp}
 C {lab_pin.sym} -420 250 0 0 {name=l14 lab=gp}
 C {lab_pin.sym} -380 280 0 0 {name=l15 lab=tail}
 C {lab_pin.sym} -380 250 0 0 {name=l16 lab=vss}
-T {16 fins: pair sigma 8.8 mV, 0.2 ps on the input ramps} -330 240 0 0 0.2 0.2 {}
+T {16 fins: 0.1 ps sigma at the flip point, on the input ramps} -330 240 0 0 0.2 0.2 {}
 C {nc_nfet.sym} 700 250 0 0 {name=N5 model=nmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 720 220 0 0 {name=l17 lab=xn}
 C {lab_pin.sym} 680 250 0 0 {name=l18 lab=gn}
@@ -49,7 +49,7 @@ C {lab_pin.sym} -380 20 0 0 {name=l21 lab=rp}
 C {lab_pin.sym} -420 50 0 0 {name=l22 lab=rn}
 C {lab_pin.sym} -380 80 0 0 {name=l23 lab=xp}
 C {lab_pin.sym} -380 50 0 0 {name=l24 lab=vss}
-T {6 fins: its offset reaches the input at 0.3 of its own, 4 mV sigma} -330 40 0 0 0.2 0.2 {}
+T {6 fins: 0.1 ps sigma at the flip point} -330 40 0 0 0.2 0.2 {}
 C {nc_nfet.sym} 700 50 0 0 {name=N7 model=nmos_lvt l=20n nfin=6}
 C {lab_pin.sym} 720 20 0 0 {name=l25 lab=rn}
 C {lab_pin.sym} 680 50 0 0 {name=l26 lab=rp}
@@ -176,31 +176,31 @@ C {lab_pin.sym} 1920 -920 0 0 {name=l105 lab=fbb}
 C {lab_pin.sym} 1880 -950 0 0 {name=l106 lab=inp}
 C {lab_pin.sym} 1920 -980 0 0 {name=l107 lab=vdd}
 C {lab_pin.sym} 1920 -950 0 0 {name=l108 lab=vdd}
-T {8 fins: fast first fb stage, the one stage that inn lacks} 1970 -960 0 0 0.2 0.2 {}
+T {8 fins: fbb rises after the timed edge, so this only sets the load on fb} 1970 -960 0 0 0.2 0.2 {}
 C {nc_nfet.sym} 1900 -800 0 0 {name=N24 model=nmos_lvt l=20n nfin=6}
 C {lab_pin.sym} 1920 -830 0 0 {name=l109 lab=fbb}
 C {lab_pin.sym} 1880 -800 0 0 {name=l110 lab=inp}
 C {lab_pin.sym} 1920 -770 0 0 {name=l111 lab=vss}
 C {lab_pin.sym} 1920 -800 0 0 {name=l112 lab=vss}
-T {6 fins: fall as fast as the rise} 1970 -810 0 0 0.2 0.2 {}
-C {nc_pfet.sym} 1900 -450 0 0 {name=N25 model=pmos_lvt l=20n nfin=2}
+T {6 fins: fast fbb fall, the one stage that inn lacks; with the 4-fin pd_clk driver it balances the two paths} 1970 -810 0 0 0.2 0.2 {}
+C {nc_pfet.sym} 1900 -450 0 0 {name=N25 model=pmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 1920 -420 0 0 {name=l113 lab=gp}
 C {lab_pin.sym} 1880 -450 0 0 {name=l114 lab=fbb}
-C {lab_pin.sym} 1920 -480 0 0 {name=l115 lab=vdd}
+C {lab_pin.sym} 1920 -480 0 0 {name=l115 lab=sp}
 C {lab_pin.sym} 1920 -450 0 0 {name=l116 lab=vdd}
-T {2 fins: slow ramp, still mid-swing when the tail turns on} 1970 -460 0 0 0.2 0.2 {}
+T {4 fins, stacked with N29: the slow ramp of one 2-fin device at half its threshold spread, mid-swing when the tail turns on} 1970 -460 0 0 0.2 0.2 {}
 C {nc_nfet.sym} 1900 -300 0 0 {name=N26 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1920 -330 0 0 {name=l117 lab=gp}
 C {lab_pin.sym} 1880 -300 0 0 {name=l118 lab=fbb}
 C {lab_pin.sym} 1920 -270 0 0 {name=l119 lab=vss}
 C {lab_pin.sym} 1920 -300 0 0 {name=l120 lab=vss}
 T {1 fin: same ramp as N28} 1970 -310 0 0 0.2 0.2 {}
-C {nc_pfet.sym} 1900 50 0 0 {name=N27 model=pmos_lvt l=20n nfin=2}
+C {nc_pfet.sym} 1900 50 0 0 {name=N27 model=pmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 1920 80 0 0 {name=l121 lab=gn}
 C {lab_pin.sym} 1880 50 0 0 {name=l122 lab=inn}
-C {lab_pin.sym} 1920 20 0 0 {name=l123 lab=vdd}
+C {lab_pin.sym} 1920 20 0 0 {name=l123 lab=sn}
 C {lab_pin.sym} 1920 50 0 0 {name=l124 lab=vdd}
-T {same as N25, so gp and gn have one shape} 1970 40 0 0 0.2 0.2 {}
+T {stacked with N30, same as N25 so that gp and gn have one shape} 1970 40 0 0 0.2 0.2 {}
 C {nc_nfet.sym} 1900 200 0 0 {name=N28 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1920 170 0 0 {name=l125 lab=gn}
 C {lab_pin.sym} 1880 200 0 0 {name=l126 lab=inn}
@@ -216,3 +216,21 @@ C {lab_pin.sym} 950 1480 0 0 {name=l132 lab=vss}
 C {nc_cap.sym} 1100 1450 0 0 {name=C11 value=\{0.15f*cfac\}}
 C {lab_pin.sym} 1100 1420 0 0 {name=l133 lab=gn}
 C {lab_pin.sym} 1100 1480 0 0 {name=l134 lab=vss}
+C {nc_pfet.sym} 2300 -450 0 0 {name=N29 model=pmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 2320 -420 0 0 {name=l200 lab=sp}
+C {lab_pin.sym} 2280 -450 0 0 {name=l201 lab=fbb}
+C {lab_pin.sym} 2320 -480 0 0 {name=l202 lab=vdd}
+C {lab_pin.sym} 2320 -450 0 0 {name=l203 lab=vdd}
+T {same as N25} 2370 -460 0 0 0.2 0.2 {}
+C {nc_pfet.sym} 2300 50 0 0 {name=N30 model=pmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 2320 80 0 0 {name=l204 lab=sn}
+C {lab_pin.sym} 2280 50 0 0 {name=l205 lab=inn}
+C {lab_pin.sym} 2320 20 0 0 {name=l206 lab=vdd}
+C {lab_pin.sym} 2320 50 0 0 {name=l207 lab=vdd}
+T {same as N25} 2370 40 0 0 0.2 0.2 {}
+C {nc_cap.sym} 1250 1450 0 0 {name=C12 value=\{0.15f*cfac\}}
+C {lab_pin.sym} 1250 1420 0 0 {name=l208 lab=sp}
+C {lab_pin.sym} 1250 1480 0 0 {name=l209 lab=vss}
+C {nc_cap.sym} 1400 1450 0 0 {name=C13 value=\{0.15f*cfac\}}
+C {lab_pin.sym} 1400 1420 0 0 {name=l210 lab=sn}
+C {lab_pin.sym} 1400 1480 0 0 {name=l211 lab=vss}
