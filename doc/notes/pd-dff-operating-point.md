@@ -10,4 +10,4 @@ The kit cell carries its extracted parasitic network, and with the master latch 
 
 ## Fix
 
-The detector decks skip the operating point. They start from zero with `uic` and ramp the supplies over 100 ps, which is a power-up. The split decoupling of vref (10 fF to vdd and 10 fF to vss) keeps vref at half the supply through the ramp, and the first reference edge comes 2 ns later. Any deck that holds nc_bbpd and solves an operating point at a cold corner needs the same start.
+The detector decks skip the operating point. They start from zero with `uic` and ramp the supplies, which is a power-up, and the first reference edge comes well after the ramp (the note "Detector bench start-up: stalled ramps and a chattering flop" has the ramp and its step limits). Any deck that holds nc_bbpd and solves an operating point at a cold corner needs the same start.
