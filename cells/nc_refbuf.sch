@@ -41,12 +41,12 @@ C {lab_pin.sym} 780 -200 0 0 {name=l18 lab=b}
 C {lab_pin.sym} 820 -230 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 820 -200 0 0 {name=l20 lab=vdd}
 T {4 fins: pd_clk rise into the flop clock} 870 -210 0 0 0.2 0.2 {}
-C {nc_nfet.sym} 800 0 0 0 {name=N6 model=nmos_lvt l=20n nfin=4}
+C {nc_nfet.sym} 800 0 0 0 {name=N6 model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 820 -30 0 0 {name=l21 lab=pd_clk}
 C {lab_pin.sym} 780 0 0 0 {name=l22 lab=b}
 C {lab_pin.sym} 820 30 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 820 0 0 0 {name=l24 lab=vss}
-T {4 fins: the pd_clk fall is slowed so that it delays the detector's inn inverter as much as its extra fb stage} 870 -10 0 0 0.2 0.2 {}
+T {8 fins: sharp pd_clk fall, so the detector's inn stack turns on within a few ps and its threshold spread costs little time} 870 -10 0 0 0.2 0.2 {}
 C {nc_pfet.sym} 0 300 0 0 {name=N7 model=pmos_lvt l=20n nfin=3}
 C {lab_pin.sym} 20 330 0 0 {name=l25 lab=ref_clk}
 C {lab_pin.sym} -20 300 0 0 {name=l26 lab=a}

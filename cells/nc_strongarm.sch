@@ -177,12 +177,12 @@ C {lab_pin.sym} 1880 -950 0 0 {name=l106 lab=inp}
 C {lab_pin.sym} 1920 -980 0 0 {name=l107 lab=vdd}
 C {lab_pin.sym} 1920 -950 0 0 {name=l108 lab=vdd}
 T {8 fins: fbb rises after the timed edge, so this only sets the load on fb} 1970 -960 0 0 0.2 0.2 {}
-C {nc_nfet.sym} 1900 -800 0 0 {name=N24 model=nmos_lvt l=20n nfin=6}
+C {nc_nfet.sym} 1900 -800 0 0 {name=N24 model=nmos_lvt l=20n nfin=20}
 C {lab_pin.sym} 1920 -830 0 0 {name=l109 lab=fbb}
 C {lab_pin.sym} 1880 -800 0 0 {name=l110 lab=inp}
 C {lab_pin.sym} 1920 -770 0 0 {name=l111 lab=vss}
 C {lab_pin.sym} 1920 -800 0 0 {name=l112 lab=vss}
-T {6 fins: fast fbb fall, the one stage that inn lacks; with the 4-fin pd_clk driver it balances the two paths} 1970 -810 0 0 0.2 0.2 {}
+T {20 fins: fbb falls in about a picosecond, which balances the one stage that inn lacks} 1970 -810 0 0 0.2 0.2 {}
 C {nc_pfet.sym} 1900 -450 0 0 {name=N25 model=pmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 1920 -420 0 0 {name=l113 lab=gp}
 C {lab_pin.sym} 1880 -450 0 0 {name=l114 lab=fbb}
