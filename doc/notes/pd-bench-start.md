@@ -10,4 +10,4 @@ At a few hundred millivolts of supply the flop's parasitic network is held only 
 
 ## Fix
 
-Each deck ramps the supply over 200 ps with a breakpoint every 10 ps and runs with `.option rshunt=1e9`, which moved the nominal flip point by less than the 0.08 ps bracket at tt and ff. The first measured reference edge comes 2.5 ns after the start. Decks of 33 detectors then stopped with "timestep too small" during a reference edge (at 9.4925 ns at tt, and at 5.4916 ns in an 11-detector deck at ff), while any smaller part of the same deck ran. At that time the fb sources of several detectors had corners less than a femtosecond apart (5.491566975 ns and 5.491566976 ns), which squeezed the step to nothing. Every PWL time is now written on a 10 fs grid, so two corners either coincide or lie 10 fs apart.
+Each deck ramps the supply over 200 ps with a breakpoint every 10 ps and runs with `.option rshunt=1e9`, which moved the nominal flip point of the first ramp detector by less than its 0.08 ps bracket at tt and ff. The first measured reference edge comes 2.5 ns after the start. Decks of 33 detectors then stopped with "timestep too small" during a reference edge (at 9.4925 ns at tt, and at 5.4916 ns in an 11-detector deck at ff), while any smaller part of the same deck ran. At that time the fb sources of several detectors had corners less than a femtosecond apart (5.491566975 ns and 5.491566976 ns), which squeezed the step to nothing. Every PWL time is now written on a 10 fs grid, so two corners either coincide or lie 10 fs apart.

@@ -10,4 +10,4 @@ The StrongARM decides some 10 ps after the pd_clk edge, through its clock invert
 
 ## Fix
 
-fb is now weighed against the clock edge itself. Inside nc_strongarm, inp (fb) passes two inverters and inn (pd_clk) one, so both gates of the input pair see rising ramps of one shape, and the sampling instant drops out. The ramps are slow enough to be mid-swing when the tail turns on. The one stage that inn lacks is balanced by a faster fbb fall and a slower pd_clk fall (the pd_clk driver in nc_refbuf went from 8 to 4 fins). The flip point became +0.18, -0.05 and +0.17 ps at tt, ss and ff, and +0.28, +0.02 and +0.29 ps once the ramp pull-ups were stacked (see the note "Ramp pull-ups set the detector's mismatch").
+fb is now weighed against the clock edge itself. Inside nc_strongarm, inp (fb) passes two inverters and inn (pd_clk) one, so both gates of the input pair see rising ramps of one shape, and the sampling instant drops out. The ramps are slow enough to be mid-swing when the tail turns on. The one stage that inn lacks is balanced by a very fast fbb fall (a 20-fin pull-down). The flip point of a single nominal detector is +0.04, -0.09 and +0.06 ps at tt, ss and ff. A first balance with a slow pd_clk fall instead gave +0.28, +0.02 and +0.29 ps, but cost mismatch (see the note "Ramp pull-ups set the detector's mismatch").
