@@ -21,3 +21,5 @@ Each ramp lasts some 12 ps, and its timing goes with the current of small PMOS d
 ## Fix
 
 Each pull-up is a stack of two 4-fin PMOS, which drives about as much as one 2-fin device with four times the gate area. pd_clk is driven by 8 fins again, and the extra fb stage is balanced by a 20-fin fbb pull-down instead. At ss the gn stack now costs 0.16 and 0.20 ps, the gp stack 0.19 and 0.14 ps, the fbb pull-down 0.09 ps and the pd_clk pull-down 0.01 ps of sigma.
+
+The pd bench with this detector gives a mismatch part of -1.32 ps at tt, -2.17 ps at ss and -0.86 ps at ff, so the 1.0 ps budget is still missed at tt and ss while the offset stays within 3 ps. Seed 23 is the worst at both. Taken apart at ss, its shifts on the eight ramp devices alone move the flip point by -1.1 ps and those on the other StrongARM devices by -0.9 ps, while nc_refbuf, the SR latch and the flop move it by less than 0.1 ps.
