@@ -84,14 +84,14 @@ def test_offset_figures_known_answer():
     seeds = [(0.5 * PS, 0.6 * PS), (-0.9 * PS, -0.8 * PS), (0.0, 0.1 * PS)]
     for order in (seeds, seeds[::-1]):
         systematic, mismatch, offset = pd.offset_figures(nominal, order)
-        assert systematic == pytest.approx(0.15 * PS)
-        assert mismatch == pytest.approx(-1.0 * PS)
-        assert offset == pytest.approx(0.9 * PS)
+        assert systematic / PS == pytest.approx(0.15)
+        assert mismatch / PS == pytest.approx(-1.0)
+        assert offset / PS == pytest.approx(0.9)
 
 
 def test_offset_takes_the_far_end_of_a_bracket():
     _, _, offset = pd.offset_figures((0.0, 0.1 * PS), [(1.0 * PS, 1.4 * PS)])
-    assert offset == pytest.approx(1.4 * PS)
+    assert offset / PS == pytest.approx(1.4)
 
 
 @pytest.mark.parametrize("seeds", [[], [(0.0, np.inf)], [(-np.inf, 0.0)]])
