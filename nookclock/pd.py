@@ -38,8 +38,8 @@ SEED_RESOLUTION = 0.25e-12
 ORDER_TOLERANCE = 0.02e-12
 MAX_PASSES = 8
 
-# Smaller decks run faster: a seed pass at ff took about 125 CPU s in decks of 6,
-# 165 s in decks of 11 and 148 s in one deck of 33.
+# One deck of 33 detectors took 148 CPU s for a seed pass at ff, three decks of 11
+# took 113 s. Decks of 6 and of 11 cost about the same.
 GROUP = 6
 
 # Source corners of different detectors a few attoseconds apart squeezed the step
