@@ -22,11 +22,14 @@ Cw_vbn vbn vss {0.5f*cfac}
 Cw_clk_out clk_out vss {0.5f*cfac}
 Cw_clk_fb clk_fb vss {0.5f*cfac}
 
-* next stages: divide-by-2 and clock buffer into the tile load, and the MMD's first cell dividing by 2
+* next stages: divide-by-2 and clock buffer into the tile load, and the MMD's clock gate with its first cell
+* dividing by 2
 Xdiv2 vdd vss clk_out div_q div_qb nc_div2
 Xclkbuf vdd vss div_q tile_clk nc_clkbuf
 Ctile tile_clk vss {100f*cfac}
-Xdiv23 vdd vss clk_fb fo1 vss mo1 vss vss nc_div23
+Xgate vdd vss clk_fb vss ck nc_mmd_gate
+Xdiv23 vdd vss ck fo1 vss mo1 vss vss nc_div23
+Cw_ck ck vss {0.5f*cfac}
 Cw_fo1 fo1 vss {0.5f*cfac}
 Cw_mo1 mo1 vss {0.5f*cfac}
 Cw_div_q div_q vss {0.5f*cfac}
