@@ -44,7 +44,7 @@ STEP_LATE = 9
 STEP_EARLY = 11
 STEP = 6e-12
 SNAP_START = 0.3e-9
-SNAP_RUN = 4.0e-9
+SNAP_RUN = 3.2e-9
 SNAP_WINDOW = 1.5e-9
 
 # fits
@@ -340,8 +340,20 @@ def start_cycle(folder, parameters):
 
 DCO_SAVE = "save clk_fb ring_run realign fb"
 
+# The whole MMD, its fb into the detector's input stage at rest (clock low). Held or
+# not, its devices cost every time point, so the decks that need no fb load the DCO
+# with the MMD's clock gate and first cell alone, which is what clk_fb drives.
+MMD_WHOLE = """Xmmd vdd vss clk_fb ratio3 ratio2 ratio1 ratio0 realign fb nc_mmd
+Cw_fb fb vss {0.5f*cfac}
+Xfbload vdd vss vss fb vss fbload_p fbload_n nc_strongarm"""
+MMD_INPUT = """Xgate vdd vss clk_fb realign ck nc_mmd_gate
+Xdiv23 vdd vss ck fo1 vss mo1 vss realign nc_div23
+Cw_ck ck vss {0.5f*cfac}
+Cw_fo1 fo1 vss {0.5f*cfac}
+Cw_mo1 mo1 vss {0.5f*cfac}"""
 
-def run_fit(bench, name, windows):
+
+def run_fit(bench, name, windows, mmd=MMD_INPUT):
     """One transient of the DCO deck with bench-driven codes, a window of codes after another.
 
     The ring and the MMD start together at the first window. Returns the vectors,
@@ -360,8 +372,9 @@ def run_fit(bench, name, windows):
     stop = time
 
     values = common_values(bench, name, stop, [REF_T0])
-    values.update({"LINES": line_sources(schedule, bench.vdd), "SAVE": DCO_SAVE,
-                   "WRITE": f"write {name}.raw clk_fb ring_run realign fb"})
+    save = DCO_SAVE if mmd is MMD_WHOLE else "save clk_fb ring_run realign"
+    values.update({"LINES": line_sources(schedule, bench.vdd), "SAVE": save, "MMD": mmd,
+                   "WRITE": f"write {name}.raw {save.split(' ', 1)[1]}"})
     vectors, _, _ = run_deck(folder, name, "band.sp", values, bias="")
     spice.check_reached(vectors, stop, name)
 
@@ -396,7 +409,7 @@ def fit_fine(bench, band, fine):
                (1.4e-9, FIT_SETTLE, Codes(band + 1 if band < 255 else band - 1, fine, realign=1)),
                (1.4e-9, FIT_SETTLE, Codes(band, fine, realign=1))]
     name = f"fit_fine_{bench.corner}"
-    vectors, rows, start = run_fit(bench, name, windows)
+    vectors, rows, start = run_fit(bench, name, windows, MMD_WHOLE)
 
     # The first window holds the ring's start-up, so the law comes from the later ones.
     law, residual = fit.fit_dco(rows[1:], band_ref=band, fine_ref=fine)
@@ -646,7 +659,8 @@ def snapshot_run(bench, band, fine):
     schedule = [(0.0, Codes(band, fine, ring_run=0, realign=1)), (SNAP_START, Codes(band, fine, realign=1))]
     stop = SNAP_START + SNAP_RUN
     values = common_values(bench, name, stop, [REF_T0])
-    values.update({"LINES": line_sources(schedule, bench.vdd), "SAVE": "", "WRITE": f"write {name}.raw"})
+    values.update({"LINES": line_sources(schedule, bench.vdd), "SAVE": "", "WRITE": f"write {name}.raw",
+                   "MMD": MMD_INPUT})
     vectors, _, _ = run_deck(folder, name, "band.sp", values, bias="")
     spice.check_reached(vectors, stop, name)
     dco = crossings(vectors, "clk_fb", bench.vdd / 2, "rise")

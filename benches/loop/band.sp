@@ -23,21 +23,13 @@ Cw_vbn vbn vss {0.5f*cfac}
 Cw_clk_out clk_out vss {0.5f*cfac}
 Cw_clk_fb clk_fb vss {0.5f*cfac}
 
-* next stages: the divide-by-2 with its buffer, and the MMD with the detector's fb input
+* next stages: the divide-by-2 with its buffer, and the MMD
 Xdiv2 vdd vss clk_out div_q div_qb nc_div2
 Xclkbuf vdd vss div_q tile_clk nc_clkbuf
 Ctile tile_clk vss {100f*cfac}
-Xmmd vdd vss clk_fb ratio3 ratio2 ratio1 ratio0 realign fb nc_mmd
-Cw_fb fb vss {0.5f*cfac}
 Cw_div_q div_q vss {0.5f*cfac}
 Cw_div_qb div_qb vss {0.5f*cfac}
-
-* The StrongARM stands at rest with its clock low, so fb sees the input pair
-* of the detector without the detector's activity.
-Rvref1 vdd vref {40k*rfac}
-Rvref2 vref vss {40k*rfac}
-Cvref vref vss {10f*cfac}
-Xfbload vdd vss vss fb vref fbl_p fbl_n nc_strongarm
+@MMD@
 
 .control
 set xtrtol=7
