@@ -388,7 +388,8 @@ def run_fit(bench, name, windows, mmd=MMD_INPUT):
 
 def fit_band(bench):
     # The MMD stays held, which loads the DCO as a running one does and costs half as much.
-    windows = [(1.6e-9, 0.3e-9, Codes(band, 256, realign=1)) for band in BAND_CODES]
+    # The slow bands at ss run near 500 ps, so their windows are longer.
+    windows = [(1.6e-9 if band < 100 else 2.2e-9, 0.3e-9, Codes(band, 256, realign=1)) for band in BAND_CODES]
     windows[0] = (2.0e-9, START_SETTLE, windows[0][2])
     name = f"fit_band_{bench.corner}"
     _, rows, _ = run_fit(bench, name, windows)
