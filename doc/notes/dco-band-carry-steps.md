@@ -28,12 +28,12 @@ osc bench (the carries into bits 5 and 6 are read at tt and ss only):
 | Step | tt | ss | ff |
 |---|---|---|---|
 | band 0 to 1 | 0.69 | 0.75 | 0.54 |
-| band 31 to 32 | 0.93 | 1.26 | 0.65 |
-| band 63 to 64 | 0.84 | 1.01 | 0.64 |
+| band 31 to 32 | 0.92 | 1.27 | 0.65 |
+| band 63 to 64 | 0.82 | 1.01 | 0.64 |
 | band 127 to 128 | 0.50 | 0.57 | 0.43 |
 | band 254 to 255 | 0.27 | 0.28 | 0.25 |
 
 The ff figures of the two middle carries come from an earlier window plan of the
-same bench on the same bank. The widest step, 1.26% at ss, is inside the 1.5% of
+same bench on the same bank. The widest step, 1.27% at ss, is inside the 1.5% of
 the tuning plan. A trim of bits 0 to 4 against the ss carries would take more of
 it, and has not been tried.

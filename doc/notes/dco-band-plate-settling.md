@@ -31,12 +31,19 @@ a vdd pin.
 
 Nothing has to settle at a start, since the plate already sits at the node's level
 when the ring is stopped. After a bit turns off, the PMOS brings the plate to the
-node within a few periods. The osc bench reads how much the period still moves
+node within a few periods. The osc bench prints how much the period still moves
 within a window that follows a change of the band code alone (band_settle_max_ppm).
-With the hold it was 436 ppm at tt (band 63 read 1.2 periods after bit 6 was let
-go), 245 ppm at ss and 168 ppm at ff. With the hold PMOS gates tied to vdd, which
-leaves the plates floating as before, it was 1664 ppm at tt in a plan without the
-carry windows, where the same bank with its hold read 142 ppm. The drift from 2 to
-20 ns after a start at band 224 hardly tells the two apart (1047 against 1195 ppm
-at tt), because the drift of the bias (see the note "Start-up drift that the bank
-does not cause") is most of it.
+With the hold it read 142 to 436 ppm at tt, 187 to 563 ppm at ss and 146 to 168
+ppm at ff over the window plans we ran. With the hold PMOS gates tied to vdd, which
+leaves the plates floating as before, it read 1664 ppm at tt in a plan where the
+bank with its hold read 142 ppm. The drift from 2 to 20 ns after a start at band 224
+hardly tells the two apart (1047 against 1195 ppm at tt), because the drift of the
+bias (see the note "Start-up drift that the bank does not cause") is most of it.
+
+We first gave band_settle_max_ppm a row with a limit of 500 ppm, and took the row
+out again, because the figure is not steady enough to hold a limit. The same
+window (band 31 after band 32 at ss, 1.2 periods of settling) read +216 ppm in one
+run and +563 ppm in another whose windows differed only earlier in the schedule.
+Each half of a window holds one or two periods, so the figure carries the slow
+recovery of vbp and a few hundred ppm of timing noise. It stays printed, and a
+floating plate still shows in it as well over 1000 ppm.
