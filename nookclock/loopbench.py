@@ -554,7 +554,7 @@ def settling_run(bench, law, band, fine_lock, mmd):
         folder / "settle.vvp", "nc_loop_settle", parameters, folder)
 
     values = common_values(bench, name, stop, edges)
-    values.update({"VVP": vvp, "FB_EDGE": f"{mmd.fb_ramp:.4g}", "FB_RES": FB_RESISTANCE,
+    values.update({"VVP": vvp.name, "FB_EDGE": f"{mmd.fb_ramp:.4g}", "FB_RES": FB_RESISTANCE,
                    "SETTLE_OPTIONS": SETTLE_OPTIONS})
     vectors, log, _ = run_deck(folder, name, "settle.sp", values)
     records = spice.read_records(folder / "records.txt", RECORD_FIELDS)["c"]
@@ -683,7 +683,7 @@ def step_shift(m):
 
 def transistor_deck(bench, name, folder, vvp, edges, stop, held, state, start=None):
     values = common_values(bench, name, stop, edges)
-    values.update({"VVP": vvp, "LINES": logic_bridges(bench.vdd, held),
+    values.update({"VVP": vvp.name, "LINES": logic_bridges(bench.vdd, held),
                    "LOGIC_OUT": " ".join(f"d_{line}" for line in LINES)})
     vectors, log, cpu = run_deck(folder, name, "tran.sp", values, forced=state, bias="xtop.", start=start)
     spice.check_reached(vectors, stop, name)

@@ -23,7 +23,8 @@ OSDI = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg
 TROUBLE = re.compile(
     r"(?i)^.*(\berror\b|aborted|timestep too small|simulation interrupted|singular matrix"
     r"|unknown subckt|could not find|cannot open|no such vector|simulation\(s\) aborted"
-    r"|failed to load|d_cosim failed|time reversal|event queue overflow|warning simulated event).*$",
+    r"|failed to load|d_cosim failed|time reversal|event queue overflow|warning simulated event"
+    r"|unable to open|mismatched xspice/co-simulator).*$",
     re.MULTILINE)
 
 

@@ -286,6 +286,13 @@ def test_singular_matrix_counts_only_outside_completed_gmin_stepping():
     assert spice.log_trouble(failed) is not None
 
 
+def test_a_cosim_that_finds_no_logic_fails():
+    log = ("/tmp/run/settle.vvp: Unable to open input file.\n"
+           "Instance: aloop   Message: Warning: mismatched XSPICE/co-simulator input counts: 2/0.\n")
+    assert spice.log_trouble(log) is not None
+    assert spice.log_trouble(log.splitlines()[1] + "\n") is not None
+
+
 def test_failed_ngspice_run_fails(tmp_path):
     (tmp_path / "bad.sp").write_text("* no such model\nX1 a b nosuchcell\n.control\ntran 1p 1n\n.endc\n.end\n")
     with pytest.raises(SimulationError):
