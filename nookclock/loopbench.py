@@ -555,7 +555,7 @@ def settling_run(bench, law, band, fine_lock, mmd):
 
     values = common_values(bench, name, stop, edges)
     values.update({"VVP": vvp.name, "FB_EDGE": f"{mmd.fb_ramp:.4g}", "FB_RES": FB_RESISTANCE,
-                   "SETTLE_OPTIONS": SETTLE_OPTIONS})
+                   "OPTIONS": SETTLE_OPTIONS})
     vectors, log, _ = run_deck(folder, name, "settle.sp", values)
     records = spice.read_records(folder / "records.txt", RECORD_FIELDS)["c"]
     fb_events = spice.read_records(folder / "fb_edges.txt", FB_FIELDS)["f"]

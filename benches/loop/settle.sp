@@ -2,7 +2,7 @@
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/nc_bbpd.sp
-@SETTLE_OPTIONS@
+@OPTIONS@
 @INITIAL@
 
 Vdd vdd 0 {vdd}
