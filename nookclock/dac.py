@@ -1,7 +1,5 @@
 """Fine DAC bench: monotonicity and bit weights of nc_fine_load from one DC sweep of its codes."""
 
-import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -211,32 +209,12 @@ def run_sweep(corner, folder, header, netlist):
 
 
 def setup(arguments):
-    if os.environ.get("SIGNOFF_DIR"):
-        return (os.environ["SIGNOFF_CORNER"], Path(os.environ["SIGNOFF_DIR"]),
-                Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]))
-    if arguments.out is None:
-        raise SimulationError("give --out DIR when not run by signoff")
-    folder = Path(arguments.out).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.sp"
-    header.write_text(spice.corner_header(arguments.corner))
-    cells = [Path(arguments.netlists) / f"{cell}.spice" for cell in ("nc_fine_load", "nc_iref")]
-    missing = [str(path) for path in cells if not path.exists()]
-    if missing:
-        raise SimulationError(f"no netlist {', '.join(missing)}: run make netlists")
-    netlist = folder / "netlist.spice"
-    netlist.write_text("".join(path.read_text() for path in cells))
-    spice.write_spiceinit(folder)
-    return arguments.corner, folder, header, netlist
+    run = spice.bench_setup(arguments, cells=("nc_fine_load", "nc_iref"))
+    return run.corner, run.folder, run.header, run.netlist
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="nookclock.dac")
-    parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
-    parser.add_argument("--out", help="run folder for a hand run")
-    parser.add_argument("--netlists", default=str(ROOT / "build" / "netlist"),
-                        help="folder of the leaf-cell netlists for a hand run")
-    arguments = parser.parse_args(argv)
+    arguments = spice.bench_arguments("nookclock.dac", argv)
 
     start = spice.child_cpu_seconds()
     try:

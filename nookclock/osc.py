@@ -1,7 +1,5 @@
 """Oscillator bench at one corner: band cover, band steps, overlap, fine and proportional steps, start-up drift."""
 
-import argparse
-import os
 import re
 import sys
 from dataclasses import dataclass
@@ -267,23 +265,8 @@ class Bench:
 
 
 def bench_from_environment(arguments):
-    if os.environ.get("SIGNOFF_DIR"):
-        return Bench(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), Path(os.environ["SIGNOFF_DIR"]),
-                     Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]))
-    if arguments.out is None:
-        raise SimulationError("give --out DIR when not run by signoff")
-    folder = Path(arguments.out).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.sp"
-    header.write_text(spice.corner_header(arguments.corner))
-    netlists = sorted(Path(arguments.netlists).glob("*.spice"))
-    if not netlists:
-        raise SimulationError(f"no netlists in {arguments.netlists}: run make netlists")
-    netlist = folder / "netlist.spice"
-    netlist.write_text("".join(path.read_text() for path in netlists))
-    spice.write_spiceinit(folder)
-    os.environ["SPICE_USERINIT_DIR"] = str(folder)
-    return Bench(arguments.corner, spice.CORNERS[arguments.corner]["vdd"], folder, header, netlist)
+    run = spice.bench_setup(arguments)
+    return Bench(run.corner, run.vdd, run.folder, run.header, run.netlist)
 
 
 def run_transient(bench, changes, stop):
@@ -314,12 +297,7 @@ def run_transient(bench, changes, stop):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="nookclock.osc")
-    parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
-    parser.add_argument("--out", help="run folder for a hand run")
-    parser.add_argument("--netlists", default=str(ROOT / "build" / "netlist"),
-                        help="folder of the leaf-cell netlists for a hand run")
-    arguments = parser.parse_args(argv)
+    arguments = spice.bench_arguments("nookclock.osc", argv)
     cpu_start = spice.child_cpu_seconds()
 
     try:

@@ -1,13 +1,16 @@
 """Running ngspice and Icarus, and reading what they write."""
 
+import argparse
 import os
 import re
 import resource
+import shutil
 import subprocess
 from pathlib import Path
 
 import numpy as np
 
+ROOT = Path(__file__).resolve().parent.parent
 NGSPICE = os.environ.get("NGSPICE", "ngspice")
 IVERILOG = os.environ.get("IVERILOG", "iverilog")
 
@@ -221,3 +224,52 @@ def read_records(path, fields):
             raise SimulationError(f"{path}:{number}: cannot read {line!r}") from fault
         records[tag].append(dict(zip(fields[tag], values)))
     return records
+
+
+class Setup:
+    """Where a bench runs and what it simulates: from signoff's environment, or a hand run."""
+
+    def __init__(self, corner, vdd, temp, folder, header, netlist):
+        self.corner, self.vdd, self.temp = corner, vdd, temp
+        self.folder, self.header, self.netlist = folder, header, netlist
+
+
+def bench_arguments(prog, argv=None):
+    parser = argparse.ArgumentParser(prog=prog)
+    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
+    parser.add_argument("--out", help="run folder for a hand run")
+    parser.add_argument("--netlists", default=str(ROOT / "build" / "netlist"),
+                        help="folder of the leaf-cell netlists for a hand run")
+    return parser.parse_args(argv)
+
+
+def bench_setup(arguments, cells=None, fresh=False):
+    """The run's corner and files. A hand run writes the corner's header, the netlists
+    (every one in the folder, or the named cells) and .spiceinit into its own folder."""
+    if os.environ.get("SIGNOFF_DIR"):
+        return Setup(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
+                     float(os.environ["SIGNOFF_TEMP"]), Path(os.environ["SIGNOFF_DIR"]),
+                     Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]))
+    if arguments.out is None:
+        raise SimulationError("give --out DIR when not run by signoff")
+    folder = Path(arguments.out).resolve()
+    if fresh and folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.sp"
+    header.write_text(corner_header(arguments.corner))
+    if cells is None:
+        netlists = sorted(Path(arguments.netlists).glob("*.spice"))
+        if not netlists:
+            raise SimulationError(f"no netlists in {arguments.netlists}: run make netlists")
+    else:
+        netlists = [Path(arguments.netlists) / f"{cell}.spice" for cell in cells]
+        missing = [str(path) for path in netlists if not path.exists()]
+        if missing:
+            raise SimulationError(f"no netlist {', '.join(missing)}: run make netlists")
+    netlist = folder / "netlist.spice"
+    netlist.write_text("".join(path.read_text() for path in netlists))
+    write_spiceinit(folder)
+    os.environ["SPICE_USERINIT_DIR"] = str(folder)
+    entry = CORNERS[arguments.corner]
+    return Setup(arguments.corner, entry["vdd"], entry["temp"], folder, header, netlist)

@@ -1,7 +1,5 @@
 """iref bench: nc_iref into the stopped DCO, after its operating point, a supply dip, a low-supply enable and a supply ramp."""
 
-import argparse
-import os
 import re
 import subprocess
 import sys
@@ -151,24 +149,8 @@ class Bench:
 
 
 def bench_from_environment(arguments):
-    if os.environ.get("SIGNOFF_DIR"):
-        return Bench(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]),
-                     Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]))
-    if arguments.out is None:
-        raise SimulationError("give --out DIR when not run by signoff")
-    folder = Path(arguments.out).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.sp"
-    header.write_text(spice.corner_header(arguments.corner))
-    netlists = sorted(Path(arguments.netlists).glob("*.spice"))
-    if not netlists:
-        raise SimulationError(f"no netlists in {arguments.netlists}: run make netlists")
-    netlist = folder / "netlist.spice"
-    netlist.write_text("".join(path.read_text() for path in netlists))
-    spice.write_spiceinit(folder)
-    os.environ["SPICE_USERINIT_DIR"] = str(folder)
-    entry = spice.CORNERS[arguments.corner]
-    return Bench(arguments.corner, entry["vdd"], entry["temp"], folder, header, netlist)
+    run = spice.bench_setup(arguments)
+    return Bench(run.corner, run.vdd, run.temp, run.folder, run.header, run.netlist)
 
 
 def write_deck(bench, name, analyses, sources, nodesets=""):
@@ -289,12 +271,7 @@ def figures(op, tran, vdd):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="benches/iref/iref.py")
-    parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
-    parser.add_argument("--out", help="run folder for a hand run")
-    parser.add_argument("--netlists", default=str(ROOT / "build" / "netlist"),
-                        help="folder of the leaf-cell netlists for a hand run")
-    arguments = parser.parse_args(argv)
+    arguments = spice.bench_arguments("benches/iref/iref.py", argv)
 
     cpu_start = spice.child_cpu_seconds()
     try:

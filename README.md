@@ -47,35 +47,32 @@ the open items in `signoff/pending` are still failing by design: they are parts 
 | `xschem/` | The device symbols and the xschemrc the netlister uses |
 | `spice/` | The levels above the leaves, written by hand: `nc_dco`, `nc_mmd`, `nc_bbpd`, `nookclock` |
 | `rtl/` | Loop logic: `nc_ctrl` with `nc_regs`, `nc_seq`, `nc_filter`, `nc_lockdet` and `nc_slip` |
-| `nookclock/` | Python: the loop bench, its fits and measurements, and the loop recurrence |
-| `benches/` | Deck templates and d_cosim wrappers of the loop bench, and the MMD restart deck |
-| `tests/` | pytest tests of the measurement code, the recurrence and the logic |
+| `nookclock/` | Python: the loop bench, the osc, dac and pd benches, their fits and measurements, and the loop recurrence |
+| `benches/` | Deck templates and d_cosim wrappers of the loop bench, the block benches' decks, and the MMD restart deck |
+| `tests/` | pytest tests of the measurement code, the recurrence and the logic; planted faults in `tests/faults/` |
 | `signoff/` | The locked limits, the sign-off configuration and the open items |
 | `doc/` | The design review table and notes on design failures met on the way |
 
+## Loop bench
+
+The loop bench is the split form of the closed loop. Its fits measure the transistor DCO (with its current
+reference, the divide-by-2 and clock buffer into 100 fF, and the MMD or its input stage on the feedback tap)
+and the MMD at the corner. The settling run closes the loop from preset codes and a 40 ps phase error with a
+behavioural DCO and MMD fitted to those runs, the transistor reference buffer and detector, and the RTL in
+Icarus through d_cosim, until lock has held for 200 reference cycles.
+
+The transistor run then puts every block on transistors and starts in lock. A run of the DCO with its loads at
+the settled codes gives the node voltages that start the ring, and its measured period corrects the fine code
+and the integrator's fraction that are handed to the logic. The logic reaches its preset state on a fast clock
+of its own in the first picoseconds, while the code lines hold the levels the ring was started with, and the
+first reference edge loads the codes and releases the MMD. A short pre-run finds the first fb edge, and the
+reference is then placed so that this edge meets it at the settling run's phase. Of the 14 measured cycles,
+cycles 1 to 8 give the limit cycle, the reference moves 6 ps late from cycle 9 and 6 ps early of its place
+from cycle 11. The run fails unless the MMD counts 24 every cycle, the logic stays in the tracking gear, the
+decisions change sign at least twice before the steps, all decisions after each step have the step's sign,
+every decision draws a prop kick of its own sign, and the DCO's fb period, fitted on the waveform against the
+prop code, moves with the fitted sign and within a factor of two of the fitted size.
+
 ## Results
 
-Every figure below comes from the schematic netlists (no layout is drawn on this kit) in ngspice at the
-typical corner (tt, 0.70 V, 25 C), from a hand run of the loop bench (`make loop`) made with the sources of
-this revision. The settling run uses a behavioural DCO and MMD fitted to the transistor blocks at the corner,
-with the transistor reference buffer and detector and the RTL through d_cosim.
-
-| Figure | Value | Source |
-|---|---|---|
-| DCO band range at fine 256 | 2.26 to 9.66 GHz | fit runs `fit_band_tt`, schematic |
-| Band for 6.0 GHz, band step there | 54, 0.66% | fit run `fit_band_tt`, schematic |
-| Fine LSB | 112 ppm of the period | fit run `fit_fine_tt`, schematic |
-| Proportional unit | 16.1 ppm of the period | fit run `fit_fine_tt`, schematic |
-| MMD count at N = 24, fb delay after a DCO edge | 24 every cycle, 56 ps | fit run `fit_fine_tt`, schematic |
-| Settling run, 40 ps start phase error | gears acquisition, intermediate, tracking, lock after 194 cycles | settling run `settle_tt`, behavioural DCO and MMD |
-| Settling run, phase error over the last 64 cycles | 1.22 ps peak to peak | settling run `settle_tt`, behavioural DCO and MMD, noiseless |
-| MMD restart, spread of the first fb edge over three states | 0.05 ps (ss 0.04, ff 0.04) | `signoff sim signoff/nookclock.toml mmd_restart`, schematic |
-
-The phase error of the settling run is a noiseless limit cycle, not random jitter. No random-jitter estimate
-has been made yet.
-
-The loop is not closed on transistors yet. The 20-cycle transistor run of the loop bench has not been seen to
-finish at tt: its start-up pre-run alone took more than 22 CPU minutes. So the row lock_tt is still open, and
-the CPU time of one all-transistor reference cycle is not known yet. The loop bench prints its own CPU seconds
-(`cpu_s`); at tt the band fit took about 2 CPU minutes, the fine and MMD fit about 15 and the settling run
-about 2.
+@RESULTS@
