@@ -140,20 +140,7 @@ def schedule(corner):
 
 
 def line_sources(changes, vdd):
-    """PWL sources through 1 kohm with 20 ps edges for every code and control line."""
-    out = []
-    for name in LINES:
-        levels = [(time, codes.levels()[name]) for time, codes in changes]
-        present = levels[0][1]
-        points = [f"0 {present * vdd:.6g}"]
-        for time, level in levels[1:]:
-            if level != present:
-                points.append(f"{time:.9e} {present * vdd:.6g}")
-                points.append(f"{time + LINE_EDGE:.9e} {level * vdd:.6g}")
-                present = level
-        out.append(f"Vl_{name} s_{name} vss PWL({' '.join(points)})")
-        out.append(f"Rl_{name} s_{name} {name} {{1k*rfac}}")
-    return "\n".join(out)
+    return spice.line_sources(changes, vdd, LINES, LINE_EDGE)
 
 
 # measurements

@@ -273,3 +273,21 @@ def bench_setup(arguments, cells=None, fresh=False):
     os.environ["SPICE_USERINIT_DIR"] = str(folder)
     entry = CORNERS[arguments.corner]
     return Setup(arguments.corner, entry["vdd"], entry["temp"], folder, header, netlist)
+
+
+def line_sources(schedule, vdd, lines, edge=20e-12):
+    """Bench sources for code lines: PWL through 1 kohm with 20 ps edges, as the logic drives
+    them. schedule holds (time, codes) pairs, each codes with a levels() of 0 and 1 by line."""
+    out = []
+    for name in lines:
+        levels = [(time, codes.levels()[name]) for time, codes in schedule]
+        present = levels[0][1]
+        points = [f"0 {present * vdd:.6g}"]
+        for time, level in levels[1:]:
+            if level != present:
+                points.append(f"{time:.9e} {present * vdd:.6g}")
+                points.append(f"{time + edge:.9e} {level * vdd:.6g}")
+                present = level
+        out.append(f"Vl_{name} s_{name} vss PWL({' '.join(points)})")
+        out.append(f"Rl_{name} s_{name} {name} {{1k*rfac}}")
+    return "\n".join(out)
