@@ -52,11 +52,13 @@ def _points(rows, columns):
     return array
 
 
-def fit_dco(points, band_ref, fine_ref):
+def fit_dco(points, band_ref, fine_ref, times=None):
     """Least-squares DCO law from rows (band, fine, prop units, period).
 
     The fine terms need three distinct fine codes at band_ref with prop at rest,
-    the prop term two prop counts and the band term two bands.
+    the prop term two prop counts and the band term two bands. With the time of
+    each row, a period drift linear in time is fitted beside the law and left
+    out of it; the rows must then repeat a set of codes at two times.
     """
     points = _points(points, 4)
     band, fine, units, period = points.T
@@ -73,11 +75,19 @@ def fit_dco(points, band_ref, fine_ref):
 
     step = fine - fine_ref
     design = np.column_stack([np.ones_like(step), step, step * step, units - 8, band - band_ref])
+    if times is not None:
+        times = np.asarray(times, dtype=float)
+        if times.shape != period.shape or not np.all(np.isfinite(times)):
+            raise FitError("one finite time for every row")
+        codes = [tuple(row) for row in points[:, :3]]
+        if len(set(codes)) == len(codes):
+            raise FitError("the drift needs a set of codes measured twice")
+        design = np.column_stack([design, (times - times.mean()) / np.ptp(times) if np.ptp(times) > 0 else times * 0])
     solution, _, rank, _ = np.linalg.lstsq(design, period, rcond=None)
     if rank < design.shape[1]:
-        raise FitError("the measurements do not separate the codes")
+        raise FitError("the measurements do not separate the codes" + (" from the drift" if times is not None else ""))
     residual = period - design @ solution
-    law = DcoLaw(int(band_ref), int(fine_ref), *map(float, solution))
+    law = DcoLaw(int(band_ref), int(fine_ref), *map(float, solution[:5]))
     return law, residual
 
 

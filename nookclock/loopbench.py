@@ -342,7 +342,8 @@ def run_fit(bench, name, windows, mmd=MMD_INPUT):
     """One transient of the DCO deck with bench-driven codes, a window of codes after another.
 
     The ring and the MMD start together at the first window. Returns the vectors,
-    one row (band, fine, prop units, period) a window, and the start time.
+    one row (band, fine, prop units, period) a window, the start time and the middle
+    of each window's measurement.
     """
     folder = bench.run_folder(name)
     start = REF_T0 + LOGIC_DELAY
@@ -368,7 +369,7 @@ def run_fit(bench, name, windows, mmd=MMD_INPUT):
     for begin, end, codes in spans:
         period = measure.mean_period(dco[(dco > begin) & (dco < end)])
         rows.append((codes.band, codes.fine, codes.units, period))
-    return vectors, rows, start
+    return vectors, rows, start, [(begin + end) / 2 for begin, end, _ in spans]
 
 
 def fit_band(bench):
@@ -377,7 +378,7 @@ def fit_band(bench):
     windows = [(1.6e-9 if band < 100 else 2.2e-9, 0.3e-9, Codes(band, 256, realign=1)) for band in BAND_CODES]
     windows[0] = (2.0e-9, START_SETTLE, windows[0][2])
     name = f"fit_band_{bench.corner}"
-    _, rows, _ = run_fit(bench, name, windows)
+    _, rows, _, _ = run_fit(bench, name, windows)
     for band, _, _, period in rows:
         say(f"# {name}: band {band:3d} fine 256 period {period * 1e12:.3f} ps ({1e-9 / period:.4f} GHz)")
     return [row[0] for row in rows], [row[3] for row in rows]
@@ -395,10 +396,12 @@ def fit_fine(bench, band, fine):
                (1.4e-9, FIT_SETTLE, Codes(band + 1 if band < 255 else band - 1, fine, realign=1)),
                (1.4e-9, FIT_SETTLE, Codes(band, fine, realign=1))]
     name = f"fit_fine_{bench.corner}"
-    vectors, rows, start = run_fit(bench, name, windows, MMD_WHOLE)
+    vectors, rows, start, times = run_fit(bench, name, windows, MMD_WHOLE)
 
-    # The first window holds the ring's start-up, so the law comes from the later ones.
-    law, residual = fit.fit_dco(rows[1:], band_ref=band, fine_ref=fine)
+    # The first window holds the ring's start-up, so the law comes from the later ones. The
+    # reference is still recovering from the ring's start, so the period drifts by as much
+    # as the prop span, and the repeated last window lets the fit take that drift out.
+    law, residual = fit.fit_dco(rows[1:], band_ref=band, fine_ref=fine, times=times[1:])
     say(f"# {name}: band {band} fine {fine} period {rows[0][3] * 1e12:.4f} ps 5.2 to 7.2 ns after the start")
     for row, error in zip(rows[1:], residual):
         say(f"# {name}: band {row[0]} fine {row[1]} prop {row[2]:2d} period {row[3] * 1e12:.4f} ps "

@@ -28,6 +28,25 @@ def test_dco_fit_recovers_a_known_law():
     assert np.max(np.abs(residual)) < 1e-20
 
 
+def test_dco_fit_takes_a_linear_drift_out_of_the_law():
+    rows = law_points() + [(100, 250, 8, LAW.period(100, 250))]
+    times = np.arange(len(rows)) * 1.4e-9
+    drift = 20e-15 / 1e-9
+    drifted = [(b, f, u, period + drift * t) for (b, f, u, period), t in zip(rows, times)]
+    law, residual = fit.fit_dco(drifted, band_ref=100, fine_ref=250, times=times)
+    assert law.prop == pytest.approx(2.5e-15, rel=1e-6)
+    assert law.fine == pytest.approx(20e-15, rel=1e-6)
+    assert np.max(np.abs(residual)) < 1e-20
+    # without the drift term the prop unit is off by more than half
+    law, _ = fit.fit_dco(drifted, band_ref=100, fine_ref=250)
+    assert abs(law.prop - 2.5e-15) > 1.25e-15
+    # without a repeated set of codes the drift cannot be told from the law
+    with pytest.raises(FitError):
+        fit.fit_dco(drifted[:-1], band_ref=100, fine_ref=250, times=times[:-1])
+    with pytest.raises(FitError):
+        fit.fit_dco(drifted, band_ref=100, fine_ref=250, times=times[:-1])
+
+
 def test_fine_code_for_a_period_either_side():
     for code in (200.0, 250.0, 301.5):
         assert LAW.fine_for(LAW.period(100, code), 100) == pytest.approx(code, abs=1e-6)
