@@ -56,9 +56,9 @@ START_SETTLE = 1.0e-9
 # rshunt gives the held dynamic nodes a path at ss and ff, and moves the tt period by 0.0002 ps
 OPTIONS = ".option method=trap reltol=1e-4 chgtol=1e-16 itl1=2000 rshunt=1e10 klu"
 OP_OPTIONS = ".option method=trap reltol=1e-3 chgtol=1e-16 itl1=2000 rshunt=1e10"
-# The settling run holds no ring and no MMD. KLU with rshunt made it four times slower
-# (68 against 17 CPU s for 200 ns at tt), and it needs neither.
-SETTLE_OPTIONS = ".option method=trap reltol=1e-4 chgtol=1e-16 itl1=2000"
+# The settling run holds no ring and no MMD. KLU with rshunt=1e10 made it four times
+# slower (68 against 17 CPU s for 200 ns at tt). rshunt=1e9 carries the detector at ff.
+SETTLE_OPTIONS = ".option method=trap reltol=1e-4 chgtol=1e-16 itl1=2000 rshunt=1e9"
 MAX_STEP = "100p"
 
 # code and control lines, in the order of nookclock's ports and of the logic's output vector
@@ -201,7 +201,7 @@ def common_values(bench, name, stop, ref_edges):
     }
 
 
-def run_deck(folder, name, template, values, forced=None, bias=None, start=None):
+def run_deck(folder, name, template, values, forced=None, bias=None, start=None, reversals=False):
     """Operating point at the looser tolerance, then the transient from it.
 
     The operating point with the MMD's held dynamic nodes does not converge at
@@ -215,7 +215,7 @@ def run_deck(folder, name, template, values, forced=None, bias=None, start=None)
     """
     text = (BENCH / template).read_text()
     if start is not None:
-        return transient(folder, name, text, values, start)
+        return transient(folder, name, text, values, start, reversals)
     op_name = f"{name}_op"
     analysis = "tran 1f 1f" if forced else "op"
     op_text = re.sub(r"(?ms)^\.control$.*?^\.endc$", f".control\n{analysis}\nwrite {op_name}.raw\n.endc", text)
@@ -228,15 +228,15 @@ def run_deck(folder, name, template, values, forced=None, bias=None, start=None)
         check_bias(point, values["CORNER"], bias, op_name)
     pins = {node: value for node, value in point.items() if "#" not in node and not node.startswith("i(")}
     (folder / f"{name}.ic").write_text(ic_lines(pins) + "\n")
-    return transient(folder, name, text, values, f"{name}.ic")
+    return transient(folder, name, text, values, f"{name}.ic", reversals)
 
 
-def transient(folder, name, text, values, pins):
+def transient(folder, name, text, values, pins, reversals=False):
     deck = folder / f"{name}.sp"
     deck.write_text(spice.fill(text, dict(values, INITIAL=f".include {pins}")))
     cpu = spice.child_cpu_seconds()
     say(f"# run {name} starts")
-    log = spice.run_ngspice(deck, folder)
+    log = spice.run_ngspice(deck, folder, reversals=reversals)
     cpu = spice.child_cpu_seconds() - cpu
     say(f"# run {name} ends after {cpu:.0f} CPU s")
     return spice.read_raw(folder / f"{name}.raw"), log, cpu
@@ -544,7 +544,10 @@ def settling_run(bench, law, band, fine_lock, mmd):
     values = common_values(bench, name, stop, edges)
     values.update({"VVP": vvp.name, "FB_EDGE": f"{mmd.fb_ramp:.4g}", "FB_RES": FB_RESISTANCE,
                    "OPTIONS": SETTLE_OPTIONS})
-    vectors, log, _ = run_deck(folder, name, "settle.sp", values)
+    # The detector's fast input makes ngspice step back behind Icarus now and then. The
+    # bench allows that notice here alone, and the fb check below holds the logic's edges
+    # to the waveform to within 0.5 ps.
+    vectors, log, _ = run_deck(folder, name, "settle.sp", values, reversals=True)
     records = spice.read_records(folder / "records.txt", RECORD_FIELDS)["c"]
     fb_events = spice.read_records(folder / "fb_edges.txt", FB_FIELDS)["f"]
 

@@ -74,7 +74,7 @@ def fill(template, values):
     return text
 
 
-def run_ngspice(deck, folder, env=None):
+def run_ngspice(deck, folder, env=None, reversals=False):
     """Run one deck in batch mode in folder, and return its log text.
 
     The log is kept beside the deck. A non-zero exit or a line of trouble in the
@@ -92,7 +92,7 @@ def run_ngspice(deck, folder, env=None):
     if result.returncode != 0:
         raise SimulationError(f"{deck.name}: ngspice exited with {result.returncode}, see {log}")
 
-    trouble = log_trouble(text)
+    trouble = log_trouble(text, reversals)
     if trouble:
         raise SimulationError(f"{deck.name}: {trouble} (see {log})")
     return text
@@ -102,12 +102,17 @@ GMIN_STEPPING = re.compile(r"^Note: Starting dynamic gmin stepping$.*?^Note: Dyn
                            re.MULTILINE | re.DOTALL)
 
 
-def log_trouble(text):
+REVERSAL = re.compile(r"(?m)^Error: time reversal \([-+.0-9e]+->[-+.0-9e]+\) in Icarus Shim VPI!$")
+
+
+def log_trouble(text, reversals=False):
     """The first line of trouble in an ngspice log, or None.
 
     A met stop condition interrupts the transient with two messages of its own, and
     a singular matrix that gmin stepping met on its way to a converged operating
-    point is part of that stepping, so neither counts.
+    point is part of that stepping, so neither counts. With reversals, d_cosim's
+    notice that ngspice stepped back behind Icarus does not count either: the caller
+    then checks the logic's edges against the waveform itself.
     """
     checked = text
     stop = re.search(r"^.*condition met: stop.*$", text, re.MULTILINE)
@@ -116,6 +121,8 @@ def log_trouble(text):
         checked = text[:stop.start()] + after
     checked = GMIN_STEPPING.sub(lambda found: re.sub(r"(?m)^Warning: singular matrix:.*$", "", found.group(0)),
                                 checked)
+    if reversals:
+        checked = REVERSAL.sub("", checked)
     trouble = TROUBLE.search(checked)
     return trouble.group(0).strip() if trouble else None
 

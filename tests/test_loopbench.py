@@ -286,6 +286,13 @@ def test_singular_matrix_counts_only_outside_completed_gmin_stepping():
     assert spice.log_trouble(failed) is not None
 
 
+def test_time_reversal_counts_unless_the_caller_allows_it():
+    log = "Error: time reversal (1.82206622e-07->1.821530322e-07) in Icarus Shim VPI!\n"
+    assert spice.log_trouble(log) is not None
+    assert spice.log_trouble(log, reversals=True) is None
+    assert spice.log_trouble(log + "Error: d_cosim failed\n", reversals=True) is not None
+
+
 def test_a_cosim_that_finds_no_logic_fails():
     log = ("/tmp/run/settle.vvp: Unable to open input file.\n"
            "Instance: aloop   Message: Warning: mismatched XSPICE/co-simulator input counts: 2/0.\n")
