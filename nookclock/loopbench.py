@@ -36,10 +36,10 @@ FB_RESISTANCE = 100
 # transistor run
 RELEASE_EDGE = 0.5e-9
 PRE_MARGIN = 0.3e-9
-TRAN_CYCLES = 14
-LIMIT_FROM = 1
-STEP_LATE = 9
-STEP_EARLY = 11
+TRAN_CYCLES = 12
+LIMIT_FROM = 0
+STEP_LATE = 8
+STEP_EARLY = 10
 STEP = 6e-12
 SNAP_START = 0.3e-9
 SNAP_RUN = 3.2e-9
@@ -389,12 +389,12 @@ def fit_fine(bench, band, fine):
     high = min(511, fine + FINE_SPAN)
     # The MMD runs through the first window for its timing, and is held after it.
     windows = [(7.2e-9, 5.2e-9, Codes(band, fine)),
-               (1.4e-9, FIT_SETTLE, Codes(band, low, realign=1)),
-               (1.4e-9, FIT_SETTLE, Codes(band, high, realign=1)),
-               (1.4e-9, FIT_SETTLE, Codes(band, fine, 1, realign=1)),
-               (1.4e-9, FIT_SETTLE, Codes(band, fine, 15, realign=1)),
-               (1.4e-9, FIT_SETTLE, Codes(band + 1 if band < 255 else band - 1, fine, realign=1)),
-               (1.4e-9, FIT_SETTLE, Codes(band, fine, realign=1))]
+               (1.2e-9, FIT_SETTLE, Codes(band, low, realign=1)),
+               (1.2e-9, FIT_SETTLE, Codes(band, high, realign=1)),
+               (1.2e-9, FIT_SETTLE, Codes(band, fine, 1, realign=1)),
+               (1.2e-9, FIT_SETTLE, Codes(band, fine, 15, realign=1)),
+               (1.2e-9, FIT_SETTLE, Codes(band + 1 if band < 255 else band - 1, fine, realign=1)),
+               (1.2e-9, FIT_SETTLE, Codes(band, fine, realign=1))]
     name = f"fit_fine_{bench.corner}"
     vectors, rows, start, times = run_fit(bench, name, windows, MMD_WHOLE)
 
@@ -407,7 +407,7 @@ def fit_fine(bench, band, fine):
         say(f"# {name}: band {row[0]} fine {row[1]} prop {row[2]:2d} period {row[3] * 1e12:.4f} ps "
             f"(fit residual {error * 1e15:+.2f} fs)")
     say(f"# {name}: the period moved {(rows[-1][3] - rows[0][3]) * 1e15:+.1f} fs at the same codes "
-        f"from 5.2 to 7.2 ns to 15.2 to 15.6 ns after the start")
+        f"from 5.2 to 7.2 ns to 14.0 to 14.4 ns after the start")
     return law, vectors, start
 
 
@@ -420,7 +420,9 @@ def choose_codes(bench):
     for _ in range(FINE_ITERATIONS):
         law, vectors, start = fit_fine(bench, band, min(max(fine, 0), 511))
         target = law.fine_for(TARGET_PERIOD, band)
-        if abs(target - fine) <= FINE_SPAN:
+        # The settling run needs the law only roughly, and the transistor run measures
+        # its own hand-over period, so a code three spans out is taken without a second fit.
+        if abs(target - fine) <= 3 * FINE_SPAN:
             if not 0 <= target <= 511:
                 raise FitError(f"fine code {target:.1f} for 6.0 GHz lies outside 0..511 at band {band}")
             return band, target, law, vectors, start
