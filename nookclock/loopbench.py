@@ -398,12 +398,12 @@ def fit_fine(bench, band, fine):
     name = f"fit_fine_{bench.corner}"
     vectors, rows, start, times = run_fit(bench, name, windows, MMD_WHOLE)
 
-    # The first window holds the ring's start-up, so the law comes from the later ones. The
-    # reference is still recovering from the ring's start, so the period drifts by as much
-    # as the prop span, and the repeated last window lets the fit take that drift out.
-    law, residual = fit.fit_dco(rows[1:], band_ref=band, fine_ref=fine, times=times[1:])
+    # The reference is still recovering from the ring's start, so the period drifts by as
+    # much as the prop span. The last window repeats the first one's codes, which lets the
+    # fit take that drift out.
+    law, residual = fit.fit_dco(rows, band_ref=band, fine_ref=fine, times=times)
     say(f"# {name}: band {band} fine {fine} period {rows[0][3] * 1e12:.4f} ps 5.2 to 7.2 ns after the start")
-    for row, error in zip(rows[1:], residual):
+    for row, error in zip(rows, residual):
         say(f"# {name}: band {row[0]} fine {row[1]} prop {row[2]:2d} period {row[3] * 1e12:.4f} ps "
             f"(fit residual {error * 1e15:+.2f} fs)")
     say(f"# {name}: the period moved {(rows[-1][3] - rows[0][3]) * 1e15:+.1f} fs at the same codes "
