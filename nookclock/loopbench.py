@@ -50,6 +50,8 @@ BAND_CODES = (0, 40, 80, 120, 160)
 FINE_SPAN = 48
 FINE_ITERATIONS = 3
 FIT_SETTLE = 0.4e-9
+# A prop step kicks the fine DAC's bias first, so its period settles over about a nanosecond
+PROP_SETTLE = 1.0e-9
 FIT_MMD_WINDOW = 7.2e-9
 START_SETTLE = 1.0e-9
 
@@ -391,8 +393,8 @@ def fit_fine(bench, band, fine):
     windows = [(7.2e-9, 5.2e-9, Codes(band, fine)),
                (1.2e-9, FIT_SETTLE, Codes(band, low, realign=1)),
                (1.2e-9, FIT_SETTLE, Codes(band, high, realign=1)),
-               (1.2e-9, FIT_SETTLE, Codes(band, fine, 1, realign=1)),
-               (1.2e-9, FIT_SETTLE, Codes(band, fine, 15, realign=1)),
+               (2.0e-9, PROP_SETTLE, Codes(band, fine, 1, realign=1)),
+               (2.0e-9, PROP_SETTLE, Codes(band, fine, 15, realign=1)),
                (1.2e-9, FIT_SETTLE, Codes(band + 1 if band < 255 else band - 1, fine, realign=1)),
                (1.2e-9, FIT_SETTLE, Codes(band, fine, realign=1))]
     name = f"fit_fine_{bench.corner}"
@@ -407,7 +409,7 @@ def fit_fine(bench, band, fine):
         say(f"# {name}: band {row[0]} fine {row[1]} prop {row[2]:2d} period {row[3] * 1e12:.4f} ps "
             f"(fit residual {error * 1e15:+.2f} fs)")
     say(f"# {name}: the period moved {(rows[-1][3] - rows[0][3]) * 1e15:+.1f} fs at the same codes "
-        f"from 5.2 to 7.2 ns to 14.0 to 14.4 ns after the start")
+        f"from 5.2 to 7.2 ns to 15.6 to 16.0 ns after the start")
     return law, vectors, start
 
 
