@@ -409,7 +409,7 @@ def fit_fine(bench, band, fine):
         say(f"# {name}: band {row[0]} fine {row[1]} prop {row[2]:2d} period {row[3] * 1e12:.4f} ps "
             f"(fit residual {error * 1e15:+.2f} fs)")
     say(f"# {name}: the period moved {(rows[-1][3] - rows[0][3]) * 1e15:+.1f} fs at the same codes "
-        f"from 5.2 to 7.2 ns to 15.6 to 16.0 ns after the start")
+        f"from 5.2 to 7.2 ns to 15.2 to 16.0 ns after the start")
     return law, vectors, start
 
 
