@@ -42,7 +42,10 @@ STEP_LATE = 8
 STEP_EARLY = 10
 STEP = 6e-12
 SNAP_START = 0.3e-9
-SNAP_RUN = 3.2e-9
+# The reference's bias takes tens of ns to come back after the ring starts, and the period
+# follows it (320 ppm in 1.5 ns at 3.5 ns after the start at tt), so the hand-over state
+# is taken 20 ns after the start.
+SNAP_RUN = 20e-9
 SNAP_WINDOW = 1.5e-9
 
 # fits
