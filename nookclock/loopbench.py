@@ -425,9 +425,7 @@ def choose_codes(bench):
     for _ in range(FINE_ITERATIONS):
         law, vectors, start = fit_fine(bench, band, min(max(fine, 0), 511))
         target = law.fine_for(TARGET_PERIOD, band)
-        # The settling run needs the law only roughly, and the transistor run measures
-        # its own hand-over period, so a code three spans out is taken without a second fit.
-        if abs(target - fine) <= 3 * FINE_SPAN:
+        if abs(target - fine) <= FINE_SPAN:
             if not 0 <= target <= 511:
                 raise FitError(f"fine code {target:.1f} for 6.0 GHz lies outside 0..511 at band {band}")
             return band, target, law, vectors, start
@@ -867,9 +865,14 @@ def main(argv=None):
         f"transistor run tran_{corner} (every block on transistors, {TRAN_CYCLES} reference cycles) "
         + ("passed its checks" if not result.problems else "failed its checks"))
     say(f"locked = {0 if result.problems else 1}")
+    # A limit cycle exists only in lock, so a run that failed its checks prints none.
     say(f"# limit_cycle_pp_ps: transistor run tran_{corner}, detector phase error over reference cycles "
         f"{LIMIT_FROM} to {STEP_LATE - 1} after the start in lock, before the step")
-    say(f"limit_cycle_pp_ps = {result.limit_cycle * 1e12:.3f}")
+    if result.problems:
+        say(f"# tran_{corner}: no limit cycle, since the run failed its checks; the phase error spanned "
+            f"{result.limit_cycle * 1e12:.3f} ps over those cycles")
+    else:
+        say(f"limit_cycle_pp_ps = {result.limit_cycle * 1e12:.3f}")
     say(f"# settle_*: settling run settle_{corner}")
     say(f"settle_lock_cycles = {settled.lock_cycles}")
     say(f"settle_start_phase_ps = {settled.start_phase * 1e12:.2f}")

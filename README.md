@@ -75,4 +75,39 @@ prop code, moves with the fitted sign and within a factor of two of the fitted s
 
 ## Results
 
-@RESULTS@
+Every figure below comes from the schematic netlists (no layout is drawn on this kit) in ngspice. The loop
+figures at tt come from a hand run of the loop bench with the sources of this revision but for its last two
+changes (the fine fit is local again and a failed transistor run prints no limit cycle), run `m_tt`
+(`python -m nookclock.loopbench --corner tt`, which `make loop` runs). The block figures come from
+`signoff sim signoff/nookclock.toml BENCH --corner C` and the bench's own hand runs, as named.
+
+| Figure | Value | Source |
+|---|---|---|
+| Band for 6.0 GHz, fine code, fine LSB, prop unit, band step | 52, 289.5, 116.6 ppm, 13.4 ppm, 0.62% | fits `fit_band_tt`, `fit_fine_tt` of `m_tt` |
+| MMD count at N = 24, fb after a DCO edge, fb high | 24, 37.9 ps, 15 DCO cycles | fit `fit_fine_tt` of `m_tt` |
+| Settling run from 40 ps and a fine code 24 LSB slow | acquisition, intermediate, tracking; lock after 146 cycles, held 200 | `settle_tt` of `m_tt`, behavioural DCO and MMD |
+| Settling run, phase error over its last 64 cycles | 1.03 ps peak to peak about +0.13 ps, noiseless | `settle_tt` of `m_tt`, behavioural DCO and MMD |
+| Hand-over period at the settled codes (band 52, fine 289) | 166.6664 ps, 0 ppm drift, integrator handed over at 289.015 | `snap_tt` of `m_tt`, DCO with its loads |
+| Transistor run, every block on transistors, 12 reference cycles | MMD counts 24 every cycle, all checks passed, locked = 1 | `tran_tt` of `m_tt` |
+| Limit cycle, cycles 0 to 7 before the steps (limit 15 ps) | 0.99 ps peak to peak, noiseless | `tran_tt` of `m_tt` |
+| Decisions, reference moved +6 ps from cycle 8 and -6 ps from cycle 10 | 0 0 1 1 1 1 1 0, then 1 1, then 0 | `tran_tt` of `m_tt` |
+| DCO response to a prop unit on the waveform against the fit | +57.2 fs of fb period against +53.7 | `tran_tt` of `m_tt` |
+| Whole top, CPU per simulated ns, ring running (limit 20) | 18.8 CPU s (19.4 in an earlier run of the same deck) | `tran_tt` of `m_tt` |
+| One all-transistor reference cycle | about 75 CPU s | `tran_tt` of `m_tt` |
+| Loop bench CPU at tt | 1707 s: fits 335, settling run 175, hand-over, pre-run and transistor run 1197 | `m_tt` |
+| Band cover, overlap, largest band step (tt) | 2.22 to 9.63 GHz, 699%, 0.92% | `signoff sim ... osc --corner tt` |
+| Band cover, overlap, largest band step (ss, ff) | 1.38 to 7.31 GHz, 894%, 1.27%; 3.67 to 12.31 GHz, 785%, 0.54% | osc bench hand runs before the MMD's clock gate became its clk_fb load |
+| Fine DAC worst step, share of the mean step (tt, ss, ff) | 0.77, 0.70, 0.79 | dac bench, `signoff sim ... dac` |
+| Detector offset, worst of 32 seeds (tt, ss, ff; limit 3 ps) | 1.39, 2.35, 0.88 ps | pd bench hand runs; tt also through `signoff sim` |
+| Reference bias error after dip, ramp and low-supply enable; settling (tt, ss, ff) | 0.000%; 30.3, 50.8, 18.1 ns | iref bench, `signoff sim ... iref` |
+| MMD restart spread of the first fb edge (tt, ss, ff) | 0.038, 0.049, 0.020 ps | `signoff sim ... mmd_restart` |
+
+The phase errors of the settling and transistor runs are noiseless limit cycles, not random jitter. No
+random-jitter estimate has been made yet.
+
+At ss the transistor run of the hand run `m_ss` failed its checks: its fine fit had been taken 139 codes
+away from the code for 6.0 GHz, the hand-over correction then started the integrator 16 codes fast, and the
+phase ran 1.5 ps a cycle. The bench now fits again near the code, as it did at tt, and that has not been
+rerun. At ff the same hand run was still going when this revision was made. The loop bench takes about
+28 CPU minutes at tt, over its budget of 20, and `make loop` on a fresh clone therefore takes about half an
+hour. Both stand in `signoff/pending`.
