@@ -105,9 +105,10 @@ changes (the fine fit is local again and a failed transistor run prints no limit
 The phase errors of the settling and transistor runs are noiseless limit cycles, not random jitter. No
 random-jitter estimate has been made yet.
 
-At ss the transistor run of the hand run `m_ss` failed its checks: its fine fit had been taken 139 codes
-away from the code for 6.0 GHz, the hand-over correction then started the integrator 16 codes fast, and the
-phase ran 1.5 ps a cycle. The bench now fits again near the code, as it did at tt, and that has not been
-rerun. At ff the same hand run was still going when this revision was made. The loop bench takes about
-28 CPU minutes at tt, over its budget of 20, and `make loop` on a fresh clone therefore takes about half an
-hour. Both stand in `signoff/pending`.
+The same bench passed at ff (hand run `m_ff`: locked = 1, limit cycle 0.70 ps, prop response 45.5 fs
+against 48.5 from the fit, 21.2 CPU s per simulated ns). At ss its transistor run (hand run `m_ss`) failed
+its checks: its fine fit had been taken 139 codes away from the code for 6.0 GHz, the hand-over then
+started the integrator 16 codes fast, and the phase ran 1.5 ps a cycle. The bench now fits again near the
+code, as it did at tt and ff, and that has not been rerun by hand. The loop bench takes about 28 CPU
+minutes at tt and 35 at ff, over its budget of 20, and `make loop` on a fresh clone therefore takes about
+half an hour. The CPU budget stands in `signoff/pending`.
