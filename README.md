@@ -105,10 +105,10 @@ changes (the fine fit is local again and a failed transistor run prints no limit
 The phase errors of the settling and transistor runs are noiseless limit cycles, not random jitter. No
 random-jitter estimate has been made yet.
 
-The same bench passed at ff (hand run `m_ff`: locked = 1, limit cycle 0.70 ps, prop response 45.5 fs
-against 48.5 from the fit, 21.2 CPU s per simulated ns). At ss its transistor run (hand run `m_ss`) failed
-its checks: its fine fit had been taken 139 codes away from the code for 6.0 GHz, the hand-over then
-started the integrator 16 codes fast, and the phase ran 1.5 ps a cycle. The bench now fits again near the
-code, as it did at tt and ff, and that has not been rerun by hand. The loop bench takes about 28 CPU
-minutes at tt and 35 at ff, over its budget of 20, and `make loop` on a fresh clone therefore takes about
-half an hour. The CPU budget stands in `signoff/pending`.
+In a whole `signoff run` on a clean clone of the revision before this text, the loop bench met lock at
+tt, ss and ff, with limit cycles of 0.99, 1.19 and 0.70 ps, 15.1, 11.8 and 18.4 CPU s per simulated ns, and
+1424, 1363 and 1797 CPU s for the whole bench. The same run met the detector offset (worst 2.35 ps at ss),
+the reference rows and the MMD restart row at every corner. At ff the osc and dac benches found no
+operating point with the new current reference loaded by the DCO, so their rows stand open for ff. The
+loop bench takes 23 to 30 CPU minutes, over its budget of 20, and `make loop` on a fresh clone therefore
+takes about half an hour. The CPU budget stands in `signoff/pending`.
