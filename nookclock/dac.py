@@ -7,7 +7,7 @@ import numpy as np
 
 from nookclock import spice
 from nookclock.measure import MeasureError
-from nookclock.spice import SimulationError
+from nookclock.spice import SimulationError, say
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "benches" / "dac" / "sweep.sp"
@@ -21,9 +21,6 @@ BITS = 5
 UNIT = 1 << BITS
 BEND_ORDER = 6
 
-
-def say(text=""):
-    print(text, flush=True)
 
 
 # code lines

@@ -12,7 +12,7 @@ import numpy as np
 from nookclock import fit, measure, spice
 from nookclock.fit import FitError
 from nookclock.measure import MeasureError
-from nookclock.spice import SimulationError
+from nookclock.spice import SimulationError, say
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "loop"
@@ -79,9 +79,6 @@ RECORD_FIELDS = {"c": ["cycle", "time_fs", "band", "fine", "prop", "early", "loc
                        "status", "run", "ratio"]}
 FB_FIELDS = {"f": ["time_fs", "level"]}
 
-
-def say(text=""):
-    print(text, flush=True)
 
 
 class DesignFailure(Exception):

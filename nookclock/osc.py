@@ -9,7 +9,7 @@ import numpy as np
 
 from nookclock import measure, spice
 from nookclock.measure import MeasureError
-from nookclock.spice import SimulationError
+from nookclock.spice import SimulationError, say
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "osc" / "osc.sp"
@@ -71,9 +71,6 @@ LINES = (["iref_en", "ring_run"]
          + [f"fine_b{k}" for k in range(4, -1, -1)]
          + [f"prop{k}" for k in range(14, -1, -1)])
 
-
-def say(text=""):
-    print(text, flush=True)
 
 
 class DesignFailure(Exception):

@@ -9,7 +9,7 @@ import numpy as np
 
 from nookclock import measure, spice
 from nookclock.measure import MeasureError
-from nookclock.spice import SimulationError
+from nookclock.spice import SimulationError, say
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "pd"
@@ -58,9 +58,6 @@ RETIME_MARGIN = 100e-12
 OPTIONS = ".option klu method=trap reltol=1e-4 chgtol=1e-16 rshunt=1e9"
 MAX_STEP = "100p"
 
-
-def say(text=""):
-    print(text, flush=True)
 
 
 class DesignFailure(Exception):

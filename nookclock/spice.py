@@ -35,6 +35,11 @@ STOPPED = re.compile(r"^(doAnalyses: Too many iterations without convergence|tra
                      re.MULTILINE)
 
 
+def say(text=""):
+    """A line of a bench's output, flushed so that a long run shows its progress."""
+    print(text, flush=True)
+
+
 class SimulationError(RuntimeError):
     """A simulation that failed, stopped early or left output that cannot be read."""
 

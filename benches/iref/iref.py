@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from nookclock import spice
-from nookclock.spice import SimulationError
+from nookclock.spice import SimulationError, say
 
 ROOT = Path(__file__).resolve().parents[2]
 DECK = Path(__file__).resolve().parent / "iref.sp"
@@ -45,9 +45,6 @@ STOP = RAMP_START + RAMP + 100 * NS
 class MeasureError(ValueError):
     """A waveform that cannot give the asked figure."""
 
-
-def say(text=""):
-    print(text, flush=True)
 
 
 def window_mean(time, value, end, width=WINDOW):
