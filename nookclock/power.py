@@ -18,7 +18,7 @@ TOP = ROOT / "spice" / "nookclock.sp"
 TARGET_PERIOD = loopbench.TARGET_PERIOD
 TOLERANCE = 0.01
 
-# lock codes from the DCO alone: two bands at mid fine, each window (length, settle)
+# lock-code search on the DCO alone, windows as (length, settle)
 SEARCH_BANDS = (32, 72)
 SEARCH_FINE = 256
 SEARCH_WINDOWS = ((1.2e-9, 0.7e-9), (0.9e-9, 0.4e-9))

@@ -222,7 +222,8 @@ def test_every_block_of_the_top_gets_its_own_supply():
     for block in power.BLOCKS:
         assert instances[f"x{block}"][1:3] == [f"vdd_{block}", "vss"]
     assert not any("vdd" in line.split()[1:] for line in lines[1:-1])
-    assert len(power.top_instance().split()) - 2 == len(ports)
+    nets = power.top_instance().split()[1:-1]
+    assert nets == [port.replace("[", "").replace("]", "") for port in ports]
     assert power.top_instance().split()[-1] == "nookclock_power"
     assert power.sense_sources().splitlines()[3] == "Vsense_dco vdd vdd_dco 0"
 
