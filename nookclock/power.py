@@ -30,6 +30,10 @@ START = 0.1e-9
 WINDOW_START = 1.6e-9
 WINDOW_CYCLES = 1
 MARGIN = 20e-12
+# The power run takes reltol=3e-4, not the loop's 1e-4. On the same deck at tt that cut the time
+# points from 6901 to 4430 and moved no block's power by more than 0.01% and the DCO by 0.02%.
+# At 1e-3 the run stopped on a time step too small at ref_in.
+POWER_OPTIONS = ".option method=trap reltol=3e-4 chgtol=1e-16 itl1=2000 rshunt=1e10 klu"
 # nc_mmd holds fb high for N - 9 input cycles, so that count checks the modulus lines
 FB_HIGH_CYCLES = loopbench.RATIO_N - 9
 
@@ -263,7 +267,11 @@ def search_run(bench):
                for band, (length, settle) in zip(SEARCH_BANDS, SEARCH_WINDOWS)]
     name = f"search_{bench.corner}"
     cpu = spice.child_cpu_seconds()
-    _, rows, start, _ = loopbench.run_fit(bench, name, windows)
+    try:
+        _, rows, _, _ = loopbench.run_fit(bench, name, windows)
+    except MeasureError as fault:
+        raise MeasureError(f"{name}: no DCO period in a search window, so the DCO alone is stopped or the "
+                           f"window too short: {fault}") from fault
     cpu = spice.child_cpu_seconds() - cpu
     for band, fine, _, period in rows:
         say(f"# {name}: band {band} fine {fine} prop 8, DCO {1e-9 / period:.4f} GHz ({period * 1e12:.3f} ps)")
@@ -285,7 +293,7 @@ def power_run(bench, codes):
     values = loopbench.common_values(bench, name, stop, edges)
     save = saved_vectors()
     values.update({"TOP_SUBCKT": split_top(TOP.read_text()), "SENSES": sense_sources(), "TOP": top_instance(),
-                   "LINES": loopbench.line_sources(schedule, bench.vdd), "SAVE": save})
+                   "LINES": loopbench.line_sources(schedule, bench.vdd), "SAVE": save, "OPTIONS": POWER_OPTIONS})
     vectors, _, cpu = loopbench.run_deck(folder, name, DECK, values, bias="xtop.")
     spice.check_reached(vectors, stop, name)
     return vectors, edges, cpu, stop
