@@ -2,7 +2,7 @@
 
 The power bench (`nookclock/power.py`, deck `benches/power/power.sp`) runs the whole analog top on
 transistors at 3.0 GHz out and reports the supply power of each block. The specification's row
-holds the total to 12 mW at tt, and the plan's budget is 5 mW.
+holds the total to 12 mW at tt, and the power budget is 5 mW.
 
 ## How it runs
 
@@ -32,8 +32,9 @@ the start and falls 2.5 ns later, and that fall must lie inside the run.
 
 ## Results at tt
 
-Hand run `r2` (`python -m nookclock.power --corner tt`), schematic netlists, band 52, fine 256,
-prop 8, ratio 24.
+Hand run `r3` (`python -m nookclock.power --corner tt`), schematic netlists, band 52, fine 256,
+prop 8, ratio 24. `signoff sim signoff/nookclock.toml power --corner tt` gave the same figures
+in 89 CPU s.
 
 | Block | Power (mW) | Budget group | Group budget (mW) |
 |---|---|---|---|
@@ -44,20 +45,45 @@ prop 8, ratio 24.
 | nc_bbpd | 0.002 | detector and reference buffer | 0.4 |
 | nc_refbuf | 0.001 | detector and reference buffer | |
 | nc_iref | 0.083 | current reference | 0.1 |
-| Total | 1.621 | | 5.0 with the logic's 0.5 |
+| Total | 1.622 | | 5.0 with the logic's 0.5 |
 
-The DCO ran at 6.0255 GHz (+0.43%) and the tile clock at 3.0127 GHz. Over the window the DCO
-period moved 232 ppm from the first half to the second, and the DCO's power by less than 0.01%.
-The logic is not in the deck, so its power is not counted.
+The DCO ran at 6.0244 GHz (+0.41%) and the tile clock at 3.0122 GHz. Over the window the DCO
+period moved 228 ppm from the first half to the second, and the DCO's power by less than 0.01%.
+The logic is not in the deck, so its power is not counted. The current reference is the block
+nearest its budget, at 83%.
+
+## Step control
+
+The power run takes reltol=3e-4 where the loop decks take 1e-4. On one deck at tt, 1e-4 gave
+6901 time points and 3e-4 gave 4430, with every block's power within 0.01% and the DCO 0.02%
+faster. At 1e-3 the run stopped 0.29 ns in, on a time step too small at ref_in. The DCO-alone
+search keeps the loop's 1e-4, and the 1% check in the power run covers the difference.
 
 ## Cost
 
-The bench took 119 and 144 CPU s in two hand runs of the same plan on a shared machine: about
-25 s for the DCO run with its operating point, about 10 s for the top's operating point, and 79
-to 104 s for 5.6 ns of the whole top (14 to 18 CPU s per simulated ns). That is over the one CPU
-minute that the plan gives the bench. One reference cycle is the shortest whole window, and the
-fb check sets where it ends, so the remaining ways down are a cheaper operating point or a check
-of the MMD that needs no whole fb pulse.
+The final plan took 101 CPU s in hand run `r3` on a machine loaded to about 8 runnable processes:
+27 s for the DCO run with its operating point, about 8 s for the top's operating point, and 66 s
+for 5.62 ns of the whole top (11.7 CPU s per simulated ns). At reltol=1e-4 the bench took 119
+and 144 CPU s (runs `r1`, `r2`). That is still over the one CPU minute budgeted for the
+bench. One reference cycle is the shortest whole window, and the fb check sets where it ends, so
+the remaining ways down are cheaper operating points or a check of the MMD that needs no whole
+fb pulse.
 
-With the top's ring enable tied to vss, the stopped whole top cost 97 CPU s for the same 5.6 ns,
-at 1030 time points against 6901 with the ring running.
+## Wrong designs
+
+Five scratch copies, each run once through the bench at tt, failed it with exit 1 and no total.
+The first two ran at reltol=1e-4, before the power run took 3e-4.
+
+| Wrong design | What the bench printed |
+|---|---|
+| nookclock.sp ties the DCO's ring enable to vss | the DCO has 0 rising edges from 1.600 to 5.600 ns: it is stopped |
+| nookclock.sp feeds nc_clkbuf from clk_out | the tile clock runs at 6.0256 GHz, +100.85% from 3.0000 GHz |
+| nc_ring's NAND stage never pulls down | search_tt: no DCO period in a search window, so the DCO alone is stopped |
+| nookclock.sp takes the band bus into nc_dco in reversed order | the DCO runs at 6.4187 GHz, +6.98% from 6.0000 GHz |
+| nookclock.sp takes the ratio bus into nc_mmd in reversed order | fb stayed high for 8 DCO cycles, not 15 |
+
+The balance of the blocks against the supply was not met on a wrong design, because the split of
+the top refuses any element on vdd outside a block before a deck is written. Its tests stand in.
+
+The stopped whole top cost 97 CPU s for its 5.6 ns at reltol=1e-4, with 1030 time points
+against 6901 with the ring running, so a stopped ring does not make the bench cheaper.
