@@ -61,8 +61,8 @@ search keeps the loop's 1e-4, and the 1% check in the power run covers the diffe
 
 ## Cost
 
-The final plan took 101 CPU s in hand run `r3` on a machine loaded to about 8 runnable processes:
-27 s for the DCO run with its operating point, about 8 s for the top's operating point, and 66 s
+The bench took 101 CPU s in hand run `r3` on a machine loaded to about 8 runnable processes:
+27 s for the DCO run with its operating point, about 9 s for the top's operating point, and 66 s
 for 5.62 ns of the whole top (11.7 CPU s per simulated ns). At reltol=1e-4 the bench took 119
 and 144 CPU s (runs `r1`, `r2`). That is still over the one CPU minute budgeted for the
 bench. One reference cycle is the shortest whole window, and the fb check sets where it ends, so
@@ -72,7 +72,7 @@ fb pulse.
 ## Wrong designs
 
 Five scratch copies, each run once through the bench at tt, failed it with exit 1 and no total.
-The first two ran at reltol=1e-4, before the power run took 3e-4.
+The first three ran before the power run took reltol=3e-4.
 
 | Wrong design | What the bench printed |
 |---|---|
@@ -82,8 +82,9 @@ The first two ran at reltol=1e-4, before the power run took 3e-4.
 | nookclock.sp takes the band bus into nc_dco in reversed order | the DCO runs at 6.4187 GHz, +6.98% from 6.0000 GHz |
 | nookclock.sp takes the ratio bus into nc_mmd in reversed order | fb stayed high for 8 DCO cycles, not 15 |
 
-The balance of the blocks against the supply was not met on a wrong design, because the split of
-the top refuses any element on vdd outside a block before a deck is written. Its tests stand in.
+The balance of the blocks against the supply was not seen failing on a wrong design, because the
+split of the top refuses any element on vdd outside a block before a deck is written. Its tests
+stand in.
 
 The stopped whole top cost 97 CPU s for its 5.6 ns at reltol=1e-4, with 1030 time points
 against 6901 with the ring running, so a stopped ring does not make the bench cheaper.
