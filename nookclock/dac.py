@@ -5,8 +5,9 @@ from pathlib import Path
 
 import numpy as np
 
-from nookclock import spice
+from nookclock import osc, spice
 from nookclock.measure import MeasureError
+from nookclock.osc import DesignFailure
 from nookclock.spice import SimulationError, say
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -21,6 +22,11 @@ BITS = 5
 UNIT = 1 << BITS
 BEND_ORDER = 6
 
+# rshunt gives the start-up a path at every node at -40 C
+OPTIONS = ".option method=trap reltol=1e-4 chgtol=1e-16 rshunt=1e10"
+SWEEP_OPTIONS = ".option rshunt=1e10"
+STARTUP_STEP = "100p"
+STARTUP_STOP = osc.ENABLE + osc.SETTLE_LENGTH
 
 
 # code lines
@@ -42,7 +48,7 @@ def ramp_level(variable, bit):
     low = bit(f"floor({variable})")
     high = bit(f"(floor({variable})+1)")
     ramp = f"min(max(({variable}-floor({variable})-0.25)*2,0),1)"
-    return f"{{vdd}}*({low}+({high}-{low})*{ramp})"
+    return f"v(vdd)*({low}+({high}-{low})*{ramp})"
 
 
 def line_expressions():
@@ -58,10 +64,12 @@ def line_expressions():
 
 
 def line_sources():
+    """Code lines through their source impedance, each at the supply's level, so they follow a ramp."""
     out = []
     for name, expression in line_expressions().items():
         out.append(f"B_{name} s_{name} vss V={expression}")
         out.append(f"R_{name} s_{name} {name} {{1k*rfac}}")
+        out.append(f"Cw_{name} {name} vss {{0.5f*cfac}}")
     return "\n".join(out)
 
 
@@ -191,18 +199,68 @@ def figures(fine_vectors, prop_vectors):
 
 # bench
 
-def run_sweep(corner, folder, header, netlist):
-    values = {
-        "HEADER": header, "NETLIST": netlist, "FINE_AT": FINE_AT, "UNITS_AT": UNITS_AT,
-        "LINES": line_sources(), "CODE_PORTS": code_ports(), "STEP": STEP,
-        "FINE_RAW": "fine.raw", "PROP_RAW": "prop.raw",
-    }
-    deck = folder / f"dac_{corner}.sp"
+def start_up(name, folder, corner, values, code, units):
+    """Supply ramp with the lines following it, then enable, at the first point of a sweep.
+
+    The DC sweep finds no operating point of its own at ff, where the reference's
+    core folds back under gmin stepping, so each sweep starts from this state.
+    """
+    values = dict(values, OPTIONS=OPTIONS, NODESETS="", SUPPLY=f"PWL(0 0 {osc.RAMP:.9g} {{vdd}})",
+                  HALF=f"PWL(0 0 {osc.RAMP:.9g} {{vdd/2}})", FINE_AT=code, UNITS_AT=units,
+                  ENABLE=f"PWL(0 0 {osc.ENABLE:.9g} 0 {osc.ENABLE + osc.LINE_EDGE:.9g} {{vdd}})",
+                  ANALYSES=f"tran 0.1n {STARTUP_STOP:.9g} 0 {STARTUP_STEP}\nwrite {name}.raw")
+    deck = folder / f"{name}.sp"
     deck.write_text(spice.fill(TEMPLATE.read_text(), values))
-    for raw in ("fine.raw", "prop.raw"):
-        (folder / raw).unlink(missing_ok=True)
+    (folder / f"{name}.raw").unlink(missing_ok=True)
     spice.run_ngspice(deck, folder)
-    return spice.read_raw(folder / "fine.raw"), spice.read_raw(folder / "prop.raw")
+    vectors = spice.read_raw(folder / f"{name}.raw")
+    spice.check_reached(vectors, STARTUP_STOP, name)
+    point = {node: float(value[-1]) for node, value in vectors.items() if node != "time"}
+    osc.reference_state(point, corner)
+    change = osc.settled_change(vectors["time"], vectors["vbp"], STARTUP_STOP)
+    if abs(change) > osc.SETTLED_VBP:
+        raise DesignFailure(f"{name}: vbp still moves {change * 1e6:+.1f} uV at the end of the start-up")
+    held = ("vdd", "vss", "code", "units", "node_fall", "node_rise")
+    return {node: value for node, value in point.items()
+            if "#" not in node and not node.startswith(("i(", "s_")) and node not in held}
+
+
+def sweep(name, folder, corner, values, code, units, swept, count):
+    """One DC sweep from the start-up state of its first point, checked for the reference's state there."""
+    start = start_up(f"{name}_start", folder, corner, values, code, units)
+    saved = "i(vfall) i(vrise) v(vbp) v(vbn) v(xiref.sn)"
+    values = dict(values, OPTIONS=SWEEP_OPTIONS, SUPPLY="{vdd}", HALF="{vdd/2}", ENABLE="{vdd}",
+                  FINE_AT=code, UNITS_AT=units,
+                  NODESETS="\n".join(f".nodeset v({node})={value:.9g}" for node, value in start.items()),
+                  ANALYSES=f"dc {swept} 0 {count - 1} {STEP}\nwrite {name}.raw {saved}")
+    deck = folder / f"{name}.sp"
+    deck.write_text(spice.fill(TEMPLATE.read_text(), values))
+    (folder / f"{name}.raw").unlink(missing_ok=True)
+    spice.run_ngspice(deck, folder)
+    vectors = spice.read_raw(folder / f"{name}.raw")
+    reference_held(vectors, corner)
+    return vectors, start
+
+
+def reference_held(vectors, corner):
+    """Fail unless nc_iref stays in its running state at every point of a sweep.
+
+    A point that falls back to source stepping could land the reference in another state.
+    """
+    nodes = list(osc.BIAS_WINDOWS.get(corner, {}))
+    missing = [node for node in nodes if node not in vectors]
+    if missing or not nodes or vectors[nodes[0]].size == 0:
+        raise SimulationError(f"no reference nodes {', '.join(missing) or 'at all'} in the sweep")
+    for index in range(vectors[nodes[0]].size):
+        osc.reference_state({node: vectors[node][index] for node in nodes}, corner)
+
+
+def run_sweep(corner, folder, header, netlist):
+    """The fine sweep at the rest prop count, and the prop sweep at FINE_AT."""
+    values = {"HEADER": header, "NETLIST": netlist, "LINES": line_sources(), "CODE_PORTS": code_ports()}
+    fine, start = sweep(f"dac_fine_{corner}", folder, corner, values, 0, UNITS_AT, "Vcode", CODES)
+    prop, _ = sweep(f"dac_prop_{corner}", folder, corner, values, FINE_AT, 0, "Vunits", UNITS + 1)
+    return fine, prop, start
 
 
 def setup(arguments):
@@ -213,14 +271,20 @@ def setup(arguments):
 def main(argv=None):
     arguments = spice.bench_arguments("nookclock.dac", argv)
 
-    start = spice.child_cpu_seconds()
+    start_cpu = spice.child_cpu_seconds()
     try:
         corner, folder, header, netlist = setup(arguments)
-        fine_vectors, prop_vectors = run_sweep(corner, folder, header, netlist)
+        fine_vectors, prop_vectors, start = run_sweep(corner, folder, header, netlist)
+        say(f"# reference after the start-up at code 0: vbp {start['vbp'] * 1e3:.2f} mV, "
+            f"vbn {start['vbn'] * 1e3:.2f} mV, sense node {start['xiref.sn'] * 1e3:.2f} mV")
         result, edge = figures(fine_vectors, prop_vectors)
+    except DesignFailure as failure:
+        say(f"# dac bench: {failure}")
+        say(f"cpu_s = {spice.child_cpu_seconds() - start_cpu:.1f}")
+        return 1
     except (SimulationError, MeasureError, OSError) as fault:
         say(f"# dac bench stopped: {fault}")
-        say(f"cpu_s = {spice.child_cpu_seconds() - start:.1f}")
+        say(f"cpu_s = {spice.child_cpu_seconds() - start_cpu:.1f}")
         return 1
 
     say(f"# dac at {corner}: worst step on the {edge} helper, code {result['worst_step_code']} to "
@@ -228,7 +292,7 @@ def main(argv=None):
     say(f"# weights relative to bit 0 from the sum of both helpers, prop unit against bit 0 near code {FINE_AT}")
     for name, value in result.items():
         say(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    say(f"cpu_s = {spice.child_cpu_seconds() - start:.1f}")
+    say(f"cpu_s = {spice.child_cpu_seconds() - start_cpu:.1f}")
     return 0
 
 

@@ -1,6 +1,5 @@
 """Oscillator bench at one corner: band cover, band steps, overlap, fine and proportional steps, start-up drift."""
 
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -8,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from nookclock import measure, spice
+from nookclock.loopbench import BIAS_WINDOWS
 from nookclock.measure import MeasureError
 from nookclock.spice import SimulationError, say
 
@@ -17,31 +17,44 @@ DECK = ROOT / "benches" / "osc" / "osc.sp"
 OPTIONS = ".option method=trap reltol=1e-4 chgtol=1e-16 itl1=2000 rshunt=1e10"
 MAX_STEP = "10p"
 LINE_EDGE = 20e-12
-LOAD_TIME = 0.05e-9
 START = 0.5e-9
 
-# start-up drift: the first 20 ns at a code that leaves the plates of bits 0 to 4 off
-DRIFT_CODES = (224, 256, 8)
+# Start-up: the supply ramps with every logic line following it and the reference disabled, then the
+# reference is enabled, as the chip starts. Trap failed on the ramp at -40 C with steps of 100 ps and over
+# (the divide-by-2 resolves its state near 0.4 V), so the ramp and the enable edge hold the step to 25 ps.
+RAMP = 5e-9
+ENABLE = 6e-9
+ENABLE_SPAN = 8e-9
+RAMP_STEP = "25p"
+SETTLE_LENGTH = 150e-9
+SETTLE_STEP = "1n"
+SETTLED_SPAN = 10e-9
+SETTLED_VBP = 5e-6
+
+# start-up drift: the first 20 ns at the slowest band with the fine code in mid-range
+DRIFT_CODES = (255, 256, 8)
 DRIFT_LENGTH = 20e-9
 DRIFT_EARLY = (2.0e-9, 4.0e-9)
 DRIFT_LATE = (18.0e-9, 20.0e-9)
 
-# Code windows (band, fine, prop units, settling periods, measured periods). Every band is read at fine 0
-# before the fine code moves, and the fine code moves only at the slowest band, because a fine step moves
-# vbp by about 1 mV and the DCO follows it for a nanosecond. A jump to the fast bands gets four periods,
-# since the ring's supply and bias take that long to follow a threefold change of its current.
+# Code windows (band, fine, prop units, settling periods, measured periods). The prop unit is read right
+# after the drift run at its codes, where the bias has settled, because a prop step at fine 511 moves the
+# period five times less than at fine 256. The fine code moves only at the slowest band and gets four
+# periods there, because a fine step moves vbp by about 1 mV and the DCO follows it for a nanosecond. A
+# jump to the fast bands gets four periods too, since the ring's supply and bias take that long to follow
+# a threefold change of its current.
 WINDOWS = (
-    (224, 256, 15, 1.5, 3.1),
-    (224, 256, 1, 1.5, 3.1),
-    (255, 0, 8, 3.0, 3.1),
+    (255, 256, 15, 1.5, 3.1),
+    (255, 256, 1, 1.5, 3.1),
+    (255, 511, 8, 4.0, 3.1),
+    (127, 511, 8, 2.0, 3.1),
+    (0, 511, 8, 4.0, 3.1),
+    (255, 0, 8, 4.0, 3.1),
     (254, 0, 8, 1.2, 3.1),
     (128, 0, 8, 2.5, 3.1),
     (127, 0, 8, 1.2, 3.1),
     (0, 0, 8, 4.0, 3.1),
     (1, 0, 8, 1.2, 3.1),
-    (255, 511, 8, 3.0, 3.1),
-    (127, 511, 8, 2.0, 3.1),
-    (0, 511, 8, 4.0, 3.1),
 )
 
 # Carries into bits 5 and 6, read after band 127 at the corners where the deck has the CPU for them.
@@ -62,7 +75,7 @@ EXPECTED = {"tt": (104e-12, 427e-12, 0.057), "ss": (137e-12, 671e-12, 0.08), "ff
 STEP_PAIRS = ((0, 1), (127, 128), (254, 255))
 OVERLAP_PAIRS = ((0, 1), (127, 128))
 FINE_BANDS = (0, 127, 255)
-PROP_CODES = ((224, 256, 1), (224, 256, 15))
+PROP_CODES = ((255, 256, 1), (255, 256, 15))
 LEAST_PERIODS = 2
 
 LINES = (["iref_en", "ring_run"]
@@ -70,7 +83,8 @@ LINES = (["iref_en", "ring_run"]
          + [f"fine_t{k}" for k in range(14, -1, -1)]
          + [f"fine_b{k}" for k in range(4, -1, -1)]
          + [f"prop{k}" for k in range(14, -1, -1)])
-
+# the band lines carry their wire load inside nc_dco
+LOADED_LINES = tuple(f"band{k}" for k in range(8))
 
 
 class DesignFailure(Exception):
@@ -118,14 +132,12 @@ def step_pairs(corner):
 
 
 def schedule(corner):
-    """Code changes [(time, Codes)] and measurement spans [(begin, end, (band, fine, units))]."""
+    """Code changes [(time, Codes)] and measurement spans [(begin, end, (band, fine, units))].
+
+    The run starts from the start-up's state at the drift codes with the ring stopped.
+    """
     plan = windows(corner)
-    band, fine, units = DRIFT_CODES
-    # The operating point is found with every switch on, since at ff an off plate on a low node is held
-    # by leakage alone and Newton does not converge; the codes are loaded before the ring starts.
-    changes = [(0.0, Codes(255, 0, 0, ring_run=0)),
-               (LOAD_TIME, Codes(band, fine, units, ring_run=0)),
-               (START, Codes(band, fine, units))]
+    changes = [(0.0, Codes(*DRIFT_CODES, ring_run=0)), (START, Codes(*DRIFT_CODES))]
     spans = [(START + DRIFT_LATE[0], START + DRIFT_LATE[1], DRIFT_CODES)]
     time = START + DRIFT_LENGTH
     for band, fine, units, settle, length in plan:
@@ -136,8 +148,24 @@ def schedule(corner):
     return changes, spans, time
 
 
+def wire_loads():
+    return "\n".join(f"Cw_{name} {name} vss {{0.5f*cfac}}" for name in LINES if name not in LOADED_LINES)
+
+
 def line_sources(changes, vdd):
-    return spice.line_sources(changes, vdd, LINES, LINE_EDGE)
+    return spice.line_sources(changes, vdd, LINES, LINE_EDGE) + "\n" + wire_loads()
+
+
+def start_sources(codes):
+    """Lines for the start-up: each follows the supply ramp at its level, and iref_en rises after it."""
+    ramp = f"PWL(0 0 {RAMP:.9g} {{vdd}})"
+    enable = f"PWL(0 0 {ENABLE:.9g} 0 {ENABLE + LINE_EDGE:.9g} {{vdd}})"
+    out = []
+    for name, level in codes.levels().items():
+        source = enable if name == "iref_en" else ramp if level else "0"
+        out.append(f"Vl_{name} s_{name} vss {source}")
+        out.append(f"Rl_{name} s_{name} {name} {{1k*rfac}}")
+    return "\n".join(out) + "\n" + wire_loads()
 
 
 # measurements
@@ -253,31 +281,83 @@ def bench_from_environment(arguments):
     return Bench(run.corner, run.vdd, run.folder, run.header, run.netlist)
 
 
-def run_transient(bench, changes, stop):
-    """Operating point with the ring stopped, then the transient from it with KLU.
+def reference_state(point, corner, scope="xiref."):
+    """Fail when nc_iref is not in its running state: vbp, vbn and its start-up sense node in their windows."""
+    if corner not in BIAS_WINDOWS:
+        raise SimulationError(f"no bias window for corner {corner!r}")
+    for node, (low, high) in BIAS_WINDOWS[corner].items():
+        key = node.replace("xiref.", scope)
+        if key not in point:
+            raise SimulationError(f"no node {key} in the start-up run")
+        value = float(point[key])
+        if not (np.isfinite(value) and low <= value <= high):
+            raise DesignFailure(f"current reference in a wrong state: {key} = {value:.4f} V outside {low} .. {high} V")
 
-    The operating point runs on the default solver, because KLU meets singular
-    matrices in its gmin stepping here, and every node voltage it finds is pinned
-    with .ic for the transient.
+
+def settled_change(time, level, stop, span=SETTLED_SPAN):
+    """Change of level over the last span before stop, which must lie inside the run."""
+    time = np.asarray(time, dtype=float)
+    level = np.asarray(level, dtype=float)
+    if time.size < 2 or time[0] > stop - span or time[-1] < stop * (1 - 1e-9):
+        raise MeasureError(f"no samples over the last {span * 1e9:g} ns before {stop * 1e9:g} ns")
+    return float(level[-1] - np.interp(stop - span, time, level))
+
+
+def deck_values(bench):
+    return {"HEADER": bench.header, "NETLIST": bench.netlist, "ROOT": ROOT}
+
+
+def pins(point):
+    """.ic lines for every node of a run's last point but the supplies and the sources' own nodes."""
+    return "\n".join(f".ic v({node})={value:.9g}" for node, value in point.items()
+                     if "#" not in node and not node.startswith(("i(", "s_")) and node not in ("vdd", "vss")) + "\n"
+
+
+def start_up(bench):
+    """The start-up runs, the last point checked and pinned with .ic for the transient.
+
+    Newton, gmin and source stepping find no operating point of this deck at ff,
+    because at -40 C the reference's core folds back under gmin stepping and most
+    nodes carry only femtoamperes at the few millivolts where source stepping stalls.
+    So the deck starts as the chip does, from the supply ramp. The ramp and the
+    enable edge run with short steps, and the reference settles in a second run from
+    their last point, with long ones.
     """
-    values = {"HEADER": bench.header, "NETLIST": bench.netlist, "ROOT": ROOT, "OPTIONS": OPTIONS,
-              "LINES": line_sources(changes, bench.vdd), "STOP": f"{stop:.9e}", "MAX_STEP": MAX_STEP,
-              "RAW": "osc.raw"}
-    text = DECK.read_text()
-    op_text = re.sub(r"(?ms)^\.control$.*?^\.endc$", ".control\nop\nwrite osc_op.raw\n.endc", text)
-    (bench.folder / "osc_op.sp").write_text(spice.fill(op_text, dict(values, INITIAL="")))
-    spice.run_ngspice(bench.folder / "osc_op.sp", bench.folder)
-    point = spice.read_raw(bench.folder / "osc_op.raw")
-    pins = [f".ic v({node})={value[0]:.9g}" for node, value in point.items()
-            if "#" not in node and not node.startswith("i(")]
-    (bench.folder / "osc.ic").write_text("\n".join(pins) + "\n")
+    codes = Codes(*DRIFT_CODES, ring_run=0)
+    runs = (("osc_ramp", ENABLE + ENABLE_SPAN, RAMP_STEP, "", start_sources(codes), f"PWL(0 0 {RAMP:.9g} {{vdd}})"),
+            ("osc_start", SETTLE_LENGTH, SETTLE_STEP, ".include osc_ramp.ic",
+             spice.line_sources([(0.0, codes)], bench.vdd, LINES, LINE_EDGE) + "\n" + wire_loads(), "{vdd}"))
+    for name, stop, step, initial, lines, supply in runs:
+        deck = bench.folder / f"{name}.sp"
+        deck.write_text(spice.fill(DECK.read_text(), dict(
+            deck_values(bench), OPTIONS=OPTIONS + " klu", INITIAL=initial, LINES=lines, SUPPLY=supply,
+            ANALYSIS=f"set xtrtol=7\ntran 0.1n {stop:.9g} 0 {step}\nwrite {name}.raw")))
+        spice.run_ngspice(deck, bench.folder)
+        vectors = spice.read_raw(bench.folder / f"{name}.raw")
+        spice.check_reached(vectors, stop, name)
+        point = {node: float(value[-1]) for node, value in vectors.items() if node != "time"}
+        (bench.folder / f"{name}.ic").write_text(pins(point))
 
+    reference_state(point, bench.corner)
+    change = settled_change(vectors["time"], vectors["vbp"], SETTLE_LENGTH)
+    if abs(change) > SETTLED_VBP:
+        raise DesignFailure(f"vbp still moves {change * 1e6:+.1f} uV in the last {SETTLED_SPAN * 1e9:g} ns "
+                            f"of the start-up")
+    return point, change
+
+
+def run_transient(bench, changes, stop):
+    """The transient from the start-up's state, with KLU."""
+    analysis = (f"set xtrtol=7\nsave clk_fb vbp\ntran 1p {stop:.9e} 0 {MAX_STEP}\n"
+                f"write osc.raw clk_fb vbp")
     deck = bench.folder / "osc.sp"
-    deck.write_text(spice.fill(text, dict(values, OPTIONS=OPTIONS + " klu", INITIAL=".include osc.ic")))
+    deck.write_text(spice.fill(DECK.read_text(), dict(
+        deck_values(bench), OPTIONS=OPTIONS + " klu", INITIAL=".include osc_start.ic",
+        LINES=line_sources(changes, bench.vdd), SUPPLY="{vdd}", ANALYSIS=analysis)))
     spice.run_ngspice(deck, bench.folder)
     vectors = spice.read_raw(bench.folder / "osc.raw")
     spice.check_reached(vectors, stop, "osc")
-    return vectors, point
+    return vectors
 
 
 def main(argv=None):
@@ -288,8 +368,11 @@ def main(argv=None):
         bench = bench_from_environment(arguments)
         say(f"# osc bench at corner {bench.corner}, vdd {bench.vdd} V, in {bench.folder}")
         changes, spans, stop = schedule(bench.corner)
-        vectors, point = run_transient(bench, changes, stop)
-        say(f"# operating point with the ring stopped: vbp {point['vbp'][0] * 1e3:.1f} mV")
+        point, change = start_up(bench)
+        say(f"# reference after the start-up, ring stopped: vbp {point['vbp'] * 1e3:.2f} mV, "
+            f"vbn {point['vbn'] * 1e3:.2f} mV, sense node {point['xiref.sn'] * 1e3:.2f} mV, vbp moved "
+            f"{change * 1e6:+.2f} uV in its last {SETTLED_SPAN * 1e9:g} ns")
+        vectors = run_transient(bench, changes, stop)
 
         edges = measure.crossings(vectors["time"], vectors["clk_fb"], bench.vdd / 2, "rise")
         measured, settle, keys = {}, [], []

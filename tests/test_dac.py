@@ -7,6 +7,8 @@ import pytest
 from nookclock import dac
 from nookclock.loopbench import Codes
 from nookclock.measure import MeasureError
+from nookclock.osc import DesignFailure
+from nookclock.spice import SimulationError
 
 
 def ideal_dac(bit0=1e-6, unit=32, top=600e-6):
@@ -30,7 +32,7 @@ def vectors(fall, rise, count):
 
 def evaluate(expression, code, units, vdd=1.0):
     """Value of a line expression, read as ngspice reads it."""
-    text = expression.replace("{vdd}", repr(vdd)).replace("v(code)", repr(float(code)))
+    text = expression.replace("v(vdd)", repr(vdd)).replace("v(code)", repr(float(code)))
     text = text.replace("v(units)", repr(float(units)))
     text = re.sub(r"\bu\(", "step(", text)
     return eval(text, {"floor": math.floor, "min": min, "max": max, "step": lambda x: 1.0 if x > 0 else 0.0})
@@ -177,3 +179,39 @@ def test_weights_catch_a_light_unit_under_a_bend():
     current = ideal_dac(unit=31) - 40e-6 * ((codes - 255.5) / 255.5) ** 2
     weights = np.array(dac.bit_weights(current))
     assert weights[5] / weights[0] == pytest.approx(31.0, rel=1e-6)
+
+
+def test_lines_follow_the_supply():
+    lines = dac.line_expressions()
+    assert evaluate(lines["fine_t3"], 200, 8, vdd=0.35) == pytest.approx(0.35)
+    assert evaluate(lines["prop7"], 0, 8, vdd=0.2) == pytest.approx(0.2)
+    assert evaluate(lines["prop8"], 0, 8, vdd=0.7) == 0.0
+
+
+def reference_sweep(count=5, **nodes):
+    windows = dac.osc.BIAS_WINDOWS["tt"]
+    vectors = {node: np.full(count, (low + high) / 2) for node, (low, high) in windows.items()}
+    for node, (index, value) in nodes.items():
+        vectors[node.replace("_", ".")][index] = value
+    return vectors
+
+
+def test_reference_held_over_a_sweep_passes():
+    dac.reference_held(reference_sweep(), "tt")
+
+
+@pytest.mark.parametrize("index", [0, 3])
+def test_reference_that_leaves_its_state_mid_sweep_fails(index):
+    with pytest.raises(DesignFailure):
+        dac.reference_held(reference_sweep(vbp=(index, 0.218)), "tt")
+    with pytest.raises(DesignFailure):
+        dac.reference_held(reference_sweep(xiref_sn=(index, 0.45)), "tt")
+
+
+def test_sweep_without_reference_nodes_fails():
+    vectors = reference_sweep()
+    del vectors["vbn"]
+    with pytest.raises(SimulationError):
+        dac.reference_held(vectors, "tt")
+    with pytest.raises(SimulationError):
+        dac.reference_held(reference_sweep(), "nokit")

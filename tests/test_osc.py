@@ -42,13 +42,14 @@ def test_schedule_sizes_windows_by_the_expected_period():
     changes, spans, stop = osc.schedule("tt")
     _, slow_spans, _ = osc.schedule("ss")
     assert len(spans) == len(osc.windows("tt")) + 1
-    for (time, codes), (begin, end, key), window in zip(changes[3:], spans[1:], osc.windows("tt")):
+    for (time, codes), (begin, end, key), window in zip(changes[2:], spans[1:], osc.windows("tt")):
         period = osc.expected_period("tt", codes.band, codes.fine)
         assert begin - time == pytest.approx(window[3] * period)
         assert end - begin == pytest.approx(window[4] * period)
         assert (codes.band, codes.fine, codes.units) == key
     assert stop == pytest.approx(spans[-1][1])
-    assert changes[0][1].ring_run == 0 and changes[2][1].ring_run == 1 and changes[2][0] == osc.START
+    assert changes[0][1].ring_run == 0 and changes[1][1].ring_run == 1 and changes[1][0] == osc.START
+    assert changes[0][1] == osc.Codes(*osc.DRIFT_CODES, ring_run=0)
     assert slow_spans[-1][1] - slow_spans[-1][0] > spans[-1][1] - spans[-1][0]
 
 
@@ -218,3 +219,69 @@ def test_band_settling_without_a_band_change_fails():
         osc.band_settling([(0, 0, 8), (0, 511, 8)], [1.0, 2.0])
     with pytest.raises(MeasureError):
         osc.band_settling([(0, 0, 8), (1, 0, 8)], [1.0])
+
+
+# start-up
+
+def running(corner="ff", **nodes):
+    point = {node: (low + high) / 2 for node, (low, high) in osc.BIAS_WINDOWS[corner].items()}
+    point.update(nodes)
+    return point
+
+
+def test_reference_in_its_running_state_passes():
+    for corner in ("tt", "ss", "ff"):
+        osc.reference_state(running(corner), corner)
+
+
+@pytest.mark.parametrize("node, value", [("vbp", 0.218), ("vbp", 0.735), ("vbn", 0.0), ("xiref.sn", 0.4),
+                                         ("vbp", float("nan"))])
+def test_reference_in_a_wrong_state_fails(node, value):
+    with pytest.raises(DesignFailure):
+        osc.reference_state(running(**{node: value}), "ff")
+
+
+def test_reference_without_its_nodes_fails():
+    point = running()
+    del point["xiref.sn"]
+    with pytest.raises(SimulationError):
+        osc.reference_state(point, "ff")
+    with pytest.raises(SimulationError):
+        osc.reference_state(running(), "nokit")
+
+
+def test_settled_change_of_a_decaying_bias():
+    time = np.linspace(0, 150e-9, 3001)
+    level = 0.330 - 2e-3 * np.exp(-time / 20e-9)
+    expected = 2e-3 * (np.exp(-140 / 20) - np.exp(-150 / 20))
+    assert osc.settled_change(time, level, 150e-9) == pytest.approx(expected, rel=1e-3)
+    assert osc.settled_change(time, 0.660 - level, 150e-9) == pytest.approx(-expected, rel=1e-3)
+
+
+def test_settled_change_of_a_short_run_fails():
+    time = np.linspace(0, 100e-9, 101)
+    with pytest.raises(MeasureError):
+        osc.settled_change(time, np.zeros(101), 150e-9)
+    with pytest.raises(MeasureError):
+        osc.settled_change(time[95:], np.zeros(6), 100e-9)
+
+
+def test_start_lines_follow_the_supply_and_enable_after_it():
+    text = osc.start_sources(osc.Codes(255, 511, 8, ring_run=0))
+    sources = {line.split()[0]: line.split(None, 3)[3] for line in text.splitlines() if line.startswith("Vl_")}
+    ramp = f"PWL(0 0 {osc.RAMP:.9g} {{vdd}})"
+    assert sources["Vl_band0"] == ramp and sources["Vl_fine_t14"] == ramp and sources["Vl_prop7"] == ramp
+    assert sources["Vl_prop8"] == "0" and sources["Vl_ring_run"] == "0"
+    assert sources["Vl_iref_en"].startswith(f"PWL(0 0 {osc.ENABLE:.9g} 0 ") and osc.ENABLE > osc.RAMP
+    assert len(sources) == len(osc.LINES)
+
+
+def test_wire_load_on_every_line_but_the_bands():
+    loads = {line.split()[1] for line in osc.wire_loads().splitlines()}
+    assert loads == set(osc.LINES) - set(osc.LOADED_LINES)
+    assert "iref_en" in loads and "ring_run" in loads and "band0" not in loads
+
+
+def test_pins_leave_the_sources_alone():
+    text = osc.pins({"vdd": 0.7, "vss": 0.0, "s_band0": 0.7, "i(vdd)": 1e-3, "xdco.n1#t": 0.0, "vbp": 0.31})
+    assert text == ".ic v(vbp)=0.31\n"

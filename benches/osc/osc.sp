@@ -5,7 +5,7 @@
 @OPTIONS@
 @INITIAL@
 
-Vdd vdd 0 {vdd}
+Vdd vdd 0 @SUPPLY@
 Vss vss 0 0
 
 * code and control lines through their source impedance
@@ -36,9 +36,6 @@ Cw_div_q div_q vss {0.5f*cfac}
 Cw_div_qb div_qb vss {0.5f*cfac}
 
 .control
-set xtrtol=7
-save clk_fb vbp
-tran 1p @STOP@ 0 @MAX_STEP@
-write @RAW@ clk_fb vbp
+@ANALYSIS@
 .endc
 .end
