@@ -20,14 +20,16 @@ LINE_EDGE = 20e-12
 START = 0.5e-9
 
 # Start-up: the supply ramps with every logic line following it and the reference disabled, then the
-# reference is enabled, as the chip starts. Trap failed on the ramp at -40 C with steps of 100 ps and over
-# (the divide-by-2 resolves its state near 0.4 V), so the ramp and the enable edge hold the step to 25 ps.
+# reference is enabled, as the chip starts. Trap met NaN in the device models with steps of 100 ps and
+# over while the stopped ring's header turns on (at ss 20 to 30 ns after enable) and, at -40 C, near
+# 0.4 V of the ramp, so the run holds its step to 25 ps until both are over. The MMD's first cell is held
+# until the ring starts, since its dynamic nodes leak over 100 ns at 125 C with the clock stopped.
 RAMP = 5e-9
 ENABLE = 6e-9
-ENABLE_SPAN = 8e-9
+ENABLE_SPAN = 44e-9
 RAMP_STEP = "25p"
-SETTLE_LENGTH = 150e-9
-SETTLE_STEP = "1n"
+SETTLE_LENGTH = 100e-9
+SETTLE_STEP = "100p"
 SETTLED_SPAN = 10e-9
 SETTLED_VBP = 5e-6
 
@@ -85,6 +87,7 @@ LINES = (["iref_en", "ring_run"]
          + [f"prop{k}" for k in range(14, -1, -1)])
 # the band lines carry their wire load inside nc_dco
 LOADED_LINES = tuple(f"band{k}" for k in range(8))
+HOLD = "mmd_hold"
 
 
 class DesignFailure(Exception):
@@ -149,11 +152,17 @@ def schedule(corner):
 
 
 def wire_loads():
-    return "\n".join(f"Cw_{name} {name} vss {{0.5f*cfac}}" for name in LINES if name not in LOADED_LINES)
+    return "\n".join(f"Cw_{name} {name} vss {{0.5f*cfac}}" for name in [*LINES, HOLD] if name not in LOADED_LINES)
+
+
+def hold_source(level):
+    return f"Vl_{HOLD} s_{HOLD} vss {level}\nRl_{HOLD} s_{HOLD} {HOLD} {{1k*rfac}}"
 
 
 def line_sources(changes, vdd):
-    return spice.line_sources(changes, vdd, LINES, LINE_EDGE) + "\n" + wire_loads()
+    """Code lines, and the MMD hold, which is released as the ring starts."""
+    release = f"PWL(0 {vdd:.6g} {START:.9e} {vdd:.6g} {START + LINE_EDGE:.9e} 0)"
+    return "\n".join((spice.line_sources(changes, vdd, LINES, LINE_EDGE), hold_source(release), wire_loads()))
 
 
 def start_sources(codes):
@@ -165,7 +174,7 @@ def start_sources(codes):
         source = enable if name == "iref_en" else ramp if level else "0"
         out.append(f"Vl_{name} s_{name} vss {source}")
         out.append(f"Rl_{name} s_{name} {name} {{1k*rfac}}")
-    return "\n".join(out) + "\n" + wire_loads()
+    return "\n".join(out + [hold_source(ramp), wire_loads()])
 
 
 # measurements
@@ -319,14 +328,15 @@ def start_up(bench):
     Newton, gmin and source stepping find no operating point of this deck at ff,
     because at -40 C the reference's core folds back under gmin stepping and most
     nodes carry only femtoamperes at the few millivolts where source stepping stalls.
-    So the deck starts as the chip does, from the supply ramp. The ramp and the
-    enable edge run with short steps, and the reference settles in a second run from
-    their last point, with long ones.
+    So the deck starts as the chip does, from the supply ramp. The ramp, the enable
+    edge and the header's turn-on run with short steps, and the reference settles in
+    a second run from their last point, with longer ones.
     """
     codes = Codes(*DRIFT_CODES, ring_run=0)
     runs = (("osc_ramp", ENABLE + ENABLE_SPAN, RAMP_STEP, "", start_sources(codes), f"PWL(0 0 {RAMP:.9g} {{vdd}})"),
             ("osc_start", SETTLE_LENGTH, SETTLE_STEP, ".include osc_ramp.ic",
-             spice.line_sources([(0.0, codes)], bench.vdd, LINES, LINE_EDGE) + "\n" + wire_loads(), "{vdd}"))
+             "\n".join((spice.line_sources([(0.0, codes)], bench.vdd, LINES, LINE_EDGE), hold_source("{vdd}"),
+                        wire_loads())), "{vdd}"))
     for name, stop, step, initial, lines, supply in runs:
         deck = bench.folder / f"{name}.sp"
         deck.write_text(spice.fill(DECK.read_text(), dict(

@@ -273,13 +273,21 @@ def test_start_lines_follow_the_supply_and_enable_after_it():
     assert sources["Vl_band0"] == ramp and sources["Vl_fine_t14"] == ramp and sources["Vl_prop7"] == ramp
     assert sources["Vl_prop8"] == "0" and sources["Vl_ring_run"] == "0"
     assert sources["Vl_iref_en"].startswith(f"PWL(0 0 {osc.ENABLE:.9g} 0 ") and osc.ENABLE > osc.RAMP
-    assert len(sources) == len(osc.LINES)
+    assert sources[f"Vl_{osc.HOLD}"] == ramp and len(sources) == len(osc.LINES) + 1
 
 
 def test_wire_load_on_every_line_but_the_bands():
     loads = {line.split()[1] for line in osc.wire_loads().splitlines()}
-    assert loads == set(osc.LINES) - set(osc.LOADED_LINES)
+    assert loads == set(osc.LINES) - set(osc.LOADED_LINES) | {osc.HOLD}
     assert "iref_en" in loads and "ring_run" in loads and "band0" not in loads
+
+
+def test_hold_is_released_as_the_ring_starts():
+    text = osc.line_sources([(0.0, Codes(255, 256, ring_run=0)), (osc.START, Codes(255, 256))], 0.7)
+    hold = next(line for line in text.splitlines() if line.startswith(f"Vl_{osc.HOLD} "))
+    ring = next(line for line in text.splitlines() if line.startswith("Vl_ring_run "))
+    assert hold.endswith(f"PWL(0 0.7 {osc.START:.9e} 0.7 {osc.START + osc.LINE_EDGE:.9e} 0)")
+    assert ring.endswith(f"PWL(0 0 {osc.START:.9e} 0 {osc.START + osc.LINE_EDGE:.9e} 0.7)")
 
 
 def test_pins_leave_the_sources_alone():

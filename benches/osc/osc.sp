@@ -23,12 +23,12 @@ Cw_clk_out clk_out vss {0.5f*cfac}
 Cw_clk_fb clk_fb vss {0.5f*cfac}
 
 * next stages: divide-by-2 and clock buffer into the tile load, and the MMD's clock gate with its first cell
-* dividing by 2
+* dividing by 2, held while the ring is stopped as the logic holds the MMD
 Xdiv2 vdd vss clk_out div_q div_qb nc_div2
 Xclkbuf vdd vss div_q tile_clk nc_clkbuf
 Ctile tile_clk vss {100f*cfac}
-Xgate vdd vss clk_fb vss ck nc_mmd_gate
-Xdiv23 vdd vss ck fo1 vss mo1 vss vss nc_div23
+Xgate vdd vss clk_fb mmd_hold ck nc_mmd_gate
+Xdiv23 vdd vss ck fo1 vss mo1 vss mmd_hold nc_div23
 Cw_ck ck vss {0.5f*cfac}
 Cw_fo1 fo1 vss {0.5f*cfac}
 Cw_mo1 mo1 vss {0.5f*cfac}
