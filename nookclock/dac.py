@@ -18,6 +18,9 @@ UNITS = 15
 FINE_AT = 256
 UNITS_AT = 8
 STEP = 0.125
+# At ff the prop lines' ramps over an eighth of a count still sent Newton back to source stepping at
+# most prop switchings, and one of those failed, so the short prop sweep runs in 32nds.
+PROP_STEP = 0.03125
 BITS = 5
 UNIT = 1 << BITS
 BEND_ORDER = 6
@@ -225,14 +228,14 @@ def start_up(name, folder, corner, values, code, units):
             if "#" not in node and not node.startswith(("i(", "s_")) and node not in held}
 
 
-def sweep(name, folder, corner, values, code, units, swept, count):
+def sweep(name, folder, corner, values, code, units, swept, count, step):
     """One DC sweep from the start-up state of its first point, checked for the reference's state there."""
     start = start_up(f"{name}_start", folder, corner, values, code, units)
     saved = "i(vfall) i(vrise) v(vbp) v(vbn) v(xiref.sn)"
     values = dict(values, OPTIONS=SWEEP_OPTIONS, SUPPLY="{vdd}", HALF="{vdd/2}", ENABLE="{vdd}",
                   FINE_AT=code, UNITS_AT=units,
                   NODESETS="\n".join(f".nodeset v({node})={value:.9g}" for node, value in start.items()),
-                  ANALYSES=f"dc {swept} 0 {count - 1} {STEP}\nwrite {name}.raw {saved}")
+                  ANALYSES=f"dc {swept} 0 {count - 1} {step}\nwrite {name}.raw {saved}")
     deck = folder / f"{name}.sp"
     deck.write_text(spice.fill(TEMPLATE.read_text(), values))
     (folder / f"{name}.raw").unlink(missing_ok=True)
@@ -258,8 +261,8 @@ def reference_held(vectors, corner):
 def run_sweep(corner, folder, header, netlist):
     """The fine sweep at the rest prop count, and the prop sweep at FINE_AT."""
     values = {"HEADER": header, "NETLIST": netlist, "LINES": line_sources(), "CODE_PORTS": code_ports()}
-    fine, start = sweep(f"dac_fine_{corner}", folder, corner, values, 0, UNITS_AT, "Vcode", CODES)
-    prop, _ = sweep(f"dac_prop_{corner}", folder, corner, values, FINE_AT, 0, "Vunits", UNITS + 1)
+    fine, start = sweep(f"dac_fine_{corner}", folder, corner, values, 0, UNITS_AT, "Vcode", CODES, STEP)
+    prop, _ = sweep(f"dac_prop_{corner}", folder, corner, values, FINE_AT, 0, "Vunits", UNITS + 1, PROP_STEP)
     return fine, prop, start
 
 

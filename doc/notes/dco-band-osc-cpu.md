@@ -23,11 +23,37 @@ fine step is needed. At ff the bench reads the band step at both ends and at the
 major carry (127 to 128) only. At tt and ss, which cost less, it also reads the
 carries into bits 5 and 6.
 
-This is not enough at ff. Three runs of one plan at ff took 329, 355 and 367 CPU s,
+This was not enough at ff. Three runs of one plan at ff took 329, 355 and 367 CPU s,
 and a run with a little less settling took 380 CPU s (signoff sim, one corner at a
 time, on a shared machine), so the spread comes from the load on the machine, not
-from the plan. About half of each ff run is the 20 ns drift run, so the remaining
-ways down are a slower drift code at ff or fewer windows there. Neither has been
-tried yet, and the ff cost stays an open item. The final plan took 347 CPU s at tt
-and 263 at ss in runs made at the same busy time (236 and 183 s for the plan
-without the carry windows, earlier).
+from the plan. The plan then took 347 CPU s at tt and 263 at ss in runs made at the
+same busy time.
+
+## Second fix
+
+The drift run now sits at the slowest band with the fine code in mid-range (band 255,
+fine 256), and the prop windows follow it at the same codes. The fine code moves once
+to 511 at band 255, which is read there with four periods of settling, before the
+jumps to bands 127 and 0. The plan holds 126, 109 and 136 DCO cycles at tt, ss and ff,
+against 129, 110 and 141 before, and its first 20 ns are 46, 32 and 75 of them.
+The operating point gave way to the start-up runs of the reference (see
+dco-ff-start-up.md), which cost 11 to 14 CPU s at each corner against 5.5 s for the
+old operating point at tt.
+
+We also tried the drift run at band 255 and fine 511, whose last window gives the
+period there, and the prop windows at the same codes. That plan held 127 cycles at
+ff, but a prop step at fine 511 moved the period only 2.7 ppm a unit at tt against
+13.0 at fine 256, and less in one direction than in the other, so the prop unit read
+there says nothing about the loop's working range.
+
+The cost is still set by the cycles, about 1.3 CPU s each at tt and ss and 1.7 at
+ff, where the transient took about 235 of the bench's 250 CPU s. So the bench meets its
+6 CPU minutes at every corner in the runs below, but the ff run has no margin on a
+machine 1.5 times as busy, as the runs of the first fix met. A real cut at ff needs
+fewer cycles in the drift run, which 20 ns at 3.8 GHz does not allow.
+
+| Corner | DCO cycles | CPU s, signoff sim |
+|---|---|---|
+| tt | 126 | 174.9 |
+| ss | 109 | 143.8 |
+| ff | 136 | 249.6 |
