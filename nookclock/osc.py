@@ -60,7 +60,7 @@ WINDOWS = (
 )
 
 # Carries into bits 5 and 6, read after band 127 at the corners where the deck has the CPU for them.
-# At ff they would take the bench over 6 CPU minutes.
+# At ff, where a DCO cycle costs most, they are left out to keep the bench inside 6 CPU minutes on a busy machine.
 CARRY_WINDOWS = {
     "tt": ((64, 0, 8, 2.5, 3.1), (63, 0, 8, 1.2, 3.1), (32, 0, 8, 2.0, 3.1), (31, 0, 8, 1.2, 3.1)),
     "ss": ((64, 0, 8, 2.5, 3.1), (63, 0, 8, 1.2, 3.1), (32, 0, 8, 2.0, 3.1), (31, 0, 8, 1.2, 3.1)),
