@@ -1,6 +1,5 @@
 """Detector bench: flip point of fb against the reference at nc_bbpd's inputs, over mismatch seeds."""
 
-import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -9,6 +8,7 @@ import numpy as np
 
 from nookclock import measure, spice
 from nookclock.measure import MeasureError
+from nookclock.mismatch import SIGMA_VT, check_values, subcircuits, threshold_shifts, transistors
 from nookclock.spice import SimulationError, say
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -45,7 +45,6 @@ TIME_GRID = 10e-15
 
 # mismatch
 SEEDS = tuple(range(1, 33))
-SIGMA_VT = 0.025
 MISMATCH_CELLS = ("nc_bbpd", "nc_refbuf")
 
 # The retiming flop takes qb at the rising pd_clk edge, behind the SR latch, so a
@@ -92,63 +91,6 @@ class Copy:
     def done(self):
         low, high = self.bracket()
         return high - low <= self.resolution
-
-
-# netlist
-
-def subcircuits(text):
-    """Body lines of every subcircuit, split into words, by lower-case name."""
-    text = re.sub(r"\n\+", " ", text)
-    bodies = {}
-    current = None
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        key = words[0].lower()
-        if key == ".subckt":
-            if len(words) < 2:
-                raise SimulationError(f"netlist: unnamed subcircuit: {line!r}")
-            current = words[1].lower()
-            bodies[current] = []
-        elif key == ".ends":
-            current = None
-        elif current is not None:
-            bodies[current].append(words)
-    return bodies
-
-
-def transistors(bodies, cell, path=()):
-    """Every transistor below one instance of cell: its flat ngspice name and fin count."""
-    if cell not in bodies:
-        raise SimulationError(f"netlist: no subcircuit {cell}")
-    found = []
-    for words in bodies[cell]:
-        name = words[0].lower()
-        if name.startswith("n"):
-            fins = [word for word in words if word.lower().startswith("nfin=")]
-            if len(fins) != 1:
-                raise SimulationError(f"netlist: {cell}.{name} has no single nfin")
-            nfin = float(fins[0].split("=", 1)[1])
-            if nfin < 1 or nfin != int(nfin):
-                raise SimulationError(f"netlist: {cell}.{name} has nfin={nfin}")
-            found.append((".".join(("n",) + path + (name,)), int(nfin)))
-        elif name.startswith("x"):
-            parts = [word for word in words[1:] if "=" not in word]
-            if not parts:
-                raise SimulationError(f"netlist: {cell}.{name} names no subcircuit")
-            found += transistors(bodies, parts[-1].lower(), path + (name,))
-    return found
-
-
-def threshold_shifts(devices, seed, sigma=SIGMA_VT):
-    """delvtrand for each device, sigma / sqrt(nfin), from one fixed seed.
-
-    The draw follows the device order alone, so a seed gives the same shifts in
-    whichever copy of the detector it lands.
-    """
-    rng = np.random.default_rng(seed)
-    return {name: sigma / np.sqrt(nfin) * rng.standard_normal() for name, nfin in devices}
 
 
 # search
@@ -314,16 +256,13 @@ def build_deck(bench, copies, delays, name):
 
 def check_readback(log, copies):
     """Fail unless ngspice holds the threshold shift that the deck set on each copy."""
+    expected = {}
     for copy in copies:
         shifts = shifted_names(copy)
-        if not shifts:
-            continue
-        device, value = next(iter(shifts.items()))
-        found = re.search(rf"^@{re.escape(device)}\[delvtrand\]\s*=\s*(\S+)", log, re.MULTILINE | re.IGNORECASE)
-        if not found:
-            raise SimulationError(f"no delvtrand read back for {device}")
-        if abs(float(found.group(1)) - value) > 1e-12 + 1e-5 * abs(value):
-            raise SimulationError(f"{device}: delvtrand reads {found.group(1)}, set {value:.9e}")
+        if shifts:
+            device = next(iter(shifts))
+            expected[device] = shifts[device]
+    check_values(log, expected)
 
 
 # measurement
