@@ -16,7 +16,7 @@ DECK = ROOT / "benches" / "duty" / "duty.sp"
 
 # DCO frequencies, one section each
 FREQUENCIES = (4.0e9, 6.0e9)
-SECTION_CYCLES = 10
+SECTION_CYCLES = 9
 FIRST_EDGE = 0.45e-9
 
 # The dividers' dynamic nodes have no DC level with the clock stopped, and KLU's gmin stepping meets
@@ -302,7 +302,7 @@ def main(argv=None):
     for copy in copies:
         say(f"# {copy.name}: " + ", ".join(f"{ghz:.1f} GHz {duty:.3f}%" for ghz, duty in copy.duty.items()))
     say(f"# duty: tile clock high time over its period at {bench.vdd / 2 * 1e3:.0f} mV, mean of the periods "
-        f"after the first {SETTLE_PERIODS} of {SECTION_CYCLES // 2} at each frequency, from a "
+        f"that start {SETTLE_PERIODS} tile period or more into {SECTION_CYCLES} DCO cycles at each frequency, from a "
         f"{' and '.join(f'{f / 1e9:.1f}' for f in FREQUENCIES)} GHz source with edges of {EDGE_FRACTION} "
         f"of its period; {len(seeds)} seeds of delvtrand at {SIGMA_VT * 1e3:.0f} mV/sqrt(nfin) on {count} "
         f"devices of {', '.join(CELLS)}")
