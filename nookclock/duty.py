@@ -14,9 +14,11 @@ from nookclock.spice import SimulationError, say
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "duty" / "duty.sp"
 
-# DCO frequencies, one section each
+# DCO frequencies, one section each. The divider powers up in either phase, so its first rise
+# comes one or two DCO edges into a section, and ten cycles leave three whole tile periods after
+# the first in both cases (nine left two at ff).
 FREQUENCIES = (4.0e9, 6.0e9)
-SECTION_CYCLES = 9
+SECTION_CYCLES = 10
 FIRST_EDGE = 0.45e-9
 
 # The dividers' dynamic nodes have no DC level with the clock stopped, and KLU's gmin stepping meets
