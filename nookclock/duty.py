@@ -16,7 +16,7 @@ DECK = ROOT / "benches" / "duty" / "duty.sp"
 
 # DCO frequencies, one section each. The divider powers up in either phase, so its first rise
 # comes one or two DCO edges into a section, and ten cycles leave three whole tile periods after
-# the first in both cases (nine left two at ff).
+# the first in both cases (nine left two under signoff).
 FREQUENCIES = (4.0e9, 6.0e9)
 SECTION_CYCLES = 10
 FIRST_EDGE = 0.45e-9
@@ -41,7 +41,7 @@ CHAIN = (("xtap", "nc_tapbuf"), ("xdiv2", "nc_div2"), ("xclkbuf", "nc_clkbuf"))
 CELLS = tuple(cell for _, cell in CHAIN)
 SEEDS = tuple(range(1, 33))
 
-# Three decks of 11 copies took 133 CPU s at tt where one deck of 33 took 196.
+# At tt one deck of 11 copies took 44 CPU s and one deck of 33 took 196.
 GROUP = 11
 
 OPTIONS = ".option klu method=trap reltol=1e-4 chgtol=1e-16"
