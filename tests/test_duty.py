@@ -172,7 +172,7 @@ def test_copy_devices_name_each_copy(tmp_path):
     assert list(again.values()) == list(copies[3].mismatch.values())
 
 
-def test_deck_sets_and_reads_back_the_shifts(tmp_path):
+def test_deck_sets_and_reads_back_the_shifts():
     class Bench:
         header, netlist, vdd = "header.sp", "netlist.spice", VDD
 
