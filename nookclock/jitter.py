@@ -64,6 +64,7 @@ class PhaseNoise:
     runs: list = field(default_factory=list)
     band: int = -1
     linearity: float = None
+    isf: dict = None
     label: str = LABEL
 
     def __post_init__(self):
@@ -324,6 +325,46 @@ def kick_phases(kicks, reference_edges):
     return np.array(phases)
 
 
+def check_kicks(kicked, plain, kicks, lags, tolerance=0.02):
+    """Fail unless every kick carried its charge (from the source's own current) and moved its
+    node the way that charge should. Returns the node steps at the end of each pulse (V).
+
+    lags holds the kicked run's edge offset before each kick, the sum of the shifts of the
+    kicks before it: inside a fast edge the two runs differ by that offset times a slope of
+    tens of mV a picosecond, far more than the step, so the plain run is read that much earlier.
+    """
+    if len(lags) != len(kicks):
+        raise JitterError("one lag per kick")
+    steps = []
+    for index, (kick, lag) in enumerate(zip(kicks, lags)):
+        current = kicked.get(f"@ikick{index}[current]", kicked.get(f"i(@ikick{index}[current])"))
+        if current is None or kick.node not in kicked or kick.node not in plain:
+            raise JitterError(f"kick {index}: the run did not keep its current or its node")
+        window = (kicked["time"] >= kick.time - kick.width) & (kicked["time"] <= kick.time + kick.width)
+        if np.count_nonzero(window) < 3:
+            raise JitterError(f"kick {index}: fewer than three time points across the pulse")
+        charge = float(np.trapezoid(current[window], kicked["time"][window]))
+        if abs(charge / kick.charge - 1) > tolerance:
+            raise JitterError(f"kick {index} on {kick.node}: {charge:.4g} C injected, {kick.charge:.4g} C planned")
+        end = kick.time + kick.width / 2
+        step = np.interp(end, kicked["time"], kicked[kick.node]) - np.interp(end - lag, plain["time"], plain[kick.node])
+        if step * kick.charge <= 0:
+            raise JitterError(f"kick {index} on {kick.node}: node moved {step * 1e3:+.3f} mV against a charge "
+                              f"of {kick.charge:.3g} C")
+        steps.append(step)
+    return np.array(steps)
+
+
+def linearity_error(single, doubled):
+    """Largest departure of the doubled kicks' shifts from twice the single ones, as a share of the
+    largest single shift."""
+    single = np.asarray(single, dtype=float)
+    doubled = np.asarray(doubled, dtype=float)
+    if single.shape != doubled.shape or single.size == 0 or not np.any(single):
+        raise JitterError("linearity needs one doubled shift per single shift")
+    return float(np.max(np.abs(doubled / 2 - single)) / np.max(np.abs(single)))
+
+
 def isf_from_shifts(phases, shifts, charge):
     """Impulse sensitivity (s/C, positive is later) sorted by phase."""
     phases = np.asarray(phases, dtype=float)
@@ -436,6 +477,7 @@ KICK_SPACING = 1.5
 KICK_CHARGE = 0.3e-15
 SETTLE = 0.8
 GUARD = 0.1
+LINEARITY_LIMIT = 0.05
 BIAS_POINTS = 20
 
 # offsets of the envelope: flicker and the slow part of white noise at the low one, the
@@ -532,7 +574,8 @@ def sensitivity(setup, band, period, kicks_per_node=KICKS_PER_NODE, charge=KICK_
     spice.check_reached(vectors, stop, "plain")
     runs["plain"] = vectors
 
-    kicked = deck_values(setup, lines, kick_sources(kicks), transient_control("kicked", stop, RING_NODES))
+    currents = [f"@ikick{index}[current]" for index in range(len(kicks))]
+    kicked = deck_values(setup, lines, kick_sources(kicks), transient_control("kicked", stop, RING_NODES + tuple(currents)))
     runs["kicked"], _, _ = loopbench.run_deck(folder, "kicked", DECK, kicked, start="plain.ic")
     spice.check_reached(runs["kicked"], stop, "kicked")
 
@@ -540,6 +583,9 @@ def sensitivity(setup, band, period, kicks_per_node=KICKS_PER_NODE, charge=KICK_
     phases = kick_phases(kicks, reference)
     offsets = edge_offsets(ring_edges(runs["kicked"], setup.vdd)[0], edges)
     shifts = kick_shifts(edges, offsets, kicks, SETTLE * period, GUARD * period)
+    steps = check_kicks(runs["kicked"], runs["plain"], kicks, np.concatenate([[0.0], np.cumsum(shifts)[:-1]]))
+    say(f"# kicks: {len(kicks)} of {charge * 1e15:.2f} fC, node steps {np.min(steps) * 1e3:.2f} to "
+        f"{np.max(steps) * 1e3:.2f} mV at the end of the pulse")
 
     isf = {}
     for node in RING_NODES:
@@ -557,7 +603,10 @@ def sensitivity(setup, band, period, kicks_per_node=KICKS_PER_NODE, charge=KICK_
         inside = edges[edges <= short - 0.5 * period]
         twice = twice[twice <= short - 0.5 * period]
         shifted = kick_shifts(inside, edge_offsets(twice, inside), first, SETTLE * period, GUARD * period)
-        error = float(np.max(np.abs(shifted / 2 - shifts[:len(first)])) / np.max(np.abs(shifts[:len(first)])))
+        error = linearity_error(shifts[:len(first)], shifted)
+        if error > LINEARITY_LIMIT:
+            raise JitterError(f"doubled kicks depart {error * 100:.1f}% of the largest shift from twice the "
+                              f"single ones, more than {LINEARITY_LIMIT * 100:.0f}%: the kicks are too large")
     return isf, runs["plain"], error
 
 
@@ -700,14 +749,15 @@ def estimate(setup, target=6.0e9, kicks_per_node=KICKS_PER_NODE, bias_points=BIA
     noise is the assumed value.
     """
     cpu = spice.child_cpu_seconds()
-    band, _ = find_band(setup, target)
-    isf, vectors, error = sensitivity(setup, band, 1 / target, kicks_per_node, linearity=linearity)
+    band, period = find_band(setup, target)
+    isf, vectors, error = sensitivity(setup, band, period, kicks_per_node, linearity=linearity)
     envelope, period = envelope_run(setup, band, vectors, bias_points)
     sources = combine(1 / period, isf, envelope, source_group)
     runs = [f"band_{setup.corner}", "isf plain, kicked" + (", doubled" if linearity else ""),
             f"{bias_points} bias points"]
+    shapes = {node: [list(map(float, phases)), list(map(float, values))] for node, (phases, values) in isf.items()}
     return PhaseNoise(setup.corner, 1 / period, sources, cpu_s=spice.child_cpu_seconds() - cpu, runs=runs,
-                      band=band, linearity=error)
+                      band=band, linearity=error, isf=shapes)
 
 
 def main(argv=None):
@@ -723,6 +773,11 @@ def main(argv=None):
         return 1
     for line in result.lines():
         say(line)
+    for corner in (2e6, 10e6):
+        def high_pass(offset, corner=corner):
+            return offset / np.sqrt(offset**2 + corner**2)
+        say(f"# DCO noise alone through a first-order high pass at {corner * 1e-6:g} MHz, 1 to 125 MHz at the "
+            f"output: {rms_jitter_ps(result, result.frequency, transfer=high_pass):.3f} ps rms ({LABEL})")
     (setup.folder / f"phase_noise_{setup.corner}.json").write_text(result.to_json())
     say(f"cpu_s = {spice.child_cpu_seconds() - cpu:.1f}")
     return 0
