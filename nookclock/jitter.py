@@ -761,12 +761,18 @@ def estimate(setup, target=6.0e9, kicks_per_node=KICKS_PER_NODE, bias_points=BIA
 
 
 def main(argv=None):
+    argv = list(sys.argv[1:] if argv is None else argv)
+    kicks = KICKS_PER_NODE
+    if "--kicks" in argv:
+        at = argv.index("--kicks")
+        kicks = int(argv[at + 1])
+        del argv[at:at + 2]
     arguments = spice.bench_arguments("nookclock.jitter", argv)
     cpu = spice.child_cpu_seconds()
     try:
         setup = spice.bench_setup(arguments)
         say(f"# jitter estimate at corner {setup.corner}, vdd {setup.vdd} V, in {setup.folder}")
-        result = estimate(setup)
+        result = estimate(setup, kicks_per_node=kicks)
     except (SimulationError, JitterError, measure.MeasureError, ValueError, OSError) as fault:
         say(f"# jitter estimate stopped: {fault}")
         say(f"cpu_s = {spice.child_cpu_seconds() - cpu:.1f}")

@@ -55,7 +55,7 @@ def main(argv=None):
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     out = Path(arguments.out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(out, dpi=90)
+    figure.savefig(out, dpi=80)
     print(f"plot_phase_noise: wrote {out} ({out.stat().st_size} bytes) from {arguments.record}")
     return 0
 
