@@ -632,14 +632,21 @@ def noise_outputs():
     return single + pairs
 
 
-def bias_deck(setup, lines, vectors, time, name):
-    """Every node held at its voltage at `time` through an inductor, which no noise sees, and each
-    ring node shorted for noise through SENSE ohm, whose voltage is then the current into the node."""
+def hold_lines(vectors, time):
+    """Every node held at its voltage at `time` through an inductor, which no noise sees, and the
+    input source that .noise refers to."""
     probes = ["Vnin nin 0 dc 0 ac 1", "Rnin nin 0 1k noisy=0"]
     for index, node in enumerate(held_nodes(vectors)):
         value = float(np.interp(time, vectors["time"], vectors[node]))
         probes.append(f"Lhold{index} {node} hold{index} {HOLD}")
         probes.append(f"Vhold{index} hold{index} 0 {value:.9g}")
+    return probes
+
+
+def bias_deck(setup, lines, vectors, time, name):
+    """The DCO deck held at `time`, each ring node shorted for noise through SENSE ohm, whose
+    voltage is then the current into the node."""
+    probes = hold_lines(vectors, time)
     for index, node in enumerate(RING_NODES):
         probes.append(f"Rsense{index} {node} sense{index} {SENSE} noisy=0")
         probes.append(f"Csense{index} sense{index} 0 1")
@@ -739,6 +746,77 @@ def envelope_run(setup, band, vectors, count=BIAS_POINTS):
                 array[row, :, point] = amplitude
     return Envelope(phases, devices, RING_NODES, arrays["flicker"], arrays["thermal_low"],
                     arrays["thermal_high"]), period
+
+
+# detector
+
+DETECTOR_DECK = ROOT / "benches" / "jitter" / "detector.sp"
+DETECTOR_EDGE = 0.4e-9
+DETECTOR_STOP = 0.6e-9
+SOURCE_EDGE = 30e-12
+# Edges that the decision weighs: the reference through its buffer to the StrongARM's clock and its
+# gn ramp, and fb through the MMD's output stage to the gp ramp. The pair's own noise is not in it.
+DETECTOR_PATHS = {"reference": ("xrefbuf.a", "xrefbuf.b", "pd_clk", "xsa.gn"),
+                  "fb": ("xmmd.mid", "fb", "xsa.fbb", "xsa.gp")}
+DETECTOR_BAND = (1e6, 1e11)
+
+
+def edge_crossing(time, value, level, after):
+    """First crossing of level after `after`, either way, and the slope there (V/s)."""
+    found = measure.crossings(time, value, level, "both")
+    found = found[found > after]
+    if found.size == 0:
+        raise SimulationError(f"no crossing of {level:.3g} V after {after:.6g} s")
+    at = float(found[0])
+    slope = (np.interp(at + 0.5e-12, time, value) - np.interp(at - 0.5e-12, time, value)) / 1e-12
+    if slope == 0:
+        raise SimulationError(f"flat crossing at {at:.6g} s")
+    return at, slope
+
+
+def band_rms(frequency, density, band=DETECTOR_BAND):
+    """rms of a one-sided amplitude density (V/sqrt(Hz)) over the band."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    inside = (frequency >= band[0] * 0.999) & (frequency <= band[1] * 1.001)
+    if np.count_nonzero(inside) < 2 or not np.all(np.isfinite(density[inside])):
+        raise SimulationError("noise spectrum does not cover the band")
+    power = density[inside] ** 2
+    return math.sqrt(np.trapezoid(power * frequency[inside], np.log(frequency[inside])))
+
+
+def detector_timing(setup):
+    """Timing noise of the detector's input paths: at each edge's crossing of half the supply,
+    the node's noise with the circuit held there (1 MHz to 100 GHz) over its slope, summed in
+    power over both paths. Returns the total (s) and {node: sigma}."""
+    folder = setup.folder / f"detector_{setup.corner}"
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.write_spiceinit(folder)
+    half = SOURCE_EDGE / 2
+    edge = f"0 0 {DETECTOR_EDGE - half:.9e} 0 {DETECTOR_EDGE + half:.9e} {setup.vdd:.6g}"
+    values = {"HEADER": setup.header, "NETLIST": setup.netlist, "OPTIONS": KICK_OPTIONS, "REF_PWL": edge,
+              "FB_PWL": edge, "PROBES": "", "CONTROL": transient_control("edges", DETECTOR_STOP)}
+    vectors, _, _ = loopbench.run_deck(folder, "edges", DETECTOR_DECK, values)
+    spice.check_reached(vectors, DETECTOR_STOP, "edges")
+
+    sigmas = {}
+    for node in [node for path in DETECTOR_PATHS.values() for node in path]:
+        if node not in vectors:
+            raise SimulationError(f"detector run kept no node {node}")
+        at, slope = edge_crossing(vectors["time"], vectors[node], setup.vdd / 2, DETECTOR_EDGE - half)
+        name = "hold_" + re.sub(r"\W", "_", node)
+        control = ["op", f"noise v({node}) vnin dec 10 {DETECTOR_BAND[0]:g} {DETECTOR_BAND[1]:g}",
+                   "setplot noise1", f"write {name}.raw all"]
+        deck = spice.fill(DETECTOR_DECK.read_text(), dict(values, OPTIONS=NOISE_OPTIONS, INITIAL="",
+                                                         PROBES="\n".join(hold_lines(vectors, at)),
+                                                         CONTROL="\n".join(control)))
+        (folder / f"{name}.sp").write_text(deck)
+        spice.run_ngspice(folder / f"{name}.sp", folder)
+        spectrum = spice.read_raw(folder / f"{name}.raw")
+        if "onoise_spectrum" not in spectrum:
+            raise SimulationError(f"{name}: no output noise spectrum")
+        sigmas[node] = band_rms(spectrum["frequency"], spectrum["onoise_spectrum"]) / abs(slope)
+    return math.sqrt(sum(value**2 for value in sigmas.values())), sigmas
 
 
 def estimate(setup, target=6.0e9, kicks_per_node=KICKS_PER_NODE, bias_points=BIAS_POINTS, linearity=True):

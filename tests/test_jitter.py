@@ -10,6 +10,11 @@ from nookclock.jitter import Envelope, JitterError, Kick, PhaseNoise, Source
 F0 = 6.0e9
 
 
+def approx(expected, rel=1e-6, abs=0.0):
+    # pytest's default absolute tolerance of 1e-12 would pass any figure in seconds or coulombs
+    return pytest.approx(expected, rel=rel, abs=abs)
+
+
 # integration
 
 def test_white_fm_through_a_high_pass_gives_the_closed_form():
@@ -22,23 +27,23 @@ def test_white_fm_through_a_high_pass_gives_the_closed_form():
     got = jitter.rms_jitter_ps(psd, F0, 1e6, 125e6, transfer=high_pass)
     phase = a2 / corner * (math.atan(125e6 / corner) - math.atan(1e6 / corner))
     want = math.sqrt(phase / 4) / (2 * math.pi * F0 / 2) * 1e12
-    assert got == pytest.approx(want, rel=1e-4)
+    assert got == approx(want, rel=1e-4)
 
 
 def test_free_running_white_fm_jitter():
     a2 = 4000.0
     got = jitter.rms_jitter_ps(Source(a2, 0.0), F0, 1e6, 125e6)
     want = math.sqrt(a2 * (1 / 1e6 - 1 / 125e6)) / (2 * math.pi * F0) * 1e12
-    assert got == pytest.approx(want, rel=1e-4)
+    assert got == approx(want, rel=1e-4)
     # the output divider halves phase and frequency alike, so the time jitter is the DCO's
-    assert jitter.rms_jitter_ps(Source(a2, 0.0), F0, divide=1) == pytest.approx(got, rel=1e-9)
+    assert jitter.rms_jitter_ps(Source(a2, 0.0), F0, divide=1) == approx(got, rel=1e-9)
 
 
 def test_flicker_integrates_as_its_closed_form():
     a3 = 1e10
     got = jitter.rms_jitter_ps(Source(0.0, a3), F0, 1e6, 125e6)
     want = math.sqrt(a3 / 2 * (1 / 1e6**2 - 1 / 125e6**2)) / (2 * math.pi * F0) * 1e12
-    assert got == pytest.approx(want, rel=1e-4)
+    assert got == approx(want, rel=1e-4)
 
 
 @pytest.mark.parametrize("psd", [lambda f: -1e-9 / f**2, lambda f: np.full_like(f, np.nan), lambda f: 1.0, "psd"])
@@ -56,8 +61,8 @@ def test_integration_band_must_rise():
 
 def test_period_jitter_of_a_known_a2():
     # sigma_T = 100 fs at 6 GHz: a2 = 2 sigma^2 f0^3
-    assert jitter.white_from_period_jitter(100e-15, F0) == pytest.approx(4320.0)
-    assert jitter.period_jitter(4320.0, F0) == pytest.approx(100e-15)
+    assert jitter.white_from_period_jitter(100e-15, F0) == approx(4320.0)
+    assert jitter.period_jitter(4320.0, F0) == approx(100e-15)
 
 
 def test_period_jitter_matches_the_phase_spectrum_of_a_random_walk():
@@ -68,25 +73,25 @@ def test_period_jitter_matches_the_phase_spectrum_of_a_random_walk():
     offsets, density = signal.welch(phase, fs=F0, nperseg=4096)
     picked = (offsets > 20e6) & (offsets < 200e6)
     a2 = np.median(density[picked] * offsets[picked] ** 2)
-    assert a2 == pytest.approx(jitter.white_from_period_jitter(sigma, F0), rel=0.15)
+    assert a2 == approx(jitter.white_from_period_jitter(sigma, F0), rel=0.15)
 
 
 def test_dbc_is_half_the_one_sided_phase_density():
-    assert jitter.dbc(2e-9) == pytest.approx(-90.0)
+    assert jitter.dbc(2e-9) == approx(-90.0)
 
 
 def test_fractional_frequency_coefficients():
     noise = PhaseNoise("tt", F0, {"ring": Source(3600.0, 3.6e9)})
-    assert noise.white_fm == pytest.approx(1e-16)
-    assert noise.flicker_fm == pytest.approx(1e-10)
-    assert noise.corner_offset() == pytest.approx(1e6)
-    assert noise.psd(1e6) == pytest.approx(3600.0 / 1e12 + 3.6e9 / 1e18)
+    assert noise.white_fm == approx(1e-16)
+    assert noise.flicker_fm == approx(1e-10)
+    assert noise.corner_offset() == approx(1e6)
+    assert noise.psd(1e6) == approx(3600.0 / 1e12 + 3.6e9 / 1e18)
 
 
 def test_phase_noise_record_round_trip_and_garbled():
     noise = PhaseNoise("ss", F0, {"ring": Source(2.0, 3.0), "iref": Source(1.0, 0.5)}, cpu_s=12.0)
     back = PhaseNoise.from_json(noise.to_json())
-    assert back.sources == noise.sources and back.white == pytest.approx(3.0)
+    assert back.sources == noise.sources and back.white == approx(3.0)
     assert back.detector_basis == jitter.ASSUMED
     with pytest.raises(JitterError):
         PhaseNoise.from_json('{"corner": "ss"}')
@@ -172,7 +177,7 @@ def test_a_kick_on_the_rising_edge_makes_edges_early():
         offsets = jitter.edge_offsets(lc_edges(kicks, 8 * period), edges)
         shift = jitter.kick_shifts(edges, offsets, kicks, 0.8 * period)[0]
         assert np.sign(shift) == sign
-        assert abs(shift) == pytest.approx(abs(charge) / (AMPLITUDE * OMEGA * CAPACITANCE), rel=0.02)
+        assert abs(shift) == approx(abs(charge) / (AMPLITUDE * OMEGA * CAPACITANCE), rel=0.02)
 
 
 def test_shifts_add_up_from_kick_to_kick():
@@ -181,7 +186,7 @@ def test_shifts_add_up_from_kick_to_kick():
     steps = np.array([0.2e-12, -0.5e-12, 0.1e-12])
     offsets = sum(np.where(edges > kick.time, step, 0.0) for kick, step in zip(kicks, steps))
     shifts = jitter.kick_shifts(edges, offsets, kicks, 50e-12, 5e-12)
-    assert shifts == pytest.approx(steps, abs=1e-18)
+    assert shifts == approx(steps, abs=1e-18)
 
 
 def test_kicks_too_close_fail():
@@ -206,7 +211,7 @@ def test_edge_lists_that_do_not_pair_fail():
 def test_kick_phase_from_the_reference_edges():
     reference = np.array([0.0, 100e-12, 200e-12])
     kicks = [Kick("a", 125e-12, 1e-15), Kick("a", 50e-12, 1e-15)]
-    assert jitter.kick_phases(kicks, reference) == pytest.approx([0.25, 0.5])
+    assert jitter.kick_phases(kicks, reference) == approx([0.25, 0.5])
     with pytest.raises(JitterError):
         jitter.kick_phases([Kick("a", 250e-12, 1e-15)], reference)
 
@@ -216,7 +221,7 @@ def test_kick_source_carries_its_charge():
     fields = kick.source("k").split("PWL(")[1].rstrip(")").split()
     time = np.array(fields[0::2], dtype=float)
     current = np.array(fields[1::2], dtype=float)
-    assert np.trapezoid(current, time) == pytest.approx(0.3e-15)
+    assert np.trapezoid(current, time) == approx(0.3e-15)
     assert kick.source("k").startswith("Ik vss xdco.n1 ")
 
 
@@ -234,7 +239,7 @@ def kick_vectors(charge_made, step_sign):
 def test_kick_check_passes_a_sound_kick():
     kicked, plain, kick = kick_vectors(0.3e-15, 1)
     steps = jitter.check_kicks(kicked, plain, [kick], [0.0])
-    assert steps[0] == pytest.approx(0.006)
+    assert steps[0] == approx(0.006)
 
 
 @pytest.mark.parametrize("made, sign", [(0.15e-15, 1), (0.6e-15, 1), (0.3e-15, -1)])
@@ -262,13 +267,13 @@ def test_kick_check_reads_the_plain_run_at_the_kicked_run_lag():
     with pytest.raises(JitterError):
         jitter.check_kicks(kicked, plain, [kick], [0.5e-12])
     kicked["n"] = kicked["n"] + 0.004 * (time > 10e-12)
-    assert jitter.check_kicks(kicked, plain, [kick], [0.5e-12])[0] == pytest.approx(0.002, abs=1e-6)
+    assert jitter.check_kicks(kicked, plain, [kick], [0.5e-12])[0] == approx(0.002, abs=1e-6)
 
 
 def test_linearity_error():
     single = np.array([100e-15, -400e-15, 50e-15])
-    assert jitter.linearity_error(single, 2 * single) == pytest.approx(0.0)
-    assert jitter.linearity_error(single, np.array([220e-15, -800e-15, 100e-15])) == pytest.approx(0.025)
+    assert jitter.linearity_error(single, 2 * single) == approx(0.0)
+    assert jitter.linearity_error(single, np.array([220e-15, -800e-15, 100e-15])) == approx(0.025)
     with pytest.raises(JitterError):
         jitter.linearity_error(single, single[:2])
 
@@ -290,14 +295,14 @@ def test_combine_on_a_known_sensitivity():
     # h = 500 (sin + 0.3) s/C: mean 150, mean square 500^2 (0.5 + 0.09)
     sources = jitter.combine(F0, sine_isf(0.3), flat_envelope(), lambda device: "ring")
     ring = sources["ring"]
-    assert ring.flicker == pytest.approx(F0**2 * (150 * 2e-11) ** 2, rel=1e-6)
+    assert ring.flicker == approx(F0**2 * (150 * 2e-11) ** 2, rel=1e-6)
     white = F0**2 * 1e-22 * (500**2 * 0.59 - 150**2 + 150**2)
-    assert ring.white == pytest.approx(white, rel=1e-6)
+    assert ring.white == approx(white, rel=1e-6)
 
 
 def test_combine_uses_the_slow_density_for_the_cycle_average():
     quiet = jitter.combine(F0, sine_isf(0.3), flat_envelope(low=0.0), lambda device: "ring")["ring"]
-    assert quiet.white == pytest.approx(F0**2 * 1e-22 * 500**2 * 0.5, rel=1e-6)
+    assert quiet.white == approx(F0**2 * 1e-22 * 500**2 * 0.5, rel=1e-6)
     # a sensitivity with no average sees no flicker
     none = jitter.combine(F0, sine_isf(0.0), flat_envelope(), lambda device: "ring")["ring"]
     assert none.flicker < 1e-6 * quiet.white
@@ -311,7 +316,7 @@ def test_combine_sums_nodes_with_their_signs():
     opposite[0, 1, :] *= -1
     for amplitudes, want in ((same, (200 * 1e-11) ** 2), (opposite, 0.0)):
         envelope = Envelope(phases, ["d"], ("a", "b"), amplitudes, amplitudes, amplitudes)
-        assert jitter.combine(F0, isf, envelope, lambda device: "x")["x"].flicker == pytest.approx(
+        assert jitter.combine(F0, isf, envelope, lambda device: "x")["x"].flicker == approx(
             F0**2 * want, abs=1e-12)
 
 
@@ -334,7 +339,7 @@ def test_combine_refuses_a_garbled_envelope():
     ([1.0, 4.0, 9.0], {(0, 1): 2.0, (0, 2): 3.0, (1, 2): -6.0}, [1.0, -2.0, 3.0]),
 ])
 def test_signed_amplitudes_follow_the_largest_node(power, cross, want):
-    assert jitter.signed_amplitudes(power, cross) == pytest.approx(want)
+    assert jitter.signed_amplitudes(power, cross) == approx(want)
 
 
 def test_device_noise_reads_totals_and_flicker():
@@ -344,8 +349,8 @@ def test_device_noise_reads_totals_and_flicker():
                "onoise_r.xiref.r1": np.array([2e-12, 2e-12]),
                "onoise_r.xiref.r1_1overf": np.array([0.0, 0.0])}
     found = jitter.device_noise(vectors, 1e6)
-    assert found["xdco.xring.np1a"] == pytest.approx((16e-24, 9e-24))
-    assert found["xiref.r1"] == pytest.approx((0.0, 4e-24))
+    assert found["xdco.xring.np1a"] == approx((16e-24, 9e-24))
+    assert found["xiref.r1"] == approx((0.0, 4e-24))
     with pytest.raises(Exception):
         jitter.device_noise(vectors, 1e7)
     del vectors["onoise_n.xdco.xring.np1a"]
