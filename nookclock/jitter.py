@@ -65,6 +65,7 @@ class PhaseNoise:
     band: int = -1
     linearity: float = None
     isf: dict = None
+    detector_edges: float = None
     label: str = LABEL
 
     def __post_init__(self):
@@ -132,6 +133,9 @@ class PhaseNoise:
         levels = "  ".join(f"{dbc(self.psd(offset)):9.1f} dBc" for offset in OFFSETS)
         out.append(f"# {'total':14s} {self.white:13.4g}  {self.flicker:15.4g}   {levels}")
         out.append(f"# detector timing sigma {self.detector_sigma * 1e12:.3f} ps rms ({self.detector_basis})")
+        if self.detector_edges is not None:
+            out.append(f"# detector edges alone (reference buffer and fb input stage, .noise held at each "
+                       f"crossing, StrongARM pair not in it): {self.detector_edges * 1e12:.3f} ps rms")
         if self.linearity is not None:
             out.append(f"# doubled kicks on the first node: largest departure from twice the shift "
                        f"{self.linearity * 100:.1f}% of the largest shift")
@@ -620,10 +624,10 @@ def bias_times(vectors, vdd, count):
     return phases, begin + phases * (end - begin), end - begin
 
 
-def held_nodes(vectors):
-    skip = {"time", "vdd", "vss", "0"}
-    return [node for node in vectors if node not in skip and "#" not in node and not node.startswith(("i(", "s_"))
-            and not node.endswith("#branch")]
+def held_nodes(vectors, driven=()):
+    """Nodes to hold: every node voltage but the supplies and the nodes that a source drives."""
+    skip = {"time", "vdd", "vss", "0", *driven}
+    return [node for node in vectors if node not in skip and "#" not in node and not node.startswith(("i(", "s_"))]
 
 
 def noise_outputs():
@@ -632,11 +636,11 @@ def noise_outputs():
     return single + pairs
 
 
-def hold_lines(vectors, time):
+def hold_lines(vectors, time, driven=()):
     """Every node held at its voltage at `time` through an inductor, which no noise sees, and the
     input source that .noise refers to."""
     probes = ["Vnin nin 0 dc 0 ac 1", "Rnin nin 0 1k noisy=0"]
-    for index, node in enumerate(held_nodes(vectors)):
+    for index, node in enumerate(held_nodes(vectors, driven)):
         value = float(np.interp(time, vectors["time"], vectors[node]))
         probes.append(f"Lhold{index} {node} hold{index} {HOLD}")
         probes.append(f"Vhold{index} hold{index} 0 {value:.9g}")
@@ -753,12 +757,12 @@ def envelope_run(setup, band, vectors, count=BIAS_POINTS):
 DETECTOR_DECK = ROOT / "benches" / "jitter" / "detector.sp"
 DETECTOR_EDGE = 0.4e-9
 DETECTOR_STOP = 0.6e-9
+SUPPLY_RAMP = 0.2e-9
 SOURCE_EDGE = 30e-12
-# Edges that the decision weighs: the reference through its buffer to the StrongARM's clock and its
-# gn ramp, and fb through the MMD's output stage to the gp ramp. The pair's own noise is not in it.
-DETECTOR_PATHS = {"reference": ("xrefbuf.a", "xrefbuf.b", "pd_clk", "xsa.gn"),
-                  "fb": ("xmmd.mid", "fb", "xsa.fbb", "xsa.gp")}
+# edges ahead of the StrongARM's ramps
+DETECTOR_PATHS = {"reference": ("xrefbuf.a", "xrefbuf.b", "pd_clk"), "fb": ("xmmd.mid", "fb", "xsa.fbb")}
 DETECTOR_BAND = (1e6, 1e11)
+DRIVEN = ("ref_src", "fb_src")
 
 
 def edge_crossing(time, value, level, after):
@@ -779,24 +783,53 @@ def band_rms(frequency, density, band=DETECTOR_BAND):
     frequency = np.asarray(frequency, dtype=float)
     density = np.asarray(density, dtype=float)
     inside = (frequency >= band[0] * 0.999) & (frequency <= band[1] * 1.001)
-    if np.count_nonzero(inside) < 2 or not np.all(np.isfinite(density[inside])):
+    if (np.count_nonzero(inside) < 2 or frequency[inside].min() > band[0] * 1.001
+            or frequency[inside].max() < band[1] * 0.999 or not np.all(np.isfinite(density[inside]))):
         raise SimulationError("noise spectrum does not cover the band")
     power = density[inside] ** 2
     return math.sqrt(np.trapezoid(power * frequency[inside], np.log(frequency[inside])))
 
 
+def held_noise(folder, name, values, vectors, at, output):
+    """rms noise of `output` over the detector band with the detector deck held at `at`."""
+    control = ["op", f"noise {output} vnin dec 10 {DETECTOR_BAND[0]:g} {DETECTOR_BAND[1]:g}",
+               "setplot noise1", f"write {name}.raw all"]
+    deck = spice.fill(DETECTOR_DECK.read_text(), dict(values, OPTIONS=NOISE_OPTIONS, SUPPLY="Vdd vdd 0 {vdd}",
+                                                     PROBES="\n".join(hold_lines(vectors, at, DRIVEN)),
+                                                     CONTROL="\n".join(control)))
+    (folder / f"{name}.sp").write_text(deck)
+    spice.run_ngspice(folder / f"{name}.sp", folder)
+    spectrum = spice.read_raw(folder / f"{name}.raw")
+    if "onoise_spectrum" not in spectrum:
+        raise SimulationError(f"{name}: no output noise spectrum")
+    return band_rms(spectrum["frequency"], spectrum["onoise_spectrum"])
+
+
 def detector_timing(setup):
-    """Timing noise of the detector's input paths: at each edge's crossing of half the supply,
-    the node's noise with the circuit held there (1 MHz to 100 GHz) over its slope, summed in
-    power over both paths. Returns the total (s) and {node: sigma}."""
+    """Timing noise of the edges ahead of the StrongARM's ramps (s) and {node: sigma}.
+
+    Each edge of the reference buffer and of fb's input stage gives its node's noise, with
+    the circuit held at the edge's crossing of half the supply (1 MHz to 100 GHz), over its
+    slope, and the edges are summed in power. The StrongARM's pair and regeneration are not
+    in it: a held operating point cannot stand for a node that regenerates.
+    """
     folder = setup.folder / f"detector_{setup.corner}"
     folder.mkdir(parents=True, exist_ok=True)
     spice.write_spiceinit(folder)
     half = SOURCE_EDGE / 2
-    edge = f"0 0 {DETECTOR_EDGE - half:.9e} 0 {DETECTOR_EDGE + half:.9e} {setup.vdd:.6g}"
-    values = {"HEADER": setup.header, "NETLIST": setup.netlist, "OPTIONS": KICK_OPTIONS, "REF_PWL": edge,
-              "FB_PWL": edge, "PROBES": "", "CONTROL": transient_control("edges", DETECTOR_STOP)}
-    vectors, _, _ = loopbench.run_deck(folder, "edges", DETECTOR_DECK, values)
+
+    def pwl(at):
+        return f"0 0 {at - half:.9e} 0 {at + half:.9e} {setup.vdd:.6g}"
+
+    # The supply ramps up from zero with uic, as in the pd bench: the operating point of this
+    # deck meets a singular matrix before gmin stepping finds it.
+    control = ["set xtrtol=7", f"tran 1p {DETECTOR_STOP:.9e} 0 {MAX_STEP} uic", "write edges.raw"]
+    base = {"HEADER": setup.header, "NETLIST": setup.netlist, "OPTIONS": KICK_OPTIONS,
+            "REF_PWL": pwl(DETECTOR_EDGE), "FB_PWL": pwl(DETECTOR_EDGE), "PROBES": "",
+            "CONTROL": "\n".join(control), "SUPPLY": f"Vdd vdd 0 PWL(0 0 {SUPPLY_RAMP:.3e} {setup.vdd:.6g})"}
+    (folder / "edges.sp").write_text(spice.fill(DETECTOR_DECK.read_text(), base))
+    spice.run_ngspice(folder / "edges.sp", folder)
+    vectors = spice.read_raw(folder / "edges.raw")
     spice.check_reached(vectors, DETECTOR_STOP, "edges")
 
     sigmas = {}
@@ -804,18 +837,9 @@ def detector_timing(setup):
         if node not in vectors:
             raise SimulationError(f"detector run kept no node {node}")
         at, slope = edge_crossing(vectors["time"], vectors[node], setup.vdd / 2, DETECTOR_EDGE - half)
-        name = "hold_" + re.sub(r"\W", "_", node)
-        control = ["op", f"noise v({node}) vnin dec 10 {DETECTOR_BAND[0]:g} {DETECTOR_BAND[1]:g}",
-                   "setplot noise1", f"write {name}.raw all"]
-        deck = spice.fill(DETECTOR_DECK.read_text(), dict(values, OPTIONS=NOISE_OPTIONS, INITIAL="",
-                                                         PROBES="\n".join(hold_lines(vectors, at)),
-                                                         CONTROL="\n".join(control)))
-        (folder / f"{name}.sp").write_text(deck)
-        spice.run_ngspice(folder / f"{name}.sp", folder)
-        spectrum = spice.read_raw(folder / f"{name}.raw")
-        if "onoise_spectrum" not in spectrum:
-            raise SimulationError(f"{name}: no output noise spectrum")
-        sigmas[node] = band_rms(spectrum["frequency"], spectrum["onoise_spectrum"]) / abs(slope)
+        noise = held_noise(folder, "hold_" + re.sub(r"\W", "_", node), base, vectors, at, f"v({node})")
+        sigmas[node] = noise / abs(slope)
+
     return math.sqrt(sum(value**2 for value in sigmas.values())), sigmas
 
 
@@ -823,19 +847,20 @@ def estimate(setup, target=6.0e9, kicks_per_node=KICKS_PER_NODE, bias_points=BIA
     """Phase noise of the DCO near `target` at the setup's corner (spice.Setup).
 
     Runs a band search, the plain, kicked and doubled kick runs and .noise at the bias
-    points, all inside setup.folder, and returns a PhaseNoise. The detector's timing
-    noise is the assumed value.
+    points, and the detector's edge noise, all inside setup.folder, and returns a PhaseNoise.
+    Its detector sigma is the assumed value, since the StrongARM pair is not estimated.
     """
     cpu = spice.child_cpu_seconds()
     band, period = find_band(setup, target)
     isf, vectors, error = sensitivity(setup, band, period, kicks_per_node, linearity=linearity)
     envelope, period = envelope_run(setup, band, vectors, bias_points)
+    edges, _ = detector_timing(setup)
     sources = combine(1 / period, isf, envelope, source_group)
     runs = [f"band_{setup.corner}", "isf plain, kicked" + (", doubled" if linearity else ""),
-            f"{bias_points} bias points"]
+            f"{bias_points} bias points", f"detector_{setup.corner}"]
     shapes = {node: [list(map(float, phases)), list(map(float, values))] for node, (phases, values) in isf.items()}
     return PhaseNoise(setup.corner, 1 / period, sources, cpu_s=spice.child_cpu_seconds() - cpu, runs=runs,
-                      band=band, linearity=error, isf=shapes)
+                      band=band, linearity=error, isf=shapes, detector_edges=edges)
 
 
 def main(argv=None):
@@ -857,6 +882,8 @@ def main(argv=None):
         return 1
     for line in result.lines():
         say(line)
+    if result.detector_edges is not None:
+        say(f"detector_edges_ps = {result.detector_edges * 1e12:.4f}")
     for corner in (2e6, 10e6):
         def high_pass(offset, corner=corner):
             return offset / np.sqrt(offset**2 + corner**2)

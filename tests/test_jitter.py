@@ -369,3 +369,29 @@ def test_source_groups():
     assert jitter.source_group("xdiv2.n1") == "taps_and_loads"
     assert jitter.shared_bias("xdco.xfine.ntc3") and jitter.shared_bias("xiref.nnd")
     assert not jitter.shared_bias("xdco.xfine.nhc") and not jitter.shared_bias("xdco.xring.np1a")
+
+
+# detector edges
+
+def test_edge_crossing_and_slope_of_a_ramp():
+    time = np.linspace(0, 100e-12, 1001)
+    falling = np.clip(0.7 - (time - 40e-12) * 0.7 / 20e-12, 0, 0.7)
+    at, slope = jitter.edge_crossing(time, falling, 0.35, 10e-12)
+    assert at == approx(50e-12, rel=1e-6)
+    assert slope == approx(-0.7 / 20e-12, rel=1e-6)
+    with pytest.raises(Exception):
+        jitter.edge_crossing(time, falling, 0.35, 60e-12)
+
+
+def test_band_rms_of_white_and_flicker_noise():
+    frequency = np.geomspace(1e6, 1e11, 51)
+    white = np.full(frequency.size, 1e-9)
+    assert jitter.band_rms(frequency, white) == approx(math.sqrt(1e-18 * (1e11 - 1e6)), rel=1e-2)
+    flicker = np.sqrt(1e-12 / frequency)
+    assert jitter.band_rms(frequency, flicker) == approx(math.sqrt(1e-12 * math.log(1e5)), rel=1e-3)
+    with pytest.raises(Exception):
+        jitter.band_rms(frequency[:30], white[:30])
+    garbled = white.copy()
+    garbled[10] = np.nan
+    with pytest.raises(Exception):
+        jitter.band_rms(frequency, garbled)

@@ -2,9 +2,8 @@
 .include @HEADER@
 .include @NETLIST@
 @OPTIONS@
-@INITIAL@
 
-Vdd vdd 0 {vdd}
+@SUPPLY@
 Vss vss 0 0
 
 * reference and fb through their source impedance

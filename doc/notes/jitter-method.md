@@ -82,5 +82,13 @@ Taking the bias network's thermal noise at 1 MHz is pessimistic above the corner
 ## Detector timing noise
 
 The record carries the detector's input-referred timing noise for the model's tracking bandwidth.
-No .noise run of nc_refbuf and the StrongARM stands behind it yet: it is the loop plan's 1.0 ps rms,
-marked as an assumption in every printout.
+That figure is the loop plan's 1.0 ps rms, marked as an assumption in every printout, because
+the StrongARM's pair is not estimated (see the note on held noise at its drains).
+
+Beside it the estimate prints the noise of the edges ahead of the StrongARM's ramps. A deck of
+nc_refbuf, the MMD's output stage on fb and the StrongARM with its SR latch (each input through
+1 kohm with 30 ps edges, the supply ramped up with uic because the deck has no operating point)
+gives one reference and one fb edge. At the crossing of half the supply of each edge node (the
+buffer's a, b and pd_clk, and fb's driver, fb and fbb), the deck is held as above and the node's
+noise from 1 MHz to 100 GHz is divided by its slope. The edges are summed in power. Holding the
+node's noise at its stationary value over an edge overstates it, so this part is pessimistic.
