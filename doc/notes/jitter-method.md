@@ -79,6 +79,29 @@ Taking the bias network's thermal noise at 1 MHz is pessimistic above the corner
 (vbp's 1 pF and the header's 200 fF), which lies in tens of MHz. Taking the harmonics' density at
 1 GHz is pessimistic too, since the bias paths filter more at 6 GHz.
 
+## Results
+
+Hand runs of `python -m nookclock.jitter` on the schematic netlists, fine 256 and prop at rest. Every
+figure is an estimate from simulated sensitivities and device noise. The last two columns put the DCO
+noise alone through a first-order high pass, only to show its size, since the loop model shapes the
+row.
+
+| Corner (run) | Band, DCO | a2 (rad^2 Hz) | a3 (rad^2 Hz^2) | L at 1, 10, 100 MHz (dBc/Hz) | Period jitter | High pass 2 MHz, 10 MHz | CPU |
+|---|---|---|---|---|---|---|---|
+| ss (run_ss4) | 14, 5.986 GHz | 12732 | 9.28e9 | -79.6, -101.7, -121.9 | 172 fs | 2.50, 1.19 ps | 239 s |
+| tt (run_tt1) | 49, 5.987 GHz | 7825 | 7.84e9 | -81.1, -103.7, -124.0 | 135 fs | 2.03, 0.95 ps | 239 s |
+| ff (run_ff1) | 122, 5.990 GHz | 4466 | 5.09e9 | -83.2, -106.0, -126.5 | 102 fs | 1.56, 0.72 ps | 257 s |
+
+The current reference is the largest source at every corner (at ss -80.9 dBc/Hz at 1 MHz, against
+-87.9 for the ring stages and -89.2 for the fine load). Its small devices set the header's and the
+fine load's currents through vbp and vbn, so their relative noise reaches the ring's current almost
+whole. Doubled kicks departed 1.1 to 1.3% of the largest shift from twice the single ones. The tt
+and ff runs were made before the detector's edges were added to the estimate, which does not touch
+the DCO figures (the ss run gave the same DCO figures both ways). The plot in doc/plots comes from
+run_ss4.
+
+![Phase noise by source at ss](../plots/phase_noise.png)
+
 ## Detector timing noise
 
 The record carries the detector's input-referred timing noise for the model's tracking bandwidth.
