@@ -66,6 +66,7 @@ class PhaseNoise:
     linearity: float = None
     isf: dict = None
     detector_edges: float = None
+    detector_decision: float = None
     label: str = LABEL
 
     def __post_init__(self):
@@ -133,9 +134,9 @@ class PhaseNoise:
         levels = "  ".join(f"{dbc(self.psd(offset)):9.1f} dBc" for offset in OFFSETS)
         out.append(f"# {'total':14s} {self.white:13.4g}  {self.flicker:15.4g}   {levels}")
         out.append(f"# detector timing sigma {self.detector_sigma * 1e12:.3f} ps rms ({self.detector_basis})")
-        if self.detector_edges is not None:
-            out.append(f"# detector edges alone (reference buffer and fb input stage, .noise held at each "
-                       f"crossing, StrongARM pair not in it): {self.detector_edges * 1e12:.3f} ps rms")
+        if self.detector_edges is not None and self.detector_decision is not None:
+            out.append(f"# detector: edges of the reference buffer and fb's input stage {self.detector_edges * 1e12:.3f} "
+                       f"ps, StrongARM decision {self.detector_decision * 1e12:.3f} ps, summed in power")
         if self.linearity is not None:
             out.append(f"# doubled kicks on the first node: largest departure from twice the shift "
                        f"{self.linearity * 100:.1f}% of the largest shift")
@@ -763,6 +764,17 @@ SOURCE_EDGE = 30e-12
 DETECTOR_PATHS = {"reference": ("xrefbuf.a", "xrefbuf.b", "pd_clk"), "fb": ("xmmd.mid", "fb", "xsa.fbb")}
 DETECTOR_BAND = (1e6, 1e11)
 DRIVEN = ("ref_src", "fb_src")
+DETECTOR_OPTIONS = ".option method=trap reltol=1e-3 chgtol=1e-16 itl1=2000 rshunt=1e10"
+DETECTOR_STEP = "0.5p"
+# The drains are read where they have parted by 5% of the supply, with fb 0.3 ps behind the flip
+# point: at ss twice that offset gave 1.9 times the parting there, so the reading is linear.
+DECISION_OFFSET = 0.3e-12
+DECISION_LEVEL = 0.05
+DECISION_NODES = ("xsa.xp", "xsa.xn", "xsa.rp", "xsa.rn", "xsa.gp", "xsa.gn")
+DECISION_POINTS = 12
+DECISION_CHARGE = 2e-18
+DECISION_WIDTH = 1e-12
+DECISION_LINEARITY = 0.1
 
 
 def edge_crossing(time, value, level, after):
@@ -805,62 +817,206 @@ def held_noise(folder, name, values, vectors, at, output):
     return band_rms(spectrum["frequency"], spectrum["onoise_spectrum"])
 
 
-def detector_timing(setup):
-    """Timing noise of the edges ahead of the StrongARM's ramps (s) and {node: sigma}.
-
-    Each edge of the reference buffer and of fb's input stage gives its node's noise, with
-    the circuit held at the edge's crossing of half the supply (1 MHz to 100 GHz), over its
-    slope, and the edges are summed in power. The StrongARM's pair and regeneration are not
-    in it: a held operating point cannot stand for a node that regenerates.
-    """
-    folder = setup.folder / f"detector_{setup.corner}"
-    folder.mkdir(parents=True, exist_ok=True)
-    spice.write_spiceinit(folder)
+def detector_deck(setup, name, delay, probes="", save=None):
+    """One reference edge and one fb edge `delay` later into the detector deck, from a supply
+    ramped up with uic (the deck meets a singular matrix before gmin stepping finds its
+    operating point). Returns the vectors and the deck's values."""
     half = SOURCE_EDGE / 2
 
     def pwl(at):
         return f"0 0 {at - half:.9e} 0 {at + half:.9e} {setup.vdd:.6g}"
 
-    # The supply ramps up from zero with uic, as in the pd bench: the operating point of this
-    # deck meets a singular matrix before gmin stepping finds it.
-    control = ["set xtrtol=7", f"tran 1p {DETECTOR_STOP:.9e} 0 {MAX_STEP} uic", "write edges.raw"]
-    base = {"HEADER": setup.header, "NETLIST": setup.netlist, "OPTIONS": KICK_OPTIONS,
-            "REF_PWL": pwl(DETECTOR_EDGE), "FB_PWL": pwl(DETECTOR_EDGE), "PROBES": "",
-            "CONTROL": "\n".join(control), "SUPPLY": f"Vdd vdd 0 PWL(0 0 {SUPPLY_RAMP:.3e} {setup.vdd:.6g})"}
-    (folder / "edges.sp").write_text(spice.fill(DETECTOR_DECK.read_text(), base))
-    spice.run_ngspice(folder / "edges.sp", folder)
-    vectors = spice.read_raw(folder / "edges.raw")
-    spice.check_reached(vectors, DETECTOR_STOP, "edges")
+    control = ["set xtrtol=7"] + (["save " + " ".join(save)] if save else [])
+    control += [f"tran 0.1p {DETECTOR_STOP:.9e} 0 {DETECTOR_STEP} uic",
+                f"write {name}.raw" + (" " + " ".join(save) if save else "")]
+    values = {"HEADER": setup.header, "NETLIST": setup.netlist, "OPTIONS": DETECTOR_OPTIONS,
+              "REF_PWL": pwl(DETECTOR_EDGE), "FB_PWL": pwl(DETECTOR_EDGE + delay), "PROBES": probes,
+              "CONTROL": "\n".join(control), "SUPPLY": f"Vdd vdd 0 PWL(0 0 {SUPPLY_RAMP:.3e} {setup.vdd:.6g})"}
+    folder = setup.folder / f"detector_{setup.corner}"
+    (folder / f"{name}.sp").write_text(spice.fill(DETECTOR_DECK.read_text(), values))
+    spice.run_ngspice(folder / f"{name}.sp", folder)
+    vectors = spice.read_raw(folder / f"{name}.raw")
+    spice.check_reached(vectors, DETECTOR_STOP, name)
+    return vectors, values
 
+
+def drains(vectors):
+    return vectors["xsa.rp"] - vectors["xsa.rn"]
+
+
+def flip_delay(setup, low=-30e-12, high=30e-12, steps=12):
+    """fb delay behind the reference at which the decision flips, by bisection on rp - rn at the end."""
+    save = ["xsa.rp", "xsa.rn"]
+    ends = [np.sign(drains(detector_deck(setup, "search", delay, save=save)[0])[-1]) for delay in (low, high)]
+    if ends[0] == ends[1] or 0 in ends:
+        raise SimulationError(f"the decision does not flip between fb {low * 1e12:g} and {high * 1e12:g} ps")
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if np.sign(drains(detector_deck(setup, "search", middle, save=save)[0])[-1]) == ends[0]:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def detector_edges(setup, vectors, values):
+    """Timing noise of each edge ahead of the StrongARM's ramps (s): the node's noise, with the
+    circuit held at the edge's crossing of half the supply (1 MHz to 100 GHz), over its slope."""
+    folder = setup.folder / f"detector_{setup.corner}"
     sigmas = {}
     for node in [node for path in DETECTOR_PATHS.values() for node in path]:
         if node not in vectors:
             raise SimulationError(f"detector run kept no node {node}")
-        at, slope = edge_crossing(vectors["time"], vectors[node], setup.vdd / 2, DETECTOR_EDGE - half)
-        noise = held_noise(folder, "hold_" + re.sub(r"\W", "_", node), base, vectors, at, f"v({node})")
+        at, slope = edge_crossing(vectors["time"], vectors[node], setup.vdd / 2, DETECTOR_EDGE - SOURCE_EDGE / 2)
+        noise = held_noise(folder, "hold_" + re.sub(r"\W", "_", node), values, vectors, at, f"v({node})")
         sigmas[node] = noise / abs(slope)
+    return sigmas
 
+
+def decision_noise(setup, flip, base, values):
+    """Timing noise of the decision (s) and {device: sigma}, from kicks on the StrongARM's nodes
+    along its evaluation and its device noise held at the same instants.
+
+    fb runs DECISION_OFFSET behind the flip point, and rp - rn is read where it first parts
+    by DECISION_LEVEL of the supply. Its change for one more DECISION_OFFSET gives the gain
+    to fb's timing, and a kick's change of it the gain to charge on that node. While rp - rn
+    grows exponentially both gains grow alike, so the ratio does not depend on the instant.
+    """
+    folder = setup.folder / f"detector_{setup.corner}"
+    save = ["xsa.rp", "xsa.rn"]
+    twice, _ = detector_deck(setup, "twice", flip + 2 * DECISION_OFFSET, save=save)
+    start = measure.crossings(base["time"], base["pd_clk"], setup.vdd / 2, "fall")
+    start = start[start > DETECTOR_EDGE - SOURCE_EDGE]
+    if start.size == 0:
+        raise SimulationError("the detector's clock never fell")
+    parted = np.nonzero((base["time"] > start[0]) & (np.abs(drains(base)) >= DECISION_LEVEL * setup.vdd))[0]
+    if parted.size == 0:
+        raise SimulationError("the StrongARM's drains never parted")
+    read = float(base["time"][parted[0]])
+    single = float(np.interp(read, base["time"], drains(base)))
+    double = float(np.interp(read, twice["time"], drains(twice)))
+    if not 1.6 < double / single < 2.4:
+        raise JitterError(f"rp - rn went from {single * 1e3:.1f} to {double * 1e3:.1f} mV for twice the fb "
+                          f"offset: the decision is not read in its linear range")
+    gain = (double - single) / DECISION_OFFSET
+
+    instants = np.linspace(start[0] - 5e-12, read - 1e-12, DECISION_POINTS)
+    sensitivity = np.zeros((len(DECISION_NODES), len(instants)))
+    for row, node in enumerate(DECISION_NODES):
+        for column, instant in enumerate(instants):
+            kick = Kick(node, instant, DECISION_CHARGE, DECISION_WIDTH)
+            vectors, _ = detector_deck(setup, "kick", flip + DECISION_OFFSET, kick.source("kick0"), save)
+            sensitivity[row, column] = (np.interp(read, vectors["time"], drains(vectors)) - single) / kick.charge
+
+    # doubled kicks at the middle instant
+    middle = len(instants) // 2
+    doubled = []
+    for node in DECISION_NODES:
+        kick = Kick(node, instants[middle], 2 * DECISION_CHARGE, DECISION_WIDTH)
+        vectors, _ = detector_deck(setup, "kick", flip + DECISION_OFFSET, kick.source("kick0"), save)
+        doubled.append((np.interp(read, vectors["time"], drains(vectors)) - single) / DECISION_CHARGE)
+    error = linearity_error(sensitivity[:, middle], doubled)
+    if error > DECISION_LINEARITY:
+        raise JitterError(f"doubled kicks on the StrongARM depart {error * 100:.1f}% from twice the single ones")
+
+    pairs = [(a, b) for a in range(len(DECISION_NODES)) for b in range(a + 1, len(DECISION_NODES))]
+    outputs = [f"v({node})" for node in DECISION_NODES] + [
+        f"v({DECISION_NODES[a]},{DECISION_NODES[b]})" for a, b in pairs]
+    effective = {}
+    for column, instant in enumerate(instants):
+        name = f"decision{column:02d}"
+        probes = hold_lines(base, instant, DRIVEN)
+        for index, node in enumerate(DECISION_NODES):
+            probes += [f"Rsense{index} {node} sense{index} {SENSE} noisy=0", f"Csense{index} sense{index} 0 1"]
+        control = ["op"]
+        for number, output in enumerate(outputs):
+            control += [f"noise {output} vnin dec 1 {HIGH_OFFSET:g} {HIGH_OFFSET * 10:g} 1",
+                        f"setplot noise{2 * number + 1}", f"write {name}_{number}.raw all"]
+        deck = spice.fill(DETECTOR_DECK.read_text(), dict(values, OPTIONS=NOISE_OPTIONS, SUPPLY="Vdd vdd 0 {vdd}",
+                                                         PROBES="\n".join(probes), CONTROL="\n".join(control)))
+        (folder / f"{name}.sp").write_text(deck)
+        spice.run_ngspice(folder / f"{name}.sp", folder)
+        table = [device_noise(spice.read_raw(folder / f"{name}_{number}.raw"), HIGH_OFFSET)
+                 for number in range(len(outputs))]
+        for device in table[0]:
+            power = [table[index][device][1] / SENSE**2 for index in range(len(DECISION_NODES))]
+            cross = {pair: (power[pair[0]] + power[pair[1]] - table[number][device][1] / SENSE**2) / 2
+                     for number, pair in enumerate(pairs, len(DECISION_NODES))}
+            effective.setdefault(device, np.zeros(len(instants)))[column] = float(
+                np.dot(sensitivity[:, column], signed_amplitudes(power, cross)))
+
+    return decision_sigmas(effective, instants[1] - instants[0], gain)
+
+
+def decision_sigmas(effective, step, gain):
+    """Input timing noise (s) of a sampled decision and {device: sigma}.
+
+    effective maps each device to its gain from noise to the decision variable at evenly spaced
+    instants `step` apart (V per A/sqrt(Hz), from kick gains times one-sided noise amplitudes),
+    and gain is the decision variable's change per second of input delay. White noise of
+    one-sided density S adds S/2 times the integral of the squared gain.
+    """
+    if not (math.isfinite(gain) and gain != 0 and step > 0):
+        raise JitterError("decision gain must be finite and non-zero, the step positive")
+    sigmas = {}
+    for device, values in effective.items():
+        values = np.asarray(values, dtype=float)
+        if not np.all(np.isfinite(values)):
+            raise JitterError(f"decision gains of {device} that are not finite")
+        sigmas[device] = math.sqrt(0.5 * np.sum(values**2) * step) / abs(gain)
+    if not sigmas:
+        raise JitterError("no device noise at the decision")
     return math.sqrt(sum(value**2 for value in sigmas.values())), sigmas
+
+
+@dataclass
+class DetectorNoise:
+    """Timing noise at the detector's input, an estimate from simulated sensitivities and device noise."""
+
+    sigma: float
+    edges: float
+    decision: float
+    flip: float
+    parts: dict
+
+
+def detector_noise(setup):
+    """Timing noise of nc_refbuf, fb's input stage and the StrongARM at the setup's corner.
+
+    The edges ahead of the StrongARM's ramps and the decision are summed in power. The
+    decision's window starts 5 ps before the clock falls, so the clock buffer's last
+    stage is counted in both, which errs on the high side.
+    """
+    folder = setup.folder / f"detector_{setup.corner}"
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.write_spiceinit(folder)
+    flip = flip_delay(setup)
+    base, values = detector_deck(setup, "base", flip + DECISION_OFFSET)
+    edges = detector_edges(setup, base, values)
+    decision, parts = decision_noise(setup, flip, base, values)
+    edge_total = math.sqrt(sum(value**2 for value in edges.values()))
+    parts.update(edges)
+    return DetectorNoise(math.hypot(edge_total, decision), edge_total, decision, flip, parts)
 
 
 def estimate(setup, target=6.0e9, kicks_per_node=KICKS_PER_NODE, bias_points=BIAS_POINTS, linearity=True):
     """Phase noise of the DCO near `target` at the setup's corner (spice.Setup).
 
     Runs a band search, the plain, kicked and doubled kick runs and .noise at the bias
-    points, and the detector's edge noise, all inside setup.folder, and returns a PhaseNoise.
-    Its detector sigma is the assumed value, since the StrongARM pair is not estimated.
+    points, and the detector's noise, all inside setup.folder, and returns a PhaseNoise.
     """
     cpu = spice.child_cpu_seconds()
     band, period = find_band(setup, target)
     isf, vectors, error = sensitivity(setup, band, period, kicks_per_node, linearity=linearity)
     envelope, period = envelope_run(setup, band, vectors, bias_points)
-    edges, _ = detector_timing(setup)
+    detector = detector_noise(setup)
     sources = combine(1 / period, isf, envelope, source_group)
     runs = [f"band_{setup.corner}", "isf plain, kicked" + (", doubled" if linearity else ""),
             f"{bias_points} bias points", f"detector_{setup.corner}"]
     shapes = {node: [list(map(float, phases)), list(map(float, values))] for node, (phases, values) in isf.items()}
     return PhaseNoise(setup.corner, 1 / period, sources, cpu_s=spice.child_cpu_seconds() - cpu, runs=runs,
-                      band=band, linearity=error, isf=shapes, detector_edges=edges)
+                      band=band, linearity=error, isf=shapes, detector_sigma=detector.sigma,
+                      detector_basis=ESTIMATED, detector_edges=detector.edges, detector_decision=detector.decision)
 
 
 def main(argv=None):
@@ -870,11 +1026,24 @@ def main(argv=None):
         at = argv.index("--kicks")
         kicks = int(argv[at + 1])
         del argv[at:at + 2]
+    detector_only = "--detector" in argv
+    if detector_only:
+        argv.remove("--detector")
     arguments = spice.bench_arguments("nookclock.jitter", argv)
     cpu = spice.child_cpu_seconds()
     try:
         setup = spice.bench_setup(arguments)
         say(f"# jitter estimate at corner {setup.corner}, vdd {setup.vdd} V, in {setup.folder}")
+        if detector_only:
+            detector = detector_noise(setup)
+            for part, value in sorted(detector.parts.items(), key=lambda item: -item[1])[:8]:
+                say(f"# detector part {part}: {value * 1e15:.1f} fs")
+            say(f"# detector flip point: fb {detector.flip * 1e12:.2f} ps behind the reference at the sources")
+            say(f"# detector timing noise, {LABEL}: edges {detector.edges * 1e12:.3f} ps, "
+                f"decision {detector.decision * 1e12:.3f} ps")
+            say(f"detector_sigma_ps = {detector.sigma * 1e12:.4f}")
+            say(f"cpu_s = {spice.child_cpu_seconds() - cpu:.1f}")
+            return 0
         result = estimate(setup, kicks_per_node=kicks)
     except (SimulationError, JitterError, measure.MeasureError, ValueError, OSError) as fault:
         say(f"# jitter estimate stopped: {fault}")
@@ -882,8 +1051,6 @@ def main(argv=None):
         return 1
     for line in result.lines():
         say(line)
-    if result.detector_edges is not None:
-        say(f"detector_edges_ps = {result.detector_edges * 1e12:.4f}")
     for corner in (2e6, 10e6):
         def high_pass(offset, corner=corner):
             return offset / np.sqrt(offset**2 + corner**2)

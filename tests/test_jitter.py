@@ -395,3 +395,19 @@ def test_band_rms_of_white_and_flicker_noise():
     garbled[10] = np.nan
     with pytest.raises(Exception):
         jitter.band_rms(frequency, garbled)
+
+
+def test_decision_sigma_of_a_known_gain():
+    # a device whose noise reaches the decision with 1e-3 V per A/sqrt(Hz) for 20 ps, through a gain
+    # of 0.1 V/ps: variance 0.5 * 1e-6 * 20e-12, sigma 3.16e-9 V, 31.6 fs
+    total, parts = jitter.decision_sigmas({"n4": np.full(20, 1e-3)}, 1e-12, 0.1 / 1e-12)
+    assert total == approx(math.sqrt(0.5 * 1e-6 * 20e-12) / 1e11)
+    assert parts["n4"] == approx(total)
+    both, _ = jitter.decision_sigmas({"n4": np.full(20, 1e-3), "n5": np.full(20, -1e-3)}, 1e-12, -1e11)
+    assert both == approx(total * math.sqrt(2))
+    with pytest.raises(JitterError):
+        jitter.decision_sigmas({"n4": np.full(20, np.nan)}, 1e-12, 1e11)
+    with pytest.raises(JitterError):
+        jitter.decision_sigmas({"n4": np.full(20, 1e-3)}, 1e-12, 0.0)
+    with pytest.raises(JitterError):
+        jitter.decision_sigmas({}, 1e-12, 1e11)

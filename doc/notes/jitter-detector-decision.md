@@ -16,7 +16,9 @@ and the gain change by large factors within that time. A held point cannot stand
 
 ## Fix
 
-The decision term is left out. The estimate prints the noise of the edges ahead of the StrongARM's
-ramps (reference buffer and fb's input stage), 0.235 ps at ss, and the loop model keeps the assumed
-1.0 ps for the detector. A proper figure for the pair needs kicks on its drains along the decision,
-the same method as the ring's, and stands open.
+The decision is now taken with the ring's method: kicks on the StrongARM's nodes along its
+evaluation give the gain from charge to rp - rn at one reading, a second fb offset gives the gain
+from fb's timing, and .noise held at the same instants gives each device's current into those
+nodes. Since rp - rn grows exponentially, both gains grow alike and their ratio does not depend
+on the reading. At ss this gives 0.190 ps for the decision (the ramp pmos devices N25, N27, N29,
+N30 lead), and 0.302 ps with the edges ahead of it.

@@ -104,14 +104,25 @@ run_ss4.
 
 ## Detector timing noise
 
-The record carries the detector's input-referred timing noise for the model's tracking bandwidth.
-That figure is the loop plan's 1.0 ps rms, marked as an assumption in every printout, because
-the StrongARM's pair is not estimated (see the note on held noise at its drains).
+The record also carries the detector's input-referred timing noise, which sets the model's tracking
+bandwidth. A deck of nc_refbuf, the MMD's output stage on fb and the StrongARM with its SR latch
+(each input through 1 kohm with 30 ps edges, the supply ramped up with uic because the deck has no
+operating point) gives one reference and one fb edge. A bisection over fb's delay finds the flip
+point (fb 7.10 ps behind the reference at the sources at ss), and fb is then placed 0.3 ps behind it.
 
-Beside it the estimate prints the noise of the edges ahead of the StrongARM's ramps. A deck of
-nc_refbuf, the MMD's output stage on fb and the StrongARM with its SR latch (each input through
-1 kohm with 30 ps edges, the supply ramped up with uic because the deck has no operating point)
-gives one reference and one fb edge. At the crossing of half the supply of each edge node (the
-buffer's a, b and pd_clk, and fb's driver, fb and fbb), the deck is held as above and the node's
-noise from 1 MHz to 100 GHz is divided by its slope. The edges are summed in power. Holding the
-node's noise at its stationary value over an edge overstates it, so this part is pessimistic.
+The edges ahead of the StrongARM's ramps (the buffer's a, b and pd_clk, and fb's driver, fb and fbb)
+are each held at their crossing of half the supply, and the node's noise from 1 MHz to 100 GHz is
+divided by its slope. Holding an edge's noise at its stationary value overstates it.
+
+The decision takes the ring's method. rp - rn is read where it first parts by 5% of the supply.
+A second run with fb 0.6 ps behind the flip point gives the gain from fb's timing to that reading
+(1.9 times the parting at ss, so it is linear), and kicks of 2 aC (1 ps wide) on xp, xn, rp, rn,
+gp and gn at 12 instants from 5 ps before the clock falls to the reading give the gain from charge
+on each node. Doubled kicks at the middle instant must stay within 10%. At the same instants the
+deck is held, those six nodes are shorted for noise, and .noise at 1 GHz with every node and every
+pair of nodes as output gives each device's signed noise current into them. Each device's white
+noise then adds S/2 times the integral of its squared gain, referred to fb's timing.
+
+The two parts are summed in power. The decision window starts before the clock falls, so the last
+stage of the reference buffer is counted in both, which errs on the high side. Flicker noise of the
+detector is not in it.
