@@ -202,6 +202,14 @@ def figures(fine_vectors, prop_vectors):
 
 # bench
 
+def run_deck(name, folder, values):
+    deck = folder / f"{name}.sp"
+    deck.write_text(spice.fill(TEMPLATE.read_text(), values))
+    (folder / f"{name}.raw").unlink(missing_ok=True)
+    spice.run_ngspice(deck, folder)
+    return spice.read_raw(folder / f"{name}.raw")
+
+
 def start_up(name, folder, corner, values, code, units):
     """Supply ramp with the lines following it, then enable, at the first point of a sweep.
 
@@ -212,11 +220,7 @@ def start_up(name, folder, corner, values, code, units):
                   HALF=f"PWL(0 0 {osc.RAMP:.9g} {{vdd/2}})", FINE_AT=code, UNITS_AT=units,
                   ENABLE=f"PWL(0 0 {osc.ENABLE:.9g} 0 {osc.ENABLE + osc.LINE_EDGE:.9g} {{vdd}})",
                   ANALYSES=f"tran 0.1n {STARTUP_STOP:.9g} 0 {STARTUP_STEP}\nwrite {name}.raw")
-    deck = folder / f"{name}.sp"
-    deck.write_text(spice.fill(TEMPLATE.read_text(), values))
-    (folder / f"{name}.raw").unlink(missing_ok=True)
-    spice.run_ngspice(deck, folder)
-    vectors = spice.read_raw(folder / f"{name}.raw")
+    vectors = run_deck(name, folder, values)
     spice.check_reached(vectors, STARTUP_STOP, name)
     point = {node: float(value[-1]) for node, value in vectors.items() if node != "time"}
     osc.reference_state(point, corner)
@@ -236,11 +240,7 @@ def sweep(name, folder, corner, values, code, units, swept, count, step):
                   FINE_AT=code, UNITS_AT=units,
                   NODESETS="\n".join(f".nodeset v({node})={value:.9g}" for node, value in start.items()),
                   ANALYSES=f"dc {swept} 0 {count - 1} {step}\nwrite {name}.raw {saved}")
-    deck = folder / f"{name}.sp"
-    deck.write_text(spice.fill(TEMPLATE.read_text(), values))
-    (folder / f"{name}.raw").unlink(missing_ok=True)
-    spice.run_ngspice(deck, folder)
-    vectors = spice.read_raw(folder / f"{name}.raw")
+    vectors = run_deck(name, folder, values)
     reference_held(vectors, corner)
     return vectors, start
 
@@ -282,20 +282,16 @@ def main(argv=None):
             f"vbn {start['vbn'] * 1e3:.2f} mV, sense node {start['xiref.sn'] * 1e3:.2f} mV")
         result, edge = figures(fine_vectors, prop_vectors)
     except DesignFailure as failure:
-        say(f"# dac bench: {failure}")
-        say(f"cpu_s = {spice.child_cpu_seconds() - start_cpu:.1f}")
-        return 1
+        return spice.stopped(f"dac bench: {failure}", start_cpu)
     except (SimulationError, MeasureError, OSError) as fault:
-        say(f"# dac bench stopped: {fault}")
-        say(f"cpu_s = {spice.child_cpu_seconds() - start_cpu:.1f}")
-        return 1
+        return spice.stopped(f"dac bench stopped: {fault}", start_cpu)
 
     say(f"# dac at {corner}: worst step on the {edge} helper, code {result['worst_step_code']} to "
         f"{result['worst_step_code'] + 1}")
     say(f"# weights relative to bit 0 from the sum of both helpers, prop unit against bit 0 near code {FINE_AT}")
     for name, value in result.items():
         say(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    say(f"cpu_s = {spice.child_cpu_seconds() - start_cpu:.1f}")
+    spice.say_cpu(start_cpu)
     return 0
 
 

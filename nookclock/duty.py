@@ -293,13 +293,9 @@ def main(argv=None):
         error, systematic, worst_seed, worst_ghz, mismatch = duty_figures(
             nominal.duty, {copy.seed: copy.duty for copy in seeds})
     except DesignFailure as failure:
-        say(f"# duty bench: {failure}")
-        say(f"cpu_s = {spice.child_cpu_seconds() - cpu_start:.1f}")
-        return 1
+        return spice.stopped(f"duty bench: {failure}", cpu_start)
     except (SimulationError, MeasureError, OSError) as fault:
-        say(f"# duty bench stopped: {fault}")
-        say(f"cpu_s = {spice.child_cpu_seconds() - cpu_start:.1f}")
-        return 1
+        return spice.stopped(f"duty bench stopped: {fault}", cpu_start)
 
     for copy in copies:
         say(f"# {copy.name}: " + ", ".join(f"{ghz:.1f} GHz {duty:.3f}%" for ghz, duty in copy.duty.items()))
@@ -314,7 +310,7 @@ def main(argv=None):
         say(f"systematic_{ghz:.0f}ghz_pct = {value:.3f}")
     say(f"mismatch_pct = {mismatch:.3f}")
     say(f"worst_seed = {worst_seed}")
-    say(f"cpu_s = {spice.child_cpu_seconds() - cpu_start:.1f}")
+    spice.say_cpu(cpu_start)
     return 0
 
 

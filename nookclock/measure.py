@@ -124,3 +124,23 @@ def thermometer_units(code, width=15):
 def prop_kicks(codes, rest=8, width=15):
     """Signed proportional kick in units about the resting count; positive is slower."""
     return np.array([thermometer_units(code, width) - rest for code in codes], dtype=int)
+
+
+def window_mean(time, value, begin, end):
+    """Mean of value over [begin, end], trapezoid rule with the ends interpolated."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasureError("window_mean: time and value must be flat, of equal length, with two samples or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("window_mean: samples that are not finite")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("window_mean: time runs backwards")
+    if not end > begin:
+        raise MeasureError("window_mean: the window ends before it begins")
+    if begin < time[0] or end > time[-1]:
+        raise MeasureError(f"window_mean: window {begin:.6g} to {end:.6g} s lies outside the samples "
+                           f"{time[0]:.6g} to {time[-1]:.6g} s")
+    grid = np.concatenate(([begin], time[(time > begin) & (time < end)], [end]))
+    samples = np.interp(grid, time, value)
+    return float(np.trapezoid(samples, grid) / (end - begin))

@@ -399,13 +399,9 @@ def main(argv=None):
         band_settle = band_settling(keys, settle)
         figures, steps, overlaps, lsb, worst_step, worst_overlap = band_figures(periods, step_pairs(bench.corner))
     except DesignFailure as failure:
-        say(f"# osc bench: {failure}")
-        say(f"cpu_s = {spice.child_cpu_seconds() - cpu_start:.1f}")
-        return 1
+        return spice.stopped(f"osc bench: {failure}", cpu_start)
     except (SimulationError, MeasureError, OSError, KeyError, ValueError) as fault:
-        say(f"# osc bench stopped: {fault}")
-        say(f"cpu_s = {spice.child_cpu_seconds() - cpu_start:.1f}")
-        return 1
+        return spice.stopped(f"osc bench stopped: {fault}", cpu_start)
 
     for (low, high), step in steps.items():
         overlap = f", overlap {overlaps[(low, high)]:.0f}% of the step" if (low, high) in overlaps else ""
@@ -426,7 +422,7 @@ def main(argv=None):
         "a change of the band code alone")
     say(f"band_settle_max_ppm = {band_settle:.1f}")
     say(f"window_settle_max_ppm = {max(abs(value) for value in settle):.1f}")
-    say(f"cpu_s = {spice.child_cpu_seconds() - cpu_start:.1f}")
+    spice.say_cpu(cpu_start)
     return 0
 
 

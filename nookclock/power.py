@@ -129,31 +129,10 @@ def saved_vectors(blocks=BLOCKS):
 # measurements
 
 def average_power(time, current, vdd, begin, end):
-    """Mean of vdd times current over [begin, end] (W), the current drawn counted positive.
-
-    The trace is integrated by the trapezoid rule, with the values at begin and end
-    interpolated. A window that the samples do not cover fails.
-    """
-    time = np.asarray(time, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if time.ndim != 1 or time.shape != current.shape or time.size < 2:
-        raise MeasureError("average_power: time and current must be flat, of equal length, two samples or more")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
-        raise MeasureError("average_power: samples that are not finite")
-    if np.any(np.diff(time) < 0):
-        raise MeasureError("average_power: time runs backwards")
+    """Mean of vdd times current over [begin, end] (W), the current drawn counted positive."""
     if not (np.isfinite(vdd) and vdd > 0):
         raise MeasureError(f"average_power: supply {vdd!r} V is not a positive number")
-    if not end > begin:
-        raise MeasureError("average_power: the window ends before it begins")
-    if begin < time[0] or end > time[-1]:
-        raise MeasureError(f"average_power: window {begin:.6g} to {end:.6g} s outside the samples "
-                           f"{time[0]:.6g} to {time[-1]:.6g} s")
-    inside = (time > begin) & (time < end)
-    points = np.concatenate([[begin], time[inside], [end]])
-    values = np.concatenate([[np.interp(begin, time, current)], current[inside], [np.interp(end, time, current)]])
-    charge = np.sum((values[1:] + values[:-1]) / 2 * np.diff(points))
-    return vdd * charge / (end - begin)
+    return vdd * measure.window_mean(time, current, begin, end)
 
 
 def block_powers(vectors, vdd, begin, end, blocks=BLOCKS):
@@ -339,13 +318,9 @@ def main(argv=None):
         drift = (window_period(dco_edges, middle, end, "the DCO") / window_period(dco_edges, begin, middle, "the DCO")
                  - 1)
     except DesignFailure as failure:
-        say(f"# power bench: {failure}")
-        say(f"cpu_s = {spice.child_cpu_seconds() - cpu_start:.1f}")
-        return 1
+        return spice.stopped(f"power bench: {failure}", cpu_start)
     except (SimulationError, MeasureError, OSError, KeyError, ValueError) as fault:
-        say(f"# power bench stopped: {fault}")
-        say(f"cpu_s = {spice.child_cpu_seconds() - cpu_start:.1f}")
-        return 1
+        return spice.stopped(f"power bench stopped: {fault}", cpu_start)
 
     corner = bench.corner
     say(f"# power_{corner}: every analog block on transistors, codes static, reference {1e-9 / loopbench.REF_PERIOD * 1e3:.0f} "
@@ -365,7 +340,7 @@ def main(argv=None):
     for block in BLOCKS:
         say(f"{block}_mw = {powers[block] * 1e3:.4f}")
     say(f"total_mw = {total * 1e3:.4f}")
-    say(f"cpu_s = {spice.child_cpu_seconds() - cpu_start:.1f}")
+    spice.say_cpu(cpu_start)
     return 0
 
 

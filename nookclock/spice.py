@@ -40,6 +40,17 @@ def say(text=""):
     print(text, flush=True)
 
 
+def say_cpu(start):
+    say(f"cpu_s = {child_cpu_seconds() - start:.1f}")
+
+
+def stopped(text, start):
+    """Print why a bench stopped and its CPU seconds, and give the exit code."""
+    say(f"# {text}")
+    say_cpu(start)
+    return 1
+
+
 class SimulationError(RuntimeError):
     """A simulation that failed, stopped early or left output that cannot be read."""
 

@@ -142,3 +142,22 @@ def test_prop_kick_signs():
 def test_prop_code_that_is_no_thermometer_fails(code):
     with pytest.raises(MeasureError):
         measure.thermometer_units(code)
+
+
+def test_window_mean_of_a_ramp_with_ends_between_samples():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    value = np.array([0.0, 10.0, 20.0, 30.0])
+    assert measure.window_mean(time, value, 0.5, 2.5) == pytest.approx(15.0, rel=1e-12, abs=0)
+    assert measure.window_mean(time, value, 2.0, 3.0) == pytest.approx(25.0, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("time, value, begin, end", [
+    ([0.0, 1.0], [1.0], 0.0, 1.0),
+    ([0.0, 1.0], [1.0, np.nan], 0.0, 1.0),
+    ([1.0, 0.0], [1.0, 2.0], 0.0, 1.0),
+    ([0.0, 1.0], [1.0, 2.0], 0.5, 0.5),
+    ([0.0, 1.0], [1.0, 2.0], 0.5, 1.5),
+])
+def test_window_mean_refuses_garbled_input(time, value, begin, end):
+    with pytest.raises(measure.MeasureError):
+        measure.window_mean(time, value, begin, end)

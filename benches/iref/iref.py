@@ -8,7 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from nookclock import spice
+from nookclock import measure, spice
+from nookclock.measure import MeasureError
 from nookclock.spice import SimulationError, say
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -42,27 +43,12 @@ RAMP_START = 645 * NS
 STOP = RAMP_START + RAMP + 100 * NS
 
 
-class MeasureError(ValueError):
-    """A waveform that cannot give the asked figure."""
 
 
 
 def window_mean(time, value, end, width=WINDOW):
-    """Mean of value over the width that ends at end, weighted by the time steps."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise MeasureError("window_mean: time and value must be flat, of equal length, with two samples or more")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise MeasureError("window_mean: samples that are not finite")
-    if np.any(np.diff(time) < 0):
-        raise MeasureError("window_mean: time runs backwards")
-    start = end - width
-    if width <= 0 or start < time[0] or end > time[-1]:
-        raise MeasureError(f"window_mean: window {start:.6g} to {end:.6g} s lies outside the run")
-    grid = np.concatenate(([start], time[(time > start) & (time < end)], [end]))
-    samples = np.interp(grid, time, value)
-    return float(np.trapezoid(samples, grid) / width)
+    """Mean of value over the width that ends at end."""
+    return measure.window_mean(time, value, end - width, end)
 
 
 def settling_time(time, value, start, end, final, tolerance=TOLERANCE):
