@@ -47,7 +47,7 @@ the open items in `signoff/pending` are still failing by design: they are parts 
 | `xschem/` | The device symbols and the xschemrc the netlister uses |
 | `spice/` | The levels above the leaves, written by hand: `nc_dco`, `nc_mmd`, `nc_bbpd`, `nookclock` |
 | `rtl/` | Loop logic: `nc_ctrl` with `nc_regs`, `nc_seq`, `nc_filter`, `nc_lockdet` and `nc_slip` |
-| `nookclock/` | Python: the loop bench, the osc, dac and pd benches, their fits and measurements, and the loop recurrence |
+| `nookclock/` | Python: the loop bench, the osc, dac, pd, duty and power benches, the jitter estimate, their fits and measurements, and the loop recurrence |
 | `benches/` | Deck templates and d_cosim wrappers of the loop bench, the block benches' decks, and the MMD restart deck |
 | `tests/` | pytest tests of the measurement code, the recurrence and the logic; planted faults in `tests/faults/` |
 | `signoff/` | The locked limits, the sign-off configuration and the open items |
@@ -95,20 +95,24 @@ changes (the fine fit is local again and a failed transistor run prints no limit
 | Whole top, CPU per simulated ns, ring running (limit 20) | 18.8 CPU s (19.4 in an earlier run of the same deck) | `tran_tt` of `m_tt` |
 | One all-transistor reference cycle | about 75 CPU s | `tran_tt` of `m_tt` |
 | Loop bench CPU at tt | 1707 s: fits 335, settling run 175, hand-over, pre-run and transistor run 1197 | `m_tt` |
-| Band cover, overlap, largest band step (tt) | 2.22 to 9.63 GHz, 699%, 0.92% | `signoff sim ... osc --corner tt` |
-| Band cover, overlap, largest band step (ss, ff) | 1.38 to 7.31 GHz, 894%, 1.27%; 3.67 to 12.31 GHz, 785%, 0.54% | osc bench hand runs before the MMD's clock gate became its clk_fb load |
+| Band cover, overlap, largest band step (tt, ss, ff) | 2.21 to 9.63 GHz, 702%, 0.92%; 1.35 to 7.08 GHz, 663%, 1.21%; 3.65 to 12.33 GHz, 844%, 0.54% | `signoff sim ... osc --corner C`, start-up from a supply ramp |
 | Fine DAC worst step, share of the mean step (tt, ss, ff) | 0.77, 0.70, 0.79 | dac bench, `signoff sim ... dac` |
 | Detector offset, worst of 32 seeds (tt, ss, ff; limit 3 ps) | 1.39, 2.35, 0.88 ps | pd bench hand runs; tt also through `signoff sim` |
 | Reference bias error after dip, ramp and low-supply enable; settling (tt, ss, ff) | 0.000%; 30.3, 50.8, 18.1 ns | iref bench, `signoff sim ... iref` |
 | MMD restart spread of the first fb edge (tt, ss, ff) | 0.038, 0.049, 0.020 ps | `signoff sim ... mmd_restart` |
+| Duty cycle error, worst of nominal and 32 seeds at 2.0 and 3.0 GHz (tt, ss, ff; limit 1.5%) | 0.52, 0.75, 0.39% | `signoff sim ... duty --corner C` |
+| Power at 3.0 GHz in lock codes, tt (limit 12 mW) | 1.62 mW: DCO 1.22, clock buffer 0.24, iref 0.083, div2 0.037, MMD 0.036, detector and reference buffer 0.003 | `signoff sim ... power --corner tt` |
+| DCO phase noise at 1 MHz, 6.0 GHz (ss, tt, ff), an estimate from impulse sensitivity and device noise | -79.6, -81.1, -83.2 dBc/Hz | `python -m nookclock.jitter` hand runs; no loop transfer applied yet |
 
-The phase errors of the settling and transistor runs are noiseless limit cycles, not random jitter. No
-random-jitter estimate has been made yet.
+The phase errors of the settling and transistor runs are noiseless limit cycles, not random jitter. The
+DCO's phase noise is estimated by `nookclock.jitter`, but the loop model that shapes it into random jitter
+is not in this revision, so no random-jitter figure is given.
 
 In a whole `signoff run` on a clean clone of the revision before this text, the loop bench met lock at
 tt, ss and ff, with limit cycles of 0.99, 1.19 and 0.70 ps, 15.1, 11.8 and 18.4 CPU s per simulated ns, and
 1424, 1363 and 1797 CPU s for the whole bench. The same run met the detector offset (worst 2.35 ps at ss),
 the reference rows and the MMD restart row at every corner. At ff the osc and dac benches found no
-operating point with the new current reference loaded by the DCO, so their rows stand open for ff. The
+operating point with the new current reference loaded by the DCO; they now start from a supply ramp and
+meet their rows at ff as well (`signoff sim`). The
 loop bench takes 23 to 30 CPU minutes, over its budget of 20, and `make loop` on a fresh clone therefore
 takes about half an hour. The CPU budget stands in `signoff/pending`.
