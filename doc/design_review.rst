@@ -186,8 +186,11 @@ worked case. A read of the revised plan added E1 to E7, worked by hand and with 
    * - D6
      - serious
      - The detector's flip point lay about 10 ps from its reference input.
-     - See the pd bench.
-     - Open item ``bench-pd`` until the pd bench lands.
+     - fb is weighed against the clock edge itself through matched ramps inside nc_strongarm, so the
+       StrongARM's sampling delay drops out (doc/notes/pd-sampling-delay.md). The offset is the flip point at
+       nc_bbpd's own pins, systematic part included.
+     - pd bench row ``pd_offset`` at every corner, which prints ``systematic_ps``, ``mismatch_ps`` (worst of 32
+       fixed seeds) and ``metastable_ps``; the planted fault of swapped StrongARM inputs.
    * - D7
      - serious
      - A 1.0 to 1.7% frequency error in lock was never flagged, since the slip window was re-based every 64
@@ -231,8 +234,9 @@ worked case. A read of the revised plan added E1 to E7, worked by hand and with 
    * - D14
      - moderate
      - The off band capacitors' floating bottom plates drifted the period over tens of ns after a start.
-     - See the osc bench.
-     - Open item ``bench-osc`` until the osc bench lands.
+     - A PMOS beside each capacitor ties the bottom plate of an off capacitor to the ring node (doc/notes/dco-band-plate-settling.md).
+     - osc bench at every corner, which prints ``drift_ppm`` (period 18 to 20 ns after a start against 2 to
+       4 ns) and ``band_settle_max_ppm``.
    * - E1
      - serious
      - A band search that reads its sign from the detector aliases.
