@@ -115,7 +115,7 @@ def test_worst_step_picks_the_worse_code_in_either_order():
 def test_weights_of_an_ideal_dac():
     weights = dac.bit_weights(ideal_dac(bit0=2e-7))
     assert np.array(weights) / weights[0] == pytest.approx([1, 2, 4, 8, 16, 32], rel=1e-9)
-    assert weights[0] == pytest.approx(2e-7, rel=1e-9)
+    assert weights[0] == pytest.approx(2e-7, rel=1e-9, abs=0)
 
 
 def test_weights_catch_a_doubled_bit():

@@ -125,8 +125,8 @@ def test_figures_with_a_missing_part_fail():
 
 def test_source_has_half_duty_and_rises_on_the_section_edges():
     sections = duty.clock_sections((4.0e9, 6.0e9), 10, 0.45e-9)
-    assert sections[1].start == pytest.approx(sections[0].end)
-    assert sections[1].period == pytest.approx(1 / 6.0e9)
+    assert sections[1].start == pytest.approx(sections[0].end, rel=1e-9, abs=0)
+    assert sections[1].period == pytest.approx(1 / 6.0e9, rel=1e-9, abs=0)
     points = [line.split()[1:] for line in duty.clock_pwl(sections, VDD, 0.3, 10)]
     time, value = np.array(points, dtype=float).T
     fine = np.arange(0.0, sections[-1].end, 0.1 * PS)

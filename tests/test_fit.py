@@ -20,11 +20,11 @@ def law_points():
 
 def test_dco_fit_recovers_a_known_law():
     law, residual = fit.fit_dco(law_points(), band_ref=100, fine_ref=250)
-    assert law.period_ref == pytest.approx(166.0e-12, rel=1e-9)
-    assert law.fine == pytest.approx(20e-15, rel=1e-6)
-    assert law.fine2 == pytest.approx(1e-17, rel=1e-4)
-    assert law.prop == pytest.approx(2.5e-15, rel=1e-6)
-    assert law.band == pytest.approx(2.0e-12, rel=1e-6)
+    assert law.period_ref == pytest.approx(166.0e-12, rel=1e-9, abs=0)
+    assert law.fine == pytest.approx(20e-15, rel=1e-6, abs=0)
+    assert law.fine2 == pytest.approx(1e-17, rel=1e-4, abs=0)
+    assert law.prop == pytest.approx(2.5e-15, rel=1e-6, abs=0)
+    assert law.band == pytest.approx(2.0e-12, rel=1e-6, abs=0)
     assert np.max(np.abs(residual)) < 1e-20
 
 
@@ -34,8 +34,8 @@ def test_dco_fit_takes_a_linear_drift_out_of_the_law():
     drift = 20e-15 / 1e-9
     drifted = [(b, f, u, period + drift * t) for (b, f, u, period), t in zip(rows, times)]
     law, residual = fit.fit_dco(drifted, band_ref=100, fine_ref=250, times=times)
-    assert law.prop == pytest.approx(2.5e-15, rel=1e-6)
-    assert law.fine == pytest.approx(20e-15, rel=1e-6)
+    assert law.prop == pytest.approx(2.5e-15, rel=1e-6, abs=0)
+    assert law.fine == pytest.approx(20e-15, rel=1e-6, abs=0)
     assert np.max(np.abs(residual)) < 1e-20
     # without the drift term the prop unit is off by more than half
     law, _ = fit.fit_dco(drifted, band_ref=100, fine_ref=250)
@@ -100,7 +100,7 @@ def test_edge_time_of_a_ramp():
     time = np.array([0.0, 10e-12, 40e-12, 100e-12, 110e-12, 140e-12])
     value = np.array([0.0, 0.0, 0.7, 0.7, 0.7, 0.7])
     rise = fit.edge_time(time, value, 0.14, 0.56)
-    assert rise == pytest.approx([18e-12])
-    assert fit.ramp_for(18e-12) == pytest.approx(30e-12)
+    assert rise == pytest.approx([18e-12], rel=1e-9, abs=0)
+    assert fit.ramp_for(18e-12) == pytest.approx(30e-12, rel=1e-9, abs=0)
     with pytest.raises(FitError):
         fit.edge_time(time, value, 0.14, 0.56, "fall")

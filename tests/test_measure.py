@@ -62,8 +62,8 @@ def test_unknown_direction_fails():
 
 def test_mean_period_of_a_known_clock():
     edges = 1e-9 + np.arange(40) * 166.667e-12 + 0.2e-12 * (-1) ** np.arange(40)
-    assert measure.mean_period(edges) == pytest.approx(166.667e-12, rel=1e-4)
-    assert measure.periods(edges)[:2] == pytest.approx([166.267e-12, 167.067e-12], rel=1e-6)
+    assert measure.mean_period(edges) == pytest.approx(166.667e-12, rel=1e-4, abs=0)
+    assert measure.periods(edges)[:2] == pytest.approx([166.267e-12, 167.067e-12], rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("edges", [[], [1.0], [1.0, 1.0], [2.0, 1.0], [1.0, np.inf]])

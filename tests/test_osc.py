@@ -44,10 +44,10 @@ def test_schedule_sizes_windows_by_the_expected_period():
     assert len(spans) == len(osc.windows("tt")) + 1
     for (time, codes), (begin, end, key), window in zip(changes[2:], spans[1:], osc.windows("tt")):
         period = osc.expected_period("tt", codes.band, codes.fine)
-        assert begin - time == pytest.approx(window[3] * period)
-        assert end - begin == pytest.approx(window[4] * period)
+        assert begin - time == pytest.approx(window[3] * period, rel=1e-9, abs=0)
+        assert end - begin == pytest.approx(window[4] * period, rel=1e-9, abs=0)
         assert (codes.band, codes.fine, codes.units) == key
-    assert stop == pytest.approx(spans[-1][1])
+    assert stop == pytest.approx(spans[-1][1], rel=1e-9, abs=0)
     assert changes[0][1].ring_run == 0 and changes[1][1].ring_run == 1 and changes[1][0] == osc.START
     assert changes[0][1] == osc.Codes(*osc.DRIFT_CODES, ring_run=0)
     assert slow_spans[-1][1] - slow_spans[-1][0] > spans[-1][1] - spans[-1][0]
@@ -69,8 +69,8 @@ def test_carry_pair_without_its_codes_fails():
 
 
 def test_expected_period_rises_with_band_and_fine():
-    assert osc.expected_period("tt", 0, 0) == pytest.approx(104e-12)
-    assert osc.expected_period("tt", 255, 511) == pytest.approx(427e-12 * 1.057)
+    assert osc.expected_period("tt", 0, 0) == pytest.approx(104e-12, rel=1e-9, abs=0)
+    assert osc.expected_period("tt", 255, 511) == pytest.approx(427e-12 * 1.057, rel=1e-9, abs=0)
     assert osc.expected_period("ff", 128, 0) < osc.expected_period("tt", 128, 0) < osc.expected_period("ss", 128, 0)
 
 
@@ -92,7 +92,7 @@ def test_line_sources_switch_only_on_a_change():
 def test_window_period_of_a_steady_clock():
     edges = np.arange(200) * 210e-12 + 3e-12
     period, settle = osc.window_period(edges, 1e-9, 3e-9)
-    assert period == pytest.approx(210e-12, rel=1e-9)
+    assert period == pytest.approx(210e-12, rel=1e-9, abs=0)
     assert abs(settle) < 1e-3
 
 

@@ -149,7 +149,7 @@ def test_block_outside_every_budget_group_fails():
 
 def test_period_of_a_running_clock():
     edges = np.arange(40) * 166.0e-12 + 3e-12
-    assert power.window_period(edges, 0, 4e-9, "dco") == pytest.approx(166.0e-12)
+    assert power.window_period(edges, 0, 4e-9, "dco") == pytest.approx(166.0e-12, rel=1e-9, abs=0)
 
 
 def test_stopped_clock_fails():
@@ -274,7 +274,7 @@ def test_deck_template_is_filled_by_the_bench():
 def test_window_holds_whole_reference_cycles_after_the_start():
     edges = power.reference_edges()
     assert len(edges) == power.WINDOW_CYCLES + 1
-    assert np.allclose(np.diff(edges), loopbench.REF_PERIOD)
+    assert np.diff(edges) == pytest.approx(np.full(power.WINDOW_CYCLES, loopbench.REF_PERIOD), rel=1e-9, abs=0)
     assert edges[0] - power.START >= 1.0e-9
 
 
