@@ -19,6 +19,7 @@ TARGET_PERIOD = loopbench.TARGET_PERIOD
 TOLERANCE = 0.01
 
 # lock-code search on the DCO alone, windows as (length, settle)
+SEARCH_DECK = loopbench.BENCH / "band.sp"
 SEARCH_BANDS = (32, 72)
 SEARCH_FINE = 256
 SEARCH_WINDOWS = ((1.2e-9, 0.7e-9), (0.9e-9, 0.4e-9))
@@ -30,10 +31,13 @@ START = 0.1e-9
 WINDOW_START = 1.6e-9
 WINDOW_CYCLES = 1
 MARGIN = 20e-12
-# The power run takes reltol=3e-4, not the loop's 1e-4. On the same deck at tt that cut the time
-# points from 6901 to 4430 and moved no block's power by more than 0.01% and the DCO by 0.02%.
-# At 1e-3 the run stopped on a time step too small at ref_in.
-POWER_OPTIONS = ".option method=trap reltol=3e-4 chgtol=1e-16 itl1=2000 rshunt=1e10 klu"
+# Both runs take reltol=5e-4, not the loop's 1e-4, and the search shares the power run's step
+# control so that its lock codes hold there. At 1e-3 the power run stopped on a time step too
+# small at ref_in (doc/notes/power-bench.md).
+POWER_OPTIONS = ".option method=trap reltol=5e-4 chgtol=1e-16 itl1=2000 rshunt=1e10 klu"
+# Operating points go straight to source stepping. Newton and gmin stepping first, as in the
+# loop decks, took 9 CPU s on each deck at tt and found the same bias.
+OP_OPTIONS = ".option method=trap reltol=1e-3 chgtol=1e-16 itl1=50 gminsteps=0 rshunt=1e10"
 # nc_mmd holds fb high for N - 9 input cycles, so that count checks the modulus lines
 FB_HIGH_CYCLES = loopbench.RATIO_N - 9
 
@@ -240,22 +244,62 @@ def lock_band(rows, target):
 
 # runs
 
+def run_deck(bench, folder, name, template, values, scope):
+    """Operating point, a check of the current reference in it, then the transient pinned to it.
+
+    scope is the path of the block that holds the reference ("" or "xtop.").
+    """
+    text = template.read_text()
+    op_name = f"{name}_op"
+    op_text = re.sub(r"(?ms)^\.control$.*?^\.endc$", f".control\nop\nwrite {op_name}.raw\n.endc", text)
+    (folder / f"{op_name}.sp").write_text(spice.fill(op_text, dict(values, OPTIONS=OP_OPTIONS, INITIAL="")))
+    say(f"# run {op_name} starts")
+    spice.run_ngspice(folder / f"{op_name}.sp", folder)
+    point = {node: value[0] for node, value in spice.read_raw(folder / f"{op_name}.raw").items()}
+    loopbench.check_bias(point, bench.corner, scope, op_name)
+    pins = {node: value for node, value in point.items() if "#" not in node and not node.startswith("i(")}
+    (folder / f"{name}.ic").write_text(loopbench.ic_lines(pins) + "\n")
+    return loopbench.transient(folder, name, text, values, f"{name}.ic")
+
+
+def search_schedule(windows=SEARCH_WINDOWS, bands=SEARCH_BANDS):
+    """Code changes and measurement spans of the search: the ring starts at START in the first band."""
+    codes = [Codes(band, SEARCH_FINE, realign=1) for band in bands]
+    schedule = [(0.0, Codes(bands[0], SEARCH_FINE, ring_run=0, realign=1))]
+    spans = []
+    time = START
+    for (length, settle), code in zip(windows, codes):
+        schedule.append((time, code))
+        spans.append((time + settle, time + length, code))
+        time += length
+    return schedule, spans, time
+
+
 def search_run(bench):
     """Period of the DCO with its loads at each search band, mid fine and prop at rest."""
-    windows = [(length, settle, Codes(band, SEARCH_FINE, realign=1))
-               for band, (length, settle) in zip(SEARCH_BANDS, SEARCH_WINDOWS)]
     name = f"search_{bench.corner}"
+    folder = bench.run_folder(name)
+    schedule, spans, stop = search_schedule()
+    save = "clk_fb ring_run realign"
+    values = loopbench.common_values(bench, name, stop, [loopbench.REF_T0])
+    values.update({"LINES": loopbench.line_sources(schedule, bench.vdd), "SAVE": f"save {save}",
+                   "MMD": loopbench.MMD_INPUT, "WRITE": f"write {name}.raw {save}", "OPTIONS": POWER_OPTIONS})
     cpu = spice.child_cpu_seconds()
+    vectors, _, _ = run_deck(bench, folder, name, SEARCH_DECK, values, "")
+    cpu = spice.child_cpu_seconds() - cpu
+    spice.check_reached(vectors, stop, name)
+
+    dco = measure.crossings(vectors["time"], vectors["clk_fb"], bench.vdd / 2, "rise")
+    rows = []
     try:
-        _, rows, _, _ = loopbench.run_fit(bench, name, windows)
+        for begin, end, codes in spans:
+            rows.append((codes.band, codes.fine, codes.units, measure.mean_period(dco[(dco > begin) & (dco < end)])))
     except MeasureError as fault:
         raise MeasureError(f"{name}: no DCO period in a search window, so the DCO alone is stopped or the "
                            f"window too short: {fault}") from fault
-    cpu = spice.child_cpu_seconds() - cpu
     for band, fine, _, period in rows:
         say(f"# {name}: band {band} fine {fine} prop 8, DCO {1e-9 / period:.4f} GHz ({period * 1e12:.3f} ps)")
-    length = sum(window[0] for window in SEARCH_WINDOWS)
-    say(f"# {name}: {cpu:.1f} CPU s, DCO with its loads, {length * 1e9:.2f} ns after the start")
+    say(f"# {name}: {cpu:.1f} CPU s, DCO with its loads, {(stop - START) * 1e9:.2f} ns after the start")
     return rows
 
 
@@ -273,7 +317,7 @@ def power_run(bench, codes):
     save = saved_vectors()
     values.update({"TOP_SUBCKT": split_top(TOP.read_text()), "SENSES": sense_sources(), "TOP": top_instance(),
                    "LINES": loopbench.line_sources(schedule, bench.vdd), "SAVE": save, "OPTIONS": POWER_OPTIONS})
-    vectors, _, cpu = loopbench.run_deck(folder, name, DECK, values, bias="xtop.")
+    vectors, _, cpu = run_deck(bench, folder, name, DECK, values, "xtop.")
     spice.check_reached(vectors, stop, name)
     return vectors, edges, cpu, stop
 

@@ -271,6 +271,18 @@ def test_deck_template_is_filled_by_the_bench():
     assert "Vsense_clkbuf vdd vdd_clkbuf 0" in text and "i(vsense_iref)" in text
 
 
+def test_search_starts_the_ring_in_the_first_band_and_measures_after_each_settle():
+    schedule, spans, stop = power.search_schedule(((1.2e-9, 0.7e-9), (0.9e-9, 0.4e-9)), (32, 72))
+    assert [codes.ring_run for _, codes in schedule] == [0, 1, 1]
+    assert [codes.band for _, codes in schedule] == [32, 32, 72]
+    assert [time for time, _ in schedule[1:]] == pytest.approx([power.START, power.START + 1.2e-9], rel=1e-9, abs=0)
+    assert [(begin, end) for begin, end, _ in spans] == [
+        pytest.approx((power.START + 0.7e-9, power.START + 1.2e-9), rel=1e-9, abs=0),
+        pytest.approx((power.START + 1.6e-9, power.START + 2.1e-9), rel=1e-9, abs=0)]
+    assert [codes.band for _, _, codes in spans] == [32, 72]
+    assert stop == pytest.approx(power.START + 2.1e-9, rel=1e-9, abs=0)
+
+
 def test_window_holds_whole_reference_cycles_after_the_start():
     edges = power.reference_edges()
     assert len(edges) == power.WINDOW_CYCLES + 1
