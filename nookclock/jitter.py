@@ -8,7 +8,7 @@ from dataclasses import asdict, dataclass, field
 
 import numpy as np
 
-from nookclock import loopbench, measure, osc, spice
+from nookclock import loopbench, measure, osc, power, spice
 from nookclock.spice import ROOT, SimulationError, say
 
 LABEL = "estimate from simulated sensitivities and device noise"
@@ -543,7 +543,7 @@ def find_band(setup, target):
                 loopbench.Codes(band, FINE, realign=1)) for index, band in enumerate(bands)]
     bench = loopbench.Bench(setup.corner, setup.vdd, setup.folder, setup.header, setup.netlist)
     name = f"band_{setup.corner}"
-    _, rows, _, _ = loopbench.run_fit(bench, name, windows)
+    rows, _ = power.dco_periods(bench, name, windows, loopbench.OPTIONS)
     periods = np.array([row[3] for row in rows])
     if np.any(np.diff(periods) <= 0):
         raise SimulationError(f"{name}: period does not rise with the band code")
@@ -575,7 +575,8 @@ def sensitivity(setup, band, period, kicks_per_node=KICKS_PER_NODE, charge=KICK_
     runs = {}
 
     plain = deck_values(setup, lines, kick_sources(kicks, 0.0), transient_control("plain", stop))
-    vectors, _, _ = loopbench.run_deck(folder, "plain", DECK, plain, bias="")
+    pins = power.operating_point(setup.corner, folder, "plain", DECK.read_text(), plain, "")
+    vectors, _, _ = loopbench.run_deck(folder, "plain", DECK, plain, start=pins)
     spice.check_reached(vectors, stop, "plain")
     runs["plain"] = vectors
 
@@ -775,6 +776,7 @@ DECISION_POINTS = 12
 DECISION_CHARGE = 2e-18
 DECISION_WIDTH = 1e-12
 DECISION_LINEARITY = 0.1
+READ_MARGIN = 10e-12
 
 
 def edge_crossing(time, value, level, after):
@@ -821,13 +823,19 @@ def detector_deck(setup, name, delay, probes="", save=None):
     """One reference edge and one fb edge `delay` later into the detector deck, from a supply
     ramped up with uic (the deck meets a singular matrix before gmin stepping finds its
     operating point). Returns the vectors and the deck's values."""
+    return detector_run(setup, name, delay, probes, save, DETECTOR_STOP)
+
+
+def detector_run(setup, name, delay, probes, save, stop):
+    """detector_deck up to `stop`. A run that ends earlier is the same run up to its stop, since
+    the maximum step (DETECTOR_STEP) and the breakpoints do not depend on it."""
     half = SOURCE_EDGE / 2
 
     def pwl(at):
         return f"0 0 {at - half:.9e} 0 {at + half:.9e} {setup.vdd:.6g}"
 
     control = ["set xtrtol=7"] + (["save " + " ".join(save)] if save else [])
-    control += [f"tran 0.1p {DETECTOR_STOP:.9e} 0 {DETECTOR_STEP} uic",
+    control += [f"tran 0.1p {stop:.9e} 0 {DETECTOR_STEP} uic",
                 f"write {name}.raw" + (" " + " ".join(save) if save else "")]
     values = {"HEADER": setup.header, "NETLIST": setup.netlist, "OPTIONS": DETECTOR_OPTIONS,
               "REF_PWL": pwl(DETECTOR_EDGE), "FB_PWL": pwl(DETECTOR_EDGE + delay), "PROBES": probes,
@@ -836,7 +844,7 @@ def detector_deck(setup, name, delay, probes="", save=None):
     (folder / f"{name}.sp").write_text(spice.fill(DETECTOR_DECK.read_text(), values))
     spice.run_ngspice(folder / f"{name}.sp", folder)
     vectors = spice.read_raw(folder / f"{name}.raw")
-    spice.check_reached(vectors, DETECTOR_STOP, name)
+    spice.check_reached(vectors, stop, name)
     return vectors, values
 
 
@@ -900,12 +908,14 @@ def decision_noise(setup, flip, base, values):
                           f"offset: the decision is not read in its linear range")
     gain = (double - single) / DECISION_OFFSET
 
+    # The kick runs stop just after the reading, since nothing later is read
+    stop = read + READ_MARGIN
     instants = np.linspace(start[0] - 5e-12, read - 1e-12, DECISION_POINTS)
     sensitivity = np.zeros((len(DECISION_NODES), len(instants)))
     for row, node in enumerate(DECISION_NODES):
         for column, instant in enumerate(instants):
             kick = Kick(node, instant, DECISION_CHARGE, DECISION_WIDTH)
-            vectors, _ = detector_deck(setup, "kick", flip + DECISION_OFFSET, kick.source("kick0"), save)
+            vectors, _ = detector_run(setup, "kick", flip + DECISION_OFFSET, kick.source("kick0"), save, stop)
             sensitivity[row, column] = (np.interp(read, vectors["time"], drains(vectors)) - single) / kick.charge
 
     # doubled kicks at the middle instant
@@ -913,7 +923,7 @@ def decision_noise(setup, flip, base, values):
     doubled = []
     for node in DECISION_NODES:
         kick = Kick(node, instants[middle], 2 * DECISION_CHARGE, DECISION_WIDTH)
-        vectors, _ = detector_deck(setup, "kick", flip + DECISION_OFFSET, kick.source("kick0"), save)
+        vectors, _ = detector_run(setup, "kick", flip + DECISION_OFFSET, kick.source("kick0"), save, stop)
         doubled.append((np.interp(read, vectors["time"], drains(vectors)) - single) / DECISION_CHARGE)
     error = linearity_error(sensitivity[:, middle], doubled)
     if error > DECISION_LINEARITY:

@@ -244,62 +244,80 @@ def lock_band(rows, target):
 
 # runs
 
-def run_deck(bench, folder, name, template, values, scope):
-    """Operating point, a check of the current reference in it, then the transient pinned to it.
+def operating_point(corner, folder, name, text, values, scope):
+    """Operating point of a deck template, checked for the current reference's running state
+    and written as .ic lines to NAME.ic, whose file name is returned.
 
     scope is the path of the block that holds the reference ("" or "xtop.").
     """
-    text = template.read_text()
     op_name = f"{name}_op"
     op_text = re.sub(r"(?ms)^\.control$.*?^\.endc$", f".control\nop\nwrite {op_name}.raw\n.endc", text)
     (folder / f"{op_name}.sp").write_text(spice.fill(op_text, dict(values, OPTIONS=OP_OPTIONS, INITIAL="")))
     say(f"# run {op_name} starts")
     spice.run_ngspice(folder / f"{op_name}.sp", folder)
     point = {node: value[0] for node, value in spice.read_raw(folder / f"{op_name}.raw").items()}
-    loopbench.check_bias(point, bench.corner, scope, op_name)
+    loopbench.check_bias(point, corner, scope, op_name)
     pins = {node: value for node, value in point.items() if "#" not in node and not node.startswith("i(")}
     (folder / f"{name}.ic").write_text(loopbench.ic_lines(pins) + "\n")
-    return loopbench.transient(folder, name, text, values, f"{name}.ic")
+    return f"{name}.ic"
 
 
-def search_schedule(windows=SEARCH_WINDOWS, bands=SEARCH_BANDS):
-    """Code changes and measurement spans of the search: the ring starts at START in the first band."""
-    codes = [Codes(band, SEARCH_FINE, realign=1) for band in bands]
-    schedule = [(0.0, Codes(bands[0], SEARCH_FINE, ring_run=0, realign=1))]
+def run_deck(bench, folder, name, template, values, scope):
+    """Operating point, then the transient pinned to it."""
+    text = template.read_text()
+    pins = operating_point(bench.corner, folder, name, text, values, scope)
+    return loopbench.transient(folder, name, text, values, pins)
+
+
+def dco_schedule(windows):
+    """Code changes and measurement spans for windows of (length, settle, codes), the ring
+    starting at START in the first window's codes, and the stop time."""
+    first = windows[0][2]
+    schedule = [(0.0, Codes(first.band, first.fine, first.units, ring_run=0, realign=1))]
     spans = []
     time = START
-    for (length, settle), code in zip(windows, codes):
-        schedule.append((time, code))
-        spans.append((time + settle, time + length, code))
+    for length, settle, codes in windows:
+        schedule.append((time, codes))
+        spans.append((time + settle, time + length, codes))
         time += length
     return schedule, spans, time
 
 
-def search_run(bench):
-    """Period of the DCO with its loads at each search band, mid fine and prop at rest."""
-    name = f"search_{bench.corner}"
+def dco_periods(bench, name, windows, options):
+    """Period of the DCO with its loads in each window of (length, settle, codes), from one run of
+    the loop's DCO deck with the step control `options`. Returns rows of (band, fine, prop
+    units, period) and the run's CPU seconds, operating point included."""
     folder = bench.run_folder(name)
-    schedule, spans, stop = search_schedule()
+    schedule, spans, stop = dco_schedule(windows)
     save = "clk_fb ring_run realign"
     values = loopbench.common_values(bench, name, stop, [loopbench.REF_T0])
     values.update({"LINES": loopbench.line_sources(schedule, bench.vdd), "SAVE": f"save {save}",
-                   "MMD": loopbench.MMD_INPUT, "WRITE": f"write {name}.raw {save}", "OPTIONS": POWER_OPTIONS})
+                   "MMD": loopbench.MMD_INPUT, "WRITE": f"write {name}.raw {save}", "OPTIONS": options})
     cpu = spice.child_cpu_seconds()
     vectors, _, _ = run_deck(bench, folder, name, SEARCH_DECK, values, "")
     cpu = spice.child_cpu_seconds() - cpu
     spice.check_reached(vectors, stop, name)
 
     dco = measure.crossings(vectors["time"], vectors["clk_fb"], bench.vdd / 2, "rise")
-    rows = []
+    rows = [(codes.band, codes.fine, codes.units, measure.mean_period(dco[(dco > begin) & (dco < end)]))
+            for begin, end, codes in spans]
+    return rows, cpu
+
+
+def search_run(bench):
+    """Period of the DCO with its loads at each search band, mid fine and prop at rest."""
+    name = f"search_{bench.corner}"
+    windows = [(length, settle, Codes(band, SEARCH_FINE, realign=1))
+               for band, (length, settle) in zip(SEARCH_BANDS, SEARCH_WINDOWS)]
     try:
-        for begin, end, codes in spans:
-            rows.append((codes.band, codes.fine, codes.units, measure.mean_period(dco[(dco > begin) & (dco < end)])))
+        rows, cpu = dco_periods(bench, name, windows, POWER_OPTIONS)
     except MeasureError as fault:
         raise MeasureError(f"{name}: no DCO period in a search window, so the DCO alone is stopped or the "
                            f"window too short: {fault}") from fault
     for band, fine, _, period in rows:
         say(f"# {name}: band {band} fine {fine} prop 8, DCO {1e-9 / period:.4f} GHz ({period * 1e12:.3f} ps)")
-    say(f"# {name}: {cpu:.1f} CPU s, DCO with its loads, {(stop - START) * 1e9:.2f} ns after the start")
+    length = sum(window[0] for window in windows)
+    say(f"# {name}: {cpu:.1f} CPU s, DCO with its loads, {length * 1e9:.2f} ns after the start")
     return rows
 
 

@@ -272,7 +272,8 @@ def test_deck_template_is_filled_by_the_bench():
 
 
 def test_search_starts_the_ring_in_the_first_band_and_measures_after_each_settle():
-    schedule, spans, stop = power.search_schedule(((1.2e-9, 0.7e-9), (0.9e-9, 0.4e-9)), (32, 72))
+    windows = [(1.2e-9, 0.7e-9, loopbench.Codes(32, 256, realign=1)), (0.9e-9, 0.4e-9, loopbench.Codes(72, 256, realign=1))]
+    schedule, spans, stop = power.dco_schedule(windows)
     assert [codes.ring_run for _, codes in schedule] == [0, 1, 1]
     assert [codes.band for _, codes in schedule] == [32, 32, 72]
     assert [time for time, _ in schedule[1:]] == pytest.approx([power.START, power.START + 1.2e-9], rel=1e-9, abs=0)
