@@ -254,6 +254,11 @@ def kick_plan(nodes, count, start, period, spacing, charge, width=4e-12):
     so the kicks on one node walk once across the cycle."""
     if count < 2 or spacing < 1 or not period > 0:
         raise JitterError("a kick plan needs two kicks a node, a spacing of a period or more and a period")
+    phases = np.sort((np.arange(count) * (spacing + 1 / count)) % 1.0)
+    gap = np.min(np.diff(np.append(phases, phases[0] + 1)))
+    if gap < 0.5 / count:
+        raise JitterError(f"{count} kicks {spacing:g} periods apart come {gap:.3f} of a cycle apart in phase: "
+                          f"they repeat phases")
     kicks = []
     time = start
     for node in nodes:
@@ -468,7 +473,8 @@ RING_NODES = ("xdco.n1", "xdco.n2", "xdco.n3")
 DECK = ROOT / "benches" / "jitter" / "ring.sp"
 
 # Both kick runs share this step control, so their edges differ by the kicks alone. At ss a
-# reltol of 1e-3 gave the same shifts as 1e-4 within 1 fs and is 15% cheaper.
+# reltol of 1e-3 gave the same shifts as 1e-4 within 1 fs and is 15% cheaper. The band search
+# takes it too, so the period that plans the kicks is the one they run at.
 KICK_OPTIONS = ".option method=trap reltol=1e-3 chgtol=1e-16 itl1=2000 rshunt=1e10 klu"
 # .noise must run on the default solver
 NOISE_OPTIONS = ".option rshunt=1e10"
@@ -477,7 +483,9 @@ MAX_STEP = "1p"
 FINE = 256
 RING_START = 0.2e-9
 FIRST_KICK = 1.5e-9
-KICKS_PER_NODE = 20
+# Twelve kicks a node gave the same estimate as twenty at ss within 1% (doc/notes/jitter-method.md).
+# Ten would land on five phases only, since each kick comes 1.5 + 1/count periods after the last.
+KICKS_PER_NODE = 12
 KICK_SPACING = 1.5
 KICK_CHARGE = 0.3e-15
 SETTLE = 0.8
@@ -543,7 +551,7 @@ def find_band(setup, target):
                 loopbench.Codes(band, FINE, realign=1)) for index, band in enumerate(bands)]
     bench = loopbench.Bench(setup.corner, setup.vdd, setup.folder, setup.header, setup.netlist)
     name = f"band_{setup.corner}"
-    rows, _ = power.dco_periods(bench, name, windows, loopbench.OPTIONS)
+    rows, _ = power.dco_periods(bench, name, windows, KICK_OPTIONS)
     periods = np.array([row[3] for row in rows])
     if np.any(np.diff(periods) <= 0):
         raise SimulationError(f"{name}: period does not rise with the band code")

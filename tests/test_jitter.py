@@ -167,6 +167,19 @@ def test_kicks_on_a_tank_give_its_known_sensitivity(charge):
     assert np.ptp(phases) > 0.9
 
 
+@pytest.mark.parametrize("count", [8, 12, 20])
+def test_kicks_on_a_node_take_every_phase_once(count):
+    kicks, _ = jitter.kick_plan(["a", "b"], count, 0.0, 1.0, 1.5, 1e-15)
+    phases = np.array([kick.time for kick in kicks[:count]]) % 1.0
+    assert np.round(np.sort(phases) * count) == pytest.approx(np.arange(count), rel=0, abs=1e-6)
+
+
+@pytest.mark.parametrize("count", [10, 14])
+def test_kick_plan_that_repeats_phases_fails(count):
+    with pytest.raises(JitterError):
+        jitter.kick_plan(["a"], count, 0.0, 1.0, 1.5, 1e-15)
+
+
 def test_a_kick_on_the_rising_edge_makes_edges_early():
     period = 1 / F0
     # the tank rises through zero at w t = -pi/2; charge added there lifts v, so later crossings come early
