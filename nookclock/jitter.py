@@ -473,9 +473,11 @@ RING_NODES = ("xdco.n1", "xdco.n2", "xdco.n3")
 DECK = ROOT / "benches" / "jitter" / "ring.sp"
 
 # Both kick runs share this step control, so their edges differ by the kicks alone. At ss a
-# reltol of 1e-3 gave the same shifts as 1e-4 within 1 fs and is 15% cheaper. The band search
-# takes it too, so the period that plans the kicks is the one they run at.
+# reltol of 1e-3 gave the same shifts as 1e-4 within 1 fs and is 15% cheaper.
 KICK_OPTIONS = ".option method=trap reltol=1e-3 chgtol=1e-16 itl1=2000 rshunt=1e10 klu"
+# The band search stopped at ff on a time step too small at reltol=1e-3, and took half as long
+# again at the loop's 1e-4.
+BAND_OPTIONS = ".option method=trap reltol=3e-4 chgtol=1e-16 itl1=2000 rshunt=1e10 klu"
 # .noise must run on the default solver
 NOISE_OPTIONS = ".option rshunt=1e10"
 MAX_STEP = "1p"
@@ -551,7 +553,7 @@ def find_band(setup, target):
                 loopbench.Codes(band, FINE, realign=1)) for index, band in enumerate(bands)]
     bench = loopbench.Bench(setup.corner, setup.vdd, setup.folder, setup.header, setup.netlist)
     name = f"band_{setup.corner}"
-    rows, _ = power.dco_periods(bench, name, windows, KICK_OPTIONS)
+    rows, _ = power.dco_periods(bench, name, windows, BAND_OPTIONS)
     periods = np.array([row[3] for row in rows])
     if np.any(np.diff(periods) <= 0):
         raise SimulationError(f"{name}: period does not rise with the band code")
