@@ -14,5 +14,5 @@ and the least-squares period needs three.
 ## Fix
 
 The first window is 1.8 ns (1.0 ns of start-up) and the others 0.9 ns (0.3 ns of settling), which
-holds at least three periods at every band the search reads at ss. The search costs about 21 CPU s
-at ss, its operating point included.
+holds at least three periods at every band the search reads at ss. The search costs about 12 CPU s
+at ss at reltol=3e-4, its operating point included (run jit_G_ss).

@@ -11,15 +11,18 @@ prints the result.
 
 A short run of the DCO deck (nc_iref, nc_dco, div2 with the clock buffer and tile load, and the MMD's
 clock gate and first cell) measures three bands at fine 256 around the band that the oscillator bench's
-expected periods give for 6.0 GHz. The band whose period lies nearest 166.7 ps is taken, fine 256 and
+expected periods give for 6.0 GHz. It runs at reltol=3e-4, because at 1e-3 it stopped at ff on a time
+step too small. The band whose period lies nearest 166.7 ps is taken, fine 256 and
 prop at rest. The estimate is made at the frequency that this band gives, and the record states it.
 
 ## Impulse sensitivity
 
 Two transients of the same deck start from one operating point and share their step control: a plain
-run and a kicked run. The kicked run carries 20 triangular current pulses a ring node (4 ps wide,
-0.3 fC), one node after the other, each 1.55 periods after the one before, so the kicks on a node
-walk once across the cycle. Every pulse is placed in both decks, with zero charge in the plain one,
+run and a kicked run. The ring starts 0.2 ns into the run and the first kick comes 0.8 ns later, when
+the period has settled to 0.01%. The kicked run carries 12 triangular current pulses a ring node (4 ps
+wide, 0.3 fC), one node after the other, each 1.5 + 1/12 periods after the one before, so the kicks on
+a node land once on every twelfth of the cycle. The count must not share a factor with count / 2 + 1:
+ten kicks would land on five phases only, and the kick plan refuses such a count. Every pulse is placed in both decks, with zero charge in the plain one,
 so that both runs see the same breakpoints. We take the crossings of n1, n2 and n3 at half the supply
 in both directions, pair each edge of the kicked run with the plain run's, and read the shift that a
 kick adds as the mean offset of the edges from 0.8 to 1.4 periods after it, less that of the edges
@@ -84,21 +87,51 @@ Taking the bias network's thermal noise at 1 MHz is pessimistic above the corner
 Hand runs of `python -m nookclock.jitter` on the schematic netlists, fine 256 and prop at rest. Every
 figure is an estimate from simulated sensitivities and device noise. The last two columns put the DCO
 noise alone through a first-order high pass, only to show its size, since the loop model shapes the
-row.
+row. CPU figures come from a machine shared with other benches (load 5 to 6 of 8 cores).
 
 | Corner (run) | Band, DCO | a2 (rad^2 Hz) | a3 (rad^2 Hz^2) | L at 1, 10, 100 MHz (dBc/Hz) | Period jitter | High pass 2 MHz, 10 MHz | CPU |
 |---|---|---|---|---|---|---|---|
-| ss (run_ss4) | 14, 5.986 GHz | 12732 | 9.28e9 | -79.6, -101.7, -121.9 | 172 fs | 2.50, 1.19 ps | 239 s |
-| tt (run_tt1) | 49, 5.987 GHz | 7825 | 7.84e9 | -81.1, -103.7, -124.0 | 135 fs | 2.03, 0.95 ps | 239 s |
-| ff (run_ff1) | 122, 5.990 GHz | 4466 | 5.09e9 | -83.2, -106.0, -126.5 | 102 fs | 1.56, 0.72 ps | 257 s |
+| ss (jit_G_ss) | 14, 5.986 GHz | 12629 | 9.27e9 | -79.6, -101.7, -122.0 | 172 fs | 2.49, 1.18 ps | 184 s |
+| tt (jit_G_tt) | 49, 5.987 GHz | 7591 | 7.64e9 | -81.2, -103.8, -124.2 | 133 fs | 2.00, 0.93 ps | 205 s |
+| ff (run_ff1, 20 kicks) | 122, 5.990 GHz | 4466 | 5.09e9 | -83.2, -106.0, -126.5 | 102 fs | 1.56, 0.72 ps | 257 s |
 
-The current reference is the largest source at every corner (at ss -80.9 dBc/Hz at 1 MHz, against
--87.9 for the ring stages and -89.2 for the fine load). Its small devices set the header's and the
+At ff the estimate now stops on the detector's linearity check (doubled kicks on the StrongARM 24.1%
+off twice the single ones, run jit_G_ff, 192 CPU s), so the ff row is the older run_ff1 with 20 kicks
+a node, made before the detector was added to the estimate.
+
+The current reference is the largest source at every corner (at ss -81.0 dBc/Hz at 1 MHz, against
+-88.0 for the ring stages and -89.0 for the fine load). Its small devices set the header's and the
 fine load's currents through vbp and vbn, so their relative noise reaches the ring's current almost
-whole. Doubled kicks departed 1.1 to 1.3% of the largest shift from twice the single ones. The tt
-and ff runs were made before the detector's edges were added to the estimate, which does not touch
-the DCO figures (the ss run gave the same DCO figures both ways). The plot in doc/plots comes from
-run_ss4.
+whole. Doubled kicks departed 0.8% (tt) and 1.1% (ss) of the largest shift from twice the single
+ones. The plot in doc/plots comes from run_ss4, made with 20 kicks a node.
+
+## Kick count and cost
+
+Twelve kicks a node instead of twenty, the first kick 0.8 ns instead of 1.5 ns after the ring starts,
+operating points by source stepping and the band search at reltol=3e-4 moved the figures by less than
+3%. The kick runs of the detector stop 10 ps after the reading, which gives exactly the same readings.
+The baseline runs used the code before these changes, on the same netlists.
+
+| Corner | Runs | a2 | a3 | L(1 MHz) | CPU |
+|---|---|---|---|---|---|
+| ss | jit_base_ss, then jit_G_ss | 12666 to 12629 (-0.3%) | 9.225e9 to 9.267e9 (+0.5%) | -79.61 to -79.61 dBc/Hz | 273 to 184 s |
+| tt | jit_base_tt and jit_G_tt, side by side | 7819 to 7591 (-2.9%) | 7.866e9 to 7.640e9 (-2.9%) | -81.06 to -81.18 dBc/Hz | 280 to 205 s |
+
+The two tt runs ran at the same time, so their CPU figures compare directly (-27%). The ss baseline ran
+on a less loaded machine than jit_G_ss, so its reduction is if anything understated. Side by side on the tt runs, the parts went as follows:
+band search 31 to 18 s, impulse sensitivity 167 to 108 s (plain run 71 to 48 s, kicked 68 to 42 s,
+doubled 25 to 18 s), noise envelope 18 to 18 s and detector 62 to 58 s. The operating points by
+source stepping took 0.5 to 0.6 s where the loop's order of Newton and gmin stepping first took 3 s
+at tt and 8.5 s at ss.
+
+Fewer kicks were tried at ss and rejected. Eight kicks a node (runs jit_C_ss and jit_D_ss) gave a2 and
+a3 6 to 7% low and L(1 MHz) of -79.87 and -79.89 dBc/Hz. Taking every other kick of a twenty-kick run gave 4% low, and
+every fourth kick 23% low.
+
+The plain and kicked runs take one time point a picosecond, set by the maximum step of 1 ps, so their
+cost follows the simulated time (1.0 ns of start and 36 kicks of 1.58 periods, about 11 ns at 6 GHz).
+The detector's kick runs spend most of their time in the supply ramp and the wait before the edges,
+which every run repeats.
 
 ![Phase noise by source at ss](../plots/phase_noise.png)
 
