@@ -57,3 +57,12 @@ fewer cycles in the drift run, which 20 ns at 3.8 GHz does not allow.
 | tt | 126 | 174.9 |
 | ss | 109 | 143.8 |
 | ff | 136 | 249.6 |
+
+## Looser step control, tried
+
+A hand run at ff (osc_base_ff) took 231 CPU s, 219 s of it in the transient with 37329 time points.
+The same transient deck at reltol=2e-4 instead of 1e-4 took 167 CPU s with 28363 time points, and
+moved the band steps by less than 0.5% and the fine LSB by 0.1%, but the prop unit from 11.53 to
+13.45 ppm and the drift from 289 to 305 ppm. The prop unit is a difference of about 160 ppm across
+14 units in one window pair, so step-control error of a few tens of ppm shows in it directly. The
+bench keeps 1e-4, and the ff run keeps no margin on a busy machine.

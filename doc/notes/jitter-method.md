@@ -128,6 +128,10 @@ Fewer kicks were tried at ss and rejected. Eight kicks a node (runs jit_C_ss and
 a3 6 to 7% low and L(1 MHz) of -79.87 and -79.89 dBc/Hz. Taking every other kick of a twenty-kick run gave 4% low, and
 every fourth kick 23% low.
 
+With the planted half-charge kick (tests/faults/jitter_kick_charge.patch) the present estimate still
+stops at ss on the charge check, "kick 0 on xdco.n1: 1.5e-16 C injected, 3e-16 C planned" (run
+jit_fault_charge_ss).
+
 The plain and kicked runs take one time point a picosecond, set by the maximum step of 1 ps, so their
 cost follows the simulated time (1.0 ns of start and 36 kicks of 1.58 periods, about 11 ns at 6 GHz).
 The detector's kick runs spend most of their time in the supply ramp and the wait before the edges,

@@ -35,7 +35,7 @@ the start and falls 2.5 ns later, and that fall must lie inside the run.
 
 `signoff sim signoff/nookclock.toml power --corner tt` on the schematic netlists, with the step
 control and operating points described below, gave band 52, fine 256, prop 8 and ratio 24, in
-49 CPU s.
+49 and 52 CPU s in two runs with the same figures.
 
 | Block | Power (mW) | Budget group | Group budget (mW) |
 |---|---|---|---|
@@ -99,9 +99,11 @@ as before.
 | hand run `r3`, before (3e-4, gmin op) | 27 s | about 9 s | 66 s | 101 s |
 | `signoff sim`, before | 24 s | about 9 s | 55 s | 89 s |
 | `signoff sim`, now (5e-4, source stepping) | 7.6 s | about 1 s | 40 s | 49 s |
+| `signoff sim`, now, again | 7.8 s | about 1 s | 43 s | 52 s |
 
 The runs shared the machine with other benches, which moves CPU figures by up to 1.5 times. The
-signoff run now ran beside one other ngspice process of this bench. The power transient costs
+first signoff run now ran beside one other ngspice process of this bench, the second at a load of
+about 4.5 of 8 cores. The power transient costs
 7 CPU s per simulated ns, and 5.62 ns of it remain: one reference cycle is the shortest whole
 window, and the MMD check needs fb's first fall at 5.36 ns. That check cannot move to fb's first
 rise, because that rise comes 16 DCO cycles after the start at N = 24 and at N = 17 alike (the
