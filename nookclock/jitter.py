@@ -485,7 +485,7 @@ MAX_STEP = "1p"
 FINE = 256
 RING_START = 0.2e-9
 FIRST_KICK = 0.8e-9
-# Twelve kicks a node gave the same estimate as twenty at ss within 1% (doc/notes/jitter-method.md).
+# Twelve kicks a node gave the estimate of twenty within 1% at ss and 3% at tt (doc/notes/jitter-method.md).
 # Ten would land on five phases only, since each kick comes 1.5 + 1/count periods after the last.
 KICKS_PER_NODE = 12
 KICK_SPACING = 1.5
