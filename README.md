@@ -102,7 +102,7 @@ changes (the fine fit is local again and a failed transistor run prints no limit
 | MMD restart spread of the first fb edge (tt, ss, ff) | 0.038, 0.049, 0.020 ps | `signoff sim ... mmd_restart` |
 | Duty cycle error, worst of nominal and 32 seeds at 2.0 and 3.0 GHz (tt, ss, ff; limit 1.5%) | 0.52, 0.75, 0.39% | `signoff sim ... duty --corner C` |
 | Power at 3.0 GHz in lock codes, tt (limit 12 mW) | 1.62 mW: DCO 1.22, clock buffer 0.24, iref 0.083, div2 0.037, MMD 0.036, detector and reference buffer 0.003 | `signoff sim ... power --corner tt` |
-| DCO phase noise at 1 MHz, 6.0 GHz (ss, tt, ff), an estimate from impulse sensitivity and device noise | -79.6, -81.1, -83.2 dBc/Hz | `python -m nookclock.jitter` hand runs; no loop transfer applied yet |
+| DCO phase noise at 1 MHz, 6.0 GHz (ss, tt), an estimate from impulse sensitivity and device noise | -79.6, -81.2 dBc/Hz; no ff figure, since the estimate stops there on the detector's linearity check | `python -m nookclock.jitter` hand runs `jit_G_ss`, `jit_G_tt` at twelve kicks a node |
 
 The phase errors of the settling and transistor runs are noiseless limit cycles, not random jitter. The
 DCO's phase noise is estimated by `nookclock.jitter`, but the loop model that shapes it into random jitter
