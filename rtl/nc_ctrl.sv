@@ -10,8 +10,11 @@
 module nc_ctrl #(
     parameter int SLEW_LIMIT = 16,
     parameter int DSUM_LIMIT = 48,
-    parameter int LOCK_DSUM  = 24,
-    parameter int BAND_STEP  = 64
+    parameter int LOCK_DSUM     = 24,
+    parameter int BAND_STEP     = 64,
+    parameter int FINE_GAIN     = 8333,
+    parameter int FIRST_EDGE    = 16,
+    parameter int RESTART_DELAY = 41
 ) (
     input  logic        ref_clk,
     input  logic        rst_n,
@@ -38,7 +41,7 @@ module nc_ctrl #(
 
   logic       enable;
   logic       preset;
-  logic       ratio_step;
+  logic [4:0] target;
   logic [6:0] acq_kick;
   logic [3:0] acq_shift;
   logic [3:0] mid_shift;
@@ -53,7 +56,13 @@ module nc_ctrl #(
   logic [8:0] load_fine;
   logic [1:0] load_class;
   logic       step;
-  logic       not_built_event;
+  logic       nudge;
+  logic signed [9:0] nudge_lsb;
+  logic [9:0] nudge_error;
+  logic       search_fail;
+  logic [8:0] band_step;
+  logic [15:0] fine_gain;
+  logic [5:0] fb_seen;
 
   logic [8:0] fine;
   logic [2:0] gear;
@@ -83,8 +92,7 @@ module nc_ctrl #(
       .reg_rdata      (reg_rdata),
       .enable         (enable),
       .preset         (preset),
-      .ratio          (ratio),
-      .ratio_step     (ratio_step),
+      .target         (target),
       .acq_kick       (acq_kick),
       .acq_shift      (acq_shift),
       .mid_shift      (mid_shift),
@@ -96,38 +104,53 @@ module nc_ctrl #(
       .lock           (lock),
       .loss_event     (loss_event),
       .settling       (settling),
-      .cal_fail_event (cal_fail_event),
-      .not_built_event(not_built_event),
+      .cal_fail_event (cal_fail_event || search_fail),
       .gear           (gear),
       .gear_class     (gear_class),
       .failures       (failures),
       .band           (band),
       .fine           (fine),
+      .band_step      (band_step),
+      .fine_gain      (fine_gain),
       .loss_of_lock   (loss_of_lock)
   );
 
-  nc_seq u_seq (
-      .ref_clk        (ref_clk),
-      .rst_n          (rst_n),
-      .enable         (enable),
-      .preset         (preset),
-      .preset_band    (preset_band),
-      .preset_fine    (preset_fine),
-      .preset_gear    (preset_gear),
-      .ratio_step     (ratio_step),
-      .reacquire      (reacquire),
-      .restart        (restart),
-      .cal_fail_event (cal_fail_event),
-      .iref_en        (iref_en),
-      .ring_run       (ring_run),
-      .realign        (realign),
-      .run            (run),
-      .band           (band),
-      .load           (load),
-      .load_fine      (load_fine),
-      .load_class     (load_class),
-      .step           (step),
-      .not_built_event(not_built_event)
+  nc_seq #(
+      .BAND_STEP    (BAND_STEP),
+      .FINE_GAIN    (FINE_GAIN),
+      .FIRST_EDGE   (FIRST_EDGE),
+      .RESTART_DELAY(RESTART_DELAY)
+  ) u_seq (
+      .ref_clk       (ref_clk),
+      .rst_n         (rst_n),
+      .enable        (enable),
+      .preset        (preset),
+      .preset_band   (preset_band),
+      .preset_fine   (preset_fine),
+      .preset_gear   (preset_gear),
+      .target        (target),
+      .reacquire     (reacquire),
+      .restart       (restart),
+      .cal_fail_event(cal_fail_event),
+      .lock          (lock),
+      .fine          (fine),
+      .fb_seen       (fb_seen),
+      .iref_en       (iref_en),
+      .ring_run      (ring_run),
+      .realign       (realign),
+      .run           (run),
+      .band          (band),
+      .ratio         (ratio),
+      .load          (load),
+      .load_fine     (load_fine),
+      .load_class    (load_class),
+      .step          (step),
+      .nudge         (nudge),
+      .nudge_lsb     (nudge_lsb),
+      .nudge_error   (nudge_error),
+      .search_fail   (search_fail),
+      .band_step     (band_step),
+      .fine_gain     (fine_gain)
   );
 
   nc_filter u_filter (
@@ -140,7 +163,9 @@ module nc_ctrl #(
       .reacquire     (reacquire),
       .reacquire_up  (reacquire_up),
       .reacquire_down(reacquire_down),
-      .step_enter    (step),
+      .nudge         (nudge),
+      .nudge_lsb     (nudge_lsb),
+      .nudge_error   (nudge_error),
       .early         (early),
       .slip_fast     (slip_fast),
       .slip_slow     (slip_slow),
@@ -165,8 +190,7 @@ module nc_ctrl #(
   nc_lockdet #(
       .SLEW_LIMIT(SLEW_LIMIT),
       .DSUM_LIMIT(DSUM_LIMIT),
-      .LOCK_DSUM (LOCK_DSUM),
-      .BAND_STEP (BAND_STEP)
+      .LOCK_DSUM (LOCK_DSUM)
   ) u_lockdet (
       .ref_clk       (ref_clk),
       .rst_n         (rst_n),
@@ -175,6 +199,7 @@ module nc_ctrl #(
       .tracking      (tracking),
       .fine          (fine),
       .band          (band),
+      .band_step     (band_step),
       .early         (early),
       .fb            (fb),
       .ratio_step    (step),
@@ -190,7 +215,8 @@ module nc_ctrl #(
       .cal_fail_event(cal_fail_event),
       .failures      (failures),
       .slip_fast     (slip_fast),
-      .slip_slow     (slip_slow)
+      .slip_slow     (slip_slow),
+      .fb_seen       (fb_seen)
   );
 
 endmodule

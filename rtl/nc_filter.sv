@@ -8,7 +8,9 @@
 // the integrator by the kick times the mean decision, and a window in which
 // the phase held and the integrator stayed inside a spread scaled to the gain
 // steps down one gear. A window that the acquisition kick could not hold moves
-// the integrator by one and a half kicks and restarts the ring.
+// the integrator by one and a half kicks and restarts the ring. A nudge from
+// the sequencer moves the integrator by whole LSB on the edge that moves the
+// band, and leaves the loop in the gear whose kick holds the stated error.
 module nc_filter #(
     parameter int FRAC = 12
 ) (
@@ -22,7 +24,9 @@ module nc_filter #(
     input  logic        reacquire,
     input  logic        reacquire_up,
     input  logic        reacquire_down,
-    input  logic        step_enter,
+    input  logic        nudge,
+    input  logic signed [9:0] nudge_lsb,
+    input  logic [9:0]  nudge_error,
     input  logic        early,
     input  logic        slip_fast,
     input  logic        slip_slow,
@@ -49,6 +53,7 @@ module nc_filter #(
   localparam logic [1:0] CLASS_ACQ   = 2'd0;
   localparam logic [1:0] CLASS_MID   = 2'd1;
   localparam logic [1:0] CLASS_TRACK = 2'd2;
+  localparam logic [1:0] CLASS_SECOND = 2'd3;
 
   localparam int IW = 9 + FRAC;
   localparam int SW = IW + 4;
@@ -67,6 +72,7 @@ module nc_filter #(
   logic [9:0] acq_units;
   logic [9:0] track_units;
   logic [9:0] first_mid;
+  logic [9:0] second_mid;
 
   assign acq_units   = {acq_kick, 3'd0};
   assign track_units = {7'd0, track_kick};
@@ -88,7 +94,27 @@ module nc_filter #(
     end
   endfunction
 
-  assign first_mid = next_kick(acq_units, track_units);
+  assign first_mid  = next_kick(acq_units, track_units);
+  assign second_mid = next_kick(first_mid, track_units);
+
+  // deepest intermediate gear whose kick still holds the error, in eighths of a LSB
+  logic [2:0] pick_gear;
+  logic [9:0] pick_kick;
+
+  always_comb begin
+    logic [9:0] k;
+    pick_gear = 3'd0;
+    pick_kick = acq_units;
+    k = acq_units;
+    for (int i = 0; i < 6; i++) begin
+      if (k > {track_units[7:0], 2'd0} && next_kick(k, track_units) >= nudge_error
+          && next_kick(k, track_units) != track_units) begin
+        k = next_kick(k, track_units);
+        pick_gear = pick_gear + 3'd1;
+        pick_kick = k;
+      end
+    end
+  end
 
   // integral gain of the gear, two more shifts a step below acquisition
   logic acquiring;
@@ -187,8 +213,11 @@ module nc_filter #(
   logic signed [SW-1:0] integ_sum;
   logic [IW-1:0]        integ_next;
 
-  assign gain      = SW'((1 << FRAC) >> shift);
-  assign integ_sum = SW'($signed({1'b0, integ})) + (early ? gain : -gain) + correction;
+  logic signed [SW-1:0] nudge_step;
+
+  assign gain       = SW'((1 << FRAC) >> shift);
+  assign nudge_step = nudge ? SW'(nudge_lsb) <<< FRAC : '0;
+  assign integ_sum  = SW'($signed({1'b0, integ})) + (early ? gain : -gain) + correction + nudge_step;
 
   assign integ_next = (integ_sum < 0) ? '0
                     : (integ_sum > INTEG_MAX) ? INTEG_MAX[IW-1:0]
@@ -271,6 +300,12 @@ module nc_filter #(
             tracking <= (first_mid == track_units);
             kick     <= first_mid;
           end
+          // the searched start, good to about a LSB, skips the first intermediate gear
+          CLASS_SECOND: begin
+            gear     <= (first_mid == track_units) ? 3'd1 : 3'd2;
+            tracking <= (first_mid == track_units) || (second_mid == track_units);
+            kick     <= (first_mid == track_units) ? first_mid : second_mid;
+          end
           default: begin
             gear     <= ladder_depth(acq_units, track_units);
             tracking <= 1'b1;
@@ -288,10 +323,6 @@ module nc_filter #(
         fine_t   <= thermometer(integ_preset[IW-1:IW-4]);
         fine_b   <= integ_preset[IW-5:FRAC];
         prop     <= thermometer(4'd8);
-      end else if (step_enter && gear != 3'd0) begin
-        gear     <= 3'd1;
-        tracking <= (first_mid == track_units);
-        kick     <= first_mid;
       end else if (run) begin
         integ  <= integ_next;
         sd_acc <= sd_sum[FRAC-1:0];
@@ -301,7 +332,11 @@ module nc_filter #(
         railed  <= pushes_out;
         restart <= window_end && acquiring && sided && !slipped && !pushes_out;
 
-        if (step_down) begin
+        if (nudge && !acquiring) begin
+          gear     <= (pick_gear == 3'd0) ? 3'd0 : pick_gear;
+          kick     <= pick_kick;
+          tracking <= 1'b0;
+        end else if (step_down) begin
           gear     <= gear + 3'd1;
           kick     <= next_kick(kick, track_units);
           tracking <= (kick <= {track_units[7:0], 2'd0});
@@ -317,7 +352,7 @@ module nc_filter #(
   // window bookkeeping, restarted by every change of gear and by a stop
   logic restart_window;
 
-  assign restart_window = load || reacquire || (step_enter && gear != 3'd0) || !run || tracking
+  assign restart_window = load || reacquire || (nudge && !acquiring) || !run || tracking
                        || window_end;
 
   always_ff @(posedge ref_clk or negedge rst_n) begin

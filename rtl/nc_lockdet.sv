@@ -15,8 +15,7 @@ module nc_lockdet #(
     parameter int SLEW_LIMIT     = 16,
     parameter int DSUM_LIMIT     = 48,
     parameter int SETTLE_LIMIT   = 200,
-    parameter int WATCHDOG_LIMIT = 1000,
-    parameter int BAND_STEP      = 64
+    parameter int WATCHDOG_LIMIT = 1000
 ) (
     input  logic       ref_clk,
     input  logic       rst_n,
@@ -26,6 +25,7 @@ module nc_lockdet #(
     input  logic       tracking,
     input  logic [8:0] fine,
     input  logic [7:0] band,
+    input  logic [8:0] band_step,
     input  logic       early,
     input  logic       fb,
     input  logic       ratio_step,
@@ -42,7 +42,8 @@ module nc_lockdet #(
     output logic       cal_fail_event,
     output logic [1:0] failures,
     output logic       slip_fast,
-    output logic       slip_slow
+    output logic       slip_slow,
+    output logic [5:0] fb_seen
 );
 
   localparam int LW  = $clog2(LOCK_WINDOW);
@@ -64,7 +65,8 @@ module nc_lockdet #(
       .rebase   (rebase),
       .slip_fast(slip_fast),
       .slip_slow(slip_slow),
-      .drift    (drift)
+      .drift    (drift),
+      .fb_seen  (fb_seen)
   );
 
   logic slip;
@@ -133,12 +135,11 @@ module nc_lockdet #(
     end
   end
 
-  // Frequency word: the band step in fine LSB is a parameter until it is
-  // learned, so that a re-bank, which trades one band code for that many fine
-  // codes, leaves the word where it was.
+  // Frequency word in fine LSB with the learned band step, so that a re-bank,
+  // which trades one band code for that many fine codes, leaves it in place.
   logic [FW-1:0] word;
 
-  assign word = FW'(fine) + FW'(band) * FW'(BAND_STEP);
+  assign word = FW'(fine) + FW'(band) * FW'(band_step);
 
   // loss-of-lock window
   logic                 armed;

@@ -16,8 +16,7 @@ module nc_regs (
 
     output logic        enable,
     output logic        preset,
-    output logic [3:0]  ratio,
-    output logic        ratio_step,
+    output logic [4:0]  target,
     output logic [6:0]  acq_kick,
     output logic [3:0]  acq_shift,
     output logic [3:0]  mid_shift,
@@ -31,12 +30,13 @@ module nc_regs (
     input  logic        loss_event,
     input  logic        settling,
     input  logic        cal_fail_event,
-    input  logic        not_built_event,
     input  logic [2:0]  gear,
     input  logic [1:0]  gear_class,
     input  logic [1:0]  failures,
     input  logic [7:0]  band,
     input  logic [8:0]  fine,
+    input  logic [8:0]  band_step,
+    input  logic [15:0] fine_gain,
 
     output logic        loss_of_lock
 );
@@ -52,14 +52,15 @@ module nc_regs (
   localparam logic [3:0] ADDR_STATUS      = 4'h8;
   localparam logic [3:0] ADDR_BAND        = 4'h9;
   localparam logic [3:0] ADDR_FINE        = 4'hA;
+  localparam logic [3:0] ADDR_BAND_STEP   = 4'hB;
+  localparam logic [3:0] ADDR_FINE_GAIN   = 4'hC;
 
   logic [4:0] ratio_n;
   logic       cal_fail;
   logic       bad_write;
-  logic       not_built;
 
-  // MMD modulus N - 16, since N stays within 16..24
-  assign ratio = ratio_n[3:0];
+  // the sequencer takes the ratio to the MMD once a step is predicted
+  assign target = ratio_n;
 
   // write decode
   logic       status_write;
@@ -111,7 +112,6 @@ module nc_regs (
       enable      <= 1'b0;
       preset      <= 1'b0;
       ratio_n     <= 5'd16;
-      ratio_step  <= 1'b0;
       acq_kick    <= 7'd32;
       acq_shift   <= 4'd2;
       mid_shift   <= 4'd2;
@@ -121,17 +121,13 @@ module nc_regs (
       preset_fine <= 9'd256;
       preset_gear <= 2'd0;
     end else begin
-      ratio_step <= 1'b0;
       if (reg_wr && usable) begin
         case (reg_addr)
           ADDR_CTRL: begin
             enable <= reg_wdata[0];
             preset <= reg_wdata[1];
           end
-          ADDR_RATIO: begin
-            ratio_n    <= reg_wdata[4:0];
-            ratio_step <= (reg_wdata[4:0] != ratio_n);
-          end
+          ADDR_RATIO:       ratio_n <= reg_wdata[4:0];
           ADDR_GEAR_ACQ: begin
             acq_kick  <= reg_wdata[6:0];
             acq_shift <= reg_wdata[11:8];
@@ -156,7 +152,6 @@ module nc_regs (
       loss_of_lock <= 1'b0;
       cal_fail     <= 1'b0;
       bad_write    <= 1'b0;
-      not_built    <= 1'b0;
     end else begin
       if (loss_event)
         loss_of_lock <= 1'b1;
@@ -172,11 +167,6 @@ module nc_regs (
         bad_write <= 1'b1;
       else if (status_write && reg_wdata[4])
         bad_write <= 1'b0;
-
-      if (not_built_event)
-        not_built <= 1'b1;
-      else if (status_write && reg_wdata[5])
-        not_built <= 1'b0;
     end
   end
 
@@ -191,10 +181,12 @@ module nc_regs (
       ADDR_PRESET_BAND: reg_rdata = {8'd0, preset_band};
       ADDR_PRESET_FINE: reg_rdata = {7'd0, preset_fine};
       ADDR_PRESET_GEAR: reg_rdata = {14'd0, preset_gear};
-      ADDR_STATUS:      reg_rdata = {3'd0, failures, gear, gear_class, not_built, bad_write,
+      ADDR_STATUS:      reg_rdata = {3'd0, failures, gear, gear_class, 1'b0, bad_write,
                                      cal_fail, settling, loss_of_lock, lock};
       ADDR_BAND:        reg_rdata = {8'd0, band};
       ADDR_FINE:        reg_rdata = {7'd0, fine};
+      ADDR_BAND_STEP:   reg_rdata = {7'd0, band_step};
+      ADDR_FINE_GAIN:   reg_rdata = fine_gain;
       default:          reg_rdata = 16'd0;
     endcase
   end

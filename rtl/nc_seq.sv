@@ -1,81 +1,499 @@
 `timescale 1ns / 1ps
 
-// Start-up sequencer. Enable turns on the current reference and, after
-// WARMUP cycles, loads the band, fine code and gear, then releases the ring
-// and the MMD together on one reference edge, one edge before the filter
-// starts. Every reacquisition stops the ring and holds the MMD for one cycle
-// and releases them the same way, so acquisition always starts from the fixed
-// start-up phase. cal_fail stops the loop with its codes held until enable
-// falls, and enable low stops the ring and holds the MMD.
+// Sequencer of the loop: start-up, band search, ratio steps and re-banks.
+// Every search trial sets its codes with the ring stopped and the MMD held,
+// releases both on one reference edge and reads the sign from the fb count.
+// The trial runs the MMD at a modulus that puts a counted fb edge exactly on
+// the reading edge for a DCO at N times the reference, so the MMD's first-edge
+// offset drops out of the sign. Trials at the next band and at a shifted
+// threshold give the band step and the fine gain, from which every ratio step
+// and re-bank is predicted.
 module nc_seq #(
-    parameter int WARMUP = 16
+    parameter int WARMUP        = 16,
+    parameter int FIRST_EDGE    = 16,
+    parameter int RESTART_DELAY = 41,
+    parameter int BAND_STEP     = 64,
+    parameter int FINE_GAIN     = 8333
 ) (
-    input  logic       ref_clk,
-    input  logic       rst_n,
+    input  logic        ref_clk,
+    input  logic        rst_n,
 
-    input  logic       enable,
-    input  logic       preset,
-    input  logic [7:0] preset_band,
-    input  logic [8:0] preset_fine,
-    input  logic [1:0] preset_gear,
-    input  logic       ratio_step,
-    input  logic       reacquire,
-    input  logic       restart,
-    input  logic       cal_fail_event,
+    input  logic        enable,
+    input  logic        preset,
+    input  logic [7:0]  preset_band,
+    input  logic [8:0]  preset_fine,
+    input  logic [1:0]  preset_gear,
+    input  logic [4:0]  target,
+    input  logic        reacquire,
+    input  logic        restart,
+    input  logic        cal_fail_event,
+    input  logic        lock,
+    input  logic [8:0]  fine,
+    input  logic [5:0]  fb_seen,
 
-    output logic       iref_en,
-    output logic       ring_run,
-    output logic       realign,
-    output logic       run,
-    output logic [7:0] band,
-    output logic       load,
-    output logic [8:0] load_fine,
-    output logic [1:0] load_class,
-    output logic       step,
-    output logic       not_built_event
+    output logic        iref_en,
+    output logic        ring_run,
+    output logic        realign,
+    output logic        run,
+    output logic [7:0]  band,
+    output logic [3:0]  ratio,
+    output logic        load,
+    output logic [8:0]  load_fine,
+    output logic [1:0]  load_class,
+    output logic        step,
+    output logic        nudge,
+    output logic signed [9:0] nudge_lsb,
+    output logic [9:0]  nudge_error,
+    output logic        search_fail,
+    output logic [8:0]  band_step,
+    output logic [15:0] fine_gain
 );
 
-  localparam logic [1:0] CLASS_ACQ = 2'd0;
+  localparam logic [1:0] CLASS_ACQ    = 2'd0;
+  localparam logic [1:0] CLASS_SECOND = 2'd3;
 
-  typedef enum logic [2:0] {
-    OFF,
-    WARM,
-    LOAD,
-    RELEASE,
-    RUN,
-    STOP,
-    FAIL
+  // Trial plans. A plan {window, m, modulus - 16} reads the trial as fast when
+  // fb edge m (counted from 0) has come by the window-th reference edge after
+  // the release, with the MMD at the given modulus after its first edge. At
+  // exactly N times the reference, FIRST_EDGE + m * modulus = N * window DCO
+  // periods put that edge on the reading edge. RESTART_DELAY (1/4096 of a
+  // reference cycle) is the fixed delay of the ring start and fb path.
+  localparam real DELAY = real'(RESTART_DELAY) / 4096.0;
+
+  // The start codes run faster by the restart delay spread over the three
+  // alignment cycles, in units of the learned fine gain (Q16), so that
+  // acquisition starts in phase.
+  localparam int LEAD = int'(DELAY / (3.0 - DELAY) * 65536.0);
+
+  function automatic int plan_exact(input int n, input int window, input int k);
+    int r;
+    plan_exact = -1;
+    r = n * window + k - FIRST_EDGE;
+    for (int modulus = 31; modulus >= 16; modulus--)
+      if (plan_exact < 0 && r >= 0 && r % modulus == 0 && r / modulus < 48)
+        plan_exact = (window << 10) | ((r / modulus) << 4) | (modulus - 16);
+  endfunction
+
+  // threshold offset k / (n * window) as near zero as a plan allows
+  function automatic int plan_near(input int n, input int window);
+    int k;
+    plan_near = -1;
+    for (int j = 0; j < 9; j++) begin
+      k = ((j + 1) / 2) * ((j % 2 == 1) ? 1 : -1);
+      if (plan_near < 0)
+        plan_near = plan_exact(n, window, k);
+    end
+  endfunction
+
+  // Threshold shifted by 1.1 to 1.9% of f, for the fine gain. The shift must
+  // stay under 255 fine LSB at the smallest LSB, 0.8e-4 of f.
+  function automatic int plan_shift(input int n, input int sign);
+    plan_shift = -1;
+    for (int window = 4; window <= 8; window++)
+      for (int k = 1; k < 8; k++)
+        if (plan_shift < 0 && k * 1000 >= 11 * n * window && k * 1000 <= 19 * n * window)
+          plan_shift = plan_exact(n, window, sign * k);
+  endfunction
+
+  // DCO frequency over N times the reference at which a plan reads fast
+  function automatic real threshold(input int n, input int plan);
+    threshold = real'(FIRST_EDGE + ((plan >> 4) & 63) * ((plan & 15) + 16))
+              / (real'(n) * (real'(plan >> 10) - DELAY));
+  endfunction
+
+  // tables over N = 16..24
+  localparam int PW = 15;
+
+  logic [9*PW-1:0] plan2_table, plan4_table, plan8_table, plan16_table, up_table, down_table;
+  logic [9*20-1:0] eps_table;
+  logic [9*18-1:0] inv_up_table, inv_down_table, ln_table;
+  logic [9*10-1:0] align_table;
+
+  for (genvar i = 0; i < 9; i++) begin : g_plan
+    localparam int N      = 16 + i;
+    localparam int PLAN2  = plan_near(N, 2);
+    localparam int PLAN4  = plan_near(N, 4);
+    localparam int PLAN8  = plan_near(N, 8);
+    localparam int PLAN16 = plan_near(N, 16);
+    localparam int UP     = plan_shift(N, 1);
+    localparam int DOWN   = plan_shift(N, -1);
+    localparam int ALIGN1 = (3 * N - FIRST_EDGE) / 2;
+    localparam int ALIGN2 = 3 * N - FIRST_EDGE - ALIGN1;
+
+    initial
+      if (PLAN2 < 0 || PLAN4 < 0 || PLAN8 < 0 || PLAN16 < 0 || UP < 0 || DOWN < 0
+          || ALIGN1 < 16 || ALIGN2 > 31)
+        $fatal(1, "no trial plan for N = %0d with FIRST_EDGE = %0d", N, FIRST_EDGE);
+
+    assign plan2_table[i*PW +: PW]  = PW'(PLAN2);
+    assign plan4_table[i*PW +: PW]  = PW'(PLAN4);
+    assign plan8_table[i*PW +: PW]  = PW'(PLAN8);
+    assign plan16_table[i*PW +: PW] = PW'(PLAN16);
+    assign up_table[i*PW +: PW]     = PW'(UP);
+    assign down_table[i*PW +: PW]   = PW'(DOWN);
+    assign eps_table[i*20 +: 20]    = 20'(int'((threshold(N, PLAN4) - 1.0) * 1048576.0));
+    assign inv_up_table[i*18 +: 18] = 18'(int'(256.0 / (threshold(N, UP) - threshold(N, PLAN4))));
+    assign inv_down_table[i*18 +: 18] = 18'(int'(256.0 / (threshold(N, PLAN4) - threshold(N, DOWN))));
+    assign ln_table[i*18 +: 18]     = 18'(int'($ln(real'(N)) * 65536.0));
+    assign align_table[i*10 +: 10]  = {5'(ALIGN1 - 16), 5'(ALIGN2 - 16)};
+  end
+
+  // state
+  typedef enum logic [3:0] {
+    OFF, WARM, SETUP, TRIAL, SYNC, DECIDE, LEARN_GAIN, LEARN_START, PICK,
+    RELEASE, ALIGN, ALIGN_LAST, ALIGN_END, RUN, FAIL
   } state_t;
 
+  typedef enum logic [2:0] {
+    P_BAND, P_ABOVE, P_CHECK, P_FINE, P_STEP, P_GAIN
+  } phase_t;
+
   state_t state;
+  phase_t phase;
 
   localparam int CW = $clog2(WARMUP);
   logic [CW-1:0] warm_count;
 
-  // Band search stub: the codes stay at the preset values and acquisition
-  // starts at once. When built, the search must run each trial from a stopped
-  // ring and a held MMD released on one reference edge, reading the sign of
-  // each trial from the fb cycle count, with windows W = 1, 2, 4, 4, 8, 8,
-  // 16, 16 on bits 7 down to 0 and two trials at the result +1 and -1.
-  assign load_fine  = preset_fine;
-  assign load_class = preset ? preset_gear : CLASS_ACQ;
+  logic [4:0] n_now;
+  logic [3:0] index;
+
+  assign index = 4'(n_now - 5'd16);
+
+  function automatic logic [PW-1:0] entry(input logic [9*PW-1:0] table_bits, input logic [3:0] at);
+    entry = table_bits[at*PW +: PW];
+  endfunction
+
+  // trial bookkeeping
+  logic [PW-1:0] plan;
+  logic [4:0]    window_count;
+  logic [5:0]    base;
+  logic [3:0]    bit_index;
+  logic [8:0]    acc;
+  logic [8:0]    trial;
+  logic          keep_fast;
+
+  logic [7:0]    found_band;
+  logic [7:0]    next_band;
+  logic [8:0]    fine_found;
+  logic [8:0]    step_lsb;
+  logic [8:0]    shift_lsb;
+  logic          step_slower;
+  logic          shift_up;
+
+  logic [5:0] counted;
+  logic       fast;
+  logic       keep;
+  logic [8:0] acc_next;
+
+  assign counted  = fb_seen - base;
+  assign fast     = counted >= 6'(plan[9:4]) + 6'd1;
+  assign keep     = keep_fast ? fast : !fast;
+  assign acc_next = keep ? trial : acc;
+
+  // learned figures and the start codes
+  logic [15:0] gain;
+  logic [8:0]  bstep;
+  logic signed [11:0] start_fine;
+  logic [7:0]  start_band;
+
+  assign band_step = bstep;
+  assign fine_gain = gain;
+
+  // fine window with 1.3 band steps of headroom, narrowed when a band step is
+  // too large for it, so that a re-bank always lands inside
+  logic [9:0] headroom;
+  logic [9:0] headroom_wide;
+  logic [9:0] low_edge;
+  logic [9:0] high_edge;
+
+  assign headroom_wide = 10'(bstep) + 10'((18'(bstep) * 18'd77) >> 8);
+  assign headroom  = (2 * headroom_wide + 10'(bstep) + 10'd16 > 10'd511)
+                   ? 10'((10'd495 - 10'(bstep)) >> 1) : headroom_wide;
+  assign low_edge  = headroom;
+  assign high_edge = 10'd511 - headroom;
+
+  // ratio steps: predicted word change in sixteenths of a LSB
+  logic [2:0]  step_stage;
+  logic [4:0]  n_next;
+  logic [8:0]  fine_before;
+  logic signed [35:0] word_change;
+  logic signed [18:0] change_q4;
+  logic signed [8:0]  band_jump;
+  logic signed [11:0] fine_after;
+  logic [7:0]  band_after;
+  logic        step_up;
+  logic [7:0]  quiet;
+
+  logic signed [18:0] ln_next;
+  logic signed [18:0] ln_now;
+  logic signed [19:0] offset_q4;
+  logic [19:0] offset_mag;
+  logic [13:0] band_units;
+  logic [8:0]  jump_mag;
+  logic signed [21:0] rest_q4;
+  logic signed [11:0] rest_lsb;
+
+  assign ln_next   = 19'(ln_table[4'(n_next - 5'd16)*18 +: 18]);
+  assign ln_now    = 19'(ln_table[index*18 +: 18]);
+  assign offset_q4 = 20'($signed({1'b0, fine_before, 4'd0})) + 20'(change_q4) - 20'sd4096;
+  assign offset_mag = offset_q4[19] ? 20'(-offset_q4) : 20'(offset_q4);
+  assign band_units = {bstep, 4'd0};
+  assign jump_mag   = 9'((offset_mag + 20'(band_units >> 1)) / 20'(band_units));
+  assign rest_q4    = 22'($signed({1'b0, fine_before, 4'd0})) + 22'(change_q4)
+                    - 22'(band_jump) * 22'($signed({1'b0, band_units}));
+
+  // a step up is rounded to the slow side, a larger fine code
+  assign rest_lsb = step_up ? 12'((rest_q4 + 22'sd15) >>> 4) : 12'((rest_q4 + 22'sd8) >>> 4);
+
+  // A jump across a change of band bits 7 to 5 can be off by the weight
+  // error of those capacitors, up to about 0.4 of a band step, and otherwise
+  // the prediction is good to about 3 LSB and a 256th of the change.
+  logic [9:0] step_error;
+  logic [9:0] carry_error;
+
+  assign carry_error = 10'd24 + 10'((16'(bstep) * 16'd26) >> 3);
+  assign step_error  = (band_after[7:5] != band[7:5]) ? carry_error
+                     : 10'd24 + 10'(change_q4[18] ? (-change_q4) >>> 9 : change_q4 >>> 9);
+
+  // re-banks
+  logic rebank_down;
+  logic rebank_up;
+  logic stepping;
+
+  assign stepping    = (step_stage != 3'd0);
+  assign rebank_down = (state == RUN) && !stepping && quiet == 8'd0 && !reacquire && !restart
+                    && 10'(fine) < low_edge && band != 8'd0;
+  assign rebank_up   = (state == RUN) && !stepping && quiet == 8'd0 && !reacquire && !restart
+                    && 10'(fine) > high_edge && band != 8'd255;
+
+  // nudges of the filter, on the edge that moves the band
+  always_comb begin
+    nudge       = 1'b0;
+    nudge_lsb   = '0;
+    nudge_error = 10'd24;
+    if (state == RUN && step_stage == 3'd5) begin
+      nudge       = 1'b1;
+      nudge_lsb   = 10'(fine_after - 12'($signed({1'b0, fine_before})));
+      nudge_error = step_error;
+    end else if (rebank_down) begin
+      nudge     = 1'b1;
+      nudge_lsb = 10'($signed({1'b0, bstep}));
+    end else if (rebank_up) begin
+      nudge     = 1'b1;
+      nudge_lsb = -10'($signed({1'b0, bstep}));
+    end
+  end
+
+  function automatic logic [8:0] clamp_fine(input logic signed [11:0] value);
+    clamp_fine = (value < 0) ? 9'd0 : (value > 12'sd511) ? 9'd511 : value[8:0];
+  endfunction
+
+  logic [8:0] lead_lsb;
+  logic       seeded;
+
+  assign lead_lsb = 9'((32'(gain) * 32'(LEAD)) >> 16);
+
+  // the filter loads each trial's fine code on the edge that sets its band
+  logic       trials_done;
+  logic [8:0] next_fine;
+
+  always_comb begin
+    load       = 1'b0;
+    load_fine  = 9'd256;
+    load_class = CLASS_ACQ;
+    if (state == WARM && warm_count == CW'(WARMUP - 1)) begin
+      load       = 1'b1;
+      load_fine  = preset ? preset_fine : 9'd256;
+      load_class = preset ? preset_gear : CLASS_ACQ;
+    end else if (state == DECIDE && !trials_done) begin
+      load      = 1'b1;
+      load_fine = next_fine;
+    end else if (state == PICK && !preset) begin
+      load       = 1'b1;
+      load_fine  = clamp_fine(start_fine - 12'($signed({1'b0, lead_lsb})));
+      load_class = CLASS_SECOND;
+    end else if (state == ALIGN_END && seeded) begin
+      load       = 1'b1;
+      load_fine  = clamp_fine(start_fine);
+      load_class = CLASS_SECOND;
+    end
+  end
+
+  // next trial after a decision
+  logic [7:0] next_trial_band;
+  logic       next_keep_fast;
+  logic [3:0] next_bit;
+  phase_t     next_phase;
+  logic [8:0] next_acc;
+  logic [8:0] next_trial;
+  logic       fail_now;
+  logic [7:0] band_result;
+
+  function automatic logic [8:0] offset_fine(input logic [8:0] from, input logic [8:0] by, input logic down);
+    logic signed [10:0] value;
+    value = down ? 11'($signed({2'b0, from})) - 11'($signed({2'b0, by}))
+                 : 11'($signed({2'b0, from})) + 11'($signed({2'b0, by}));
+    offset_fine = (value < 0) ? 9'd0 : (value > 11'sd511) ? 9'd511 : value[8:0];
+  endfunction
+
+  always_comb begin
+    trials_done     = 1'b0;
+    fail_now        = 1'b0;
+    next_phase      = phase;
+    next_bit        = bit_index - 4'd1;
+    next_acc        = acc_next;
+    next_trial      = acc_next | (9'd1 << (bit_index - 4'd1));
+    next_keep_fast  = keep_fast;
+    next_trial_band = band;
+    next_fine       = 9'd256;
+    band_result     = found_band;
+
+    case (phase)
+      P_BAND: begin
+        next_trial_band = next_trial[7:0];
+        if (bit_index == 4'd0) begin
+          // redundant trial one code slower
+          next_phase      = P_ABOVE;
+          next_trial_band = (acc_next[7:0] == 8'd255) ? 8'd255 : acc_next[7:0] + 8'd1;
+        end
+      end
+      P_ABOVE: begin
+        // fast one code slower: the search stopped short, so check one further
+        next_phase      = P_CHECK;
+        next_trial_band = fast ? ((band == 8'd255) ? 8'd255 : band + 8'd1) : found_band;
+      end
+      P_CHECK: begin
+        // the last band read fast, or the one below it is taken
+        band_result     = fast ? band : band - 8'd1;
+        fail_now        = !fast && band == 8'd0;
+        next_phase      = P_FINE;
+        next_bit        = 4'd8;
+        next_acc        = 9'd0;
+        next_trial      = 9'd256;
+        next_keep_fast  = 1'b1;
+        next_trial_band = band_result;
+        next_fine       = 9'd256;
+      end
+      P_FINE: begin
+        next_fine = next_trial;
+        if (bit_index == 4'd0) begin
+          fail_now   = acc_next == 9'd0 || acc_next == 9'd511;
+          next_phase = P_STEP;
+          next_bit   = 4'd7;
+          next_acc   = 9'd0;
+          next_trial = 9'd128;
+          // the neighbour band whose fine code lies towards the middle
+          if ((acc_next >= 9'd256 && found_band != 8'd255) || found_band == 8'd0) begin
+            next_trial_band = found_band + 8'd1;
+            next_keep_fast  = 1'b0;
+            next_fine       = offset_fine(acc_next, 9'd128, 1'b1);
+          end else begin
+            next_trial_band = found_band - 8'd1;
+            next_keep_fast  = 1'b1;
+            next_fine       = offset_fine(acc_next, 9'd128, 1'b0);
+          end
+        end
+      end
+      P_STEP: begin
+        next_fine = offset_fine(fine_found, next_trial, step_slower);
+        if (bit_index == 4'd0) begin
+          next_phase      = P_GAIN;
+          next_bit        = 4'd7;
+          next_acc        = 9'd0;
+          next_trial      = 9'd128;
+          next_trial_band = found_band;
+          next_keep_fast  = fine_found < 9'd256;
+          next_fine       = offset_fine(fine_found, 9'd128, fine_found >= 9'd256);
+        end
+      end
+      P_GAIN: begin
+        next_fine = offset_fine(fine_found, next_trial, shift_up);
+        if (bit_index == 4'd0)
+          trials_done = 1'b1;
+      end
+      default: ;
+    endcase
+  end
+
+  // plan of the next trial
+  function automatic logic [PW-1:0] plan_for(input phase_t p, input logic [3:0] b, input logic [3:0] at,
+                                             input logic up,
+                                             input logic [9*PW-1:0] t2, input logic [9*PW-1:0] t4,
+                                             input logic [9*PW-1:0] t8, input logic [9*PW-1:0] t16,
+                                             input logic [9*PW-1:0] tu, input logic [9*PW-1:0] td);
+    case (p)
+      P_BAND:           plan_for = (b >= 4'd6) ? entry(t2, at) : (b >= 4'd4) ? entry(t4, at)
+                                 : (b >= 4'd2) ? entry(t8, at) : entry(t16, at);
+      P_ABOVE, P_CHECK: plan_for = entry(t16, at);
+      P_FINE, P_STEP:   plan_for = entry(t4, at);
+      default:          plan_for = up ? entry(tu, at) : entry(td, at);
+    endcase
+  endfunction
+
+  logic [PW-1:0] next_plan;
+
+  assign next_plan = plan_for(next_phase, next_bit, index, fine_found >= 9'd256,
+                              plan2_table, plan4_table, plan8_table, plan16_table, up_table, down_table);
+
+  // learned figures
+  logic [8:0]  shift_span;
+  logic [17:0] inverse;
+  logic [25:0] gain_product;
+  logic signed [36:0] correction;
+  logic signed [11:0] fine_start;
+
+  assign shift_span   = shift_up ? shift_lsb + 9'd1 : shift_lsb;
+  assign inverse      = shift_up ? inv_up_table[index*18 +: 18] : inv_down_table[index*18 +: 18];
+  assign gain_product = 26'(shift_span) * 26'(inverse);
+  assign correction   = 37'($signed({1'b0, gain})) * 37'($signed(eps_table[index*20 +: 20]));
+  // the crossing lies half a LSB above the last code that read fast
+  assign fine_start   = 12'($signed({1'b0, fine_found})) + 12'((correction + 37'sd1048576) >>> 20);
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
-      state           <= OFF;
-      warm_count      <= '0;
-      iref_en         <= 1'b0;
-      ring_run        <= 1'b0;
-      realign         <= 1'b1;
-      run             <= 1'b0;
-      band            <= 8'd0;
-      load            <= 1'b0;
-      step            <= 1'b0;
-      not_built_event <= 1'b0;
+      state        <= OFF;
+      phase        <= P_BAND;
+      warm_count   <= '0;
+      iref_en      <= 1'b0;
+      ring_run     <= 1'b0;
+      realign      <= 1'b1;
+      run          <= 1'b0;
+      band         <= 8'd0;
+      ratio        <= 4'd0;
+      n_now        <= 5'd16;
+      step         <= 1'b0;
+      search_fail  <= 1'b0;
+      plan         <= '0;
+      window_count <= '0;
+      base         <= '0;
+      bit_index    <= '0;
+      acc          <= '0;
+      trial        <= '0;
+      keep_fast    <= 1'b1;
+      found_band   <= '0;
+      fine_found   <= 9'd256;
+      step_lsb     <= '0;
+      shift_lsb    <= '0;
+      step_slower  <= 1'b1;
+      seeded       <= 1'b0;
+      shift_up     <= 1'b1;
+      gain         <= 16'(FINE_GAIN);
+      bstep        <= 9'(BAND_STEP);
+      start_fine   <= 12'sd256;
+      start_band   <= '0;
+      step_stage   <= '0;
+      n_next       <= 5'd16;
+      fine_before  <= '0;
+      word_change  <= '0;
+      change_q4    <= '0;
+      band_jump    <= '0;
+      fine_after   <= '0;
+      band_after   <= '0;
+      step_up      <= 1'b0;
+      quiet        <= '0;
     end else begin
-      load            <= 1'b0;
-      step            <= 1'b0;
-      not_built_event <= 1'b0;
+      step        <= 1'b0;
+      search_fail <= 1'b0;
 
       if (!enable) begin
         state    <= OFF;
@@ -83,55 +501,229 @@ module nc_seq #(
         ring_run <= 1'b0;
         realign  <= 1'b1;
         run      <= 1'b0;
+        ratio    <= 4'(target - 5'd16);
       end else begin
         case (state)
           OFF: begin
             iref_en    <= 1'b1;
             warm_count <= '0;
+            n_now      <= target;
             state      <= WARM;
           end
 
           WARM: begin
             warm_count <= warm_count + CW'(1);
             if (warm_count == CW'(WARMUP - 1)) begin
-              band            <= preset_band;
-              load            <= 1'b1;
-              not_built_event <= !preset;
-              state           <= LOAD;
+              if (preset) begin
+                band  <= preset_band;
+                ratio <= 4'(n_now - 5'd16);
+                state <= RELEASE;
+              end else begin
+                // first trial: band 128 at the middle fine code
+                phase      <= P_BAND;
+                bit_index  <= 4'd7;
+                acc        <= 9'd0;
+                trial      <= 9'd128;
+                keep_fast  <= 1'b1;
+                band       <= 8'd128;
+                plan       <= entry(plan2_table, index);
+                ratio      <= plan2_table[index*PW +: 4];
+                state      <= SETUP;
+              end
             end
           end
 
-          LOAD, STOP: begin
-            ring_run <= 1'b1;
-            realign  <= 1'b0;
-            state    <= RELEASE;
+          SETUP: begin
+            ring_run     <= 1'b1;
+            realign      <= 1'b0;
+            window_count <= '0;
+            base         <= fb_seen;
+            state        <= TRIAL;
+          end
+
+          TRIAL: begin
+            window_count <= window_count + 5'd1;
+            if (window_count == 5'(plan[PW-1:10] - 5'd1)) begin
+              ring_run <= 1'b0;
+              realign  <= 1'b1;
+              state    <= SYNC;
+            end
+          end
+
+          SYNC: state <= DECIDE;
+
+          DECIDE: begin
+            acc       <= next_acc;
+            trial     <= next_trial;
+            bit_index <= next_bit;
+            phase     <= next_phase;
+            keep_fast <= next_keep_fast;
+            plan      <= next_plan;
+            ratio     <= next_plan[3:0];
+            band      <= next_trial_band;
+
+            case (phase)
+              P_BAND:  found_band <= acc_next[7:0];
+              P_ABOVE: if (fast) found_band <= band;
+              P_CHECK: found_band <= band_result;
+              P_FINE:  begin
+                fine_found <= acc_next;
+                step_slower <= (acc_next >= 9'd256 && found_band != 8'd255) || found_band == 8'd0;
+              end
+              P_STEP: begin
+                step_lsb <= acc_next;
+                shift_up <= fine_found >= 9'd256;
+              end
+              P_GAIN:  shift_lsb <= acc_next;
+              default: ;
+            endcase
+
+            if (fail_now) begin
+              search_fail <= 1'b1;
+              state       <= FAIL;
+            end else if (trials_done) begin
+              state <= LEARN_GAIN;
+            end else begin
+              state <= SETUP;
+            end
+          end
+
+          LEARN_GAIN: begin
+            // the step trials read the largest offset still slow one band
+            // slower, or the largest still fast one band faster
+            if (step_lsb == 9'd0 || step_lsb == 9'd255)
+              bstep <= 9'(BAND_STEP);
+            else
+              bstep <= step_slower ? step_lsb + 9'd1 : step_lsb;
+            gain  <= (shift_span < 9'd8 || shift_span >= 9'd255) ? 16'(FINE_GAIN) : 16'(gain_product >> 8);
+            state <= LEARN_START;
+          end
+
+          LEARN_START: begin
+            state <= PICK;
+            if (fine_start > 12'($signed({2'b0, high_edge})) && found_band != 8'd255) begin
+              start_fine <= fine_start - 12'($signed({1'b0, bstep}));
+              start_band <= found_band + 8'd1;
+            end else if (fine_start < 12'($signed({2'b0, low_edge})) && found_band != 8'd0) begin
+              start_fine <= fine_start + 12'($signed({1'b0, bstep}));
+              start_band <= found_band - 8'd1;
+            end else begin
+              start_fine <= fine_start;
+              start_band <= found_band;
+            end
+          end
+
+          PICK: begin
+            // codes load on this edge with the MMD at its first alignment
+            // modulus, and the release follows
+            band   <= start_band;
+            ratio  <= 4'(align_table[index*10 + 5 +: 5]);
+            seeded <= 1'b1;
+            state  <= RELEASE;
           end
 
           RELEASE: begin
-            run   <= 1'b1;
-            state <= RUN;
+            ring_run <= 1'b1;
+            realign  <= 1'b0;
+            if (preset)
+              state <= ALIGN_END;
+            else
+              state <= ALIGN;
+          end
+
+          // Two cycles at the alignment moduli bring the third fb edge onto
+          // the third reference edge after the release, so acquisition starts
+          // from the fixed restart delay whatever the ratio.
+          ALIGN: begin
+            ratio <= 4'(align_table[index*10 +: 5]);
+            state <= ALIGN_LAST;
+          end
+
+          ALIGN_LAST: begin
+            ratio <= 4'(n_now - 5'd16);
+            state <= ALIGN_END;
+          end
+
+          ALIGN_END: begin
+            ratio  <= 4'(n_now - 5'd16);
+            run    <= 1'b1;
+            quiet  <= 8'd32;
+            seeded <= 1'b0;
+            state  <= RUN;
           end
 
           RUN: begin
+            if (quiet != 8'd0)
+              quiet <= quiet - 8'd1;
+
             if (cal_fail_event) begin
-              run   <= 1'b0;
-              state <= FAIL;
-            end else if (reacquire || restart) begin
-              ring_run <= 1'b0;
-              realign  <= 1'b1;
-              run      <= 1'b0;
-              state    <= STOP;
-            end else if (ratio_step) begin
-              // Ratio-step prediction stub: the new ratio goes to the MMD as
-              // written and the band stays. When built, band and fine must be
-              // predicted together from the present codes and applied on the
-              // reference edge where the MMD loads the new modulus.
-              step            <= 1'b1;
-              not_built_event <= 1'b1;
+              run        <= 1'b0;
+              step_stage <= '0;
+              state      <= FAIL;
+            end else if (reacquire || (restart && !lock)) begin
+              ring_run   <= 1'b0;
+              realign    <= 1'b1;
+              run        <= 1'b0;
+              step_stage <= '0;
+              ratio      <= preset ? 4'(n_now - 5'd16) : 4'(align_table[index*10 + 5 +: 5]);
+              state      <= RELEASE;
+            end else begin
+              if (rebank_down || rebank_up) begin
+                band  <= rebank_down ? band - 8'd1 : band + 8'd1;
+                quiet <= 8'd32;
+              end
+
+              case (step_stage)
+                3'd0: begin
+                  if (lock && target != n_now) begin
+                    n_next      <= target;
+                    fine_before <= fine;
+                    step_up     <= target > n_now;
+                    step_stage  <= 3'd1;
+                  end
+                end
+                3'd1: begin
+                  word_change <= 36'($signed({1'b0, gain})) * 36'(ln_next - ln_now);
+                  step_stage  <= 3'd2;
+                end
+                3'd2: begin
+                  // a faster DCO is a smaller word
+                  change_q4  <= -19'(word_change >>> 12);
+                  step_stage <= 3'd3;
+                end
+                3'd3: begin
+                  band_jump  <= offset_q4[19] ? -9'($signed({1'b0, jump_mag})) : 9'($signed({1'b0, jump_mag}));
+                  step_stage <= 3'd4;
+                end
+                3'd4: begin
+                  fine_after <= (rest_lsb < 0) ? 12'sd0 : (rest_lsb > 12'sd511) ? 12'sd511 : rest_lsb;
+                  if ($signed({1'b0, band}) + 10'(band_jump) > 10'sd255)
+                    band_after <= 8'd255;
+                  else if ($signed({1'b0, band}) + 10'(band_jump) < 10'sd0)
+                    band_after <= 8'd0;
+                  else
+                    band_after <= 8'(10'($signed({1'b0, band})) + 10'(band_jump));
+                  // the MMD loads the new modulus at the end of its present cycle
+                  ratio      <= 4'(n_next - 5'd16);
+                  step       <= 1'b1;
+                  step_stage <= 3'd5;
+                end
+                3'd5: begin
+                  band       <= band_after;
+                  n_now      <= n_next;
+                  quiet      <= 8'd64;
+                  step_stage <= 3'd0;
+                end
+                default: step_stage <= 3'd0;
+              endcase
             end
           end
 
-          FAIL: ;
+          FAIL: begin
+            ring_run <= 1'b0;
+            realign  <= 1'b1;
+            run      <= 1'b0;
+          end
 
           default: state <= OFF;
         endcase

@@ -15,17 +15,18 @@ module nc_slip #(
     input  logic              rebase,
     output logic              slip_fast,
     output logic              slip_slow,
-    output logic signed [3:0] drift
+    output logic signed [3:0] drift,
+    output logic [5:0]        fb_seen
 );
 
   localparam int HW = $clog2(HOLDOFF + 1);
 
   // fb domain, reset is released while the ring is stopped
-  logic [3:0] fb_count;
-  logic [3:0] fb_count_next;
-  logic [3:0] fb_gray;
+  logic [5:0] fb_count;
+  logic [5:0] fb_count_next;
+  logic [5:0] fb_gray;
 
-  assign fb_count_next = fb_count + 4'd1;
+  assign fb_count_next = fb_count + 6'd1;
 
   always_ff @(posedge fb or negedge rst_n) begin
     if (!rst_n) begin
@@ -38,8 +39,8 @@ module nc_slip #(
   end
 
   // synchroniser, only one Gray bit moves per fb edge
-  logic [3:0] sync_meta;
-  logic [3:0] sync_gray;
+  logic [5:0] sync_meta;
+  logic [5:0] sync_gray;
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -51,10 +52,13 @@ module nc_slip #(
     end
   end
 
-  function automatic logic [3:0] gray_to_binary(input logic [3:0] gray);
-    for (int i = 0; i < 4; i++)
+  function automatic logic [5:0] gray_to_binary(input logic [5:0] gray);
+    for (int i = 0; i < 6; i++)
       gray_to_binary[i] = ^(gray >> i);
   endfunction
+
+  // fb edges counted up to two reference edges ago, for the band search
+  assign fb_seen = gray_to_binary(sync_gray);
 
   // difference against the reference count
   logic [3:0]        ref_count;
@@ -67,7 +71,7 @@ module nc_slip #(
   logic              ready;
   logic              first;
 
-  assign difference   = gray_to_binary(sync_gray) - ref_count;
+  assign difference   = fb_seen[3:0] - ref_count;
   assign follow_delta = $signed(difference - follow_base);
   assign lock_delta   = $signed(difference - lock_base);
   assign ready        = (holdoff_count == HW'(HOLDOFF));

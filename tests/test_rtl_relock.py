@@ -16,9 +16,11 @@ SHIFT_AT = 1000
 CAL_FAIL_BIT = 1 << 3
 
 
-def locked_case(shift: float, after: int, seed: int) -> dict:
+# A preset start keeps the band step of 64 LSB that nc_ctrl starts from, so
+# the recurrence's bands are 64 LSB apart and a re-bank leaves the frequency.
+def locked_case(shift: float, after: int, seed: int, band_step_lsb: float = 64.0) -> dict:
     return dict(preset_fine=270, preset_gear=2, phase_ps=0.0, fine_match=MATCH, sigma_ps=1.0, seed=seed,
-                cycles=SHIFT_AT + after, shift_at=SHIFT_AT, shift=shift)
+                cycles=SHIFT_AT + after, shift_at=SHIFT_AT, shift=shift, band_step_lsb=band_step_lsb)
 
 
 def new_match(shift: float) -> float:
@@ -59,7 +61,8 @@ def test_reacquisition_after_loss(shift, seed):
     after = slice(SHIFT_AT, None)
     loss = first_cycle(trace["loss"][after])
     target = new_match(shift)
-    tail = trace["integ"][-200:]
+    # the frequency word, since a re-bank may have traded band for fine code
+    tail = trace["integ"][-200:] + 64 * (trace["band"][-200:] - 128)
     relock = None
     if loss is not None:
         relock = first_cycle(trace["lock"][SHIFT_AT + loss + 1:])
@@ -81,8 +84,8 @@ def test_reacquisition_after_loss(shift, seed):
 
 @pytest.mark.parametrize("shift", [0.05, -0.05], ids=name_of)
 def test_shift_beyond_the_fine_range_sets_cal_fail(shift):
-    # 5% needs about 400 LSB more or less than 270, past a rail, and re-banking is not built
-    trace, figures = run_scenario(f"railed_{name_of(shift)}", locked_case(shift, 3000, seed=53))
+    # 5% needs about 400 LSB more or less than 270, past a rail, and the bands of this DCO do nothing
+    trace, figures = run_scenario(f"railed_{name_of(shift)}", locked_case(shift, 3000, seed=53, band_step_lsb=0.0))
     after = slice(SHIFT_AT, None)
     loss = first_cycle(trace["loss"][after])
     fail = first_cycle(trace["cal_fail"][after])

@@ -6,18 +6,30 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "rtl"))
-from bench_runner import run_scenario  # noqa: E402
+from bench_runner import run_scenario, run_sequence  # noqa: E402
 from trace_figures import first_cycle, gear_sequence, slipped_step_downs  # noqa: E402
 
-RATIO = 0x1
+from nookclock.recurrence import DcoLaw  # noqa: E402
+
+CTRL, RATIO, PRESET_BAND, PRESET_FINE, PRESET_GEAR = 0x0, 0x1, 0x5, 0x6, 0x7
 MATCH = 270.37
-LOCKED_AT = 300
+LOCKED_AT = 560
 SETTLE_LIMIT = 200
+# the step is predicted over five edges after the write before the MMD takes it
+PREDICTION = 5
 
 
 def locked_case(cycles: int, seed: int, **extra) -> dict:
     case = dict(preset_fine=270, preset_gear=2, phase_ps=0.0, fine_match=MATCH, sigma_ps=1.0, seed=seed,
-                cycles=cycles)
+                cycles=cycles, band_step_lsb=64)
+    case.update(extra)
+    return case
+
+
+def searched_case(ratio: int, cycles: int, seed: int, writes=(), **extra) -> dict:
+    """Cold start with the band search on the DCO and MMD model (tt law of the tests)."""
+    case = dict(cycles=cycles, sigma_ps=1.0, seed=seed,
+                writes=[[0, RATIO, ratio], [1, CTRL, 1]] + [list(write) for write in writes])
     case.update(extra)
     return case
 
@@ -26,8 +38,9 @@ def locked_case(cycles: int, seed: int, **extra) -> dict:
 # lock stayed disarmed for the whole burst and lock stayed asserted through a 2% error.
 def test_burst_of_ratio_writes_cannot_keep_loss_of_lock_disarmed():
     # a 2% error from the first write on stands in for a step gone wrong
-    writes = [[LOCKED_AT + 50 * k, RATIO, 23 + k % 2] for k in range(21)]
-    trace, figures = run_scenario("burst", locked_case(1600, 61, shift_at=LOCKED_AT, shift=0.02, writes=writes))
+    writes = [[LOCKED_AT - 1 + 50 * k, RATIO, 24 - k % 2] for k in range(21)]
+    trace, figures = run_sequence("burst", searched_case(23, 1900, 61, writes=writes, shift_at=LOCKED_AT,
+                                                         shift=0.02))
     first_write = LOCKED_AT
     loss = first_cycle(trace["loss"][first_write:])
     settling = np.flatnonzero(trace["settling"])
@@ -36,8 +49,10 @@ def test_burst_of_ratio_writes_cannot_keep_loss_of_lock_disarmed():
           f"loss of lock {loss} cycles after the first write")
     assert trace["lock"][first_write - 1] == 1
     assert loss is not None and loss <= SETTLE_LIMIT + 150
-    # the write lands on the next rising edge and the step takes two more
-    assert not settling.size or settling.max() <= first_write + SETTLE_LIMIT + 4
+    # the write lands on the next rising edge and the step takes the prediction and two more;
+    # later writes start new steps only once lock has qualified again after the loss
+    before_loss = settling[settling < first_write + loss]
+    assert not before_loss.size or before_loss.max() <= first_write + PREDICTION + SETTLE_LIMIT + 4
     # the intermediate gear slips while the step is disarmed, and must not step down on it
     assert trace["slip"][first_write:first_write + SETTLE_LIMIT].any()
     assert slipped_step_downs(trace["gear_index"], trace["slip"]) == []
@@ -46,17 +61,29 @@ def test_burst_of_ratio_writes_cannot_keep_loss_of_lock_disarmed():
 # In the first landed RTL the write sent acquisition to the intermediate gear at
 # once, with the 30 LSB error that acquisition had not yet removed.
 def test_ratio_write_during_acquisition_finishes_acquisition_first():
-    match = 256 + 30.3
-    case = dict(preset_fine=256, preset_gear=0, phase_ps=40.0, fine_match=match, sigma_ps=0.7, seed=62,
-                cycles=800, writes=[[5, RATIO, 23]])
-    trace, _ = run_scenario("acquisition_write", case)
+    # Preset start at N = 16 in acquisition, 30 LSB off the law's code, and a
+    # write of 17 soon after the release. A preset start releases the MMD at
+    # N, and only at N = 16 does its first fb edge come a whole cycle later.
+    # Its steps use the band step and fine gain that nc_ctrl starts from, 64
+    # LSB and 8333 LSB per unit of f, so this DCO has exactly those.
+    figures = dict(first_step=0.0077, last_step=0.0077, bit_error=(0,) * 8, fine_lsb=1.2e-4)
+    law = DcoLaw(**figures)
+    band, fine = law.codes_for(4000.0 / 16, (100, 400))
+    preset = [[2, PRESET_BAND, band], [3, PRESET_FINE, round(fine) - 30], [4, PRESET_GEAR, 0], [5, CTRL, 0b11]]
+    case = dict(cycles=900, sigma_ps=0.7, seed=62, law=figures,
+                writes=[[0, RATIO, 16]] + preset + [[30, RATIO, 17]])
+    trace, _ = run_sequence("acquisition_write", case)
     entry = first_cycle(trace["gear"] == 1)
-    error = float(trace["integ"][entry] - match)
+    moved = first_cycle(trace["ratio"][31:] == 17)
+    lock = first_cycle(trace["lock"])
+    error = float(trace["integ"][entry] - fine)
     print(f"write in acquisition: gears {gear_sequence(trace['gear'])}, integrator error {error:+.2f} LSB "
-          f"on entering the intermediate gears")
+          f"on entering the intermediate gears, lock on cycle {lock}, ratio 17 on cycle {31 + moved}")
     # a quarter of the 32 LSB acquisition kick, as at any step down, and 2 LSB of noise
     assert abs(error) <= 10.0
-    assert trace["lock"][-100:].all()
+    # the step waits for lock
+    assert lock is not None and 31 + moved > lock
+    assert trace["lock"][lock:].all()
 
 
 # In the first landed RTL the re-bank's 64 LSB move of the fine code was an
@@ -74,13 +101,15 @@ def test_rebank_in_lock_leaves_loss_of_lock_quiet():
 
 
 def test_windows_restart_when_loss_of_lock_rearms():
-    # a 21 LSB error left by a ratio step moves the integrator further than
-    # the slew limit while loss of lock is disarmed
-    case = locked_case(1200, 64, shift_at=500, shift=0.0025, writes=[[500, RATIO, 23]])
-    trace, _ = run_scenario("rearm", case)
-    moved = float(np.ptp(trace["integ"][450:800]))
-    settled = first_cycle(trace["settling"][505:] == 0)
+    # a supply step of 0.25% with the write leaves 21 LSB more than the
+    # prediction, and moves the integrator further than the slew limit while
+    # loss of lock is disarmed
+    case = searched_case(24, 1300, 64, writes=[[LOCKED_AT - 1, RATIO, 23]], shift_at=LOCKED_AT, shift=0.0025)
+    trace, _ = run_sequence("rearm", case)
+    step = first_cycle(trace["band"][LOCKED_AT:] != trace["band"][LOCKED_AT - 1]) + LOCKED_AT
+    moved = float(np.ptp(trace["integ"][step:step + 300]))
+    settled = first_cycle(trace["settling"][step:] == 0)
     print(f"ratio step with a 21 LSB residual: integrator moved {moved:.1f} LSB, settled "
           f"{settled} cycles after the write, {int(trace['loss'].sum())} losses of lock")
     assert moved > 16
-    assert not trace["loss"].any() and trace["lock"][500:].all()
+    assert not trace["loss"].any() and trace["lock"][LOCKED_AT:].all()

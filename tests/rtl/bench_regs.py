@@ -1,17 +1,25 @@
 """Reset, registers and start-up sequence of nc_ctrl."""
 
 import cocotb
+import numpy as np
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge
 
 from loop_harness import (BAND, CTRL, FINE, GEAR_ACQ, GEAR_MID, GEAR_TRACK, PRESET_BAND, PRESET_FINE,
-                     PRESET_GEAR, RATIO, STATUS, TRACKING, LoopHarness, fine_code, preset_start,
-                     prop_units, read, start, unknown_outputs, write)
-from nookclock.recurrence import LoopParameters
+                     PRESET_GEAR, RATIO, STATUS, TRACKING, DividerHarness, fine_code, prop_units, read, start,
+                     unknown_outputs, write)
+from nookclock.recurrence import DcoLaw, DividerLoop
 
-LOCK, LOSS, SETTLING, CAL_FAIL, BAD_WRITE, NOT_BUILT = (1 << bit for bit in range(6))
-RESERVED = range(0xB, 0x10)
+LOCK, LOSS, SETTLING, CAL_FAIL, BAD_WRITE = (1 << bit for bit in range(5))
+BAND_STEP, FINE_GAIN = 0xB, 0xC
+RESERVED = range(0xD, 0x10)
 DEFAULTS = {CTRL: 0, RATIO: 16, GEAR_ACQ: 0x0220, GEAR_MID: 0x0200, GEAR_TRACK: 0x0503,
-            PRESET_BAND: 128, PRESET_FINE: 256, PRESET_GEAR: 0, STATUS: 0, BAND: 0, FINE: 256}
+            PRESET_BAND: 128, PRESET_FINE: 256, PRESET_GEAR: 0, STATUS: 0, BAND: 0, FINE: 256,
+            BAND_STEP: 64, FINE_GAIN: 8333}
+
+
+async def next_edge(dut) -> None:
+    await RisingEdge(dut.ref_clk)
+    await ReadOnly()
 
 
 async def read_all(dut) -> dict:
@@ -47,6 +55,8 @@ async def reset_leaves_every_output_known(dut):
 async def bad_writes_are_ignored_and_flagged(dut):
     await start(dut)
     await write(dut, RATIO, 20)
+    # with the loop off the MMD follows the register one edge later
+    await next_edge(dut)
     assert dut.ratio.value == 4
     assert await read(dut, STATUS) & BAD_WRITE == 0
 
@@ -78,7 +88,7 @@ async def bad_writes_are_ignored_and_flagged(dut):
 REFUSED = [(GEAR_ACQ, 0x0208), (GEAR_ACQ, 0x0241), (GEAR_ACQ, 0x0B20), (GEAR_ACQ, 0x1220),
            (GEAR_MID, 0x0B00), (GEAR_MID, 0x0204), (GEAR_TRACK, 0x0500), (GEAR_TRACK, 0x0201),
            (GEAR_TRACK, 0x0B03), (GEAR_TRACK, 0x050B), (PRESET_GEAR, 3), (PRESET_FINE, 512),
-           (PRESET_BAND, 256), (CTRL, 4), (BAND, 1), (FINE, 1)]
+           (PRESET_BAND, 256), (CTRL, 4), (BAND, 1), (FINE, 1), (BAND_STEP, 40), (FINE_GAIN, 9000)]
 ACCEPTED = [(GEAR_ACQ, 0x0010), (GEAR_ACQ, 0x0A40), (GEAR_ACQ, 0x0020), (GEAR_MID, 0x0000),
             (GEAR_TRACK, 0x0304), (GEAR_TRACK, 0x0501), (GEAR_TRACK, 0x0A07), (PRESET_GEAR, 2)]
 
@@ -123,7 +133,6 @@ async def preset_start_releases_ring_and_mmd_together(dut):
     assert release_edge - iref_edge == 17
     assert dut.band.value == 0x5A and fine_code(dut) == 300
     assert (await read(dut, STATUS)) >> 6 & 3 == TRACKING
-    assert await read(dut, STATUS) & NOT_BUILT == 0
 
     await write(dut, CTRL, 0)
     await RisingEdge(dut.ref_clk)
@@ -132,64 +141,72 @@ async def preset_start_releases_ring_and_mmd_together(dut):
     assert dut.lock.value == 0
 
 
+# With no fb edge at all every trial reads slow, and the search must end on
+# band 0 read slow: cal_fail, no lock, and the ring left stopped.
 @cocotb.test()
-async def band_search_stub_flags_not_built(dut):
+async def band_search_without_fb_sets_cal_fail(dut):
     await start(dut)
-    await write(dut, PRESET_BAND, 77)
-    await write(dut, PRESET_GEAR, TRACKING)
+    await write(dut, RATIO, 20)
     await write(dut, CTRL, 0b01)
-    for _ in range(40):
-        await RisingEdge(dut.ref_clk)
-        await ReadOnly()
-        if dut.ring_run.value == 1:
-            break
-    assert dut.ring_run.value == 1
+    trials = []
+    for _ in range(400):
+        await next_edge(dut)
+        assert dut.lock.value == 0
+        if dut.ring_run.value == 1 and dut.realign.value == 0 and (not trials or trials[-1][1] != "run"):
+            trials.append((dut.band.value.to_unsigned(), "run", dut.ratio.value.to_unsigned()))
+        elif dut.ring_run.value == 0 and trials and trials[-1][1] == "run":
+            trials.append((dut.band.value.to_unsigned(), "stop", None))
+    runs = [trial for trial in trials if trial[1] == "run"]
+    dut._log.info("trials at bands %s", [band for band, _, _ in runs])
+    # bits 7 to 0 each read slow, then the checks at band 1 and band 0
+    assert [band for band, _, _ in runs] == [128, 64, 32, 16, 8, 4, 2, 1, 1, 0]
+    # the band trials run the MMD at a trial modulus, not at 20
+    assert all(ratio != 4 for _, _, ratio in runs)
     status = await read(dut, STATUS)
-    assert status & NOT_BUILT and status >> 6 & 3 == 0, f"status {status:#x}"
-    assert dut.band.value == 77 and await read(dut, FINE) == 256
-    await write(dut, STATUS, NOT_BUILT)
-    assert await read(dut, STATUS) & NOT_BUILT == 0
+    assert status & CAL_FAIL and not status & LOCK, f"status {status:#x}"
+    assert dut.ring_run.value == 0 and dut.realign.value == 1
+
+
+LAW = DcoLaw()
+
+
+async def locked_after_search(dut, ratio: int, seed: int) -> DividerHarness:
+    """Cold start into lock. The harness must run every cycle from here on,
+    so registers are read only at the end."""
+    await start(dut)
+    harness = DividerHarness(dut, DividerLoop(LAW, detector_sigma_ps=1.0, seed=seed))
+    await harness.run(560, writes=[(0, RATIO, ratio), (1, CTRL, 1)])
+    assert dut.lock.value == 1
+    return harness
 
 
 @cocotb.test()
 async def ratio_step_keeps_lock_and_sets_settling(dut):
-    await start(dut)
-    await preset_start(dut, band=128, fine=270, gear=TRACKING, ratio=23)
-    loop = LoopHarness(dut, LoopParameters(fine_match=270.4, detector_sigma_ps=1.0, seed=5), 0.0)
-    await loop.run(200)
-    assert dut.lock.value == 1
-
-    running = cocotb.start_soon(loop.run(600))
-    await write(dut, RATIO, 24)
-    assert dut.ratio.value == 8
-    await running
-    trace = loop.arrays()
-    after = slice(200, None)
-    settling_seen = await read(dut, STATUS)
+    harness = await locked_after_search(dut, 23, seed=5)
+    at = len(harness.trace["lock"])
+    await harness.run(400, writes=[(harness.loop.cycle, RATIO, 24)])
+    trace = harness.arrays()
+    after = slice(at, None)
 
     assert trace["settling"][after].any(), "settling never set"
     assert trace["lock"][after].all(), "lock dropped during the ratio step"
     assert trace["loss"][after].sum() == 0
+    # the MMD takes the new ratio a few edges after the write, once the step is predicted
+    assert 0 < int(np.argmax(trace["ratio"][after] == 24)) <= 8
     assert list(trace["gear"][after]).count(1) > 0, "the step did not re-enter the intermediate gear"
     assert trace["gear"][-1] == 2
-    assert settling_seen & (SETTLING | NOT_BUILT) == NOT_BUILT
     assert dut.u_lockdet.settling.value == 0 and dut.u_lockdet.armed.value == 1
+    # the search learned both figures (the law has about 46 LSB and 8333 LSB per unit)
+    assert abs(await read(dut, BAND_STEP) - 46) <= 3 and abs(await read(dut, FINE_GAIN) - 8333) <= 300
 
 
 @cocotb.test()
 async def ratio_step_disarms_loss_of_lock_for_200_cycles(dut):
-    await start(dut)
-    await preset_start(dut, band=128, fine=270, gear=TRACKING, ratio=23)
-    loop = LoopHarness(dut, LoopParameters(fine_match=270.4, detector_sigma_ps=1.0, seed=6), 0.0)
-    await loop.run(200)
-    assert dut.lock.value == 1
-
-    # a step that the missing band prediction leaves 5% off
-    running = cocotb.start_soon(loop.run(600, shift_at=loop.rec.cycle + 1, shift=0.05))
-    await write(dut, RATIO, 24)
-    step_cycle = loop.rec.cycle
-    await running
-    trace = loop.arrays()
+    harness = await locked_after_search(dut, 23, seed=6)
+    # a supply step with the write leaves the DCO 5% fast of the prediction
+    step_cycle = harness.loop.cycle + 1
+    await harness.run(600, shift_at=step_cycle, shift=0.05, writes=[(step_cycle - 1, RATIO, 24)])
+    trace = harness.arrays()
     losses = [k - step_cycle for k in range(step_cycle, len(trace["loss"])) if trace["loss"][k]]
 
     dut._log.info("loss of lock %s cycles after the step", losses[:1])

@@ -78,3 +78,17 @@ def run_scenario(case: str, settings: dict) -> tuple[dict, dict]:
     if lengths != {settings["cycles"]}:
         raise RuntimeError(f"case {case}: trace lengths {sorted(lengths)}, {settings['cycles']} cycles expected")
     return arrays, figures
+
+
+def run_sequence(case: str, settings: dict) -> tuple[dict, dict]:
+    """Run tests/rtl/bench_sequence.py for one case; returns its trace as arrays and its other figures."""
+    import numpy as np
+
+    figures = run_bench("bench_sequence", case, settings)
+    trace = figures.pop("trace")
+    arrays = {key: np.asarray([np.nan if value is None else value for value in values], dtype=float)
+              for key, values in trace.items()}
+    lengths = {len(values) for values in arrays.values()}
+    if lengths != {settings["cycles"]}:
+        raise RuntimeError(f"case {case}: trace lengths {sorted(lengths)}, {settings['cycles']} cycles expected")
+    return arrays, figures

@@ -274,3 +274,80 @@ async def started_loop(dut, case: dict, fine: int, gear: int, phase_ps: float = 
                             prop_step_ps=case.get("prop_step_ps", 0.06),
                             band_step_lsb=case.get("band_step_lsb", 0.0))
     return LoopHarness(dut, params, phase_ps)
+
+
+class DividerHarness:
+    """Closes the loop between nc_ctrl and the DCO, MMD and detector of
+    nookclock.recurrence.DividerLoop, from reset on.
+
+    On each rising edge the codes, ratio and ring controls that the logic set
+    are read, the model runs the interval to the next edge, and its fb edges
+    are driven at their times. The decision at each edge is driven on early on
+    the falling edge after it, as the retiming flop does.
+    """
+
+    def __init__(self, dut, loop):
+        self.dut = dut
+        self.loop = loop
+        self.decision = 0
+        self.trace = {key: [] for key in ("phase", "early", "fine", "prop", "band", "ratio", "integ", "gear",
+                                          "gear_index", "lock", "loss", "settling", "running", "cal_fail",
+                                          "period", "slip")}
+
+    async def _edge(self, delay_ps: float, level: int) -> None:
+        if delay_ps >= 1:
+            await Timer(round(delay_ps), unit="ps")
+        self.dut.fb.value = level
+
+    async def run(self, cycles: int, shift_at: int | None = None, shift: float = 0.0, ramp: float = 0.0,
+                  writes: list | None = None) -> None:
+        """Run for a number of reference cycles. From cycle shift_at on the DCO
+        is faster by shift plus ramp for every cycle since. writes holds
+        (cycle, address, data) register writes."""
+        dut = self.dut
+        loop = self.loop
+        filt, lockdet = dut.u_filter, dut.u_lockdet
+        pending = sorted(writes or [])
+        for _ in range(cycles):
+            await RisingEdge(dut.ref_clk)
+            await ReadOnly()
+            cycle = loop.cycle
+            running = dut.ring_run.value == 1 and dut.realign.value == 0
+            codes = (dut.band.value.to_unsigned(), fine_code(dut), prop_units(dut), dut.ratio.value.to_unsigned())
+            trace = self.trace
+            trace["fine"].append(codes[1])
+            trace["prop"].append(codes[2])
+            trace["band"].append(codes[0])
+            trace["ratio"].append(codes[3] + 16)
+            trace["integ"].append(filt.integ.value.to_unsigned() / 4096.0)
+            trace["gear"].append(filt.gear_class.value.to_unsigned())
+            trace["gear_index"].append(filt.gear.value.to_unsigned())
+            trace["lock"].append(int(dut.lock.value))
+            trace["loss"].append(int(lockdet.loss_event.value))
+            trace["settling"].append(int(lockdet.settling.value))
+            trace["cal_fail"].append(int(dut.u_regs.cal_fail.value))
+            trace["slip"].append(int(lockdet.slip_fast.value) + 2 * int(lockdet.slip_slow.value))
+            trace["running"].append(int(running))
+            trace["early"].append(self.decision)
+            await Timer(1, unit="ps")
+
+            if shift_at is not None and cycle >= shift_at and (cycle == shift_at or ramp):
+                loop.shift_frequency(shift + ramp * (cycle - shift_at))
+            for offset, level in loop.advance(*codes, running=running):
+                cocotb.start_soon(self._edge(offset - 1, level))
+            trace["period"].append(loop.period_ps)
+            decision = loop.decide() if running else 0
+            trace["phase"].append(loop.phase_error_ps(cycle))
+
+            await FallingEdge(dut.ref_clk)
+            dut.early.value = self.decision
+            self.decision = decision
+            dut.reg_wr.value = 0
+            if pending and pending[0][0] <= cycle:
+                _, address, data = pending.pop(0)
+                dut.reg_wr.value = 1
+                dut.reg_addr.value = address
+                dut.reg_wdata.value = data
+
+    def arrays(self) -> dict:
+        return {key: np.asarray(value) for key, value in self.trace.items()}

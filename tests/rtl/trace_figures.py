@@ -95,3 +95,22 @@ def slipped_step_downs(gear_index, slip, window: int = 16) -> list[int]:
         raise ValueError("gear and slip traces must be non-empty and of equal length")
     rises = np.flatnonzero(np.diff(gear_index) > 0) + 1
     return [int(k) for k in rises if slip[max(0, k - window):k].any()]
+
+
+def settled_from(phase, integ, start: int, end: int, phase_limit: float = 10.0,
+                 integ_limit: float = 2.0, tail: int = 64) -> int | None:
+    """Cycles from start until the phase stays within phase_limit ps and the
+    integrator within integ_limit LSB of its mean over the last tail cycles
+    before end, up to end. A cycle with no fb edge near its reference edge
+    (nan phase) counts as outside."""
+    phase = np.asarray(phase, dtype=float)
+    integ = np.asarray(integ, dtype=float)
+    if phase.shape != integ.shape or not 0 <= start < end <= phase.size or end - start <= tail:
+        raise ValueError("traces of one length with start < end inside them and more than tail cycles between")
+    final = float(np.mean(integ[end - tail:end]))
+    inside = (np.abs(phase[start:end]) <= phase_limit) & (np.abs(integ[start:end] - final) <= integ_limit)
+    outside = np.flatnonzero(~inside)
+    if outside.size == 0:
+        return 0
+    last = int(outside[-1]) + 1
+    return None if last >= end - start else last

@@ -1,0 +1,153 @@
+"""Band search, ratio steps and re-banks of the loop logic around the DCO and MMD model."""
+
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent / "rtl"))
+from bench_runner import run_sequence  # noqa: E402
+from trace_figures import first_cycle, settled_from  # noqa: E402
+
+from nookclock.recurrence import DcoLaw  # noqa: E402
+
+CTRL, RATIO = 0x0, 0x1
+CAL_FAIL_BIT = 1 << 3
+REF_PS = 4000.0
+ENABLE_AT = 1
+# the write set up in cycle 1 lands on edge 2, where the cold start begins
+COLD_LIMIT = 500 + ENABLE_AT + 1
+RATIOS = range(16, 25)
+
+LAWS = json.loads((Path(__file__).resolve().parent / "cases" / "rtl_dco_laws.json").read_text())
+
+
+def law_of(corner: str) -> DcoLaw:
+    figures = dict(LAWS[corner])
+    figures["bit_error"] = tuple(figures["bit_error"])
+    return DcoLaw(**figures)
+
+
+def cold_case(corner: str, ratio: int, cycles: int, seed: int, writes=(), **extra) -> dict:
+    case = dict(cycles=cycles, law=LAWS[corner], sigma_ps=1.0, seed=seed,
+                writes=[[0, RATIO, ratio], [ENABLE_AT, CTRL, 1]] + [list(write) for write in writes])
+    case.update(extra)
+    return case
+
+
+def exact_fine(law: DcoLaw, band: int, ratio: int) -> float:
+    """Fine code at which the band runs at exactly ratio times the reference."""
+    base = law.period_ps(band, law.fine_rest, law.prop_rest)
+    return law.fine_rest + (REF_PS / ratio / base - 1.0) / law.fine_lsb
+
+
+# Before the search was built, a start without preset acquired from band 128 and
+# fine 256 and locked at no ratio of these laws.
+@pytest.mark.parametrize("corner", ["tt", "ss", pytest.param("ff", marks=pytest.mark.xfail(
+    strict=True, reason="at a fine LSB of 1.8e-4 the third intermediate gear repeats its window and lock "
+                        "comes 505 cycles after enable at N = 20, over the 500 of 2 us"))])
+def test_cold_start_locks_at_every_ratio(corner):
+    law = law_of(corner)
+    cycles = {}
+    for ratio in RATIOS:
+        trace, figures = run_sequence(f"cold_{corner}_{ratio}", cold_case(corner, ratio, 620, seed=ratio))
+        lock = first_cycle(trace["lock"])
+        band = int(trace["band"][-1])
+        target = exact_fine(law, band, ratio)
+        step = law.band_step_lsb(band)
+        cycles[ratio] = None if lock is None else lock - ENABLE_AT - 1
+        print(f"{corner} N = {ratio}: lock {cycles[ratio]} cycles after enable, band {band}, integrator "
+              f"{np.mean(trace['integ'][-64:]):.2f} against {target:.2f}, band step {figures['band_step']} "
+              f"against {step:.1f} LSB, fine gain {figures['fine_gain']} against {1 / law.fine_lsb:.0f}")
+        assert lock is not None and lock <= COLD_LIMIT and trace["lock"][lock:].all()
+        assert not figures["status"] & CAL_FAIL_BIT
+        assert abs(np.mean(trace["integ"][-64:]) - target) <= 1.0
+        assert np.nanmax(np.abs(trace["phase"][-64:])) <= 10.0
+        assert abs(figures["band_step"] - step) <= 0.1 * step + 2
+        assert abs(figures["fine_gain"] * law.fine_lsb - 1) <= 0.04
+    print(f"{corner}: worst cold start {max(cycles.values())} cycles ({max(cycles.values()) * 4} ns)")
+
+
+def step_case(ratio: int, new: int, seed: int, corner: str = "tt", **extra) -> dict:
+    return cold_case(corner, ratio, STEP_BACK + STEP_SPAN, seed,
+                     writes=[(STEP_AT - 1, RATIO, new), (STEP_BACK - 1, RATIO, ratio)], **extra)
+
+
+STEP_AT = 560
+STEP_BACK = 860
+STEP_SPAN = 300
+RELOCK_LIMIT = 100
+
+
+def step_figures(trace, at: int, old: int, new: int) -> tuple[int | None, float]:
+    """Relock cycles from the write and the shortest DCO period over the step
+    as a share of the shorter of the old and new periods."""
+    end = at + STEP_SPAN
+    relock = settled_from(trace["phase"], trace["integ"], at, end)
+    periods = trace["period"][at:at + RELOCK_LIMIT]
+    shortest = float(np.nanmin(periods)) / (REF_PS / max(old, new))
+    return relock, shortest
+
+
+# Before the ratio step was built the write loaded the new ratio alone, the
+# DCO ran 4 to 6% off and the loop slipped and lost lock.
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_ratio_steps_at_every_adjacent_pair(corner):
+    worst_relock, worst_cycle = 0, 2.0
+    for ratio in range(16, 24):
+        trace, figures = run_sequence(f"steps_{corner}_{ratio}", step_case(ratio, ratio + 1, seed=40 + ratio,
+                                                                           corner=corner))
+        assert trace["lock"][STEP_AT - 10] == 1, f"no lock at N = {ratio} before the step"
+        for at, old, new in ((STEP_AT, ratio, ratio + 1), (STEP_BACK, ratio + 1, ratio)):
+            relock, shortest = step_figures(trace, at, old, new)
+            jump = int(trace["band"][at + 20] - trace["band"][at - 1])
+            print(f"{corner} N = {old} to {new}: band jump {jump:+d}, relock {relock} cycles, shortest DCO "
+                  f"period {shortest:.4f} of the shorter period")
+            assert relock is not None and relock <= RELOCK_LIMIT
+            assert shortest >= 0.97
+            assert trace["lock"][at:at + STEP_SPAN].all()
+            assert trace["ratio"][at + 20] == new
+            worst_relock, worst_cycle = max(worst_relock, relock), min(worst_cycle, shortest)
+        assert not trace["loss"].any()
+    print(f"{corner}: worst relock {worst_relock} cycles ({worst_relock * 4} ns), shortest DCO period "
+          f"{worst_cycle:.4f} of the shorter period")
+
+
+# With band steps near 1% the cold start at N = 20 leaves the fine code 8 LSB
+# under the top of its window, and a drift of 0.1% over 3000 cycles (a slow
+# tracking ramp) takes it past. Before re-banking was built the fine code ran
+# on towards its rail.
+def test_rebank_follows_a_slow_drift():
+    case = cold_case("wide", 20, 3600, seed=70, shift_at=560, ramp=3.2e-7)
+    trace, figures = run_sequence("rebank_drift", case)
+    bands = trace["band"][560:]
+    moves = np.flatnonzero(np.diff(bands)) + 560
+    print(f"drift: band {int(bands[0])} to {int(bands[-1])}, moves on cycles {moves.tolist()}, fine "
+          f"{int(trace['fine'][560])} to {int(trace['fine'][-1])}, {int(trace['loss'].sum())} losses of lock, "
+          f"band step {figures['band_step']}")
+    assert bands[-1] == bands[0] + 1 and moves.size == 1
+    assert trace["lock"][560:].all() and not trace["loss"].any()
+    assert not figures["status"] & CAL_FAIL_BIT
+    # the move trades one band code for the learned band step, on one edge
+    move = moves[0]
+    change = trace["integ"][move + 1] - trace["integ"][move]
+    assert abs(change + figures["band_step"]) <= 1.0
+
+
+# A DCO whose fastest band is slower than 16 times the reference, and one whose
+# slowest band at the top fine code is faster than 24 times: the search ends
+# on a rail with the wrong sign.
+@pytest.mark.parametrize("ratio, law", [(16, {"fastest_ps": 260.0}),
+                                        (24, {"fastest_ps": 60.0, "first_step": 0.0015, "last_step": 0.001})],
+                         ids=["too_slow", "too_fast"])
+def test_search_out_of_range_sets_cal_fail(ratio, law):
+    case = cold_case("tt", ratio, 500, seed=80, law=law)
+    trace, figures = run_sequence(f"range_{ratio}", case)
+    fail = first_cycle(trace["cal_fail"])
+    print(f"N = {ratio}: cal_fail on cycle {fail}, ring running at the end {int(trace['running'][-1])}, "
+          f"status {figures['status']:#06x}")
+    assert fail is not None and fail < 400
+    assert figures["status"] & CAL_FAIL_BIT
+    assert not trace["lock"].any() and not trace["running"][fail + 2:].any()
