@@ -8,6 +8,17 @@ FINE_MAX = 511
 BAND_MAX = 255
 PROP_UNITS = 15
 
+# The MMD's first fb edge after a release comes on this DCO edge, and the ring
+# starts this long after the releasing reference edge (fb path included). The
+# logic takes both as the parameters FIRST_EDGE and RESTART_DELAY of nc_ctrl.
+MMD_FIRST_EDGE = 16
+RESTART_DELAY_PS = 40.0
+
+
+def restart_delay_code(ref_period_ps: float = 4000.0) -> int:
+    """RESTART_DELAY of nc_ctrl: the restart delay in 1/4096 of a reference cycle."""
+    return round(RESTART_DELAY_PS / ref_period_ps * 4096)
+
 
 @dataclass(frozen=True)
 class LoopParameters:
@@ -196,8 +207,8 @@ class DividerLoop:
     through Gaussian timing noise; early is 1 when fb is high there.
     """
 
-    def __init__(self, law: DcoLaw, ref_period_ps: float = 4000.0, first_edge: float = 16.0,
-                 restart_delay_ps: float = 40.0, detector_sigma_ps: float = 1.0, seed: int = 1):
+    def __init__(self, law: DcoLaw, ref_period_ps: float = 4000.0, first_edge: float = MMD_FIRST_EDGE,
+                 restart_delay_ps: float = RESTART_DELAY_PS, detector_sigma_ps: float = 1.0, seed: int = 1):
         if ref_period_ps <= 0 or detector_sigma_ps < 0 or first_edge < 1:
             raise ValueError("reference period and first edge must be positive, sigma non-negative")
         self.law = law

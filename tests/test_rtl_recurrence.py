@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from nookclock.recurrence import LoopParameters, PhaseRecurrence
+from nookclock.recurrence import DcoLaw, DividerLoop, LoopParameters, PhaseRecurrence
 
 
 def quiet(**changes) -> LoopParameters:
@@ -135,3 +135,85 @@ def test_restart_sets_the_phase_of_the_next_edge():
     assert rec.fb_edge_ps(4) == pytest.approx(4 * 4000.0 + 40.0)
     with pytest.raises(ValueError):
         rec.restart(float("nan"))
+
+
+# DCO law and the DCO, MMD and detector model of the sequencer tests
+
+def test_dco_law_known_periods():
+    law = DcoLaw(fastest_ps=100.0, first_step=0.01, last_step=0.01, bit_error=(0.0,) * 8, fine_lsb=1e-4)
+    assert law.period_ps(0, 256, 8) == pytest.approx(100.0, rel=1e-12)
+    assert law.period_ps(1, 256, 8) == pytest.approx(100.0 * np.exp(0.01), rel=1e-12)
+    # a larger fine code and a kick up are slower
+    assert law.period_ps(0, 266, 8) == pytest.approx(100.1, rel=1e-12)
+    assert law.period_ps(0, 256, 10) == pytest.approx(100.0 * (1 + 2 * 1.5e-5), rel=1e-12)
+    assert law.band_step_lsb(7) == pytest.approx((np.exp(0.01) - 1) / 1e-4, rel=1e-9)
+    # band 4 would need 366, outside the window
+    band, fine = law.codes_for(100.0 * np.exp(0.05) * 1.001, (200, 300))
+    assert (band, fine) == (5, pytest.approx(266.0, abs=1e-6))
+
+
+def test_dco_law_bit_error_moves_only_its_bit():
+    plain = DcoLaw(bit_error=(0.0,) * 8)
+    heavy = DcoLaw(bit_error=(0.0,) * 5 + (0.3, 0.0, 0.0))
+    assert heavy.band_log(31) == plain.band_log(31)
+    assert heavy.band_log(32) - plain.band_log(32) == pytest.approx(0.3 * plain.local_step(32), rel=1e-12)
+
+
+def test_dco_law_refuses_codes_out_of_range():
+    law = DcoLaw()
+    for band, fine, prop in ((256, 256, 8), (0, 512, 8), (0, -1, 8), (0, 256, 16), (0, float("nan"), 8)):
+        with pytest.raises(ValueError):
+            law.period_ps(band, fine, prop)
+
+
+def quiet_loop(first_edge: float, delay_ps: float = 0.0) -> DividerLoop:
+    law = DcoLaw(fastest_ps=250.0, bit_error=(0.0,) * 8)
+    return DividerLoop(law, first_edge=first_edge, restart_delay_ps=delay_ps, detector_sigma_ps=0.0)
+
+
+def test_first_fb_edge_after_release():
+    loop = quiet_loop(16.0, delay_ps=40.0)
+    assert loop.advance(0, 256, 8, 0, running=True) == []
+    # edge 16 of a 250 ps DCO with 40 ps of restart delay, high for 16 - 9 periods
+    assert loop.advance(0, 256, 8, 0, running=True) == [(pytest.approx(40.0), 1), (pytest.approx(1790.0), 0)]
+    assert loop.phase_error_ps(1) == pytest.approx(40.0)
+
+
+def test_mmd_takes_the_modulus_latched_before_its_first_decisions():
+    loop = quiet_loop(16.0, delay_ps=10.0)
+    assert loop.advance(0, 256, 8, 8, running=True) == []
+    # ratio 0 from the next edge on comes after the latch closed on DCO edge 8
+    first = loop.advance(0, 256, 8, 0, running=True)
+    second = loop.advance(0, 256, 8, 0, running=True)
+    assert first[0] == (pytest.approx(10.0), 1)
+    # 24 DCO periods later, and fb high for 24 - 9 of them, then 16 - 9 at ratio 0
+    assert first[1] == (pytest.approx(10.0 + 15 * 250.0), 0)
+    assert second == [(pytest.approx(10.0 + 24 * 250.0 - 4000.0), 1),
+                      (pytest.approx(10.0 + 24 * 250.0 + 7 * 250.0 - 4000.0), 0)]
+
+
+def test_detector_reads_fb_level_at_the_edge():
+    early = quiet_loop(15.8)
+    late = quiet_loop(16.2)
+    for loop in (early, late):
+        loop.advance(0, 256, 8, 0, running=True)
+    assert early.decide() == 1 and late.decide() == 0
+
+
+def test_stop_holds_fb_low_and_restart_starts_over():
+    loop = quiet_loop(15.8)
+    assert loop.advance(0, 256, 8, 0, running=True) == [(pytest.approx(3950.0), 1)]
+    # fb was still high at the stop
+    assert loop.advance(0, 256, 8, 0, running=False) == [(0.0, 0)]
+    assert loop.decide() == 0
+    assert loop.advance(0, 256, 8, 0, running=True) == [(pytest.approx(3950.0), 1)]
+
+
+def test_divider_refuses_garbled_inputs():
+    loop = quiet_loop(16.0)
+    with pytest.raises(ValueError):
+        loop.advance(0, 256, 8, 16, running=True)
+    with pytest.raises(ValueError):
+        loop.phase_error_ps(5)
+    with pytest.raises(ValueError):
+        DividerLoop(DcoLaw(), first_edge=0.0)

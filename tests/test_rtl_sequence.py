@@ -1,6 +1,7 @@
 """Band search, ratio steps and re-banks of the loop logic around the DCO and MMD model."""
 
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -11,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent / "rtl"))
 from bench_runner import run_sequence  # noqa: E402
 from trace_figures import first_cycle, settled_from  # noqa: E402
 
-from nookclock.recurrence import DcoLaw  # noqa: E402
+from nookclock.recurrence import MMD_FIRST_EDGE, DcoLaw, restart_delay_code  # noqa: E402
 
 CTRL, RATIO = 0x0, 0x1
 CAL_FAIL_BIT = 1 << 3
@@ -151,3 +152,34 @@ def test_search_out_of_range_sets_cal_fail(ratio, law):
     assert fail is not None and fail < 400
     assert figures["status"] & CAL_FAIL_BIT
     assert not trace["lock"].any() and not trace["running"][fail + 2:].any()
+
+
+def rtl_parameter(name: str) -> int:
+    text = (Path(__file__).resolve().parents[1] / "rtl" / "nc_ctrl.sv").read_text()
+    found = re.findall(rf"parameter int {name}\s*=\s*(\d+)", text)
+    if len(found) != 1:
+        raise ValueError(f"parameter {name} found {len(found)} times in nc_ctrl.sv")
+    return int(found[0])
+
+
+# The search reads its trials against the MMD's first edge and the restart
+# delay, so the logic and the model of the tests must hold the same values.
+def test_logic_and_model_share_the_restart_figures():
+    assert rtl_parameter("FIRST_EDGE") == MMD_FIRST_EDGE
+    assert rtl_parameter("RESTART_DELAY") == restart_delay_code()
+    with pytest.raises(ValueError):
+        rtl_parameter("NO_SUCH_PARAMETER")
+
+
+# The trials time the MMD's first edge to the DCO period, so a model whose
+# first fb edge comes one DCO edge later than the logic assumes reads every
+# fine trial 1/(4 N) of f slow (87 LSB at N = 24 here), and the start lies
+# beyond what the second intermediate gear pulls in. So does a whole
+# reference cycle of difference, as a search that subtracts one cycle makes.
+@pytest.mark.parametrize("first_edge", [MMD_FIRST_EDGE + 1, 24 + MMD_FIRST_EDGE])
+def test_cold_start_fails_against_a_different_first_edge(first_edge):
+    trace, figures = run_sequence(f"first_edge_{first_edge}", cold_case("tt", 24, 620, seed=90,
+                                                                        first_edge=float(first_edge)))
+    lock = first_cycle(trace["lock"])
+    print(f"model first edge {first_edge}: lock on cycle {lock}, status {figures['status']:#06x}")
+    assert lock is None or lock > COLD_LIMIT

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "rtl"))
-from trace_figures import (block_sums, first_cycle, gear_kicks, gear_sequence, slipped_step_downs,  # noqa: E402
+from trace_figures import (block_sums, first_cycle, gear_kicks, gear_sequence, settled_from, slipped_step_downs,  # noqa: E402
                            window_margins)
 
 
@@ -123,3 +123,28 @@ def test_slipped_step_downs():
     assert slipped_step_downs(gears, slips) == [20, 40]
     with pytest.raises(ValueError):
         slipped_step_downs(gears, slips[:-1])
+
+
+def test_settled_from_known_answer():
+    phase = np.zeros(300)
+    integ = np.full(300, 100.0)
+    phase[120] = 12.0
+    integ[150] = 97.0
+    assert settled_from(phase, integ, 100, 300) == 51
+    assert settled_from(phase, integ, 160, 300) == 0
+    # a phase of -10.5 ps is outside as well, and a missing fb edge (nan) too
+    phase[200] = -10.5
+    assert settled_from(phase, integ, 100, 300) == 101
+    phase[210] = np.nan
+    assert settled_from(phase, integ, 100, 300) == 111
+
+
+def test_settled_from_never_settled_and_garbled():
+    phase = np.zeros(200)
+    integ = np.full(200, 50.0)
+    phase[-1] = 20.0
+    assert settled_from(phase, integ, 0, 200) is None
+    with pytest.raises(ValueError):
+        settled_from(phase[:-1], integ, 0, 199)
+    with pytest.raises(ValueError):
+        settled_from(phase, integ, 150, 200)

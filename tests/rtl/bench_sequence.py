@@ -4,7 +4,7 @@ import cocotb
 from cocotb.triggers import FallingEdge
 
 from loop_harness import DividerHarness, read, save_figures, settings, start
-from nookclock.recurrence import DcoLaw, DividerLoop
+from nookclock.recurrence import MMD_FIRST_EDGE, RESTART_DELAY_PS, DcoLaw, DividerLoop
 
 STATUS, BAND_STEP, FINE_GAIN = 0x8, 0xB, 0xC
 
@@ -15,8 +15,8 @@ async def sequence(dut):
     await start(dut)
     await FallingEdge(dut.ref_clk)
     law = DcoLaw(**case.get("law", {}))
-    loop = DividerLoop(law, first_edge=case.get("first_edge", 16.0),
-                       restart_delay_ps=case.get("restart_delay_ps", 40.0),
+    loop = DividerLoop(law, first_edge=case.get("first_edge", MMD_FIRST_EDGE),
+                       restart_delay_ps=case.get("restart_delay_ps", RESTART_DELAY_PS),
                        detector_sigma_ps=case.get("sigma_ps", 1.0), seed=case.get("seed", 1))
     harness = DividerHarness(dut, loop)
     await harness.run(case["cycles"], shift_at=case.get("shift_at"), shift=case.get("shift", 0.0),
