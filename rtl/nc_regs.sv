@@ -3,8 +3,51 @@
 // Register block of the loop logic. Writes land on the rising reference edge
 // with reg_wr high and reads are a plain mux on reg_addr. A write that the
 // loop cannot use (a ratio outside 16..24, a gear setting outside its range,
-// a bit set beyond a field, a reserved address) changes nothing and sets the
-// sticky bad_write. Sticky status bits clear when a one is written to them.
+// a bit set beyond a field, a reserved or read-only address) changes nothing
+// and sets the sticky bad_write. Sticky status bits clear on a write of one.
+//
+// Ports of nc_ctrl, all at the reference rate:
+//
+//   ref_clk, rst_n     in   reference clock, asynchronous reset
+//   reg_wr, reg_addr   in   register write strobe, address [3:0]
+//   reg_wdata          in   write data [15:0]
+//   reg_rdata          out  read data [15:0], a mux on reg_addr
+//   early              in   retimed decision, 1 when fb led the reference
+//   fb                 in   divided clock, counted for slips and search trials
+//   band               out  capacitor bank code [7:0], 0 fastest
+//   fine_t, fine_b     out  fine code, thermometer [14:0] of 32 LSB and binary [4:0]
+//   prop               out  proportional kick [14:0], thermometer resting at 8 units
+//   ratio              out  MMD modulus - 16 [3:0]
+//   realign            out  MMD hold
+//   ring_run           out  ring enable
+//   iref_en            out  current reference enable
+//   lock, loss_of_lock out  flags, also in STATUS
+//
+// The MMD latches ratio while it is open, and its first fb edge after a
+// release comes FIRST_EDGE DCO periods after the ring starts, RESTART_DELAY
+// (1/4096 of a reference cycle) after the releasing edge. During the band
+// search ratio carries the trial moduli, and after a searched start or a
+// reacquisition two alignment moduli for the first two fb cycles. After a
+// preset start it is N - 16 throughout. A model of the DCO and MMD must hold
+// both figures at the values of nc_ctrl's parameters.
+//
+//   addr  name         fields                                     access
+//   0x0   CTRL         [0] enable, [1] preset                     rw
+//   0x1   RATIO        [4:0] N, 16..24                            rw
+//   0x2   GEAR_ACQ     [6:0] kick in LSB 16..64, [11:8] shift     rw
+//   0x3   GEAR_MID     [11:8] shift of the first intermediate     rw
+//   0x4   GEAR_TRACK   [2:0] kick in prop units, [11:8] shift     rw
+//   0x5   PRESET_BAND  [7:0]                                      rw
+//   0x6   PRESET_FINE  [8:0]                                      rw
+//   0x7   PRESET_GEAR  [1:0] acquisition, intermediate, tracking  rw
+//   0x8   STATUS       [0] lock, [1] loss_of_lock, [2] settling,  r, w1c
+//                      [3] cal_fail, [4] bad_write, [7:6] gear
+//                      class, [10:8] gear, [12:11] failures
+//   0x9   BAND         [7:0] band code                            r
+//   0xA   FINE         [8:0] integrator, whole LSB                r
+//   0xB   BAND_STEP    [8:0] band step in fine LSB, learned       r
+//   0xC   FINE_GAIN    [15:0] fine LSB per unit of f, learned     r
+//   0xD-F reserved
 module nc_regs (
     input  logic        ref_clk,
     input  logic        rst_n,

@@ -230,6 +230,11 @@ module nc_seq #(
   logic [19:0] offset_mag;
   logic [13:0] band_units;
   logic [8:0]  jump_mag;
+  logic [20:0] remainder;
+  logic [2:0]  jump_bit;
+  logic [20:0] trial_units;
+
+  assign trial_units = 21'(band_units) << jump_bit;
   logic signed [21:0] rest_q4;
   logic signed [11:0] rest_lsb;
 
@@ -238,7 +243,6 @@ module nc_seq #(
   assign offset_q4 = 20'($signed({1'b0, fine_before, 4'd0})) + 20'(change_q4) - 20'sd4096;
   assign offset_mag = offset_q4[19] ? 20'(-offset_q4) : 20'(offset_q4);
   assign band_units = {bstep, 4'd0};
-  assign jump_mag   = 9'((offset_mag + 20'(band_units >> 1)) / 20'(band_units));
   assign rest_q4    = 22'($signed({1'b0, fine_before, 4'd0})) + 22'(change_q4)
                     - 22'(band_jump) * 22'($signed({1'b0, band_units}));
 
@@ -246,14 +250,20 @@ module nc_seq #(
   assign rest_lsb = step_up ? 12'((rest_q4 + 22'sd15) >>> 4) : 12'((rest_q4 + 22'sd8) >>> 4);
 
   // A jump across a change of band bits 7 to 5 can be off by the weight
-  // error of those capacitors, up to about 0.4 of a band step, and otherwise
-  // the prediction is good to about 3 LSB and a 256th of the change.
+  // error of those capacitors, about 0.3 of a band step. Otherwise the
+  // prediction is good to about 3 LSB and 0.75 LSB a band code, the learned
+  // band step being good to a LSB. A gear pulls in about twice its kick within
+  // the relock budget, so the filter gets half the expected error (eighths of
+  // a LSB) to pick its gear from.
   logic [9:0] step_error;
   logic [9:0] carry_error;
+  logic [9:0] plain_error;
+  logic [8:0] jump_size;
 
-  assign carry_error = 10'd24 + 10'((16'(bstep) * 16'd26) >> 3);
-  assign step_error  = (band_after[7:5] != band[7:5]) ? carry_error
-                     : 10'd24 + 10'(change_q4[18] ? (-change_q4) >>> 9 : change_q4 >>> 9);
+  assign jump_size   = band_jump[8] ? 9'(-band_jump) : 9'(band_jump);
+  assign carry_error = 10'd12 + 10'((16'(bstep) * 16'd77) >> 6);
+  assign plain_error = 10'd12 + 10'(jump_size) * 10'd3;
+  assign step_error  = (band_after[7:5] != band[7:5]) ? carry_error : plain_error;
 
   // re-banks
   logic rebank_down;
@@ -270,7 +280,7 @@ module nc_seq #(
   always_comb begin
     nudge       = 1'b0;
     nudge_lsb   = '0;
-    nudge_error = 10'd24;
+    nudge_error = 10'd12;
     if (state == RUN && step_stage == 3'd5) begin
       nudge       = 1'b1;
       nudge_lsb   = 10'(fine_after - 12'($signed({1'b0, fine_before})));
@@ -487,6 +497,9 @@ module nc_seq #(
       word_change  <= '0;
       change_q4    <= '0;
       band_jump    <= '0;
+      jump_mag     <= '0;
+      jump_bit     <= '0;
+      remainder    <= '0;
       fine_after   <= '0;
       band_after   <= '0;
       step_up      <= 1'b0;
@@ -689,9 +702,25 @@ module nc_seq #(
                 3'd2: begin
                   // a faster DCO is a smaller word
                   change_q4  <= -19'(word_change >>> 12);
+                  jump_bit   <= 3'd6;
+                  jump_mag   <= '0;
+                  step_stage <= 3'd6;
+                end
+                3'd6: begin
+                  // band codes of the jump, rounded, one quotient bit a cycle from here
+                  remainder  <= 21'(offset_mag) + 21'(band_units >> 1);
                   step_stage <= 3'd3;
                 end
                 3'd3: begin
+                  if (remainder >= trial_units) begin
+                    remainder <= remainder - trial_units;
+                    jump_mag  <= jump_mag | (9'd1 << jump_bit);
+                  end
+                  jump_bit <= jump_bit - 3'd1;
+                  if (jump_bit == 3'd0)
+                    step_stage <= 3'd7;
+                end
+                3'd7: begin
                   band_jump  <= offset_q4[19] ? -9'($signed({1'b0, jump_mag})) : 9'($signed({1'b0, jump_mag}));
                   step_stage <= 3'd4;
                 end

@@ -15,8 +15,8 @@ CTRL, RATIO, PRESET_BAND, PRESET_FINE, PRESET_GEAR = 0x0, 0x1, 0x5, 0x6, 0x7
 MATCH = 270.37
 LOCKED_AT = 560
 SETTLE_LIMIT = 200
-# the step is predicted over five edges after the write before the MMD takes it
-PREDICTION = 5
+# the step is predicted over 13 edges after the write before the MMD takes it
+PREDICTION = 13
 
 
 def locked_case(cycles: int, seed: int, **extra) -> dict:

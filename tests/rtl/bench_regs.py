@@ -192,7 +192,7 @@ async def ratio_step_keeps_lock_and_sets_settling(dut):
     assert trace["lock"][after].all(), "lock dropped during the ratio step"
     assert trace["loss"][after].sum() == 0
     # the MMD takes the new ratio a few edges after the write, once the step is predicted
-    assert 0 < int(np.argmax(trace["ratio"][after] == 24)) <= 8
+    assert 0 < int(np.argmax(trace["ratio"][after] == 24)) <= 16
     assert list(trace["gear"][after]).count(1) > 0, "the step did not re-enter the intermediate gear"
     assert trace["gear"][-1] == 2
     assert dut.u_lockdet.settling.value == 0 and dut.u_lockdet.armed.value == 1
