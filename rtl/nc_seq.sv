@@ -173,7 +173,6 @@ module nc_seq #(
   logic          keep_fast;
 
   logic [7:0]    found_band;
-  logic [7:0]    next_band;
   logic [8:0]    fine_found;
   logic [8:0]    step_lsb;
   logic [8:0]    shift_lsb;
@@ -233,8 +232,6 @@ module nc_seq #(
   logic [20:0] remainder;
   logic [2:0]  jump_bit;
   logic [20:0] trial_units;
-
-  assign trial_units = 21'(band_units) << jump_bit;
   logic signed [21:0] rest_q4;
   logic signed [11:0] rest_lsb;
 
@@ -242,7 +239,8 @@ module nc_seq #(
   assign ln_now    = 19'(ln_table[index*18 +: 18]);
   assign offset_q4 = 20'($signed({1'b0, fine_before, 4'd0})) + 20'(change_q4) - 20'sd4096;
   assign offset_mag = offset_q4[19] ? 20'(-offset_q4) : 20'(offset_q4);
-  assign band_units = {bstep, 4'd0};
+  assign band_units  = {bstep, 4'd0};
+  assign trial_units = 21'(band_units) << jump_bit;
   assign rest_q4    = 22'($signed({1'b0, fine_before, 4'd0})) + 22'(change_q4)
                     - 22'(band_jump) * 22'($signed({1'b0, band_units}));
 
