@@ -8,6 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "rtl"))
 from trace_figures import (block_sums, first_cycle, gear_kicks, gear_sequence, settled_from, slipped_step_downs,  # noqa: E402
+                           tracking_bandwidth_hz,
                            window_margins)
 
 
@@ -148,3 +149,33 @@ def test_settled_from_never_settled_and_garbled():
         settled_from(phase[:-1], integ, 0, 199)
     with pytest.raises(ValueError):
         settled_from(phase, integ, 150, 200)
+
+
+def first_order_follower(noise, pole: float, sign: float = -1.0):
+    phase = np.zeros_like(noise)
+    for k in range(1, noise.size):
+        phase[k] = pole * phase[k - 1] + (1 - pole) * sign * noise[k - 1]
+    return phase
+
+
+def test_tracking_bandwidth_known_answer():
+    noise = np.random.default_rng(3).standard_normal(40000)
+    # |H| of a one-pole follower falls 3 dB where cos(w) = 1 - (1 - a)^2 / (2 a)
+    for pole in (0.9, 0.95):
+        expected = np.arccos(1 - (1 - pole) ** 2 / (2 * pole)) * 250e6 / (2 * np.pi)
+        found = tracking_bandwidth_hz(noise, first_order_follower(noise, pole))
+        assert found == pytest.approx(expected, rel=0.1)
+
+
+def test_tracking_bandwidth_refuses_a_wrong_sign_and_garbled_input():
+    noise = np.random.default_rng(4).standard_normal(8192)
+    with pytest.raises(ValueError):
+        tracking_bandwidth_hz(noise, first_order_follower(noise, 0.9, sign=1.0))
+    with pytest.raises(ValueError):
+        tracking_bandwidth_hz(noise[:1000], first_order_follower(noise, 0.9)[:1000])
+    garbled = first_order_follower(noise, 0.9)
+    garbled[100] = np.nan
+    with pytest.raises(ValueError):
+        tracking_bandwidth_hz(noise, garbled)
+    with pytest.raises(ValueError):
+        tracking_bandwidth_hz(np.zeros(8192), garbled)

@@ -136,7 +136,7 @@ class LoopHarness:
         self.restarts = 0
         self.trace = {key: [] for key in ("phase", "early", "fine", "prop", "band", "integ", "gear",
                                           "gear_index", "lock", "loss", "slip", "settling", "running",
-                                          "cal_fail", "failures")}
+                                          "cal_fail", "failures", "noise")}
         self.probes = self._probes()
         self.fb_task = cocotb.start_soon(self._fb_source())
 
@@ -225,10 +225,12 @@ class LoopHarness:
             if running and not self.stopped:
                 early = rec.decide()
                 trace["phase"].append(rec.phase_ps)
+                trace["noise"].append(rec.last_noise_ps)
             else:
                 # fb is held low, so the detector reads late
                 early = 0
                 trace["phase"].append(float("nan"))
+                trace["noise"].append(float("nan"))
             dut.early.value = early
             trace["early"].append(early)
             trace["fine"].append(fine)

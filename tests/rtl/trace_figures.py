@@ -114,3 +114,36 @@ def settled_from(phase, integ, start: int, end: int, phase_limit: float = 10.0,
         return 0
     last = int(outside[-1]) + 1
     return None if last >= end - start else last
+
+
+def tracking_bandwidth_hz(noise, phase, ref_hz: float = 250e6, segment: int = 256) -> float:
+    """-3 dB frequency of the loop's response to the detector's timing noise.
+
+    The detector decides on phase + noise, so in tracking the loop drives the
+    phase towards minus the low-passed noise: H = -S(noise, phase) / S(noise,
+    noise) is the closed-loop transfer, 1 at low frequency. Returns the
+    frequency, interpolated between bins, where |H| first falls below 1/sqrt(2).
+    The two lowest bins above zero must hold H near +1, or the loop is not
+    following the noise.
+    """
+    from scipy import signal
+
+    noise = np.asarray(noise, dtype=float)
+    phase = np.asarray(phase, dtype=float)
+    if noise.shape != phase.shape or noise.size < 8 * segment:
+        raise ValueError("noise and phase must be of one length, at least eight segments")
+    if not (np.isfinite(noise).all() and np.isfinite(phase).all()) or np.std(noise) == 0:
+        raise ValueError("noise and phase must be finite and the noise must not be zero")
+    freq, cross = signal.csd(noise, phase - np.mean(phase), fs=ref_hz, nperseg=segment)
+    _, power = signal.welch(noise, fs=ref_hz, nperseg=segment)
+    transfer = -cross / power
+    gain = np.abs(transfer)
+    low = float(np.mean(transfer[1:3].real))
+    if not 0.5 < low < 2.0:
+        raise ValueError(f"low-frequency gain {low:.2f} is not near 1, so the loop is not tracking the noise")
+    level = 1 / np.sqrt(2)
+    below = np.flatnonzero(gain[1:] < level) + 1
+    if below.size == 0:
+        raise ValueError("the response never falls 3 dB")
+    k = int(below[0])
+    return float(freq[k - 1] + (freq[k] - freq[k - 1]) * (gain[k - 1] - level) / (gain[k - 1] - gain[k]))
