@@ -38,10 +38,11 @@ def cold_case(corner: str, ratio: int, cycles: int, seed: int, writes=(), **extr
     return case
 
 
-def exact_fine(law: DcoLaw, band: int, ratio: int) -> float:
-    """Fine code at which the band runs at exactly ratio times the reference."""
+def exact_fine(law: DcoLaw, band: int, ratio: int, shift: float = 0.0) -> float:
+    """Fine code at which the band runs at exactly ratio times the reference,
+    with the DCO faster by the fraction shift."""
     base = law.period_ps(band, law.fine_rest, law.prop_rest)
-    return law.fine_rest + (REF_PS / ratio / base - 1.0) / law.fine_lsb
+    return law.fine_rest + ((1.0 + shift) * REF_PS / ratio / base - 1.0) / law.fine_lsb
 
 
 # Before the search was built, a start without preset acquired from band 128 and
@@ -64,6 +65,12 @@ def test_cold_start_locks_at_every_ratio(corner):
               f"against {step:.1f} LSB, fine gain {figures['fine_gain']} against {1 / law.fine_lsb:.0f}")
         assert lock is not None and lock <= COLD_LIMIT and trace["lock"][lock:].all()
         assert not figures["status"] & CAL_FAIL_BIT
+        # the start codes load with the first alignment modulus, the release
+        # follows, and the third fb edge after it meets its reference edge
+        loaded = first_cycle(trace["gear_index"] == 2)
+        first = (3 * ratio - MMD_FIRST_EDGE) // 2
+        assert list(trace["ratio"][loaded:loaded + 4]) == [first, first, 3 * ratio - MMD_FIRST_EDGE - first, ratio]
+        assert abs(trace["phase"][loaded + 4]) <= 10.0
         assert abs(np.mean(trace["integ"][-64:]) - target) <= 1.0
         assert np.nanmax(np.abs(trace["phase"][-64:])) <= 10.0
         assert abs(figures["band_step"] - step) <= 0.1 * step + 2
@@ -183,3 +190,22 @@ def test_cold_start_fails_against_a_different_first_edge(first_edge):
     lock = first_cycle(trace["lock"])
     print(f"model first edge {first_edge}: lock on cycle {lock}, status {figures['status']:#06x}")
     assert lock is None or lock > COLD_LIMIT
+
+
+# A frequency shift in lock fires loss of lock, and acquisition restarts the
+# ring and the MMD with the alignment moduli and relocks at the new code.
+@pytest.mark.parametrize("shift", [0.02, -0.02], ids=["fast", "slow"])
+def test_reacquisition_after_a_shift(shift):
+    law = law_of("tt")
+    trace, figures = run_sequence(f"reacquire_{shift}", cold_case("tt", 20, 2400, seed=95, shift_at=600,
+                                                                  shift=shift))
+    loss = first_cycle(trace["loss"][600:])
+    relock = first_cycle(np.diff(trace["lock"][600:]) > 0)
+    band = int(trace["band"][-1])
+    target = exact_fine(law, band, 20, shift)
+    print(f"shift {shift:+.0%}: loss {loss} cycles after it, lock again {relock}, integrator "
+          f"{np.mean(trace['integ'][-64:]):.1f} against {target:.1f}, status {figures['status']:#06x}")
+    assert loss is not None and relock is not None and relock > loss
+    assert trace["lock"][600 + relock + 1:].all()
+    assert abs(np.mean(trace["integ"][-64:]) - target) <= 2.0
+    assert not figures["status"] & CAL_FAIL_BIT
