@@ -209,3 +209,19 @@ def test_reacquisition_after_a_shift(shift):
     assert trace["lock"][600 + relock + 1:].all()
     assert abs(np.mean(trace["integ"][-64:]) - target) <= 2.0
     assert not figures["status"] & CAL_FAIL_BIT
+
+
+# A write during the search leaves the search at the ratio it started with;
+# the step to the new ratio follows lock, as a write in acquisition does.
+def test_write_during_the_search_waits_for_lock():
+    trace, figures = run_sequence("search_write", cold_case("tt", 20, 900, seed=96, writes=[(100, RATIO, 21)]))
+    lock = first_cycle(trace["lock"])
+    moved = first_cycle(trace["ratio"][lock:] == 21)
+    print(f"write on cycle 100: lock on cycle {lock}, ratio 21 at the MMD {moved} cycles after lock, "
+          f"band {int(trace['band'][lock])} to {int(trace['band'][-1])}")
+    assert lock is not None and lock <= COLD_LIMIT and moved is not None
+    assert trace["lock"][lock:].all() and not trace["loss"].any()
+    # the loop ran at 20 from its alignment up to lock
+    loaded = first_cycle(trace["gear_index"] == 2)
+    assert (trace["ratio"][loaded + 3:lock + 1] == 20).all()
+    assert np.nanmax(np.abs(trace["phase"][-100:])) <= 10.0
