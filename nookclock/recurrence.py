@@ -8,11 +8,13 @@ FINE_MAX = 511
 BAND_MAX = 255
 PROP_UNITS = 15
 
-# The MMD's first fb edge after a release comes on this DCO edge, and the ring
-# starts this long after the releasing reference edge (fb path included). The
-# logic takes both as the parameters FIRST_EDGE and RESTART_DELAY of nc_ctrl.
-MMD_FIRST_EDGE = 16
-RESTART_DELAY_PS = 40.0
+# The MMD's first fb edge after a release comes this many DCO periods after
+# the ring starts (its 16th edge, the ring's first rising edge coming half a
+# period after the start), and the ring starts and fb leaves the MMD this much
+# later than the releasing reference edge. The logic takes both as the
+# parameters FIRST_EDGE and RESTART_DELAY of nc_ctrl.
+MMD_FIRST_EDGE = 15.5
+RESTART_DELAY_PS = 68.0
 
 
 def restart_delay_code(ref_period_ps: float = 4000.0) -> int:

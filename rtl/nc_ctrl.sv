@@ -13,8 +13,8 @@ module nc_ctrl #(
     parameter int LOCK_DSUM     = 24,
     parameter int BAND_STEP     = 64,
     parameter int FINE_GAIN     = 8333,
-    parameter int FIRST_EDGE    = 16,
-    parameter int RESTART_DELAY = 41
+    parameter real FIRST_EDGE   = 15.5,
+    parameter int RESTART_DELAY = 70
 ) (
     input  logic        ref_clk,
     input  logic        rst_n,

@@ -24,8 +24,8 @@
 //   lock, loss_of_lock out  flags, also in STATUS
 //
 // The MMD latches ratio while it is open, and its first fb edge after a
-// release comes FIRST_EDGE DCO periods after the ring starts, RESTART_DELAY
-// (1/4096 of a reference cycle) after the releasing edge. During the band
+// release comes FIRST_EDGE DCO periods (15.5) after the ring starts, which is
+// RESTART_DELAY (70/4096 of a reference cycle) after the releasing edge. During the band
 // search ratio carries the trial moduli, and after a searched start or a
 // reacquisition two alignment moduli for the first two fb cycles. After a
 // preset start it is N - 16 throughout. A model of the DCO and MMD must hold

@@ -10,8 +10,8 @@
 // and re-bank is predicted.
 module nc_seq #(
     parameter int WARMUP        = 16,
-    parameter int FIRST_EDGE    = 16,
-    parameter int RESTART_DELAY = 41,
+    parameter real FIRST_EDGE   = 15.5,
+    parameter int RESTART_DELAY = 70,
     parameter int BAND_STEP     = 64,
     parameter int FINE_GAIN     = 8333
 ) (
@@ -56,19 +56,17 @@ module nc_seq #(
   // fb edge m (counted from 0) has come by the window-th reference edge after
   // the release, with the MMD at the given modulus after its first edge. At
   // exactly N times the reference, FIRST_EDGE + m * modulus = N * window DCO
-  // periods put that edge on the reading edge. RESTART_DELAY (1/4096 of a
+  // periods put that edge on the reading edge. FIRST_EDGE counts DCO periods
+  // from the ring's start to the first fb edge and may hold a fraction, which
+  // the plans round and the thresholds keep. RESTART_DELAY (1/4096 of a
   // reference cycle) is the fixed delay of the ring start and fb path.
   localparam real DELAY = real'(RESTART_DELAY) / 4096.0;
-
-  // The start codes run faster by the restart delay spread over the three
-  // alignment cycles, in units of the learned fine gain (Q16), so that
-  // acquisition starts in phase.
-  localparam int LEAD = int'(DELAY / (3.0 - DELAY) * 65536.0);
+  localparam int  EDGES = int'(FIRST_EDGE);
 
   function automatic int plan_exact(input int n, input int window, input int k);
     int r;
     plan_exact = -1;
-    r = n * window + k - FIRST_EDGE;
+    r = n * window + k - EDGES;
     for (int modulus = 31; modulus >= 16; modulus--)
       if (plan_exact < 0 && r >= 0 && r % modulus == 0 && r / modulus < 48)
         plan_exact = (window << 10) | ((r / modulus) << 4) | (modulus - 16);
@@ -97,8 +95,15 @@ module nc_seq #(
 
   // DCO frequency over N times the reference at which a plan reads fast
   function automatic real threshold(input int n, input int plan);
-    threshold = real'(FIRST_EDGE + ((plan >> 4) & 63) * ((plan & 15) + 16))
+    threshold = (FIRST_EDGE + real'(((plan >> 4) & 63) * ((plan & 15) + 16)))
               / (real'(n) * (real'(plan >> 10) - DELAY));
+  endfunction
+
+  // The start codes run faster over the three alignment cycles by the time
+  // that the restart delay and the rounded part of FIRST_EDGE leave, in units
+  // of the learned fine gain (Q16), so that the loop starts in phase.
+  function automatic int lead(input int n);
+    lead = int'((DELAY + (FIRST_EDGE - real'(EDGES)) / real'(n)) / (3.0 - DELAY) * 65536.0);
   endfunction
 
   // tables over N = 16..24
@@ -108,6 +113,7 @@ module nc_seq #(
   logic [9*20-1:0] eps_table;
   logic [9*18-1:0] inv_up_table, inv_down_table, ln_table;
   logic [9*10-1:0] align_table;
+  logic [9*12-1:0] lead_table;
 
   for (genvar i = 0; i < 9; i++) begin : g_plan
     localparam int N      = 16 + i;
@@ -117,13 +123,13 @@ module nc_seq #(
     localparam int PLAN16 = plan_near(N, 16);
     localparam int UP     = plan_shift(N, 1);
     localparam int DOWN   = plan_shift(N, -1);
-    localparam int ALIGN1 = (3 * N - FIRST_EDGE) / 2;
-    localparam int ALIGN2 = 3 * N - FIRST_EDGE - ALIGN1;
+    localparam int ALIGN1 = (3 * N - EDGES) / 2;
+    localparam int ALIGN2 = 3 * N - EDGES - ALIGN1;
 
     initial
       if (PLAN2 < 0 || PLAN4 < 0 || PLAN8 < 0 || PLAN16 < 0 || UP < 0 || DOWN < 0
           || ALIGN1 < 16 || ALIGN2 > 31)
-        $fatal(1, "no trial plan for N = %0d with FIRST_EDGE = %0d", N, FIRST_EDGE);
+        $fatal(1, "no trial plan for N = %0d with FIRST_EDGE = %f", N, FIRST_EDGE);
 
     assign plan2_table[i*PW +: PW]  = PW'(PLAN2);
     assign plan4_table[i*PW +: PW]  = PW'(PLAN4);
@@ -136,6 +142,7 @@ module nc_seq #(
     assign inv_down_table[i*18 +: 18] = 18'(int'(256.0 / (threshold(N, PLAN4) - threshold(N, DOWN))));
     assign ln_table[i*18 +: 18]     = 18'(int'($ln(real'(N)) * 65536.0));
     assign align_table[i*10 +: 10]  = {5'(ALIGN1 - 16), 5'(ALIGN2 - 16)};
+    assign lead_table[i*12 +: 12]   = 12'(lead(N));
   end
 
   // state
@@ -296,10 +303,12 @@ module nc_seq #(
     clamp_fine = (value < 0) ? 9'd0 : (value > 12'sd511) ? 9'd511 : value[8:0];
   endfunction
 
-  logic [8:0] lead_lsb;
-  logic       seeded;
+  logic signed [11:0] lead_lsb;
+  logic signed [28:0] lead_product;
+  logic               seeded;
 
-  assign lead_lsb = 9'((32'(gain) * 32'(LEAD)) >> 16);
+  assign lead_product = 29'($signed({1'b0, gain})) * 29'($signed(lead_table[index*12 +: 12]));
+  assign lead_lsb     = 12'(lead_product >>> 16);
 
   // the filter loads each trial's fine code on the edge that sets its band
   logic       trials_done;
@@ -318,7 +327,7 @@ module nc_seq #(
       load_fine = next_fine;
     end else if (state == PICK && !preset) begin
       load       = 1'b1;
-      load_fine  = clamp_fine(start_fine - 12'($signed({1'b0, lead_lsb})));
+      load_fine  = clamp_fine(start_fine - lead_lsb);
       load_class = CLASS_SECOND;
     end else if (state == ALIGN_END && seeded) begin
       load       = 1'b1;

@@ -68,8 +68,9 @@ def test_cold_start_locks_at_every_ratio(corner):
         # the start codes load with the first alignment modulus, the release
         # follows, and the third fb edge after it meets its reference edge
         loaded = first_cycle(trace["gear_index"] == 2)
-        first = (3 * ratio - MMD_FIRST_EDGE) // 2
-        assert list(trace["ratio"][loaded:loaded + 4]) == [first, first, 3 * ratio - MMD_FIRST_EDGE - first, ratio]
+        edges = round(MMD_FIRST_EDGE)
+        first = (3 * ratio - edges) // 2
+        assert list(trace["ratio"][loaded:loaded + 4]) == [first, first, 3 * ratio - edges - first, ratio]
         assert abs(trace["phase"][loaded + 4]) <= 10.0
         assert abs(np.mean(trace["integ"][-64:]) - target) <= 1.0
         assert np.nanmax(np.abs(trace["phase"][-64:])) <= 10.0
@@ -161,12 +162,12 @@ def test_search_out_of_range_sets_cal_fail(ratio, law):
     assert not trace["lock"].any() and not trace["running"][fail + 2:].any()
 
 
-def rtl_parameter(name: str) -> int:
+def rtl_parameter(name: str) -> float:
     text = (Path(__file__).resolve().parents[1] / "rtl" / "nc_ctrl.sv").read_text()
-    found = re.findall(rf"parameter int {name}\s*=\s*(\d+)", text)
+    found = re.findall(rf"parameter (?:int|real) {name}\s*=\s*([0-9.]+)", text)
     if len(found) != 1:
         raise ValueError(f"parameter {name} found {len(found)} times in nc_ctrl.sv")
-    return int(found[0])
+    return float(found[0])
 
 
 # The search reads its trials against the MMD's first edge and the restart
@@ -183,7 +184,7 @@ def test_logic_and_model_share_the_restart_figures():
 # fine trial 1/(4 N) of f slow (87 LSB at N = 24 here), and the start lies
 # beyond what the second intermediate gear pulls in. So does a whole
 # reference cycle of difference, as a search that subtracts one cycle makes.
-@pytest.mark.parametrize("first_edge", [MMD_FIRST_EDGE + 1, 24 + MMD_FIRST_EDGE])
+@pytest.mark.parametrize("first_edge", [MMD_FIRST_EDGE + 1, 24 + MMD_FIRST_EDGE], ids=["one_edge", "one_cycle"])
 def test_cold_start_fails_against_a_different_first_edge(first_edge):
     trace, figures = run_sequence(f"first_edge_{first_edge}", cold_case("tt", 24, 620, seed=90,
                                                                         first_edge=float(first_edge)))
@@ -225,3 +226,25 @@ def test_write_during_the_search_waits_for_lock():
     loaded = first_cycle(trace["gear_index"] == 2)
     assert (trace["ratio"][loaded + 3:lock + 1] == 20).all()
     assert np.nanmax(np.abs(trace["phase"][-100:])) <= 10.0
+
+
+# Other restart figures, held by the logic (as nc_ctrl parameters) and the
+# model alike: a first fb edge on a whole DCO period with 40 ps of delay, and
+# one a period sooner with 90 ps.
+@pytest.mark.parametrize("ratio, first_edge, delay_ps", [(20, 16.0, 40.0), (16, 14.5, 90.0), (24, 14.5, 90.0)])
+def test_cold_start_with_other_restart_figures(ratio, first_edge, delay_ps):
+    law = law_of("tt")
+    parameters = {"FIRST_EDGE": first_edge, "RESTART_DELAY": round(delay_ps / REF_PS * 4096)}
+    trace, figures = run_sequence(f"restart_{ratio}_{first_edge}",
+                                  cold_case("tt", ratio, 620, seed=97, first_edge=first_edge,
+                                            restart_delay_ps=delay_ps),
+                                  parameters=parameters)
+    lock = first_cycle(trace["lock"])
+    loaded = first_cycle(trace["gear_index"] == 2)
+    band = int(trace["band"][-1])
+    print(f"N = {ratio}, first edge {first_edge}, delay {delay_ps} ps: lock on cycle {lock}, phase "
+          f"{trace['phase'][loaded + 4]:+.1f} ps at the loop's start, integrator "
+          f"{np.mean(trace['integ'][-64:]):.2f} against {exact_fine(law, band, ratio):.2f}")
+    assert lock is not None and lock <= COLD_LIMIT
+    assert abs(trace["phase"][loaded + 4]) <= 10.0
+    assert abs(np.mean(trace["integ"][-64:]) - exact_fine(law, band, ratio)) <= 1.0

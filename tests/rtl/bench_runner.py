@@ -18,11 +18,13 @@ def build_root() -> Path:
 
 
 def run_bench(module: str, case: str, settings: dict | None = None, tests: int = 1,
-              figures_expected: bool = True, testcase: str | None = None) -> dict:
+              figures_expected: bool = True, testcase: str | None = None,
+              parameters: dict | None = None) -> dict:
     """Run the cocotb tests of tests/rtl/<module>.py for one case.
 
     The bench writes its figures as JSON into the case folder. A run with
     fewer tests than expected, a failure, or no figures fails here.
+    parameters overrides nc_ctrl's parameters in this case's build.
     """
     if not SOURCES:
         raise FileNotFoundError(f"no RTL sources under {ROOT / 'rtl'}")
@@ -37,6 +39,7 @@ def run_bench(module: str, case: str, settings: dict | None = None, tests: int =
         hdl_toplevel="nc_ctrl",
         build_dir=case_dir,
         timescale=("1ns", "1ps"),
+        parameters=parameters or {},
         always=True,
     )
     # the runner hands its own sys.path to the simulator as PYTHONPATH
@@ -80,11 +83,11 @@ def run_scenario(case: str, settings: dict) -> tuple[dict, dict]:
     return arrays, figures
 
 
-def run_sequence(case: str, settings: dict) -> tuple[dict, dict]:
+def run_sequence(case: str, settings: dict, parameters: dict | None = None) -> tuple[dict, dict]:
     """Run tests/rtl/bench_sequence.py for one case; returns its trace as arrays and its other figures."""
     import numpy as np
 
-    figures = run_bench("bench_sequence", case, settings)
+    figures = run_bench("bench_sequence", case, settings, parameters=parameters)
     trace = figures.pop("trace")
     arrays = {key: np.asarray([np.nan if value is None else value for value in values], dtype=float)
               for key, values in trace.items()}

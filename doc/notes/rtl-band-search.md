@@ -27,11 +27,13 @@ We remove it with the MMD's own modulus. During a trial the MMD runs at a trial 
 
 No plan exists for W = 1 at N above 16 (the first edge alone comes before the first reference edge), so bit 7 uses W = 2. The plans are constant tables of nc_seq, built at elaboration from FIRST_EDGE. The restart delay still moves each threshold by RESTART_DELAY/W of a cycle, and the fine crossing is corrected by that amount times the learned fine gain.
 
-The trials are exact only if the logic and the DCO agree on the first edge and the restart delay. One DCO edge of disagreement reads every fine trial 1/(4N) of f slow, 87 LSB at N = 24 and tt, and the cold start does not lock (tests/test_rtl_sequence.py). The model of the tests takes both figures from nookclock.recurrence (MMD_FIRST_EDGE, RESTART_DELAY_PS), and a test holds nc_ctrl's parameters to them.
+FIRST_EDGE counts DCO periods from the ring's start to the first fb edge and may hold a fraction: 15.5 by default, since the ring's first rising edge comes half a period after its start and the MMD's first fb rise comes on its 16th. The plans round it and the thresholds keep the fraction, so its effect is corrected like the restart delay's. RESTART_DELAY is 70/4096 of a cycle (68 ps), the ring's start and the fb path. Both are nc_ctrl parameters, and nookclock.recurrence holds the same figures (MMD_FIRST_EDGE, RESTART_DELAY_PS) for the model of the tests, with a test that holds them equal.
+
+The trials are exact only if the logic and the DCO agree on both figures. One DCO period of disagreement reads every fine trial 1/(4N) of f slow, 87 LSB at N = 24 and tt, and the cold start does not lock (tests/test_rtl_sequence.py). A picosecond of restart delay moves the start code by half a LSB at tt, and the second intermediate gear, where the loop starts, holds about 2 LSB, so the delay has to be known to a few picoseconds at each corner.
 
 ## Starting in phase
 
-A release at N gives the first fb edge 16/N of a cycle after the edge, up to 1.33 ns early at N = 24. The release into the loop therefore runs the first two fb cycles at alignment moduli M1 + M2 = 3N − FIRST_EDGE, which puts the third fb edge on the third reference edge, and the filter starts on that edge. The restart delay (40 ps) left a phase error that the second intermediate gear took 20 cycles to pull in, so the start code runs faster by that delay spread over the three cycles (the learned fine gain times RESTART_DELAY/(3 − RESTART_DELAY)) and returns to the crossing when the filter starts. A preset start releases the MMD at N directly, as before, since the loop bench places its reference at the first fb edge.
+A release at N gives the first fb edge 16/N of a cycle after the edge, up to 1.33 ns early at N = 24. The release into the loop therefore runs the first two fb cycles at alignment moduli M1 + M2 = 3N − FIRST_EDGE, which puts the third fb edge on the third reference edge, and the filter starts on that edge. The restart delay (40 ps in the first version) left a phase error that the second intermediate gear took 20 cycles to pull in, so the start code runs faster over the three cycles by the time that the delay and the rounded part of FIRST_EDGE leave (a table over N of the learned fine gain's share), and returns to the crossing when the filter starts. With the defaults the loop starts within 1.5 ps of phase. A preset start releases the MMD at N directly, as before, since the loop bench places its reference at the first fb edge.
 
 ## Results on the DCO and MMD model
 
