@@ -2,7 +2,7 @@
 
 ## What was seen
 
-On the DCO and MMD model with a fine LSB of 1.8e-4 of f (the top of the tuning plan's range), the cold start at N = 20 locked 505 cycles after enable, over the 500 cycles of 2 µs. The search ended on time (cycle 343) and started the loop 0.7 LSB from the crossing, but the third intermediate gear ran five 16-cycle windows before it stepped down, where tt and ss need one.
+On the DCO and MMD model with a fine LSB of 1.8e-4 of f (the top of the tuning plan's range), the cold start at N = 20 locked 505 cycles after enable (537 with the restart figures of the loop model, 15.5 DCO periods and 68 ps), over the 500 cycles of 2 µs. The search ended on time and started the loop within a LSB of the crossing, but the third intermediate gear ran up to five 16-cycle windows before it stepped down, where tt and ss need one.
 
 ## Cause
 
