@@ -4,11 +4,11 @@ A write of a new N while locked is predicted from the present codes and the two 
 
 | Edge after the write | Action |
 |---|---|
-| 1 | present fine code and ratio captured |
+| 1 | present fine code and new ratio captured |
 | 2 to 3 | word change K·(ln N' − ln N) |
-| 4 to 11 | band jump, one quotient bit a cycle |
-| 12 | fine code after the jump; the MMD gets N' and settling is set |
-| 13 | band and fine move together on the edge where the MMD's cycle at N' begins |
+| 4 to 12 | band jump, one quotient bit a cycle |
+| 13 | fine code after the jump; the MMD gets N' and settling is set |
+| 14 | band and fine move together on the edge where the MMD's cycle at N' begins |
 
 The MMD latches the new modulus while it is open after the fb edge in that cycle, so the first cycle at N' starts with fb on the next edge, where the codes move. Lock stays asserted and loss of lock is disarmed for at most 200 cycles from the first write of a burst, as before. A write before lock waits for it, so acquisition finishes first.
 
