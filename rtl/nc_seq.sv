@@ -270,15 +270,17 @@ module nc_seq #(
   assign plain_error = 10'd12 + 10'(jump_size) * 10'd3;
   assign step_error  = (band_after[7:5] != band[7:5]) ? carry_error : plain_error;
 
-  // re-banks
+  // Re-banks, only once a band step has been measured, since after a preset
+  // start the parameter can be half a band step off.
   logic rebank_down;
   logic rebank_up;
   logic stepping;
+  logic measured;
 
   assign stepping    = (step_stage != 3'd0);
-  assign rebank_down = (state == RUN) && !stepping && quiet == 8'd0 && !reacquire && !restart
+  assign rebank_down = (state == RUN) && measured && !stepping && quiet == 8'd0 && !reacquire && !restart
                     && 10'(fine) < low_edge && band != 8'd0;
-  assign rebank_up   = (state == RUN) && !stepping && quiet == 8'd0 && !reacquire && !restart
+  assign rebank_up   = (state == RUN) && measured && !stepping && quiet == 8'd0 && !reacquire && !restart
                     && 10'(fine) > high_edge && band != 8'd255;
 
   // nudges of the filter, on the edge that moves the band
@@ -493,6 +495,7 @@ module nc_seq #(
       shift_lsb    <= '0;
       step_slower  <= 1'b1;
       seeded       <= 1'b0;
+      measured     <= 1'b0;
       shift_up     <= 1'b1;
       gain         <= 16'(FINE_GAIN);
       bstep        <= 9'(BAND_STEP);
@@ -611,6 +614,7 @@ module nc_seq #(
           LEARN_GAIN: begin
             // the step trials read the largest offset still slow one band
             // slower, or the largest still fast one band faster
+            measured <= !(step_lsb == 9'd0 || step_lsb == 9'd255);
             if (step_lsb == 9'd0 || step_lsb == 9'd255)
               bstep <= 9'(BAND_STEP);
             else

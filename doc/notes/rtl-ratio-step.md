@@ -20,7 +20,7 @@ Both parts came from failures. With a fixed first intermediate gear, a step at s
 
 ## Re-banks
 
-The fine code is kept inside a window with 1.3 learned band steps of headroom at each end, narrowed when a band step is too large for both to fit (B above 140 LSB). Leaving it moves the band one code and the integrator by B on the same edge, in any gear, and the filter then runs the second intermediate gear (acquisition carries on as it was). The frequency word of the lock detector uses the same learned B, so a re-bank leaves it in place. No re-bank is taken for 32 cycles after the loop starts or 64 after a step.
+The fine code is kept inside a window with 1.3 learned band steps of headroom at each end, narrowed when a band step is too large for both to fit (B above 140 LSB). Leaving it moves the band one code and the integrator by B on the same edge, in any gear, and the filter then runs the second intermediate gear (acquisition carries on as it was). The frequency word of the lock detector uses the same learned B, so a re-bank leaves it in place. No re-bank is taken for 32 cycles after the loop starts or 64 after a step, and none before the search has measured a band step: after a preset start nc_ctrl's BAND_STEP can be half a band step off, so the fine code is left to run to its rail instead (which counts as a railed acquisition).
 
 ## Results on the DCO and MMD model
 
