@@ -10,7 +10,8 @@
 module nc_ctrl #(
     parameter int SLEW_LIMIT = 16,
     parameter int DSUM_LIMIT = 48,
-    parameter int LOCK_DSUM     = 24,
+    parameter int LOCK_DSUM     = 72,
+    parameter int LOCK_RUN      = 48,
     parameter int BAND_STEP     = 64,
     parameter int FINE_GAIN     = 8333,
     parameter real FIRST_EDGE   = 15.5,
@@ -190,13 +191,15 @@ module nc_ctrl #(
   nc_lockdet #(
       .SLEW_LIMIT(SLEW_LIMIT),
       .DSUM_LIMIT(DSUM_LIMIT),
-      .LOCK_DSUM (LOCK_DSUM)
+      .LOCK_DSUM (LOCK_DSUM),
+      .LOCK_RUN  (LOCK_RUN)
   ) u_lockdet (
       .ref_clk       (ref_clk),
       .rst_n         (rst_n),
       .start         (load),
       .run           (run),
       .tracking      (tracking),
+      .track_kick    (track_kick),
       .fine          (fine),
       .band          (band),
       .band_step     (band_step),

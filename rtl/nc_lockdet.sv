@@ -2,7 +2,8 @@
 
 // Lock and loss-of-lock detector with the watchdog of each attempt. Lock is
 // qualified in tracking on a 64-cycle window with the integrator near its
-// mean, the decision sum inside its bound and no slip. Once armed, loss of
+// mean, the decision sum times the tracking kick inside its bound, no run of
+// equal decisions as long as the run bound, and no slip. Once armed, loss of
 // lock fires on a slew of the frequency word or a decision sum in a 256-cycle
 // window, or on a net slip of two cycles since lock, and the test that fired
 // gives the sign for reacquisition. Losses, expired attempts and railed
@@ -10,7 +11,8 @@
 module nc_lockdet #(
     parameter int LOCK_WINDOW    = 64,
     parameter int LOCK_SPREAD    = 2,
-    parameter int LOCK_DSUM      = 24,
+    parameter int LOCK_DSUM      = 72,
+    parameter int LOCK_RUN       = 48,
     parameter int LOSS_WINDOW    = 256,
     parameter int SLEW_LIMIT     = 16,
     parameter int DSUM_LIMIT     = 48,
@@ -23,6 +25,7 @@ module nc_lockdet #(
     input  logic       start,
     input  logic       run,
     input  logic       tracking,
+    input  logic [2:0] track_kick,
     input  logic [8:0] fine,
     input  logic [7:0] band,
     input  logic [8:0] band_step,
@@ -52,6 +55,7 @@ module nc_lockdet #(
   localparam int TW  = $clog2(SETTLE_LIMIT + 1);
   localparam int WW  = $clog2(WATCHDOG_LIMIT + 1);
   localparam int FW  = 18;
+  localparam int RW  = $clog2(LOCK_RUN + 1);
 
   // cycle slips
   logic              rebase;
@@ -86,6 +90,7 @@ module nc_lockdet #(
   logic [8:0]           lock_max;
   logic signed [LW+1:0] lock_dsum;
   logic                 lock_slipped;
+  logic                 run_last;
 
   logic [LSW-1:0]       lock_sum_next;
   logic [8:0]           lock_min_next;
@@ -100,6 +105,35 @@ module nc_lockdet #(
   assign lock_dsum_next  = early ? lock_dsum + (LW + 2)'(1) : lock_dsum - (LW + 2)'(1);
   assign lock_window_end = (lock_count == LW'(LOCK_WINDOW - 1));
 
+  // The decision sum over the window is the phase that the kick moved, so it
+  // is bounded in prop units. A loop that swings through zero phase can end a
+  // window with a small sum, so lock also needs the decision to turn at least
+  // every LOCK_RUN cycles, which the one-unit kick's noise does within about
+  // 30 at 1.5 ps of detector noise.
+  logic [LW+1:0] dsum_mag;
+  logic [LW+4:0] dsum_units;
+  logic [RW-1:0] run_length;
+  logic          run_long;
+  logic          lock_run_seen;
+
+  assign dsum_mag   = lock_dsum_next[LW+1] ? (LW + 2)'(-lock_dsum_next) : (LW + 2)'(lock_dsum_next);
+  assign dsum_units = (LW + 5)'(dsum_mag) * (LW + 5)'(track_kick);
+  assign run_long   = (run_length == RW'(LOCK_RUN));
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      run_length <= '0;
+      run_last   <= 1'b0;
+    end else if (!run || !tracking) begin
+      run_length <= '0;
+      run_last   <= 1'b0;
+    end else begin
+      run_last   <= early;
+      run_length <= (run_length == '0 || early != run_last) ? RW'(1)
+                  : run_long ? run_length : run_length + RW'(1);
+    end
+  end
+
   // Integrator within the spread of its mean (extremes against the sum), phase
   // held and no slip. A pending restart blocks it, because tracking and run
   // still read high on the edge after a loss and would assert lock for a cycle.
@@ -107,31 +141,33 @@ module nc_lockdet #(
                   && !reacquire && !cal_fail_event && !expired
                   && ((LSW'(lock_max_next) << LW) - lock_sum_next <= LSW'(LOCK_WINDOW * LOCK_SPREAD))
                   && (lock_sum_next - (LSW'(lock_min_next) << LW) <= LSW'(LOCK_WINDOW * LOCK_SPREAD))
-                  && (lock_dsum_next <= (LW + 2)'(LOCK_DSUM))
-                  && (lock_dsum_next >= -(LW + 2)'(LOCK_DSUM));
+                  && (dsum_units <= (LW + 5)'(LOCK_DSUM)) && !lock_run_seen && !run_long;
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
-      lock_count   <= '0;
-      lock_sum     <= '0;
-      lock_min     <= 9'd511;
-      lock_max     <= 9'd0;
-      lock_dsum    <= '0;
-      lock_slipped <= 1'b0;
+      lock_count    <= '0;
+      lock_sum      <= '0;
+      lock_min      <= 9'd511;
+      lock_max      <= 9'd0;
+      lock_dsum     <= '0;
+      lock_slipped  <= 1'b0;
+      lock_run_seen <= 1'b0;
     end else if (!run || !tracking || lock_window_end) begin
-      lock_count   <= '0;
-      lock_sum     <= '0;
-      lock_min     <= 9'd511;
-      lock_max     <= 9'd0;
-      lock_dsum    <= '0;
-      lock_slipped <= 1'b0;
+      lock_count    <= '0;
+      lock_sum      <= '0;
+      lock_min      <= 9'd511;
+      lock_max      <= 9'd0;
+      lock_dsum     <= '0;
+      lock_slipped  <= 1'b0;
+      lock_run_seen <= 1'b0;
     end else begin
-      lock_count   <= lock_count + LW'(1);
-      lock_sum     <= lock_sum_next;
-      lock_min     <= lock_min_next;
-      lock_max     <= lock_max_next;
-      lock_dsum    <= lock_dsum_next;
-      lock_slipped <= lock_slipped || slip;
+      lock_count    <= lock_count + LW'(1);
+      lock_sum      <= lock_sum_next;
+      lock_min      <= lock_min_next;
+      lock_max      <= lock_max_next;
+      lock_dsum     <= lock_dsum_next;
+      lock_slipped  <= lock_slipped || slip;
+      lock_run_seen <= lock_run_seen || run_long;
     end
   end
 
