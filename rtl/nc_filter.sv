@@ -185,12 +185,23 @@ module nc_filter #(
   // Window correction in integrator units. The mean decision is taken over
   // the whole window once the phase held in its first half, and otherwise
   // over the last 8 cycles, after the phase has been pulled in.
+  logic signed [SW-1:0] gain;
   logic signed [SW-1:0] kick_step;
   logic signed [SW-1:0] sided_step;
   logic signed [SW-1:0] correction;
 
-  assign kick_step  = SW'($signed({1'b0, kick})) <<< (FRAC - 3);
-  assign sided_step = acquiring ? kick_step + (kick_step >>> 1) : kick_step;
+  // A one-sided window of an intermediate gear has already moved the
+  // integrator by 16 gain steps its way, so only the rest of a kick is added.
+  // A whole kick on top overshot where a prop unit is less than an eighth of
+  // a LSB (fast corner), and the last gear then swung from side to side.
+  logic signed [SW-1:0] window_gain;
+  logic signed [SW-1:0] held_step;
+
+  assign kick_step   = SW'($signed({1'b0, kick})) <<< (FRAC - 3);
+  assign window_gain = gain <<< 4;
+  assign held_step   = acquiring ? kick_step
+                     : (kick_step > window_gain) ? kick_step - window_gain : '0;
+  assign sided_step  = acquiring ? kick_step + (kick_step >>> 1) : held_step;
 
   always_comb begin
     correction = '0;
@@ -200,7 +211,7 @@ module nc_filter #(
       else if (sided)
         correction = (last_next > 0) ? sided_step : -sided_step;
       else if (one_sided)
-        correction = (last_next > 0) ? kick_step : -kick_step;
+        correction = (last_next > 0) ? held_step : -held_step;
       else if (held && !acquiring)
         correction = (SW'($signed({1'b0, kick})) * SW'(first_sum + last_next)) <<< (FRAC - 7);
       else
@@ -209,7 +220,6 @@ module nc_filter #(
   end
 
   // integrator update
-  logic signed [SW-1:0] gain;
   logic signed [SW-1:0] integ_sum;
   logic [IW-1:0]        integ_next;
 
