@@ -75,6 +75,7 @@ module nc_ctrl #(
   logic       restart;
   logic       slip_fast;
   logic       slip_slow;
+  logic       unheld;
 
   logic       loss_event;
   logic       settling;
@@ -167,6 +168,7 @@ module nc_ctrl #(
       .nudge         (nudge),
       .nudge_lsb     (nudge_lsb),
       .nudge_error   (nudge_error),
+      .unheld        (unheld),
       .early         (early),
       .slip_fast     (slip_fast),
       .slip_slow     (slip_slow),
@@ -200,6 +202,7 @@ module nc_ctrl #(
       .run           (run),
       .tracking      (tracking),
       .track_kick    (track_kick),
+      .track_shift   (track_shift),
       .fine          (fine),
       .band          (band),
       .band_step     (band_step),
@@ -219,7 +222,8 @@ module nc_ctrl #(
       .failures      (failures),
       .slip_fast     (slip_fast),
       .slip_slow     (slip_slow),
-      .fb_seen       (fb_seen)
+      .fb_seen       (fb_seen),
+      .unheld        (unheld)
   );
 
 endmodule

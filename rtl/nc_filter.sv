@@ -27,6 +27,7 @@ module nc_filter #(
     input  logic        nudge,
     input  logic signed [9:0] nudge_lsb,
     input  logic [9:0]  nudge_error,
+    input  logic        unheld,
     input  logic        early,
     input  logic        slip_fast,
     input  logic        slip_slow,
@@ -94,6 +95,18 @@ module nc_filter #(
     end
   endfunction
 
+  // kick of the last intermediate gear, the one a tracking start that cannot
+  // hold its phase returns to
+  function automatic logic [9:0] last_kick(input logic [9:0] units, input logic [9:0] track);
+    last_kick = units;
+    for (int i = 0; i < 6; i++)
+      if (last_kick > {track[7:0], 2'd0})
+        last_kick = next_kick(last_kick, track);
+  endfunction
+
+  logic [9:0] last_mid;
+
+  assign last_mid   = last_kick(acq_units, track_units);
   assign first_mid  = next_kick(acq_units, track_units);
   assign second_mid = next_kick(first_mid, track_units);
 
@@ -171,6 +184,13 @@ module nc_filter #(
   assign slipped = win_fast || win_slow || slip_fast || slip_slow;
   assign held    = (first_sum != 5'sd8) && (first_sum != -5'sd8);
 
+  // A first half still pulling the phase in leans its decisions towards the
+  // phase, not the frequency, so only a first half with at most 6 of 8
+  // decisions alike joins the mean.
+  logic centred;
+
+  assign centred = (first_sum <= 5'sd4) && (first_sum >= -5'sd4);
+
   // The integrator's own swing in a +++--- pattern grows with the gain, so
   // the allowed spread is 2 LSB plus 8 steps of the gain.
   logic [IW:0] spread;
@@ -212,7 +232,7 @@ module nc_filter #(
         correction = (last_next > 0) ? sided_step : -sided_step;
       else if (one_sided)
         correction = (last_next > 0) ? held_step : -held_step;
-      else if (held && !acquiring)
+      else if (centred && !acquiring)
         correction = (SW'($signed({1'b0, kick})) * SW'(first_sum + last_next)) <<< (FRAC - 7);
       else
         correction = (SW'($signed({1'b0, kick})) * SW'(last_next)) <<< (FRAC - 6);
@@ -345,6 +365,10 @@ module nc_filter #(
         if (nudge && !acquiring) begin
           gear     <= (pick_gear == 3'd0) ? 3'd0 : pick_gear;
           kick     <= pick_kick;
+          tracking <= 1'b0;
+        end else if (unheld && tracking && last_mid != track_units) begin
+          gear     <= gear - 3'd1;
+          kick     <= last_mid;
           tracking <= 1'b0;
         end else if (step_down) begin
           gear     <= gear + 3'd1;

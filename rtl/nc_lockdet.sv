@@ -16,6 +16,7 @@ module nc_lockdet #(
     parameter int LOSS_WINDOW    = 256,
     parameter int SLEW_LIMIT     = 16,
     parameter int DSUM_LIMIT     = 48,
+    parameter int LOSS_RUN       = 48,
     parameter int SETTLE_LIMIT   = 200,
     parameter int WATCHDOG_LIMIT = 1000
 ) (
@@ -26,6 +27,7 @@ module nc_lockdet #(
     input  logic       run,
     input  logic       tracking,
     input  logic [2:0] track_kick,
+    input  logic [3:0] track_shift,
     input  logic [8:0] fine,
     input  logic [7:0] band,
     input  logic [8:0] band_step,
@@ -46,7 +48,8 @@ module nc_lockdet #(
     output logic [1:0] failures,
     output logic       slip_fast,
     output logic       slip_slow,
-    output logic [5:0] fb_seen
+    output logic [5:0] fb_seen,
+    output logic       unheld
 );
 
   localparam int LW  = $clog2(LOCK_WINDOW);
@@ -55,7 +58,8 @@ module nc_lockdet #(
   localparam int TW  = $clog2(SETTLE_LIMIT + 1);
   localparam int WW  = $clog2(WATCHDOG_LIMIT + 1);
   localparam int FW  = 18;
-  localparam int RW  = $clog2(LOCK_RUN + 1);
+  localparam int RUN_MAX = (LOSS_RUN > LOCK_RUN) ? LOSS_RUN : LOCK_RUN;
+  localparam int RW  = $clog2(RUN_MAX + 1);
 
   // cycle slips
   logic              rebase;
@@ -118,7 +122,10 @@ module nc_lockdet #(
 
   assign dsum_mag   = lock_dsum_next[LW+1] ? (LW + 2)'(-lock_dsum_next) : (LW + 2)'(lock_dsum_next);
   assign dsum_units = (LW + 5)'(dsum_mag) * (LW + 5)'(track_kick);
-  assign run_long   = (run_length == RW'(LOCK_RUN));
+  assign run_long   = (run_length >= RW'(LOCK_RUN));
+
+  // before lock, such a run in tracking sends the filter back up a gear
+  assign unheld     = run && tracking && !lock && run_long;
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -130,7 +137,7 @@ module nc_lockdet #(
     end else begin
       run_last   <= early;
       run_length <= (run_length == '0 || early != run_last) ? RW'(1)
-                  : run_long ? run_length : run_length + RW'(1);
+                  : (run_length == RW'(RUN_MAX)) ? run_length : run_length + RW'(1);
     end
   end
 
@@ -189,6 +196,9 @@ module nc_lockdet #(
   logic                 slew_down;
   logic                 sum_up;
   logic                 sum_down;
+  logic                 run_up;
+  logic                 run_down;
+  logic [15:0]          sum_limit;
   logic                 drift_up;
   logic                 drift_down;
   logic                 lost;
@@ -199,16 +209,26 @@ module nc_lockdet #(
   assign slew       = $signed({1'b0, word}) - $signed({1'b0, loss_start});
   assign slew_up    = (loss_count != '0) && (slew > (FW + 1)'(SLEW_LIMIT));
   assign slew_down  = (loss_count != '0) && (slew < -(FW + 1)'(SLEW_LIMIT));
-  assign sum_up     = (loss_count != '0) && (loss_dsum_next > DW'(DSUM_LIMIT));
-  assign sum_down   = (loss_count != '0) && (loss_dsum_next < -DW'(DSUM_LIMIT));
+  // The decision sum of a loss window is the integrator's move in tracking,
+  // so its bound follows the tracking shift: DSUM_LIMIT decisions at shift 5
+  // (1.5 LSB), twice as many at shift 6. A slow drift needs a steady share of
+  // its decisions to one side, and a fixed count fired on a drift of 2.3e-7 of
+  // f a cycle at shift 6. A frequency step that the kick cannot hold gives a
+  // run of equal decisions, which fires the loss sooner.
+  assign sum_limit  = 16'((32'(DSUM_LIMIT) << track_shift) >> 5);
+  assign sum_up     = (loss_count != '0) && !loss_dsum_next[DW-1] && (16'(loss_dsum_next) > sum_limit);
+  assign sum_down   = (loss_count != '0) && loss_dsum_next[DW-1] && (16'(-loss_dsum_next) > sum_limit);
+  assign run_up     = (run_length == RW'(LOSS_RUN)) && run_last;
+  assign run_down   = (run_length == RW'(LOSS_RUN)) && !run_last;
   assign drift_up   = (drift >= 4'sd2);
   assign drift_down = (drift <= -4'sd2);
 
-  assign lost       = run && armed && (drift_up || drift_down || slew_up || slew_down || sum_up || sum_down);
+  assign lost       = run && armed && (drift_up || drift_down || slew_up || slew_down || sum_up || sum_down
+                                    || run_up || run_down);
 
   // a fast DCO (fb gaining, decisions early) needs a larger fine code
-  assign lost_up    = drift_up || (!drift_down && (sum_up || (!sum_down && slew_up)));
-  assign lost_down  = drift_down || (!drift_up && (sum_down || (!sum_up && slew_down)));
+  assign lost_up    = drift_up || (!drift_down && (sum_up || run_up || (!sum_down && !run_down && slew_up)));
+  assign lost_down  = drift_down || (!drift_up && (sum_down || run_down || (!sum_up && !run_up && slew_down)));
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin

@@ -14,14 +14,16 @@ TRACK_CYCLES = 100_000
 SETTLE_CYCLES = 1000
 # fewer than one false alarm in 1 ms
 ALARM_BOUND_CYCLES = 250_000
-DSUM_LIMIT = 48
 SLEW_LIMIT = 16
 LOCK_WINDOW = 64
-# register default of the tracking kick, and the lock gates of nc_ctrl: the
-# 64-cycle decision sum times the kick (prop units) and the longest run of equal decisions
+# register defaults of the tracking gear, and the gates of nc_ctrl: the
+# 64-cycle decision sum times the kick (prop units), the longest run of equal
+# decisions, and the 256-cycle decision sum of loss of lock (decisions at shift 5)
 TRACK_KICK = 1
+TRACK_SHIFT = 6
 LOCK_DSUM = 72
 LOCK_RUN = 48
+DSUM_LIMIT = (48 << TRACK_SHIFT) >> 5
 
 
 @pytest.mark.parametrize("sigma_ps, seed", [(0.7, 21), (1.5, 22)])
