@@ -21,12 +21,12 @@ With the tracking default of one prop unit and shift 6 (see the note on the trac
 
 ## Results on the DCO and MMD model
 
-Cold start at every ratio 16 to 24, detector noise 1 ps, laws of tests/cases/rtl_dco_laws.json, lock counted from enable:
+Cold start at every ratio 16 to 24, detector noise 1 ps, laws of tests/cases/rtl_dco_laws.json, worst lock counted from enable (hand runs, the test's seed N and seeds 101, 202, 303 and 404 at every ratio):
 
-| Law | Before, seed N | After, seed N | After, four seeds a ratio |
-|---|---|---|---|
-| tt | 457 | 465 | see below |
-| ss | 457 | 465 | see below |
-| ff | 537 (N = 20) | 465 | see below |
+| Law | Before | After |
+|---|---|---|
+| tt | 481 cycles | 465 cycles (1.86 µs) |
+| ss | 457 cycles | 465 cycles (1.86 µs) |
+| ff | 537 cycles (N = 20) | 473 cycles (1.89 µs) |
 
-The worst case after the fix is N = 16 at every law, where the search itself ends last (the codes load 351 cycles after enable) and the third gear takes two windows.
+The before column is the sequencer with the tracking default of 3 units and shift 5. After the fix, 465 is N = 16 at every law, where the search ends last (the codes load 351 cycles after enable) and the third gear takes two windows. The 473 at ff are N = 17 and 20, where the first window of the third gear is one-sided and leaves the phase about 2.6 ps off, so the second window's first half does not hold and a third window is needed. The second gear's step-down correction is good to about a quarter of its 2 LSB kick, which at ff is more than the third gear's 0.33 LSB, so this case remains at ff.
