@@ -11,6 +11,8 @@
 // the integrator by one and a half kicks and restarts the ring. A nudge from
 // the sequencer moves the integrator by whole LSB on the edge that moves the
 // band, and leaves the loop in the gear whose kick holds the stated error.
+// Tracking before lock returns to the last intermediate gear when the lock
+// detector reports a run of equal decisions that the tracking kick cannot end.
 module nc_filter #(
     parameter int FRAC = 12
 ) (
@@ -203,8 +205,8 @@ module nc_filter #(
   assign step_down    = window_end && settled;
 
   // Window correction in integrator units. The mean decision is taken over
-  // the whole window once the phase held in its first half, and otherwise
-  // over the last 8 cycles, after the phase has been pulled in.
+  // the whole window when its first half was centred, and otherwise over the
+  // last 8 cycles, after the phase has been pulled in.
   logic signed [SW-1:0] gain;
   logic signed [SW-1:0] kick_step;
   logic signed [SW-1:0] sided_step;
@@ -215,13 +217,13 @@ module nc_filter #(
   // A whole kick on top overshot where a prop unit is less than an eighth of
   // a LSB (fast corner), and the last gear then swung from side to side.
   logic signed [SW-1:0] window_gain;
-  logic signed [SW-1:0] held_step;
+  logic signed [SW-1:0] rest_step;
 
   assign kick_step   = SW'($signed({1'b0, kick})) <<< (FRAC - 3);
   assign window_gain = gain <<< 4;
-  assign held_step   = acquiring ? kick_step
+  assign rest_step   = acquiring ? kick_step
                      : (kick_step > window_gain) ? kick_step - window_gain : '0;
-  assign sided_step  = acquiring ? kick_step + (kick_step >>> 1) : held_step;
+  assign sided_step  = acquiring ? kick_step + (kick_step >>> 1) : rest_step;
 
   always_comb begin
     correction = '0;
@@ -231,7 +233,7 @@ module nc_filter #(
       else if (sided)
         correction = (last_next > 0) ? sided_step : -sided_step;
       else if (one_sided)
-        correction = (last_next > 0) ? held_step : -held_step;
+        correction = (last_next > 0) ? rest_step : -rest_step;
       else if (centred && !acquiring)
         correction = (SW'($signed({1'b0, kick})) * SW'(first_sum + last_next)) <<< (FRAC - 7);
       else

@@ -5,9 +5,10 @@
 // mean, the decision sum times the tracking kick inside its bound, no run of
 // equal decisions as long as the run bound, and no slip. Once armed, loss of
 // lock fires on a slew of the frequency word or a decision sum in a 256-cycle
-// window, or on a net slip of two cycles since lock, and the test that fired
-// gives the sign for reacquisition. Losses, expired attempts and railed
-// acquisitions count as failures, and the second in a row raises cal_fail.
+// window, on a run of equal decisions, or on a net slip of two cycles since
+// lock, and the test that fired gives the sign for reacquisition. Losses,
+// expired attempts and railed acquisitions count as failures, and the second
+// in a row raises cal_fail.
 module nc_lockdet #(
     parameter int LOCK_WINDOW    = 64,
     parameter int LOCK_SPREAD    = 2,
@@ -109,11 +110,11 @@ module nc_lockdet #(
   assign lock_dsum_next  = early ? lock_dsum + (LW + 2)'(1) : lock_dsum - (LW + 2)'(1);
   assign lock_window_end = (lock_count == LW'(LOCK_WINDOW - 1));
 
-  // The decision sum over the window is the phase that the kick moved, so it
-  // is bounded in prop units. A loop that swings through zero phase can end a
-  // window with a small sum, so lock also needs the decision to turn at least
-  // every LOCK_RUN cycles, which the one-unit kick's noise does within about
-  // 30 at 1.5 ps of detector noise.
+  // The decision sum over the window times the kick is the phase that the
+  // proportional path moved, so its bound is in prop units (72 is 24
+  // decisions of 3 units). A loop that swings slowly through zero phase can
+  // end a window with a small sum, so lock also needs the decision to turn
+  // within LOCK_RUN cycles. Noisy tracking with one unit stays under 32.
   logic [LW+1:0] dsum_mag;
   logic [LW+4:0] dsum_units;
   logic [RW-1:0] run_length;
