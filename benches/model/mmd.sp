@@ -41,6 +41,7 @@ Chold hold vss {0.5f*cfac}
 @COPIES@
 
 .control
+save hold @SAVE@
 tran 1p @STOP@ 0 @MAX_STEP@
 write @RAW@ hold @SAVE@
 .endc

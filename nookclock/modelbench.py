@@ -1,0 +1,431 @@
+"""Model bench at one corner: block fits on transistors, then the loop model with the logic under cocotb."""
+
+import json
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy import signal
+
+from nookclock import jitter, loopbench, measure, model, model_cocotb, pd, spice
+from nookclock.measure import MeasureError
+from nookclock.model import Codes as _Codes, ModelError, REF_PERIOD
+from nookclock.model_cocotb import CTRL, PRESET_BAND, PRESET_FINE, RATIO, Case
+from nookclock.spice import SimulationError, say
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "benches" / "model"
+
+RATIOS = tuple(range(16, 25))
+SETTLE_PHASE = 10e-12
+SETTLE_INTEG = 2.0
+FREQUENCY_TOLERANCE = 100e-6
+
+# DCO fit: the fine law and the prop unit at one band near 5 GHz, then the band table at fine 256
+FIT_BANDS = (0, 64, 128, 192, 255)
+PROP_COUNTS = (15, 1, 15)
+
+# MMD count: one divider a ratio code, clocked at 6 GHz, run to the second fb rise of N = 24
+MMD_CLOCK = 6e9
+MMD_RELEASE = 0.3e-9
+MMD_EDGES = 16 + 24 + 3
+MMD_OPTIONS = ".option method=trap reltol=1e-3 chgtol=1e-16 rshunt=1e10 klu"
+
+# runs of the model
+COLD_CYCLES = 1000
+STEP_HOLD = 400
+LONG_CYCLES = 250_000
+BANDWIDTH_CYCLES = 20_000
+BANDWIDTH_JITTER = 0.3e-12
+BANDWIDTH_SEGMENT = 256
+RJ_SPAN = 40e-6
+RJ_LOW = 1e6
+RJ_HIGH = 125e6
+TRACK_RATIO = 24
+
+
+class DesignFailure(Exception):
+    """Fits that completed but describe a block that cannot serve the loop."""
+
+
+# measurements
+
+def output_tie(out_edges, ratio, reference_zero, tail_from):
+    """Timing error of each output edge against the N x 125 MHz grid that the reference sets.
+
+    The error is taken modulo the output period, about its mean over the edges after
+    tail_from, so a locked output reads near zero and one at a wrong frequency sweeps
+    through the whole period.
+    """
+    edges = np.asarray(out_edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 4:
+        raise MeasureError("output_tie: need four or more output edges")
+    period = 2 * REF_PERIOD / ratio
+    phase = np.mod(edges - reference_zero, period)
+    tail = phase[edges >= tail_from]
+    if tail.size < 2:
+        raise MeasureError("output_tie: no output edges in the tail")
+    centre = math.atan2(np.mean(np.sin(2 * np.pi * tail / period)), np.mean(np.cos(2 * np.pi * tail / period)))
+    centre = centre / (2 * np.pi) * period
+    error = np.mod(phase - centre + period / 2, period) - period / 2
+    return edges, error
+
+
+def settled_from(times, values, limit, begin=-math.inf):
+    """Earliest time after begin from which every value stays within limit, or None when the last does not."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.shape != values.shape or times.size == 0:
+        raise MeasureError("settled_from: times and values of equal, non-zero length")
+    inside = times >= begin
+    times, values = times[inside], values[inside]
+    if times.size == 0:
+        raise MeasureError("settled_from: no samples after the start")
+    bad = np.nonzero(~(np.abs(values) <= limit))[0]
+    if bad.size == 0:
+        return float(times[0])
+    if bad[-1] == times.size - 1:
+        return None
+    return float(times[bad[-1] + 1])
+
+
+def mean_frequency(edges, begin, end):
+    """Frequency of a rising-edge list over [begin, end] from its least-squares period."""
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges >= begin) & (edges <= end)]
+    return 1.0 / measure.mean_period(inside)
+
+
+def shortest_cycle(out_edges, begin, end):
+    """Shortest output cycle that starts or ends inside [begin, end]."""
+    edges = np.asarray(out_edges, dtype=float)
+    cycles = np.diff(edges)
+    inside = (edges[1:] >= begin) & (edges[:-1] <= end)
+    if not np.any(inside):
+        raise MeasureError("shortest_cycle: no output cycle in the window")
+    return float(cycles[inside].min())
+
+
+def bandwidth(stimulus, response, step, segment=BANDWIDTH_SEGMENT):
+    """-3 dB frequency of the transfer from a stimulus to a response sampled every step.
+
+    The transfer is the cross spectrum over the stimulus spectrum (Welch), so noise in the
+    response that does not come from the stimulus averages out. The answer is interpolated
+    on a log scale where |H| first falls below 1/sqrt(2).
+    """
+    x = np.asarray(stimulus, dtype=float)
+    y = np.asarray(response, dtype=float)
+    if x.shape != y.shape or x.ndim != 1 or x.size < 4 * segment:
+        raise MeasureError(f"bandwidth: need two equal sequences of at least {4 * segment} samples")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasureError("bandwidth: samples that are not finite")
+    frequency, cross = signal.csd(x, y, fs=1 / step, nperseg=segment, detrend="linear")
+    _, power = signal.welch(x, fs=1 / step, nperseg=segment, detrend="linear")
+    gain = np.abs(cross[1:] / power[1:])
+    frequency = frequency[1:]
+    below = np.nonzero(gain < 1 / math.sqrt(2))[0]
+    if below.size == 0 or below[0] == 0:
+        raise MeasureError("bandwidth: the transfer does not fall through -3 dB inside the measured span")
+    k = below[0]
+    g0, g1 = 20 * np.log10(gain[k - 1]), 20 * np.log10(gain[k])
+    f0, f1 = np.log(frequency[k - 1]), np.log(frequency[k])
+    target = -20 * np.log10(math.sqrt(2))
+    return float(np.exp(f0 + (target - g0) * (f1 - f0) / (g1 - g0)))
+
+
+def rms_jitter(edges, low=RJ_LOW, high=RJ_HIGH, segment_time=2e-6):
+    """rms timing jitter of an edge list integrated from low to high (s).
+
+    The edges' timing error against their own straight-line fit is taken per edge, its
+    power spectrum by Welch with linear detrend, and the spectrum integrated over the band.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 64:
+        raise MeasureError("rms_jitter: need 64 or more edges")
+    step = measure.mean_period(edges)
+    if segment_time * low < 1.5:
+        raise MeasureError("rms_jitter: segments too short for the lower band edge")
+    index = np.arange(edges.size)
+    error = edges - np.polyval(np.polyfit(index, edges, 1), index)
+    segment = int(round(segment_time / step))
+    if edges.size < 2 * segment:
+        raise MeasureError("rms_jitter: fewer than two segments of edges")
+    frequency, density = signal.welch(error, fs=1 / step, nperseg=segment, detrend="linear")
+    band = (frequency >= low) & (frequency <= high)
+    if np.count_nonzero(band) < 4:
+        raise MeasureError("rms_jitter: fewer than four spectral lines in the band")
+    return math.sqrt(float(np.trapezoid(density[band], frequency[band])))
+
+
+# fits
+
+def dco_windows(corner):
+    """DCO fit windows (length, settle, codes): the fine band first, then the band table."""
+    if corner not in EXPECTED_FAST:
+        raise SimulationError(f"no expected periods for corner {corner!r}")
+    fast, slow = EXPECTED_FAST[corner]
+    fine_band = int(round((200e-12 - fast) / (slow - fast) * 255))
+
+    def length(band, periods):
+        return periods * (fast + (slow - fast) * band / 255)
+
+    windows = [(1.0e-9 + length(fine_band, 5), 1.0e-9, loopbench.Codes(fine_band, 256, realign=1)),
+               (0.4e-9 + length(fine_band, 5), 0.4e-9, loopbench.Codes(fine_band, 0, realign=1)),
+               (0.4e-9 + length(fine_band, 5), 0.4e-9, loopbench.Codes(fine_band, 511, realign=1))]
+    for units in PROP_COUNTS:
+        windows.append((0.8e-9 + length(fine_band, 5), 0.8e-9, loopbench.Codes(fine_band, 256, units, realign=1)))
+    for band in FIT_BANDS:
+        windows.append((0.3e-9 + length(band, 4), 0.3e-9, loopbench.Codes(band, 256, realign=1)))
+    return windows
+
+
+EXPECTED_FAST = {"tt": (104e-12, 427e-12), "ss": (137e-12, 671e-12), "ff": (81e-12, 260e-12)}
+
+
+def fit_dco(setup):
+    bench = loopbench.Bench(setup.corner, setup.vdd, setup.folder, setup.header, setup.netlist)
+    name = f"dco_{setup.corner}"
+    _, rows, _, times = loopbench.run_fit(bench, name, dco_windows(setup.corner))
+    for band, fine, units, period in rows:
+        say(f"# {name}: band {band:3d} fine {fine:3d} prop {units:2d} period {period * 1e12:.4f} ps")
+    law = model.fit_dco(rows, times=times)
+    return law
+
+
+def mmd_copies():
+    lines, saved = [], []
+    for code in model.RATIO_CODES:
+        for bit in (3, 2, 1, 0):
+            level = "{vdd}" if code >> bit & 1 else "0"
+            lines.append(f"Vr{code}_{bit} s{code}_{bit} 0 {level}")
+            lines.append(f"Rr{code}_{bit} s{code}_{bit} r{code}_{bit} {{1k*rfac}}")
+            lines.append(f"Cr{code}_{bit} r{code}_{bit} vss {{0.5f*cfac}}")
+        lines.append(f"Xc{code} vdd vss run hold r{code}_3 r{code}_2 r{code}_1 r{code}_0 clk{code} fb{code} mmd_copy")
+        saved += [f"clk{code}", f"fb{code}"]
+    return "\n".join(lines), " ".join(saved)
+
+
+def mmd_counts(vectors, vdd, release):
+    """Per ratio code: DCO edges of the first whole count, edges from the release to the first
+    fb rise, fb's delay after its DCO edge and the edges that fb stays high. A copy with no
+    second fb rise in the run gives None for its count."""
+    counts, restarts, delays, highs = {}, {}, [], {}
+    for code in model.RATIO_CODES:
+        clock = loopbench.crossings(vectors, f"clk{code}", vdd / 2, "rise")
+        rises = loopbench.crossings(vectors, f"fb{code}", vdd / 2, "rise")
+        falls = loopbench.crossings(vectors, f"fb{code}", vdd / 2, "fall")
+        rises = rises[rises > release]
+        falls = falls[falls > release]
+        if rises.size == 0:
+            raise DesignFailure(f"MMD at ratio code {code}: no fb rise after the release")
+        restarts[code] = int(np.searchsorted(clock, rises[0]) - np.searchsorted(clock, release))
+        delays.append(float(rises[0] - clock[clock < rises[0]][-1]))
+        fall = falls[falls > rises[0]]
+        highs[code] = int(np.searchsorted(clock, fall[0]) - np.searchsorted(clock, rises[0])) if fall.size else None
+        counts[code] = int(measure.edges_between(clock, rises[:2])[0]) if rises.size >= 2 else None
+    return counts, restarts, float(np.mean(delays)), highs
+
+
+def fit_mmd(setup):
+    folder = setup.folder / f"mmd_{setup.corner}"
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.write_spiceinit(folder)
+    copies, saved = mmd_copies()
+    stop = MMD_RELEASE + MMD_EDGES / MMD_CLOCK
+    name = f"mmd_{setup.corner}"
+    deck = folder / f"{name}.sp"
+    deck.write_text(spice.fill((DECKS / "mmd.sp").read_text(), {
+        "HEADER": setup.header, "NETLIST": setup.netlist, "ROOT": ROOT, "OPTIONS": MMD_OPTIONS,
+        "CLOCK": f"{MMD_CLOCK:.6g}", "RELEASE": f"{MMD_RELEASE:.6g}", "COPIES": copies, "SAVE": saved,
+        "STOP": f"{stop:.6g}", "MAX_STEP": "10p", "RAW": f"{name}.raw"}))
+    cpu = spice.child_cpu_seconds()
+    spice.run_ngspice(deck, folder)
+    vectors = spice.read_raw(folder / f"{name}.raw")
+    spice.check_reached(vectors, stop, name)
+    counts, restarts, delay, highs = mmd_counts(vectors, setup.vdd, MMD_RELEASE)
+    say(f"# {name}: DCO edges a count by ratio code {counts}, first fb after {sorted(set(restarts.values()))} edges "
+        f"from the release, fb {delay * 1e12:.2f} ps after its edge, high {highs} edges, "
+        f"{spice.child_cpu_seconds() - cpu:.0f} CPU s")
+    if len(set(restarts.values())) != 1:
+        raise DesignFailure(f"{name}: the restart latency depends on the ratio code: {restarts}")
+    return counts, restarts[0], delay, highs
+
+
+def fit_detector(setup):
+    """Flip point and metastable window of the transistor detector, nominal devices, through pd's search."""
+    folder = setup.folder / f"pd_{setup.corner}"
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.write_spiceinit(folder)
+    bench = pd.Bench(setup.corner, setup.vdd, folder, setup.header, setup.netlist)
+    nominal = pd.Copy(0, None, pd.NOMINAL_RESOLUTION)
+    nominal.plan = list(np.linspace(-pd.WIDE_SPAN, pd.WIDE_SPAN, pd.WIDE_CYCLES))
+    bench.run_pass([nominal])
+    while not nominal.done():
+        low, high = nominal.bracket()
+        if high - low <= pd.SEED_START:
+            pd.plan_next(nominal, pd.SEED_CYCLES, pd.SEED_SPAN)
+        else:
+            pd.plan_next(nominal, pd.WIDE_CYCLES, pd.WIDE_SPAN)
+        bench.run_pass([nominal])
+    low, high = nominal.bracket()
+    window, slowest, _ = pd.metastability(nominal)
+    say(f"# pd_{setup.corner}: flip point {low * 1e12:+.3f} to {high * 1e12:+.3f} ps, metastable window "
+        f"{window * 1e12:.3f} ps, slowest in-time decision {slowest * 1e12:.1f} ps")
+    return (low + high) / 2, window
+
+
+def noise_record(corner):
+    path = DECKS / f"noise_{corner}.json"
+    if not path.exists():
+        raise SimulationError(f"no noise record {path} for corner {corner}")
+    return jitter.PhaseNoise.from_json(path.read_text()), path
+
+
+def fit_noise(setup, live):
+    """DCO phase noise and detector timing noise, from nookclock.jitter's estimate run here, or
+    from the record of its hand run at this corner."""
+    if live:
+        folder = setup.folder / f"jitter_{setup.corner}"
+        folder.mkdir(parents=True, exist_ok=True)
+        spice.write_spiceinit(folder)
+        estimate = jitter.estimate(spice.Setup(setup.corner, setup.vdd, setup.temp, folder, setup.header, setup.netlist))
+        source = f"nookclock.jitter run here ({', '.join(estimate.runs)})"
+    else:
+        estimate, path = noise_record(setup.corner)
+        source = f"record {path.relative_to(ROOT)} of a hand run of nookclock.jitter"
+    for line in estimate.lines():
+        if line.startswith("#"):
+            say(line)
+    return estimate, source
+
+
+def fit_corner(setup, live_noise=None):
+    """Parameters of the model from the block runs at setup's corner (a spice.Setup)."""
+    live = setup.corner == "ss" if live_noise is None else live_noise
+    law = fit_dco(setup)
+    counts, restart, delay, highs = fit_mmd(setup)
+    offset, window = fit_detector(setup)
+    noise, source = fit_noise(setup, live)
+
+    missing = [code for code in model.RATIO_CODES if counts[code] is None or highs[code] is None]
+    for code in missing:
+        say(f"# MMD at ratio code {code} gave no whole count within {MMD_EDGES} DCO edges of the release; "
+            f"the model takes {MMD_EDGES} and the ratio cannot lock")
+        counts[code] = counts[code] or MMD_EDGES
+        highs[code] = highs[code] or counts[code] // 2
+    mmd = model.MmdFit(counts, restart, delay, highs)
+    detector = model.DetectorFit(offset, window, noise.detector_sigma, noise.detector_basis)
+    phase = model.NoiseFit(noise.frequency, noise.white, noise.flicker, noise.label)
+    sources = {"dco": f"dco_{setup.corner}", "mmd": f"mmd_{setup.corner}", "detector": f"pd_{setup.corner}",
+               "noise": source}
+    return model.Parameters(law, mmd, detector, phase, corner=setup.corner, sources=sources)
+
+
+# runs of the model
+
+def preset_codes(params, ratio, offset_lsb=0.0):
+    """Band and fine code that the fitted law gives for N x 250 MHz (the band search's answer)."""
+    band, fine = params.dco.band_for(REF_PERIOD / ratio)
+    return band, fine + offset_lsb
+
+
+def cold_cases(params, seed):
+    cases = []
+    for ratio in RATIOS:
+        band, fine = preset_codes(params, ratio)
+        writes = [(0, RATIO, ratio), (0, PRESET_BAND, band), (0, PRESET_FINE, int(round(fine))), (0, CTRL, 1)]
+        cases.append(Case(f"cold_{ratio}", COLD_CYCLES, writes=writes, seed=seed + ratio))
+    return cases
+
+
+def step_cases(params, seed):
+    """One case a ratio pair: cold start at N, a step to N + 1, and back."""
+    cases = []
+    for ratio in RATIOS[:-1]:
+        band, fine = preset_codes(params, ratio)
+        writes = [(0, RATIO, ratio), (0, PRESET_BAND, band), (0, PRESET_FINE, int(round(fine))), (0, CTRL, 1),
+                  (COLD_CYCLES, RATIO, ratio + 1), (COLD_CYCLES + STEP_HOLD, RATIO, ratio)]
+        cases.append(Case(f"step_{ratio}", COLD_CYCLES + 2 * STEP_HOLD, writes=writes, seed=seed + 100 + ratio))
+    return cases
+
+
+@dataclass
+class Settle:
+    ratio: int
+    begin: float
+    end: float
+    settled: float
+    frequency: float
+    not_built: bool
+
+
+def write_time(trace, cycle):
+    """Reference edge on which the logic takes a write set up ahead of cycle."""
+    return float(trace.time[min(cycle + 1, trace.time.size - 1)] - trace.shift[min(cycle + 1, trace.time.size - 1)])
+
+
+def settle_segment(trace, ratio, begin_cycle, end_cycle, need_lock):
+    """When the output settled on N x 125 MHz inside the cycles [begin_cycle, end_cycle).
+
+    Settled means from then on the output's timing error stays within 10 ps, the integrator
+    within 2 LSB of its mean over the last quarter, and, with need_lock, lock is asserted.
+    """
+    times = trace.time - trace.shift
+    begin, end = times[begin_cycle], times[end_cycle - 1]
+    tail_from = begin + 0.75 * (end - begin)
+    edges = trace.out_edges[(trace.out_edges >= begin) & (trace.out_edges <= end)]
+    frequency = mean_frequency(edges, tail_from, end)
+    edges, error = output_tie(edges, ratio, times[0], tail_from)
+    ends = [settled_from(edges, error, SETTLE_PHASE, begin)]
+    span = slice(begin_cycle, end_cycle)
+    integ = trace.integ[span]
+    tail = integ[int(0.75 * integ.size):]
+    ends.append(settled_from(times[span], integ - np.mean(tail), SETTLE_INTEG, begin))
+    if need_lock:
+        ends.append(settled_from(times[span], 1.0 - trace.lock[span], 0.5, begin))
+    frequency_ok = abs(frequency / (ratio * REF_FREQUENCY_OUT) - 1) <= FREQUENCY_TOLERANCE
+    settled = None if any(value is None for value in ends) or not frequency_ok else max(ends)
+    return Settle(ratio, begin, end, settled, frequency, bool(trace.not_built[span].max()))
+
+
+REF_FREQUENCY_OUT = model.REF_FREQUENCY / 2
+
+
+def cold_figures(traces):
+    results = []
+    for trace in traces:
+        ratio = int(trace.name.split("_")[1])
+        start = int(np.argmax(trace.lock * 0 + 1))
+        results.append(settle_segment(trace, ratio, 0, trace.time.size, True))
+    return results
+
+
+# bench
+
+def main(argv=None):
+    arguments = spice.bench_arguments("nookclock.modelbench", argv)
+    cpu = spice.child_cpu_seconds()
+    try:
+        setup = spice.bench_setup(arguments)
+        say(f"# model bench at corner {setup.corner}, vdd {setup.vdd} V, in {setup.folder}")
+        params = fit_corner(setup)
+        params.save(setup.folder / f"model_{setup.corner}.json")
+        say(f"# model parameters in {setup.folder / f'model_{setup.corner}.json'}")
+        fits_cpu = spice.child_cpu_seconds() - cpu
+        figures = run_model(setup, params)
+    except DesignFailure as failure:
+        say(f"# model bench: {failure}")
+        return spice.stopped("model bench: the blocks cannot serve the loop", cpu)
+    except (SimulationError, MeasureError, ModelError, jitter.JitterError, OSError, RuntimeError) as fault:
+        return spice.stopped(f"model bench stopped: {fault}", cpu)
+    for line in figures:
+        say(line)
+    say(f"# CPU seconds: block fits {fits_cpu:.0f}, model runs {spice.child_cpu_seconds() - cpu - fits_cpu:.0f}")
+    spice.say_cpu(cpu)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
