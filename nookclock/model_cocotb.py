@@ -25,7 +25,7 @@ PRESET_GEAR = 0x7
 STATUS = 0x8
 
 TRACE = ("time", "shift", "early", "band", "fine", "units", "ratio", "running", "lock", "loss_of_lock",
-         "settling", "cal_fail", "not_built", "gear", "integ", "phase_error", "fb_count")
+         "settling", "cal_fail", "not_built", "gear", "integ", "phase_error", "fb_count", "loss_event")
 
 
 @dataclass
@@ -190,6 +190,7 @@ class Harness:
             "lock": int(dut.lock.value), "loss_of_lock": int(dut.loss_of_lock.value),
             "settling": status >> 2 & 1, "cal_fail": status >> 3 & 1, "not_built": status >> 5 & 1,
             "gear": status >> 6 & 3, "integ": dut.u_filter.integ.value.to_unsigned() / (1 << FRAC_BITS),
+            "loss_event": int(dut.u_lockdet.loss_event.value),
         }
 
     def queue_fb(self):

@@ -31,7 +31,9 @@ PROP_COUNTS = (15, 1, 15)
 MMD_CLOCK = 6e9
 MMD_RELEASE = 0.3e-9
 MMD_EDGES = 16 + 24 + 3
-MMD_OPTIONS = ".option method=trap reltol=1e-3 chgtol=1e-16 rshunt=1e10 klu"
+# The first Newton try of the held dividers meets a singular matrix that gmin stepping then
+# resolves, so the operating point goes to gmin stepping at once.
+MMD_OPTIONS = ".option method=trap reltol=1e-3 chgtol=1e-16 rshunt=1e10 klu noopiter"
 
 # runs of the model
 COLD_CYCLES = 1000
@@ -40,6 +42,7 @@ LONG_CYCLES = 250_000
 BANDWIDTH_CYCLES = 20_000
 BANDWIDTH_JITTER = 0.3e-12
 BANDWIDTH_SEGMENT = 256
+BANDWIDTH_SETTLE = 200
 RJ_SPAN = 40e-6
 RJ_LOW = 1e6
 RJ_HIGH = 125e6
@@ -393,13 +396,146 @@ def settle_segment(trace, ratio, begin_cycle, end_cycle, need_lock):
 REF_FREQUENCY_OUT = model.REF_FREQUENCY / 2
 
 
-def cold_figures(traces):
-    results = []
-    for trace in traces:
-        ratio = int(trace.name.split("_")[1])
-        start = int(np.argmax(trace.lock * 0 + 1))
-        results.append(settle_segment(trace, ratio, 0, trace.time.size, True))
-    return results
+def enable_cycle(case):
+    """Cycle whose falling edge carries the enable write: writes of one cycle go out one a cycle."""
+    taken = set()
+    found = None
+    for cycle, address, _ in case.writes:
+        at = cycle
+        while at in taken:
+            at += 1
+        taken.add(at)
+        if address == CTRL:
+            found = at
+    if found is None:
+        raise ModelError(f"case {case.name} has no enable write")
+    return found
+
+
+def tracking_case(params, name, cycles, seed, ref_jitter=0.0):
+    band, fine = preset_codes(params, TRACK_RATIO)
+    whole = int(math.floor(fine))
+    return Case(name, cycles, writes=[(0, RATIO, TRACK_RATIO)], seed=seed, ref_jitter=ref_jitter,
+                preset=(band, whole, fine - whole, 2), phase=params.detector.offset)
+
+
+def longest_run(flags):
+    """Start and end (exclusive) of the longest run of true values."""
+    flags = np.asarray(flags, dtype=bool)
+    padded = np.concatenate(([False], flags, [False])).astype(int)
+    starts = np.nonzero(np.diff(padded) == 1)[0]
+    ends = np.nonzero(np.diff(padded) == -1)[0]
+    if starts.size == 0:
+        raise MeasureError("longest_run: no true value")
+    best = int(np.argmax(ends - starts))
+    return int(starts[best]), int(ends[best])
+
+
+def worst(values, key):
+    """The entry with the largest key; None keys (never settled) count as the largest."""
+    return max(values, key=lambda item: math.inf if key(item) is None else key(item))
+
+
+def run_model(setup, params, seed=1, long_cycles=LONG_CYCLES):
+    """The runs of the model with the logic, and the bench's figure lines."""
+    lines = []
+    folder = setup.folder / f"runs_{setup.corner}"
+
+    # cold start
+    cases = cold_cases(params, seed)
+    traces = model_cocotb.run(params, cases, folder / "cold")
+    cold = []
+    for case, trace in zip(cases, traces):
+        ratio = int(case.name.split("_")[1])
+        enable = enable_cycle(case)
+        result = settle_segment(trace, ratio, enable, trace.time.size, True)
+        start = write_time(trace, enable)
+        span = None if result.settled is None else result.settled - start
+        cold.append((ratio, span, result))
+        state = "not locked on N x 250 MHz" if span is None else f"locked after {span * 1e6:.3f} us"
+        lines.append(f"# cold_{ratio}: {state}, output {result.frequency * 1e-9:.5f} GHz against "
+                     f"{ratio * REF_FREQUENCY_OUT * 1e-9:.5f}, band search "
+                     f"{'a stub (STATUS.not_built)' if result.not_built else 'built'}")
+    ratio, span, result = worst(cold, key=lambda item: item[1])
+    length = (COLD_CYCLES - enable_cycle(cases[0])) * REF_PERIOD
+    figure = length if span is None else span
+    if any(item[2].not_built for item in cold):
+        lines.append("# The band search is a stub in this logic, so the bench wrote the band and fine code that the "
+                     "fitted law gives for N x 250 MHz into PRESET_BAND and PRESET_FINE ahead of enable. That is "
+                     "acquisition and lock from a preset band, not a cold start with band search, and "
+                     "cold_lock_us is not printed.")
+        lines.append(f"# preset_lock_us: worst over ratios 16 to 24, here N = {ratio}"
+                     + ("; not locked within the run, so the figure is the run's length" if span is None else ""))
+        lines.append(f"preset_lock_us = {figure * 1e6:.4f}")
+    else:
+        lines.append(f"# cold_lock_us: worst over ratios 16 to 24, here N = {ratio}"
+                     + ("; not locked within the run, so the figure is the run's length" if span is None else ""))
+        lines.append(f"cold_lock_us = {figure * 1e6:.4f}")
+
+    # ratio steps
+    cases = step_cases(params, seed)
+    traces = model_cocotb.run(params, cases, folder / "steps")
+    relocks, cycles = [], []
+    for case, trace in zip(cases, traces):
+        ratio = int(case.name.split("_")[1])
+        for first, old, new in ((COLD_CYCLES, ratio, ratio + 1), (COLD_CYCLES + STEP_HOLD, ratio + 1, ratio)):
+            before = settle_segment(trace, old, enable_cycle(case), first, True)
+            result = settle_segment(trace, new, first, min(first + STEP_HOLD, trace.time.size), False)
+            start = write_time(trace, first)
+            span = None if result.settled is None or before.settled is None else result.settled - start
+            end = result.end if span is None else result.settled
+            period = min(2 * REF_PERIOD / old, 2 * REF_PERIOD / new)
+            shortest = shortest_cycle(trace.out_edges, start, end) / period * 100
+            relocks.append((old, new, span, result))
+            cycles.append((old, new, shortest))
+            state = ("not settled" if span is None else f"relocked after {span * 1e6:.3f} us")
+            lines.append(f"# step {old} -> {new}: {state}, shortest output cycle {shortest:.2f}% of the shorter "
+                         f"period, output {result.frequency * 1e-9:.5f} GHz"
+                         + ("" if before.settled is not None else ", not locked before the step")
+                         + (", ratio step a stub (STATUS.not_built)" if result.not_built else ""))
+    old, new, span, result = worst(relocks, key=lambda item: item[2])
+    lines.append(f"# relock_us: worst of the {len(relocks)} adjacent steps, here {old} -> {new}"
+                 + ("; not settled within its segment, so the figure is the segment's length" if span is None else ""))
+    lines.append(f"relock_us = {(STEP_HOLD * REF_PERIOD if span is None else span) * 1e6:.4f}")
+    old, new, shortest = min(cycles, key=lambda item: item[2])
+    lines.append(f"# min_cycle_pct: worst of the steps, here {old} -> {new}")
+    lines.append(f"min_cycle_pct = {shortest:.3f}")
+
+    # tracking bandwidth and the long noisy run
+    bandwidth_case = tracking_case(params, "bandwidth", BANDWIDTH_CYCLES, seed + 300, BANDWIDTH_JITTER)
+    long_case = tracking_case(params, "long", long_cycles, seed + 400)
+    track, long = model_cocotb.run(params, [bandwidth_case, long_case], folder / "track")
+    begin, end = longest_run(np.isfinite(track.phase_error))
+    begin += BANDWIDTH_SETTLE
+    response = track.phase_error[begin:end] + track.shift[begin:end]
+    value = bandwidth(track.shift[begin:end], response, REF_PERIOD)
+    restarts = int(np.count_nonzero(np.diff(track.running) > 0))
+    if restarts > 1:
+        lines.append(f"# bandwidth run: the logic restarted the ring {restarts - 1} times; the transfer is taken "
+                     f"over the longest stretch without a restart, cycles {begin} to {end}")
+    lines.append(f"# track_bw_mhz: transfer from a seeded {BANDWIDTH_JITTER * 1e12:.1f} ps rms white reference "
+                 f"jitter to fb's phase, tracking gear at N = {TRACK_RATIO}, device noise on, "
+                 f"{BANDWIDTH_CYCLES} reference cycles")
+    lines.append(f"track_bw_mhz = {value * 1e-6:.3f}")
+
+    locked = np.nonzero(long.lock > 0)[0]
+    if locked.size == 0:
+        raise DesignFailure("the long tracking run never asserted lock")
+    armed = locked[0]
+    alarms = int(np.count_nonzero(long.loss_event[armed:] > 0))
+    span = (long.time.size - armed) * REF_PERIOD
+    lines.append(f"# false alarms: loss-of-lock events after lock in {span * 1e3:.3f} ms of tracking at "
+                 f"N = {TRACK_RATIO}, device noise on")
+    lines.append(f"false_alarms = {alarms}")
+    lines.append(f"false_alarms_per_ms = {alarms / (span * 1e3):.3f}")
+
+    start = long.time[armed] + 2e-6
+    edges = long.out_edges[(long.out_edges >= start) & (long.out_edges <= start + RJ_SPAN)]
+    value = rms_jitter(edges)
+    lines.append(f"# rj_rms_ps: output edges over {RJ_SPAN * 1e6:.0f} us of the long run, 1 to 125 MHz, "
+                 f"{params.noise.basis}; DCO noise from {params.sources.get('noise', 'design values')}")
+    lines.append(f"rj_rms_ps = {value * 1e12:.4f}")
+    return lines
 
 
 # bench

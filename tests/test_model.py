@@ -1,0 +1,266 @@
+import math
+
+import numpy as np
+import pytest
+
+from nookclock import model
+from nookclock.model import Codes, DcoLaw, DetectorFit, Model, ModelError, NoiseFit, Parameters, REF_PERIOD
+
+
+def law():
+    return DcoLaw((0, 128, 255), (100e-12, 200e-12, 400e-12), fine_lsb=1e-4, prop_unit=2e-5, fine_curve=1e-8)
+
+
+def quiet(**changes):
+    params = Parameters.nominal("tt").quiet()
+    return Parameters(changes.get("dco", params.dco), changes.get("mmd", params.mmd),
+                      changes.get("detector", DetectorFit(0.0, 0.0, 0.0)), params.noise)
+
+
+# DCO law
+
+def test_period_by_hand():
+    # band 64 lies halfway between 100 and 200 ps; fine 306 is 50 codes up, prop 10 two units up
+    expected = 150e-12 * (1 + 1e-4 * 50 + 1e-8 * 2500 + 2e-5 * 2)
+    assert law().period(64, 306, 10) == pytest.approx(expected, rel=1e-12, abs=0)
+
+
+def test_fine_for_inverts_the_law():
+    fine = law().fine_for(law().period(128, 300.5), 128)
+    assert fine == pytest.approx(300.5, abs=1e-9)
+
+
+def test_band_table_must_rise():
+    with pytest.raises(ModelError):
+        DcoLaw((0, 128, 255), (100e-12, 90e-12, 400e-12), fine_lsb=1e-4, prop_unit=2e-5)
+
+
+def dco_rows(lsb=1.2e-4, prop=1.5e-5):
+    truth = DcoLaw((0, 100, 255), (110e-12, 190e-12, 420e-12), fine_lsb=lsb, prop_unit=prop, fine_curve=5e-8)
+    rows = [(100, fine, 8, truth.period(100, fine)) for fine in (0, 256, 511)]
+    rows += [(100, 256, units, truth.period(100, 256, units)) for units in (15, 1, 15)]
+    rows += [(band, 256, 8, truth.period(band, 256)) for band in (0, 255)]
+    return truth, rows
+
+
+def test_fit_recovers_the_law():
+    truth, rows = dco_rows()
+    fitted = model.fit_dco(rows, times=np.arange(len(rows), dtype=float))
+    assert fitted.fine_lsb == pytest.approx(truth.fine_lsb, rel=1e-6)
+    assert fitted.prop_unit == pytest.approx(truth.prop_unit, rel=1e-6)
+    assert fitted.period(37, 120, 3) == pytest.approx(truth.period(37, 120, 3), rel=1e-9, abs=0)
+
+
+def test_fit_takes_out_a_drift_of_the_prop_rows():
+    truth, rows = dco_rows()
+    times = np.arange(len(rows), dtype=float)
+    drifted = [(b, f, u, p * (1 + 3e-5 * t)) if u != 8 else (b, f, u, p) for (b, f, u, p), t in zip(rows, times)]
+    fitted = model.fit_dco(drifted, times=times)
+    assert fitted.prop_unit == pytest.approx(truth.prop_unit, rel=0.02)
+
+
+@pytest.mark.parametrize("garble", ["nan", "text", "short", "no_prop", "two_fine"])
+def test_garbled_fit_input_fails(garble):
+    _, rows = dco_rows()
+    if garble == "nan":
+        rows[2] = (100, 511, 8, float("nan"))
+    elif garble == "text":
+        rows[2] = (100, 511, 8, "166ps")
+    elif garble == "short":
+        rows = rows[:3]
+    elif garble == "no_prop":
+        rows = [row for row in rows if row[2] == 8]
+    elif garble == "two_fine":
+        rows = [row for row in rows if row[1] != 0]
+    with pytest.raises(ModelError):
+        model.fit_dco(rows)
+
+
+def test_parameters_round_trip_and_garbled_file(tmp_path):
+    params = Parameters.nominal("ss")
+    params.save(tmp_path / "p.json")
+    assert Parameters.load(tmp_path / "p.json") == params
+    (tmp_path / "bad.json").write_text('{"dco": {"bands": [0, 255]}}')
+    with pytest.raises(ModelError):
+        Parameters.load(tmp_path / "bad.json")
+    with pytest.raises(ModelError):
+        Parameters.load(tmp_path / "missing.json")
+
+
+# MMD and divide-by-2
+
+def first_rise(params, period):
+    return (params.mmd.restart_edges - 1 + params.start_fraction) * period + params.mmd.fb_delay
+
+
+def free_run(params, codes, stop, seed=1):
+    m = Model(params, seed)
+    m.release(0.0, codes)
+    m.run_to(stop)
+    return m
+
+
+def test_mmd_count_and_restart():
+    params = quiet()
+    codes = Codes(100, 256, ratio=5)
+    m = free_run(params, codes, 60e-9)
+    dco = m.all_dco_edges()
+    rises = np.array(m.fb_rises)
+    counts = np.diff(np.searchsorted(dco, rises - params.mmd.fb_delay + 1e-15))
+    assert set(counts) == {21}
+    period = params.dco.period(100, 256)
+    assert rises[0] == pytest.approx(first_rise(params, period), abs=1e-15)
+    assert len(m.fb_falls) >= len(rises) - 1
+    high = m.fb_falls[0] - m.fb_rises[0]
+    assert high == pytest.approx(params.mmd.high_edges[5] * period, rel=1e-9)
+
+
+def test_mmd_takes_a_new_ratio_for_the_next_count():
+    params = quiet()
+    m = Model(params, 1)
+    m.release(0.0, Codes(100, 256, ratio=0))
+    rise = first_rise(params, params.dco.period(100, 256))
+    m.apply(Codes(100, 256, ratio=8), rise + 1e-12)
+    m.run_to(60e-9)
+    dco = m.all_dco_edges()
+    rises = np.array(m.fb_rises)
+    counts = np.diff(np.searchsorted(dco, rises - params.mmd.fb_delay + 1e-15))
+    assert counts[0] == 16 and set(counts[1:]) == {24}
+
+
+def test_measured_counts_drive_the_divider():
+    counts = {code: 16 + code for code in model.RATIO_CODES}
+    counts[1], counts[8] = 24, 17
+    mmd = model.MmdFit(counts, 16, 38e-12, {code: 7 for code in model.RATIO_CODES})
+    m = free_run(quiet(mmd=mmd), Codes(100, 256, ratio=8), 40e-9)
+    dco = m.all_dco_edges()
+    assert set(np.diff(np.searchsorted(dco, np.array(m.fb_rises) - 38e-12 + 1e-15))) == {17}
+
+
+def test_divide_by_two_output():
+    m = free_run(quiet(), Codes(100, 256), 5e-9)
+    out = m.output_edges()
+    assert np.diff(out) == pytest.approx(2 * quiet().dco.period(100, 256), rel=1e-9)
+
+
+def test_code_change_keeps_the_phase():
+    params = quiet()
+    m = Model(params, 1)
+    m.release(0.0, Codes(100, 256))
+    slow = params.dco.period(100, 256)
+    m.run_to(2.25 * slow)
+    m.apply(Codes(100, 356), 2.25 * slow)
+    m.run_to(5 * slow)
+    fast = params.dco.period(100, 356)
+    edges = m.all_dco_edges()
+    # edges at 0.5 and 1.5 periods, then the rest of the third period at the new rate
+    assert edges[2] == pytest.approx(2.25 * slow + 0.25 * fast, rel=1e-12)
+
+
+def test_white_jitter_matches_the_noise_figure():
+    params = Parameters.nominal("tt")
+    sigma = 150e-15
+    frequency = 1 / params.dco.period(100, 256)
+    noise = NoiseFit(frequency, white=2 * sigma**2 * frequency**3, flicker=0.0)
+    params = Parameters(params.dco, params.mmd, DetectorFit(0, 0, 0), noise)
+    m = free_run(params, Codes(100, 256), 4e-6, seed=5)
+    periods = np.diff(m.all_dco_edges())
+    assert np.std(periods) == pytest.approx(sigma, rel=0.05)
+
+
+def test_flicker_sequence_slope():
+    rng = np.random.default_rng(3)
+    flicker = model.FlickerSequence(1e-12, REF_PERIOD, rng)
+    values = np.array([flicker.next() for _ in range(2**16)])
+    from scipy import signal
+    frequency, density = signal.welch(values, fs=1 / REF_PERIOD, nperseg=4096)
+    pick = (frequency > 1e5) & (frequency < 3e7)
+    slope = np.polyfit(np.log10(frequency[pick]), np.log10(density[pick]), 1)[0]
+    level = np.median(density[pick] * frequency[pick])
+    assert slope == pytest.approx(-1.0, abs=0.15)
+    assert level == pytest.approx(1e-12, rel=0.3)
+
+
+# detector
+
+def detector_case(lead, offset=0.0, sigma=0.0, window=0.0, seed=1):
+    """Decision when fb rises lead seconds before the reference edge."""
+    params = quiet(detector=DetectorFit(offset, window, sigma))
+    m = Model(params, seed)
+    m.release(0.0, Codes(100, 256))
+    rise = first_rise(params, params.dco.period(100, 256))
+    m.run_to(rise + lead)
+    assert m.fb_rises[0] == pytest.approx(rise, abs=1e-18)
+    return m.decide(rise + lead)
+
+
+def test_detector_sign():
+    assert detector_case(+2e-12) == 1
+    assert detector_case(-2e-12) == 0
+
+
+def test_detector_offset_sign():
+    # a flip point 3 ps late makes fb 2 ps behind the reference still read early
+    assert detector_case(-2e-12, offset=+3e-12) == 1
+    assert detector_case(+2e-12, offset=-3e-12) == 0
+
+
+def test_detector_noise_and_metastability():
+    decisions = [detector_case(0.5e-12, sigma=1e-12, seed=seed) for seed in range(400)]
+    # P(n > -0.5 sigma) = 0.69
+    assert np.mean(decisions) == pytest.approx(0.69, abs=0.06)
+    random = [detector_case(0.2e-12, window=1e-12, seed=seed) for seed in range(200)]
+    assert 0.3 < np.mean(random) < 0.7
+
+
+# slip counter
+
+def test_slip_counter_counts_a_fast_dco():
+    counter = model.SlipCounter()
+    fb = 0.0
+    pulses = []
+    for _ in range(450):
+        fb += 1.01
+        pulses.append(counter.update(int(fb)))
+    assert pulses.count(1) == 3 and pulses.count(-1) == 0
+
+    counter = model.SlipCounter()
+    fb = 0.0
+    pulses = []
+    for _ in range(450):
+        fb += 0.99
+        pulses.append(counter.update(int(fb)))
+    assert pulses.count(-1) == 3 and pulses.count(1) == 0
+
+
+# loop
+
+def test_tracking_loop_integrates_out_a_frequency_offset():
+    params = quiet()
+    band, match = params.dco.band_for(REF_PERIOD / 24)
+    loop = model.TrackingLoop(params, band, int(round(match)) + 4, ratio=8, seed=2)
+    result = loop.run(3000)
+    assert np.mean(result["integ"][-500:]) == pytest.approx(match, abs=0.3)
+    assert np.ptp(result["phase"][-200:]) < 3e-12
+    assert np.all(np.abs(result["phase"][-200:]) < 2e-12)
+
+
+def test_tracking_loop_without_integral_path_keeps_the_offset():
+    params = quiet()
+    band, match = params.dco.band_for(REF_PERIOD / 24)
+    loop = model.TrackingLoop(params, band, int(round(match)) + 4, ratio=8, shift=30, seed=2)
+    result = loop.run(600)
+    # 4 LSB of 0.48 ps a cycle outruns a 3-unit kick, so fb drifts late by about a period's share
+    assert result["phase"][300] > 100e-12 or math.isnan(result["phase"][300])
+
+
+@pytest.mark.parametrize("edges_in, second", [(5, 24), (12, 16)])
+def test_mmd_latches_the_ratio_seven_edges_before_the_count_ends(edges_in, second):
+    params = quiet()
+    period = params.dco.period(100, 256)
+    m = Model(params, 1)
+    m.release(0.0, Codes(100, 256, ratio=0))
+    m.apply(Codes(100, 256, ratio=8), first_rise(params, period) - params.mmd.fb_delay + (edges_in - 0.5) * period)
+    m.run_to(60e-9)
+    counts = np.diff(np.searchsorted(m.all_dco_edges(), np.array(m.fb_rises) - params.mmd.fb_delay + 1e-15))
+    assert counts[0] == second and counts[1] == 24
