@@ -263,4 +263,4 @@ def test_mmd_latches_the_ratio_seven_edges_before_the_count_ends(edges_in, secon
     m.apply(Codes(100, 256, ratio=8), first_rise(params, period) - params.mmd.fb_delay + (edges_in - 0.5) * period)
     m.run_to(60e-9)
     counts = np.diff(np.searchsorted(m.all_dco_edges(), np.array(m.fb_rises) - params.mmd.fb_delay + 1e-15))
-    assert counts[0] == second and counts[1] == 24
+    assert counts[0] == 16 and counts[1] == second and counts[2] == 24
