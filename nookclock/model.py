@@ -1,5 +1,6 @@
 """Edge-by-edge time-domain model of the loop: DCO, divide-by-2, MMD, detector and slip counter."""
 
+import bisect
 import json
 import math
 from dataclasses import asdict, dataclass, field, replace
@@ -94,7 +95,10 @@ class DcoLaw:
         """Band and fine code for period, the band whose fine code lies nearest fine_ref inside window."""
         best = None
         for band in range(BAND_MAX + 1):
-            fine = self.fine_for(period, band)
+            try:
+                fine = self.fine_for(period, band)
+            except ModelError:
+                continue
             if window[0] <= fine <= window[1] and (best is None or abs(fine - self.fine_ref) < abs(best[1] - self.fine_ref)):
                 best = (band, fine)
         if best is None:
@@ -481,9 +485,7 @@ class Model:
         self.index = last
 
     def fb_high(self, time):
-        rises = np.searchsorted(self.fb_rises, time, side="right")
-        falls = np.searchsorted(self.fb_falls, time, side="right")
-        return rises > falls
+        return bisect.bisect_right(self.fb_rises, time) > bisect.bisect_right(self.fb_falls, time)
 
     # detector
 
@@ -502,7 +504,7 @@ class Model:
     def near_edge(self, time):
         nearest = math.inf
         for edges in (self.fb_rises, self.fb_falls):
-            at = int(np.searchsorted(edges, time))
+            at = bisect.bisect_left(edges, time)
             for k in (at - 1, at):
                 if 0 <= k < len(edges):
                     nearest = min(nearest, abs(edges[k] - time))
@@ -512,7 +514,7 @@ class Model:
         """fb rise nearest the reference edge minus the edge (s), nan with no fb rise within a quarter period."""
         if not self.fb_rises:
             return math.nan
-        at = int(np.searchsorted(self.fb_rises, ref_time))
+        at = bisect.bisect_left(self.fb_rises, ref_time)
         best = math.nan
         for k in (at - 1, at):
             if 0 <= k < len(self.fb_rises):

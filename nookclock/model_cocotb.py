@@ -165,6 +165,8 @@ class Harness:
                 at += 1
             self.writes[at] = (address, data)
         self.release_cycle = None
+        from cocotb.triggers import Event
+        self.queued = Event()
 
     def shift(self, cycle):
         """Reference displacement at the detector: the seeded jitter, steps by cycle of the run,
@@ -200,6 +202,8 @@ class Harness:
         self.fb_rises_sent = len(model_.fb_rises)
         self.fb_falls_sent = len(model_.fb_falls)
         self.events.extend(sorted(new))
+        if new:
+            self.queued.set()
 
     async def fb_driver(self):
         from cocotb.simtime import get_sim_time
@@ -213,7 +217,10 @@ class Harness:
                 dut.fb.value = level
                 self.sent += 1
             else:
-                await Timer(REF_PS // 8, unit="ps")
+                self.queued.clear()
+                await self.queued.wait()
+                # woken from the main loop's read-only phase, so step off it before writing
+                await Timer(1, unit="ps")
 
     async def run(self):
         import cocotb

@@ -12,7 +12,7 @@ from scipy import signal
 from nookclock import jitter, loopbench, measure, model, model_cocotb, pd, spice
 from nookclock.measure import MeasureError
 from nookclock.model import Codes as _Codes, ModelError, REF_PERIOD
-from nookclock.model_cocotb import CTRL, PRESET_BAND, PRESET_FINE, RATIO, Case
+from nookclock.model_cocotb import CTRL, GEAR_TRACK, PRESET_BAND, PRESET_FINE, RATIO, Case
 from nookclock.spice import SimulationError, say
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -43,6 +43,9 @@ BANDWIDTH_CYCLES = 20_000
 BANDWIDTH_JITTER = 0.3e-12
 BANDWIDTH_SEGMENT = 256
 BANDWIDTH_SETTLE = 200
+BANDWIDTH_AIM = 4.5e6
+# (kick, shift) of GEAR_TRACK; nc_regs takes a setting only with kick << shift of 32 or more
+TRACK_CANDIDATES = ((3, 5), (5, 4), (5, 3), (7, 3))
 RJ_SPAN = 40e-6
 RJ_LOW = 1e6
 RJ_HIGH = 125e6
@@ -334,21 +337,23 @@ def preset_codes(params, ratio, offset_lsb=0.0):
     return band, fine + offset_lsb
 
 
-def cold_cases(params, seed):
+def cold_cases(params, seed, gear):
     cases = []
     for ratio in RATIOS:
         band, fine = preset_codes(params, ratio)
-        writes = [(0, RATIO, ratio), (0, PRESET_BAND, band), (0, PRESET_FINE, int(round(fine))), (0, CTRL, 1)]
+        writes = [(0, RATIO, ratio), gear_write(gear), (0, PRESET_BAND, band), (0, PRESET_FINE, int(round(fine))),
+                  (0, CTRL, 1)]
         cases.append(Case(f"cold_{ratio}", COLD_CYCLES, writes=writes, seed=seed + ratio))
     return cases
 
 
-def step_cases(params, seed):
+def step_cases(params, seed, gear):
     """One case a ratio pair: cold start at N, a step to N + 1, and back."""
     cases = []
     for ratio in RATIOS[:-1]:
         band, fine = preset_codes(params, ratio)
-        writes = [(0, RATIO, ratio), (0, PRESET_BAND, band), (0, PRESET_FINE, int(round(fine))), (0, CTRL, 1),
+        writes = [(0, RATIO, ratio), gear_write(gear), (0, PRESET_BAND, band), (0, PRESET_FINE, int(round(fine))),
+                  (0, CTRL, 1),
                   (COLD_CYCLES, RATIO, ratio + 1), (COLD_CYCLES + STEP_HOLD, RATIO, ratio)]
         cases.append(Case(f"step_{ratio}", COLD_CYCLES + 2 * STEP_HOLD, writes=writes, seed=seed + 100 + ratio))
     return cases
@@ -412,10 +417,15 @@ def enable_cycle(case):
     return found
 
 
-def tracking_case(params, name, cycles, seed, ref_jitter=0.0):
+def gear_write(gear):
+    kick, shift = gear
+    return (0, GEAR_TRACK, shift << 8 | kick)
+
+
+def tracking_case(params, name, cycles, seed, gear, ref_jitter=0.0):
     band, fine = preset_codes(params, TRACK_RATIO)
     whole = int(math.floor(fine))
-    return Case(name, cycles, writes=[(0, RATIO, TRACK_RATIO)], seed=seed, ref_jitter=ref_jitter,
+    return Case(name, cycles, writes=[(0, RATIO, TRACK_RATIO), gear_write(gear)], seed=seed, ref_jitter=ref_jitter,
                 preset=(band, whole, fine - whole, 2), phase=params.detector.offset)
 
 
@@ -431,6 +441,30 @@ def longest_run(flags):
     return int(starts[best]), int(ends[best])
 
 
+def choose_tracking(params, seed, folder):
+    """GEAR_TRACK setting for the corner: of the candidates that hold the bandwidth run without a
+    restart, the one whose bandwidth lies nearest BANDWIDTH_AIM on a log scale."""
+    cases = [tracking_case(params, f"track_{kick}_{shift}", BANDWIDTH_CYCLES, seed + 300, (kick, shift),
+                           BANDWIDTH_JITTER) for kick, shift in TRACK_CANDIDATES]
+    traces = model_cocotb.run(params, cases, folder)
+    found = {}
+    for gear, trace in zip(TRACK_CANDIDATES, traces):
+        release = int(np.argmax(trace.running > 0))
+        restarts = int(np.count_nonzero(np.diff(trace.running[release:]) > 0))
+        width = None
+        if restarts == 0:
+            begin = release + 1 + BANDWIDTH_SETTLE
+            response = trace.phase_error[begin:] + trace.shift[begin:]
+            width = bandwidth(trace.shift[begin:], response, REF_PERIOD)
+        found[gear] = (width, restarts)
+    held = {gear: width for gear, (width, restarts) in found.items() if restarts == 0}
+    if not held:
+        raise DesignFailure("no tracking setting held lock through the bandwidth run: "
+                            + ", ".join(f"kick {k} shift {s}: {r} restarts" for (k, s), (_, r) in found.items()))
+    gear = min(held, key=lambda key: abs(math.log(held[key] / BANDWIDTH_AIM)))
+    return gear, held[gear], found
+
+
 def worst(values, key):
     """The entry with the largest key; None keys (never settled) count as the largest."""
     return max(values, key=lambda item: math.inf if key(item) is None else key(item))
@@ -441,8 +475,21 @@ def run_model(setup, params, seed=1, long_cycles=LONG_CYCLES):
     lines = []
     folder = setup.folder / f"runs_{setup.corner}"
 
+    # tracking gear for the corner
+    gear, value, candidates = choose_tracking(params, seed, folder / "gears")
+    for (kick, shift), (width, restarts) in candidates.items():
+        lines.append(f"# tracking kick {kick} units, integral shift {shift}: "
+                     + (f"{restarts} restarts of the ring" if restarts else f"bandwidth {width * 1e-6:.2f} MHz")
+                     + f" in {BANDWIDTH_CYCLES} cycles of the bandwidth run")
+    lines.append(f"# GEAR_TRACK for this corner: kick {gear[0]}, shift {gear[1]}, the setting that held lock with its "
+                 f"bandwidth nearest {BANDWIDTH_AIM * 1e-6:.1f} MHz; every run below uses it")
+    lines.append(f"# track_bw_mhz: transfer from a seeded {BANDWIDTH_JITTER * 1e12:.1f} ps rms white reference "
+                 f"jitter to fb's phase, tracking gear at N = {TRACK_RATIO}, device noise on, "
+                 f"{BANDWIDTH_CYCLES} reference cycles")
+    lines.append(f"track_bw_mhz = {value * 1e-6:.3f}")
+
     # cold start
-    cases = cold_cases(params, seed)
+    cases = cold_cases(params, seed, gear)
     traces = model_cocotb.run(params, cases, folder / "cold")
     cold = []
     for case, trace in zip(cases, traces):
@@ -473,7 +520,7 @@ def run_model(setup, params, seed=1, long_cycles=LONG_CYCLES):
         lines.append(f"cold_lock_us = {figure * 1e6:.4f}")
 
     # ratio steps
-    cases = step_cases(params, seed)
+    cases = step_cases(params, seed, gear)
     traces = model_cocotb.run(params, cases, folder / "steps")
     relocks, cycles = [], []
     for case, trace in zip(cases, traces):
@@ -501,23 +548,8 @@ def run_model(setup, params, seed=1, long_cycles=LONG_CYCLES):
     lines.append(f"# min_cycle_pct: worst of the steps, here {old} -> {new}")
     lines.append(f"min_cycle_pct = {shortest:.3f}")
 
-    # tracking bandwidth and the long noisy run
-    bandwidth_case = tracking_case(params, "bandwidth", BANDWIDTH_CYCLES, seed + 300, BANDWIDTH_JITTER)
-    long_case = tracking_case(params, "long", long_cycles, seed + 400)
-    track, long = model_cocotb.run(params, [bandwidth_case, long_case], folder / "track")
-    begin, end = longest_run(np.isfinite(track.phase_error))
-    begin += BANDWIDTH_SETTLE
-    response = track.phase_error[begin:end] + track.shift[begin:end]
-    value = bandwidth(track.shift[begin:end], response, REF_PERIOD)
-    restarts = int(np.count_nonzero(np.diff(track.running) > 0))
-    if restarts > 1:
-        lines.append(f"# bandwidth run: the logic restarted the ring {restarts - 1} times; the transfer is taken "
-                     f"over the longest stretch without a restart, cycles {begin} to {end}")
-    lines.append(f"# track_bw_mhz: transfer from a seeded {BANDWIDTH_JITTER * 1e12:.1f} ps rms white reference "
-                 f"jitter to fb's phase, tracking gear at N = {TRACK_RATIO}, device noise on, "
-                 f"{BANDWIDTH_CYCLES} reference cycles")
-    lines.append(f"track_bw_mhz = {value * 1e-6:.3f}")
-
+    # long noisy run
+    long = model_cocotb.run(params, [tracking_case(params, "long", long_cycles, seed + 400, gear)], folder / "long")[0]
     locked = np.nonzero(long.lock > 0)[0]
     if locked.size == 0:
         raise DesignFailure("the long tracking run never asserted lock")
@@ -529,10 +561,19 @@ def run_model(setup, params, seed=1, long_cycles=LONG_CYCLES):
     lines.append(f"false_alarms = {alarms}")
     lines.append(f"false_alarms_per_ms = {alarms / (span * 1e3):.3f}")
 
-    start = long.time[armed] + 2e-6
+    running = long.running > 0
+    begin, end = longest_run(running[armed:] & np.isfinite(long.phase_error[armed:]))
+    begin += armed + BANDWIDTH_SETTLE
+    end += armed
+    stretch = (end - begin) * REF_PERIOD
+    if stretch < RJ_SPAN:
+        lines.append(f"# rj_rms_ps: the long run held lock without a restart for {stretch * 1e6:.1f} us at most, "
+                     f"under the {RJ_SPAN * 1e6:.0f} us the figure needs, so it is not printed")
+        return lines
+    start = long.time[begin]
     edges = long.out_edges[(long.out_edges >= start) & (long.out_edges <= start + RJ_SPAN)]
     value = rms_jitter(edges)
-    lines.append(f"# rj_rms_ps: output edges over {RJ_SPAN * 1e6:.0f} us of the long run, 1 to 125 MHz, "
+    lines.append(f"# rj_rms_ps: output edges over {RJ_SPAN * 1e6:.0f} us of the long run in lock, 1 to 125 MHz, "
                  f"{params.noise.basis}; DCO noise from {params.sources.get('noise', 'design values')}")
     lines.append(f"rj_rms_ps = {value * 1e12:.4f}")
     return lines
