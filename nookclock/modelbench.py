@@ -46,6 +46,7 @@ BANDWIDTH_SETTLE = 200
 BANDWIDTH_AIM = 4.5e6
 # (kick, shift) of GEAR_TRACK; nc_regs takes a setting only with kick << shift of 32 or more
 TRACK_CANDIDATES = ((3, 5), (5, 4), (5, 3), (7, 3))
+DEFAULT_GEAR = (3, 5)
 RJ_SPAN = 40e-6
 RJ_LOW = 1e6
 RJ_HIGH = 125e6
@@ -331,10 +332,10 @@ def fit_corner(setup, live_noise=None):
 
 # runs of the model
 
-def preset_codes(params, ratio, offset_lsb=0.0):
-    """Band and fine code that the fitted law gives for N x 250 MHz (the band search's answer)."""
-    band, fine = params.dco.band_for(REF_PERIOD / ratio)
-    return band, fine + offset_lsb
+def preset_codes(params, ratio):
+    """Band and fine code at which the fitted law puts fb on the reference, with the MMD's measured
+    count at this ratio: the answer of a band search that reads the fb cycle count."""
+    return params.dco.band_for(REF_PERIOD / params.mmd.count(ratio - 16))
 
 
 def cold_cases(params, seed, gear):
@@ -367,6 +368,7 @@ class Settle:
     settled: float
     frequency: float
     not_built: bool
+    held_lock: bool
 
 
 def write_time(trace, cycle):
@@ -395,7 +397,8 @@ def settle_segment(trace, ratio, begin_cycle, end_cycle, need_lock):
         ends.append(settled_from(times[span], 1.0 - trace.lock[span], 0.5, begin))
     frequency_ok = abs(frequency / (ratio * REF_FREQUENCY_OUT) - 1) <= FREQUENCY_TOLERANCE
     settled = None if any(value is None for value in ends) or not frequency_ok else max(ends)
-    return Settle(ratio, begin, end, settled, frequency, bool(trace.not_built[span].max()))
+    held = bool(np.all(trace.lock[max(end_cycle - 64, begin_cycle):end_cycle] > 0))
+    return Settle(ratio, begin, end, settled, frequency, bool(trace.not_built[span].max()), held)
 
 
 REF_FREQUENCY_OUT = model.REF_FREQUENCY / 2
@@ -459,10 +462,19 @@ def choose_tracking(params, seed, folder):
         found[gear] = (width, restarts)
     held = {gear: width for gear, (width, restarts) in found.items() if restarts == 0}
     if not held:
-        raise DesignFailure("no tracking setting held lock through the bandwidth run: "
-                            + ", ".join(f"kick {k} shift {s}: {r} restarts" for (k, s), (_, r) in found.items()))
+        return None, None, found
     gear = min(held, key=lambda key: abs(math.log(held[key] / BANDWIDTH_AIM)))
     return gear, held[gear], found
+
+
+def tracking_lines(gear, value):
+    return [f"# GEAR_TRACK for this corner: kick {gear[0]}, shift {gear[1]}, the setting that held lock with its "
+            f"bandwidth nearest {BANDWIDTH_AIM * 1e-6:.1f} MHz; the ratio steps and the long run use it, the "
+            f"cold starts ran with the reset value (kick {DEFAULT_GEAR[0]}, shift {DEFAULT_GEAR[1]})",
+            f"# track_bw_mhz: transfer from a seeded {BANDWIDTH_JITTER * 1e12:.1f} ps rms white reference "
+            f"jitter to fb's phase, tracking gear at N = {TRACK_RATIO}, device noise on, "
+            f"{BANDWIDTH_CYCLES} reference cycles",
+            f"track_bw_mhz = {value * 1e-6:.3f}"]
 
 
 def worst(values, key):
@@ -475,23 +487,10 @@ def run_model(setup, params, seed=1, long_cycles=LONG_CYCLES):
     lines = []
     folder = setup.folder / f"runs_{setup.corner}"
 
-    # tracking gear for the corner
-    gear, value, candidates = choose_tracking(params, seed, folder / "gears")
-    for (kick, shift), (width, restarts) in candidates.items():
-        lines.append(f"# tracking kick {kick} units, integral shift {shift}: "
-                     + (f"{restarts} restarts of the ring" if restarts else f"bandwidth {width * 1e-6:.2f} MHz")
-                     + f" in {BANDWIDTH_CYCLES} cycles of the bandwidth run")
-    lines.append(f"# GEAR_TRACK for this corner: kick {gear[0]}, shift {gear[1]}, the setting that held lock with its "
-                 f"bandwidth nearest {BANDWIDTH_AIM * 1e-6:.1f} MHz; every run below uses it")
-    lines.append(f"# track_bw_mhz: transfer from a seeded {BANDWIDTH_JITTER * 1e12:.1f} ps rms white reference "
-                 f"jitter to fb's phase, tracking gear at N = {TRACK_RATIO}, device noise on, "
-                 f"{BANDWIDTH_CYCLES} reference cycles")
-    lines.append(f"track_bw_mhz = {value * 1e-6:.3f}")
-
     # cold start
-    cases = cold_cases(params, seed, gear)
+    cases = cold_cases(params, seed, DEFAULT_GEAR)
     traces = model_cocotb.run(params, cases, folder / "cold")
-    cold = []
+    cold, wrong_ratios = [], []
     for case, trace in zip(cases, traces):
         ratio = int(case.name.split("_")[1])
         enable = enable_cycle(case)
@@ -499,7 +498,11 @@ def run_model(setup, params, seed=1, long_cycles=LONG_CYCLES):
         start = write_time(trace, enable)
         span = None if result.settled is None else result.settled - start
         cold.append((ratio, span, result))
-        state = "not locked on N x 250 MHz" if span is None else f"locked after {span * 1e6:.3f} us"
+        wrong = span is None and result.held_lock and abs(result.frequency / (ratio * REF_FREQUENCY_OUT) - 1) > 0.01
+        if wrong:
+            wrong_ratios.append(ratio)
+        state = ("locked at a wrong frequency" if wrong else "not locked on N x 250 MHz" if span is None
+                 else f"locked after {span * 1e6:.3f} us")
         lines.append(f"# cold_{ratio}: {state}, output {result.frequency * 1e-9:.5f} GHz against "
                      f"{ratio * REF_FREQUENCY_OUT * 1e-9:.5f}, band search "
                      f"{'a stub (STATUS.not_built)' if result.not_built else 'built'}")
@@ -507,10 +510,10 @@ def run_model(setup, params, seed=1, long_cycles=LONG_CYCLES):
     length = (COLD_CYCLES - enable_cycle(cases[0])) * REF_PERIOD
     figure = length if span is None else span
     if any(item[2].not_built for item in cold):
-        lines.append("# The band search is a stub in this logic, so the bench wrote the band and fine code that the "
-                     "fitted law gives for N x 250 MHz into PRESET_BAND and PRESET_FINE ahead of enable. That is "
-                     "acquisition and lock from a preset band, not a cold start with band search, and "
-                     "cold_lock_us is not printed.")
+        lines.append("# The band search is a stub in this logic, so the bench wrote the band and fine code at which "
+                     "the fitted law puts fb on the reference, with the MMD's measured count, into PRESET_BAND and "
+                     "PRESET_FINE ahead of enable (what a search on the fb count would find). That is acquisition "
+                     "and lock from a preset band, not a cold start with band search, and cold_lock_us is not printed.")
         lines.append(f"# preset_lock_us: worst over ratios 16 to 24, here N = {ratio}"
                      + ("; not locked within the run, so the figure is the run's length" if span is None else ""))
         lines.append(f"preset_lock_us = {figure * 1e6:.4f}")
@@ -518,6 +521,24 @@ def run_model(setup, params, seed=1, long_cycles=LONG_CYCLES):
         lines.append(f"# cold_lock_us: worst over ratios 16 to 24, here N = {ratio}"
                      + ("; not locked within the run, so the figure is the run's length" if span is None else ""))
         lines.append(f"cold_lock_us = {figure * 1e6:.4f}")
+
+    if wrong_ratios:
+        lines.append(f"# the loop locks to the wrong ratio at N = {', '.join(map(str, wrong_ratios))}, so the "
+                     f"bench stops here and prints no other figure of the model")
+        return lines
+
+    # tracking gear for the corner, used by every run below
+    gear, value, candidates = choose_tracking(params, seed, folder / "gears")
+    for (kick, shift), (width, restarts) in candidates.items():
+        lines.append(f"# tracking kick {kick} units, integral shift {shift}: "
+                     + (f"{restarts} restarts of the ring" if restarts else f"bandwidth {width * 1e-6:.2f} MHz")
+                     + f" in {BANDWIDTH_CYCLES} cycles of the bandwidth run")
+    if gear is None:
+        gear = DEFAULT_GEAR
+        lines.append(f"# no tracking setting held lock through the bandwidth run, so track_bw_mhz is not printed and "
+                     f"the runs below keep the reset value (kick {gear[0]}, shift {gear[1]})")
+    else:
+        lines += tracking_lines(gear, value)
 
     # ratio steps
     cases = step_cases(params, seed, gear)
@@ -552,7 +573,8 @@ def run_model(setup, params, seed=1, long_cycles=LONG_CYCLES):
     long = model_cocotb.run(params, [tracking_case(params, "long", long_cycles, seed + 400, gear)], folder / "long")[0]
     locked = np.nonzero(long.lock > 0)[0]
     if locked.size == 0:
-        raise DesignFailure("the long tracking run never asserted lock")
+        lines.append("# the long tracking run never asserted lock, so false alarms and rj_rms_ps are not printed")
+        return lines
     armed = locked[0]
     alarms = int(np.count_nonzero(long.loss_event[armed:] > 0))
     span = (long.time.size - armed) * REF_PERIOD

@@ -1,0 +1,161 @@
+import math
+
+import numpy as np
+import pytest
+from scipy import signal
+
+from nookclock import model, modelbench
+from nookclock.measure import MeasureError
+from nookclock.model_cocotb import CTRL, RATIO, Case
+
+REF = model.REF_PERIOD
+
+
+# output timing error and settling
+
+def grid(ratio, count, start=0.0, offset=0.0):
+    return start + offset + np.arange(count) * 2 * REF / ratio
+
+
+def test_output_tie_reads_a_locked_output_as_zero():
+    edges = grid(24, 3000, offset=37e-12)
+    _, error = modelbench.output_tie(edges, 24, 0.0, edges[1500])
+    assert np.max(np.abs(error)) < 1e-16
+
+
+def test_output_tie_sees_a_wrong_ratio_and_a_step():
+    edges = grid(17, 3000)
+    _, error = modelbench.output_tie(edges, 24, 0.0, edges[1500])
+    assert np.ptp(error) > 0.9 * 2 * REF / 24
+
+    edges = grid(24, 3000)
+    edges[:1000] -= 30e-12
+    _, error = modelbench.output_tie(edges, 24, 0.0, edges[2000])
+    assert error[0] == pytest.approx(-30e-12, abs=1e-15)
+    assert error[-1] == pytest.approx(0.0, abs=1e-15)
+
+
+def test_settled_from():
+    times = np.arange(10.0)
+    values = np.array([5, 4, 3, 0.5, 2, 0.1, 0.2, 0, 0.3, 0.1])
+    assert modelbench.settled_from(times, values, 1.0) == 5.0
+    assert modelbench.settled_from(times, values[::-1], 1.0) is None
+    assert modelbench.settled_from(times, np.zeros(10), 1.0, begin=3.0) == 3.0
+    with pytest.raises(MeasureError):
+        modelbench.settled_from(times, values[:5], 1.0)
+
+
+def test_shortest_cycle():
+    edges = np.array([0.0, 1.0, 2.0, 2.9, 4.0, 4.5, 5.5])
+    assert modelbench.shortest_cycle(edges, 1.5, 3.5) == pytest.approx(0.9)
+    assert modelbench.shortest_cycle(edges, 4.2, 6.0) == pytest.approx(0.5)
+    with pytest.raises(MeasureError):
+        modelbench.shortest_cycle(edges, 10.0, 11.0)
+
+
+# bandwidth and jitter
+
+def first_order(corner, count=40_000, seed=4, noise=0.0):
+    rng = np.random.default_rng(seed)
+    x = rng.standard_normal(count)
+    pole = math.exp(-2 * math.pi * corner * REF)
+    y = signal.lfilter([1 - pole], [1, -pole], x) + noise * rng.standard_normal(count)
+    return x, y
+
+
+@pytest.mark.parametrize("corner", [2e6, 5e6])
+def test_bandwidth_of_a_first_order_response(corner):
+    x, y = first_order(corner)
+    assert modelbench.bandwidth(x, y, REF) == pytest.approx(corner, rel=0.12)
+
+
+def test_bandwidth_ignores_noise_that_the_stimulus_did_not_make():
+    x, y = first_order(3e6, noise=0.5)
+    assert modelbench.bandwidth(x, y, REF) == pytest.approx(3e6, rel=0.2)
+
+
+def test_bandwidth_fails_on_short_or_garbled_input():
+    x, y = first_order(3e6, count=500)
+    with pytest.raises(MeasureError):
+        modelbench.bandwidth(x, y, REF)
+    x, y = first_order(3e6)
+    y[100] = np.nan
+    with pytest.raises(MeasureError):
+        modelbench.bandwidth(x, y, REF)
+
+
+def test_rms_jitter_of_a_sinusoid_inside_and_outside_the_band():
+    period = 1 / 3e9
+    index = np.arange(120_000)
+    amplitude = 2e-12
+    inside = index * period + amplitude * np.sin(2 * np.pi * 10e6 * index * period)
+    assert modelbench.rms_jitter(inside) == pytest.approx(amplitude / math.sqrt(2), rel=0.05)
+    outside = index * period + amplitude * np.sin(2 * np.pi * 400e6 * index * period)
+    assert modelbench.rms_jitter(outside) < 0.05 * amplitude
+    with pytest.raises(MeasureError):
+        modelbench.rms_jitter(inside[:50])
+
+
+# picking the worst, in both orders
+
+def test_worst_takes_the_largest_and_a_failure_over_any_number():
+    assert modelbench.worst([(16, 1.0), (17, 2.0)], key=lambda item: item[1]) == (17, 2.0)
+    assert modelbench.worst([(17, 2.0), (16, 1.0)], key=lambda item: item[1]) == (17, 2.0)
+    assert modelbench.worst([(16, None), (17, 2.0)], key=lambda item: item[1]) == (16, None)
+    assert modelbench.worst([(17, 2.0), (16, None)], key=lambda item: item[1]) == (16, None)
+
+
+def test_longest_run():
+    assert modelbench.longest_run([1, 1, 0, 1, 1, 1, 0]) == (3, 6)
+    assert modelbench.longest_run([1, 1, 1, 0, 1, 1]) == (0, 3)
+    with pytest.raises(MeasureError):
+        modelbench.longest_run([0, 0])
+
+
+def test_enable_cycle_counts_the_writes_ahead_of_it():
+    case = Case("c", 10, writes=[(0, RATIO, 20), (0, 5, 100), (0, CTRL, 1)])
+    assert modelbench.enable_cycle(case) == 2
+    with pytest.raises(model.ModelError):
+        modelbench.enable_cycle(Case("c", 10, writes=[(0, RATIO, 20)]))
+
+
+# MMD counts from waveforms
+
+def mmd_vectors(counts, stop_edges=60, period=1 / 6e9, delay=38e-12, release=0.3e-9):
+    step = period / 200
+    time = np.arange(0, release + stop_edges * period, step)
+    vectors = {"time": time}
+    clock_rises = release + (np.arange(stop_edges) + 0.5) * period
+    for code, count in counts.items():
+        clock = (np.mod(time - release - 0.5 * period, period) < period / 2) & (time > release + 0.5 * period)
+        vectors[f"clk{code}"] = clock * 0.7
+        fb = np.zeros_like(time)
+        rises = [clock_rises[15], clock_rises[15 + count]] if 15 + count < stop_edges else [clock_rises[15]]
+        for rise in rises:
+            fb[(time >= rise + delay) & (time < rise + delay + 7 * period)] = 0.7
+        vectors[f"fb{code}"] = fb
+    return vectors
+
+
+def test_mmd_counts_from_waveforms():
+    counts = {code: 16 + code for code in model.RATIO_CODES}
+    counts[8] = 17
+    found, restarts, delay, highs = modelbench.mmd_counts(mmd_vectors(counts), 0.7, 0.3e-9)
+    assert found == counts
+    assert set(restarts.values()) == {16}
+    assert delay == pytest.approx(38e-12, abs=2e-12)
+    assert set(highs.values()) == {7}
+
+
+def test_mmd_count_missing_when_the_second_rise_never_comes():
+    counts = {code: 16 + code for code in model.RATIO_CODES}
+    counts[7] = 50
+    found, _, _, _ = modelbench.mmd_counts(mmd_vectors(counts), 0.7, 0.3e-9)
+    assert found[7] is None and found[6] == 22
+
+
+def test_mmd_counts_fail_without_fb():
+    vectors = mmd_vectors({code: 16 + code for code in model.RATIO_CODES})
+    vectors["fb3"] = np.zeros_like(vectors["time"])
+    with pytest.raises(modelbench.DesignFailure):
+        modelbench.mmd_counts(vectors, 0.7, 0.3e-9)
