@@ -86,13 +86,14 @@ def run(params: Parameters, cases, folder, keep_dco=False):
         raise ModelError(f"no rtl/nc_ctrl.sv under {ROOT}")
     runner = get_runner("icarus")
     build = folder / "build"
-    runner.build(sources=sources, hdl_toplevel="nc_ctrl", build_dir=build, timescale=("1ns", "1ps"), always=True)
+    runner.build(sources=sources, hdl_toplevel="nc_ctrl", build_dir=build, timescale=("1ns", "1ps"), always=True,
+                 log_file=folder / "build.log")
     # the runner hands its own sys.path to the simulator as PYTHONPATH
     if str(ROOT) not in sys.path:
         sys.path.insert(0, str(ROOT))
     results = runner.test(test_module="nookclock.model_cocotb", testcase="model_cases", hdl_toplevel="nc_ctrl",
                           build_dir=build, test_dir=folder, extra_env={"MODEL_CASES": str(setup)},
-                          results_xml=str(folder / "results.xml"))
+                          results_xml=str(folder / "results.xml"), log_file=folder / "cocotb.log")
     ran, failed = get_results(Path(results))
     if ran != 1 or failed:
         raise ModelError(f"the model cases ran {ran} tests with {failed} failed (see {folder})")

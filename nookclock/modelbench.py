@@ -469,8 +469,7 @@ def choose_tracking(params, seed, folder):
 
 def tracking_lines(gear, value):
     return [f"# GEAR_TRACK for this corner: kick {gear[0]}, shift {gear[1]}, the setting that held lock with its "
-            f"bandwidth nearest {BANDWIDTH_AIM * 1e-6:.1f} MHz; the ratio steps and the long run use it, the "
-            f"cold starts ran with the reset value (kick {DEFAULT_GEAR[0]}, shift {DEFAULT_GEAR[1]})",
+            f"bandwidth nearest {BANDWIDTH_AIM * 1e-6:.1f} MHz; every run below uses it",
             f"# track_bw_mhz: transfer from a seeded {BANDWIDTH_JITTER * 1e12:.1f} ps rms white reference "
             f"jitter to fb's phase, tracking gear at N = {TRACK_RATIO}, device noise on, "
             f"{BANDWIDTH_CYCLES} reference cycles",
@@ -487,8 +486,21 @@ def run_model(setup, params, seed=1, long_cycles=LONG_CYCLES):
     lines = []
     folder = setup.folder / f"runs_{setup.corner}"
 
+    # tracking gear for the corner, used by every run below
+    gear, value, candidates = choose_tracking(params, seed, folder / "gears")
+    for (kick, shift), (width, restarts) in candidates.items():
+        lines.append(f"# tracking kick {kick} units, integral shift {shift}: "
+                     + (f"{restarts} restarts of the ring" if restarts else f"bandwidth {width * 1e-6:.2f} MHz")
+                     + f" in {BANDWIDTH_CYCLES} cycles of the bandwidth run")
+    if gear is None:
+        gear = DEFAULT_GEAR
+        lines.append(f"# no tracking setting held lock through the bandwidth run, so track_bw_mhz is not printed and "
+                     f"the runs below keep the reset value (kick {gear[0]}, shift {gear[1]})")
+    else:
+        lines += tracking_lines(gear, value)
+
     # cold start
-    cases = cold_cases(params, seed, DEFAULT_GEAR)
+    cases = cold_cases(params, seed, gear)
     traces = model_cocotb.run(params, cases, folder / "cold")
     cold, wrong_ratios = [], []
     for case, trace in zip(cases, traces):
@@ -526,19 +538,6 @@ def run_model(setup, params, seed=1, long_cycles=LONG_CYCLES):
         lines.append(f"# the loop locks to the wrong ratio at N = {', '.join(map(str, wrong_ratios))}, so the "
                      f"bench stops here and prints no other figure of the model")
         return lines
-
-    # tracking gear for the corner, used by every run below
-    gear, value, candidates = choose_tracking(params, seed, folder / "gears")
-    for (kick, shift), (width, restarts) in candidates.items():
-        lines.append(f"# tracking kick {kick} units, integral shift {shift}: "
-                     + (f"{restarts} restarts of the ring" if restarts else f"bandwidth {width * 1e-6:.2f} MHz")
-                     + f" in {BANDWIDTH_CYCLES} cycles of the bandwidth run")
-    if gear is None:
-        gear = DEFAULT_GEAR
-        lines.append(f"# no tracking setting held lock through the bandwidth run, so track_bw_mhz is not printed and "
-                     f"the runs below keep the reset value (kick {gear[0]}, shift {gear[1]})")
-    else:
-        lines += tracking_lines(gear, value)
 
     # ratio steps
     cases = step_cases(params, seed, gear)
