@@ -110,7 +110,7 @@ def run(params: Parameters, cases, folder, keep_dco=False):
 
 
 def phase_step_response(params: Parameters, band, fine, fraction=0.0, phase=0.0, steps=((8, 6e-12), (10, -6e-12)),
-                        cycles=14, folder=None, seed=None, ratio=24):
+                        cycles=14, folder=None, seed=None, ratio=24, gear=(3, 5)):
     """The model's answer to reference steps, from a start in the tracking gear.
 
     The logic starts from preset codes (band, fine and the integrator's fraction) in the
@@ -118,14 +118,16 @@ def phase_step_response(params: Parameters, band, fine, fraction=0.0, phase=0.0,
     (cycle, shift) moves the reference from that measured cycle on; shifts do not add up,
     as loopbench.step_shift gives them. Noiseless unless a seed is given. Returns per
     measured cycle the phase error fb minus reference (s), the decision, the prop units and
-    the fb period (s).
+    the fb period (s). gear is the GEAR_TRACK setting (kick, shift), the reset value unless given.
     """
     if folder is None:
         raise ModelError("phase_step_response needs a folder for its Icarus build")
     if not 16 <= ratio <= 24:
         raise ModelError(f"ratio {ratio} outside 16..24")
     used = params if seed is not None else params.quiet()
-    case = Case("step", cycles + 48, writes=[(0, RATIO, ratio)], seed=seed or 1, noise=seed is not None,
+    kick, shift = gear
+    case = Case("step", cycles + 48, writes=[(0, RATIO, ratio), (0, GEAR_TRACK, shift << 8 | kick)],
+                seed=seed or 1, noise=seed is not None,
                 preset=(int(band), int(fine), float(fraction), 2), phase=float(phase),
                 ref_steps=[("measured", int(cycle), float(shift)) for cycle, shift in steps])
     trace = run(used, [case], folder)[0]
