@@ -36,7 +36,10 @@ class Case:
     that reference cycle; writes for one cycle go out on successive cycles. ref_steps move the
     reference edge at the detector by shift (s) from their cycle on, and ref_jitter adds a
     seeded white timing sequence of that rms (s) to every reference edge. preset is
-    (band, fine, fraction, gear): the preset registers and the integrator's fraction.
+    (band, fine, fraction, gear): the preset registers and the integrator's fraction. With a
+    preset, the ring is released so that the first fb rise comes phase (s) after the next
+    reference edge, as the loop bench places its transistor run; without one, the ring starts
+    release_delay after the reference edge on which the logic raises ring_run.
     """
 
     name: str
