@@ -334,8 +334,14 @@ def fit_corner(setup, live_noise=None):
 
 def preset_codes(params, ratio):
     """Band and fine code at which the fitted law puts fb on the reference, with the MMD's measured
-    count at this ratio: the answer of a band search that reads the fb cycle count."""
-    return params.dco.band_for(REF_PERIOD / params.mmd.count(ratio - 16))
+    count at this ratio: the answer of a band search that reads the fb cycle count. A period beyond
+    the DCO's reach gives the codes at that end, where such a search would end."""
+    period = REF_PERIOD / params.mmd.count(ratio - 16)
+    if period < params.dco.period(0, 0):
+        return 0, 0.0
+    if period > params.dco.period(model.BAND_MAX, model.FINE_MAX):
+        return model.BAND_MAX, float(model.FINE_MAX)
+    return params.dco.band_for(period)
 
 
 def cold_cases(params, seed, gear):

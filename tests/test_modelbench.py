@@ -159,3 +159,16 @@ def test_mmd_counts_fail_without_fb():
     vectors["fb3"] = np.zeros_like(vectors["time"])
     with pytest.raises(modelbench.DesignFailure):
         modelbench.mmd_counts(vectors, 0.7, 0.3e-9)
+
+
+def test_preset_codes_follow_the_measured_count_and_stop_at_the_ends():
+    params = model.Parameters.nominal("tt")
+    band, fine = modelbench.preset_codes(params, 24)
+    assert params.dco.period(band, fine) == pytest.approx(REF / 24, rel=1e-9)
+    counts = {code: 16 + code for code in model.RATIO_CODES}
+    counts[8], counts[5] = 17, 43
+    wrong = model.Parameters(params.dco, model.MmdFit(counts, 16, 38e-12, {c: 7 for c in model.RATIO_CODES}),
+                             params.detector, params.noise)
+    band, fine = modelbench.preset_codes(wrong, 24)
+    assert params.dco.period(band, fine) == pytest.approx(REF / 17, rel=1e-9)
+    assert modelbench.preset_codes(wrong, 21) == (0, 0.0)
