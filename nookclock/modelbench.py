@@ -31,9 +31,9 @@ PROP_COUNTS = (15, 1, 15)
 MMD_CLOCK = 6e9
 MMD_RELEASE = 0.3e-9
 MMD_EDGES = 16 + 24 + 3
-# The first Newton try of the held dividers meets a singular matrix that gmin stepping then
-# resolves, so the operating point goes to gmin stepping at once.
-MMD_OPTIONS = ".option method=trap reltol=1e-3 chgtol=1e-16 rshunt=1e10 klu noopiter"
+# The held dividers meet singular matrices in the first Newton try and in gmin stepping (at ss gmin
+# stepping fails), while source stepping finds the operating point at every corner, so it goes there at once.
+MMD_OPTIONS = ".option method=trap reltol=1e-3 chgtol=1e-16 rshunt=1e10 klu noopiter gminsteps=0"
 
 # runs of the model
 COLD_CYCLES = 1000
