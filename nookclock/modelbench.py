@@ -560,7 +560,8 @@ def run_model(setup, params, seed=1, long_cycles=LONG_CYCLES):
             period = min(2 * REF_PERIOD / old, 2 * REF_PERIOD / new)
             shortest = shortest_cycle(trace.out_edges, start, end) / period * 100
             relocks.append((old, new, span, result))
-            cycles.append((old, new, shortest))
+            if before.settled is not None:
+                cycles.append((old, new, shortest))
             state = ("not settled" if span is None else f"relocked after {span * 1e6:.3f} us")
             lines.append(f"# step {old} -> {new}: {state}, shortest output cycle {shortest:.2f}% of the shorter "
                          f"period, output {result.frequency * 1e-9:.5f} GHz"
@@ -570,9 +571,13 @@ def run_model(setup, params, seed=1, long_cycles=LONG_CYCLES):
     lines.append(f"# relock_us: worst of the {len(relocks)} adjacent steps, here {old} -> {new}"
                  + ("; not settled within its segment, so the figure is the segment's length" if span is None else ""))
     lines.append(f"relock_us = {(STEP_HOLD * REF_PERIOD if span is None else span) * 1e6:.4f}")
-    old, new, shortest = min(cycles, key=lambda item: item[2])
-    lines.append(f"# min_cycle_pct: worst of the steps, here {old} -> {new}")
-    lines.append(f"min_cycle_pct = {shortest:.3f}")
+    if len(cycles) < len(relocks):
+        lines.append(f"# min_cycle_pct: only {len(cycles)} of the {len(relocks)} steps began in lock, so the worst "
+                     f"step is unknown and the figure is not printed")
+    else:
+        old, new, shortest = min(cycles, key=lambda item: item[2])
+        lines.append(f"# min_cycle_pct: worst of the {len(cycles)} steps, here {old} -> {new}")
+        lines.append(f"min_cycle_pct = {shortest:.3f}")
 
     # long noisy run
     long = model_cocotb.run(params, [tracking_case(params, "long", long_cycles, seed + 400, gear)], folder / "long")[0]
