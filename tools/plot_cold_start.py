@@ -50,8 +50,9 @@ def main(argv=None):
     axes[2].set_ylabel("state")
     axes[2].set_xlabel("time after enable (us)")
     axes[2].legend(loc="center right")
-    axes[0].set_title(f"Loop model, cold start at N = {arguments.ratio}, corner {params.corner}, device noise on "
-                      f"(seed {arguments.seed})")
+    axes[0].set_title(f"Loop model at {params.corner}, start at N = {arguments.ratio} from a preset band, "
+                      f"tracking kick {arguments.gear[0]} shift {arguments.gear[1]},\ndevice noise on (seed "
+                      f"{arguments.seed}), blocks fitted on the schematic", fontsize=10)
     figure.tight_layout()
     figure.savefig(arguments.out, dpi=110)
     print(f"wrote {arguments.out}")
