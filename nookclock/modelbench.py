@@ -31,9 +31,11 @@ PROP_COUNTS = (15, 1, 15)
 MMD_CLOCK = 6e9
 MMD_RELEASE = 0.3e-9
 MMD_EDGES = 16 + 24 + 3
-# The held dividers meet singular matrices in the first Newton try and in gmin stepping (at ss gmin
-# stepping fails), while source stepping finds the operating point at every corner, so it goes there at once.
-MMD_OPTIONS = ".option method=trap reltol=1e-3 chgtol=1e-16 rshunt=1e10 klu noopiter gminsteps=0"
+# The held dividers meet a singular matrix in the first Newton try, so the operating point starts with
+# gmin stepping. At ss gmin stepping fails and source stepping finds it, at ff only gmin stepping does, so
+# ss skips to source stepping.
+MMD_OPTIONS = ".option method=trap reltol=1e-3 chgtol=1e-16 rshunt=1e10 klu noopiter"
+MMD_STEPPING = {"ss": " gminsteps=0"}
 
 # runs of the model
 COLD_CYCLES = 1000
@@ -244,7 +246,8 @@ def fit_mmd(setup):
     name = f"mmd_{setup.corner}"
     deck = folder / f"{name}.sp"
     deck.write_text(spice.fill((DECKS / "mmd.sp").read_text(), {
-        "HEADER": setup.header, "NETLIST": setup.netlist, "ROOT": ROOT, "OPTIONS": MMD_OPTIONS,
+        "HEADER": setup.header, "NETLIST": setup.netlist, "ROOT": ROOT,
+        "OPTIONS": MMD_OPTIONS + MMD_STEPPING.get(setup.corner, ""),
         "CLOCK": f"{MMD_CLOCK:.6g}", "RELEASE": f"{MMD_RELEASE:.6g}", "COPIES": copies, "SAVE": saved,
         "STOP": f"{stop:.6g}", "MAX_STEP": "10p", "RAW": f"{name}.raw"}))
     cpu = spice.child_cpu_seconds()
