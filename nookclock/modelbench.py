@@ -1,6 +1,5 @@
 """Model bench at one corner: block fits on transistors, then the loop model with the logic under cocotb."""
 
-import json
 import math
 import sys
 from dataclasses import dataclass
@@ -11,7 +10,7 @@ from scipy import signal
 
 from nookclock import jitter, loopbench, measure, model, model_cocotb, pd, spice
 from nookclock.measure import MeasureError
-from nookclock.model import Codes as _Codes, ModelError, REF_PERIOD
+from nookclock.model import ModelError, REF_PERIOD
 from nookclock.model_cocotb import CTRL, GEAR_TRACK, PRESET_BAND, PRESET_FINE, RATIO, Case
 from nookclock.spice import SimulationError, say
 
@@ -19,11 +18,14 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 
 RATIOS = tuple(range(16, 25))
+REF_FREQUENCY_OUT = model.REF_FREQUENCY / 2
 SETTLE_PHASE = 10e-12
 SETTLE_INTEG = 2.0
 FREQUENCY_TOLERANCE = 100e-6
 
-# DCO fit: the fine law and the prop unit at one band near 5 GHz, then the band table at fine 256
+# DCO fit: the fine law and the prop unit at one band near 5 GHz, then the band table at fine 256.
+# The band ends at fine 0 (osc bench expectations) only size the windows.
+EXPECTED_FAST = {"tt": (104e-12, 427e-12), "ss": (137e-12, 671e-12), "ff": (81e-12, 260e-12)}
 FIT_BANDS = (0, 64, 128, 192, 255)
 PROP_COUNTS = (15, 1, 15)
 
@@ -189,8 +191,6 @@ def dco_windows(corner):
         windows.append((0.3e-9 + length(band, 4), 0.3e-9, loopbench.Codes(band, 256, realign=1)))
     return windows
 
-
-EXPECTED_FAST = {"tt": (104e-12, 427e-12), "ss": (137e-12, 671e-12), "ff": (81e-12, 260e-12)}
 
 
 def fit_dco(setup):
@@ -409,8 +409,6 @@ def settle_segment(trace, ratio, begin_cycle, end_cycle, need_lock):
     held = bool(np.all(trace.lock[max(end_cycle - 64, begin_cycle):end_cycle] > 0))
     return Settle(ratio, begin, end, settled, frequency, bool(trace.not_built[span].max()), held)
 
-
-REF_FREQUENCY_OUT = model.REF_FREQUENCY / 2
 
 
 def enable_cycle(case):
