@@ -15,6 +15,7 @@ FINE_MAX = 511
 BAND_MAX = 255
 PROP_UNITS = 15
 RATIO_CODES = tuple(range(9))
+MMD_CODES = tuple(range(16))
 
 # Flicker FM is built from first-order processes, two a decade, whose sum has a 1/f spectrum
 # within about 1 dB from FLICKER_LOW up to the reference's Nyquist rate.
@@ -188,8 +189,9 @@ class MmdFit:
     def __post_init__(self):
         counts = {int(code): int(count) for code, count in dict(self.counts).items()}
         high = {int(code): int(edges) for code, edges in dict(self.high_edges).items()}
-        if set(counts) != set(RATIO_CODES) or set(high) != set(RATIO_CODES):
-            raise ModelError(f"MMD counts and high times are needed for every ratio code {RATIO_CODES}")
+        if not set(RATIO_CODES) <= set(counts) or set(high) != set(counts) or not set(counts) <= set(MMD_CODES):
+            raise ModelError(f"MMD counts and high times are needed for every ratio code {RATIO_CODES}, "
+                             f"and for no code outside {MMD_CODES[0]}..{MMD_CODES[-1]}")
         if any(not 4 <= count <= 64 for count in counts.values()):
             raise ModelError(f"MMD counts {counts} outside 4..64")
         if any(not 1 <= high[code] < counts[code] for code in RATIO_CODES):
@@ -208,8 +210,32 @@ class MmdFit:
 
 
 def nominal_mmd():
-    return MmdFit({code: 16 + code for code in RATIO_CODES}, 16, 37.8e-12,
-                  {code: 7 + code for code in RATIO_CODES})
+    return MmdFit({code: 16 + code for code in MMD_CODES}, 16, 37.8e-12,
+                  {code: 7 + code for code in MMD_CODES})
+
+
+def bit_weight_counts(counts, highs):
+    """Counts and high times of every 4-bit code from those measured at ratio codes 0..8.
+
+    The divider chain swallows one input cycle for each modulus bit set, weighted by the bit,
+    so a count is the count at code 0 plus the weights of the bits set, each weight read from
+    the code with that bit alone (1, 2, 4, 8). The other measured codes must agree, and the high
+    time keeps its measured offset from the count.
+    """
+    base = counts[0]
+    weights = [counts[1 << bit] - base for bit in range(4)]
+    offsets = {highs[code] - counts[code] for code in counts if code in highs}
+    if len(offsets) != 1:
+        raise ModelError(f"fb's high time is not a fixed offset from the count: {highs} against {counts}")
+    offset = offsets.pop()
+    full, full_high = {}, {}
+    for code in MMD_CODES:
+        full[code] = base + sum(weight for bit, weight in enumerate(weights) if code >> bit & 1)
+        full_high[code] = full[code] + offset
+        if code in counts and counts[code] != full[code]:
+            raise ModelError(f"the count at ratio code {code} ({counts[code]}) is not the sum of its bit weights "
+                             f"({full[code]})")
+    return full, full_high
 
 
 # detector and noise

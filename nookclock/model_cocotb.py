@@ -25,7 +25,7 @@ PRESET_GEAR = 0x7
 STATUS = 0x8
 
 TRACE = ("time", "shift", "early", "band", "fine", "units", "ratio", "running", "lock", "loss_of_lock",
-         "settling", "cal_fail", "not_built", "gear", "integ", "phase_error", "fb_count", "loss_event")
+         "settling", "cal_fail", "gear", "integ", "phase_error", "fb_count", "loss_event")
 
 
 @dataclass
@@ -90,7 +90,7 @@ def run(params: Parameters, cases, folder, keep_dco=False):
     runner = get_runner("icarus")
     build = folder / "build"
     runner.build(sources=sources, hdl_toplevel="nc_ctrl", build_dir=build, timescale=("1ns", "1ps"), always=True,
-                 log_file=folder / "build.log")
+                 parameters=logic_parameters(params), log_file=folder / "build.log")
     # the runner hands its own sys.path to the simulator as PYTHONPATH
     if str(ROOT) not in sys.path:
         sys.path.insert(0, str(ROOT))
@@ -110,6 +110,15 @@ def run(params: Parameters, cases, folder, keep_dco=False):
             arrays = {key: data[key] for key in TRACE}
             traces.append(Trace(name, arrays, data["out_edges"], data["dco_edges"]))
     return traces
+
+
+def logic_parameters(params: Parameters):
+    """nc_ctrl's figures of the MMD's restart, from the model: the DCO periods from the ring's start to
+    the first fb edge, and the delay from the releasing edge to the ring's start plus fb's own delay
+    in 1/4096 of a reference cycle."""
+    first = params.mmd.restart_edges - 1 + params.start_fraction
+    delay = (params.release_delay + params.mmd.fb_delay) / model.REF_PERIOD * 4096
+    return {"FIRST_EDGE": float(first), "RESTART_DELAY": int(round(delay))}
 
 
 def phase_step_response(params: Parameters, band, fine, fraction=0.0, phase=0.0, steps=((8, 6e-12), (10, -6e-12)),
@@ -196,7 +205,7 @@ class Harness:
             "ratio": dut.ratio.value.to_unsigned(),
             "running": int(dut.ring_run.value == 1 and dut.realign.value == 0),
             "lock": int(dut.lock.value), "loss_of_lock": int(dut.loss_of_lock.value),
-            "settling": status >> 2 & 1, "cal_fail": status >> 3 & 1, "not_built": status >> 5 & 1,
+            "settling": status >> 2 & 1, "cal_fail": status >> 3 & 1,
             "gear": status >> 6 & 3, "integ": dut.u_filter.integ.value.to_unsigned() / (1 << FRAC_BITS),
             "loss_event": int(dut.u_lockdet.loss_event.value),
         }
@@ -252,7 +261,7 @@ class Harness:
             self.model.run_to(max(change, self.model.now))
             early = self.model.decide(reference) if self.model.running or self.model.fb_rises else 0
             phase = self.model.phase_error(reference) if self.model.running else math.nan
-            new = Codes(codes["band"], codes["fine"], codes["units"], min(codes["ratio"], 8))
+            new = Codes(codes["band"], codes["fine"], codes["units"], codes["ratio"])
             if codes["running"] and not self.model.running:
                 if self.release_cycle is None:
                     self.release_cycle = cycle

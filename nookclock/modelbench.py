@@ -11,7 +11,7 @@ from scipy import signal
 from nookclock import jitter, loopbench, measure, model, model_cocotb, pd, spice
 from nookclock.measure import MeasureError
 from nookclock.model import ModelError, REF_PERIOD
-from nookclock.model_cocotb import CTRL, GEAR_TRACK, PRESET_BAND, PRESET_FINE, RATIO, Case
+from nookclock.model_cocotb import CTRL, GEAR_TRACK, RATIO, Case
 from nookclock.spice import SimulationError, say
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -319,12 +319,15 @@ def fit_corner(setup, live_noise=None):
     offset, window = fit_detector(setup)
     noise, source = fit_noise(setup, live)
 
-    missing = [code for code in model.RATIO_CODES if counts[code] is None or highs[code] is None]
-    for code in missing:
-        say(f"# MMD at ratio code {code} gave no whole count within {MMD_EDGES} DCO edges of the release; "
-            f"the model takes {MMD_EDGES} and the ratio cannot lock")
-        counts[code] = counts[code] or MMD_EDGES
-        highs[code] = highs[code] or counts[code] // 2
+    known = {code: count for code, count in counts.items() if count is not None}
+    single = (0, 1, 2, 4, 8)
+    if any(code not in known or highs[code] is None for code in single):
+        raise DesignFailure(f"the MMD gave no whole count within {MMD_EDGES} DCO edges at a single-bit ratio code: "
+                            f"{counts}")
+    counts, highs = model.bit_weight_counts(known, {code: high for code, high in highs.items() if high is not None})
+    inferred = [code for code in model.MMD_CODES if code not in known]
+    say(f"# MMD counts of codes {', '.join(map(str, inferred))} from the bit weights of codes 1, 2, 4 and 8: "
+        + ", ".join(f"{code}: {counts[code]}" for code in inferred))
     mmd = model.MmdFit(counts, restart, delay, highs)
     detector = model.DetectorFit(offset, window, noise.detector_sigma, noise.detector_basis)
     phase = model.NoiseFit(noise.frequency, noise.white, noise.flicker, noise.label)
@@ -350,9 +353,7 @@ def preset_codes(params, ratio):
 def cold_cases(params, seed, gear):
     cases = []
     for ratio in RATIOS:
-        band, fine = preset_codes(params, ratio)
-        writes = [(0, RATIO, ratio), gear_write(gear), (0, PRESET_BAND, band), (0, PRESET_FINE, int(round(fine))),
-                  (0, CTRL, 1)]
+        writes = [(0, RATIO, ratio), gear_write(gear), (0, CTRL, 1)]
         cases.append(Case(f"cold_{ratio}", COLD_CYCLES, writes=writes, seed=seed + ratio))
     return cases
 
@@ -361,9 +362,7 @@ def step_cases(params, seed, gear):
     """One case a ratio pair: cold start at N, a step to N + 1, and back."""
     cases = []
     for ratio in RATIOS[:-1]:
-        band, fine = preset_codes(params, ratio)
-        writes = [(0, RATIO, ratio), gear_write(gear), (0, PRESET_BAND, band), (0, PRESET_FINE, int(round(fine))),
-                  (0, CTRL, 1),
+        writes = [(0, RATIO, ratio), gear_write(gear), (0, CTRL, 1),
                   (COLD_CYCLES, RATIO, ratio + 1), (COLD_CYCLES + STEP_HOLD, RATIO, ratio)]
         cases.append(Case(f"step_{ratio}", COLD_CYCLES + 2 * STEP_HOLD, writes=writes, seed=seed + 100 + ratio))
     return cases
@@ -376,7 +375,6 @@ class Settle:
     end: float
     settled: float
     frequency: float
-    not_built: bool
     held_lock: bool
 
 
@@ -395,6 +393,9 @@ def settle_segment(trace, ratio, begin_cycle, end_cycle, need_lock):
     begin, end = times[begin_cycle], times[end_cycle - 1]
     tail_from = begin + 0.75 * (end - begin)
     edges = trace.out_edges[(trace.out_edges >= begin) & (trace.out_edges <= end)]
+    if np.count_nonzero(edges >= tail_from) < 3:
+        # the ring stood still over the tail (a stop for cal_fail)
+        return Settle(ratio, begin, end, None, math.nan, False)
     frequency = mean_frequency(edges, tail_from, end)
     edges, error = output_tie(edges, ratio, times[0], tail_from)
     ends = [settled_from(edges, error, SETTLE_PHASE, begin)]
@@ -407,7 +408,7 @@ def settle_segment(trace, ratio, begin_cycle, end_cycle, need_lock):
     frequency_ok = abs(frequency / (ratio * REF_FREQUENCY_OUT) - 1) <= FREQUENCY_TOLERANCE
     settled = None if any(value is None for value in ends) or not frequency_ok else max(ends)
     held = bool(np.all(trace.lock[max(end_cycle - 64, begin_cycle):end_cycle] > 0))
-    return Settle(ratio, begin, end, settled, frequency, bool(trace.not_built[span].max()), held)
+    return Settle(ratio, begin, end, settled, frequency, held)
 
 
 
@@ -523,23 +524,13 @@ def run_model(setup, params, seed=1, long_cycles=LONG_CYCLES):
         state = ("locked at a wrong frequency" if wrong else "not locked on N x 250 MHz" if span is None
                  else f"locked after {span * 1e6:.3f} us")
         lines.append(f"# cold_{ratio}: {state}, output {result.frequency * 1e-9:.5f} GHz against "
-                     f"{ratio * REF_FREQUENCY_OUT * 1e-9:.5f}, band search "
-                     f"{'a stub (STATUS.not_built)' if result.not_built else 'built'}")
+                     f"{ratio * REF_FREQUENCY_OUT * 1e-9:.5f}")
     ratio, span, result = worst(cold, key=lambda item: item[1])
     length = (COLD_CYCLES - enable_cycle(cases[0])) * REF_PERIOD
     figure = length if span is None else span
-    if any(item[2].not_built for item in cold):
-        lines.append("# The band search is a stub in this logic, so the bench wrote the band and fine code at which "
-                     "the fitted law puts fb on the reference, with the MMD's measured count, into PRESET_BAND and "
-                     "PRESET_FINE ahead of enable (what a search on the fb count would find). That is acquisition "
-                     "and lock from a preset band, not a cold start with band search, and cold_lock_us is not printed.")
-        lines.append(f"# preset_lock_us: worst over ratios 16 to 24, here N = {ratio}"
-                     + ("; not locked within the run, so the figure is the run's length" if span is None else ""))
-        lines.append(f"preset_lock_us = {figure * 1e6:.4f}")
-    else:
-        lines.append(f"# cold_lock_us: worst over ratios 16 to 24, here N = {ratio}"
-                     + ("; not locked within the run, so the figure is the run's length" if span is None else ""))
-        lines.append(f"cold_lock_us = {figure * 1e6:.4f}")
+    lines.append(f"# cold_lock_us: band search and lock from enable, worst over ratios 16 to 24, here N = {ratio}"
+                 + ("; not locked within the run, so the figure is the run's length" if span is None else ""))
+    lines.append(f"cold_lock_us = {figure * 1e6:.4f}")
 
     if wrong_ratios:
         lines.append(f"# the loop locks to the wrong ratio at N = {', '.join(map(str, wrong_ratios))}, so the "
@@ -559,20 +550,25 @@ def run_model(setup, params, seed=1, long_cycles=LONG_CYCLES):
             span = None if result.settled is None or before.settled is None else result.settled - start
             end = result.end if span is None else result.settled
             period = min(2 * REF_PERIOD / old, 2 * REF_PERIOD / new)
-            shortest = shortest_cycle(trace.out_edges, start, end) / period * 100
+            try:
+                shortest = shortest_cycle(trace.out_edges, start, end) / period * 100
+            except MeasureError:
+                shortest = math.nan
             relocks.append((old, new, span, result))
             if before.settled is not None:
                 cycles.append((old, new, shortest))
             state = ("not settled" if span is None else f"relocked after {span * 1e6:.3f} us")
             lines.append(f"# step {old} -> {new}: {state}, shortest output cycle {shortest:.2f}% of the shorter "
                          f"period, output {result.frequency * 1e-9:.5f} GHz"
-                         + ("" if before.settled is not None else ", not locked before the step")
-                         + (", ratio step a stub (STATUS.not_built)" if result.not_built else ""))
+                         + ("" if before.settled is not None else ", not locked before the step"))
     old, new, span, result = worst(relocks, key=lambda item: item[2])
     lines.append(f"# relock_us: worst of the {len(relocks)} adjacent steps, here {old} -> {new}"
                  + ("; not settled within its segment, so the figure is the segment's length" if span is None else ""))
     lines.append(f"relock_us = {(STEP_HOLD * REF_PERIOD if span is None else span) * 1e6:.4f}")
-    if len(cycles) < len(relocks):
+    if any(math.isnan(item[2]) for item in cycles):
+        lines.append("# min_cycle_pct: the ring stood still through a step that began in lock, so the figure is not "
+                     "printed")
+    elif len(cycles) < len(relocks):
         lines.append(f"# min_cycle_pct: only {len(cycles)} of the {len(relocks)} steps began in lock, so the worst "
                      f"step is unknown and the figure is not printed")
     else:

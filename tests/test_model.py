@@ -264,3 +264,19 @@ def test_mmd_latches_the_ratio_seven_edges_before_the_count_ends(edges_in, secon
     m.run_to(60e-9)
     counts = np.diff(np.searchsorted(m.all_dco_edges(), np.array(m.fb_rises) - params.mmd.fb_delay + 1e-15))
     assert counts[0] == 16 and counts[1] == second and counts[2] == 24
+
+
+def test_bit_weight_counts_fill_the_codes_that_were_not_measured():
+    counts = {code: 16 + code for code in model.RATIO_CODES}
+    highs = {code: count - 9 for code, count in counts.items()}
+    full, full_high = model.bit_weight_counts(counts, highs)
+    assert full == {code: 16 + code for code in model.MMD_CODES}
+    assert full_high[15] == 22
+
+    swapped = {0: 16, 1: 24, 2: 18, 3: 26, 4: 20, 6: 22, 8: 17}
+    full, _ = model.bit_weight_counts(swapped, {code: count - 9 for code, count in swapped.items()})
+    assert full[5] == 28 and full[7] == 30 and full[9] == 25
+
+    counts[6] = 21
+    with pytest.raises(ModelError):
+        model.bit_weight_counts(counts, {code: count - 9 for code, count in counts.items()})
