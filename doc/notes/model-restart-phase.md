@@ -2,8 +2,9 @@
 
 ## What was seen
 
-In the model bench at tt (hand run `bench_tt`, fitted blocks, device noise on), the cold starts at N = 16
-and 17 locked in 0.78 and 1.54 us, and every ratio from 18 to 24 ended with cal_fail and no lock. The
+With the band search still a stub, the model bench at tt (hand run `bench_tt`, fitted blocks, device
+noise on, each ratio started from the band that a count-based search would find) locked the cold starts at N = 16
+and 17 in 0.78 and 1.54 us, and every ratio from 18 to 24 ended with cal_fail and no lock. The
 logic read every decision early for the whole first acquisition window, moved the integrator up by one and
 a half kicks, restarted the ring, and did the same again until the fine code railed at 511.
 
@@ -19,8 +20,9 @@ of the reference edge, and at N = 17 it is one DCO period early, which acquisiti
 
 ## Fix
 
-Not in the model. The first fb after a release has to meet the next reference edge at every ratio (a
-restart count of N, or a release delayed by N - 16 DCO periods), or the acquisition gear has to tell a
-phase offset after a restart from a frequency error (the fb cycle count does, since it shows no slip).
-This belongs to nc_mmd or nc_seq and nc_filter. The model bench will show the cold start rows once one of
-them is in.
+The first fb after a release has to meet the next reference edge at every ratio, or the logic has to
+expect it where it comes. The sequencer that replaced the stub does the latter: after a searched start
+it runs the first two fb cycles at alignment moduli whose sum puts the third fb edge on the third
+reference edge, from nc_ctrl's FIRST_EDGE and RESTART_DELAY. The model bench hands those two figures to
+the logic from its own fit at the corner (FIRST_EDGE = 15.5, RESTART_DELAY from the release delay and the
+measured fb delay), and with the sequencer merged the cold starts at N = 19 to 24 lock at tt.
