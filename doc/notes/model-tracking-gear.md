@@ -18,5 +18,6 @@ sums trip loss of lock. The loop plan assumed detector noise of 0.7 to 1.5 ps an
 
 The model bench tries the tracking settings (3, 5), (5, 4), (5, 3) and (7, 3), keeps those that hold lock
 through the bandwidth run, and takes the one whose bandwidth lies nearest 4.5 MHz. It writes that setting to
-GEAR_TRACK before every other run at the corner and prints it. The reset value in nc_regs and the lock and
+GEAR_TRACK before every other run at the corner and prints it. In the runs after the sequencer merged it
+chose kick 5, shift 4 at tt (7.7 MHz) and kick 7, shift 3 at ss (4.5 MHz), where kick 5, shift 4 also held. The reset value in nc_regs and the lock and
 loss-of-lock thresholds were set for the plan's noise and may want the same review.
