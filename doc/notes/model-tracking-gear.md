@@ -19,5 +19,9 @@ sums trip loss of lock. The loop plan assumed detector noise of 0.7 to 1.5 ps an
 The model bench tries the tracking settings (3, 5), (5, 4), (5, 3) and (7, 3), keeps those that hold lock
 through the bandwidth run, and takes the one whose bandwidth lies nearest 4.5 MHz. It writes that setting to
 GEAR_TRACK before every other run at the corner and prints it. In the runs after the sequencer merged it
-chose kick 5, shift 4 at tt (7.7 MHz) and kick 7, shift 3 at ss (4.5 MHz), where kick 5, shift 4 also held. The reset value in nc_regs and the lock and
+chose kick 5, shift 4 at tt (7.7 MHz) and kick 7, shift 3 at ss (4.5 MHz). At ss every setting held,
+and the bandwidths read 8.7, 11.7, 14.5 and 4.5 MHz for (3, 5), (5, 4), (5, 3) and (7, 3). They do not rise
+with the kick, so one 20000-cycle run gives the bandwidth only roughly: the white reference jitter of
+0.3 ps is small against the DCO's own walk, and a bang-bang loop's gain moves with the phase error it
+sees. A longer run or several seeds a setting would tighten it. The reset value in nc_regs and the lock and
 loss-of-lock thresholds were set for the plan's noise and may want the same review.
