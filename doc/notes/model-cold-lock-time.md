@@ -6,7 +6,8 @@ With the sequencer merged, the model bench (runs `final_tt` and `final_ss` of `s
 fitted on the schematic, device noise on) ran the band search and lock from enable at every ratio. At tt
 the lock flag rose 3.26 to 3.38 us after enable at N = 16, 20 and 24, and the output's timing error had
 last left ±10 ps 2.8 to 2.9 us after enable, so cold_lock_us came to 3.99 us (the run's length, from N = 18)
-against 2 us. At ss every ratio locked, in 2.96 to 3.44 us. At tt the search at N = 18 ended on band 81
+against 2 us. At ss every ratio locked, in 2.96 to 3.44 us. At ff (`final_ff`) N = 18, 19, 22 and 24 locked in 1.67 to
+3.46 us, and N = 16, 17, 20, 21 and 23 ran 0.1 to 5% off N x 125 MHz to the end of the 4 us run. At tt the search at N = 18 ended on band 81
 with the fine trials all reading fast, railed the fine code at 511 and set cal_fail after 206 cycles.
 
 ## Cause
