@@ -1,6 +1,7 @@
 """The logic bench: the reset test of nc_ctrl in Icarus and the closed-loop cases around the loop model."""
 
 import argparse
+import json
 import os
 import re
 import subprocess
@@ -12,7 +13,11 @@ from nookclock.spice import SimulationError, say
 
 ROOT = spice.ROOT
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
-RESET_BENCH = ROOT / "benches" / "logic" / "nc_reset_tb.sv"
+BENCH_DIR = ROOT / "benches" / "logic"
+RESET_BENCH = BENCH_DIR / "nc_reset_tb.sv"
+CASE_MODULE = "logic_cases"
+CASES = ["cold_start_n16", "cold_start_n20", "cold_start_n24", "ratio_steps", "ratio_burst", "shift_2pct",
+         "shift_0p8pct", "slow_ramp", "bad_writes", "enable_low", "cal_fail_out_of_range"]
 VVP = os.environ.get("VVP", "vvp")
 
 UNKNOWN_LINE = re.compile(r"^reset: unknown (\S+) = [xzXZ] at (.+), address (\d+), ([0-9.]+) ns$")
@@ -65,6 +70,61 @@ def reset_test(folder: Path, sources=None) -> tuple[int, list[str]]:
     return parse_reset_log(log)
 
 
+def read_results(text: str, cases=CASES) -> list[tuple[str, bool, str]]:
+    """Checks of every case, in the order the cases ran, as (case.check, passed, detail).
+
+    Every case must report exactly once with at least one check, and no
+    other case may appear.
+    """
+    reports = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            entry = json.loads(line)
+            name = entry["case"]
+            checks = [(f"{name}.{check['check']}", check["passed"], check["detail"]) for check in entry["checks"]]
+        except (ValueError, KeyError, TypeError) as fault:
+            raise SimulationError(f"results line {number} unread: {fault}") from None
+        if name not in cases or name in reports:
+            raise SimulationError(f"results line {number}: case {name!r} unexpected or repeated")
+        if not checks or any(not isinstance(passed, bool) for _, passed, _ in checks):
+            raise SimulationError(f"results line {number}: case {name} has no checks or a check without a verdict")
+        reports[name] = checks
+    missing = [name for name in cases if name not in reports]
+    if missing:
+        raise SimulationError(f"no results from {', '.join(missing)}")
+    return [check for name in cases for check in reports[name]]
+
+
+def loop_cases(folder: Path) -> list[tuple[str, bool, str]]:
+    """Build nc_ctrl in Icarus and run every case of the bench under cocotb."""
+    from cocotb_tools.runner import get_results, get_runner
+
+    if not RTL:
+        raise SimulationError(f"no RTL sources under {ROOT / 'rtl'}")
+    folder.mkdir(parents=True, exist_ok=True)
+    results = folder / "results.jsonl"
+    results.unlink(missing_ok=True)
+
+    runner = get_runner("icarus")
+    runner.build(sources=RTL, hdl_toplevel="nc_ctrl", build_dir=folder, timescale=("1ns", "1ps"), always=True,
+                 log_file=folder / "build.log")
+    # the runner hands its own sys.path to the simulator as PYTHONPATH
+    for path in (str(ROOT), str(BENCH_DIR)):
+        if path not in sys.path:
+            sys.path.insert(0, path)
+    xml = runner.test(test_module=CASE_MODULE, hdl_toplevel="nc_ctrl", build_dir=folder, test_dir=folder,
+                      extra_env={"LOGIC_RESULTS": str(results)}, results_xml=str(folder / "results.xml"),
+                      seed=1, log_file=folder / "cocotb.log")
+    ran, failed = get_results(Path(xml))
+    if ran != len(CASES) or failed:
+        raise SimulationError(f"cocotb ran {ran} of {len(CASES)} cases, {failed} of them crashed")
+    if not results.is_file():
+        raise SimulationError("the cases wrote no results")
+    return read_results(results.read_text())
+
+
 def run_folder(arguments) -> Path:
     if os.environ.get("SIGNOFF_DIR"):
         return Path(os.environ["SIGNOFF_DIR"])
@@ -87,10 +147,17 @@ def main(argv=None) -> int:
         for name in names:
             say(f"# reset: {name} unknown")
         say(f"# reset test: {unknown} output bits unknown after reset")
+
+        checks = loop_cases(folder / "cases")
+        failures = [(name, detail) for name, passed, detail in checks if not passed]
+        say(f"# closed-loop cases: {len(checks)} checks in {len(CASES)} cases, {len(failures)} failed")
+        for name, passed, detail in checks:
+            say(f"# {'pass' if passed else 'FAIL'} {name}: {detail}")
     except (SimulationError, OSError) as fault:
         return spice.stopped(f"logic bench stopped: {fault}", cpu_start)
 
     say(f"unknown_outputs = {unknown}")
+    say(f"failures = {len(failures)}")
     spice.say_cpu(cpu_start)
     return 0
 

@@ -1,5 +1,6 @@
 """Tests of the logic bench's reset test and its reading of results."""
 
+import json
 import re
 import shutil
 
@@ -64,3 +65,30 @@ def test_reset_test_catches_a_missing_reset_value(tmp_path):
 def test_reset_test_fails_without_sources(tmp_path):
     with pytest.raises(SimulationError):
         logicbench.reset_test(tmp_path, [])
+
+
+def results_line(case: str, *verdicts: bool) -> str:
+    checks = [{"check": f"check_{number}", "passed": passed, "detail": f"seen {number}"}
+              for number, passed in enumerate(verdicts)]
+    return json.dumps({"case": case, "checks": checks})
+
+
+def test_results_in_case_order():
+    text = "\n".join([results_line("second", True), results_line("first", False, True)])
+    checks = logicbench.read_results(text, ["first", "second"])
+    assert checks == [("first.check_0", False, "seen 0"), ("first.check_1", True, "seen 1"),
+                      ("second.check_0", True, "seen 0")]
+
+
+@pytest.mark.parametrize("lines", [
+    [results_line("first", True)],
+    [results_line("first", True), results_line("second", True), results_line("first", True)],
+    [results_line("first", True), results_line("second", True), results_line("third", True)],
+    [results_line("first", True), results_line("second")],
+    [results_line("first", True), results_line("second", True)[:-3]],
+    [results_line("first", True), results_line("second", True).replace("true", '"yes"')],
+    [results_line("first", True), json.dumps({"case": "second"})],
+])
+def test_results_garbled_or_missing_fail(lines):
+    with pytest.raises(SimulationError):
+        logicbench.read_results("\n".join(lines), ["first", "second"])
