@@ -16,8 +16,9 @@ RTL = sorted((ROOT / "rtl").glob("*.sv"))
 BENCH_DIR = ROOT / "benches" / "logic"
 RESET_BENCH = BENCH_DIR / "nc_reset_tb.sv"
 CASE_MODULE = "logic_cases"
-CASES = ["cold_start_n16", "cold_start_n20", "cold_start_n24", "ratio_steps", "ratio_burst", "shift_2pct",
-         "shift_0p8pct", "slow_ramp", "bad_writes", "enable_low", "cal_fail_out_of_range"]
+MODEL_CASE = ROOT / "tests" / "cases" / "logic_model.json"
+CASES = ["cold_start_n16", "cold_start_n20", "cold_start_n24", "ratio_steps", "ratio_steps_ends", "ratio_burst",
+         "shift_2pct", "shift_0p8pct", "slow_ramp", "bad_writes", "enable_low", "cal_fail_out_of_range"]
 VVP = os.environ.get("VVP", "vvp")
 
 UNKNOWN_LINE = re.compile(r"^reset: unknown (\S+) = [xzXZ] at (.+), address (\d+), ([0-9.]+) ns$")
@@ -101,8 +102,14 @@ def loop_cases(folder: Path) -> list[tuple[str, bool, str]]:
     """Build nc_ctrl in Icarus and run every case of the bench under cocotb."""
     from cocotb_tools.runner import get_results, get_runner
 
+    from nookclock.model import ModelError, Parameters
+
     if not RTL:
         raise SimulationError(f"no RTL sources under {ROOT / 'rtl'}")
+    try:
+        Parameters.load(MODEL_CASE)
+    except ModelError as fault:
+        raise SimulationError(str(fault)) from None
     folder.mkdir(parents=True, exist_ok=True)
     results = folder / "results.jsonl"
     results.unlink(missing_ok=True)
@@ -115,7 +122,7 @@ def loop_cases(folder: Path) -> list[tuple[str, bool, str]]:
         if path not in sys.path:
             sys.path.insert(0, path)
     xml = runner.test(test_module=CASE_MODULE, hdl_toplevel="nc_ctrl", build_dir=folder, test_dir=folder,
-                      extra_env={"LOGIC_RESULTS": str(results)}, results_xml=str(folder / "results.xml"),
+                      extra_env={"LOGIC_RESULTS": str(results), "LOGIC_MODEL": str(MODEL_CASE)}, results_xml=str(folder / "results.xml"),
                       seed=1, log_file=folder / "cocotb.log")
     ran, failed = get_results(Path(xml))
     if ran != len(CASES) or failed:

@@ -1,30 +1,62 @@
 """Closed-loop cases of nc_ctrl around the loop model, each judged by its own checks."""
 
 import json
+import math
 import os
 import traceback
+from dataclasses import replace
 
 import cocotb
 import numpy as np
 from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
-from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
-import plant as model
+from nookclock.model import Codes, Model, Parameters
 
-REF_PERIOD_PS = 4000
+REF_PS = 4000
+REF_PERIOD = REF_PS * 1e-12
+FRAC_BITS = 12
+
+# limits of the specification and the architecture
 LOCK_LIMIT = 500
 RELOCK_LIMIT = 100
 SETTLE_LIMIT = 200
-PHASE_BOUND_PS = 10.0
-FREQUENCY_TOLERANCE = 3e-4
+PHASE_BOUND = 10e-12
+INTEG_BOUND = 2.0
 MIN_CYCLE_SHARE = 0.97
+FREQUENCY_TOLERANCE = 2e-4
+WINDOW = 64
 
 CTRL, RATIO, GEAR_ACQ, GEAR_MID, GEAR_TRACK = range(5)
 PRESET_BAND, PRESET_FINE, PRESET_GEAR, STATUS, BAND, FINE = range(5, 11)
 RESERVED = range(0xB, 0x10)
 LOCK, LOSS, SETTLING, CAL_FAIL, BAD_WRITE = (1 << bit for bit in range(5))
-TRACKING = 2
+ACQUISITION, TRACKING = 0, 2
+ENABLE, PRESET = 0b01, 0b10
+
+TRACE = ("time", "early", "phase", "band", "fine", "units", "ratio", "running", "lock", "loss", "status",
+         "integ", "fb_count")
+
+
+def parameters() -> Parameters:
+    return Parameters.load(os.environ["LOGIC_MODEL"])
+
+
+def thermometer_units(value: int) -> int:
+    if value < 0 or value >> 15 or value & (value + 1):
+        raise ValueError(f"{value:#x} is not a thermometer code")
+    return bin(value).count("1")
+
+
+def first(flags, start: int = 0):
+    """First index at or after start where flags holds, or None."""
+    hits = np.flatnonzero(np.asarray(flags[start:], dtype=bool))
+    return start + int(hits[0]) if hits.size else None
+
+
+def cycles_after(index, start: int) -> str:
+    return "never" if index is None else f"{index - start} cycles after"
 
 
 class Case:
@@ -34,36 +66,44 @@ class Case:
         self.name = name
         self.checks = []
 
-    def check(self, name: str, passed, detail: str = "") -> bool:
-        self.checks.append({"check": name, "passed": bool(passed), "detail": detail})
-        return bool(passed)
+    def check(self, name: str, passed, detail: str) -> bool:
+        passed = bool(passed)
+        self.checks.append({"check": name, "passed": passed, "detail": detail})
+        return passed
 
     def save(self) -> None:
         with open(os.environ["LOGIC_RESULTS"], "a") as out:
             out.write(json.dumps({"case": self.name, "checks": self.checks}) + "\n")
 
 
-def first(flags, start: int = 0):
-    """First index at or after start where flags is true, or None."""
-    hits = np.flatnonzero(np.asarray(flags[start:], dtype=bool))
-    return start + int(hits[0]) if hits.size else None
-
-
 class Bench:
-    """nc_ctrl and the model, run one reference cycle at a time from the case's coroutine.
+    """nc_ctrl closed around the loop model, one reference cycle at a time.
 
-    reg_addr rests on the status register, so the status word is traced on
-    every cycle that carries no write. Each trace entry is taken on the
-    falling edge, after the codes of the rising edge have settled.
+    On each rising edge the model decides on the edge, takes the codes that the
+    logic has just set and runs to the next edge, and its fb edges are driven
+    onto the fb pin in time. The decision goes to early on the falling edge, as
+    the retiming flop does. reg_addr rests on the status register, so the
+    status word is traced on every cycle that carries no write.
+
+    shift is the DCO's relative frequency change from outside (supply or
+    temperature), and ramp is added to it every cycle.
     """
 
-    def __init__(self, dut, params):
+    def __init__(self, dut, params: Parameters, seed: int = 1):
         self.dut = dut
         self.params = params
-        self.plant = None
+        self.model = None
+        self.seed = seed
+        self.shift = 0.0
+        self.ramp = 0.0
+        self.tuned = 0.0
         self.cycle = 0
-        self.trace = {key: [] for key in ("lock", "loss", "status", "ring_run", "realign", "band", "fine",
-                                          "ratio", "period", "phase", "edges")}
+        self.trace = {key: [] for key in TRACE}
+        self.events = []
+        self.sent = 0
+        self.rises_sent = 0
+        self.falls_sent = 0
+        self.driver = None
 
     async def reset(self) -> None:
         dut = self.dut
@@ -73,37 +113,89 @@ class Bench:
         dut.reg_wdata.value = 0
         dut.early.value = 0
         dut.fb.value = 0
-        Clock(dut.ref_clk, REF_PERIOD_PS, unit="ps").start(start_high=False)
+        Clock(dut.ref_clk, REF_PS, unit="ps").start(start_high=False)
         for _ in range(3):
             await RisingEdge(dut.ref_clk)
         await FallingEdge(dut.ref_clk)
         dut.rst_n.value = 1
-        self.plant = model.Plant(dut, self.params)
+        self.model = Model(self.params, seed=self.seed)
+        self.driver = cocotb.start_soon(self._fb_driver())
+
+    async def _fb_driver(self):
+        dut = self.dut
+        while True:
+            if self.sent < len(self.events):
+                time, level = self.events[self.sent]
+                wait = round(time * 1e12) - get_sim_time("ps")
+                await Timer(max(wait, 1), unit="ps")
+                dut.fb.value = level
+                self.sent += 1
+            else:
+                await Timer(REF_PS // 8, unit="ps")
+
+    def _retune(self) -> None:
+        """Scale every band period for the outside frequency change."""
+        dco = self.params.dco
+        periods = tuple(period / (1 + self.shift) for period in dco.periods)
+        self.model.params = replace(self.params, dco=replace(dco, periods=periods))
+        self.tuned = self.shift
+
+    def _step(self, clock: float) -> tuple[int, float]:
+        """Decision at the reference edge clock, then the model runs to the next edge with the new codes."""
+        dut = self.dut
+        model = self.model
+        self.shift += self.ramp
+        if self.shift != self.tuned:
+            self._retune()
+
+        running = dut.ring_run.value == 1 and dut.realign.value == 0
+        fine = 32 * thermometer_units(dut.fine_t.value.to_unsigned()) + dut.fine_b.value.to_unsigned()
+        codes = Codes(dut.band.value.to_unsigned(), fine, thermometer_units(dut.prop.value.to_unsigned()),
+                      min(dut.ratio.value.to_unsigned(), 8))
+        change = clock + self.params.code_delay
+        model.run_to(max(change, model.now))
+        early = model.decide(clock) if model.running or model.fb_rises else 0
+        phase = model.phase_error(clock) if model.running else math.nan
+        if running and not model.running:
+            model.release(clock + self.params.release_delay, codes)
+        elif not running and model.running:
+            model.stop(change)
+        else:
+            model.apply(codes, change)
+        model.run_to(clock + REF_PERIOD)
+
+        new = [(time, 1) for time in model.fb_rises[self.rises_sent:]]
+        new += [(time, 0) for time in model.fb_falls[self.falls_sent:]]
+        self.rises_sent = len(model.fb_rises)
+        self.falls_sent = len(model.fb_falls)
+        self.events.extend(sorted(new))
+
+        trace = self.trace
+        trace["time"].append(clock)
+        trace["early"].append(early)
+        trace["phase"].append(phase)
+        trace["band"].append(codes.band)
+        trace["fine"].append(codes.fine)
+        trace["units"].append(codes.units)
+        trace["ratio"].append(16 + dut.ratio.value.to_unsigned())
+        trace["running"].append(int(running))
+        trace["lock"].append(int(dut.lock.value))
+        trace["loss"].append(int(dut.loss_of_lock.value))
+        trace["status"].append(dut.reg_rdata.value.to_unsigned() if dut.reg_wr.value == 0 else None)
+        trace["integ"].append(dut.u_filter.integ.value.to_unsigned() / (1 << FRAC_BITS))
+        trace["fb_count"].append(len(model.fb_rises))
+        return early, phase
 
     async def run(self, cycles: int, writes: dict | None = None) -> None:
-        """Run cycles reference cycles; writes maps a cycle offset to (address, data)."""
+        """Run reference cycles; writes maps a cycle of this run to (address, data)."""
         dut = self.dut
         writes = dict(writes or {})
         for offset in range(cycles):
+            await RisingEdge(dut.ref_clk)
+            await ReadOnly()
+            early, _ = self._step(get_sim_time("ps") * 1e-12)
             await FallingEdge(dut.ref_clk)
-            plant = self.plant
-            edge = get_sim_time("ps") - REF_PERIOD_PS / 2
-            dut.early.value = plant.decide(edge)
-            trace = self.trace
-            trace["lock"].append(int(dut.lock.value))
-            trace["loss"].append(int(dut.loss_of_lock.value))
-            trace["status"].append(dut.reg_rdata.value.to_unsigned() if dut.reg_wr.value == 0 else None)
-            trace["ring_run"].append(int(dut.ring_run.value))
-            trace["realign"].append(int(dut.realign.value))
-            trace["band"].append(dut.band.value.to_unsigned())
-            trace["fine"].append(32 * model.units(dut.fine_t.value.to_unsigned()) + dut.fine_b.value.to_unsigned())
-            trace["ratio"].append(16 + dut.ratio.value.to_unsigned())
-            running = plant.running()
-            trace["period"].append(plant.dco_period_ps() if running else np.nan)
-            trace["phase"].append(plant.phase_ps(edge) if running else np.nan)
-            trace["edges"].append(len(plant.periods))
-            plant.cycle_end()
-
+            dut.early.value = early
             if offset in writes:
                 address, data = writes.pop(offset)
                 dut.reg_wr.value = 1
@@ -114,21 +206,17 @@ class Bench:
                 dut.reg_addr.value = STATUS
                 dut.reg_wdata.value = 0
             self.cycle += 1
-        await FallingEdge(dut.ref_clk)
-        dut.reg_wr.value = 0
-        dut.reg_addr.value = STATUS
-        self.cycle += 1
-        self._pad()
+        if writes:
+            raise ValueError(f"writes beyond the run: {sorted(writes)}")
 
-    def _pad(self) -> None:
-        """The closing falling edge of run() counts as a cycle with the last trace values."""
-        for values in self.trace.values():
-            values.append(values[-1])
-
-    async def write(self, address: int, data: int) -> None:
+    async def write(self, address: int, data: int) -> int:
+        """One write, taken on the next rising edge; returns the cycle that carries it."""
+        at = self.cycle
         await self.run(1, {0: (address, data)})
+        return at
 
     async def read(self, address: int) -> int:
+        """A register read between cycles, the address put back on the status register."""
         dut = self.dut
         dut.reg_addr.value = address
         await Timer(1, unit="ps")
@@ -138,249 +226,301 @@ class Bench:
         return value
 
     def arrays(self) -> dict:
-        return {key: np.asarray([np.nan if value is None else value for value in values], dtype=float)
+        return {key: np.asarray([math.nan if value is None else value for value in values], dtype=float)
                 for key, values in self.trace.items()}
 
     def status_bit(self, bit: int) -> np.ndarray:
-        status = self.arrays()["status"]
-        known = np.where(np.isnan(status), 0, status).astype(int)
-        return (known & bit) != 0
+        """A status bit per cycle; cycles that carried a write read as the cycle before."""
+        values = []
+        last = 0
+        for status in self.trace["status"]:
+            last = last if status is None else status
+            values.append(bool(last & bit))
+        return np.asarray(values)
+
+    def output_periods(self, start: int, end: int | None = None) -> np.ndarray:
+        """Periods of the divide-by-2 output that start and end between two traced reference edges."""
+        times = self.trace["time"]
+        begin = times[start]
+        finish = times[end] if end is not None and end < len(times) else self.model.now
+        edges = self.model.output_edges()
+        edges = edges[(edges >= begin) & (edges <= finish)]
+        if edges.size < 3:
+            return np.zeros(0)
+        gaps = np.diff(edges)
+        # the ring stops between trials, and such a gap is no output cycle
+        return gaps[gaps < 4 * REF_PERIOD / 16]
 
 
-# checks shared by the cases
+# shared checks
 
-def target_period_ps(ratio: int) -> float:
-    return REF_PERIOD_PS / ratio
+def output_period(ratio: int) -> float:
+    return 2 * REF_PERIOD / ratio
 
 
-def frequency_error(bench: Bench, ratio: int, end: int | None = None, window: int = 64) -> float:
-    periods = bench.arrays()["period"]
-    end = len(periods) if end is None else end
-    mean = np.nanmean(periods[end - window:end])
-    return target_period_ps(ratio) / mean - 1
+def frequency_error(bench: Bench, ratio: int, end: int | None = None) -> float:
+    end = len(bench.trace["time"]) if end is None else end
+    periods = bench.output_periods(end - WINDOW, end)
+    if periods.size == 0:
+        return math.inf
+    return output_period(ratio) / np.mean(periods) - 1
+
+
+def check_frequency(case: Case, name: str, bench: Bench, ratio: int) -> bool:
+    error = frequency_error(bench, ratio)
+    return case.check(name, abs(error) <= FREQUENCY_TOLERANCE,
+                      f"output {error * 1e6:+.0f} ppm from {ratio} x 125 MHz over the last {WINDOW} cycles")
+
+
+def settled_from(bench: Bench, start: int) -> int | None:
+    """First cycle from which the phase stays within 10 ps and the integrator within 2 LSB of its final value."""
+    trace = bench.arrays()
+    phase = trace["phase"][start:]
+    integ = trace["integ"][start:]
+    final = np.mean(integ[-WINDOW:])
+    good = (np.abs(phase) <= PHASE_BOUND) & (np.abs(integ - final) <= INTEG_BOUND)
+    bad = np.flatnonzero(~good)
+    if bad.size == 0:
+        return start
+    if bad[-1] + 1 >= len(good):
+        return None
+    return start + int(bad[-1]) + 1
 
 
 def check_locked(case: Case, bench: Bench, prefix: str, ratio: int, since: int, limit: int = LOCK_LIMIT) -> bool:
-    """Lock within limit cycles of since and held to the end, at the right frequency, with no flag raised."""
+    """Lock within limit cycles of since and held to the end, at the right frequency and phase, no flag raised."""
     trace = bench.arrays()
     lock = first(trace["lock"], since)
     ok = case.check(f"{prefix}.lock_in_time", lock is not None and lock - since <= limit,
-                    f"lock {None if lock is None else lock - since} cycles after the start, limit {limit}")
+                    f"lock {cycles_after(lock, since)} the start, limit {limit}")
     if lock is not None:
         dropped = first(trace["lock"] == 0, lock)
         ok &= case.check(f"{prefix}.lock_held", dropped is None,
-                         f"lock fell {None if dropped is None else dropped - lock} cycles after it rose")
-    error = frequency_error(bench, ratio)
-    ok &= case.check(f"{prefix}.frequency", abs(error) <= FREQUENCY_TOLERANCE,
-                     f"DCO {error * 1e6:+.0f} ppm from {ratio} x 250 MHz over the last 64 cycles")
-    ok &= case.check(f"{prefix}.mmd_ratio", trace["ratio"][-1] == ratio, f"MMD at {trace['ratio'][-1]:.0f}")
-    ok &= case.check(f"{prefix}.no_loss_of_lock", not trace["loss"][since:].any(), "loss_of_lock raised")
-    ok &= case.check(f"{prefix}.no_cal_fail", not bench.status_bit(CAL_FAIL)[since:].any(), "cal_fail raised")
+                         f"lock fell {cycles_after(dropped, lock)} it rose")
+    ok &= check_frequency(case, f"{prefix}.frequency", bench, ratio)
+    phase = np.abs(trace["phase"][-WINDOW:]) * 1e12
+    ok &= case.check(f"{prefix}.phase", np.all(phase <= PHASE_BOUND * 1e12),
+                     f"largest phase error {np.nanmax(phase) if np.isfinite(phase).any() else math.nan:.1f} ps "
+                     f"over the last {WINDOW} cycles")
+    ok &= case.check(f"{prefix}.mmd_ratio", trace["ratio"][-1] == ratio, f"MMD at N = {trace['ratio'][-1]:.0f}")
+    loss = int(trace["loss"][since:].sum())
+    ok &= case.check(f"{prefix}.no_loss_of_lock", loss == 0, f"loss_of_lock high on {loss} cycles")
+    cal_fail = int(bench.status_bit(CAL_FAIL)[since:].sum())
+    ok &= case.check(f"{prefix}.no_cal_fail", cal_fail == 0, f"cal_fail high on {cal_fail} cycles")
     return ok
 
 
 async def cold_start(bench: Bench, ratio: int, cycles: int = LOCK_LIMIT + 150) -> int:
+    """Reset, the ratio, then enable without preset, so the band search runs."""
     await bench.reset()
     await bench.write(RATIO, ratio)
-    start = bench.cycle
-    await bench.write(CTRL, 1)
+    start = await bench.write(CTRL, ENABLE)
     await bench.run(cycles)
     return start
 
 
-async def running_case(dut, name: str, body, params=None) -> None:
+async def preset_start(bench: Bench, ratio: int, gear: int = ACQUISITION, cycles: int = LOCK_LIMIT + 150) -> int:
+    """Reset and start from the model's own band and fine code for N, with no band search."""
+    band, fine = bench.params.dco.band_for(REF_PERIOD / ratio)
+    await bench.reset()
+    for address, data in ((RATIO, ratio), (PRESET_BAND, band), (PRESET_FINE, round(fine)), (PRESET_GEAR, gear)):
+        await bench.write(address, data)
+    start = await bench.write(CTRL, ENABLE | PRESET)
+    await bench.run(cycles)
+    return start
+
+
+async def running_case(dut, name: str, body, params: Parameters | None = None, seed: int = 1) -> None:
     """Run one case; an exception is a failed check of its own, so the case still reports."""
     case = Case(name)
-    bench = Bench(dut, params or model.nominal())
+    bench = Bench(dut, params or parameters(), seed)
     try:
         await body(case, bench)
     except Exception:
-        case.check("completed", False, traceback.format_exc(limit=4).replace("\n", " | "))
+        case.check("completed", False, traceback.format_exc(limit=6).replace("\n", " | "))
+    if bench.driver is not None:
+        bench.driver.cancel()
+    if os.environ.get("LOGIC_DEBUG") == name:
+        np.savez(os.environ["LOGIC_RESULTS"] + f".{name}.npz", **bench.arrays())
     case.save()
 
 
 # cold start
 
-async def cold_start_case(dut, ratio: int) -> None:
+async def cold_start_case(dut, ratio: int, seed: int) -> None:
     async def body(case, bench):
         start = await cold_start(bench, ratio)
         check_locked(case, bench, "cold", ratio, start)
 
-    await running_case(dut, f"cold_start_n{ratio}", body)
+    await running_case(dut, f"cold_start_n{ratio}", body, seed=seed)
 
 
 @cocotb.test()
 async def cold_start_n16(dut):
-    await cold_start_case(dut, 16)
+    await cold_start_case(dut, 16, 11)
 
 
 @cocotb.test()
 async def cold_start_n20(dut):
-    await cold_start_case(dut, 20)
+    await cold_start_case(dut, 20, 12)
 
 
 @cocotb.test()
 async def cold_start_n24(dut):
-    await cold_start_case(dut, 24)
+    await cold_start_case(dut, 24, 13)
 
 
 # ratio steps
 
 def check_step(case: Case, bench: Bench, prefix: str, old: int, new: int, write_at: int) -> None:
+    """A commanded step: lock kept, settling bounded, relock and shortest cycle from the model's edges."""
     trace = bench.arrays()
-    after = slice(write_at, None)
-    case.check(f"{prefix}.lock_kept", trace["lock"][after].all(), "lock fell during the step")
+    taken = write_at + 1
+    fell = first(trace["lock"] == 0, taken)
+    case.check(f"{prefix}.lock_kept", fell is None, f"lock fell {cycles_after(fell, taken)} the write")
     settling = bench.status_bit(SETTLING)
-    case.check(f"{prefix}.settling_raised", settling[write_at:write_at + 8].any(), "settling never set")
-    ends = first(~settling, write_at + 8)
-    case.check(f"{prefix}.settling_ends", ends is not None and ends - write_at <= SETTLE_LIMIT + 4,
-               f"settling until {None if ends is None else ends - write_at} cycles after the write")
-    outside = np.flatnonzero(~(np.abs(trace["phase"][after]) <= PHASE_BOUND_PS))
-    relock = int(outside[-1]) + 1 if outside.size else 0
-    case.check(f"{prefix}.relock_0p4us", relock <= RELOCK_LIMIT,
-               f"phase within {PHASE_BOUND_PS:.0f} ps from {relock} cycles after the write on, limit {RELOCK_LIMIT}")
-    shortest = np.nanmin(trace["period"][after])
-    bound = min(target_period_ps(old), target_period_ps(new))
-    case.check(f"{prefix}.min_cycle", shortest >= MIN_CYCLE_SHARE * bound,
-               f"shortest DCO cycle {shortest / bound * 100:.2f}% of the shorter period")
-    error = frequency_error(bench, new)
-    case.check(f"{prefix}.frequency", abs(error) <= FREQUENCY_TOLERANCE,
-               f"DCO {error * 1e6:+.0f} ppm from {new} x 250 MHz at the end")
-    case.check(f"{prefix}.no_loss_of_lock", not trace["loss"][after].any(), "loss_of_lock raised")
+    raised = first(settling, taken)
+    case.check(f"{prefix}.settling_raised", raised is not None and raised - taken <= 4,
+               f"settling set {cycles_after(raised, taken)} the write")
+    if raised is not None:
+        ends = first(~settling, raised)
+        case.check(f"{prefix}.settling_ends", ends is not None and ends - taken <= SETTLE_LIMIT + 4,
+                   f"settling cleared {cycles_after(ends, taken)} the write, limit {SETTLE_LIMIT}")
+    settled = settled_from(bench, taken)
+    case.check(f"{prefix}.relock", settled is not None and settled - taken <= RELOCK_LIMIT,
+               f"phase within 10 ps and integrator within 2 LSB from {cycles_after(settled, taken)} the write "
+               f"on, limit {RELOCK_LIMIT}")
+    periods = bench.output_periods(taken)
+    bound = min(output_period(old), output_period(new))
+    shortest = np.min(periods) / bound if periods.size else 0.0
+    case.check(f"{prefix}.min_cycle", shortest >= MIN_CYCLE_SHARE,
+               f"shortest output cycle {shortest * 100:.2f}% of the shorter period")
+    check_frequency(case, f"{prefix}.frequency", bench, new)
+    case.check(f"{prefix}.mmd_ratio", trace["ratio"][-1] == new, f"MMD at N = {trace['ratio'][-1]:.0f}")
+    loss = int(trace["loss"][taken:].sum())
+    case.check(f"{prefix}.no_loss_of_lock", loss == 0, f"loss_of_lock high on {loss} cycles")
+
+
+async def steps_case(dut, name: str, start_ratio: int, ratios, seed: int) -> None:
+    async def body(case, bench):
+        start = await cold_start(bench, start_ratio)
+        if not check_locked(case, bench, "start", start_ratio, start):
+            return
+        old = start_ratio
+        for new in ratios:
+            write_at = await bench.write(RATIO, new)
+            await bench.run(SETTLE_LIMIT + 100)
+            check_step(case, bench, f"{old}_to_{new}", old, new, write_at)
+            old = new
+
+    await running_case(dut, name, body, seed=seed)
 
 
 @cocotb.test()
 async def ratio_steps(dut):
-    async def body(case, bench):
-        start = await cold_start(bench, 20)
-        if not check_locked(case, bench, "start", 20, start):
-            return
-        for prefix, old, new in (("up", 20, 21), ("down", 21, 20)):
-            write_at = bench.cycle
-            await bench.write(RATIO, new)
-            await bench.run(SETTLE_LIMIT + 50)
-            check_step(case, bench, prefix, old, new, write_at)
+    await steps_case(dut, "ratio_steps", 20, (21, 20), 21)
 
-    await running_case(dut, "ratio_steps", body)
+
+@cocotb.test()
+async def ratio_steps_ends(dut):
+    await steps_case(dut, "ratio_steps_ends", 24, (23, 24), 22)
 
 
 @cocotb.test()
 async def ratio_burst(dut):
-    """Five writes 40 cycles apart keep loss of lock disarmed for no more than 200 cycles from the first."""
+    """Five writes 40 cycles apart keep loss of lock disarmed no longer than 200 cycles from the first."""
     async def body(case, bench):
         start = await cold_start(bench, 20)
         if not check_locked(case, bench, "start", 20, start):
             return
-        first_write = bench.cycle
+        first_write = bench.cycle + 1
         ratios = (21, 22, 21, 22, 23)
-        await bench.run(len(ratios) * 40 + 300, {40 * k: (RATIO, ratio) for k, ratio in enumerate(ratios)})
+        await bench.run(len(ratios) * 40 + 400, {40 * k: (RATIO, ratio) for k, ratio in enumerate(ratios)})
         trace = bench.arrays()
         settling = bench.status_bit(SETTLING)
-        late = np.flatnonzero(settling[first_write + SETTLE_LIMIT + 4:])
-        case.check("settling_bounded", late.size == 0,
-                   f"settling still set {SETTLE_LIMIT + 4 + int(late[0]) if late.size else 0} cycles "
-                   f"after the first write")
-        case.check("ratio_register", await bench.read(RATIO) == 23, "RATIO does not read 23")
-        case.check("mmd_ratio", trace["ratio"][-1] == 23, f"MMD at {trace['ratio'][-1]:.0f}")
-        case.check("lock_at_end", trace["lock"][-1] == 1, "lock low at the end")
-        error = frequency_error(bench, 23)
-        case.check("frequency", abs(error) <= FREQUENCY_TOLERANCE,
-                   f"DCO {error * 1e6:+.0f} ppm from 23 x 250 MHz at the end")
-        case.check("no_cal_fail", not bench.status_bit(CAL_FAIL).any(), "cal_fail raised")
+        last = np.flatnonzero(settling[first_write:])
+        span = int(last[-1]) + 1 if last.size else 0
+        case.check("settling_bounded", span <= SETTLE_LIMIT + 4,
+                   f"settling set until {span} cycles after the first write, limit {SETTLE_LIMIT}")
+        case.check("ratio_register", await bench.read(RATIO) == 23, f"RATIO reads {await bench.read(RATIO)}")
+        case.check("mmd_ratio", trace["ratio"][-1] == 23, f"MMD at N = {trace['ratio'][-1]:.0f}")
+        case.check("lock_at_end", trace["lock"][-1] == 1, f"lock {trace['lock'][-1]:.0f} at the end")
+        check_frequency(case, "frequency", bench, 23)
+        cal_fail = int(bench.status_bit(CAL_FAIL)[first_write:].sum())
+        case.check("no_cal_fail", cal_fail == 0, f"cal_fail high on {cal_fail} cycles")
 
-    await running_case(dut, "ratio_burst", body)
+    await running_case(dut, "ratio_burst", body, seed=23)
 
 
-# preset starts, for the cases that judge something other than the band search
-
-async def preset_lock(case: Case, bench: Bench, ratio: int, gear: int = 0) -> bool:
-    """Start from the model's own codes for N, then lock."""
-    band, fine = model.matched_codes(bench.params, ratio)
-    await bench.reset()
-    for address, data in ((RATIO, ratio), (PRESET_BAND, band), (PRESET_FINE, fine), (PRESET_GEAR, gear)):
-        await bench.write(address, data)
-    start = bench.cycle
-    await bench.write(CTRL, 0b11)
-    await bench.run(LOCK_LIMIT + 150)
-    return check_locked(case, bench, "start", ratio, start)
-
+# loss of lock, from a preset start so that the band search is not judged here
 
 def check_loss_and_relock(case: Case, bench: Bench, ratio: int, since: int, loss_limit: int,
                           relock_limit: int) -> None:
     trace = bench.arrays()
     loss = first(trace["loss"], since)
     case.check("loss_of_lock", loss is not None and loss - since <= loss_limit,
-               f"loss_of_lock {None if loss is None else loss - since} cycles after the shift, limit {loss_limit}")
+               f"loss_of_lock {cycles_after(loss, since)} the shift, limit {loss_limit}")
     dropped = first(trace["lock"] == 0, since)
     case.check("lock_drops", dropped is not None and dropped - since <= loss_limit + 2,
-               f"lock fell {None if dropped is None else dropped - since} cycles after the shift")
+               f"lock fell {cycles_after(dropped, since)} the shift")
     if dropped is None:
         return
     again = first(trace["lock"], dropped)
     case.check("relock", again is not None and again - dropped <= relock_limit,
-               f"lock again {None if again is None else again - dropped} cycles after it fell, limit {relock_limit}")
+               f"lock again {cycles_after(again, dropped)} it fell, limit {relock_limit}")
     if again is not None:
         fell = first(trace["lock"] == 0, again)
-        case.check("relock_held", fell is None, "lock fell again")
-    error = frequency_error(bench, ratio)
-    case.check("frequency", abs(error) <= FREQUENCY_TOLERANCE,
-               f"DCO {error * 1e6:+.0f} ppm from {ratio} x 250 MHz at the end")
-    case.check("no_cal_fail", not bench.status_bit(CAL_FAIL)[since:].any(), "cal_fail raised")
-    case.check("loss_sticky", trace["loss"][-1] == 1, "loss_of_lock did not stay set")
+        case.check("relock_held", fell is None, f"lock fell again {cycles_after(fell, again)} it rose")
+    check_frequency(case, "frequency", bench, ratio)
+    cal_fail = int(bench.status_bit(CAL_FAIL)[since:].sum())
+    case.check("no_cal_fail", cal_fail == 0, f"cal_fail high on {cal_fail} cycles")
+    case.check("loss_sticky", trace["loss"][-1] == 1, f"loss_of_lock {trace['loss'][-1]:.0f} at the end")
 
 
-# loss of lock
-
-async def shift_case(dut, name: str, shift: float, loss_limit: int, relock_limit: int) -> None:
+async def shift_case(dut, name: str, shift: float, loss_limit: int, relock_limit: int, seed: int) -> None:
     async def body(case, bench):
-        if not await preset_lock(case, bench, 20):
+        start = await preset_start(bench, 20)
+        if not check_locked(case, bench, "start", 20, start):
             return
         since = bench.cycle
-        bench.plant.shift = shift
-        await bench.run(loss_limit + relock_limit + 200)
+        bench.shift = shift
+        await bench.run(loss_limit + relock_limit + 150)
         check_loss_and_relock(case, bench, 20, since, loss_limit, relock_limit)
-        if os.environ.get("LOGIC_DEBUG"):
-            trace = bench.arrays()
-            for k in range(since - 5, since + 80):
-                print("DBG", name, k - since, trace["lock"][k], trace["loss"][k], trace["fine"][k], trace["band"][k], trace["phase"][k], trace["period"][k])
 
-    await running_case(dut, name, body)
+    await running_case(dut, name, body, seed=seed)
 
 
 @cocotb.test()
 async def shift_2pct(dut):
-    """A 2% step of the DCO's frequency slips at once, and the loop must acquire again."""
-    await shift_case(dut, "shift_2pct", 0.02, 100, 2 * LOCK_LIMIT)
+    """A 2% step of the DCO's frequency slips within a few cycles, and the loop must acquire again."""
+    await shift_case(dut, "shift_2pct", 0.02, 100, 2 * LOCK_LIMIT, 31)
 
 
 @cocotb.test()
 async def shift_0p8pct(dut):
-    """A 0.8% step is held by no tracking kick, so the decision sum or the slip count fires."""
-    await shift_case(dut, "shift_0p8pct", 0.008, 300, 2 * LOCK_LIMIT)
+    """No tracking kick holds a 0.8% step, so the decision sum or the slip count must fire."""
+    await shift_case(dut, "shift_0p8pct", 0.008, 300, 2 * LOCK_LIMIT, 32)
 
 
 @cocotb.test()
 async def slow_ramp(dut):
-    """A ramp that the tracking gain cannot follow, from matched codes in the tracking gear: the
-    integrator barely moves, so lock must wait for the phase, which runs away."""
-    async def body(case, bench):
-        band, fine = model.matched_codes(bench.params, 20)
-        await bench.reset()
-        for address, data in ((RATIO, 20), (PRESET_BAND, band), (PRESET_FINE, fine), (PRESET_GEAR, TRACKING)):
-            await bench.write(address, data)
-        since = bench.cycle
-        bench.plant.ramp = 7.5e-6
-        await bench.write(CTRL, 0b11)
-        await bench.run(450)
-        trace = bench.arrays()
-        phase = np.abs(trace["phase"][since:])
-        case.check("phase_runs_away", np.nanmax(phase) >= 100, f"phase reached only {np.nanmax(phase):.0f} ps")
-        locked = trace["lock"][since:] == 1
-        wide = locked & ~(phase <= 2 * PHASE_BOUND_PS)
-        case.check("no_lock_off_phase", not wide.any(),
-                   f"lock high on {int(wide.sum())} cycles with the phase beyond {2 * PHASE_BOUND_PS:.0f} ps")
+    """A ramp that the tracking gain cannot follow, from matched codes in the tracking gear.
 
-    await running_case(dut, "slow_ramp", body)
+    The integrator moves less than 2 LSB in a lock window whatever the phase,
+    so lock must wait for the phase, which runs away here.
+    """
+    async def body(case, bench):
+        bench.ramp = 7.5e-6
+        start = await preset_start(bench, 20, gear=TRACKING, cycles=450)
+        trace = bench.arrays()
+        phase = np.abs(trace["phase"][start:])
+        reached = np.nanmax(phase) * 1e12 if np.isfinite(phase).any() else 0.0
+        case.check("phase_runs_away", reached >= 100, f"phase error reached {reached:.0f} ps")
+        wide = (trace["lock"][start:] == 1) & ~(phase <= 2 * PHASE_BOUND)
+        case.check("no_lock_off_phase", not wide.any(),
+                   f"lock high on {int(wide.sum())} cycles with the phase error beyond 20 ps")
+
+    await running_case(dut, "slow_ramp", body, seed=41)
 
 
 # register errors and enable
@@ -389,7 +529,8 @@ async def slow_ramp(dut):
 async def bad_writes(dut):
     """Ratios outside 16..24 and reserved addresses change nothing and set bad_write, which clears on a one."""
     async def body(case, bench):
-        if not await preset_lock(case, bench, 20):
+        start = await preset_start(bench, 20)
+        if not check_locked(case, bench, "start", 20, start):
             return
         since = bench.cycle
         writes = [("ratio_15", RATIO, 15), ("ratio_25", RATIO, 25), ("ratio_31", RATIO, 31)]
@@ -397,67 +538,86 @@ async def bad_writes(dut):
         for name, address, data in writes:
             await bench.write(address, data)
             await bench.run(2)
-            case.check(f"{name}.flagged", await bench.read(STATUS) & BAD_WRITE, "bad_write not set")
-            case.check(f"{name}.ratio_kept", await bench.read(RATIO) == 20 and bench.trace["ratio"][-1] == 20,
-                       "the ratio moved")
+            status = await bench.read(STATUS)
+            case.check(f"{name}.flagged", status & BAD_WRITE, f"status {status:#06x}")
+            ratio = await bench.read(RATIO)
+            case.check(f"{name}.ratio_kept", ratio == 20 and bench.trace["ratio"][-1] == 20,
+                       f"RATIO reads {ratio}, MMD at N = {bench.trace['ratio'][-1]}")
             await bench.write(STATUS, BAD_WRITE)
             await bench.run(2)
-            case.check(f"{name}.cleared", not await bench.read(STATUS) & BAD_WRITE, "bad_write did not clear")
-        await bench.run(100)
+            status = await bench.read(STATUS)
+            case.check(f"{name}.cleared", not status & BAD_WRITE, f"status {status:#06x} after a one to bad_write")
+        await bench.run(WINDOW + 36)
         trace = bench.arrays()
-        case.check("lock_kept", trace["lock"][since:].all(), "lock fell")
-        case.check("no_loss_of_lock", not trace["loss"][since:].any(), "loss_of_lock raised")
-        error = frequency_error(bench, 20)
-        case.check("frequency", abs(error) <= FREQUENCY_TOLERANCE, f"DCO {error * 1e6:+.0f} ppm from 20 x 250 MHz")
+        fell = first(trace["lock"] == 0, since)
+        case.check("lock_kept", fell is None, f"lock fell {cycles_after(fell, since)} the first bad write")
+        loss = int(trace["loss"][since:].sum())
+        case.check("no_loss_of_lock", loss == 0, f"loss_of_lock high on {loss} cycles")
+        check_frequency(case, "frequency", bench, 20)
 
-    await running_case(dut, "bad_writes", body)
+    await running_case(dut, "bad_writes", body, seed=51)
 
 
 @cocotb.test()
 async def enable_low(dut):
     """Enable low stops the ring, holds the MMD and clears lock; enable high again locks again."""
     async def body(case, bench):
-        if not await preset_lock(case, bench, 20):
+        start = await preset_start(bench, 20)
+        if not check_locked(case, bench, "start", 20, start):
             return
-        since = bench.cycle
-        await bench.write(CTRL, 0)
-        await bench.run(3)
-        case.check("ring_stopped", bench.trace["ring_run"][-1] == 0, "ring_run still high")
-        case.check("mmd_held", bench.trace["realign"][-1] == 1, "realign low")
-        case.check("lock_cleared", bench.trace["lock"][-1] == 0, "lock still high")
+        since = await bench.write(CTRL, 0)
         await bench.run(50)
         trace = bench.arrays()
-        case.check("stays_stopped", not trace["ring_run"][since + 4:].any(), "the ring ran again")
-        stopped = first(trace["ring_run"] == 0, since)
-        edges = int(trace["edges"][-1] - trace["edges"][stopped + 1])
+        taken = since + 1
+        stopped = first(trace["running"] == 0, taken)
+        case.check("ring_stopped", stopped is not None and stopped - taken <= 2,
+                   f"ring stopped {cycles_after(stopped, taken)} the write")
+        case.check("mmd_held", stopped is not None and trace["running"][stopped:].sum() == 0,
+                   "ring_run low and realign high" if stopped is not None and not trace["running"][stopped:].any()
+                   else "the ring ran again")
+        cleared = first(trace["lock"] == 0, taken)
+        case.check("lock_cleared", cleared is not None and cleared - taken <= 2,
+                   f"lock fell {cycles_after(cleared, taken)} the write")
+        edges = int(trace["fb_count"][-1] - trace["fb_count"][stopped + 1]) if stopped is not None else -1
         case.check("no_fb_edges", edges == 0, f"{edges} fb edges once the ring had stopped")
-        start = bench.cycle
-        await bench.write(CTRL, 0b11)
+        again = await bench.write(CTRL, ENABLE | PRESET)
         await bench.run(LOCK_LIMIT + 150)
-        check_locked(case, bench, "again", 20, start)
+        check_locked(case, bench, "again", 20, again)
 
-    await running_case(dut, "enable_low", body)
+    await running_case(dut, "enable_low", body, seed=61)
 
 
 # calibration that cannot succeed
 
+def slowed(params: Parameters, factor: float) -> Parameters:
+    dco = params.dco
+    return replace(params, dco=replace(dco, periods=tuple(period * factor for period in dco.periods)))
+
+
 @cocotb.test()
 async def cal_fail_out_of_range(dut):
     """A DCO whose fastest band stays under 6.0 GHz cannot reach N = 24: cal_fail, lock low, the ring left safe."""
+    params = parameters()
+    factor = 1.1 * REF_PERIOD / 24 / params.dco.periods[0]
+
     async def body(case, bench):
         start = await cold_start(bench, 24, cycles=3000)
         trace = bench.arrays()
         cal_fail = bench.status_bit(CAL_FAIL)
         raised = first(cal_fail, start)
-        case.check("cal_fail_set", raised is not None, "cal_fail never set")
-        case.check("lock_never", not trace["lock"][start:].any(), "lock rose")
-        case.check("no_loss_of_lock", not trace["loss"][start:].any(), "loss_of_lock raised without a lock")
+        case.check("cal_fail_set", raised is not None, f"cal_fail set {cycles_after(raised, start)} the enable")
+        locked = int(trace["lock"][start:].sum())
+        case.check("lock_never", locked == 0, f"lock high on {locked} cycles")
+        loss = int(trace["loss"][start:].sum())
+        case.check("no_loss_of_lock", loss == 0, f"loss_of_lock high on {loss} cycles")
         if raised is None:
             return
         after = slice(raised + 2, None)
-        stopped = not trace["ring_run"][after].any()
-        held = all(np.ptp(trace[key][after]) == 0 for key in ("band", "fine"))
-        case.check("left_safe", stopped or held, "the ring runs on with its codes moving")
-        case.check("cal_fail_sticky", cal_fail[after].all(), "cal_fail cleared by itself")
+        running = int(trace["running"][after].sum())
+        moves = {key: int(np.ptp(trace[key][after])) for key in ("band", "fine")}
+        case.check("left_safe", running == 0 or not any(moves.values()),
+                   f"ring running on {running} cycles after cal_fail, band and fine moving by {moves}")
+        case.check("cal_fail_sticky", cal_fail[after].all(), "cal_fail held" if cal_fail[after].all()
+                   else "cal_fail cleared by itself")
 
-    await running_case(dut, "cal_fail_out_of_range", body, model.narrowed(model.nominal(), 5.5))
+    await running_case(dut, "cal_fail_out_of_range", body, slowed(params, factor), seed=71)
