@@ -5,6 +5,7 @@ import math
 import os
 import traceback
 from dataclasses import replace
+from pathlib import Path
 
 import cocotb
 import numpy as np
@@ -340,8 +341,8 @@ async def running_case(dut, name: str, body, params: Parameters | None = None, s
         case.check("completed", False, traceback.format_exc(limit=6).replace("\n", " | "))
     if bench.driver is not None:
         bench.driver.cancel()
-    if os.environ.get("LOGIC_DEBUG") == name:
-        np.savez(os.environ["LOGIC_RESULTS"] + f".{name}.npz", **bench.arrays())
+    if bench.trace["time"]:
+        np.savez(Path(os.environ["LOGIC_RESULTS"]).parent / f"{name}.npz", **bench.arrays())
     case.save()
 
 
