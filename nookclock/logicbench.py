@@ -8,6 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from nookclock import spice
 from nookclock.spice import SimulationError, say
 
@@ -23,6 +25,59 @@ VVP = os.environ.get("VVP", "vvp")
 
 UNKNOWN_LINE = re.compile(r"^reset: unknown (\S+) = [xzXZ] at (.+), address (\d+), ([0-9.]+) ns$")
 SUMMARY_LINE = re.compile(r"^reset: (\d+) samples of (\d+) output bits, (\d+) unknown$")
+
+
+def first(flags, start: int = 0) -> int | None:
+    """First index at or after start where flags holds, or None."""
+    hits = np.flatnonzero(np.asarray(flags, dtype=bool)[start:])
+    return start + int(hits[0]) if hits.size else None
+
+
+def held_bits(words, bit: int) -> np.ndarray:
+    """One bit of a traced register word per cycle; a cycle that could not read it (None) repeats the one before."""
+    values = []
+    last = 0
+    for word in words:
+        last = last if word is None else int(word)
+        values.append(bool(last & bit))
+    return np.asarray(values, dtype=bool)
+
+
+def settled_from(phase, integ, start: int, phase_bound: float, integ_bound: float, window: int) -> int | None:
+    """First cycle from which the phase error stays within phase_bound and the integrator within
+    integ_bound of its mean over the last window cycles, to the end; None if the last cycle is outside.
+    A phase error that is nan (no fb edge near the reference) counts as outside."""
+    phase = np.asarray(phase, dtype=float)[start:]
+    integ = np.asarray(integ, dtype=float)[start:]
+    if phase.size < window or phase.size != integ.size:
+        raise ValueError(f"{phase.size} phase and {integ.size} integrator samples, at least {window} of each needed")
+    final = np.mean(integ[-window:])
+    good = (np.abs(phase) <= phase_bound) & (np.abs(integ - final) <= integ_bound)
+    bad = np.flatnonzero(~good)
+    if bad.size == 0:
+        return start
+    if bad[-1] == good.size - 1:
+        return None
+    return start + int(bad[-1]) + 1
+
+
+def cycle_lengths(edges, begin: float, end: float, longest: float) -> np.ndarray:
+    """Periods between successive rising edges inside [begin, end], leaving out gaps longer than longest
+    (the ring stopped there)."""
+    edges = np.asarray(edges, dtype=float)
+    edges = edges[(edges >= begin) & (edges <= end)]
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError("edge times must rise")
+    gaps = np.diff(edges)
+    return gaps[gaps <= longest]
+
+
+def relative_frequency_error(lengths, period: float) -> float:
+    """Relative frequency error of the mean cycle against period, positive when fast."""
+    lengths = np.asarray(lengths, dtype=float)
+    if lengths.size == 0:
+        raise ValueError("no cycles to measure")
+    return period / np.mean(lengths) - 1
 
 
 def parse_reset_log(text: str) -> tuple[int, list[str]]:

@@ -4,6 +4,7 @@ import json
 import re
 import shutil
 
+import numpy as np
 import pytest
 
 from nookclock import logicbench
@@ -92,3 +93,72 @@ def test_results_in_case_order():
 def test_results_garbled_or_missing_fail(lines):
     with pytest.raises(SimulationError):
         logicbench.read_results("\n".join(lines), ["first", "second"])
+
+
+# measurements of the closed-loop cases
+
+def test_first():
+    flags = [0, 0, 1, 0, 1]
+    assert logicbench.first(flags) == 2
+    assert logicbench.first(flags, 3) == 4
+    assert logicbench.first(flags, 5) is None
+    assert logicbench.first([0, 0]) is None
+
+
+def test_held_bits_repeat_over_unread_cycles():
+    words = [0x0, 0x8, None, 0x0, None, 0x9]
+    assert logicbench.held_bits(words, 0x8).tolist() == [False, True, True, False, False, True]
+    assert logicbench.held_bits(words, 0x1).tolist() == [False, False, False, False, False, True]
+
+
+def test_settled_from_the_last_excursion():
+    phase = np.zeros(100)
+    phase[[10, 40]] = [30e-12, -11e-12]
+    integ = np.full(100, 300.0)
+    assert logicbench.settled_from(phase, integ, 0, 10e-12, 2.0, 16) == 41
+    assert logicbench.settled_from(phase, integ, 50, 10e-12, 2.0, 16) == 50
+
+    # the integrator away from its final mean by more than 2 LSB counts too
+    integ[60] = 302.5
+    assert logicbench.settled_from(phase, integ, 0, 10e-12, 2.0, 16) == 61
+    integ[60] = 301.5
+    assert logicbench.settled_from(phase, integ, 0, 10e-12, 2.0, 16) == 41
+
+
+def test_settled_from_never():
+    phase = np.zeros(100)
+    phase[-1] = 12e-12
+    assert logicbench.settled_from(phase, np.zeros(100), 0, 10e-12, 2.0, 16) is None
+    phase[-1] = np.nan
+    assert logicbench.settled_from(phase, np.zeros(100), 0, 10e-12, 2.0, 16) is None
+
+
+def test_settled_from_short_trace_fails():
+    with pytest.raises(ValueError):
+        logicbench.settled_from(np.zeros(10), np.zeros(10), 0, 10e-12, 2.0, 16)
+    with pytest.raises(ValueError):
+        logicbench.settled_from(np.zeros(40), np.zeros(39), 0, 10e-12, 2.0, 16)
+
+
+def test_cycle_lengths_leave_out_stops():
+    period = 400e-12
+    edges = list(np.arange(10) * period) + list(9 * period + 5e-9 + np.arange(5) * period)
+    lengths = logicbench.cycle_lengths(edges, 0.0, 1.0, 3 * period)
+    assert lengths.size == 13
+    assert lengths == pytest.approx(np.full(13, period), rel=1e-9, abs=0)
+    inside = logicbench.cycle_lengths(edges, 2 * period, 6 * period, 3 * period)
+    assert inside.size == 4
+
+
+def test_cycle_lengths_unordered_fail():
+    with pytest.raises(ValueError):
+        logicbench.cycle_lengths([0.0, 2e-10, 1e-10], 0.0, 1.0, 1e-9)
+
+
+def test_frequency_error_sign_and_size():
+    target = 400e-12
+    assert logicbench.relative_frequency_error(np.full(8, target / 1.01), target) == pytest.approx(0.01, rel=1e-9)
+    assert logicbench.relative_frequency_error(np.full(8, target * 1.02), target) == pytest.approx(-0.02 / 1.02,
+                                                                                                 rel=1e-9)
+    with pytest.raises(ValueError):
+        logicbench.relative_frequency_error([], target)

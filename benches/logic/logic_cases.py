@@ -13,6 +13,7 @@ from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
+from nookclock.logicbench import cycle_lengths, first, held_bits, relative_frequency_error, settled_from
 from nookclock.model import Codes, Model, Parameters
 
 REF_PS = 4000
@@ -48,12 +49,6 @@ def thermometer_units(value: int) -> int:
     if value < 0 or value >> 15 or value & (value + 1):
         raise ValueError(f"{value:#x} is not a thermometer code")
     return bin(value).count("1")
-
-
-def first(flags, start: int = 0):
-    """First index at or after start where flags holds, or None."""
-    hits = np.flatnonzero(np.asarray(flags[start:], dtype=bool))
-    return start + int(hits[0]) if hits.size else None
 
 
 def cycles_after(index, start: int) -> str:
@@ -232,25 +227,16 @@ class Bench:
 
     def status_bit(self, bit: int) -> np.ndarray:
         """A status bit per cycle; cycles that carried a write read as the cycle before."""
-        values = []
-        last = 0
-        for status in self.trace["status"]:
-            last = last if status is None else status
-            values.append(bool(last & bit))
-        return np.asarray(values)
+        return held_bits(self.trace["status"], bit)
 
     def output_periods(self, start: int, end: int | None = None) -> np.ndarray:
-        """Periods of the divide-by-2 output that start and end between two traced reference edges."""
+        """Divide-by-2 output cycles between two traced reference edges. The ring stops between
+        trials and on every restart, and such a gap (longer than two of the slowest band's
+        output cycles) is no output cycle."""
         times = self.trace["time"]
-        begin = times[start]
         finish = times[end] if end is not None and end < len(times) else self.model.now
-        edges = self.model.output_edges()
-        edges = edges[(edges >= begin) & (edges <= finish)]
-        if edges.size < 3:
-            return np.zeros(0)
-        gaps = np.diff(edges)
-        # the ring stops between trials, and such a gap is no output cycle
-        return gaps[gaps < 4 * REF_PERIOD / 16]
+        longest = 4 * self.model.params.dco.periods[-1]
+        return cycle_lengths(self.model.output_edges(), times[start], finish, longest)
 
 
 # shared checks
@@ -259,33 +245,19 @@ def output_period(ratio: int) -> float:
     return 2 * REF_PERIOD / ratio
 
 
-def frequency_error(bench: Bench, ratio: int, end: int | None = None) -> float:
-    end = len(bench.trace["time"]) if end is None else end
+def frequency_error(bench: Bench, ratio: int) -> float:
+    """Output frequency over the last 64 cycles against N x 125 MHz, positive when fast; inf with no cycle."""
+    end = len(bench.trace["time"])
     periods = bench.output_periods(end - WINDOW, end)
     if periods.size == 0:
         return math.inf
-    return output_period(ratio) / np.mean(periods) - 1
+    return relative_frequency_error(periods, output_period(ratio))
 
 
 def check_frequency(case: Case, name: str, bench: Bench, ratio: int) -> bool:
     error = frequency_error(bench, ratio)
     return case.check(name, abs(error) <= FREQUENCY_TOLERANCE,
                       f"output {error * 1e6:+.0f} ppm from {ratio} x 125 MHz over the last {WINDOW} cycles")
-
-
-def settled_from(bench: Bench, start: int) -> int | None:
-    """First cycle from which the phase stays within 10 ps and the integrator within 2 LSB of its final value."""
-    trace = bench.arrays()
-    phase = trace["phase"][start:]
-    integ = trace["integ"][start:]
-    final = np.mean(integ[-WINDOW:])
-    good = (np.abs(phase) <= PHASE_BOUND) & (np.abs(integ - final) <= INTEG_BOUND)
-    bad = np.flatnonzero(~good)
-    if bad.size == 0:
-        return start
-    if bad[-1] + 1 >= len(good):
-        return None
-    return start + int(bad[-1]) + 1
 
 
 def check_locked(case: Case, bench: Bench, prefix: str, ratio: int, since: int, limit: int = LOCK_LIMIT) -> bool:
@@ -387,7 +359,7 @@ def check_step(case: Case, bench: Bench, prefix: str, old: int, new: int, write_
         ends = first(~settling, raised)
         case.check(f"{prefix}.settling_ends", ends is not None and ends - taken <= SETTLE_LIMIT + 4,
                    f"settling cleared {cycles_after(ends, taken)} the write, limit {SETTLE_LIMIT}")
-    settled = settled_from(bench, taken)
+    settled = settled_from(trace["phase"], trace["integ"], taken, PHASE_BOUND, INTEG_BOUND, WINDOW)
     case.check(f"{prefix}.relock", settled is not None and settled - taken <= RELOCK_LIMIT,
                f"phase within 10 ps and integrator within 2 LSB from {cycles_after(settled, taken)} the write "
                f"on, limit {RELOCK_LIMIT}")
