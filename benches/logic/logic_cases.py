@@ -51,8 +51,9 @@ def thermometer_units(value: int) -> int:
     return bin(value).count("1")
 
 
-def cycles_after(index, start: int) -> str:
-    return "never" if index is None else f"{index - start} cycles after"
+def when(what: str, index, start: int, reference: str) -> str:
+    """What happened and when, counted in cycles from the reference cycle start."""
+    return f"{what}: never" if index is None else f"{what}: {index - start} cycles after {reference}"
 
 
 class Case:
@@ -265,11 +266,11 @@ def check_locked(case: Case, bench: Bench, prefix: str, ratio: int, since: int, 
     trace = bench.arrays()
     lock = first(trace["lock"], since)
     ok = case.check(f"{prefix}.lock_in_time", lock is not None and lock - since <= limit,
-                    f"lock {cycles_after(lock, since)} the start, limit {limit}")
+                    when("lock", lock, since, "the start") + f", limit {limit}")
     if lock is not None:
         dropped = first(trace["lock"] == 0, lock)
         ok &= case.check(f"{prefix}.lock_held", dropped is None,
-                         f"lock fell {cycles_after(dropped, lock)} it rose")
+                         when("lock fell", dropped, lock, "it rose"))
     ok &= check_frequency(case, f"{prefix}.frequency", bench, ratio)
     phase = np.abs(trace["phase"][-WINDOW:]) * 1e12
     ok &= case.check(f"{prefix}.phase", np.all(phase <= PHASE_BOUND * 1e12),
@@ -350,19 +351,19 @@ def check_step(case: Case, bench: Bench, prefix: str, old: int, new: int, write_
     trace = bench.arrays()
     taken = write_at + 1
     fell = first(trace["lock"] == 0, taken)
-    case.check(f"{prefix}.lock_kept", fell is None, f"lock fell {cycles_after(fell, taken)} the write")
+    case.check(f"{prefix}.lock_kept", fell is None, when("lock fell", fell, taken, "the write"))
     settling = bench.status_bit(SETTLING)
     raised = first(settling, taken)
     case.check(f"{prefix}.settling_raised", raised is not None and raised - taken <= 4,
-               f"settling set {cycles_after(raised, taken)} the write")
+               when("settling set", raised, taken, "the write"))
     if raised is not None:
         ends = first(~settling, raised)
         case.check(f"{prefix}.settling_ends", ends is not None and ends - taken <= SETTLE_LIMIT + 4,
-                   f"settling cleared {cycles_after(ends, taken)} the write, limit {SETTLE_LIMIT}")
+                   when("settling cleared", ends, taken, "the write") + f", limit {SETTLE_LIMIT}")
     settled = settled_from(trace["phase"], trace["integ"], taken, PHASE_BOUND, INTEG_BOUND, WINDOW)
     case.check(f"{prefix}.relock", settled is not None and settled - taken <= RELOCK_LIMIT,
-               f"phase within 10 ps and integrator within 2 LSB from {cycles_after(settled, taken)} the write "
-               f"on, limit {RELOCK_LIMIT}")
+               when("phase within 10 ps and integrator within 2 LSB to the end", settled, taken, "the write")
+               + f", limit {RELOCK_LIMIT}")
     periods = bench.output_periods(taken)
     bound = min(output_period(old), output_period(new))
     shortest = np.min(periods) / bound if periods.size else 0.0
@@ -432,25 +433,31 @@ def check_loss_and_relock(case: Case, bench: Bench, ratio: int, since: int, loss
     trace = bench.arrays()
     loss = first(trace["loss"], since)
     case.check("loss_of_lock", loss is not None and loss - since <= loss_limit,
-               f"loss_of_lock {cycles_after(loss, since)} the shift, limit {loss_limit}")
+               when("loss_of_lock", loss, since, "the shift") + f", limit {loss_limit}")
     dropped = first(trace["lock"] == 0, since)
     case.check("lock_drops", dropped is not None and dropped - since <= loss_limit + 2,
-               f"lock fell {cycles_after(dropped, since)} the shift")
+               when("lock fell", dropped, since, "the shift"))
     if dropped is None:
         return
     again = first(trace["lock"], dropped)
     case.check("relock", again is not None and again - dropped <= relock_limit,
-               f"lock again {cycles_after(again, dropped)} it fell, limit {relock_limit}")
+               when("lock again", again, dropped, "it fell") + f", limit {relock_limit}")
     if again is not None:
         fell = first(trace["lock"] == 0, again)
-        case.check("relock_held", fell is None, f"lock fell again {cycles_after(fell, again)} it rose")
+        case.check("relock_held", fell is None, when("lock fell again", fell, again, "it rose"))
     check_frequency(case, "frequency", bench, ratio)
     cal_fail = int(bench.status_bit(CAL_FAIL)[since:].sum())
     case.check("no_cal_fail", cal_fail == 0, f"cal_fail high on {cal_fail} cycles")
     case.check("loss_sticky", trace["loss"][-1] == 1, f"loss_of_lock {trace['loss'][-1]:.0f} at the end")
 
 
-async def shift_case(dut, name: str, shift: float, loss_limit: int, relock_limit: int, seed: int) -> None:
+async def shift_case(dut, name: str, shift: float, seed: int) -> None:
+    """A step of the DCO's frequency in lock. It walks the phase by shift x T a cycle, so two cycles
+    slip within 2 / shift cycles, and the slip count must fire by then with 16 cycles for the
+    synchroniser and the count's own delay. The loop must then acquire again."""
+    loss_limit = round(2 / shift) + 16
+    relock_limit = 2 * LOCK_LIMIT
+
     async def body(case, bench):
         start = await preset_start(bench, 20)
         if not check_locked(case, bench, "start", 20, start):
@@ -465,14 +472,13 @@ async def shift_case(dut, name: str, shift: float, loss_limit: int, relock_limit
 
 @cocotb.test()
 async def shift_2pct(dut):
-    """A 2% step of the DCO's frequency slips within a few cycles, and the loop must acquire again."""
-    await shift_case(dut, "shift_2pct", 0.02, 100, 2 * LOCK_LIMIT, 31)
+    await shift_case(dut, "shift_2pct", 0.02, 31)
 
 
 @cocotb.test()
 async def shift_0p8pct(dut):
-    """No tracking kick holds a 0.8% step, so the decision sum or the slip count must fire."""
-    await shift_case(dut, "shift_0p8pct", 0.008, 300, 2 * LOCK_LIMIT, 32)
+    """No tracking kick holds a 0.8% step, so the decision sum may fire ahead of the slip count."""
+    await shift_case(dut, "shift_0p8pct", 0.008, 32)
 
 
 @cocotb.test()
@@ -523,7 +529,7 @@ async def bad_writes(dut):
         await bench.run(WINDOW + 36)
         trace = bench.arrays()
         fell = first(trace["lock"] == 0, since)
-        case.check("lock_kept", fell is None, f"lock fell {cycles_after(fell, since)} the first bad write")
+        case.check("lock_kept", fell is None, when("lock fell", fell, since, "the first bad write"))
         loss = int(trace["loss"][since:].sum())
         case.check("no_loss_of_lock", loss == 0, f"loss_of_lock high on {loss} cycles")
         check_frequency(case, "frequency", bench, 20)
@@ -544,13 +550,13 @@ async def enable_low(dut):
         taken = since + 1
         stopped = first(trace["running"] == 0, taken)
         case.check("ring_stopped", stopped is not None and stopped - taken <= 2,
-                   f"ring stopped {cycles_after(stopped, taken)} the write")
+                   when("ring stopped", stopped, taken, "the write"))
         case.check("mmd_held", stopped is not None and trace["running"][stopped:].sum() == 0,
                    "ring_run low and realign high" if stopped is not None and not trace["running"][stopped:].any()
                    else "the ring ran again")
         cleared = first(trace["lock"] == 0, taken)
         case.check("lock_cleared", cleared is not None and cleared - taken <= 2,
-                   f"lock fell {cycles_after(cleared, taken)} the write")
+                   when("lock fell", cleared, taken, "the write"))
         edges = int(trace["fb_count"][-1] - trace["fb_count"][stopped + 1]) if stopped is not None else -1
         case.check("no_fb_edges", edges == 0, f"{edges} fb edges once the ring had stopped")
         again = await bench.write(CTRL, ENABLE | PRESET)
@@ -578,7 +584,7 @@ async def cal_fail_out_of_range(dut):
         trace = bench.arrays()
         cal_fail = bench.status_bit(CAL_FAIL)
         raised = first(cal_fail, start)
-        case.check("cal_fail_set", raised is not None, f"cal_fail set {cycles_after(raised, start)} the enable")
+        case.check("cal_fail_set", raised is not None, when("cal_fail set", raised, start, "the enable"))
         locked = int(trace["lock"][start:].sum())
         case.check("lock_never", locked == 0, f"lock high on {locked} cycles")
         loss = int(trace["loss"][start:].sum())
