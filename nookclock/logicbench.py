@@ -20,7 +20,8 @@ RESET_BENCH = BENCH_DIR / "nc_reset_tb.sv"
 CASE_MODULE = "logic_cases"
 MODEL_CASE = ROOT / "tests" / "cases" / "logic_model.json"
 CASES = ["cold_start_n16", "cold_start_n20", "cold_start_n24", "ratio_steps", "ratio_steps_ends", "ratio_burst",
-         "shift_2pct", "shift_0p8pct", "slow_ramp", "bad_writes", "enable_low", "cal_fail_out_of_range"]
+         "preset_start_n20", "shift_2pct", "shift_0p8pct", "slow_ramp", "bad_writes", "enable_low",
+         "cal_fail_out_of_range"]
 VVP = os.environ.get("VVP", "vvp")
 
 UNKNOWN_LINE = re.compile(r"^reset: unknown (\S+) = [xzXZ] at (.+), address (\d+), ([0-9.]+) ns$")

@@ -426,7 +426,20 @@ async def ratio_burst(dut):
     await running_case(dut, "ratio_burst", body, seed=23)
 
 
-# loss of lock, from a preset start so that the band search is not judged here
+# preset start
+
+@cocotb.test()
+async def preset_start_n20(dut):
+    """The preset registers hold the model's own codes for N = 20, so the loop starts in acquisition
+    with no band search and must lock as from a search."""
+    async def body(case, bench):
+        start = await preset_start(bench, 20)
+        check_locked(case, bench, "preset", 20, start)
+
+    await running_case(dut, "preset_start_n20", body, seed=14)
+
+
+# loss of lock
 
 def check_loss_and_relock(case: Case, bench: Bench, ratio: int, since: int, loss_limit: int,
                           relock_limit: int) -> None:
@@ -459,7 +472,7 @@ async def shift_case(dut, name: str, shift: float, seed: int) -> None:
     relock_limit = 2 * LOCK_LIMIT
 
     async def body(case, bench):
-        start = await preset_start(bench, 20)
+        start = await cold_start(bench, 20)
         if not check_locked(case, bench, "start", 20, start):
             return
         since = bench.cycle
@@ -508,7 +521,7 @@ async def slow_ramp(dut):
 async def bad_writes(dut):
     """Ratios outside 16..24 and reserved addresses change nothing and set bad_write, which clears on a one."""
     async def body(case, bench):
-        start = await preset_start(bench, 20)
+        start = await cold_start(bench, 20)
         if not check_locked(case, bench, "start", 20, start):
             return
         since = bench.cycle
@@ -539,9 +552,9 @@ async def bad_writes(dut):
 
 @cocotb.test()
 async def enable_low(dut):
-    """Enable low stops the ring, holds the MMD and clears lock; enable high again locks again."""
+    """Enable low stops the ring, holds the MMD and clears lock; enable high again searches and locks again."""
     async def body(case, bench):
-        start = await preset_start(bench, 20)
+        start = await cold_start(bench, 20)
         if not check_locked(case, bench, "start", 20, start):
             return
         since = await bench.write(CTRL, 0)
@@ -559,7 +572,7 @@ async def enable_low(dut):
                    when("lock fell", cleared, taken, "the write"))
         edges = int(trace["fb_count"][-1] - trace["fb_count"][stopped + 1]) if stopped is not None else -1
         case.check("no_fb_edges", edges == 0, f"{edges} fb edges once the ring had stopped")
-        again = await bench.write(CTRL, ENABLE | PRESET)
+        again = await bench.write(CTRL, ENABLE)
         await bench.run(LOCK_LIMIT + 150)
         check_locked(case, bench, "again", 20, again)
 

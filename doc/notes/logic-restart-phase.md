@@ -2,7 +2,7 @@
 
 ## What was seen
 
-In the logic bench, every case that starts from the model's own matched codes (preset band and fine for N = 20, acquisition gear) failed to lock within 650 cycles. The output settled 1.4% slow and the phase error sat near 800 ps, while the same start at N = 16 locked 180 cycles after enable. With the model's restart changed by hand from 16 to 20 DCO edges (a scratch copy of the parameter file, not committed), the preset starts at N = 20 locked in 164 cycles and every check of those cases passed.
+In the logic bench, cases that start from the model's own matched codes (preset band and fine for N = 20, acquisition gear) failed to lock within 650 cycles. The output settled 1.4% slow and the phase error sat near 800 ps, while the same start at N = 16 locked 180 cycles after enable. With the model's restart changed by hand from 16 to 20 DCO edges (a scratch copy of the parameter file, not committed), the preset starts at N = 20 locked in 164 cycles and every check of those cases passed.
 
 ## Cause
 
@@ -12,4 +12,4 @@ The RTL tests on the recurrence did not show this, because they restart with a p
 
 ## Fix
 
-Not fixed here, because the filter and the sequencer lie outside the logic bench. The start must either place the first fb edge near its reference edge or let acquisition pull in a known start-up phase before a window is judged as a frequency error. The preset cases of the logic bench (shift_2pct, shift_0p8pct, bad_writes, enable_low) fail on their start checks until then.
+Not fixed here, because the filter and the sequencer lie outside the logic bench. The start must either place the first fb edge near its reference edge or let acquisition pull in a known start-up phase before a window is judged as a frequency error. The logic bench's preset_start_n20 case fails on it until then. Every reacquisition after a loss of lock restarts the ring the same way, so the shift cases depend on it too.
