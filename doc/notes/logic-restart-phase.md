@@ -12,4 +12,4 @@ The RTL tests on the recurrence did not show this, because they restart with a p
 
 ## Fix
 
-Not fixed here, because the filter and the sequencer lie outside the logic bench. The start must either place the first fb edge near its reference edge or let acquisition pull in a known start-up phase before a window is judged as a frequency error. The logic bench's preset_start_n20 case fails on it until then. Every reacquisition after a loss of lock restarts the ring the same way, so the shift cases depend on it too.
+Not fixed here, because the filter and the sequencer lie outside the logic bench. The start must either place the first fb edge near its reference edge or let acquisition pull in a known start-up phase before a window is judged as a frequency error. The logic bench's preset_start_n20 case fails on it until then. Every reacquisition after a loss of lock goes through the same release, so the shift cases meet the same start-up phase.
