@@ -3,8 +3,51 @@
 // Register block of the loop logic. Writes land on the rising reference edge
 // with reg_wr high and reads are a plain mux on reg_addr. A write that the
 // loop cannot use (a ratio outside 16..24, a gear setting outside its range,
-// a bit set beyond a field, a reserved address) changes nothing and sets the
-// sticky bad_write. Sticky status bits clear when a one is written to them.
+// a bit set beyond a field, a reserved or read-only address) changes nothing
+// and sets the sticky bad_write. Sticky status bits clear on a write of one.
+//
+// Ports of nc_ctrl, all at the reference rate:
+//
+//   ref_clk, rst_n     in   reference clock, asynchronous reset
+//   reg_wr, reg_addr   in   register write strobe, address [3:0]
+//   reg_wdata          in   write data [15:0]
+//   reg_rdata          out  read data [15:0], a mux on reg_addr
+//   early              in   retimed decision, 1 when fb led the reference
+//   fb                 in   divided clock, counted for slips and search trials
+//   band               out  capacitor bank code [7:0], 0 fastest
+//   fine_t, fine_b     out  fine code, thermometer [14:0] of 32 LSB and binary [4:0]
+//   prop               out  proportional kick [14:0], thermometer resting at 8 units
+//   ratio              out  MMD modulus - 16 [3:0]
+//   realign            out  MMD hold
+//   ring_run           out  ring enable
+//   iref_en            out  current reference enable
+//   lock, loss_of_lock out  flags, also in STATUS
+//
+// The MMD latches ratio while it is open, and its first fb edge after a
+// release comes FIRST_EDGE DCO periods (15.5) after the ring starts, which is
+// RESTART_DELAY (70/4096 of a reference cycle) after the releasing edge. During the band
+// search ratio carries the trial moduli, and after a searched start or a
+// reacquisition two alignment moduli for the first two fb cycles. After a
+// preset start it is N - 16 throughout. A model of the DCO and MMD must hold
+// both figures at the values of nc_ctrl's parameters.
+//
+//   addr  name         fields                                     access
+//   0x0   CTRL         [0] enable, [1] preset                     rw
+//   0x1   RATIO        [4:0] N, 16..24                            rw
+//   0x2   GEAR_ACQ     [6:0] kick in LSB 16..64, [11:8] shift     rw
+//   0x3   GEAR_MID     [11:8] shift of the first intermediate     rw
+//   0x4   GEAR_TRACK   [2:0] kick in prop units, [11:8] shift     rw
+//   0x5   PRESET_BAND  [7:0]                                      rw
+//   0x6   PRESET_FINE  [8:0]                                      rw
+//   0x7   PRESET_GEAR  [1:0] acquisition, intermediate, tracking  rw
+//   0x8   STATUS       [0] lock, [1] loss_of_lock, [2] settling,  r, w1c
+//                      [3] cal_fail, [4] bad_write, [7:6] gear
+//                      class, [10:8] gear, [12:11] failures
+//   0x9   BAND         [7:0] band code                            r
+//   0xA   FINE         [8:0] integrator, whole LSB                r
+//   0xB   BAND_STEP    [8:0] band step in fine LSB, learned       r
+//   0xC   FINE_GAIN    [15:0] fine LSB per unit of f, learned     r
+//   0xD-F reserved
 module nc_regs (
     input  logic        ref_clk,
     input  logic        rst_n,
@@ -16,8 +59,7 @@ module nc_regs (
 
     output logic        enable,
     output logic        preset,
-    output logic [3:0]  ratio,
-    output logic        ratio_step,
+    output logic [4:0]  target,
     output logic [6:0]  acq_kick,
     output logic [3:0]  acq_shift,
     output logic [3:0]  mid_shift,
@@ -31,12 +73,13 @@ module nc_regs (
     input  logic        loss_event,
     input  logic        settling,
     input  logic        cal_fail_event,
-    input  logic        not_built_event,
     input  logic [2:0]  gear,
     input  logic [1:0]  gear_class,
     input  logic [1:0]  failures,
     input  logic [7:0]  band,
     input  logic [8:0]  fine,
+    input  logic [8:0]  band_step,
+    input  logic [15:0] fine_gain,
 
     output logic        loss_of_lock
 );
@@ -52,14 +95,15 @@ module nc_regs (
   localparam logic [3:0] ADDR_STATUS      = 4'h8;
   localparam logic [3:0] ADDR_BAND        = 4'h9;
   localparam logic [3:0] ADDR_FINE        = 4'hA;
+  localparam logic [3:0] ADDR_BAND_STEP   = 4'hB;
+  localparam logic [3:0] ADDR_FINE_GAIN   = 4'hC;
 
   logic [4:0] ratio_n;
   logic       cal_fail;
   logic       bad_write;
-  logic       not_built;
 
-  // MMD modulus N - 16, since N stays within 16..24
-  assign ratio = ratio_n[3:0];
+  // the sequencer takes the ratio to the MMD once a step is predicted
+  assign target = ratio_n;
 
   // write decode
   logic       status_write;
@@ -111,7 +155,6 @@ module nc_regs (
       enable      <= 1'b0;
       preset      <= 1'b0;
       ratio_n     <= 5'd16;
-      ratio_step  <= 1'b0;
       acq_kick    <= 7'd32;
       acq_shift   <= 4'd2;
       mid_shift   <= 4'd2;
@@ -121,17 +164,13 @@ module nc_regs (
       preset_fine <= 9'd256;
       preset_gear <= 2'd0;
     end else begin
-      ratio_step <= 1'b0;
       if (reg_wr && usable) begin
         case (reg_addr)
           ADDR_CTRL: begin
             enable <= reg_wdata[0];
             preset <= reg_wdata[1];
           end
-          ADDR_RATIO: begin
-            ratio_n    <= reg_wdata[4:0];
-            ratio_step <= (reg_wdata[4:0] != ratio_n);
-          end
+          ADDR_RATIO:       ratio_n <= reg_wdata[4:0];
           ADDR_GEAR_ACQ: begin
             acq_kick  <= reg_wdata[6:0];
             acq_shift <= reg_wdata[11:8];
@@ -156,7 +195,6 @@ module nc_regs (
       loss_of_lock <= 1'b0;
       cal_fail     <= 1'b0;
       bad_write    <= 1'b0;
-      not_built    <= 1'b0;
     end else begin
       if (loss_event)
         loss_of_lock <= 1'b1;
@@ -172,11 +210,6 @@ module nc_regs (
         bad_write <= 1'b1;
       else if (status_write && reg_wdata[4])
         bad_write <= 1'b0;
-
-      if (not_built_event)
-        not_built <= 1'b1;
-      else if (status_write && reg_wdata[5])
-        not_built <= 1'b0;
     end
   end
 
@@ -191,10 +224,12 @@ module nc_regs (
       ADDR_PRESET_BAND: reg_rdata = {8'd0, preset_band};
       ADDR_PRESET_FINE: reg_rdata = {7'd0, preset_fine};
       ADDR_PRESET_GEAR: reg_rdata = {14'd0, preset_gear};
-      ADDR_STATUS:      reg_rdata = {3'd0, failures, gear, gear_class, not_built, bad_write,
+      ADDR_STATUS:      reg_rdata = {3'd0, failures, gear, gear_class, 1'b0, bad_write,
                                      cal_fail, settling, loss_of_lock, lock};
       ADDR_BAND:        reg_rdata = {8'd0, band};
       ADDR_FINE:        reg_rdata = {7'd0, fine};
+      ADDR_BAND_STEP:   reg_rdata = {7'd0, band_step};
+      ADDR_FINE_GAIN:   reg_rdata = fine_gain;
       default:          reg_rdata = 16'd0;
     endcase
   end
