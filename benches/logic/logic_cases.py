@@ -32,7 +32,8 @@ WINDOW = 64
 
 CTRL, RATIO, GEAR_ACQ, GEAR_MID, GEAR_TRACK = range(5)
 PRESET_BAND, PRESET_FINE, PRESET_GEAR, STATUS, BAND, FINE = range(5, 11)
-RESERVED = range(0xB, 0x10)
+READ_ONLY = (BAND, FINE, 0xB, 0xC)
+RESERVED = range(0xD, 0x10)
 LOCK, LOSS, SETTLING, CAL_FAIL, BAD_WRITE = (1 << bit for bit in range(5))
 ACQUISITION, TRACKING = 0, 2
 ENABLE, PRESET = 0b01, 0b10
@@ -354,8 +355,12 @@ def check_step(case: Case, bench: Bench, prefix: str, old: int, new: int, write_
     case.check(f"{prefix}.lock_kept", fell is None, when("lock fell", fell, taken, "the write"))
     settling = bench.status_bit(SETTLING)
     raised = first(settling, taken)
-    case.check(f"{prefix}.settling_raised", raised is not None and raised - taken <= 4,
-               when("settling set", raised, taken, "the write"))
+    # The MMD takes a new ratio at the end of its cycle, so the step reaches the DCO's period up to one
+    # reference cycle after the ratio output moves.
+    moved = first((trace["ratio"] != old) | (trace["band"] != trace["band"][write_at]), taken)
+    case.check(f"{prefix}.settling_raised", raised is not None and moved is not None and raised <= moved + 1,
+               when("settling set", raised, taken, "the write") + ", " + when("ratio or band moved", moved, taken,
+                                                                               "the write"))
     if raised is not None:
         ends = first(~settling, raised)
         case.check(f"{prefix}.settling_ends", ends is not None and ends - taken <= SETTLE_LIMIT + 4,
@@ -519,14 +524,15 @@ async def slow_ramp(dut):
 
 @cocotb.test()
 async def bad_writes(dut):
-    """Ratios outside 16..24 and reserved addresses change nothing and set bad_write, which clears on a one."""
+    """Ratios outside 16..24 and writes to read-only or reserved addresses change nothing and set
+    bad_write, which clears on a one."""
     async def body(case, bench):
         start = await cold_start(bench, 20)
         if not check_locked(case, bench, "start", 20, start):
             return
         since = bench.cycle
         writes = [("ratio_15", RATIO, 15), ("ratio_25", RATIO, 25), ("ratio_31", RATIO, 31)]
-        writes += [(f"address_{address:x}", address, 0x0015) for address in RESERVED]
+        writes += [(f"address_{address:x}", address, 0x0015) for address in (*READ_ONLY, *RESERVED)]
         for name, address, data in writes:
             await bench.write(address, data)
             await bench.run(2)
