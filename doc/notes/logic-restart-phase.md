@@ -12,4 +12,4 @@ The RTL tests on the recurrence did not show this, because they restart with a p
 
 ## Fix
 
-Not fixed here, because the filter and the sequencer lie outside the logic bench. The start must either place the first fb edge near its reference edge or let acquisition pull in a known start-up phase before a window is judged as a frequency error. The logic bench's preset_start_n20 case fails on it until then. Every reacquisition after a loss of lock goes through the same release, so the shift cases meet the same start-up phase.
+nc_seq now runs the MMD at two alignment moduli for the first two fb cycles after a searched start or a reacquisition, so those starts meet the reference within a few tens of ps. A preset start keeps N - 16 from its release, so the logic bench's preset_start_n20 case still fails on it. Either the preset start gets the same alignment, or the preset path is documented as one that needs a placed release (as the loop bench's transistor run has) and the case is changed to match.
