@@ -34,4 +34,4 @@ Every case starts as the product does, with a cold start and its band search, ex
 
 ## Checks shown failing
 
-Each check was seen failing once on a wrong design, in hand runs on scratch copies. Those runs started the loss-of-lock, register, enable and ratio-step cases from preset codes, and their model restarted after 20 DCO edges, so that the starts lock on the RTL with the stub band search. The wrong designs were: bad_write never set, ratios up to 31 accepted, bad_write not cleared, enable low ignored by nc_seq, loss of lock tied off, loss_of_lock not sticky, lock toggled at each qualification, cal_fail on the first failure, the cal_fail status bit as a pulse, lock high while the loop is stopped, a loss-of-lock decision sum of 4, no settling timeout, RATIO reading 20, a ramp of zero, and, with the ratio steps started from preset codes, the ratio-step stub and a stub that also jumps the band 12 codes faster. The planted fault tests/faults/filter_gear_sign.patch and the stub band search of today's nc_seq fail the others. `relock_held` was not seen failing alone, since every wrong design tried that fails it fails an earlier check first.
+Each check was seen failing once on a wrong design, in hand runs on scratch copies of the RTL before the band search was built. Those runs started the loss-of-lock, register, enable and ratio-step cases from preset codes, and their model restarted after 20 DCO edges, so that the starts locked. The wrong designs were: bad_write never set, ratios up to 31 accepted, bad_write not cleared, enable low ignored by nc_seq, loss of lock tied off, loss_of_lock not sticky, lock toggled at each qualification, cal_fail on the first failure, the cal_fail status bit as a pulse, lock high while the loop is stopped, a loss-of-lock decision sum of 4, no settling timeout, RATIO reading 20, a ramp of zero, and, with the ratio steps started from preset codes, the ratio-step stub and a stub that also jumps the band 12 codes faster. The planted fault tests/faults/filter_gear_sign.patch, the stub band search and the stub sequencer's loss of cal_fail during a restart failed the others. `relock_held` was not seen failing alone, since every wrong design tried that fails it fails an earlier check first.
