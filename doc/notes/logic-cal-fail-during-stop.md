@@ -10,4 +10,4 @@ The second failure in a row raised cal_fail_event on the same edge on which nc_s
 
 ## Fix
 
-Not fixed here, because nc_seq lies outside the logic bench. The sequencer must enter its failed state on cal_fail_event from every state in which the loop runs or restarts.
+Not fixed here, because nc_seq lies outside the logic bench. The sequencer must enter its failed state on cal_fail_event from every state in which the loop runs or restarts. The rebuilt nc_seq with its band search still takes the event in RUN alone. Its search now ends this case by itself, with cal_fail set 141 cycles after enable and the ring stopped, so the case passes and no longer reaches the lost event.
