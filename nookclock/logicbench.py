@@ -177,9 +177,10 @@ def loop_cases(folder: Path) -> list[tuple[str, bool, str]]:
     for path in (str(ROOT), str(BENCH_DIR)):
         if path not in sys.path:
             sys.path.insert(0, path)
+    environment = {"LOGIC_RESULTS": str(results), "LOGIC_MODEL": str(MODEL_CASE)}
     xml = runner.test(test_module=CASE_MODULE, hdl_toplevel="nc_ctrl", build_dir=folder, test_dir=folder,
-                      extra_env={"LOGIC_RESULTS": str(results), "LOGIC_MODEL": str(MODEL_CASE)}, results_xml=str(folder / "results.xml"),
-                      seed=1, log_file=folder / "cocotb.log")
+                      extra_env=environment, results_xml=str(folder / "results.xml"), seed=1,
+                      log_file=folder / "cocotb.log")
     ran, failed = get_results(Path(xml))
     if ran != len(CASES) or failed:
         raise SimulationError(f"cocotb ran {ran} of {len(CASES)} cases, {failed} of them crashed")
