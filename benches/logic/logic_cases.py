@@ -149,7 +149,7 @@ class Bench:
         running = dut.ring_run.value == 1 and dut.realign.value == 0
         fine = 32 * thermometer_units(dut.fine_t.value.to_unsigned()) + dut.fine_b.value.to_unsigned()
         codes = Codes(dut.band.value.to_unsigned(), fine, thermometer_units(dut.prop.value.to_unsigned()),
-                      min(dut.ratio.value.to_unsigned(), 8))
+                      dut.ratio.value.to_unsigned())
         change = clock + self.params.code_delay
         model.run_to(max(change, model.now))
         early = model.decide(clock) if model.running or model.fb_rises else 0
