@@ -447,8 +447,10 @@ class Model:
     def stop(self, time):
         """Ring stopped and MMD held: no more DCO edges, fb low."""
         self.run_to(time)
-        if self.fb_high(time):
-            self.fb_falls.append(time)
+
+        # an fb rise can be due after the stop, fb_delay behind the edge that ended a count
+        if len(self.fb_rises) > len(self.fb_falls):
+            self.fb_falls.append(max(time, self.fb_rises[-1]))
         self.running = False
         self.next_edge = math.inf
         self.rise_at = self.fall_at = self.latch_at = math.inf

@@ -280,3 +280,17 @@ def test_bit_weight_counts_fill_the_codes_that_were_not_measured():
     counts[6] = 21
     with pytest.raises(ModelError):
         model.bit_weight_counts(counts, {code: count - 9 for code, count in counts.items()})
+
+
+@pytest.mark.parametrize("after_edge", [1e-12, 20e-12])
+def test_stop_before_a_due_fb_rise_leaves_fb_low(after_edge):
+    params = quiet()
+    codes = Codes(100, 256, ratio=5)
+    rise = free_run(params, codes, 40e-9).fb_rises[-1]
+    assert after_edge < params.mmd.fb_delay
+
+    m = free_run(params, codes, rise - params.mmd.fb_delay + after_edge)
+    m.stop(m.now)
+    assert len(m.fb_falls) == len(m.fb_rises)
+    assert not m.fb_high(rise + 1e-12)
+    assert not m.fb_high(100e-9)

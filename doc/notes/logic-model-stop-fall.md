@@ -10,4 +10,4 @@ Model.stop() runs the model to the stop time and then closes an fb pulse only if
 
 ## Fix
 
-Not fixed here, because nookclock/model.py lies outside the logic bench. In a scratch copy, stop() was changed to add a fall at the later of the stop time and the last rise whenever the rises outnumber the falls. With that change the logic bench failed 20 checks instead of 34. The cold start at 16 locked after 450 cycles, the cold starts at 20 of ratio_steps and ratio_burst after 442, and the other cold starts at 20 reached the tracking gear only 635 cycles after enable, past the 500-cycle (2 us) limit. The ratio steps 20 to 21 and back relocked within 79 and 31 cycles, and the planted fault raised the count to 38.
+Model.stop() now closes an open fb pulse at the later of the stop time and its rise, so fb stands low while the ring is stopped, as the MMD's hold makes it (tests/test_model.py, test_stop_before_a_due_fb_rise_leaves_fb_low, which fails on the old stop). In a scratch copy with the same change, before the lock detector's run gates and the one-unit tracking default came in, the logic bench failed 20 checks instead of 34 and the planted fault raised the count to 38.
