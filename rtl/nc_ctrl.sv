@@ -10,8 +10,7 @@
 module nc_ctrl #(
     parameter int SLEW_LIMIT = 16,
     parameter int DSUM_LIMIT = 48,
-    parameter int LOCK_DSUM     = 72,
-    parameter int LOCK_RUN      = 48,
+    parameter int LOCK_DSUM     = 24,
     parameter int BAND_STEP     = 64,
     parameter int FINE_GAIN     = 8333,
     parameter real FIRST_EDGE   = 15.5,
@@ -75,7 +74,6 @@ module nc_ctrl #(
   logic       restart;
   logic       slip_fast;
   logic       slip_slow;
-  logic       unheld;
 
   logic       loss_event;
   logic       settling;
@@ -168,7 +166,6 @@ module nc_ctrl #(
       .nudge         (nudge),
       .nudge_lsb     (nudge_lsb),
       .nudge_error   (nudge_error),
-      .unheld        (unheld),
       .early         (early),
       .slip_fast     (slip_fast),
       .slip_slow     (slip_slow),
@@ -193,16 +190,13 @@ module nc_ctrl #(
   nc_lockdet #(
       .SLEW_LIMIT(SLEW_LIMIT),
       .DSUM_LIMIT(DSUM_LIMIT),
-      .LOCK_DSUM (LOCK_DSUM),
-      .LOCK_RUN  (LOCK_RUN)
+      .LOCK_DSUM (LOCK_DSUM)
   ) u_lockdet (
       .ref_clk       (ref_clk),
       .rst_n         (rst_n),
       .start         (load),
       .run           (run),
       .tracking      (tracking),
-      .track_kick    (track_kick),
-      .track_shift   (track_shift),
       .fine          (fine),
       .band          (band),
       .band_step     (band_step),
@@ -222,8 +216,7 @@ module nc_ctrl #(
       .failures      (failures),
       .slip_fast     (slip_fast),
       .slip_slow     (slip_slow),
-      .fb_seen       (fb_seen),
-      .unheld        (unheld)
+      .fb_seen       (fb_seen)
   );
 
 endmodule

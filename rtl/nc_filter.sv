@@ -11,8 +11,6 @@
 // the integrator by one and a half kicks and restarts the ring. A nudge from
 // the sequencer moves the integrator by whole LSB on the edge that moves the
 // band, and leaves the loop in the gear whose kick holds the stated error.
-// Tracking before lock returns to the last intermediate gear when the lock
-// detector reports a run of equal decisions that the tracking kick cannot end.
 module nc_filter #(
     parameter int FRAC = 12
 ) (
@@ -29,7 +27,6 @@ module nc_filter #(
     input  logic        nudge,
     input  logic signed [9:0] nudge_lsb,
     input  logic [9:0]  nudge_error,
-    input  logic        unheld,
     input  logic        early,
     input  logic        slip_fast,
     input  logic        slip_slow,
@@ -97,18 +94,6 @@ module nc_filter #(
     end
   endfunction
 
-  // kick of the last intermediate gear, the one a tracking start that cannot
-  // hold its phase returns to
-  function automatic logic [9:0] last_kick(input logic [9:0] units, input logic [9:0] track);
-    last_kick = units;
-    for (int i = 0; i < 6; i++)
-      if (last_kick > {track[7:0], 2'd0})
-        last_kick = next_kick(last_kick, track);
-  endfunction
-
-  logic [9:0] last_mid;
-
-  assign last_mid   = last_kick(acq_units, track_units);
   assign first_mid  = next_kick(acq_units, track_units);
   assign second_mid = next_kick(first_mid, track_units);
 
@@ -186,13 +171,6 @@ module nc_filter #(
   assign slipped = win_fast || win_slow || slip_fast || slip_slow;
   assign held    = (first_sum != 5'sd8) && (first_sum != -5'sd8);
 
-  // A first half still pulling the phase in leans its decisions towards the
-  // phase, not the frequency, so only a first half with at most 6 of 8
-  // decisions alike joins the mean.
-  logic centred;
-
-  assign centred = (first_sum <= 5'sd4) && (first_sum >= -5'sd4);
-
   // The integrator's own swing in a +++--- pattern grows with the gain, so
   // the allowed spread is 2 LSB plus 8 steps of the gain.
   logic [IW:0] spread;
@@ -205,25 +183,14 @@ module nc_filter #(
   assign step_down    = window_end && settled;
 
   // Window correction in integrator units. The mean decision is taken over
-  // the whole window when its first half was centred, and otherwise over the
-  // last 8 cycles, after the phase has been pulled in.
-  logic signed [SW-1:0] gain;
+  // the whole window once the phase held in its first half, and otherwise
+  // over the last 8 cycles, after the phase has been pulled in.
   logic signed [SW-1:0] kick_step;
   logic signed [SW-1:0] sided_step;
   logic signed [SW-1:0] correction;
 
-  // A one-sided window of an intermediate gear has already moved the
-  // integrator by 16 gain steps its way, so only the rest of a kick is added.
-  // A whole kick on top overshot where a prop unit is less than an eighth of
-  // a LSB (fast corner), and the last gear then swung from side to side.
-  logic signed [SW-1:0] window_gain;
-  logic signed [SW-1:0] rest_step;
-
-  assign kick_step   = SW'($signed({1'b0, kick})) <<< (FRAC - 3);
-  assign window_gain = gain <<< 4;
-  assign rest_step   = acquiring ? kick_step
-                     : (kick_step > window_gain) ? kick_step - window_gain : '0;
-  assign sided_step  = acquiring ? kick_step + (kick_step >>> 1) : rest_step;
+  assign kick_step  = SW'($signed({1'b0, kick})) <<< (FRAC - 3);
+  assign sided_step = acquiring ? kick_step + (kick_step >>> 1) : kick_step;
 
   always_comb begin
     correction = '0;
@@ -233,8 +200,8 @@ module nc_filter #(
       else if (sided)
         correction = (last_next > 0) ? sided_step : -sided_step;
       else if (one_sided)
-        correction = (last_next > 0) ? rest_step : -rest_step;
-      else if (centred && !acquiring)
+        correction = (last_next > 0) ? kick_step : -kick_step;
+      else if (held && !acquiring)
         correction = (SW'($signed({1'b0, kick})) * SW'(first_sum + last_next)) <<< (FRAC - 7);
       else
         correction = (SW'($signed({1'b0, kick})) * SW'(last_next)) <<< (FRAC - 6);
@@ -242,6 +209,7 @@ module nc_filter #(
   end
 
   // integrator update
+  logic signed [SW-1:0] gain;
   logic signed [SW-1:0] integ_sum;
   logic [IW-1:0]        integ_next;
 
@@ -367,10 +335,6 @@ module nc_filter #(
         if (nudge && !acquiring) begin
           gear     <= (pick_gear == 3'd0) ? 3'd0 : pick_gear;
           kick     <= pick_kick;
-          tracking <= 1'b0;
-        end else if (unheld && tracking && last_mid != track_units) begin
-          gear     <= gear - 3'd1;
-          kick     <= last_mid;
           tracking <= 1'b0;
         end else if (step_down) begin
           gear     <= gear + 3'd1;

@@ -2,22 +2,18 @@
 
 // Lock and loss-of-lock detector with the watchdog of each attempt. Lock is
 // qualified in tracking on a 64-cycle window with the integrator near its
-// mean, the decision sum times the tracking kick inside its bound, no run of
-// equal decisions as long as the run bound, and no slip. Once armed, loss of
+// mean, the decision sum inside its bound and no slip. Once armed, loss of
 // lock fires on a slew of the frequency word or a decision sum in a 256-cycle
-// window, on a run of equal decisions, or on a net slip of two cycles since
-// lock, and the test that fired gives the sign for reacquisition. Losses,
-// expired attempts and railed acquisitions count as failures, and the second
-// in a row raises cal_fail.
+// window, or on a net slip of two cycles since lock, and the test that fired
+// gives the sign for reacquisition. Losses, expired attempts and railed
+// acquisitions count as failures, and the second in a row raises cal_fail.
 module nc_lockdet #(
     parameter int LOCK_WINDOW    = 64,
     parameter int LOCK_SPREAD    = 2,
-    parameter int LOCK_DSUM      = 72,
-    parameter int LOCK_RUN       = 48,
+    parameter int LOCK_DSUM      = 24,
     parameter int LOSS_WINDOW    = 256,
     parameter int SLEW_LIMIT     = 16,
     parameter int DSUM_LIMIT     = 48,
-    parameter int LOSS_RUN       = 48,
     parameter int SETTLE_LIMIT   = 200,
     parameter int WATCHDOG_LIMIT = 1000
 ) (
@@ -27,8 +23,6 @@ module nc_lockdet #(
     input  logic       start,
     input  logic       run,
     input  logic       tracking,
-    input  logic [2:0] track_kick,
-    input  logic [3:0] track_shift,
     input  logic [8:0] fine,
     input  logic [7:0] band,
     input  logic [8:0] band_step,
@@ -49,8 +43,7 @@ module nc_lockdet #(
     output logic [1:0] failures,
     output logic       slip_fast,
     output logic       slip_slow,
-    output logic [5:0] fb_seen,
-    output logic       unheld
+    output logic [5:0] fb_seen
 );
 
   localparam int LW  = $clog2(LOCK_WINDOW);
@@ -59,8 +52,6 @@ module nc_lockdet #(
   localparam int TW  = $clog2(SETTLE_LIMIT + 1);
   localparam int WW  = $clog2(WATCHDOG_LIMIT + 1);
   localparam int FW  = 18;
-  localparam int RUN_MAX = (LOSS_RUN > LOCK_RUN) ? LOSS_RUN : LOCK_RUN;
-  localparam int RW  = $clog2(RUN_MAX + 1);
 
   // cycle slips
   logic              rebase;
@@ -95,7 +86,6 @@ module nc_lockdet #(
   logic [8:0]           lock_max;
   logic signed [LW+1:0] lock_dsum;
   logic                 lock_slipped;
-  logic                 run_last;
 
   logic [LSW-1:0]       lock_sum_next;
   logic [8:0]           lock_min_next;
@@ -110,38 +100,6 @@ module nc_lockdet #(
   assign lock_dsum_next  = early ? lock_dsum + (LW + 2)'(1) : lock_dsum - (LW + 2)'(1);
   assign lock_window_end = (lock_count == LW'(LOCK_WINDOW - 1));
 
-  // The decision sum over the window times the kick is the phase that the
-  // proportional path moved, so its bound is in prop units (72 is 24
-  // decisions of 3 units). A loop that swings slowly through zero phase can
-  // end a window with a small sum, so lock also needs the decision to turn
-  // within LOCK_RUN cycles. Noisy tracking with one unit stays under 32.
-  logic [LW+1:0] dsum_mag;
-  logic [LW+4:0] dsum_units;
-  logic [RW-1:0] run_length;
-  logic          run_long;
-  logic          lock_run_seen;
-
-  assign dsum_mag   = lock_dsum_next[LW+1] ? (LW + 2)'(-lock_dsum_next) : (LW + 2)'(lock_dsum_next);
-  assign dsum_units = (LW + 5)'(dsum_mag) * (LW + 5)'(track_kick);
-  assign run_long   = (run_length >= RW'(LOCK_RUN));
-
-  // before lock, such a run in tracking sends the filter back up a gear
-  assign unheld     = run && tracking && !lock && run_long;
-
-  always_ff @(posedge ref_clk or negedge rst_n) begin
-    if (!rst_n) begin
-      run_length <= '0;
-      run_last   <= 1'b0;
-    end else if (!run || !tracking) begin
-      run_length <= '0;
-      run_last   <= 1'b0;
-    end else begin
-      run_last   <= early;
-      run_length <= (run_length == '0 || early != run_last) ? RW'(1)
-                  : (run_length == RW'(RUN_MAX)) ? run_length : run_length + RW'(1);
-    end
-  end
-
   // Integrator within the spread of its mean (extremes against the sum), phase
   // held and no slip. A pending restart blocks it, because tracking and run
   // still read high on the edge after a loss and would assert lock for a cycle.
@@ -149,33 +107,31 @@ module nc_lockdet #(
                   && !reacquire && !cal_fail_event && !expired
                   && ((LSW'(lock_max_next) << LW) - lock_sum_next <= LSW'(LOCK_WINDOW * LOCK_SPREAD))
                   && (lock_sum_next - (LSW'(lock_min_next) << LW) <= LSW'(LOCK_WINDOW * LOCK_SPREAD))
-                  && (dsum_units <= (LW + 5)'(LOCK_DSUM)) && !lock_run_seen && !run_long;
+                  && (lock_dsum_next <= (LW + 2)'(LOCK_DSUM))
+                  && (lock_dsum_next >= -(LW + 2)'(LOCK_DSUM));
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
-      lock_count    <= '0;
-      lock_sum      <= '0;
-      lock_min      <= 9'd511;
-      lock_max      <= 9'd0;
-      lock_dsum     <= '0;
-      lock_slipped  <= 1'b0;
-      lock_run_seen <= 1'b0;
+      lock_count   <= '0;
+      lock_sum     <= '0;
+      lock_min     <= 9'd511;
+      lock_max     <= 9'd0;
+      lock_dsum    <= '0;
+      lock_slipped <= 1'b0;
     end else if (!run || !tracking || lock_window_end) begin
-      lock_count    <= '0;
-      lock_sum      <= '0;
-      lock_min      <= 9'd511;
-      lock_max      <= 9'd0;
-      lock_dsum     <= '0;
-      lock_slipped  <= 1'b0;
-      lock_run_seen <= 1'b0;
+      lock_count   <= '0;
+      lock_sum     <= '0;
+      lock_min     <= 9'd511;
+      lock_max     <= 9'd0;
+      lock_dsum    <= '0;
+      lock_slipped <= 1'b0;
     end else begin
-      lock_count    <= lock_count + LW'(1);
-      lock_sum      <= lock_sum_next;
-      lock_min      <= lock_min_next;
-      lock_max      <= lock_max_next;
-      lock_dsum     <= lock_dsum_next;
-      lock_slipped  <= lock_slipped || slip;
-      lock_run_seen <= lock_run_seen || run_long;
+      lock_count   <= lock_count + LW'(1);
+      lock_sum     <= lock_sum_next;
+      lock_min     <= lock_min_next;
+      lock_max     <= lock_max_next;
+      lock_dsum    <= lock_dsum_next;
+      lock_slipped <= lock_slipped || slip;
     end
   end
 
@@ -197,9 +153,6 @@ module nc_lockdet #(
   logic                 slew_down;
   logic                 sum_up;
   logic                 sum_down;
-  logic                 run_up;
-  logic                 run_down;
-  logic [15:0]          sum_limit;
   logic                 drift_up;
   logic                 drift_down;
   logic                 lost;
@@ -210,26 +163,16 @@ module nc_lockdet #(
   assign slew       = $signed({1'b0, word}) - $signed({1'b0, loss_start});
   assign slew_up    = (loss_count != '0) && (slew > (FW + 1)'(SLEW_LIMIT));
   assign slew_down  = (loss_count != '0) && (slew < -(FW + 1)'(SLEW_LIMIT));
-  // The decision sum of a loss window is the integrator's move in tracking,
-  // so its bound follows the tracking shift: DSUM_LIMIT decisions at shift 5
-  // (1.5 LSB), twice as many at shift 6. A slow drift needs a steady share of
-  // its decisions to one side, and a fixed count fired on a drift of 2.3e-7 of
-  // f a cycle at shift 6. A frequency step that the kick cannot hold gives a
-  // run of equal decisions, which fires the loss sooner.
-  assign sum_limit  = 16'((32'(DSUM_LIMIT) << track_shift) >> 5);
-  assign sum_up     = (loss_count != '0) && !loss_dsum_next[DW-1] && (16'(loss_dsum_next) > sum_limit);
-  assign sum_down   = (loss_count != '0) && loss_dsum_next[DW-1] && (16'(-loss_dsum_next) > sum_limit);
-  assign run_up     = (run_length == RW'(LOSS_RUN)) && run_last;
-  assign run_down   = (run_length == RW'(LOSS_RUN)) && !run_last;
+  assign sum_up     = (loss_count != '0) && (loss_dsum_next > DW'(DSUM_LIMIT));
+  assign sum_down   = (loss_count != '0) && (loss_dsum_next < -DW'(DSUM_LIMIT));
   assign drift_up   = (drift >= 4'sd2);
   assign drift_down = (drift <= -4'sd2);
 
-  assign lost       = run && armed && (drift_up || drift_down || slew_up || slew_down || sum_up || sum_down
-                                    || run_up || run_down);
+  assign lost       = run && armed && (drift_up || drift_down || slew_up || slew_down || sum_up || sum_down);
 
   // a fast DCO (fb gaining, decisions early) needs a larger fine code
-  assign lost_up    = drift_up || (!drift_down && (sum_up || run_up || (!sum_down && !run_down && slew_up)));
-  assign lost_down  = drift_down || (!drift_up && (sum_down || run_down || (!sum_up && !run_up && slew_down)));
+  assign lost_up    = drift_up || (!drift_down && (sum_up || (!sum_down && slew_up)));
+  assign lost_down  = drift_down || (!drift_up && (sum_down || (!sum_up && slew_down)));
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin

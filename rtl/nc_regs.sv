@@ -158,8 +158,8 @@ module nc_regs (
       acq_kick    <= 7'd32;
       acq_shift   <= 4'd2;
       mid_shift   <= 4'd2;
-      track_kick  <= 3'd1;
-      track_shift <= 4'd6;
+      track_kick  <= 3'd3;
+      track_shift <= 4'd5;
       preset_band <= 8'd128;
       preset_fine <= 9'd256;
       preset_gear <= 2'd0;

@@ -55,7 +55,7 @@ def test_half_band_step_acquires_and_locks():
 # window come to 148 cycles when every window settles at its first try, so
 # the budget of 150 holds only in that case.
 @pytest.mark.xfail(strict=True, reason="ladder of three 16-cycle intermediate gears and the 64-cycle lock window "
-                                       "leave 2 cycles of the 150-cycle budget; 148 to 212 cycles measured")
+                                       "leave 2 cycles of the 150-cycle budget; 148 to 180 cycles measured")
 def test_half_band_step_locks_within_150_cycles():
     assert max(half_band_locks()) < 150
 

@@ -14,16 +14,10 @@ TRACK_CYCLES = 100_000
 SETTLE_CYCLES = 1000
 # fewer than one false alarm in 1 ms
 ALARM_BOUND_CYCLES = 250_000
+DSUM_LIMIT = 48
 SLEW_LIMIT = 16
 LOCK_WINDOW = 64
-# register defaults of the tracking gear, and the gates of nc_ctrl: the
-# 64-cycle decision sum times the kick (prop units), the longest run of equal
-# decisions, and the 256-cycle decision sum of loss of lock (decisions at shift 5)
-TRACK_KICK = 1
-TRACK_SHIFT = 6
-LOCK_DSUM = 72
-LOCK_RUN = 48
-DSUM_LIMIT = (48 << TRACK_SHIFT) >> 5
+LOCK_DSUM = 24
 
 
 @pytest.mark.parametrize("sigma_ps, seed", [(0.7, 21), (1.5, 22)])
@@ -41,14 +35,12 @@ def test_false_alarms_in_tracking(sigma_ps, seed):
           f"({rate:.2f} per 250,000 cycles), {figures['slips']} slips; worst 256-cycle decision sum "
           f"{figures['worst_decision_sum']} (limit {DSUM_LIMIT}), worst slew {figures['worst_slew_lsb']} LSB "
           f"(limit {SLEW_LIMIT}), worst 64-cycle decision sum {figures['worst_lock_sum']} (lock bound "
-          f"{LOCK_DSUM // TRACK_KICK}), longest run {figures['longest_run']} (lock bound {LOCK_RUN}), "
-          f"phase {figures['phase_rms_ps']:.2f} ps rms")
+          f"{LOCK_DSUM}), phase {figures['phase_rms_ps']:.2f} ps rms")
 
     assert figures["settling_to_lock"] <= 2 * LOCK_WINDOW
     assert rate < 1.0
-    # lock must qualify again at once in tracking, so the bounds need margin over the noise
-    assert figures["worst_lock_sum"] * TRACK_KICK <= LOCK_DSUM // 2
-    assert figures["longest_run"] <= LOCK_RUN // 2
+    # lock must qualify again at once in tracking, so the bound needs margin over the noise
+    assert figures["worst_lock_sum"] <= LOCK_DSUM // 2
 
 
 # The integrator test alone passed these windows, since the tracking gain

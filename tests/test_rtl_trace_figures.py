@@ -7,8 +7,9 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "rtl"))
-from trace_figures import (block_sums, first_cycle, gear_kicks, gear_sequence, longest_run,  # noqa: E402
-                           settled_from, slipped_step_downs, tracking_bandwidth_hz, window_margins)
+from trace_figures import (block_sums, first_cycle, gear_kicks, gear_sequence, settled_from, slipped_step_downs,  # noqa: E402
+                           tracking_bandwidth_hz,
+                           window_margins)
 
 
 def test_one_sided_decisions_sum_to_the_window():
@@ -178,18 +179,3 @@ def test_tracking_bandwidth_refuses_a_wrong_sign_and_garbled_input():
         tracking_bandwidth_hz(noise, garbled)
     with pytest.raises(ValueError):
         tracking_bandwidth_hz(np.zeros(8192), garbled)
-
-
-@pytest.mark.parametrize("first, second", [(1, 0), (0, 1)])
-def test_longest_run_of_either_sign(first, second):
-    early = np.array([first] * 3 + [second] * 7 + [first] * 5 + [second])
-    assert longest_run(early) == 7
-    assert longest_run(early[::-1]) == 7
-    assert longest_run(np.tile([1, 0], 10)) == 1
-    assert longest_run(np.full(9, first)) == 9
-
-
-@pytest.mark.parametrize("early", [[], [0, 2, 1], [0.5, 1.0]], ids=["empty", "two", "fraction"])
-def test_longest_run_rejects_a_garbled_trace(early):
-    with pytest.raises(ValueError):
-        longest_run(np.array(early))

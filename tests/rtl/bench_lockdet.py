@@ -4,7 +4,7 @@ import cocotb
 import numpy as np
 
 from loop_harness import ACQUISITION, save_figures, settings, started_loop
-from trace_figures import block_sums, first_cycle, gear_sequence, longest_run, window_margins
+from trace_figures import block_sums, first_cycle, gear_sequence, window_margins
 
 
 @cocotb.test()
@@ -32,7 +32,6 @@ async def noisy_tracking(dut):
             "worst_decision_sum": worst_sum,
             "worst_slew_lsb": worst_slew,
             "worst_lock_sum": block_sums(trace["early"][tracked], 64),
-            "longest_run": longest_run(trace["early"][tracked]),
             "phase_rms_ps": float(np.std(trace["phase"][tracked])),
         })
     save_figures(figures)

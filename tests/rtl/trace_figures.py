@@ -49,16 +49,6 @@ def block_sums(early, window: int) -> int:
     return int(np.max(np.abs(np.sum(2 * whole - 1, axis=1))))
 
 
-def longest_run(early) -> int:
-    """Longest run of equal decisions."""
-    early = np.asarray(early)
-    if early.size == 0 or not np.isin(early, (0, 1)).all():
-        raise ValueError("decisions must be a non-empty trace of 0 or 1")
-    turns = np.flatnonzero(np.diff(early)) + 1
-    edges = np.concatenate(([0], turns, [early.size]))
-    return int(np.max(np.diff(edges)))
-
-
 def gear_kicks(early, fine, prop, integ, gear_index, gear_class, tracking_class: int = 2) -> list[tuple[int, int]]:
     """(gear index, kick in eighths of a fine LSB) for each run of one gear.
 

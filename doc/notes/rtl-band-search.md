@@ -41,8 +41,8 @@ Cold start at every ratio 16 to 24, detector noise 1 ps, laws of tests/cases/rtl
 
 | Law | Fine LSB | Band step | Lock after enable, worst | Start code against the exact code | Learned band step, fine gain |
 |---|---|---|---|---|---|
-| tt | 1.2e-4 | 36 to 47 LSB | 465 cycles (1.86 µs) | within 1.6 LSB | within 1 LSB, 2% |
-| ss | 0.8e-4 | 71 to 86 LSB | 465 cycles (1.86 µs) | within 1.6 LSB | within 1 LSB, 2% |
-| ff | 1.8e-4 | 16 to 23 LSB | 473 cycles (1.89 µs) | within 1 LSB | within 1 LSB, 2% |
+| tt | 1.2e-4 | 36 to 47 LSB | 457 cycles (1.83 µs) | within 1.6 LSB | within 1 LSB, 2% |
+| ss | 0.8e-4 | 71 to 86 LSB | 457 cycles (1.83 µs) | within 1.6 LSB | within 1 LSB, 2% |
+| ff | 1.8e-4 | 16 to 23 LSB | 537 cycles (2.15 µs) at N = 20, 449 to 465 at 16 to 19 | within 1 LSB | within 1 LSB, 2% |
 
-The lock figures are the worst of five seeds a ratio (the test's seed N and seeds 101, 202, 303 and 404, hand runs with the tracking default of one prop unit and shift 6). Before the fix in the note on the ff cold start, ff took 537 cycles at N = 20. A DCO that cannot reach the ratio (fastest band too slow, or the slowest band at fine 511 too fast) ends the search on a rail with the wrong sign and sets cal_fail with the ring stopped, as does a run with no fb edges at all.
+The ff miss is taken up in the note on the ff cold start. A DCO that cannot reach the ratio (fastest band too slow, or the slowest band at fine 511 too fast) ends the search on a rail with the wrong sign and sets cal_fail with the ring stopped, as does a run with no fb edges at all.

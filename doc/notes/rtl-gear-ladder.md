@@ -1,14 +1,14 @@
 # Gear ladder, lock and the register fields that set them
 
-The filter counts kicks in eighths of a fine LSB, which is about one prop unit. Acquisition kicks by acq_kick LSB, and each step down divides the kick by 4, rounded up, until it is no more than 4 times the tracking kick, where tracking takes over with track_kick prop units. A kick of 20 eighths is applied as 2 fine LSB and 4 prop units. With the defaults (32 LSB, 1 unit) the ladder is 256, 64, 16, 4 and 1 eighths, so gears 1 to 3 are intermediate and gear 4 is tracking. The tracking gear runs at shift 6, and so does the third intermediate gear, whose shift (GEAR_MID plus 4) is capped at the tracking shift.
+The filter counts kicks in eighths of a fine LSB, which is about one prop unit. Acquisition kicks by acq_kick LSB, and each step down divides the kick by 4, rounded up, until it is no more than 4 times the tracking kick, where tracking takes over with track_kick prop units. A kick of 20 eighths is applied as 2 fine LSB and 4 prop units. With the defaults (32 LSB, 3 units) the ladder is 256, 64, 16, 4 and 3 eighths, so gears 1 to 3 are intermediate and gear 4 is tracking.
 
-Every 16-cycle window above tracking ends with the integrator corrected by the kick times the mean decision. We take the mean over the whole window when the first half had at most 6 of 8 decisions alike, and over the last 8 cycles otherwise, because a first half that is still pulling the phase in leans towards the phase rather than the frequency. A one-sided window of an intermediate gear adds only the rest of a kick, the kick less the 16 gain steps the window already applied (see the note on the ff cold start). A window steps down when no cycle slipped, the phase held in both halves, and the integrator stayed within 2 LSB plus 8 steps of the gear's gain. In acquisition a window that the kick could not hold (last 8 decisions alike, at most one change of sign) moves the integrator by one and a half kicks and restarts the ring and the MMD, so the next window starts from the start-up phase.
+Every 16-cycle window above tracking ends with the integrator corrected by the kick times the mean decision. We take the mean over the whole window when the phase held in its first half, and over the last 8 cycles otherwise. A window steps down when no cycle slipped, the phase held in both halves, and the integrator stayed within 2 LSB plus 8 steps of the gear's gain. In acquisition a window that the kick could not hold (last 8 decisions alike, at most one change of sign) moves the integrator by one and a half kicks and restarts the ring and the MMD, so the next window starts from the start-up phase.
 
-Lock is qualified in tracking over 64 cycles: the integrator within 2 LSB of its mean, the decision sum times the tracking kick within ±72 prop units, no run of 48 equal decisions, and no slip. On the noisy recurrence with the one-unit default the largest 64-cycle sum in 100,000 tracking cycles was 14 at 0.7 ps and 28 at 1.5 ps of detector noise, and the longest run 22 and 23. A run of 48 in tracking before lock sends the filter back to the last intermediate gear. Once lock is armed, loss of lock fires on a slew of the frequency word beyond 16 LSB, a decision sum in a 256-cycle window beyond 48 at shift 5 (scaled by the tracking shift, 96 at shift 6), a run of 48 equal decisions, or when fb has gained or lost two cycles since lock was asserted. The note on the tracking kick gives the reasons. The frequency word is the fine code plus the band code times the band step that the search learned (BAND_STEP, a parameter of nc_ctrl of 64 LSB, after a preset start).
+Lock is qualified in tracking over 64 cycles: the integrator within 2 LSB of its mean, the decision sum within ±24, and no slip. On the noisy recurrence the largest 64-cycle sum in 100,000 tracking cycles was 10 at 0.7 ps and 12 at 1.5 ps of detector noise. Once lock is armed, loss of lock fires on a slew of the frequency word beyond 16 LSB or a decision sum beyond 48 in a 256-cycle window, or when fb has gained or lost two cycles since lock was asserted. The frequency word is the fine code plus the band code times the band step that the search learned (BAND_STEP, a parameter of nc_ctrl of 64 LSB, after a preset start).
 
 ## Reacquisition and failures
 
-Loss of lock restarts the ring, enters acquisition and moves the integrator one acquisition kick the way the error points: the slip direction when two cycles slipped, otherwise the sign of the decision sum or the run, or of the slew. A slip before lock also restarts acquisition this way, without counting. The watchdog counts the cycles of an attempt without lock, and 1000 of them end it. Losses, expired attempts and railed acquisitions count as failures, a lock that survives one 256-cycle window clears the count, and the second failure in a row raises cal_fail and stops the loop with its codes held until enable falls.
+Loss of lock restarts the ring, enters acquisition and moves the integrator one acquisition kick the way the error points: the slip direction when two cycles slipped, otherwise the sign of the decision sum or of the slew. A slip before lock also restarts acquisition this way, without counting. The watchdog counts the cycles of an attempt without lock, and 1000 of them end it. Losses, expired attempts and railed acquisitions count as failures, a lock that survives one 256-cycle window clears the count, and the second failure in a row raises cal_fail and stops the loop with its codes held until enable falls.
 
 A ratio write while locked is predicted and applied by the sequencer (see the note on ratio steps), sets settling and disarms loss of lock until lock qualifies again or 200 cycles have passed from the first write. Writes during that time do not extend it, and once a step has run out its 200 cycles, no further write disarms loss of lock until lock qualifies again. A write during acquisition leaves acquisition to finish.
 

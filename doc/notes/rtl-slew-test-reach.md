@@ -6,8 +6,8 @@ In 200,000 cycles of noisy tracking on the recurrence (tests/test_rtl_lockdet.py
 
 ## Cause
 
-The tracking gear's integral gain is 1/64 LSB a decision (GEAR_TRACK shift 6, 1/32 at the former shift 5). Even 256 decisions of one sign move the integrator by only 4 LSB, so a slew limit of 16 LSB in 256 cycles can never be exceeded while tracking. The test only has reach in the intermediate gear (1/4 LSB a decision), where the detector is armed again 200 cycles after a ratio step.
+The tracking gear's integral gain is 1/32 LSB a decision (GEAR_TRACK shift 5). Even 256 decisions of one sign move the integrator by only 8 LSB, so a slew limit of 16 LSB in 256 cycles can never be exceeded while tracking. The test only has reach in the intermediate gear (1/4 LSB a decision), where the detector is armed again 200 cycles after a ratio step.
 
 ## Fix
 
-None in the logic yet. The test now watches the frequency word (fine code plus band times the band step) rather than the integrator, which does not change its reach in tracking. SLEW_LIMIT is a parameter of nc_ctrl, so it can be set below 256 times the tracking gain (for example 3 LSB at shift 6) once the loop model has set the tracking gain for each corner. Until then the decision-sum test and the slip counter are the ones that act in tracking.
+None in the logic yet. The test now watches the frequency word (fine code plus band times the band step) rather than the integrator, which does not change its reach in tracking. SLEW_LIMIT is a parameter of nc_ctrl, so it can be set below 256 times the tracking gain (for example 6 LSB at shift 5) once the loop model has set the tracking gain for each corner. Until then the decision-sum test and the slip counter are the ones that act in tracking.

@@ -4,25 +4,16 @@ The tracking bandwidth is measured on the noisy recurrence with the RTL in the l
 
 | Tracking kick, shift | LSB 0.8e-4, σ 0.7 ps | 0.8e-4, 1.5 ps | 1.8e-4, 0.7 ps | 1.8e-4, 1.5 ps | 1.2e-4, 1.0 ps |
 |---|---|---|---|---|---|
-| 1 unit, 6 (register default) | 5.7 MHz | 3.7 | 7.8 | 4.8 | 5.5 |
+| 3 units, 5 (register default) | 13.7 MHz | 6.4 | 14.5 | 8.4 | 9.8 |
 | 2 units, 6 | 8.2 | 4.5 | 9.6 | 5.5 | 7.0 |
-| 3 units, 5 (the former default) | 13.7 | 6.4 | 14.5 | 8.4 | 9.8 |
+| 1 unit, 6 | 5.8 | 3.7 | 7.7 | 4.8 | 5.5 |
 
-These come from hand runs of 12000 cycles (seed 5), and tests/test_rtl_tracking.py repeats the two extreme corners with 8000. The first row was run again with the present lock detector. The linearised formula of the plan, √(2/π)·β·f_ref/(2π·σ), gives 8.2 MHz for 3 units at 0.7 ps, because it leaves out the integral path, which here lifts the bandwidth by about 1.7.
+These come from hand runs of 12000 cycles (seed 5), and tests/test_rtl_tracking.py repeats the two extreme corners with 8000.
 
-One unit and a shift of 6 hold 3.7 to 7.8 MHz over the tuning plan (fine LSB 0.8 to 1.8e-4, detector noise 0.7 to 1.5 ps), so a single default is enough. Two units put the fast corner within 0.4 MHz of the 10 MHz limit, and 3 units exceed it wherever the detector noise is 0.7 ps.
+## What was seen
 
-## Lock detector gates for a one-unit kick
+The register default of 3 units and a shift of 5 is over 10 MHz wherever the detector noise is 0.7 ps. The linearised formula of the plan, √(2/π)·β·f_ref/(2π·σ), gives 8.2 MHz for 3 units at 0.7 ps, because it leaves out the integral path, which here lifts the bandwidth by about 1.7.
 
-The lock detector's gates were first set for 3 units and failed with one. In tracking the 64-cycle decision sum times the kick is the phase that the proportional path moved. With one unit the noise alone gives sums up to 28 at 1.5 ps, more than the old bound of 24, and a loop released 30 ps off in tracking swung slowly through zero phase (about 250 cycles a period), so a window centred on a zero crossing ended with a small sum and lock was asserted with 10 to 12 ps left. The gates are now:
+## What would close it
 
-| Gate | Bound | Noise at one unit, 1.5 ps, 100,000 cycles |
-|---|---|---|
-| 64-cycle decision sum times the kick (lock) | 72 prop units (LOCK_DSUM), 24 decisions at 3 units | 28 |
-| longest run of equal decisions (lock) | 48 cycles (LOCK_RUN) | 23 |
-| 256-cycle decision sum (loss of lock) | 48 decisions at shift 5, scaled by the tracking shift (96 at shift 6) | 32 |
-| run of equal decisions (loss of lock) | 48 cycles (LOSS_RUN) | 23 |
-
-The run bound is the phase test: lock needs the decision to turn at least every 48 cycles, so the phase came within the detector noise of zero that often. In the tracking gear before lock, a run of 48 also sends the filter back to the last intermediate gear (4 units), which pulls a large phase error in quickly and then steps down again. From 30 ps the loop now locks after 193 and 306 cycles with the phase within 0.1 ps, where it locked at 640 cycles with the one-unit kick alone.
-
-The loss-of-lock decision sum measures how far the integrator moved in the window, so its bound follows the tracking gain. A fixed 48 at shift 6 fired on a slow drift of 3.2e-7 of f a cycle (the re-bank test), which needs about a quarter of its decisions to one side. The loss run covers the frequency steps that the doubled sum would now catch late. A step of 0.8% makes the decisions alternate in blocks of about 62 cycles as the phase wraps, under any 256-cycle sum limit, and the run of 48 fires 50 cycles after the step, before the first slip.
+One unit and a shift of 6 holds 3.7 to 7.7 MHz at every corner of the tuning plan, so one setting is enough. It is not the default yet, because the lock detector's gates were set for 3 units: with 1 or 2 units the worst 64-cycle decision sum at 1.5 ps reaches 28 and 16 against the lock bound of 24 with its margin of two, lock after a 30 ps start was taken with 10 to 12 ps of phase left (the test allows 5), and the slow ramp without slips was locked in its last two cycles (tests/test_rtl_lockdet.py). The kick, LOCK_DSUM and DSUM_LIMIT have to move together, with the thresholds taken from the noisy model for fewer than one false alarm in 1 ms.
