@@ -34,19 +34,23 @@ SETTLE_CYCLES = 1200
 FB_RESISTANCE = 100
 
 # transistor run
-RELEASE_EDGE = 0.5e-9
-PRE_MARGIN = 0.3e-9
-TRAN_CYCLES = 12
-LIMIT_FROM = 0
+TRAN_CYCLES = 10
 STEP_LATE = 8
-STEP_EARLY = 10
+STEP_EARLY = 9
 STEP = 6e-12
-SNAP_START = 0.3e-9
-# The reference's bias takes tens of ns to come back after the ring starts, and the period
-# follows it (320 ppm in 1.5 ns at 3.5 ns after the start at tt), so the hand-over state
-# is taken 20 ns after the start.
-SNAP_RUN = 20e-9
-SNAP_WINDOW = 1.5e-9
+# The ring and the MMD come from the hand-over run, where the MMD was released, and
+# the first fb edge follows the start by SNAP_LEAD. The reference edge that loads the
+# logic's codes comes first, as a short pulse.
+SNAP_LEAD = 0.5e-9
+RELEASE_EDGE = 0.15e-9
+RELEASE_WIDTH = 0.12e-9
+# The run ends once the logic has answered the last reference edge, so that the
+# kick drawn by the last decision can be read off the prop lines.
+TAIL = 0.15e-9
+# CPU per simulated ns is taken from here to the end of the run
+CPU_WINDOW_FROM = 2e-9
+# bound on the first fb edge against its prediction from the hand-over run
+PLACEMENT_LIMIT = 1e-12
 
 # fits
 BAND_CODES = (0, 40, 80, 120, 160)
@@ -55,12 +59,25 @@ FINE_ITERATIONS = 3
 FIT_SETTLE = 0.4e-9
 # A prop step kicks the fine DAC's bias first, so its period settles over about a nanosecond
 PROP_SETTLE = 1.0e-9
-FIT_MMD_WINDOW = 7.2e-9
 START_SETTLE = 1.0e-9
+# ring and MMD from a cold start to the second fb edge, with the first fb pulse whole
+MMD_RUN = 7.0e-9
+MMD_PERIOD_WINDOW = 2.0e-9
+# A run that continues from an earlier one holds its codes for the first few picoseconds
+CONTINUE_AT = 20e-12
+SNAP_SETTLE = 0.6e-9
+SNAP_WINDOW = 1.0e-9
+# the hand-over run lasts until past its first fb edge, 16 DCO cycles after the release
+SNAP_RUN = 3.0e-9
 
 # rshunt gives the held dynamic nodes a path at ss and ff, and moves the tt period by 0.0002 ps
 OPTIONS = ".option method=trap reltol=1e-4 chgtol=1e-16 itl1=2000 rshunt=1e10 klu"
 OP_OPTIONS = ".option method=trap reltol=1e-3 chgtol=1e-16 itl1=2000 rshunt=1e10"
+# The band run only picks a band, and the MMD run gives edge timing and counts, so they
+# run at reltol=5e-4, about twice as cheap. Its period error (+0.05 ps at tt) never
+# reaches the law, which comes from the fine run at the loop's own step control. At
+# reltol=1e-3 the band run stopped on a band change with "Timestep too small".
+COARSE_OPTIONS = ".option method=trap reltol=5e-4 chgtol=1e-16 itl1=2000 rshunt=1e10 klu"
 # The settling run holds no ring and no MMD. KLU with rshunt=1e10 made it four times
 # slower (68 against 17 CPU s for 200 ns at tt). rshunt=1e9 carries the detector at ff.
 SETTLE_OPTIONS = ".option method=trap reltol=1e-4 chgtol=1e-16 itl1=2000 rshunt=1e9"
@@ -150,12 +167,13 @@ class Settled:
 
 # deck pieces
 
-def reference_pwl(edges, vdd):
-    """PWL points of a reference with rising edges centred on edges and a 50% duty cycle."""
+def reference_pwl(edges, vdd, first_width=REF_PERIOD / 2):
+    """PWL points of a reference with rising edges centred on edges and a 50% duty cycle,
+    but for the first pulse, which lasts first_width."""
     points = ["+ 0 0"]
     half = REF_EDGE / 2
     for index, edge in enumerate(edges):
-        fall = edge + REF_PERIOD / 2
+        fall = edge + (first_width if index == 0 else REF_PERIOD / 2)
         if index + 1 < len(edges) and edges[index + 1] - fall < REF_EDGE:
             raise SimulationError("reference edges too close for the falling edge")
         for time, level in ((edge - half, 0), (edge + half, vdd), (fall - half, vdd), (fall + half, 0)):
@@ -192,13 +210,13 @@ def top_instance():
     return "Xtop vdd vss ref_in ref_clk early fb tile_clk " + " ".join(LINES) + " nookclock"
 
 
-def common_values(bench, name, stop, ref_edges):
+def common_values(bench, name, stop, ref_edges, first_width=REF_PERIOD / 2):
     return {
         "CORNER": bench.corner,
         "HEADER": bench.header, "NETLIST": bench.netlist, "ROOT": ROOT,
         "OPTIONS": OPTIONS, "MAX_STEP": MAX_STEP, "STEP": "1p", "STOP": f"{stop:.9e}",
         "RAW": f"{name}.raw", "VDD": f"{bench.vdd:.6g}", "HALF_VDD": f"{bench.vdd / 2:.6g}",
-        "REF_PWL": reference_pwl(ref_edges, bench.vdd), "LOGIC_DELAY": f"{LOGIC_DELAY:.3g}",
+        "REF_PWL": reference_pwl(ref_edges, bench.vdd, first_width), "LOGIC_DELAY": f"{LOGIC_DELAY:.3g}",
         "TOP": top_instance(),
     }
 
@@ -340,17 +358,24 @@ Cw_fo1 fo1 vss {0.5f*cfac}
 Cw_mo1 mo1 vss {0.5f*cfac}"""
 
 
-def run_fit(bench, name, windows, mmd=MMD_INPUT):
+def run_fit(bench, name, windows, mmd=MMD_INPUT, *, options=OPTIONS, state=None, held=None, keep_state=False):
     """One transient of the DCO deck with bench-driven codes, a window of codes after another.
 
-    The ring and the MMD start together at the first window. Returns the vectors,
-    one row (band, fine, prop units, period) a window, the start time and the middle
-    of each window's measurement.
+    From a cold start the ring and the MMD start together at the first window. With
+    state (node voltages of a running DCO deck) the run continues that ring instead:
+    held gives the codes it ran at, which stand for the first picoseconds. keep_state
+    saves every node, so that a later run can continue from the last point. Returns
+    the vectors, one row (band, fine, prop units, period) a window, the start time and
+    the middle of each window's measurement.
     """
     folder = bench.run_folder(name)
-    start = REF_T0 + LOGIC_DELAY
-    first = windows[0][2]
-    schedule = [(0.0, Codes(first.band, first.fine, first.units, ring_run=0, realign=1))]
+    if state is None:
+        start = REF_T0 + LOGIC_DELAY
+        first = windows[0][2]
+        held = Codes(first.band, first.fine, first.units, ring_run=0, realign=1)
+    else:
+        start = CONTINUE_AT
+    schedule = [(0.0, held)]
     spans = []
     time = start
     for length, settle, codes in windows:
@@ -360,10 +385,14 @@ def run_fit(bench, name, windows, mmd=MMD_INPUT):
     stop = time
 
     values = common_values(bench, name, stop, [REF_T0])
-    save = DCO_SAVE if mmd is MMD_WHOLE else "save clk_fb ring_run realign"
-    values.update({"LINES": line_sources(schedule, bench.vdd), "SAVE": save, "MMD": mmd,
-                   "WRITE": f"write {name}.raw {save.split(' ', 1)[1]}"})
-    vectors, _, _ = run_deck(folder, name, "band.sp", values, bias="")
+    if keep_state:
+        save, write = "", f"write {name}.raw"
+    else:
+        save = DCO_SAVE if mmd is MMD_WHOLE else "save clk_fb ring_run realign"
+        write = f"write {name}.raw {save.split(' ', 1)[1]}"
+    values.update({"LINES": line_sources(schedule, bench.vdd), "SAVE": save, "MMD": mmd, "WRITE": write,
+                   "OPTIONS": options})
+    vectors, _, cpu = run_deck(folder, name, "band.sp", values, forced=state, bias="")
     spice.check_reached(vectors, stop, name)
 
     dco = crossings(vectors, "clk_fb", bench.vdd / 2, "rise")
@@ -374,58 +403,91 @@ def run_fit(bench, name, windows, mmd=MMD_INPUT):
     return vectors, rows, start, [(begin + end) / 2 for begin, end, _ in spans]
 
 
+def band_curve(bands, periods):
+    """Period at every band code between the measured ones, on a cubic through them.
+
+    The period rises faster than linearly at the fast end, where a straight line
+    between two measured bands puts the fine guess 20 to 30 codes off.
+    """
+    bands = np.asarray(bands, dtype=float)
+    periods = np.asarray(periods, dtype=float)
+    if bands.size < 4 or bands.shape != periods.shape:
+        raise FitError("the band curve needs four or more (band, period) pairs")
+    codes = np.arange(int(bands.min()), int(bands.max()) + 1)
+    curve = np.polyval(np.polyfit(bands, periods, 3), codes)
+    if np.any(np.diff(curve) <= 0):
+        raise FitError("the band curve does not rise with the band code")
+    return codes, curve
+
+
 def fit_band(bench):
     # The MMD stays held, which loads the DCO as a running one does and costs half as much.
     # The slow bands at ss run near 500 ps, so their windows are longer.
     windows = [(1.6e-9 if band < 100 else 2.2e-9, 0.3e-9, Codes(band, 256, realign=1)) for band in BAND_CODES]
     windows[0] = (2.0e-9, START_SETTLE, windows[0][2])
     name = f"fit_band_{bench.corner}"
-    _, rows, _, _ = run_fit(bench, name, windows)
+    _, rows, _, _ = run_fit(bench, name, windows, options=COARSE_OPTIONS)
     for band, _, _, period in rows:
-        say(f"# {name}: band {band:3d} fine 256 period {period * 1e12:.3f} ps ({1e-9 / period:.4f} GHz)")
+        say(f"# {name}: band {band:3d} fine 256 period {period * 1e12:.3f} ps ({1e-9 / period:.4f} GHz), reltol 5e-4")
     return [row[0] for row in rows], [row[3] for row in rows]
 
 
-def fit_fine(bench, band, fine):
+def mmd_run(bench, band, fine):
+    """Ring and MMD from a cold start at the fine run's codes: the MMD's timing, and the
+    state that the fine run continues from."""
+    name = f"fit_mmd_{bench.corner}"
+    codes = Codes(band, fine)
+    vectors, _, start, _ = run_fit(bench, name, [(MMD_RUN, MMD_RUN / 2, codes)], MMD_WHOLE,
+                                   options=COARSE_OPTIONS, keep_state=True)
+    return vectors, start, deck_state(vectors), codes
+
+
+def fine_windows(band, fine):
     low = max(0, fine - FINE_SPAN)
     high = min(511, fine + FINE_SPAN)
-    # The MMD runs through the first window for its timing, and is held after it.
-    windows = [(7.2e-9, 5.2e-9, Codes(band, fine)),
-               (1.2e-9, FIT_SETTLE, Codes(band, low, realign=1)),
-               (1.2e-9, FIT_SETTLE, Codes(band, high, realign=1)),
-               (2.0e-9, PROP_SETTLE, Codes(band, fine, 1, realign=1)),
-               (2.0e-9, PROP_SETTLE, Codes(band, fine, 15, realign=1)),
-               (1.2e-9, FIT_SETTLE, Codes(band + 1 if band < 255 else band - 1, fine, realign=1)),
-               (1.2e-9, FIT_SETTLE, Codes(band, fine, realign=1))]
+    # The first window also takes up the restart, and the last repeats it for the drift.
+    return [(1.4e-9, 0.6e-9, Codes(band, fine, realign=1)),
+            (1.2e-9, FIT_SETTLE, Codes(band, low, realign=1)),
+            (1.2e-9, FIT_SETTLE, Codes(band, high, realign=1)),
+            (2.0e-9, PROP_SETTLE, Codes(band, fine, 15, realign=1)),
+            (1.2e-9, FIT_SETTLE, Codes(band + 1 if band < 255 else band - 1, fine, realign=1)),
+            (1.2e-9, FIT_SETTLE, Codes(band, fine, realign=1))]
+
+
+def fit_fine(bench, band, fine, state, held):
+    """DCO law about (band, fine), continuing the ring of an earlier run."""
     name = f"fit_fine_{bench.corner}"
-    vectors, rows, start, times = run_fit(bench, name, windows, MMD_WHOLE)
+    vectors, rows, _, times = run_fit(bench, name, fine_windows(band, fine), state=state, held=held,
+                                      keep_state=True)
 
     # The reference is still recovering from the ring's start, so the period drifts by as
-    # much as the prop span. The last window repeats the first one's codes, which lets the
+    # much as the prop step. The last window repeats the first one's codes, which lets the
     # fit take that drift out.
     law, residual = fit.fit_dco(rows, band_ref=band, fine_ref=fine, times=times)
-    say(f"# {name}: band {band} fine {fine} period {rows[0][3] * 1e12:.4f} ps 5.2 to 7.2 ns after the start")
     for row, error in zip(rows, residual):
         say(f"# {name}: band {row[0]} fine {row[1]} prop {row[2]:2d} period {row[3] * 1e12:.4f} ps "
             f"(fit residual {error * 1e15:+.2f} fs)")
     say(f"# {name}: the period moved {(rows[-1][3] - rows[0][3]) * 1e15:+.1f} fs at the same codes "
-        f"from 5.2 to 7.2 ns to 15.2 to 16.0 ns after the start")
-    return law, vectors, start
+        f"over {(times[-1] - times[0]) * 1e9:.1f} ns")
+    return law, deck_state(vectors), rows[-1]
 
 
 def choose_codes(bench):
-    """Band and fine code for 6.0 GHz from the band run, then the local law from the fine run."""
+    """Band and fine code for 6.0 GHz from the band run, the MMD run at them, then the
+    local law from the fine run, which continues the MMD run's ring."""
     bands, periods = fit_band(bench)
+    codes, curve = band_curve(bands, periods)
     slope_guess = (periods[-1] - periods[0]) / (bands[-1] - bands[0]) / 32
-    band, fine_guess = fit.pick_band(bands, periods, TARGET_PERIOD, slope_guess, 256)
+    band, fine_guess = fit.pick_band(codes, curve, TARGET_PERIOD, slope_guess, 256)
     fine = int(round(fine_guess))
+    mmd_vectors, mmd_start, state, held = mmd_run(bench, band, fine)
     for _ in range(FINE_ITERATIONS):
-        law, vectors, start = fit_fine(bench, band, min(max(fine, 0), 511))
+        law, fine_state, last = fit_fine(bench, band, min(max(fine, 0), 511), state, held)
         target = law.fine_for(TARGET_PERIOD, band)
         if abs(target - fine) <= FINE_SPAN:
             if not 0 <= target <= 511:
                 raise FitError(f"fine code {target:.1f} for 6.0 GHz lies outside 0..511 at band {band}")
-            return band, target, law, vectors, start
+            return band, target, law, (mmd_vectors, mmd_start), (fine_state, Codes(band, last[1], realign=1))
         if not 32 <= target <= 480:
             band += int(round((target - 256) * law.fine / law.band))
             band = min(max(band, 0), 255)
@@ -438,8 +500,8 @@ def fit_reference(bench):
     """Delays of the reference buffer: source edge to the detector's edge, and that to ref_clk."""
     name = f"fit_ref_{bench.corner}"
     folder = bench.run_folder(name)
-    edges = [REF_T0, REF_T0 + REF_PERIOD]
-    values = common_values(bench, name, edges[-1] + REF_PERIOD / 4, edges)
+    edges = [REF_T0]
+    values = common_values(bench, name, REF_T0 + 0.3e-9, edges)
     values["MAX_STEP"] = "20p"
     vectors, _, _ = run_deck(folder, name, "ref.sp", values)
     reference = detector_reference(vectors, bench.vdd, edges, "pd_clk")
@@ -452,24 +514,26 @@ def fit_reference(bench):
     return ref_delay, clk_delay
 
 
-def fit_mmd(bench, vectors, start, law, band, ref_delay, clk_delay):
-    """Start-up latency, fb timing and fb edge of the transistor MMD from the fine run."""
+def fit_mmd(bench, vectors, start, ref_delay, clk_delay):
+    """Start-up latency, fb timing and fb edge of the transistor MMD from the MMD run."""
+    name = f"fit_mmd_{bench.corner}"
     half = bench.vdd / 2
     fb = crossings(vectors, "fb", half, "rise")
     fb_fall = crossings(vectors, "fb", half, "fall")
     dco = crossings(vectors, "clk_fb", half, "rise")
-    fb = fb[(fb > start) & (fb < start + FIT_MMD_WINDOW)]
+    fb = fb[fb > start]
     if fb.size < 2:
-        raise MeasureError("fewer than two fb edges while the MMD ran in the fine run")
-    counts = list(measure.edges_between(dco, fb))
+        raise MeasureError(f"{name}: fewer than two fb edges while the MMD ran")
+    counts = list(int(count) for count in measure.edges_between(dco, fb))
 
     previous = np.array([dco[dco < edge][-1] for edge in fb])
     fb_delay = float(np.mean(fb - previous))
     falls = np.array([fb_fall[fb_fall > edge][0] for edge in fb[:-1]])
     if np.any(falls > fb[1:]):
-        raise MeasureError("an fb pulse in the fine run did not fall before the next one")
+        raise MeasureError(f"{name}: an fb pulse did not fall before the next one")
     high = falls - fb[:-1]
-    period = law.period(band, law.fine_ref)
+    end = vectors["time"][-1]
+    period = measure.mean_period(dco[dco > end - MMD_PERIOD_WINDOW])
     fb_high = int(round(float(np.mean(high)) / period))
 
     rise = fit.edge_time(vectors["time"], vectors["fb"], 0.2 * bench.vdd, 0.8 * bench.vdd)
@@ -477,9 +541,9 @@ def fit_mmd(bench, vectors, start, law, band, ref_delay, clk_delay):
 
     # The logic raises ring_run one bridge delay after ref_clk, where the bench raised it at start.
     latency = clk_delay + LOGIC_DELAY + float(fb[0] - start)
-    say(f"# fit_fine_{bench.corner}: MMD counts {counts}, first fb {(fb[0] - start) * 1e12:.1f} ps after "
+    say(f"# {name}: MMD counts {counts}, first fb {(fb[0] - start) * 1e12:.1f} ps after "
         f"the start, fb {fb_delay * 1e12:.1f} ps after a DCO edge, high {np.mean(high) * 1e12:.0f} ps "
-        f"({fb_high} DCO cycles), fb 20-80% {np.median(rise) * 1e12:.1f} ps")
+        f"({fb_high} DCO cycles of {period * 1e12:.2f} ps), fb 20-80% {np.median(rise) * 1e12:.1f} ps")
     return MmdFit(latency, ref_delay, fb_delay, fb_high, fb_ramp, counts)
 
 
@@ -609,6 +673,9 @@ FRAC_BITS = 12
 # nodes of the DCO deck that the top holds at the start, named as inside nookclock
 TOP_NODES = ("vbp", "vbn", "clk_out", "clk_fb", "div_q", "div_qb")
 TOP_BLOCKS = ("xiref.", "xdco.", "xdiv2.", "xclkbuf.")
+# and the running MMD with its output, when the hand-over run hands it over too
+MMD_NODES = ("fb",)
+MMD_BLOCKS = ("xmmd.",)
 
 
 @dataclass
@@ -630,39 +697,70 @@ def held_word(codes):
     return word
 
 
-def snapshot_state(vectors):
-    """Last point of the DCO deck for the nodes that the top shares with it, with the top's names."""
+def deck_state(vectors, index=-1, mmd=False):
+    """One point of a DCO deck (the last by default) for the nodes that the top shares
+    with it, as named in the deck; with mmd, the MMD's nodes and fb as well."""
+    nodes = TOP_NODES + (MMD_NODES if mmd else ())
+    blocks = TOP_BLOCKS + (MMD_BLOCKS if mmd else ())
     state = {}
     for node, value in vectors.items():
         if "#" in node or node == "time" or node.startswith("i("):
             continue
-        if node in TOP_NODES or node.startswith(TOP_BLOCKS):
-            state[f"xtop.{node}"] = float(value[-1])
-        elif node == "tile_clk":
-            state[node] = float(value[-1])
-    if not any(node.startswith("xtop.xdco.xring.") for node in state):
+        if node in nodes or node.startswith(blocks) or node == "tile_clk":
+            state[node] = float(value[index])
+    if not any(node.startswith("xdco.xring.") for node in state):
         raise SimulationError("the DCO deck wrote no ring nodes")
+    if mmd and not any(node.startswith("xmmd.") for node in state):
+        raise SimulationError("the DCO deck wrote no MMD nodes")
     return state
 
 
-def snapshot_run(bench, band, fine):
-    """The DCO with its loads at the hand-over codes: the period it runs at, and its node
-    voltages at the end, which start the ring of the transistor run."""
+def top_state(state):
+    """Node voltages of a DCO deck with the top's names."""
+    return {node if node in ("tile_clk", "fb") else f"xtop.{node}": value for node, value in state.items()}
+
+
+def snapshot_state(vectors):
+    """Last point of the DCO deck for the nodes that the top shares with it, with the top's names."""
+    return top_state(deck_state(vectors))
+
+
+@dataclass
+class Handover:
+    period: float
+    state: dict
+    first_fb: float
+    fb_delay: float
+
+
+def snapshot_run(bench, band, fine, state, held):
+    """The DCO with its loads and the whole MMD at the hand-over codes, continuing the
+    fine run's ring, with the MMD released at the start.
+
+    Gives the period at those codes, and the node voltages SNAP_LEAD before the first
+    fb edge, which start the ring and the MMD of the transistor run.
+    """
     name = f"snap_{bench.corner}"
-    folder = bench.run_folder(name)
-    schedule = [(0.0, Codes(band, fine, ring_run=0, realign=1)), (SNAP_START, Codes(band, fine, realign=1))]
-    stop = SNAP_START + SNAP_RUN
-    values = common_values(bench, name, stop, [REF_T0])
-    values.update({"LINES": line_sources(schedule, bench.vdd), "SAVE": "", "WRITE": f"write {name}.raw",
-                   "MMD": MMD_INPUT})
-    vectors, _, _ = run_deck(folder, name, "band.sp", values, bias="")
-    spice.check_reached(vectors, stop, name)
-    dco = crossings(vectors, "clk_fb", bench.vdd / 2, "rise")
-    period = measure.mean_period(dco[dco > stop - SNAP_WINDOW])
-    before = measure.mean_period(dco[(dco > stop - 2 * SNAP_WINDOW) & (dco <= stop - SNAP_WINDOW)])
-    say(f"# {name}: band {band} fine {fine} prop 8, period {period * 1e12:.4f} ps over the last "
-        f"{SNAP_WINDOW * 1e9:.1f} ns, {(period - before) / period * 1e6:+.0f} ppm against the window before")
-    return period, snapshot_state(vectors)
+    codes = Codes(band, fine)
+    windows = [(SNAP_SETTLE + SNAP_WINDOW, SNAP_SETTLE, codes), (SNAP_RUN - SNAP_SETTLE - SNAP_WINDOW, 0.0, codes)]
+    vectors, rows, start, _ = run_fit(bench, name, windows, MMD_WHOLE, state=state, held=held, keep_state=True)
+    before, period = rows[0][3], rows[1][3]
+
+    half = bench.vdd / 2
+    time = vectors["time"]
+    fb = crossings(vectors, "fb", half, "rise")
+    if fb.size != 1:
+        raise MeasureError(f"{name}: {fb.size} fb edges after the release, expected one")
+    dco = crossings(vectors, "clk_fb", half, "rise")
+    fb_delay = float(fb[0] - dco[dco < fb[0]][-1])
+    index = int(np.searchsorted(time, fb[0] - SNAP_LEAD, side="right")) - 1
+    if index < 1 or time[index] < start + SNAP_SETTLE:
+        raise MeasureError(f"{name}: the first fb edge at {fb[0]:.4g} s comes too early for the hand-over")
+    say(f"# {name}: band {band} fine {fine} prop 8, MMD running, period {period * 1e12:.4f} ps over "
+        f"{(windows[1][0]) * 1e9:.1f} ns, {(period - before) / period * 1e6:+.0f} ppm against the window before; "
+        f"first fb {(fb[0] - start) * 1e12:.1f} ps after the release, {fb_delay * 1e12:.2f} ps after a DCO edge")
+    handed = top_state(deck_state(vectors, index, mmd=True))
+    return Handover(period, handed, float(fb[0] - time[index]), fb_delay)
 
 
 def step_shift(m):
@@ -674,13 +772,29 @@ def step_shift(m):
     return 0.0
 
 
-def transistor_deck(bench, name, folder, vvp, edges, stop, held, state, start=None):
-    values = common_values(bench, name, stop, edges)
-    values.update({"VVP": vvp.name, "LINES": logic_bridges(bench.vdd, held),
-                   "LOGIC_OUT": " ".join(f"d_{line}" for line in LINES)})
-    vectors, log, cpu = run_deck(folder, name, "tran.sp", values, forced=state, bias="xtop.", start=start)
-    spice.check_reached(vectors, stop, name)
-    return vectors, cpu
+def prop_lines(vectors, vdd):
+    """Prop units on the code lines at the last point of a run."""
+    levels = []
+    for k in range(15):
+        if f"prop{k}" not in vectors:
+            raise SimulationError(f"no vector prop{k} in the raw file")
+        levels.append(int(vectors[f"prop{k}"][-1] > vdd / 2))
+    code = sum(level << k for k, level in enumerate(levels))
+    return int(measure.prop_kicks([code])[0])
+
+
+CPU_LINE = re.compile(r"(?m)^\s*Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)\s*$")
+
+
+def window_cpu(log):
+    """CPU seconds of the analysis between the pause at the window's start and its end,
+    from the two rusage reports in the log."""
+    marks = [float(value) for value in CPU_LINE.findall(log)]
+    if len(marks) != 2:
+        raise SimulationError(f"expected two CPU reports in the transistor run's log, found {len(marks)}")
+    if not marks[1] > marks[0]:
+        raise SimulationError(f"the CPU reports do not rise: {marks[0]} then {marks[1]} s")
+    return marks[1] - marks[0]
 
 
 def reference_records(folder, edges):
@@ -718,82 +832,19 @@ def prop_response(fb, records, law):
     return float(solution[1]), RATIO_N * law.prop
 
 
-def transistor_run(bench, settled, law):
-    name = f"tran_{bench.corner}"
-    half = bench.vdd / 2
+def loop_checks(counts, gears, decisions, kicks, prop_gain, prop_expected):
+    """What the transistor run must show, as a list of the misses.
 
-    # hand-over: the fine code and fraction that give the target period on transistors
-    fine_start = int(round(settled.fine))
-    period, state = snapshot_run(bench, settled.band, fine_start)
-    slope = law.fine + 2 * law.fine2 * (fine_start - law.fine_ref)
-    fine_real = fine_start + (TARGET_PERIOD - period) / slope
-    if not 0 <= fine_real < 511:
-        raise DesignFailure(f"{name}: the hand-over fine code {fine_real:.2f} lies outside the DAC")
-    preset = int(np.floor(fine_real))
-    fraction = int(round((fine_real - preset) * (1 << FRAC_BITS)))
-    if fraction == 1 << FRAC_BITS:
-        preset, fraction = preset + 1, 0
-    say(f"# {name}: settled fine {settled.fine:.2f} in the settling run; on transistors fine {fine_start} "
-        f"gives {period * 1e12:.4f} ps, so the integrator starts at {fine_real:.3f}")
-
-    folder = bench.run_folder(name)
-    held = Codes(settled.band, fine_start, 8, ratio=RATIO_N, iref_en=1, ring_run=1, realign=1)
-    parameters = register_parameters(settled.band, preset, TRACK_GEAR)
-    parameters.update({"PRESET_FRAC": fraction, "HELD": f"50'd{held_word(held)}"})
-    vvp = spice.compile_verilog(
-        [BENCH / "nc_loop_tran.sv", BENCH / "nc_loop_logic.sv", BENCH / "nc_loop_log.sv", BENCH / "nc_loop_regs.sv"] + rtl_sources(),
-        folder / "tran.vvp", "nc_loop_tran", parameters, folder)
-
-    # pre-run to the first fb edge after the MMD's release
-    pre = f"pre_{bench.corner}"
-    stop = RELEASE_EDGE + 16 * TARGET_PERIOD + PRE_MARGIN
-    vectors, pre_cpu = transistor_deck(bench, pre, folder, vvp, [RELEASE_EDGE], stop, held, state)
-    fb = crossings(vectors, "fb", half, "rise")
-    fb = fb[fb > RELEASE_EDGE]
-    if fb.size == 0:
-        raise DesignFailure(f"{pre}: no fb edge within {(stop - RELEASE_EDGE) * 1e9:.2f} ns of the release")
-    release = detector_reference(vectors, bench.vdd, [RELEASE_EDGE])[0]
-    first = float(fb[0]) - settled.phase - (release - RELEASE_EDGE)
-    say(f"# {pre}: first fb {(fb[0] - release) * 1e12:.1f} ps after the releasing reference edge at the detector, "
-        f"{pre_cpu:.0f} CPU s for {stop * 1e9:.2f} ns")
-
-    # measured cycles, the reference placed at the settled phase and stepped late, then early
-    edges = [RELEASE_EDGE] + [first + m * REF_PERIOD + step_shift(m) for m in range(TRAN_CYCLES)]
-    stop = edges[-1] + REF_PERIOD / 4
-    (folder / "records.txt").unlink()
-    # The reference is low until the releasing edge in both runs, so they share an operating point.
-    vectors, cpu = transistor_deck(bench, name, folder, vvp, edges, stop, held, state, start=f"{pre}.ic")
-    cpu_per_ns = cpu / (stop * 1e9)
-    records = reference_records(folder, edges[1:])
-
-    fb = crossings(vectors, "fb", half, "rise")
-    fb = fb[fb > RELEASE_EDGE]
-    reference = detector_reference(vectors, bench.vdd, edges[1:])
-    errors = measure.phase_errors(fb, reference, REF_PERIOD / 4)
-    fb_lock = np.array([fb[np.argmin(np.abs(fb - edge))] for edge in reference])
-    dco = crossings(vectors, "xtop.clk_fb", half, "rise")
-    counts = measure.edges_between(dco, fb_lock)
-
-    decisions = [record["early"] for record in records[1:]]
-    units = [measure.prop_kicks([record["prop"]])[0] for record in records]
-    gears = [record["status"] >> 6 & 3 for record in records]
-    prop_gain, prop_expected = prop_response(fb_lock, records[1:], law)
-
-    say(f"# {name}: phase error fb minus reference at the detector (ps) by cycle: "
-        + " ".join(f"{value * 1e12:+.2f}" for value in errors))
-    say(f"# {name}: reference moved {STEP * 1e12:+.0f} ps from cycle {STEP_LATE} and "
-        f"{-STEP * 1e12:+.0f} ps from cycle {STEP_EARLY}")
-    say(f"# {name}: DCO cycles per fb cycle: {' '.join(str(c) for c in counts)}")
-    say(f"# {name}: decision (1 early) at each edge: {' '.join(str(d) for d in decisions)}")
-    say(f"# {name}: prop kick in units at each edge: {' '.join(f'{k:+d}' for k in units)}")
-    say(f"# {name}: fb period against prop from the waveform {prop_gain * 1e15:+.1f} fs a unit, "
-        f"the fit predicts {prop_expected * 1e15:+.1f}")
-
+    decisions[m] is the detector's decision at measured edge m (1 early), kicks[m]
+    the prop kick in units that it drew.
+    """
     problems = []
     if any(count != RATIO_N for count in counts):
         problems.append(f"MMD counted {sorted(set(int(c) for c in counts))} DCO cycles, not {RATIO_N}")
     if any(gear != TRACK_GEAR for gear in gears):
         problems.append("the logic left the tracking gear")
+    if len(decisions) != TRAN_CYCLES or len(kicks) != TRAN_CYCLES:
+        raise MeasureError(f"{len(decisions)} decisions and {len(kicks)} kicks for {TRAN_CYCLES} cycles")
     before = decisions[:STEP_LATE]
     if sum(1 for a, b in zip(before, before[1:]) if a != b) < 2:
         problems.append(f"the decisions before the step changed sign fewer than twice: {before}")
@@ -803,15 +854,92 @@ def transistor_run(bench, settled, law):
         problems.append(f"decisions after the reference moved late were {late_step}, not all early")
     if any(early_step):
         problems.append(f"decisions after the reference moved early were {early_step}, not all late")
-    for m, decision in enumerate(decisions[:-1]):
-        kick = units[m + 2]
+    for m, (decision, kick) in enumerate(zip(decisions, kicks)):
         if (kick > 0) != bool(decision) or kick == 0:
             problems.append(f"decision {decision} at cycle {m} drew a kick of {kick:+d} units")
     if not 0.5 <= prop_gain / prop_expected <= 2.0:
         problems.append(f"the DCO answered a prop unit with {prop_gain * 1e15:+.1f} fs of fb period, "
                         f"against {prop_expected * 1e15:+.1f} from the fit")
-    limit = measure.peak_to_peak(errors[LIMIT_FROM:STEP_LATE])
-    return TranResult(limit, decisions, units, prop_gain, cpu_per_ns, problems)
+    return problems
+
+
+def transistor_run(bench, settled, law, handover, ref_delay):
+    name = f"tran_{bench.corner}"
+    half = bench.vdd / 2
+
+    # hand-over: the fine code and fraction that give the target period on transistors
+    fine_start = int(round(settled.fine))
+    snap = snapshot_run(bench, settled.band, fine_start, *handover)
+    slope = law.fine + 2 * law.fine2 * (fine_start - law.fine_ref)
+    fine_real = fine_start + (TARGET_PERIOD - snap.period) / slope
+    if not 0 <= fine_real < 511:
+        raise DesignFailure(f"{name}: the hand-over fine code {fine_real:.2f} lies outside the DAC")
+    preset = int(np.floor(fine_real))
+    fraction = int(round((fine_real - preset) * (1 << FRAC_BITS)))
+    if fraction == 1 << FRAC_BITS:
+        preset, fraction = preset + 1, 0
+    say(f"# {name}: settled fine {settled.fine:.2f} in the settling run; on transistors fine {fine_start} "
+        f"gives {snap.period * 1e12:.4f} ps, so the integrator starts at {fine_real:.3f}")
+
+    folder = bench.run_folder(name)
+    held = Codes(settled.band, fine_start, 8, ratio=RATIO_N, iref_en=1, ring_run=1, realign=0)
+    parameters = register_parameters(settled.band, preset, TRACK_GEAR)
+    parameters.update({"PRESET_FRAC": fraction, "HELD": f"50'd{held_word(held)}"})
+    vvp = spice.compile_verilog(
+        [BENCH / "nc_loop_tran.sv", BENCH / "nc_loop_logic.sv", BENCH / "nc_loop_log.sv", BENCH / "nc_loop_regs.sv"] + rtl_sources(),
+        folder / "tran.vvp", "nc_loop_tran", parameters, folder)
+
+    # The first fb edge comes SNAP_LEAD after the start, as in the hand-over run, and
+    # the reference is placed to meet it at the settled phase.
+    first = snap.first_fb - settled.phase - ref_delay
+    edges = [RELEASE_EDGE] + [first + m * REF_PERIOD + step_shift(m) for m in range(TRAN_CYCLES + 1)]
+    stop = edges[-1] + TAIL
+    # The run pauses at the start of the CPU window to report the CPU spent so far.
+    analysis = "\n".join([f"stop when time gt {CPU_WINDOW_FROM:.9e}", f"tran 1p {stop:.9e} 0 {MAX_STEP}",
+                          "rusage time", "delete all", "resume", "rusage time"])
+    values = common_values(bench, name, stop, edges, RELEASE_WIDTH)
+    values.update({"VVP": vvp.name, "LINES": logic_bridges(bench.vdd, held),
+                   "LOGIC_OUT": " ".join(f"d_{line}" for line in LINES), "ANALYSIS": analysis})
+    vectors, log, _ = run_deck(folder, name, "tran.sp", values, forced=snap.state, bias="xtop.")
+    spice.check_reached(vectors, stop, name)
+    cpu_per_ns = window_cpu(log) / ((stop - CPU_WINDOW_FROM) * 1e9)
+    records = reference_records(folder, edges[1:])
+
+    fb = crossings(vectors, "fb", half, "rise")
+    reference = detector_reference(vectors, bench.vdd, edges[1:])
+    errors = measure.phase_errors(fb, reference, REF_PERIOD / 4)
+    fb_lock = np.array([fb[np.argmin(np.abs(fb - edge))] for edge in reference])
+    dco = crossings(vectors, "xtop.clk_fb", half, "rise")
+    counts = measure.edges_between(dco, fb_lock)
+    say(f"# {name}: first fb {(fb_lock[0] - snap.first_fb) * 1e12:+.3f} ps off the hand-over run's, start phase "
+        f"{errors[0] * 1e12:+.2f} ps against the settled {settled.phase * 1e12:+.2f} ps")
+    if abs(fb_lock[0] - snap.first_fb) > PLACEMENT_LIMIT:
+        raise SimulationError(f"{name}: the first fb edge came {(fb_lock[0] - snap.first_fb) * 1e12:+.2f} ps off "
+                              f"the hand-over run's, so the reference missed the settled phase")
+
+    # The logic samples each decision at the next edge and kicks in the cycle after
+    # that. The last decision's kick is read off the prop lines at the end of the run.
+    decisions = [record["early"] for record in records[1:]]
+    units = [int(measure.prop_kicks([record["prop"]])[0]) for record in records]
+    kicks = units[2:] + [prop_lines(vectors, bench.vdd)]
+    gears = [record["status"] >> 6 & 3 for record in records]
+    prop_gain, prop_expected = prop_response(fb_lock, records[1:], law)
+
+    say(f"# {name}: phase error fb minus reference at the detector (ps) by cycle: "
+        + " ".join(f"{value * 1e12:+.2f}" for value in errors))
+    say(f"# {name}: reference moved {STEP * 1e12:+.0f} ps from cycle {STEP_LATE} and "
+        f"{-STEP * 1e12:+.0f} ps from cycle {STEP_EARLY}")
+    say(f"# {name}: DCO cycles per fb cycle: {' '.join(str(c) for c in counts)}")
+    say(f"# {name}: decision (1 early) at each edge: {' '.join(str(d) for d in decisions)}")
+    say(f"# {name}: prop kick in units that each decision drew: {' '.join(f'{k:+d}' for k in kicks)}")
+    say(f"# {name}: fb period against prop from the waveform {prop_gain * 1e15:+.1f} fs a unit, "
+        f"the fit predicts {prop_expected * 1e15:+.1f}")
+    say(f"# {name}: {window_cpu(log):.0f} CPU s for the {(stop - CPU_WINDOW_FROM) * 1e9:.2f} ns from "
+        f"{CPU_WINDOW_FROM * 1e9:.0f} ns to the end")
+
+    problems = loop_checks(counts, gears, decisions, kicks, prop_gain, prop_expected)
+    limit = measure.peak_to_peak(errors[:STEP_LATE])
+    return TranResult(limit, decisions, kicks, prop_gain, cpu_per_ns, problems)
 
 
 # bench
@@ -828,22 +956,22 @@ def main(argv=None):
     try:
         bench = bench_from_environment(arguments)
         say(f"# loop bench at corner {bench.corner}, vdd {bench.vdd} V, in {bench.folder}")
-        band, fine_lock, law, vectors, start = choose_codes(bench)
+        band, fine_lock, law, (mmd_vectors, mmd_start), handover = choose_codes(bench)
         ref_delay, clk_delay = fit_reference(bench)
-        mmd = fit_mmd(bench, vectors, start, law, band, ref_delay, clk_delay)
+        mmd = fit_mmd(bench, mmd_vectors, mmd_start, ref_delay, clk_delay)
         say(f"# fits at {bench.corner}: band {band}, fine {fine_lock:.1f} for 6.0 GHz, fine LSB "
             f"{law.fine / TARGET_PERIOD * 1e6:.1f} ppm of the period, prop unit {law.prop / TARGET_PERIOD * 1e6:.2f} ppm, "
             f"band step {law.band / TARGET_PERIOD * 100:.3f}%, start-up latency {mmd.latency * 1e12:.1f} ps")
         if any(count != RATIO_N for count in mmd.counts):
-            raise DesignFailure(f"fit_fine_{bench.corner}: MMD counted {mmd.counts}, not {RATIO_N}")
+            raise DesignFailure(f"fit_mmd_{bench.corner}: MMD counted {mmd.counts}, not {RATIO_N}")
 
         fits_cpu = spice.child_cpu_seconds() - bench.cpu_start
         settled = settling_run(bench, law, band, fine_lock, mmd)
         settle_cpu = spice.child_cpu_seconds() - bench.cpu_start - fits_cpu
-        result = transistor_run(bench, settled, law)
+        result = transistor_run(bench, settled, law, handover, mmd.ref_delay)
         tran_cpu = spice.child_cpu_seconds() - bench.cpu_start - fits_cpu - settle_cpu
         say(f"# CPU seconds: fits {fits_cpu:.0f}, settling run {settle_cpu:.0f}, "
-            f"hand-over, pre-run and transistor run {tran_cpu:.0f}")
+            f"hand-over and transistor run {tran_cpu:.0f}")
     except DesignFailure as failure:
         say(f"# loop bench: {failure}")
         say("locked = 0")
@@ -864,7 +992,7 @@ def main(argv=None):
     say(f"locked = {0 if result.problems else 1}")
     # A limit cycle exists only in lock, so a run that failed its checks prints none.
     say(f"# limit_cycle_pp_ps: transistor run tran_{corner}, detector phase error over reference cycles "
-        f"{LIMIT_FROM} to {STEP_LATE - 1} after the start in lock, before the step")
+        f"0 to {STEP_LATE - 1} after the start in lock, before the step")
     if result.problems:
         say(f"# tran_{corner}: no limit cycle, since the run failed its checks; the phase error spanned "
             f"{result.limit_cycle * 1e12:.3f} ps over those cycles")
@@ -876,7 +1004,8 @@ def main(argv=None):
     say(f"settle_limit_cycle_pp_ps = {settled.limit_cycle * 1e12:.3f}")
     say(f"# prop_response_fs: transistor run tran_{corner}, fb period per prop unit from the waveform")
     say(f"prop_response_fs = {result.prop_gain * 1e15:.2f}")
-    say(f"# top_cpu_s_per_ns: transistor run tran_{corner}, every block on transistors, ring running")
+    say(f"# top_cpu_s_per_ns: transistor run tran_{corner}, every block on transistors, ring running, "
+        f"from {CPU_WINDOW_FROM * 1e9:.0f} ns to the end")
     say(f"top_cpu_s_per_ns = {result.cpu_per_ns:.2f}")
     say(f"# cpu_s: CPU seconds of the bench's ngspice, Icarus and vvp children")
     say(f"cpu_s = {spice.child_cpu_seconds() - bench.cpu_start:.1f}")

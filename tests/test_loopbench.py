@@ -65,6 +65,17 @@ def test_reference_pwl_centres_its_edges():
         loopbench.reference_pwl([1e-9, 3.01e-9], 0.7)
 
 
+def test_reference_pwl_with_a_short_first_pulse():
+    text = loopbench.reference_pwl([0.15e-9, 0.5e-9, 4.5e-9], 0.7, first_width=0.12e-9)
+    points = [tuple(map(float, line.split()[1:])) for line in text.splitlines()]
+    time = np.array([p[0] for p in points])
+    value = np.array([p[1] for p in points])
+    assert measure.crossings(time, value, 0.35, "rise") == pytest.approx([0.15e-9, 0.5e-9, 4.5e-9], abs=1e-18)
+    assert measure.crossings(time, value, 0.35, "fall") == pytest.approx([0.27e-9, 2.5e-9, 6.5e-9], abs=1e-18)
+    with pytest.raises(SimulationError):
+        loopbench.reference_pwl([0.15e-9, 0.25e-9], 0.7, first_width=0.12e-9)
+
+
 def test_settling_reference_meets_fb_with_the_phase_error():
     edges, first = loopbench.settle_edges(3, 4.2e-9, 40e-12, 6)
     assert first == 4 and len(edges) == 10
@@ -93,12 +104,13 @@ def test_reference_keeps_its_edges_apart_for_a_short_latency():
 
 
 def test_transistor_reference_steps_late_then_early():
-    shifts = [loopbench.step_shift(m) for m in range(loopbench.TRAN_CYCLES)]
+    shifts = [loopbench.step_shift(m) for m in range(loopbench.TRAN_CYCLES + 1)]
     late, early = loopbench.STEP_LATE, loopbench.STEP_EARLY
     assert shifts[:late] == [0.0] * late
     assert shifts[late:early] == [loopbench.STEP] * (early - late)
-    assert shifts[early:] == [-loopbench.STEP] * (loopbench.TRAN_CYCLES - early)
-    assert loopbench.STEP > 0 and loopbench.STEP_EARLY - loopbench.STEP_LATE >= 2
+    assert shifts[early:] == [-loopbench.STEP] * (loopbench.TRAN_CYCLES + 1 - early)
+    assert loopbench.STEP > 0 and early > late >= 8 and early < loopbench.TRAN_CYCLES
+    assert loopbench.TRAN_CYCLES >= 10
 
 
 def test_held_word_puts_the_first_line_first():
@@ -179,6 +191,109 @@ def test_detector_reference_pairs_each_source_edge():
     assert found == pytest.approx([e + 20.5e-12 for e in edges], abs=1e-13)
     with pytest.raises(MeasureError):
         loopbench.detector_reference(vectors, 0.7, edges + [11e-9])
+
+
+# fits
+
+def test_band_curve_follows_the_measured_bands():
+    bands = [0, 40, 80, 120, 160]
+    law = lambda b: 106e-12 + 1.2e-12 * b - 2e-15 * b * b + 1e-17 * b ** 3
+    codes, curve = loopbench.band_curve(bands, [law(b) for b in bands])
+    assert codes[0] == 0 and codes[-1] == 160 and codes.size == 161
+    assert curve[52] * 1e12 == pytest.approx(law(52) * 1e12, abs=1e-6)
+    assert curve[0] * 1e12 == pytest.approx(106.0, abs=1e-6)
+
+
+def test_band_curve_fails_on_too_few_or_falling_bands():
+    with pytest.raises(loopbench.FitError):
+        loopbench.band_curve([0, 80, 160], [100e-12, 200e-12, 300e-12])
+    with pytest.raises(loopbench.FitError):
+        loopbench.band_curve([0, 40, 80, 120], [100e-12, 150e-12, 140e-12, 200e-12])
+
+
+def test_fine_windows_stay_on_the_dac_and_repeat_the_first_codes():
+    windows = loopbench.fine_windows(52, 20)
+    codes = [window[2] for window in windows]
+    assert [c.fine for c in codes] == [20, 0, 68, 20, 20, 20]
+    assert [c.units for c in codes] == [8, 8, 8, 15, 8, 8]
+    assert [c.band for c in codes] == [52, 52, 52, 52, 53, 52]
+    assert (codes[0].band, codes[0].fine, codes[0].units) == (codes[-1].band, codes[-1].fine, codes[-1].units)
+    assert all(c.realign == 1 and c.ring_run == 1 for c in codes)
+    assert loopbench.fine_windows(255, 500)[4][2].band == 254
+    assert loopbench.fine_windows(255, 500)[2][2].fine == 511
+
+
+def test_deck_state_with_the_mmd_at_a_chosen_point():
+    vectors = {"time": np.array([0.0, 1.0, 2.0]), "xdco.xring.n1": np.array([0.1, 0.2, 0.3]),
+               "xmmd.x1.q1": np.array([0.0, 0.7, 0.0]), "fb": np.array([0.0, 0.1, 0.7]),
+               "xfbload.outp": np.array([0.7, 0.7, 0.7]), "realign": np.array([0.7, 0.0, 0.0])}
+    state = loopbench.deck_state(vectors, 1, mmd=True)
+    assert state == {"xdco.xring.n1": 0.2, "xmmd.x1.q1": 0.7, "fb": 0.1}
+    assert loopbench.top_state(state) == {"xtop.xdco.xring.n1": 0.2, "xtop.xmmd.x1.q1": 0.7, "fb": 0.1}
+    assert "xmmd.x1.q1" not in loopbench.deck_state(vectors)
+    with pytest.raises(SimulationError):
+        loopbench.deck_state({k: v for k, v in vectors.items() if not k.startswith("xmmd")}, 1, mmd=True)
+
+
+def test_deck_state_keeps_the_deck_names():
+    vectors = {"time": np.array([0.0, 1.0]), "xdco.xring.n1": np.array([0.1, 0.2]), "vbp": np.array([0.3, 0.31]),
+               "tile_clk": np.array([0.0, 0.7]), "xgate.en": np.array([0.0, 0.7]), "fine_t3": np.array([0.7, 0.7])}
+    assert loopbench.deck_state(vectors) == {"xdco.xring.n1": 0.2, "vbp": 0.31, "tile_clk": 0.7}
+
+
+# transistor run checks
+
+def _good_run():
+    decisions = [0, 1, 1, 0, 0, 1, 1, 0, 1, 0]
+    kicks = [3 if d else -3 for d in decisions]
+    return dict(counts=[24] * 10, gears=[2] * 11, decisions=decisions, kicks=kicks,
+                prop_gain=57e-15, prop_expected=54e-15)
+
+
+def test_loop_checks_pass_a_loop_that_works():
+    assert loopbench.loop_checks(**_good_run()) == []
+
+
+@pytest.mark.parametrize("change, words", [
+    ({"counts": [24] * 9 + [23]}, "MMD counted"),
+    ({"gears": [2] * 10 + [1]}, "tracking gear"),
+    ({"decisions": [1] * 8 + [1, 0], "kicks": [3] * 9 + [-3]}, "changed sign fewer than twice"),
+    ({"decisions": [0, 1, 1, 0, 0, 1, 1, 0, 0, 0], "kicks": [-3, 3, 3, -3, -3, 3, 3, -3, -3, -3]}, "moved late"),
+    ({"decisions": [0, 1, 1, 0, 0, 1, 1, 0, 1, 1], "kicks": [-3, 3, 3, -3, -3, 3, 3, -3, 3, 3]}, "moved early"),
+    ({"kicks": [-3, -3, -3, 3, 3, -3, -3, 3, -3, 3]}, "drew a kick"),
+    ({"kicks": [-3, 3, 3, -3, -3, 3, 3, -3, 3, 0]}, "drew a kick of +0"),
+    ({"prop_gain": -57e-15}, "answered a prop unit"),
+    ({"prop_gain": 120e-15}, "answered a prop unit"),
+])
+def test_loop_checks_fail_a_wrong_loop(change, words):
+    problems = loopbench.loop_checks(**{**_good_run(), **change})
+    assert any(words in problem for problem in problems), problems
+
+
+def test_loop_checks_need_a_decision_and_a_kick_for_every_cycle():
+    with pytest.raises(MeasureError):
+        loopbench.loop_checks(**{**_good_run(), "kicks": [3] * 9})
+
+
+def test_prop_lines_count_the_units_at_the_end():
+    vectors = {f"prop{k}": np.array([0.0, 0.7 if k < 11 else 0.0]) for k in range(15)}
+    assert loopbench.prop_lines(vectors, 0.7) == 3
+    vectors = {f"prop{k}": np.array([0.7, 0.7 if k < 5 else 0.0]) for k in range(15)}
+    assert loopbench.prop_lines(vectors, 0.7) == -3
+    with pytest.raises(MeasureError):
+        loopbench.prop_lines({**vectors, "prop9": np.array([0.7])}, 0.7)
+    with pytest.raises(SimulationError):
+        loopbench.prop_lines({k: v for k, v in vectors.items() if k != "prop3"}, 0.7)
+
+
+def test_window_cpu_takes_the_difference_of_the_two_reports():
+    log = ("Total analysis time (seconds) = 101.5\n\nsome line\n"
+           "Total analysis time (seconds) = 741.25\n")
+    assert loopbench.window_cpu(log) == pytest.approx(639.75, abs=1e-9)
+    with pytest.raises(SimulationError):
+        loopbench.window_cpu("Total analysis time (seconds) = 101.5\n")
+    with pytest.raises(SimulationError):
+        loopbench.window_cpu(log.replace("741.25", "90"))
 
 
 # logic records
@@ -318,7 +433,7 @@ def test_every_deck_template_is_filled_by_the_bench():
     names = {"HEADER", "NETLIST", "ROOT", "OPTIONS", "INITIAL", "MAX_STEP", "STEP", "STOP", "RAW", "VDD",
              "HALF_VDD", "REF_PWL", "LOGIC_DELAY", "TOP"}
     extra = {"band.sp": {"LINES", "SAVE", "WRITE", "MMD"}, "ref.sp": set(), "settle.sp": {"VVP", "FB_EDGE", "FB_RES"},
-             "tran.sp": {"VVP", "LINES", "LOGIC_OUT"}}
+             "tran.sp": {"VVP", "LINES", "LOGIC_OUT", "ANALYSIS"}}
     for template, more in extra.items():
         text = (loopbench.BENCH / template).read_text()
         spice.fill(text, {name: "x" for name in names | more})

@@ -2,9 +2,10 @@
 
 // d_cosim top of the transistor run: the loop logic alone, started in lock.
 // The register writes and the warm-up run on a fast internal clock in the
-// first picoseconds, while the code lines hold the levels that the ring was
-// started with. The first reference edge then releases the MMD and loads the
-// preset codes, and from there every line follows the logic.
+// first picoseconds, while the code lines hold the levels that the ring and
+// the MMD were handed over with. The first reference edge then loads the
+// preset codes and releases the MMD, which already runs, and from there every
+// line follows the logic.
 // d_cosim outputs start at zero, so each line leaves XOR its held level and
 // the deck's bridge for a line held high inverts it back. The 50 lines leave
 // on two ports because a d_cosim port wider than 32 bits hangs ngspice.
@@ -68,12 +69,15 @@ module nc_loop_tran #(
 
   assign clock = started ? ref_clk : fast;
 
-  // The integrator's fraction is handed over with the fine code, a
-  // femtosecond after the load, because the preset register holds whole codes.
+  // The lines follow the logic a femtosecond after the load, once every output
+  // of that edge has settled, so that a line held at its new level never
+  // glitches. The integrator's fraction is handed over then as well, because
+  // the preset register holds whole codes.
   always @(posedge ring_run)
     if (started && !live) begin
+      #1;
       live = 1'b1;
-      #1 logic_run.ctrl.u_filter.integ[11:0] = 12'(PRESET_FRAC);
+      logic_run.ctrl.u_filter.integ[11:0] = 12'(PRESET_FRAC);
     end
 
   logic [49:0] lines;

@@ -32,8 +32,8 @@ Ctile tile_clk vss {100f*cfac}
 
 .control
 set xtrtol=7
-save ref_in xtop.pd_clk ref_clk fb early xtop.clk_fb ring_run realign tile_clk
-tran @STEP@ @STOP@ 0 @MAX_STEP@
-write @RAW@ ref_in xtop.pd_clk ref_clk fb early xtop.clk_fb ring_run realign tile_clk
+save ref_in xtop.pd_clk ref_clk fb early xtop.clk_fb ring_run realign tile_clk prop14 prop13 prop12 prop11 prop10 prop9 prop8 prop7 prop6 prop5 prop4 prop3 prop2 prop1 prop0
+@ANALYSIS@
+write @RAW@ ref_in xtop.pd_clk ref_clk fb early xtop.clk_fb ring_run realign tile_clk prop14 prop13 prop12 prop11 prop10 prop9 prop8 prop7 prop6 prop5 prop4 prop3 prop2 prop1 prop0
 .endc
 .end
