@@ -55,6 +55,10 @@ PLACEMENT_LIMIT = 1e-12
 # fits
 BAND_CODES = (0, 40, 80, 120, 160)
 FINE_SPAN = 48
+SLOPE_STEP = 128
+# a fine run that starts this many codes or a band away from the ring's codes settles longer
+JUMP_CODES = 16
+JUMP_SETTLE = 1.2e-9
 FINE_ITERATIONS = 3
 FIT_SETTLE = 0.4e-9
 # A prop step kicks the fine DAC's bias first, so its period settles over about a nanosecond
@@ -421,32 +425,41 @@ def band_curve(bands, periods):
 
 
 def fit_band(bench):
+    """Period at fine 256 of each band in BAND_CODES, and the fine slope at band 0."""
     # The MMD stays held, which loads the DCO as a running one does and costs half as much.
-    # The slow bands at ss run near 500 ps, so their windows are longer.
+    # The slow bands at ss run near 500 ps, so their windows are longer. A second window at
+    # band 0 gives the fine slope, which in seconds a code hardly moves with the band.
     windows = [(1.6e-9 if band < 100 else 2.2e-9, 0.3e-9, Codes(band, 256, realign=1)) for band in BAND_CODES]
     windows[0] = (2.0e-9, START_SETTLE, windows[0][2])
+    windows.insert(1, (1.2e-9, FIT_SETTLE, Codes(BAND_CODES[0], 256 + SLOPE_STEP, realign=1)))
     name = f"fit_band_{bench.corner}"
     _, rows, _, _ = run_fit(bench, name, windows, options=COARSE_OPTIONS)
+    slope = (rows[1][3] - rows[0][3]) / SLOPE_STEP
+    rows = [rows[0]] + rows[2:]
     for band, _, _, period in rows:
         say(f"# {name}: band {band:3d} fine 256 period {period * 1e12:.3f} ps ({1e-9 / period:.4f} GHz), reltol 5e-4")
-    return [row[0] for row in rows], [row[3] for row in rows]
+    say(f"# {name}: fine slope {slope * 1e15:.2f} fs a code at band {BAND_CODES[0]}")
+    if not slope > 0:
+        raise DesignFailure(f"{name}: the period fell by {-slope * 1e15:.2f} fs a fine code at band {BAND_CODES[0]}")
+    return [row[0] for row in rows], [row[3] for row in rows], slope
 
 
 def mmd_run(bench, band, fine):
-    """Ring and MMD from a cold start at the fine run's codes: the MMD's timing, and the
-    state that the fine run continues from."""
+    """Ring and MMD from a cold start at the codes from the band run: the MMD's timing, the
+    period at those codes, and the state that the fine run continues from."""
     name = f"fit_mmd_{bench.corner}"
-    codes = Codes(band, fine)
-    vectors, _, start, _ = run_fit(bench, name, [(MMD_RUN, MMD_RUN / 2, codes)], MMD_WHOLE,
-                                   options=COARSE_OPTIONS, keep_state=True)
-    return vectors, start, deck_state(vectors), codes
+    codes = Codes(band, fine, realign=1)
+    running = Codes(band, fine)
+    vectors, rows, start, _ = run_fit(bench, name, [(MMD_RUN, MMD_RUN / 2, running)], MMD_WHOLE,
+                                      options=COARSE_OPTIONS, keep_state=True)
+    return vectors, start, deck_state(vectors), codes, rows[0][3]
 
 
-def fine_windows(band, fine):
+def fine_windows(band, fine, first_settle=0.6e-9):
     low = max(0, fine - FINE_SPAN)
     high = min(511, fine + FINE_SPAN)
     # The first window also takes up the restart, and the last repeats it for the drift.
-    return [(1.4e-9, 0.6e-9, Codes(band, fine, realign=1)),
+    return [(first_settle + 0.8e-9, first_settle, Codes(band, fine, realign=1)),
             (1.2e-9, FIT_SETTLE, Codes(band, low, realign=1)),
             (1.2e-9, FIT_SETTLE, Codes(band, high, realign=1)),
             (2.0e-9, PROP_SETTLE, Codes(band, fine, 15, realign=1)),
@@ -457,8 +470,10 @@ def fine_windows(band, fine):
 def fit_fine(bench, band, fine, state, held):
     """DCO law about (band, fine), continuing the ring of an earlier run."""
     name = f"fit_fine_{bench.corner}"
-    vectors, rows, _, times = run_fit(bench, name, fine_windows(band, fine), state=state, held=held,
-                                      keep_state=True)
+    # A large step of the fine code kicks the DAC's bias, which settles over nanoseconds
+    jump = held.band != band or abs(held.fine - fine) > JUMP_CODES
+    windows = fine_windows(band, fine, JUMP_SETTLE if jump else 0.6e-9)
+    vectors, rows, _, times = run_fit(bench, name, windows, state=state, held=held, keep_state=True)
 
     # The reference is still recovering from the ring's start, so the period drifts by as
     # much as the prop step. The last window repeats the first one's codes, which lets the
@@ -472,15 +487,32 @@ def fit_fine(bench, band, fine, state, held):
     return law, deck_state(vectors), rows[-1]
 
 
+def centre_codes(band, fine, period, slope, codes, curve):
+    """Fine code (and band) that bring a measured period at (band, fine) onto 6.0 GHz.
+
+    The band moves when the fine code would leave its window, by the local band step
+    of the band curve.
+    """
+    target = fine + (TARGET_PERIOD - period) / slope
+    if FINE_SPAN <= target <= 511 - FINE_SPAN:
+        return band, int(round(target))
+    index = int(np.clip(band - codes[0], 1, codes.size - 2))
+    step = (curve[index + 1] - curve[index - 1]) / 2
+    move = int(round((target - 256) * slope / step))
+    band = int(np.clip(band + move, 0, 255))
+    return band, int(round(np.clip(target - move * step / slope, 0, 511)))
+
+
 def choose_codes(bench):
     """Band and fine code for 6.0 GHz from the band run, the MMD run at them, then the
     local law from the fine run, which continues the MMD run's ring."""
-    bands, periods = fit_band(bench)
+    bands, periods, slope = fit_band(bench)
     codes, curve = band_curve(bands, periods)
-    slope_guess = (periods[-1] - periods[0]) / (bands[-1] - bands[0]) / 32
-    band, fine_guess = fit.pick_band(codes, curve, TARGET_PERIOD, slope_guess, 256)
-    fine = int(round(fine_guess))
-    mmd_vectors, mmd_start, state, held = mmd_run(bench, band, fine)
+    band, fine_guess = fit.pick_band(codes, curve, TARGET_PERIOD, slope, 256)
+    mmd_vectors, mmd_start, state, held, period = mmd_run(bench, band, int(round(fine_guess)))
+    band, fine = centre_codes(band, held.fine, period, slope, codes, curve)
+    say(f"# fit_mmd_{bench.corner}: band {held.band} fine {held.fine} period {period * 1e12:.3f} ps, "
+        f"so the fine run centres on band {band} fine {fine}")
     for _ in range(FINE_ITERATIONS):
         law, fine_state, last = fit_fine(bench, band, min(max(fine, 0), 511), state, held)
         target = law.fine_for(TARGET_PERIOD, band)

@@ -211,6 +211,19 @@ def test_band_curve_fails_on_too_few_or_falling_bands():
         loopbench.band_curve([0, 40, 80, 120], [100e-12, 150e-12, 140e-12, 200e-12])
 
 
+def test_centre_codes_moves_the_fine_code_then_the_band():
+    codes = np.arange(0, 161)
+    curve = 150e-12 + codes * 1.5e-12
+    slope = 20e-15
+    target = loopbench.TARGET_PERIOD
+    # 1 ps slow at fine 240 wants 50 codes less
+    assert loopbench.centre_codes(11, 240, target + 1e-12, slope, codes, curve) == (11, 190)
+    assert loopbench.centre_codes(11, 240, target - 1e-12, slope, codes, curve) == (11, 290)
+    # 4 ps slow leaves the window, so the band falls by 3 (4.5 ps) and the code rises by 25
+    band, fine = loopbench.centre_codes(11, 240, target + 4e-12, slope, codes, curve)
+    assert (band, fine) == (8, 265)
+
+
 def test_fine_windows_stay_on_the_dac_and_repeat_the_first_codes():
     windows = loopbench.fine_windows(52, 20)
     codes = [window[2] for window in windows]
