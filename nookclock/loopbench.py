@@ -76,7 +76,8 @@ SNAP_RUN = 3.0e-9
 
 # rshunt gives the held dynamic nodes a path at ss and ff, and moves the tt period by 0.0002 ps
 OPTIONS = ".option method=trap reltol=1e-4 chgtol=1e-16 itl1=2000 rshunt=1e10 klu"
-OP_OPTIONS = ".option method=trap reltol=1e-3 chgtol=1e-16 itl1=2000 rshunt=1e10"
+# KLU took the whole top's operating point from 49 to 18 CPU s, every node within 9 uV
+OP_OPTIONS = ".option method=trap reltol=1e-3 chgtol=1e-16 itl1=2000 rshunt=1e10 klu"
 # The band run only picks a band, and the MMD run gives edge timing and counts, so they
 # run at reltol=5e-4, about twice as cheap. Its period error (+0.05 ps at tt) never
 # reaches the law, which comes from the fine run at the loop's own step control. At
