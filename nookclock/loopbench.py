@@ -76,8 +76,11 @@ SNAP_RUN = 3.0e-9
 
 # rshunt gives the held dynamic nodes a path at ss and ff, and moves the tt period by 0.0002 ps
 OPTIONS = ".option method=trap reltol=1e-4 chgtol=1e-16 itl1=2000 rshunt=1e10 klu"
-# KLU took the whole top's operating point from 49 to 18 CPU s, every node within 9 uV
-OP_OPTIONS = ".option method=trap reltol=1e-3 chgtol=1e-16 itl1=2000 rshunt=1e10 klu"
+OP_OPTIONS = ".option method=trap reltol=1e-3 chgtol=1e-16 itl1=2000 rshunt=1e10"
+# KLU took the whole top's operating point from 49 to 18 CPU s at tt, every node within
+# 9 uV, but diverged on the band run's cold start at ss. The decks that start from a
+# running ring try it first and fall back to Sparse.
+OP_OPTIONS_KLU = OP_OPTIONS + " klu"
 # The band run only picks a band, and the MMD run gives edge timing and counts, so they
 # run at reltol=5e-4, about twice as cheap. Its period error (+0.05 ps at tt) never
 # reaches the law, which comes from the fine run at the loop's own step control. At
@@ -226,7 +229,8 @@ def common_values(bench, name, stop, ref_edges, first_width=REF_PERIOD / 2):
     }
 
 
-def run_deck(folder, name, template, values, forced=None, bias=None, start=None, reversals=False):
+def run_deck(folder, name, template, values, forced=None, bias=None, start=None, reversals=False,
+             op_options=(OP_OPTIONS,)):
     """Operating point at the looser tolerance, then the transient from it.
 
     The operating point with the MMD's held dynamic nodes does not converge at
@@ -236,7 +240,8 @@ def run_deck(folder, name, template, values, forced=None, bias=None, start=None,
     them only in a transient's own operating point, so the first run is then a
     transient of one femtosecond. bias is the path of the block that holds the
     current reference, whose state is checked before the transient. start names the .ic file of an
-    earlier run of the same circuit whose operating point this run shares.
+    earlier run of the same circuit whose operating point this run shares. op_options are
+    tried in turn until one finds the operating point.
     """
     text = (BENCH / template).read_text()
     if start is not None:
@@ -244,10 +249,17 @@ def run_deck(folder, name, template, values, forced=None, bias=None, start=None,
     op_name = f"{name}_op"
     analysis = "tran 1f 1f" if forced else "op"
     op_text = re.sub(r"(?ms)^\.control$.*?^\.endc$", f".control\n{analysis}\nwrite {op_name}.raw\n.endc", text)
-    op_values = dict(values, OPTIONS=OP_OPTIONS, INITIAL=ic_lines(forced or {}))
-    (folder / f"{op_name}.sp").write_text(spice.fill(op_text, op_values))
-    say(f"# run {op_name} starts")
-    spice.run_ngspice(folder / f"{op_name}.sp", folder)
+    for attempt, options in enumerate(op_options):
+        op_values = dict(values, OPTIONS=options, INITIAL=ic_lines(forced or {}))
+        (folder / f"{op_name}.sp").write_text(spice.fill(op_text, op_values))
+        say(f"# run {op_name} starts")
+        try:
+            spice.run_ngspice(folder / f"{op_name}.sp", folder)
+            break
+        except SimulationError as fault:
+            if attempt + 1 == len(op_options):
+                raise
+            say(f"# run {op_name}: no operating point with {options.split()[-1]} ({fault}), trying the next solver")
     point = {node: value[0] for node, value in spice.read_raw(folder / f"{op_name}.raw").items()}
     if bias is not None:
         check_bias(point, values["CORNER"], bias, op_name)
@@ -397,7 +409,8 @@ def run_fit(bench, name, windows, mmd=MMD_INPUT, *, options=OPTIONS, state=None,
         write = f"write {name}.raw {save.split(' ', 1)[1]}"
     values.update({"LINES": line_sources(schedule, bench.vdd), "SAVE": save, "MMD": mmd, "WRITE": write,
                    "OPTIONS": options})
-    vectors, _, cpu = run_deck(folder, name, "band.sp", values, forced=state, bias="")
+    solvers = (OP_OPTIONS,) if state is None else (OP_OPTIONS_KLU, OP_OPTIONS)
+    vectors, _, cpu = run_deck(folder, name, "band.sp", values, forced=state, bias="", op_options=solvers)
     spice.check_reached(vectors, stop, name)
 
     dco = crossings(vectors, "clk_fb", bench.vdd / 2, "rise")
@@ -933,7 +946,8 @@ def transistor_run(bench, settled, law, handover, ref_delay):
     values = common_values(bench, name, stop, edges, RELEASE_WIDTH)
     values.update({"VVP": vvp.name, "LINES": logic_bridges(bench.vdd, held),
                    "LOGIC_OUT": " ".join(f"d_{line}" for line in LINES), "ANALYSIS": analysis})
-    vectors, log, _ = run_deck(folder, name, "tran.sp", values, forced=snap.state, bias="xtop.")
+    vectors, log, _ = run_deck(folder, name, "tran.sp", values, forced=snap.state, bias="xtop.",
+                               op_options=(OP_OPTIONS_KLU, OP_OPTIONS))
     spice.check_reached(vectors, stop, name)
     cpu_per_ns = window_cpu(log) / ((stop - CPU_WINDOW_FROM) * 1e9)
     records = reference_records(folder, edges[1:])

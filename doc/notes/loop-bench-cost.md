@@ -1,0 +1,59 @@
+# Cost of the loop bench
+
+The loop bench must fit 20 CPU minutes a corner. Before this change it took 1399 CPU s at tt (hand run
+`base_tt`, machine shared with four other benches) and about 35 minutes at ff: 288 s of fits, 154 s of
+settling run, a 20 ns hand-over run of 140 s, a 3.5 ns pre-run of 55 s and 48 ns of the whole top for
+726 s. The whole top costs 14 to 22 CPU s per simulated ns (tt to ff), so ten reference cycles alone take
+600 to 900 s, and everything else has to share the rest.
+
+## What the bench does now
+
+| Run | Deck, step control | Simulated | Gives |
+|---|---|---|---|
+| `fit_band` | DCO with its loads, reltol 5e-4 | 10.8 ns from a cold start | period of bands 0, 40, 80, 120, 160 at fine 256, fine slope at band 0 |
+| `fit_mmd` | DCO and the whole MMD, reltol 5e-4 | 7.0 ns from a cold start | MMD counts, start-up latency, fb timing and edge, the period at the chosen codes |
+| `fit_fine` | DCO with its loads, reltol 1e-4 | 8.2 ns, continuing `fit_mmd`'s ring | the DCO law about the chosen codes, with its drift |
+| `fit_ref` | reference buffer and detector | 1.3 ns | the reference's delay to the detector and to ref_clk |
+| `settle` | transistor detector, behavioural DCO and MMD | until lock has held 200 cycles | settled codes and phase |
+| `snap` | DCO and the whole MMD, reltol 1e-4 | 3.0 ns, continuing `fit_fine`'s ring | period at the settled codes, the ring and the running MMD 0.5 ns before their first fb edge |
+| `tran` | whole top, reltol 1e-4 | 40.6 ns | ten reference cycles on transistors |
+
+The band run only picks a band and a first fine code, and the MMD run gives edge timing and counts, so both
+run at reltol=5e-4, about twice as cheap as the loop's own control. Their period error (+0.05 ps at tt)
+never reaches the DCO law: the MMD run's own period moves the fine code onto 6.0 GHz before the fine run,
+and the fine run, the hand-over run and the transistor run share one step control (see the note on step
+control). The fine slope for the first guess comes from a second code at band 0, since a straight line
+or a cubic between measured bands put the fine code 80 codes off at ss.
+
+Each run that continues an earlier ring starts from that run's last node voltages, pinned as in the
+transistor run, so only the first run pays for the reference's slow recovery after the ring starts (see the
+note on the hand-over drift). The hand-over run releases the MMD at its start, and the transistor run
+starts from its node voltages 0.5 ns before the first fb edge, with the MMD counting. The reference is
+placed from the hand-over run's fb edge, so the pre-run and 2.7 ns of whole-top start-up are gone. At tt
+the first fb edge came 0.04 ps off the hand-over run's, and the start phase was +0.03 ps against the
+settled +0.10 ps. The bench stops if the first fb edge misses by more than 1 ps.
+
+The ten reference cycles are edges 0 to 10 of the reference, with the step late at edge 8 and early at
+edge 9. Cycles 0 to 7 give the limit cycle. The run ends 0.15 ns after edge 10, once the logic has
+answered it: edge 10's record holds the decision of edge 9, and the kick that decision drew is read off
+the prop lines at the end of the run.
+
+The whole top's CPU per simulated ns comes from ngspice's own report (`rusage time`) at a pause at 2 ns
+and at the end, so the operating point and the start-up are left out.
+
+## What did not work
+
+| Tried | What happened |
+|---|---|
+| band run at reltol=1e-3 | stopped with "Timestep too small" on the change to band 120 at tt; 5e-4 runs |
+| settling run with a 400 ps maximum step | d_cosim reported time reversals and the run stopped at 106 ns (tt) |
+| settling run with KLU and rshunt=1e9 | over 40 times slower than Sparse on 300 ns at tt, stopped by hand |
+
+KLU in the operating-point runs took the whole top's from 49 to 18 CPU s at tt, every node within 9 uV
+of Sparse's, so every loop deck now finds its operating point with KLU.
+
+## Results
+
+| Corner | Bench CPU | Fits | Settling run | Hand-over and transistor run | Whole top, CPU s per ns | Run |
+|---|---|---|---|---|---|---|
+| tt | 983 s | 165 | 153 | 666 | 13.85 | `v2_tt` (hand run, Sparse operating points) |
