@@ -1,5 +1,6 @@
 """Loop bench at one corner: block fits, the settling run and the transistor run."""
 
+import os
 import re
 import shutil
 import subprocess
@@ -273,10 +274,34 @@ def transient(folder, name, text, values, pins, reversals=False):
     deck.write_text(spice.fill(text, dict(values, INITIAL=f".include {pins}")))
     cpu = spice.child_cpu_seconds()
     say(f"# run {name} starts")
-    log = spice.run_ngspice(deck, folder, reversals=reversals)
+    log = run_split(deck, folder, reversals=reversals)
     cpu = spice.child_cpu_seconds() - cpu
     say(f"# run {name} ends after {cpu:.0f} CPU s")
     return spice.read_raw(folder / f"{name}.raw"), log, cpu
+
+
+def run_split(deck, folder, reversals=False):
+    """Run one deck in batch mode with its output and its messages in two files.
+
+    ngspice buffers its output but not its messages, so in one file a message can
+    land inside a line of output (at ss a notice of d_cosim's was cut into
+    "Cosim  1Error: time reversal ..."), which no check can read. The log is the
+    output followed by the messages, and it is checked as spice.run_ngspice does.
+    """
+    folder = Path(folder)
+    deck = Path(deck)
+    out, err = folder / f"{deck.stem}.log", folder / f"{deck.stem}.err"
+    env = dict(os.environ)
+    env.setdefault("SPICE_USERINIT_DIR", str(folder))
+    with open(out, "w") as stdout, open(err, "w") as stderr:
+        result = subprocess.run([spice.NGSPICE, "-b", deck.name], cwd=folder, stdout=stdout, stderr=stderr, env=env)
+    text = out.read_text(errors="replace") + "\n" + err.read_text(errors="replace")
+    if result.returncode != 0:
+        raise SimulationError(f"{deck.name}: ngspice exited with {result.returncode}, see {out} and {err}")
+    trouble = spice.log_trouble(text, reversals)
+    if trouble:
+        raise SimulationError(f"{deck.name}: {trouble} (see {out} and {err})")
+    return text
 
 
 def ic_lines(voltages):

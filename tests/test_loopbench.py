@@ -405,6 +405,18 @@ def test_met_stop_condition_is_no_failure(tmp_path):
         spice.check_reached(vectors, 1e-9, "stop")
 
 
+def test_split_run_keeps_messages_apart_and_still_fails_on_trouble(tmp_path, monkeypatch):
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    (tmp_path / "stop.sp").write_text(STOP_DECK)
+    log = loopbench.run_split(tmp_path / "stop.sp", tmp_path)
+    assert "condition met" in (tmp_path / "stop.err").read_text()
+    assert "condition met" in log
+    (tmp_path / "bad.sp").write_text("* no such model\nX1 a b nosuchcell\n.control\ntran 1p 1n\n.endc\n.end\n")
+    with pytest.raises(SimulationError):
+        loopbench.run_split(tmp_path / "bad.sp", tmp_path)
+
+
 def test_singular_matrix_counts_only_outside_completed_gmin_stepping():
     stepped = ("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node a\n"
                "Note: Dynamic gmin stepping completed\n")
