@@ -8,7 +8,7 @@ from dataclasses import asdict, dataclass, field
 
 import numpy as np
 
-from nookclock import loopbench, measure, osc, spice
+from nookclock import loopbench, measure, osc, power, spice
 from nookclock.spice import ROOT, SimulationError, say
 
 LABEL = "estimate from simulated sensitivities and device noise"
@@ -254,6 +254,11 @@ def kick_plan(nodes, count, start, period, spacing, charge, width=4e-12):
     so the kicks on one node walk once across the cycle."""
     if count < 2 or spacing < 1 or not period > 0:
         raise JitterError("a kick plan needs two kicks a node, a spacing of a period or more and a period")
+    phases = np.sort((np.arange(count) * (spacing + 1 / count)) % 1.0)
+    gap = np.min(np.diff(np.append(phases, phases[0] + 1)))
+    if gap < 0.5 / count:
+        raise JitterError(f"{count} kicks {spacing:g} periods apart come {gap:.3f} of a cycle apart in phase: "
+                          f"they repeat phases")
     kicks = []
     time = start
     for node in nodes:
@@ -470,14 +475,19 @@ DECK = ROOT / "benches" / "jitter" / "ring.sp"
 # Both kick runs share this step control, so their edges differ by the kicks alone. At ss a
 # reltol of 1e-3 gave the same shifts as 1e-4 within 1 fs and is 15% cheaper.
 KICK_OPTIONS = ".option method=trap reltol=1e-3 chgtol=1e-16 itl1=2000 rshunt=1e10 klu"
+# The band search stopped at ff on a time step too small at reltol=1e-3, and took half as long
+# again at the loop's 1e-4.
+BAND_OPTIONS = ".option method=trap reltol=3e-4 chgtol=1e-16 itl1=2000 rshunt=1e10 klu"
 # .noise must run on the default solver
 NOISE_OPTIONS = ".option rshunt=1e10"
 MAX_STEP = "1p"
 
 FINE = 256
 RING_START = 0.2e-9
-FIRST_KICK = 1.5e-9
-KICKS_PER_NODE = 20
+FIRST_KICK = 0.8e-9
+# Twelve kicks a node gave the estimate of twenty within 1% at ss and 3% at tt (doc/notes/jitter-method.md).
+# Ten would land on five phases only, since each kick comes 1.5 + 1/count periods after the last.
+KICKS_PER_NODE = 12
 KICK_SPACING = 1.5
 KICK_CHARGE = 0.3e-15
 SETTLE = 0.8
@@ -543,7 +553,7 @@ def find_band(setup, target):
                 loopbench.Codes(band, FINE, realign=1)) for index, band in enumerate(bands)]
     bench = loopbench.Bench(setup.corner, setup.vdd, setup.folder, setup.header, setup.netlist)
     name = f"band_{setup.corner}"
-    _, rows, _, _ = loopbench.run_fit(bench, name, windows)
+    rows, _ = power.dco_periods(bench, name, windows, BAND_OPTIONS)
     periods = np.array([row[3] for row in rows])
     if np.any(np.diff(periods) <= 0):
         raise SimulationError(f"{name}: period does not rise with the band code")
@@ -575,7 +585,8 @@ def sensitivity(setup, band, period, kicks_per_node=KICKS_PER_NODE, charge=KICK_
     runs = {}
 
     plain = deck_values(setup, lines, kick_sources(kicks, 0.0), transient_control("plain", stop))
-    vectors, _, _ = loopbench.run_deck(folder, "plain", DECK, plain, bias="")
+    pins = power.operating_point(setup.corner, folder, "plain", DECK.read_text(), plain, "")
+    vectors, _, _ = loopbench.run_deck(folder, "plain", DECK, plain, start=pins)
     spice.check_reached(vectors, stop, "plain")
     runs["plain"] = vectors
 
@@ -775,6 +786,7 @@ DECISION_POINTS = 12
 DECISION_CHARGE = 2e-18
 DECISION_WIDTH = 1e-12
 DECISION_LINEARITY = 0.1
+READ_MARGIN = 10e-12
 
 
 def edge_crossing(time, value, level, after):
@@ -821,13 +833,19 @@ def detector_deck(setup, name, delay, probes="", save=None):
     """One reference edge and one fb edge `delay` later into the detector deck, from a supply
     ramped up with uic (the deck meets a singular matrix before gmin stepping finds its
     operating point). Returns the vectors and the deck's values."""
+    return detector_run(setup, name, delay, probes, save, DETECTOR_STOP)
+
+
+def detector_run(setup, name, delay, probes, save, stop):
+    """detector_deck up to `stop`. A run that ends earlier is the same run up to its stop, since
+    the maximum step (DETECTOR_STEP) and the breakpoints do not depend on it."""
     half = SOURCE_EDGE / 2
 
     def pwl(at):
         return f"0 0 {at - half:.9e} 0 {at + half:.9e} {setup.vdd:.6g}"
 
     control = ["set xtrtol=7"] + (["save " + " ".join(save)] if save else [])
-    control += [f"tran 0.1p {DETECTOR_STOP:.9e} 0 {DETECTOR_STEP} uic",
+    control += [f"tran 0.1p {stop:.9e} 0 {DETECTOR_STEP} uic",
                 f"write {name}.raw" + (" " + " ".join(save) if save else "")]
     values = {"HEADER": setup.header, "NETLIST": setup.netlist, "OPTIONS": DETECTOR_OPTIONS,
               "REF_PWL": pwl(DETECTOR_EDGE), "FB_PWL": pwl(DETECTOR_EDGE + delay), "PROBES": probes,
@@ -836,7 +854,7 @@ def detector_deck(setup, name, delay, probes="", save=None):
     (folder / f"{name}.sp").write_text(spice.fill(DETECTOR_DECK.read_text(), values))
     spice.run_ngspice(folder / f"{name}.sp", folder)
     vectors = spice.read_raw(folder / f"{name}.raw")
-    spice.check_reached(vectors, DETECTOR_STOP, name)
+    spice.check_reached(vectors, stop, name)
     return vectors, values
 
 
@@ -900,12 +918,14 @@ def decision_noise(setup, flip, base, values):
                           f"offset: the decision is not read in its linear range")
     gain = (double - single) / DECISION_OFFSET
 
+    # The kick runs stop just after the reading, since nothing later is read
+    stop = read + READ_MARGIN
     instants = np.linspace(start[0] - 5e-12, read - 1e-12, DECISION_POINTS)
     sensitivity = np.zeros((len(DECISION_NODES), len(instants)))
     for row, node in enumerate(DECISION_NODES):
         for column, instant in enumerate(instants):
             kick = Kick(node, instant, DECISION_CHARGE, DECISION_WIDTH)
-            vectors, _ = detector_deck(setup, "kick", flip + DECISION_OFFSET, kick.source("kick0"), save)
+            vectors, _ = detector_run(setup, "kick", flip + DECISION_OFFSET, kick.source("kick0"), save, stop)
             sensitivity[row, column] = (np.interp(read, vectors["time"], drains(vectors)) - single) / kick.charge
 
     # doubled kicks at the middle instant
@@ -913,7 +933,7 @@ def decision_noise(setup, flip, base, values):
     doubled = []
     for node in DECISION_NODES:
         kick = Kick(node, instants[middle], 2 * DECISION_CHARGE, DECISION_WIDTH)
-        vectors, _ = detector_deck(setup, "kick", flip + DECISION_OFFSET, kick.source("kick0"), save)
+        vectors, _ = detector_run(setup, "kick", flip + DECISION_OFFSET, kick.source("kick0"), save, stop)
         doubled.append((np.interp(read, vectors["time"], drains(vectors)) - single) / DECISION_CHARGE)
     error = linearity_error(sensitivity[:, middle], doubled)
     if error > DECISION_LINEARITY:
