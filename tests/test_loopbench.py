@@ -79,28 +79,28 @@ def test_reference_pwl_with_a_short_first_pulse():
 def test_settling_reference_meets_fb_with_the_phase_error():
     edges, first = loopbench.settle_edges(3, 4.2e-9, 40e-12, 6)
     assert first == 4 and len(edges) == 10
-    assert edges[:4] == pytest.approx([1e-9 + k * T for k in range(4)])
-    assert edges[4] - edges[3] == pytest.approx(4.2e-9 - 40e-12)
-    assert np.diff(edges[4:]) == pytest.approx([T] * 5)
+    assert edges[:4] == pytest.approx([1e-9 + k * T for k in range(4)], rel=1e-9, abs=0)
+    assert edges[4] - edges[3] == pytest.approx(4.2e-9 - 40e-12, rel=1e-9, abs=0)
+    assert np.diff(edges[4:]) == pytest.approx([T] * 5, rel=1e-9, abs=0)
     # fb at the start edge plus the latency lands 40 ps after its reference edge
-    assert (edges[3] + 4.2e-9) - edges[first] == pytest.approx(40e-12)
+    assert (edges[3] + 4.2e-9) - edges[first] == pytest.approx(40e-12, rel=1e-9, abs=0)
 
 
 def test_settling_reference_with_a_latency_of_two_periods():
     edges, first = loopbench.settle_edges(3, 8.3e-9, -40e-12, 3)
     assert first == 5 and len(edges) == 8
-    assert edges[4] - edges[3] == pytest.approx(T)
-    assert edges[5] - edges[3] == pytest.approx(8.34e-9)
+    assert edges[4] - edges[3] == pytest.approx(T, rel=1e-9, abs=0)
+    assert edges[5] - edges[3] == pytest.approx(8.34e-9, rel=1e-9, abs=0)
 
 
 def test_reference_keeps_its_edges_apart_for_a_short_latency():
     edges, first = loopbench.settle_edges(3, 0.25e-9, 40e-12, 3)
     assert first == 4
-    assert edges[4] - edges[3] == pytest.approx(0.21e-9 + T)
+    assert edges[4] - edges[3] == pytest.approx(0.21e-9 + T, rel=1e-9, abs=0)
     for gap in (0.59 * T, 1.55 * T, 1.65 * T, 2.61 * T):
         edges, first = loopbench.settle_edges(0, gap, 0.0, 2)
         assert np.all(np.diff(edges) > 0.55 * T)
-        assert (edges[0] + gap) % T == pytest.approx(edges[first] % T)
+        assert (edges[0] + gap) % T == pytest.approx(edges[first] % T, rel=1e-9, abs=0)
 
 
 def test_transistor_reference_steps_late_then_early():
@@ -153,11 +153,11 @@ def test_prop_response_recovers_the_gain_and_its_sign():
     spans = [4e-9 + 60e-15 * (u - 8) + 430e-15 * (f - 300.5) for u, f in zip(units, fine)]
     fb = np.concatenate([[0.0], np.cumsum(spans)])
     gain, expected = loopbench.prop_response(fb, _records(units, fine), law)
-    assert gain == pytest.approx(60e-15, rel=1e-3)
-    assert expected == pytest.approx(24 * 2.5e-15)
+    assert gain == pytest.approx(60e-15, rel=1e-3, abs=0)
+    assert expected == pytest.approx(24 * 2.5e-15, rel=1e-9, abs=0)
     swapped = [4e-9 - 60e-15 * (u - 8) + 430e-15 * (f - 300.5) for u, f in zip(units, fine)]
     gain, _ = loopbench.prop_response(np.concatenate([[0.0], np.cumsum(swapped)]), _records(units, fine), law)
-    assert gain == pytest.approx(-60e-15, rel=1e-3)
+    assert gain == pytest.approx(-60e-15, rel=1e-3, abs=0)
 
 
 def test_prop_response_fails_without_kicks_or_with_a_short_record():
