@@ -50,10 +50,25 @@ and at the end, so the operating point and the start-up are left out.
 | settling run with KLU and rshunt=1e9 | over 40 times slower than Sparse on 300 ns at tt, stopped by hand |
 
 KLU in the operating-point runs took the whole top's from 49 to 18 CPU s at tt, every node within 9 uV
-of Sparse's, so every loop deck now finds its operating point with KLU.
+of Sparse's. It diverged on the band run's cold start at ss and met a singular matrix on the hand-over
+run's held MMD there, so only the runs that start from a running ring try it, and fall back to Sparse.
+
+At ss the settling run's log once held "Cosim  1Error: time reversal ...": ngspice buffers its output but
+not its messages, and a notice of d_cosim's had landed inside a line of output, where the check that
+allows those notices could not read it. The loop decks now write output and messages to two files
+(NAME.log and NAME.err), and the check reads the one after the other.
+
+## A wrong loop fails
+
+A copy of the bench whose transistor run sent the prop lines out with the kick's sign swapped (the logic
+unchanged, hand run `fault/run_tt` at tt) failed with locked = 0: the decisions before the step stayed
+early from cycle 1 on (0 1 1 1 1 1 1 1), the kick of the last decision read off the prop lines had the
+wrong sign, and the fb period answered a prop unit with -51.9 fs against +60.6 fs from the fit.
 
 ## Results
 
-| Corner | Bench CPU | Fits | Settling run | Hand-over and transistor run | Whole top, CPU s per ns | Run |
-|---|---|---|---|---|---|---|
-| tt | 983 s | 165 | 153 | 666 | 13.85 | `v2_tt` (hand run, Sparse operating points) |
+Hand runs of `python -m nookclock.loopbench`, schematic netlists, on a machine shared with four other
+benches. The phase errors are noiseless limit cycles.
+
+| Corner | Bench CPU | Fits | Settling run | Hand-over and transistor run | Whole top, CPU s per ns | Limit cycle | Run |
+|---|---|---|---|---|---|---|---|
