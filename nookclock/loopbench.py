@@ -29,6 +29,7 @@ TARGET_PERIOD = REF_PERIOD / RATIO_N
 
 # settling run
 START_PHASE = 40e-12
+RETRY_SHIFT = 2e-12
 FINE_OFFSET = 24
 HOLD = 200
 SETTLE_CYCLES = 1200
@@ -296,9 +297,10 @@ def run_split(deck, folder, reversals=False):
     with open(out, "w") as stdout, open(err, "w") as stderr:
         result = subprocess.run([spice.NGSPICE, "-b", deck.name], cwd=folder, stdout=stdout, stderr=stderr, env=env)
     text = out.read_text(errors="replace") + "\n" + err.read_text(errors="replace")
-    if result.returncode != 0:
-        raise SimulationError(f"{deck.name}: ngspice exited with {result.returncode}, see {out} and {err}")
     trouble = spice.log_trouble(text, reversals)
+    if result.returncode != 0:
+        raise SimulationError(f"{deck.name}: ngspice exited with {result.returncode}"
+                              + (f" after {trouble}" if trouble else "") + f", see {out} and {err}")
     if trouble:
         raise SimulationError(f"{deck.name}: {trouble} (see {out} and {err})")
     return text
@@ -652,14 +654,14 @@ def gear_ladder(records):
     return ladder
 
 
-def settling_run(bench, law, band, fine_lock, mmd):
+def settling_run(bench, law, band, fine_lock, mmd, start_phase=START_PHASE):
     name = f"settle_{bench.corner}"
     folder = bench.run_folder(name)
     preset = int(min(max(round(fine_lock) + FINE_OFFSET, 0), 511))
     registers = register_parameters(band, preset, 0)
     start_edge = start_cycle(folder, registers)
 
-    edges, first_edge = settle_edges(start_edge, mmd.latency, START_PHASE, SETTLE_CYCLES)
+    edges, first_edge = settle_edges(start_edge, mmd.latency, start_phase, SETTLE_CYCLES)
     stop = edges[-1] + REF_PERIOD / 2
 
     out_delay = LOGIC_DELAY + mmd.fb_ramp / 2
@@ -1038,7 +1040,16 @@ def main(argv=None):
             raise DesignFailure(f"fit_mmd_{bench.corner}: MMD counted {mmd.counts}, not {RATIO_N}")
 
         fits_cpu = spice.child_cpu_seconds() - bench.cpu_start
-        settled = settling_run(bench, law, band, fine_lock, mmd)
+        try:
+            settled = settling_run(bench, law, band, fine_lock, mmd)
+        except SimulationError as fault:
+            if "Timestep too small" not in str(fault):
+                raise
+            # The detector's smallest steps can meet a breakpoint of d_cosim's at a decision
+            # in lock. A start 2 ps away takes the loop along another path.
+            say(f"# settle_{bench.corner}: stopped, {fault}; it runs again from a start phase "
+                f"{(START_PHASE + RETRY_SHIFT) * 1e12:.0f} ps late")
+            settled = settling_run(bench, law, band, fine_lock, mmd, START_PHASE + RETRY_SHIFT)
         settle_cpu = spice.child_cpu_seconds() - bench.cpu_start - fits_cpu
         result = transistor_run(bench, settled, law, handover, mmd.ref_delay)
         tran_cpu = spice.child_cpu_seconds() - bench.cpu_start - fits_cpu - settle_cpu

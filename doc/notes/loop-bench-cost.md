@@ -72,3 +72,5 @@ benches. The phase errors are noiseless limit cycles.
 
 | Corner | Bench CPU | Fits | Settling run | Hand-over and transistor run | Whole top, CPU s per ns | Limit cycle | Run |
 |---|---|---|---|---|---|---|---|
+| tt | 965 s | 152 | 149 | 664 | 15.01 | 1.203 ps | `v4_tt` |
+| ss | 869 s | 143 | 139 | 588 | 11.59 | 0.995 ps | `v4_ss` |
