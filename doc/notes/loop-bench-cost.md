@@ -58,6 +58,13 @@ not its messages, and a notice of d_cosim's had landed inside a line of output, 
 allows those notices could not read it. The loop decks now write output and messages to two files
 (NAME.log and NAME.err), and the check reads the one after the other.
 
+At ff the settling run once stopped with "Timestep too small ... cause unrecorded" at 1.424 us, 20 ps
+after a reference edge in lock (hand run `v4_ff`), where an earlier run with a law 1% apart had run
+through. The detector's smallest steps at a decision near its flip point can meet a breakpoint of
+d_cosim's (see the note on event timing). The bench then runs the settling run once more from a start
+phase 2 ps later, which takes the loop along another path, and says so. That second run costs about
+170 CPU s at ff.
+
 ## A wrong loop fails
 
 A copy of the bench whose transistor run sent the prop lines out with the kick's sign swapped (the logic
@@ -73,4 +80,5 @@ benches. The phase errors are noiseless limit cycles.
 | Corner | Bench CPU | Fits | Settling run | Hand-over and transistor run | Whole top, CPU s per ns | Limit cycle | Run |
 |---|---|---|---|---|---|---|---|
 | tt | 965 s | 152 | 149 | 664 | 15.01 | 1.203 ps | `v4_tt` |
+| tt, sequencer with band search and re-banks | 886 s | 161 | 147 | 578 | 12.83 | 1.203 ps | `v5_tt` |
 | ss | 869 s | 143 | 139 | 588 | 11.59 | 0.995 ps | `v4_ss` |
