@@ -82,3 +82,11 @@ benches. The phase errors are noiseless limit cycles.
 | tt | 965 s | 152 | 149 | 664 | 15.01 | 1.203 ps | `v4_tt` |
 | tt, sequencer with band search and re-banks | 886 s | 161 | 147 | 578 | 12.83 | 1.203 ps | `v5_tt` |
 | ss | 869 s | 143 | 139 | 588 | 11.59 | 0.995 ps | `v4_ss` |
+| ff, sequencer with band search and re-banks, settling run twice | 1231 s | 197 | 284 | 749 | 16.16 | 1.073 ps | `v5_ff` |
+| ff, Sparse operating points | 1213 s | 212 | 166 | 835 | 18.25 | 1.070 ps | `v3_ff` |
+
+Every run locked and passed the transistor run's checks: the MMD counted 24 in every cycle, the decisions
+changed sign before the step, the step late drew an early decision and a kick of +3 units, the step early
+a late decision and -3, and the fb period answered a prop unit with 48 to 64 fs against 52 to 92 fs from
+the fit. Without its second settling run `v5_ff` would have taken about 1090 CPU s. The budget of 1200 s
+a corner holds at tt and ss with room, and at ff only while the settling run runs once.
