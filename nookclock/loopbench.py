@@ -29,7 +29,6 @@ TARGET_PERIOD = REF_PERIOD / RATIO_N
 
 # settling run
 START_PHASE = 40e-12
-RETRY_SHIFT = 2e-12
 FINE_OFFSET = 24
 HOLD = 200
 SETTLE_CYCLES = 1200
@@ -92,6 +91,7 @@ COARSE_OPTIONS = ".option method=trap reltol=5e-4 chgtol=1e-16 itl1=2000 rshunt=
 # slower (68 against 17 CPU s for 200 ns at tt). rshunt=1e9 carries the detector at ff.
 SETTLE_OPTIONS = ".option method=trap reltol=1e-4 chgtol=1e-16 itl1=2000 rshunt=1e9"
 MAX_STEP = "100p"
+SETTLE_MAX_STEP = "20p"
 
 # code and control lines, in the order of nookclock's ports and of the logic's output vector
 LINES = (["iref_en", "ring_run", "realign"]
@@ -682,7 +682,9 @@ def settling_run(bench, law, band, fine_lock, mmd, start_phase=START_PHASE):
 
     values = common_values(bench, name, stop, edges)
     values.update({"VVP": vvp.name, "FB_EDGE": f"{mmd.fb_ramp:.4g}", "FB_RES": FB_RESISTANCE,
-                   "OPTIONS": SETTLE_OPTIONS})
+                   "OPTIONS": SETTLE_OPTIONS, "MAX_STEP": SETTLE_MAX_STEP})
+    # At ff a 100 ps step limit let ngspice stop on "Timestep too small" at a decision in
+    # lock (doc/notes/loop-bench-cost.md); 20 ps ran through.
     # The detector's fast input makes ngspice step back behind Icarus now and then. The
     # bench allows that notice here alone, and the fb check below holds the logic's edges
     # to the waveform to within 0.5 ps.
@@ -1040,16 +1042,7 @@ def main(argv=None):
             raise DesignFailure(f"fit_mmd_{bench.corner}: MMD counted {mmd.counts}, not {RATIO_N}")
 
         fits_cpu = spice.child_cpu_seconds() - bench.cpu_start
-        try:
-            settled = settling_run(bench, law, band, fine_lock, mmd)
-        except SimulationError as fault:
-            if "Timestep too small" not in str(fault):
-                raise
-            # The detector's smallest steps can meet a breakpoint of d_cosim's at a decision
-            # in lock. A start 2 ps away takes the loop along another path.
-            say(f"# settle_{bench.corner}: stopped, {fault}; it runs again from a start phase "
-                f"{(START_PHASE + RETRY_SHIFT) * 1e12:.0f} ps late")
-            settled = settling_run(bench, law, band, fine_lock, mmd, START_PHASE + RETRY_SHIFT)
+        settled = settling_run(bench, law, band, fine_lock, mmd)
         settle_cpu = spice.child_cpu_seconds() - bench.cpu_start - fits_cpu
         result = transistor_run(bench, settled, law, handover, mmd.ref_delay)
         tran_cpu = spice.child_cpu_seconds() - bench.cpu_start - fits_cpu - settle_cpu

@@ -61,40 +61,63 @@ and the MMD at the corner. The settling run closes the loop from preset codes an
 behavioural DCO and MMD fitted to those runs, the transistor reference buffer and detector, and the RTL in
 Icarus through d_cosim, until lock has held for 200 reference cycles.
 
-The transistor run then puts every block on transistors and starts in lock. A run of the DCO with its loads at
-the settled codes gives the node voltages that start the ring, and its measured period corrects the fine code
-and the integrator's fraction that are handed to the logic. The logic reaches its preset state on a fast clock
-of its own in the first picoseconds, while the code lines hold the levels the ring was started with, and the
-first reference edge loads the codes and releases the MMD. A short pre-run finds the first fb edge, and the
-reference is then placed so that this edge meets it at the settling run's phase. Of the 14 measured cycles,
-cycles 1 to 8 give the limit cycle, the reference moves 6 ps late from cycle 9 and 6 ps early of its place
-from cycle 11. The run fails unless the MMD counts 24 every cycle, the logic stays in the tracking gear, the
-decisions change sign at least twice before the steps, all decisions after each step have the step's sign,
-every decision draws a prop kick of its own sign, and the DCO's fb period, fitted on the waveform against the
-prop code, moves with the fitted sign and within a factor of two of the fitted size.
+The transistor run then puts every block on transistors and starts in lock. A hand-over run of the DCO with
+its loads and the MMD at the settled codes continues the fine fit's ring, and its measured period corrects the
+fine code and the integrator's fraction that are handed to the logic. The transistor run starts from that run's
+ring and MMD node voltages 0.5 ns before the first fb edge, and the reference is placed so that this edge meets
+it at the settling run's phase (the bench stops if the edge lands more than 1 ps from its prediction). Of the ten
+reference cycles, cycles 0 to 7 give the limit cycle, the reference moves 6 ps late at cycle 8 and 6 ps early of
+its place at cycle 9. The run fails unless the MMD counts 24 every cycle, the logic stays in the tracking gear,
+the decisions change sign before the steps, the decisions after each step have the step's sign and draw prop
+kicks of that sign, and the DCO's fb period, fitted on the waveform against the prop code, moves with the fitted
+sign and within a factor of two of the fitted size. A copy whose prop lines carry the kick with its sign swapped
+fails three of these checks.
+
+## Model and logic benches
+
+The model bench (`python -m nookclock.modelbench`, the `model` bench of signoff) fits the loop model of
+`nookclock/model.py` at the corner: the DCO period law from a transistor run of the DCO with its loads, the MMD
+count of every ratio code and its first fb edge from a transistor run of nc_mmd, the detector's offset and
+window, and at ss the DCO's phase noise from the impulse-sensitivity estimate. At tt and ff the noise comes from
+recorded runs of that estimate (`benches/model/noise_*.json`). It then closes the RTL around the model under
+cocotb: a choice of tracking setting for the corner, cold starts at every ratio, every adjacent ratio step both
+ways, the tracking bandwidth, a long noisy run for false alarms, and the random jitter.
+
+The logic bench (`python -m nookclock.logicbench`) runs a reset test of nc_ctrl in Icarus that counts unknown
+output bits, and 13 closed-loop cases around the model at nominal parameters (`tests/cases/logic_model.json`),
+each with its own checks: cold starts, ratio steps and a burst of writes, a preset start, frequency shifts, a
+slow ramp, bad writes, enable low, and a DCO that cannot reach N = 24, which must end in cal_fail with lock low.
+Its cases are listed in `benches/logic/README.md`.
 
 ## Results
 
-Every figure below comes from the schematic netlists (no layout is drawn on this kit) in ngspice. The loop
-figures at tt come from a hand run of the loop bench with the sources of this revision but for its last two
-changes (the fine fit is local again and a failed transistor run prints no limit cycle), run `m_tt`
-(`python -m nookclock.loopbench --corner tt`, which `make loop` runs). The block figures come from
-`signoff sim signoff/nookclock.toml BENCH --corner C` and the bench's own hand runs, as named.
+Every figure below comes from the schematic netlists (no layout is drawn on this kit) in ngspice, or from the
+loop model fitted to them, as its source says. The loop figures come from `signoff sim signoff/nookclock.toml
+loop --corner C` on this revision's sources (runs `c2_loop_tt`, `c2_loop_ss`), the model figures from `signoff sim
+... model --corner C` (runs `c2_model_tt`, `_ss`, `_ff`) and the logic figures from `signoff sim ... logic`
+(run `c2_logic`). The block figures come from `signoff sim ... BENCH --corner C` and the benches' own hand runs,
+as named.
 
 | Figure | Value | Source |
 |---|---|---|
-| Band for 6.0 GHz, fine code, fine LSB, prop unit, band step | 52, 289.5, 116.6 ppm, 13.4 ppm, 0.62% | fits `fit_band_tt`, `fit_fine_tt` of `m_tt` |
-| MMD count at N = 24, fb after a DCO edge, fb high | 24, 37.9 ps, 15 DCO cycles | fit `fit_fine_tt` of `m_tt` |
-| Settling run from 40 ps and a fine code 24 LSB slow | acquisition, intermediate, tracking; lock after 146 cycles, held 200 | `settle_tt` of `m_tt`, behavioural DCO and MMD |
-| Settling run, phase error over its last 64 cycles | 1.03 ps peak to peak about +0.13 ps, noiseless | `settle_tt` of `m_tt`, behavioural DCO and MMD |
-| Hand-over period at the settled codes (band 52, fine 289) | 166.6664 ps, 0 ppm drift, integrator handed over at 289.015 | `snap_tt` of `m_tt`, DCO with its loads |
-| Transistor run, every block on transistors, 12 reference cycles | MMD counts 24 every cycle, all checks passed, locked = 1 | `tran_tt` of `m_tt` |
-| Limit cycle, cycles 0 to 7 before the steps (limit 15 ps) | 0.99 ps peak to peak, noiseless | `tran_tt` of `m_tt` |
-| Decisions, reference moved +6 ps from cycle 8 and -6 ps from cycle 10 | 0 0 1 1 1 1 1 0, then 1 1, then 0 | `tran_tt` of `m_tt` |
-| DCO response to a prop unit on the waveform against the fit | +57.2 fs of fb period against +53.7 | `tran_tt` of `m_tt` |
-| Whole top, CPU per simulated ns, ring running (limit 20) | 18.8 CPU s (19.4 in an earlier run of the same deck) | `tran_tt` of `m_tt` |
-| One all-transistor reference cycle | about 75 CPU s | `tran_tt` of `m_tt` |
-| Loop bench CPU at tt | 1707 s: fits 335, settling run 175, hand-over, pre-run and transistor run 1197 | `m_tt` |
+| Band for 6.0 GHz, fine code, fine LSB, prop unit, band step (tt) | 53, 235.9, 113.3 ppm, 15.16 ppm, 0.83% | loop bench fits, `c2_loop_tt` |
+| MMD count at N = 24, fb after a DCO edge, fb high (tt) | 24, 38.0 ps, 15 DCO cycles | loop bench fit `fit_mmd_tt`, `c2_loop_tt` |
+| Settling run from 40 ps and a fine code 24 LSB slow (tt, ss) | lock after 178 cycles, held 200, at both | `settle_tt`, `settle_ss`, behavioural DCO and MMD |
+| Settling run, phase error over its last 64 cycles (tt, ss) | 1.13, 1.54 ps peak to peak, noiseless | `settle_tt`, `settle_ss` |
+| Transistor run, every block on transistors, 10 reference cycles (tt, ss) | MMD counts 24 every cycle, all checks passed, locked = 1 | `tran_tt`, `tran_ss` |
+| Limit cycle, cycles 0 to 7 before the steps (tt, ss; limit 15 ps) | 1.20, 1.00 ps peak to peak, noiseless | `tran_tt`, `tran_ss` |
+| Decisions at tt, reference moved +6 ps at cycle 8 and -6 ps at cycle 9 | 0 1 1 1 1 1 0 0, then 1, then 0 | `tran_tt` |
+| DCO response to a prop unit on the waveform against the fit (tt) | +59.4 fs of fb period against +60.6 | `tran_tt` |
+| Whole top, CPU per simulated ns, ring running (tt, ss; limit 20) | 13.3, 10.3 CPU s | `tran_tt`, `tran_ss` |
+| Loop bench CPU (tt, ss; budget 1200 s) | 912 s (fits 157, settling run 148, hand-over and transistor run 607), 808 s | `c2_loop_tt`, `c2_loop_ss` |
+| Cold start with band search to lock, worst of N = 16 to 24 (tt, ss, ff; limit 2 us) | 2.56 us (N = 24), 2.37 us (N = 16), three ratios never locked at ff | model, `c2_model_*` |
+| Relock after a ratio step, worst of 16 (limit 0.4 us) | steps that began in lock: 0.19 to 1.38 us at tt, 0.14 to 1.13 us at ss | model, `c2_model_tt`, `c2_model_ss` |
+| Tracking bandwidth (tt, ss, ff; limit 2 to 10 MHz) | 7.70, 4.48, 7.31 MHz, with GEAR_TRACK 5/4, 7/3, 5/4 chosen by the bench | model, `c2_model_*` |
+| Random jitter 1 to 125 MHz at 3.0 GHz, ss (limit 5 ps), an estimate from impulse sensitivity and device noise | 1.76 ps rms (tt 1.90, ff 1.55 from recorded noise) | model, `c2_model_*` |
+| Loss-of-lock false alarms in 1 ms of tracking (tt, ss, ff) | 0, 0, 0 | model, `c2_model_*` |
+| Model bench CPU (tt, ss, ff; budget 480 s) | 394, 541, 455 s | `c2_model_*` |
+| Logic reset test: unknown output bits | 0 | Icarus, `c2_logic` |
+| Logic bench: failed checks | 20 of 106 in 13 cases | RTL around the model, `c2_logic` |
 | Band cover, overlap, largest band step (tt, ss, ff) | 2.21 to 9.63 GHz, 702%, 0.92%; 1.35 to 7.08 GHz, 663%, 1.21%; 3.65 to 12.33 GHz, 844%, 0.54% | `signoff sim ... osc --corner C`, start-up from a supply ramp |
 | Fine DAC worst step, share of the mean step (tt, ss, ff) | 0.77, 0.70, 0.79 | dac bench, `signoff sim ... dac` |
 | Detector offset, worst of 32 seeds (tt, ss, ff; limit 3 ps) | 1.39, 2.35, 0.88 ps | pd bench hand runs; tt also through `signoff sim` |
@@ -105,14 +128,9 @@ changes (the fine fit is local again and a failed transistor run prints no limit
 | DCO phase noise at 1 MHz, 6.0 GHz (ss, tt), an estimate from impulse sensitivity and device noise | -79.6, -81.2 dBc/Hz; no ff figure, since the estimate stops there on the detector's linearity check | `python -m nookclock.jitter` hand runs `jit_G_ss`, `jit_G_tt` at twelve kicks a node |
 
 The phase errors of the settling and transistor runs are noiseless limit cycles, not random jitter. The
-DCO's phase noise is estimated by `nookclock.jitter`, but the loop model that shapes it into random jitter
-is not in this revision, so no random-jitter figure is given.
+random-jitter figure is the model's: the DCO's phase noise estimated by `nookclock.jitter` from impulse
+sensitivity and device noise, shaped by the loop of the RTL around the model.
 
-In a whole `signoff run` on a clean clone of the revision before this text, the loop bench met lock at
-tt, ss and ff, with limit cycles of 0.99, 1.19 and 0.70 ps, 15.1, 11.8 and 18.4 CPU s per simulated ns, and
-1424, 1363 and 1797 CPU s for the whole bench. The same run met the detector offset (worst 2.35 ps at ss),
-the reference rows and the MMD restart row at every corner. At ff the osc and dac benches found no
-operating point with the new current reference loaded by the DCO; they now start from a supply ramp and
-meet their rows at ff as well (`signoff sim`). The
-loop bench takes 23 to 30 CPU minutes, over its budget of 20, and `make loop` on a fresh clone therefore
-takes about half an hour. The CPU budget stands in `signoff/pending`.
+The rows that are not met yet, with their best figures, stand in `signoff/pending`: cold start, relock and the
+shortest cycle of a ratio step in the model, the logic bench, the model's agreement with the transistor run, the
+flow rows, and the loop bench's CPU at ff.

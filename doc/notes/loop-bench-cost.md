@@ -58,12 +58,21 @@ not its messages, and a notice of d_cosim's had landed inside a line of output, 
 allows those notices could not read it. The loop decks now write output and messages to two files
 (NAME.log and NAME.err), and the check reads the one after the other.
 
-At ff the settling run once stopped with "Timestep too small ... cause unrecorded" at 1.424 us, 20 ps
-after a reference edge in lock (hand run `v4_ff`), where an earlier run with a law 1% apart had run
-through. The detector's smallest steps at a decision near its flip point can meet a breakpoint of
-d_cosim's (see the note on event timing). The bench then runs the settling run once more from a start
-phase 2 ps later, which takes the loop along another path, and says so. That second run costs about
-170 CPU s at ff.
+At ff the settling run stopped with "Timestep too small ... cause unrecorded" at 1.424 us, 20 ps after a
+reference edge in lock (hand run `v4_ff`, and again in `signoff sim ... loop --corner ff`), where an earlier run
+with a law 1% apart had run through. The detector's smallest steps at a decision near its flip point can meet a
+breakpoint of d_cosim's (see the note on event timing). A rerun from a start 2 ps later ran through, but a bench
+that goes on after a simulator stop hides a crash, so that rerun was taken out again. Four settling runs at ff
+from the same fits (hand runs in `ffx`) gave:
+
+| Settling run's step control | Result | CPU of the settling run |
+|---|---|---|
+| trap, reltol 1e-4, step limit 100 ps (as before) | stopped at 1.424 us | 151 s to the stop |
+| trap, reltol 5e-5, step limit 100 ps | stopped at 1.150 us | 153 s to the stop |
+| gear, reltol 1e-4, step limit 100 ps | lock after 162 cycles, held 200 | 227 s |
+| trap, reltol 1e-4, step limit 20 ps | lock after 162 cycles, held 200 | 222 s |
+
+The settling run now keeps trap and limits its step to 20 ps. The other decks keep 100 ps.
 
 ## A wrong loop fails
 
