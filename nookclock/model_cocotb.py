@@ -69,6 +69,14 @@ class Trace:
 
 # runner side
 
+
+def drive_register(dut, write):
+    """Register port for the next rising edge: a write (address, data), or None for a read of STATUS."""
+    address, data = write if write is not None else (STATUS, 0)
+    dut.reg_wr.value = int(write is not None)
+    dut.reg_addr.value = address
+    dut.reg_wdata.value = data
+
 def run(params: Parameters, cases, folder, keep_dco=False):
     """Run every case in one Icarus simulation and return their traces."""
     from cocotb_tools.runner import get_results, get_runner
@@ -289,15 +297,7 @@ class Harness:
                 fine, fraction = preset[1], preset[2]
                 dut.u_filter.integ.value = (fine << FRAC_BITS) + int(round(fraction * (1 << FRAC_BITS)))
                 fraction_due = False
-            if cycle in self.writes:
-                address, data = self.writes[cycle]
-                dut.reg_wr.value = 1
-                dut.reg_addr.value = address
-                dut.reg_wdata.value = data
-            else:
-                dut.reg_wr.value = 0
-                dut.reg_addr.value = STATUS
-                dut.reg_wdata.value = 0
+            drive_register(dut, self.writes.get(cycle))
         driver.cancel()
 
     def placed_release(self, clock, codes):

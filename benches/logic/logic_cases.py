@@ -15,6 +15,7 @@ from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
 from nookclock.logicbench import cycle_lengths, first, held_bits, relative_frequency_error, settled_from
 from nookclock.model import Codes, Model, Parameters
+from nookclock.model_cocotb import drive_register
 
 REF_PS = 4000
 REF_PERIOD = REF_PS * 1e-12
@@ -194,15 +195,7 @@ class Bench:
             early, _ = self._step(get_sim_time("ps") * 1e-12)
             await FallingEdge(dut.ref_clk)
             dut.early.value = early
-            if offset in writes:
-                address, data = writes.pop(offset)
-                dut.reg_wr.value = 1
-                dut.reg_addr.value = address
-                dut.reg_wdata.value = data
-            else:
-                dut.reg_wr.value = 0
-                dut.reg_addr.value = STATUS
-                dut.reg_wdata.value = 0
+            drive_register(dut, writes.pop(offset, None))
             self.cycle += 1
         if writes:
             raise ValueError(f"writes beyond the run: {sorted(writes)}")
