@@ -426,6 +426,7 @@ class Model:
 
         self.fb_rises = []
         self.fb_falls = []
+        self.fb_events = []
         self.dco_edges = []
         self.out_edges = []
 
@@ -445,12 +446,17 @@ class Model:
         self.codes = codes
 
     def stop(self, time):
-        """Ring stopped and MMD held: no more DCO edges, fb low."""
+        """Ring stopped and MMD held: no more DCO edges, fb low from time on."""
         self.run_to(time)
 
-        # an fb rise can be due after the stop, fb_delay behind the edge that ended a count
-        if len(self.fb_rises) > len(self.fb_falls):
-            self.fb_falls.append(max(time, self.fb_rises[-1]))
+        # The hold clears the output stage at once, so an fb edge still due fb_delay behind
+        # the edge that made it never comes, and a high fb falls at the stop.
+        while self.fb_events and self.fb_events[-1][0] > time:
+            _, level = self.fb_events.pop()
+            (self.fb_rises if level else self.fb_falls).pop()
+        if self.fb_events and self.fb_events[-1][1] == 1:
+            self.fb_events.append((time, 0))
+            self.fb_falls.append(time)
         self.running = False
         self.next_edge = math.inf
         self.rise_at = self.fall_at = self.latch_at = math.inf
@@ -502,9 +508,11 @@ class Model:
                 self.latch_at = math.inf
             elif event == self.fall_at:
                 self.fb_falls.append(edge + mmd.fb_delay)
+                self.fb_events.append((edge + mmd.fb_delay, 0))
                 self.fall_at = math.inf
             else:
                 self.fb_rises.append(edge + mmd.fb_delay)
+                self.fb_events.append((edge + mmd.fb_delay, 1))
                 self.code_now = self.code_next
                 count = mmd.count(self.code_now)
                 self.fall_at = event + mmd.high_edges[self.code_now]

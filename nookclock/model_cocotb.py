@@ -25,7 +25,8 @@ PRESET_GEAR = 0x7
 STATUS = 0x8
 
 TRACE = ("time", "shift", "early", "band", "fine", "units", "ratio", "running", "lock", "loss_of_lock",
-         "settling", "cal_fail", "gear", "integ", "phase_error", "fb_count", "loss_event")
+         "settling", "cal_fail", "gear", "integ", "phase_error", "fb_count", "loss_event", "fb_pin", "fb_model",
+         "fb_near", "cal_fail_reg")
 
 
 @dataclass
@@ -160,6 +161,54 @@ def phase_step_response(params: Parameters, band, fine, fraction=0.0, phase=0.0,
 
 # simulator side
 
+class FbPin:
+    """The model's fb edges driven onto the fb pin at their own times.
+
+    The model keeps its fb transitions in order. A stop can still drop transitions
+    that lie ahead of the present time, so the driver looks again after every wait.
+    """
+
+    def __init__(self, dut, model_):
+        from cocotb.triggers import Event
+        self.dut = dut
+        self.model = model_
+        self.sent = 0
+        self.queued = Event()
+
+    def update(self):
+        if self.sent > len(self.model.fb_events):
+            raise ModelError("the model dropped an fb edge that was already on the pin")
+        if self.sent < len(self.model.fb_events):
+            self.queued.set()
+
+    async def drive(self):
+        from cocotb.simtime import get_sim_time
+        from cocotb.triggers import Timer
+        while True:
+            events = self.model.fb_events
+            if self.sent < len(events):
+                time, level = events[self.sent]
+                wait = int(round(time * 1e12)) - get_sim_time("ps")
+                if wait > 0:
+                    await Timer(wait, unit="ps")
+                    continue
+                self.dut.fb.value = level
+                self.sent += 1
+            else:
+                self.queued.clear()
+                await self.queued.wait()
+                # woken from the main loop's read-only phase, so step off it before writing
+                await Timer(1, unit="ps")
+
+
+def status_word(reg_wr, reg_addr, reg_rdata, last):
+    """STATUS as read on this edge: rdata on a read of STATUS, otherwise the last word read,
+    since on a write cycle reg_rdata shows the written register."""
+    if not reg_wr and reg_addr == STATUS:
+        return reg_rdata
+    return last
+
+
 def _thermometer(value):
     if value < 0 or value >> 15 or value & (value + 1):
         raise ModelError(f"{value:#x} is not a thermometer code")
@@ -174,10 +223,8 @@ class Harness:
         self.model = Model(used, seed=case["seed"], keep_edges=True)
         self.keep_dco = keep_dco
         self.params = used
-        self.events = []
-        self.sent = 0
-        self.fb_rises_sent = 0
-        self.fb_falls_sent = 0
+        self.fb_pin = FbPin(dut, self.model)
+        self.status = 0
         self.trace = {key: [] for key in TRACE}
         jitter_rng = np.random.default_rng(case["seed"] + 7919)
         self.ref_noise = case["ref_jitter"] * jitter_rng.standard_normal(case["cycles"])
@@ -188,8 +235,6 @@ class Harness:
                 at += 1
             self.writes[at] = (address, data)
         self.release_cycle = None
-        from cocotb.triggers import Event
-        self.queued = Event()
 
     def shift(self, cycle):
         """Reference displacement at the detector: the seeded jitter, steps by cycle of the run,
@@ -207,7 +252,9 @@ class Harness:
     def read(self):
         dut = self.dut
         fine = 32 * _thermometer(dut.fine_t.value.to_unsigned()) + dut.fine_b.value.to_unsigned()
-        status = dut.reg_rdata.value.to_unsigned()
+        self.status = status_word(int(dut.reg_wr.value), dut.reg_addr.value.to_unsigned(),
+                                  dut.reg_rdata.value.to_unsigned(), self.status)
+        status = self.status
         return {
             "band": dut.band.value.to_unsigned(), "fine": fine, "units": _thermometer(dut.prop.value.to_unsigned()),
             "ratio": dut.ratio.value.to_unsigned(),
@@ -216,34 +263,8 @@ class Harness:
             "settling": status >> 2 & 1, "cal_fail": status >> 3 & 1,
             "gear": status >> 6 & 3, "integ": dut.u_filter.integ.value.to_unsigned() / (1 << FRAC_BITS),
             "loss_event": int(dut.u_lockdet.loss_event.value),
+            "fb_pin": int(dut.fb.value), "cal_fail_reg": int(dut.u_regs.cal_fail.value),
         }
-
-    def queue_fb(self):
-        model_ = self.model
-        new = [(time, 1) for time in model_.fb_rises[self.fb_rises_sent:]]
-        new += [(time, 0) for time in model_.fb_falls[self.fb_falls_sent:]]
-        self.fb_rises_sent = len(model_.fb_rises)
-        self.fb_falls_sent = len(model_.fb_falls)
-        self.events.extend(sorted(new))
-        if new:
-            self.queued.set()
-
-    async def fb_driver(self):
-        from cocotb.simtime import get_sim_time
-        from cocotb.triggers import Timer
-        dut = self.dut
-        while True:
-            if self.sent < len(self.events):
-                time, level = self.events[self.sent]
-                wait = int(round(time * 1e12)) - get_sim_time("ps")
-                await Timer(max(wait, 1), unit="ps")
-                dut.fb.value = level
-                self.sent += 1
-            else:
-                self.queued.clear()
-                await self.queued.wait()
-                # woken from the main loop's read-only phase, so step off it before writing
-                await Timer(1, unit="ps")
 
     async def run(self):
         import cocotb
@@ -253,7 +274,7 @@ class Harness:
         dut = self.dut
         case = self.case
         params = self.params
-        driver = cocotb.start_soon(self.fb_driver())
+        driver = cocotb.start_soon(self.fb_pin.drive())
         preset = case["preset"]
         fraction_due = False
         early = 0
@@ -284,10 +305,11 @@ class Harness:
             else:
                 self.model.apply(new, change)
             self.model.run_to(clock + REF_PS * 1e-12)
-            self.queue_fb()
+            self.fb_pin.update()
 
             codes.update({"time": reference, "shift": shift, "early": early, "phase_error": phase,
-                          "fb_count": len(self.model.fb_rises)})
+                          "fb_count": len(self.model.fb_rises), "fb_model": int(self.model.fb_high(clock)),
+                          "fb_near": int(self.model.near_edge(clock) < 1e-12)})
             for key in TRACE:
                 self.trace[key].append(codes[key])
 

@@ -43,3 +43,52 @@ def test_fb_period_follows_the_kicks(response):
 def test_step_response_needs_a_folder():
     with pytest.raises(model.ModelError):
         model_cocotb.phase_step_response(model.Parameters.nominal("tt"), 100, 256)
+
+
+@pytest.fixture(scope="module")
+def cold_n24(tmp_path_factory):
+    """A cold start at N = 24 on the nominal model: its search trials stop the ring with fb edges still due."""
+    params = model.Parameters.nominal("tt")
+    case = model_cocotb.Case("cold", 700, writes=[(0, model_cocotb.RATIO, 24), (0, model_cocotb.CTRL, 1)],
+                             seed=3)
+    return model_cocotb.run(params, [case], tmp_path_factory.mktemp("cold"))[0]
+
+
+def test_fb_pin_follows_the_model_through_trial_stops(cold_n24):
+    trace = cold_n24
+    stops = np.count_nonzero(np.diff(trace.running) < 0)
+    assert stops >= 8
+    clear = trace.fb_near == 0
+    assert np.array_equal(trace.fb_pin[clear], trace.fb_model[clear])
+
+
+def test_status_bits_are_read_on_read_cycles(cold_n24):
+    assert np.array_equal(cold_n24.cal_fail, cold_n24.cal_fail_reg)
+
+
+def test_stop_drops_an_fb_edge_still_due():
+    params = model.Parameters.nominal("tt").quiet()
+    codes = model.Codes(100, 256, ratio=8)
+    probe = model.Model(params)
+    probe.release(0.0, codes)
+    probe.run_to(40e-9)
+    rise = probe.fb_rises[-1]
+
+    # the edge that ends the count comes before the stop, its fb rise after it
+    m = model.Model(params)
+    m.release(0.0, codes)
+    stop = rise - params.mmd.fb_delay / 2
+    m.stop(stop)
+    assert all(time <= stop for time in m.fb_rises)
+    assert len(m.fb_rises) == len(m.fb_falls)
+    levels = [level for _, level in m.fb_events]
+    times = [time for time, _ in m.fb_events]
+    assert levels == [1, 0] * (len(levels) // 2)
+    assert times == sorted(times)
+    assert not m.fb_high(stop + 1e-12)
+
+
+@pytest.mark.parametrize("wr, address, expected", [(0, model_cocotb.STATUS, 0x55), (1, model_cocotb.STATUS, 0x9),
+                                                    (1, model_cocotb.RATIO, 0x9), (0, model_cocotb.RATIO, 0x9)])
+def test_status_word_keeps_the_last_read_on_other_cycles(wr, address, expected):
+    assert model_cocotb.status_word(wr, address, 0x55, 0x9) == expected

@@ -15,7 +15,7 @@ from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
 from nookclock.logicbench import cycle_lengths, first, held_bits, relative_frequency_error, settled_from
 from nookclock.model import Codes, Model, Parameters
-from nookclock.model_cocotb import drive_register
+from nookclock.model_cocotb import FbPin, drive_register
 
 REF_PS = 4000
 REF_PERIOD = REF_PS * 1e-12
@@ -98,10 +98,7 @@ class Bench:
         self.tuned = 0.0
         self.cycle = 0
         self.trace = {key: [] for key in TRACE}
-        self.events = []
-        self.sent = 0
-        self.rises_sent = 0
-        self.falls_sent = 0
+        self.fb_pin = None
         self.driver = None
 
     async def reset(self) -> None:
@@ -118,19 +115,8 @@ class Bench:
         await FallingEdge(dut.ref_clk)
         dut.rst_n.value = 1
         self.model = Model(self.params, seed=self.seed)
-        self.driver = cocotb.start_soon(self._fb_driver())
-
-    async def _fb_driver(self):
-        dut = self.dut
-        while True:
-            if self.sent < len(self.events):
-                time, level = self.events[self.sent]
-                wait = round(time * 1e12) - get_sim_time("ps")
-                await Timer(max(wait, 1), unit="ps")
-                dut.fb.value = level
-                self.sent += 1
-            else:
-                await Timer(REF_PS // 8, unit="ps")
+        self.fb_pin = FbPin(dut, self.model)
+        self.driver = cocotb.start_soon(self.fb_pin.drive())
 
     def _retune(self) -> None:
         """Scale every band period for the outside frequency change."""
@@ -163,11 +149,7 @@ class Bench:
             model.apply(codes, change)
         model.run_to(clock + REF_PERIOD)
 
-        new = [(time, 1) for time in model.fb_rises[self.rises_sent:]]
-        new += [(time, 0) for time in model.fb_falls[self.falls_sent:]]
-        self.rises_sent = len(model.fb_rises)
-        self.falls_sent = len(model.fb_falls)
-        self.events.extend(sorted(new))
+        self.fb_pin.update()
 
         trace = self.trace
         trace["time"].append(clock)
