@@ -1,6 +1,7 @@
 """Model bench at one corner: block fits on transistors, then the loop model with the logic under cocotb."""
 
 import math
+import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -611,12 +612,24 @@ def run_model(setup, params, seed=1, long_cycles=LONG_CYCLES):
 # bench
 
 def main(argv=None):
-    arguments = spice.bench_arguments("nookclock.modelbench", argv)
+    import argparse
+    extra = argparse.ArgumentParser(add_help=False)
+    extra.add_argument("--params", help="hand run: model parameters saved by an earlier run, instead of the fits")
+    known, rest = extra.parse_known_args(sys.argv[1:] if argv is None else argv)
+    arguments = spice.bench_arguments("nookclock.modelbench", rest)
     cpu = spice.child_cpu_seconds()
     try:
         setup = spice.bench_setup(arguments)
         say(f"# model bench at corner {setup.corner}, vdd {setup.vdd} V, in {setup.folder}")
-        params = fit_corner(setup)
+        if known.params:
+            if os.environ.get("SIGNOFF_DIR"):
+                raise SimulationError("a signoff run fits its own parameters; --params is for hand runs")
+            params = model.Parameters.load(known.params)
+            if params.corner != setup.corner:
+                raise SimulationError(f"{known.params} holds corner {params.corner}, not {setup.corner}")
+            say(f"# model parameters from {known.params}, not fitted in this run")
+        else:
+            params = fit_corner(setup)
         params.save(setup.folder / f"model_{setup.corner}.json")
         say(f"# model parameters in {setup.folder / f'model_{setup.corner}.json'}")
         fits_cpu = spice.child_cpu_seconds() - cpu
