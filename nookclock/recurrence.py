@@ -146,6 +146,8 @@ class DcoLaw:
     first_step at band 0 to last_step at band 255, and each set bit k adds
     bit_error[k] local steps on top (a capacitor off its binary weight). The
     fine code and prop kick scale the period by fine_lsb and prop_unit a code.
+    With fine_bend the fine step grows by that share of itself a code, so it
+    is fine_lsb at fine_rest and smaller below it, as the DCO's fine loads give.
     """
 
     fastest_ps: float = 103.8
@@ -156,6 +158,7 @@ class DcoLaw:
     prop_unit: float = 1.5e-5
     fine_rest: int = 256
     prop_rest: int = 8
+    fine_bend: float = 0.0
 
     def local_step(self, band: float) -> float:
         return self.first_step + (self.last_step - self.first_step) * band / BAND_MAX
@@ -173,8 +176,17 @@ class DcoLaw:
             raise ValueError(f"fine code {fine} outside 0..{FINE_MAX}")
         if int(prop) != prop or not 0 <= prop <= PROP_UNITS:
             raise ValueError(f"prop code {prop} outside 0..{PROP_UNITS}")
+        offset = fine - self.fine_rest
         return (self.fastest_ps * np.exp(self.band_log(band))
-                * (1.0 + self.fine_lsb * (fine - self.fine_rest) + self.prop_unit * (prop - self.prop_rest)))
+                * (1.0 + self.fine_lsb * (offset + 0.5 * self.fine_bend * offset * offset)
+                   + self.prop_unit * (prop - self.prop_rest)))
+
+    def fine_offset(self, linear: float) -> float:
+        """Fine code offset from fine_rest whose period change is linear LSB at fine_rest."""
+        if self.fine_bend == 0.0:
+            return linear
+        root = 1.0 + 2.0 * self.fine_bend * linear
+        return (np.sqrt(root) - 1.0) / self.fine_bend if root >= 0 else -1.0 / self.fine_bend
 
     def band_step_lsb(self, band: int) -> float:
         """Fine LSB worth one band code from band to band + 1."""
@@ -185,7 +197,7 @@ class DcoLaw:
         best = None
         for band in range(BAND_MAX + 1):
             base = self.fastest_ps * np.exp(self.band_log(band))
-            fine = self.fine_rest + (period_ps / base - 1.0) / self.fine_lsb
+            fine = self.fine_rest + self.fine_offset((period_ps / base - 1.0) / self.fine_lsb)
             if window[0] <= fine <= window[1]:
                 return band, fine
             if 0 <= fine <= FINE_MAX and best is None:

@@ -152,6 +152,20 @@ def test_dco_law_known_periods():
     assert (band, fine) == (5, pytest.approx(266.0, abs=1e-6))
 
 
+def test_dco_law_fine_bend():
+    law = DcoLaw(fastest_ps=100.0, first_step=0.01, last_step=0.01, bit_error=(0.0,) * 8, fine_lsb=1e-4,
+                 fine_bend=1.5e-3)
+    low = law.period_ps(0, 1, 8) - law.period_ps(0, 0, 8)
+    high = law.period_ps(0, 511, 8) - law.period_ps(0, 510, 8)
+    middle = law.period_ps(0, 257, 8) - law.period_ps(0, 256, 8)
+    assert middle == pytest.approx(100.0 * 1e-4 * (1 + 0.75e-3), rel=1e-9)
+    assert high / low == pytest.approx((1 + 1.5e-3 * 254.5) / (1 - 1.5e-3 * 255.5), rel=1e-9)
+    for fine in (40.0, 256.0, 470.0):
+        band, found = law.codes_for(law.period_ps(0, fine, 8), window=(0.0, 511.0))
+        assert band == 0 and found == pytest.approx(fine, abs=1e-6)
+    assert DcoLaw(fine_bend=0.0).fine_offset(-37.5) == -37.5
+
+
 def test_dco_law_bit_error_moves_only_its_bit():
     plain = DcoLaw(bit_error=(0.0,) * 8)
     heavy = DcoLaw(bit_error=(0.0,) * 5 + (0.3, 0.0, 0.0))
