@@ -26,7 +26,7 @@ STATUS = 0x8
 
 TRACE = ("time", "shift", "early", "band", "fine", "units", "ratio", "running", "lock", "loss_of_lock",
          "settling", "cal_fail", "gear", "integ", "phase_error", "fb_count", "loss_event", "fb_pin", "fb_model",
-         "fb_near", "cal_fail_reg")
+         "fb_near", "cal_fail_reg", "gear_index")
 
 
 @dataclass
@@ -261,7 +261,8 @@ class Harness:
             "running": int(dut.ring_run.value == 1 and dut.realign.value == 0),
             "lock": int(dut.lock.value), "loss_of_lock": int(dut.loss_of_lock.value),
             "settling": status >> 2 & 1, "cal_fail": status >> 3 & 1,
-            "gear": status >> 6 & 3, "integ": dut.u_filter.integ.value.to_unsigned() / (1 << FRAC_BITS),
+            "gear": status >> 6 & 3, "gear_index": status >> 8 & 7,
+            "integ": dut.u_filter.integ.value.to_unsigned() / (1 << FRAC_BITS),
             "loss_event": int(dut.u_lockdet.loss_event.value),
             "fb_pin": int(dut.fb.value), "cal_fail_reg": int(dut.u_regs.cal_fail.value),
         }

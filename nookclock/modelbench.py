@@ -485,6 +485,123 @@ def tracking_lines(gear, value):
             f"track_bw_mhz = {value * 1e-6:.3f}"]
 
 
+@dataclass
+class Step:
+    old: int
+    new: int
+    began_locked: bool
+    relock: float
+    shortest: float
+    predicted: float
+    settled_code: float
+    gears: str
+    restarts: int
+    frequency: float
+
+    @property
+    def error(self):
+        """Prediction error in fine LSB: the code the step settled at less the code it set."""
+        if self.predicted is None or self.settled_code is None:
+            return None
+        return self.settled_code - self.predicted
+
+
+def gear_path(gear_index, gear_class):
+    """Gears in the order the filter ran them, as 'g2>g1>g2>track'."""
+    index = np.asarray(gear_index, dtype=int)
+    classes = np.asarray(gear_class, dtype=int)
+    if index.size == 0 or index.shape != classes.shape:
+        raise MeasureError("gear_path: gear indices and classes of equal, non-zero length")
+    names = ["track" if kind == 2 else f"g{gear}" for gear, kind in zip(index, classes)]
+    path = [names[0]]
+    for name in names[1:]:
+        if name != path[-1]:
+            path.append(name)
+    return ">".join(path)
+
+
+def jump_cycle(trace, write, end):
+    """Cycle on which a step's band jump and new fine code land: the edge after the MMD took the new ratio."""
+    ratio = np.asarray(trace.ratio[write:end])
+    moved = np.nonzero(ratio != ratio[0])[0]
+    if moved.size == 0 or write + moved[0] + 1 >= end:
+        return None
+    return write + int(moved[0]) + 1
+
+
+def step_result(params, trace, write, end, old, new, began_locked):
+    """Relock, shortest cycle, prediction error and gear path of the step written for cycle write."""
+    result = settle_segment(trace, new, write, end, False)
+    start = write_time(trace, write)
+    relock = None if result.settled is None else result.settled - start
+    period = min(2 * REF_PERIOD / old, 2 * REF_PERIOD / new)
+    try:
+        shortest = shortest_cycle(trace.out_edges, start, result.end if relock is None else result.settled)
+        shortest = shortest / period * 100
+    except MeasureError:
+        shortest = math.nan
+
+    jump = jump_cycle(trace, write, end)
+    predicted = settled_code = None
+    gears = "none"
+    if jump is not None:
+        predicted = float(trace.integ[jump])
+        tail = slice(jump + int(0.75 * (end - jump)), end)
+        bands = trace.band[tail]
+        if np.all(bands == bands[0]):
+            # the settled codes taken back to the jump's band through the DCO law, in case a re-bank moved it
+            settled = params.dco.period(int(bands[0]), float(np.mean(trace.integ[tail])))
+            settled_code = params.dco.fine_for(settled, int(trace.band[jump]))
+        times = trace.time - trace.shift
+        last = end if relock is None else max(jump + 1, int(np.searchsorted(times, result.settled)))
+        gears = gear_path(trace.gear_index[jump:last], trace.gear[jump:last])
+    restarts = int(np.count_nonzero(np.diff(trace.running[write:end]) > 0))
+    return Step(old, new, began_locked, relock, shortest, predicted, settled_code, gears, restarts, result.frequency)
+
+
+def step_lines(params, cases, traces):
+    """Figure lines of the ratio steps of step_cases: every step's relock, prediction error and gear
+    path, then relock_us and min_cycle_pct over all of them."""
+    lines, steps = [], []
+    for case, trace in zip(cases, traces):
+        ratio = int(case.name.split("_")[1])
+        for first, old, new in ((COLD_CYCLES, ratio, ratio + 1), (COLD_CYCLES + STEP_HOLD, ratio + 1, ratio)):
+            before = settle_segment(trace, old, enable_cycle(case), first, True)
+            locked = before.settled is not None and bool(trace.lock[first] > 0)
+            step = step_result(params, trace, first, min(first + STEP_HOLD, trace.time.size), old, new, locked)
+            steps.append(step)
+            state = "not settled" if step.relock is None else f"relocked after {step.relock * 1e6:.3f} us"
+            error = ("prediction error unknown" if step.error is None else
+                     f"prediction error {step.error:+.1f} LSB (fine {step.predicted:.1f} set, "
+                     f"{step.settled_code:.1f} settled)")
+            lines.append(f"# step {old} -> {new}: {state}, {error}, gears {step.gears}, "
+                         f"{step.restarts} ring restarts, shortest output cycle {step.shortest:.2f}% of the shorter "
+                         f"period, output {step.frequency * 1e-9:.5f} GHz"
+                         + ("" if locked else ", not locked before the step"))
+    unlocked = [step for step in steps if not step.began_locked]
+    for step in unlocked:
+        if step.old == step.new - 1:
+            lines.append(f"# the cold start at N = {step.old} was not in lock by cycle {COLD_CYCLES}, so its step "
+                         f"to {step.new} and back began out of lock")
+    slowest = worst(steps, key=lambda item: item.relock)
+    lines.append(f"# relock_us: worst of the {len(steps)} adjacent steps, here {slowest.old} -> {slowest.new}"
+                 + ("; not settled within its segment, so the figure is the segment's length"
+                    if slowest.relock is None else ""))
+    lines.append(f"relock_us = {(STEP_HOLD * REF_PERIOD if slowest.relock is None else slowest.relock) * 1e6:.4f}")
+    counted = [step for step in steps if step.began_locked]
+    if any(math.isnan(step.shortest) for step in counted):
+        lines.append("# min_cycle_pct: the ring stood still through a step that began in lock, so the figure is not "
+                     "printed")
+    elif unlocked:
+        lines.append(f"# min_cycle_pct: only {len(counted)} of the {len(steps)} steps began in lock, so the worst "
+                     f"step is unknown and the figure is not printed")
+    else:
+        shortest = min(counted, key=lambda item: item.shortest)
+        lines.append(f"# min_cycle_pct: worst of the {len(counted)} steps, here {shortest.old} -> {shortest.new}")
+        lines.append(f"min_cycle_pct = {shortest.shortest:.3f}")
+    return lines
+
+
 def worst(values, key):
     """The entry with the largest key; None keys (never settled) count as the largest."""
     return max(values, key=lambda item: math.inf if key(item) is None else key(item))
@@ -541,41 +658,7 @@ def run_model(setup, params, seed=1, long_cycles=LONG_CYCLES):
     # ratio steps
     cases = step_cases(params, seed, gear)
     traces = model_cocotb.run(params, cases, folder / "steps")
-    relocks, cycles = [], []
-    for case, trace in zip(cases, traces):
-        ratio = int(case.name.split("_")[1])
-        for first, old, new in ((COLD_CYCLES, ratio, ratio + 1), (COLD_CYCLES + STEP_HOLD, ratio + 1, ratio)):
-            before = settle_segment(trace, old, enable_cycle(case), first, True)
-            result = settle_segment(trace, new, first, min(first + STEP_HOLD, trace.time.size), False)
-            start = write_time(trace, first)
-            span = None if result.settled is None or before.settled is None else result.settled - start
-            end = result.end if span is None else result.settled
-            period = min(2 * REF_PERIOD / old, 2 * REF_PERIOD / new)
-            try:
-                shortest = shortest_cycle(trace.out_edges, start, end) / period * 100
-            except MeasureError:
-                shortest = math.nan
-            relocks.append((old, new, span, result))
-            if before.settled is not None:
-                cycles.append((old, new, shortest))
-            state = ("not settled" if span is None else f"relocked after {span * 1e6:.3f} us")
-            lines.append(f"# step {old} -> {new}: {state}, shortest output cycle {shortest:.2f}% of the shorter "
-                         f"period, output {result.frequency * 1e-9:.5f} GHz"
-                         + ("" if before.settled is not None else ", not locked before the step"))
-    old, new, span, result = worst(relocks, key=lambda item: item[2])
-    lines.append(f"# relock_us: worst of the {len(relocks)} adjacent steps, here {old} -> {new}"
-                 + ("; not settled within its segment, so the figure is the segment's length" if span is None else ""))
-    lines.append(f"relock_us = {(STEP_HOLD * REF_PERIOD if span is None else span) * 1e6:.4f}")
-    if any(math.isnan(item[2]) for item in cycles):
-        lines.append("# min_cycle_pct: the ring stood still through a step that began in lock, so the figure is not "
-                     "printed")
-    elif len(cycles) < len(relocks):
-        lines.append(f"# min_cycle_pct: only {len(cycles)} of the {len(relocks)} steps began in lock, so the worst "
-                     f"step is unknown and the figure is not printed")
-    else:
-        old, new, shortest = min(cycles, key=lambda item: item[2])
-        lines.append(f"# min_cycle_pct: worst of the {len(cycles)} steps, here {old} -> {new}")
-        lines.append(f"min_cycle_pct = {shortest:.3f}")
+    lines += step_lines(params, cases, traces)
 
     # long noisy run
     long = model_cocotb.run(params, [tracking_case(params, "long", long_cycles, seed + 400, gear)], folder / "long")[0]

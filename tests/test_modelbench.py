@@ -172,3 +172,36 @@ def test_preset_codes_follow_the_measured_count_and_stop_at_the_ends():
     band, fine = modelbench.preset_codes(wrong, 24)
     assert params.dco.period(band, fine) == pytest.approx(REF / 17, rel=1e-9)
     assert modelbench.preset_codes(wrong, 21) == (0, 0.0)
+
+
+def test_gear_path_names_each_gear_once_a_run():
+    path = modelbench.gear_path([0, 0, 1, 1, 2, 1, 2, 3, 3], [1, 1, 1, 1, 1, 1, 1, 2, 2])
+    assert path == "g0>g1>g2>g1>g2>track"
+    assert modelbench.gear_path([2], [1]) == "g2"
+    with pytest.raises(MeasureError):
+        modelbench.gear_path([], [])
+    with pytest.raises(MeasureError):
+        modelbench.gear_path([1, 2], [1])
+
+
+class _Ratios:
+    def __init__(self, ratio):
+        self.ratio = np.asarray(ratio)
+
+
+def test_jump_cycle_is_the_edge_after_the_new_ratio():
+    trace = _Ratios([7, 7, 7, 7, 8, 8, 8, 8])
+    assert modelbench.jump_cycle(trace, 1, 8) == 5
+    assert modelbench.jump_cycle(_Ratios([8, 8, 8, 7, 7]), 0, 5) == 4
+    # no new ratio, or one that lands on the last cycle of the segment
+    assert modelbench.jump_cycle(_Ratios([7] * 6), 0, 6) is None
+    assert modelbench.jump_cycle(_Ratios([7, 7, 7, 8]), 0, 4) is None
+
+
+def test_step_error_is_settled_less_set_code():
+    def step(predicted, settled):
+        return modelbench.Step(23, 24, True, 1e-7, 99.0, predicted, settled, "g1", 0, 3e9)
+
+    assert step(240.0, 252.5).error == pytest.approx(12.5)
+    assert step(252.5, 240.0).error == pytest.approx(-12.5)
+    assert step(None, 240.0).error is None and step(240.0, None).error is None
