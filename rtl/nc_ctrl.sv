@@ -57,6 +57,7 @@ module nc_ctrl #(
   logic [1:0] load_class;
   logic       step;
   logic       nudge;
+  logic       word_jump;
   logic signed [9:0] nudge_lsb;
   logic [9:0] nudge_error;
   logic       search_fail;
@@ -133,6 +134,7 @@ module nc_ctrl #(
       .restart       (restart),
       .cal_fail_event(cal_fail_event),
       .lock          (lock),
+      .tracking      (tracking),
       .fine          (fine),
       .fb_seen       (fb_seen),
       .iref_en       (iref_en),
@@ -148,6 +150,7 @@ module nc_ctrl #(
       .nudge         (nudge),
       .nudge_lsb     (nudge_lsb),
       .nudge_error   (nudge_error),
+      .word_jump     (word_jump),
       .search_fail   (search_fail),
       .band_step     (band_step),
       .fine_gain     (fine_gain)
@@ -203,6 +206,7 @@ module nc_ctrl #(
       .early         (early),
       .fb            (fb),
       .ratio_step    (step),
+      .word_jump     (word_jump),
       .railed        (railed),
       .rail_high     (rail_high),
       .rail_low      (rail_low),

@@ -7,12 +7,16 @@
 // prop units alone in tracking). Above tracking every 16-cycle window corrects
 // the integrator by the kick times the mean decision, and a window in which
 // the phase held and the integrator stayed inside a spread scaled to the gain
-// steps down one gear. A window that the acquisition kick could not hold moves
-// the integrator by one and a half kicks and restarts the ring. A nudge from
-// the sequencer moves the integrator by whole LSB on the edge that moves the
-// band, and leaves the loop in the gear whose kick holds the stated error.
+// steps down one gear. A window that its gear could not hold moves the
+// integrator by one and a half of that gear's kicks and moves up one gear; in
+// acquisition it restarts the ring instead. A nudge from the sequencer (a
+// ratio step or a re-bank) moves the integrator by whole LSB on the edge that
+// moves the band and enters the ladder of commanded moves, which starts at
+// MOVE_KICK LSB, at the deepest gear whose kick bounds the stated error. That
+// ladder never restarts the ring.
 module nc_filter #(
-    parameter int FRAC = 12
+    parameter int FRAC      = 12,
+    parameter int MOVE_KICK = 64
 ) (
     input  logic        ref_clk,
     input  logic        rst_n,
@@ -62,9 +66,10 @@ module nc_filter #(
   logic [IW-1:0]   integ;
   logic [FRAC-1:0] sd_acc;
   logic [9:0]      kick;
+  logic            moving;
 
   assign fine       = integ[IW-1:FRAC];
-  assign gear_class = tracking ? CLASS_TRACK : (gear == 3'd0) ? CLASS_ACQ : CLASS_MID;
+  assign gear_class = tracking ? CLASS_TRACK : (gear == 3'd0 && !moving) ? CLASS_ACQ : CLASS_MID;
   assign rail_high  = (integ == IW'(INTEG_MAX));
   assign rail_low   = (integ == '0);
 
@@ -97,29 +102,55 @@ module nc_filter #(
   assign first_mid  = next_kick(acq_units, track_units);
   assign second_mid = next_kick(first_mid, track_units);
 
-  // deepest intermediate gear whose kick still holds the error, in eighths of a LSB
+  // The move ladder goes to tracking from a kick up to 8 tracking kicks. Its
+  // 1 LSB gear (0.48 ps a cycle) sat below the DCO's own walk of about 0.6 ps
+  // a cycle, so its windows read as ones it could not hold and moved back up,
+  // while the whole-period correction leaves less than the tracking kick.
+  function automatic logic [9:0] move_next_kick(input logic [9:0] units, input logic [9:0] track);
+    move_next_kick = (units > {track[6:0], 3'd0}) ? 10'((units + 10'd3) >> 2) : track;
+  endfunction
+
+  function automatic logic [9:0] down_kick(input logic [9:0] units, input logic [9:0] track, input logic move);
+    down_kick = move ? move_next_kick(units, track) : next_kick(units, track);
+  endfunction
+
+  // kick of a gear, counted down its ladder from the top
+  function automatic logic [9:0] ladder_kick(input logic [9:0] top, input logic [2:0] at,
+                                             input logic [9:0] track, input logic move);
+    ladder_kick = top;
+    for (int i = 0; i < 7; i++)
+      if (3'(i) < at)
+        ladder_kick = down_kick(ladder_kick, track, move);
+  endfunction
+
+  logic [9:0] move_units;
+  logic [9:0] top_units;
+
+  assign move_units = 10'(MOVE_KICK * 8);
+  assign top_units  = moving ? move_units : acq_units;
+
+  // deepest gear of the move ladder whose kick still bounds the error, in eighths of a LSB
   logic [2:0] pick_gear;
   logic [9:0] pick_kick;
 
   always_comb begin
     logic [9:0] k;
     pick_gear = 3'd0;
-    pick_kick = acq_units;
-    k = acq_units;
+    pick_kick = move_units;
+    k = move_units;
     for (int i = 0; i < 6; i++) begin
-      if (k > {track_units[7:0], 2'd0} && next_kick(k, track_units) >= nudge_error
-          && next_kick(k, track_units) != track_units) begin
-        k = next_kick(k, track_units);
+      if (move_next_kick(k, track_units) >= nudge_error && move_next_kick(k, track_units) != track_units) begin
+        k = move_next_kick(k, track_units);
         pick_gear = pick_gear + 3'd1;
         pick_kick = k;
       end
     end
   end
 
-  // integral gain of the gear, two more shifts a step below acquisition
+  // integral gain of the gear, two more shifts a step below the top
   logic acquiring;
 
-  assign acquiring = !tracking && (gear == 3'd0);
+  assign acquiring = !tracking && (gear == 3'd0) && !moving;
 
   logic [4:0] mid_level;
   logic [3:0] shift;
@@ -127,7 +158,7 @@ module nc_filter #(
   assign mid_level = {1'b0, mid_shift} + {1'b0, gear - 3'd1, 1'b0};
 
   assign shift = tracking ? track_shift
-               : acquiring ? acq_shift
+               : (gear == 3'd0) ? acq_shift
                : (mid_level > {1'b0, track_shift}) ? track_shift
                : mid_level[3:0];
 
@@ -141,6 +172,14 @@ module nc_filter #(
   logic [IW-1:0]     win_max;
   logic              win_fast;
   logic              win_slow;
+  logic signed [4:0] win_sum;
+  logic              span_begun;
+  logic              span_rise;
+  logic signed [4:0] span_base;
+  logic [3:0]        span_start;
+  logic              span_ok;
+  logic signed [4:0] span_sum;
+  logic [3:0]        span_length;
 
   logic signed [4:0] decision;
   logic signed [4:0] last_next;
@@ -168,8 +207,69 @@ module nc_filter #(
                       ? win_changes + 2'd1 : win_changes;
   assign sided        = one_sided && (changes_next < 2'd2);
 
+  // Whole periods of the decision pattern, from the first change of sign to
+  // the last change the same way. A window's mean over its 16 cycles reads a
+  // +++--- pattern up to a quarter of the kick off, which the next gear cannot
+  // always hold, while whole periods read the error the kick was holding.
+  logic              turn;
+  logic              span_begun_next;
+  logic              span_rise_next;
+  logic signed [4:0] span_base_next;
+  logic [3:0]        span_start_next;
+  logic              span_ok_next;
+  logic signed [4:0] span_sum_next;
+  logic [3:0]        span_length_next;
+
+  assign turn = (win_count != 4'd0) && (early != win_last);
+
+  always_comb begin
+    span_begun_next  = span_begun;
+    span_rise_next   = span_rise;
+    span_base_next   = span_base;
+    span_start_next  = span_start;
+    span_ok_next     = span_ok;
+    span_sum_next    = span_sum;
+    span_length_next = span_length;
+    if (turn && !span_begun) begin
+      span_begun_next = 1'b1;
+      span_rise_next  = early;
+      span_base_next  = win_sum;
+      span_start_next = win_count;
+    end else if (turn && early == span_rise) begin
+      span_ok_next     = 1'b1;
+      span_sum_next    = win_sum - span_base;
+      span_length_next = win_count - span_start;
+    end
+  end
+
+  logic [8:0] period_scale;
+
+  always_comb
+    case (span_length_next)
+      4'd2:    period_scale = 9'd128;
+      4'd3:    period_scale = 9'd85;
+      4'd4:    period_scale = 9'd64;
+      4'd5:    period_scale = 9'd51;
+      4'd6:    period_scale = 9'd43;
+      4'd7:    period_scale = 9'd37;
+      4'd8:    period_scale = 9'd32;
+      4'd9:    period_scale = 9'd28;
+      4'd10:   period_scale = 9'd26;
+      4'd11:   period_scale = 9'd23;
+      4'd12:   period_scale = 9'd21;
+      4'd13:   period_scale = 9'd20;
+      4'd14:   period_scale = 9'd18;
+      4'd15:   period_scale = 9'd17;
+      default: period_scale = 9'd0;
+    endcase
+
   assign slipped = win_fast || win_slow || slip_fast || slip_slow;
   assign held    = (first_sum != 5'sd8) && (first_sum != -5'sd8);
+
+  // below the top of a ladder, a window the gear could not hold moves up one gear
+  logic escalate;
+
+  assign escalate = window_end && (sided || slipped) && (gear != 3'd0);
 
   // The integrator's own swing in a +++--- pattern grows with the gain, so
   // the allowed spread is 2 LSB plus 8 steps of the gain.
@@ -180,31 +280,58 @@ module nc_filter #(
   assign spread_limit = (IW + 1)'(2 << FRAC) + (IW + 1)'((8 << FRAC) >> shift);
   assign spread_ok    = (spread <= spread_limit);
   assign settled      = !slipped && !one_sided && held && spread_ok;
-  assign step_down    = window_end && settled;
+
+  // A settled window steps down on the edge where the decisions change sign.
+  // The old kick still moves the code on that edge and brings the phase back
+  // near zero, and the smaller kick takes over from the next. Stepping down
+  // anywhere in the old gear's limit cycle left up to 1.5 old kicks of phase,
+  // which the new kick took longer than a window to remove, and that window
+  // then read as one the gear could not hold. It waits 8 edges at most.
+  logic       early_last;
+  logic       turned;
+  logic       down_pending;
+  logic [2:0] down_wait;
+
+  assign turned    = early != early_last;
+  assign step_down = (window_end && settled && turned)
+                  || (down_pending && !window_end && (turned || down_wait == 3'd7));
 
   // Window correction in integrator units. The mean decision is taken over
   // the whole window once the phase held in its first half, and otherwise
   // over the last 8 cycles, after the phase has been pulled in.
   logic signed [SW-1:0] kick_step;
   logic signed [SW-1:0] sided_step;
+  logic signed [SW-1:0] slip_step;
   logic signed [SW-1:0] correction;
 
   assign kick_step  = SW'($signed({1'b0, kick})) <<< (FRAC - 3);
-  assign sided_step = acquiring ? kick_step + (kick_step >>> 1) : kick_step;
+  assign sided_step = kick_step + (kick_step >>> 1);
+  assign slip_step  = acquiring ? kick_step : sided_step;
+
+  // a settled window's correction waits for its step down
+  logic signed [SW-1:0] window_correction;
+  logic signed [SW-1:0] held_correction;
+
+  assign correction = (window_end && settled && !turned) ? '0
+                    : (step_down && down_pending) ? held_correction
+                    : window_correction;
 
   always_comb begin
-    correction = '0;
+    window_correction = '0;
     if (window_end) begin
       if (slipped)
-        correction = (win_fast || slip_fast) ? kick_step : -kick_step;
+        window_correction = (win_fast || slip_fast) ? slip_step : -slip_step;
       else if (sided)
-        correction = (last_next > 0) ? sided_step : -sided_step;
+        window_correction = (last_next > 0) ? sided_step : -sided_step;
       else if (one_sided)
-        correction = (last_next > 0) ? kick_step : -kick_step;
+        window_correction = (last_next > 0) ? kick_step : -kick_step;
+      else if (held && !acquiring && span_ok_next)
+        window_correction = (SW'($signed({1'b0, kick})) * SW'(span_sum_next) * SW'($signed({1'b0, period_scale})))
+                            <<< (FRAC - 11);
       else if (held && !acquiring)
-        correction = (SW'($signed({1'b0, kick})) * SW'(first_sum + last_next)) <<< (FRAC - 7);
+        window_correction = (SW'($signed({1'b0, kick})) * SW'(first_sum + last_next)) <<< (FRAC - 7);
       else
-        correction = (SW'($signed({1'b0, kick})) * SW'(last_next)) <<< (FRAC - 6);
+        window_correction = (SW'($signed({1'b0, kick})) * SW'(last_next)) <<< (FRAC - 6);
     end
   end
 
@@ -279,6 +406,11 @@ module nc_filter #(
       kick      <= 10'd256;
       railed    <= 1'b0;
       restart   <= 1'b0;
+      moving    <= 1'b0;
+      early_last   <= 1'b0;
+      down_pending <= 1'b0;
+      down_wait    <= '0;
+      held_correction <= '0;
       fine_t    <= thermometer(4'd8);
       fine_b    <= 5'd0;
       prop      <= thermometer(4'd8);
@@ -289,6 +421,8 @@ module nc_filter #(
       if (load) begin
         integ  <= IW'(load_fine) << FRAC;
         sd_acc <= '0;
+        moving <= 1'b0;
+        down_pending <= 1'b0;
         case (load_class)
           CLASS_ACQ: begin
             gear     <= '0;
@@ -317,6 +451,8 @@ module nc_filter #(
         prop   <= thermometer(4'd8);
       end else if (reacquire) begin
         integ    <= integ_preset;
+        moving   <= 1'b0;
+        down_pending <= 1'b0;
         gear     <= '0;
         tracking <= 1'b0;
         kick     <= acq_units;
@@ -329,22 +465,37 @@ module nc_filter #(
         fine_t <= thermometer(fine_code[8:5]);
         fine_b <= fine_code[4:0];
         prop   <= thermometer(prop_units);
-        railed  <= pushes_out;
+        // A move that rails has failed, and loss of lock, once it is armed
+        // again, takes it from there. Only the acquisition ladder reports a rail.
+        railed  <= pushes_out && !moving;
         restart <= window_end && acquiring && sided && !slipped && !pushes_out;
+        early_last <= early;
+        down_wait  <= down_pending ? down_wait + 3'd1 : '0;
 
         if (nudge && !acquiring) begin
-          gear     <= (pick_gear == 3'd0) ? 3'd0 : pick_gear;
-          kick     <= pick_kick;
-          tracking <= 1'b0;
+          gear         <= pick_gear;
+          kick         <= pick_kick;
+          tracking     <= 1'b0;
+          moving       <= 1'b1;
+          down_pending <= 1'b0;
+        end else if (escalate) begin
+          gear         <= gear - 3'd1;
+          kick         <= ladder_kick(top_units, gear - 3'd1, track_units, moving);
+          down_pending <= 1'b0;
+        end else if (window_end && settled && !turned) begin
+          down_pending    <= 1'b1;
+          held_correction <= window_correction;
         end else if (step_down) begin
+          down_pending <= 1'b0;
           gear     <= gear + 3'd1;
-          kick     <= next_kick(kick, track_units);
-          tracking <= (kick <= {track_units[7:0], 2'd0});
+          kick     <= down_kick(kick, track_units, moving);
+          tracking <= down_kick(kick, track_units, moving) == track_units;
         end
       end else begin
-        fine_t <= thermometer(fine[8:5]);
-        fine_b <= fine[4:0];
-        prop   <= thermometer(4'd8);
+        fine_t       <= thermometer(fine[8:5]);
+        fine_b       <= fine[4:0];
+        prop         <= thermometer(4'd8);
+        down_pending <= 1'b0;
       end
     end
   end
@@ -353,7 +504,7 @@ module nc_filter #(
   logic restart_window;
 
   assign restart_window = load || reacquire || (nudge && !acquiring) || !run || tracking
-                       || window_end;
+                       || window_end || step_down;
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -366,6 +517,14 @@ module nc_filter #(
       win_max   <= '0;
       win_fast  <= 1'b0;
       win_slow  <= 1'b0;
+      win_sum     <= '0;
+      span_begun  <= 1'b0;
+      span_rise   <= 1'b0;
+      span_base   <= '0;
+      span_start  <= '0;
+      span_ok     <= 1'b0;
+      span_sum    <= '0;
+      span_length <= '0;
     end else if (restart_window) begin
       win_count   <= '0;
       win_changes <= '0;
@@ -376,6 +535,14 @@ module nc_filter #(
       win_max   <= '0;
       win_fast  <= 1'b0;
       win_slow  <= 1'b0;
+      win_sum     <= '0;
+      span_begun  <= 1'b0;
+      span_rise   <= 1'b0;
+      span_base   <= '0;
+      span_start  <= '0;
+      span_ok     <= 1'b0;
+      span_sum    <= '0;
+      span_length <= '0;
     end else begin
       win_count   <= win_count + 4'd1;
       win_changes <= changes_next;
@@ -388,6 +555,14 @@ module nc_filter #(
       win_max  <= (integ > win_max) ? integ : win_max;
       win_fast <= win_fast || slip_fast;
       win_slow <= win_slow || slip_slow;
+      win_sum     <= win_sum + decision;
+      span_begun  <= span_begun_next;
+      span_rise   <= span_rise_next;
+      span_base   <= span_base_next;
+      span_start  <= span_start_next;
+      span_ok     <= span_ok_next;
+      span_sum    <= span_sum_next;
+      span_length <= span_length_next;
     end
   end
 

@@ -5,7 +5,8 @@
 // mean, the decision sum inside its bound and no slip. Once armed, loss of
 // lock fires on a slew of the frequency word or a decision sum in a 256-cycle
 // window, or on a net slip of two cycles since lock, and the test that fired
-// gives the sign for reacquisition. Losses, expired attempts and railed
+// gives the sign for reacquisition. Both 256-cycle windows restart when the
+// sequencer's own move or refined band step makes the word jump. Losses, expired attempts and railed
 // acquisitions count as failures, and the second in a row raises cal_fail.
 module nc_lockdet #(
     parameter int LOCK_WINDOW    = 64,
@@ -29,6 +30,7 @@ module nc_lockdet #(
     input  logic       early,
     input  logic       fb,
     input  logic       ratio_step,
+    input  logic       word_jump,
     input  logic       railed,
     input  logic       rail_high,
     input  logic       rail_low,
@@ -179,7 +181,7 @@ module nc_lockdet #(
       loss_count <= '0;
       loss_start <= '0;
       loss_dsum  <= '0;
-    end else if (!armed || lost) begin
+    end else if (!armed || lost || word_jump) begin
       loss_count <= '0;
     end else begin
       loss_count <= (loss_count == DW'(LOSS_WINDOW - 1)) ? '0 : loss_count + DW'(1);

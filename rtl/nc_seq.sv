@@ -13,7 +13,8 @@ module nc_seq #(
     parameter real FIRST_EDGE   = 15.5,
     parameter int RESTART_DELAY = 70,
     parameter int BAND_STEP     = 64,
-    parameter int FINE_GAIN     = 8333
+    parameter int FINE_GAIN     = 8333,
+    parameter int FINE_BEND     = 1450
 ) (
     input  logic        ref_clk,
     input  logic        rst_n,
@@ -28,6 +29,7 @@ module nc_seq #(
     input  logic        restart,
     input  logic        cal_fail_event,
     input  logic        lock,
+    input  logic        tracking,
     input  logic [8:0]  fine,
     input  logic [5:0]  fb_seen,
 
@@ -44,6 +46,7 @@ module nc_seq #(
     output logic        nudge,
     output logic signed [9:0] nudge_lsb,
     output logic [9:0]  nudge_error,
+    output logic        word_jump,
     output logic        search_fail,
     output logic [8:0]  band_step,
     output logic [15:0] fine_gain
@@ -202,104 +205,7 @@ module nc_seq #(
   logic signed [11:0] start_fine;
   logic [7:0]  start_band;
 
-  assign band_step = bstep;
   assign fine_gain = gain;
-
-  // fine window with 1.3 band steps of headroom, narrowed when a band step is
-  // too large for it, so that a re-bank always lands inside
-  logic [9:0] headroom;
-  logic [9:0] headroom_wide;
-  logic [9:0] low_edge;
-  logic [9:0] high_edge;
-
-  assign headroom_wide = 10'(bstep) + 10'((18'(bstep) * 18'd77) >> 8);
-  assign headroom  = (2 * headroom_wide + 10'(bstep) + 10'd16 > 10'd511)
-                   ? 10'((10'd495 - 10'(bstep)) >> 1) : headroom_wide;
-  assign low_edge  = headroom;
-  assign high_edge = 10'd511 - headroom;
-
-  // ratio steps: predicted word change in sixteenths of a LSB
-  logic [2:0]  step_stage;
-  logic [4:0]  n_next;
-  logic [8:0]  fine_before;
-  logic signed [35:0] word_change;
-  logic signed [18:0] change_q4;
-  logic signed [8:0]  band_jump;
-  logic signed [11:0] fine_after;
-  logic [7:0]  band_after;
-  logic        step_up;
-  logic [7:0]  quiet;
-
-  logic signed [18:0] ln_next;
-  logic signed [18:0] ln_now;
-  logic signed [19:0] offset_q4;
-  logic [19:0] offset_mag;
-  logic [13:0] band_units;
-  logic [8:0]  jump_mag;
-  logic [20:0] remainder;
-  logic [2:0]  jump_bit;
-  logic [20:0] trial_units;
-  logic signed [21:0] rest_q4;
-  logic signed [11:0] rest_lsb;
-
-  assign ln_next   = 19'(ln_table[4'(n_next - 5'd16)*18 +: 18]);
-  assign ln_now    = 19'(ln_table[index*18 +: 18]);
-  assign offset_q4 = 20'($signed({1'b0, fine_before, 4'd0})) + 20'(change_q4) - 20'sd4096;
-  assign offset_mag = offset_q4[19] ? 20'(-offset_q4) : 20'(offset_q4);
-  assign band_units  = {bstep, 4'd0};
-  assign trial_units = 21'(band_units) << jump_bit;
-  assign rest_q4    = 22'($signed({1'b0, fine_before, 4'd0})) + 22'(change_q4)
-                    - 22'(band_jump) * 22'($signed({1'b0, band_units}));
-
-  // a step up is rounded to the slow side, a larger fine code
-  assign rest_lsb = step_up ? 12'((rest_q4 + 22'sd15) >>> 4) : 12'((rest_q4 + 22'sd8) >>> 4);
-
-  // A jump across a change of band bits 7 to 5 can be off by the weight
-  // error of those capacitors, about 0.3 of a band step. Otherwise the
-  // prediction is good to about 3 LSB and 0.75 LSB a band code, the learned
-  // band step being good to a LSB. A gear pulls in about twice its kick within
-  // the relock budget, so the filter gets half the expected error (eighths of
-  // a LSB) to pick its gear from.
-  logic [9:0] step_error;
-  logic [9:0] carry_error;
-  logic [9:0] plain_error;
-  logic [8:0] jump_size;
-
-  assign jump_size   = band_jump[8] ? 9'(-band_jump) : 9'(band_jump);
-  assign carry_error = 10'd12 + 10'((16'(bstep) * 16'd77) >> 6);
-  assign plain_error = 10'd12 + 10'(jump_size) * 10'd3;
-  assign step_error  = (band_after[7:5] != band[7:5]) ? carry_error : plain_error;
-
-  // Re-banks, only once a band step has been measured, since after a preset
-  // start the parameter can be half a band step off.
-  logic rebank_down;
-  logic rebank_up;
-  logic stepping;
-  logic measured;
-
-  assign stepping    = (step_stage != 3'd0);
-  assign rebank_down = (state == RUN) && measured && !stepping && quiet == 8'd0 && !reacquire && !restart
-                    && 10'(fine) < low_edge && band != 8'd0;
-  assign rebank_up   = (state == RUN) && measured && !stepping && quiet == 8'd0 && !reacquire && !restart
-                    && 10'(fine) > high_edge && band != 8'd255;
-
-  // nudges of the filter, on the edge that moves the band
-  always_comb begin
-    nudge       = 1'b0;
-    nudge_lsb   = '0;
-    nudge_error = 10'd12;
-    if (state == RUN && step_stage == 3'd5) begin
-      nudge       = 1'b1;
-      nudge_lsb   = 10'(fine_after - 12'($signed({1'b0, fine_before})));
-      nudge_error = step_error;
-    end else if (rebank_down) begin
-      nudge     = 1'b1;
-      nudge_lsb = 10'($signed({1'b0, bstep}));
-    end else if (rebank_up) begin
-      nudge     = 1'b1;
-      nudge_lsb = -10'($signed({1'b0, bstep}));
-    end
-  end
 
   function automatic logic [8:0] clamp_fine(input logic signed [11:0] value);
     clamp_fine = (value < 0) ? 9'd0 : (value > 12'sd511) ? 9'd511 : value[8:0];
@@ -468,6 +374,452 @@ module nc_seq #(
   // the crossing lies half a LSB above the last code that read fast
   assign fine_start   = 12'($signed({1'b0, fine_found})) + 12'((correction + 37'sd1048576) >>> 20);
 
+  // Commanded moves (ratio steps and re-banks) are worked out in u, the fine
+  // code referred to code 256 with the bend of the fine LSB taken out:
+  // u = d + FINE_BEND/2 * d^2 with d = fine - 256, so one u is one LSB at
+  // code 256 wherever the code lies. The band part of a jump of J codes is
+  // K * ln(1 + J * B / K), since the period grows linearly with the band code,
+  // and the band step B is moved to the band each move lands on and refined
+  // from the codes each ratio step settles at.
+  logic [12:0] band_q4;
+  logic [15:0] gain_u;
+  logic [8:0]  band_whole;
+
+  assign band_whole = (band_q4[12:4] == 9'd511) ? 9'd511 : band_q4[12:4] + 9'(band_q4[3]);
+  assign band_step  = (state == RUN) ? band_whole : bstep;
+
+  // fine window with 1.3 band steps of headroom, narrowed when a band step is
+  // too large for it, so that a re-bank always lands inside
+  logic [8:0] window_step;
+  logic [9:0] headroom;
+  logic [9:0] headroom_wide;
+  logic [9:0] low_edge;
+  logic [9:0] high_edge;
+
+  assign window_step   = band_step;
+  assign headroom_wide = 10'(window_step) + 10'((18'(window_step) * 18'd77) >> 8);
+  assign headroom  = (2 * headroom_wide + 10'(window_step) + 10'd16 > 10'd511)
+                   ? 10'((10'd495 - 10'(window_step)) >> 1) : headroom_wide;
+  assign low_edge  = headroom;
+  assign high_edge = 10'd511 - headroom;
+
+  // move state, in sixteenths of a LSB unless named otherwise
+  localparam logic [3:0] MOVE_RATIO = 4'd11;
+  localparam logic [3:0] MOVE_APPLY = 4'd12;
+
+  logic [3:0]  move_stage;
+  logic        move_rebank;
+  logic        move_down;
+  logic [4:0]  n_next;
+  logic        step_up;
+  logic [8:0]  fine_before;
+  logic [17:0] square;
+  logic signed [35:0] change_product;
+  logic signed [19:0] target_q4;
+  logic signed [6:0]  jump;
+  logic signed [19:0] jump_q4;
+  logic signed [19:0] ratio_q16;
+  logic signed [19:0] first_q4;
+  logic signed [19:0] second_q4;
+  logic signed [19:0] slope_q4;
+  logic signed [19:0] curve_q4;
+  logic signed [19:0] rest_q4;
+  logic signed [19:0] code_q4;
+  logic [12:0] landing_q4;
+  logic signed [11:0] fine_after;
+  logic [7:0]  band_after;
+  logic [7:0]  quiet;
+  logic        measured;
+  logic        ready;
+
+  logic signed [18:0] ln_target;
+  logic signed [18:0] ln_now;
+
+  assign ln_target = 19'(ln_table[4'(target - 5'd16)*18 +: 18]);
+  assign ln_now    = 19'(ln_table[index*18 +: 18]);
+
+  // 1 / K and 1 / B for the move, from a divider that runs whenever either changes
+  logic [20:0] inverse_gain;
+  logic [16:0] inverse_band;
+
+  function automatic logic signed [19:0] bend_q4(input logic signed [10:0] half_lsb);
+    // FINE_BEND/2 * d^2 in sixteenths, from d in halves of a LSB
+    bend_q4 = 20'((36'(FINE_BEND) * 36'(22'(half_lsb) * 22'(half_lsb))) >>> 19);
+  endfunction
+
+  // band codes of the jump, rounded
+  logic signed [37:0] quotient;
+
+  assign quotient = (38'(target_q4) * 38'($signed({1'b0, inverse_band})) + 38'sd8388608) >>> 24;
+
+  // one inverse step of u(d): d = u - FINE_BEND/2 * d^2
+  logic signed [10:0] code_half;
+  logic signed [19:0] code_next;
+
+  assign code_half = 11'((((move_stage == 4'd8) ? rest_q4 : code_q4) + 20'sd4) >>> 3);
+  assign code_next = rest_q4 - bend_q4(code_half);
+
+  // The band part of a jump is good to a few LSB, plus what the band step
+  // misses on every code of the jump. As the trials learned it, that is about
+  // a LSB (27 against 29 LSB over a 22-code jump at ff left 47 LSB) and a
+  // sixteenth of a band step for the bend of the bank, whose slope at ss
+  // changed by a sixth across band 30 and left 66 LSB on a 4-code jump. Once
+  // a settled step has refined it, half a LSB a code is left. A jump across a
+  // change of band bits 7 to 5 can be off by the weight error of those
+  // capacitors as well, up to half a band step. The filter gets the bound in
+  // eighths of a LSB.
+  logic [6:0]  jump_size;
+  logic [19:0] plain_error;
+  logic [19:0] carry_error;
+  logic [19:0] step_error;
+  logic        refined;
+
+  assign jump_size   = jump[6] ? 7'(-jump) : 7'(jump);
+  assign plain_error = refined ? 20'd32 + (20'(jump_size) << 2)
+                               : 20'd32 + (20'(jump_size) << 3) + ((20'(jump_size) * 20'(band_q4)) >> 5);
+  assign carry_error = (20'(band_q4) >> 2) > plain_error ? 20'(band_q4) >> 2 : plain_error;
+  assign step_error  = (band_after[7:5] != band[7:5]) ? carry_error : plain_error;
+
+  // refinement from a settled step
+  logic        refine_pending;
+  logic [1:0]  refine_stage;
+  logic signed [6:0] refine_jump;
+  logic [8:0]  refine_fine;
+  logic [7:0]  refine_band;
+  logic [17:0] refine_square;
+  logic [17:0] refine_base;
+  logic signed [19:0] refine_error;
+  logic        tracking_last;
+
+  // Re-banks, only once a band step has been measured, since after a preset
+  // start the parameter can be half a band step off.
+  logic moving;
+  logic rebank_down;
+  logic rebank_up;
+  logic move_abort;
+  logic step_start;
+  logic rebank_start;
+
+  assign moving       = (move_stage != 4'd0);
+  assign move_abort   = state != RUN || cal_fail_event || reacquire || (restart && !lock);
+  assign rebank_down  = 10'(fine) < low_edge && band != 8'd0;
+  assign rebank_up    = 10'(fine) > high_edge && band != 8'd255;
+  assign rebank_start = !move_abort && ready && !moving && refine_stage == 2'd0 && measured && quiet == 8'd0 && (rebank_down || rebank_up);
+  assign step_start   = !move_abort && ready && !moving && refine_stage == 2'd0 && !rebank_start && lock && target != n_now;
+
+  // The lock detector's frequency word jumps when a re-bank lands or the band
+  // step is refined. A ratio step jumps it too, but loss of lock is disarmed
+  // then, and a step taken once the disarmed time has run out must still be
+  // caught, so a step does not restart the windows.
+  assign word_jump    = (state == RUN) && ((!move_abort && move_stage == MOVE_APPLY && move_rebank)
+                                           || refine_stage == 2'd3);
+
+  // nudges of the filter, on the edge that moves the band
+  always_comb begin
+    nudge       = 1'b0;
+    nudge_lsb   = '0;
+    nudge_error = 10'd32;
+    if (state == RUN && !move_abort && move_stage == MOVE_APPLY) begin
+      nudge       = 1'b1;
+      nudge_lsb   = 10'(fine_after - 12'($signed({1'b0, fine_before})));
+      nudge_error = move_rebank ? 10'd32 : (step_error > 20'd1023) ? 10'd1023 : 10'(step_error);
+    end
+  end
+
+  // learned figures in u, taken over once the trials have given them
+  logic [15:0] gain_seen;
+  logic [8:0]  bstep_seen;
+  logic        learned_seen;
+  logic [2:0]  convert_stage;
+  logic        gain_learned;
+  logic signed [9:0]  gain_mid;
+  logic signed [9:0]  step_mid;
+  logic signed [20:0] gain_bend;
+  logic signed [20:0] step_bend;
+
+  // the trials read the gain from fine_found towards the middle and the band
+  // step towards the neighbouring band's match, so each holds at the middle
+  // of its span
+  assign gain_learned = !preset && !(shift_span < 9'd8 || shift_span >= 9'd255);
+  assign gain_mid     = 10'($signed({1'b0, fine_found})) - 10'sd256
+                      + (shift_up ? -10'($signed({1'b0, shift_span >> 1})) : 10'($signed({1'b0, shift_span >> 1})));
+  assign step_mid     = 10'($signed({1'b0, fine_found})) - 10'sd256
+                      + (step_slower ? -10'($signed({1'b0, bstep >> 1})) : 10'($signed({1'b0, bstep >> 1})));
+
+  logic [10:0] reciprocal_table [64];
+  for (genvar j = 0; j < 64; j++) begin : g_reciprocal
+    assign reciprocal_table[j] = (j == 0) ? 11'd0 : 11'(1024 / j);
+  end
+
+  // divider
+  logic        divide_busy;
+  logic        divide_gain;
+  logic [4:0]  divide_count;
+  logic [16:0] divide_rest;
+  logic [15:0] divide_by;
+  logic [20:0] divide_quotient;
+  logic        need_gain;
+  logic        need_band;
+  logic [16:0] divide_shifted;
+
+  assign divide_shifted = {divide_rest[15:0], 1'b0};
+  assign ready = !need_gain && !need_band && !divide_busy && convert_stage == 3'd0
+              && gain_seen == gain && bstep_seen == bstep && learned_seen;
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      move_stage      <= '0;
+      move_rebank     <= 1'b0;
+      move_down       <= 1'b0;
+      n_next          <= 5'd16;
+      step_up         <= 1'b0;
+      fine_before     <= '0;
+      square          <= '0;
+      change_product  <= '0;
+      target_q4       <= '0;
+      jump            <= '0;
+      jump_q4         <= '0;
+      ratio_q16       <= '0;
+      first_q4        <= '0;
+      second_q4       <= '0;
+      slope_q4        <= '0;
+      curve_q4        <= '0;
+      rest_q4         <= '0;
+      code_q4         <= '0;
+      landing_q4      <= '0;
+      fine_after      <= '0;
+      band_after      <= '0;
+      band_q4         <= 13'(BAND_STEP * 16);
+      gain_u          <= 16'(FINE_GAIN);
+      gain_seen       <= '0;
+      bstep_seen      <= '0;
+      learned_seen    <= 1'b0;
+      convert_stage   <= '0;
+      gain_bend       <= '0;
+      step_bend       <= '0;
+      inverse_gain    <= '0;
+      inverse_band    <= '0;
+      divide_busy     <= 1'b0;
+      divide_gain     <= 1'b0;
+      divide_count    <= '0;
+      divide_rest     <= '0;
+      divide_by       <= '0;
+      divide_quotient <= '0;
+      need_gain       <= 1'b0;
+      need_band       <= 1'b0;
+      refine_pending  <= 1'b0;
+      refine_stage    <= '0;
+      refine_jump     <= '0;
+      refine_fine     <= '0;
+      refine_band     <= '0;
+      refine_square   <= '0;
+      refine_base     <= '0;
+      refine_error    <= '0;
+      tracking_last   <= 1'b0;
+      refined         <= 1'b0;
+    end else begin
+      tracking_last <= tracking;
+      if (state == ALIGN_END && (seeded || preset))
+        learned_seen <= 1'b0;
+
+      // divider, 1/K first
+      if (!divide_busy) begin
+        if (need_gain) begin
+          need_gain       <= 1'b0;
+          divide_busy     <= 1'b1;
+          divide_gain     <= 1'b1;
+          divide_count    <= 5'd21;
+          divide_rest     <= 17'd2048;
+          divide_by       <= (gain_u < 16'd2049) ? 16'd2049 : gain_u;
+          divide_quotient <= '0;
+        end else if (need_band) begin
+          need_band       <= 1'b0;
+          divide_busy     <= 1'b1;
+          divide_gain     <= 1'b0;
+          divide_count    <= 5'd17;
+          divide_rest     <= 17'd128;
+          divide_by       <= (band_q4 < 13'd129) ? 16'd129 : 16'(band_q4);
+          divide_quotient <= '0;
+        end
+      end else begin
+        divide_count <= divide_count - 5'd1;
+        if (divide_shifted >= 17'(divide_by)) begin
+          divide_rest     <= divide_shifted - 17'(divide_by);
+          divide_quotient <= {divide_quotient[19:0], 1'b1};
+        end else begin
+          divide_rest     <= divide_shifted;
+          divide_quotient <= {divide_quotient[19:0], 1'b0};
+        end
+        if (divide_count == 5'd1) begin
+          divide_busy <= 1'b0;
+          if (divide_gain)
+            inverse_gain <= {divide_quotient[19:0], divide_shifted >= 17'(divide_by)};
+          else
+            inverse_band <= 17'({divide_quotient[19:0], divide_shifted >= 17'(divide_by)});
+        end
+      end
+
+      // learned figures into u, then the band step taken to the found band
+      // itself from the side its trial measured
+      if (state == RUN && convert_stage == 3'd0 && !moving
+          && (gain_seen != gain || bstep_seen != bstep || !learned_seen)) begin
+        gain_seen      <= gain;
+        bstep_seen     <= bstep;
+        learned_seen   <= 1'b1;
+        refine_pending <= 1'b0;
+        refined        <= 1'b0;
+        gain_bend      <= gain_learned ? 21'(FINE_BEND) * 21'(gain_mid) : '0;
+        step_bend      <= measured ? 21'(FINE_BEND) * 21'(step_mid) : '0;
+        convert_stage  <= 3'd1;
+      end else if (convert_stage == 3'd1) begin
+        gain_u        <= 16'(37'($signed({1'b0, gain})) + ((37'($signed({1'b0, gain})) * 37'(gain_bend)) >>> 20));
+        band_q4       <= 13'(37'($signed({1'b0, bstep, 4'd0}))
+                             + ((37'($signed({1'b0, bstep, 4'd0})) * 37'(step_bend)) >>> 20));
+        need_gain     <= 1'b1;
+        convert_stage <= 3'd2;
+      end else if (convert_stage == 3'd2) begin
+        if (!need_gain && !divide_busy) begin
+          ratio_q16     <= 20'((42'(band_q4) * 42'(inverse_gain)) >>> 20);
+          convert_stage <= 3'd3;
+        end
+      end else if (convert_stage == 3'd3) begin
+        // half of B^2 / K: the step to the faster side is the larger
+        if (measured)
+          band_q4 <= step_slower ? band_q4 + 13'((40'(band_q4) * 40'(ratio_q16)) >>> 17)
+                                 : band_q4 - 13'((40'(band_q4) * 40'(ratio_q16)) >>> 17);
+        need_band     <= 1'b1;
+        convert_stage <= 3'd0;
+      end
+
+      // moves
+      if (move_abort && moving) begin
+        move_stage <= '0;
+      end else begin
+        case (move_stage)
+          4'd0: begin
+            if (step_start || rebank_start) begin
+              move_rebank    <= rebank_start;
+              move_down      <= rebank_down;
+              n_next         <= rebank_start ? n_now : target;
+              step_up        <= rebank_start ? 1'b0 : target > n_now;
+              fine_before    <= fine;
+              square         <= 18'(20'(10'($signed({1'b0, fine})) - 10'sd256)
+                                    * 20'(10'($signed({1'b0, fine})) - 10'sd256));
+              change_product <= rebank_start ? '0 : 36'($signed({1'b0, gain_u})) * 36'(ln_target - ln_now);
+              move_stage     <= 4'd1;
+              if (rebank_start)
+                refine_pending <= 1'b0;
+            end
+          end
+          4'd1: begin
+            // a faster DCO is a smaller u
+            target_q4  <= 20'($signed({1'b0, fine_before, 4'd0})) - 20'sd4096
+                        + 20'((29'(FINE_BEND) * 29'(square)) >> 17) - 20'(change_product >>> 12);
+            move_stage <= 4'd2;
+          end
+          4'd2: begin
+            if (move_rebank)
+              jump <= move_down ? -7'sd1 : 7'sd1;
+            else if (quotient > 38'sd63)
+              jump <= 7'sd63;
+            else if (quotient < -38'sd63)
+              jump <= -7'sd63;
+            else
+              jump <= 7'(quotient);
+            move_stage <= 4'd3;
+          end
+          4'd3: begin
+            jump_q4    <= 20'(jump) * 20'($signed({1'b0, band_q4}));
+            move_stage <= 4'd4;
+          end
+          4'd4: begin
+            ratio_q16  <= 20'((42'(jump_q4) * 42'($signed({1'b0, inverse_gain}))) >>> 20);
+            move_stage <= 4'd5;
+          end
+          4'd5: begin
+            first_q4   <= 20'((40'(jump_q4) * 40'(ratio_q16)) >>> 16);
+            slope_q4   <= 20'((40'($signed({1'b0, band_q4})) * 40'(ratio_q16)) >>> 16);
+            move_stage <= 4'd6;
+          end
+          4'd6: begin
+            second_q4  <= 20'((40'(first_q4) * 40'(ratio_q16)) >>> 16);
+            curve_q4   <= 20'((40'(slope_q4) * 40'(ratio_q16)) >>> 16);
+            move_stage <= 4'd7;
+          end
+          4'd7: begin
+            // u left to the fine code: the target less K ln(1 + x / K), x = J B
+            rest_q4    <= target_q4 - jump_q4 + (first_q4 >>> 1) - 20'((36'(second_q4) * 36'sd21845) >>> 16);
+            landing_q4 <= 13'(20'($signed({1'b0, band_q4})) - slope_q4 + curve_q4);
+            move_stage <= 4'd8;
+          end
+          4'd8, 4'd9, 4'd10: begin
+            code_q4    <= code_next;
+            move_stage <= move_stage + 4'd1;
+          end
+          MOVE_RATIO: begin
+            // a step up is rounded to the slow side, a larger fine code
+            fine_after <= 12'sd256 + (step_up ? 12'((code_q4 + 20'sd15) >>> 4) : 12'((code_q4 + 20'sd8) >>> 4));
+            if ($signed({1'b0, band}) + 10'(jump) > 10'sd255)
+              band_after <= 8'd255;
+            else if ($signed({1'b0, band}) + 10'(jump) < 10'sd0)
+              band_after <= 8'd0;
+            else
+              band_after <= 8'(10'($signed({1'b0, band})) + 10'(jump));
+            move_stage <= MOVE_APPLY;
+          end
+          MOVE_APPLY: begin
+            band_q4    <= landing_q4;
+            need_band  <= 1'b1;
+            move_stage <= 4'd0;
+            if (!move_rebank) begin
+              refine_pending <= 1'b1;
+              refine_jump    <= jump;
+              refine_fine    <= clamp_fine(fine_after);
+              refine_band    <= band_after;
+            end
+          end
+          default: move_stage <= 4'd0;
+        endcase
+      end
+
+      // After a step the filter reaches tracking once its last window has
+      // settled, and the code it holds then gives the band step its error,
+      // at most a quarter of a band step at a time.
+      if (move_abort || (refine_pending && !moving && band != refine_band)) begin
+        refine_pending <= 1'b0;
+        refine_stage   <= '0;
+      end else if (refine_stage == 2'd0 && refine_pending && !moving && tracking && !tracking_last) begin
+        refine_square <= 18'(20'(10'($signed({1'b0, fine})) - 10'sd256)
+                             * 20'(10'($signed({1'b0, fine})) - 10'sd256));
+        refine_base   <= 18'(20'(10'($signed({1'b0, refine_fine})) - 10'sd256)
+                             * 20'(10'($signed({1'b0, refine_fine})) - 10'sd256));
+        refine_error  <= 20'($signed({1'b0, fine, 4'd0})) - 20'($signed({1'b0, refine_fine, 4'd0}));
+        refine_stage  <= 2'd1;
+      end else if (refine_stage == 2'd1) begin
+        refine_error <= refine_error + 20'((29'(FINE_BEND) * (29'($signed({1'b0, refine_square}))
+                                                            - 29'($signed({1'b0, refine_base})))) >>> 17);
+        refine_stage <= 2'd2;
+      end else if (refine_stage == 2'd2) begin
+        // B less the error over J, J's sign included
+        refine_error <= 20'((31'(refine_jump[6] ? 20'(-refine_error) : refine_error)
+                           * 31'($signed({1'b0, reciprocal_table[refine_jump[6] ? 6'(-refine_jump)
+                                                                                 : 6'(refine_jump)]}))) >>> 10);
+        refine_stage <= 2'd3;
+      end else if (refine_stage == 2'd3) begin
+        if (refine_error > 20'($signed({1'b0, band_q4 >> 2})))
+          band_q4 <= band_q4 - (band_q4 >> 2);
+        else if (refine_error < -20'($signed({1'b0, band_q4 >> 2})))
+          band_q4 <= band_q4 + (band_q4 >> 2);
+        else
+          band_q4 <= 13'(20'($signed({1'b0, band_q4})) - refine_error);
+        need_band      <= 1'b1;
+        refined        <= 1'b1;
+        refine_pending <= 1'b0;
+        refine_stage   <= '0;
+      end
+    end
+  end
+
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       state        <= OFF;
@@ -501,18 +853,6 @@ module nc_seq #(
       bstep        <= 9'(BAND_STEP);
       start_fine   <= 12'sd256;
       start_band   <= '0;
-      step_stage   <= '0;
-      n_next       <= 5'd16;
-      fine_before  <= '0;
-      word_change  <= '0;
-      change_q4    <= '0;
-      band_jump    <= '0;
-      jump_mag     <= '0;
-      jump_bit     <= '0;
-      remainder    <= '0;
-      fine_after   <= '0;
-      band_after   <= '0;
-      step_up      <= 1'b0;
       quiet        <= '0;
     end else begin
       step        <= 1'b0;
@@ -681,81 +1021,22 @@ module nc_seq #(
               quiet <= quiet - 8'd1;
 
             if (cal_fail_event) begin
-              run        <= 1'b0;
-              step_stage <= '0;
-              state      <= FAIL;
+              run   <= 1'b0;
+              state <= FAIL;
             end else if (reacquire || (restart && !lock)) begin
-              ring_run   <= 1'b0;
-              realign    <= 1'b1;
-              run        <= 1'b0;
-              step_stage <= '0;
-              ratio      <= preset ? 4'(n_now - 5'd16) : 4'(align_table[index*10 + 5 +: 5]);
-              state      <= RELEASE;
-            end else begin
-              if (rebank_down || rebank_up) begin
-                band  <= rebank_down ? band - 8'd1 : band + 8'd1;
-                quiet <= 8'd32;
-              end
-
-              case (step_stage)
-                3'd0: begin
-                  if (lock && target != n_now) begin
-                    n_next      <= target;
-                    fine_before <= fine;
-                    step_up     <= target > n_now;
-                    step_stage  <= 3'd1;
-                  end
-                end
-                3'd1: begin
-                  word_change <= 36'($signed({1'b0, gain})) * 36'(ln_next - ln_now);
-                  step_stage  <= 3'd2;
-                end
-                3'd2: begin
-                  // a faster DCO is a smaller word
-                  change_q4  <= -19'(word_change >>> 12);
-                  jump_bit   <= 3'd6;
-                  jump_mag   <= '0;
-                  step_stage <= 3'd6;
-                end
-                3'd6: begin
-                  // band codes of the jump, rounded, one quotient bit a cycle from here
-                  remainder  <= 21'(offset_mag) + 21'(band_units >> 1);
-                  step_stage <= 3'd3;
-                end
-                3'd3: begin
-                  if (remainder >= trial_units) begin
-                    remainder <= remainder - trial_units;
-                    jump_mag  <= jump_mag | (9'd1 << jump_bit);
-                  end
-                  jump_bit <= jump_bit - 3'd1;
-                  if (jump_bit == 3'd0)
-                    step_stage <= 3'd7;
-                end
-                3'd7: begin
-                  band_jump  <= offset_q4[19] ? -9'($signed({1'b0, jump_mag})) : 9'($signed({1'b0, jump_mag}));
-                  step_stage <= 3'd4;
-                end
-                3'd4: begin
-                  fine_after <= (rest_lsb < 0) ? 12'sd0 : (rest_lsb > 12'sd511) ? 12'sd511 : rest_lsb;
-                  if ($signed({1'b0, band}) + 10'(band_jump) > 10'sd255)
-                    band_after <= 8'd255;
-                  else if ($signed({1'b0, band}) + 10'(band_jump) < 10'sd0)
-                    band_after <= 8'd0;
-                  else
-                    band_after <= 8'(10'($signed({1'b0, band})) + 10'(band_jump));
-                  // the MMD loads the new modulus at the end of its present cycle
-                  ratio      <= 4'(n_next - 5'd16);
-                  step       <= 1'b1;
-                  step_stage <= 3'd5;
-                end
-                3'd5: begin
-                  band       <= band_after;
-                  n_now      <= n_next;
-                  quiet      <= 8'd64;
-                  step_stage <= 3'd0;
-                end
-                default: step_stage <= 3'd0;
-              endcase
+              ring_run <= 1'b0;
+              realign  <= 1'b1;
+              run      <= 1'b0;
+              ratio    <= preset ? 4'(n_now - 5'd16) : 4'(align_table[index*10 + 5 +: 5]);
+              state    <= RELEASE;
+            end else if (move_stage == MOVE_RATIO && !move_rebank) begin
+              // the MMD loads the new modulus at the end of its present cycle
+              ratio <= 4'(n_next - 5'd16);
+              step  <= 1'b1;
+            end else if (move_stage == MOVE_APPLY) begin
+              band  <= band_after;
+              n_now <= n_next;
+              quiet <= move_rebank ? 8'd32 : 8'd64;
             end
           end
 

@@ -8,7 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "rtl"))
 from bench_runner import run_scenario  # noqa: E402
-from trace_figures import first_cycle, slipped_step_downs  # noqa: E402
+from trace_figures import first_cycle, gear_sequence, slipped_step_downs  # noqa: E402
 
 MATCH = 270.37
 FINE_STEP_PS = 0.48
@@ -107,3 +107,22 @@ def test_shift_of_0p8_percent_fires_on_the_decision_sum():
     print(f"0.8% shift: loss {loss} cycles after it, first slip {slip}")
     assert loss is not None and loss <= 100
     assert slip is None or slip > loss
+
+
+# The first intermediate gear (8 LSB kick) preset 20 LSB off. In the first
+# landed RTL its one-sided windows corrected the integrator by one kick each
+# and the gear never moved up.
+@pytest.mark.parametrize("error", [20.3, -20.3], ids=["fast", "slow"])
+def test_intermediate_gear_moves_up_on_a_one_sided_window(error):
+    case = dict(preset_fine=256, preset_gear=1, phase_ps=0.0, fine_match=256 + error, sigma_ps=1.0, seed=55,
+                cycles=800)
+    trace, figures = run_scenario(f"escalate_{error}", case)
+    up = first_cycle(np.diff(trace["gear_index"]) < 0)
+    print(f"error {error:+.1f} LSB: gear indices {gear_sequence(trace['gear_index'])}, lock on cycle "
+          f"{first_cycle(trace['lock'])}")
+    assert trace["gear_index"][0] == 1 and up is not None and up <= 20
+    assert trace["gear_index"][up + 1] == 0
+    # one and a half of the failed gear's 8 LSB kicks, the way the error points
+    moved = trace["integ"][up + 1] - trace["integ"][up]
+    assert np.sign(moved) == np.sign(error) and abs(abs(moved) - 12.0) <= 0.5
+    assert first_cycle(trace["lock"]) is not None and trace["lock"][-100:].all()

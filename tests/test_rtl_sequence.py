@@ -14,7 +14,7 @@ from trace_figures import first_cycle, settled_from  # noqa: E402
 
 from nookclock.recurrence import MMD_FIRST_EDGE, DcoLaw, restart_delay_code  # noqa: E402
 
-CTRL, RATIO = 0x0, 0x1
+CTRL, RATIO, GEAR_TRACK = 0x0, 0x1, 0x4
 CAL_FAIL_BIT = 1 << 3
 REF_PS = 4000.0
 ENABLE_AT = 1
@@ -47,9 +47,7 @@ def exact_fine(law: DcoLaw, band: int, ratio: int, shift: float = 0.0) -> float:
 
 # Before the search was built, a start without preset acquired from band 128 and
 # fine 256 and locked at no ratio of these laws.
-@pytest.mark.parametrize("corner", ["tt", "ss", pytest.param("ff", marks=pytest.mark.xfail(
-    strict=True, reason="at a fine LSB of 1.8e-4 the third intermediate gear repeats its window and lock "
-                        "comes 537 cycles after enable at N = 20, over the 500 of 2 us"))])
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_cold_start_locks_at_every_ratio(corner):
     law = law_of(corner)
     cycles = {}
@@ -124,25 +122,37 @@ def test_ratio_steps_at_every_adjacent_pair(corner):
           f"{worst_cycle:.4f} of the shorter period")
 
 
-# With band steps near 1% the cold start at N = 20 leaves the fine code 8 LSB
-# under the top of its window, and a drift of 0.1% over 3000 cycles (a slow
-# tracking ramp) takes it past. Before re-banking was built the fine code ran
-# on towards its rail.
-def test_rebank_follows_a_slow_drift():
-    case = cold_case("wide", 20, 3600, seed=70, shift_at=560, ramp=3.2e-7)
+# With band steps near 1% and a fine step that grows 2x over the codes, the
+# cold start at N = 18 lands near code 264, and a slow drift of -1.8% over
+# 27,000 cycles takes the fine code out of the bottom of its window twice. The
+# tracking gear of the model bench (kick 5, shift 4) follows that ramp. Before
+# re-banking was built the fine code ran on towards its rail. In the first
+# landed RTL the re-banks left the loss-of-lock windows running across the
+# move. Here they land within a few codes of where the search learned the band
+# step, so a move by the learned step would also land within a LSB.
+def test_rebanks_follow_a_slow_drift():
+    law = law_of("wide")
+    case = cold_case("wide", 18, 28000, seed=70, writes=[(0, GEAR_TRACK, 4 << 8 | 5)], shift_at=560, ramp=-6.5e-7)
     trace, figures = run_sequence("rebank_drift", case)
     bands = trace["band"][560:]
     moves = np.flatnonzero(np.diff(bands)) + 560
     print(f"drift: band {int(bands[0])} to {int(bands[-1])}, moves on cycles {moves.tolist()}, fine "
           f"{int(trace['fine'][560])} to {int(trace['fine'][-1])}, {int(trace['loss'].sum())} losses of lock, "
           f"band step {figures['band_step']}")
-    assert bands[-1] == bands[0] + 1 and moves.size == 1
+    assert moves.size >= 2 and np.all(np.diff(trace["band"][moves[0]:moves[-1] + 2]) <= 0)
+    # both 256-cycle loss-of-lock windows start again from the new codes
+    assert all(trace["loss_window"][move + 1] == 0 for move in moves)
     assert trace["lock"][560:].all() and not trace["loss"].any()
     assert not figures["status"] & CAL_FAIL_BIT
-    # the move trades one band code for the learned band step, on one edge
-    move = moves[0]
-    change = trace["integ"][move + 1] - trace["integ"][move]
-    assert abs(change + figures["band_step"]) <= 1.0
+    # each move trades one band code for the band step at the fine codes it lands on
+    for move in moves:
+        band, before, landed = int(trace["band"][move]), float(trace["integ"][move]), int(trace["band"][move + 1])
+        period = law.period_ps(band, before, law.prop_rest)
+        after = law.fine_rest + law.fine_offset((period / law.period_ps(landed, law.fine_rest, law.prop_rest) - 1.0)
+                                                / law.fine_lsb)
+        print(f"re-bank on cycle {move}: integrator {before:.1f} to {trace['integ'][move + 1]:.1f}, the law's "
+              f"code {after:.1f} at band {landed}")
+        assert abs(trace["integ"][move + 1] - after) <= 2.5
 
 
 # A DCO whose fastest band is slower than 16 times the reference, and one whose

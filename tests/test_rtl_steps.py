@@ -1,13 +1,15 @@
 """Ratio writes and re-banks against lock and loss of lock, on the noisy recurrence."""
 
+import json
 import sys
 from pathlib import Path
 
 import numpy as np
+import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "rtl"))
 from bench_runner import run_scenario, run_sequence  # noqa: E402
-from trace_figures import first_cycle, gear_sequence, slipped_step_downs  # noqa: E402
+from trace_figures import first_cycle, gear_sequence, settled_from, slipped_step_downs  # noqa: E402
 
 from nookclock.recurrence import DcoLaw  # noqa: E402
 
@@ -37,10 +39,12 @@ def searched_case(ratio: int, cycles: int, seed: int, writes=(), **extra) -> dic
 # In the first landed RTL every write restarted the 200-cycle disarm, so loss of
 # lock stayed disarmed for the whole burst and lock stayed asserted through a 2% error.
 def test_burst_of_ratio_writes_cannot_keep_loss_of_lock_disarmed():
-    # a 2% error from the first write on stands in for a step gone wrong
+    # A 4% error from the first write on stands in for a step gone wrong. With
+    # 2% the 64 LSB gear of the step kept the phase from slipping through the
+    # 200 disarmed cycles, so the slip check below had nothing to look at.
     writes = [[LOCKED_AT - 1 + 50 * k, RATIO, 24 - k % 2] for k in range(21)]
     trace, figures = run_sequence("burst", searched_case(23, 1900, 61, writes=writes, shift_at=LOCKED_AT,
-                                                         shift=0.02))
+                                                         shift=0.04))
     first_write = LOCKED_AT
     loss = first_cycle(trace["loss"][first_write:])
     settling = np.flatnonzero(trace["settling"])
@@ -113,3 +117,60 @@ def test_windows_restart_when_loss_of_lock_rearms():
           f"{settled} cycles after the write, {int(trace['loss'].sum())} losses of lock")
     assert moved > 16
     assert not trace["loss"].any() and trace["lock"][LOCKED_AT:].all()
+
+
+def bent_law(**changes) -> dict:
+    """The tt law of the sequencer tests with the fine step growing 0.15% a code, as the DCO's own does, which
+    is the bend that nc_seq's FINE_BEND takes out."""
+    law = dict(json.loads((Path(__file__).resolve().parent / "cases" / "rtl_dco_laws.json").read_text())["tt"])
+    law.update(fine_bend=0.0015, **changes)
+    return law
+
+
+def prediction_error(trace, write: int, end: int) -> tuple[int, float]:
+    """Cycle on which a step's band jump landed and the code the loop settled at less the code it set."""
+    jump = first_cycle(trace["band"][write:end] != trace["band"][write - 1]) + write
+    return jump, float(np.mean(trace["integ"][end - 64:end]) - trace["integ"][jump])
+
+
+# The 23 to 24 step with a supply step of 0.68% (57 LSB) on the write, so the
+# prediction is 40 LSB or more off. In the first landed RTL the filter met it
+# with the 32 LSB acquisition kick, whose windows were one-sided, and the ring
+# restarted or loss of lock fired when the step timed out.
+@pytest.mark.parametrize("shift", [0.0068, -0.0068], ids=["fast", "slow"])
+def test_step_far_off_its_prediction_relocks_without_a_restart(shift):
+    write = LOCKED_AT
+    case = searched_case(23, write + 400, 65, writes=[[write - 1, RATIO, 24]], shift_at=write, shift=shift,
+                         law=bent_law())
+    trace, _ = run_sequence(f"far_off_{shift}", case)
+    jump, error = prediction_error(trace, write, write + 400)
+    relock = settled_from(trace["phase"], trace["integ"], write, write + 400)
+    print(f"shift {shift:+.2%} with the write: prediction error {error:+.1f} LSB, gears "
+          f"{gear_sequence(trace['gear_index'][jump:])}, relock {relock} cycles after the write, "
+          f"{int(np.count_nonzero(trace['running'][write:] == 0))} stopped cycles")
+    assert trace["running"][write:].all()
+    assert relock is not None and relock <= 100
+    assert trace["lock"][write:].all() and not trace["loss"].any()
+    assert abs(error) >= 40
+
+
+# A band jump across band 128 with bit 7 heavy by 0.6 of a band step. In the
+# first landed RTL the learned band step was never refined, so the way back
+# carried the same error with the other sign.
+def test_step_back_uses_the_band_step_refined_by_the_step_out():
+    law = bent_law(bit_error=[0, 0, 0, 0, 0, 0.2, -0.1, 0.6])
+    back = LOCKED_AT + 300
+    case = searched_case(18, back + 300, 66, writes=[[LOCKED_AT - 1, RATIO, 19], [back - 1, RATIO, 18]], law=law)
+    trace, _ = run_sequence("refined_back", case)
+    errors, relocks = [], []
+    for write in (LOCKED_AT, back):
+        jump, error = prediction_error(trace, write, write + 300)
+        errors.append(error)
+        relocks.append(settled_from(trace["phase"], trace["integ"], write, write + 300))
+        print(f"step written for cycle {write}: band {int(trace['band'][write - 1])} to {int(trace['band'][jump])}, "
+              f"prediction error {error:+.1f} LSB, relock {relocks[-1]} cycles after the write")
+    assert trace["band"][LOCKED_AT - 1] >= 128 > trace["band"][LOCKED_AT + 20]
+    assert abs(errors[0]) >= 16
+    assert abs(errors[1]) <= max(4.0, abs(errors[0]) / 4)
+    assert all(relock is not None and relock <= 100 for relock in relocks)
+    assert trace["lock"][LOCKED_AT:].all() and not trace["loss"].any()

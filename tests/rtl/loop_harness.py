@@ -294,7 +294,7 @@ class DividerHarness:
         self.decision = 0
         self.trace = {key: [] for key in ("phase", "early", "fine", "prop", "band", "ratio", "integ", "gear",
                                           "gear_index", "lock", "loss", "settling", "running", "cal_fail",
-                                          "period", "slip")}
+                                          "period", "slip", "loss_window")}
 
     async def _edge(self, delay_ps: float, level: int) -> None:
         if delay_ps >= 1:
@@ -329,6 +329,7 @@ class DividerHarness:
             trace["settling"].append(int(lockdet.settling.value))
             trace["cal_fail"].append(int(dut.u_regs.cal_fail.value))
             trace["slip"].append(int(lockdet.slip_fast.value) + 2 * int(lockdet.slip_slow.value))
+            trace["loss_window"].append(lockdet.loss_count.value.to_unsigned())
             trace["running"].append(int(running))
             trace["early"].append(self.decision)
             await Timer(1, unit="ps")
