@@ -504,8 +504,10 @@ module nc_seq #(
   assign move_abort   = state != RUN || cal_fail_event || reacquire || (restart && !lock);
   assign rebank_down  = 10'(fine) < low_edge && band != 8'd0;
   assign rebank_up    = 10'(fine) > high_edge && band != 8'd255;
-  assign rebank_start = !move_abort && ready && !moving && refine_stage == 2'd0 && measured && quiet == 8'd0 && (rebank_down || rebank_up);
-  assign step_start   = !move_abort && ready && !moving && refine_stage == 2'd0 && !rebank_start && lock && target != n_now;
+  assign rebank_start = !move_abort && ready && !moving && refine_stage == 2'd0 && measured && quiet == 8'd0
+                     && (rebank_down || rebank_up);
+  assign step_start   = !move_abort && ready && !moving && refine_stage == 2'd0 && !rebank_start && lock
+                     && target != n_now;
 
   // The lock detector's frequency word jumps when a re-bank lands or the band
   // step is refined. A ratio step jumps it too, but loss of lock is disarmed
