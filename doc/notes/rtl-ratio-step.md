@@ -1,35 +1,60 @@
 # Ratio steps and re-banks
 
-A write of a new N while locked is predicted from the present codes and the two figures the search learned, the band step B (fine LSB a band code) and the fine gain K (fine LSB per unit of relative frequency). The word change is K·ln(N'/N), and the band jump is the one that brings the fine code nearest the middle of its window. The fine code takes the rest, rounded to the slow side for a step up. A ln table of N = 16 to 24 is built at elaboration, so no division by N is needed.
+A ratio step and a re-bank are both moves of the sequencer. It works out new band and fine codes from the present ones, moves both on one edge, and nudges the filter into the ladder of commanded moves, which never restarts the ring. The arithmetic runs in u, the fine code referred to code 256 with the bend of the fine step taken out:
+
+u = d + (β/2)·d², with d = fine − 256
+
+β is nc_seq's FINE_BEND, 1450 × 2⁻²⁰ (1.38e-3 a code), the growth of the fine step per code on a log scale. The model's DCO fits give 1.39e-3 at tt, 1.34e-3 at ss and 1.42e-3 at ff, so one figure serves every corner. One u is one fine LSB at code 256 wherever the code lies, and the fine step itself runs from 0.65 to 1.35 of that over the codes.
+
+## Learned figures
+
+The search learns the fine gain K over a span from its found code towards the middle, and the band step B between the found code and the neighbouring band's match. We refer both to code 256 through the bend at the middle of their spans, and take B to the found band itself by adding or removing half of B²/K, depending on the side its trial measured. Without this the gain learned off the middle was 5 to 8% high and every step was 25 to 85 LSB off (see rtl-step-prediction-bend.md). After a preset start B and K are nc_ctrl's BAND_STEP and FINE_GAIN, and no re-bank is taken. The period grows linearly with the band code, so the band part of a jump of J codes is K·ln(1 + J·B/K), and the band step at the band a move lands on is B/(1 + J·B/K).
+
+## Ratio step
+
+A write of N' while locked is worked out over 13 edges.
 
 | Edge after the write | Action |
 |---|---|
-| 1 | present fine code and new ratio captured |
-| 2 to 3 | word change K·(ln N' − ln N) |
-| 4 to 12 | band jump, one quotient bit a cycle |
-| 13 | fine code after the jump; the MMD gets N' and settling is set |
-| 14 | band and fine move together on the edge where the MMD's cycle at N' begins |
+| 1 | present fine code and its square, K·(ln N' − ln N) |
+| 2 | target u: u of the present code less the word change (a faster DCO is a smaller u) |
+| 3 | band jump J, the target over B rounded |
+| 4 to 8 | band part K·ln(1 + J·B/K) to third order, and B at the landing band |
+| 9 to 11 | fine code of the rest, three steps of d = u − (β/2)·d² |
+| 12 | fine code rounded (to the slow side for a step up), the MMD gets N' and settling is set |
+| 13 | band and fine move together on the edge where the MMD's cycle at N' begins |
 
-The MMD latches the new modulus while it is open after the fb edge in that cycle, so the first cycle at N' starts with fb on the next edge, where the codes move. Lock stays asserted and loss of lock is disarmed for at most 200 cycles from the first write of a burst, as before. A write before lock waits for it, so acquisition finishes first.
+1/K and 1/B come from a divider that runs whenever either changes (21 and 17 cycles), and a move waits for it. Lock stays asserted and loss of lock is disarmed for at most 200 cycles from the first write of a burst.
 
-## Gear after the jump
+The filter enters the move ladder, whose kicks are 64, 16 and 4 LSB and then tracking, at the deepest gear whose kick bounds the expected error.
 
-The filter enters the deepest intermediate gear whose kick is at least half the expected prediction error, because a gear pulls in about twice its kick inside the budget. The error is about 3 LSB plus 0.75 LSB a band code of jump (the learned B is good to one LSB), or 0.3 of a band step when bits 7 to 5 of the band code change, since those capacitors carry the bank's weight errors.
+| Move | Error bound |
+|---|---|
+| ratio step, band step as learned | 4 LSB plus, for every code of the jump, 1 LSB and B/16 |
+| ratio step, band step refined | 4 LSB plus 0.5 LSB for every code of the jump |
+| jump across a change of band bits 7 to 5 | at least B/2 |
+| re-bank | 4 LSB |
 
-Both parts came from failures. With a fixed first intermediate gear, a step at ss from N = 16 to 17 crossed from band 98 to 89, a change of bit 5, whose weight error in the test law (0.35 of a step, 30 LSB) took 166 cycles to pull in with an 8 LSB kick. Sending every carry into acquisition then made a tt step (band 130 to 119) that the prediction had within 1 LSB take 102 cycles, because acquisition's windows swing the phase by 30 ps and correct on it. At ff, the band step of 18 LSB is learned to a LSB, so a jump of 15 codes was 8 LSB off, and a gear chosen from 3 LSB of expected error took 161 cycles.
+When the filter reaches tracking after a step, the settled code's distance from the code the step set, in u, gives B its error over J, at most a quarter of B at a time. The way back over the same bands then starts from the refined step. A test law with bit 7 heavy by 0.6 of a band step left 17.6 LSB on the step out and 2.4 LSB on the way back (tests/test_rtl_steps.py).
 
-## Re-banks
+## Re-bank
 
-The fine code is kept inside a window with 1.3 learned band steps of headroom at each end, narrowed when a band step is too large for both to fit (B above 140 LSB). Leaving it moves the band one code and the integrator by B on the same edge, in any gear, and the filter then runs the second intermediate gear (acquisition carries on as it was). The frequency word of the lock detector uses the same learned B, so a re-bank leaves it in place. No re-bank is taken for 32 cycles after the loop starts or 64 after a step, and none before the search has measured a band step: after a preset start nc_ctrl's BAND_STEP can be half a band step off, so the fine code is left to run to its rail instead (which counts as a railed acquisition).
+The fine code is kept inside a window with 1.3 band steps of headroom at each end. Leaving it starts a move with J = ±1 and no word change, so the fine code of the rest is worked out in u and the band step is counted with the local fine gain at the codes it lands on. One learned figure left about 12 LSB at both window edges. On a test law whose fine step grows 2× over the codes, two re-banks in a 1.4% drift landed within 0.7 and 1.4 LSB of the law's code (tests/test_rtl_sequence.py). The lock detector's frequency word uses B, so a re-bank and a refinement of B restart both 256-cycle loss-of-lock windows (word_jump). A ratio step does not, because loss of lock is disarmed then, and a step taken after the disarmed time has run out must still be caught.
 
-## Results on the DCO and MMD model
+## Gear ladder of a move
 
-Every adjacent step up and back, from a cold start, detector noise 1 ps, relock counted from the write until the phase stays within ±10 ps and the integrator within ±2 LSB (tests/test_rtl_sequence.py):
+Every 16-cycle window above tracking corrects the integrator by the kick times the mean decision, taken over whole periods of the decision pattern, from its first change of sign to its last change the same way. A settled window steps down on the edge where the decisions change sign, so the smaller kick starts near zero phase (see rtl-gear-step-down-phase.md). A window that its gear could not hold (the last 8 decisions alike with one change of sign at most, or a slip) moves the filter up one gear and corrects the integrator by one and a half of the failed gear's kicks. At the top of the move ladder the filter stays and corrects the same way. Only acquisition restarts the ring. The move ladder goes to tracking from the 4 LSB gear, because its 1 LSB gear sat below the DCO's own walk (see rtl-move-ladder-noise.md). A move whose error no kick holds rails the integrator without counting as a railed acquisition, and loss of lock takes it once armed again (see rtl-move-rail.md).
 
-| Law | Worst relock | Shortest DCO period over the step, of the shorter period |
-|---|---|---|
-| tt | 46 cycles (184 ns) | 0.998 |
-| ss | 78 cycles (312 ns) | 0.995 |
-| ff | 55 cycles (220 ns) | 0.991 |
+## Results on the model
 
-A drift of 0.1% over 3000 cycles at N = 20 with band steps near 1% (law "wide") re-banked once with the integrator moving by the learned 128 LSB, and lock held with no loss of lock. After a preset start the figures are nc_ctrl's parameters BAND_STEP (64) and FINE_GAIN (8333), since nothing was learned.
+These results come from the model with the estimated device noise on and GEAR_TRACK at kick 5 and shift 4, on the fitted parameters of base_model_tt, base_model_ss and base_model_ff. Each run covers every adjacent step up from a cold start and back (16 steps). Relock is measured as the model bench does it. The model bench runs are seed 1, and the three-seed runs cover the same steps with seeds 1 to 3. No step restarted the ring, and every step began in lock.
+
+| Corner | Model bench relock_us | Model bench min_cycle_pct | Worst relock, three seeds | Median relock, three seeds | Shortest cycle, three seeds |
+|---|---|---|---|---|---|
+| tt | 0.260 µs | 99.06% | 0.409 µs | 0.19 µs | 99.05% |
+| ss | 0.276 µs | 98.74% | 0.265 µs | 0.18 µs | 98.70% |
+| ff | 0.522 µs | 99.16% | 0.522 µs | 0.19 µs | 98.80% |
+
+The runs are relock/bench_tt, bench_ss and bench_ff (the model bench by hand on saved parameters) and relock/v8 (three seeds).
+
+Two steps of the 144 miss 0.4 µs. At ff, seed 1, 23 to 24 was 15 LSB off its prediction. The 16 LSB gear's whole-period mean read about zero where 3.5 LSB was left, so the 4 LSB gear moved back up once, and tracking took over 2 LSB low. The output timing error then left ±10 ps at 0.52 µs. At tt, seed 3, 23 to 24 was within 5 LSB and in tracking from 55 cycles after the write, and the tracking gear's own wander took the output timing error past ±10 ps at 0.41 µs (see rtl-move-ladder-noise.md).
