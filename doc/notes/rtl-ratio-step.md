@@ -57,4 +57,4 @@ These results come from the model with the estimated device noise on and GEAR_TR
 
 The runs are relock/bench_tt, bench_ss and bench_ff (the model bench by hand on saved parameters) and relock/v8 (three seeds).
 
-Two steps of the 144 miss 0.4 µs. At ff, seed 1, 23 to 24 was 15 LSB off its prediction. The 16 LSB gear's whole-period mean read about zero where 3.5 LSB was left, so the 4 LSB gear moved back up once, and tracking took over 2 LSB low. The output timing error then left ±10 ps at 0.52 µs. At tt, seed 3, 23 to 24 was within 5 LSB and in tracking from 55 cycles after the write, and the tracking gear's own wander took the output timing error past ±10 ps at 0.41 µs (see rtl-move-ladder-noise.md).
+Two steps of the 144 miss 0.4 µs. At ff, seed 1, 23 to 24 was 15 LSB off its prediction. The 16 LSB gear's whole-period mean read about zero where 3.5 LSB was left, so the 4 LSB gear moved back up once, and tracking took over 2 LSB low. The output timing error then left ±10 ps at 0.52 µs. At tt, seed 3, 23 to 24 was within 5 LSB and in tracking from 67 cycles after the write, and the tracking gear's own wander took the output timing error past ±10 ps at 0.41 µs (see rtl-move-ladder-noise.md).
