@@ -145,7 +145,9 @@ class DcoLaw:
     The band code slows the DCO by a relative step that falls linearly from
     first_step at band 0 to last_step at band 255, and each set bit k adds
     bit_error[k] local steps on top (a capacitor off its binary weight). The
-    fine code and prop kick scale the period by fine_lsb and prop_unit a code.
+    fine code and prop kick scale the period by fine_lsb and prop_unit a code,
+    and fine_curve bends the fine law as the loop model's fitted law does
+    (fine_lsb * d + fine_curve * d**2, d the code less fine_rest).
     """
 
     fastest_ps: float = 103.8
@@ -156,6 +158,7 @@ class DcoLaw:
     prop_unit: float = 1.5e-5
     fine_rest: int = 256
     prop_rest: int = 8
+    fine_curve: float = 0.0
 
     def local_step(self, band: float) -> float:
         return self.first_step + (self.last_step - self.first_step) * band / BAND_MAX
@@ -173,8 +176,20 @@ class DcoLaw:
             raise ValueError(f"fine code {fine} outside 0..{FINE_MAX}")
         if int(prop) != prop or not 0 <= prop <= PROP_UNITS:
             raise ValueError(f"prop code {prop} outside 0..{PROP_UNITS}")
+        step = fine - self.fine_rest
         return (self.fastest_ps * np.exp(self.band_log(band))
-                * (1.0 + self.fine_lsb * (fine - self.fine_rest) + self.prop_unit * (prop - self.prop_rest)))
+                * (1.0 + self.fine_lsb * step + self.fine_curve * step * step
+                   + self.prop_unit * (prop - self.prop_rest)))
+
+    def fine_for(self, period_ps: float, band: int) -> float:
+        """(Real) fine code that gives the period at this band with prop at rest; nan when none does."""
+        relative = period_ps / (self.fastest_ps * np.exp(self.band_log(band))) - 1.0
+        if self.fine_curve == 0:
+            return self.fine_rest + relative / self.fine_lsb
+        root = self.fine_lsb * self.fine_lsb + 4 * self.fine_curve * relative
+        if root < 0:
+            return float("nan")
+        return self.fine_rest + (np.sqrt(root) - self.fine_lsb) / (2 * self.fine_curve)
 
     def band_step_lsb(self, band: int) -> float:
         """Fine LSB worth one band code from band to band + 1."""
@@ -184,8 +199,7 @@ class DcoLaw:
         """Band and (real) fine code that give the period, fine inside the window if any band allows."""
         best = None
         for band in range(BAND_MAX + 1):
-            base = self.fastest_ps * np.exp(self.band_log(band))
-            fine = self.fine_rest + (period_ps / base - 1.0) / self.fine_lsb
+            fine = self.fine_for(period_ps, band)
             if window[0] <= fine <= window[1]:
                 return band, fine
             if 0 <= fine <= FINE_MAX and best is None:

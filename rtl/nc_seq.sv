@@ -1,19 +1,21 @@
 `timescale 1ns / 1ps
 
 // Sequencer of the loop: start-up, band search, ratio steps and re-banks.
-// Every search trial sets its codes with the ring stopped and the MMD held,
-// releases both on one reference edge and reads the sign from the fb count.
-// The trial runs the MMD at a modulus that puts a counted fb edge exactly on
-// the reading edge for a DCO at N times the reference, so the MMD's first-edge
-// offset drops out of the sign. Trials at the next band and at a shifted
-// threshold give the band step and the fine gain, from which every ratio step
-// and re-bank is predicted.
+// Each search trial sets its codes and releases the ring and the MMD on one
+// reference edge, stops them after its window, and reads the sign from the fb
+// count on the edge two cycles later, which starts the next trial. The trial
+// runs the MMD at a modulus that puts a counted fb edge exactly on the reading
+// edge for a DCO at N times the reference, so the MMD's first-edge offset
+// drops out of the sign. Trials at the next band and at a shifted threshold
+// give the band step and the fine gain, from which the start code, every
+// ratio step and every re-bank are predicted.
 module nc_seq #(
     parameter int WARMUP        = 16,
     parameter real FIRST_EDGE   = 15.5,
     parameter int RESTART_DELAY = 70,
     parameter int BAND_STEP     = 64,
-    parameter int FINE_GAIN     = 8333
+    parameter int FINE_GAIN     = 8333,
+    parameter int FINE_BEND     = 81
 ) (
     input  logic        ref_clk,
     input  logic        rst_n,
@@ -72,31 +74,44 @@ module nc_seq #(
         plan_exact = (window << 10) | ((r / modulus) << 4) | (modulus - 16);
   endfunction
 
-  // threshold offset k / (n * window) as near zero as a plan allows
-  function automatic int plan_near(input int n, input int window);
-    int k;
-    plan_near = -1;
-    for (int j = 0; j < 9; j++) begin
-      k = ((j + 1) / 2) * ((j % 2 == 1) ? 1 : -1);
-      if (plan_near < 0)
-        plan_near = plan_exact(n, window, k);
-    end
-  endfunction
-
-  // Threshold shifted by 1.1 to 1.9% of f, for the fine gain. The shift must
-  // stay under 255 fine LSB at the smallest LSB, 0.8e-4 of f.
-  function automatic int plan_shift(input int n, input int sign);
-    plan_shift = -1;
-    for (int window = 4; window <= 8; window++)
-      for (int k = 1; k < 8; k++)
-        if (plan_shift < 0 && k * 1000 >= 11 * n * window && k * 1000 <= 19 * n * window)
-          plan_shift = plan_exact(n, window, sign * k);
-  endfunction
-
   // DCO frequency over N times the reference at which a plan reads fast
   function automatic real threshold(input int n, input int plan);
     threshold = (FIRST_EDGE + real'(((plan >> 4) & 63) * ((plan & 15) + 16)))
               / (real'(n) * (real'(plan >> 10) - DELAY));
+  endfunction
+
+  function automatic real distance(input real a, input real b);
+    distance = (a > b) ? a - b : b - a;
+  endfunction
+
+  // the plan of a window whose threshold lies nearest N times the reference
+  function automatic int plan_near(input int n, input int window);
+    int candidate;
+    plan_near = -1;
+    for (int k = -4; k <= 4; k++) begin
+      candidate = plan_exact(n, window, k);
+      if (candidate >= 0 && (plan_near < 0
+          || distance(threshold(n, candidate), 1.0) < distance(threshold(n, plan_near), 1.0) - 1.0e-9))
+        plan_near = candidate;
+    end
+  endfunction
+
+  // Threshold 1.1 to 1.9% of f above (sign 1) or below the base plan's, for
+  // the fine gain, in the shortest window that has one. The shift must stay
+  // under 255 fine LSB at the smallest LSB, 0.8e-4 of f.
+  function automatic int plan_shift(input int n, input int sign, input int base);
+    int candidate;
+    real shift;
+    plan_shift = -1;
+    for (int window = 4; window <= 8; window++)
+      for (int k = -8; k <= 8; k++) begin
+        candidate = plan_exact(n, window, k);
+        if (candidate >= 0) begin
+          shift = real'(sign) * (threshold(n, candidate) - threshold(n, base));
+          if (plan_shift < 0 && shift >= 0.011 && shift <= 0.019)
+            plan_shift = candidate;
+        end
+      end
   endfunction
 
   // The start codes run faster over the three alignment cycles by the time
@@ -109,7 +124,7 @@ module nc_seq #(
   // tables over N = 16..24
   localparam int PW = 15;
 
-  logic [9*PW-1:0] plan2_table, plan4_table, plan8_table, plan16_table, up_table, down_table;
+  logic [9*PW-1:0] plan2_table, plan4_table, up_table, down_table;
   logic [9*20-1:0] eps_table;
   logic [9*18-1:0] inv_up_table, inv_down_table, ln_table;
   logic [9*10-1:0] align_table;
@@ -119,22 +134,18 @@ module nc_seq #(
     localparam int N      = 16 + i;
     localparam int PLAN2  = plan_near(N, 2);
     localparam int PLAN4  = plan_near(N, 4);
-    localparam int PLAN8  = plan_near(N, 8);
-    localparam int PLAN16 = plan_near(N, 16);
-    localparam int UP     = plan_shift(N, 1);
-    localparam int DOWN   = plan_shift(N, -1);
+    localparam int UP     = plan_shift(N, 1, PLAN4);
+    localparam int DOWN   = plan_shift(N, -1, PLAN4);
     localparam int ALIGN1 = (3 * N - EDGES) / 2;
     localparam int ALIGN2 = 3 * N - EDGES - ALIGN1;
 
     initial
-      if (PLAN2 < 0 || PLAN4 < 0 || PLAN8 < 0 || PLAN16 < 0 || UP < 0 || DOWN < 0
+      if (PLAN2 < 0 || PLAN4 < 0 || UP < 0 || DOWN < 0
           || ALIGN1 < 16 || ALIGN2 > 31)
         $fatal(1, "no trial plan for N = %0d with FIRST_EDGE = %f", N, FIRST_EDGE);
 
     assign plan2_table[i*PW +: PW]  = PW'(PLAN2);
     assign plan4_table[i*PW +: PW]  = PW'(PLAN4);
-    assign plan8_table[i*PW +: PW]  = PW'(PLAN8);
-    assign plan16_table[i*PW +: PW] = PW'(PLAN16);
     assign up_table[i*PW +: PW]     = PW'(UP);
     assign down_table[i*PW +: PW]   = PW'(DOWN);
     assign eps_table[i*20 +: 20]    = 20'(int'((threshold(N, PLAN4) - 1.0) * 1048576.0));
@@ -147,8 +158,8 @@ module nc_seq #(
 
   // state
   typedef enum logic [3:0] {
-    OFF, WARM, SETUP, TRIAL, SYNC, DECIDE, LEARN_GAIN, LEARN_START, PICK,
-    RELEASE, ALIGN, ALIGN_LAST, ALIGN_END, RUN, FAIL
+    OFF, WARM, SETUP, TRIAL, SYNC, DECIDE, LEARN_GAIN, LEARN_BEND, LEARN_START,
+    PICK, RELEASE, ALIGN, ALIGN_LAST, ALIGN_END, RUN, FAIL
   } state_t;
 
   typedef enum logic [2:0] {
@@ -434,39 +445,60 @@ module nc_seq #(
     endcase
   end
 
-  // plan of the next trial
+  // Plan of the next trial. Every trial from band bit 5 on reads against the
+  // threshold of the fine trials, so that the band found, its check and the
+  // fine crossing agree to a band code. The two top bits can take the shorter
+  // plan, whose threshold differs by less than a band code.
   function automatic logic [PW-1:0] plan_for(input phase_t p, input logic [3:0] b, input logic [3:0] at,
                                              input logic up,
                                              input logic [9*PW-1:0] t2, input logic [9*PW-1:0] t4,
-                                             input logic [9*PW-1:0] t8, input logic [9*PW-1:0] t16,
                                              input logic [9*PW-1:0] tu, input logic [9*PW-1:0] td);
     case (p)
-      P_BAND:           plan_for = (b >= 4'd6) ? entry(t2, at) : (b >= 4'd4) ? entry(t4, at)
-                                 : (b >= 4'd2) ? entry(t8, at) : entry(t16, at);
-      P_ABOVE, P_CHECK: plan_for = entry(t16, at);
-      P_FINE, P_STEP:   plan_for = entry(t4, at);
-      default:          plan_for = up ? entry(tu, at) : entry(td, at);
+      P_BAND:                          plan_for = (b >= 4'd6) ? entry(t2, at) : entry(t4, at);
+      P_ABOVE, P_CHECK, P_FINE, P_STEP: plan_for = entry(t4, at);
+      default:                         plan_for = up ? entry(tu, at) : entry(td, at);
     endcase
   endfunction
 
   logic [PW-1:0] next_plan;
 
   assign next_plan = plan_for(next_phase, next_bit, index, fine_found >= 9'd256,
-                              plan2_table, plan4_table, plan8_table, plan16_table, up_table, down_table);
+                              plan2_table, plan4_table, up_table, down_table);
 
   // learned figures
   logic [8:0]  shift_span;
   logic [17:0] inverse;
   logic [25:0] gain_product;
-  logic signed [36:0] correction;
-  logic signed [11:0] fine_start;
 
   assign shift_span   = shift_up ? shift_lsb + 9'd1 : shift_lsb;
   assign inverse      = shift_up ? inv_up_table[index*18 +: 18] : inv_down_table[index*18 +: 18];
   assign gain_product = 26'(shift_span) * 26'(inverse);
-  assign correction   = 37'($signed({1'b0, gain})) * 37'($signed(eps_table[index*20 +: 20]));
+
+  // Start code: the crossing found, moved by the fine trials' offset from
+  // exactly N times the reference (up to 0.36% of f, 45 LSB). The fine step
+  // grows with the code. In the fitted laws of every corner the period's step
+  // grows by 1.5e-3 of itself a code, so the frequency's step grows by 1.14
+  // to 1.34e-3 over fine LSB of 1.8 to 0.8e-4, and FINE_BEND (1/65536) takes
+  // the middle. The gain learned over the shifted trials would leave up to
+  // 4 LSB at N = 16, so it is moved to the middle of the offset itself, by the
+  // distance between that and the middle of the shifted trials (offsets and
+  // distance in 1/16 LSB).
+  logic signed [36:0] correction;
+  logic signed [15:0] start_offset;
+  logic signed [15:0] shift_reach;
+  logic signed [15:0] bend_distance;
+  logic signed [39:0] bend_product;
+  logic signed [15:0] bend;
+  logic signed [11:0] fine_start;
+
+  assign correction    = 37'($signed({1'b0, gain})) * 37'($signed(eps_table[index*20 +: 20]));
+  assign shift_reach   = shift_up ? -16'($signed({3'd0, shift_span, 4'd0}))
+                                  : 16'($signed({3'd0, shift_span, 4'd0}));
+  assign bend_distance = (shift_reach - start_offset) >>> 1;
+  assign bend_product  = 40'(start_offset) * 40'(bend_distance) * 40'(FINE_BEND);
+  assign bend          = 16'(bend_product >>> 20);
   // the crossing lies half a LSB above the last code that read fast
-  assign fine_start   = 12'($signed({1'b0, fine_found})) + 12'((correction + 37'sd1048576) >>> 20);
+  assign fine_start    = 12'($signed({1'b0, fine_found})) + 12'((start_offset + bend + 16'sd16) >>> 4);
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -501,6 +533,7 @@ module nc_seq #(
       bstep        <= 9'(BAND_STEP);
       start_fine   <= 12'sd256;
       start_band   <= '0;
+      start_offset <= '0;
       step_stage   <= '0;
       n_next       <= 5'd16;
       fine_before  <= '0;
@@ -560,12 +593,16 @@ module nc_seq #(
             ring_run     <= 1'b1;
             realign      <= 1'b0;
             window_count <= '0;
-            base         <= fb_seen;
             state        <= TRIAL;
           end
 
+          // The count is based one edge after the release, once an fb edge
+          // that came after the last reading edge but before the stop has
+          // passed the synchroniser.
           TRIAL: begin
             window_count <= window_count + 5'd1;
+            if (window_count == '0)
+              base <= fb_seen;
             if (window_count == 5'(plan[PW-1:10] - 5'd1)) begin
               ring_run <= 1'b0;
               realign  <= 1'b1;
@@ -607,7 +644,11 @@ module nc_seq #(
             end else if (trials_done) begin
               state <= LEARN_GAIN;
             end else begin
-              state <= SETUP;
+              // the next trial's codes load on this edge and the ring starts with them
+              ring_run     <= 1'b1;
+              realign      <= 1'b0;
+              window_count <= '0;
+              state        <= TRIAL;
             end
           end
 
@@ -619,8 +660,16 @@ module nc_seq #(
               bstep <= 9'(BAND_STEP);
             else
               bstep <= step_slower ? step_lsb + 9'd1 : step_lsb;
-            gain  <= (shift_span < 9'd8 || shift_span >= 9'd255) ? 16'(FINE_GAIN) : 16'(gain_product >> 8);
-            state <= LEARN_START;
+            // A shift beyond the 255 codes that the trials reach, where the
+            // fine step is small at the slow end of its range, counts as 255,
+            // which leaves the gain a few percent low instead of at FINE_GAIN.
+            gain  <= (shift_span < 9'd8) ? 16'(FINE_GAIN) : 16'(gain_product >> 8);
+            state <= LEARN_BEND;
+          end
+
+          LEARN_BEND: begin
+            start_offset <= 16'(correction >>> 16);
+            state        <= LEARN_START;
           end
 
           LEARN_START: begin
