@@ -26,10 +26,11 @@
 // The MMD latches ratio while it is open, and its first fb edge after a
 // release comes FIRST_EDGE DCO periods (15.5) after the ring starts, which is
 // RESTART_DELAY (70/4096 of a reference cycle) after the releasing edge. During the band
-// search ratio carries the trial moduli, and after a searched start or a
-// reacquisition two alignment moduli for the first two fb cycles. After a
-// preset start it is N - 16 throughout. A model of the DCO and MMD must hold
-// both figures at the values of nc_ctrl's parameters.
+// search ratio carries the trial moduli, and after a searched start or any
+// reacquisition two alignment moduli for the first two fb cycles. A preset
+// start releases the MMD at N - 16, for a first fb edge placed from outside.
+// A model of the DCO and MMD must hold both figures at the values of
+// nc_ctrl's parameters.
 //
 //   addr  name         fields                                     access
 //   0x0   CTRL         [0] enable, [1] preset                     rw

@@ -319,6 +319,7 @@ module nc_seq #(
   logic signed [11:0] lead_lsb;
   logic signed [28:0] lead_product;
   logic               seeded;
+  logic               handover;
 
   assign lead_product = 29'($signed({1'b0, gain})) * 29'($signed(lead_table[index*12 +: 12]));
   assign lead_lsb     = 12'(lead_product >>> 16);
@@ -527,6 +528,7 @@ module nc_seq #(
       shift_lsb    <= '0;
       step_slower  <= 1'b1;
       seeded       <= 1'b0;
+      handover     <= 1'b0;
       measured     <= 1'b0;
       shift_up     <= 1'b1;
       gain         <= 16'(FINE_GAIN);
@@ -571,9 +573,10 @@ module nc_seq #(
             warm_count <= warm_count + CW'(1);
             if (warm_count == CW'(WARMUP - 1)) begin
               if (preset) begin
-                band  <= preset_band;
-                ratio <= 4'(n_now - 5'd16);
-                state <= RELEASE;
+                band     <= preset_band;
+                ratio    <= 4'(n_now - 5'd16);
+                handover <= 1'b1;
+                state    <= RELEASE;
               end else begin
                 // first trial: band 128 at the middle fine code
                 phase      <= P_BAND;
@@ -695,10 +698,14 @@ module nc_seq #(
             state  <= RELEASE;
           end
 
+          // A preset start hands over codes whose first fb edge is placed on a
+          // reference edge from outside, so it releases the MMD at N. Every
+          // later release, a reacquisition after it included, is aligned.
           RELEASE: begin
             ring_run <= 1'b1;
             realign  <= 1'b0;
-            if (preset)
+            handover <= 1'b0;
+            if (handover)
               state <= ALIGN_END;
             else
               state <= ALIGN;
@@ -738,7 +745,7 @@ module nc_seq #(
               realign    <= 1'b1;
               run        <= 1'b0;
               step_stage <= '0;
-              ratio      <= preset ? 4'(n_now - 5'd16) : 4'(align_table[index*10 + 5 +: 5]);
+              ratio      <= 4'(align_table[index*10 + 5 +: 5]);
               state      <= RELEASE;
             end else begin
               if (rebank_down || rebank_up) begin

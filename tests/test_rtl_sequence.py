@@ -14,7 +14,7 @@ from trace_figures import first_cycle, settled_from  # noqa: E402
 
 from nookclock.recurrence import MMD_FIRST_EDGE, DcoLaw, restart_delay_code  # noqa: E402
 
-CTRL, RATIO = 0x0, 0x1
+CTRL, RATIO, PRESET_BAND, PRESET_FINE, PRESET_GEAR = 0x0, 0x1, 0x5, 0x6, 0x7
 CAL_FAIL_BIT = 1 << 3
 REF_PS = 4000.0
 ENABLE_AT = 1
@@ -124,6 +124,33 @@ def test_search_loads_the_start_codes_within_its_budget(ratio):
     loaded = first_cycle(trace["gear_index"] == 2)
     print(f"N = {ratio}: start codes loaded {None if loaded is None else loaded - ENABLE_AT - 1} cycles after enable")
     assert loaded is not None and loaded - ENABLE_AT - 1 <= SEARCH_LIMIT
+
+
+# A preset start releases the MMD at N, for a first fb edge that is placed on a
+# reference edge from outside. Nothing places it here, so at N = 20 the first fb
+# edge comes 0.8 ns early and the first acquisition window restarts the ring.
+# Before every restart after a preset start was aligned, each restart brought
+# back the same phase and the loop never locked.
+def test_unplaced_preset_start_locks_through_an_aligned_restart():
+    law = law_of("tt", bent=True)
+    band, fine = law.codes_for(REF_PS / 20, (128, 384))
+    writes = [[0, RATIO, 20], [1, PRESET_BAND, band], [2, PRESET_FINE, round(fine)], [3, PRESET_GEAR, 0],
+              [4, CTRL, 0b11]]
+    trace, figures = run_sequence("preset_unplaced", dict(cycles=700, law=figures_of("tt", bent=True), sigma_ps=1.0,
+                                                          seed=98, writes=writes))
+    releases = np.flatnonzero(np.diff(trace["running"]) > 0) + 1
+    lock = first_cycle(trace["lock"])
+    edges = round(MMD_FIRST_EDGE)
+    first = (3 * 20 - edges) // 2
+    after = trace["ratio"][releases[1]:releases[1] + 3].tolist() if releases.size > 1 else None
+    print(f"preset start at N = 20: releases on cycles {releases.tolist()}, ratio after the second {after}, "
+          f"lock on cycle {lock}")
+    assert trace["ratio"][releases[0]] == 20
+    assert releases.size >= 2
+    assert list(trace["ratio"][releases[1]:releases[1] + 3]) == [first, 3 * 20 - edges - first, 20]
+    assert lock is not None and lock - 5 <= 500 and trace["lock"][lock:].all()
+    assert abs(np.mean(trace["integ"][-64:]) - exact_fine(law, int(trace["band"][-1]), 20)) <= 1.0
+    assert not figures["status"] & CAL_FAIL_BIT
 
 
 def step_case(ratio: int, new: int, seed: int, corner: str = "tt", **extra) -> dict:
