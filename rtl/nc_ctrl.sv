@@ -202,6 +202,7 @@ module nc_ctrl #(
       .band_step     (band_step),
       .early         (early),
       .fb            (fb),
+      .target        (target),
       .ratio_step    (step),
       .railed        (railed),
       .rail_high     (rail_high),

@@ -28,6 +28,7 @@ module nc_lockdet #(
     input  logic [8:0] band_step,
     input  logic       early,
     input  logic       fb,
+    input  logic [4:0] target,
     input  logic       ratio_step,
     input  logic       railed,
     input  logic       rail_high,
@@ -214,18 +215,28 @@ module nc_lockdet #(
   assign failure      = lost || expired || (run && railed) || slip_at_rail;
   assign last_failure = failure && (failures != 2'd0);
 
-  // lock, arming, ratio-step settling and failures
+  // Lock, arming, ratio-step settling and failures. Settling starts with the
+  // first ratio write of a burst in lock, which the step itself follows some
+  // 14 cycles later, or with the step when the write came before lock. Until
+  // the step has been taken a lock window that qualifies is ignored, so that
+  // the bound always runs from the write.
   logic [TW-1:0] settle_count;
   logic          step_spent;
+  logic          step_taken;
   logic          step_begins;
   logic          step_timeout;
+  logic          accepted;
+  logic [4:0]    target_seen;
+  logic          retarget;
 
-  assign step_begins  = ratio_step && lock && !settling && !step_spent;
+  assign retarget     = (target != target_seen);
+  assign step_begins  = (retarget || ratio_step) && lock && !settling && !step_spent;
   assign step_timeout = settling && (settle_count == TW'(SETTLE_LIMIT - 1));
+  assign accepted     = qualified && !(settling && !step_taken);
 
   // the slip count restarts whenever loss of lock is armed anew
   assign rebase = run && !lost && !step_begins
-               && ((qualified && !armed) || (!qualified && step_timeout));
+               && ((accepted && !armed) || (!accepted && step_timeout));
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -234,6 +245,8 @@ module nc_lockdet #(
       settling       <= 1'b0;
       settle_count   <= '0;
       step_spent     <= 1'b0;
+      step_taken     <= 1'b0;
+      target_seen    <= 5'd16;
       loss_event     <= 1'b0;
       wait_count     <= '0;
       held_count     <= '0;
@@ -278,6 +291,8 @@ module nc_lockdet #(
       else if (!proven)
         held_count <= held_count + DW'(1);
 
+      target_seen <= target;
+
       // lock and arming
       if (!run || lost) begin
         lock         <= 1'b0;
@@ -285,10 +300,12 @@ module nc_lockdet #(
         settling     <= 1'b0;
         settle_count <= '0;
       end else if (step_begins) begin
+        // a write landed on the edge before this one, which the bound counts
         armed        <= 1'b0;
         settling     <= 1'b1;
-        settle_count <= '0;
-      end else if (qualified) begin
+        settle_count <= ratio_step ? '0 : TW'(1);
+        step_taken   <= ratio_step;
+      end else if (accepted) begin
         lock       <= 1'b1;
         armed      <= 1'b1;
         settling   <= 1'b0;
@@ -296,6 +313,8 @@ module nc_lockdet #(
       end else if (settling) begin
         // the bound runs from the first write of a burst, later writes do not restart it
         settle_count <= settle_count + TW'(1);
+        if (ratio_step)
+          step_taken <= 1'b1;
         if (step_timeout) begin
           settling   <= 1'b0;
           armed      <= 1'b1;

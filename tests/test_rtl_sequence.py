@@ -153,6 +153,33 @@ def test_unplaced_preset_start_locks_through_an_aligned_restart():
     assert not figures["status"] & CAL_FAIL_BIT
 
 
+# Settling must clear within 200 cycles of the first ratio write of a burst,
+# while the step itself starts 13 cycles after its write. Before settling began
+# with the write, it cleared 213 cycles after it. The first write lands a few
+# cycles before the end of a lock window, whose qualification must not end
+# settling before the step has been taken.
+@pytest.mark.parametrize("ahead", [2, 6])
+def test_settling_runs_from_the_first_write(ahead):
+    cold = cold_case("tt", 20, 700, seed=99)
+    trace, _ = run_sequence(f"settle_lock_{ahead}", cold)
+    lock = first_cycle(trace["lock"])
+    assert lock is not None and trace["lock"][lock:].all()
+    # lock rises on a lock window's last edge, and the windows follow every 64 cycles
+    first_write = lock + 2 * 64 - ahead - 1
+    writes = [(first_write + 40 * k, RATIO, ratio) for k, ratio in enumerate((21, 22, 21))]
+    trace, _ = run_sequence(f"settle_{ahead}", cold_case("tt", 20, first_write + 500, seed=99, writes=writes))
+    taken = first_write + 1
+    high = np.flatnonzero(trace["settling"][taken:])
+    moved = first_cycle(trace["ratio"][taken:] != 20)
+    print(f"writes from cycle {taken}, {ahead} cycles ahead of a lock window's end: settling on "
+          f"{high.size} cycles from {high[0] if high.size else None} to {high[-1] if high.size else None} after "
+          f"the first, ratio moved {moved} cycles after it")
+    assert high.size and high[0] <= 1 and high[-1] < 200
+    # one stretch, which the lock window cannot end before the step
+    assert high.size == high[-1] - high[0] + 1 and moved is not None and high[-1] > moved
+    assert trace["lock"][taken:taken + high[-1]].all()
+
+
 def step_case(ratio: int, new: int, seed: int, corner: str = "tt", **extra) -> dict:
     return cold_case(corner, ratio, STEP_BACK + STEP_SPAN, seed,
                      writes=[(STEP_AT - 1, RATIO, new), (STEP_BACK - 1, RATIO, ratio)], **extra)
