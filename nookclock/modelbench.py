@@ -42,6 +42,8 @@ MMD_STEPPING = {"ss": " gminsteps=0"}
 
 # runs of the model
 COLD_CYCLES = 1000
+# one seed a ratio hides the tail of the lock time, which comes from the noise
+COLD_SEEDS = 4
 STEP_HOLD = 400
 LONG_CYCLES = 250_000
 BANDWIDTH_CYCLES = 20_000
@@ -351,11 +353,13 @@ def preset_codes(params, ratio):
     return params.dco.band_for(period)
 
 
-def cold_cases(params, seed, gear):
+def cold_cases(params, seed, gear, seeds=COLD_SEEDS):
+    """Cold starts from enable at every ratio, each ratio with its own seeds."""
     cases = []
     for ratio in RATIOS:
         writes = [(0, RATIO, ratio), gear_write(gear), (0, CTRL, 1)]
-        cases.append(Case(f"cold_{ratio}", COLD_CYCLES, writes=writes, seed=seed + ratio))
+        for k in range(seeds):
+            cases.append(Case(f"cold_{ratio}_{k}", COLD_CYCLES, writes=writes, seed=seed + ratio + 1000 * k))
     return cases
 
 
@@ -377,6 +381,16 @@ class Settle:
     settled: float
     frequency: float
     held_lock: bool
+
+
+def lock_rise(trace, begin_cycle):
+    """Time (as write_time gives it) of the first edge at or after begin_cycle on which lock
+    reads high, or None when it never does."""
+    high = np.flatnonzero(np.asarray(trace.lock)[begin_cycle:] > 0)
+    if high.size == 0:
+        return None
+    at = begin_cycle + int(high[0])
+    return float(trace.time[at] - trace.shift[at])
 
 
 def write_time(trace, cycle):
@@ -511,25 +525,30 @@ def run_model(setup, params, seed=1, long_cycles=LONG_CYCLES):
     # cold start
     cases = cold_cases(params, seed, gear)
     traces = model_cocotb.run(params, cases, folder / "cold")
-    cold, wrong_ratios = [], []
+    cold, wrong_ratios, starts = [], [], {}
     for case, trace in zip(cases, traces):
         ratio = int(case.name.split("_")[1])
         enable = enable_cycle(case)
         result = settle_segment(trace, ratio, enable, trace.time.size, True)
         start = write_time(trace, enable)
         span = None if result.settled is None else result.settled - start
+        rise = lock_rise(trace, enable)
         cold.append((ratio, span, result))
         wrong = span is None and result.held_lock and abs(result.frequency / (ratio * REF_FREQUENCY_OUT) - 1) > 0.01
-        if wrong:
+        if wrong and ratio not in wrong_ratios:
             wrong_ratios.append(ratio)
         state = ("locked at a wrong frequency" if wrong else "not locked on N x 250 MHz" if span is None
                  else f"locked after {span * 1e6:.3f} us")
-        lines.append(f"# cold_{ratio}: {state}, output {result.frequency * 1e-9:.5f} GHz against "
-                     f"{ratio * REF_FREQUENCY_OUT * 1e-9:.5f}")
+        flag = "never" if rise is None else f"{(rise - start) * 1e6:.3f} us"
+        starts.setdefault(ratio, []).append(f"{state} (lock flag {flag}, output {result.frequency * 1e-9:.5f} GHz)")
+    for ratio, states in starts.items():
+        lines.append(f"# cold_{ratio}, {len(states)} seeds, against {ratio * REF_FREQUENCY_OUT * 1e-9:.5f} GHz: "
+                     + "; ".join(states))
     ratio, span, result = worst(cold, key=lambda item: item[1])
     length = (COLD_CYCLES - enable_cycle(cases[0])) * REF_PERIOD
     figure = length if span is None else span
-    lines.append(f"# cold_lock_us: band search and lock from enable, worst over ratios 16 to 24, here N = {ratio}"
+    lines.append(f"# cold_lock_us: band search and lock from enable, worst over ratios 16 to 24 and "
+                 f"{COLD_SEEDS} seeds a ratio, here N = {ratio}"
                  + ("; not locked within the run, so the figure is the run's length" if span is None else ""))
     lines.append(f"cold_lock_us = {figure * 1e6:.4f}")
 

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 from scipy import signal
 
-from nookclock import model, modelbench
+from nookclock import model, model_cocotb, modelbench
 from nookclock.measure import MeasureError
 from nookclock.model_cocotb import CTRL, RATIO, Case
 
@@ -117,6 +117,27 @@ def test_enable_cycle_counts_the_writes_ahead_of_it():
     assert modelbench.enable_cycle(case) == 2
     with pytest.raises(model.ModelError):
         modelbench.enable_cycle(Case("c", 10, writes=[(0, RATIO, 20)]))
+
+
+def lock_trace(lock, shift=0.0):
+    lock = np.asarray(lock, dtype=float)
+    return model_cocotb.Trace("c", {"lock": lock, "time": np.arange(lock.size) * REF + shift,
+                                    "shift": np.full(lock.size, shift)}, np.zeros(0), np.zeros(0))
+
+
+def test_lock_rise_finds_the_first_high_edge_after_the_start():
+    trace = lock_trace([0, 1, 0, 0, 1, 1], shift=3e-12)
+    assert modelbench.lock_rise(trace, 0) == pytest.approx(1 * REF)
+    assert modelbench.lock_rise(trace, 2) == pytest.approx(4 * REF)
+    assert modelbench.lock_rise(lock_trace([0, 0, 0]), 0) is None
+
+
+def test_cold_cases_give_every_ratio_its_own_seeds():
+    cases = modelbench.cold_cases(model.Parameters.nominal("tt"), 1, (5, 4), seeds=3)
+    assert len(cases) == 3 * len(modelbench.RATIOS)
+    assert len({case.seed for case in cases}) == len(cases)
+    assert sorted({int(case.name.split("_")[1]) for case in cases}) == list(modelbench.RATIOS)
+    assert all(modelbench.enable_cycle(case) == 2 for case in cases)
 
 
 # MMD counts from waveforms
