@@ -111,9 +111,9 @@ def test_cold_start_locks_at_every_ratio(corner):
 
 
 # 16 warm-up cycles, 35 trials of 2 to 7 cycles with two stopped cycles after
-# each, and the cycles that learn and load the start codes, at N = 17 and 20
-# whose gain trials take 7 cycles. Before the trials from band bit 5 on took
-# the fine trials' 4-cycle window and the next trial was released on the
+# each, and the cycles that learn and load the start codes, at N = 17 and 20,
+# whose gain trials can take 7 cycles. Before the trials from band bit 5 on
+# took the fine trials' 4-cycle window and the next trial was released on the
 # decision edge, the codes loaded 318 to 350 cycles after enable.
 SEARCH_LIMIT = 252
 

@@ -25,7 +25,7 @@ Every case starts as the product does, with a cold start and its band search, ex
 | ratio_steps | cold start at 20, then 21 and back to 20, 300 cycles each | lock kept, settling set within one cycle of the ratio or band code moving (the MMD takes a new ratio at the end of its cycle) and cleared within 200 cycles of the write, phase within 10 ps and integrator within 2 LSB within 100 cycles (0.4 us) to the end, shortest output cycle at least 97% of the shorter period, frequency, MMD ratio, no loss_of_lock |
 | ratio_steps_ends | the same from 24 to 23 and back | as ratio_steps |
 | ratio_burst | cold start at 20, writes 21, 22, 21, 22, 23 40 cycles apart | settling clear 200 cycles after the first write, RATIO reads 23, MMD at 23, lock at the end, frequency, no cal_fail |
-| preset_start_n20 | reset, ratio, preset codes, enable with preset | as a cold start |
+| preset_start_n20 | reset, ratio, preset codes, enable with preset; nothing places the first fb edge, so the first acquisition window restarts the ring, and the restart is aligned | as a cold start |
 | shift_2pct, shift_0p8pct | cold start at 20, the DCO 2% or 0.8% faster | loss_of_lock within 2/shift + 16 cycles (two slipped cycles), lock falls, lock again within 1000 cycles and held, frequency, no cal_fail, loss_of_lock sticky |
 | slow_ramp | preset start at 20 in the tracking gear, the DCO faster by 7.5e-6 more every cycle | the phase runs past 100 ps, and lock is never high with the phase beyond 20 ps |
 | bad_writes | cold start at 20, ratios 15, 25 and 31 and a write to each read-only and reserved address (0x9 to 0xF) | bad_write set, ratio kept, bad_write cleared by a one; lock kept, no loss_of_lock, frequency |

@@ -12,4 +12,4 @@ The RTL tests on the recurrence did not show this, because they restart with a p
 
 ## Fix
 
-nc_seq now runs the MMD at two alignment moduli for the first two fb cycles after a searched start or a reacquisition, so those starts meet the reference within a few tens of ps. A preset start keeps N - 16 from its release, so the logic bench's preset_start_n20 case still fails on it. Either the preset start gets the same alignment, or the preset path is documented as one that needs a placed release (as the loop bench's transistor run has) and the case is changed to match.
+nc_seq runs the MMD at two alignment moduli for the first two fb cycles after a searched start and after every reacquisition, a reacquisition after a preset start included, so those starts meet the reference within a few tens of ps. A preset start's own release stays at N, because the loop bench places its reference on that first fb edge (the settling run) or hands over an MMD that already runs (the transistor run), and two alignment cycles would break both. When nothing places the edge, the first acquisition window of a preset start at N = 20 is one-sided, the filter restarts the ring, and the restart is aligned. The logic bench's preset_start_n20 case, which does not place its release, now locks 206 cycles after enable (run `cold/logic_v8`), where it never locked before (run `logic0`). tests/test_rtl_sequence.py has the same case on the DCO and MMD model of the tests, which restarted the ring 26 times in 700 cycles before.

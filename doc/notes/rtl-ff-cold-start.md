@@ -8,6 +8,6 @@ On the DCO and MMD model with a fine LSB of 1.8e-4 of f (the top of the tuning p
 
 The ladder counts kicks in eighths of a fine LSB and takes one prop unit as an eighth. At 1.8e-4 a prop unit of 1.5e-5 is a twelfth, so the third gear's kick of 4 units holds 0.33 LSB, while the correction at the step down from the second gear is good to a quarter of its 2 LSB kick, 0.5 LSB. The windows stay one-sided until the integral gain (1/64 LSB a cycle) has taken up the rest.
 
-## What would close it
+## Fix
 
-A ladder that knows the prop unit in fine LSB (the fine gain is learned by the search, the prop unit is not), a correction at the step down that is better than a quarter of the kick, or a faster search. The test stays in as a strict expected failure (tests/test_rtl_sequence.py).
+The faster search closed it. With every band trial from bit 5 on at a 4-cycle window and two stopped cycles a trial, the search loads the start codes about 95 cycles sooner, and the ff law now locks within 384 cycles at every ratio, as tt and ss do (tests/test_rtl_sequence.py, the laws bent as the fitted ones). The ladder itself is unchanged, so a third intermediate gear that repeats its window still costs 16 cycles a time at a fine LSB of 1.8e-4.
