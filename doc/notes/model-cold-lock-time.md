@@ -62,5 +62,5 @@ the start.
 
 Under the planted fault of the MMD's modulus bits (a patched copy, block fits at tt, run `cold/fault_mmd/run_tt`)
 32 of the 36 starts did not lock on N x 250 MHz within the 4 us run (N = 24 ran at 2.72 GHz), the four at N = 20,
-whose codes the swap leaves alone, locked after 2.50 to 3.07 us, and cold_lock_us read 3.992 us, the run's
+whose ratio code the swap leaves alone, locked after 2.50 to 3.07 us, and cold_lock_us read 3.992 us, the run's
 length, where the bench without the fault read 1.568 us at tt.
