@@ -145,9 +145,9 @@ class DcoLaw:
     The band code slows the DCO by a relative step that falls linearly from
     first_step at band 0 to last_step at band 255, and each set bit k adds
     bit_error[k] local steps on top (a capacitor off its binary weight). The
-    fine code and prop kick scale the period by fine_lsb and prop_unit a code.
-    With fine_bend the fine step grows by that share of itself a code, so it
-    is fine_lsb at fine_rest and smaller below it, as the DCO's fine loads give.
+    fine code and prop kick scale the period by fine_lsb and prop_unit a code,
+    and fine_curve bends the fine law as the loop model's fitted law does
+    (fine_lsb * d + fine_curve * d**2, d the code less fine_rest).
     """
 
     fastest_ps: float = 103.8
@@ -158,7 +158,7 @@ class DcoLaw:
     prop_unit: float = 1.5e-5
     fine_rest: int = 256
     prop_rest: int = 8
-    fine_bend: float = 0.0
+    fine_curve: float = 0.0
 
     def local_step(self, band: float) -> float:
         return self.first_step + (self.last_step - self.first_step) * band / BAND_MAX
@@ -176,17 +176,29 @@ class DcoLaw:
             raise ValueError(f"fine code {fine} outside 0..{FINE_MAX}")
         if int(prop) != prop or not 0 <= prop <= PROP_UNITS:
             raise ValueError(f"prop code {prop} outside 0..{PROP_UNITS}")
-        offset = fine - self.fine_rest
+        step = fine - self.fine_rest
         return (self.fastest_ps * np.exp(self.band_log(band))
-                * (1.0 + self.fine_lsb * (offset + 0.5 * self.fine_bend * offset * offset)
+                * (1.0 + self.fine_lsb * step + self.fine_curve * step * step
                    + self.prop_unit * (prop - self.prop_rest)))
 
     def fine_offset(self, linear: float) -> float:
-        """Fine code offset from fine_rest whose period change is linear LSB at fine_rest."""
-        if self.fine_bend == 0.0:
+        """Fine code offset from fine_rest whose period change is linear LSB of fine_rest."""
+        if self.fine_curve == 0.0:
             return linear
-        root = 1.0 + 2.0 * self.fine_bend * linear
-        return (np.sqrt(root) - 1.0) / self.fine_bend if root >= 0 else -1.0 / self.fine_bend
+        root = self.fine_lsb * self.fine_lsb + 4 * self.fine_curve * self.fine_lsb * linear
+        if root < 0:
+            return -self.fine_lsb / (2 * self.fine_curve)
+        return (np.sqrt(root) - self.fine_lsb) / (2 * self.fine_curve)
+
+    def fine_for(self, period_ps: float, band: int) -> float:
+        """(Real) fine code that gives the period at this band with prop at rest; nan when none does."""
+        relative = period_ps / (self.fastest_ps * np.exp(self.band_log(band))) - 1.0
+        if self.fine_curve == 0:
+            return self.fine_rest + relative / self.fine_lsb
+        root = self.fine_lsb * self.fine_lsb + 4 * self.fine_curve * relative
+        if root < 0:
+            return float("nan")
+        return self.fine_rest + (np.sqrt(root) - self.fine_lsb) / (2 * self.fine_curve)
 
     def band_step_lsb(self, band: int) -> float:
         """Fine LSB worth one band code from band to band + 1."""
@@ -196,8 +208,7 @@ class DcoLaw:
         """Band and (real) fine code that give the period, fine inside the window if any band allows."""
         best = None
         for band in range(BAND_MAX + 1):
-            base = self.fastest_ps * np.exp(self.band_log(band))
-            fine = self.fine_rest + self.fine_offset((period_ps / base - 1.0) / self.fine_lsb)
+            fine = self.fine_for(period_ps, band)
             if window[0] <= fine <= window[1]:
                 return band, fine
             if 0 <= fine <= FINE_MAX and best is None:

@@ -205,6 +205,7 @@ module nc_ctrl #(
       .band_step     (band_step),
       .early         (early),
       .fb            (fb),
+      .target        (target),
       .ratio_step    (step),
       .word_jump     (word_jump),
       .railed        (railed),

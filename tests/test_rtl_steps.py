@@ -123,7 +123,7 @@ def bent_law(**changes) -> dict:
     """The tt law of the sequencer tests with the fine step growing 0.15% a code, as the DCO's own does, which
     is the bend that nc_seq's FINE_BEND takes out."""
     law = dict(json.loads((Path(__file__).resolve().parent / "cases" / "rtl_dco_laws.json").read_text())["tt"])
-    law.update(fine_bend=0.0015, **changes)
+    law.update(fine_curve=0.5 * 0.0015 * law["fine_lsb"], **changes)
     return law
 
 
