@@ -292,9 +292,13 @@ module nc_filter #(
   logic       down_pending;
   logic [2:0] down_wait;
 
+  // a slip while the step down waits for its turn cancels it
+  logic slip_now;
+
+  assign slip_now  = slip_fast || slip_slow;
   assign turned    = early != early_last;
   assign step_down = (window_end && settled && turned)
-                  || (down_pending && !window_end && (turned || down_wait == 3'd7));
+                  || (down_pending && !window_end && !slip_now && (turned || down_wait == 3'd7));
 
   // Window correction in integrator units. The mean decision is taken over
   // the whole window once the phase held in its first half, and otherwise
@@ -485,6 +489,8 @@ module nc_filter #(
         end else if (window_end && settled && !turned) begin
           down_pending    <= 1'b1;
           held_correction <= window_correction;
+        end else if (down_pending && slip_now) begin
+          down_pending <= 1'b0;
         end else if (step_down) begin
           down_pending <= 1'b0;
           gear     <= gear + 3'd1;

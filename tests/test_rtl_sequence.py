@@ -203,11 +203,7 @@ def step_figures(trace, at: int, old: int, new: int) -> tuple[int | None, float]
 
 # Before the ratio step was built the write loaded the new ratio alone, the
 # DCO ran 4 to 6% off and the loop slipped and lost lock.
-@pytest.mark.parametrize("corner", ["tt", "ss", pytest.param("ff", marks=pytest.mark.xfail(
-    strict=True, reason="the band step is learned to one LSB, and at ff (15.9 LSB a code here, jumps of 23 to 25 "
-                        "codes at N = 16 and 17) the step from 17 back to 16 relocks in 229 cycles with 15 learned; "
-                        "the same law 0.6% faster failed so before the search was shortened (155 cycles, 18 "
-                        "learned)"))])
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_ratio_steps_at_every_adjacent_pair(corner):
     worst_relock, worst_cycle = 0, 2.0
     for ratio in range(16, 24):
@@ -298,11 +294,24 @@ def test_logic_and_model_share_the_restart_figures():
 
 # The trials time the MMD's first edge to the DCO period, so a model whose
 # first fb edge comes one DCO edge later than the logic assumes reads every
-# fine trial 1/(4 N) of f slow (87 LSB at N = 24 here), and the start lies
-# beyond what the second intermediate gear pulls in. So does a whole
-# reference cycle of difference, as a search that subtracts one cycle makes.
-@pytest.mark.parametrize("first_edge", [MMD_FIRST_EDGE + 1, 24 + MMD_FIRST_EDGE], ids=["one_edge", "one_cycle"])
-def test_cold_start_fails_against_a_different_first_edge(first_edge):
+# fine trial 1/(4 N) of f slow (87 LSB at N = 24 here). The intermediate
+# gears now move back up and pull that in, so such a start still locks, but
+# well after a start whose figures match. A whole reference cycle of
+# difference, as a search that subtracts one cycle makes, does not lock.
+def test_cold_start_is_late_against_a_first_edge_one_dco_edge_off():
+    cycles = {}
+    for first_edge in (MMD_FIRST_EDGE, MMD_FIRST_EDGE + 1):
+        trace, figures = run_sequence(f"first_edge_{first_edge}", cold_case("tt", 24, 620, seed=90,
+                                                                            first_edge=float(first_edge)))
+        cycles[first_edge] = first_cycle(trace["lock"])
+        print(f"model first edge {first_edge}: lock on cycle {cycles[first_edge]}, status {figures['status']:#06x}")
+    matched, late = cycles[MMD_FIRST_EDGE], cycles[MMD_FIRST_EDGE + 1]
+    assert matched is not None and matched <= COLD_LIMIT
+    assert late is None or late >= matched + 32
+
+
+def test_cold_start_fails_against_a_first_edge_one_cycle_off():
+    first_edge = 24 + MMD_FIRST_EDGE
     trace, figures = run_sequence(f"first_edge_{first_edge}", cold_case("tt", 24, 620, seed=90,
                                                                         first_edge=float(first_edge)))
     lock = first_cycle(trace["lock"])
