@@ -313,6 +313,11 @@ class Parameters:
         noise = NoiseFit(6e9, white=2 * (0.05e-12) ** 2 * 6e9**3, flicker=0.0, basis="assumption")
         return cls(dco, nominal_mmd(), detector, noise, corner=corner, sources={"all": "design values"})
 
+    def faster(self, share):
+        """The same parameters with every DCO period shortened as by a frequency rise of share."""
+        periods = tuple(period / (1 + share) for period in self.dco.periods)
+        return replace(self, dco=replace(self.dco, periods=periods))
+
     def quiet(self):
         """The same parameters with the detector and DCO noise off."""
         return replace(self, detector=replace(self.detector, sigma=0.0),

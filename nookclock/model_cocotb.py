@@ -36,7 +36,9 @@ class Case:
     writes are (cycle, address, data) register writes, set up on the falling edge ahead of
     that reference cycle; writes for one cycle go out on successive cycles. ref_steps move the
     reference edge at the detector by shift (s) from their cycle on, and ref_jitter adds a
-    seeded white timing sequence of that rms (s) to every reference edge. preset is
+    seeded white timing sequence of that rms (s) to every reference edge. drift raises the DCO's
+    frequency by that share every reference cycle from cycle drift_from on, as a supply or
+    temperature ramp would. preset is
     (band, fine, fraction, gear): the preset registers and the integrator's fraction. With a
     preset, the ring is released so that the first fb rise comes phase (s) after the next
     reference edge, as the loop bench places its transistor run; without one, the ring starts
@@ -52,6 +54,8 @@ class Case:
     ref_jitter: float = 0.0
     preset: tuple = None
     phase: float = 0.0
+    drift: float = 0.0
+    drift_from: int = 0
 
 
 @dataclass
@@ -287,6 +291,8 @@ class Harness:
             shift = self.shift(cycle)
             reference = clock + shift
             change = clock + params.code_delay
+            if case["drift"] and cycle >= case["drift_from"]:
+                self.model.params = params.faster(case["drift"] * (cycle - case["drift_from"]))
 
             self.model.run_to(max(change, self.model.now))
             early = self.model.decide(reference) if self.model.running or self.model.fb_rises else 0

@@ -58,6 +58,12 @@ RJ_SPAN = 40e-6
 RJ_LOW = 1e6
 RJ_HIGH = 125e6
 TRACK_RATIO = 24
+# tracking across re-banks: a cold start at REBANK_RATIO, then the DCO drifts far enough for two re-banks
+REBANK_RATIO = 20
+REBANK_FROM = 700
+REBANK_RATE = 0.5e-6
+REBANK_COUNT = 2
+REBANK_HOLD = 2000
 
 
 class DesignFailure(Exception):
@@ -679,6 +685,9 @@ def run_model(setup, params, seed=1, long_cycles=LONG_CYCLES):
     traces = model_cocotb.run(params, cases, folder / "steps")
     lines += step_lines(params, cases, traces)
 
+    # tracking across re-banks
+    lines += rebank_lines(params, seed, gear, folder / "rebank")
+
     # long noisy run
     long = model_cocotb.run(params, [tracking_case(params, "long", long_cycles, seed + 400, gear)], folder / "long")[0]
     locked = np.nonzero(long.lock > 0)[0]
@@ -709,6 +718,51 @@ def run_model(setup, params, seed=1, long_cycles=LONG_CYCLES):
                  f"{params.noise.basis}; DCO noise from {params.sources.get('noise', 'design values')}")
     lines.append(f"rj_rms_ps = {value * 1e12:.4f}")
     return lines
+
+
+def rebank_drift(params, band, fine, count=REBANK_COUNT):
+    """Drift of the DCO's frequency (share) that takes the fine code from fine past count re-banks,
+    toward the nearer edge of the fine window. A faster DCO needs a larger fine code."""
+    fine = int(round(fine))
+    if not (0 < band < model.BAND_MAX and 0 < fine < model.FINE_MAX):
+        raise MeasureError(f"rebank_drift: codes band {band}, fine {fine} sit on a rail")
+    dco = params.dco
+    lsb = dco.period(band, fine + 1) / dco.period(band, fine) - 1
+    step = (dco.band_period(band + 1) / dco.band_period(band) - 1) / lsb
+    headroom = 1.3 * step
+    up = fine >= (model.FINE_MAX + 1) // 2
+    distance = (model.FINE_MAX - headroom - fine) if up else (fine - headroom)
+    share = (max(distance, 0.0) + (count - 1) * step + 0.5 * step) * lsb
+    return share if up else -share
+
+
+def rebank_lines(params, seed, gear, folder):
+    """Tracking across re-banks: the cold start of the first N = REBANK_RATIO case, run again with the
+    DCO drifting from REBANK_FROM on far enough for REBANK_COUNT re-banks, then held."""
+    writes = [(0, RATIO, REBANK_RATIO), gear_write(gear), (0, CTRL, 1)]
+    start = Case("rebank_start", REBANK_FROM + 1, writes=writes, seed=seed + REBANK_RATIO)
+    first = model_cocotb.run(params, [start], folder / "start")[0]
+    if not first.lock[REBANK_FROM] > 0:
+        return [f"# re-bank run: the cold start at N = {REBANK_RATIO} was not in lock at cycle {REBANK_FROM}, "
+                "so the run across re-banks was not made"]
+    share = rebank_drift(params, int(first.band[REBANK_FROM]), first.fine[REBANK_FROM])
+    cycles = int(math.ceil(abs(share) / REBANK_RATE))
+    rate = math.copysign(REBANK_RATE, share)
+    case = Case("rebank", REBANK_FROM + cycles + REBANK_HOLD, writes=writes, seed=seed + REBANK_RATIO,
+                drift=rate, drift_from=REBANK_FROM)
+    trace = model_cocotb.run(params, [case], folder / "drift")[0]
+    span = slice(REBANK_FROM, trace.time.size)
+    rebanks = int(np.count_nonzero(np.diff(trace.band[span]) != 0))
+    losses = int(np.count_nonzero(trace.loss_event[span] > 0))
+    restarts = int(np.count_nonzero(np.diff(trace.running[span]) < 0))
+    unlocked = int(np.count_nonzero(trace.lock[span] == 0))
+    phase = np.abs(trace.phase_error[span])
+    return [f"# re-bank run at N = {REBANK_RATIO}: DCO drift {rate * 1e6:+.2f} ppm a cycle for {cycles} cycles "
+            f"({share * 100:+.2f}% in all) from cycle {REBANK_FROM}, then held {REBANK_HOLD} cycles: "
+            f"{rebanks} re-banks, {losses} losses of lock, {restarts} ring restarts, {unlocked} cycles without "
+            f"lock, largest phase error {np.nanmax(phase) * 1e12:.1f} ps",
+            f"rebank_count = {rebanks}",
+            f"rebank_losses = {losses + restarts + unlocked}"]
 
 
 # bench

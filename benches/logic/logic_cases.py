@@ -120,9 +120,7 @@ class Bench:
 
     def _retune(self) -> None:
         """Scale every band period for the outside frequency change."""
-        dco = self.params.dco
-        periods = tuple(period / (1 + self.shift) for period in dco.periods)
-        self.model.params = replace(self.params, dco=replace(dco, periods=periods))
+        self.model.params = self.params.faster(self.shift)
         self.tuned = self.shift
 
     def _step(self, clock: float) -> tuple[int, float]:
