@@ -720,20 +720,23 @@ def run_model(setup, params, seed=1, long_cycles=LONG_CYCLES):
     return lines
 
 
-def rebank_drift(params, band, fine, count=REBANK_COUNT):
-    """Drift of the DCO's frequency (share) that takes the fine code from fine past count re-banks,
-    toward the nearer edge of the fine window. A faster DCO needs a larger fine code."""
+def rebank_drift(params, band, fine, count=REBANK_COUNT, margin=8):
+    """Drift of the DCO's frequency (share) that takes the loop from codes (band, fine) through count
+    re-banks, toward the nearer edge of the fine window. A faster DCO needs a larger fine code, and
+    the count-th re-bank comes where the fine code crosses its window edge count - 1 bands on."""
     fine = int(round(fine))
     if not (0 < band < model.BAND_MAX and 0 < fine < model.FINE_MAX):
         raise MeasureError(f"rebank_drift: codes band {band}, fine {fine} sit on a rail")
     dco = params.dco
-    lsb = dco.period(band, fine + 1) / dco.period(band, fine) - 1
-    step = (dco.band_period(band + 1) / dco.band_period(band) - 1) / lsb
-    headroom = 1.3 * step
     up = fine >= (model.FINE_MAX + 1) // 2
-    distance = (model.FINE_MAX - headroom - fine) if up else (fine - headroom)
-    share = (max(distance, 0.0) + (count - 1) * step + 0.5 * step) * lsb
-    return share if up else -share
+    last = band + (count - 1 if up else 1 - count)
+    if not 0 <= last < model.BAND_MAX:
+        raise MeasureError(f"rebank_drift: {count} re-banks from band {band} leave the bank")
+    lsb = dco.period(last, 256 + 1) / dco.period(last, 256) - 1
+    step = (dco.band_period(last + 1) / dco.band_period(last) - 1) / lsb
+    edge = model.FINE_MAX - 1.3 * step + margin if up else 1.3 * step - margin
+    edge = min(max(edge, 0.0), float(model.FINE_MAX))
+    return dco.period(last, edge) / dco.period(band, fine) - 1
 
 
 def rebank_lines(params, seed, gear, folder):
