@@ -273,3 +273,124 @@ worked case. A read of the revised plan added E1 to E7, worked by hand and with 
      - One intermediate gear left kick ratios of 4 to 23 a step.
      - As many gears as keep each step down at a ratio of 4 or less.
      - ``tests/test_rtl_acquire.py`` (``test_gear_ladder_steps_by_at_most_four``).
+
+Review of the corners landing
+-----------------------------
+
+A fourth review read the landing with the lean MMD, the block benches at three corners, the loop model and the
+sequencer. A logic reviewer ran the model's cold starts, ratio steps and tracking runs in a copy, and an analog
+reviewer read every leaf netlist and ran the reference, the MMD and the duty bench at the crossings of the
+specification's ranges. The faults lay in the model's glue, in the logic under the estimated device noise and in
+the comparison with the transistors. A read of the plan as revised for them added H1 to H5, worked by hand, with
+small recurrences, a timing run of the model and a sweep of one device.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 30 30
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - serious
+     - A trial stop left fb high: the model closed a due fb rise with a fall at the same instant and the glue
+       sent the fall first, so the next trial counted one fb edge short and the search at N = 24 ended in
+       cal_fail.
+     - A stop drops every fb edge due after it, as the MMD's hold does, and the glue drives the model's ordered
+       transitions.
+     - ``tests/test_model_cocotb.py`` (``test_fb_pin_follows_the_model_through_trial_stops``,
+       ``test_stop_drops_an_fb_edge_still_due``), both failing on the earlier glue; the model bench's
+       ``cold_lock_us`` at tt, ss and ff; the logic bench.
+   * - F2
+     - serious
+     - After a ratio step the gear could not hold the real prediction error (25 LSB at tt 18 to 19, 57 LSB at
+       23 to 24) and nothing stepped back up: relock took up to 1.3 us.
+     - Predictions with the fine law's bend taken out and the band step refined from each settled step, a 64 LSB
+       ladder for commanded moves, and escalation by one and a half of the failed gear's kicks.
+     - The model bench's ``relock_us`` and ``min_cycle_pct`` at tt, ss and ff with each step's prediction error
+       and gear path; ``tests/test_rtl_steps.py``
+       (``test_step_far_off_its_prediction_relocks_without_a_restart``,
+       ``test_step_back_uses_the_band_step_refined_by_the_step_out``) and ``tests/test_rtl_relock.py``
+       (``test_intermediate_gear_moves_up_on_a_one_sided_window``).
+   * - F3
+     - serious
+     - The tracking default and the lock thresholds did not fit the estimated DCO noise, and the bench chose a
+       tracking setting per corner from one noisy run.
+     - One reset setting for every corner, thresholds chosen once by ``make tune`` from a tail fit over several
+       ms of the noisy model, and the bandwidth from the jitter transfer over a pool of seeds.
+     - The record written by ``make tune``; the model bench's ``track_bw_mhz`` with its spread and
+       ``false_alarms_per_ms`` on an independent 1 ms at tt, ss and ff.
+   * - F4
+     - moderate
+     - The glue read STATUS on write cycles and traced a cal_fail that never happened.
+     - STATUS is read on read cycles only.
+     - ``tests/test_model_cocotb.py`` (``test_status_bits_are_read_on_read_cycles``,
+       ``test_status_word_keeps_the_last_read_on_other_cycles``).
+   * - F5
+     - serious
+     - model_agreement could not fail: a copy with the kick's sign swapped scored better than the right one.
+     - Compare the loop's response, prop in tracking and fine in an intermediate gear, with sign-swapped copies
+       shown beyond 100%.
+     - Open (``nookclock:spec:model_agreement`` in ``signoff/pending``).
+   * - F6
+     - serious
+     - At tt and ff the model's noise came from records of hand runs.
+     - The model bench runs the noise estimate at every corner.
+     - Open (``model-noise-records``, ``jitter-detector-ff``).
+   * - F7
+     - moderate
+     - The reference's noise through vbp and vbn is the largest DCO source at every corner.
+     - Filter the bias where it enters the DCO. Deferred until every row of the specification stands, since the
+       jitter row is met with 2.8 times margin.
+     - Waits (``jitter-iref-noise``).
+   * - F8
+     - moderate
+     - No deck loads fb with the slip counter's clock inputs.
+     - fb's real load in every deck that drives it.
+     - Open (``fb-load``).
+   * - F9
+     - serious
+     - The fine DAC is not monotonic under mismatch.
+     - A two-level thermometer DAC with current division.
+     - Open (``dac-mismatch``).
+   * - F10
+     - serious
+     - The bias check keys its window to the corner's name, so no bench runs at the crossings.
+     - Derive the window from the run's conditions and run each bench at both crossings.
+     - Open (``bias-window-by-name``, ``runs-crossings``).
+   * - F11
+     - serious
+     - The loop bench has no headroom on its time-out on a slower machine.
+     - A cheaper whole-top deck, its cost stated against a DCO-alone deck in the same run.
+     - Open (``loop-cpu``).
+   * - H1
+     - serious
+     - Escalation alone cannot absorb a step's error, and a re-bank at the window edge left about 12 LSB.
+     - Commanded moves never restart the ring and enter a gear whose kick bounds their error; a re-bank counts
+       the band step with the local fine gain and restarts the loss-of-lock windows.
+     - The model bench's ratio steps and its run across two re-banks at tt, ss and ff;
+       ``tests/test_rtl_sequence.py`` (``test_rebanks_follow_a_slow_drift``).
+   * - H2
+     - serious
+     - A bias filter slow enough for the ring's noise to dominate cannot settle before the band search.
+     - A switch shorts the filter's resistor until the search starts.
+     - Waits with F7.
+   * - H3
+     - serious
+     - The model bench could not hold 1 ms runs and the estimate at three corners in its budget, and a threshold
+       at one run's maximum is exceeded in most other runs.
+     - Thresholds chosen in a recorded make target with a tail-fit margin, checked on an independent 1 ms run;
+       the model bench budgeted at 12 CPU minutes a corner.
+     - ``make tune`` and its record; the model bench's ``cpu_s``.
+   * - H4
+     - serious
+     - A comparison in an intermediate gear never moves prop, so a prop-swapped loop scores like the right one.
+     - Two parts, the prop response in tracking and a step in an intermediate gear.
+     - Open with F5.
+   * - H5
+     - serious
+     - A binary low section cannot make the fine DAC monotonic at the worst of 32 seeds.
+     - A two-level thermometer DAC with current division.
+     - Open with F9.
