@@ -78,8 +78,9 @@ def drive_register(dut, write):
     dut.reg_addr.value = address
     dut.reg_wdata.value = data
 
-def run(params: Parameters, cases, folder, keep_dco=False):
-    """Run every case in one Icarus simulation and return their traces."""
+def run(params: Parameters, cases, folder, keep_dco=False, logic=None):
+    """Run every case in one Icarus simulation and return their traces. logic overrides
+    parameters of nc_ctrl in this build."""
     from cocotb_tools.runner import get_results, get_runner
 
     folder = Path(folder).resolve()
@@ -99,7 +100,7 @@ def run(params: Parameters, cases, folder, keep_dco=False):
     runner = get_runner("icarus")
     build = folder / "build"
     runner.build(sources=sources, hdl_toplevel="nc_ctrl", build_dir=build, timescale=("1ns", "1ps"), always=True,
-                 parameters=logic_parameters(params), log_file=folder / "build.log")
+                 parameters={**logic_parameters(params), **(logic or {})}, log_file=folder / "build.log")
     # the runner hands its own sys.path to the simulator as PYTHONPATH
     if str(ROOT) not in sys.path:
         sys.path.insert(0, str(ROOT))
@@ -131,7 +132,7 @@ def logic_parameters(params: Parameters):
 
 
 def phase_step_response(params: Parameters, band, fine, fraction=0.0, phase=0.0, steps=((8, 6e-12), (10, -6e-12)),
-                        cycles=14, folder=None, seed=None, ratio=24, gear=(3, 5)):
+                        cycles=14, folder=None, seed=None, ratio=24, gear=None):
     """The model's answer to reference steps, from a start in the tracking gear.
 
     The logic starts from preset codes (band, fine and the integrator's fraction) in the
@@ -139,15 +140,17 @@ def phase_step_response(params: Parameters, band, fine, fraction=0.0, phase=0.0,
     (cycle, shift) moves the reference from that measured cycle on; shifts do not add up,
     as loopbench.step_shift gives them. Noiseless unless a seed is given. Returns per
     measured cycle the phase error fb minus reference (s), the decision, the prop units and
-    the fb period (s). gear is the GEAR_TRACK setting (kick, shift), the reset value unless given.
+    the fb period (s). gear is a GEAR_TRACK setting (kick, shift) to write, or None for the reset value.
     """
     if folder is None:
         raise ModelError("phase_step_response needs a folder for its Icarus build")
     if not 16 <= ratio <= 24:
         raise ModelError(f"ratio {ratio} outside 16..24")
     used = params if seed is not None else params.quiet()
-    kick, shift = gear
-    case = Case("step", cycles + 48, writes=[(0, RATIO, ratio), (0, GEAR_TRACK, shift << 8 | kick)],
+    writes = [(0, RATIO, ratio)]
+    if gear is not None:
+        writes.append((0, GEAR_TRACK, gear[1] << 8 | gear[0]))
+    case = Case("step", cycles + 48, writes=writes,
                 seed=seed or 1, noise=seed is not None,
                 preset=(int(band), int(fine), float(fraction), 2), phase=float(phase),
                 ref_steps=[("measured", int(cycle), float(shift)) for cycle, shift in steps])
