@@ -98,6 +98,12 @@ module nc_regs (
   localparam logic [3:0] ADDR_BAND_STEP   = 4'hB;
   localparam logic [3:0] ADDR_FINE_GAIN   = 4'hC;
 
+  // Reset setting of the tracking gear, one for every corner. Under the
+  // estimated DCO noise it tracks at 4 to 8 MHz, and a weaker integral path
+  // leaves the phase one-sided for long enough to trip the decision sums.
+  localparam logic [2:0] TRACK_KICK_RESET  = 3'd3;
+  localparam logic [3:0] TRACK_SHIFT_RESET = 4'd4;
+
   logic [4:0] ratio_n;
   logic       cal_fail;
   logic       bad_write;
@@ -158,8 +164,8 @@ module nc_regs (
       acq_kick    <= 7'd32;
       acq_shift   <= 4'd2;
       mid_shift   <= 4'd2;
-      track_kick  <= 3'd3;
-      track_shift <= 4'd5;
+      track_kick  <= TRACK_KICK_RESET;
+      track_shift <= TRACK_SHIFT_RESET;
       preset_band <= 8'd128;
       preset_fine <= 9'd256;
       preset_gear <= 2'd0;
