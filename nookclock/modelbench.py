@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 from scipy import signal
 
-from nookclock import jitter, loopbench, measure, model, model_cocotb, pd, spice
+from nookclock import jitter, loopbench, measure, model, model_cocotb, pd, spice, tracking
 from nookclock.measure import MeasureError
 from nookclock.model import ModelError, REF_PERIOD
 from nookclock.model_cocotb import CTRL, GEAR_TRACK, RATIO, Case
@@ -43,19 +43,20 @@ MMD_STEPPING = {"ss": " gminsteps=0"}
 # runs of the model
 COLD_CYCLES = 1000
 STEP_HOLD = 400
+TRACK_RATIO = 24
+TRACK_SETTLE = 200
+# Bandwidth: eight runs of a 1 ps rms white reference phase stimulus, whose pooled cross-spectrum
+# repeats to about 10% (the figure of each half of the pool is printed). The seeds of these runs and
+# of the long run are never used by the tuning runs of nookclock.tune.
+BANDWIDTH_STIMULUS = 1e-12
+BANDWIDTH_RUNS = 8
+BANDWIDTH_CYCLES = 40_000
+BANDWIDTH_SEED = 500
 LONG_CYCLES = 250_000
-BANDWIDTH_CYCLES = 20_000
-BANDWIDTH_JITTER = 0.3e-12
-BANDWIDTH_SEGMENT = 256
-BANDWIDTH_SETTLE = 200
-BANDWIDTH_AIM = 4.5e6
-# (kick, shift) of GEAR_TRACK; nc_regs takes a setting only with kick << shift of 32 or more
-TRACK_CANDIDATES = ((3, 5), (5, 4), (5, 3), (7, 3))
-DEFAULT_GEAR = (3, 5)
+LONG_SEED = 400
 RJ_SPAN = 40e-6
 RJ_LOW = 1e6
 RJ_HIGH = 125e6
-TRACK_RATIO = 24
 
 
 class DesignFailure(Exception):
@@ -118,33 +119,6 @@ def shortest_cycle(out_edges, begin, end):
     if not np.any(inside):
         raise MeasureError("shortest_cycle: no output cycle in the window")
     return float(cycles[inside].min())
-
-
-def bandwidth(stimulus, response, step, segment=BANDWIDTH_SEGMENT):
-    """-3 dB frequency of the transfer from a stimulus to a response sampled every step.
-
-    The transfer is the cross spectrum over the stimulus spectrum (Welch), so noise in the
-    response that does not come from the stimulus averages out. The answer is interpolated
-    on a log scale where |H| first falls below 1/sqrt(2).
-    """
-    x = np.asarray(stimulus, dtype=float)
-    y = np.asarray(response, dtype=float)
-    if x.shape != y.shape or x.ndim != 1 or x.size < 4 * segment:
-        raise MeasureError(f"bandwidth: need two equal sequences of at least {4 * segment} samples")
-    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
-        raise MeasureError("bandwidth: samples that are not finite")
-    frequency, cross = signal.csd(x, y, fs=1 / step, nperseg=segment, detrend="linear")
-    _, power = signal.welch(x, fs=1 / step, nperseg=segment, detrend="linear")
-    gain = np.abs(cross[1:] / power[1:])
-    frequency = frequency[1:]
-    below = np.nonzero(gain < 1 / math.sqrt(2))[0]
-    if below.size == 0 or below[0] == 0:
-        raise MeasureError("bandwidth: the transfer does not fall through -3 dB inside the measured span")
-    k = below[0]
-    g0, g1 = 20 * np.log10(gain[k - 1]), 20 * np.log10(gain[k])
-    f0, f1 = np.log(frequency[k - 1]), np.log(frequency[k])
-    target = -20 * np.log10(math.sqrt(2))
-    return float(np.exp(f0 + (target - g0) * (f1 - f0) / (g1 - g0)))
 
 
 def rms_jitter(edges, low=RJ_LOW, high=RJ_HIGH, segment_time=2e-6):
@@ -434,10 +408,11 @@ def gear_write(gear):
     return (0, GEAR_TRACK, shift << 8 | kick)
 
 
-def tracking_case(params, name, cycles, seed, gear, ref_jitter=0.0):
-    band, fine = preset_codes(params, TRACK_RATIO)
+def tracking_case(params, name, cycles, seed, ref_jitter=0.0, ratio=TRACK_RATIO):
+    """A preset start in the tracking gear at its reset setting, fb placed on the detector's flip point."""
+    band, fine = preset_codes(params, ratio)
     whole = int(math.floor(fine))
-    return Case(name, cycles, writes=[(0, RATIO, TRACK_RATIO), gear_write(gear)], seed=seed, ref_jitter=ref_jitter,
+    return Case(name, cycles, writes=[(0, RATIO, ratio)], seed=seed, ref_jitter=ref_jitter,
                 preset=(band, whole, fine - whole, 2), phase=params.detector.offset)
 
 
@@ -453,36 +428,49 @@ def longest_run(flags):
     return int(starts[best]), int(ends[best])
 
 
-def choose_tracking(params, seed, folder):
-    """GEAR_TRACK setting for the corner: of the candidates that hold the bandwidth run without a
-    restart, the one whose bandwidth lies nearest BANDWIDTH_AIM on a log scale."""
-    cases = [tracking_case(params, f"track_{kick}_{shift}", BANDWIDTH_CYCLES, seed + 300, (kick, shift),
-                           BANDWIDTH_JITTER) for kick, shift in TRACK_CANDIDATES]
+def bandwidth_pool(params, seed, folder):
+    """The jitter transfer's loop fit over the pool of bandwidth runs, and over each half of it."""
+    cases = [tracking_case(params, f"bandwidth_{index}", BANDWIDTH_CYCLES, seed + BANDWIDTH_SEED + index,
+                           BANDWIDTH_STIMULUS) for index in range(1, BANDWIDTH_RUNS + 1)]
     traces = model_cocotb.run(params, cases, folder)
-    found = {}
-    for gear, trace in zip(TRACK_CANDIDATES, traces):
+    runs, losses = [], 0
+    for trace in traces:
         release = int(np.argmax(trace.running > 0))
-        restarts = int(np.count_nonzero(np.diff(trace.running[release:]) > 0))
-        width = None
-        if restarts == 0:
-            begin = release + 1 + BANDWIDTH_SETTLE
-            response = trace.phase_error[begin:] + trace.shift[begin:]
-            width = bandwidth(trace.shift[begin:], response, REF_PERIOD)
-        found[gear] = (width, restarts)
-    held = {gear: width for gear, (width, restarts) in found.items() if restarts == 0}
-    if not held:
-        return None, None, found
-    gear = min(held, key=lambda key: abs(math.log(held[key] / BANDWIDTH_AIM)))
-    return gear, held[gear], found
+        losses += int(np.count_nonzero(trace.loss_event[release:] > 0))
+        losses += int(np.count_nonzero(np.diff(trace.running[release:]) > 0))
+        begin = release + 1 + TRACK_SETTLE
+        runs.append((trace.shift[begin:], trace.phase_error[begin:] + trace.shift[begin:]))
+    if losses:
+        raise MeasureError(f"the bandwidth runs lost lock or restarted the ring {losses} times")
+    half = len(runs) // 2
+    whole = tracking.bandwidth(runs, REF_PERIOD)
+    halves = [tracking.bandwidth(runs[:half], REF_PERIOD), tracking.bandwidth(runs[half:], REF_PERIOD)]
+    crossing = tracking.first_crossing(tracking.jitter_transfer(runs, REF_PERIOD))
+    return whole, halves, crossing, [case.seed for case in cases]
 
 
-def tracking_lines(gear, value):
-    return [f"# GEAR_TRACK for this corner: kick {gear[0]}, shift {gear[1]}, the setting that held lock with its "
-            f"bandwidth nearest {BANDWIDTH_AIM * 1e-6:.1f} MHz; every run below uses it",
-            f"# track_bw_mhz: transfer from a seeded {BANDWIDTH_JITTER * 1e12:.1f} ps rms white reference "
-            f"jitter to fb's phase, tracking gear at N = {TRACK_RATIO}, device noise on, "
-            f"{BANDWIDTH_CYCLES} reference cycles",
-            f"track_bw_mhz = {value * 1e-6:.3f}"]
+def bandwidth_lines(whole, halves, crossing, seeds):
+    return [f"# track_bw_mhz: jitter transfer from a white reference phase stimulus of "
+            f"{BANDWIDTH_STIMULUS * 1e12:.1f} ps rms to fb's phase, cross-spectrum pooled over {BANDWIDTH_RUNS} runs "
+            f"of {BANDWIDTH_CYCLES} cycles (seeds {seeds[0]} to {seeds[-1]}), tracking gear at its reset setting, "
+            f"N = {TRACK_RATIO}, device noise on; the -3 dB point of the linearised loop fitted to the transfer up "
+            f"to {tracking.FIT_TOP * 1e-6:.0f} MHz (gain {whole.gain:.4f} a cycle, integral ratio {whole.ratio:.4f}, "
+            f"reduced chi-square {whole.misfit:.2f} on {whole.points} points)",
+            f"# track_bw_mhz spread: {halves[0].bandwidth * 1e-6:.3f} MHz from the first half of the pool, "
+            f"{halves[1].bandwidth * 1e-6:.3f} MHz from the second; the raw transfer first falls through -3 dB "
+            + ("nowhere" if crossing is None else f"at {crossing * 1e-6:.3f} MHz"),
+            f"track_bw_mhz = {whole.bandwidth * 1e-6:.3f}"]
+
+
+def window_lines(trace, begin, thresholds):
+    """The largest window statistics of a tracking run against the lock detector's thresholds."""
+    found = tracking.window_statistics(trace.early[begin:], trace.integ[begin:], trace.band[begin:],
+                                       thresholds["LOCK_WINDOW"])
+    failed = int(np.count_nonzero(found.lock > thresholds["LOCK_DSUM"]))
+    return [f"# largest {thresholds['LOCK_WINDOW']}-cycle decision sum {found.lock.max()} against LOCK_DSUM "
+            f"{thresholds['LOCK_DSUM']} ({failed} of {found.lock.size} lock windows over it), largest 256-cycle "
+            f"decision sum {found.loss.max()} against DSUM_LIMIT {thresholds['DSUM_LIMIT']}, largest slew "
+            f"{found.slew.max()} LSB against SLEW_LIMIT {thresholds['SLEW_LIMIT']}"]
 
 
 def worst(values, key):
@@ -495,18 +483,12 @@ def run_model(setup, params, seed=1, long_cycles=LONG_CYCLES):
     lines = []
     folder = setup.folder / f"runs_{setup.corner}"
 
-    # tracking gear for the corner, used by every run below
-    gear, value, candidates = choose_tracking(params, seed, folder / "gears")
-    for (kick, shift), (width, restarts) in candidates.items():
-        lines.append(f"# tracking kick {kick} units, integral shift {shift}: "
-                     + (f"{restarts} restarts of the ring" if restarts else f"bandwidth {width * 1e-6:.2f} MHz")
-                     + f" in {BANDWIDTH_CYCLES} cycles of the bandwidth run")
-    if gear is None:
-        gear = DEFAULT_GEAR
-        lines.append(f"# no tracking setting held lock through the bandwidth run, so track_bw_mhz is not printed and "
-                     f"the runs below keep the reset value (kick {gear[0]}, shift {gear[1]})")
-    else:
-        lines += tracking_lines(gear, value)
+    # every run keeps the tracking gear's reset setting, written again as it is
+    gear = tracking.reset_gear()
+    thresholds = tracking.lock_thresholds()
+    lines.append(f"# GEAR_TRACK at its reset setting in every run: kick {gear[0]} prop units, integral shift "
+                 f"{gear[1]}; lock window {thresholds['LOCK_WINDOW']} cycles, LOCK_DSUM {thresholds['LOCK_DSUM']}, "
+                 f"DSUM_LIMIT {thresholds['DSUM_LIMIT']}, SLEW_LIMIT {thresholds['SLEW_LIMIT']}")
 
     # cold start
     cases = cold_cases(params, seed, gear)
@@ -577,8 +559,21 @@ def run_model(setup, params, seed=1, long_cycles=LONG_CYCLES):
         lines.append(f"# min_cycle_pct: worst of the {len(cycles)} steps, here {old} -> {new}")
         lines.append(f"min_cycle_pct = {shortest:.3f}")
 
-    # long noisy run
-    long = model_cocotb.run(params, [tracking_case(params, "long", long_cycles, seed + 400, gear)], folder / "long")[0]
+    # bandwidth from the jitter transfer
+    cpu = spice.child_cpu_seconds()
+    try:
+        whole, halves, crossing, seeds = bandwidth_pool(params, seed, folder / "bandwidth")
+    except MeasureError as fault:
+        whole = None
+        lines.append(f"# track_bw_mhz is not printed: {fault}")
+    if whole is not None:
+        lines += bandwidth_lines(whole, halves, crossing, seeds)
+    lines.append(f"# CPU seconds of the bandwidth runs: {spice.child_cpu_seconds() - cpu:.0f}")
+
+    # false alarms over an independent 1 ms
+    cpu = spice.child_cpu_seconds()
+    long = model_cocotb.run(params, [tracking_case(params, "long", long_cycles, seed + LONG_SEED)], folder / "long")[0]
+    lines.append(f"# CPU seconds of the long run: {spice.child_cpu_seconds() - cpu:.0f}")
     locked = np.nonzero(long.lock > 0)[0]
     if locked.size == 0:
         lines.append("# the long tracking run never asserted lock, so false alarms and rj_rms_ps are not printed")
@@ -587,13 +582,18 @@ def run_model(setup, params, seed=1, long_cycles=LONG_CYCLES):
     alarms = int(np.count_nonzero(long.loss_event[armed:] > 0))
     span = (long.time.size - armed) * REF_PERIOD
     lines.append(f"# false alarms: loss-of-lock events after lock in {span * 1e3:.3f} ms of tracking at "
-                 f"N = {TRACK_RATIO}, device noise on")
+                 f"N = {TRACK_RATIO}, seed {seed + LONG_SEED}, device noise on")
+    if alarms == 0:
+        try:
+            lines += window_lines(long, armed + 1, thresholds)
+        except MeasureError as fault:
+            lines.append(f"# window maxima of the long run not printed: {fault}")
     lines.append(f"false_alarms = {alarms}")
     lines.append(f"false_alarms_per_ms = {alarms / (span * 1e3):.3f}")
 
     running = long.running > 0
     begin, end = longest_run(running[armed:] & np.isfinite(long.phase_error[armed:]))
-    begin += armed + BANDWIDTH_SETTLE
+    begin += armed + TRACK_SETTLE
     end += armed
     stretch = (end - begin) * REF_PERIOD
     if stretch < RJ_SPAN:
@@ -603,8 +603,8 @@ def run_model(setup, params, seed=1, long_cycles=LONG_CYCLES):
     start = long.time[begin]
     edges = long.out_edges[(long.out_edges >= start) & (long.out_edges <= start + RJ_SPAN)]
     value = rms_jitter(edges)
-    lines.append(f"# rj_rms_ps: output edges over {RJ_SPAN * 1e6:.0f} us of the long run in lock, 1 to 125 MHz, "
-                 f"{params.noise.basis}; DCO noise from {params.sources.get('noise', 'design values')}")
+    lines.append(f"# rj_rms_ps: an estimate, from output edges over {RJ_SPAN * 1e6:.0f} us of the long run in lock, "
+                 f"1 to 125 MHz, {params.noise.basis}; DCO noise from {params.sources.get('noise', 'design values')}")
     lines.append(f"rj_rms_ps = {value * 1e12:.4f}")
     return lines
 

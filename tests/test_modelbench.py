@@ -2,7 +2,6 @@ import math
 
 import numpy as np
 import pytest
-from scipy import signal
 
 from nookclock import model, modelbench
 from nookclock.measure import MeasureError
@@ -53,36 +52,7 @@ def test_shortest_cycle():
         modelbench.shortest_cycle(edges, 10.0, 11.0)
 
 
-# bandwidth and jitter
-
-def first_order(corner, count=40_000, seed=4, noise=0.0):
-    rng = np.random.default_rng(seed)
-    x = rng.standard_normal(count)
-    pole = math.exp(-2 * math.pi * corner * REF)
-    y = signal.lfilter([1 - pole], [1, -pole], x) + noise * rng.standard_normal(count)
-    return x, y
-
-
-@pytest.mark.parametrize("corner", [2e6, 5e6])
-def test_bandwidth_of_a_first_order_response(corner):
-    x, y = first_order(corner)
-    assert modelbench.bandwidth(x, y, REF) == pytest.approx(corner, rel=0.12)
-
-
-def test_bandwidth_ignores_noise_that_the_stimulus_did_not_make():
-    x, y = first_order(3e6, noise=0.5)
-    assert modelbench.bandwidth(x, y, REF) == pytest.approx(3e6, rel=0.2)
-
-
-def test_bandwidth_fails_on_short_or_garbled_input():
-    x, y = first_order(3e6, count=500)
-    with pytest.raises(MeasureError):
-        modelbench.bandwidth(x, y, REF)
-    x, y = first_order(3e6)
-    y[100] = np.nan
-    with pytest.raises(MeasureError):
-        modelbench.bandwidth(x, y, REF)
-
+# jitter
 
 def test_rms_jitter_of_a_sinusoid_inside_and_outside_the_band():
     period = 1 / 3e9
