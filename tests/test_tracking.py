@@ -40,6 +40,13 @@ def test_bandwidth_of_a_known_loop_under_its_own_noise(gain, ratio):
     assert found.misfit < 1.5
 
 
+def test_bandwidth_fit_sees_the_loop_through_the_welch_window():
+    # with little noise the Hann window's smoothing of the integral path's peak is the largest error left
+    found = tracking.bandwidth(loop_runs(0.05, 0.08, runs=2, walk=0.05), STEP)
+    assert found.bandwidth == pytest.approx(tracking.loop_corner(0.05, 0.08, STEP), rel=0.02)
+    assert found.ratio == pytest.approx(0.08, rel=0.05)
+
+
 def test_bandwidth_follows_a_doubled_gain():
     low = tracking.bandwidth(loop_runs(0.05, 0.08), STEP).bandwidth
     high = tracking.bandwidth(loop_runs(0.10, 0.08), STEP).bandwidth
@@ -119,6 +126,8 @@ def test_slew_counts_whole_lsb_from_the_first_cycle_of_the_window():
     found = windows(np.ones(512), integ=integ[::-1])
     assert list(found.slew) == [16, 16]
     assert list(windows(np.ones(256), integ=np.full(256, 300.9)).slew) == [0]
+    there_and_back = 300.5 + np.concatenate([np.arange(128), np.arange(128)[::-1]]) / 16
+    assert list(windows(np.ones(256), integ=there_and_back).slew) == [8]
 
 
 def test_window_statistics_fail_on_garbled_input():
