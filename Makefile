@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 KIT_CELLS := DFFHQNx1_ASAP7_75t_L
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
-.PHONY: all netlists venv test loop signoff clean
+.PHONY: all netlists venv test loop tune signoff clean
 
 all: netlists
 
@@ -27,6 +27,11 @@ loop: venv netlists
 	$(PYTHON) -m nookclock.loopbench --corner tt --out build/loop/tt | tee build/loop/tt/bench.log
 	@echo; echo "Loop bench at tt (schematic netlists; settling run behavioural DCO and MMD, transistor run all blocks)"
 	@awk -F' = ' '/^[a-z_]+ = /{printf "  %-26s %s\n", $$1, $$2}' build/loop/tt/bench.log
+
+# lock detector thresholds from long noisy tracking runs of the model at tt, ss and ff, about 20 CPU
+# minutes; TUNE_ARGS can give saved model parameters (--params tt=FILE ...) instead of fitting them here
+tune: venv netlists
+	$(PYTHON) -m nookclock.tune --out build/tune $(TUNE_ARGS)
 
 signoff: venv netlists
 	signoff run signoff/nookclock.toml
