@@ -4,13 +4,14 @@
 // PI filter with its gear ladder, and the lock detector with its cycle-slip
 // counter and watchdog. The decision early is retimed on the falling reference
 // edge, so it reaches the filter as a half-cycle path and is used on the next
-// rising edge. The lock and loss-of-lock thresholds are set per corner from
-// the noisy loop model.
+// rising edge. The lock and loss-of-lock thresholds hold for every corner and
+// come from long noisy runs of the loop model (make tune, doc/lock-thresholds.md).
 
 module nc_ctrl #(
-    parameter int SLEW_LIMIT = 16,
-    parameter int DSUM_LIMIT = 48,
-    parameter int LOCK_DSUM     = 24,
+    parameter int LOCK_WINDOW   = 64,
+    parameter int LOCK_DSUM     = 38,
+    parameter int DSUM_LIMIT    = 80,
+    parameter int SLEW_LIMIT    = 6,
     parameter int BAND_STEP     = 64,
     parameter int FINE_GAIN     = 8333,
     parameter real FIRST_EDGE   = 15.5,
@@ -188,9 +189,10 @@ module nc_ctrl #(
   );
 
   nc_lockdet #(
-      .SLEW_LIMIT(SLEW_LIMIT),
-      .DSUM_LIMIT(DSUM_LIMIT),
-      .LOCK_DSUM (LOCK_DSUM)
+      .LOCK_WINDOW(LOCK_WINDOW),
+      .LOCK_DSUM  (LOCK_DSUM),
+      .DSUM_LIMIT (DSUM_LIMIT),
+      .SLEW_LIMIT (SLEW_LIMIT)
   ) u_lockdet (
       .ref_clk       (ref_clk),
       .rst_n         (rst_n),

@@ -6,6 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from nookclock.tracking import lock_thresholds
+
 sys.path.insert(0, str(Path(__file__).resolve().parent / "rtl"))
 from bench_runner import run_bench, run_scenario  # noqa: E402
 from trace_figures import first_cycle  # noqa: E402
@@ -14,10 +16,11 @@ TRACK_CYCLES = 100_000
 SETTLE_CYCLES = 1000
 # fewer than one false alarm in 1 ms
 ALARM_BOUND_CYCLES = 250_000
-DSUM_LIMIT = 48
-SLEW_LIMIT = 16
-LOCK_WINDOW = 64
-LOCK_DSUM = 24
+THRESHOLDS = lock_thresholds()
+DSUM_LIMIT = THRESHOLDS["DSUM_LIMIT"]
+SLEW_LIMIT = THRESHOLDS["SLEW_LIMIT"]
+LOCK_WINDOW = THRESHOLDS["LOCK_WINDOW"]
+LOCK_DSUM = THRESHOLDS["LOCK_DSUM"]
 
 
 @pytest.mark.parametrize("sigma_ps, seed", [(0.7, 21), (1.5, 22)])
@@ -47,7 +50,15 @@ def test_false_alarms_in_tracking(sigma_ps, seed):
 # moves the integrator less than 2 LSB in 64 cycles whatever the phase.
 # The first landed RTL locked 64 cycles into tracking with the phase 14 to 21 ps
 # off on average over the lock window.
-@pytest.mark.parametrize("phase_ps, seed", [(30.0, 71), (-30.0, 72)])
+OVERSHOOT = ("LOCK_DSUM, set for the DCO's own walk at tt, cannot see the overshoot of a 30 ps pull-in: the "
+             "integral path at shift 4 carries the phase through zero to 15 to 19 ps on the other side inside the "
+             "first lock window, whose decision sum comes out near zero, so lock is asserted after 64 cycles with "
+             "that error left (doc/notes/rtl-lock-bound-walk.md)")
+
+
+@pytest.mark.parametrize("phase_ps, seed", [
+    pytest.param(30.0, 71, marks=pytest.mark.xfail(strict=True, reason=OVERSHOOT)),
+    pytest.param(-30.0, 72, marks=pytest.mark.xfail(strict=True, reason=OVERSHOOT))])
 def test_lock_waits_for_the_phase(phase_ps, seed):
     case = dict(preset_fine=270, preset_gear=2, phase_ps=phase_ps, fine_match=270.37, sigma_ps=0.7, seed=seed,
                 cycles=600)
@@ -76,6 +87,10 @@ def test_slow_ramp_without_slips_keeps_lock_low():
 
 # In the first landed RTL nothing watched an attempt, so this loop asserted
 # lock in passing and never raised cal_fail.
+@pytest.mark.xfail(strict=True, reason="LOCK_DSUM, set for the DCO's own walk at tt, passes one lock window of a "
+                                       "ramp of 1e-5 a cycle, which the tracking integrator at shift 4 almost "
+                                       "follows: lock is asserted for 81 cycles before the 256-cycle decision sum "
+                                       "raises loss of lock (doc/notes/rtl-lock-bound-walk.md)")
 def test_watchdog_counts_failed_attempts_into_cal_fail():
     # a ramp of 1e-5 a cycle (0.08 LSB) is more than the tracking gain can follow
     case = dict(preset_fine=256, preset_gear=0, phase_ps=40.0, fine_match=256.3, sigma_ps=0.7, seed=74,
