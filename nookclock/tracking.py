@@ -208,6 +208,11 @@ class Windows:
     slew: np.ndarray
 
 
+def open_thresholds(lock_window):
+    """nc_ctrl parameters that hold every lock and loss-of-lock test open, so that none fires."""
+    return {"LOCK_WINDOW": lock_window, "LOCK_DSUM": lock_window, "DSUM_LIMIT": LOSS_WINDOW, "SLEW_LIMIT": 1 << 16}
+
+
 def window_statistics(early, integ, band, lock_window, loss_window=LOSS_WINDOW):
     """Per window, as nc_lockdet forms them from the decisions and the integrator of a tracking run:
     |decision sum| of each lock window, largest |partial decision sum| of each loss-of-lock window, and

@@ -30,14 +30,14 @@ WINDOWS = (32, 64)
 LOSS_WINDOW = tracking.LOSS_WINDOW
 
 # A loss of lock in tracking is a false alarm, and the design allows fewer than one in 1 ms. Each of the
-# two loss tests is set for a tenth of that. A failed lock window only delays the lock flag, so its bound
-# is set for one window in a hundred.
-ALARM_RATE = 0.1
+# two loss tests is set for a hundredth of that, because the longest runs of equal decisions come from
+# rare slew-limited swings of the phase, fewer than the tuning runs can show. A failed lock window only
+# delays the lock flag, so its bound is set for one window in a hundred.
+ALARM_RATE = 0.01
 LOCK_FAILURE = 0.01
 CYCLES_PER_MS = 1e-3 / REF_PERIOD
 
-# thresholds held wide open in the tuning runs, so that no test fires
-OPEN = {"LOCK_DSUM": max(WINDOWS), "DSUM_LIMIT": LOSS_WINDOW, "SLEW_LIMIT": 1 << 16}
+OPEN = tracking.open_thresholds(max(WINDOWS))
 
 
 @dataclass
@@ -54,6 +54,7 @@ class Run:
     lock: dict = field(default_factory=dict)
     loss: list = field(default_factory=list)
     slew: list = field(default_factory=list)
+    reused: bool = False
 
 
 def cpu_now():
@@ -71,6 +72,7 @@ def track(params_path, run: Run, reuse=False):
         kept = Run(**json.loads(saved.read_text()))
         if (kept.corner, kept.ratio, kept.seed, kept.cycles) == (run.corner, run.ratio, run.seed, run.cycles):
             kept.lock = {int(window): values for window, values in kept.lock.items()}
+            kept.reused = True
             return kept
     start = cpu_now()
     params = model.Parameters.load(params_path)
@@ -87,7 +89,7 @@ def track(params_path, run: Run, reuse=False):
             run.lock[window] = found.lock.tolist()
             run.loss, run.slew = found.loss.tolist(), found.slew.tolist()
     run.cpu = cpu_now() - start
-    saved.write_text(json.dumps(asdict(run)))
+    saved.write_text(json.dumps({key: value for key, value in asdict(run).items() if key != "reused"}))
     return run
 
 
@@ -141,7 +143,9 @@ def record(runs, choices, other, gear, lock_window, sources):
             f"Every run is a preset start in the tracking gear at its reset setting (kick {gear[0]} prop units, "
             f"integral shift {gear[1]}), with fb placed on the detector's flip point and the lock detector's "
             f"thresholds held open, so that no test fires. The first {SETTLE} cycles after the release are left "
-            "out. The runs took " f"{total:.0f} CPU s in all.", "",
+            "out. The runs took " f"{total:.0f} CPU s in all."
+            + (" The statistics of the runs were read back from their folders, where an earlier run of the target "
+               "with the same RTL and model kept them." if any(run.reused for run in runs) else ""), "",
             "## Model parameters", ""]
     text += table(["Corner", "Parameters"], [(corner, f"`{path}`") for corner, path in sources.items()])
     text += ["", "## Runs", ""]

@@ -10,8 +10,8 @@
 module nc_ctrl #(
     parameter int LOCK_WINDOW   = 64,
     parameter int LOCK_DSUM     = 38,
-    parameter int DSUM_LIMIT    = 80,
-    parameter int SLEW_LIMIT    = 6,
+    parameter int DSUM_LIMIT    = 94,
+    parameter int SLEW_LIMIT    = 7,
     parameter int BAND_STEP     = 64,
     parameter int FINE_GAIN     = 8333,
     parameter real FIRST_EDGE   = 15.5,

@@ -12,8 +12,8 @@ module nc_lockdet #(
     parameter int LOCK_SPREAD    = 2,
     parameter int LOCK_DSUM      = 38,
     parameter int LOSS_WINDOW    = 256,
-    parameter int SLEW_LIMIT     = 6,
-    parameter int DSUM_LIMIT     = 80,
+    parameter int SLEW_LIMIT     = 7,
+    parameter int DSUM_LIMIT     = 94,
     parameter int SETTLE_LIMIT   = 200,
     parameter int WATCHDOG_LIMIT = 1000
 ) (
