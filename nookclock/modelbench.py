@@ -428,20 +428,21 @@ def longest_run(flags):
     return int(starts[best]), int(ends[best])
 
 
-def bandwidth_pool(params, seed, folder):
+def bandwidth_pool(params, seed, folder, ratio=TRACK_RATIO):
     """The jitter transfer's loop fit over the pool of bandwidth runs, and over each half of it."""
     cases = [tracking_case(params, f"bandwidth_{index}", BANDWIDTH_CYCLES, seed + BANDWIDTH_SEED + index,
-                           BANDWIDTH_STIMULUS) for index in range(1, BANDWIDTH_RUNS + 1)]
-    traces = model_cocotb.run(params, cases, folder)
-    runs, losses = [], 0
+                           BANDWIDTH_STIMULUS, ratio) for index in range(1, BANDWIDTH_RUNS + 1)]
+    # the lock detector's tests are held open here, since false alarms have a run of their own
+    opened = tracking.open_thresholds(tracking.lock_thresholds()["LOCK_WINDOW"])
+    traces = model_cocotb.run(params, cases, folder, logic=opened)
+    runs, restarts = [], 0
     for trace in traces:
         release = int(np.argmax(trace.running > 0))
-        losses += int(np.count_nonzero(trace.loss_event[release:] > 0))
-        losses += int(np.count_nonzero(np.diff(trace.running[release:]) > 0))
+        restarts += int(np.count_nonzero(np.diff(trace.running[release:]) > 0))
         begin = release + 1 + TRACK_SETTLE
         runs.append((trace.shift[begin:], trace.phase_error[begin:] + trace.shift[begin:]))
-    if losses:
-        raise MeasureError(f"the bandwidth runs lost lock or restarted the ring {losses} times")
+    if restarts:
+        raise MeasureError(f"the tracking gear slipped and restarted the ring {restarts} times in the bandwidth runs")
     half = len(runs) // 2
     whole = tracking.bandwidth(runs, REF_PERIOD)
     halves = [tracking.bandwidth(runs[:half], REF_PERIOD), tracking.bandwidth(runs[half:], REF_PERIOD)]
@@ -452,8 +453,8 @@ def bandwidth_pool(params, seed, folder):
 def bandwidth_lines(whole, halves, crossing, seeds):
     return [f"# track_bw_mhz: jitter transfer from a white reference phase stimulus of "
             f"{BANDWIDTH_STIMULUS * 1e12:.1f} ps rms to fb's phase, cross-spectrum pooled over {BANDWIDTH_RUNS} runs "
-            f"of {BANDWIDTH_CYCLES} cycles (seeds {seeds[0]} to {seeds[-1]}), tracking gear at its reset setting, "
-            f"N = {TRACK_RATIO}, device noise on; the -3 dB point of the linearised loop fitted to the transfer up "
+            f"of {BANDWIDTH_CYCLES} cycles (seeds {seeds[0]} to {seeds[-1]}), tracking gear at its reset setting and "
+            f"lock detector held open, N = {TRACK_RATIO}, device noise on; the -3 dB point of the linearised loop fitted to the transfer up "
             f"to {tracking.FIT_TOP * 1e-6:.0f} MHz (gain {whole.gain:.4f} a cycle, integral ratio {whole.ratio:.4f}, "
             f"reduced chi-square {whole.misfit:.2f} on {whole.points} points)",
             f"# track_bw_mhz spread: {halves[0].bandwidth * 1e-6:.3f} MHz from the first half of the pool, "

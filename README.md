@@ -80,8 +80,10 @@ The model bench (`python -m nookclock.modelbench`, the `model` bench of signoff)
 count of every ratio code and its first fb edge from a transistor run of nc_mmd, the detector's offset and
 window, and at ss the DCO's phase noise from the impulse-sensitivity estimate. At tt and ff the noise comes from
 recorded runs of that estimate (`benches/model/noise_*.json`). It then closes the RTL around the model under
-cocotb: a choice of tracking setting for the corner, cold starts at every ratio, every adjacent ratio step both
-ways, the tracking bandwidth, a long noisy run for false alarms, and the random jitter.
+cocotb, with the tracking gear at its reset setting in every run: cold starts at every ratio, every adjacent
+ratio step both ways, the tracking bandwidth from the jitter transfer pooled over eight seeds, a 1 ms noisy run
+for false alarms, and the random jitter. The lock detector's thresholds are RTL constants chosen by `make tune`
+from long noisy tracking runs of the model at tt, ss and ff, whose record is `doc/lock-thresholds.md`.
 
 The logic bench (`python -m nookclock.logicbench`) runs a reset test of nc_ctrl in Icarus that counts unknown
 output bits, and 13 closed-loop cases around the model at nominal parameters (`tests/cases/logic_model.json`),
