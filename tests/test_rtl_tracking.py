@@ -28,12 +28,12 @@ def bandwidth_mhz(kick: int, shift: int, fine_lsb: float, sigma_ps: float) -> fl
 
 
 # The corners of the tuning plan where the bandwidth is highest (largest fine
-# LSB, least detector noise) and lowest. The register default of 3 prop units
-# and a shift of 5 gives 14.5 MHz at the high corner; 1 unit and a shift of 6
-# stays inside 2 to 10 MHz at both.
+# LSB, least detector noise) and lowest, on the recurrence without DCO noise.
+# The former register default of 3 prop units and a shift of 5 gives 14.5 MHz
+# at the high corner; 1 unit and a shift of 6 stays inside 2 to 10 MHz at both.
 @pytest.mark.parametrize("kick, shift, fine_lsb, sigma_ps", [
     pytest.param(3, 5, 1.8e-4, 0.7, marks=pytest.mark.xfail(
-        strict=True, reason="the register default (3 units, shift 5) tracks at 14.5 MHz with 0.7 ps of detector "
+        strict=True, reason="3 units and a shift of 5 track at 14.5 MHz with 0.7 ps of detector noise, no DCO "
                             "noise and a fine LSB of 1.8e-4, over 10 MHz")),
     (1, 6, 1.8e-4, 0.7), (1, 6, 0.8e-4, 1.5)])
 def test_tracking_bandwidth_inside_2_to_10_mhz(kick, shift, fine_lsb, sigma_ps):
