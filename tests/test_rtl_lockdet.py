@@ -89,7 +89,7 @@ def test_slow_ramp_without_slips_keeps_lock_low():
 # lock in passing and never raised cal_fail.
 @pytest.mark.xfail(strict=True, reason="LOCK_DSUM, set for the DCO's own walk at tt, passes one lock window of a "
                                        "ramp of 1e-5 a cycle, which the tracking integrator at shift 4 almost "
-                                       "follows: lock is asserted for 81 cycles before the 256-cycle decision sum "
+                                       "follows: lock is asserted for 95 cycles before the 256-cycle decision sum "
                                        "raises loss of lock (doc/notes/rtl-lock-bound-walk.md)")
 def test_watchdog_counts_failed_attempts_into_cal_fail():
     # a ramp of 1e-5 a cycle (0.08 LSB) is more than the tracking gain can follow

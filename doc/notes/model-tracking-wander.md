@@ -19,7 +19,9 @@ The ladder of nc_filter steps a kick down by four until the next step would pass
 tracking kick of 3 units puts a gear of 4 eighths of a LSB (4 prop units, no fine kick) after the 16-eighths
 gear, where a kick of 5 went straight from 16 to tracking. That gear steps down only on a 16-cycle window with
 no run of eight equal decisions in either half, and under the DCO walk at tt (0.66 ps a cycle against 0.21 ps
-of kick) such windows are rare.
+of kick) such windows are rare. The same gear, with the integral shift of 4 that it takes from the tracking gear, holds
+the recurrence's start at ff, N = 16 for 144 cycles (tests/test_rtl_sequence.py, steps at ff, now a strict
+xfail), while the ff cold starts of that test, which failed at shift 5, now lock in time.
 
 In tracking, the same walk against a kick of 0.16 ps a cycle leaves 3.5 ps rms of phase error at tt. In the
 tuning runs at tt (`/work/runs/track/tune2`) only 56% of 600-cycle stretches kept the phase within ±10 ps and

@@ -16,9 +16,10 @@ times (run `/work/runs/base_model_tt`).
 
 With LOCK_DSUM at 38, three lock tests on the recurrence fail (tests/test_rtl_lockdet.py, now strict xfails). A
 preset start 30 ps off in tracking asserts lock after 64 cycles with 19 ps of phase left (15 ps from −30 ps),
-and a ramp of 1e-5 a cycle from acquisition asserts lock for 81 cycles before the 256-cycle sum raises loss of
+and a ramp of 1e-5 a cycle from acquisition asserts lock for 95 cycles before the 256-cycle sum raises loss of
 lock. With the old bound of 24 the ±30 ps starts still failed at shift 4, since the window's sum came out near
-zero.
+zero. With DSUM_LIMIT at 94 a 0.8% step of the DCO in lock (tests/test_rtl_relock.py, also a strict xfail)
+is caught by the slip count 133 cycles after the step, where the old limit of 48 fired the decision sum first.
 
 ## Cause
 
@@ -34,7 +35,7 @@ ramp's grows with the window.
 The bound is set for the noise, not for the recurrence's low noise: LOCK_DSUM 38 of 64 fails about one window
 in a hundred in lock at tt, so lock normally comes 64 cycles (0.256 µs) after tracking begins. The 64-cycle
 window stays, because a 32-cycle window has no usable bound under this walk. A loop that asserts lock in
-passing on a ramp is caught by the 256-cycle decision sum, DSUM_LIMIT 80, about one window later. The three
+passing on a ramp is caught by the 256-cycle decision sum (DSUM_LIMIT 94) within about one loss window. The three
 recurrence tests stay in as listed misses with their reasons. A lock test that could see the overshoot would
 need more than one window's sum, for example the largest partial sum within the window, whose tail under the
 walk has not been measured yet.
