@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from nookclock import model, model_cocotb, modelbench  # noqa: E402
+from nookclock import model, model_cocotb, modelbench, tracking  # noqa: E402
 
 
 def main(argv=None):
@@ -20,8 +20,8 @@ def main(argv=None):
     parser.add_argument("--params", required=True, help="model parameters written by the model bench (model_CORNER.json)")
     parser.add_argument("--ratio", type=int, default=16)
     parser.add_argument("--seed", type=int, default=1)
-    parser.add_argument("--gear", type=int, nargs=2, default=modelbench.DEFAULT_GEAR, metavar=("KICK", "SHIFT"),
-                        help="GEAR_TRACK setting, as the model bench chose it for the corner")
+    parser.add_argument("--gear", type=int, nargs=2, default=tracking.reset_gear(), metavar=("KICK", "SHIFT"),
+                        help="GEAR_TRACK setting, the reset value unless given")
     parser.add_argument("--folder", required=True, help="run folder for the Icarus build and the trace")
     parser.add_argument("--out", default="doc/plots/cold_start.png")
     arguments = parser.parse_args(argv)
