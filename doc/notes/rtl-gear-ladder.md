@@ -4,7 +4,7 @@ The filter counts kicks in eighths of a fine LSB, which is about one prop unit. 
 
 Every 16-cycle window above tracking ends with the integrator corrected by the kick times the mean decision. We take the mean over the whole window when the phase held in its first half, and over the last 8 cycles otherwise. A window steps down when no cycle slipped, the phase held in both halves, and the integrator stayed within 2 LSB plus 8 steps of the gear's gain. In acquisition a window that the kick could not hold (last 8 decisions alike, at most one change of sign) moves the integrator by one and a half kicks and restarts the ring and the MMD, so the next window starts from the start-up phase.
 
-Lock is qualified in tracking over 64 cycles: the integrator within 2 LSB of its mean, the decision sum within ±24, and no slip. On the noisy recurrence the largest 64-cycle sum in 100,000 tracking cycles was 10 at 0.7 ps and 12 at 1.5 ps of detector noise. Once lock is armed, loss of lock fires on a slew of the frequency word beyond 16 LSB or a decision sum beyond 48 in a 256-cycle window, or when fb has gained or lost two cycles since lock was asserted. The frequency word is the fine code plus the band code times the band step that the search learned (BAND_STEP, a parameter of nc_ctrl of 64 LSB, after a preset start).
+Lock is qualified in tracking over 64 cycles: the integrator within 2 LSB of its mean, the decision sum within ±24 (now ±38, from `make tune`, doc/lock-thresholds.md), and no slip. On the noisy recurrence the largest 64-cycle sum in 100,000 tracking cycles was 10 at 0.7 ps and 12 at 1.5 ps of detector noise. Once lock is armed, loss of lock fires on a slew of the frequency word beyond 16 LSB or a decision sum beyond 48 in a 256-cycle window (now 7 LSB and 94), or when fb has gained or lost two cycles since lock was asserted. The frequency word is the fine code plus the band code times the band step that the search learned (BAND_STEP, a parameter of nc_ctrl of 64 LSB, after a preset start).
 
 ## Reacquisition and failures
 

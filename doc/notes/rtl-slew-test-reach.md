@@ -11,3 +11,8 @@ The tracking gear's integral gain is 1/32 LSB a decision (GEAR_TRACK shift 5). E
 ## Fix
 
 None in the logic yet. The test now watches the frequency word (fine code plus band times the band step) rather than the integrator, which does not change its reach in tracking. SLEW_LIMIT is a parameter of nc_ctrl, so it can be set below 256 times the tracking gain (for example 6 LSB at shift 5) once the loop model has set the tracking gain for each corner. Until then the decision-sum test and the slip counter are the ones that act in tracking.
+
+The tracking shift is now 4, so 256 decisions of one sign move the integrator by 16 LSB, and `make tune` set
+SLEW_LIMIT to 7 LSB from the model's tracking runs (doc/lock-thresholds.md). The test has reach in tracking
+again, though a decision sum of 94 (DSUM_LIMIT) still comes first on a steady ramp, since 7 LSB need about 112
+net decisions.

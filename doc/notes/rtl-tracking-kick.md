@@ -17,3 +17,6 @@ The register default of 3 units and a shift of 5 is over 10 MHz wherever the det
 ## What would close it
 
 One unit and a shift of 6 holds 3.7 to 7.7 MHz at every corner of the tuning plan, so one setting is enough. It is not the default yet, because the lock detector's gates were set for 3 units: with 1 or 2 units the worst 64-cycle decision sum at 1.5 ps reaches 28 and 16 against the lock bound of 24 with its margin of two, lock after a 30 ps start was taken with 10 to 12 ps of phase left (the test allows 5), and the slow ramp without slips was locked in its last two cycles (tests/test_rtl_lockdet.py). The kick, LOCK_DSUM and DSUM_LIMIT have to move together, with the thresholds taken from the noisy model for fewer than one false alarm in 1 ms.
+
+On the loop model with its estimated DCO noise, which walks the phase far more than this recurrence, the reset
+setting became 3 units and a shift of 4 with thresholds from the noisy model (doc/notes/model-tracking-gear.md).
