@@ -87,10 +87,6 @@ def test_slow_ramp_without_slips_keeps_lock_low():
 
 # In the first landed RTL nothing watched an attempt, so this loop asserted
 # lock in passing and never raised cal_fail.
-@pytest.mark.xfail(strict=True, reason="LOCK_DSUM, set for the DCO's own walk at tt, passes one lock window of a "
-                                       "ramp of 1e-5 a cycle, which the tracking integrator at shift 4 almost "
-                                       "follows: lock is asserted for 95 cycles before the 256-cycle decision sum "
-                                       "raises loss of lock (doc/notes/rtl-lock-bound-walk.md)")
 def test_watchdog_counts_failed_attempts_into_cal_fail():
     # a ramp of 1e-5 a cycle (0.08 LSB) is more than the tracking gain can follow
     case = dict(preset_fine=256, preset_gear=0, phase_ps=40.0, fine_match=256.3, sigma_ps=0.7, seed=74,

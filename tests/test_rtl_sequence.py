@@ -203,10 +203,7 @@ def step_figures(trace, at: int, old: int, new: int) -> tuple[int | None, float]
 
 # Before the ratio step was built the write loaded the new ratio alone, the
 # DCO ran 4 to 6% off and the loop slipped and lost lock.
-@pytest.mark.parametrize("corner", ["tt", "ss", pytest.param("ff", marks=pytest.mark.xfail(
-    strict=True, reason="with the tracking shift of 4 the intermediate gear of 4 eighths of a LSB, which the "
-                        "ladder puts ahead of a 3-unit tracking kick, holds the start at N = 16 for 144 cycles, "
-                        "so lock comes on cycle 579, after the step at 560"))])
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_ratio_steps_at_every_adjacent_pair(corner):
     worst_relock, worst_cycle = 0, 2.0
     for ratio in range(16, 24):

@@ -39,3 +39,7 @@ passing on a ramp is caught by the 256-cycle decision sum (DSUM_LIMIT 94) within
 recurrence tests stay in as listed misses with their reasons. A lock test that could see the overshoot would
 need more than one window's sum, for example the largest partial sum within the window, whose tail under the
 walk has not been measured yet.
+
+With the ratio-step gears and the shortened search merged in, the ramp of 1e-5 a cycle no longer qualifies lock
+at all (first failure at cycle 1000, cal_fail at 2008, 0 locked cycles), so its test passes again and is no
+longer a listed miss. The ±30 ps starts and the 0.8% step remain listed misses.
