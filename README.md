@@ -95,9 +95,9 @@ Its cases are listed in `benches/logic/README.md`.
 
 Every figure below comes from the schematic netlists (no layout is drawn on this kit) in ngspice, or from the
 loop model fitted to them, as its source says. The loop figures come from `signoff sim signoff/nookclock.toml
-loop --corner C` on this revision's sources (runs `c2_loop_tt`, `c2_loop_ss`), the model figures from `signoff sim
-... model --corner C` (runs `c2_model_tt`, `_ss`, `_ff`) and the logic figures from `signoff sim ... logic`
-(run `c2_logic`). The block figures come from `signoff sim ... BENCH --corner C` and the benches' own hand runs,
+loop --corner C` on the sources before the logic's last changes (runs `c2_loop_tt`, `c2_loop_ss`), the model
+figures from `signoff sim ... model --corner C` on this revision (runs `sim_model_tt`, `_ss`, `_ff`) and the logic
+figures from `python -m nookclock.logicbench` on this revision (run `logic4`). The block figures come from `signoff sim ... BENCH --corner C` and the benches' own hand runs,
 as named.
 
 | Figure | Value | Source |
@@ -112,14 +112,16 @@ as named.
 | DCO response to a prop unit on the waveform against the fit (tt) | +59.4 fs of fb period against +60.6 | `tran_tt` |
 | Whole top, CPU per simulated ns, ring running (tt, ss; limit 20) | 13.3, 10.3 CPU s | `tran_tt`, `tran_ss` |
 | Loop bench CPU (tt, ss; budget 1200 s) | 912 s (fits 157, settling run 148, hand-over and transistor run 607), 808 s | `c2_loop_tt`, `c2_loop_ss` |
-| Cold start with band search to lock, worst of N = 16 to 24 (tt, ss, ff; limit 2 us) | 2.56 us (N = 24), 2.37 us (N = 16), three ratios never locked at ff | model, `c2_model_*` |
-| Relock after a ratio step, worst of 16 (limit 0.4 us) | steps that began in lock: 0.19 to 1.38 us at tt, 0.14 to 1.13 us at ss | model, `c2_model_tt`, `c2_model_ss` |
-| Tracking bandwidth (tt, ss, ff; limit 2 to 10 MHz) | 7.70, 4.48, 7.31 MHz, with GEAR_TRACK 5/4, 7/3, 5/4 chosen by the bench | model, `c2_model_*` |
-| Random jitter 1 to 125 MHz at 3.0 GHz, ss (limit 5 ps), an estimate from impulse sensitivity and device noise | 1.76 ps rms (tt 1.90, ff 1.55 from recorded noise) | model, `c2_model_*` |
-| Loss-of-lock false alarms in 1 ms of tracking (tt, ss, ff) | 0, 0, 0 | model, `c2_model_*` |
-| Model bench CPU (tt, ss, ff; budget 480 s) | 394, 541, 455 s | `c2_model_*` |
+| Cold start with band search to lock, worst of N = 16 to 24 and four seeds a ratio (tt, ss, ff; limit 2 us) | 3.99, 3.95, 3.98 us by the ±10 ps rule; the lock flag rises 1.32 to 2.28 us after enable at tt | model, `sim_model_*` |
+| Relock after a ratio step, worst of 16 (tt, ss, ff; limit 0.4 us) | 1.45, 1.09, 1.38 us; 14 of 16 steps at tt in 0.12 to 0.25 us | model, `sim_model_*` |
+| Tracking bandwidth at the reset setting, kick 3 and shift 4 (tt, ss, ff; limit 2 to 10 MHz) | 5.05, 7.56, 5.59 MHz from a 1 ps stimulus over eight seeds (halves 5.37 and 4.59, 7.96 and 7.12, 5.66 and 5.52) | model, `sim_model_*` |
+| Random jitter 1 to 125 MHz at 3.0 GHz, ss (limit 5 ps), an estimate from impulse sensitivity and device noise | 2.37 ps rms (tt 3.39, ff 2.24 from recorded noise) | model, `sim_model_*` |
+| Loss-of-lock false alarms in 1 ms of tracking (tt, ss, ff) | 0, 0, 0 | model, `sim_model_*` |
+| Model bench CPU (tt, ss, ff; budget 720 s) | 530, 659, 582 s | `sim_model_*` |
 | Logic reset test: unknown output bits | 0 | Icarus, `c2_logic` |
-| Logic bench: failed checks | 20 of 106 in 13 cases | RTL around the model, `c2_logic` |
+| Logic bench: failed checks | 0 of 180 in 13 cases | RTL around the model, `logic4` |
+| Shortest output cycle during a ratio step (tt, ss, ff; limit 97%) | 98.95, 98.73, 99.05% | model, `sim_model_*` |
+| Tracking across two re-banks while the DCO drifts 2.4 to 2.9% (tt, ss, ff) | no loss of lock, restart or unlocked cycle | model, `sim_model_*` |
 | Band cover, overlap, largest band step (tt, ss, ff) | 2.21 to 9.63 GHz, 702%, 0.92%; 1.35 to 7.08 GHz, 663%, 1.21%; 3.65 to 12.33 GHz, 844%, 0.54% | `signoff sim ... osc --corner C`, start-up from a supply ramp |
 | Fine DAC worst step, share of the mean step (tt, ss, ff) | 0.77, 0.70, 0.79 | dac bench, `signoff sim ... dac` |
 | Detector offset, worst of 32 seeds (tt, ss, ff; limit 3 ps) | 1.39, 2.35, 0.88 ps | pd bench hand runs; tt also through `signoff sim` |
@@ -138,6 +140,7 @@ locked at tt, ss and ff with limit cycles of 1.20, 1.01 and 1.06 ps (noiseless),
 178 and 162 cycles, the whole top at 15.0, 11.8 and 16.9 CPU s per simulated ns, and 1066, 981 and 1290 CPU s for
 the bench. The model bench took 437, 601 and 524 CPU s, and every block row met at every corner.
 
-The rows that are not met yet, with their best figures, stand in `signoff/pending`: cold start, relock and the
-shortest cycle of a ratio step in the model, the logic bench, the model's agreement with the transistor run, the
-flow rows, and the loop bench's CPU at ff.
+The rows that are not met yet, with their best figures, stand in `signoff/pending`: cold start and relock in the
+model, the model's agreement with the transistor run, the flow rows, and the loop bench's CPU at ff. Cold start
+and relock fail on the tracking gear's wander under the estimated DCO noise, not on the acquisition
+(doc/notes/model-settling-attempts.md).
