@@ -640,10 +640,10 @@ def run_model(setup, params, seed=1, long_cycles=LONG_CYCLES):
         span = None if result.settled is None else result.settled - start
         rise = lock_rise(trace, enable)
         cold.append((ratio, span, result))
-        wrong = span is None and result.held_lock and abs(result.frequency / (ratio * REF_FREQUENCY_OUT) - 1) > 0.01
+        wrong = span is None and not abs(result.frequency / (ratio * REF_FREQUENCY_OUT) - 1) <= 0.01
         if wrong and ratio not in wrong_ratios:
             wrong_ratios.append(ratio)
-        state = ("locked at a wrong frequency" if wrong else "not locked on N x 250 MHz" if span is None
+        state = ("ended more than 1% off N x 250 MHz" if wrong else "not locked on N x 250 MHz" if span is None
                  else f"locked after {span * 1e6:.3f} us")
         flag = "never" if rise is None else f"{(rise - start) * 1e6:.3f} us"
         starts.setdefault(ratio, []).append(f"{state} (lock flag {flag}, output {result.frequency * 1e-9:.5f} GHz)")
@@ -659,8 +659,8 @@ def run_model(setup, params, seed=1, long_cycles=LONG_CYCLES):
     lines.append(f"cold_lock_us = {figure * 1e6:.4f}")
 
     if wrong_ratios:
-        lines.append(f"# the loop locks to the wrong ratio at N = {', '.join(map(str, wrong_ratios))}, so the "
-                     f"bench stops here and prints no other figure of the model")
+        lines.append(f"# a cold start ended more than 1% off N x 250 MHz at N = {', '.join(map(str, wrong_ratios))}, "
+                     f"so the bench stops here and prints no other figure of the model")
         return lines
 
     # ratio steps
