@@ -761,6 +761,10 @@ def rebank_lines(params, seed, gear, folder):
     restarts = int(np.count_nonzero(np.diff(trace.running[span]) < 0))
     unlocked = int(np.count_nonzero(trace.lock[span] == 0))
     phase = np.abs(trace.phase_error[span])
+    if rebanks < REBANK_COUNT:
+        return [f"# re-bank run at N = {REBANK_RATIO}: a drift of {share * 100:+.2f}% made {rebanks} re-banks, fewer "
+                f"than the {REBANK_COUNT} the run must cross, so rebank_losses is not printed",
+                f"rebank_count = {rebanks}"]
     return [f"# re-bank run at N = {REBANK_RATIO}: DCO drift {rate * 1e6:+.2f} ppm a cycle for {cycles} cycles "
             f"({share * 100:+.2f}% in all) from cycle {REBANK_FROM}, then held {REBANK_HOLD} cycles: "
             f"{rebanks} re-banks, {losses} losses of lock, {restarts} ring restarts, {unlocked} cycles without "
