@@ -46,7 +46,8 @@ class DcoLaw:
     T(band, fine, units) = T_band(band) * (1 + lsb * d + curve * d**2 + prop * (units - 8)),  d = fine - fine_ref
 
     T_band is interpolated linearly between the bands measured at fine_ref with prop at rest.
-    A larger code is a slower DCO, so lsb and prop are positive.
+    A larger code is a slower DCO, so lsb and prop are positive. fine_steps lists local steps of the
+    DAC as (code, ratio): the step from code - 1 to code is ratio fine LSB instead of one.
     """
 
     bands: tuple
@@ -55,6 +56,7 @@ class DcoLaw:
     prop_unit: float
     fine_curve: float = 0.0
     fine_ref: int = 256
+    fine_steps: tuple = ()
 
     def __post_init__(self):
         bands = tuple(int(band) for band in self.bands)
@@ -72,13 +74,28 @@ class DcoLaw:
         object.__setattr__(self, "fine_curve", _finite(self.fine_curve, "fine_curve"))
         if not 0 <= self.fine_ref <= FINE_MAX:
             raise ModelError(f"fine_ref {self.fine_ref} outside 0..{FINE_MAX}")
+        steps = []
+        for item in self.fine_steps:
+            try:
+                code, ratio = item
+            except (TypeError, ValueError) as fault:
+                raise ModelError(f"a fine step must be (code, ratio), not {item!r}") from fault
+            if int(code) != code or not 1 <= code <= FINE_MAX:
+                raise ModelError(f"fine step code {code} outside 1..{FINE_MAX}")
+            steps.append((int(code), _finite(ratio, "fine step ratio")))
+        object.__setattr__(self, "fine_steps", tuple(sorted(steps)))
+
+    def step_offset(self, fine):
+        """Extra fine LSB that the listed DAC steps add at a code."""
+        return sum(ratio - 1 for code, ratio in self.fine_steps if fine >= code)
 
     def band_period(self, band):
         return float(np.interp(band, self.bands, self.periods))
 
     def period(self, band, fine, units=PROP_REST):
         step = fine - self.fine_ref
-        return self.band_period(band) * (1 + self.fine_lsb * step + self.fine_curve * step * step
+        offset = self.step_offset(fine) - self.step_offset(self.fine_ref) if self.fine_steps else 0.0
+        return self.band_period(band) * (1 + self.fine_lsb * (step + offset) + self.fine_curve * step * step
                                          + self.prop_unit * (units - PROP_REST))
 
     def fine_for(self, period, band):

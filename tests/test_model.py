@@ -1,4 +1,5 @@
 import math
+from dataclasses import replace
 
 import numpy as np
 import pytest
@@ -28,6 +29,33 @@ def test_period_by_hand():
 def test_fine_for_inverts_the_law():
     fine = law().fine_for(law().period(128, 300.5), 128)
     assert fine == pytest.approx(300.5, abs=1e-9)
+
+
+def test_listed_dac_step_moves_only_the_codes_above_it():
+    plain = law()
+    stepped = DcoLaw(plain.bands, plain.periods, plain.fine_lsb, plain.prop_unit, plain.fine_curve,
+                     fine_steps=((300, 3.0), (200, 0.25)))
+    lsb = plain.band_period(128) * 1e-4
+
+    def moved(fine):
+        return (stepped.period(128, fine) - plain.period(128, fine)) / lsb
+
+    def step(law_, fine):
+        return (law_.period(128, fine) - law_.period(128, fine - 1)) / lsb
+
+    # fine_ref 256 stays put, so codes under the 0.25 step at 200 sit 0.75 LSB slower
+    assert moved(199) == pytest.approx(0.75, abs=1e-6)
+    assert moved(256) == pytest.approx(0.0, abs=1e-9)
+    assert moved(300) == pytest.approx(2.0, abs=1e-6)
+    assert step(stepped, 300) - step(plain, 300) == pytest.approx(2.0, abs=1e-6)
+    assert step(stepped, 200) - step(plain, 200) == pytest.approx(-0.75, abs=1e-6)
+    assert step(stepped, 250) - step(plain, 250) == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("steps", [((0, 2.0),), ((512, 2.0),), ((3.5, 2.0),), ((10, math.nan),), ((10,),)])
+def test_garbled_dac_step_fails(steps):
+    with pytest.raises(ModelError):
+        DcoLaw((0, 255), (100e-12, 400e-12), fine_lsb=1e-4, prop_unit=2e-5, fine_steps=steps)
 
 
 def test_band_table_must_rise():
@@ -80,6 +108,9 @@ def test_parameters_round_trip_and_garbled_file(tmp_path):
     params = Parameters.nominal("ss")
     params.save(tmp_path / "p.json")
     assert Parameters.load(tmp_path / "p.json") == params
+    stepped = replace(params, dco=replace(params.dco, fine_steps=((300, 2.5),)))
+    stepped.save(tmp_path / "s.json")
+    assert Parameters.load(tmp_path / "s.json") == stepped
     (tmp_path / "bad.json").write_text('{"dco": {"bands": [0, 255]}}')
     with pytest.raises(ModelError):
         Parameters.load(tmp_path / "bad.json")
