@@ -13,6 +13,7 @@ from nookclock.spice import SimulationError, say
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "duty" / "duty.sp"
+HOLD_DECK = ROOT / "benches" / "duty" / "hold.sp"
 
 # DCO frequencies, one section each. The divider powers up in either phase, so its first rise
 # comes one or two DCO edges into a section, and ten cycles leave three whole tile periods after
@@ -46,6 +47,18 @@ GROUP = 11
 
 OPTIONS = ".option klu method=trap reltol=1e-4 chgtol=1e-16"
 MAX_STEP = "2p"
+
+# stopped clock
+# The ring stands still between band-search trials and while enable is low, with its tap at
+# either level, so the divider is run at the fastest ring and then held low and high. Two
+# copies one cycle apart hold both states. The step is left to the error control, because
+# 1 ps steps over microseconds would cost more than the duty decks.
+HOLD_FREQUENCY = 6.3e9
+HOLD_CYCLES = 12
+HOLD_TIME = 2e-6
+HOLD_MAX_STEP = "1n"
+HOLD_COPIES = 2
+DIVIDER = "nc_div2"
 
 
 class DesignFailure(Exception):
@@ -113,11 +126,11 @@ def clock_pwl(sections, vdd, fraction=EDGE_FRACTION, cycles=SECTION_CYCLES):
 
 # deck
 
-def copy_lines(index):
+def copy_lines(index, source="clk_src"):
     """Source impedance, tap buffer, divider and clock buffer into the tile load, with wire loads between."""
     k = index
     return "\n".join([
-        f"Rclk{k} clk_src ring{k} {{1k*rfac}}",
+        f"Rclk{k} {source} ring{k} {{1k*rfac}}",
         f"Cring{k} ring{k} vss {{0.5f*cfac}}",
         f"Xtap{k} vdd vss ring{k} clk{k} nc_tapbuf",
         f"Cclk{k} clk{k} vss {{0.5f*cfac}}",
@@ -205,6 +218,30 @@ def settled_duty(duty, spread=SETTLED_SPREAD):
     return float(duty.mean())
 
 
+def rail_distance(levels, vdd):
+    """Largest distance of a node from its nearer rail (V), and that node.
+
+    levels maps each node to its voltage at one instant.
+    """
+    if not levels:
+        raise MeasureError("rail_distance: no node")
+    distances = {}
+    for node, value in levels.items():
+        if not np.isfinite(value):
+            raise MeasureError(f"rail_distance: {node} reads {value}")
+        distances[node] = min(abs(value), abs(vdd - value))
+    node = max(distances, key=distances.get)
+    return distances[node], node
+
+
+def level_at(time, value, at):
+    """A saved node's voltage at one instant, which must lie inside the run."""
+    time = np.asarray(time, dtype=float)
+    if time.size < 2 or not time[0] <= at <= time[-1]:
+        raise MeasureError(f"level_at: {at:.6g} s lies outside the run")
+    return float(np.interp(at, time, np.asarray(value, dtype=float)))
+
+
 def duty_figures(nominal, seeds):
     """Worst duty error, systematic error by frequency, and where the worst lies.
 
@@ -230,6 +267,115 @@ def duty_figures(nominal, seeds):
                 worst = (duty, seed, frequency)
     duty, seed, frequency = worst
     return abs(duty - 50), systematic, seed, frequency, duty - nominal[frequency]
+
+
+# stopped clock: deck and measurement
+
+@dataclass
+class Hold:
+    level: str
+    start: float
+    end: float
+
+
+def hold_schedule(frequency=HOLD_FREQUENCY, cycles=HOLD_CYCLES, hold=HOLD_TIME, first=FIRST_EDGE):
+    """Rising and falling clock edges of each copy, the two holds, and the section that runs between them.
+
+    Copy k takes cycles + k cycles before the low hold, so the copies stop in
+    opposite states. The last rise before the high hold has no fall.
+    """
+    period = 1 / frequency
+    low = Hold("low", first + (cycles + HOLD_COPIES) * period, 0.0)
+    low.end = low.start + hold
+    second = [low.end + k * period for k in range(cycles)]
+    high = Hold("high", second[-1] + period / 2, second[-1] + period / 2 + hold)
+    edges = []
+    for k in range(HOLD_COPIES):
+        rises = [first + j * period for j in range(cycles + k)] + second
+        falls = [rise + period / 2 for rise in rises[:-1]]
+        edges.append((rises, falls))
+    return edges, (low, high), Section(low.end, second[-1], period)
+
+
+def hold_pwl(rises, falls, vdd, period, fraction=EDGE_FRACTION):
+    """PWL points of a clock that rises with the supply, falls half a period before its first rise,
+    and then follows the given edges."""
+    ramp = fraction * period / 2
+    points = [(0.0, 0.0), (RAMP, vdd)]
+    transitions = sorted([(rises[0] - period / 2, 0.0)] + [(at, vdd) for at in rises] + [(at, 0.0) for at in falls])
+    for at, level in transitions:
+        points += [(at - ramp, vdd - level), (at + ramp, level)]
+    times = [time for time, _ in points]
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError("hold_pwl: the edges overlap")
+    return " ".join(f"{time:.6e} {level:.6g}" for time, level in points)
+
+
+def cell_nodes(bodies, cell):
+    """Every net inside a cell other than its supplies, by its name inside the cell."""
+    if cell not in bodies:
+        raise SimulationError(f"netlist: no subcircuit {cell}")
+    nodes = []
+    for words in bodies[cell]:
+        kind = words[0][:1].lower()
+        nets = words[1:5] if kind == "n" else words[1:3] if kind in "rc" else []
+        nodes += [net.lower() for net in nets if net.lower() not in ("vdd", "vss", "0") and net.lower() not in nodes]
+    if not nodes:
+        raise SimulationError(f"netlist: {cell} holds no device")
+    return nodes
+
+
+def divider_node(net, index):
+    """A divider net as the deck names it: ports by the copy's own wires, the rest inside the instance."""
+    ports = {"clk": f"clk{index}", "q": f"q{index}", "qb": f"qb{index}"}
+    return ports.get(net, f"xdiv2{index}.{net}")
+
+
+def build_hold_deck(bench, nodes, name):
+    edges, holds, _ = hold_schedule()
+    sources, copies, saved = [], [], []
+    for k, (rises, falls) in enumerate(edges):
+        sources.append(f"Vclk{k} clk_src{k} vss PWL({hold_pwl(rises, falls, bench.vdd, 1 / HOLD_FREQUENCY)})")
+        copies.append(copy_lines(k, f"clk_src{k}"))
+        saved += [divider_node(net, k) for net in nodes] + [f"tile{k}"]
+    values = {
+        "HEADER": bench.header, "NETLIST": bench.netlist, "OPTIONS": OPTIONS,
+        "SUPPLY_PWL": f"0 0 {RAMP:.6e} {bench.vdd:.6g}",
+        "SOURCES": "\n".join(sources), "COPIES": "\n".join(copies), "SAVE": " ".join(saved),
+        "STEP": "1p", "STOP": f"{holds[-1].end:.9e}", "MAX_STEP": HOLD_MAX_STEP, "RAW": f"{name}.raw",
+    }
+    return spice.fill(HOLD_DECK.read_text(), values)
+
+
+def hold_figures(vectors, nodes, vdd, margin=RAIL_MARGIN):
+    """Worst distance from a rail at the end of each hold, and the divider's state across it.
+
+    Returns {level: (distance V, node)}. The copies must stop in opposite states, keep
+    their output across each hold, divide by 2 between the holds and end every hold
+    with each node within margin of a rail, or the design fails.
+    """
+    _, holds, section = hold_schedule()
+    time = vectors["time"]
+    figures = {}
+    for hold in holds:
+        levels, states = {}, []
+        for k in range(HOLD_COPIES):
+            for net in nodes:
+                node = divider_node(net, k)
+                if node not in vectors:
+                    raise SimulationError(f"no vector {node} in the stopped-clock run")
+                levels[node] = level_at(time, vectors[node], hold.end)
+            q = vectors[divider_node("q", k)]
+            before, after = (level_at(time, q, at) > vdd / 2 for at in (hold.start + 1e-9, hold.end))
+            if before != after:
+                raise DesignFailure(f"copy {k} lost its state over {HOLD_TIME * 1e6:.0f} us with the clock {hold.level}")
+            states.append(before)
+        if len(set(states)) != HOLD_COPIES:
+            raise DesignFailure(f"both copies stopped in one state with the clock {hold.level}, one cycle apart")
+        figures[hold.level] = rail_distance(levels, vdd)
+    for k in range(HOLD_COPIES):
+        section_duty(time, vectors[f"tile{k}"], vdd, section)
+    return figures
 
 
 # bench
@@ -269,6 +415,15 @@ class Bench:
                     raise DesignFailure(f"{copy.name}: {failure}") from failure
                 copy.duty[section.tile_ghz] = settled_duty(duty)
 
+    def run_hold(self):
+        nodes = cell_nodes(subcircuits(Path(self.netlist).read_text()), DIVIDER)
+        deck = self.folder / "hold.sp"
+        deck.write_text(build_hold_deck(self, nodes, "hold"))
+        spice.run_ngspice(deck, self.folder)
+        vectors = spice.read_raw(self.folder / "hold.raw")
+        spice.check_reached(vectors, hold_schedule()[1][-1].end, "hold")
+        return hold_figures(vectors, nodes, self.vdd), len(nodes)
+
 
 def make_copies(netlist):
     bodies = subcircuits(Path(netlist).read_text())
@@ -286,6 +441,16 @@ def main(argv=None):
         run = spice.bench_setup(arguments, cells=CELLS, fresh=True)
         bench = Bench(run.corner, run.vdd, run.folder, run.header, run.netlist, cpu_start)
         say(f"# duty bench at corner {bench.corner}, vdd {bench.vdd} V, in {bench.folder}")
+        holds, node_count = bench.run_hold()
+        for level, (distance, node) in holds.items():
+            say(f"hold_{level}_rail_mv = {distance * 1e3:.1f}")
+            say(f"# clock held {level} for {HOLD_TIME * 1e6:.0f} us: {node} ends furthest from a rail")
+        say(f"# stopped clock: {HOLD_COPIES} copies of {DIVIDER} one cycle apart at {HOLD_FREQUENCY / 1e9:.1f} GHz, "
+            f"{node_count} nodes each, every node within {RAIL_MARGIN * 100:.0f}% of the supply of a rail")
+        for level, (distance, node) in holds.items():
+            if distance > RAIL_MARGIN * bench.vdd:
+                raise DesignFailure(f"{node} stands {distance * 1e3:.0f} mV from the nearer rail after "
+                                    f"{HOLD_TIME * 1e6:.0f} us with the clock {level}")
         copies, count = make_copies(bench.netlist)
         sections = clock_sections()
         bench.run(copies, sections)

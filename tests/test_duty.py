@@ -193,3 +193,113 @@ def test_bench_without_netlists_fails_and_prints_no_figure(tmp_path, capsys):
     assert code != 0
     assert "duty_error_pct" not in printed
     assert "cpu_s = " in printed
+
+
+# stopped clock
+
+def test_rail_distance_finds_the_node_furthest_from_a_rail_in_both_orders():
+    levels = {"a": 0.002, "b": VDD - 0.03, "c": 0.011}
+    assert duty.rail_distance(levels, VDD) == (pytest.approx(0.03), "b")
+    reordered = dict(reversed(list(levels.items())))
+    assert duty.rail_distance(reordered, VDD) == (pytest.approx(0.03), "b")
+    assert duty.rail_distance({"low": -0.004, "mid": VDD / 2}, VDD) == (pytest.approx(VDD / 2), "mid")
+
+
+def test_rail_distance_without_a_finite_level_fails():
+    with pytest.raises(MeasureError):
+        duty.rail_distance({}, VDD)
+    with pytest.raises(MeasureError):
+        duty.rail_distance({"a": 0.0, "b": np.nan}, VDD)
+
+
+def test_level_outside_the_run_fails():
+    time = np.array([0.0, 1e-9, 2e-9])
+    assert duty.level_at(time, [0.0, 0.2, 0.4], 1.5e-9) == pytest.approx(0.3)
+    with pytest.raises(MeasureError):
+        duty.level_at(time, [0.0, 0.2, 0.4], 3e-9)
+
+
+def test_hold_schedule_stops_the_copies_one_cycle_apart():
+    edges, (low, high), section = duty.hold_schedule(6.3e9, 12, 2e-6, 0.45e-9)
+    period = 1 / 6.3e9
+    (rises0, falls0), (rises1, falls1) = edges
+    assert len(rises1) == len(rises0) + 1
+    assert low.end - low.start == pytest.approx(2e-6) and high.end - high.start == pytest.approx(2e-6)
+    for rises, falls in edges:
+        before = [rise for rise in rises if rise < low.start]
+        assert max(falls[:len(before)]) < low.start
+        assert len(falls) == len(rises) - 1 and rises[-1] < high.start
+        assert not any(low.start < at < low.end for at in rises + falls)
+    assert section.period == pytest.approx(period)
+
+
+def test_hold_clock_stands_low_then_high():
+    edges, (low, high), _ = duty.hold_schedule(6.3e9, 12, 2e-6, 0.45e-9)
+    for rises, falls in edges:
+        words = duty.hold_pwl(rises, falls, VDD, 1 / 6.3e9).split()
+        time, value = np.array(words[0::2], dtype=float), np.array(words[1::2], dtype=float)
+        assert np.interp((low.start + low.end) / 2, time, value) == pytest.approx(0.0)
+        assert np.interp((high.start + high.end) / 2, time, value) == pytest.approx(VDD)
+        fine = np.arange(0.0, low.start, 0.1 * PS)
+        # the first rise comes with the supply
+        assert measure.crossings(fine, np.interp(fine, time, value), VDD / 2, "rise").size - 1 == \
+            sum(rise < low.start for rise in rises)
+
+
+def test_cell_nodes_leave_out_the_supplies():
+    bodies = duty.subcircuits(NETLIST + ".subckt nc_pair vdd vss a\nN1 b a vdd vdd pmos_lvt nfin=1\n"
+                                        "N2 b a vss vss nmos_lvt nfin=1\nC1 b vss 1f\n.ends\n")
+    assert duty.cell_nodes(bodies, "nc_pair") == ["b", "a"]
+    assert duty.divider_node("q", 1) == "q1" and duty.divider_node("b", 1) == "xdiv21.b"
+    with pytest.raises(duty.SimulationError):
+        duty.cell_nodes(bodies, "nc_none")
+
+
+def held_vectors(drift=0.0, lose=False, same=False):
+    """Two stopped-clock copies: each node at a rail, node m of copy 0 drifted by drift at the holds' ends."""
+    edges, holds, section = duty.hold_schedule()
+    time = np.arange(0.0, holds[-1].end + 1e-9, 5 * PS)
+    time = np.union1d(time, [hold.end for hold in holds])
+    vectors = {"time": time}
+    for k in range(2):
+        q0 = 0 if (same or k == 0) else 1
+        q = np.full(time.size, q0 * VDD)
+        if lose and k == 1:
+            q[time > holds[0].start + 5e-9] = (1 - q0) * VDD
+        vectors[f"q{k}"] = q
+        vectors[f"qb{k}"] = VDD - q
+        vectors[f"xdiv2{k}.m"] = q.copy()
+        tile = np.zeros(time.size)
+        for j, rise in enumerate(np.arange(section.start + section.period, section.end + 4 * section.period,
+                                           2 * section.period)):
+            tile[(time >= rise) & (time < rise + section.period)] = VDD
+        vectors[f"tile{k}"] = tile
+    for hold in holds:
+        vectors["xdiv20.m"][np.isclose(time, hold.end)] += drift
+    return vectors
+
+
+def test_hold_figures_read_each_level():
+    figures = duty.hold_figures(held_vectors(drift=0.02), ["m", "q", "qb"], VDD)
+    assert set(figures) == {"low", "high"}
+    assert figures["low"] == (pytest.approx(0.02), "xdiv20.m")
+
+
+def test_hold_figures_fail_on_a_lost_state_or_one_state():
+    with pytest.raises(DesignFailure, match="lost its state"):
+        duty.hold_figures(held_vectors(lose=True), ["m", "q", "qb"], VDD)
+    with pytest.raises(DesignFailure, match="one state"):
+        duty.hold_figures(held_vectors(same=True), ["m", "q", "qb"], VDD)
+    with pytest.raises(duty.SimulationError):
+        duty.hold_figures(held_vectors(), ["m", "n"], VDD)
+
+
+def test_hold_deck_holds_two_copies_with_their_own_sources():
+    class Bench:
+        header, netlist, vdd = "header.sp", "netlist.spice", VDD
+
+    text = duty.build_hold_deck(Bench, ["m", "q"], "hold")
+    assert "Vclk0 clk_src0 vss PWL(" in text and "Vclk1 clk_src1 vss PWL(" in text
+    assert "Rclk1 clk_src1 ring1 {1k*rfac}" in text
+    assert "save xdiv20.m q0 tile0 xdiv21.m q1 tile1" in text
+    assert "@" not in text
