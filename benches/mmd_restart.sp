@@ -1,5 +1,6 @@
 * mmd_restart: first fb edge after hold, three nc_mmd copies from different states
 .include $ROOT/spice/nc_mmd.sp
+.include $ROOT/spice/nc_slip_load.sp
 
 .param fin=6e9 tper={1/fin} trel=1.3n
 .param tstop={trel+20*tper}
@@ -42,7 +43,7 @@ Cr2 ratio2 vss {0.5f*cfac}
 Cr1 ratio1 vss {0.5f*cfac}
 Cr0 ratio0 vss {0.5f*cfac}
 
-* three dividers, each fb into a detector input
+* three dividers, each fb into a detector input and the slip counter's buffer
 XA vdd vss clk ratio3 ratio2 ratio1 ratio0 hold fba nc_mmd
 XB vdd vss clk ratio3 ratio2 ratio1 ratio0 hold fbb nc_mmd
 XC vdd vss clk ratio3 ratio2 ratio1 ratio0 hold fbc nc_mmd
@@ -54,6 +55,9 @@ XSC vdd vss ck fbc vref oc1 oc2 nc_strongarm
 Cfa fba vss {0.5f*cfac}
 Cfb fbb vss {0.5f*cfac}
 Cfc fbc vss {0.5f*cfac}
+XSLA vdd vss fba nc_slip_load
+XSLB vdd vss fbb nc_slip_load
+XSLC vdd vss fbc nc_slip_load
 
 * starting states
 * A: every cell at q1 = mo = 0, fb low, modulus latch at 31

@@ -389,12 +389,14 @@ def start_cycle(folder, parameters):
 
 DCO_SAVE = "save clk_fb ring_run realign fb"
 
-# The whole MMD, its fb into the detector's input stage at rest (clock low). Held or
-# not, its devices cost every time point, so the decks that need no fb load the DCO
-# with the MMD's clock gate and first cell alone, which is what clk_fb drives.
+# The whole MMD, its fb into the detector's input stage at rest (clock low) and the
+# slip counter's buffer. Held or not, its devices cost every time point, so the decks
+# that need no fb load the DCO with the MMD's clock gate and first cell alone, which is
+# what clk_fb drives.
 MMD_WHOLE = """Xmmd vdd vss clk_fb ratio3 ratio2 ratio1 ratio0 realign fb nc_mmd
 Cw_fb fb vss {0.5f*cfac}
-Xfbload vdd vss vss fb vss fbload_p fbload_n nc_strongarm"""
+Xfbload vdd vss vss fb vss fbload_p fbload_n nc_strongarm
+Xslip vdd vss fb nc_slip_load"""
 MMD_INPUT = """Xgate vdd vss clk_fb realign ck nc_mmd_gate
 Xdiv23 vdd vss ck fo1 vss mo1 vss realign nc_div23
 Cw_ck ck vss {0.5f*cfac}

@@ -208,6 +208,7 @@ def copy_lines(copy, delays, vdd):
         f"Xmmd{k} vdd vss fb_in{k} fb{k} nc_tapbuf",
         f"Cfb{k} fb{k} vss {{0.5f*cfac}}",
         f"Xbbpd{k} vdd vss pd_clk{k} fb{k} early{k} nc_bbpd",
+        f"Xslip{k} vdd vss fb{k} nc_slip_load",
         f"Cearly{k} early{k} vss {{0.5f*cfac}}",
         f"Xretime{k} vdd vss early{k} retime{k} nc_tapbuf",
         ""])

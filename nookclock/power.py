@@ -42,11 +42,12 @@ OP_OPTIONS = ".option method=trap reltol=1e-3 chgtol=1e-16 itl1=50 gminsteps=0 r
 FB_HIGH_CYCLES = loopbench.RATIO_N - 9
 
 # blocks of the top, by instance name, and the budget groups they fall in (mW)
-BLOCKS = ("refbuf", "bbpd", "iref", "dco", "mmd", "div2", "clkbuf")
+# The slip counter's fb buffer falls in the MMD's group, since it switches at fb's rate.
+BLOCKS = ("refbuf", "bbpd", "iref", "dco", "mmd", "slip", "div2", "clkbuf")
 BUDGETS = {
     "ring and loads": (("dco",), 2.0),
     "div2 and clock buffer": (("div2", "clkbuf"), 1.2),
-    "MMD": (("mmd",), 0.8),
+    "MMD": (("mmd", "slip"), 0.8),
     "detector and reference buffer": (("bbpd", "refbuf"), 0.4),
     "current reference": (("iref",), 0.1),
 }

@@ -9,6 +9,7 @@
 * reference and detector
 Xrefbuf vdd vss ref_in pd_clk ref_clk nc_refbuf
 Xbbpd vdd vss pd_clk fb early nc_bbpd
+Xslip vdd vss fb nc_slip_load
 
 * bias and oscillator
 Xiref vdd vss iref_en vbp vbn nc_iref

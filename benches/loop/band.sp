@@ -3,6 +3,7 @@
 .include @NETLIST@
 .include @ROOT@/spice/nc_dco.sp
 .include @ROOT@/spice/nc_mmd.sp
+.include @ROOT@/spice/nc_slip_load.sp
 @OPTIONS@
 @INITIAL@
 

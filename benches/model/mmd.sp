@@ -2,6 +2,7 @@
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/nc_mmd.sp
+.include @ROOT@/spice/nc_slip_load.sp
 @OPTIONS@
 
 .param fin=@CLOCK@ tper={1/fin} trel=@RELEASE@
@@ -28,6 +29,7 @@ Cw3 clk vss {0.5f*cfac}
 Xmmd vdd vss clk r3 r2 r1 r0 hold fb nc_mmd
 Cw4 fb vss {0.5f*cfac}
 Xfbload vdd vss vss fb vss fbload_p fbload_n nc_strongarm
+Xslip vdd vss fb nc_slip_load
 .ends
 
 * run and hold, shared through their own source impedance

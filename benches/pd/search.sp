@@ -2,6 +2,7 @@
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/nc_bbpd.sp
+.include @ROOT@/spice/nc_slip_load.sp
 @OPTIONS@
 
 * The supplies ramp up from zero with uic, because the kit flop has no operating point.

@@ -4,6 +4,7 @@
 .include @ROOT@/spice/nc_bbpd.sp
 .include @ROOT@/spice/nc_dco.sp
 .include @ROOT@/spice/nc_mmd.sp
+.include @ROOT@/spice/nc_slip_load.sp
 @TOP_SUBCKT@
 @OPTIONS@
 @INITIAL@
