@@ -126,10 +126,11 @@ as named.
 | Tracking across two re-banks while the DCO drifts 2.4 to 2.9% (tt, ss, ff) | no loss of lock, restart or unlocked cycle | model, `sim_model_*` |
 | Band cover, overlap, largest band step (tt, ss, ff) | 2.21 to 9.63 GHz, 702%, 0.92%; 1.35 to 7.08 GHz, 663%, 1.21%; 3.65 to 12.33 GHz, 844%, 0.54% | `signoff sim ... osc --corner C`, start-up from a supply ramp |
 | Fine DAC worst step, share of the mean step (tt, ss, ff) | 0.77, 0.70, 0.79 | dac bench, `signoff sim ... dac` |
-| Detector offset, worst of 32 seeds (tt, ss, ff; limit 3 ps) | 1.39, 2.35, 0.88 ps | pd bench hand runs; tt also through `signoff sim` |
+| Detector offset, worst of 32 seeds, fb loaded by the slip counter's buffer (tt, ss, ff; limit 3 ps) | 1.40, 2.33, 0.96 ps | pd bench hand runs `pd_load_tt`, `_ss`, `_ff` |
 | Reference bias error after dip, ramp and low-supply enable; settling (tt, ss, ff) | 0.000%; 30.3, 50.8, 18.1 ns | iref bench, `signoff sim ... iref` |
-| MMD restart spread of the first fb edge (tt, ss, ff) | 0.038, 0.049, 0.020 ps | `signoff sim ... mmd_restart` |
-| Duty cycle error, worst of nominal and 32 seeds at 2.0 and 3.0 GHz (tt, ss, ff; limit 1.5%) | 0.52, 0.75, 0.39% | `signoff sim ... duty --corner C` |
+| MMD restart spread of the first fb edge (tt, ss, ff) | 0.002 ps at tt with fb's slip load; 0.049, 0.020 ps at ss and ff before it | `signoff sim ... mmd_restart`, tt run `mmd_restart_tt` |
+| Duty cycle error, worst of nominal and 32 seeds at 2.0 and 3.0 GHz (tt, ss, ff; limit 1.5%) | 0.28, 0.42, 0.25% | `signoff sim ... duty --corner C`, runs `duty_tt`, `_ss`, `_ff` |
+| nc_div2 with its clock held low and high for 2 us, worst node from a rail (tt, ss, ff) | 0.0, 0.3, 0.0 mV | the same duty runs |
 | Power at 3.0 GHz in lock codes, tt (limit 12 mW) | 1.62 mW: DCO 1.22, clock buffer 0.24, iref 0.083, div2 0.037, MMD 0.036, detector and reference buffer 0.003 | `signoff sim ... power --corner tt` |
 | DCO phase noise at 1 MHz, 6.0 GHz (ss, tt), an estimate from impulse sensitivity and device noise | -79.6, -81.2 dBc/Hz; no ff figure, since the estimate stops there on the detector's linearity check | `python -m nookclock.jitter` hand runs `jit_G_ss`, `jit_G_tt` at twelve kicks a node |
 

@@ -71,6 +71,7 @@ The start-up settles at the drift codes of the osc bench (band 255, fine 256, pr
 stopped, so the transient needs no code change before the ring starts, and the hold is released as the
 ring starts. The osc transient keeps its step control (trap, reltol 1e-4, KLU, 10 ps step limit).
 
-nc_div2's floating oa and ob with the clock stopped are left as they are, since that cell belongs to the
-divider's own benches. They, and the start-up stack of nc_iref while it is disabled, stand against the
-rule that every storage node is defined with the ring stopped.
+nc_div2's floating oa and ob with the clock stopped were left as they were here, since that cell belongs to
+the divider's own benches. nc_div2 has since become a static master-slave whose nodes all sit at a rail with
+the clock stopped (div2-stopped-clock.md). The start-up stack of nc_iref while it is disabled still stands
+against the rule that every storage node is defined with the ring stopped.
