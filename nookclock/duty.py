@@ -51,13 +51,15 @@ MAX_STEP = "2p"
 # stopped clock
 # The ring stands still between band-search trials and while enable is low, with its tap at
 # either level, so the divider is run at the fastest ring and then held low and high. Two
-# copies one cycle apart hold both states. The step is left to the error control, because
-# 1 ps steps over microseconds would cost more than the duty decks.
+# copies one cycle apart hold both states. The step limit is 300 ps, because 2 ps steps over
+# microseconds would cost more than the duty decks, and 1 ns steps stalled on the first edge
+# after the low hold at ff.
 HOLD_FREQUENCY = 6.3e9
 HOLD_CYCLES = 12
 HOLD_TIME = 2e-6
-HOLD_MAX_STEP = "1n"
+HOLD_MAX_STEP = "300p"
 HOLD_COPIES = 2
+HOLD_READ = 1e-9
 DIVIDER = "nc_div2"
 
 
@@ -347,12 +349,11 @@ def build_hold_deck(bench, nodes, name):
     return spice.fill(HOLD_DECK.read_text(), values)
 
 
-def hold_figures(vectors, nodes, vdd, margin=RAIL_MARGIN):
+def hold_figures(vectors, nodes, vdd):
     """Worst distance from a rail at the end of each hold, and the divider's state across it.
 
     Returns {level: (distance V, node)}. The copies must stop in opposite states, keep
-    their output across each hold, divide by 2 between the holds and end every hold
-    with each node within margin of a rail, or the design fails.
+    their output across each hold and divide by 2 between the holds, or the design fails.
     """
     _, holds, section = hold_schedule()
     time = vectors["time"]
@@ -364,9 +365,9 @@ def hold_figures(vectors, nodes, vdd, margin=RAIL_MARGIN):
                 node = divider_node(net, k)
                 if node not in vectors:
                     raise SimulationError(f"no vector {node} in the stopped-clock run")
-                levels[node] = level_at(time, vectors[node], hold.end)
+                levels[node] = level_at(time, vectors[node], hold.end - HOLD_READ)
             q = vectors[divider_node("q", k)]
-            before, after = (level_at(time, q, at) > vdd / 2 for at in (hold.start + 1e-9, hold.end))
+            before, after = (level_at(time, q, at) > vdd / 2 for at in (hold.start + HOLD_READ, hold.end - HOLD_READ))
             if before != after:
                 raise DesignFailure(f"copy {k} lost its state over {HOLD_TIME * 1e6:.0f} us with the clock {hold.level}")
             states.append(before)
@@ -376,6 +377,16 @@ def hold_figures(vectors, nodes, vdd, margin=RAIL_MARGIN):
     for k in range(HOLD_COPIES):
         section_duty(time, vectors[f"tile{k}"], vdd, section)
     return figures
+
+
+def check_holds(figures, vdd, margin=RAIL_MARGIN):
+    """Fail the design unless every node ended each hold within margin (share of vdd) of a rail."""
+    if not figures:
+        raise MeasureError("check_holds: no hold")
+    for level, (distance, node) in figures.items():
+        if not np.isfinite(distance) or distance > margin * vdd:
+            raise DesignFailure(f"{node} stands {distance * 1e3:.0f} mV from the nearer rail after "
+                                f"{HOLD_TIME * 1e6:.0f} us with the clock {level}")
 
 
 # bench
@@ -446,11 +457,8 @@ def main(argv=None):
             say(f"hold_{level}_rail_mv = {distance * 1e3:.1f}")
             say(f"# clock held {level} for {HOLD_TIME * 1e6:.0f} us: {node} ends furthest from a rail")
         say(f"# stopped clock: {HOLD_COPIES} copies of {DIVIDER} one cycle apart at {HOLD_FREQUENCY / 1e9:.1f} GHz, "
-            f"{node_count} nodes each, every node within {RAIL_MARGIN * 100:.0f}% of the supply of a rail")
-        for level, (distance, node) in holds.items():
-            if distance > RAIL_MARGIN * bench.vdd:
-                raise DesignFailure(f"{node} stands {distance * 1e3:.0f} mV from the nearer rail after "
-                                    f"{HOLD_TIME * 1e6:.0f} us with the clock {level}")
+            f"{node_count} nodes each, each required within {RAIL_MARGIN * 100:.0f}% of the supply of a rail")
+        check_holds(holds, bench.vdd)
         copies, count = make_copies(bench.netlist)
         sections = clock_sections()
         bench.run(copies, sections)

@@ -259,7 +259,7 @@ def held_vectors(drift=0.0, lose=False, same=False):
     """Two stopped-clock copies: each node at a rail, node m of copy 0 drifted by drift at the holds' ends."""
     edges, holds, section = duty.hold_schedule()
     time = np.arange(0.0, holds[-1].end + 1e-9, 5 * PS)
-    time = np.union1d(time, [hold.end for hold in holds])
+    time = np.union1d(time, [hold.end - duty.HOLD_READ for hold in holds])
     vectors = {"time": time}
     for k in range(2):
         q0 = 0 if (same or k == 0) else 1
@@ -275,7 +275,7 @@ def held_vectors(drift=0.0, lose=False, same=False):
             tile[(time >= rise) & (time < rise + section.period)] = VDD
         vectors[f"tile{k}"] = tile
     for hold in holds:
-        vectors["xdiv20.m"][np.isclose(time, hold.end)] += drift
+        vectors["xdiv20.m"][np.isclose(time, hold.end - duty.HOLD_READ)] += drift
     return vectors
 
 
@@ -303,3 +303,15 @@ def test_hold_deck_holds_two_copies_with_their_own_sources():
     assert "Rclk1 clk_src1 ring1 {1k*rfac}" in text
     assert "save xdiv20.m q0 tile0 xdiv21.m q1 tile1" in text
     assert "@" not in text
+
+
+def test_a_node_off_the_rails_fails_in_either_hold():
+    duty.check_holds({"low": (0.01, "xdiv20.m"), "high": (0.02, "xdiv21.s")}, VDD)
+    for figures in ({"low": (0.1, "xdiv20.m"), "high": (0.0, "xdiv21.s")},
+                    {"low": (0.0, "xdiv20.m"), "high": (0.1, "xdiv21.s")}):
+        with pytest.raises(DesignFailure, match="from the nearer rail"):
+            duty.check_holds(figures, VDD)
+    with pytest.raises(DesignFailure):
+        duty.check_holds({"low": (np.nan, "xdiv20.m")}, VDD)
+    with pytest.raises(MeasureError):
+        duty.check_holds({}, VDD)
