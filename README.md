@@ -131,7 +131,7 @@ as named.
 | MMD restart spread of the first fb edge (tt, ss, ff) | 0.002 ps at tt with fb's slip load; 0.049, 0.020 ps at ss and ff before it | `signoff sim ... mmd_restart`, tt run `mmd_restart_tt` |
 | Duty cycle error, worst of nominal and 32 seeds at 2.0 and 3.0 GHz (tt, ss, ff; limit 1.5%) | 0.28, 0.42, 0.25% | `signoff sim ... duty --corner C`, runs `duty_tt`, `_ss`, `_ff` |
 | nc_div2 with its clock held low and high for 2 us, worst node from a rail (tt, ss, ff) | 0.0, 0.3, 0.0 mV | the same duty runs |
-| Power at 3.0 GHz in lock codes, tt (limit 12 mW) | 1.62 mW: DCO 1.22, clock buffer 0.24, iref 0.083, div2 0.037, MMD 0.036, detector and reference buffer 0.003 | `signoff sim ... power --corner tt` |
+| Power at 3.0 GHz in lock codes, tt (limit 12 mW) | 1.62 mW: DCO 1.22, clock buffer 0.24, iref 0.083, div2 0.039, MMD 0.036, fb's slip buffer 0.001, detector and reference buffer 0.003 | `signoff sim ... power --corner tt`, run `power_tt` |
 | DCO phase noise at 1 MHz, 6.0 GHz (ss, tt), an estimate from impulse sensitivity and device noise | -79.6, -81.2 dBc/Hz; no ff figure, since the estimate stops there on the detector's linearity check | `python -m nookclock.jitter` hand runs `jit_G_ss`, `jit_G_tt` at twelve kicks a node |
 
 The phase errors of the settling and transistor runs are noiseless limit cycles, not random jitter. The
