@@ -22,8 +22,8 @@ FREQUENCIES = (4.0e9, 6.0e9)
 SECTION_CYCLES = 10
 FIRST_EDGE = 0.45e-9
 
-# The dividers' dynamic nodes have no DC level with the clock stopped, and KLU's gmin stepping meets
-# singular matrices on them, so every deck powers up from zero with uic.
+# Every deck powers up from zero with uic, as the chip does. The TSPC divider before had no DC
+# level with its clock stopped, and the start was kept for the static one.
 RAMP = 0.2e-9
 
 # A ring node of nc_dco rises 20-80% in 0.19 of its period and falls in 0.17 (tt, 3.9 and 5.8 GHz),
