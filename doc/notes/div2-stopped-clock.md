@@ -22,7 +22,7 @@ nc_div2 is now a static master-slave toggle flop. Each latch is a pair of transm
 
 | Corner | Clock low, worst node from a rail | Clock high | Duty error, worst of nominal and 32 seeds (limit 1.5%) | Before | Duty bench CPU |
 |---|---|---|---|---|---|
-| tt | 0.0 mV | 0.0 mV | 0.279% | 0.52% | 279 s |
+| tt | 0.0 mV | 0.0 mV | 0.279% | 0.52% | 279 s, and 194 s in run duty_tt_final |
 | ss | 0.3 mV | 0.3 mV | 0.420% | 0.75% | 192 s |
 | ff | 0.0 mV | 0.0 mV | 0.251% | 0.39% | 271 s |
 
