@@ -26,7 +26,7 @@ C {lab_pin.sym} 1020 30 0 0 {name=l9 lab=ck}
 C {lab_pin.sym} 980 0 0 0 {name=l10 lab=clkn}
 C {lab_pin.sym} 1020 -30 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 1020 0 0 0 {name=l12 lab=vdd}
-T {8 fins: eight transmission gates and the ckb inverter} 1060 -10 0 0 0.15 0.15 {}
+T {8 fins: four gate devices and the ckb inverter, 26 fins in all} 1060 -10 0 0 0.15 0.15 {}
 C {nc_nfet.sym} 1500 0 0 0 {name=N4 model=nmos_lvt l=20n nfin=6}
 C {lab_pin.sym} 1520 -30 0 0 {name=l13 lab=ck}
 C {lab_pin.sym} 1480 0 0 0 {name=l14 lab=clkn}
@@ -38,7 +38,7 @@ C {lab_pin.sym} 2020 30 0 0 {name=l17 lab=ckb}
 C {lab_pin.sym} 1980 0 0 0 {name=l18 lab=ck}
 C {lab_pin.sym} 2020 -30 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 2020 0 0 0 {name=l20 lab=vdd}
-T {8 fins: ckb follows ck within a few ps} 2060 -10 0 0 0.15 0.15 {}
+T {8 fins: ckb follows ck within a few ps into four gate devices} 2060 -10 0 0 0.15 0.15 {}
 C {nc_nfet.sym} 2500 0 0 0 {name=N6 model=nmos_lvt l=20n nfin=6}
 C {lab_pin.sym} 2520 -30 0 0 {name=l21 lab=ckb}
 C {lab_pin.sym} 2480 0 0 0 {name=l22 lab=ck}
