@@ -12,6 +12,8 @@ The TSPC nc_div2 failed this deck at both corners that matter (hand runs, schema
 | hold_old_ss (ss, bench's 300 ps step limit) | ngspice stopped with "timestep too small" 34 ns into the run, 26 ns into the low hold | not reached |
 | hold_old_ff (ff, -40 C) | x2b 136 mV from a rail, oa at 675 mV | ab at 461 mV (274 mV from a rail), ba at 566 mV |
 
+Through `signoff sim signoff/nookclock.toml duty`, the bench with the TSPC cell failed at ff on x2b, 136 mV from a rail after the low hold (ab 274 mV after the high hold), and stopped at ss when ngspice gave up on the low hold (runs duty_old_ff and duty_old_ss).
+
 ## Cause
 
 In a TSPC flop nothing drives the stage-3 output (oa, ob) while the clock is low: its pull-up sits behind the precharged ba and its pull-down behind the clock. While the clock is high the evaluated node (ba, bb) and the stage-1 node (aa, ab) are held by one device that is off in one of the two states, and a stack node between two off devices floats in either phase. Leakage then sets these nodes. At 125 C they drift within tens of nanoseconds, and the output latch resolves from mid-rail. At -40 C they drift more slowly but still end hundreds of millivolts from a rail.
@@ -26,7 +28,7 @@ nc_div2 is now a static master-slave toggle flop. Each latch is a pair of transm
 | ss | 0.3 mV | 0.3 mV | 0.420% | 0.75% | 192 s |
 | ff | 0.0 mV | 0.0 mV | 0.251% | 0.39% | 271 s |
 
-The figures come from `signoff sim signoff/nookclock.toml duty --corner C` on the schematic (runs duty_tt, duty_ss and duty_ff), and the hold figures from the same runs. The "before" column is the README's figure for the TSPC cell. Both copies divide by 2 at 6.3 GHz between the holds at every corner, and the duty sections run at 4.0 and 6.0 GHz as before.
+The figures come from `signoff sim signoff/nookclock.toml duty --corner C` on the schematic (runs duty_tt, duty_ss and duty_ff), and the hold figures from the same runs. At the crossings of the specification's ranges the duty error is 0.376% at ss and -40 C and 0.286% at ff, 125 C and 0.665 V, with every node within 0.4 mV of a rail (runs duty_ss_m40 and duty_ff_hot_low, `--at`). The "before" column is the README's figure for the TSPC cell. Both copies divide by 2 at 6.3 GHz between the holds at every corner, and the duty sections run at 4.0 and 6.0 GHz as before.
 
 With 5 ns holds at ss, the TSPC cell and the new one both divide by 2 at 6.3, 8, 10, 12 and 14 GHz in the same deck (hand runs maxf_old_ss and maxf_new_ss), so the static latches give up no speed that the ring reaches. The tap still sees the same input inverter. The osc bench at ff (run osc_ff) covers 3.65 to 12.33 GHz with 848% overlap and a largest band step of 0.54%, against 3.65 to 12.33 GHz, 844% and 0.54% with the TSPC cell, and its supply ramp runs through. It took 272 CPU s.
 
