@@ -9,7 +9,7 @@ The TSPC nc_div2 failed this deck at both corners that matter (hand runs, schema
 | Run | Clock low, 2 us | Clock high, 2 us |
 |---|---|---|
 | hold_old_ss_100p (ss, 125 C, 100 ps step limit) | oa and ob of both copies at 646 mV, q and qb at 588 mV, so the copy that stopped with q high lost its state | ba at 378 mV (287 mV from a rail), and both copies in one state |
-| hold_old_ss (ss, bench's 300 ps step limit) | ngspice stopped with "timestep too small" 34 ns into the run, 26 ns into the low hold | not reached |
+| hold_old_ss (ss, bench's 300 ps step limit) | ngspice stopped with "timestep too small" 34 ns into the run, 32 ns into the low hold | not reached |
 | hold_old_ff (ff, -40 C) | x2b 136 mV from a rail, oa at 675 mV | ab at 461 mV (274 mV from a rail), ba at 566 mV |
 
 Through `signoff sim signoff/nookclock.toml duty`, the bench with the TSPC cell failed at ff on x2b, 136 mV from a rail after the low hold (ab 274 mV after the high hold), and stopped at ss when ngspice gave up on the low hold (runs duty_old_ff and duty_old_ss).

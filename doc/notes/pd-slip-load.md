@@ -10,6 +10,6 @@ The pd bench measures the flip point at the detector's own pins, so the load mov
 | ss | -0.075 ps | -0.146 ps | 2.354 | 2.329 | 23 | 235 s |
 | ff | +0.064 ps | +0.052 ps | 0.877 | 0.961 | 23 | 271 s |
 
-The runs are pd_base_C and pd_load_C. The seed brackets are 0.2 ps wide, and the mean of the 32 seed centres moved by -0.031, -0.049 and -0.009 ps at tt, ss and ff.
+The runs are pd_base_C and pd_load_C. The seed brackets are about 0.2 ps wide, and the mean of the 32 seed centres moved by -0.031, -0.049 and -0.009 ps at tt, ss and ff.
 
 The load delays fb itself by about half a picosecond at tt. In the MMD restart deck the first fb edge after the hold comes 0.55 ps later (3.9355 to 3.9360 ns) and the spread over the three starting states stays at 0.002 ps (runs mmd_restart_base_tt and mmd_restart_tt, 70 and 77 s of ngspice time). In the model bench's MMD deck fb follows its DCO edge by 39.11 ps against 38.55 ps, with the same counts and restart latency at every ratio code (hand run mmd_fit_tt against the fit of run base_model_tt). Model parameters fitted before this change carry the shorter delay.
