@@ -28,11 +28,10 @@ Cref ref_in vss {0.5f*cfac}
 @TOP@
 Ctile tile_clk vss {100f*cfac}
 
-* logic inputs, one flop pin each
+* logic inputs, one flop pin each (fb's load into the slip counter is in the top)
 * 0.59 fF is the D pin of DFFHQNx1_ASAP7_75t_L in the kit's typical Liberty.
 Cpin_ref_clk ref_clk vss {0.59f*cfac}
 Cpin_early early vss {0.59f*cfac}
-Cpin_fb fb vss {0.59f*cfac}
 
 .control
 set xtrtol=7
