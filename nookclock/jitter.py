@@ -4,7 +4,7 @@ import json
 import math
 import re
 import sys
-from dataclasses import asdict, dataclass, field
+from dataclasses import asdict, dataclass, field, replace
 
 import numpy as np
 
@@ -480,7 +480,9 @@ KICK_OPTIONS = ".option method=trap reltol=1e-3 chgtol=1e-16 itl1=2000 rshunt=1e
 BAND_OPTIONS = ".option method=trap reltol=3e-4 chgtol=1e-16 itl1=2000 rshunt=1e10 klu"
 # .noise must run on the default solver
 NOISE_OPTIONS = ".option rshunt=1e10"
-MAX_STEP = "1p"
+# At ss a maximum step of 2 ps gave a2 and a3 within 1% of those at 1 ps for half the time
+# points; at 4 ps the step control sets the step and the runs cost the same as at 2 ps.
+MAX_STEP = "2p"
 
 FINE = 256
 RING_START = 0.2e-9
@@ -770,6 +772,8 @@ DETECTOR_DECK = ROOT / "benches" / "jitter" / "detector.sp"
 DETECTOR_EDGE = 0.4e-9
 DETECTOR_STOP = 0.6e-9
 SUPPLY_RAMP = 0.2e-9
+# every run starts from the ramp's state here, 15 ps before the reference's source edge begins
+DETECTOR_RESTART = 0.37e-9
 SOURCE_EDGE = 30e-12
 # edges ahead of the StrongARM's ramps
 DETECTOR_PATHS = {"reference": ("xrefbuf.a", "xrefbuf.b", "pd_clk"), "fb": ("xmmd.mid", "fb", "xsa.fbb")}
@@ -780,6 +784,9 @@ DETECTOR_STEP = "0.5p"
 # The drains are read where they have parted by 5% of the supply, with fb 0.3 ps behind the flip
 # point: at ss twice that offset gave 1.9 times the parting there, so the reading is linear.
 DECISION_OFFSET = 0.3e-12
+# The gain to fb's timing is the slope over fb +-GAIN_STEP about the reading's own delay, since
+# rp - rn already bends over DECISION_OFFSET at ff (1.75 times the reading for twice the offset).
+GAIN_STEP = 0.05e-12
 DECISION_LEVEL = 0.05
 DECISION_NODES = ("xsa.xp", "xsa.xn", "xsa.rp", "xsa.rn", "xsa.gp", "xsa.gn")
 DECISION_POINTS = 12
@@ -829,31 +836,77 @@ def held_noise(folder, name, values, vectors, at, output):
     return band_rms(spectrum["frequency"], spectrum["onoise_spectrum"])
 
 
-def detector_deck(setup, name, delay, probes="", save=None):
-    """One reference edge and one fb edge `delay` later into the detector deck, from a supply
-    ramped up with uic (the deck meets a singular matrix before gmin stepping finds its
-    operating point). Returns the vectors and the deck's values."""
-    return detector_run(setup, name, delay, probes, save, DETECTOR_STOP)
-
-
-def detector_run(setup, name, delay, probes, save, stop):
-    """detector_deck up to `stop`. A run that ends earlier is the same run up to its stop, since
-    the maximum step (DETECTOR_STEP) and the breakpoints do not depend on it."""
+def detector_start(setup):
+    """Ramp the supply up once with uic (the deck meets a singular matrix before gmin stepping
+    finds its operating point) and keep every node voltage at DETECTOR_RESTART as .ic lines,
+    from which every later run of the deck starts. Returns the file's name."""
+    folder = setup.folder / f"detector_{setup.corner}"
     half = SOURCE_EDGE / 2
+    quiet = f"0 0 {DETECTOR_EDGE - half:.9e} 0 {DETECTOR_EDGE + half:.9e} {setup.vdd:.6g}"
+    control = ["set xtrtol=7", f"tran 0.1p {DETECTOR_RESTART:.9e} 0 {DETECTOR_STEP} uic", "write ramp.raw"]
+    values = {"HEADER": setup.header, "NETLIST": setup.netlist, "OPTIONS": DETECTOR_OPTIONS,
+              "REF_PWL": quiet, "FB_PWL": quiet, "PROBES": "", "CONTROL": "\n".join(control),
+              "SUPPLY": f"Vdd vdd 0 PWL(0 0 {SUPPLY_RAMP:.3e} {setup.vdd:.6g})"}
+    (folder / "ramp.sp").write_text(spice.fill(DETECTOR_DECK.read_text(), values))
+    spice.run_ngspice(folder / "ramp.sp", folder)
+    vectors = spice.read_raw(folder / "ramp.raw")
+    spice.check_reached(vectors, DETECTOR_RESTART, "ramp")
+    pins = {node: float(vectors[node][-1]) for node in held_nodes(vectors, DRIVEN)}
+    (folder / "ramp.ic").write_text(loopbench.ic_lines(pins) + "\n")
+    return "ramp.ic"
+
+
+def break_source(times):
+    """A source of 0 V that only places breakpoints at `times`, so that runs with different
+    pulses still take the same time points at every pulse corner."""
+    times = np.unique(np.asarray(times, dtype=float))
+    if times.size == 0 or times[0] <= 0:
+        raise JitterError("breakpoints must lie after the start")
+    corners = " ".join(f"{time:.9e} 0" for time in times)
+    return [f"Vbreak brk 0 PWL(0 0 {corners})", "Rbreak brk 0 1k noisy=0"]
+
+
+def pulse_corners(kick):
+    return (kick.time - kick.width / 2, kick.time, kick.time + kick.width / 2)
+
+
+def source_corners(delay):
+    return (DETECTOR_EDGE + delay - SOURCE_EDGE / 2, DETECTOR_EDGE + delay + SOURCE_EDGE / 2)
+
+
+def detector_deck(setup, name, delay, save=None, kicks=(), breaks=(), stop=DETECTOR_STOP):
+    """One reference edge and one fb edge `delay` later into the detector deck, from the state
+    that detector_start kept, up to `stop`, with current kicks and breakpoints at `breaks`.
+    Returns the vectors on the deck's own time axis and the deck's values.
+
+    A run that ends earlier is the same run up to its stop, since the maximum step
+    (DETECTOR_STEP) and the breakpoints do not depend on it. A kick's source or another
+    fb delay adds breakpoints, and a run whose time points differ from the reference run's
+    reads a different decision: at ff a kick of no charge moved rp - rn by 4% of its reading,
+    ten times a kick's own effect. Every run that is compared with another must therefore
+    carry the other's pulse corners in `breaks`.
+    """
+    half = SOURCE_EDGE / 2
+    origin = DETECTOR_RESTART
 
     def pwl(at):
-        return f"0 0 {at - half:.9e} 0 {at + half:.9e} {setup.vdd:.6g}"
+        return f"0 0 {at - half - origin:.9e} 0 {at + half - origin:.9e} {setup.vdd:.6g}"
 
+    probes = [".include ramp.ic"]
+    probes += [replace(kick, time=kick.time - origin).source(f"kick{index}") for index, kick in enumerate(kicks)]
+    if len(breaks):
+        probes += break_source(np.asarray(breaks, dtype=float) - origin)
     control = ["set xtrtol=7"] + (["save " + " ".join(save)] if save else [])
-    control += [f"tran 0.1p {stop:.9e} 0 {DETECTOR_STEP} uic",
+    control += [f"tran 0.1p {stop - origin:.9e} 0 {DETECTOR_STEP}",
                 f"write {name}.raw" + (" " + " ".join(save) if save else "")]
     values = {"HEADER": setup.header, "NETLIST": setup.netlist, "OPTIONS": DETECTOR_OPTIONS,
-              "REF_PWL": pwl(DETECTOR_EDGE), "FB_PWL": pwl(DETECTOR_EDGE + delay), "PROBES": probes,
-              "CONTROL": "\n".join(control), "SUPPLY": f"Vdd vdd 0 PWL(0 0 {SUPPLY_RAMP:.3e} {setup.vdd:.6g})"}
+              "REF_PWL": pwl(DETECTOR_EDGE), "FB_PWL": pwl(DETECTOR_EDGE + delay), "PROBES": "\n".join(probes),
+              "CONTROL": "\n".join(control), "SUPPLY": "Vdd vdd 0 {vdd}"}
     folder = setup.folder / f"detector_{setup.corner}"
     (folder / f"{name}.sp").write_text(spice.fill(DETECTOR_DECK.read_text(), values))
     spice.run_ngspice(folder / f"{name}.sp", folder)
     vectors = spice.read_raw(folder / f"{name}.raw")
+    vectors["time"] = vectors["time"] + origin
     spice.check_reached(vectors, stop, name)
     return vectors, values
 
@@ -891,7 +944,28 @@ def detector_edges(setup, vectors, values):
     return sigmas
 
 
-def decision_noise(setup, flip, base, values):
+def decision_instants(base, vdd):
+    """Start of the decision (the clock's fall), the instants of the kicks and the reading of rp - rn,
+    where it first parts by DECISION_LEVEL of the supply."""
+    start = measure.crossings(base["time"], base["pd_clk"], vdd / 2, "fall")
+    start = start[start > DETECTOR_EDGE - SOURCE_EDGE]
+    if start.size == 0:
+        raise SimulationError("the detector's clock never fell")
+    parted = np.nonzero((base["time"] > start[0]) & (np.abs(drains(base)) >= DECISION_LEVEL * vdd))[0]
+    if parted.size == 0:
+        raise SimulationError("the StrongARM's drains never parted")
+    read = float(base["time"][parted[0]])
+    return np.linspace(start[0] - 5e-12, read - 1e-12, DECISION_POINTS), read
+
+
+def decision_breaks(instants, delays):
+    """Corners of a kick at every instant and of fb's edge at every delay, shared by every decision run."""
+    kicks = [Kick(DECISION_NODES[0], instant, 0.0, DECISION_WIDTH) for instant in instants]
+    return sorted({corner for kick in kicks for corner in pulse_corners(kick)}
+                  | {corner for delay in delays for corner in source_corners(delay)})
+
+
+def decision_noise(setup, flip, base, values, charge=DECISION_CHARGE):
     """Timing noise of the decision (s) and {device: sigma}, from kicks on the StrongARM's nodes
     along its evaluation and its device noise held at the same instants.
 
@@ -899,45 +973,44 @@ def decision_noise(setup, flip, base, values):
     by DECISION_LEVEL of the supply. Its change for one more DECISION_OFFSET gives the gain
     to fb's timing, and a kick's change of it the gain to charge on that node. While rp - rn
     grows exponentially both gains grow alike, so the ratio does not depend on the instant.
+    Every run here, the reference included, carries the same breakpoints (decision_breaks).
     """
     folder = setup.folder / f"detector_{setup.corner}"
     save = ["xsa.rp", "xsa.rn"]
-    twice, _ = detector_deck(setup, "twice", flip + 2 * DECISION_OFFSET, save=save)
-    start = measure.crossings(base["time"], base["pd_clk"], setup.vdd / 2, "fall")
-    start = start[start > DETECTOR_EDGE - SOURCE_EDGE]
-    if start.size == 0:
-        raise SimulationError("the detector's clock never fell")
-    parted = np.nonzero((base["time"] > start[0]) & (np.abs(drains(base)) >= DECISION_LEVEL * setup.vdd))[0]
-    if parted.size == 0:
-        raise SimulationError("the StrongARM's drains never parted")
-    read = float(base["time"][parted[0]])
-    single = float(np.interp(read, base["time"], drains(base)))
-    double = float(np.interp(read, twice["time"], drains(twice)))
-    if not 1.6 < double / single < 2.4:
-        raise JitterError(f"rp - rn went from {single * 1e3:.1f} to {double * 1e3:.1f} mV for twice the fb "
-                          f"offset: the decision is not read in its linear range")
-    gain = (double - single) / DECISION_OFFSET
-
-    # The kick runs stop just after the reading, since nothing later is read
+    instants, read = decision_instants(base, setup.vdd)
+    delay = flip + DECISION_OFFSET
+    breaks = decision_breaks(instants, (delay, delay - GAIN_STEP, delay + GAIN_STEP, flip + 2 * DECISION_OFFSET))
     stop = read + READ_MARGIN
-    instants = np.linspace(start[0] - 5e-12, read - 1e-12, DECISION_POINTS)
+
+    def reading(name, at, kicks=()):
+        vectors, _ = detector_deck(setup, name, at, save, kicks, breaks, stop)
+        return float(np.interp(read, vectors["time"], drains(vectors)))
+
+    single = reading("reference", delay)
+    double = reading("twice", flip + 2 * DECISION_OFFSET)
+    if single * double <= 0 or not 1.6 < double / single < 2.4:
+        raise JitterError(f"rp - rn went from {single * 1e3:.2f} to {double * 1e3:.2f} mV for twice the fb "
+                          f"offset: the decision is not read in its linear range")
+    gain = (reading("later", delay + GAIN_STEP) - reading("earlier", delay - GAIN_STEP)) / (2 * GAIN_STEP)
+    say(f"# detector decision read {(read - instants[0]) * 1e12:.1f} ps after the first kick instant, rp - rn "
+        f"{single * 1e3:.2f} mV, {double / single:.3f} times that for twice the fb offset; gain to fb's timing "
+        f"{gain * 1e-9:.2f} mV/ps over +-{GAIN_STEP * 1e12:.2f} ps, {(double - single) / DECISION_OFFSET * 1e-9:.2f} "
+        f"over the next {DECISION_OFFSET * 1e12:.2f} ps")
+
     sensitivity = np.zeros((len(DECISION_NODES), len(instants)))
     for row, node in enumerate(DECISION_NODES):
         for column, instant in enumerate(instants):
-            kick = Kick(node, instant, DECISION_CHARGE, DECISION_WIDTH)
-            vectors, _ = detector_run(setup, "kick", flip + DECISION_OFFSET, kick.source("kick0"), save, stop)
-            sensitivity[row, column] = (np.interp(read, vectors["time"], drains(vectors)) - single) / kick.charge
+            kick = Kick(node, instant, charge, DECISION_WIDTH)
+            sensitivity[row, column] = (reading("kick", delay, [kick]) - single) / charge
 
     # doubled kicks at the middle instant
     middle = len(instants) // 2
-    doubled = []
-    for node in DECISION_NODES:
-        kick = Kick(node, instants[middle], 2 * DECISION_CHARGE, DECISION_WIDTH)
-        vectors, _ = detector_run(setup, "kick", flip + DECISION_OFFSET, kick.source("kick0"), save, stop)
-        doubled.append((np.interp(read, vectors["time"], drains(vectors)) - single) / DECISION_CHARGE)
+    doubled = [(reading("kick", delay, [Kick(node, instants[middle], 2 * charge, DECISION_WIDTH)]) - single) / charge
+               for node in DECISION_NODES]
     error = linearity_error(sensitivity[:, middle], doubled)
     if error > DECISION_LINEARITY:
         raise JitterError(f"doubled kicks on the StrongARM depart {error * 100:.1f}% from twice the single ones")
+    say(f"# detector kicks: doubled kicks at the middle instant {error * 100:.2f}% off twice the single ones")
 
     pairs = [(a, b) for a in range(len(DECISION_NODES)) for b in range(a + 1, len(DECISION_NODES))]
     outputs = [f"v({node})" for node in DECISION_NODES] + [
@@ -1010,6 +1083,7 @@ def detector_noise(setup):
     folder = setup.folder / f"detector_{setup.corner}"
     folder.mkdir(parents=True, exist_ok=True)
     spice.write_spiceinit(folder)
+    detector_start(setup)
     flip = flip_delay(setup)
     base, values = detector_deck(setup, "base", flip + DECISION_OFFSET)
     edges = detector_edges(setup, base, values)

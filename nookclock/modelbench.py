@@ -269,38 +269,30 @@ def fit_detector(setup):
     return (low + high) / 2, window
 
 
-def noise_record(corner):
-    path = DECKS / f"noise_{corner}.json"
-    if not path.exists():
-        raise SimulationError(f"no noise record {path} for corner {corner}")
-    return jitter.PhaseNoise.from_json(path.read_text()), path
-
-
-def fit_noise(setup, live):
-    """DCO phase noise and detector timing noise, from nookclock.jitter's estimate run here, or
-    from the record of its hand run at this corner."""
-    if live:
-        folder = setup.folder / f"jitter_{setup.corner}"
-        folder.mkdir(parents=True, exist_ok=True)
-        spice.write_spiceinit(folder)
-        estimate = jitter.estimate(spice.Setup(setup.corner, setup.vdd, setup.temp, folder, setup.header, setup.netlist))
-        source = f"nookclock.jitter run here ({', '.join(estimate.runs)})"
-    else:
-        estimate, path = noise_record(setup.corner)
-        source = f"record {path.relative_to(ROOT)} of a hand run of nookclock.jitter"
+def fit_noise(setup):
+    """DCO phase noise and detector timing noise from nookclock.jitter's estimate, run here at the
+    bench's own point, with its record kept in the run folder."""
+    folder = setup.folder / f"jitter_{setup.corner}"
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.write_spiceinit(folder)
+    estimate = jitter.estimate(spice.Setup(setup.corner, setup.vdd, setup.temp, folder, setup.header, setup.netlist))
+    (folder / f"phase_noise_{setup.corner}.json").write_text(estimate.to_json())
     for line in estimate.lines():
         if line.startswith("#"):
             say(line)
-    return estimate, source
+    say(f"# noise estimate: {estimate.cpu_s:.0f} CPU s")
+    return estimate, f"nookclock.jitter run here ({', '.join(estimate.runs)})"
 
 
-def fit_corner(setup, live_noise=None):
-    """Parameters of the model from the block runs at setup's corner (a spice.Setup)."""
-    live = setup.corner == "ss" if live_noise is None else live_noise
+def fit_corner(setup, cpu=None):
+    """Parameters of the model from the block runs at setup's corner (a spice.Setup). A dict given
+    as cpu receives the CPU seconds of the noise estimate under "estimate"."""
     law = fit_dco(setup)
     counts, restart, delay, highs = fit_mmd(setup)
     offset, window = fit_detector(setup)
-    noise, source = fit_noise(setup, live)
+    noise, source = fit_noise(setup)
+    if cpu is not None:
+        cpu["estimate"] = noise.cpu_s
 
     known = {code: count for code, count in counts.items() if count is not None}
     single = (0, 1, 2, 4, 8)
@@ -782,6 +774,7 @@ def main(argv=None):
     known, rest = extra.parse_known_args(sys.argv[1:] if argv is None else argv)
     arguments = spice.bench_arguments("nookclock.modelbench", rest)
     cpu = spice.child_cpu_seconds()
+    parts = {"estimate": 0.0}
     try:
         setup = spice.bench_setup(arguments)
         say(f"# model bench at corner {setup.corner}, vdd {setup.vdd} V, in {setup.folder}")
@@ -793,7 +786,7 @@ def main(argv=None):
                 raise SimulationError(f"{known.params} holds corner {params.corner}, not {setup.corner}")
             say(f"# model parameters from {known.params}, not fitted in this run")
         else:
-            params = fit_corner(setup)
+            params = fit_corner(setup, parts)
         params.save(setup.folder / f"model_{setup.corner}.json")
         say(f"# model parameters in {setup.folder / f'model_{setup.corner}.json'}")
         fits_cpu = spice.child_cpu_seconds() - cpu
@@ -805,7 +798,8 @@ def main(argv=None):
         return spice.stopped(f"model bench stopped: {fault}", cpu)
     for line in figures:
         say(line)
-    say(f"# CPU seconds: block fits {fits_cpu:.0f}, model runs {spice.child_cpu_seconds() - cpu - fits_cpu:.0f}")
+    say(f"# CPU seconds: block fits {fits_cpu - parts['estimate']:.0f}, noise estimate {parts['estimate']:.0f}, "
+        f"model runs {spice.child_cpu_seconds() - cpu - fits_cpu:.0f}")
     spice.say_cpu(cpu)
     return 0
 

@@ -424,3 +424,28 @@ def test_decision_sigma_of_a_known_gain():
         jitter.decision_sigmas({"n4": np.full(20, 1e-3)}, 1e-12, 0.0)
     with pytest.raises(JitterError):
         jitter.decision_sigmas({}, 1e-12, 1e11)
+
+
+def pwl_times(line):
+    values = [float(value) for value in line.split("PWL(")[1].rstrip(")").split()]
+    return set(values[0::2])
+
+
+def test_every_decision_run_takes_the_same_breakpoints():
+    instants = np.linspace(410e-12, 422e-12, 12)
+    delays = (4.7e-12, 4.65e-12, 4.75e-12, 5.0e-12)
+    breaks = jitter.decision_breaks(instants, delays)
+    shared = pwl_times(jitter.break_source(breaks)[0])
+    for instant in instants[[0, 5, 11]]:
+        kick = Kick("xsa.rp", instant, 2e-18, jitter.DECISION_WIDTH)
+        assert pwl_times(kick.source("kick0")) - {0.0} <= shared
+    for delay in delays:
+        fb = jitter.source_corners(delay)
+        assert fb[1] - fb[0] == approx(jitter.SOURCE_EDGE)
+        assert set(fb) <= shared
+    assert jitter.source_corners(4.7e-12)[0] == approx(jitter.DETECTOR_EDGE + 4.7e-12 - jitter.SOURCE_EDGE / 2)
+    assert not set(jitter.source_corners(6e-12)) <= shared
+    with pytest.raises(JitterError):
+        jitter.break_source([])
+    with pytest.raises(JitterError):
+        jitter.break_source([-1e-12, 1e-12])
