@@ -196,3 +196,38 @@ def test_step_error_is_settled_less_set_code():
     assert step(240.0, 252.5).error == pytest.approx(12.5)
     assert step(252.5, 240.0).error == pytest.approx(-12.5)
     assert step(None, 240.0).error is None and step(240.0, None).error is None
+
+
+# noise estimate
+
+def test_noise_estimate_runs_at_every_corner_and_keeps_its_record(tmp_path, monkeypatch):
+    from nookclock import jitter, spice
+    made = []
+
+    def estimate(setup):
+        made.append((setup.corner, setup.vdd, setup.temp, setup.folder))
+        return jitter.PhaseNoise(setup.corner, 5.99e9, {"iref": jitter.Source(7000.0, 8e9)}, cpu_s=150.0,
+                                 runs=["band"], detector_sigma=0.16e-12, detector_basis=jitter.ESTIMATED)
+
+    monkeypatch.setattr(jitter, "estimate", estimate)
+    for corner, vdd, temp in (("tt", 0.7, 25), ("ss", 0.665, -40), ("ff", 0.72, 125)):
+        setup = spice.Setup(corner, vdd, temp, tmp_path / corner, tmp_path / "h.sp", tmp_path / "n.sp")
+        noise, source = modelbench.fit_noise(setup)
+        assert noise.corner == corner and "run here" in source
+        assert made[-1] == (corner, vdd, temp, tmp_path / corner / f"jitter_{corner}")
+        kept = jitter.PhaseNoise.from_json((tmp_path / corner / f"jitter_{corner}" / f"phase_noise_{corner}.json")
+                                           .read_text())
+        assert kept.detector_sigma == 0.16e-12 and kept.white == 7000.0
+    assert not hasattr(modelbench, "noise_record")
+
+
+def test_a_noise_estimate_that_stops_stops_the_fits(tmp_path, monkeypatch):
+    from nookclock import jitter, spice
+
+    def estimate(setup):
+        raise jitter.JitterError("doubled kicks on the StrongARM depart 24.1% from twice the single ones")
+
+    monkeypatch.setattr(jitter, "estimate", estimate)
+    setup = spice.Setup("ff", 0.735, -40, tmp_path, tmp_path / "h.sp", tmp_path / "n.sp")
+    with pytest.raises(jitter.JitterError):
+        modelbench.fit_noise(setup)

@@ -39,7 +39,7 @@ Three checks stop the estimate when the kicks are wrong:
 | a third run with the kicks on n1 at twice the charge | the shifts depart from twice the single ones by more than 5% of the largest shift |
 
 At ss both runs gave the same shifts within 1 fs at reltol=1e-3 as at 1e-4, so the kick runs use
-1e-3. A kick also moves slow nodes such as the header's vr, whose recovery keeps shifting the phase
+1e-3, with a maximum step of 2 ps. A kick also moves slow nodes such as the header's vr, whose recovery keeps shifting the phase
 after the window closes. Windows of 0.8 to 1.4 and of 0.8 to 1.9 periods after the kick gave shifts
 that differ by up to 12 fs of 400, so that part is missing from the sensitivity at the 3% level.
 
@@ -95,9 +95,10 @@ row. CPU figures come from a machine shared with other benches (load 5 to 6 of 8
 | tt (jit_G_tt) | 49, 5.987 GHz | 7591 | 7.64e9 | -81.2, -103.8, -124.2 | 133 fs | 2.00, 0.93 ps | 205 s |
 | ff (run_ff1, 20 kicks) | 122, 5.990 GHz | 4466 | 5.09e9 | -83.2, -106.0, -126.5 | 102 fs | 1.56, 0.72 ps | 257 s |
 
-At ff the estimate now stops on the detector's linearity check (doubled kicks on the StrongARM 24.1%
-off twice the single ones, run jit_G_ff, 192 CPU s), so the ff row is the older run_ff1 with 20 kicks
-a node, made before the detector was added to the estimate.
+These rows were made with a maximum step of 1 ps and the detector method before
+doc/notes/jitter-detector-ff.md, which stopped at ff, so the ff row is the older run_ff1 with 20 kicks
+a node, made before the detector was added to the estimate. The model bench now runs the estimate at
+every corner, and its figures are in the table of the next section.
 
 The current reference is the largest source at every corner (at ss -81.0 dBc/Hz at 1 MHz, against
 -88.0 for the ring stages and -89.0 for the fine load). Its small devices set the header's and the
@@ -143,19 +144,24 @@ which every run repeats.
 
 The record also carries the detector's input-referred timing noise, which sets the model's tracking
 bandwidth. A deck of nc_refbuf, the MMD's output stage on fb and the StrongARM with its SR latch
-(each input through 1 kohm with 30 ps edges, the supply ramped up with uic because the deck has no
-operating point) gives one reference and one fb edge. A bisection over fb's delay finds the flip
-point (fb 7.10 ps behind the reference at the sources at ss), and fb is then placed 0.3 ps behind it.
+(each input through 1 kohm with 30 ps edges) gives one reference and one fb edge. The supply is
+ramped up once with uic, because the deck has no operating point, and every later run starts from
+the node voltages of that run at 0.37 ns, just ahead of the edges. A bisection over fb's delay finds
+the flip point (fb 7.10 ps behind the reference at the sources at ss, 4.40 ps at ff), and fb is then
+placed 0.3 ps behind it.
 
 The edges ahead of the StrongARM's ramps (the buffer's a, b and pd_clk, and fb's driver, fb and fbb)
 are each held at their crossing of half the supply, and the node's noise from 1 MHz to 100 GHz is
 divided by its slope. Holding an edge's noise at its stationary value overstates it.
 
 The decision takes the ring's method. rp - rn is read where it first parts by 5% of the supply.
-A second run with fb 0.6 ps behind the flip point gives the gain from fb's timing to that reading
-(1.9 times the parting at ss, so it is linear), and kicks of 2 aC (1 ps wide) on xp, xn, rp, rn,
-gp and gn at 12 instants from 5 ps before the clock falls to the reading give the gain from charge
-on each node. Doubled kicks at the middle instant must stay within 10%. At the same instants the
+Runs with fb 0.05 ps either side of that delay give the gain from fb's timing to the reading, and
+kicks of 2 aC (1 ps wide) on xp, xn, rp, rn, gp and gn at 12 instants from 5 ps before the clock
+falls to the reading give the gain from charge on each node. A run with fb 0.6 ps behind the flip
+point must read between 1.6 and 2.4 times the parting (1.90 at ss, 1.75 at ff), and doubled kicks at
+the middle instant must stay within 10% of twice the single ones. Every one of these runs carries
+the pulse corners of a kick at every instant and of fb's edge at every delay, so that all of them
+take the same breakpoints (doc/notes/jitter-detector-ff.md). At the same instants the
 deck is held, those six nodes are shorted for noise, and .noise at 1 GHz with every node and every
 pair of nodes as output gives each device's signed noise current into them. Each device's white
 noise then adds S/2 times the integral of its squared gain, referred to fb's timing.
