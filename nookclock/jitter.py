@@ -495,7 +495,8 @@ KICK_CHARGE = 0.3e-15
 SETTLE = 0.8
 GUARD = 0.1
 LINEARITY_LIMIT = 0.05
-BIAS_POINTS = 20
+# 16 bias points gave a2 and a3 of 20 within 0.3% at ss, 12 points 2.5% low
+BIAS_POINTS = 16
 
 # offsets of the envelope: flicker and the slow part of white noise at the low one, the
 # white noise that mixes down from the harmonics at the high one
@@ -789,7 +790,8 @@ DECISION_OFFSET = 0.3e-12
 GAIN_STEP = 0.05e-12
 DECISION_LEVEL = 0.05
 DECISION_NODES = ("xsa.xp", "xsa.xn", "xsa.rp", "xsa.rn", "xsa.gp", "xsa.gn")
-DECISION_POINTS = 12
+# 8 kick instants gave the detector's sigma of 12 within 1.6% at ss and 0.4% at ff
+DECISION_POINTS = 8
 DECISION_CHARGE = 2e-18
 DECISION_WIDTH = 1e-12
 DECISION_LINEARITY = 0.1

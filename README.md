@@ -78,8 +78,8 @@ fails three of these checks.
 The model bench (`python -m nookclock.modelbench`, the `model` bench of signoff) fits the loop model of
 `nookclock/model.py` at the corner: the DCO period law from a transistor run of the DCO with its loads, the MMD
 count of every ratio code and its first fb edge from a transistor run of nc_mmd, the detector's offset and
-window, and at ss the DCO's phase noise from the impulse-sensitivity estimate. At tt and ff the noise comes from
-recorded runs of that estimate (`benches/model/noise_*.json`). It then closes the RTL around the model under
+window, and the DCO's phase noise and the detector's timing noise from the impulse-sensitivity estimate, run at
+the bench's own corner or point. It then closes the RTL around the model under
 cocotb, with the tracking gear at its reset setting in every run: cold starts at every ratio, every adjacent
 ratio step both ways, the tracking bandwidth from the jitter transfer pooled over eight seeds, a 1 ms noisy run
 for false alarms, and the random jitter. The lock detector's thresholds are RTL constants chosen by `make tune`
