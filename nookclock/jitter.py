@@ -121,6 +121,13 @@ class PhaseNoise:
         """Offset where the flicker part equals the white part (Hz), 0 with no flicker."""
         return self.flicker / self.white if self.white > 0 else math.inf
 
+    def summary(self, count=4):
+        """One line of L(1 MHz) in total and by its largest sources, and the detector's sigma."""
+        ranked = sorted(self.sources, key=lambda key: -self.sources[key].psd(1e6))[:count]
+        parts = ", ".join(f"{name} {dbc(self.psd(1e6, name)):.1f}" for name in ranked)
+        return (f"DCO L(1 MHz) {dbc(self.psd(1e6)):.1f} dBc/Hz at {self.frequency * 1e-9:.3f} GHz ({parts}), "
+                f"detector {self.detector_sigma * 1e12:.3f} ps rms ({self.detector_basis})")
+
     def lines(self):
         """The figures as a bench prints them."""
         out = [f"# DCO phase noise at {self.corner}, {self.frequency * 1e-9:.4f} GHz: {self.label}",

@@ -281,7 +281,7 @@ def fit_noise(setup):
         if line.startswith("#"):
             say(line)
     say(f"# noise estimate: {estimate.cpu_s:.0f} CPU s")
-    return estimate, f"nookclock.jitter run here ({', '.join(estimate.runs)})"
+    return estimate, f"nookclock.jitter run here ({', '.join(estimate.runs)}): {estimate.summary()}"
 
 
 def fit_corner(setup, cpu=None):

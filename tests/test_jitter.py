@@ -449,3 +449,13 @@ def test_every_decision_run_takes_the_same_breakpoints():
         jitter.break_source([])
     with pytest.raises(JitterError):
         jitter.break_source([-1e-12, 1e-12])
+
+
+def test_summary_ranks_the_sources_at_1_mhz():
+    noise = PhaseNoise("ss", F0, {"ring": Source(2000.0, 0.0), "iref": Source(0.0, 8e9), "lines": Source(10.0, 0.0)},
+                       detector_sigma=0.294e-12, detector_basis=jitter.ESTIMATED)
+    text = noise.summary(count=2)
+    assert text.index("iref") < text.index("ring") and "lines" not in text
+    assert f"iref {jitter.dbc(8e9 / 1e18):.1f}" in text and f"ring {jitter.dbc(2000.0 / 1e12):.1f}" in text
+    assert f"L(1 MHz) {jitter.dbc(2000.0 / 1e12 + 8e9 / 1e18 + 10.0 / 1e12):.1f} dBc/Hz" in text
+    assert "detector 0.294 ps rms (estimate)" in text
