@@ -25,7 +25,7 @@ reading was 1.63 times the single offset's where 2 is linear.
 ## Fix
 
 Every run of the decision now carries one source of 0 V whose PWL corners are those of a kick at
-every one of the 12 instants and of fb's edge at every delay used, so the reference, the offset
+every instant and of fb's edge at every delay used, so the reference, the offset
 runs and every kick run have the same breakpoints. With that the offset run reads 1.75 times the
 single offset at ff (1.90 at ss). That is the decision bending over 0.3 ps, so the gain to fb's
 timing is now the slope over fb +-0.05 ps around the reading's own delay, which is as small a

@@ -45,7 +45,7 @@ that differ by up to 12 fs of 400, so that part is missing from the sensitivity 
 
 ## Noise envelope
 
-At 20 evenly spaced points of the plain run's last cycle, a noise deck holds every node of the
+At 16 evenly spaced points of the plain run's last cycle, a noise deck holds every node of the
 circuit at its transient voltage through a 1 MH inductor to a DC source. The inductor fixes the
 operating point and is open at every noise frequency, so the small-signal circuit is the transient's
 own linearisation at that instant. Each ring node is also shorted for noise through a noiseless
@@ -104,7 +104,9 @@ The current reference is the largest source at every corner (at ss -81.0 dBc/Hz 
 -88.0 for the ring stages and -89.0 for the fine load). Its small devices set the header's and the
 fine load's currents through vbp and vbn, so their relative noise reaches the ring's current almost
 whole. Doubled kicks departed 0.8% (tt) and 1.1% (ss) of the largest shift from twice the single
-ones. The plot in doc/plots comes from run_ss4, made with 20 kicks a node.
+ones. The plot in doc/plots comes from the model bench's run sim2_model_ss (`signoff sim
+signoff/nookclock.toml model --corner ss`), drawn by tools/plot_phase_noise.py from the record
+jitter_ss/phase_noise_ss.json in that run's folder.
 
 ## Kick count and cost
 
@@ -133,10 +135,32 @@ With the planted half-charge kick (tests/faults/jitter_kick_charge.patch) the pr
 stops at ss on the charge check, "kick 0 on xdco.n1: 1.5e-16 C injected, 3e-16 C planned" (run
 jit_fault_charge_ss).
 
-The plain and kicked runs take one time point a picosecond, set by the maximum step of 1 ps, so their
-cost follows the simulated time (1.0 ns of start and 36 kicks of 1.58 periods, about 11 ns at 6 GHz).
-The detector's kick runs spend most of their time in the supply ramp and the wait before the edges,
-which every run repeats.
+## The estimate in the model bench
+
+The model bench runs the estimate at its own corner or point, after the block fits, and keeps the
+record as jitter_CORNER/phase_noise_CORNER.json in its run folder. No bench reads a recorded estimate.
+To fit the bench's budget of 12 CPU minutes a corner, four changes cut the estimate's cost:
+
+| Change | Effect on the figures | CPU | Runs |
+|---|---|---|---|
+| maximum step of the plain, kicked and doubled runs 2 ps instead of 1 ps | ss: a2 -0.4%, a3 -0.9% | plain 62 to 28 s, kicked 45 to 29 s, doubled 19 to 11 s | jit_base_ss against ring_step2_ss |
+| 16 bias points instead of 20 | ss: a2 -0.2%, a3 -0.3% (12 points: -2.4%, -2.6%) | about 4 s | env_points_ss |
+| detector runs from one ramped state with shared breakpoints | the method of doc/notes/jitter-detector-ff.md | detector at ss 42 s where the part before took about 80 s | det_C_ss |
+| 8 decision instants instead of 12 | detector sigma +1.6% at ss, +0.4% at ff | 42 to 32 s at ss, 39 to 26 s at ff | det_points8_ss, det_points8_ff |
+
+A maximum step of 4 ps cost the same as 2 ps (plain 27 s, kicked 28 s, run ring_step4_ss), since the
+step control then sets the step. Each pair of runs ran beside one other job of ours on a machine
+shared with other benches, so the CPU figures compare only roughly.
+
+The whole estimate against the method before, on the same netlists:
+
+| Corner | Method before (run) | Estimate in the bench (run) | a2 | a3 | L(1 MHz) | Detector sigma | CPU |
+|---|---|---|---|---|---|---|---|
+| ss | jit_base_ss | sim_model_ss | 12629 to 12560 (-0.5%) | 9.267e9 to 9.156e9 (-1.2%) | -79.61 to -79.6 dBc/Hz | 0.302 to 0.299 ps | 261 to 120 s |
+| tt | jit_base_tt | TT_RUN | 7591 to TT_A2 | 7.640e9 to TT_A3 | -81.18 to TT_L1 dBc/Hz | 0.218 to TT_DET ps | 223 to TT_CPU s |
+| ff | run_ff1 (20 kicks, 1 ps step, no detector) | FF_RUN | 4466 to FF_A2 | 5.09e9 to FF_A3 | -83.2 to FF_L1 dBc/Hz | assumed 1 ps to FF_DET ps | FF_CPU s |
+
+Every figure is an estimate from simulated sensitivities and device noise.
 
 ![Phase noise by source at ss](../plots/phase_noise.png)
 
@@ -156,7 +180,7 @@ divided by its slope. Holding an edge's noise at its stationary value overstates
 
 The decision takes the ring's method. rp - rn is read where it first parts by 5% of the supply.
 Runs with fb 0.05 ps either side of that delay give the gain from fb's timing to the reading, and
-kicks of 2 aC (1 ps wide) on xp, xn, rp, rn, gp and gn at 12 instants from 5 ps before the clock
+kicks of 2 aC (1 ps wide) on xp, xn, rp, rn, gp and gn at 8 instants from 5 ps before the clock
 falls to the reading give the gain from charge on each node. A run with fb 0.6 ps behind the flip
 point must read between 1.6 and 2.4 times the parting (1.90 at ss, 1.75 at ff), and doubled kicks at
 the middle instant must stay within 10% of twice the single ones. Every one of these runs carries
