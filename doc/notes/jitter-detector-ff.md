@@ -45,6 +45,13 @@ had spent 79 s when it stopped ahead of its noise runs.
 
 Every figure is an estimate from simulated sensitivities and device noise.
 
+The point of the reading is sound too. The pd fit's metastable window at ff is 0.059 ps (run bench_ff),
+so fb 0.3 ps behind the flip point is read well outside it, while the kicks' 0.002 to 0.02 ps lie far
+below the detector's own 0.156 ps of noise. With fb 0.15 ps behind the flip point, where twice the
+offset reads 2.08 times the parting, the decision came out at 0.073 ps against 0.071 ps at 0.3 ps
+with 8 instants (runs det_offset015_ff and det_points8_ff), so the ratio of the two gains does not
+depend on the offset.
+
 The check is still live. With the same method at ff, kicks of 20 aC (ten times the charge) departed
 6.0% and gave a decision of 0.072 ps, within 3% of the 2 aC figure, and kicks of 100 aC drove the
 latch out of its linear range, departed 18.8% and stopped the estimate (run det_nonlinear_ff).
