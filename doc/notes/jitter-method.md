@@ -156,9 +156,16 @@ The whole estimate against the method before, on the same netlists:
 
 | Corner | Method before (run) | Estimate in the bench (run) | a2 | a3 | L(1 MHz) | Detector sigma | CPU |
 |---|---|---|---|---|---|---|---|
-| ss | jit_base_ss | sim_model_ss | 12629 to 12560 (-0.5%) | 9.267e9 to 9.156e9 (-1.2%) | -79.61 to -79.6 dBc/Hz | 0.302 to 0.299 ps | 261 to 120 s |
-| tt | jit_base_tt | TT_RUN | 7591 to TT_A2 | 7.640e9 to TT_A3 | -81.18 to TT_L1 dBc/Hz | 0.218 to TT_DET ps | 223 to TT_CPU s |
-| ff | run_ff1 (20 kicks, 1 ps step, no detector) | FF_RUN | 4466 to FF_A2 | 5.09e9 to FF_A3 | -83.2 to FF_L1 dBc/Hz | assumed 1 ps to FF_DET ps | FF_CPU s |
+| ss | jit_base_ss | sim2_model_ss | 12629 to 12558 (-0.6%) | 9.267e9 to 9.156e9 (-1.2%) | -79.61 to -79.64 dBc/Hz | 0.302 to 0.299 ps | 261 to 120 s |
+| tt | jit_base_tt | sim2_model_tt | 7591 to 7798 (+2.7%) | 7.640e9 to 7.850e9 (+2.7%) | -81.18 to -81.07 dBc/Hz | 0.218 to 0.207 ps | 223 to 130 s |
+| ff | run_ff1 (20 kicks, 1 ps step, no detector) | bench_ff | 4466 to 4324 (-3.2%) | 5.09e9 to 4.92e9 (-3.4%) | -83.2 to -83.35 dBc/Hz | assumed 1 ps to 0.156 ps | 164 s |
+
+The method before took band 53 at tt and band 14 at ss, as the bench did. Its tt run ran beside the
+bench's ss run. The tt detector falls by 5% and the ss one by 1% with the shared breakpoints and the
+slope over +-0.05 ps, which remove a bias of the method before, not with the cuts. The ff row of the
+method before is an older run on older code, so it compares only roughly. The bench's ff run
+(bench_ff, a hand run of the module with the same command that signoff runs) ran on a machine loaded
+to 8 of 8 cores, and its CPU figure is high for that reason.
 
 Every figure is an estimate from simulated sensitivities and device noise.
 
