@@ -790,7 +790,7 @@ DRIVEN = ("ref_src", "fb_src")
 DETECTOR_OPTIONS = ".option method=trap reltol=1e-3 chgtol=1e-16 itl1=2000 rshunt=1e10"
 DETECTOR_STEP = "0.5p"
 # The drains are read where they have parted by 5% of the supply, with fb 0.3 ps behind the flip
-# point: at ss twice that offset gave 1.9 times the parting there, so the reading is linear.
+# point: twice that offset gave 1.9 times the parting there at ss and 1.75 times at ff.
 DECISION_OFFSET = 0.3e-12
 # The gain to fb's timing is the slope over fb +-GAIN_STEP about the reading's own delay, since
 # rp - rn already bends over DECISION_OFFSET at ff (1.75 times the reading for twice the offset).
@@ -847,8 +847,8 @@ def held_noise(folder, name, values, vectors, at, output):
 
 def detector_start(setup):
     """Ramp the supply up once with uic (the deck meets a singular matrix before gmin stepping
-    finds its operating point) and keep every node voltage at DETECTOR_RESTART as .ic lines,
-    from which every later run of the deck starts. Returns the file's name."""
+    finds its operating point) and keep every node voltage at DETECTOR_RESTART in ramp.ic,
+    from which every later run of the deck starts."""
     folder = setup.folder / f"detector_{setup.corner}"
     half = SOURCE_EDGE / 2
     quiet = f"0 0 {DETECTOR_EDGE - half:.9e} 0 {DETECTOR_EDGE + half:.9e} {setup.vdd:.6g}"
@@ -862,7 +862,6 @@ def detector_start(setup):
     spice.check_reached(vectors, DETECTOR_RESTART, "ramp")
     pins = {node: float(vectors[node][-1]) for node in held_nodes(vectors, DRIVEN)}
     (folder / "ramp.ic").write_text(loopbench.ic_lines(pins) + "\n")
-    return "ramp.ic"
 
 
 def break_source(times):
@@ -889,11 +888,9 @@ def detector_deck(setup, name, delay, save=None, kicks=(), breaks=(), stop=DETEC
     Returns the vectors on the deck's own time axis and the deck's values.
 
     A run that ends earlier is the same run up to its stop, since the maximum step
-    (DETECTOR_STEP) and the breakpoints do not depend on it. A kick's source or another
-    fb delay adds breakpoints, and a run whose time points differ from the reference run's
-    reads a different decision: at ff a kick of no charge moved rp - rn by 4% of its reading,
-    ten times a kick's own effect. Every run that is compared with another must therefore
-    carry the other's pulse corners in `breaks`.
+    (DETECTOR_STEP) and the breakpoints do not depend on it. Runs that are compared must carry
+    each other's pulse corners in `breaks`, because other time points change the reading: at ff
+    a kick of no charge moved rp - rn by ten times a kick's own effect.
     """
     half = SOURCE_EDGE / 2
     origin = DETECTOR_RESTART
@@ -979,8 +976,8 @@ def decision_noise(setup, flip, base, values, charge=DECISION_CHARGE):
     along its evaluation and its device noise held at the same instants.
 
     fb runs DECISION_OFFSET behind the flip point, and rp - rn is read where it first parts
-    by DECISION_LEVEL of the supply. Its change for one more DECISION_OFFSET gives the gain
-    to fb's timing, and a kick's change of it the gain to charge on that node. While rp - rn
+    by DECISION_LEVEL of the supply. Its slope against fb's delay over +-GAIN_STEP gives the
+    gain to fb's timing, and a kick's change of it the gain to charge on that node. While rp - rn
     grows exponentially both gains grow alike, so the ratio does not depend on the instant.
     Every run here, the reference included, carries the same breakpoints (decision_breaks).
     """
