@@ -54,7 +54,9 @@ depend on the offset.
 
 The check is still live. With the same method at ff, kicks of 20 aC (ten times the charge) departed
 6.0% and gave a decision of 0.072 ps, within 3% of the 2 aC figure, and kicks of 100 aC drove the
-latch out of its linear range, departed 18.8% and stopped the estimate (run det_nonlinear_ff).
+latch out of its linear range, departed 18.8% and stopped the estimate (run det_nonlinear_ff, with
+12 instants). The planted copy tests/faults/jitter_decision_kick_size.patch makes the same kicks of
+100 aC with 8 instants and stops at ff on 18.3% (run jit_fault_kick_size_ff).
 
 The runs of a decision still differ slightly in their own step control. Repeated kicks of -1, 1, 2
 and 4 times the charge scatter by up to 4% of a kick's effect at ff (run det_probe2_ff), and a
