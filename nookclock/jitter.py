@@ -552,31 +552,57 @@ def transient_control(name, stop, save=None):
     return "\n".join(lines)
 
 
+def nearest_band(bands, periods, target):
+    """Band whose period lies nearest 1 / target, its period and whether the measured bands
+    bracket it. Outside them both come from the straight line through the end bands."""
+    bands = np.asarray(bands, dtype=float)
+    periods = np.asarray(periods, dtype=float)
+    if bands.size < 2 or bands.shape != periods.shape or np.any(np.diff(bands) <= 0):
+        raise JitterError("a band search needs two or more rising band codes, one period each")
+    if np.any(np.diff(periods) <= 0):
+        raise SimulationError("period does not rise with the band code")
+    inside = 1 / periods[-1] <= target <= 1 / periods[0]
+    slope = (periods[-1] - periods[0]) / (bands[-1] - bands[0])
+    if inside:
+        band = np.interp(1 / target, periods, bands)
+    else:
+        near = 0 if target > 1 / periods[0] else -1
+        band = bands[near] + (1 / target - periods[near]) / slope
+    band = int(min(max(round(float(band)), 0), 255))
+    if bands[0] <= band <= bands[-1]:
+        period = float(np.interp(band, bands, periods))
+    else:
+        near = 0 if band < bands[0] else -1
+        period = float(periods[near] + slope * (band - bands[near]))
+    return band, period, bool(inside)
+
+
 def find_band(setup, target):
-    """Band whose period at fine 256 lies nearest the target, from one short run of three bands."""
+    """Band whose period at fine 256 lies nearest the target, from one short run of three bands
+    around the band that the oscillator bench's expected periods give. Away from the corners
+    the target can lie outside those bands, and a second run is then centred on the band that
+    the first one points to."""
     if setup.corner not in osc.EXPECTED:
         raise SimulationError(f"no expected periods for corner {setup.corner!r}")
     fast, slow, _ = osc.EXPECTED[setup.corner]
-    guess = int(round((1 / target - fast) / (slow - fast) * 255))
-    bands = sorted({min(max(band, 0), 255) for band in (guess - 8, guess, guess + 8)})
-    windows = [(1.8e-9 if index == 0 else 0.9e-9, 1.0e-9 if index == 0 else 0.3e-9,
-                loopbench.Codes(band, FINE, realign=1)) for index, band in enumerate(bands)]
+    centre = int(round((1 / target - fast) / (slow - fast) * 255))
     bench = loopbench.Bench(setup.corner, setup.vdd, setup.folder, setup.header, setup.netlist)
-    name = f"band_{setup.corner}"
-    rows, _ = power.dco_periods(bench, name, windows, BAND_OPTIONS)
-    periods = np.array([row[3] for row in rows])
-    if np.any(np.diff(periods) <= 0):
-        raise SimulationError(f"{name}: period does not rise with the band code")
-    if target > 1 / periods[0] or target < 1 / periods[-1]:
-        slope = (periods[-1] - periods[0]) / (bands[-1] - bands[0])
-        near = 0 if target > 1 / periods[0] else -1
-        band = bands[near] + (1 / target - periods[near]) / slope
-    else:
-        band = np.interp(1 / target, periods, bands)
-    band = int(min(max(round(float(band)), 0), 255))
-    for row in rows:
-        say(f"# {name}: band {row[0]:3d} fine {FINE} period {row[3] * 1e12:.3f} ps")
-    return band, float(np.interp(band, bands, periods))
+    for attempt in range(2):
+        bands = sorted({min(max(band, 0), 255) for band in (centre - 8, centre, centre + 8)})
+        windows = [(1.8e-9 if index == 0 else 0.9e-9, 1.0e-9 if index == 0 else 0.3e-9,
+                    loopbench.Codes(band, FINE, realign=1)) for index, band in enumerate(bands)]
+        name = f"band_{setup.corner}" + ("" if attempt == 0 else "_again")
+        rows, _ = power.dco_periods(bench, name, windows, BAND_OPTIONS)
+        for row in rows:
+            say(f"# {name}: band {row[0]:3d} fine {FINE} period {row[3] * 1e12:.3f} ps")
+        try:
+            band, period, inside = nearest_band(bands, [row[3] for row in rows], target)
+        except SimulationError as fault:
+            raise SimulationError(f"{name}: {fault}") from fault
+        if inside or band == centre:
+            break
+        centre = band
+    return band, period
 
 
 def ring_edges(vectors, vdd):

@@ -459,3 +459,23 @@ def test_summary_ranks_the_sources_at_1_mhz():
     assert f"iref {jitter.dbc(8e9 / 1e18):.1f}" in text and f"ring {jitter.dbc(2000.0 / 1e12):.1f}" in text
     assert f"L(1 MHz) {jitter.dbc(2000.0 / 1e12 + 8e9 / 1e18 + 10.0 / 1e12):.1f} dBc/Hz" in text
     assert "detector 0.294 ps rms (estimate)" in text
+
+
+def test_nearest_band_inside_and_beyond_the_measured_bands():
+    bands = [6, 14, 22]
+    periods = [153.3e-12, 167.1e-12, 182.3e-12]
+    band, period, inside = jitter.nearest_band(bands, periods, 1 / 166.7e-12)
+    assert (band, inside) == (14, True) and period == approx(167.1e-12)
+    band, period, inside = jitter.nearest_band(bands, periods, 1 / 160.2e-12)
+    assert (band, inside) == (10, True) and period == approx((153.3e-12 + 167.1e-12) / 2)
+    # beyond the slow end: the line through the end bands, 29e-12 / 16 a band
+    band, period, inside = jitter.nearest_band(bands, periods, 1 / 200.0e-12)
+    slope = (182.3e-12 - 153.3e-12) / 16
+    assert not inside and band == round(22 + (200.0e-12 - 182.3e-12) / slope)
+    assert period == approx(182.3e-12 + slope * (band - 22))
+    band, period, inside = jitter.nearest_band(bands, periods, 1 / 140.0e-12)
+    assert not inside and band < 6 and period < 153.3e-12
+    with pytest.raises(Exception):
+        jitter.nearest_band(bands, [167e-12, 153e-12, 182e-12], 6e9)
+    with pytest.raises(JitterError):
+        jitter.nearest_band([6], [153e-12], 6e9)
