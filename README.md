@@ -117,7 +117,7 @@ as named.
 | Cold start with band search to lock, worst of N = 16 to 24 and four seeds a ratio (tt, ss, ff; limit 2 us) | 3.99, 3.95, 3.98 us by the ±10 ps rule; the lock flag rises 1.32 to 2.28 us after enable at tt | model, `sim_model_*` |
 | Relock after a ratio step, worst of 16 (tt, ss, ff; limit 0.4 us) | 1.45, 1.09, 1.38 us; 14 of 16 steps at tt in 0.12 to 0.25 us | model, `sim_model_*` |
 | Tracking bandwidth at the reset setting, kick 3 and shift 4 (tt, ss, ff; limit 2 to 10 MHz) | 5.05, 7.56, 5.59 MHz from a 1 ps stimulus over eight seeds (halves 5.37 and 4.59, 7.96 and 7.12, 5.66 and 5.52) | model, `sim_model_*` |
-| Random jitter 1 to 125 MHz at 3.0 GHz, ss (limit 5 ps), an estimate from impulse sensitivity and device noise | 2.31 ps rms (tt 3.59, ff 2.03), the noise estimated in the bench at each corner | model, `sim2_model_ss`, `sim2_model_tt`, `bench_ff` |
+| Random jitter 1 to 125 MHz at 3.0 GHz, ss (limit 5 ps), an estimate from impulse sensitivity and device noise | 2.31 ps rms (tt 3.59, ff 2.03), the noise estimated in the bench at each corner | model, `sim2_model_*` |
 | Loss-of-lock false alarms in 1 ms of tracking (tt, ss, ff) | 0, 0, 0 | model, `sim_model_*` |
 | Model bench CPU (tt, ss, ff; budget 720 s) | 530, 659, 582 s | `sim_model_*` |
 | Logic reset test: unknown output bits | 0 | Icarus, `c2_logic` |
@@ -131,7 +131,7 @@ as named.
 | MMD restart spread of the first fb edge (tt, ss, ff) | 0.038, 0.049, 0.020 ps | `signoff sim ... mmd_restart` |
 | Duty cycle error, worst of nominal and 32 seeds at 2.0 and 3.0 GHz (tt, ss, ff; limit 1.5%) | 0.52, 0.75, 0.39% | `signoff sim ... duty --corner C` |
 | Power at 3.0 GHz in lock codes, tt (limit 12 mW) | 1.62 mW: DCO 1.22, clock buffer 0.24, iref 0.083, div2 0.037, MMD 0.036, detector and reference buffer 0.003 | `signoff sim ... power --corner tt` |
-| DCO phase noise at 1 MHz, 6.0 GHz, and detector timing noise (ss, tt, ff), an estimate from impulse sensitivity and device noise | -79.6, -81.1, -83.4 dBc/Hz; 0.299, 0.207, 0.156 ps rms | model bench, `sim2_model_ss`, `sim2_model_tt`, `bench_ff` |
+| DCO phase noise at 1 MHz, 6.0 GHz, and detector timing noise (ss, tt, ff), an estimate from impulse sensitivity and device noise | -79.6, -81.1, -83.4 dBc/Hz; 0.299, 0.207, 0.156 ps rms | model bench, `sim2_model_*` |
 
 The phase errors of the settling and transistor runs are noiseless limit cycles, not random jitter. The
 random-jitter figure is the model's: the DCO's phase noise estimated by `nookclock.jitter` from impulse

@@ -158,14 +158,31 @@ The whole estimate against the method before, on the same netlists:
 |---|---|---|---|---|---|---|---|
 | ss | jit_base_ss | sim2_model_ss | 12629 to 12558 (-0.6%) | 9.267e9 to 9.156e9 (-1.2%) | -79.61 to -79.64 dBc/Hz | 0.302 to 0.299 ps | 261 to 120 s |
 | tt | jit_base_tt | sim2_model_tt | 7591 to 7798 (+2.7%) | 7.640e9 to 7.850e9 (+2.7%) | -81.18 to -81.07 dBc/Hz | 0.218 to 0.207 ps | 223 to 130 s |
-| ff | run_ff1 (20 kicks, 1 ps step, no detector) | bench_ff | 4466 to 4324 (-3.2%) | 5.09e9 to 4.92e9 (-3.4%) | -83.2 to -83.35 dBc/Hz | assumed 1 ps to 0.156 ps | 164 s |
+| ff | run_ff1 (20 kicks, 1 ps step, no detector) | sim2_model_ff | 4466 to 4324 (-3.2%) | 5.09e9 to 4.92e9 (-3.4%) | -83.2 to -83.35 dBc/Hz | assumed 1 ps to 0.156 ps | 181 s |
 
 The method before took band 53 at tt and band 14 at ss, as the bench did. Its tt run ran beside the
 bench's ss run. The tt detector falls by 5% and the ss one by 1% with the shared breakpoints and the
 slope over +-0.05 ps, which remove a bias of the method before, not with the cuts. The ff row of the
-method before is an older run on older code, so it compares only roughly. The bench's ff run
-(bench_ff, a hand run of the module with the same command that signoff runs) ran on a machine loaded
-to 8 of 8 cores, and its CPU figure is high for that reason.
+method before is an older run on older code, so it compares only roughly. The bench's ff run ran on
+a machine loaded to more than 8 of 8 cores, and its CPU figure is high for that reason (164 s in an
+earlier run of the same code, bench_ff, which gave the same figures).
+
+In the whole bench the estimate is the third largest part. The MMD fit and the runs of the model
+cost more:
+
+| Corner (run) | DCO fit | MMD fit | Detector fit | Noise estimate | Model runs | Bench |
+|---|---|---|---|---|---|---|
+| ss (sim2_model_ss) | 78 s | 164 s | 10 s | 120 s | 291 s | 673 s |
+| tt (sim2_model_tt) | 105 s | 202 s | 11 s | 130 s | 267 s | 720 s |
+| ff (sim2_model_ff) | 130 s | 278 s | 17 s | 181 s | 300 s | 909 s |
+
+The ff bench stays under 40% of its 40-minute time-out (960 s) with 5% to spare on that machine, but
+not within 12 CPU minutes. The MMD fit runs nine copies of nc_mmd for 43 DCO edges, and its cost
+would fall by about four ninths if the counts of codes 3, 5, 6 and 7 came from the bit weights of
+codes 1, 2, 4 and 8, as those of 9 to 15 already do. The bandwidth pool (119 to 136 s) and the 1 ms
+run (96 to 117 s) are most of the model runs. In the estimate, the kicked and doubled runs repeat
+the plain run's first 1.0 ns of ring start. Starting them from the plain run's state there would
+save about a tenth of the kicked run and a quarter of the doubled one, which was not tried.
 
 Every figure is an estimate from simulated sensitivities and device noise.
 
