@@ -145,7 +145,7 @@ To fit the bench's budget of 12 CPU minutes a corner, four changes cut the estim
 |---|---|---|---|
 | maximum step of the plain, kicked and doubled runs 2 ps instead of 1 ps | ss: a2 -0.4%, a3 -0.9% | plain 62 to 28 s, kicked 45 to 29 s, doubled 19 to 11 s | jit_base_ss against ring_step2_ss |
 | 16 bias points instead of 20 | ss: a2 -0.2%, a3 -0.3% (12 points: -2.4%, -2.6%) | about 4 s | env_points_ss |
-| detector runs from one ramped state with shared breakpoints | the method of doc/notes/jitter-detector-ff.md | detector at ss 42 s where the part before took about 80 s | det_C_ss |
+| detector runs from one ramped state with shared breakpoints | the method of doc/notes/jitter-detector-ff.md | detector at ss 42 s, where the part before took about 80 s (by difference in run base_model_ss) | det_C_ss |
 | 8 decision instants instead of 12 | detector sigma +1.6% at ss, +0.4% at ff | 42 to 32 s at ss, 39 to 26 s at ff | det_points8_ss, det_points8_ff |
 
 A maximum step of 4 ps cost the same as 2 ps (plain 27 s, kicked 28 s, run ring_step4_ss), since the
@@ -165,7 +165,8 @@ bench's ss run. The tt detector falls by 5% and the ss one by 1% with the shared
 slope over +-0.05 ps, which remove a bias of the method before, not with the cuts. The ff row of the
 method before is an older run on older code, so it compares only roughly. The bench's ff run ran on
 a machine loaded to more than 8 of 8 cores, and its CPU figure is high for that reason (164 s in an
-earlier run of the same code, bench_ff, which gave the same figures).
+earlier run of the same code, bench_ff, which gave the same figures). Every figure is an estimate
+from simulated sensitivities and device noise.
 
 In the whole bench the estimate is the third largest part. The MMD fit and the runs of the model
 cost more:
@@ -183,8 +184,6 @@ codes 1, 2, 4 and 8, as those of 9 to 15 already do. The bandwidth pool (119 to 
 run (96 to 117 s) are most of the model runs. In the estimate, the kicked and doubled runs repeat
 the plain run's first 1.0 ns of ring start. Starting them from the plain run's state there would
 save about a tenth of the kicked run and a quarter of the doubled one, which was not tried.
-
-Every figure is an estimate from simulated sensitivities and device noise.
 
 ![Phase noise by source at ss](../plots/phase_noise.png)
 
