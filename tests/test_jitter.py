@@ -424,3 +424,58 @@ def test_decision_sigma_of_a_known_gain():
         jitter.decision_sigmas({"n4": np.full(20, 1e-3)}, 1e-12, 0.0)
     with pytest.raises(JitterError):
         jitter.decision_sigmas({}, 1e-12, 1e11)
+
+
+def pwl_times(line):
+    values = [float(value) for value in line.split("PWL(")[1].rstrip(")").split()]
+    return set(values[0::2])
+
+
+def test_every_decision_run_takes_the_same_breakpoints():
+    instants = np.linspace(410e-12, 422e-12, 12)
+    delays = (4.7e-12, 4.65e-12, 4.75e-12, 5.0e-12)
+    breaks = jitter.decision_breaks(instants, delays)
+    shared = pwl_times(jitter.break_source(breaks)[0])
+    for instant in instants[[0, 5, 11]]:
+        kick = Kick("xsa.rp", instant, 2e-18, jitter.DECISION_WIDTH)
+        assert pwl_times(kick.source("kick0")) - {0.0} <= shared
+    for delay in delays:
+        fb = jitter.source_corners(delay)
+        assert fb[1] - fb[0] == approx(jitter.SOURCE_EDGE)
+        assert set(fb) <= shared
+    assert jitter.source_corners(4.7e-12)[0] == approx(jitter.DETECTOR_EDGE + 4.7e-12 - jitter.SOURCE_EDGE / 2)
+    assert not set(jitter.source_corners(6e-12)) <= shared
+    with pytest.raises(JitterError):
+        jitter.break_source([])
+    with pytest.raises(JitterError):
+        jitter.break_source([-1e-12, 1e-12])
+
+
+def test_summary_ranks_the_sources_at_1_mhz():
+    noise = PhaseNoise("ss", F0, {"ring": Source(2000.0, 0.0), "iref": Source(0.0, 8e9), "lines": Source(10.0, 0.0)},
+                       detector_sigma=0.294e-12, detector_basis=jitter.ESTIMATED)
+    text = noise.summary(count=2)
+    assert text.index("iref") < text.index("ring") and "lines" not in text
+    assert f"iref {jitter.dbc(8e9 / 1e18):.1f}" in text and f"ring {jitter.dbc(2000.0 / 1e12):.1f}" in text
+    assert f"L(1 MHz) {jitter.dbc(2000.0 / 1e12 + 8e9 / 1e18 + 10.0 / 1e12):.1f} dBc/Hz" in text
+    assert "detector 0.294 ps rms (estimate)" in text
+
+
+def test_nearest_band_inside_and_beyond_the_measured_bands():
+    bands = [6, 14, 22]
+    periods = [153.3e-12, 167.1e-12, 182.3e-12]
+    band, period, inside = jitter.nearest_band(bands, periods, 1 / 166.7e-12)
+    assert (band, inside) == (14, True) and period == approx(167.1e-12)
+    band, period, inside = jitter.nearest_band(bands, periods, 1 / 160.2e-12)
+    assert (band, inside) == (10, True) and period == approx((153.3e-12 + 167.1e-12) / 2)
+    # beyond the slow end: the line through the end bands, 29e-12 / 16 a band
+    band, period, inside = jitter.nearest_band(bands, periods, 1 / 200.0e-12)
+    slope = (182.3e-12 - 153.3e-12) / 16
+    assert not inside and band == round(22 + (200.0e-12 - 182.3e-12) / slope)
+    assert period == approx(182.3e-12 + slope * (band - 22))
+    band, period, inside = jitter.nearest_band(bands, periods, 1 / 140.0e-12)
+    assert not inside and band < 6 and period < 153.3e-12
+    with pytest.raises(Exception):
+        jitter.nearest_band(bands, [167e-12, 153e-12, 182e-12], 6e9)
+    with pytest.raises(JitterError):
+        jitter.nearest_band([6], [153e-12], 6e9)
