@@ -5,9 +5,10 @@ from pathlib import Path
 
 import numpy as np
 
-from nookclock import osc, spice
+from nookclock import spice
+from nookclock.deck import (BIAS_WINDOWS, ENABLE, LINE_EDGE, RAMP, SETTLE_LENGTH, SETTLED_VBP, DesignFailure,
+                            reference_state, settled_change)
 from nookclock.measure import MeasureError
-from nookclock.osc import DesignFailure
 from nookclock.spice import SimulationError, say
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -29,7 +30,7 @@ BEND_ORDER = 6
 OPTIONS = ".option method=trap reltol=1e-4 chgtol=1e-16 rshunt=1e10"
 SWEEP_OPTIONS = ".option rshunt=1e10"
 STARTUP_STEP = "100p"
-STARTUP_STOP = osc.ENABLE + osc.SETTLE_LENGTH
+STARTUP_STOP = ENABLE + SETTLE_LENGTH
 
 
 # code lines
@@ -216,16 +217,16 @@ def start_up(name, folder, corner, values, code, units):
     The DC sweep finds no operating point of its own at ff, where the reference's
     core folds back under gmin stepping, so each sweep starts from this state.
     """
-    values = dict(values, OPTIONS=OPTIONS, NODESETS="", SUPPLY=f"PWL(0 0 {osc.RAMP:.9g} {{vdd}})",
-                  HALF=f"PWL(0 0 {osc.RAMP:.9g} {{vdd/2}})", FINE_AT=code, UNITS_AT=units,
-                  ENABLE=f"PWL(0 0 {osc.ENABLE:.9g} 0 {osc.ENABLE + osc.LINE_EDGE:.9g} {{vdd}})",
+    values = dict(values, OPTIONS=OPTIONS, NODESETS="", SUPPLY=f"PWL(0 0 {RAMP:.9g} {{vdd}})",
+                  HALF=f"PWL(0 0 {RAMP:.9g} {{vdd/2}})", FINE_AT=code, UNITS_AT=units,
+                  ENABLE=f"PWL(0 0 {ENABLE:.9g} 0 {ENABLE + LINE_EDGE:.9g} {{vdd}})",
                   ANALYSES=f"tran 0.1n {STARTUP_STOP:.9g} 0 {STARTUP_STEP}\nwrite {name}.raw")
     vectors = run_deck(name, folder, values)
     spice.check_reached(vectors, STARTUP_STOP, name)
     point = {node: float(value[-1]) for node, value in vectors.items() if node != "time"}
-    osc.reference_state(point, corner)
-    change = osc.settled_change(vectors["time"], vectors["vbp"], STARTUP_STOP)
-    if abs(change) > osc.SETTLED_VBP:
+    reference_state(point, corner)
+    change = settled_change(vectors["time"], vectors["vbp"], STARTUP_STOP)
+    if abs(change) > SETTLED_VBP:
         raise DesignFailure(f"{name}: vbp still moves {change * 1e6:+.1f} uV at the end of the start-up")
     held = ("vdd", "vss", "code", "units", "node_fall", "node_rise")
     return {node: value for node, value in point.items()
@@ -250,12 +251,12 @@ def reference_held(vectors, corner):
 
     A point that falls back to source stepping could land the reference in another state.
     """
-    nodes = list(osc.BIAS_WINDOWS.get(corner, {}))
+    nodes = list(BIAS_WINDOWS.get(corner, {}))
     missing = [node for node in nodes if node not in vectors]
     if missing or not nodes or vectors[nodes[0]].size == 0:
         raise SimulationError(f"no reference nodes {', '.join(missing) or 'at all'} in the sweep")
     for index in range(vectors[nodes[0]].size):
-        osc.reference_state({node: vectors[node][index] for node in nodes}, corner)
+        reference_state({node: vectors[node][index] for node in nodes}, corner)
 
 
 def run_sweep(corner, folder, header, netlist):

@@ -8,7 +8,7 @@ from dataclasses import asdict, dataclass, field
 
 import numpy as np
 
-from nookclock import loopbench, measure, osc, power, spice
+from nookclock import deck, measure, spice
 from nookclock.spice import ROOT, SimulationError, say
 
 LABEL = "estimate from simulated sensitivities and device noise"
@@ -529,8 +529,8 @@ def deck_values(setup, lines, probes, control):
 
 
 def ring_lines(setup, band):
-    schedule = [(0.0, osc.Codes(band, FINE, ring_run=0)), (RING_START, osc.Codes(band, FINE))]
-    return osc.line_sources(schedule, setup.vdd)
+    schedule = [(0.0, deck.Codes(band, FINE, ring_run=0)), (RING_START, deck.Codes(band, FINE))]
+    return deck.osc_line_sources(schedule, setup.vdd)
 
 
 def transient_control(name, stop, save=None):
@@ -544,16 +544,16 @@ def transient_control(name, stop, save=None):
 
 def find_band(setup, target):
     """Band whose period at fine 256 lies nearest the target, from one short run of three bands."""
-    if setup.corner not in osc.EXPECTED:
+    if setup.corner not in deck.EXPECTED:
         raise SimulationError(f"no expected periods for corner {setup.corner!r}")
-    fast, slow, _ = osc.EXPECTED[setup.corner]
+    fast, slow, _ = deck.EXPECTED[setup.corner]
     guess = int(round((1 / target - fast) / (slow - fast) * 255))
     bands = sorted({min(max(band, 0), 255) for band in (guess - 8, guess, guess + 8)})
     windows = [(1.8e-9 if index == 0 else 0.9e-9, 1.0e-9 if index == 0 else 0.3e-9,
-                loopbench.Codes(band, FINE, realign=1)) for index, band in enumerate(bands)]
-    bench = loopbench.Bench(setup.corner, setup.vdd, setup.folder, setup.header, setup.netlist)
+                deck.Codes(band, FINE, realign=1)) for index, band in enumerate(bands)]
+    bench = deck.Bench(setup.corner, setup.vdd, setup.folder, setup.header, setup.netlist)
     name = f"band_{setup.corner}"
-    rows, _ = power.dco_periods(bench, name, windows, BAND_OPTIONS)
+    rows, _ = deck.dco_periods(bench, name, windows, BAND_OPTIONS)
     periods = np.array([row[3] for row in rows])
     if np.any(np.diff(periods) <= 0):
         raise SimulationError(f"{name}: period does not rise with the band code")
@@ -585,14 +585,14 @@ def sensitivity(setup, band, period, kicks_per_node=KICKS_PER_NODE, charge=KICK_
     runs = {}
 
     plain = deck_values(setup, lines, kick_sources(kicks, 0.0), transient_control("plain", stop))
-    pins = power.operating_point(setup.corner, folder, "plain", DECK.read_text(), plain, "")
-    vectors, _, _ = loopbench.run_deck(folder, "plain", DECK, plain, start=pins)
+    pins = deck.operating_point(setup.corner, folder, "plain", DECK.read_text(), plain, "")
+    vectors, _, _ = deck.run_deck(folder, "plain", DECK, plain, start=pins)
     spice.check_reached(vectors, stop, "plain")
     runs["plain"] = vectors
 
     currents = [f"@ikick{index}[current]" for index in range(len(kicks))]
     kicked = deck_values(setup, lines, kick_sources(kicks), transient_control("kicked", stop, RING_NODES + tuple(currents)))
-    runs["kicked"], _, _ = loopbench.run_deck(folder, "kicked", DECK, kicked, start="plain.ic")
+    runs["kicked"], _, _ = deck.run_deck(folder, "kicked", DECK, kicked, start="plain.ic")
     spice.check_reached(runs["kicked"], stop, "kicked")
 
     edges, reference = ring_edges(runs["plain"], setup.vdd)
@@ -613,7 +613,7 @@ def sensitivity(setup, band, period, kicks_per_node=KICKS_PER_NODE, charge=KICK_
         first = [kick for kick in kicks if kick.node == RING_NODES[0]]
         short = first[-1].time + 2 * period
         doubled = deck_values(setup, lines, kick_sources(first, 2.0), transient_control("doubled", short, RING_NODES))
-        vectors, _, _ = loopbench.run_deck(folder, "doubled", DECK, doubled, start="plain.ic")
+        vectors, _, _ = deck.run_deck(folder, "doubled", DECK, doubled, start="plain.ic")
         spice.check_reached(vectors, short, "doubled")
         twice = ring_edges(vectors, setup.vdd)[0]
         inside = edges[edges <= short - 0.5 * period]

@@ -1,16 +1,18 @@
 """Loop bench at one corner: block fits, the settling run and the transistor run."""
 
-import os
 import re
-import shutil
 import subprocess
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from nookclock import fit, measure, spice
+from nookclock.deck import (BIAS_WINDOWS, CONTINUE_AT, DCO_SAVE, LINE_EDGE, LINES, LOGIC_DELAY, MAX_STEP, MMD_INPUT,
+                            MMD_WHOLE, OP_OPTIONS, OP_OPTIONS_KLU, OPTIONS, RATIO_N, REF_EDGE, REF_PERIOD, REF_T0,
+                            TARGET_PERIOD, Bench, Codes, DesignFailure, check_bias, common_values, crossings, ic_lines,
+                            line_sources, reference_pwl, run_deck, run_fit, run_split, top_instance, transient)
 from nookclock.fit import FitError
 from nookclock.measure import MeasureError
 from nookclock.spice import SimulationError, say
@@ -18,14 +20,6 @@ from nookclock.spice import SimulationError, say
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "loop"
 RTL = ROOT / "rtl"
-
-REF_PERIOD = 4e-9
-REF_T0 = 1e-9
-REF_EDGE = 30e-12
-LINE_EDGE = 20e-12
-LOGIC_DELAY = 10e-12
-RATIO_N = 24
-TARGET_PERIOD = REF_PERIOD / RATIO_N
 
 # settling run
 START_PHASE = 40e-12
@@ -68,20 +62,11 @@ START_SETTLE = 1.0e-9
 # ring and MMD from a cold start to the second fb edge, with the first fb pulse whole
 MMD_RUN = 7.0e-9
 MMD_PERIOD_WINDOW = 2.0e-9
-# A run that continues from an earlier one holds its codes for the first few picoseconds
-CONTINUE_AT = 20e-12
 SNAP_SETTLE = 0.6e-9
 SNAP_WINDOW = 1.0e-9
 # the hand-over run lasts until past its first fb edge, 16 DCO cycles after the release
 SNAP_RUN = 3.0e-9
 
-# rshunt gives the held dynamic nodes a path at ss and ff, and moves the tt period by 0.0002 ps
-OPTIONS = ".option method=trap reltol=1e-4 chgtol=1e-16 itl1=2000 rshunt=1e10 klu"
-OP_OPTIONS = ".option method=trap reltol=1e-3 chgtol=1e-16 itl1=2000 rshunt=1e10"
-# KLU took the whole top's operating point from 49 to 18 CPU s at tt, every node within
-# 9 uV, but diverged on the band run's cold start at ss. The decks that start from a
-# running ring try it first and fall back to Sparse.
-OP_OPTIONS_KLU = OP_OPTIONS + " klu"
 # The band run only picks a band, and the MMD run gives edge timing and counts, so they
 # run at reltol=5e-4, about twice as cheap. Its period error (+0.05 ps at tt) never
 # reaches the law, which comes from the fine run at the loop's own step control. At
@@ -90,69 +75,12 @@ COARSE_OPTIONS = ".option method=trap reltol=5e-4 chgtol=1e-16 itl1=2000 rshunt=
 # The settling run holds no ring and no MMD. KLU with rshunt=1e10 made it four times
 # slower (68 against 17 CPU s for 200 ns at tt). rshunt=1e9 carries the detector at ff.
 SETTLE_OPTIONS = ".option method=trap reltol=1e-4 chgtol=1e-16 itl1=2000 rshunt=1e9"
-MAX_STEP = "100p"
 SETTLE_MAX_STEP = "20p"
-
-# code and control lines, in the order of nookclock's ports and of the logic's output vector
-LINES = (["iref_en", "ring_run", "realign"]
-         + [f"ratio{k}" for k in range(3, -1, -1)]
-         + [f"band{k}" for k in range(7, -1, -1)]
-         + [f"fine_t{k}" for k in range(14, -1, -1)]
-         + [f"fine_b{k}" for k in range(4, -1, -1)]
-         + [f"prop{k}" for k in range(14, -1, -1)])
 
 
 RECORD_FIELDS = {"c": ["cycle", "time_fs", "band", "fine", "prop", "early", "lock", "loss_of_lock",
                        "status", "run", "ratio"]}
 FB_FIELDS = {"f": ["time_fs", "level"]}
-
-
-
-class DesignFailure(Exception):
-    """A run that completed and measured, but missed what the bench requires."""
-
-
-@dataclass
-class Codes:
-    band: int
-    fine: int
-    units: int = 8
-    ratio: int = RATIO_N
-    iref_en: int = 1
-    ring_run: int = 1
-    realign: int = 0
-
-    def levels(self):
-        if not (0 <= self.band <= 255 and 0 <= self.fine <= 511 and 0 <= self.units <= 15):
-            raise FitError(f"codes out of range: band {self.band} fine {self.fine} prop {self.units}")
-        value = {"iref_en": self.iref_en, "ring_run": self.ring_run, "realign": self.realign}
-        for k in range(4):
-            value[f"ratio{k}"] = (self.ratio - 16) >> k & 1
-        for k in range(8):
-            value[f"band{k}"] = self.band >> k & 1
-        for k in range(15):
-            value[f"fine_t{k}"] = int((self.fine >> 5) > k)
-            value[f"prop{k}"] = int(self.units > k)
-        for k in range(5):
-            value[f"fine_b{k}"] = self.fine >> k & 1
-        return value
-
-
-@dataclass
-class Bench:
-    corner: str
-    vdd: float
-    folder: Path
-    header: Path
-    netlist: Path
-    cpu_start: float = field(default_factory=spice.child_cpu_seconds)
-
-    def run_folder(self, name):
-        folder = self.folder / name
-        if folder.exists():
-            shutil.rmtree(folder)
-        folder.mkdir(parents=True)
-        return folder
 
 
 @dataclass
@@ -177,24 +105,6 @@ class Settled:
 
 # deck pieces
 
-def reference_pwl(edges, vdd, first_width=REF_PERIOD / 2):
-    """PWL points of a reference with rising edges centred on edges and a 50% duty cycle,
-    but for the first pulse, which lasts first_width."""
-    points = ["+ 0 0"]
-    half = REF_EDGE / 2
-    for index, edge in enumerate(edges):
-        fall = edge + (first_width if index == 0 else REF_PERIOD / 2)
-        if index + 1 < len(edges) and edges[index + 1] - fall < REF_EDGE:
-            raise SimulationError("reference edges too close for the falling edge")
-        for time, level in ((edge - half, 0), (edge + half, vdd), (fall - half, vdd), (fall + half, 0)):
-            points.append(f"+ {time:.9e} {level:.6g}")
-    return "\n".join(points)
-
-
-def line_sources(schedule, vdd):
-    return spice.line_sources(schedule, vdd, LINES, LINE_EDGE)
-
-
 def logic_bridges(vdd, held):
     """The logic's output vector through dac_bridge and 1 kohm into the code lines.
 
@@ -214,133 +124,6 @@ def logic_bridges(vdd, held):
     for name in LINES:
         out.append(f"Rl_{name} a_{name} {name} {{1k*rfac}}")
     return "\n".join(out)
-
-
-def top_instance():
-    return "Xtop vdd vss ref_in ref_clk early fb tile_clk " + " ".join(LINES) + " nookclock"
-
-
-def common_values(bench, name, stop, ref_edges, first_width=REF_PERIOD / 2):
-    return {
-        "CORNER": bench.corner,
-        "HEADER": bench.header, "NETLIST": bench.netlist, "ROOT": ROOT,
-        "OPTIONS": OPTIONS, "MAX_STEP": MAX_STEP, "STEP": "1p", "STOP": f"{stop:.9e}",
-        "RAW": f"{name}.raw", "VDD": f"{bench.vdd:.6g}", "HALF_VDD": f"{bench.vdd / 2:.6g}",
-        "REF_PWL": reference_pwl(ref_edges, bench.vdd, first_width), "LOGIC_DELAY": f"{LOGIC_DELAY:.3g}",
-        "TOP": top_instance(),
-    }
-
-
-def run_deck(folder, name, template, values, forced=None, bias=None, start=None, reversals=False,
-             op_options=(OP_OPTIONS,)):
-    """Operating point at the looser tolerance, then the transient from it.
-
-    The operating point with the MMD's held dynamic nodes does not converge at
-    reltol=1e-4, so a first run finds it at 1e-3 and every node voltage is then
-    pinned with .ic for the transient's own operating point. forced holds node
-    voltages (a running ring) that the operating point must keep: .ic holds
-    them only in a transient's own operating point, so the first run is then a
-    transient of one femtosecond. bias is the path of the block that holds the
-    current reference, whose state is checked before the transient. start names the .ic file of an
-    earlier run of the same circuit whose operating point this run shares. op_options are
-    tried in turn until one finds the operating point.
-    """
-    text = (BENCH / template).read_text()
-    if start is not None:
-        return transient(folder, name, text, values, start, reversals)
-    op_name = f"{name}_op"
-    analysis = "tran 1f 1f" if forced else "op"
-    op_text = re.sub(r"(?ms)^\.control$.*?^\.endc$", f".control\n{analysis}\nwrite {op_name}.raw\n.endc", text)
-    for attempt, options in enumerate(op_options):
-        op_values = dict(values, OPTIONS=options, INITIAL=ic_lines(forced or {}))
-        (folder / f"{op_name}.sp").write_text(spice.fill(op_text, op_values))
-        say(f"# run {op_name} starts")
-        try:
-            spice.run_ngspice(folder / f"{op_name}.sp", folder)
-            break
-        except SimulationError as fault:
-            if attempt + 1 == len(op_options):
-                raise
-            say(f"# run {op_name}: no operating point with {options.split()[-1]} ({fault}), trying the next solver")
-    point = {node: value[0] for node, value in spice.read_raw(folder / f"{op_name}.raw").items()}
-    if bias is not None:
-        check_bias(point, values["CORNER"], bias, op_name)
-    pins = {node: value for node, value in point.items() if "#" not in node and not node.startswith("i(")}
-    (folder / f"{name}.ic").write_text(ic_lines(pins) + "\n")
-    return transient(folder, name, text, values, f"{name}.ic", reversals)
-
-
-def transient(folder, name, text, values, pins, reversals=False):
-    deck = folder / f"{name}.sp"
-    deck.write_text(spice.fill(text, dict(values, INITIAL=f".include {pins}")))
-    cpu = spice.child_cpu_seconds()
-    say(f"# run {name} starts")
-    log = run_split(deck, folder, reversals=reversals)
-    cpu = spice.child_cpu_seconds() - cpu
-    say(f"# run {name} ends after {cpu:.0f} CPU s")
-    return spice.read_raw(folder / f"{name}.raw"), log, cpu
-
-
-def run_split(deck, folder, reversals=False):
-    """Run one deck in batch mode with its output and its messages in two files.
-
-    ngspice buffers its output but not its messages, so in one file a message can
-    land inside a line of output (at ss a notice of d_cosim's was cut into
-    "Cosim  1Error: time reversal ..."), which no check can read. The log is the
-    output followed by the messages, and it is checked as spice.run_ngspice does.
-    """
-    folder = Path(folder)
-    deck = Path(deck)
-    out, err = folder / f"{deck.stem}.log", folder / f"{deck.stem}.err"
-    env = dict(os.environ)
-    env.setdefault("SPICE_USERINIT_DIR", str(folder))
-    with open(out, "w") as stdout, open(err, "w") as stderr:
-        result = subprocess.run([spice.NGSPICE, "-b", deck.name], cwd=folder, stdout=stdout, stderr=stderr, env=env)
-    text = out.read_text(errors="replace") + "\n" + err.read_text(errors="replace")
-    trouble = spice.log_trouble(text, reversals)
-    if result.returncode != 0:
-        raise SimulationError(f"{deck.name}: ngspice exited with {result.returncode}"
-                              + (f" after {trouble}" if trouble else "") + f", see {out} and {err}")
-    if trouble:
-        raise SimulationError(f"{deck.name}: {trouble} (see {out} and {err})")
-    return text
-
-
-def ic_lines(voltages):
-    return "\n".join(f".ic v({node})={value:.9g}" for node, value in voltages.items())
-
-
-# Bias of nc_iref in its running state at the corner's supply, 10 mV either side. A
-# stuck reference sits near 0.22 V on vbp, a dead one near vdd, and a start-up kick
-# left on lifts the sense node sn.
-BIAS_WINDOWS = {
-    "tt": {"vbp": (0.300, 0.320), "vbn": (0.353, 0.373), "xiref.sn": (-0.05, 0.10)},
-    "ss": {"vbp": (0.290, 0.310), "vbn": (0.338, 0.358), "xiref.sn": (-0.05, 0.10)},
-    "ff": {"vbp": (0.321, 0.341), "vbn": (0.358, 0.378), "xiref.sn": (-0.05, 0.10)},
-}
-
-
-def check_bias(point, corner, scope, name):
-    """Fail when the current reference's operating point is not its running state.
-
-    scope is the path of the block that holds the reference ("" or "xtop.").
-    """
-    if corner not in BIAS_WINDOWS:
-        raise SimulationError(f"{name}: no bias window for corner {corner}")
-    for node, (low, high) in BIAS_WINDOWS[corner].items():
-        key = f"{scope}{node}"
-        if key not in point:
-            raise SimulationError(f"{name}: no node {key} in the operating point")
-        value = float(point[key])
-        if not low <= value <= high:
-            raise DesignFailure(f"{name}: current reference in a wrong state, {key} = {value:.4f} V "
-                                f"outside {low} .. {high} V")
-
-
-def crossings(vectors, node, level, direction):
-    if node not in vectors:
-        raise SimulationError(f"no vector {node} in the raw file")
-    return measure.crossings(vectors["time"], vectors[node], level, direction)
 
 
 def detector_reference(vectors, vdd, edges, node="xtop.pd_clk"):
@@ -386,67 +169,6 @@ def start_cycle(folder, parameters):
 
 
 # fits
-
-DCO_SAVE = "save clk_fb ring_run realign fb"
-
-# The whole MMD, its fb into the detector's input stage at rest (clock low). Held or
-# not, its devices cost every time point, so the decks that need no fb load the DCO
-# with the MMD's clock gate and first cell alone, which is what clk_fb drives.
-MMD_WHOLE = """Xmmd vdd vss clk_fb ratio3 ratio2 ratio1 ratio0 realign fb nc_mmd
-Cw_fb fb vss {0.5f*cfac}
-Xfbload vdd vss vss fb vss fbload_p fbload_n nc_strongarm"""
-MMD_INPUT = """Xgate vdd vss clk_fb realign ck nc_mmd_gate
-Xdiv23 vdd vss ck fo1 vss mo1 vss realign nc_div23
-Cw_ck ck vss {0.5f*cfac}
-Cw_fo1 fo1 vss {0.5f*cfac}
-Cw_mo1 mo1 vss {0.5f*cfac}"""
-
-
-def run_fit(bench, name, windows, mmd=MMD_INPUT, *, options=OPTIONS, state=None, held=None, keep_state=False):
-    """One transient of the DCO deck with bench-driven codes, a window of codes after another.
-
-    From a cold start the ring and the MMD start together at the first window. With
-    state (node voltages of a running DCO deck) the run continues that ring instead:
-    held gives the codes it ran at, which stand for the first picoseconds. keep_state
-    saves every node, so that a later run can continue from the last point. Returns
-    the vectors, one row (band, fine, prop units, period) a window, the start time and
-    the middle of each window's measurement.
-    """
-    folder = bench.run_folder(name)
-    if state is None:
-        start = REF_T0 + LOGIC_DELAY
-        first = windows[0][2]
-        held = Codes(first.band, first.fine, first.units, ring_run=0, realign=1)
-    else:
-        start = CONTINUE_AT
-    schedule = [(0.0, held)]
-    spans = []
-    time = start
-    for length, settle, codes in windows:
-        schedule.append((time, codes))
-        spans.append((time + settle, time + length, codes))
-        time += length
-    stop = time
-
-    values = common_values(bench, name, stop, [REF_T0])
-    if keep_state:
-        save, write = "", f"write {name}.raw"
-    else:
-        save = DCO_SAVE if mmd is MMD_WHOLE else "save clk_fb ring_run realign"
-        write = f"write {name}.raw {save.split(' ', 1)[1]}"
-    values.update({"LINES": line_sources(schedule, bench.vdd), "SAVE": save, "MMD": mmd, "WRITE": write,
-                   "OPTIONS": options})
-    solvers = (OP_OPTIONS,) if state is None else (OP_OPTIONS_KLU, OP_OPTIONS)
-    vectors, _, cpu = run_deck(folder, name, "band.sp", values, forced=state, bias="", op_options=solvers)
-    spice.check_reached(vectors, stop, name)
-
-    dco = crossings(vectors, "clk_fb", bench.vdd / 2, "rise")
-    rows = []
-    for begin, end, codes in spans:
-        period = measure.mean_period(dco[(dco > begin) & (dco < end)])
-        rows.append((codes.band, codes.fine, codes.units, period))
-    return vectors, rows, start, [(begin + end) / 2 for begin, end, _ in spans]
-
 
 def band_curve(bands, periods):
     """Period at every band code between the measured ones, on a cubic through them.

@@ -9,7 +9,8 @@ from pathlib import Path
 import numpy as np
 from scipy import signal
 
-from nookclock import jitter, loopbench, measure, model, model_cocotb, pd, spice, tracking
+from nookclock import deck, jitter, measure, model, model_cocotb, pd, spice, tracking
+from nookclock.deck import DesignFailure
 from nookclock.measure import MeasureError
 from nookclock.model import ModelError, REF_PERIOD
 from nookclock.model_cocotb import CTRL, GEAR_TRACK, RATIO, Case
@@ -65,10 +66,6 @@ REBANK_FROM = 700
 REBANK_RATE = 0.5e-6
 REBANK_COUNT = 2
 REBANK_HOLD = 2000
-
-
-class DesignFailure(Exception):
-    """Fits that completed but describe a block that cannot serve the loop."""
 
 
 # measurements
@@ -165,21 +162,21 @@ def dco_windows(corner):
     def length(band, periods):
         return periods * (fast + (slow - fast) * band / 255)
 
-    windows = [(1.0e-9 + length(fine_band, 5), 1.0e-9, loopbench.Codes(fine_band, 256, realign=1)),
-               (0.4e-9 + length(fine_band, 5), 0.4e-9, loopbench.Codes(fine_band, 0, realign=1)),
-               (0.4e-9 + length(fine_band, 5), 0.4e-9, loopbench.Codes(fine_band, 511, realign=1))]
+    windows = [(1.0e-9 + length(fine_band, 5), 1.0e-9, deck.Codes(fine_band, 256, realign=1)),
+               (0.4e-9 + length(fine_band, 5), 0.4e-9, deck.Codes(fine_band, 0, realign=1)),
+               (0.4e-9 + length(fine_band, 5), 0.4e-9, deck.Codes(fine_band, 511, realign=1))]
     for units in PROP_COUNTS:
-        windows.append((0.8e-9 + length(fine_band, 5), 0.8e-9, loopbench.Codes(fine_band, 256, units, realign=1)))
+        windows.append((0.8e-9 + length(fine_band, 5), 0.8e-9, deck.Codes(fine_band, 256, units, realign=1)))
     for band in FIT_BANDS:
-        windows.append((0.3e-9 + length(band, 4), 0.3e-9, loopbench.Codes(band, 256, realign=1)))
+        windows.append((0.3e-9 + length(band, 4), 0.3e-9, deck.Codes(band, 256, realign=1)))
     return windows
 
 
 
 def fit_dco(setup):
-    bench = loopbench.Bench(setup.corner, setup.vdd, setup.folder, setup.header, setup.netlist)
+    bench = deck.Bench(setup.corner, setup.vdd, setup.folder, setup.header, setup.netlist)
     name = f"dco_{setup.corner}"
-    _, rows, _, times = loopbench.run_fit(bench, name, dco_windows(setup.corner))
+    _, rows, _, times = deck.run_fit(bench, name, dco_windows(setup.corner))
     for band, fine, units, period in rows:
         say(f"# {name}: band {band:3d} fine {fine:3d} prop {units:2d} period {period * 1e12:.4f} ps")
     law = model.fit_dco(rows, times=times)
@@ -205,9 +202,9 @@ def mmd_counts(vectors, vdd, release):
     second fb rise in the run gives None for its count."""
     counts, restarts, delays, highs = {}, {}, [], {}
     for code in model.RATIO_CODES:
-        clock = loopbench.crossings(vectors, f"clk{code}", vdd / 2, "rise")
-        rises = loopbench.crossings(vectors, f"fb{code}", vdd / 2, "rise")
-        falls = loopbench.crossings(vectors, f"fb{code}", vdd / 2, "fall")
+        clock = deck.crossings(vectors, f"clk{code}", vdd / 2, "rise")
+        rises = deck.crossings(vectors, f"fb{code}", vdd / 2, "rise")
+        falls = deck.crossings(vectors, f"fb{code}", vdd / 2, "fall")
         rises = rises[rises > release]
         falls = falls[falls > release]
         if rises.size == 0:

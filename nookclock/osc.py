@@ -7,7 +7,11 @@ from pathlib import Path
 import numpy as np
 
 from nookclock import measure, spice
-from nookclock.loopbench import BIAS_WINDOWS
+from nookclock.deck import (ENABLE, EXPECTED, HOLD, LINE_EDGE, LOADED_LINES, RAMP, SETTLE_LENGTH, SETTLED_SPAN,
+                            SETTLED_VBP, Bench, DesignFailure, hold_source, reference_state, settled_change, wire_loads)
+from nookclock.deck import OSC_LINES as LINES
+from nookclock.deck import RING_START as START
+from nookclock.deck import osc_line_sources as line_sources
 from nookclock.measure import MeasureError
 from nookclock.spice import SimulationError, say
 
@@ -16,22 +20,15 @@ DECK = ROOT / "benches" / "osc" / "osc.sp"
 
 OPTIONS = ".option method=trap reltol=1e-4 chgtol=1e-16 itl1=2000 rshunt=1e10"
 MAX_STEP = "10p"
-LINE_EDGE = 20e-12
-START = 0.5e-9
 
 # Start-up: the supply ramps with every logic line following it and the reference disabled, then the
 # reference is enabled, as the chip starts. Trap met NaN in the device models with steps of 100 ps and
 # over while the stopped ring's header turns on (at ss 20 to 30 ns after enable) and, at -40 C, near
 # 0.4 V of the ramp, so the run holds its step to 25 ps until both are over. The MMD's first cell is held
 # until the ring starts, since its dynamic nodes leak over 100 ns at 125 C with the clock stopped.
-RAMP = 5e-9
-ENABLE = 6e-9
 ENABLE_SPAN = 44e-9
 RAMP_STEP = "25p"
-SETTLE_LENGTH = 100e-9
 SETTLE_STEP = "100p"
-SETTLED_SPAN = 10e-9
-SETTLED_VBP = 5e-6
 
 # start-up drift: the first 20 ns at the slowest band with the fine code in mid-range
 DRIFT_CODES = (255, 256, 8)
@@ -68,10 +65,6 @@ CARRY_WINDOWS = {
 }
 CARRY_PAIRS = ((31, 32), (63, 64))
 
-# Expected period at band 0 and 255 with fine 0 (s), and the fine range as a share of it, at each corner.
-# They only size the windows, and a window that holds too few periods fails.
-EXPECTED = {"tt": (104e-12, 427e-12, 0.057), "ss": (137e-12, 671e-12, 0.08), "ff": (81e-12, 260e-12, 0.05)}
-
 # steps at both ends and at the major carry (and at the carries above where they are read), overlap at the
 # fast end, where the step is widest, and at the major carry
 STEP_PAIRS = ((0, 1), (127, 128), (254, 255))
@@ -79,20 +72,6 @@ OVERLAP_PAIRS = ((0, 1), (127, 128))
 FINE_BANDS = (0, 127, 255)
 PROP_CODES = ((255, 256, 1), (255, 256, 15))
 LEAST_PERIODS = 2
-
-LINES = (["iref_en", "ring_run"]
-         + [f"band{k}" for k in range(7, -1, -1)]
-         + [f"fine_t{k}" for k in range(14, -1, -1)]
-         + [f"fine_b{k}" for k in range(4, -1, -1)]
-         + [f"prop{k}" for k in range(14, -1, -1)])
-# the band lines carry their wire load inside nc_dco
-LOADED_LINES = tuple(f"band{k}" for k in range(8))
-HOLD = "mmd_hold"
-
-
-class DesignFailure(Exception):
-    """A run that completed but whose bands cannot give the figures (a band order that is broken)."""
-
 
 @dataclass(frozen=True)
 class Codes:
@@ -149,20 +128,6 @@ def schedule(corner):
         spans.append((time + settle * period, time + (settle + length) * period, (band, fine, units)))
         time += (settle + length) * period
     return changes, spans, time
-
-
-def wire_loads():
-    return "\n".join(f"Cw_{name} {name} vss {{0.5f*cfac}}" for name in [*LINES, HOLD] if name not in LOADED_LINES)
-
-
-def hold_source(level):
-    return f"Vl_{HOLD} s_{HOLD} vss {level}\nRl_{HOLD} s_{HOLD} {HOLD} {{1k*rfac}}"
-
-
-def line_sources(changes, vdd):
-    """Code lines, and the MMD hold, which is released as the ring starts."""
-    release = f"PWL(0 {vdd:.6g} {START:.9e} {vdd:.6g} {START + LINE_EDGE:.9e} 0)"
-    return "\n".join((spice.line_sources(changes, vdd, LINES, LINE_EDGE), hold_source(release), wire_loads()))
 
 
 def start_sources(codes):
@@ -276,40 +241,9 @@ def band_figures(periods, pairs=STEP_PAIRS):
 
 # run
 
-@dataclass
-class Bench:
-    corner: str
-    vdd: float
-    folder: Path
-    header: Path
-    netlist: Path
-
-
 def bench_from_environment(arguments):
     run = spice.bench_setup(arguments)
     return Bench(run.corner, run.vdd, run.folder, run.header, run.netlist)
-
-
-def reference_state(point, corner, scope="xiref."):
-    """Fail when nc_iref is not in its running state: vbp, vbn and its start-up sense node in their windows."""
-    if corner not in BIAS_WINDOWS:
-        raise SimulationError(f"no bias window for corner {corner!r}")
-    for node, (low, high) in BIAS_WINDOWS[corner].items():
-        key = node.replace("xiref.", scope)
-        if key not in point:
-            raise SimulationError(f"no node {key} in the start-up run")
-        value = float(point[key])
-        if not (np.isfinite(value) and low <= value <= high):
-            raise DesignFailure(f"current reference in a wrong state: {key} = {value:.4f} V outside {low} .. {high} V")
-
-
-def settled_change(time, level, stop, span=SETTLED_SPAN):
-    """Change of level over the last span before stop, which must lie inside the run."""
-    time = np.asarray(time, dtype=float)
-    level = np.asarray(level, dtype=float)
-    if time.size < 2 or time[0] > stop - span or time[-1] < stop * (1 - 1e-9):
-        raise MeasureError(f"no samples over the last {span * 1e9:g} ns before {stop * 1e9:g} ns")
-    return float(level[-1] - np.interp(stop - span, time, level))
 
 
 def deck_values(bench):

@@ -6,8 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-from nookclock import loopbench, measure, spice
-from nookclock.loopbench import Bench, Codes, DesignFailure
+from nookclock import deck, measure, spice
+from nookclock.deck import (DCO_START, Bench, Codes, DesignFailure, dco_periods, dco_schedule,
+                            operating_point)
 from nookclock.measure import MeasureError
 from nookclock.spice import SimulationError, say
 
@@ -15,11 +16,10 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "power" / "power.sp"
 TOP = ROOT / "spice" / "nookclock.sp"
 
-TARGET_PERIOD = loopbench.TARGET_PERIOD
+TARGET_PERIOD = deck.TARGET_PERIOD
 TOLERANCE = 0.01
 
 # lock-code search on the DCO alone, windows as (length, settle)
-SEARCH_DECK = loopbench.BENCH / "band.sp"
 SEARCH_BANDS = (32, 72)
 SEARCH_FINE = 256
 SEARCH_WINDOWS = ((1.2e-9, 0.7e-9), (0.9e-9, 0.4e-9))
@@ -27,7 +27,7 @@ SEARCH_WINDOWS = ((1.2e-9, 0.7e-9), (0.9e-9, 0.4e-9))
 # power run
 # The MMD's first fb pulse after its release rises about 2.7 ns after the start and falls
 # 2.5 ns later, so the window opens 1.5 ns after the start to have that fall inside the run.
-START = 0.1e-9
+START = DCO_START
 WINDOW_START = 1.6e-9
 WINDOW_CYCLES = 1
 MARGIN = 20e-12
@@ -35,11 +35,8 @@ MARGIN = 20e-12
 # control so that its lock codes hold there. At 1e-3 the power run stopped on a time step too
 # small at ref_in (doc/notes/power-bench.md).
 POWER_OPTIONS = ".option method=trap reltol=5e-4 chgtol=1e-16 itl1=2000 rshunt=1e10 klu"
-# Operating points go straight to source stepping. Newton and gmin stepping first, as in the
-# loop decks, took 9 CPU s on each deck at tt and found the same bias.
-OP_OPTIONS = ".option method=trap reltol=1e-3 chgtol=1e-16 itl1=50 gminsteps=0 rshunt=1e10"
 # nc_mmd holds fb high for N - 9 input cycles, so that count checks the modulus lines
-FB_HIGH_CYCLES = loopbench.RATIO_N - 9
+FB_HIGH_CYCLES = deck.RATIO_N - 9
 
 # blocks of the top, by instance name, and the budget groups they fall in (mW)
 BLOCKS = ("refbuf", "bbpd", "iref", "dco", "mmd", "div2", "clkbuf")
@@ -122,7 +119,7 @@ def sense_sources(blocks=BLOCKS):
 
 def top_instance(blocks=BLOCKS):
     supplies = " ".join(f"vdd_{block}" for block in blocks)
-    return f"Xtop {supplies} vdd vss ref_in ref_clk early fb tile_clk {' '.join(loopbench.LINES)} nookclock_power"
+    return f"Xtop {supplies} vdd vss ref_in ref_clk early fb tile_clk {' '.join(deck.LINES)} nookclock_power"
 
 
 def saved_vectors(blocks=BLOCKS):
@@ -244,66 +241,6 @@ def lock_band(rows, target):
 
 # runs
 
-def operating_point(corner, folder, name, text, values, scope):
-    """Operating point of a deck template, checked for the current reference's running state
-    and written as .ic lines to NAME.ic, whose file name is returned.
-
-    scope is the path of the block that holds the reference ("" or "xtop.").
-    """
-    op_name = f"{name}_op"
-    op_text = re.sub(r"(?ms)^\.control$.*?^\.endc$", f".control\nop\nwrite {op_name}.raw\n.endc", text)
-    (folder / f"{op_name}.sp").write_text(spice.fill(op_text, dict(values, OPTIONS=OP_OPTIONS, INITIAL="")))
-    say(f"# run {op_name} starts")
-    spice.run_ngspice(folder / f"{op_name}.sp", folder)
-    point = {node: value[0] for node, value in spice.read_raw(folder / f"{op_name}.raw").items()}
-    loopbench.check_bias(point, corner, scope, op_name)
-    pins = {node: value for node, value in point.items() if "#" not in node and not node.startswith("i(")}
-    (folder / f"{name}.ic").write_text(loopbench.ic_lines(pins) + "\n")
-    return f"{name}.ic"
-
-
-def run_deck(bench, folder, name, template, values, scope):
-    """Operating point, then the transient pinned to it."""
-    text = template.read_text()
-    pins = operating_point(bench.corner, folder, name, text, values, scope)
-    return loopbench.transient(folder, name, text, values, pins)
-
-
-def dco_schedule(windows):
-    """Code changes and measurement spans for windows of (length, settle, codes), the ring
-    starting at START in the first window's codes, and the stop time."""
-    first = windows[0][2]
-    schedule = [(0.0, Codes(first.band, first.fine, first.units, ring_run=0, realign=1))]
-    spans = []
-    time = START
-    for length, settle, codes in windows:
-        schedule.append((time, codes))
-        spans.append((time + settle, time + length, codes))
-        time += length
-    return schedule, spans, time
-
-
-def dco_periods(bench, name, windows, options):
-    """Period of the DCO with its loads in each window of (length, settle, codes), from one run of
-    the loop's DCO deck with the step control `options`. Returns rows of (band, fine, prop
-    units, period) and the run's CPU seconds, operating point included."""
-    folder = bench.run_folder(name)
-    schedule, spans, stop = dco_schedule(windows)
-    save = "clk_fb ring_run realign"
-    values = loopbench.common_values(bench, name, stop, [loopbench.REF_T0])
-    values.update({"LINES": loopbench.line_sources(schedule, bench.vdd), "SAVE": f"save {save}",
-                   "MMD": loopbench.MMD_INPUT, "WRITE": f"write {name}.raw {save}", "OPTIONS": options})
-    cpu = spice.child_cpu_seconds()
-    vectors, _, _ = run_deck(bench, folder, name, SEARCH_DECK, values, "")
-    cpu = spice.child_cpu_seconds() - cpu
-    spice.check_reached(vectors, stop, name)
-
-    dco = measure.crossings(vectors["time"], vectors["clk_fb"], bench.vdd / 2, "rise")
-    rows = [(codes.band, codes.fine, codes.units, measure.mean_period(dco[(dco > begin) & (dco < end)]))
-            for begin, end, codes in spans]
-    return rows, cpu
-
-
 def search_run(bench):
     """Period of the DCO with its loads at each search band, mid fine and prop at rest."""
     name = f"search_{bench.corner}"
@@ -322,7 +259,7 @@ def search_run(bench):
 
 
 def reference_edges():
-    return [WINDOW_START + k * loopbench.REF_PERIOD for k in range(WINDOW_CYCLES + 1)]
+    return [WINDOW_START + k * deck.REF_PERIOD for k in range(WINDOW_CYCLES + 1)]
 
 
 def power_run(bench, codes):
@@ -331,11 +268,11 @@ def power_run(bench, codes):
     edges = reference_edges()
     stop = edges[-1] + MARGIN
     schedule = [(0.0, Codes(codes.band, codes.fine, codes.units, ring_run=0, realign=1)), (START, codes)]
-    values = loopbench.common_values(bench, name, stop, edges)
+    values = deck.common_values(bench, name, stop, edges)
     save = saved_vectors()
     values.update({"TOP_SUBCKT": split_top(TOP.read_text()), "SENSES": sense_sources(), "TOP": top_instance(),
-                   "LINES": loopbench.line_sources(schedule, bench.vdd), "SAVE": save, "OPTIONS": POWER_OPTIONS})
-    vectors, _, cpu = run_deck(bench, folder, name, DECK, values, "xtop.")
+                   "LINES": deck.line_sources(schedule, bench.vdd), "SAVE": save, "OPTIONS": POWER_OPTIONS})
+    vectors, _, cpu = deck.run_pinned(bench, folder, name, DECK, values, "xtop.")
     spice.check_reached(vectors, stop, name)
     return vectors, edges, cpu, stop
 
@@ -352,7 +289,7 @@ def main(argv=None):
 
         rows = search_run(bench)
         band = lock_band(rows, TARGET_PERIOD)
-        codes = Codes(band, SEARCH_FINE, 8, ratio=loopbench.RATIO_N)
+        codes = Codes(band, SEARCH_FINE, 8, ratio=deck.RATIO_N)
         say(f"# lock codes for {1e-9 / TARGET_PERIOD:.1f} GHz: band {codes.band} fine {codes.fine} prop "
             f"{codes.units}, ratio {codes.ratio}")
 
@@ -369,7 +306,7 @@ def main(argv=None):
                                  vectors["fb"][0] > half, dco_edges)
         if fb_high != FB_HIGH_CYCLES:
             raise DesignFailure(f"fb stayed high for {fb_high} DCO cycles, not {FB_HIGH_CYCLES}: "
-                                f"the MMD does not divide by {loopbench.RATIO_N}")
+                                f"the MMD does not divide by {deck.RATIO_N}")
 
         powers, total = block_powers(vectors, bench.vdd, begin, end)
         check_balance(powers, total)
@@ -385,14 +322,14 @@ def main(argv=None):
         return spice.stopped(f"power bench stopped: {fault}", cpu_start)
 
     corner = bench.corner
-    say(f"# power_{corner}: every analog block on transistors, codes static, reference {1e-9 / loopbench.REF_PERIOD * 1e3:.0f} "
+    say(f"# power_{corner}: every analog block on transistors, codes static, reference {1e-9 / deck.REF_PERIOD * 1e3:.0f} "
         f"MHz; averaged over {WINDOW_CYCLES} reference cycle from {begin * 1e9:.2f} to {end * 1e9:.2f} ns, "
         f"{(begin - START) * 1e9:.1f} ns after the ring started")
     say(f"# power_{corner}: {cpu:.1f} CPU s for {stop * 1e9:.2f} ns, {cpu / (stop * 1e9):.2f} CPU s per simulated ns")
     say(f"# power_{corner}: DCO {dco_error * 100:+.3f}% and tile clock {tile_error * 100:+.3f}% from the target; "
         f"DCO period {drift * 1e6:+.0f} ppm and DCO power {(second / first - 1) * 100:+.2f}% in the window's second "
         f"half against its first")
-    say(f"# power_{corner}: fb high for {fb_high} DCO cycles, as the MMD gives at N = {loopbench.RATIO_N}; "
+    say(f"# power_{corner}: fb high for {fb_high} DCO cycles, as the MMD gives at N = {deck.RATIO_N}; "
         f"the loop logic is not in the deck and its power is not counted here")
     for group, power, share in shares:
         say(f"# {group}: {power * 1e3:.3f} mW, {share * 100:.0f}% of its budget")

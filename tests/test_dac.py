@@ -5,9 +5,8 @@ import numpy as np
 import pytest
 
 from nookclock import dac
-from nookclock.loopbench import Codes
+from nookclock.deck import Codes, DesignFailure
 from nookclock.measure import MeasureError
-from nookclock.osc import DesignFailure
 from nookclock.spice import SimulationError
 
 
@@ -189,7 +188,7 @@ def test_lines_follow_the_supply():
 
 
 def reference_sweep(count=5, **nodes):
-    windows = dac.osc.BIAS_WINDOWS["tt"]
+    windows = dac.BIAS_WINDOWS["tt"]
     vectors = {node: np.full(count, (low + high) / 2) for node, (low, high) in windows.items()}
     for node, (index, value) in nodes.items():
         vectors[node.replace("_", ".")][index] = value
