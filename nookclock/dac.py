@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from nookclock import spice
-from nookclock.deck import (BIAS_WINDOWS, ENABLE, LINE_EDGE, RAMP, SETTLE_LENGTH, SETTLED_VBP, DesignFailure,
+from nookclock.deck import (ENABLE, LINE_EDGE, RAMP, SETTLE_LENGTH, SETTLED_VBP, DesignFailure, bias_windows,
                             reference_state, settled_change)
 from nookclock.measure import MeasureError
 from nookclock.spice import SimulationError, say
@@ -211,7 +211,7 @@ def run_deck(name, folder, values):
     return spice.read_raw(folder / f"{name}.raw")
 
 
-def start_up(name, folder, corner, values, code, units):
+def start_up(name, folder, values, code, units):
     """Supply ramp with the lines following it, then enable, at the first point of a sweep.
 
     The DC sweep finds no operating point of its own at ff, where the reference's
@@ -224,7 +224,7 @@ def start_up(name, folder, corner, values, code, units):
     vectors = run_deck(name, folder, values)
     spice.check_reached(vectors, STARTUP_STOP, name)
     point = {node: float(value[-1]) for node, value in vectors.items() if node != "time"}
-    reference_state(point, corner)
+    reference_state(point, bias_windows(values["HEADER"], values["NETLIST"], folder))
     change = settled_change(vectors["time"], vectors["vbp"], STARTUP_STOP)
     if abs(change) > SETTLED_VBP:
         raise DesignFailure(f"{name}: vbp still moves {change * 1e6:+.1f} uV at the end of the start-up")
@@ -233,37 +233,37 @@ def start_up(name, folder, corner, values, code, units):
             if "#" not in node and not node.startswith(("i(", "s_")) and node not in held}
 
 
-def sweep(name, folder, corner, values, code, units, swept, count, step):
+def sweep(name, folder, values, code, units, swept, count, step):
     """One DC sweep from the start-up state of its first point, checked for the reference's state there."""
-    start = start_up(f"{name}_start", folder, corner, values, code, units)
+    start = start_up(f"{name}_start", folder, values, code, units)
     saved = "i(vfall) i(vrise) v(vbp) v(vbn) v(xiref.sn)"
     values = dict(values, OPTIONS=SWEEP_OPTIONS, SUPPLY="{vdd}", HALF="{vdd/2}", ENABLE="{vdd}",
                   FINE_AT=code, UNITS_AT=units,
                   NODESETS="\n".join(f".nodeset v({node})={value:.9g}" for node, value in start.items()),
                   ANALYSES=f"dc {swept} 0 {count - 1} {step}\nwrite {name}.raw {saved}")
     vectors = run_deck(name, folder, values)
-    reference_held(vectors, corner)
+    reference_held(vectors, bias_windows(values["HEADER"], values["NETLIST"], folder))
     return vectors, start
 
 
-def reference_held(vectors, corner):
+def reference_held(vectors, windows):
     """Fail unless nc_iref stays in its running state at every point of a sweep.
 
     A point that falls back to source stepping could land the reference in another state.
     """
-    nodes = list(BIAS_WINDOWS.get(corner, {}))
+    nodes = list(windows)
     missing = [node for node in nodes if node not in vectors]
     if missing or not nodes or vectors[nodes[0]].size == 0:
         raise SimulationError(f"no reference nodes {', '.join(missing) or 'at all'} in the sweep")
     for index in range(vectors[nodes[0]].size):
-        reference_state({node: vectors[node][index] for node in nodes}, corner)
+        reference_state({node: vectors[node][index] for node in nodes}, windows)
 
 
 def run_sweep(corner, folder, header, netlist):
     """The fine sweep at the rest prop count, and the prop sweep at FINE_AT."""
     values = {"HEADER": header, "NETLIST": netlist, "LINES": line_sources(), "CODE_PORTS": code_ports()}
-    fine, start = sweep(f"dac_fine_{corner}", folder, corner, values, 0, UNITS_AT, "Vcode", CODES, STEP)
-    prop, _ = sweep(f"dac_prop_{corner}", folder, corner, values, FINE_AT, 0, "Vunits", UNITS + 1, PROP_STEP)
+    fine, start = sweep(f"dac_fine_{corner}", folder, values, 0, UNITS_AT, "Vcode", CODES, STEP)
+    prop, _ = sweep(f"dac_prop_{corner}", folder, values, FINE_AT, 0, "Vunits", UNITS + 1, PROP_STEP)
     return fine, prop, start
 
 

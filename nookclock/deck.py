@@ -204,7 +204,7 @@ def run_deck(folder, name, template, values, forced=None, bias=None, start=None,
             say(f"# run {op_name}: no operating point with {options.split()[-1]} ({fault}), trying the next solver")
     point = {node: value[0] for node, value in spice.read_raw(folder / f"{op_name}.raw").items()}
     if bias is not None:
-        check_bias(point, values["CORNER"], bias, op_name)
+        check_bias(point, bias_windows(values["HEADER"], values["NETLIST"], folder.parent), bias, op_name)
     pins = {node: value for node, value in point.items() if "#" not in node and not node.startswith("i(")}
     (folder / f"{name}.ic").write_text(ic_lines(pins) + "\n")
     return transient(folder, name, text, values, f"{name}.ic", reversals)
@@ -250,44 +250,89 @@ def ic_lines(voltages):
     return "\n".join(f".ic v({node})={value:.9g}" for node, value in voltages.items())
 
 
-# Bias of nc_iref in its running state at the corner's supply, 10 mV either side. A
-# stuck reference sits near 0.22 V on vbp, a dead one near vdd, and a start-up kick
-# left on lifts the sense node sn.
-BIAS_WINDOWS = {
-    "tt": {"vbp": (0.300, 0.320), "vbn": (0.353, 0.373), "xiref.sn": (-0.05, 0.10)},
-    "ss": {"vbp": (0.290, 0.310), "vbn": (0.338, 0.358), "xiref.sn": (-0.05, 0.10)},
-    "ff": {"vbp": (0.321, 0.341), "vbn": (0.358, 0.378), "xiref.sn": (-0.05, 0.10)},
-}
+# Bias check. nc_iref is enabled alone after a supply ramp, at the run's own supply, temperature and
+# passives, and a deck's reference must then sit within BIAS_SPAN of it on vbp and vbn, with the
+# start-up sense node sn low. The window follows the run's conditions, since vbp alone moves from
+# 0.25 to 0.34 V over the specification's ranges. A stuck reference sat 90 mV off on vbp, a dead one
+# sits near vdd, and a start-up kick left on lifts sn.
+ENABLE_DECK = ROOT / "benches" / "iref" / "enable.sp"
+ENABLE_STEP = "25p"
+BIAS_SPAN = 0.010
+SENSE_WINDOW = (-0.05, 0.10)
+BIAS_NODES = ("vbp", "vbn", "xiref.sn")
+CLEAN_BIAS = {}
 
 
-def check_bias(point, corner, scope, name):
+def settled_bias(vectors, stop):
+    """vbp, vbn and sn at the end of a clean enable, which must have reached stop and settled."""
+    missing = [node for node in (*BIAS_NODES, "time") if node not in vectors]
+    if missing:
+        raise SimulationError(f"no vector {', '.join(missing)} in the clean enable of nc_iref")
+    spice.check_reached(vectors, stop, "clean enable of nc_iref")
+    change = settled_change(vectors["time"], vectors["vbp"], stop)
+    if not abs(change) <= SETTLED_VBP:
+        raise DesignFailure(f"the clean enable of nc_iref has not settled: vbp moves {change * 1e6:+.1f} uV "
+                            f"in its last {SETTLED_SPAN * 1e9:g} ns")
+    bias = {node: float(vectors[node][-1]) for node in BIAS_NODES}
+    if not all(np.isfinite(value) for value in bias.values()):
+        raise SimulationError(f"the clean enable of nc_iref ends at {bias}")
+    return bias
+
+
+def enable_bias(header, netlist, folder):
+    """vbp, vbn and sn of nc_iref enabled alone under the header's conditions. One run serves every
+    deck with that header and netlist, in folder/iref_enable, and its figures go to its log."""
+    key = (str(header), str(netlist))
+    if key not in CLEAN_BIAS:
+        run = Path(folder) / "iref_enable"
+        run.mkdir(parents=True, exist_ok=True)
+        stop = ENABLE + SETTLE_LENGTH
+        (run / "enable.sp").write_text(spice.fill(ENABLE_DECK.read_text(), {
+            "HEADER": header, "NETLIST": netlist, "RAMP": f"{RAMP:.9g}", "ENABLE": f"{ENABLE:.9g}",
+            "ENABLE_END": f"{ENABLE + LINE_EDGE:.9g}", "STOP": f"{stop:.9g}", "STEP": ENABLE_STEP,
+            "RAW": "enable.raw"}))
+        spice.run_ngspice(run / "enable.sp", run)
+        CLEAN_BIAS[key] = settled_bias(spice.read_raw(run / "enable.raw"), stop)
+        say(f"# clean enable of nc_iref alone in {run}: "
+            + ", ".join(f"{node} {value * 1e3:.2f} mV" for node, value in CLEAN_BIAS[key].items()))
+    return CLEAN_BIAS[key]
+
+
+def windows_around(bias):
+    """Windows of the running state about a clean enable's vbp and vbn."""
+    return {"vbp": (bias["vbp"] - BIAS_SPAN, bias["vbp"] + BIAS_SPAN),
+            "vbn": (bias["vbn"] - BIAS_SPAN, bias["vbn"] + BIAS_SPAN), "xiref.sn": SENSE_WINDOW}
+
+
+def bias_windows(header, netlist, folder):
+    return windows_around(enable_bias(header, netlist, folder))
+
+
+def check_bias(point, windows, scope, name):
     """Fail when the current reference's operating point is not its running state.
 
     scope is the path of the block that holds the reference ("" or "xtop.").
     """
-    if corner not in BIAS_WINDOWS:
-        raise SimulationError(f"{name}: no bias window for corner {corner}")
-    for node, (low, high) in BIAS_WINDOWS[corner].items():
+    for node, (low, high) in windows.items():
         key = f"{scope}{node}"
         if key not in point:
             raise SimulationError(f"{name}: no node {key} in the operating point")
         value = float(point[key])
         if not low <= value <= high:
             raise DesignFailure(f"{name}: current reference in a wrong state, {key} = {value:.4f} V "
-                                f"outside {low} .. {high} V")
+                                f"outside {low:.4f} .. {high:.4f} V")
 
 
-def reference_state(point, corner, scope="xiref."):
+def reference_state(point, windows, scope="xiref."):
     """Fail when nc_iref is not in its running state: vbp, vbn and its start-up sense node in their windows."""
-    if corner not in BIAS_WINDOWS:
-        raise SimulationError(f"no bias window for corner {corner!r}")
-    for node, (low, high) in BIAS_WINDOWS[corner].items():
+    for node, (low, high) in windows.items():
         key = node.replace("xiref.", scope)
         if key not in point:
             raise SimulationError(f"no node {key} in the start-up run")
         value = float(point[key])
         if not (np.isfinite(value) and low <= value <= high):
-            raise DesignFailure(f"current reference in a wrong state: {key} = {value:.4f} V outside {low} .. {high} V")
+            raise DesignFailure(f"current reference in a wrong state: {key} = {value:.4f} V "
+                                f"outside {low:.4f} .. {high:.4f} V")
 
 
 def settled_change(time, level, stop, span=SETTLED_SPAN):
@@ -380,7 +425,7 @@ def operating_point(corner, folder, name, text, values, scope):
     say(f"# run {op_name} starts")
     spice.run_ngspice(folder / f"{op_name}.sp", folder)
     point = {node: value[0] for node, value in spice.read_raw(folder / f"{op_name}.raw").items()}
-    check_bias(point, corner, scope, op_name)
+    check_bias(point, bias_windows(values["HEADER"], values["NETLIST"], folder.parent), scope, f"{op_name} at {corner}")
     pins = {node: value for node, value in point.items() if "#" not in node and not node.startswith("i(")}
     (folder / f"{name}.ic").write_text(ic_lines(pins) + "\n")
     return f"{name}.ic"

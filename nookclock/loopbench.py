@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from nookclock import fit, measure, spice
-from nookclock.deck import (BIAS_WINDOWS, CONTINUE_AT, DCO_SAVE, LINE_EDGE, LINES, LOGIC_DELAY, MAX_STEP, MMD_INPUT,
+from nookclock.deck import (CONTINUE_AT, DCO_SAVE, LINE_EDGE, LINES, LOGIC_DELAY, MAX_STEP, MMD_INPUT,
                             MMD_WHOLE, OP_OPTIONS, OP_OPTIONS_KLU, OPTIONS, RATIO_N, REF_EDGE, REF_PERIOD, REF_T0,
                             TARGET_PERIOD, Bench, Codes, DesignFailure, check_bias, common_values, crossings, ic_lines,
                             line_sources, reference_pwl, run_deck, run_fit, run_split, top_instance, transient)

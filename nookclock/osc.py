@@ -8,7 +8,8 @@ import numpy as np
 
 from nookclock import measure, spice
 from nookclock.deck import (ENABLE, EXPECTED, HOLD, LINE_EDGE, LOADED_LINES, RAMP, SETTLE_LENGTH, SETTLED_SPAN,
-                            SETTLED_VBP, Bench, DesignFailure, hold_source, reference_state, settled_change, wire_loads)
+                            SETTLED_VBP, Bench, DesignFailure, bias_windows, hold_source, reference_state, settled_change,
+                            wire_loads)
 from nookclock.deck import OSC_LINES as LINES
 from nookclock.deck import RING_START as START
 from nookclock.deck import osc_line_sources as line_sources
@@ -282,7 +283,7 @@ def start_up(bench):
         point = {node: float(value[-1]) for node, value in vectors.items() if node != "time"}
         (bench.folder / f"{name}.ic").write_text(pins(point))
 
-    reference_state(point, bench.corner)
+    reference_state(point, bias_windows(bench.header, bench.netlist, bench.folder))
     change = settled_change(vectors["time"], vectors["vbp"], SETTLE_LENGTH)
     if abs(change) > SETTLED_VBP:
         raise DesignFailure(f"vbp still moves {change * 1e6:+.1f} uV in the last {SETTLED_SPAN * 1e9:g} ns "

@@ -4,7 +4,7 @@ import re
 import numpy as np
 import pytest
 
-from nookclock import dac
+from nookclock import dac, deck
 from nookclock.deck import Codes, DesignFailure
 from nookclock.measure import MeasureError
 from nookclock.spice import SimulationError
@@ -187,8 +187,11 @@ def test_lines_follow_the_supply():
     assert evaluate(lines["prop8"], 0, 8, vdd=0.7) == 0.0
 
 
+WINDOWS = deck.windows_around({"vbp": 0.3096, "vbn": 0.3628, "xiref.sn": 0.022})
+
+
 def reference_sweep(count=5, **nodes):
-    windows = dac.BIAS_WINDOWS["tt"]
+    windows = WINDOWS
     vectors = {node: np.full(count, (low + high) / 2) for node, (low, high) in windows.items()}
     for node, (index, value) in nodes.items():
         vectors[node.replace("_", ".")][index] = value
@@ -196,21 +199,21 @@ def reference_sweep(count=5, **nodes):
 
 
 def test_reference_held_over_a_sweep_passes():
-    dac.reference_held(reference_sweep(), "tt")
+    dac.reference_held(reference_sweep(), WINDOWS)
 
 
 @pytest.mark.parametrize("index", [0, 3])
 def test_reference_that_leaves_its_state_mid_sweep_fails(index):
     with pytest.raises(DesignFailure):
-        dac.reference_held(reference_sweep(vbp=(index, 0.218)), "tt")
+        dac.reference_held(reference_sweep(vbp=(index, 0.218)), WINDOWS)
     with pytest.raises(DesignFailure):
-        dac.reference_held(reference_sweep(xiref_sn=(index, 0.45)), "tt")
+        dac.reference_held(reference_sweep(xiref_sn=(index, 0.45)), WINDOWS)
 
 
 def test_sweep_without_reference_nodes_fails():
     vectors = reference_sweep()
     del vectors["vbn"]
     with pytest.raises(SimulationError):
-        dac.reference_held(vectors, "tt")
+        dac.reference_held(vectors, WINDOWS)
     with pytest.raises(SimulationError):
-        dac.reference_held(reference_sweep(), "nokit")
+        dac.reference_held(reference_sweep(), {})

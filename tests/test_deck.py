@@ -9,31 +9,100 @@ from nookclock.spice import SimulationError
 
 # bias check after a start-up
 
-def running(corner="ff", **nodes):
-    point = {node: (low + high) / 2 for node, (low, high) in deck.BIAS_WINDOWS[corner].items()}
+CLEAN = {"vbp": 0.2527, "vbn": 0.3863, "xiref.sn": 0.0166}
+
+
+def running(**nodes):
+    point = dict(CLEAN)
     point.update(nodes)
     return point
 
 
-def test_reference_in_its_running_state_passes():
-    for corner in ("tt", "ss", "ff"):
-        deck.reference_state(running(corner), corner)
+def enable_run(stop=106e-9, vbp_tail=0.0, **drop):
+    time = np.linspace(0, stop, 1061)
+    vectors = {"time": time, "vbp": 0.2527 + vbp_tail * (time / stop) ** 8, "vbn": np.full(time.size, 0.3863),
+               "xiref.sn": np.full(time.size, 0.0166)}
+    for node in drop:
+        del vectors[node.replace("_", ".")]
+    return vectors
 
 
-@pytest.mark.parametrize("node, value", [("vbp", 0.218), ("vbp", 0.735), ("vbn", 0.0), ("xiref.sn", 0.4),
-                                         ("vbp", float("nan"))])
-def test_reference_in_a_wrong_state_fails(node, value):
+def test_windows_lie_about_the_clean_enable():
+    windows = deck.windows_around({"vbp": 0.3096, "vbn": 0.3628, "xiref.sn": 0.022})
+    assert windows["vbp"] == pytest.approx((0.2996, 0.3196))
+    assert windows["vbn"] == pytest.approx((0.3528, 0.3728))
+    assert windows["xiref.sn"] == deck.SENSE_WINDOW
+
+
+def test_reference_at_its_clean_enable_passes():
+    deck.reference_state(running(), deck.windows_around(CLEAN))
+    deck.check_bias({f"xtop.{node}": value for node, value in running().items()}, deck.windows_around(CLEAN),
+                    "xtop.", "deck")
+
+
+# The stuck state sat 90 mV below the running one on vbp and 60 mV above it on vbn; a dead reference sits near
+# vdd, and a start-up kick left on lifts sn.
+@pytest.mark.parametrize("node, shift", [("vbp", -0.090), ("vbp", 0.4), ("vbn", 0.060), ("vbn", -0.3863),
+                                         ("xiref.sn", 0.33), ("vbp", -0.011), ("vbp", 0.011)])
+def test_reference_off_its_clean_enable_fails(node, shift):
+    windows = deck.windows_around(CLEAN)
     with pytest.raises(DesignFailure):
-        deck.reference_state(running(**{node: value}), "ff")
+        deck.reference_state(running(**{node: CLEAN[node] + shift}), windows)
+    with pytest.raises(DesignFailure):
+        deck.check_bias({f"xtop.{key}": value for key, value in running(**{node: CLEAN[node] + shift}).items()},
+                        windows, "xtop.", "deck")
+
+
+def test_reference_at_nan_fails():
+    with pytest.raises(DesignFailure):
+        deck.reference_state(running(vbp=float("nan")), deck.windows_around(CLEAN))
+    with pytest.raises(DesignFailure):
+        deck.check_bias(running(vbp=float("nan")), deck.windows_around(CLEAN), "", "deck")
+
+
+def test_windows_follow_the_run_not_a_corner():
+    cold = deck.windows_around(CLEAN)
+    typical = deck.windows_around({"vbp": 0.3096, "vbn": 0.3628, "xiref.sn": 0.022})
+    deck.reference_state(running(), cold)
+    with pytest.raises(DesignFailure):
+        deck.reference_state(running(), typical)
 
 
 def test_reference_without_its_nodes_fails():
     point = running()
     del point["xiref.sn"]
     with pytest.raises(SimulationError):
-        deck.reference_state(point, "ff")
+        deck.reference_state(point, deck.windows_around(CLEAN))
     with pytest.raises(SimulationError):
-        deck.reference_state(running(), "nokit")
+        deck.check_bias(point, deck.windows_around(CLEAN), "", "deck")
+    with pytest.raises(SimulationError):
+        deck.check_bias(running(), deck.windows_around(CLEAN), "xtop.", "deck")
+
+
+def test_settled_bias_of_a_clean_enable():
+    bias = deck.settled_bias(enable_run(), 106e-9)
+    assert bias == pytest.approx(CLEAN)
+
+
+def test_clean_enable_that_still_moves_fails():
+    deck.settled_bias(enable_run(vbp_tail=2e-6), 106e-9)
+    with pytest.raises(DesignFailure):
+        deck.settled_bias(enable_run(vbp_tail=2e-3), 106e-9)
+    with pytest.raises(DesignFailure):
+        deck.settled_bias(enable_run(vbp_tail=-2e-3), 106e-9)
+
+
+def test_clean_enable_short_or_without_its_nodes_fails():
+    with pytest.raises(SimulationError):
+        deck.settled_bias(enable_run(stop=50e-9), 106e-9)
+    with pytest.raises(SimulationError):
+        deck.settled_bias(enable_run(xiref_sn=True), 106e-9)
+    with pytest.raises(SimulationError):
+        deck.settled_bias(enable_run(vbn=True), 106e-9)
+    broken = enable_run()
+    broken["vbn"][-1] = float("nan")
+    with pytest.raises(SimulationError):
+        deck.settled_bias(broken, 106e-9)
 
 
 def test_settled_change_of_a_decaying_bias():

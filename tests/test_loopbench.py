@@ -130,18 +130,6 @@ def test_snapshot_state_takes_the_last_point_with_the_top_names():
         loopbench.snapshot_state({"time": np.array([0.0]), "vbp": np.array([0.3])})
 
 
-def test_bias_check_fails_on_a_stuck_or_dead_reference():
-    running = {"xtop.vbp": 0.3096, "xtop.vbn": 0.3628, "xtop.xiref.sn": 0.022}
-    loopbench.check_bias(running, "tt", "xtop.", "deck")
-    for node, value in (("xtop.vbp", 0.218), ("xtop.vbp", 0.69), ("xtop.vbn", 0.423), ("xtop.xiref.sn", 0.35)):
-        with pytest.raises(loopbench.DesignFailure):
-            loopbench.check_bias({**running, node: value}, "tt", "xtop.", "deck")
-    with pytest.raises(SimulationError):
-        loopbench.check_bias({"vbp": 0.3096}, "tt", "", "deck")
-    with pytest.raises(SimulationError):
-        loopbench.check_bias(running, "sf", "xtop.", "deck")
-
-
 def _records(units, fine):
     return [{"prop": (1 << u) - 1, "fine": f} for u, f in zip(units, fine)]
 
