@@ -39,6 +39,10 @@ OP_OPTIONS = ".option method=trap reltol=1e-3 chgtol=1e-16 itl1=2000 rshunt=1e10
 # 9 uV, but diverged on the band run's cold start at ss. The decks that start from a
 # running ring try it first and fall back to Sparse.
 OP_OPTIONS_KLU = OP_OPTIONS + " klu"
+# At ss and -40 C the default operating point (Newton, then gmin and source stepping) failed on the DCO
+# decks' cold start, with the MMD held or not. Source stepping without gmin steps, and rshunt=1e9 for the
+# held dynamic nodes, found both in about a CPU second, so the decks try it last.
+SOURCE_OP_OPTIONS = ".option method=trap reltol=1e-3 chgtol=1e-16 itl1=50 gminsteps=0 rshunt=1e9"
 MAX_STEP = "100p"
 # Operating points go straight to source stepping. Newton and gmin stepping first, as in the
 # loop decks, took 9 CPU s on each deck at tt and found the same bias.
@@ -172,7 +176,7 @@ def common_values(bench, name, stop, ref_edges, first_width=REF_PERIOD / 2):
 
 
 def run_deck(folder, name, template, values, forced=None, bias=None, start=None, reversals=False,
-             op_options=(OP_OPTIONS,)):
+             op_options=(OP_OPTIONS, SOURCE_OP_OPTIONS)):
     """Operating point at the looser tolerance, then the transient from it.
 
     The operating point with the MMD's held dynamic nodes does not converge at
@@ -207,6 +211,11 @@ def run_deck(folder, name, template, values, forced=None, bias=None, start=None,
         check_bias(point, bias_windows(values["HEADER"], values["NETLIST"], folder.parent), bias, op_name)
     pins = {node: value for node, value in point.items() if "#" not in node and not node.startswith("i(")}
     (folder / f"{name}.ic").write_text(ic_lines(pins) + "\n")
+    # A deck whose operating point needed the last solver keeps its shunt in the transient too: at ss and
+    # -40 C the MMD run stopped 2 ns after its release with a time step too small at rshunt=1e10.
+    if options is SOURCE_OP_OPTIONS and "rshunt=1e10" in values["OPTIONS"]:
+        values = dict(values, OPTIONS=values["OPTIONS"].replace("rshunt=1e10", "rshunt=1e9"))
+        say(f"# run {name}: rshunt=1e9 as in its operating point")
     return transient(folder, name, text, values, f"{name}.ic", reversals)
 
 
@@ -401,7 +410,7 @@ def run_fit(bench, name, windows, mmd=MMD_INPUT, *, options=OPTIONS, state=None,
         write = f"write {name}.raw {save.split(' ', 1)[1]}"
     values.update({"LINES": line_sources(schedule, bench.vdd), "SAVE": save, "MMD": mmd, "WRITE": write,
                    "OPTIONS": options})
-    solvers = (OP_OPTIONS,) if state is None else (OP_OPTIONS_KLU, OP_OPTIONS)
+    solvers = (OP_OPTIONS, SOURCE_OP_OPTIONS) if state is None else (OP_OPTIONS_KLU, OP_OPTIONS, SOURCE_OP_OPTIONS)
     vectors, _, cpu = run_deck(folder, name, "band.sp", values, forced=state, bias="", op_options=solvers)
     spice.check_reached(vectors, stop, name)
 
