@@ -37,9 +37,9 @@ MMD_RELEASE = 0.3e-9
 MMD_EDGES = 16 + 24 + 3
 # The held dividers meet a singular matrix in the first Newton try, so the operating point starts with
 # gmin stepping. At ss gmin stepping fails and source stepping finds it, at ff only gmin stepping does, so
-# ss skips to source stepping.
+# a run that stops on the one tries the other.
 MMD_OPTIONS = ".option method=trap reltol=1e-3 chgtol=1e-16 rshunt=1e10 klu noopiter"
-MMD_STEPPING = {"ss": " gminsteps=0"}
+MMD_STEPPING = {"gmin stepping": "", "source stepping": " gminsteps=0"}
 
 # runs of the model
 COLD_CYCLES = 1000
@@ -225,13 +225,19 @@ def fit_mmd(setup):
     stop = MMD_RELEASE + MMD_EDGES / MMD_CLOCK
     name = f"mmd_{setup.corner}"
     deck = folder / f"{name}.sp"
-    deck.write_text(spice.fill((DECKS / "mmd.sp").read_text(), {
-        "HEADER": setup.header, "NETLIST": setup.netlist, "ROOT": ROOT,
-        "OPTIONS": MMD_OPTIONS + MMD_STEPPING.get(setup.corner, ""),
-        "CLOCK": f"{MMD_CLOCK:.6g}", "RELEASE": f"{MMD_RELEASE:.6g}", "COPIES": copies, "SAVE": saved,
-        "STOP": f"{stop:.6g}", "MAX_STEP": "10p", "RAW": f"{name}.raw"}))
     cpu = spice.child_cpu_seconds()
-    spice.run_ngspice(deck, folder)
+    for attempt, (method, stepping) in enumerate(MMD_STEPPING.items()):
+        deck.write_text(spice.fill((DECKS / "mmd.sp").read_text(), {
+            "HEADER": setup.header, "NETLIST": setup.netlist, "ROOT": ROOT, "OPTIONS": MMD_OPTIONS + stepping,
+            "CLOCK": f"{MMD_CLOCK:.6g}", "RELEASE": f"{MMD_RELEASE:.6g}", "COPIES": copies, "SAVE": saved,
+            "STOP": f"{stop:.6g}", "MAX_STEP": "10p", "RAW": f"{name}.raw"}))
+        try:
+            spice.run_ngspice(deck, folder)
+            break
+        except SimulationError as fault:
+            if attempt + 1 == len(MMD_STEPPING):
+                raise
+            say(f"# {name}: no run with {method} ({fault}), trying the next")
     vectors = spice.read_raw(folder / f"{name}.raw")
     spice.check_reached(vectors, stop, name)
     counts, restarts, delay, highs = mmd_counts(vectors, setup.vdd, MMD_RELEASE)
