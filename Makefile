@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 KIT_CELLS := DFFHQNx1_ASAP7_75t_L
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
-.PHONY: all netlists venv test loop tune signoff clean
+.PHONY: all netlists venv test loop tune crossings signoff clean
 
 all: netlists
 
@@ -32,6 +32,11 @@ loop: venv netlists
 # minutes; TUNE_ARGS can give saved model parameters (--params tt=FILE ...) instead of fitting them here
 tune: venv netlists
 	$(PYTHON) -m nookclock.tune --out build/tune $(TUNE_ARGS)
+
+# the block benches at both crossings of the specification's ranges, two at a time, into doc/crossings.md;
+# a bench whose code, decks, limits and netlists did not change keeps its last run in build/crossings
+crossings: venv netlists
+	$(PYTHON) tools/crossings.py --out build/crossings --doc doc/crossings.md
 
 signoff: venv netlists
 	signoff run signoff/nookclock.toml

@@ -1,0 +1,183 @@
+#!/usr/bin/env python3
+"""Run the block benches at both crossings of the specification's ranges and write doc/crossings.md."""
+
+import argparse
+import hashlib
+import json
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/nookclock.toml"
+
+# The two points where the ranges cross away from the corners: the slow process cold and the fast
+# process hot at the lowest supply, each with its corner's passives.
+CROSSINGS = {
+    "ss_cold": ("slow process at -40 C, 0.665 V, R and C +20%", ["--corner", "ss", "--at", "temp=-40"]),
+    "ff_hot": ("fast process at 125 C, 0.665 V, R and C -20%", ["--corner", "ff", "--at", "temp=125",
+                                                               "--at", "vdd=0.665"]),
+}
+# longest first, so that the two loop runs share the machine with the short benches
+BENCHES = ("loop", "osc", "pd", "duty", "iref", "dac")
+SOURCES = ("nookclock/*.py", "benches/**/*", "spice/*", "rtl/*.sv", "signoff/nookclock*.toml")
+CPU_LINE = re.compile(r"(?m)^cpu_s = ([-+0-9.eE]+)\s*$")
+
+
+def config_tables():
+    """Bench entries and spec rows of the configuration and the file it includes."""
+    main = tomllib.loads((ROOT / CONFIG).read_text())
+    limits = tomllib.loads((ROOT / main["include"]).read_text())
+    benches = {entry["name"]: entry for entry in main.get("bench", [])}
+    rows = limits.get("spec", []) + main.get("spec", [])
+    return benches, rows
+
+
+def inputs_digest(bench, benches, crossing):
+    """Digest of everything a run reads: the project's code, decks and RTL, the limits and the bench's netlists."""
+    digest = hashlib.sha256(json.dumps([bench, CROSSINGS[crossing][1]]).encode())
+    paths = sorted({path for pattern in SOURCES for path in ROOT.glob(pattern) if path.is_file()})
+    cells = benches[bench].get("cell", [])
+    paths += [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in ([cells] if isinstance(cells, str) else cells)]
+    for path in paths:
+        if "__pycache__" in path.parts:
+            continue
+        digest.update(str(path.relative_to(ROOT)).encode())
+        digest.update(path.read_bytes() if path.exists() else b"missing")
+    return digest.hexdigest()
+
+
+def commit():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True)
+    return head.stdout.strip() + ("+changes" if dirty.stdout.strip() else "")
+
+
+def run_one(out, bench, crossing, digest):
+    folder = out / crossing / bench
+    command = ["signoff", "sim", CONFIG, bench, *CROSSINGS[crossing][1], "-j", "1", "--out", str(folder)]
+    print(f"# {crossing} {bench}: starts", flush=True)
+    started = time.time()
+    log = out / crossing / f"{bench}.log"
+    log.parent.mkdir(parents=True, exist_ok=True)
+    with open(log, "w") as handle:
+        result = subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
+    record = {"command": " ".join(command), "exit": result.returncode, "inputs": digest, "commit": commit(),
+              "finished": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()), "wall_s": round(time.time() - started)}
+    (out / crossing / f"{bench}.json").write_text(json.dumps(record, indent=1) + "\n")
+    print(f"# {crossing} {bench}: signoff sim exited with {result.returncode}", flush=True)
+
+
+def run_stale(out, benches, jobs):
+    """Run every bench whose inputs changed since its last run, jobs at a time."""
+    stale = []
+    for bench in BENCHES:
+        for crossing in CROSSINGS:
+            digest = inputs_digest(bench, benches, crossing)
+            record = out / crossing / f"{bench}.json"
+            if record.exists() and json.loads(record.read_text()).get("inputs") == digest:
+                print(f"# {crossing} {bench}: inputs unchanged, run kept", flush=True)
+                continue
+            stale.append((bench, crossing, digest))
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        for future in [pool.submit(run_one, out, bench, crossing, digest) for bench, crossing, digest in stale]:
+            future.result()
+
+
+def table_rows(path):
+    """Rows of a spec/table.md, as dicts by column."""
+    lines = [line for line in path.read_text().splitlines() if line.startswith("|")]
+    if len(lines) < 2:
+        raise ValueError(f"{path}: no table")
+    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    rows = []
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) != len(header):
+            raise ValueError(f"{path}: cannot read {line!r}")
+        rows.append(dict(zip(header, cells)))
+    return rows
+
+
+def bench_output(folder, bench):
+    """CPU seconds and the last comment line of the bench's own output."""
+    logs = sorted(folder.glob(f"spec/{bench}/*/command.log"))
+    if len(logs) != 1:
+        return None, f"{len(logs)} command logs"
+    text = logs[0].read_text(errors="replace")
+    cpu = CPU_LINE.findall(text)
+    comments = [line[2:] for line in text.splitlines() if line.startswith("# ")]
+    return (float(cpu[-1]) if cpu else None), (comments[-1] if comments else "")
+
+
+def crossing_section(out, crossing, benches, rows):
+    title, arguments = CROSSINGS[crossing]
+    by_about = {row.get("about", row["name"]): row for row in rows}
+    lines = [f"## {title[0].upper()}{title[1:]}", "", f"`signoff sim {CONFIG} BENCH {' '.join(arguments)}`", "",
+             "| Row | Figure | Limit | Holds | Run |", "|---|---|---|---|---|"]
+    cpu_lines = ["| Bench | CPU s | Exit | Made | Note |", "|---|---|---|---|---|"]
+    for bench in BENCHES:
+        folder = out / crossing / bench
+        record_path = out / crossing / f"{bench}.json"
+        run = f"{crossing}/{bench}"
+        if not record_path.exists():
+            lines.append(f"| {bench} | no run | | no | {run} |")
+            continue
+        record = json.loads(record_path.read_text())
+        table = folder / "spec" / "table.md"
+        found = []
+        if table.exists():
+            for entry in table_rows(table):
+                row = by_about.get(entry["Row"])
+                name = row["name"] if row else entry["Row"]
+                figure = " ".join(part for part in (entry.get("Worst", ""), entry.get("Unit", "")) if part)
+                holds = "yes" if entry["Status"].startswith("met") else f"no ({entry['Status']})"
+                found.append(f"| {name} | {figure or 'none'} | {entry['Limit']} | {holds} | {run} |")
+        lines += found or [f"| {bench} | no table | | no | {run} |"]
+        cpu, note = bench_output(folder, bench)
+        cpu_text = f"{cpu:.0f}" if cpu is not None else "none"
+        made = f"{record['finished']}, {record['commit']}"
+        failed = record["exit"] != 0 or not found or any("| no" in line for line in found)
+        note = note.replace("|", "/") if failed else ""
+        cpu_lines.append(f"| {bench} | {cpu_text} | {record['exit']} | {made} | {note} |")
+    return lines + ["", "CPU seconds as each bench printed them, and for a bench with a row that fails, its last note:",
+                    ""] + cpu_lines + [""]
+
+
+def shown(path):
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def write_doc(out, doc, benches, rows):
+    text = ["# Benches at the crossings of the specification's ranges", "",
+            "This file is generated by `make crossings` (tools/crossings.py); do not edit it by hand.", "",
+            f"Every block bench runs once at each point below, with the runs under {shown(out)}. "
+            "A row holds when signoff's own table says it is met. A bench's Run names its folder there, "
+            "and Made gives the time and the commit it ran on.", ""]
+    for crossing in CROSSINGS:
+        text += crossing_section(out, crossing, benches, rows)
+    doc.write_text("\n".join(text))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="crossings")
+    parser.add_argument("--out", default="build/crossings")
+    parser.add_argument("--doc", default="doc/crossings.md")
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--write-only", action="store_true", help="write the document from the runs there are")
+    arguments = parser.parse_args(argv)
+    out = (ROOT / arguments.out).resolve()
+    benches, rows = config_tables()
+    if not arguments.write_only:
+        run_stale(out, benches, arguments.jobs)
+    write_doc(out, ROOT / arguments.doc, benches, rows)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -34,6 +34,7 @@ Matplotlib, cocotb and pytest) and the cell netlists from the schematics by itse
 |---|---|
 | `make loop` | Builds what it needs and runs the loop bench at the typical corner, then prints its results table |
 | `make test` | Builds what it needs and runs the tests (pytest, with cocotb benches of the logic in Icarus) |
+| `make crossings` | Runs the osc, iref, pd, duty, dac and loop benches at both crossings of the specification's ranges, two at a time, rerunning only those whose inputs changed, and writes `doc/crossings.md` |
 | `make signoff` | Runs `signoff run signoff/nookclock.toml`, as CI does |
 
 Only a run of `signoff` whose last line reads SIGNOFF PASS is signed off. Today it ends in SIGNOFF OPEN, since
