@@ -52,9 +52,10 @@ def inputs_digest(bench, benches, crossing):
 
 
 def commit():
+    """The commit a run starts from, marked when the files it reads differ from it."""
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--", "nookclock", "benches", "spice", "rtl", "cells",
+                            "signoff"], cwd=ROOT, capture_output=True, text=True)
     return head.stdout.strip() + ("+changes" if dirty.stdout.strip() else "")
 
 
@@ -62,12 +63,12 @@ def run_one(out, bench, crossing, digest):
     folder = out / crossing / bench
     command = ["signoff", "sim", CONFIG, bench, *CROSSINGS[crossing][1], "-j", "1", "--out", str(folder)]
     print(f"# {crossing} {bench}: starts", flush=True)
-    started = time.time()
+    started, source = time.time(), commit()
     log = out / crossing / f"{bench}.log"
     log.parent.mkdir(parents=True, exist_ok=True)
     with open(log, "w") as handle:
         result = subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
-    record = {"command": " ".join(command), "exit": result.returncode, "inputs": digest, "commit": commit(),
+    record = {"command": " ".join(command), "exit": result.returncode, "inputs": digest, "commit": source,
               "finished": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()), "wall_s": round(time.time() - started)}
     (out / crossing / f"{bench}.json").write_text(json.dumps(record, indent=1) + "\n")
     print(f"# {crossing} {bench}: signoff sim exited with {result.returncode}", flush=True)
