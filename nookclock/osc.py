@@ -66,6 +66,12 @@ CARRY_WINDOWS = {
 }
 CARRY_PAIRS = ((31, 32), (63, 64))
 
+# Period scale: the ring runs at the drift codes from the start-up's state, and its period there against
+# EXPECTED scales every window. Supply and temperature move the period as much as the process does, and
+# at ff, 125 C and 0.665 V the ring ran 31% slower than the ff corner's table, so windows sized from the
+# table alone held a single period.
+SCALE_SPAN = (1.0e-9, 3.0e-9)
+
 # steps at both ends and at the major carry (and at the carries above where they are read), overlap at the
 # fast end, where the step is widest, and at the major carry
 STEP_PAIRS = ((0, 1), (127, 128), (254, 255))
@@ -97,9 +103,9 @@ class Codes:
 
 # schedule
 
-def expected_period(corner, band, fine):
+def expected_period(corner, band, fine, scale=1.0):
     fast, slow, fine_range = EXPECTED[corner]
-    return (fast + (slow - fast) * band / 255) * (1 + fine_range * fine / 511)
+    return scale * (fast + (slow - fast) * band / 255) * (1 + fine_range * fine / 511)
 
 
 def windows(corner):
@@ -114,8 +120,9 @@ def step_pairs(corner):
     return STEP_PAIRS + (CARRY_PAIRS if CARRY_WINDOWS.get(corner) else ())
 
 
-def schedule(corner):
-    """Code changes [(time, Codes)] and measurement spans [(begin, end, (band, fine, units))].
+def schedule(corner, scale=1.0):
+    """Code changes [(time, Codes)] and measurement spans [(begin, end, (band, fine, units))], the
+    windows sized by the expected periods times scale.
 
     The run starts from the start-up's state at the drift codes with the ring stopped.
     """
@@ -124,7 +131,7 @@ def schedule(corner):
     spans = [(START + DRIFT_LATE[0], START + DRIFT_LATE[1], DRIFT_CODES)]
     time = START + DRIFT_LENGTH
     for band, fine, units, settle, length in plan:
-        period = expected_period(corner, band, fine)
+        period = expected_period(corner, band, fine, scale)
         changes.append((time, Codes(band, fine, units)))
         spans.append((time + settle * period, time + (settle + length) * period, (band, fine, units)))
         time += (settle + length) * period
@@ -160,6 +167,12 @@ def window_period(edges, begin, end):
     first = measure.mean_period(inside[:half + 1]) if half >= 2 else np.diff(inside[:half + 1]).mean()
     second = measure.mean_period(inside[half:]) if inside.size - half >= 3 else np.diff(inside[half:]).mean()
     return period, (second - first) / period * 1e6
+
+
+def period_scale(edges, corner):
+    """The ring's period over SCALE_SPAN after the start, against its expected period at the drift codes."""
+    period, _ = window_period(edges, START + SCALE_SPAN[0], START + SCALE_SPAN[1])
+    return period / expected_period(corner, *DRIFT_CODES[:2])
 
 
 def band_settling(keys, changes):
@@ -291,18 +304,27 @@ def start_up(bench):
     return point, change
 
 
-def run_transient(bench, changes, stop):
+def run_transient(bench, changes, stop, name="osc"):
     """The transient from the start-up's state, with KLU."""
     analysis = (f"set xtrtol=7\nsave clk_fb vbp\ntran 1p {stop:.9e} 0 {MAX_STEP}\n"
-                f"write osc.raw clk_fb vbp")
-    deck = bench.folder / "osc.sp"
+                f"write {name}.raw clk_fb vbp")
+    deck = bench.folder / f"{name}.sp"
     deck.write_text(spice.fill(DECK.read_text(), dict(
         deck_values(bench), OPTIONS=OPTIONS + " klu", INITIAL=".include osc_start.ic",
         LINES=line_sources(changes, bench.vdd), SUPPLY="{vdd}", ANALYSIS=analysis)))
     spice.run_ngspice(deck, bench.folder)
-    vectors = spice.read_raw(bench.folder / "osc.raw")
-    spice.check_reached(vectors, stop, "osc")
+    vectors = spice.read_raw(bench.folder / f"{name}.raw")
+    spice.check_reached(vectors, stop, name)
     return vectors
+
+
+def scale_run(bench):
+    """Period scale of the run, from a short transient at the drift codes."""
+    if bench.corner not in EXPECTED:
+        raise SimulationError(f"no expected periods for corner {bench.corner!r}")
+    changes = [(0.0, Codes(*DRIFT_CODES, ring_run=0)), (START, Codes(*DRIFT_CODES))]
+    vectors = run_transient(bench, changes, START + SCALE_SPAN[1], "osc_scale")
+    return period_scale(measure.crossings(vectors["time"], vectors["clk_fb"], bench.vdd / 2, "rise"), bench.corner)
 
 
 def main(argv=None):
@@ -312,11 +334,15 @@ def main(argv=None):
     try:
         bench = bench_from_environment(arguments)
         say(f"# osc bench at corner {bench.corner}, vdd {bench.vdd} V, in {bench.folder}")
-        changes, spans, stop = schedule(bench.corner)
+        windows(bench.corner)
         point, change = start_up(bench)
         say(f"# reference after the start-up, ring stopped: vbp {point['vbp'] * 1e3:.2f} mV, "
             f"vbn {point['vbn'] * 1e3:.2f} mV, sense node {point['xiref.sn'] * 1e3:.2f} mV, vbp moved "
             f"{change * 1e6:+.2f} uV in its last {SETTLED_SPAN * 1e9:g} ns")
+        scale = scale_run(bench)
+        say(f"# windows sized at {scale:.3f} times the {bench.corner} table's periods, from the period at band "
+            f"{DRIFT_CODES[0]} fine {DRIFT_CODES[1]} in run osc_scale")
+        changes, spans, stop = schedule(bench.corner, scale)
         vectors = run_transient(bench, changes, stop)
 
         edges = measure.crossings(vectors["time"], vectors["clk_fb"], bench.vdd / 2, "rise")

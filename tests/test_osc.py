@@ -74,6 +74,34 @@ def test_expected_period_rises_with_band_and_fine():
     assert osc.expected_period("ff", 128, 0) < osc.expected_period("tt", 128, 0) < osc.expected_period("ss", 128, 0)
 
 
+def test_schedule_scales_every_window():
+    changes, spans, stop = osc.schedule("ff")
+    slow_changes, slow_spans, slow_stop = osc.schedule("ff", 1.31)
+    start = osc.START + osc.DRIFT_LENGTH
+    assert slow_stop - start == pytest.approx(1.31 * (stop - start), rel=1e-9, abs=0)
+    for (begin, end, key), (slow_begin, slow_end, slow_key) in zip(spans[1:], slow_spans[1:]):
+        assert slow_key == key and slow_end - slow_begin == pytest.approx(1.31 * (end - begin), rel=1e-9, abs=0)
+    assert osc.expected_period("ff", 255, 256, 1.31) == pytest.approx(1.31 * osc.expected_period("ff", 255, 256))
+
+
+def ring_edges(period, start=0.2e-9, stop=4e-9):
+    return np.arange(osc.START + start, osc.START + stop, period)
+
+
+def test_period_scale_against_the_expected_period():
+    expected = osc.expected_period("ff", *osc.DRIFT_CODES[:2])
+    assert osc.period_scale(ring_edges(348.4e-12), "ff") == pytest.approx(348.4e-12 / expected, rel=1e-6)
+    assert osc.period_scale(ring_edges(0.8 * expected), "ff") == pytest.approx(0.8, rel=1e-6)
+    assert osc.period_scale(ring_edges(348.4e-12), "ss") < osc.period_scale(ring_edges(348.4e-12), "ff")
+
+
+def test_period_scale_of_a_stopped_ring_fails():
+    with pytest.raises(MeasureError):
+        osc.period_scale(ring_edges(1.2e-9), "ss")
+    with pytest.raises(MeasureError):
+        osc.period_scale(np.array([]), "ss")
+
+
 def test_schedule_of_an_unknown_corner_fails():
     with pytest.raises(SimulationError):
         osc.schedule("nokit")
