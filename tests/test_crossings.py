@@ -64,3 +64,22 @@ def test_stopped_bench_shows_no_table_and_its_note(tmp_path):
 def test_bench_output_without_cpu_line(tmp_path):
     folder = bench_run(tmp_path, log="# osc bench stopped: no raw file\n")
     assert crossings.bench_output(folder, "osc") == (None, "osc bench stopped: no raw file")
+
+
+def test_entry_file_of_both_command_forms():
+    assert crossings.entry_file(".venv/bin/python -m nookclock.osc") == crossings.ROOT / "nookclock" / "osc.py"
+    assert crossings.entry_file("PYTHONPATH=. .venv/bin/python benches/iref/iref.py") == \
+        crossings.ROOT / "benches" / "iref" / "iref.py"
+    with pytest.raises(ValueError):
+        crossings.entry_file("ngspice -b deck.sp")
+
+
+def test_inputs_follow_the_imports_of_the_bench():
+    benches, _ = crossings.config_tables()
+    osc = crossings.bench_inputs("osc", benches["osc"])
+    duty = crossings.bench_inputs("duty", benches["duty"])
+    root = crossings.ROOT
+    assert root / "nookclock" / "deck.py" in osc and root / "benches" / "osc" / "osc.sp" in osc
+    assert root / "nookclock" / "loopbench.py" not in osc and root / "nookclock" / "dac.py" not in osc
+    assert root / "build" / "netlist" / "nc_fine_load.spice" in osc
+    assert root / "build" / "netlist" / "nc_fine_load.spice" not in duty and root / "nookclock" / "deck.py" not in duty

@@ -1,3 +1,6 @@
+import ast
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -119,3 +122,26 @@ def test_settled_change_of_a_short_run_fails():
         deck.settled_change(time, np.zeros(101), 150e-9)
     with pytest.raises(MeasureError):
         deck.settled_change(time[95:], np.zeros(6), 100e-9)
+
+
+# benches and the shared modules
+
+BENCHES = ("loopbench", "osc", "power", "dac", "pd", "duty", "jitter", "modelbench", "logicbench")
+
+
+def imported(module):
+    tree = ast.parse((Path(deck.__file__).parent / f"{module}.py").read_text())
+    names = set()
+    for node in ast.walk(tree):
+        if isinstance(node, ast.ImportFrom) and node.module == "nookclock":
+            names |= {alias.name for alias in node.names}
+        elif isinstance(node, ast.ImportFrom) and node.module and node.module.startswith("nookclock."):
+            names.add(node.module.split(".")[1])
+    return names
+
+
+@pytest.mark.parametrize("module", [pytest.param(name, marks=pytest.mark.xfail(
+    strict=True, reason="the model bench still takes the detector's flip search from pd and the noise estimate "
+                        "from jitter")) if name == "modelbench" else name for name in BENCHES])
+def test_no_bench_imports_another_bench(module):
+    assert not imported(module) & (set(BENCHES) - {module})

@@ -2,6 +2,7 @@
 """Run the block benches at both crossings of the specification's ranges and write doc/crossings.md."""
 
 import argparse
+import ast
 import hashlib
 import json
 import re
@@ -24,7 +25,8 @@ CROSSINGS = {
 }
 # longest first, so that the two loop runs share the machine with the short benches
 BENCHES = ("loop", "osc", "pd", "duty", "iref", "dac")
-SOURCES = ("nookclock/*.py", "benches/**/*", "spice/*", "rtl/*.sv", "signoff/nookclock*.toml")
+# files every bench reads besides its own Python, decks and netlists
+COMMON = ("spice/*", "signoff/nookclock*.toml", "benches/iref/enable.sp")
 CPU_LINE = re.compile(r"(?m)^cpu_s = ([-+0-9.eE]+)\s*$")
 
 
@@ -37,15 +39,55 @@ def config_tables():
     return benches, rows
 
 
-def inputs_digest(bench, benches, crossing):
-    """Digest of everything a run reads: the project's code, decks and RTL, the limits and the bench's netlists."""
-    digest = hashlib.sha256(json.dumps([bench, CROSSINGS[crossing][1]]).encode())
-    paths = sorted({path for pattern in SOURCES for path in ROOT.glob(pattern) if path.is_file()})
-    cells = benches[bench].get("cell", [])
-    paths += [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in ([cells] if isinstance(cells, str) else cells)]
-    for path in paths:
-        if "__pycache__" in path.parts:
+def entry_file(command):
+    """The Python file that a bench's command runs."""
+    module = re.search(r"-m (nookclock\.\w+)", command)
+    if module:
+        return ROOT / "nookclock" / f"{module.group(1).split('.')[1]}.py"
+    script = re.search(r"(\S+\.py)\b", command)
+    if not script:
+        raise ValueError(f"no Python file in the command {command!r}")
+    return ROOT / script.group(1)
+
+
+def python_closure(entry):
+    """The bench's file and every nookclock module it imports, directly or not."""
+    seen, todo = set(), [entry]
+    while todo:
+        path = todo.pop()
+        if path in seen or not path.exists():
             continue
+        seen.add(path)
+        for node in ast.walk(ast.parse(path.read_text())):
+            names = []
+            if isinstance(node, ast.ImportFrom) and node.module and node.module.split(".")[0] == "nookclock":
+                parts = node.module.split(".")
+                names = [alias.name for alias in node.names] if len(parts) == 1 else [parts[1]]
+            elif isinstance(node, ast.Import):
+                names = [alias.name.split(".")[1] for alias in node.names if alias.name.startswith("nookclock.")]
+            todo += [ROOT / "nookclock" / f"{name}.py" for name in names]
+    return seen
+
+
+def bench_inputs(bench, entry):
+    """Files a bench's run reads: its Python, its own decks, the shared ones, the logic for the loop
+    bench, and its cells' netlists."""
+    code = python_closure(ROOT / entry_file(entry["command"]))
+    decks = {path for path in (ROOT / "benches" / bench).rglob("*") if path.is_file()}
+    if ROOT / "nookclock" / "deck.py" in code:
+        decks |= {path for path in (ROOT / "benches" / "loop").rglob("*") if path.is_file()}
+    if ROOT / "nookclock" / "loopbench.py" in code:
+        decks |= set((ROOT / "rtl").glob("*.sv"))
+    common = {path for pattern in COMMON for path in ROOT.glob(pattern) if path.is_file()}
+    cells = entry.get("cell", [])
+    netlists = {ROOT / "build" / "netlist" / f"{cell}.spice" for cell in ([cells] if isinstance(cells, str) else cells)}
+    return sorted(path for path in code | decks | common | netlists if "__pycache__" not in path.parts)
+
+
+def inputs_digest(bench, benches, crossing):
+    """Digest of everything a run reads, and of the point it runs at."""
+    digest = hashlib.sha256(json.dumps([bench, CROSSINGS[crossing][1]]).encode())
+    for path in bench_inputs(bench, benches[bench]):
         digest.update(str(path.relative_to(ROOT)).encode())
         digest.update(path.read_bytes() if path.exists() else b"missing")
     return digest.hexdigest()
