@@ -57,14 +57,12 @@ WINDOWS = (
     (1, 0, 8, 1.2, 3.1),
 )
 
-# Carries into bits 5 and 6, read after band 127 at the corners where the deck has the CPU for them.
-# At ff, where a DCO cycle costs most, they are left out to keep the bench inside 6 CPU minutes on a busy machine.
-CARRY_WINDOWS = {
-    "tt": ((64, 0, 8, 2.5, 3.1), (63, 0, 8, 1.2, 3.1), (32, 0, 8, 2.0, 3.1), (31, 0, 8, 1.2, 3.1)),
-    "ss": ((64, 0, 8, 2.5, 3.1), (63, 0, 8, 1.2, 3.1), (32, 0, 8, 2.0, 3.1), (31, 0, 8, 1.2, 3.1)),
-    "ff": (),
-}
+# Carries into bits 5 and 6, read after band 127 where the deck has the CPU for them. A DCO cycle costs
+# most where the ring is fastest, so with band 0 expected below CARRY_PERIOD (the ff corner, 81 ps) they
+# are left out to keep the bench inside 6 CPU minutes on a busy machine.
+CARRY_WINDOWS = ((64, 0, 8, 2.5, 3.1), (63, 0, 8, 1.2, 3.1), (32, 0, 8, 2.0, 3.1), (31, 0, 8, 1.2, 3.1))
 CARRY_PAIRS = ((31, 32), (63, 64))
+CARRY_PERIOD = 90e-12
 
 # Period scale: the ring runs at the drift codes from the start-up's state, and its period there against
 # EXPECTED scales every window. Supply and temperature move the period as much as the process does, and
@@ -108,16 +106,20 @@ def expected_period(corner, band, fine, scale=1.0):
     return scale * (fast + (slow - fast) * band / 255) * (1 + fine_range * fine / 511)
 
 
-def windows(corner):
-    """The corner's code windows, with its carry windows after band 127 at fine 0."""
-    if corner not in EXPECTED or corner not in CARRY_WINDOWS:
+def carries(corner, scale=1.0):
+    if corner not in EXPECTED:
         raise SimulationError(f"no window plan for corner {corner!r}")
+    return expected_period(corner, 0, 0, scale) >= CARRY_PERIOD
+
+
+def windows(corner, scale=1.0):
+    """The run's code windows, with the carry windows after band 127 at fine 0 where they are read."""
     split = next(index for index, window in enumerate(WINDOWS) if window[:3] == (127, 0, 8)) + 1
-    return WINDOWS[:split] + CARRY_WINDOWS[corner] + WINDOWS[split:]
+    return WINDOWS[:split] + (CARRY_WINDOWS if carries(corner, scale) else ()) + WINDOWS[split:]
 
 
-def step_pairs(corner):
-    return STEP_PAIRS + (CARRY_PAIRS if CARRY_WINDOWS.get(corner) else ())
+def step_pairs(corner, scale=1.0):
+    return STEP_PAIRS + (CARRY_PAIRS if carries(corner, scale) else ())
 
 
 def schedule(corner, scale=1.0):
@@ -126,7 +128,7 @@ def schedule(corner, scale=1.0):
 
     The run starts from the start-up's state at the drift codes with the ring stopped.
     """
-    plan = windows(corner)
+    plan = windows(corner, scale)
     changes = [(0.0, Codes(*DRIFT_CODES, ring_run=0)), (START, Codes(*DRIFT_CODES))]
     spans = [(START + DRIFT_LATE[0], START + DRIFT_LATE[1], DRIFT_CODES)]
     time = START + DRIFT_LENGTH
@@ -358,7 +360,7 @@ def main(argv=None):
         drift = drift_ppm(edges, START)
         drift_vbp = vbp_change(vectors, START)
         band_settle = band_settling(keys, settle)
-        figures, steps, overlaps, lsb, worst_step, worst_overlap = band_figures(periods, step_pairs(bench.corner))
+        figures, steps, overlaps, lsb, worst_step, worst_overlap = band_figures(periods, step_pairs(bench.corner, scale))
     except DesignFailure as failure:
         return spice.stopped(f"osc bench: {failure}", cpu_start)
     except (SimulationError, MeasureError, OSError, KeyError, ValueError) as fault:

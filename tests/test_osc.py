@@ -61,6 +61,13 @@ def test_carry_windows_follow_band_127_where_the_corner_has_them():
     assert set(osc.CARRY_PAIRS) <= set(osc.step_pairs("ss")) and not set(osc.CARRY_PAIRS) & set(osc.step_pairs("ff"))
 
 
+def test_carry_windows_follow_the_ring_not_the_corner():
+    hot = [window[:3] for window in osc.windows("ff", 1.306)]
+    assert (31, 0, 8) in hot and set(osc.CARRY_PAIRS) <= set(osc.step_pairs("ff", 1.306))
+    assert (31, 0, 8) not in [window[:3] for window in osc.windows("tt", 0.8)]
+    assert not set(osc.CARRY_PAIRS) & set(osc.step_pairs("tt", 0.8))
+
+
 def test_carry_pair_without_its_codes_fails():
     periods = {key: value for key, value in bank_periods().items() if key[0] not in (31, 32)}
     osc.band_figures(periods)
@@ -75,8 +82,8 @@ def test_expected_period_rises_with_band_and_fine():
 
 
 def test_schedule_scales_every_window():
-    changes, spans, stop = osc.schedule("ff")
-    slow_changes, slow_spans, slow_stop = osc.schedule("ff", 1.31)
+    changes, spans, stop = osc.schedule("tt")
+    slow_changes, slow_spans, slow_stop = osc.schedule("tt", 1.31)
     start = osc.START + osc.DRIFT_LENGTH
     assert slow_stop - start == pytest.approx(1.31 * (stop - start), rel=1e-9, abs=0)
     for (begin, end, key), (slow_begin, slow_end, slow_key) in zip(spans[1:], slow_spans[1:]):
