@@ -44,8 +44,8 @@ OP_OPTIONS_KLU = OP_OPTIONS + " klu"
 # held dynamic nodes, found both in about a CPU second, so the decks try it last.
 SOURCE_OP_OPTIONS = ".option method=trap reltol=1e-3 chgtol=1e-16 itl1=50 gminsteps=0 rshunt=1e9"
 MAX_STEP = "100p"
-# Operating points go straight to source stepping. Newton and gmin stepping first, as in the
-# loop decks, took 9 CPU s on each deck at tt and found the same bias.
+# The power and noise decks' operating points go straight to source stepping. Newton and gmin
+# stepping first, as in the loop decks, took 9 CPU s on each deck at tt and found the same bias.
 STEPPED_OP_OPTIONS = ".option method=trap reltol=1e-3 chgtol=1e-16 itl1=50 gminsteps=0 rshunt=1e10"
 
 # Start-up: the supply ramps with every logic line following it and the reference disabled, then the

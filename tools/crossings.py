@@ -101,8 +101,10 @@ def commit():
     return head.stdout.strip() + ("+changes" if dirty.stdout.strip() else "")
 
 
-def run_one(out, bench, crossing, digest):
+def run_one(out, bench, crossing, benches):
+    """One bench at one crossing, recorded with the digest and commit of the files it starts from."""
     folder = out / crossing / bench
+    digest = inputs_digest(bench, benches, crossing)
     command = ["signoff", "sim", CONFIG, bench, *CROSSINGS[crossing][1], "-j", "1", "--out", str(folder)]
     print(f"# {crossing} {bench}: starts", flush=True)
     started, source = time.time(), commit()
@@ -126,9 +128,9 @@ def run_stale(out, benches, jobs):
             if record.exists() and json.loads(record.read_text()).get("inputs") == digest:
                 print(f"# {crossing} {bench}: inputs unchanged, run kept", flush=True)
                 continue
-            stale.append((bench, crossing, digest))
+            stale.append((bench, crossing))
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        for future in [pool.submit(run_one, out, bench, crossing, digest) for bench, crossing, digest in stale]:
+        for future in [pool.submit(run_one, out, bench, crossing, benches) for bench, crossing in stale]:
             future.result()
 
 

@@ -134,6 +134,9 @@ as named.
 | Power at 3.0 GHz in lock codes, tt (limit 12 mW) | 1.62 mW: DCO 1.22, clock buffer 0.24, iref 0.083, div2 0.037, MMD 0.036, detector and reference buffer 0.003 | `signoff sim ... power --corner tt` |
 | DCO phase noise at 1 MHz, 6.0 GHz (ss, tt), an estimate from impulse sensitivity and device noise | -79.6, -81.2 dBc/Hz; no ff figure, since the estimate stops there on the detector's linearity check | `python -m nookclock.jitter` hand runs `jit_G_ss`, `jit_G_tt` at twelve kicks a node |
 
+The block benches' rows at the two crossings of the specification's ranges, the slow process at -40 C and
+the fast process at 125 C and 0.665 V, are in `doc/crossings.md`, which `make crossings` writes from its runs.
+
 The phase errors of the settling and transistor runs are noiseless limit cycles, not random jitter. The
 random-jitter figure is the model's: the DCO's phase noise estimated by `nookclock.jitter` from impulse
 sensitivity and device noise, shaped by the loop of the RTL around the model.
