@@ -17,9 +17,17 @@ ROWS = [{"name": "band_step", "about": "largest frequency step between adjacent 
         {"name": "band_cover_low", "about": "lowest frequency that the bands reach"}]
 
 
-def bench_run(tmp_path, table=TABLE, log="# osc bench at corner ss\ncpu_s = 238.4\n", exit_code=0):
+SIM_LOG = """osc ss temp=-40.0: cover_low_ghz=4.2, step_max_pct=1.2751, cpu_s=238.4
+row band_cover_low, not met on the schematic: 4.2 GHz (at most 4) at ss temp=-40.0; see build/x/command.log
+row band_step, met on the schematic: 1.2751 % (at most 1.5) at ss temp=-40.0
+"""
+
+
+def bench_run(tmp_path, table=TABLE, log="# osc bench at corner ss\ncpu_s = 238.4\n", exit_code=0, sim_log=SIM_LOG):
     folder = tmp_path / "ss_cold" / "osc"
-    (folder / "spec" / "osc" / "ss_temp_-40.0").mkdir(parents=True)
+    folder.mkdir(parents=True)
+    (tmp_path / "ss_cold" / "osc.log").write_text(sim_log)
+    (folder / "spec" / "osc" / "ss_temp_-40.0").mkdir(parents=True, exist_ok=True)
     if table is not None:
         (folder / "spec" / "table.md").write_text(table)
     (folder / "spec" / "osc" / "ss_temp_-40.0" / "command.log").write_text(log)
@@ -50,12 +58,15 @@ def test_section_gives_each_row_and_whether_it_holds(tmp_path):
     text = "\n".join(crossings.crossing_section(tmp_path, "ss_cold", {}, ROWS))
     assert "| band_step | 1.2751 % | at most 1.5 | yes | ss_cold/osc |" in text
     assert "| band_cover_low | 4.2 GHz | at most 4 | no (not met on the schematic) | ss_cold/osc |" in text
-    assert "| osc | 238 | 0 | 2026-12-23 05:00 UTC, abc1234 | osc bench at corner ss |" in text
+    assert "| osc | 238 | 0 | 2026-12-23 05:00 UTC, abc1234 |  |" in text
     assert "| loop | no run | | no | ss_cold/loop |" in text
+    assert "- band_cover_low (ss_cold/osc): not met on the schematic: 4.2 GHz (at most 4)" in text
 
 
 def test_stopped_bench_shows_no_table_and_its_note(tmp_path):
-    bench_run(tmp_path, table=None, log="# osc bench: current reference in a wrong state\ncpu_s = 31.0\n", exit_code=1)
+    bench_run(tmp_path, table=None, log="# osc bench: current reference in a wrong state\ncpu_s = 31.0\n", exit_code=1,
+              sim_log="row band_step, not measured: 1 of 1 runs gave no value: at ss temp=-40.0, the command of bench "
+                      "osc exited with 1: cpu_s = 31.0; see x\n")
     text = "\n".join(crossings.crossing_section(tmp_path, "ss_cold", {}, ROWS))
     assert "| osc | no table | | no | ss_cold/osc |" in text
     assert "| osc | 31 | 1 | 2026-12-23 05:00 UTC, abc1234 | osc bench: current reference in a wrong state |" in text
@@ -83,3 +94,11 @@ def test_inputs_follow_the_imports_of_the_bench():
     assert root / "nookclock" / "loopbench.py" not in osc and root / "nookclock" / "dac.py" not in osc
     assert root / "build" / "netlist" / "nc_fine_load.spice" in osc
     assert root / "build" / "netlist" / "nc_fine_load.spice" not in duty and root / "nookclock" / "deck.py" not in duty
+
+
+def test_row_without_a_figure_reads_none(tmp_path):
+    table = TABLE + "| model against transistors | at most 20 |  | % | ss temp=-40.0 |  |  | not measured |\n"
+    bench_run(tmp_path, table=table)
+    text = "\n".join(crossings.crossing_section(tmp_path, "ss_cold", {}, ROWS))
+    assert "| model against transistors | none | at most 20 | no (not measured) | ss_cold/osc |" in text
+    assert "build/x/command.log" not in text
