@@ -35,11 +35,18 @@ PROP_COUNTS = (15, 1, 15)
 MMD_CLOCK = 6e9
 MMD_RELEASE = 0.3e-9
 MMD_EDGES = 16 + 24 + 3
-# The held dividers meet a singular matrix in the first Newton try, so the operating point starts with
-# gmin stepping. At ss gmin stepping fails and source stepping finds it, at ff only gmin stepping does, so
-# a run that stops on the one tries the other.
+# The held dividers meet a singular matrix in the first Newton try, so the operating point needs stepping.
+# Gmin stepping found it at 25 and -40 C and failed at 125 C at ss and at ff, where source stepping found it
+# in 1 to 4 CPU s; source stepping failed at -40 C only after 500 CPU s (hand runs points/mmd_try). So a run
+# from MMD_HOT up tries source stepping first, the others gmin stepping, and a run that stops tries the other.
 MMD_OPTIONS = ".option method=trap reltol=1e-3 chgtol=1e-16 rshunt=1e10 klu noopiter"
 MMD_STEPPING = {"gmin stepping": "", "source stepping": " gminsteps=0"}
+MMD_HOT = 75
+
+
+def mmd_steppings(temp):
+    order = ("source stepping", "gmin stepping") if temp >= MMD_HOT else ("gmin stepping", "source stepping")
+    return [(method, MMD_STEPPING[method]) for method in order]
 
 # runs of the model
 COLD_CYCLES = 1000
@@ -226,7 +233,7 @@ def fit_mmd(setup):
     name = f"mmd_{setup.corner}"
     deck = folder / f"{name}.sp"
     cpu = spice.child_cpu_seconds()
-    for attempt, (method, stepping) in enumerate(MMD_STEPPING.items()):
+    for attempt, (method, stepping) in enumerate(mmd_steppings(setup.temp)):
         deck.write_text(spice.fill((DECKS / "mmd.sp").read_text(), {
             "HEADER": setup.header, "NETLIST": setup.netlist, "ROOT": ROOT, "OPTIONS": MMD_OPTIONS + stepping,
             "CLOCK": f"{MMD_CLOCK:.6g}", "RELEASE": f"{MMD_RELEASE:.6g}", "COPIES": copies, "SAVE": saved,

@@ -196,3 +196,9 @@ def test_step_error_is_settled_less_set_code():
     assert step(240.0, 252.5).error == pytest.approx(12.5)
     assert step(252.5, 240.0).error == pytest.approx(-12.5)
     assert step(None, 240.0).error is None and step(240.0, None).error is None
+
+
+def test_mmd_stepping_follows_the_temperature():
+    assert [method for method, _ in modelbench.mmd_steppings(125)] == ["source stepping", "gmin stepping"]
+    assert [method for method, _ in modelbench.mmd_steppings(-40)] == ["gmin stepping", "source stepping"]
+    assert modelbench.mmd_steppings(25)[0][1] == "" and modelbench.mmd_steppings(125)[0][1] == " gminsteps=0"
