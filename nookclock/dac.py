@@ -5,9 +5,10 @@ from pathlib import Path
 
 import numpy as np
 
-from nookclock import osc, spice
+from nookclock import spice
+from nookclock.deck import (ENABLE, LINE_EDGE, RAMP, SETTLE_LENGTH, SETTLED_VBP, DesignFailure, bias_windows,
+                            reference_state, settled_change)
 from nookclock.measure import MeasureError
-from nookclock.osc import DesignFailure
 from nookclock.spice import SimulationError, say
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -29,7 +30,7 @@ BEND_ORDER = 6
 OPTIONS = ".option method=trap reltol=1e-4 chgtol=1e-16 rshunt=1e10"
 SWEEP_OPTIONS = ".option rshunt=1e10"
 STARTUP_STEP = "100p"
-STARTUP_STOP = osc.ENABLE + osc.SETTLE_LENGTH
+STARTUP_STOP = ENABLE + SETTLE_LENGTH
 
 
 # code lines
@@ -210,59 +211,59 @@ def run_deck(name, folder, values):
     return spice.read_raw(folder / f"{name}.raw")
 
 
-def start_up(name, folder, corner, values, code, units):
+def start_up(name, folder, values, code, units):
     """Supply ramp with the lines following it, then enable, at the first point of a sweep.
 
     The DC sweep finds no operating point of its own at ff, where the reference's
     core folds back under gmin stepping, so each sweep starts from this state.
     """
-    values = dict(values, OPTIONS=OPTIONS, NODESETS="", SUPPLY=f"PWL(0 0 {osc.RAMP:.9g} {{vdd}})",
-                  HALF=f"PWL(0 0 {osc.RAMP:.9g} {{vdd/2}})", FINE_AT=code, UNITS_AT=units,
-                  ENABLE=f"PWL(0 0 {osc.ENABLE:.9g} 0 {osc.ENABLE + osc.LINE_EDGE:.9g} {{vdd}})",
+    values = dict(values, OPTIONS=OPTIONS, NODESETS="", SUPPLY=f"PWL(0 0 {RAMP:.9g} {{vdd}})",
+                  HALF=f"PWL(0 0 {RAMP:.9g} {{vdd/2}})", FINE_AT=code, UNITS_AT=units,
+                  ENABLE=f"PWL(0 0 {ENABLE:.9g} 0 {ENABLE + LINE_EDGE:.9g} {{vdd}})",
                   ANALYSES=f"tran 0.1n {STARTUP_STOP:.9g} 0 {STARTUP_STEP}\nwrite {name}.raw")
     vectors = run_deck(name, folder, values)
     spice.check_reached(vectors, STARTUP_STOP, name)
     point = {node: float(value[-1]) for node, value in vectors.items() if node != "time"}
-    osc.reference_state(point, corner)
-    change = osc.settled_change(vectors["time"], vectors["vbp"], STARTUP_STOP)
-    if abs(change) > osc.SETTLED_VBP:
+    reference_state(point, bias_windows(values["HEADER"], values["NETLIST"], folder))
+    change = settled_change(vectors["time"], vectors["vbp"], STARTUP_STOP)
+    if abs(change) > SETTLED_VBP:
         raise DesignFailure(f"{name}: vbp still moves {change * 1e6:+.1f} uV at the end of the start-up")
     held = ("vdd", "vss", "code", "units", "node_fall", "node_rise")
     return {node: value for node, value in point.items()
             if "#" not in node and not node.startswith(("i(", "s_")) and node not in held}
 
 
-def sweep(name, folder, corner, values, code, units, swept, count, step):
+def sweep(name, folder, values, code, units, swept, count, step):
     """One DC sweep from the start-up state of its first point, checked for the reference's state there."""
-    start = start_up(f"{name}_start", folder, corner, values, code, units)
+    start = start_up(f"{name}_start", folder, values, code, units)
     saved = "i(vfall) i(vrise) v(vbp) v(vbn) v(xiref.sn)"
     values = dict(values, OPTIONS=SWEEP_OPTIONS, SUPPLY="{vdd}", HALF="{vdd/2}", ENABLE="{vdd}",
                   FINE_AT=code, UNITS_AT=units,
                   NODESETS="\n".join(f".nodeset v({node})={value:.9g}" for node, value in start.items()),
                   ANALYSES=f"dc {swept} 0 {count - 1} {step}\nwrite {name}.raw {saved}")
     vectors = run_deck(name, folder, values)
-    reference_held(vectors, corner)
+    reference_held(vectors, bias_windows(values["HEADER"], values["NETLIST"], folder))
     return vectors, start
 
 
-def reference_held(vectors, corner):
+def reference_held(vectors, windows):
     """Fail unless nc_iref stays in its running state at every point of a sweep.
 
     A point that falls back to source stepping could land the reference in another state.
     """
-    nodes = list(osc.BIAS_WINDOWS.get(corner, {}))
+    nodes = list(windows)
     missing = [node for node in nodes if node not in vectors]
     if missing or not nodes or vectors[nodes[0]].size == 0:
         raise SimulationError(f"no reference nodes {', '.join(missing) or 'at all'} in the sweep")
     for index in range(vectors[nodes[0]].size):
-        osc.reference_state({node: vectors[node][index] for node in nodes}, corner)
+        reference_state({node: vectors[node][index] for node in nodes}, windows)
 
 
 def run_sweep(corner, folder, header, netlist):
     """The fine sweep at the rest prop count, and the prop sweep at FINE_AT."""
     values = {"HEADER": header, "NETLIST": netlist, "LINES": line_sources(), "CODE_PORTS": code_ports()}
-    fine, start = sweep(f"dac_fine_{corner}", folder, corner, values, 0, UNITS_AT, "Vcode", CODES, STEP)
-    prop, _ = sweep(f"dac_prop_{corner}", folder, corner, values, FINE_AT, 0, "Vunits", UNITS + 1, PROP_STEP)
+    fine, start = sweep(f"dac_fine_{corner}", folder, values, 0, UNITS_AT, "Vcode", CODES, STEP)
+    prop, _ = sweep(f"dac_prop_{corner}", folder, values, FINE_AT, 0, "Vunits", UNITS + 1, PROP_STEP)
     return fine, prop, start
 
 

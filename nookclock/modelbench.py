@@ -9,7 +9,8 @@ from pathlib import Path
 import numpy as np
 from scipy import signal
 
-from nookclock import jitter, loopbench, measure, model, model_cocotb, pd, spice, tracking
+from nookclock import deck, jitter, measure, model, model_cocotb, pd, spice, tracking
+from nookclock.deck import DesignFailure
 from nookclock.measure import MeasureError
 from nookclock.model import ModelError, REF_PERIOD
 from nookclock.model_cocotb import CTRL, GEAR_TRACK, RATIO, Case
@@ -34,11 +35,18 @@ PROP_COUNTS = (15, 1, 15)
 MMD_CLOCK = 6e9
 MMD_RELEASE = 0.3e-9
 MMD_EDGES = 16 + 24 + 3
-# The held dividers meet a singular matrix in the first Newton try, so the operating point starts with
-# gmin stepping. At ss gmin stepping fails and source stepping finds it, at ff only gmin stepping does, so
-# ss skips to source stepping.
+# The held dividers meet a singular matrix in the first Newton try, so the operating point needs stepping.
+# Gmin stepping found it at 25 and -40 C and failed at 125 C at ss and at ff, where source stepping found it
+# in 1 to 4 CPU s; source stepping failed at -40 C only after 500 CPU s (hand runs points/mmd_try). So a run
+# from MMD_HOT up tries source stepping first, the others gmin stepping, and a run that stops tries the other.
 MMD_OPTIONS = ".option method=trap reltol=1e-3 chgtol=1e-16 rshunt=1e10 klu noopiter"
-MMD_STEPPING = {"ss": " gminsteps=0"}
+MMD_STEPPING = {"gmin stepping": "", "source stepping": " gminsteps=0"}
+MMD_HOT = 75
+
+
+def mmd_steppings(temp):
+    order = ("source stepping", "gmin stepping") if temp >= MMD_HOT else ("gmin stepping", "source stepping")
+    return [(method, MMD_STEPPING[method]) for method in order]
 
 # runs of the model
 COLD_CYCLES = 1000
@@ -65,10 +73,6 @@ REBANK_FROM = 700
 REBANK_RATE = 0.5e-6
 REBANK_COUNT = 2
 REBANK_HOLD = 2000
-
-
-class DesignFailure(Exception):
-    """Fits that completed but describe a block that cannot serve the loop."""
 
 
 # measurements
@@ -165,21 +169,21 @@ def dco_windows(corner):
     def length(band, periods):
         return periods * (fast + (slow - fast) * band / 255)
 
-    windows = [(1.0e-9 + length(fine_band, 5), 1.0e-9, loopbench.Codes(fine_band, 256, realign=1)),
-               (0.4e-9 + length(fine_band, 5), 0.4e-9, loopbench.Codes(fine_band, 0, realign=1)),
-               (0.4e-9 + length(fine_band, 5), 0.4e-9, loopbench.Codes(fine_band, 511, realign=1))]
+    windows = [(1.0e-9 + length(fine_band, 5), 1.0e-9, deck.Codes(fine_band, 256, realign=1)),
+               (0.4e-9 + length(fine_band, 5), 0.4e-9, deck.Codes(fine_band, 0, realign=1)),
+               (0.4e-9 + length(fine_band, 5), 0.4e-9, deck.Codes(fine_band, 511, realign=1))]
     for units in PROP_COUNTS:
-        windows.append((0.8e-9 + length(fine_band, 5), 0.8e-9, loopbench.Codes(fine_band, 256, units, realign=1)))
+        windows.append((0.8e-9 + length(fine_band, 5), 0.8e-9, deck.Codes(fine_band, 256, units, realign=1)))
     for band in FIT_BANDS:
-        windows.append((0.3e-9 + length(band, 4), 0.3e-9, loopbench.Codes(band, 256, realign=1)))
+        windows.append((0.3e-9 + length(band, 4), 0.3e-9, deck.Codes(band, 256, realign=1)))
     return windows
 
 
 
 def fit_dco(setup):
-    bench = loopbench.Bench(setup.corner, setup.vdd, setup.folder, setup.header, setup.netlist)
+    bench = deck.Bench(setup.corner, setup.vdd, setup.folder, setup.header, setup.netlist)
     name = f"dco_{setup.corner}"
-    _, rows, _, times = loopbench.run_fit(bench, name, dco_windows(setup.corner))
+    _, rows, _, times = deck.run_fit(bench, name, dco_windows(setup.corner))
     for band, fine, units, period in rows:
         say(f"# {name}: band {band:3d} fine {fine:3d} prop {units:2d} period {period * 1e12:.4f} ps")
     law = model.fit_dco(rows, times=times)
@@ -205,9 +209,9 @@ def mmd_counts(vectors, vdd, release):
     second fb rise in the run gives None for its count."""
     counts, restarts, delays, highs = {}, {}, [], {}
     for code in model.RATIO_CODES:
-        clock = loopbench.crossings(vectors, f"clk{code}", vdd / 2, "rise")
-        rises = loopbench.crossings(vectors, f"fb{code}", vdd / 2, "rise")
-        falls = loopbench.crossings(vectors, f"fb{code}", vdd / 2, "fall")
+        clock = deck.crossings(vectors, f"clk{code}", vdd / 2, "rise")
+        rises = deck.crossings(vectors, f"fb{code}", vdd / 2, "rise")
+        falls = deck.crossings(vectors, f"fb{code}", vdd / 2, "fall")
         rises = rises[rises > release]
         falls = falls[falls > release]
         if rises.size == 0:
@@ -228,13 +232,19 @@ def fit_mmd(setup):
     stop = MMD_RELEASE + MMD_EDGES / MMD_CLOCK
     name = f"mmd_{setup.corner}"
     deck = folder / f"{name}.sp"
-    deck.write_text(spice.fill((DECKS / "mmd.sp").read_text(), {
-        "HEADER": setup.header, "NETLIST": setup.netlist, "ROOT": ROOT,
-        "OPTIONS": MMD_OPTIONS + MMD_STEPPING.get(setup.corner, ""),
-        "CLOCK": f"{MMD_CLOCK:.6g}", "RELEASE": f"{MMD_RELEASE:.6g}", "COPIES": copies, "SAVE": saved,
-        "STOP": f"{stop:.6g}", "MAX_STEP": "10p", "RAW": f"{name}.raw"}))
     cpu = spice.child_cpu_seconds()
-    spice.run_ngspice(deck, folder)
+    for attempt, (method, stepping) in enumerate(mmd_steppings(setup.temp)):
+        deck.write_text(spice.fill((DECKS / "mmd.sp").read_text(), {
+            "HEADER": setup.header, "NETLIST": setup.netlist, "ROOT": ROOT, "OPTIONS": MMD_OPTIONS + stepping,
+            "CLOCK": f"{MMD_CLOCK:.6g}", "RELEASE": f"{MMD_RELEASE:.6g}", "COPIES": copies, "SAVE": saved,
+            "STOP": f"{stop:.6g}", "MAX_STEP": "10p", "RAW": f"{name}.raw"}))
+        try:
+            spice.run_ngspice(deck, folder)
+            break
+        except SimulationError as fault:
+            if attempt + 1 == len(MMD_STEPPING):
+                raise
+            say(f"# {name}: no run with {method} ({fault}), trying the next")
     vectors = spice.read_raw(folder / f"{name}.raw")
     spice.check_reached(vectors, stop, name)
     counts, restarts, delay, highs = mmd_counts(vectors, setup.vdd, MMD_RELEASE)

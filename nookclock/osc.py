@@ -7,7 +7,12 @@ from pathlib import Path
 import numpy as np
 
 from nookclock import measure, spice
-from nookclock.loopbench import BIAS_WINDOWS
+from nookclock.deck import (ENABLE, EXPECTED, HOLD, LINE_EDGE, LOADED_LINES, RAMP, SETTLE_LENGTH, SETTLED_SPAN,
+                            SETTLED_VBP, Bench, DesignFailure, bias_windows, hold_source, reference_state, settled_change,
+                            wire_loads)
+from nookclock.deck import OSC_LINES as LINES
+from nookclock.deck import RING_START as START
+from nookclock.deck import osc_line_sources as line_sources
 from nookclock.measure import MeasureError
 from nookclock.spice import SimulationError, say
 
@@ -16,22 +21,15 @@ DECK = ROOT / "benches" / "osc" / "osc.sp"
 
 OPTIONS = ".option method=trap reltol=1e-4 chgtol=1e-16 itl1=2000 rshunt=1e10"
 MAX_STEP = "10p"
-LINE_EDGE = 20e-12
-START = 0.5e-9
 
 # Start-up: the supply ramps with every logic line following it and the reference disabled, then the
 # reference is enabled, as the chip starts. Trap met NaN in the device models with steps of 100 ps and
 # over while the stopped ring's header turns on (at ss 20 to 30 ns after enable) and, at -40 C, near
 # 0.4 V of the ramp, so the run holds its step to 25 ps until both are over. The MMD's first cell is held
 # until the ring starts, since its dynamic nodes leak over 100 ns at 125 C with the clock stopped.
-RAMP = 5e-9
-ENABLE = 6e-9
 ENABLE_SPAN = 44e-9
 RAMP_STEP = "25p"
-SETTLE_LENGTH = 100e-9
 SETTLE_STEP = "100p"
-SETTLED_SPAN = 10e-9
-SETTLED_VBP = 5e-6
 
 # start-up drift: the first 20 ns at the slowest band with the fine code in mid-range
 DRIFT_CODES = (255, 256, 8)
@@ -59,18 +57,18 @@ WINDOWS = (
     (1, 0, 8, 1.2, 3.1),
 )
 
-# Carries into bits 5 and 6, read after band 127 at the corners where the deck has the CPU for them.
-# At ff, where a DCO cycle costs most, they are left out to keep the bench inside 6 CPU minutes on a busy machine.
-CARRY_WINDOWS = {
-    "tt": ((64, 0, 8, 2.5, 3.1), (63, 0, 8, 1.2, 3.1), (32, 0, 8, 2.0, 3.1), (31, 0, 8, 1.2, 3.1)),
-    "ss": ((64, 0, 8, 2.5, 3.1), (63, 0, 8, 1.2, 3.1), (32, 0, 8, 2.0, 3.1), (31, 0, 8, 1.2, 3.1)),
-    "ff": (),
-}
+# Carries into bits 5 and 6, read after band 127 where the deck has the CPU for them. A DCO cycle costs
+# most where the ring is fastest, so with band 0 expected below CARRY_PERIOD (the ff corner, 81 ps) they
+# are left out to keep the bench inside 6 CPU minutes on a busy machine.
+CARRY_WINDOWS = ((64, 0, 8, 2.5, 3.1), (63, 0, 8, 1.2, 3.1), (32, 0, 8, 2.0, 3.1), (31, 0, 8, 1.2, 3.1))
 CARRY_PAIRS = ((31, 32), (63, 64))
+CARRY_PERIOD = 90e-12
 
-# Expected period at band 0 and 255 with fine 0 (s), and the fine range as a share of it, at each corner.
-# They only size the windows, and a window that holds too few periods fails.
-EXPECTED = {"tt": (104e-12, 427e-12, 0.057), "ss": (137e-12, 671e-12, 0.08), "ff": (81e-12, 260e-12, 0.05)}
+# Period scale: the ring runs at the drift codes from the start-up's state, and its period there against
+# EXPECTED scales every window. Supply and temperature move the period as much as the process does, and
+# at ff, 125 C and 0.665 V the ring ran 31% slower than the ff corner's table, so windows sized from the
+# table alone held a single period.
+SCALE_SPAN = (1.0e-9, 3.0e-9)
 
 # steps at both ends and at the major carry (and at the carries above where they are read), overlap at the
 # fast end, where the step is widest, and at the major carry
@@ -79,20 +77,6 @@ OVERLAP_PAIRS = ((0, 1), (127, 128))
 FINE_BANDS = (0, 127, 255)
 PROP_CODES = ((255, 256, 1), (255, 256, 15))
 LEAST_PERIODS = 2
-
-LINES = (["iref_en", "ring_run"]
-         + [f"band{k}" for k in range(7, -1, -1)]
-         + [f"fine_t{k}" for k in range(14, -1, -1)]
-         + [f"fine_b{k}" for k in range(4, -1, -1)]
-         + [f"prop{k}" for k in range(14, -1, -1)])
-# the band lines carry their wire load inside nc_dco
-LOADED_LINES = tuple(f"band{k}" for k in range(8))
-HOLD = "mmd_hold"
-
-
-class DesignFailure(Exception):
-    """A run that completed but whose bands cannot give the figures (a band order that is broken)."""
-
 
 @dataclass(frozen=True)
 class Codes:
@@ -117,52 +101,43 @@ class Codes:
 
 # schedule
 
-def expected_period(corner, band, fine):
+def expected_period(corner, band, fine, scale=1.0):
     fast, slow, fine_range = EXPECTED[corner]
-    return (fast + (slow - fast) * band / 255) * (1 + fine_range * fine / 511)
+    return scale * (fast + (slow - fast) * band / 255) * (1 + fine_range * fine / 511)
 
 
-def windows(corner):
-    """The corner's code windows, with its carry windows after band 127 at fine 0."""
-    if corner not in EXPECTED or corner not in CARRY_WINDOWS:
+def carries(corner, scale=1.0):
+    if corner not in EXPECTED:
         raise SimulationError(f"no window plan for corner {corner!r}")
+    return expected_period(corner, 0, 0, scale) >= CARRY_PERIOD
+
+
+def windows(corner, scale=1.0):
+    """The run's code windows, with the carry windows after band 127 at fine 0 where they are read."""
     split = next(index for index, window in enumerate(WINDOWS) if window[:3] == (127, 0, 8)) + 1
-    return WINDOWS[:split] + CARRY_WINDOWS[corner] + WINDOWS[split:]
+    return WINDOWS[:split] + (CARRY_WINDOWS if carries(corner, scale) else ()) + WINDOWS[split:]
 
 
-def step_pairs(corner):
-    return STEP_PAIRS + (CARRY_PAIRS if CARRY_WINDOWS.get(corner) else ())
+def step_pairs(corner, scale=1.0):
+    return STEP_PAIRS + (CARRY_PAIRS if carries(corner, scale) else ())
 
 
-def schedule(corner):
-    """Code changes [(time, Codes)] and measurement spans [(begin, end, (band, fine, units))].
+def schedule(corner, scale=1.0):
+    """Code changes [(time, Codes)] and measurement spans [(begin, end, (band, fine, units))], the
+    windows sized by the expected periods times scale.
 
     The run starts from the start-up's state at the drift codes with the ring stopped.
     """
-    plan = windows(corner)
+    plan = windows(corner, scale)
     changes = [(0.0, Codes(*DRIFT_CODES, ring_run=0)), (START, Codes(*DRIFT_CODES))]
     spans = [(START + DRIFT_LATE[0], START + DRIFT_LATE[1], DRIFT_CODES)]
     time = START + DRIFT_LENGTH
     for band, fine, units, settle, length in plan:
-        period = expected_period(corner, band, fine)
+        period = expected_period(corner, band, fine, scale)
         changes.append((time, Codes(band, fine, units)))
         spans.append((time + settle * period, time + (settle + length) * period, (band, fine, units)))
         time += (settle + length) * period
     return changes, spans, time
-
-
-def wire_loads():
-    return "\n".join(f"Cw_{name} {name} vss {{0.5f*cfac}}" for name in [*LINES, HOLD] if name not in LOADED_LINES)
-
-
-def hold_source(level):
-    return f"Vl_{HOLD} s_{HOLD} vss {level}\nRl_{HOLD} s_{HOLD} {HOLD} {{1k*rfac}}"
-
-
-def line_sources(changes, vdd):
-    """Code lines, and the MMD hold, which is released as the ring starts."""
-    release = f"PWL(0 {vdd:.6g} {START:.9e} {vdd:.6g} {START + LINE_EDGE:.9e} 0)"
-    return "\n".join((spice.line_sources(changes, vdd, LINES, LINE_EDGE), hold_source(release), wire_loads()))
 
 
 def start_sources(codes):
@@ -194,6 +169,12 @@ def window_period(edges, begin, end):
     first = measure.mean_period(inside[:half + 1]) if half >= 2 else np.diff(inside[:half + 1]).mean()
     second = measure.mean_period(inside[half:]) if inside.size - half >= 3 else np.diff(inside[half:]).mean()
     return period, (second - first) / period * 1e6
+
+
+def period_scale(edges, corner):
+    """The ring's period over SCALE_SPAN after the start, against its expected period at the drift codes."""
+    period, _ = window_period(edges, START + SCALE_SPAN[0], START + SCALE_SPAN[1])
+    return period / expected_period(corner, *DRIFT_CODES[:2])
 
 
 def band_settling(keys, changes):
@@ -276,40 +257,9 @@ def band_figures(periods, pairs=STEP_PAIRS):
 
 # run
 
-@dataclass
-class Bench:
-    corner: str
-    vdd: float
-    folder: Path
-    header: Path
-    netlist: Path
-
-
 def bench_from_environment(arguments):
     run = spice.bench_setup(arguments)
     return Bench(run.corner, run.vdd, run.folder, run.header, run.netlist)
-
-
-def reference_state(point, corner, scope="xiref."):
-    """Fail when nc_iref is not in its running state: vbp, vbn and its start-up sense node in their windows."""
-    if corner not in BIAS_WINDOWS:
-        raise SimulationError(f"no bias window for corner {corner!r}")
-    for node, (low, high) in BIAS_WINDOWS[corner].items():
-        key = node.replace("xiref.", scope)
-        if key not in point:
-            raise SimulationError(f"no node {key} in the start-up run")
-        value = float(point[key])
-        if not (np.isfinite(value) and low <= value <= high):
-            raise DesignFailure(f"current reference in a wrong state: {key} = {value:.4f} V outside {low} .. {high} V")
-
-
-def settled_change(time, level, stop, span=SETTLED_SPAN):
-    """Change of level over the last span before stop, which must lie inside the run."""
-    time = np.asarray(time, dtype=float)
-    level = np.asarray(level, dtype=float)
-    if time.size < 2 or time[0] > stop - span or time[-1] < stop * (1 - 1e-9):
-        raise MeasureError(f"no samples over the last {span * 1e9:g} ns before {stop * 1e9:g} ns")
-    return float(level[-1] - np.interp(stop - span, time, level))
 
 
 def deck_values(bench):
@@ -348,7 +298,7 @@ def start_up(bench):
         point = {node: float(value[-1]) for node, value in vectors.items() if node != "time"}
         (bench.folder / f"{name}.ic").write_text(pins(point))
 
-    reference_state(point, bench.corner)
+    reference_state(point, bias_windows(bench.header, bench.netlist, bench.folder))
     change = settled_change(vectors["time"], vectors["vbp"], SETTLE_LENGTH)
     if abs(change) > SETTLED_VBP:
         raise DesignFailure(f"vbp still moves {change * 1e6:+.1f} uV in the last {SETTLED_SPAN * 1e9:g} ns "
@@ -356,18 +306,27 @@ def start_up(bench):
     return point, change
 
 
-def run_transient(bench, changes, stop):
+def run_transient(bench, changes, stop, name="osc"):
     """The transient from the start-up's state, with KLU."""
     analysis = (f"set xtrtol=7\nsave clk_fb vbp\ntran 1p {stop:.9e} 0 {MAX_STEP}\n"
-                f"write osc.raw clk_fb vbp")
-    deck = bench.folder / "osc.sp"
+                f"write {name}.raw clk_fb vbp")
+    deck = bench.folder / f"{name}.sp"
     deck.write_text(spice.fill(DECK.read_text(), dict(
         deck_values(bench), OPTIONS=OPTIONS + " klu", INITIAL=".include osc_start.ic",
         LINES=line_sources(changes, bench.vdd), SUPPLY="{vdd}", ANALYSIS=analysis)))
     spice.run_ngspice(deck, bench.folder)
-    vectors = spice.read_raw(bench.folder / "osc.raw")
-    spice.check_reached(vectors, stop, "osc")
+    vectors = spice.read_raw(bench.folder / f"{name}.raw")
+    spice.check_reached(vectors, stop, name)
     return vectors
+
+
+def scale_run(bench):
+    """Period scale of the run, from a short transient at the drift codes."""
+    if bench.corner not in EXPECTED:
+        raise SimulationError(f"no expected periods for corner {bench.corner!r}")
+    changes = [(0.0, Codes(*DRIFT_CODES, ring_run=0)), (START, Codes(*DRIFT_CODES))]
+    vectors = run_transient(bench, changes, START + SCALE_SPAN[1], "osc_scale")
+    return period_scale(measure.crossings(vectors["time"], vectors["clk_fb"], bench.vdd / 2, "rise"), bench.corner)
 
 
 def main(argv=None):
@@ -377,11 +336,15 @@ def main(argv=None):
     try:
         bench = bench_from_environment(arguments)
         say(f"# osc bench at corner {bench.corner}, vdd {bench.vdd} V, in {bench.folder}")
-        changes, spans, stop = schedule(bench.corner)
+        windows(bench.corner)
         point, change = start_up(bench)
         say(f"# reference after the start-up, ring stopped: vbp {point['vbp'] * 1e3:.2f} mV, "
             f"vbn {point['vbn'] * 1e3:.2f} mV, sense node {point['xiref.sn'] * 1e3:.2f} mV, vbp moved "
             f"{change * 1e6:+.2f} uV in its last {SETTLED_SPAN * 1e9:g} ns")
+        scale = scale_run(bench)
+        say(f"# windows sized at {scale:.3f} times the {bench.corner} table's periods, from the period at band "
+            f"{DRIFT_CODES[0]} fine {DRIFT_CODES[1]} in run osc_scale")
+        changes, spans, stop = schedule(bench.corner, scale)
         vectors = run_transient(bench, changes, stop)
 
         edges = measure.crossings(vectors["time"], vectors["clk_fb"], bench.vdd / 2, "rise")
@@ -397,7 +360,7 @@ def main(argv=None):
         drift = drift_ppm(edges, START)
         drift_vbp = vbp_change(vectors, START)
         band_settle = band_settling(keys, settle)
-        figures, steps, overlaps, lsb, worst_step, worst_overlap = band_figures(periods, step_pairs(bench.corner))
+        figures, steps, overlaps, lsb, worst_step, worst_overlap = band_figures(periods, step_pairs(bench.corner, scale))
     except DesignFailure as failure:
         return spice.stopped(f"osc bench: {failure}", cpu_start)
     except (SimulationError, MeasureError, OSError, KeyError, ValueError) as fault:

@@ -231,3 +231,9 @@ def test_a_noise_estimate_that_stops_stops_the_fits(tmp_path, monkeypatch):
     setup = spice.Setup("ff", 0.735, -40, tmp_path, tmp_path / "h.sp", tmp_path / "n.sp")
     with pytest.raises(jitter.JitterError):
         modelbench.fit_noise(setup)
+
+
+def test_mmd_stepping_follows_the_temperature():
+    assert [method for method, _ in modelbench.mmd_steppings(125)] == ["source stepping", "gmin stepping"]
+    assert [method for method, _ in modelbench.mmd_steppings(-40)] == ["gmin stepping", "source stepping"]
+    assert modelbench.mmd_steppings(25)[0][1] == "" and modelbench.mmd_steppings(125)[0][1] == " gminsteps=0"

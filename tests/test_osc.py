@@ -61,6 +61,13 @@ def test_carry_windows_follow_band_127_where_the_corner_has_them():
     assert set(osc.CARRY_PAIRS) <= set(osc.step_pairs("ss")) and not set(osc.CARRY_PAIRS) & set(osc.step_pairs("ff"))
 
 
+def test_carry_windows_follow_the_ring_not_the_corner():
+    hot = [window[:3] for window in osc.windows("ff", 1.306)]
+    assert (31, 0, 8) in hot and set(osc.CARRY_PAIRS) <= set(osc.step_pairs("ff", 1.306))
+    assert (31, 0, 8) not in [window[:3] for window in osc.windows("tt", 0.8)]
+    assert not set(osc.CARRY_PAIRS) & set(osc.step_pairs("tt", 0.8))
+
+
 def test_carry_pair_without_its_codes_fails():
     periods = {key: value for key, value in bank_periods().items() if key[0] not in (31, 32)}
     osc.band_figures(periods)
@@ -72,6 +79,34 @@ def test_expected_period_rises_with_band_and_fine():
     assert osc.expected_period("tt", 0, 0) == pytest.approx(104e-12, rel=1e-9, abs=0)
     assert osc.expected_period("tt", 255, 511) == pytest.approx(427e-12 * 1.057, rel=1e-9, abs=0)
     assert osc.expected_period("ff", 128, 0) < osc.expected_period("tt", 128, 0) < osc.expected_period("ss", 128, 0)
+
+
+def test_schedule_scales_every_window():
+    changes, spans, stop = osc.schedule("tt")
+    slow_changes, slow_spans, slow_stop = osc.schedule("tt", 1.31)
+    start = osc.START + osc.DRIFT_LENGTH
+    assert slow_stop - start == pytest.approx(1.31 * (stop - start), rel=1e-9, abs=0)
+    for (begin, end, key), (slow_begin, slow_end, slow_key) in zip(spans[1:], slow_spans[1:]):
+        assert slow_key == key and slow_end - slow_begin == pytest.approx(1.31 * (end - begin), rel=1e-9, abs=0)
+    assert osc.expected_period("ff", 255, 256, 1.31) == pytest.approx(1.31 * osc.expected_period("ff", 255, 256))
+
+
+def ring_edges(period, start=0.2e-9, stop=4e-9):
+    return np.arange(osc.START + start, osc.START + stop, period)
+
+
+def test_period_scale_against_the_expected_period():
+    expected = osc.expected_period("ff", *osc.DRIFT_CODES[:2])
+    assert osc.period_scale(ring_edges(348.4e-12), "ff") == pytest.approx(348.4e-12 / expected, rel=1e-6)
+    assert osc.period_scale(ring_edges(0.8 * expected), "ff") == pytest.approx(0.8, rel=1e-6)
+    assert osc.period_scale(ring_edges(348.4e-12), "ss") < osc.period_scale(ring_edges(348.4e-12), "ff")
+
+
+def test_period_scale_of_a_stopped_ring_fails():
+    with pytest.raises(MeasureError):
+        osc.period_scale(ring_edges(1.2e-9), "ss")
+    with pytest.raises(MeasureError):
+        osc.period_scale(np.array([]), "ss")
 
 
 def test_schedule_of_an_unknown_corner_fails():
@@ -222,49 +257,6 @@ def test_band_settling_without_a_band_change_fails():
 
 
 # start-up
-
-def running(corner="ff", **nodes):
-    point = {node: (low + high) / 2 for node, (low, high) in osc.BIAS_WINDOWS[corner].items()}
-    point.update(nodes)
-    return point
-
-
-def test_reference_in_its_running_state_passes():
-    for corner in ("tt", "ss", "ff"):
-        osc.reference_state(running(corner), corner)
-
-
-@pytest.mark.parametrize("node, value", [("vbp", 0.218), ("vbp", 0.735), ("vbn", 0.0), ("xiref.sn", 0.4),
-                                         ("vbp", float("nan"))])
-def test_reference_in_a_wrong_state_fails(node, value):
-    with pytest.raises(DesignFailure):
-        osc.reference_state(running(**{node: value}), "ff")
-
-
-def test_reference_without_its_nodes_fails():
-    point = running()
-    del point["xiref.sn"]
-    with pytest.raises(SimulationError):
-        osc.reference_state(point, "ff")
-    with pytest.raises(SimulationError):
-        osc.reference_state(running(), "nokit")
-
-
-def test_settled_change_of_a_decaying_bias():
-    time = np.linspace(0, 150e-9, 3001)
-    level = 0.330 - 2e-3 * np.exp(-time / 20e-9)
-    expected = 2e-3 * (np.exp(-140 / 20) - np.exp(-150 / 20))
-    assert osc.settled_change(time, level, 150e-9) == pytest.approx(expected, rel=1e-3)
-    assert osc.settled_change(time, 0.660 - level, 150e-9) == pytest.approx(-expected, rel=1e-3)
-
-
-def test_settled_change_of_a_short_run_fails():
-    time = np.linspace(0, 100e-9, 101)
-    with pytest.raises(MeasureError):
-        osc.settled_change(time, np.zeros(101), 150e-9)
-    with pytest.raises(MeasureError):
-        osc.settled_change(time[95:], np.zeros(6), 100e-9)
-
 
 def test_start_lines_follow_the_supply_and_enable_after_it():
     text = osc.start_sources(osc.Codes(255, 511, 8, ring_run=0))

@@ -34,6 +34,7 @@ Matplotlib, cocotb and pytest) and the cell netlists from the schematics by itse
 |---|---|
 | `make loop` | Builds what it needs and runs the loop bench at the typical corner, then prints its results table |
 | `make test` | Builds what it needs and runs the tests (pytest, with cocotb benches of the logic in Icarus) |
+| `make crossings` | Runs the osc, iref, pd, duty, dac and loop benches at both crossings of the specification's ranges, two at a time, rerunning only those whose inputs changed, and writes `doc/crossings.md` |
 | `make signoff` | Runs `signoff run signoff/nookclock.toml`, as CI does |
 
 Only a run of `signoff` whose last line reads SIGNOFF PASS is signed off. Today it ends in SIGNOFF OPEN, since
@@ -133,6 +134,9 @@ as named.
 | nc_div2 with its clock held low and high for 2 us, worst node from a rail (tt, ss, ff) | 0.0, 0.3, 0.0 mV | the same duty runs |
 | Power at 3.0 GHz in lock codes, tt (limit 12 mW) | 1.62 mW: DCO 1.22, clock buffer 0.24, iref 0.083, div2 0.039, MMD 0.036, fb's slip buffer 0.001, detector and reference buffer 0.003 | `signoff sim ... power --corner tt`, run `power_tt` |
 | DCO phase noise at 1 MHz, 6.0 GHz, and detector timing noise (ss, tt, ff), an estimate from impulse sensitivity and device noise | -79.6, -81.1, -83.4 dBc/Hz; 0.299, 0.207, 0.156 ps rms | model bench, `sim2_model_*` |
+
+The block benches' rows at the two crossings of the specification's ranges, the slow process at -40 C and
+the fast process at 125 C and 0.665 V, are in `doc/crossings.md`, which `make crossings` writes from its runs.
 
 The phase errors of the settling and transistor runs are noiseless limit cycles, not random jitter. The
 random-jitter figure is the model's: the DCO's phase noise estimated by `nookclock.jitter` from impulse
