@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 from scipy import signal
 
-from nookclock import deck, jitter, measure, model, model_cocotb, pd, spice, tracking
+from nookclock import deck, flip, jitter, measure, model, model_cocotb, spice, tracking
 from nookclock.deck import DesignFailure
 from nookclock.measure import MeasureError
 from nookclock.model import ModelError, REF_PERIOD
@@ -261,19 +261,19 @@ def fit_detector(setup):
     folder = setup.folder / f"pd_{setup.corner}"
     folder.mkdir(parents=True, exist_ok=True)
     spice.write_spiceinit(folder)
-    bench = pd.Bench(setup.corner, setup.vdd, folder, setup.header, setup.netlist)
-    nominal = pd.Copy(0, None, pd.NOMINAL_RESOLUTION)
-    nominal.plan = list(np.linspace(-pd.WIDE_SPAN, pd.WIDE_SPAN, pd.WIDE_CYCLES))
+    bench = flip.Bench(setup.corner, setup.vdd, folder, setup.header, setup.netlist)
+    nominal = flip.Copy(0, None, flip.NOMINAL_RESOLUTION)
+    nominal.plan = list(np.linspace(-flip.WIDE_SPAN, flip.WIDE_SPAN, flip.WIDE_CYCLES))
     bench.run_pass([nominal])
     while not nominal.done():
         low, high = nominal.bracket()
-        if high - low <= pd.SEED_START:
-            pd.plan_next(nominal, pd.SEED_CYCLES, pd.SEED_SPAN)
+        if high - low <= flip.SEED_START:
+            flip.plan_next(nominal, flip.SEED_CYCLES, flip.SEED_SPAN)
         else:
-            pd.plan_next(nominal, pd.WIDE_CYCLES, pd.WIDE_SPAN)
+            flip.plan_next(nominal, flip.WIDE_CYCLES, flip.WIDE_SPAN)
         bench.run_pass([nominal])
     low, high = nominal.bracket()
-    window, slowest, _ = pd.metastability(nominal)
+    window, slowest, _ = flip.metastability(nominal)
     say(f"# pd_{setup.corner}: flip point {low * 1e12:+.3f} to {high * 1e12:+.3f} ps, metastable window "
         f"{window * 1e12:.3f} ps, slowest in-time decision {slowest * 1e12:.1f} ps")
     return (low + high) / 2, window
