@@ -3,7 +3,7 @@
 import math
 import os
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -73,6 +73,11 @@ REBANK_FROM = 700
 REBANK_RATE = 0.5e-6
 REBANK_COUNT = 2
 REBANK_HOLD = 2000
+# Tracking across one local step of the fine DAC at the lock code: the smallest step that the
+# dac_mismatch_monotonic row lets through and the largest that dac_mismatch_largest_step does
+DAC_STEP_RATIOS = (0.1, 4.0)
+DAC_STEP_CYCLES = 20_000
+DAC_STEP_SEED = 600
 
 
 # measurements
@@ -672,6 +677,7 @@ def run_model(setup, params, seed=1, long_cycles=LONG_CYCLES):
 
     # tracking across re-banks
     lines += rebank_lines(params, seed, gear, folder / "rebank")
+    lines += dac_step_lines(params, seed, folder / "dac_step")
 
     # bandwidth from the jitter transfer
     cpu = spice.child_cpu_seconds()
@@ -773,6 +779,37 @@ def rebank_lines(params, seed, gear, folder):
             f"lock, largest phase error {np.nanmax(phase) * 1e12:.1f} ps",
             f"rebank_count = {rebanks}",
             f"rebank_losses = {losses + restarts + unlocked}"]
+
+
+def dac_step_lines(params, seed, folder, ratios=DAC_STEP_RATIOS, cycles=DAC_STEP_CYCLES):
+    """Tracking from a preset start with one fine DAC step of each ratio placed where the
+    integrator dithers, so the sigma-delta crosses it every few cycles for the whole run."""
+    band, fine = preset_codes(params, TRACK_RATIO)
+    code = int(math.floor(fine)) + 1
+    lines, failures = [], 0
+    for index, ratio in enumerate(ratios):
+        stepped = replace(params, dco=replace(params.dco, fine_steps=((code, ratio),)))
+        case = tracking_case(stepped, f"dac_step_{index}", cycles, seed + DAC_STEP_SEED + index)
+        trace = model_cocotb.run(stepped, [case], folder / f"step_{index}")[0]
+        locked = np.flatnonzero(trace.lock > 0)
+        if locked.size == 0:
+            lines.append(f"# DAC step of {ratio:g} LSB at fine {code}, N = {TRACK_RATIO}: lock never asserted "
+                         f"in {cycles} cycles")
+            failures += cycles
+            continue
+        span = slice(int(locked[0]), trace.time.size)
+        losses = int(np.count_nonzero(trace.loss_event[span] > 0))
+        restarts = int(np.count_nonzero(np.diff(trace.running[span]) < 0))
+        unlocked = int(np.count_nonzero(trace.lock[span] == 0))
+        crossings = int(np.count_nonzero(np.diff((trace.fine[span] >= code).astype(int)) != 0))
+        phase = np.abs(trace.phase_error[span])
+        lines.append(f"# DAC step of {ratio:g} LSB at fine {code}, N = {TRACK_RATIO}, {cycles} cycles from a preset "
+                     f"start in tracking: lock from cycle {int(locked[0])}, the fine code crossed the step "
+                     f"{crossings} times, {losses} losses of lock, {restarts} ring restarts, {unlocked} cycles without "
+                     f"lock, largest phase error {np.nanmax(phase) * 1e12:.1f} ps")
+        failures += losses + restarts + unlocked + (crossings == 0)
+    lines.append(f"dac_step_losses = {failures}")
+    return lines
 
 
 # bench

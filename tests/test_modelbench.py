@@ -237,3 +237,45 @@ def test_mmd_stepping_follows_the_temperature():
     assert [method for method, _ in modelbench.mmd_steppings(125)] == ["source stepping", "gmin stepping"]
     assert [method for method, _ in modelbench.mmd_steppings(-40)] == ["gmin stepping", "source stepping"]
     assert modelbench.mmd_steppings(25)[0][1] == "" and modelbench.mmd_steppings(125)[0][1] == " gminsteps=0"
+
+
+# tracking across a DAC step
+
+def step_trace(fine, lock, loss=None, running=None):
+    size = len(fine)
+    return model_cocotb.Trace("c", {"fine": np.asarray(fine, dtype=float), "lock": np.asarray(lock, dtype=float),
+                                    "time": np.arange(size) * REF,
+                                    "loss_event": np.zeros(size) if loss is None else np.asarray(loss, dtype=float),
+                                    "running": np.ones(size) if running is None else np.asarray(running, dtype=float),
+                                    "phase_error": np.full(size, 2e-12)}, np.zeros(0), np.zeros(0))
+
+
+def test_dac_step_run_places_each_step_at_the_dither_code_and_counts_what_breaks(tmp_path, monkeypatch):
+    params = model.Parameters.nominal("tt")
+    band, fine = modelbench.preset_codes(params, modelbench.TRACK_RATIO)
+    code = int(np.floor(fine)) + 1
+    seen = []
+    good = step_trace([code - 1, code, code - 1, code, code - 1, code], [0, 1, 1, 1, 1, 1])
+    broken = step_trace([code - 1, code, code - 1, code, code - 1, code], [0, 1, 1, 0, 1, 1],
+                        loss=[0, 0, 0, 1, 0, 0])
+
+    def run(stepped, cases, folder):
+        seen.append(stepped.dco.fine_steps)
+        return [good if len(seen) == 1 else broken]
+
+    monkeypatch.setattr(model_cocotb, "run", run)
+    lines = modelbench.dac_step_lines(params, 1, tmp_path, ratios=(0.1, 4.0), cycles=6)
+    assert seen == [((code, 0.1),), ((code, 4.0),)]
+    assert lines[-1] == "dac_step_losses = 2"
+    assert "crossed the step 4 times" in lines[0]
+
+
+def test_dac_step_run_that_never_crosses_the_step_fails(tmp_path, monkeypatch):
+    params = model.Parameters.nominal("tt")
+    band, fine = modelbench.preset_codes(params, modelbench.TRACK_RATIO)
+    code = int(np.floor(fine)) + 1
+    monkeypatch.setattr(model_cocotb, "run", lambda stepped, cases, folder: [
+        step_trace([code + 3] * 6, [0, 1, 1, 1, 1, 1])])
+    assert modelbench.dac_step_lines(params, 1, tmp_path, ratios=(4.0,), cycles=6)[-1] == "dac_step_losses = 1"
+    monkeypatch.setattr(model_cocotb, "run", lambda stepped, cases, folder: [step_trace([code] * 6, [0] * 6)])
+    assert modelbench.dac_step_lines(params, 1, tmp_path, ratios=(4.0,), cycles=6)[-1] == "dac_step_losses = 6"
