@@ -5,6 +5,7 @@ import re
 import shutil
 import subprocess
 import sys
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -74,6 +75,9 @@ SNAP_SETTLE = 0.6e-9
 SNAP_WINDOW = 1.0e-9
 # the hand-over run lasts until past its first fb edge, 16 DCO cycles after the release
 SNAP_RUN = 3.0e-9
+# DCO-alone deck for the cost ratio, measured after its first half nanosecond
+DCO_COST_RUN = 2.0e-9
+DCO_COST_FROM = 0.5e-9
 
 # rshunt gives the held dynamic nodes a path at ss and ff, and moves the tt period by 0.0002 ps
 OPTIONS = ".option method=trap reltol=1e-4 chgtol=1e-16 itl1=2000 rshunt=1e10 klu"
@@ -402,15 +406,17 @@ Cw_fo1 fo1 vss {0.5f*cfac}
 Cw_mo1 mo1 vss {0.5f*cfac}"""
 
 
-def run_fit(bench, name, windows, mmd=MMD_INPUT, *, options=OPTIONS, state=None, held=None, keep_state=False):
+def run_fit(bench, name, windows, mmd=MMD_INPUT, *, options=OPTIONS, state=None, held=None, keep_state=False,
+            cpu_from=None):
     """One transient of the DCO deck with bench-driven codes, a window of codes after another.
 
     From a cold start the ring and the MMD start together at the first window. With
     state (node voltages of a running DCO deck) the run continues that ring instead:
     held gives the codes it ran at, which stand for the first picoseconds. keep_state
-    saves every node, so that a later run can continue from the last point. Returns
-    the vectors, one row (band, fine, prop units, period) a window, the start time and
-    the middle of each window's measurement.
+    saves every node, so that a later run can continue from the last point. With
+    cpu_from the run pauses there and reports its CPU per simulated ns from there to the
+    end. Returns the vectors, one row (band, fine, prop units, period) a window, the start
+    time, the middle of each window's measurement and the CPU per ns (or None).
     """
     folder = bench.run_folder(name)
     if state is None:
@@ -434,18 +440,22 @@ def run_fit(bench, name, windows, mmd=MMD_INPUT, *, options=OPTIONS, state=None,
     else:
         save = DCO_SAVE if mmd is MMD_WHOLE else "save clk_fb ring_run realign"
         write = f"write {name}.raw {save.split(' ', 1)[1]}"
+    if cpu_from is not None:
+        save += f"\nstop when time gt {cpu_from:.9e}"
+        write = "rusage time\ndelete all\nresume\nrusage time\n" + write
     values.update({"LINES": line_sources(schedule, bench.vdd), "SAVE": save, "MMD": mmd, "WRITE": write,
                    "OPTIONS": options})
     solvers = (OP_OPTIONS,) if state is None else (OP_OPTIONS_KLU, OP_OPTIONS)
-    vectors, _, cpu = run_deck(folder, name, "band.sp", values, forced=state, bias="", op_options=solvers)
+    vectors, log, cpu = run_deck(folder, name, "band.sp", values, forced=state, bias="", op_options=solvers)
     spice.check_reached(vectors, stop, name)
+    cpu_per_ns = None if cpu_from is None else window_cpu(log) / ((stop - cpu_from) * 1e9)
 
     dco = crossings(vectors, "clk_fb", bench.vdd / 2, "rise")
     rows = []
     for begin, end, codes in spans:
         period = measure.mean_period(dco[(dco > begin) & (dco < end)])
         rows.append((codes.band, codes.fine, codes.units, period))
-    return vectors, rows, start, [(begin + end) / 2 for begin, end, _ in spans]
+    return vectors, rows, start, [(begin + end) / 2 for begin, end, _ in spans], cpu_per_ns
 
 
 def band_curve(bands, periods):
@@ -474,7 +484,7 @@ def fit_band(bench):
     windows[0] = (2.0e-9, START_SETTLE, windows[0][2])
     windows.insert(1, (1.2e-9, FIT_SETTLE, Codes(BAND_CODES[0], 256 + SLOPE_STEP, realign=1)))
     name = f"fit_band_{bench.corner}"
-    _, rows, _, _ = run_fit(bench, name, windows, options=COARSE_OPTIONS)
+    _, rows, _, _, _ = run_fit(bench, name, windows, options=COARSE_OPTIONS)
     slope = (rows[1][3] - rows[0][3]) / SLOPE_STEP
     rows = [rows[0]] + rows[2:]
     for band, _, _, period in rows:
@@ -491,7 +501,7 @@ def mmd_run(bench, band, fine):
     name = f"fit_mmd_{bench.corner}"
     codes = Codes(band, fine, realign=1)
     running = Codes(band, fine)
-    vectors, rows, start, _ = run_fit(bench, name, [(MMD_RUN, MMD_RUN / 2, running)], MMD_WHOLE,
+    vectors, rows, start, _, _ = run_fit(bench, name, [(MMD_RUN, MMD_RUN / 2, running)], MMD_WHOLE,
                                       options=COARSE_OPTIONS, keep_state=True)
     return vectors, start, deck_state(vectors), codes, rows[0][3]
 
@@ -514,7 +524,7 @@ def fit_fine(bench, band, fine, state, held):
     # A large step of the fine code kicks the DAC's bias, which settles over nanoseconds
     jump = held.band != band or abs(held.fine - fine) > JUMP_CODES
     windows = fine_windows(band, fine, JUMP_SETTLE if jump else 0.6e-9)
-    vectors, rows, _, times = run_fit(bench, name, windows, state=state, held=held, keep_state=True)
+    vectors, rows, _, times, _ = run_fit(bench, name, windows, state=state, held=held, keep_state=True)
 
     # The reference is still recovering from the ring's start, so the period drifts by as
     # much as the prop step. The last window repeats the first one's codes, which lets the
@@ -526,6 +536,18 @@ def fit_fine(bench, band, fine, state, held):
     say(f"# {name}: the period moved {(rows[-1][3] - rows[0][3]) * 1e15:+.1f} fs at the same codes "
         f"over {(times[-1] - times[0]) * 1e9:.1f} ns")
     return law, deck_state(vectors), rows[-1]
+
+
+def dco_cost(bench, state, held):
+    """CPU per simulated ns of the DCO with its loads, the fine run's deck continuing its
+    ring at its last codes. It runs after the transistor run, so that its pause can move
+    no fit."""
+    name = f"dco_cost_{bench.corner}"
+    *_, cpu_per_ns = run_fit(bench, name, [(DCO_COST_RUN, 0.0, held)], state=state, held=held,
+                             cpu_from=CONTINUE_AT + DCO_COST_FROM)
+    say(f"# {name}: DCO with its loads, {cpu_per_ns:.2f} CPU s per simulated ns from "
+        f"{DCO_COST_FROM * 1e9:.1f} ns to the end of {DCO_COST_RUN * 1e9:.1f} ns")
+    return cpu_per_ns
 
 
 def centre_codes(band, fine, period, slope, codes, curve):
@@ -761,6 +783,8 @@ class TranResult:
     prop_gain: float
     cpu_per_ns: float
     problems: list
+    handover_cpu: float = 0.0
+    tran_cpu: float = 0.0
 
 
 def held_word(codes):
@@ -818,7 +842,7 @@ def snapshot_run(bench, band, fine, state, held):
     name = f"snap_{bench.corner}"
     codes = Codes(band, fine)
     windows = [(SNAP_SETTLE + SNAP_WINDOW, SNAP_SETTLE, codes), (SNAP_RUN - SNAP_SETTLE - SNAP_WINDOW, 0.0, codes)]
-    vectors, rows, start, _ = run_fit(bench, name, windows, MMD_WHOLE, state=state, held=held, keep_state=True)
+    vectors, rows, start, _, _ = run_fit(bench, name, windows, MMD_WHOLE, state=state, held=held, keep_state=True)
     before, period = rows[0][3], rows[1][3]
 
     half = bench.vdd / 2
@@ -866,7 +890,7 @@ def window_cpu(log):
     from the two rusage reports in the log."""
     marks = [float(value) for value in CPU_LINE.findall(log)]
     if len(marks) != 2:
-        raise SimulationError(f"expected two CPU reports in the transistor run's log, found {len(marks)}")
+        raise SimulationError(f"expected two CPU reports in the run's log, found {len(marks)}")
     if not marks[1] > marks[0]:
         raise SimulationError(f"the CPU reports do not rise: {marks[0]} then {marks[1]} s")
     return marks[1] - marks[0]
@@ -944,7 +968,9 @@ def transistor_run(bench, settled, law, handover, ref_delay):
 
     # hand-over: the fine code and fraction that give the target period on transistors
     fine_start = int(round(settled.fine))
+    cpu = spice.child_cpu_seconds()
     snap = snapshot_run(bench, settled.band, fine_start, *handover)
+    handover_cpu = spice.child_cpu_seconds() - cpu
     slope = law.fine + 2 * law.fine2 * (fine_start - law.fine_ref)
     fine_real = fine_start + (TARGET_PERIOD - snap.period) / slope
     if not 0 <= fine_real < 511:
@@ -975,8 +1001,10 @@ def transistor_run(bench, settled, law, handover, ref_delay):
     values = common_values(bench, name, stop, edges, RELEASE_WIDTH)
     values.update({"VVP": vvp.name, "LINES": logic_bridges(bench.vdd, held),
                    "LOGIC_OUT": " ".join(f"d_{line}" for line in LINES), "ANALYSIS": analysis})
+    cpu = spice.child_cpu_seconds()
     vectors, log, _ = run_deck(folder, name, "tran.sp", values, forced=snap.state, bias="xtop.",
                                op_options=(OP_OPTIONS_KLU, OP_OPTIONS))
+    tran_cpu = spice.child_cpu_seconds() - cpu
     spice.check_reached(vectors, stop, name)
     cpu_per_ns = window_cpu(log) / ((stop - CPU_WINDOW_FROM) * 1e9)
     records = reference_records(folder, edges[1:])
@@ -1015,7 +1043,7 @@ def transistor_run(bench, settled, law, handover, ref_delay):
 
     problems = loop_checks(counts, gears, decisions, kicks, prop_gain, prop_expected)
     limit = measure.peak_to_peak(errors[:STEP_LATE])
-    return TranResult(limit, decisions, kicks, prop_gain, cpu_per_ns, problems)
+    return TranResult(limit, decisions, kicks, prop_gain, cpu_per_ns, problems, handover_cpu, tran_cpu)
 
 
 # bench
@@ -1045,9 +1073,9 @@ def main(argv=None):
         settled = settling_run(bench, law, band, fine_lock, mmd)
         settle_cpu = spice.child_cpu_seconds() - bench.cpu_start - fits_cpu
         result = transistor_run(bench, settled, law, handover, mmd.ref_delay)
-        tran_cpu = spice.child_cpu_seconds() - bench.cpu_start - fits_cpu - settle_cpu
-        say(f"# CPU seconds: fits {fits_cpu:.0f}, settling run {settle_cpu:.0f}, "
-            f"hand-over and transistor run {tran_cpu:.0f}")
+        cpu = spice.child_cpu_seconds()
+        dco_cpu = dco_cost(bench, *handover)
+        dco_deck_cpu = spice.child_cpu_seconds() - cpu
     except DesignFailure as failure:
         say(f"# loop bench: {failure}")
         say("locked = 0")
@@ -1081,10 +1109,19 @@ def main(argv=None):
     say(f"# prop_response_fs: transistor run tran_{corner}, fb period per prop unit from the waveform")
     say(f"prop_response_fs = {result.prop_gain * 1e15:.2f}")
     say(f"# top_cpu_s_per_ns: transistor run tran_{corner}, every block on transistors, ring running, "
-        f"from {CPU_WINDOW_FROM * 1e9:.0f} ns to the end")
+        f"from {CPU_WINDOW_FROM * 1e9:.0f} ns to the end; top_cost_ratio against the DCO with its loads "
+        f"in dco_cost_{corner} of the same run")
     say(f"top_cpu_s_per_ns = {result.cpu_per_ns:.2f}")
-    say(f"# cpu_s: CPU seconds of the bench's ngspice, Icarus and vvp children")
-    say(f"cpu_s = {spice.child_cpu_seconds() - bench.cpu_start:.1f}")
+    say(f"dco_cpu_s_per_ns = {dco_cpu:.2f}")
+    say(f"top_cost_ratio = {result.cpu_per_ns / dco_cpu:.2f}")
+    say(f"# cpu_*_s: CPU seconds by part (ngspice, Icarus and vvp children)")
+    say(f"cpu_fits_s = {fits_cpu:.1f}")
+    say(f"cpu_settle_s = {settle_cpu:.1f}")
+    say(f"cpu_handover_s = {result.handover_cpu:.1f}")
+    say(f"cpu_tran_s = {result.tran_cpu:.1f}")
+    say(f"cpu_dco_deck_s = {dco_deck_cpu:.1f}")
+    say(f"# cpu_s: CPU seconds of the bench's children and of the bench itself")
+    say(f"cpu_s = {spice.child_cpu_seconds() - bench.cpu_start + time.process_time():.1f}")
     return 0
 
 
