@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from nookclock import fit, measure, spice
+from nookclock import fit, loopcompare, measure, spice, tracking
 from nookclock.fit import FitError
 from nookclock.measure import MeasureError
 from nookclock.spice import SimulationError, say
@@ -36,9 +36,12 @@ SETTLE_CYCLES = 1200
 FB_RESISTANCE = 100
 
 # transistor run
-TRAN_CYCLES = 10
-STEP_LATE = 8
-STEP_EARLY = 9
+# Cycles 0 to 7 run in tracking and give the limit cycle and the prop response. The
+# filter enters its first intermediate gear on edge MID_EDGE, where the reference moves
+# late, and the fine kicks answer the step over the cycles that follow.
+TRAN_CYCLES = 14
+MID_EDGE = 8
+STEP_LATE = MID_EDGE
 STEP = 6e-12
 # The ring and the MMD come from the hand-over run, where the MMD was released, and
 # the first fb edge follows the start by SNAP_LEAD. The reference edge that loads the
@@ -765,6 +768,7 @@ def settling_run(bench, law, band, fine_lock, mmd, start_phase=START_PHASE):
 # transistor run
 
 TRACK_GEAR = 2
+MID_GEAR = 1
 FRAC_BITS = 12
 
 # nodes of the DCO deck that the top holds at the start, named as inside nookclock
@@ -783,8 +787,11 @@ class TranResult:
     prop_gain: float
     cpu_per_ns: float
     problems: list
+    prop_error: float = float("nan")
+    fine_error: float = float("nan")
     handover_cpu: float = 0.0
     tran_cpu: float = 0.0
+    compare_cpu: float = 0.0
 
 
 def held_word(codes):
@@ -863,12 +870,8 @@ def snapshot_run(bench, band, fine, state, held):
 
 
 def step_shift(m):
-    """Reference displacement of measured cycle m: late from STEP_LATE, early from STEP_EARLY."""
-    if m >= STEP_EARLY:
-        return -STEP
-    if m >= STEP_LATE:
-        return STEP
-    return 0.0
+    """Reference displacement of measured edge m: late from STEP_LATE on."""
+    return STEP if m >= STEP_LATE else 0.0
 
 
 def prop_lines(vectors, vdd):
@@ -934,25 +937,25 @@ def prop_response(fb, records, law):
 def loop_checks(counts, gears, decisions, kicks, prop_gain, prop_expected):
     """What the transistor run must show, as a list of the misses.
 
-    decisions[m] is the detector's decision at measured edge m (1 early), kicks[m]
-    the prop kick in units that it drew.
+    decisions[m] is the detector's decision at measured edge m (1 early), kicks[m] the
+    prop kick in units that a tracking decision (edges before MID_EDGE) drew, gears[m]
+    the gear class in the record of edge m.
     """
     problems = []
     if any(count != RATIO_N for count in counts):
         problems.append(f"MMD counted {sorted(set(int(c) for c in counts))} DCO cycles, not {RATIO_N}")
-    if any(gear != TRACK_GEAR for gear in gears):
-        problems.append("the logic left the tracking gear")
-    if len(decisions) != TRAN_CYCLES or len(kicks) != TRAN_CYCLES:
-        raise MeasureError(f"{len(decisions)} decisions and {len(kicks)} kicks for {TRAN_CYCLES} cycles")
+    if len(decisions) != TRAN_CYCLES or len(kicks) != MID_EDGE or len(gears) != TRAN_CYCLES + 1:
+        raise MeasureError(f"{len(decisions)} decisions, {len(kicks)} kicks and {len(gears)} gear records "
+                           f"for {TRAN_CYCLES} cycles")
+    if any(gear != TRACK_GEAR for gear in gears[:MID_EDGE + 1]):
+        problems.append(f"the logic left the tracking gear before edge {MID_EDGE}: {gears}")
+    if any(gear != MID_GEAR for gear in gears[MID_EDGE + 1:]):
+        problems.append(f"the logic did not hold the intermediate gear after edge {MID_EDGE}: {gears}")
     before = decisions[:STEP_LATE]
     if sum(1 for a, b in zip(before, before[1:]) if a != b) < 2:
         problems.append(f"the decisions before the step changed sign fewer than twice: {before}")
-    late_step = decisions[STEP_LATE:STEP_EARLY]
-    early_step = decisions[STEP_EARLY:]
-    if not all(late_step):
-        problems.append(f"decisions after the reference moved late were {late_step}, not all early")
-    if any(early_step):
-        problems.append(f"decisions after the reference moved early were {early_step}, not all late")
+    if not decisions[STEP_LATE]:
+        problems.append(f"the decision where the reference moved late was late")
     for m, (decision, kick) in enumerate(zip(decisions, kicks)):
         if (kick > 0) != bool(decision) or kick == 0:
             problems.append(f"decision {decision} at cycle {m} drew a kick of {kick:+d} units")
@@ -985,7 +988,7 @@ def transistor_run(bench, settled, law, handover, ref_delay):
     folder = bench.run_folder(name)
     held = Codes(settled.band, fine_start, 8, ratio=RATIO_N, iref_en=1, ring_run=1, realign=0)
     parameters = register_parameters(settled.band, preset, TRACK_GEAR)
-    parameters.update({"PRESET_FRAC": fraction, "HELD": f"50'd{held_word(held)}"})
+    parameters.update({"PRESET_FRAC": fraction, "HELD": f"50'd{held_word(held)}", "MID_EDGE": MID_EDGE})
     vvp = spice.compile_verilog(
         [BENCH / "nc_loop_tran.sv", BENCH / "nc_loop_logic.sv", BENCH / "nc_loop_log.sv", BENCH / "nc_loop_regs.sv"] + rtl_sources(),
         folder / "tran.vvp", "nc_loop_tran", parameters, folder)
@@ -1022,20 +1025,23 @@ def transistor_run(bench, settled, law, handover, ref_delay):
                               f"the hand-over run's, so the reference missed the settled phase")
 
     # The logic samples each decision at the next edge and kicks in the cycle after
-    # that. The last decision's kick is read off the prop lines at the end of the run.
+    # that. The last tracking decision's kick is in the record of the gear's second edge.
     decisions = [record["early"] for record in records[1:]]
     units = [int(measure.prop_kicks([record["prop"]])[0]) for record in records]
-    kicks = units[2:] + [prop_lines(vectors, bench.vdd)]
+    kicks = units[2:MID_EDGE + 2]
     gears = [record["status"] >> 6 & 3 for record in records]
-    prop_gain, prop_expected = prop_response(fb_lock, records[1:], law)
+    tracking_edges = slice(0, MID_EDGE + 2)
+    prop_gain, prop_expected = prop_response(fb_lock[tracking_edges], records[1:MID_EDGE + 2], law)
 
     say(f"# {name}: phase error fb minus reference at the detector (ps) by cycle: "
         + " ".join(f"{value * 1e12:+.2f}" for value in errors))
-    say(f"# {name}: reference moved {STEP * 1e12:+.0f} ps from cycle {STEP_LATE} and "
-        f"{-STEP * 1e12:+.0f} ps from cycle {STEP_EARLY}")
+    say(f"# {name}: reference moved {STEP * 1e12:+.0f} ps from cycle {STEP_LATE}, where the filter entered "
+        f"its first intermediate gear")
     say(f"# {name}: DCO cycles per fb cycle: {' '.join(str(c) for c in counts)}")
     say(f"# {name}: decision (1 early) at each edge: {' '.join(str(d) for d in decisions)}")
-    say(f"# {name}: prop kick in units that each decision drew: {' '.join(f'{k:+d}' for k in kicks)}")
+    say(f"# {name}: gear class in each record: {' '.join(str(g) for g in gears)}")
+    say(f"# {name}: prop kick in units that each tracking decision drew: {' '.join(f'{k:+d}' for k in kicks)}")
+    say(f"# {name}: fine code in each record: {' '.join(str(record['fine']) for record in records)}")
     say(f"# {name}: fb period against prop from the waveform {prop_gain * 1e15:+.1f} fs a unit, "
         f"the fit predicts {prop_expected * 1e15:+.1f}")
     say(f"# {name}: {window_cpu(log):.0f} CPU s for the {(stop - CPU_WINDOW_FROM) * 1e9:.2f} ns from "
@@ -1043,7 +1049,50 @@ def transistor_run(bench, settled, law, handover, ref_delay):
 
     problems = loop_checks(counts, gears, decisions, kicks, prop_gain, prop_expected)
     limit = measure.peak_to_peak(errors[:STEP_LATE])
-    return TranResult(limit, decisions, kicks, prop_gain, cpu_per_ns, problems, handover_cpu, tran_cpu)
+    result = TranResult(limit, decisions, kicks, prop_gain, cpu_per_ns, problems,
+                        handover_cpu=handover_cpu, tran_cpu=tran_cpu)
+
+    cpu = time.process_time()
+    cycle_law = loopcompare.CycleLaw(RATIO_N, fine_start, snap.period, slope, law.fine2, law.prop)
+    result.prop_error, result.fine_error = compare_with_model(
+        name, folder, cycle_law, fb_lock, errors, records, decisions, settled.phase)
+    result.compare_cpu = time.process_time() - cpu
+    return result
+
+
+def read_gear_switch(folder):
+    """Filter state at the gear switch from gear.txt: edge, integrator, sigma-delta, kick, shift."""
+    rows = spice.read_records(Path(folder) / "gear.txt", {"g": ["edge", "integ", "sd_acc", "kick", "shift"]})["g"]
+    if len(rows) != 1:
+        raise MeasureError(f"{len(rows)} gear switches in {folder}/gear.txt, expected one")
+    return rows[0]
+
+
+def compare_with_model(name, folder, cycle_law, fb, errors, records, decisions, flip):
+    """Both parts of the comparison with the model, printed; returns their errors in %."""
+    track_kick, _ = tracking.reset_gear()
+    spans = np.diff(fb)[1:MID_EDGE + 1]
+    fines = [record["fine"] for record in records[2:MID_EDGE + 2]]
+    unit = RATIO_N * cycle_law.prop
+    gain, prop_error = loopcompare.prop_part(spans, decisions[:MID_EDGE], fines, cycle_law, track_kick)
+    say(f"# {name}: prop part, fb period against the prop units that tracking decisions 0 to {MID_EDGE - 1} call "
+        f"for: {gain * 1e15:+.1f} fs a unit, the model's unit {unit * 1e15:+.1f}, error {prop_error:.1f}%")
+
+    switch = read_gear_switch(folder)
+    if switch["edge"] != MID_EDGE:
+        raise MeasureError(f"{name}: the gear switched on edge {switch['edge']}, not {MID_EDGE}")
+    state = loopcompare.MidFilter(switch["integ"], switch["sd_acc"], switch["kick"], switch["shift"])
+    codes = (records[MID_EDGE + 1]["fine"], int(measure.prop_kicks([records[MID_EDGE + 1]["prop"]])[0]) + 8)
+    fine_error, model, own, transistor = loopcompare.step_part(
+        cycle_law, state, codes, float(errors[MID_EDGE]), fb[MID_EDGE:], STEP, flip, REF_PERIOD)
+    say(f"# {name}: fine part, gear kick {switch['kick'] / 8:g} LSB, integrator gain 2^-{switch['shift']} LSB; "
+        f"model decisions {' '.join(str(d) for d in model.decisions)} against the transistors' "
+        f"{' '.join(str(d) for d in decisions[MID_EDGE:])}")
+    say(f"# {name}: fine part, fb displacement from edge {MID_EDGE} against the reference period (ps): "
+        f"transistors {' '.join(f'{v * 1e12:+.2f}' for v in transistor)}, model "
+        f"{' '.join(f'{v * 1e12:+.2f}' for v in model.displacement)}, the loop's response in the model "
+        f"{' '.join(f'{v * 1e12:+.2f}' for v in own)}, error {fine_error:.1f}%")
+    return prop_error, fine_error
 
 
 # bench
@@ -1108,17 +1157,24 @@ def main(argv=None):
     say(f"settle_limit_cycle_pp_ps = {settled.limit_cycle * 1e12:.3f}")
     say(f"# prop_response_fs: transistor run tran_{corner}, fb period per prop unit from the waveform")
     say(f"prop_response_fs = {result.prop_gain * 1e15:.2f}")
+    say(f"# step_error_pct: the worse of the prop part (tracking, cycles 0 to {MID_EDGE - 1} of tran_{corner}) "
+        f"and the fine part (the step in the first intermediate gear from edge {MID_EDGE}), in % of the "
+        f"loop's own response in the model")
+    say(f"step_error_prop_pct = {result.prop_error:.1f}")
+    say(f"step_error_fine_pct = {result.fine_error:.1f}")
+    say(f"step_error_pct = {max(result.prop_error, result.fine_error):.1f}")
     say(f"# top_cpu_s_per_ns: transistor run tran_{corner}, every block on transistors, ring running, "
         f"from {CPU_WINDOW_FROM * 1e9:.0f} ns to the end; top_cost_ratio against the DCO with its loads "
         f"in dco_cost_{corner} of the same run")
     say(f"top_cpu_s_per_ns = {result.cpu_per_ns:.2f}")
     say(f"dco_cpu_s_per_ns = {dco_cpu:.2f}")
     say(f"top_cost_ratio = {result.cpu_per_ns / dco_cpu:.2f}")
-    say(f"# cpu_*_s: CPU seconds by part (ngspice, Icarus and vvp children)")
+    say(f"# cpu_*_s: CPU seconds by part (ngspice, Icarus and vvp children; the comparison in the bench itself)")
     say(f"cpu_fits_s = {fits_cpu:.1f}")
     say(f"cpu_settle_s = {settle_cpu:.1f}")
     say(f"cpu_handover_s = {result.handover_cpu:.1f}")
     say(f"cpu_tran_s = {result.tran_cpu:.1f}")
+    say(f"cpu_compare_s = {result.compare_cpu:.2f}")
     say(f"cpu_dco_deck_s = {dco_deck_cpu:.1f}")
     say(f"# cpu_s: CPU seconds of the bench's children and of the bench itself")
     say(f"cpu_s = {spice.child_cpu_seconds() - bench.cpu_start + time.process_time():.1f}")

@@ -1,4 +1,5 @@
 import os
+import subprocess
 
 import numpy as np
 import pytest
@@ -103,14 +104,13 @@ def test_reference_keeps_its_edges_apart_for_a_short_latency():
         assert (edges[0] + gap) % T == pytest.approx(edges[first] % T, rel=1e-9, abs=0)
 
 
-def test_transistor_reference_steps_late_then_early():
+def test_transistor_reference_steps_late_where_the_gear_changes():
     shifts = [loopbench.step_shift(m) for m in range(loopbench.TRAN_CYCLES + 1)]
-    late, early = loopbench.STEP_LATE, loopbench.STEP_EARLY
+    late = loopbench.STEP_LATE
     assert shifts[:late] == [0.0] * late
-    assert shifts[late:early] == [loopbench.STEP] * (early - late)
-    assert shifts[early:] == [-loopbench.STEP] * (loopbench.TRAN_CYCLES + 1 - early)
-    assert loopbench.STEP > 0 and early > late >= 8 and early < loopbench.TRAN_CYCLES
-    assert loopbench.TRAN_CYCLES >= 10
+    assert shifts[late:] == [loopbench.STEP] * (loopbench.TRAN_CYCLES + 1 - late)
+    assert loopbench.STEP > 0 and late == loopbench.MID_EDGE >= 8
+    assert loopbench.TRAN_CYCLES >= loopbench.MID_EDGE + 5
 
 
 def test_held_word_puts_the_first_line_first():
@@ -257,9 +257,9 @@ def test_deck_state_keeps_the_deck_names():
 # transistor run checks
 
 def _good_run():
-    decisions = [0, 1, 1, 0, 0, 1, 1, 0, 1, 0]
-    kicks = [3 if d else -3 for d in decisions]
-    return dict(counts=[24] * 10, gears=[2] * 11, decisions=decisions, kicks=kicks,
+    decisions = [0, 1, 1, 0, 0, 1, 1, 0, 1, 1, 0, 1, 0, 1]
+    kicks = [3 if d else -3 for d in decisions[:8]]
+    return dict(counts=[24] * 14, gears=[2] * 9 + [1] * 6, decisions=decisions, kicks=kicks,
                 prop_gain=57e-15, prop_expected=54e-15)
 
 
@@ -268,13 +268,13 @@ def test_loop_checks_pass_a_loop_that_works():
 
 
 @pytest.mark.parametrize("change, words", [
-    ({"counts": [24] * 9 + [23]}, "MMD counted"),
-    ({"gears": [2] * 10 + [1]}, "tracking gear"),
-    ({"decisions": [1] * 8 + [1, 0], "kicks": [3] * 9 + [-3]}, "changed sign fewer than twice"),
-    ({"decisions": [0, 1, 1, 0, 0, 1, 1, 0, 0, 0], "kicks": [-3, 3, 3, -3, -3, 3, 3, -3, -3, -3]}, "moved late"),
-    ({"decisions": [0, 1, 1, 0, 0, 1, 1, 0, 1, 1], "kicks": [-3, 3, 3, -3, -3, 3, 3, -3, 3, 3]}, "moved early"),
-    ({"kicks": [-3, -3, -3, 3, 3, -3, -3, 3, -3, 3]}, "drew a kick"),
-    ({"kicks": [-3, 3, 3, -3, -3, 3, 3, -3, 3, 0]}, "drew a kick of +0"),
+    ({"counts": [24] * 13 + [23]}, "MMD counted"),
+    ({"gears": [2] * 8 + [1] * 7}, "left the tracking gear"),
+    ({"gears": [2] * 9 + [1] * 5 + [2]}, "did not hold the intermediate gear"),
+    ({"decisions": [1] * 8 + [1, 1, 0, 1, 0, 1], "kicks": [3] * 8}, "changed sign fewer than twice"),
+    ({"decisions": [0, 1, 1, 0, 0, 1, 1, 0, 0, 1, 0, 1, 0, 1]}, "moved late was late"),
+    ({"kicks": [-3, -3, -3, 3, 3, -3, -3, 3]}, "drew a kick"),
+    ({"kicks": [-3, 3, 3, -3, -3, 3, 3, 0]}, "drew a kick of +0"),
     ({"prop_gain": -57e-15}, "answered a prop unit"),
     ({"prop_gain": 120e-15}, "answered a prop unit"),
 ])
@@ -285,7 +285,9 @@ def test_loop_checks_fail_a_wrong_loop(change, words):
 
 def test_loop_checks_need_a_decision_and_a_kick_for_every_cycle():
     with pytest.raises(MeasureError):
-        loopbench.loop_checks(**{**_good_run(), "kicks": [3] * 9})
+        loopbench.loop_checks(**{**_good_run(), "kicks": [3] * 7})
+    with pytest.raises(MeasureError):
+        loopbench.loop_checks(**{**_good_run(), "gears": [2] * 14})
 
 
 def test_prop_lines_count_the_units_at_the_end():
@@ -490,3 +492,72 @@ def test_raw_file_cut_short_fails(tmp_path):
         spice.read_raw(tmp_path / "short.raw")
     with pytest.raises(SimulationError):
         spice.check_reached(vectors, 3.0, "short")
+
+
+def test_gear_switch_reads_one_state_and_fails_on_a_garbled_file(tmp_path):
+    (tmp_path / "gear.txt").write_text("g 8 1232896 1811 64 2\n")
+    assert loopbench.read_gear_switch(tmp_path) == {"edge": 8, "integ": 1232896, "sd_acc": 1811, "kick": 64, "shift": 2}
+    (tmp_path / "gear.txt").write_text("g 8 1232896 1811 64 2\ng 9 1232896 1811 64 2\n")
+    with pytest.raises(MeasureError):
+        loopbench.read_gear_switch(tmp_path)
+    (tmp_path / "gear.txt").write_text("g 8 1232896 1811 64\n")
+    with pytest.raises(SimulationError):
+        loopbench.read_gear_switch(tmp_path)
+    with pytest.raises(SimulationError):
+        loopbench.read_gear_switch(tmp_path / "none")
+
+
+TRAN_DRIVER = """`timescale 1fs / 1fs
+module driver;
+  logic [2:0]  din;
+  logic [31:0] dout_high;
+  logic [17:0] dout_low;
+  integer k;
+
+  nc_loop_tran #(.RATIO_N(24), .PRESET_BAND(53), .PRESET_FINE(300), .PRESET_GEAR(2), .MID_EDGE(@MID@)) top (
+      .din, .dout_high, .dout_low);
+
+  initial begin
+    din = 3'b000;
+    #200000;
+    for (k = 0; k < 40; k = k + 1) begin
+      din[1] = k % 3 == 0;
+      din[2] = 1'b1;
+      #1000 din[0] = 1'b1;
+      #1999000 din[2] = 1'b0;
+      #1000000 din[0] = 1'b0;
+      #1000000;
+    end
+    $finish;
+  end
+endmodule
+"""
+
+
+@pytest.mark.parametrize("mid", [8, -1])
+def test_transistor_logic_enters_the_intermediate_gear_on_its_edge(tmp_path, mid):
+    parameters = loopbench.register_parameters(53, 300, loopbench.TRACK_GEAR)
+    parameters.update({"PRESET_FRAC": 0, "HELD": "50'd0", "MID_EDGE": mid})
+    (tmp_path / "driver.sv").write_text(TRAN_DRIVER.replace("@MID@", str(mid)))
+    bench = loopbench.BENCH
+    sources = [tmp_path / "driver.sv", bench / "nc_loop_tran.sv", bench / "nc_loop_logic.sv",
+               bench / "nc_loop_log.sv", bench / "nc_loop_regs.sv"] + loopbench.rtl_sources()
+    vvp = spice.compile_verilog(sources, tmp_path / "driver.vvp", "driver", None, tmp_path)
+    result = subprocess.run(["vvp", "-n", vvp.name], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    records = spice.read_records(tmp_path / "records.txt", loopbench.RECORD_FIELDS)["c"]
+    released = next(k for k, record in enumerate(records) if record["run"] & 0b011 == 0b010)
+    gears = [record["status"] >> 6 & 3 for record in records[released:released + 16]]
+    if mid < 0:
+        assert gears == [loopbench.TRACK_GEAR] * 16
+        assert not (tmp_path / "gear.txt").exists()
+        return
+    # the record of edge m is records[released + m]
+    assert gears[:mid + 1] == [loopbench.TRACK_GEAR] * (mid + 1)
+    assert gears[mid + 1:] == [loopbench.MID_GEAR] * (15 - mid)
+    switch = loopbench.read_gear_switch(tmp_path)
+    assert (switch["edge"], switch["kick"], switch["shift"]) == (mid, 64, 2)
+    assert abs((switch["integ"] >> 12) - 300) <= 2
+    # from the gear's first edge the fine code moves by the 8 LSB kick either way
+    fines = [record["fine"] for record in records[released + mid + 1:released + 16]]
+    assert max(fines) - min(fines) >= 16

@@ -9,6 +9,9 @@
 // d_cosim outputs start at zero, so each line leaves XOR its held level and
 // the deck's bridge for a line held high inverts it back. The 50 lines leave
 // on two ports because a d_cosim port wider than 32 bits hangs ngspice.
+// From reference edge MID_EDGE on (counted from the first edge after the
+// load) the filter runs in its first intermediate gear, so that a phase step
+// there draws fine kicks; the filter's state at that edge goes to gear.txt.
 module nc_loop_tran #(
     parameter integer RATIO_N     = 24,
     parameter integer PRESET_BAND = 128,
@@ -18,6 +21,7 @@ module nc_loop_tran #(
     parameter integer GEAR_ACQ    = -1,
     parameter integer GEAR_MID    = -1,
     parameter integer GEAR_TRACK  = -1,
+    parameter integer MID_EDGE    = -1,
     parameter [49:0]  HELD        = 50'd0
 ) (
     input  logic [2:0]  din,
@@ -78,6 +82,28 @@ module nc_loop_tran #(
       #1;
       live = 1'b1;
       logic_run.ctrl.u_filter.integ[11:0] = 12'(PRESET_FRAC);
+    end
+
+  // gear switch
+  // The filter restarts its window on every tracking edge, so the gear starts
+  // with a fresh window, and no window ends within the run.
+  integer edge_count = -1;
+  integer gear_file;
+
+  always @(posedge clock)
+    if (live && MID_EDGE >= 0) begin
+      edge_count = edge_count + 1;
+      if (edge_count == MID_EDGE) begin
+        #1;
+        logic_run.ctrl.u_filter.tracking = 1'b0;
+        logic_run.ctrl.u_filter.gear = 3'd1;
+        logic_run.ctrl.u_filter.kick = logic_run.ctrl.u_filter.first_mid;
+        #1;
+        gear_file = $fopen("gear.txt", "w");
+        $fwrite(gear_file, "g %0d %0d %0d %0d %0d\n", edge_count, logic_run.ctrl.u_filter.integ,
+                logic_run.ctrl.u_filter.sd_acc, logic_run.ctrl.u_filter.kick, logic_run.ctrl.u_filter.shift);
+        $fclose(gear_file);
+      end
     end
 
   logic [49:0] lines;
