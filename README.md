@@ -65,13 +65,21 @@ The transistor run then puts every block on transistors and starts in lock. A ha
 its loads and the MMD at the settled codes continues the fine fit's ring, and its measured period corrects the
 fine code and the integrator's fraction that are handed to the logic. The transistor run starts from that run's
 ring and MMD node voltages 0.5 ns before the first fb edge, and the reference is placed so that this edge meets
-it at the settling run's phase (the bench stops if the edge lands more than 1 ps from its prediction). Of the ten
-reference cycles, cycles 0 to 7 give the limit cycle, the reference moves 6 ps late at cycle 8 and 6 ps early of
-its place at cycle 9. The run fails unless the MMD counts 24 every cycle, the logic stays in the tracking gear,
-the decisions change sign before the steps, the decisions after each step have the step's sign and draw prop
-kicks of that sign, and the DCO's fb period, fitted on the waveform against the prop code, moves with the fitted
-sign and within a factor of two of the fitted size. A copy whose prop lines carry the kick with its sign swapped
-fails three of these checks.
+it at the settling run's phase (the bench stops if the edge lands more than 1 ps from its prediction). Of the 14
+reference cycles, cycles 0 to 7 run in tracking and give the limit cycle and the prop response. On edge 8 the
+reference moves 6 ps late and the logic enters its first intermediate gear (8 LSB fine kicks, prop at rest),
+whose kicks answer the step over the cycles that follow. The run fails unless the MMD counts 24 every cycle,
+the logic holds its gears, the decisions change sign before the step and draw prop kicks of their own sign, the
+decision at the step is early, and the DCO's fb period, fitted on the waveform against the prop code, moves with
+the fitted sign and within a factor of two of the fitted size.
+
+The bench then holds the model (the fitted DCO law with a Python copy of the filter's law, not the RTL) to the
+transistor run in two parts and prints the worse as step_error_pct: the fb period against the prop units that
+the tracking decisions call for, against the law's prop unit, and the fb displacement after the step in the
+intermediate gear against the model's from the same codes, phase and filter state, in % of the loop's response
+in the model (doc/notes/loop-model-comparison.md). Copies of the RTL with the prop kick or the fine kick swapped
+(tests/faults/loop_*_sign.patch) score beyond 100% in hand runs. The bench prints its CPU by part and the whole
+top's CPU per simulated ns against a DCO-alone deck run at the end (top_cost_ratio).
 
 ## Model and logic benches
 
