@@ -16,7 +16,8 @@ settling run, a 20 ns hand-over run of 140 s, a 3.5 ns pre-run of 55 s and 48 ns
 | `fit_ref` | reference buffer and detector | 1.3 ns | the reference's delay to the detector and to ref_clk |
 | `settle` | transistor detector, behavioural DCO and MMD | until lock has held 200 cycles | settled codes and phase |
 | `snap` | DCO and the whole MMD, reltol 1e-4 | 3.0 ns, continuing `fit_fine`'s ring | period at the settled codes, the ring and the running MMD 0.5 ns before their first fb edge |
-| `tran` | whole top, reltol 1e-4 | 40.6 ns | ten reference cycles on transistors |
+| `tran` | whole top, reltol 1e-4 | 56.6 ns | 14 reference cycles on transistors |
+| `dco_cost` | DCO with its loads, reltol 1e-4 | 2.0 ns, continuing `fit_fine`'s ring | CPU per simulated ns for top_cost_ratio |
 
 The band run only picks a band and a first fine code, and the MMD run gives edge timing and counts, so both
 run at reltol=5e-4, about twice as cheap as the loop's own control. Their period error (+0.05 ps at tt)
@@ -33,10 +34,10 @@ placed from the hand-over run's fb edge, so the pre-run and 2.7 ns of whole-top 
 the first fb edge came 0.04 ps off the hand-over run's, and the start phase was +0.03 ps against the
 settled +0.10 ps. The bench stops if the first fb edge misses by more than 1 ps.
 
-The ten reference cycles are edges 0 to 10 of the reference, with the step late at edge 8 and early at
-edge 9. Cycles 0 to 7 give the limit cycle. The run ends 0.15 ns after edge 10, once the logic has
-answered it: edge 10's record holds the decision of edge 9, and the kick that decision drew is read off
-the prop lines at the end of the run.
+The 14 reference cycles are edges 0 to 14 of the reference. Cycles 0 to 7 run in tracking and give the
+limit cycle, and from edge 8 the reference is 6 ps late and the logic runs in its first intermediate gear
+(see the note on the comparison with the model). The run ends 0.15 ns after edge 14, once the logic has
+answered it.
 
 The whole top's CPU per simulated ns comes from ngspice's own report (`rusage time`) at a pause at 2 ns
 and at the end, so the operating point and the start-up are left out.
