@@ -40,6 +40,16 @@ bench would print no comparison (we did not run such a copy). The planted copies
 after the filter was loaded straight into tracking, as the transistor run starts it. The prop-swapped copy also fails the
 transistor run's own checks (its decisions stayed early from cycle 1 on and every kick had the wrong sign).
 
+## At the three corners
+
+`signoff sim signoff/nookclock.toml loop --corner C` on this revision, schematic netlists.
+
+| Corner | Prop part | Fine part | step_error_pct | Decisions from edge 8, transistors and model |
+|---|---|---|---|---|
+| tt | 48.9 against 60.6 fs a unit, 19.3% | 1.1% | 19.3 | 1 1 1 0 0 0, the same |
+| ss | 59.4 against 91.7 fs a unit, 35.2% | 13.7% | 35.2 | 1 1 1 0 0 0, the same |
+| ff | 50.3 against 52.4 fs a unit, 4.0% | 0.8% | 4.0 | 1 1 1 0 0 0, the same |
+
 ## The prop part misses at ss
 
 The prop response on transistors falls short of the law's prop unit at every corner we ran, by 19.3% at tt

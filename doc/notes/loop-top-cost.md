@@ -17,7 +17,8 @@ The ring sets the time step: the DCO with its loads (the fine fit's deck) takes 
 points per simulated ns as the whole top. Each point then costs in proportion to the transistors that are
 evaluated, about 281 in the DCO deck (ring, banks, fine DAC, iref, tap buffers, div2, clock buffer, the
 MMD's gate and first cell) and 519 in the whole top, and the CPU per ns follows at 6.8 against 12.5 s
-(a ratio of 1.84) in the same run. The MMD's other cells take most of the difference.
+(a ratio of 1.84; the DCO figure is the fine fit's whole run, operating point included) in the same run.
+The MMD's other cells take most of the difference.
 
 The kit flop in the detector brings 396 of the top's 759 nodes, but removing its parasitic network (the
 kit's CDL netlist of the same cell, B) left the points, the iterations and the load time where they were.
@@ -40,8 +41,21 @@ and none was taken.
 
 ## What it leaves
 
-Fourteen whole-top cycles (56 ns) cost about 700 CPU s at tt on this machine by themselves, above the
+Fourteen whole-top cycles (56 ns) cost about 700 CPU s at tt on an idle machine by themselves, above the
 480 s budget of the whole bench, and the fits (about 150 s) and the settling run (about 165 s) come on top.
-The whole top costs about twice the DCO-alone deck measured in the same run, which the bench now prints as
-top_cost_ratio, but the time-out cannot be met with every block on transistors for 14 cycles at this step
-control. Fewer evaluated transistors (a cheaper MMD) or a shorter transistor run are the levers left.
+The bench now prints its CPU by part and the whole top's cost against a DCO-alone deck (`dco_cost`, the fine
+fit's deck continuing its ring for 2 ns after the transistor run). With 14 cycles it took, on a machine that
+other simulations shared:
+
+| Corner | Fits | Settling run | Hand-over | Transistor run | DCO-alone deck | Bench | Top, CPU s per ns | top_cost_ratio |
+|---|---|---|---|---|---|---|---|---|
+| tt | 176 | 203 | 54 | 975 | 22 | 1431 | 16.98 | 2.03 |
+| ss | 162 | 251 | 159 | 827 | 22 | 1424 | 13.96 | 2.05 |
+| ff | 246 | 227 | 92 | 1244 | 22 | 1833 | 21.89 | 2.75 |
+
+(`signoff sim ... loop --corner C`; the hand run `tt2` of the same sources at tt read 17.05 and 6.56 CPU s per
+ns, a ratio of 2.60.) The ratio moves with the machine's load, since the two decks run minutes apart, so it is
+a guide and not a figure to hold a limit to. The hand-over run at ss and ff falls back from KLU to Sparse for
+its operating point, which costs 60 to 100 s there. The budget is not met at any corner, and `make loop` takes
+about 24 minutes of CPU at tt, not well inside its 30. Fewer evaluated transistors (a cheaper MMD) or a
+shorter transistor run are the levers left, since the step control cannot give the factor of three.
