@@ -955,7 +955,7 @@ def loop_checks(counts, gears, decisions, kicks, prop_gain, prop_expected):
     if sum(1 for a, b in zip(before, before[1:]) if a != b) < 2:
         problems.append(f"the decisions before the step changed sign fewer than twice: {before}")
     if not decisions[STEP_LATE]:
-        problems.append(f"the decision where the reference moved late was late")
+        problems.append("the decision where the reference moved late was late")
     for m, (decision, kick) in enumerate(zip(decisions, kicks)):
         if (kick > 0) != bool(decision) or kick == 0:
             problems.append(f"decision {decision} at cycle {m} drew a kick of {kick:+d} units")
