@@ -378,15 +378,32 @@ Cw_fo1 fo1 vss {0.5f*cfac}
 Cw_mo1 mo1 vss {0.5f*cfac}"""
 
 
-def run_fit(bench, name, windows, mmd=MMD_INPUT, *, options=OPTIONS, state=None, held=None, keep_state=False):
+CPU_LINE = re.compile(r"(?m)^\s*Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)\s*$")
+
+
+def window_cpu(log):
+    """CPU seconds of the analysis between the pause at the window's start and its end,
+    from the two rusage reports in the log."""
+    marks = [float(value) for value in CPU_LINE.findall(log)]
+    if len(marks) != 2:
+        raise SimulationError(f"expected two CPU reports in the run's log, found {len(marks)}")
+    if not marks[1] > marks[0]:
+        raise SimulationError(f"the CPU reports do not rise: {marks[0]} then {marks[1]} s")
+    return marks[1] - marks[0]
+
+
+
+def run_fit(bench, name, windows, mmd=MMD_INPUT, *, options=OPTIONS, state=None, held=None, keep_state=False,
+            cpu_from=None):
     """One transient of the DCO deck with bench-driven codes, a window of codes after another.
 
     From a cold start the ring and the MMD start together at the first window. With
     state (node voltages of a running DCO deck) the run continues that ring instead:
     held gives the codes it ran at, which stand for the first picoseconds. keep_state
-    saves every node, so that a later run can continue from the last point. Returns
-    the vectors, one row (band, fine, prop units, period) a window, the start time and
-    the middle of each window's measurement.
+    saves every node, so that a later run can continue from the last point. With
+    cpu_from the run pauses there and reports its CPU per simulated ns from there to the
+    end. Returns the vectors, one row (band, fine, prop units, period) a window, the start
+    time, the middle of each window's measurement and the CPU per ns (or None).
     """
     folder = bench.run_folder(name)
     if state is None:
@@ -410,18 +427,22 @@ def run_fit(bench, name, windows, mmd=MMD_INPUT, *, options=OPTIONS, state=None,
     else:
         save = DCO_SAVE if mmd is MMD_WHOLE else "save clk_fb ring_run realign"
         write = f"write {name}.raw {save.split(' ', 1)[1]}"
+    if cpu_from is not None:
+        save += f"\nstop when time gt {cpu_from:.9e}"
+        write = "rusage time\ndelete all\nresume\nrusage time\n" + write
     values.update({"LINES": line_sources(schedule, bench.vdd), "SAVE": save, "MMD": mmd, "WRITE": write,
                    "OPTIONS": options})
-    solvers = (OP_OPTIONS, SOURCE_OP_OPTIONS) if state is None else (OP_OPTIONS_KLU, OP_OPTIONS, SOURCE_OP_OPTIONS)
-    vectors, _, cpu = run_deck(folder, name, "band.sp", values, forced=state, bias="", op_options=solvers)
+    solvers = (OP_OPTIONS,) if state is None else (OP_OPTIONS_KLU, OP_OPTIONS)
+    vectors, log, cpu = run_deck(folder, name, "band.sp", values, forced=state, bias="", op_options=solvers)
     spice.check_reached(vectors, stop, name)
+    cpu_per_ns = None if cpu_from is None else window_cpu(log) / ((stop - cpu_from) * 1e9)
 
     dco = crossings(vectors, "clk_fb", bench.vdd / 2, "rise")
     rows = []
     for begin, end, codes in spans:
         period = measure.mean_period(dco[(dco > begin) & (dco < end)])
         rows.append((codes.band, codes.fine, codes.units, period))
-    return vectors, rows, start, [(begin + end) / 2 for begin, end, _ in spans]
+    return vectors, rows, start, [(begin + end) / 2 for begin, end, _ in spans], cpu_per_ns
 
 
 def operating_point(corner, folder, name, text, values, scope):

@@ -188,7 +188,7 @@ def dco_windows(corner):
 def fit_dco(setup):
     bench = deck.Bench(setup.corner, setup.vdd, setup.folder, setup.header, setup.netlist)
     name = f"dco_{setup.corner}"
-    _, rows, _, times = deck.run_fit(bench, name, dco_windows(setup.corner))
+    _, rows, _, times, _ = deck.run_fit(bench, name, dco_windows(setup.corner))
     for band, fine, units, period in rows:
         say(f"# {name}: band {band:3d} fine {fine:3d} prop {units:2d} period {period * 1e12:.4f} ps")
     law = model.fit_dco(rows, times=times)

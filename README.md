@@ -66,13 +66,21 @@ The transistor run then puts every block on transistors and starts in lock. A ha
 its loads and the MMD at the settled codes continues the fine fit's ring, and its measured period corrects the
 fine code and the integrator's fraction that are handed to the logic. The transistor run starts from that run's
 ring and MMD node voltages 0.5 ns before the first fb edge, and the reference is placed so that this edge meets
-it at the settling run's phase (the bench stops if the edge lands more than 1 ps from its prediction). Of the ten
-reference cycles, cycles 0 to 7 give the limit cycle, the reference moves 6 ps late at cycle 8 and 6 ps early of
-its place at cycle 9. The run fails unless the MMD counts 24 every cycle, the logic stays in the tracking gear,
-the decisions change sign before the steps, the decisions after each step have the step's sign and draw prop
-kicks of that sign, and the DCO's fb period, fitted on the waveform against the prop code, moves with the fitted
-sign and within a factor of two of the fitted size. A copy whose prop lines carry the kick with its sign swapped
-fails three of these checks.
+it at the settling run's phase (the bench stops if the edge lands more than 1 ps from its prediction). Of the 14
+reference cycles, cycles 0 to 7 run in tracking and give the limit cycle and the prop response. On edge 8 the
+reference moves 6 ps late and the logic enters its first intermediate gear (8 LSB fine kicks, prop at rest),
+whose kicks answer the step over the cycles that follow. The run fails unless the MMD counts 24 every cycle,
+the logic holds its gears, the decisions change sign before the step and draw prop kicks of their own sign, the
+decision at the step is early, and the DCO's fb period, fitted on the waveform against the prop code, moves with
+the fitted sign and within a factor of two of the fitted size.
+
+The bench then holds the model (the fitted DCO law with a Python copy of the filter's law, not the RTL) to the
+transistor run in two parts and prints the worse as step_error_pct: the fb period against the prop units that
+the tracking decisions call for, against the law's prop unit, and the fb displacement after the step in the
+intermediate gear against the model's from the same codes, phase and filter state, in % of the loop's response
+in the model (doc/notes/loop-model-comparison.md). Copies of the RTL with the prop kick or the fine kick swapped
+(tests/faults/loop_*_sign.patch) score beyond 100% in hand runs. The bench prints its CPU by part and the whole
+top's CPU per simulated ns against a DCO-alone deck run at the end (top_cost_ratio).
 
 ## Model and logic benches
 
@@ -96,9 +104,9 @@ Its cases are listed in `benches/logic/README.md`.
 
 Every figure below comes from the schematic netlists (no layout is drawn on this kit) in ngspice, or from the
 loop model fitted to them, as its source says. The loop figures come from `signoff sim signoff/nookclock.toml
-loop --corner C` (the fits and transistor details from runs `c2_loop_tt`, `c2_loop_ss` on the sources before the
-logic's last changes, the settling, limit-cycle and CPU figures from runs `sim_loop_tt`, `_ss`, `_ff` on this
-revision), the model
+loop --corner C` (the fits from runs `c2_loop_tt`, `c2_loop_ss` on the sources before the logic's last changes,
+the settling, transistor-run, comparison and CPU figures from runs `sim_loop_tt`, `_ss`, `_ff` on this revision),
+the model
 figures from `signoff sim ... model --corner C` on this revision (runs `sim_model_tt`, `_ss`, `_ff`) and the logic
 figures from `python -m nookclock.logicbench` on this revision (run `logic4`). The block figures come from `signoff sim ... BENCH --corner C` and the benches' own hand runs,
 as named.
@@ -109,12 +117,13 @@ as named.
 | MMD count at N = 24, fb after a DCO edge, fb high (tt) | 24, 38.0 ps, 15 DCO cycles | loop bench fit `fit_mmd_tt`, `c2_loop_tt` |
 | Settling run from 40 ps and a fine code 24 LSB slow (tt, ss, ff) | lock after 150, 154 and 150 cycles, held 200 | `sim_loop_*`, behavioural DCO and MMD |
 | Settling run, phase error over its last 64 cycles (tt, ss, ff) | 1.28, 1.77, 0.96 ps peak to peak, noiseless | `sim_loop_*` |
-| Transistor run, every block on transistors, 10 reference cycles (tt, ss) | MMD counts 24 every cycle, all checks passed, locked = 1 | `tran_tt`, `tran_ss` |
-| Limit cycle, cycles 0 to 7 before the steps (tt, ss, ff; limit 15 ps) | 1.20, 1.00, 1.07 ps peak to peak, noiseless | `sim_loop_*` |
-| Decisions at tt, reference moved +6 ps at cycle 8 and -6 ps at cycle 9 | 0 1 1 1 1 1 0 0, then 1, then 0 | `tran_tt` |
-| DCO response to a prop unit on the waveform against the fit (tt) | +59.4 fs of fb period against +60.6 | `tran_tt` |
-| Whole top, CPU per simulated ns, ring running (tt, ss, ff; limit 20) | 13.5, 10.5, 16.0 CPU s | `sim_loop_*` |
-| Loop bench CPU (tt, ss, ff; budget 1200 s) | 962, 869, 1171 s | `sim_loop_*` |
+| Transistor run, every block on transistors, 14 reference cycles (tt, ss, ff) | MMD counts 24 every cycle, all checks passed, locked = 1 | `sim_loop_*` of this revision |
+| Limit cycle, tracking cycles 0 to 7 before the step (tt, ss, ff; limit 15 ps) | 1.20, 1.00, 1.07 ps peak to peak, noiseless | `sim_loop_*` |
+| Decisions at tt, reference 6 ps late and the first intermediate gear from edge 8 | 0 1 1 1 1 1 0 0, then 1 1 1 0 0 0 | `sim_loop_tt` |
+| DCO response to a prop unit on the waveform against the fit (tt, ss, ff) | +47.6, +64.8, +47.1 fs of fb period against +60.6, +91.7, +52.4 | `sim_loop_*` |
+| Model against transistors, prop part and fine part (tt, ss, ff; limit 20%) | 19.3 and 1.1%, 35.2 and 13.7%, 4.0 and 0.8%; planted sign swaps at tt 189.5% (prop) and 140.6% (fine) | `sim_loop_*`, hand runs `fault_prop`, `fault_fine` |
+| Whole top, CPU per simulated ns, ring running, and against the DCO-alone deck of the same run (tt, ss, ff) | 17.0, 14.0, 21.9 CPU s; 2.03, 2.05, 2.75 | `sim_loop_*`, busy machine |
+| Loop bench CPU (tt, ss, ff; fits, settling, hand-over, transistor run) | 1431, 1424, 1833 s; at ff 246, 227, 92, 1244 s | `sim_loop_*`, busy machine |
 | Cold start with band search to lock, worst of N = 16 to 24 and four seeds a ratio (tt, ss, ff; limit 2 us) | 3.99, 3.95, 3.98 us by the ±10 ps rule; the lock flag rises 1.32 to 2.28 us after enable at tt | model, `sim_model_*` |
 | Relock after a ratio step, worst of 16 (tt, ss, ff; limit 0.4 us) | 1.45, 1.09, 1.38 us; 14 of 16 steps at tt in 0.12 to 0.25 us | model, `sim_model_*` |
 | Tracking bandwidth at the reset setting, kick 3 and shift 4 (tt, ss, ff; limit 2 to 10 MHz) | 5.05, 7.56, 5.59 MHz from a 1 ps stimulus over eight seeds (halves 5.37 and 4.59, 7.96 and 7.12, 5.66 and 5.52) | model, `sim_model_*` |
@@ -142,7 +151,8 @@ The phase errors of the settling and transistor runs are noiseless limit cycles,
 random-jitter figure is the model's: the DCO's phase noise estimated by `nookclock.jitter` from impulse
 sensitivity and device noise, shaped by the loop of the RTL around the model.
 
-In a whole `signoff run` on a clean clone of this revision (CI, 2199 s of wall time on 8 cores), the loop bench
+In a whole `signoff run` on a clean clone of the revision before the loop bench's 14-cycle transistor run (CI, 2199 s
+of wall time on 8 cores), the loop bench
 locked at tt, ss and ff with limit cycles of 1.20, 1.01 and 1.06 ps (noiseless), settling runs locking after 178,
 178 and 162 cycles, the whole top at 15.0, 11.8 and 16.9 CPU s per simulated ns, and 1066, 981 and 1290 CPU s for
 the bench. The model bench took 437, 601 and 524 CPU s, and every block row met at every corner.
