@@ -392,7 +392,6 @@ def window_cpu(log):
     return marks[1] - marks[0]
 
 
-
 def run_fit(bench, name, windows, mmd=MMD_INPUT, *, options=OPTIONS, state=None, held=None, keep_state=False,
             cpu_from=None):
     """One transient of the DCO deck with bench-driven codes, a window of codes after another.
@@ -432,7 +431,7 @@ def run_fit(bench, name, windows, mmd=MMD_INPUT, *, options=OPTIONS, state=None,
         write = "rusage time\ndelete all\nresume\nrusage time\n" + write
     values.update({"LINES": line_sources(schedule, bench.vdd), "SAVE": save, "MMD": mmd, "WRITE": write,
                    "OPTIONS": options})
-    solvers = (OP_OPTIONS,) if state is None else (OP_OPTIONS_KLU, OP_OPTIONS)
+    solvers = (OP_OPTIONS, SOURCE_OP_OPTIONS) if state is None else (OP_OPTIONS_KLU, OP_OPTIONS, SOURCE_OP_OPTIONS)
     vectors, log, cpu = run_deck(folder, name, "band.sp", values, forced=state, bias="", op_options=solvers)
     spice.check_reached(vectors, stop, name)
     cpu_per_ns = None if cpu_from is None else window_cpu(log) / ((stop - cpu_from) * 1e9)
