@@ -61,8 +61,6 @@ JUMP_CODES = 16
 JUMP_SETTLE = 1.2e-9
 FINE_ITERATIONS = 3
 FIT_SETTLE = 0.4e-9
-# A prop step kicks the fine DAC's bias first, so its period settles over about a nanosecond
-PROP_SETTLE = 1.0e-9
 START_SETTLE = 1.0e-9
 # ring and MMD from a cold start to the second fb edge, with the first fb pulse whole
 MMD_RUN = 7.0e-9
@@ -229,11 +227,15 @@ def mmd_run(bench, band, fine):
 def fine_windows(band, fine, first_settle=0.6e-9):
     low = max(0, fine - FINE_SPAN)
     high = min(511, fine + FINE_SPAN)
-    # The first window also takes up the restart, and the last repeats it for the drift.
+    kick = tracking.reset_gear()[0]
+    # The first window also takes up the restart, and the last repeats it for the drift. The
+    # prop unit comes from whole reference cycles at the tracking gear's own kick, the average
+    # that a cycle of the loop sees with the DCO's settling after each code change in it.
     return [(first_settle + 0.8e-9, first_settle, Codes(band, fine, realign=1)),
-            (1.2e-9, FIT_SETTLE, Codes(band, low, realign=1)),
+            (REF_PERIOD, 0.0, Codes(band, fine, 8 + kick, realign=1)),
+            (REF_PERIOD, 0.0, Codes(band, fine, 8 - kick, realign=1)),
+            (2.0e-9, JUMP_SETTLE, Codes(band, low, realign=1)),
             (1.2e-9, FIT_SETTLE, Codes(band, high, realign=1)),
-            (2.0e-9, PROP_SETTLE, Codes(band, fine, 15, realign=1)),
             (1.2e-9, FIT_SETTLE, Codes(band + 1 if band < 255 else band - 1, fine, realign=1)),
             (1.2e-9, FIT_SETTLE, Codes(band, fine, realign=1))]
 

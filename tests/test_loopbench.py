@@ -4,7 +4,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from nookclock import loopbench, measure, spice
+from nookclock import loopbench, measure, spice, tracking
 from nookclock.loopbench import Codes
 from nookclock.measure import MeasureError
 from nookclock.spice import SimulationError
@@ -215,13 +215,16 @@ def test_centre_codes_moves_the_fine_code_then_the_band():
 def test_fine_windows_stay_on_the_dac_and_repeat_the_first_codes():
     windows = loopbench.fine_windows(52, 20)
     codes = [window[2] for window in windows]
-    assert [c.fine for c in codes] == [20, 0, 68, 20, 20, 20]
-    assert [c.units for c in codes] == [8, 8, 8, 15, 8, 8]
-    assert [c.band for c in codes] == [52, 52, 52, 52, 53, 52]
+    kick = tracking.reset_gear()[0]
+    assert [c.fine for c in codes] == [20, 20, 20, 0, 68, 20, 20]
+    assert [c.units for c in codes] == [8, 8 + kick, 8 - kick, 8, 8, 8, 8]
+    assert [c.band for c in codes] == [52, 52, 52, 52, 52, 53, 52]
     assert (codes[0].band, codes[0].fine, codes[0].units) == (codes[-1].band, codes[-1].fine, codes[-1].units)
     assert all(c.realign == 1 and c.ring_run == 1 for c in codes)
-    assert loopbench.fine_windows(255, 500)[4][2].band == 254
-    assert loopbench.fine_windows(255, 500)[2][2].fine == 511
+    # the prop windows are whole reference cycles, measured from the step on
+    assert [window[:2] for window in windows[1:3]] == [(loopbench.REF_PERIOD, 0.0)] * 2
+    assert loopbench.fine_windows(255, 500)[5][2].band == 254
+    assert loopbench.fine_windows(255, 500)[4][2].fine == 511
 
 
 def test_deck_state_with_the_mmd_at_a_chosen_point():
