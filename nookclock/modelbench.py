@@ -72,8 +72,8 @@ REBANK_FROM = 700
 REBANK_RATE = 0.5e-6
 REBANK_COUNT = 2
 REBANK_HOLD = 2000
-# Tracking across one local step of the fine DAC at the lock code: the smallest step that the
-# dac_mismatch_monotonic row lets through and the largest that dac_mismatch_largest_step does
+# Tracking across one local step of the fine DAC at the lock code, a tenth and four times the mean
+# step, which bound the steps of a monotonic DAC under mismatch
 DAC_STEP_RATIOS = (0.1, 4.0)
 DAC_STEP_CYCLES = 20_000
 DAC_STEP_SEED = 600
