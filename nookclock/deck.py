@@ -164,8 +164,19 @@ def top_instance():
     return "Xtop vdd vss ref_in ref_clk early fb tile_clk " + " ".join(LINES) + " nookclock"
 
 
+def div2_nodeset(vdd, instance="xdiv2", outputs=("div_q", "div_qb")):
+    """A .nodeset on one of the two states that nc_div2 holds while the ring stands still. Without
+    it the DCO deck's operating point at ff found no state of the divider's latches."""
+    low = ("m", "nmb", "s", "nsb")
+    high = ("mb", "nm", "sb", "ns")
+    values = [f"v({instance}.{node})=0" for node in low] + [f"v({instance}.{node})={vdd:.6g}" for node in high]
+    values += [f"v({outputs[0]})=0", f"v({outputs[1]})={vdd:.6g}"]
+    return ".nodeset " + " ".join(values)
+
+
 def common_values(bench, name, stop, ref_edges, first_width=REF_PERIOD / 2):
     return {
+        "DIV2_NODESET": div2_nodeset(bench.vdd),
         "CORNER": bench.corner,
         "HEADER": bench.header, "NETLIST": bench.netlist, "ROOT": ROOT,
         "OPTIONS": OPTIONS, "MAX_STEP": MAX_STEP, "STEP": "1p", "STOP": f"{stop:.9e}",

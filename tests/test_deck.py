@@ -144,3 +144,14 @@ def imported(module):
 @pytest.mark.parametrize("module", BENCHES)
 def test_no_bench_imports_another_bench(module):
     assert not imported(module) & (set(BENCHES) - {module})
+
+
+def test_div2_nodeset_holds_one_state_of_the_divider():
+    line = deck.div2_nodeset(0.665)
+    assert line.startswith(".nodeset ")
+    values = dict(item.split("=") for item in line.split()[1:])
+    for low, high in (("m", "mb"), ("s", "sb"), ("nsb", "ns"), ("nmb", "nm")):
+        assert float(values[f"v(xdiv2.{low})"]) == 0 and float(values[f"v(xdiv2.{high})"]) == 0.665
+    assert float(values["v(div_q)"]) == 0 and float(values["v(div_qb)"]) == 0.665
+    # the output inverters and the buffer pair agree with the slave latch: ns = not s
+    assert values["v(xdiv2.ns)"] != values["v(xdiv2.s)"]

@@ -449,7 +449,7 @@ def test_template_with_a_missing_value_fails():
 
 def test_every_deck_template_is_filled_by_the_bench():
     names = {"HEADER", "NETLIST", "ROOT", "OPTIONS", "INITIAL", "MAX_STEP", "STEP", "STOP", "RAW", "VDD",
-             "HALF_VDD", "REF_PWL", "LOGIC_DELAY", "TOP"}
+             "HALF_VDD", "REF_PWL", "LOGIC_DELAY", "TOP", "DIV2_NODESET"}
     extra = {"band.sp": {"LINES", "SAVE", "WRITE", "MMD"}, "ref.sp": set(), "settle.sp": {"VVP", "FB_EDGE", "FB_RES"},
              "tran.sp": {"VVP", "LINES", "LOGIC_OUT", "ANALYSIS"}}
     for template, more in extra.items():

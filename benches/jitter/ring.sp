@@ -24,6 +24,7 @@ Cw_clk_fb clk_fb vss {0.5f*cfac}
 
 * next stages: divide-by-2 and clock buffer into the tile load, the MMD's clock gate and first cell
 Xdiv2 vdd vss clk_out div_q div_qb nc_div2
+@DIV2_NODESET@
 Xclkbuf vdd vss div_q tile_clk nc_clkbuf
 Ctile tile_clk vss {100f*cfac}
 Xgate vdd vss clk_fb vss ck nc_mmd_gate

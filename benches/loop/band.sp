@@ -26,6 +26,7 @@ Cw_clk_fb clk_fb vss {0.5f*cfac}
 
 * next stages: the divide-by-2 with its buffer, and the MMD
 Xdiv2 vdd vss clk_out div_q div_qb nc_div2
+@DIV2_NODESET@
 Xclkbuf vdd vss div_q tile_clk nc_clkbuf
 Ctile tile_clk vss {100f*cfac}
 Cw_div_q div_q vss {0.5f*cfac}

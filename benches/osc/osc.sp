@@ -25,6 +25,7 @@ Cw_clk_fb clk_fb vss {0.5f*cfac}
 * next stages: divide-by-2 and clock buffer into the tile load, and the MMD's clock gate with its first cell
 * dividing by 2, held while the ring is stopped as the logic holds the MMD
 Xdiv2 vdd vss clk_out div_q div_qb nc_div2
+@DIV2_NODESET@
 Xclkbuf vdd vss div_q tile_clk nc_clkbuf
 Ctile tile_clk vss {100f*cfac}
 Xgate vdd vss clk_fb mmd_hold ck nc_mmd_gate
