@@ -29,6 +29,7 @@ FREQUENCY_TOLERANCE = 100e-6
 # The band ends at fine 0 (osc bench expectations) only size the windows.
 EXPECTED_FAST = {"tt": (104e-12, 427e-12), "ss": (137e-12, 671e-12), "ff": (81e-12, 260e-12)}
 FIT_BANDS = (0, 64, 128, 192, 255)
+PROP_COUNTS = (15, 1, 15)
 
 # MMD count: one divider a ratio code, clocked at 6 GHz, run to the second fb rise of N = 24
 MMD_CLOCK = 6e9
@@ -173,15 +174,11 @@ def dco_windows(corner):
     def length(band, periods):
         return periods * (fast + (slow - fast) * band / 255)
 
-    # The prop unit comes from whole reference cycles at the tracking gear's own kick, right
-    # after the first window, so that each window holds the DCO's settling after a prop step
-    # alone, as a cycle of the loop does.
-    kick = tracking.reset_gear()[0]
-    windows = [(1.0e-9 + length(fine_band, 5), 1.0e-9, deck.Codes(fine_band, 256, realign=1))]
-    for units in (8 + kick, 8 - kick, 8 + kick):
-        windows.append((REF_PERIOD, 0.0, deck.Codes(fine_band, 256, units, realign=1)))
-    windows += [(1.2e-9 + length(fine_band, 5), 1.2e-9, deck.Codes(fine_band, 0, realign=1)),
-                (0.4e-9 + length(fine_band, 5), 0.4e-9, deck.Codes(fine_band, 511, realign=1))]
+    windows = [(1.0e-9 + length(fine_band, 5), 1.0e-9, deck.Codes(fine_band, 256, realign=1)),
+               (0.4e-9 + length(fine_band, 5), 0.4e-9, deck.Codes(fine_band, 0, realign=1)),
+               (0.4e-9 + length(fine_band, 5), 0.4e-9, deck.Codes(fine_band, 511, realign=1))]
+    for units in PROP_COUNTS:
+        windows.append((0.8e-9 + length(fine_band, 5), 0.8e-9, deck.Codes(fine_band, 256, units, realign=1)))
     for band in FIT_BANDS:
         windows.append((0.3e-9 + length(band, 4), 0.3e-9, deck.Codes(band, 256, realign=1)))
     return windows

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from nookclock import model, model_cocotb, modelbench, tracking
+from nookclock import model, model_cocotb, modelbench
 from nookclock.measure import MeasureError
 from nookclock.model_cocotb import CTRL, RATIO, Case
 
@@ -280,12 +280,3 @@ def test_dac_step_run_that_never_crosses_the_step_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(model_cocotb, "run", lambda stepped, cases, folder: [step_trace([code] * 6, [0] * 6)])
     assert modelbench.dac_step_lines(params, 1, tmp_path, ratios=(4.0,), cycles=6)[-1] == "dac_step_losses = 6"
 
-
-def test_dco_fit_takes_the_prop_unit_from_whole_cycles_at_the_tracking_kick():
-    kick = tracking.reset_gear()[0]
-    windows = modelbench.dco_windows("tt")
-    first, prop = windows[0][2], windows[1:4]
-    assert [w[2].units for w in prop] == [8 + kick, 8 - kick, 8 + kick]
-    assert all((w[0], w[1]) == (REF, 0.0) for w in prop)
-    assert all((w[2].band, w[2].fine) == (first.band, first.fine) and first.units == 8 for w in prop)
-    assert all(w[2].units == 8 for w in windows[4:])
