@@ -333,12 +333,18 @@ small recurrences, a timing run of the model and a sweep of one device.
      - model_agreement could not fail: a copy with the kick's sign swapped scored better than the right one.
      - Compare the loop's response, prop in tracking and fine in an intermediate gear, with sign-swapped copies
        shown beyond 100%.
-     - Open (``nookclock:spec:model_agreement`` in ``signoff/pending``).
+     - The loop bench's ``step_error_pct``, the worse of the prop part (tracking cycles 0 to 7) and the fine part
+       (edges 8 to 14 in the first intermediate gear), and copies with the prop and the fine kick's sign swapped
+       (``tests/faults/loop_prop_sign.patch``, ``loop_fine_sign.patch``), which scored 189.5 and 140.6% at tt
+       (``doc/notes/loop-model-comparison.md``). The model bench's own prop unit is still the settled one
+       (``model-prop-unit`` in ``signoff/pending``).
    * - F6
      - serious
      - At tt and ff the model's noise came from records of hand runs.
      - The model bench runs the noise estimate at every corner.
-     - Open (``model-noise-records``, ``jitter-detector-ff``).
+     - The model bench at tt, ss and ff (``jitter_C/phase_noise_C.json`` in its run folder);
+       ``tests/test_modelbench.py`` (``test_noise_estimate_runs_at_every_corner_and_keeps_its_record``);
+       the detector's estimate at ff in ``doc/notes/jitter-detector-ff.md``.
    * - F7
      - moderate
      - The reference's noise through vbp and vbn is the largest DCO source at every corner.
@@ -349,22 +355,27 @@ small recurrences, a timing run of the model and a sweep of one device.
      - moderate
      - No deck loads fb with the slip counter's clock inputs.
      - fb's real load in every deck that drives it.
-     - Open (``fb-load``).
+     - ``spice/nc_slip_load.sp`` (a tap buffer into the 12 flops' clock pins) in the top, the pd decks, the MMD decks
+       and the DCO decks with the whole MMD; the pd bench at tt, ss and ff (``doc/notes/pd-slip-load.md``).
    * - F9
      - serious
      - The fine DAC is not monotonic under mismatch.
      - A two-level thermometer DAC with current division.
-     - Open (``dac-mismatch``).
+     - Open (``dac-mismatch``). A two-level DAC is designed but stops at ff
+       (``doc/notes/dco-fine-dac-two-level.md``).
    * - F10
      - serious
      - The bias check keys its window to the corner's name, so no bench runs at the crossings.
      - Derive the window from the run's conditions and run each bench at both crossings.
-     - Open (``bias-window-by-name``, ``runs-crossings``).
+     - ``deck.bias_windows`` about a clean enable of nc_iref at the run's own point, ``tests/test_deck.py`` and the
+       planted ``tests/faults/iref_stuck_osc.patch``; ``make crossings`` and ``doc/crossings.md``. The model
+       bench's fit windows still follow the corner (``model-bench-off-corners``).
    * - F11
      - serious
      - The loop bench has no headroom on its time-out on a slower machine.
      - A cheaper whole-top deck, its cost stated against a DCO-alone deck in the same run.
-     - Open (``loop-cpu``).
+     - The loop bench prints its CPU by part and ``top_cost_ratio`` against a DCO-alone deck in the same run.
+       Still over its budget (``loop-cpu``).
    * - H1
      - serious
      - Escalation alone cannot absorb a step's error, and a re-bank at the window edge left about 12 LSB.
@@ -388,7 +399,7 @@ small recurrences, a timing run of the model and a sweep of one device.
      - serious
      - A comparison in an intermediate gear never moves prop, so a prop-swapped loop scores like the right one.
      - Two parts, the prop response in tracking and a step in an intermediate gear.
-     - Open with F5.
+     - With F5.
    * - H5
      - serious
      - A binary low section cannot make the fine DAC monotonic at the worst of 32 seeds.
