@@ -67,3 +67,19 @@ the DCO period of `tt2`'s waveform at tt:
 We left the model as it is, since the model bench fits the same static law. The fix is a prop unit fitted on
 the tracking kick (8 to 11 and 8 to 5) over whole reference cycles, in this bench's fine fit and in the model
 bench, after which the model bench's figures must be taken again.
+
+## The prop unit on whole cycles
+
+The bench's fine fit now takes the prop unit from two windows of one reference cycle each, at 8 + 3 and
+8 - 3 units (the tracking gear's reset kick), measured from the code change on, in place of a settled step to
+15 units. Each window then holds the DCO's settling after the change, as a cycle of the loop does. On this
+law the prop part came to 6.8% at tt (run `snap5_loop_tt`, 49.4 against 53.0 fs a unit) and 2.8% at ss
+(`snap1_loop_ss`, 64.5 against 62.8 fs a unit), against 19.3 and 35.2% before, and the fine part to 1.2 and
+4.0%.
+
+The model bench still fits its DCO on settled windows at 15 and 1 units. Whole-cycle windows at the tracking
+kick right after its cold start drowned in the start-up's drift (the period rose about 40 fs a 4 ns window
+against a 7.5 fs kick at tt, run `snap2_model_tt`), the fitted prop unit came out wrong, and the model lost
+lock in its re-bank and tracking runs. Its prop unit therefore stays the settled one, which is larger than
+what the transistor loop answers over whole cycles, and the model's bandwidth rests on it.
+
