@@ -78,8 +78,8 @@ law the prop part came to 6.8% at tt (run `snap5_loop_tt`, 49.4 against 53.0 fs 
 4.0%.
 
 The model bench still fits its DCO on settled windows at 15 and 1 units. Whole-cycle windows at the tracking
-kick right after its cold start drowned in the start-up's drift (the period rose about 40 fs a 4 ns window
-against a 7.5 fs kick at tt, run `snap2_model_tt`), the fitted prop unit came out wrong, and the model lost
-lock in its re-bank and tracking runs. Its prop unit therefore stays the settled one, which is larger than
+kick right after its cold start drowned in the start-up's drift: at tt the windows at 8, 11, 5 and 11 units
+read 196.848, 196.932, 196.956 and 196.981 ps (run `snap2_model_tt`), a rise of about 40 fs a window against
+a kick of about 7.5 fs, and the model with that fit lost lock in its re-bank and tracking runs. Its prop unit therefore stays the settled one, which is larger than
 what the transistor loop answers over whole cycles, and the model's bandwidth rests on it.
 
