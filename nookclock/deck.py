@@ -164,19 +164,19 @@ def top_instance():
     return "Xtop vdd vss ref_in ref_clk early fb tile_clk " + " ".join(LINES) + " nookclock"
 
 
-def div2_nodeset(vdd, instance="xdiv2", outputs=("div_q", "div_qb")):
-    """A .nodeset on one of the two states that nc_div2 holds while the ring stands still. Without
-    it the DCO deck's operating point at ff found no state of the divider's latches."""
+def div2_nodeset(vdd, instance="xdiv2"):
+    """A .nodeset on one of the two states that nc_div2 holds while the ring stands still, its clock low.
+    The DCO deck's operating point at ff found no state of the divider's latches without it, and with
+    the outputs set as well it found none either."""
     low = ("m", "nmb", "s", "nsb")
     high = ("mb", "nm", "sb", "ns")
     values = [f"v({instance}.{node})=0" for node in low] + [f"v({instance}.{node})={vdd:.6g}" for node in high]
-    values += [f"v({outputs[0]})=0", f"v({outputs[1]})={vdd:.6g}"]
     return ".nodeset " + " ".join(values)
 
 
 def common_values(bench, name, stop, ref_edges, first_width=REF_PERIOD / 2):
     return {
-        "DIV2_NODESET": div2_nodeset(bench.vdd),
+        "DIV2_NODESET": "", "DIV2_NODESET_TRY": div2_nodeset(bench.vdd),
         "CORNER": bench.corner,
         "HEADER": bench.header, "NETLIST": bench.netlist, "ROOT": ROOT,
         "OPTIONS": OPTIONS, "MAX_STEP": MAX_STEP, "STEP": "1p", "STOP": f"{stop:.9e}",
@@ -206,15 +206,19 @@ def run_deck(folder, name, template, values, forced=None, bias=None, start=None,
     op_name = f"{name}_op"
     analysis = "tran 1f 1f" if forced else "op"
     op_text = re.sub(r"(?ms)^\.control$.*?^\.endc$", f".control\n{analysis}\nwrite {op_name}.raw\n.endc", text)
-    for attempt, options in enumerate(op_options):
-        op_values = dict(values, OPTIONS=options, INITIAL=ic_lines(forced or {}))
+    # A deck with the divider tries its solvers once more from a nodeset on one of the divider's states
+    attempts = [(options, "") for options in op_options]
+    if values.get("DIV2_NODESET_TRY") and "@DIV2_NODESET@" in op_text:
+        attempts += [(options, values["DIV2_NODESET_TRY"]) for options in op_options]
+    for attempt, (options, nodeset) in enumerate(attempts):
+        op_values = dict(values, OPTIONS=options, INITIAL=ic_lines(forced or {}), DIV2_NODESET=nodeset)
         (folder / f"{op_name}.sp").write_text(spice.fill(op_text, op_values))
-        say(f"# run {op_name} starts")
+        say(f"# run {op_name} starts" + (" from the divider's nodeset" if nodeset else ""))
         try:
             spice.run_ngspice(folder / f"{op_name}.sp", folder)
             break
         except SimulationError as fault:
-            if attempt + 1 == len(op_options):
+            if attempt + 1 == len(attempts):
                 raise
             say(f"# run {op_name}: no operating point with {options.split()[-1]} ({fault}), trying the next solver")
     point = {node: value[0] for node, value in spice.read_raw(folder / f"{op_name}.raw").items()}

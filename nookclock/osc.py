@@ -12,7 +12,6 @@ from nookclock.deck import (ENABLE, EXPECTED, HOLD, LINE_EDGE, LOADED_LINES, RAM
                             wire_loads)
 from nookclock.deck import OSC_LINES as LINES
 from nookclock.deck import RING_START as START
-from nookclock.deck import div2_nodeset
 from nookclock.deck import osc_line_sources as line_sources
 from nookclock.measure import MeasureError
 from nookclock.spice import SimulationError, say
@@ -264,7 +263,7 @@ def bench_from_environment(arguments):
 
 
 def deck_values(bench):
-    return {"HEADER": bench.header, "NETLIST": bench.netlist, "ROOT": ROOT, "DIV2_NODESET": div2_nodeset(bench.vdd)}
+    return {"HEADER": bench.header, "NETLIST": bench.netlist, "ROOT": ROOT, "DIV2_NODESET": ""}
 
 
 def pins(point):

@@ -152,6 +152,6 @@ def test_div2_nodeset_holds_one_state_of_the_divider():
     values = dict(item.split("=") for item in line.split()[1:])
     for low, high in (("m", "mb"), ("s", "sb"), ("nsb", "ns"), ("nmb", "nm")):
         assert float(values[f"v(xdiv2.{low})"]) == 0 and float(values[f"v(xdiv2.{high})"]) == 0.665
-    assert float(values["v(div_q)"]) == 0 and float(values["v(div_qb)"]) == 0.665
-    # the output inverters and the buffer pair agree with the slave latch: ns = not s
-    assert values["v(xdiv2.ns)"] != values["v(xdiv2.s)"]
+    # the inverters after each latch agree with it, and with the clock low the master follows nsb
+    assert values["v(xdiv2.ns)"] != values["v(xdiv2.s)"] and values["v(xdiv2.nm)"] != values["v(xdiv2.m)"]
+    assert values["v(xdiv2.m)"] == values["v(xdiv2.nsb)"]
