@@ -105,7 +105,8 @@ Its cases are listed in `benches/logic/README.md`.
 Every figure below comes from the schematic netlists (no layout is drawn on this kit) in ngspice, or from the
 loop model fitted to them, as its source says. The loop figures come from `signoff sim signoff/nookclock.toml
 loop --corner C` (the fits from runs `c2_loop_tt`, `c2_loop_ss` on the sources before the logic's last changes,
-the settling, transistor-run, comparison and CPU figures from runs `sim_loop_tt`, `_ss`, `_ff` on this revision),
+the settling, transistor-run, comparison and CPU figures from runs `snap5_loop_tt`, `snap1_loop_ss` and
+`snap6_loop_ff` on this revision's loop bench, logic and blocks),
 the model
 figures from `signoff sim ... model --corner C` on this revision (runs `sim_model_tt`, `_ss`, `_ff`) and the logic
 figures from `python -m nookclock.logicbench` on this revision (run `logic4`). The block figures come from `signoff sim ... BENCH --corner C` and the benches' own hand runs,
@@ -115,15 +116,15 @@ as named.
 |---|---|---|
 | Band for 6.0 GHz, fine code, fine LSB, prop unit, band step (tt) | 53, 235.9, 113.3 ppm, 15.16 ppm, 0.83% | loop bench fits, `c2_loop_tt` |
 | MMD count at N = 24, fb after a DCO edge, fb high (tt) | 24, 38.0 ps, 15 DCO cycles | loop bench fit `fit_mmd_tt`, `c2_loop_tt` |
-| Settling run from 40 ps and a fine code 24 LSB slow (tt, ss, ff) | lock after 150, 154 and 150 cycles, held 200 | `sim_loop_*`, behavioural DCO and MMD |
-| Settling run, phase error over its last 64 cycles (tt, ss, ff) | 1.28, 1.77, 0.96 ps peak to peak, noiseless | `sim_loop_*` |
-| Transistor run, every block on transistors, 14 reference cycles (tt, ss, ff) | MMD counts 24 every cycle, all checks passed, locked = 1 | `sim_loop_*` of this revision |
-| Limit cycle, tracking cycles 0 to 7 before the step (tt, ss, ff; limit 15 ps) | 1.20, 1.00, 1.07 ps peak to peak, noiseless | `sim_loop_*` |
-| Decisions at tt, reference 6 ps late and the first intermediate gear from edge 8 | 0 1 1 1 1 1 0 0, then 1 1 1 0 0 0 | `sim_loop_tt` |
-| DCO response to a prop unit on the waveform against the fit (tt, ss, ff) | +47.6, +64.8, +47.1 fs of fb period against +60.6, +91.7, +52.4 | `sim_loop_*` |
-| Model against transistors, prop part and fine part (tt, ss, ff; limit 20%) | 19.3 and 1.1%, 35.2 and 13.7%, 4.0 and 0.8%; planted sign swaps at tt 189.5% (prop) and 140.6% (fine) | `sim_loop_*`, hand runs `fault_prop`, `fault_fine` |
-| Whole top, CPU per simulated ns, ring running, and against the DCO-alone deck of the same run (tt, ss, ff) | 17.0, 14.0, 21.9 CPU s; 2.03, 2.05, 2.75 | `sim_loop_*`, busy machine |
-| Loop bench CPU (tt, ss, ff; fits, settling, hand-over, transistor run) | 1431, 1424, 1833 s; at ff 246, 227, 92, 1244 s | `sim_loop_*`, busy machine |
+| Settling run from 40 ps and a fine code 24 LSB slow (tt, ss, ff) | lock after 153, 148 and 182 cycles, held 200 | `snap*_loop_*`, behavioural DCO and MMD |
+| Settling run, phase error over its last 64 cycles (tt, ss, ff) | 0.79, 1.51, 1.02 ps peak to peak, noiseless | `snap*_loop_*` |
+| Transistor run, every block on transistors, 14 reference cycles (tt, ss, ff) | MMD counts 24 every cycle, all checks passed, locked = 1 | `snap*_loop_*` |
+| Limit cycle, tracking cycles 0 to 7 before the step (tt, ss, ff; limit 15 ps) | 1.27, 0.46, 1.06 ps peak to peak, noiseless | `snap*_loop_*` |
+| Decisions from edge 8, reference 6 ps late and the first intermediate gear (tt, ss, ff) | 1 1 1 0 0 0 on transistors and in the model at each corner | `snap*_loop_*` |
+| DCO response to a prop unit on the waveform against the fit on whole cycles at the tracking kick (tt, ss, ff) | +48.7, +64.8, +46.0 fs of fb period against +53.0, +62.8, +51.7 | `snap*_loop_*` |
+| Model against transistors, prop part and fine part (tt, ss, ff; limit 20%) | 6.8 and 1.2%, 2.8 and 4.0%, 7.6 and 0.9%; planted sign swaps at tt 189.5% (prop) and 140.6% (fine), on the earlier settled prop fit | `snap*_loop_*`, hand runs `fault_prop`, `fault_fine` |
+| Whole top, CPU per simulated ns, ring running, and against the DCO-alone deck of the same run (tt, ss, ff) | 15.3, 13.2, 21.0 CPU s; 1.74, 2.59, 2.38 | `snap*_loop_*`, machine shared with five other runs |
+| Loop bench CPU (tt, ss, ff; fits, settling, hand-over, transistor run) | 1404, 1396, 1831 s; at ff 312, 242, 60, 1190 s | `snap*_loop_*`, machine shared with five other runs |
 | Cold start with band search to lock, worst of N = 16 to 24 and four seeds a ratio (tt, ss, ff; limit 2 us) | 3.99, 3.95, 3.98 us by the ±10 ps rule; the lock flag rises 1.32 to 2.28 us after enable at tt | model, `sim_model_*` |
 | Relock after a ratio step, worst of 16 (tt, ss, ff; limit 0.4 us) | 1.45, 1.09, 1.38 us; 14 of 16 steps at tt in 0.12 to 0.25 us | model, `sim_model_*` |
 | Tracking bandwidth at the reset setting, kick 3 and shift 4 (tt, ss, ff; limit 2 to 10 MHz) | 5.05, 7.56, 5.59 MHz from a 1 ps stimulus over eight seeds (halves 5.37 and 4.59, 7.96 and 7.12, 5.66 and 5.52) | model, `sim_model_*` |
