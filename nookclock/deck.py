@@ -83,6 +83,19 @@ class DesignFailure(Exception):
     """A run that completed and measured, but missed what the bench requires."""
 
 
+def code_levels(band, fine, units):
+    """Levels (0 or 1) of the band, fine and prop lines for one set of codes."""
+    value = {}
+    for k in range(8):
+        value[f"band{k}"] = band >> k & 1
+    for k in range(15):
+        value[f"fine_t{k}"] = int((fine >> 5) > k)
+        value[f"prop{k}"] = int(units > k)
+    for k in range(5):
+        value[f"fine_b{k}"] = fine >> k & 1
+    return value
+
+
 @dataclass
 class Codes:
     band: int
@@ -99,13 +112,7 @@ class Codes:
         value = {"iref_en": self.iref_en, "ring_run": self.ring_run, "realign": self.realign}
         for k in range(4):
             value[f"ratio{k}"] = (self.ratio - 16) >> k & 1
-        for k in range(8):
-            value[f"band{k}"] = self.band >> k & 1
-        for k in range(15):
-            value[f"fine_t{k}"] = int((self.fine >> 5) > k)
-            value[f"prop{k}"] = int(self.units > k)
-        for k in range(5):
-            value[f"fine_b{k}"] = self.fine >> k & 1
+        value.update(code_levels(self.band, self.fine, self.units))
         return value
 
 
@@ -426,14 +433,7 @@ def run_fit(bench, name, windows, mmd=MMD_INPUT, *, options=OPTIONS, state=None,
         held = Codes(first.band, first.fine, first.units, ring_run=0, realign=1)
     else:
         start = CONTINUE_AT
-    schedule = [(0.0, held)]
-    spans = []
-    time = start
-    for length, settle, codes in windows:
-        schedule.append((time, codes))
-        spans.append((time + settle, time + length, codes))
-        time += length
-    stop = time
+    schedule, spans, stop = window_schedule(windows, start, held)
 
     values = common_values(bench, name, stop, [REF_T0])
     if keep_state:
@@ -488,9 +488,15 @@ def dco_schedule(windows):
     """Code changes and measurement spans for windows of (length, settle, codes), the ring
     starting at DCO_START in the first window's codes, and the stop time."""
     first = windows[0][2]
-    schedule = [(0.0, Codes(first.band, first.fine, first.units, ring_run=0, realign=1))]
+    return window_schedule(windows, DCO_START, Codes(first.band, first.fine, first.units, ring_run=0, realign=1))
+
+
+def window_schedule(windows, start, held):
+    """Code changes [(time, Codes)] from held at zero and the windows from start on, the
+    measurement span (begin, end, codes) of each window after its settling, and the stop time."""
+    schedule = [(0.0, held)]
     spans = []
-    time = DCO_START
+    time = start
     for length, settle, codes in windows:
         schedule.append((time, codes))
         spans.append((time + settle, time + length, codes))

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from nookclock import measure, spice
+from nookclock import deck, measure, spice
 from nookclock.measure import MeasureError
 from nookclock.mismatch import SIGMA_VT, check_values, subcircuits, threshold_shifts, transistors
 from nookclock.spice import SimulationError, say
@@ -392,13 +392,7 @@ def check_holds(figures, vdd, margin=RAIL_MARGIN):
 # bench
 
 @dataclass
-class Bench:
-    corner: str
-    vdd: float
-    folder: Path
-    header: Path
-    netlist: Path
-    cpu_start: float = field(default_factory=spice.child_cpu_seconds)
+class Bench(deck.Bench):
 
     def run(self, copies, sections):
         for start in range(0, len(copies), GROUP):

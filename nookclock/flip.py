@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from nookclock import measure, spice
+from nookclock import deck, measure, spice
 from nookclock.measure import MeasureError
 from nookclock.mismatch import SIGMA_VT, check_values, subcircuits, threshold_shifts, transistors
 from nookclock.spice import SimulationError, say
@@ -14,8 +14,8 @@ from nookclock.spice import SimulationError, say
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "pd"
 
-REF_PERIOD = 4e-9
-REF_EDGE = 30e-12
+REF_PERIOD = deck.REF_PERIOD
+REF_EDGE = deck.REF_EDGE
 FIRST_EDGE = 2.5e-9
 READ_BEFORE = 100e-12
 
@@ -293,14 +293,8 @@ def cycle_samples(vectors, copy, vdd, cycles):
 # bench
 
 @dataclass
-class Bench:
-    corner: str
-    vdd: float
-    folder: Path
-    header: Path
-    netlist: Path
+class Bench(deck.Bench):
     passes: int = 0
-    cpu_start: float = field(default_factory=spice.child_cpu_seconds)
 
     def run_deck(self, copies, delays, name):
         deck = self.folder / f"{name}.sp"

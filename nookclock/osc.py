@@ -12,6 +12,7 @@ from nookclock.deck import (ENABLE, EXPECTED, HOLD, LINE_EDGE, LOADED_LINES, RAM
                             wire_loads)
 from nookclock.deck import OSC_LINES as LINES
 from nookclock.deck import RING_START as START
+from nookclock.deck import code_levels
 from nookclock.deck import osc_line_sources as line_sources
 from nookclock.measure import MeasureError
 from nookclock.spice import SimulationError, say
@@ -89,13 +90,7 @@ class Codes:
         if not (0 <= self.band <= 255 and 0 <= self.fine <= 511 and 0 <= self.units <= 15):
             raise ValueError(f"codes out of range: band {self.band} fine {self.fine} prop {self.units}")
         value = {"iref_en": 1, "ring_run": self.ring_run}
-        for k in range(8):
-            value[f"band{k}"] = self.band >> k & 1
-        for k in range(15):
-            value[f"fine_t{k}"] = int((self.fine >> 5) > k)
-            value[f"prop{k}"] = int(self.units > k)
-        for k in range(5):
-            value[f"fine_b{k}"] = self.fine >> k & 1
+        value.update(code_levels(self.band, self.fine, self.units))
         return value
 
 

@@ -93,7 +93,7 @@ def test_inputs_follow_the_imports_of_the_bench():
     assert root / "nookclock" / "deck.py" in osc and root / "benches" / "osc" / "osc.sp" in osc
     assert root / "nookclock" / "loopbench.py" not in osc and root / "nookclock" / "dac.py" not in osc
     assert root / "build" / "netlist" / "nc_fine_load.spice" in osc
-    assert root / "build" / "netlist" / "nc_fine_load.spice" not in duty and root / "nookclock" / "deck.py" not in duty
+    assert root / "build" / "netlist" / "nc_fine_load.spice" not in duty and root / "nookclock" / "osc.py" not in duty
 
 
 def test_row_without_a_figure_reads_none(tmp_path):
