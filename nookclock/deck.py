@@ -467,9 +467,20 @@ def operating_point(corner, folder, name, text, values, scope):
     """
     op_name = f"{name}_op"
     op_text = re.sub(r"(?ms)^\.control$.*?^\.endc$", f".control\nop\nwrite {op_name}.raw\n.endc", text)
-    (folder / f"{op_name}.sp").write_text(spice.fill(op_text, dict(values, OPTIONS=STEPPED_OP_OPTIONS, INITIAL="")))
-    say(f"# run {op_name} starts")
-    spice.run_ngspice(folder / f"{op_name}.sp", folder)
+    nodesets = [""]
+    if values.get("DIV2_NODESET_TRY") and "@DIV2_NODESET@" in op_text:
+        nodesets.append(values["DIV2_NODESET_TRY"])
+    for attempt, nodeset in enumerate(nodesets):
+        op_values = dict(values, OPTIONS=STEPPED_OP_OPTIONS, INITIAL="", DIV2_NODESET=nodeset)
+        (folder / f"{op_name}.sp").write_text(spice.fill(op_text, op_values))
+        say(f"# run {op_name} starts" + (" from the divider's nodeset" if nodeset else ""))
+        try:
+            spice.run_ngspice(folder / f"{op_name}.sp", folder)
+            break
+        except SimulationError as fault:
+            if attempt + 1 == len(nodesets):
+                raise
+            say(f"# run {op_name}: no operating point ({fault}), trying again from the divider's nodeset")
     point = {node: value[0] for node, value in spice.read_raw(folder / f"{op_name}.raw").items()}
     check_bias(point, bias_windows(values["HEADER"], values["NETLIST"], folder.parent), scope, f"{op_name} at {corner}")
     pins = {node: value for node, value in point.items() if "#" not in node and not node.startswith("i(")}
