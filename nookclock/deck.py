@@ -171,19 +171,25 @@ def top_instance():
     return "Xtop vdd vss ref_in ref_clk early fb tile_clk " + " ".join(LINES) + " nookclock"
 
 
-def div2_nodeset(vdd, instance="xdiv2"):
-    """A .nodeset on one of the two states that nc_div2 holds while the ring stands still, its clock low.
-    The DCO deck's operating point at ff found no state of the divider's latches without it, and with
-    the outputs set as well it found none either."""
-    low = ("m", "nmb", "s", "nsb")
-    high = ("mb", "nm", "sb", "ns")
+def div2_nodeset(vdd, state=0, instance="xdiv2"):
+    """A .nodeset on one of the two states (0 or 1) that nc_div2 holds while the ring stands still.
+    Some DCO decks at ff found no operating point without one, each deck with its own of the two, and
+    none with the outputs set as well."""
+    low = ["m", "nmb", "s", "nsb"]
+    high = ["mb", "nm", "sb", "ns"]
+    if state:
+        low, high = high, low
     values = [f"v({instance}.{node})=0" for node in low] + [f"v({instance}.{node})={vdd:.6g}" for node in high]
     return ".nodeset " + " ".join(values)
 
 
+def div2_nodesets(vdd):
+    return (div2_nodeset(vdd, 0), div2_nodeset(vdd, 1))
+
+
 def common_values(bench, name, stop, ref_edges, first_width=REF_PERIOD / 2):
     return {
-        "DIV2_NODESET": "", "DIV2_NODESET_TRY": div2_nodeset(bench.vdd),
+        "DIV2_NODESET": "", "DIV2_NODESET_TRY": div2_nodesets(bench.vdd),
         "CORNER": bench.corner,
         "HEADER": bench.header, "NETLIST": bench.netlist, "ROOT": ROOT,
         "OPTIONS": OPTIONS, "MAX_STEP": MAX_STEP, "STEP": "1p", "STOP": f"{stop:.9e}",
@@ -216,7 +222,7 @@ def run_deck(folder, name, template, values, forced=None, bias=None, start=None,
     # A deck with the divider tries its solvers once more from a nodeset on one of the divider's states
     attempts = [(options, "") for options in op_options]
     if values.get("DIV2_NODESET_TRY") and "@DIV2_NODESET@" in op_text:
-        attempts += [(options, values["DIV2_NODESET_TRY"]) for options in op_options]
+        attempts += [(options, nodeset) for nodeset in values["DIV2_NODESET_TRY"] for options in op_options]
     for attempt, (options, nodeset) in enumerate(attempts):
         op_values = dict(values, OPTIONS=options, INITIAL=ic_lines(forced or {}), DIV2_NODESET=nodeset)
         (folder / f"{op_name}.sp").write_text(spice.fill(op_text, op_values))
@@ -469,7 +475,7 @@ def operating_point(corner, folder, name, text, values, scope):
     op_text = re.sub(r"(?ms)^\.control$.*?^\.endc$", f".control\nop\nwrite {op_name}.raw\n.endc", text)
     nodesets = [""]
     if values.get("DIV2_NODESET_TRY") and "@DIV2_NODESET@" in op_text:
-        nodesets.append(values["DIV2_NODESET_TRY"])
+        nodesets += list(values["DIV2_NODESET_TRY"])
     for attempt, nodeset in enumerate(nodesets):
         op_values = dict(values, OPTIONS=STEPPED_OP_OPTIONS, INITIAL="", DIV2_NODESET=nodeset)
         (folder / f"{op_name}.sp").write_text(spice.fill(op_text, op_values))

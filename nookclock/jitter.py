@@ -535,7 +535,7 @@ def shared_bias(device):
 
 def deck_values(setup, lines, probes, control):
     return {"HEADER": setup.header, "NETLIST": setup.netlist, "ROOT": ROOT, "CORNER": setup.corner,
-            "DIV2_NODESET": "", "DIV2_NODESET_TRY": deck.div2_nodeset(setup.vdd), "OPTIONS": KICK_OPTIONS, "LINES": lines, "PROBES": probes, "CONTROL": control}
+            "DIV2_NODESET": "", "DIV2_NODESET_TRY": deck.div2_nodesets(setup.vdd), "OPTIONS": KICK_OPTIONS, "LINES": lines, "PROBES": probes, "CONTROL": control}
 
 
 def ring_lines(setup, band):

@@ -155,3 +155,12 @@ def test_div2_nodeset_holds_one_state_of_the_divider():
     # the inverters after each latch agree with it, and with the clock low the master follows nsb
     assert values["v(xdiv2.ns)"] != values["v(xdiv2.s)"] and values["v(xdiv2.nm)"] != values["v(xdiv2.m)"]
     assert values["v(xdiv2.m)"] == values["v(xdiv2.nsb)"]
+
+
+def test_div2_nodesets_are_the_two_states():
+    zero, one = deck.div2_nodesets(0.7)
+    first = dict(item.split("=") for item in zero.split()[1:])
+    second = dict(item.split("=") for item in one.split()[1:])
+    assert first.keys() == second.keys() and len(first) == 8
+    assert all({float(first[node]), float(second[node])} == {0.0, 0.7} for node in first)
+
