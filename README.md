@@ -108,7 +108,7 @@ loop --corner C` (the fits from runs `c2_loop_tt`, `c2_loop_ss` on the sources b
 the settling, transistor-run, comparison and CPU figures from runs `snap5_loop_tt`, `snap1_loop_ss` and
 `snap6_loop_ff` on this revision's loop bench, logic and blocks),
 the model
-figures from `signoff sim ... model --corner C` on this revision (runs `sim_model_tt`, `_ss`, `_ff`) and the logic
+figures from `signoff sim ... model --corner C` on this revision (runs `snap2_model_tt`, `snap3_model_ss`, `snap4_model_ff`) and the logic
 figures from `python -m nookclock.logicbench` on this revision (run `logic4`). The block figures come from `signoff sim ... BENCH --corner C` and the benches' own hand runs,
 as named.
 
@@ -125,16 +125,17 @@ as named.
 | Model against transistors, prop part and fine part (tt, ss, ff; limit 20%) | 6.8 and 1.2%, 2.8 and 4.0%, 7.6 and 0.9%; planted sign swaps at tt 189.5% (prop) and 140.6% (fine), on the earlier settled prop fit | `snap*_loop_*`, hand runs `fault_prop`, `fault_fine` |
 | Whole top, CPU per simulated ns, ring running, and against the DCO-alone deck of the same run (tt, ss, ff) | 15.3, 13.2, 21.0 CPU s; 1.74, 2.59, 2.38 | `snap*_loop_*`, machine shared with five other runs |
 | Loop bench CPU (tt, ss, ff; fits, settling, hand-over, transistor run) | 1404, 1396, 1831 s; at ff 312, 242, 60, 1190 s | `snap*_loop_*`, machine shared with five other runs |
-| Cold start with band search to lock, worst of N = 16 to 24 and four seeds a ratio (tt, ss, ff; limit 2 us) | 3.99, 3.95, 3.98 us by the ±10 ps rule; the lock flag rises 1.32 to 2.28 us after enable at tt | model, `sim_model_*` |
-| Relock after a ratio step, worst of 16 (tt, ss, ff; limit 0.4 us) | 1.45, 1.09, 1.38 us; 14 of 16 steps at tt in 0.12 to 0.25 us | model, `sim_model_*` |
-| Tracking bandwidth at the reset setting, kick 3 and shift 4 (tt, ss, ff; limit 2 to 10 MHz) | 5.05, 7.56, 5.59 MHz from a 1 ps stimulus over eight seeds (halves 5.37 and 4.59, 7.96 and 7.12, 5.66 and 5.52) | model, `sim_model_*` |
-| Random jitter 1 to 125 MHz at 3.0 GHz, ss (limit 5 ps), an estimate from impulse sensitivity and device noise | 2.31 ps rms (tt 3.59, ff 2.03), the noise estimated in the bench at each corner | model, `sim2_model_*` |
-| Loss-of-lock false alarms in 1 ms of tracking (tt, ss, ff) | 0, 0, 0 | model, `sim_model_*` |
-| Model bench CPU (tt, ss, ff; budget 720 s) | 530, 659, 582 s | `sim_model_*` |
+| Cold start with band search to lock, worst of N = 16 to 24 and four seeds a ratio (tt, ss, ff; limit 2 us) | 3.80, 3.96, 2.26 us by the ±10 ps rule | model, `snap*_model_*` |
+| Relock after a ratio step, worst of 16 (tt, ss, ff; limit 0.4 us) | 1.39, 0.33, 0.26 us | model, `snap*_model_*` |
+| Tracking bandwidth at the reset setting, kick 3 and shift 4 (tt, ss, ff; limit 2 to 10 MHz) | 5.31, 7.52, 5.93 MHz from a 1 ps stimulus over eight seeds | model, `snap*_model_*` |
+| Random jitter 1 to 125 MHz at 3.0 GHz, ss (limit 5 ps), an estimate from impulse sensitivity and device noise | 2.56 ps rms (tt 3.00, ff 1.93), the noise estimated in the bench at each corner | model, `snap*_model_*` |
+| Loss-of-lock false alarms in 1 ms of tracking (tt, ss, ff) | 0, 0, 0 | model, `snap*_model_*` |
+| Model bench CPU (tt, ss, ff; budget 720 s) | 773, 726, 905 s, the noise estimate at every corner | `snap*_model_*`, machine shared with other runs |
 | Logic reset test: unknown output bits | 0 | Icarus, `c2_logic` |
 | Logic bench: failed checks | 0 of 180 in 13 cases | RTL around the model, `logic4` |
-| Shortest output cycle during a ratio step (tt, ss, ff; limit 97%) | 98.95, 98.73, 99.05% | model, `sim_model_*` |
-| Tracking across two re-banks while the DCO drifts 2.4 to 2.9% (tt, ss, ff) | no loss of lock, restart or unlocked cycle | model, `sim_model_*` |
+| Shortest output cycle during a ratio step (tt, ss, ff; limit 97%) | 99.09, 98.72, 99.00% | model, `snap*_model_*` |
+| Tracking across two re-banks while the DCO drifts 2.4 to 2.9% (tt, ss, ff) | no loss of lock, restart or unlocked cycle | model, `snap*_model_*` |
+| Tracking across one fine DAC step of 0.1 and of 4 mean steps at the lock code, 20,000 cycles each (tt, ss, ff) | no loss of lock, restart or unlocked cycle | model, `snap*_model_*` |
 | Band cover, overlap, largest band step (tt, ss, ff) | 2.21 to 9.63 GHz, 702%, 0.92%; 1.35 to 7.08 GHz, 663%, 1.21%; 3.65 to 12.33 GHz, 844%, 0.54% | `signoff sim ... osc --corner C`, start-up from a supply ramp |
 | Fine DAC worst step, share of the mean step (tt, ss, ff) | 0.77, 0.70, 0.79 | dac bench, `signoff sim ... dac` |
 | Detector offset, worst of 32 seeds, fb loaded by the slip counter's buffer (tt, ss, ff; limit 3 ps) | 1.40, 2.33, 0.96 ps | pd bench hand runs `pd_load_tt`, `_ss`, `_ff` |
