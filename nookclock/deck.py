@@ -199,6 +199,25 @@ def common_values(bench, name, stop, ref_edges, first_width=REF_PERIOD / 2):
     }
 
 
+def solve_operating_point(folder, op_name, op_text, values, op_options, initial):
+    """Run the operating-point deck with each solver in turn until one converges, and then, for a
+    deck with the divider, with each of its two nodesets. Returns the solver that converged."""
+    attempts = [(options, "") for options in op_options]
+    if values.get("DIV2_NODESET_TRY") and "@DIV2_NODESET@" in op_text:
+        attempts += [(options, nodeset) for nodeset in values["DIV2_NODESET_TRY"] for options in op_options]
+    for attempt, (options, nodeset) in enumerate(attempts):
+        op_values = dict(values, OPTIONS=options, INITIAL=initial, DIV2_NODESET=nodeset)
+        (folder / f"{op_name}.sp").write_text(spice.fill(op_text, op_values))
+        say(f"# run {op_name} starts" + (" from the divider's nodeset" if nodeset else ""))
+        try:
+            spice.run_ngspice(folder / f"{op_name}.sp", folder)
+            return options
+        except SimulationError as fault:
+            if attempt + 1 == len(attempts):
+                raise
+            say(f"# run {op_name}: no operating point with {options.split()[-1]} ({fault}), trying the next")
+
+
 def run_deck(folder, name, template, values, forced=None, bias=None, start=None, reversals=False,
              op_options=(OP_OPTIONS, SOURCE_OP_OPTIONS)):
     """Operating point at the looser tolerance, then the transient from it.
@@ -219,21 +238,7 @@ def run_deck(folder, name, template, values, forced=None, bias=None, start=None,
     op_name = f"{name}_op"
     analysis = "tran 1f 1f" if forced else "op"
     op_text = re.sub(r"(?ms)^\.control$.*?^\.endc$", f".control\n{analysis}\nwrite {op_name}.raw\n.endc", text)
-    # A deck with the divider tries its solvers once more from a nodeset on one of the divider's states
-    attempts = [(options, "") for options in op_options]
-    if values.get("DIV2_NODESET_TRY") and "@DIV2_NODESET@" in op_text:
-        attempts += [(options, nodeset) for nodeset in values["DIV2_NODESET_TRY"] for options in op_options]
-    for attempt, (options, nodeset) in enumerate(attempts):
-        op_values = dict(values, OPTIONS=options, INITIAL=ic_lines(forced or {}), DIV2_NODESET=nodeset)
-        (folder / f"{op_name}.sp").write_text(spice.fill(op_text, op_values))
-        say(f"# run {op_name} starts" + (" from the divider's nodeset" if nodeset else ""))
-        try:
-            spice.run_ngspice(folder / f"{op_name}.sp", folder)
-            break
-        except SimulationError as fault:
-            if attempt + 1 == len(attempts):
-                raise
-            say(f"# run {op_name}: no operating point with {options.split()[-1]} ({fault}), trying the next solver")
+    options = solve_operating_point(folder, op_name, op_text, values, op_options, ic_lines(forced or {}))
     point = {node: value[0] for node, value in spice.read_raw(folder / f"{op_name}.raw").items()}
     if bias is not None:
         check_bias(point, bias_windows(values["HEADER"], values["NETLIST"], folder.parent), bias, op_name)
@@ -473,20 +478,7 @@ def operating_point(corner, folder, name, text, values, scope):
     """
     op_name = f"{name}_op"
     op_text = re.sub(r"(?ms)^\.control$.*?^\.endc$", f".control\nop\nwrite {op_name}.raw\n.endc", text)
-    nodesets = [""]
-    if values.get("DIV2_NODESET_TRY") and "@DIV2_NODESET@" in op_text:
-        nodesets += list(values["DIV2_NODESET_TRY"])
-    for attempt, nodeset in enumerate(nodesets):
-        op_values = dict(values, OPTIONS=STEPPED_OP_OPTIONS, INITIAL="", DIV2_NODESET=nodeset)
-        (folder / f"{op_name}.sp").write_text(spice.fill(op_text, op_values))
-        say(f"# run {op_name} starts" + (" from the divider's nodeset" if nodeset else ""))
-        try:
-            spice.run_ngspice(folder / f"{op_name}.sp", folder)
-            break
-        except SimulationError as fault:
-            if attempt + 1 == len(nodesets):
-                raise
-            say(f"# run {op_name}: no operating point ({fault}), trying again from the divider's nodeset")
+    solve_operating_point(folder, op_name, op_text, values, (STEPPED_OP_OPTIONS,), "")
     point = {node: value[0] for node, value in spice.read_raw(folder / f"{op_name}.raw").items()}
     check_bias(point, bias_windows(values["HEADER"], values["NETLIST"], folder.parent), scope, f"{op_name} at {corner}")
     pins = {node: value for node, value in point.items() if "#" not in node and not node.startswith("i(")}

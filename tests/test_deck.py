@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from nookclock import deck
+from nookclock import deck, spice
 from nookclock.deck import DesignFailure
 from nookclock.measure import MeasureError
 from nookclock.spice import SimulationError
@@ -164,3 +164,36 @@ def test_div2_nodesets_are_the_two_states():
     assert first.keys() == second.keys() and len(first) == 8
     assert all({float(first[node]), float(second[node])} == {0.0, 0.7} for node in first)
 
+
+
+def test_operating_point_tries_each_solver_then_each_divider_state(tmp_path, monkeypatch):
+    decks = []
+
+    def run(path, folder):
+        text = Path(path).read_text()
+        decks.append(text)
+        if len(decks) < 4:
+            raise SimulationError("no convergence")
+        return ""
+
+    monkeypatch.setattr(spice, "run_ngspice", run)
+    values = {"A": "1", "DIV2_NODESET": "", "DIV2_NODESET_TRY": ("NODESET0", "NODESET1")}
+    used = deck.solve_operating_point(tmp_path, "x_op", "@OPTIONS@ @INITIAL@\n@DIV2_NODESET@\n@A@\n", values,
+                                      ("SOLVER1 a", "SOLVER2 b"), "IC")
+    assert used == "SOLVER2 b"
+    assert ["NODESET" in text for text in decks] == [False, False, True, True]
+    assert "NODESET0" in decks[3] and decks[3].startswith("SOLVER2 b IC")
+
+
+def test_operating_point_without_the_divider_stops_after_its_solvers(tmp_path, monkeypatch):
+    calls = []
+
+    def run(path, folder):
+        calls.append(path)
+        raise SimulationError("no convergence")
+
+    monkeypatch.setattr(spice, "run_ngspice", run)
+    values = {"DIV2_NODESET_TRY": ("NODESET0", "NODESET1")}
+    with pytest.raises(SimulationError):
+        deck.solve_operating_point(tmp_path, "x_op", "@OPTIONS@ @INITIAL@\n", values, ("SOLVER1 a",), "")
+    assert len(calls) == 1
