@@ -153,11 +153,11 @@ The phase errors of the settling and transistor runs are noiseless limit cycles,
 random-jitter figure is the model's: the DCO's phase noise estimated by `nookclock.jitter` from impulse
 sensitivity and device noise, shaped by the loop of the RTL around the model.
 
-In a whole `signoff run` on a clean clone of the revision before the loop bench's 14-cycle transistor run (CI, 2199 s
-of wall time on 8 cores), the loop bench
-locked at tt, ss and ff with limit cycles of 1.20, 1.01 and 1.06 ps (noiseless), settling runs locking after 178,
-178 and 162 cycles, the whole top at 15.0, 11.8 and 16.9 CPU s per simulated ns, and 1066, 981 and 1290 CPU s for
-the bench. The model bench took 437, 601 and 524 CPU s, and every block row met at every corner.
+In a whole `signoff run` on a clean clone of this revision's loop, model and block benches (CI, 2661 s of wall time on
+8 cores), the loop bench locked at tt, ss and ff with limit cycles of 1.27, 0.46 and 1.06 ps (noiseless), model
+agreement of 6.8, 4.0 and 7.6%, the whole top at 13.2, 10.3 and 16.5 CPU s per simulated ns (2.28, 2.27 and 2.16
+times the DCO-alone deck), and 1175, 1047 and 1472 CPU s for the bench. The model bench took 627, 564 and 873 CPU s,
+and every block row met at every corner.
 
 The rows that are not met yet, with their best figures, stand in `signoff/pending`: cold start and relock in the
 model, the model's agreement with the transistor run, the flow rows, and the loop bench's CPU at ff. Cold start
