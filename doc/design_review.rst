@@ -361,8 +361,8 @@ small recurrences, a timing run of the model and a sweep of one device.
      - serious
      - The fine DAC is not monotonic under mismatch.
      - A two-level thermometer DAC with current division.
-     - Open (``dac-mismatch``). A two-level DAC is designed but stops at ff
-       (``doc/notes/dco-fine-dac-two-level.md``).
+     - Open (``dac-mismatch``). A two-level DAC is designed, but its DC sweeps and its operating point at
+       ss -40 C fail (``doc/notes/dco-fine-dac-two-level.md``).
    * - F10
      - serious
      - The bias check keys its window to the corner's name, so no bench runs at the crossings.
