@@ -315,6 +315,14 @@ class Parameters:
     start_fraction: float = 0.5
     corner: str = "tt"
     sources: dict = field(default_factory=dict)
+    # advance of the DCO's next edge at a band change, for each unit of band weight turned on (s)
+    band_kick: float = 0.0
+
+    def __post_init__(self):
+        kick = _finite(self.band_kick, "band_kick")
+        if kick < 0:
+            raise ModelError("band_kick is an advance and cannot be negative")
+        object.__setattr__(self, "band_kick", kick)
 
     @classmethod
     def nominal(cls, corner="tt"):
@@ -351,8 +359,8 @@ class Parameters:
         try:
             return cls(dco=DcoLaw(**data["dco"]), mmd=MmdFit(**data["mmd"]), detector=DetectorFit(**data["detector"]),
                        noise=NoiseFit(**data["noise"]),
-                       **{key: data[key] for key in ("release_delay", "code_delay", "start_fraction", "corner", "sources")
-                          if key in data})
+                       **{key: data[key] for key in ("release_delay", "code_delay", "start_fraction", "corner", "sources",
+                                                     "band_kick") if key in data})
         except (KeyError, TypeError) as fault:
             raise ModelError(f"cannot read model parameters: {fault!r}") from fault
 
@@ -409,13 +417,24 @@ class Codes:
             raise ModelError(f"codes out of range: {self}")
 
 
+def units_on(before, after):
+    """Band weight of the bits that a change from band code before to after turns on."""
+    return int(after) & ~int(before) & BAND_MAX
+
+
+# a kick larger than the rest of the cycle leaves this share of a period before the next edge
+KICK_FLOOR = 1e-3
+
+
 class Model:
     """DCO, divide-by-2, MMD and detector, edge by edge.
 
     The DCO runs at T(codes) * (1 + y), with y the flicker FM of the present reference
     cycle, and every period gets its own white jitter, sigma_T**2 = h0 * T / 2. A change of
     codes keeps the phase: the part of the period still to run is stretched to the new
-    period. The MMD counts rising DCO edges. fb rises fb_delay after the edge that ends a
+    period. A change of band then brings the next edge band_kick earlier for each unit of
+    band weight that it turns on, the charge that the capacitors switched on draw from the
+    ring. The MMD counts rising DCO edges. fb rises fb_delay after the edge that ends a
     count and falls high_edges later. The ratio is taken up N - 7 edges into a count and
     used for the next one, as nc_mmd's modulus latch does, and after a release the first fb
     rise comes on DCO edge restart_edges. The detector reads fb's level at the reference edge
@@ -463,7 +482,10 @@ class Model:
         self.y = self.flicker.next()
         if self.running:
             new = self._period(codes)
-            self.next_edge = time + (self.next_edge - time) * new / self.period
+            remaining = (self.next_edge - time) * new / self.period
+            if self.codes is not None and codes.band != self.codes.band:
+                remaining -= self.params.band_kick * units_on(self.codes.band, codes.band)
+            self.next_edge = time + max(remaining, KICK_FLOOR * new)
             self.period = new
         self.codes = codes
 

@@ -325,3 +325,79 @@ def test_stop_before_a_due_fb_rise_leaves_fb_low(after_edge):
     assert len(m.fb_falls) == len(m.fb_rises)
     assert not m.fb_high(rise + 1e-12)
     assert not m.fb_high(100e-9)
+
+
+# band kick
+
+def test_units_on_counts_the_band_bits_turned_on():
+    assert model.units_on(63, 64) == 64
+    assert model.units_on(64, 63) == 63
+    assert model.units_on(70, 63) == 57
+    assert model.units_on(64, 0) == 0
+
+
+def kicked_edges(kick, before=63, after=70, at=2.0e-9):
+    params = replace(model.Parameters.nominal("tt").quiet(), band_kick=kick)
+    dco = model.Model(params, seed=3)
+    dco.release(0.0, model.Codes(before, 256))
+    dco.apply(model.Codes(after, 256), at)
+    dco.run_to(4e-9)
+    return dco.all_dco_edges(), dco.output_edges()
+
+
+def test_a_band_change_advances_the_next_edge_by_the_kick_for_each_unit_turned_on():
+    plain, _ = kicked_edges(0.0)
+    kicked, _ = kicked_edges(0.2e-12)
+    after = plain > 2.0e-9
+    assert np.allclose(plain[~after], kicked[~after], rtol=0, atol=1e-18)
+    assert np.allclose(plain[after] - kicked[after], 64 * 0.2e-12, rtol=1e-9, atol=1e-18)
+    back, _ = kicked_edges(0.2e-12, 70, 63)
+    still, _ = kicked_edges(0.0, 70, 63)
+    assert np.allclose(still[still > 2.0e-9] - back[back > 2.0e-9], 57 * 0.2e-12, rtol=1e-9, atol=1e-18)
+
+
+def test_the_output_cycle_at_the_band_change_carries_the_kick():
+    _, plain = kicked_edges(0.0)
+    _, kicked = kicked_edges(0.2e-12)
+    spanning = int(np.searchsorted(plain, 2.0e-9))
+    assert int(np.searchsorted(kicked, 2.0e-9)) == spanning
+    cut = (plain[spanning] - plain[spanning - 1]) - (kicked[spanning] - kicked[spanning - 1])
+    assert cut == pytest.approx(64 * 0.2e-12, rel=1e-6)
+    assert np.allclose(np.diff(plain)[spanning:], np.diff(kicked)[spanning:], rtol=0, atol=1e-18)
+
+
+def test_a_change_that_turns_nothing_on_and_a_code_change_without_band_have_no_kick():
+    plain, _ = kicked_edges(0.0, 64, 0)
+    kicked, _ = kicked_edges(0.5e-12, 64, 0)
+    assert np.allclose(plain, kicked, rtol=0, atol=1e-18)
+    params = replace(model.Parameters.nominal("tt").quiet(), band_kick=0.5e-12)
+    dco = model.Model(params, seed=3)
+    dco.release(0.0, model.Codes(63, 256))
+    dco.apply(model.Codes(63, 300), 2.0e-9)
+    other = model.Model(model.Parameters.nominal("tt").quiet(), seed=3)
+    other.release(0.0, model.Codes(63, 256))
+    other.apply(model.Codes(63, 300), 2.0e-9)
+    dco.run_to(4e-9)
+    other.run_to(4e-9)
+    assert np.allclose(dco.all_dco_edges(), other.all_dco_edges(), rtol=0, atol=1e-18)
+
+
+def test_a_kick_beyond_the_rest_of_the_cycle_keeps_the_edge_after_the_change():
+    edges, _ = kicked_edges(1e-9)
+    assert np.all(np.diff(edges) > 0)
+    assert edges[edges > 2.0e-9][0] > 2.0e-9
+
+
+@pytest.mark.parametrize("kick", [-1e-15, float("nan"), "x"])
+def test_a_wrong_band_kick_fails(kick):
+    with pytest.raises(model.ModelError):
+        replace(model.Parameters.nominal("tt"), band_kick=kick)
+
+
+def test_the_band_kick_is_saved_and_read(tmp_path):
+    params = replace(model.Parameters.nominal("tt"), band_kick=0.15e-12)
+    params.save(tmp_path / "p.json")
+    assert model.Parameters.load(tmp_path / "p.json").band_kick == 0.15e-12
+    data = params.to_dict()
+    del data["band_kick"]
+    assert model.Parameters.from_dict(data).band_kick == 0.0

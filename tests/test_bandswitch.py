@@ -1,0 +1,221 @@
+import numpy as np
+import pytest
+
+from nookclock import bandswitch, model
+from nookclock.deck import Codes, DesignFailure
+from nookclock.measure import MeasureError
+
+
+def law_rows(low=141e-12, high=266e-12, lsb=1.3e-4):
+    rows = [(32, 256, 8, low), (128, 256, 8, high), (32, 384, 8, low * (1 + 128 * lsb))]
+    return rows
+
+
+def train(periods, start=1e-9):
+    return start + np.concatenate(([0.0], np.cumsum(periods)))
+
+
+# band law and codes
+
+def test_band_law_is_the_line_through_the_two_bands():
+    law = bandswitch.band_law(law_rows())
+    slope = (266e-12 - 141e-12) / 96
+    assert law.band_period(80) == pytest.approx(141e-12 + 48 * slope, rel=1e-12)
+    assert law.band_period(0) == pytest.approx(141e-12 - 32 * slope, rel=1e-12)
+    assert law.fine_lsb == pytest.approx(1.3e-4, rel=1e-9)
+
+
+@pytest.mark.parametrize("rows", [law_rows(low=266e-12, high=141e-12), law_rows(lsb=-1e-4)])
+def test_band_law_of_a_wrong_way_dco_fails(rows):
+    with pytest.raises(DesignFailure):
+        bandswitch.band_law(rows)
+
+
+def test_band_law_needs_its_three_windows():
+    with pytest.raises(MeasureError):
+        bandswitch.band_law(law_rows()[:2])
+    with pytest.raises(MeasureError):
+        bandswitch.band_law([(32, 256, 8, 141e-12), (128, 256, 8, float("nan")), (32, 384, 8, 143e-12)])
+
+
+def test_ratio_codes_put_each_ratio_on_its_period():
+    law = bandswitch.band_law(law_rows())
+    codes = bandswitch.ratio_codes(law)
+    assert sorted(codes) == list(range(16, 25))
+    for ratio, code in codes.items():
+        assert law.period(code.band, code.fine) == pytest.approx(4e-9 / ratio, rel=2 * law.fine_lsb)
+        assert 128 <= code.fine <= 384
+    assert codes[24].band < codes[16].band
+
+
+def test_crossing_steps_are_those_across_a_carry_above_bit_4():
+    codes = {16: Codes(105, 256), 17: Codes(95, 256), 18: Codes(86, 256), 19: Codes(70, 256), 20: Codes(63, 256)}
+    assert bandswitch.crossing_steps(codes) == [(16, 17), (19, 20)]
+
+
+def test_without_a_crossing_the_step_that_turns_most_on_stands():
+    # 47 -> 48 turns on 16, where 44 -> 47 turns on 3
+    codes = {16: Codes(48, 256), 17: Codes(47, 256), 18: Codes(44, 256)}
+    assert bandswitch.crossing_steps(codes) == [(16, 17)]
+    codes = {16: Codes(47, 256), 17: Codes(44, 256), 18: Codes(35, 256)}
+    assert bandswitch.crossing_steps(codes) == [(17, 18)]
+    assert bandswitch.crossing_steps({k: codes[k] for k in (18, 17, 16)}) == [(17, 18)]
+
+
+def test_kick_per_unit_takes_the_worst_shortfall_for_each_unit_turned_on():
+    def record(before, after, shortest, old=360e-12, new=370e-12):
+        switch = bandswitch.Switch((21, 22), Codes(before, 256), Codes(after, 256), 0.0, 1.0)
+        return (switch, 0.0, old, new, np.array([shortest, new, new]), 0.5)
+    records = [record(70, 63, 350e-12), record(63, 70, 355e-12), record(64, 0, 300e-12)]
+    kick, where = bandswitch.kick_per_unit(records)
+    # 63 -> 70 turns on 64 units and 70 -> 63 turns on 57: 10 ps / 57 beats 5 ps / 64, and 64 -> 0 turns on none
+    assert kick == pytest.approx(10e-12 / 57, rel=1e-9)
+    assert where is records[0]
+    kick, where = bandswitch.kick_per_unit(records[::-1])
+    assert kick == pytest.approx(10e-12 / 57, rel=1e-9) and where is records[0]
+    assert bandswitch.kick_per_unit([record(70, 63, 365e-12)]) == (0.0, None)
+    assert bandswitch.kick_per_unit([record(63, 70, 362e-12, old=370e-12, new=360e-12)]) == (0.0, None)
+
+
+# schedule
+
+def test_schedule_alternates_the_codes_with_a_quarter_cycle_walk():
+    law = bandswitch.band_law(law_rows())
+    codes = bandswitch.ratio_codes(law)
+    steps = [(17, 18), (21, 22)]
+    windows, switches, stop = bandswitch.schedule(law, codes, steps)
+    assert len(switches) == 2 * bandswitch.SWITCHES
+    assert len(windows) == 2 * (bandswitch.SWITCHES + 1)
+    assert stop == pytest.approx(bandswitch.DCO_START + sum(window[0] for window in windows), rel=1e-12)
+    first = switches[:bandswitch.SWITCHES]
+    assert [switch.after for switch in first[:2]] == [codes[18], codes[17]]
+    for switch in switches:
+        hold = switch.until - switch.time + bandswitch.LINE_EDGE / 2
+        periods = hold / law.period(switch.after.band, switch.after.fine)
+        assert periods == pytest.approx(bandswitch.HOLD_PERIODS + bandswitch.HOLD_FRACTION, rel=1e-9)
+    # the same direction comes back a quarter cycle later in the ring's phase
+    walk = [(b.time - a.time) for a, b in zip(first[0::2], first[2::2])]
+    for gap in walk:
+        periods = 2 * (bandswitch.HOLD_PERIODS + bandswitch.HOLD_FRACTION)
+        assert (periods % 1) == pytest.approx(0.25, abs=1e-9)
+        assert gap > 0
+    assert switches[bandswitch.SWITCHES].before == codes[21]
+
+
+# measurements
+
+def test_shortest_share_finds_a_short_cycle_against_the_shorter_period():
+    periods = [360e-12] * 6 + [340e-12] + [365e-12] * 5
+    edges = train(periods)
+    switch = edges[6] - 100e-12
+    share, old, new, cycles = bandswitch.shortest_share(edges, switch, edges[-1])
+    assert old == pytest.approx(360e-12, rel=1e-9)
+    assert new == pytest.approx(365e-12, rel=1e-9)
+    assert share == pytest.approx(340 / 360 * 100, rel=1e-9)
+    assert cycles.size == 7
+
+
+def test_shortest_share_takes_the_shorter_period_in_both_orders():
+    down = train([365e-12] * 6 + [340e-12] + [360e-12] * 5)
+    share, old, new, _ = bandswitch.shortest_share(down, down[6] - 100e-12, down[-1])
+    assert (old, new) == (pytest.approx(365e-12, rel=1e-9), pytest.approx(360e-12, rel=1e-9))
+    assert share == pytest.approx(340 / 360 * 100, rel=1e-9)
+
+
+def test_a_cycle_as_long_as_twice_reads_at_twice():
+    edges = train([180e-12] * 6 + [360e-12] + [180e-12] * 5)
+    share, _, _, _ = bandswitch.shortest_share(edges, edges[6] - 10e-12, edges[-1])
+    assert share == pytest.approx(100, rel=1e-9)
+    edges = train([360e-12] * 6 + [180e-12] + [360e-12] * 5)
+    share, _, _, _ = bandswitch.shortest_share(edges, edges[6] - 10e-12, edges[-1])
+    assert share == pytest.approx(50, rel=1e-9)
+
+
+def test_the_cycle_after_the_next_switch_is_not_counted():
+    edges = train([360e-12] * 12 + [300e-12])
+    share, _, _, cycles = bandswitch.shortest_share(edges, edges[4] - 50e-12, edges[-2])
+    assert share == pytest.approx(100, rel=1e-9)
+    assert cycles.size == 9
+
+
+@pytest.mark.parametrize("span", [(5, 7), (0, 12)])
+def test_too_few_cycles_fail(span):
+    edges = train([360e-12] * 12)
+    with pytest.raises(MeasureError):
+        bandswitch.shortest_share(edges, edges[span[0]] + 1e-12, edges[span[1]])
+
+
+def test_ring_phase():
+    dco = train([180e-12] * 8)
+    assert bandswitch.ring_phase(dco, dco[5] + 45e-12) == pytest.approx(0.25, rel=1e-9)
+    assert bandswitch.ring_phase(dco, dco[5] + 135e-12) == pytest.approx(0.75, rel=1e-9)
+    with pytest.raises(MeasureError):
+        bandswitch.ring_phase(dco, dco[1] + 1e-12)
+
+
+def test_largest_gap():
+    assert bandswitch.largest_gap([0.1, 0.35, 0.6, 0.85]) == pytest.approx(0.25)
+    assert bandswitch.largest_gap([0.85, 0.1, 0.6, 0.35]) == pytest.approx(0.25)
+    assert bandswitch.largest_gap([0.9, 0.95, 0.0, 0.05]) == pytest.approx(0.85)
+    with pytest.raises(MeasureError):
+        bandswitch.largest_gap([0.3])
+
+
+def synthetic(share_at=None):
+    """Tile and DCO edges of an ideal run of the schedule, one cycle shortened where asked."""
+    law = bandswitch.band_law(law_rows())
+    codes = bandswitch.ratio_codes(law)
+    windows, switches, stop = bandswitch.schedule(law, codes, [(21, 22)])
+    # the phase runs at the present window's rate, and an edge comes at every whole cycle
+    dco, time, phase = [], bandswitch.DCO_START, 0.0
+    for length, _, code in windows:
+        period = law.period(code.band, code.fine)
+        end = time + length
+        while time + (1 - phase) * period <= end:
+            time += (1 - phase) * period
+            phase = 0.0
+            dco.append(time)
+        phase += (end - time) / period
+        time = end
+    dco = np.array(dco)
+    tile = dco[::2].copy()
+    if share_at is not None:
+        index, shortfall = share_at
+        after = np.searchsorted(tile, switches[index].time)
+        tile[after:] -= shortfall
+    return tile, dco, switches
+
+
+def test_evaluate_reads_every_switch_of_an_ideal_run():
+    tile, dco, switches = synthetic()
+    records = bandswitch.evaluate(tile, dco, switches)
+    assert len(records) == len(switches)
+    for switch, share, old, new, cycles, phase in records:
+        assert share == pytest.approx(100, abs=0.01) or share > 100
+        assert 0 <= phase < 1
+
+
+def test_evaluate_finds_the_planted_short_cycle():
+    plain = bandswitch.evaluate(*synthetic())[3]
+    tile, dco, switches = synthetic((3, 20e-12))
+    records = bandswitch.evaluate(tile, dco, switches)
+    worst = min(records, key=lambda record: record[1])
+    assert worst[0] is switches[3]
+    assert worst[1] == pytest.approx((plain[4][0] - 20e-12) / min(plain[2], plain[3]) * 100, rel=1e-6)
+    assert worst[1] < 98
+
+
+def test_evaluate_fails_when_a_direction_meets_one_phase():
+    tile, dco, switches = synthetic()
+    # every change of one direction moved onto the same ring phase
+    law = bandswitch.band_law(law_rows())
+    period = 4e-9 / 22
+    clustered = [bandswitch.Switch(s.step, s.before, s.after, s.time, s.until) for s in switches]
+    dco = bandswitch.DCO_START + period * np.arange(400)
+    tile = dco[::2]
+    for index, switch in enumerate(clustered):
+        base = dco[np.searchsorted(dco, switch.time) - 1] + 0.3 * period
+        clustered[index] = bandswitch.Switch(switch.step, switch.before, switch.after, base, switch.until)
+    with pytest.raises(MeasureError):
+        bandswitch.evaluate(tile, dco, clustered)
+    assert law.fine_lsb > 0
