@@ -405,3 +405,9 @@ small recurrences, a timing run of the model and a sweep of one device.
      - A binary low section cannot make the fine DAC monotonic at the worst of 32 seeds.
      - A two-level thermometer DAC with current division.
      - Open with F9.
+   * - H6
+     - serious
+     - A band bit turned on while the ring runs draws its capacitor's charge from the node at once: a ratio
+       step's tile cycle of 96.2% at tt.
+     - Open: gating each bank to its node's low phase met the row, but cost ff operating points and ss relock.
+     - ``band_switch_min_cycle`` (open), and the model's fitted band kick.

@@ -17,25 +17,31 @@ ROOT = Path(__file__).resolve().parent.parent
 REF_PERIOD = model.REF_PERIOD
 RATIOS = tuple(range(16, 25))
 
-# The switch run compares cycles of one run with each other, so a looser step control than the loop's
-# serves. The law run takes the loop's: at reltol=1e-3 (tt) and 5e-4 (ss) it stopped on a time step too
-# small at iref_en, as the power bench's run did at 1e-3.
-OPTIONS = ".option method=trap reltol=5e-4 chgtol=1e-16 itl1=2000 rshunt=1e10 klu"
-LAW_OPTIONS = deck.OPTIONS
+# The runs compare cycles of one run with each other, so a looser step control than the loop's serves. At
+# reltol=5e-4 the switch run stopped on a time step too small at ff, once 5.5 ns in with steps of up to
+# 100 ps and once 42 ns in with 5 ps, and 2e-4 ran that deck through for 1.5 times the CPU.
+OPTIONS = ".option method=trap reltol=2e-4 chgtol=1e-16 itl1=2000 rshunt=1e10 klu"
+MAX_STEP = "5p"
 
-# Band law: the period at two bands and fine 256, and the fine step at the first, from one DCO run. The
-# law only picks the codes of each ratio, so a straight line between the two bands serves.
-LAW_BANDS = (32, 128)
+# Band law: the period at every 16th band and fine 256, and the fine step at band 40, from one DCO run. The
+# law picks the codes of each ratio and sets the holds, whose phase walk needs the period to a few tenths of
+# a percent: a straight line from bands 32 and 128 was 0.45% off at band 64 (tt) and 1.2% off at band 238
+# (ff). A band whose window holds fewer than LEAST_EDGES rising edges is slower than any ratio needs, and
+# gives no row.
+LAW_BANDS = tuple(range(8, 256, 16))
 LAW_FINE = (256, 384)
-LAW_WINDOWS = ((2.0e-9, 0.6e-9, Codes(32, 256)), (2.5e-9, 0.6e-9, Codes(128, 256)),
-               (1.2e-9, 0.4e-9, Codes(32, 384)))
+FINE_BAND = 40
+LAW_HOLD = 1.4e-9
+LAW_SETTLE = 0.35e-9
+LEAST_EDGES = 4
 FINE_WINDOW = (128, 384)
 # a carry into band bit 5, 6 or 7 changes the code above bit 4
 CARRY_SHIFT = 5
 
 # Switch run: each step starts at the slower codes, then its two codes take turns for 9 1/8 DCO periods
-# each. The eighth of a period moves the ring's phase at the next change of the same direction by a quarter
-# cycle, so each direction meets four phases, and each hold ends in two settled tile cycles.
+# each, so each hold ends in two settled tile cycles and the ring's phase at the next change of the same
+# direction moves by a quarter cycle. The walk follows the law's period: an error e of it adds 18e cycles
+# a walk, and the kick of a change can add a tenth of a cycle.
 FIRST_HOLD = 2.0e-9
 STEP_HOLD_PERIODS = 12
 HOLD_PERIODS = 9
@@ -43,34 +49,61 @@ HOLD_FRACTION = 1 / 8
 SWITCHES = 8
 SETTLED_CYCLES = 2
 LEAST_CYCLES = 4
-# Each direction must meet the ring at phases spread round its cycle: no gap between neighbours over this
-MAX_PHASE_GAP = 0.5
+# Each direction must meet the ring at four distinct phases, no two closer than this share of a cycle. The
+# kicks of the present bank move the walk by up to a tenth of a cycle a change, so neighbours can come within
+# 0.04 of a cycle.
+LEAST_PHASE_GAP = 0.02
 
 
 # band law and the ratio steps' codes
 
 def band_law(rows):
-    """DcoLaw through the law run's rows (band, fine, prop units, period): the period straight between
-    LAW_BANDS at fine 256, extended to bands 0 and 255, and the fine LSB from the step to 384."""
+    """DcoLaw through the law run's rows (band, fine, prop units, period): the period straight between the
+    bands measured at fine 256, the end segments carried on to bands 0 and 255, and the fine LSB from the
+    step to fine 384 at FINE_BAND."""
     table = {(int(band), int(fine)): float(period) for band, fine, _, period in rows}
-    needed = [(LAW_BANDS[0], LAW_FINE[0]), (LAW_BANDS[1], LAW_FINE[0]), (LAW_BANDS[0], LAW_FINE[1])]
-    missing = [key for key in needed if key not in table]
-    if missing:
-        raise MeasureError(f"band law: no period at band/fine {missing}")
     if not all(math.isfinite(value) and value > 0 for value in table.values()):
         raise MeasureError(f"band law: periods that are not positive numbers: {table}")
-    low, high = table[needed[0]], table[needed[1]]
-    slope = (high - low) / (LAW_BANDS[1] - LAW_BANDS[0])
-    if not slope > 0:
-        raise DesignFailure(f"band law: the period does not rise from band {LAW_BANDS[0]} ({low * 1e12:.3f} ps) "
-                            f"to band {LAW_BANDS[1]} ({high * 1e12:.3f} ps)")
-    lsb = (table[needed[2]] / low - 1) / (LAW_FINE[1] - LAW_FINE[0])
+    bands = sorted(band for band, fine in table if fine == LAW_FINE[0])
+    needed = [(FINE_BAND, LAW_FINE[0]), (FINE_BAND, LAW_FINE[1])]
+    missing = [key for key in needed if key not in table]
+    if missing or len(bands) < 2:
+        raise MeasureError(f"band law: no period at band/fine {missing}, or fewer than two bands ({bands})")
+    periods = [table[(band, LAW_FINE[0])] for band in bands]
+    slopes = np.diff(periods) / np.diff(bands)
+    if not np.all(slopes > 0):
+        raise DesignFailure("band law: the period does not rise with the band: "
+                            + ", ".join(f"band {band} {period * 1e12:.3f} ps" for band, period in zip(bands, periods)))
+    lsb = (table[needed[1]] / table[needed[0]] - 1) / (LAW_FINE[1] - LAW_FINE[0])
     if not lsb > 0:
-        raise DesignFailure(f"band law: fine {LAW_FINE[1]} is not slower than fine {LAW_FINE[0]} at band {LAW_BANDS[0]}")
-    ends = (low - slope * LAW_BANDS[0], low + slope * (model.BAND_MAX - LAW_BANDS[0]))
-    if not ends[0] > 0:
-        raise DesignFailure(f"band law: the line through the two bands reaches band 0 at {ends[0] * 1e12:.3f} ps")
-    return model.DcoLaw((0, model.BAND_MAX), ends, fine_lsb=lsb, prop_unit=1.5e-5)
+        raise DesignFailure(f"band law: fine {LAW_FINE[1]} is not slower than fine {LAW_FINE[0]} at band {FINE_BAND}")
+    first = periods[0] - slopes[0] * bands[0]
+    last = periods[-1] + slopes[-1] * (model.BAND_MAX - bands[-1])
+    if not first > 0:
+        raise DesignFailure(f"band law: the first segment reaches band 0 at {first * 1e12:.3f} ps")
+    table = [(0, first)] * (bands[0] > 0) + list(zip(bands, periods)) + [(model.BAND_MAX, last)] * (bands[-1] < model.BAND_MAX)
+    return model.DcoLaw(tuple(band for band, _ in table), tuple(period for _, period in table), fine_lsb=lsb,
+                        prop_unit=1.5e-5)
+
+
+def law_windows():
+    """Windows (length, settle, codes) of the law run: the fine step first, then the bands upwards."""
+    windows = [(LAW_HOLD, LAW_SETTLE, Codes(FINE_BAND, LAW_FINE[1]))]
+    windows += [(LAW_HOLD, LAW_SETTLE, Codes(band, LAW_FINE[0])) for band in LAW_BANDS]
+    return windows
+
+
+def law_rows(edges, windows, start=DCO_START):
+    """Rows (band, fine, prop units, period) of the windows whose measured span holds LEAST_EDGES rising
+    edges or more."""
+    edges = np.asarray(edges, dtype=float)
+    rows, time = [], start
+    for length, settle, codes in windows:
+        inside = edges[(edges > time + settle) & (edges < time + length)]
+        if inside.size >= LEAST_EDGES:
+            rows.append((codes.band, codes.fine, codes.units, measure.mean_period(inside)))
+        time += length
+    return rows
 
 
 def ratio_codes(law, ratios=RATIOS):
@@ -86,17 +119,26 @@ def ratio_codes(law, ratios=RATIOS):
     return codes
 
 
+def carry_bit(before, after):
+    """Highest band bit in which two codes differ, the bit that a step between them carries into."""
+    return (int(before) ^ int(after)).bit_length() - 1
+
+
 def crossing_steps(codes):
-    """Adjacent steps (N, N + 1) whose band codes differ above bit 4, that is cross a carry into band bit 5,
-    6 or 7. With none, the step that turns the most band weight on in either direction."""
+    """For each of band bits 5, 6 and 7, the adjacent step (N, N + 1) that carries into it and turns the most
+    band weight on in either direction, in the order of N. With none, the step that turns the most on."""
     ratios = sorted(codes)
-    steps = [(low, high) for low, high in zip(ratios, ratios[1:])
-             if codes[low].band >> CARRY_SHIFT != codes[high].band >> CARRY_SHIFT]
-    if steps:
-        return steps
     if len(ratios) < 2:
         raise MeasureError("crossing_steps: fewer than two ratios")
-    return [most_turned_on(codes, list(zip(ratios, ratios[1:])))]
+    pairs = list(zip(ratios, ratios[1:]))
+    by_bit = {}
+    for pair in pairs:
+        bit = carry_bit(codes[pair[0]].band, codes[pair[1]].band)
+        if bit >= CARRY_SHIFT:
+            by_bit.setdefault(bit, []).append(pair)
+    if not by_bit:
+        return [most_turned_on(codes, pairs)]
+    return sorted(most_turned_on(codes, steps) for steps in by_bit.values())
 
 
 # schedule
@@ -177,13 +219,12 @@ def ring_phase(dco_edges, time):
     return float((time - before[-1]) / period % 1.0)
 
 
-def largest_gap(phases):
-    """Largest gap between neighbouring phases round the cycle (fractions of a cycle)."""
+def phase_gaps(phases):
+    """Gaps between neighbouring phases round the cycle (fractions of a cycle), in rising order of phase."""
     phases = np.sort(np.mod(np.asarray(phases, dtype=float), 1.0))
     if phases.size < 2:
-        raise MeasureError("largest_gap: need two phases or more")
-    gaps = np.diff(np.concatenate((phases, [phases[0] + 1.0])))
-    return float(gaps.max())
+        raise MeasureError("phase_gaps: need two phases or more")
+    return np.diff(np.concatenate((phases, [phases[0] + 1.0])))
 
 
 def evaluate(tile_edges, dco_edges, switches):
@@ -198,9 +239,9 @@ def evaluate(tile_edges, dco_edges, switches):
                       and ((switch.after.band < switch.before.band) == (direction == "down"))]
             if len(phases) < 4:
                 raise MeasureError(f"step {step}: {len(phases)} changes {direction}, need 4")
-            if largest_gap(phases) > MAX_PHASE_GAP:
+            if phase_gaps(phases).min() < LEAST_PHASE_GAP:
                 raise MeasureError(f"step {step}: the changes {direction} met the ring at phases "
-                                   f"{', '.join(f'{phase:.2f}' for phase in phases)}, not spread round its cycle")
+                                   f"{', '.join(f'{phase:.2f}' for phase in phases)}, not four distinct ones")
     return records
 
 
@@ -226,13 +267,14 @@ def most_turned_on(codes, steps):
                                            model.units_on(codes[pair[1]].band, codes[pair[0]].band)))
 
 
-def fit_kick(bench, law, name="switch_fit"):
+def fit_kick(bench, law, name="switch_fit", held=None):
     """The model's band kick at the bench's corner: the switch run of the one crossing step that turns the
-    most band weight on, codes from law. Returns the kick (s a unit), the run's name and its lines."""
+    most band weight on, codes from law, the ring held at held for the operating point. Returns the kick
+    (s a unit), the run's name and its lines."""
     codes = ratio_codes(law)
     step = most_turned_on(codes, crossing_steps(codes))
     windows, switches, stop = schedule(law, codes, [step])
-    vectors, cpu = switch_run(bench, windows, stop, name)
+    vectors, cpu = switch_run(bench, windows, stop, name, held)
     half = bench.vdd / 2
     records = evaluate(deck.crossings(vectors, "tile_clk", half, "rise"),
                        deck.crossings(vectors, "clk_fb", half, "rise"), switches)
@@ -251,27 +293,38 @@ def fit_kick(bench, law, name="switch_fit"):
 # runs
 
 def law_run(bench):
-    rows, cpu = deck.dco_periods(bench, "switch_law", LAW_WINDOWS, LAW_OPTIONS)
-    for band, fine, _, period in rows:
-        say(f"# switch_law: band {band:3d} fine {fine:3d} period {period * 1e12:.3f} ps")
-    say(f"# switch_law: {cpu:.0f} CPU s")
+    windows = law_windows()
+    stop = DCO_START + sum(window[0] for window in windows)
+    vectors, cpu = dco_run(bench, "switch_law", windows, stop, "clk_fb")
+    rows = law_rows(deck.crossings(vectors, "clk_fb", bench.vdd / 2, "rise"), windows)
+    say("# switch_law: " + ", ".join(f"band {band} fine {fine} {period * 1e12:.2f} ps" for band, fine, _, period in rows)
+        + f", {cpu:.0f} CPU s")
     return band_law(rows)
 
 
-def switch_run(bench, windows, stop, name="switch"):
+def dco_run(bench, name, windows, stop, saved, held=None):
+    """The DCO deck with its loads through the code windows from DCO_START, saving the named vectors. The ring
+    stands still at the codes held (by default the first window's) for the operating point."""
     folder = bench.run_folder(name)
-    first = windows[0][2]
+    first = windows[0][2] if held is None else held
     held = Codes(first.band, first.fine, first.units, ring_run=0, realign=1)
     changes, _, end = deck.window_schedule(windows, DCO_START, held)
     if abs(end - stop) > 1e-15:
-        raise SimulationError("switch run: the windows do not end at the schedule's stop")
-    saved = "tile_clk clk_fb"
+        raise SimulationError(f"{name}: the windows do not end at the schedule's stop")
+    cpu = spice.child_cpu_seconds()
     values = deck.common_values(bench, name, stop, [deck.REF_T0])
     values.update({"LINES": deck.line_sources(changes, bench.vdd), "SAVE": f"save {saved}", "MMD": deck.MMD_INPUT,
-                   "WRITE": f"write {name}.raw {saved}", "OPTIONS": OPTIONS})
-    vectors, _, cpu = deck.run_pinned(bench, folder, name, deck.BENCH / "band.sp", values, "")
+                   "WRITE": f"write {name}.raw {saved}", "OPTIONS": OPTIONS, "MAX_STEP": MAX_STEP})
+    # Newton and gmin stepping first, as in the loop's DCO fits: source stepping alone found no operating
+    # point for the switch deck at ff
+    vectors, _, _ = deck.run_deck(folder, name, "band.sp", values, bias="",
+                                  op_options=(deck.OP_OPTIONS, deck.SOURCE_OP_OPTIONS))
     spice.check_reached(vectors, stop, name)
-    return vectors, cpu
+    return vectors, spice.child_cpu_seconds() - cpu
+
+
+def switch_run(bench, windows, stop, name="switch", held=None):
+    return dco_run(bench, name, windows, stop, "tile_clk clk_fb", held)
 
 
 def main(argv=None):
@@ -286,10 +339,12 @@ def main(argv=None):
         say("# ratio codes from the band law (band/fine): "
             + ", ".join(f"N={ratio} {code.band}/{code.fine}" for ratio, code in codes.items()))
         steps = crossing_steps(codes)
-        say("# steps that cross a carry into band bit 5, 6 or 7: "
+        say("# steps that carry into band bit 5, 6 or 7, the one that turns the most on for each bit: "
             + ", ".join(f"{low}<->{high} ({codes[low].band} and {codes[high].band})" for low, high in steps))
+        # The switch run's operating point holds the law run's first codes, whose operating point was found:
+        # at ff one with band 234 held found none.
         windows, switches, stop = schedule(law, codes, steps)
-        vectors, cpu = switch_run(bench, windows, stop)
+        vectors, cpu = switch_run(bench, windows, stop, held=law_windows()[0][2])
         half = bench.vdd / 2
         tile = deck.crossings(vectors, "tile_clk", half, "rise")
         dco = deck.crossings(vectors, "clk_fb", half, "rise")

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 from scipy import signal
 
-from nookclock import deck, flip, jitter, measure, model, model_cocotb, spice, tracking
+from nookclock import bandswitch, deck, flip, jitter, measure, model, model_cocotb, spice, tracking
 from nookclock.deck import DesignFailure
 from nookclock.measure import MeasureError
 from nookclock.model import ModelError, REF_PERIOD
@@ -194,6 +194,17 @@ def fit_dco(setup):
     return law
 
 
+def fit_band_kick(setup, law):
+    """Band kick of the model from a transistor run of the DCO with its loads: the codes of the crossing
+    step that turns the most band weight on, from the fitted law, changed with the ring running."""
+    bench = deck.Bench(setup.corner, setup.vdd, setup.folder, setup.header, setup.netlist)
+    # the switch run's ring stands at the DCO fit's first codes for its operating point, as that run's did
+    kick, name, lines = bandswitch.fit_kick(bench, law, f"switch_{setup.corner}", dco_windows(setup.corner)[0][2])
+    for line in lines:
+        say(line)
+    return kick, name
+
+
 def mmd_copies():
     lines, saved = [], []
     for code in model.RATIO_CODES:
@@ -302,6 +313,7 @@ def fit_corner(setup, cpu=None):
     """Parameters of the model from the block runs at setup's corner (a spice.Setup). A dict given
     as cpu receives the CPU seconds of the noise estimate under "estimate"."""
     law = fit_dco(setup)
+    kick, kick_run = fit_band_kick(setup, law)
     counts, restart, delay, highs = fit_mmd(setup)
     offset, window = fit_detector(setup)
     noise, source = fit_noise(setup)
@@ -321,8 +333,8 @@ def fit_corner(setup, cpu=None):
     detector = model.DetectorFit(offset, window, noise.detector_sigma, noise.detector_basis)
     phase = model.NoiseFit(noise.frequency, noise.white, noise.flicker, noise.label)
     sources = {"dco": f"dco_{setup.corner}", "mmd": f"mmd_{setup.corner}", "detector": f"pd_{setup.corner}",
-               "noise": source}
-    return model.Parameters(law, mmd, detector, phase, corner=setup.corner, sources=sources)
+               "noise": source, "band_kick": kick_run}
+    return model.Parameters(law, mmd, detector, phase, corner=setup.corner, sources=sources, band_kick=kick)
 
 
 # runs of the model

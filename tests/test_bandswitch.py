@@ -6,9 +6,13 @@ from nookclock.deck import Codes, DesignFailure
 from nookclock.measure import MeasureError
 
 
-def law_rows(low=141e-12, high=266e-12, lsb=1.3e-4):
-    rows = [(32, 256, 8, low), (128, 256, 8, high), (32, 384, 8, low * (1 + 128 * lsb))]
-    return rows
+def law_table(slope=1.3e-12, curve=0.0, lsb=1.3e-4, base=100e-12):
+    """Rows of the law run for a DCO whose period at fine 256 is base + slope * band + curve * band**2."""
+    def period(band):
+        return base + slope * band + curve * band * band
+    rows = [(40, 384, 8, period(40) * (1 + 128 * lsb))]
+    rows += [(band, 256, 8, period(band)) for band in bandswitch.LAW_BANDS]
+    return rows, period
 
 
 def train(periods, start=1e-9):
@@ -17,29 +21,58 @@ def train(periods, start=1e-9):
 
 # band law and codes
 
-def test_band_law_is_the_line_through_the_two_bands():
-    law = bandswitch.band_law(law_rows())
-    slope = (266e-12 - 141e-12) / 96
-    assert law.band_period(80) == pytest.approx(141e-12 + 48 * slope, rel=1e-12)
-    assert law.band_period(0) == pytest.approx(141e-12 - 32 * slope, rel=1e-12)
+def test_band_law_follows_every_measured_band():
+    rows, period = law_table(curve=2e-15)
+    law = bandswitch.band_law(rows)
+    for band in (8, 24, 136, 248):
+        assert law.band_period(band) == pytest.approx(period(band), rel=1e-12)
+    # between two measured bands 16 codes apart a bow of this size leaves well under 0.1%
+    assert law.band_period(64) == pytest.approx(period(64), rel=1e-3)
+    assert law.band_period(0) == pytest.approx(period(8) - 8 * (period(24) - period(8)) / 16, rel=1e-12)
     assert law.fine_lsb == pytest.approx(1.3e-4, rel=1e-9)
 
 
-@pytest.mark.parametrize("rows", [law_rows(low=266e-12, high=141e-12), law_rows(lsb=-1e-4)])
-def test_band_law_of_a_wrong_way_dco_fails(rows):
+def test_band_law_takes_the_bands_that_gave_a_period():
+    rows, period = law_table()
+    law = bandswitch.band_law([row for row in rows if row[0] <= 120])
+    assert law.band_period(255) == pytest.approx(period(255), rel=1e-9)
+
+
+def test_band_law_of_a_wrong_way_dco_fails():
+    rows, _ = law_table(slope=-0.2e-12, base=300e-12)
+    with pytest.raises(DesignFailure):
+        bandswitch.band_law(rows)
+    rows, _ = law_table(lsb=-1e-4)
     with pytest.raises(DesignFailure):
         bandswitch.band_law(rows)
 
 
-def test_band_law_needs_its_three_windows():
+def test_band_law_needs_the_fine_step_and_two_bands():
+    rows, _ = law_table()
     with pytest.raises(MeasureError):
-        bandswitch.band_law(law_rows()[:2])
+        bandswitch.band_law(rows[1:])
     with pytest.raises(MeasureError):
-        bandswitch.band_law([(32, 256, 8, 141e-12), (128, 256, 8, float("nan")), (32, 384, 8, 143e-12)])
+        bandswitch.band_law(rows[:2])
+    rows[3] = (rows[3][0], 256, 8, float("nan"))
+    with pytest.raises(MeasureError):
+        bandswitch.band_law(rows)
+
+
+def test_law_rows_keep_the_windows_with_enough_edges():
+    windows = bandswitch.law_windows()[:3]
+    assert [codes.band for _, _, codes in windows] == [40, 8, 24]
+    periods = [110e-12, 105e-12, 500e-12]
+    edges, time = [], bandswitch.DCO_START
+    for (length, _, _), period in zip(windows, periods):
+        edges += list(np.arange(time + period, time + length, period))
+        time += length
+    rows = bandswitch.law_rows(np.array(edges), windows)
+    assert [(band, fine) for band, fine, _, _ in rows] == [(40, 384), (8, 256)]
+    assert [period for _, _, _, period in rows] == pytest.approx(periods[:2], rel=1e-9)
 
 
 def test_ratio_codes_put_each_ratio_on_its_period():
-    law = bandswitch.band_law(law_rows())
+    law = bandswitch.band_law(law_table()[0])
     codes = bandswitch.ratio_codes(law)
     assert sorted(codes) == list(range(16, 25))
     for ratio, code in codes.items():
@@ -48,9 +81,27 @@ def test_ratio_codes_put_each_ratio_on_its_period():
     assert codes[24].band < codes[16].band
 
 
+def test_carry_bit():
+    assert bandswitch.carry_bit(63, 64) == 6
+    assert bandswitch.carry_bit(70, 63) == 6
+    assert bandswitch.carry_bit(132, 122) == 7
+    assert bandswitch.carry_bit(168, 155) == 5
+    assert bandswitch.carry_bit(199, 183) == 6
+    assert bandswitch.carry_bit(47, 44) == 1
+
+
 def test_crossing_steps_are_those_across_a_carry_above_bit_4():
     codes = {16: Codes(105, 256), 17: Codes(95, 256), 18: Codes(86, 256), 19: Codes(70, 256), 20: Codes(63, 256)}
     assert bandswitch.crossing_steps(codes) == [(16, 17), (19, 20)]
+
+
+def test_one_step_a_carry_bit_the_one_that_turns_most_on():
+    codes = {16: Codes(238, 256), 17: Codes(218, 256), 18: Codes(199, 256), 19: Codes(183, 256), 20: Codes(168, 256),
+             21: Codes(155, 256), 22: Codes(143, 256), 23: Codes(132, 256), 24: Codes(122, 256)}
+    # bit 5: 218 -> 238 turns on 36 and 155 -> 168 turns on 32; bit 6: 199/183; bit 7: 132/122
+    assert bandswitch.crossing_steps(codes) == [(16, 17), (18, 19), (23, 24)]
+    codes[21] = Codes(151, 256)
+    assert bandswitch.crossing_steps(codes) == [(18, 19), (20, 21), (23, 24)]
 
 
 def test_without_a_crossing_the_step_that_turns_most_on_stands():
@@ -80,7 +131,7 @@ def test_kick_per_unit_takes_the_worst_shortfall_for_each_unit_turned_on():
 # schedule
 
 def test_schedule_alternates_the_codes_with_a_quarter_cycle_walk():
-    law = bandswitch.band_law(law_rows())
+    law = bandswitch.band_law(law_table()[0])
     codes = bandswitch.ratio_codes(law)
     steps = [(17, 18), (21, 22)]
     windows, switches, stop = bandswitch.schedule(law, codes, steps)
@@ -153,17 +204,18 @@ def test_ring_phase():
         bandswitch.ring_phase(dco, dco[1] + 1e-12)
 
 
-def test_largest_gap():
-    assert bandswitch.largest_gap([0.1, 0.35, 0.6, 0.85]) == pytest.approx(0.25)
-    assert bandswitch.largest_gap([0.85, 0.1, 0.6, 0.35]) == pytest.approx(0.25)
-    assert bandswitch.largest_gap([0.9, 0.95, 0.0, 0.05]) == pytest.approx(0.85)
+def test_phase_gaps():
+    assert bandswitch.phase_gaps([0.1, 0.35, 0.6, 0.85]) == pytest.approx([0.25] * 4)
+    assert bandswitch.phase_gaps([0.85, 0.1, 0.6, 0.35]) == pytest.approx([0.25] * 4)
+    assert bandswitch.phase_gaps([0.9, 0.95, 0.0, 0.02]) == pytest.approx([0.02, 0.88, 0.05, 0.05])
+    assert min(bandswitch.phase_gaps([0.98, 0.01])) == pytest.approx(0.03)
     with pytest.raises(MeasureError):
-        bandswitch.largest_gap([0.3])
+        bandswitch.phase_gaps([0.3])
 
 
 def synthetic(share_at=None):
     """Tile and DCO edges of an ideal run of the schedule, one cycle shortened where asked."""
-    law = bandswitch.band_law(law_rows())
+    law = bandswitch.band_law(law_table()[0])
     codes = bandswitch.ratio_codes(law)
     windows, switches, stop = bandswitch.schedule(law, codes, [(21, 22)])
     # the phase runs at the present window's rate, and an edge comes at every whole cycle
@@ -208,7 +260,7 @@ def test_evaluate_finds_the_planted_short_cycle():
 def test_evaluate_fails_when_a_direction_meets_one_phase():
     tile, dco, switches = synthetic()
     # every change of one direction moved onto the same ring phase
-    law = bandswitch.band_law(law_rows())
+    law = bandswitch.band_law(law_table()[0])
     period = 4e-9 / 22
     clustered = [bandswitch.Switch(s.step, s.before, s.after, s.time, s.until) for s in switches]
     dco = bandswitch.DCO_START + period * np.arange(400)

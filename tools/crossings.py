@@ -24,7 +24,7 @@ CROSSINGS = {
                                                                "--at", "vdd=0.665"]),
 }
 # longest first, so that the two loop runs share the machine with the short benches
-BENCHES = ("loop", "osc", "pd", "duty", "iref", "dac")
+BENCHES = ("loop", "osc", "band_switch", "pd", "duty", "iref", "dac")
 # files every bench reads besides its own Python, decks and netlists
 COMMON = ("spice/*", "signoff/nookclock*.toml", "benches/iref/enable.sp")
 CPU_LINE = re.compile(r"(?m)^cpu_s = ([-+0-9.eE]+)\s*$")

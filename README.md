@@ -19,7 +19,10 @@ pre-layout design on predictive models.
 
 The three-stage ring runs at N times the reference (4.0 to 6.0 GHz). A switched capacitor bank on each ring
 node sets the band, current-biased loads set the fine code, and a proportional code kicks the frequency for one
-reference cycle after each decision. A StrongARM latch samples the divided clock at every reference edge and
+reference cycle after each decision. A band bit turned on with the ring running grounds the bottom plate of a
+capacitor that sat at its node's voltage, so the capacitor draws its charge from the ring node at once and the
+ring's phase jumps by up to about 14 ps in that cycle. A ratio step whose band jump crosses a carry into bit 6
+therefore gives a tile clock cycle under the specification's 97% on transistors (band switch bench below). A StrongARM latch samples the divided clock at every reference edge and
 says whether it came early. The logic integrates those decisions into the fine code through a sigma-delta,
 and steps down a ladder of gears (acquisition, intermediate, tracking) as the integrator settles.
 
@@ -34,7 +37,7 @@ Matplotlib, cocotb and pytest) and the cell netlists from the schematics by itse
 |---|---|
 | `make loop` | Builds what it needs and runs the loop bench at the typical corner, then prints its results table |
 | `make test` | Builds what it needs and runs the tests (pytest, with cocotb benches of the logic in Icarus) |
-| `make crossings` | Runs the osc, iref, pd, duty, dac and loop benches at both crossings of the specification's ranges, two at a time, rerunning only those whose inputs changed, and writes `doc/crossings.md` |
+| `make crossings` | Runs the osc, band switch, iref, pd, duty, dac and loop benches at both crossings of the specification's ranges, two at a time, rerunning only those whose inputs changed, and writes `doc/crossings.md` |
 | `make signoff` | Runs `signoff run signoff/nookclock.toml`, as CI does |
 
 Only a run of `signoff` whose last line reads SIGNOFF PASS is signed off. Today it ends in SIGNOFF OPEN, since
@@ -82,13 +85,27 @@ in the model (doc/notes/loop-model-comparison.md). Copies of the RTL with the pr
 (tests/faults/loop_*_sign.patch) score beyond 100% in hand runs. The bench prints its CPU by part and the whole
 top's CPU per simulated ns against a DCO-alone deck run at the end (top_cost_ratio).
 
+## Band switch bench
+
+The band switch bench (`python -m nookclock.bandswitch`, the `band_switch` bench of signoff) runs the DCO with
+nc_iref, the MMD's input stage on the feedback tap, and nc_div2 and nc_clkbuf into 100 fF, with every code line
+driven through 1 kOhm with 20 ps edges. A first run measures the period at bands 32, 128 and 224 and the fine step at
+band 32, which places every ratio N = 16 to 24 on a band and fine code. For each of band bits 5, 6 and 7, the
+adjacent ratio step that carries into it and turns the most band weight on is then run with the ring going: its
+two code sets take turns eight times, each held for 9 1/12 DCO periods, so each direction meets the ring at four
+phases a sixth of a cycle or so apart. The bench reads every tile clock cycle from the one that holds a change to
+the end of its hold, and prints the shortest against the shorter of the settled periods before and after
+(`min_cycle_pct`, row `band_switch_min_cycle`, limit 97%).
+
 ## Model and logic benches
 
 The model bench (`python -m nookclock.modelbench`, the `model` bench of signoff) fits the loop model of
 `nookclock/model.py` at the corner: the DCO period law from a transistor run of the DCO with its loads, the MMD
 count of every ratio code and its first fb edge from a transistor run of nc_mmd, the detector's offset and
-window, and the DCO's phase noise and the detector's timing noise from the impulse-sensitivity estimate, run at
-the bench's own corner or point. It then closes the RTL around the model under
+window, the DCO's phase noise and the detector's timing noise from the impulse-sensitivity estimate, run at
+the bench's own corner or point, and the band kick. The kick is the largest shortfall of a tile clock cycle
+below the settled period in the band switch bench's run of one carrying step at the corner, for each unit of
+band weight turned on, and the model brings the DCO's next edge that much earlier at every band change. It then closes the RTL around the model under
 cocotb, with the tracking gear at its reset setting in every run: cold starts at every ratio, every adjacent
 ratio step both ways, the tracking bandwidth from the jitter transfer pooled over eight seeds, a 1 ms noisy run
 for false alarms, and the random jitter. The lock detector's thresholds are RTL constants chosen by `make tune`
@@ -108,7 +125,7 @@ loop --corner C` (the fits from runs `c2_loop_tt`, `c2_loop_ss` on the sources b
 the settling, transistor-run, comparison and CPU figures from runs `snap5_loop_tt`, `snap1_loop_ss` and
 `snap6_loop_ff` on this revision's loop bench, logic and blocks),
 the model
-figures from `signoff sim ... model --corner C` on this revision (runs `snap2_model_tt`, `snap3_model_ss`, `snap4_model_ff`) and the logic
+figures from `python -m nookclock.modelbench --corner C` on this revision with the band kick (hand runs `model8_tt`, `model8_ss`, `model8_ff`, machine shared with seven other runs), the band switch figures from `python -m nookclock.bandswitch` (hand runs `bs8_*`) and the logic
 figures from `python -m nookclock.logicbench` on this revision (run `logic4`). The block figures come from `signoff sim ... BENCH --corner C` and the benches' own hand runs,
 as named.
 
@@ -125,17 +142,18 @@ as named.
 | Model against transistors, prop part and fine part (tt, ss, ff; limit 20%) | 6.8 and 1.2%, 2.8 and 4.0%, 7.6 and 0.9%; planted sign swaps at tt 189.5% (prop) and 140.6% (fine), on the earlier settled prop fit | `snap*_loop_*`, hand runs `fault_prop`, `fault_fine` |
 | Whole top, CPU per simulated ns, ring running, and against the DCO-alone deck of the same run (tt, ss, ff) | 15.3, 13.2, 21.0 CPU s; 1.74, 2.59, 2.38 | `snap*_loop_*`, machine shared with five other runs |
 | Loop bench CPU (tt, ss, ff; fits, settling, hand-over, transistor run) | 1404, 1396, 1831 s; at ff 312, 242, 60, 1190 s | `snap*_loop_*`, machine shared with five other runs |
-| Cold start with band search to lock, worst of N = 16 to 24 and four seeds a ratio (tt, ss, ff; limit 2 us) | 3.80, 3.96, 2.26 us by the ±10 ps rule | model, `snap*_model_*` |
-| Relock after a ratio step, worst of 16 (tt, ss, ff; limit 0.4 us) | 1.39, 0.33, 0.26 us | model, `snap*_model_*` |
-| Tracking bandwidth at the reset setting, kick 3 and shift 4 (tt, ss, ff; limit 2 to 10 MHz) | 5.31, 7.52, 5.93 MHz from a 1 ps stimulus over eight seeds | model, `snap*_model_*` |
-| Random jitter 1 to 125 MHz at 3.0 GHz, ss (limit 5 ps), an estimate from impulse sensitivity and device noise | 2.56 ps rms (tt 3.00, ff 1.93), the noise estimated in the bench at each corner | model, `snap*_model_*` |
-| Loss-of-lock false alarms in 1 ms of tracking (tt, ss, ff) | 0, 0, 0 | model, `snap*_model_*` |
-| Model bench CPU (tt, ss, ff; budget 720 s) | 773, 726, 905 s, the noise estimate at every corner | `snap*_model_*`, machine shared with other runs |
+| Cold start with band search to lock, worst of N = 16 to 24 and four seeds a ratio (tt, ss, ff; limit 2 us) | 3.99, 3.96, 2.26 us by the ±10 ps rule | model, `model8_*` |
+| Relock after a ratio step, worst of 16 (tt, ss, ff; limit 0.4 us) | 1.60, 0.56, 1.38 us, with the band kick | model, `model8_*` |
+| Tracking bandwidth at the reset setting, kick 3 and shift 4 (tt, ss, ff; limit 2 to 10 MHz) | 5.54, 7.21, 5.93 MHz from a 1 ps stimulus over eight seeds | model, `model8_*` |
+| Random jitter 1 to 125 MHz at 3.0 GHz, ss (limit 5 ps), an estimate from impulse sensitivity and device noise | 2.37 ps rms (tt 2.77, ff 1.93), the noise estimated in the bench at each corner | model, `model8_*` |
+| Loss-of-lock false alarms in 1 ms of tracking (tt, ss, ff) | 0, 0, 0 | model, `model8_*` |
+| Model bench CPU (tt, ss, ff; budget 720 s) | 795, 697, 1169 s, the noise estimate and the band kick's switch run (86, 67, 185 s) at every corner | `model8_*`, machine shared with seven other runs |
 | Logic reset test: unknown output bits | 0 | Icarus, `c2_logic` |
 | Logic bench: failed checks | 0 of 180 in 13 cases | RTL around the model, `logic4` |
-| Shortest output cycle during a ratio step (tt, ss, ff; limit 97%) | 99.09, 98.72, 99.00% | model, `snap*_model_*` |
+| Shortest output cycle during a ratio step (tt, ss, ff; limit 97%) | 96.32, 96.98, 96.91%, with the band kick of 287.5, 590.0 and 117.5 fs a unit of band weight turned on | model, `model8_*` |
 | Tracking across two re-banks while the DCO drifts 2.4 to 2.9% (tt, ss, ff) | no loss of lock, restart or unlocked cycle | model, `snap*_model_*` |
 | Tracking across one fine DAC step of 0.1 and of 4 mean steps at the lock code, 20,000 cycles each (tt, ss, ff) | no loss of lock, restart or unlocked cycle | model, `snap*_model_*` |
+| Shortest tile clock cycle while a carrying ratio step's codes change with the ring running, worst of four phases each way (tt, ss, ff; limit 97%) | 95.93, 96.04, 93.87%: a ratio step across a band carry fails the limit on transistors | band switch bench, `bs8_*` |
 | Band cover, overlap, largest band step (tt, ss, ff) | 2.21 to 9.63 GHz, 702%, 0.92%; 1.35 to 7.08 GHz, 663%, 1.21%; 3.65 to 12.33 GHz, 844%, 0.54% | `signoff sim ... osc --corner C`, start-up from a supply ramp |
 | Fine DAC worst step, share of the mean step (tt, ss, ff) | 0.77, 0.70, 0.79 | dac bench, `signoff sim ... dac` |
 | Detector offset, worst of 32 seeds, fb loaded by the slip counter's buffer (tt, ss, ff; limit 3 ps) | 1.40, 2.33, 0.96 ps | pd bench hand runs `pd_load_tt`, `_ss`, `_ff` |
@@ -153,13 +171,14 @@ The phase errors of the settling and transistor runs are noiseless limit cycles,
 random-jitter figure is the model's: the DCO's phase noise estimated by `nookclock.jitter` from impulse
 sensitivity and device noise, shaped by the loop of the RTL around the model.
 
-In a whole `signoff run` on a clean clone of this revision's loop, model and block benches (CI, 2661 s of wall time on
-8 cores), the loop bench locked at tt, ss and ff with limit cycles of 1.27, 0.46 and 1.06 ps (noiseless), model
+In a whole `signoff run` on a clean clone of the revision before the band switch bench and the band kick (CI, 2661 s of
+wall time on 8 cores), the loop bench locked at tt, ss and ff with limit cycles of 1.27, 0.46 and 1.06 ps (noiseless), model
 agreement of 6.8, 4.0 and 7.6%, the whole top at 13.2, 10.3 and 16.5 CPU s per simulated ns (2.28, 2.27 and 2.16
 times the DCO-alone deck), and 1175, 1047 and 1472 CPU s for the bench. The model bench took 627, 564 and 873 CPU s,
 and every block row met at every corner.
 
-The rows that are not met yet, with their best figures, stand in `signoff/pending`: cold start and relock in the
-model, the model's agreement with the transistor run, the flow rows, and the loop bench's CPU at ff. Cold start
+The rows that are not met yet, with their best figures, stand in `signoff/pending`: the shortest tile cycle of a
+ratio step across a band carry, on transistors and in the model that carries its kick, cold start and relock in
+the model, the flow rows, and the loop bench's CPU. Cold start
 and relock fail on the tracking gear's wander under the estimated DCO noise, not on the acquisition
 (doc/notes/model-settling-attempts.md).
