@@ -4,7 +4,6 @@ shortest tile clock cycle around each change."""
 import math
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
@@ -13,7 +12,6 @@ from nookclock.deck import DCO_START, LINE_EDGE, Bench, Codes, DesignFailure
 from nookclock.measure import MeasureError
 from nookclock.spice import SimulationError, say
 
-ROOT = Path(__file__).resolve().parent.parent
 REF_PERIOD = model.REF_PERIOD
 RATIOS = tuple(range(16, 25))
 
@@ -82,6 +80,7 @@ def band_law(rows):
     if not first > 0:
         raise DesignFailure(f"band law: the first segment reaches band 0 at {first * 1e12:.3f} ps")
     table = [(0, first)] * (bands[0] > 0) + list(zip(bands, periods)) + [(model.BAND_MAX, last)] * (bands[-1] < model.BAND_MAX)
+    # the bench never changes prop, so the law carries the tuning plan's prop unit only to be complete
     return model.DcoLaw(tuple(band for band, _ in table), tuple(period for _, period in table), fine_lsb=lsb,
                         prop_unit=1.5e-5)
 
