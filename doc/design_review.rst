@@ -407,7 +407,8 @@ small recurrences, a timing run of the model and a sweep of one device.
      - Open with F9.
    * - H6
      - serious
-     - A band bit turned on while the ring runs draws its capacitor's charge from the node at once: a ratio
+     - A band bit turned on while the ring runs drew its capacitor's charge from the node at once: a ratio
        step's tile cycle of 96.2% at tt.
-     - Open: gating each bank to its node's low phase met the row, but cost ff operating points and ss relock.
-     - ``band_switch_min_cycle`` (open), and the model's fitted band kick.
+     - Each bank's bits pass transmission gates open only while its node is low, shut before it rises;
+       plate keepers hold off gates (doc/notes/dco-band-switch-kick.md).
+     - ``band_switch_min_cycle``, and the model's fitted band kick.

@@ -36,20 +36,21 @@ FINE_WINDOW = (128, 384)
 # a carry into band bit 5, 6 or 7 changes the code above bit 4
 CARRY_SHIFT = 5
 
-# Switch run: each step starts at the slower codes, then its two codes take turns for 9 1/8 DCO periods
+# Switch run: each step starts at the slower codes, then its two codes take turns for 9 1/10 DCO periods
 # each, so each hold ends in two settled tile cycles and the ring's phase at the next change of the same
-# direction moves by a quarter cycle. The walk follows the law's period: an error e of it adds 18e cycles
-# a walk, and the kick of a change can add a tenth of a cycle.
+# direction moves by a fifth of a cycle, five changes each way. The walk follows the law's period: an error
+# e of it adds 18e cycles to each return, and the kick of a change can add a tenth of a cycle. Four distinct
+# phases of five hold unless the return comes within a third, a half or two thirds of a cycle, so a walk of
+# 0.2 stands errors of the law to 0.7%; four changes with a walk of a quarter failed on a law 0.5% off.
 FIRST_HOLD = 2.0e-9
 STEP_HOLD_PERIODS = 12
 HOLD_PERIODS = 9
-HOLD_FRACTION = 1 / 8
-SWITCHES = 8
+HOLD_FRACTION = 1 / 10
+SWITCHES = 10
 SETTLED_CYCLES = 2
 LEAST_CYCLES = 4
-# Each direction must meet the ring at four distinct phases, no two closer than this share of a cycle. The
-# kicks of the present bank move the walk by up to a tenth of a cycle a change, so neighbours can come within
-# 0.04 of a cycle.
+# Each direction must meet the ring at four distinct phases or more, apart by at least this share of a cycle.
+PHASES = 4
 LEAST_PHASE_GAP = 0.02
 
 
@@ -226,6 +227,12 @@ def phase_gaps(phases):
     return np.diff(np.concatenate((phases, [phases[0] + 1.0])))
 
 
+def distinct_phases(phases, least=LEAST_PHASE_GAP):
+    """How many groups the phases form round the cycle, neighbours closer than least sharing a group."""
+    gaps = phase_gaps(phases)
+    return max(int(np.count_nonzero(gaps >= least)), 1)
+
+
 def evaluate(tile_edges, dco_edges, switches):
     """One record a switch: (switch, share %, old, new, cycles, phase), each direction's phases checked."""
     records = []
@@ -236,11 +243,11 @@ def evaluate(tile_edges, dco_edges, switches):
         for direction in ("down", "up"):
             phases = [phase for switch, _, _, _, _, phase in records if switch.step == step
                       and ((switch.after.band < switch.before.band) == (direction == "down"))]
-            if len(phases) < 4:
-                raise MeasureError(f"step {step}: {len(phases)} changes {direction}, need 4")
-            if phase_gaps(phases).min() < LEAST_PHASE_GAP:
+            if len(phases) < PHASES:
+                raise MeasureError(f"step {step}: {len(phases)} changes {direction}, need {PHASES}")
+            if distinct_phases(phases) < PHASES:
                 raise MeasureError(f"step {step}: the changes {direction} met the ring at phases "
-                                   f"{', '.join(f'{phase:.2f}' for phase in phases)}, not four distinct ones")
+                                   f"{', '.join(f'{phase:.2f}' for phase in phases)}, not {PHASES} distinct ones")
     return records
 
 

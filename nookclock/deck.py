@@ -45,7 +45,9 @@ OP_OPTIONS_KLU = OP_OPTIONS + " klu"
 SOURCE_OP_OPTIONS = ".option method=trap reltol=1e-3 chgtol=1e-16 itl1=50 gminsteps=0 rshunt=1e9"
 MAX_STEP = "100p"
 # The power and noise decks' operating points go straight to source stepping. Newton and gmin
-# stepping first, as in the loop decks, took 9 CPU s on each deck at tt and found the same bias.
+# stepping first, as in the loop decks, took 9 CPU s on each deck at tt and found the same bias. With the
+# gated band banks this alone found no operating point for the noise estimate's ring deck at tt, so those
+# decks try Newton and gmin stepping and then source stepping at rshunt=1e9 after it.
 STEPPED_OP_OPTIONS = ".option method=trap reltol=1e-3 chgtol=1e-16 itl1=50 gminsteps=0 rshunt=1e10"
 
 # Start-up: the supply ramps with every logic line following it and the reference disabled, then the
@@ -199,16 +201,61 @@ def common_values(bench, name, stop, ref_edges, first_width=REF_PERIOD / 2):
     }
 
 
+# The band banks' gate control (nc_band_bank) while the ring stands still: run low holds every bank's
+# transmission gates open, enb low and en high, and each switch gate g0 to g7 follows its band line. At ff
+# and -40 C the DCO decks found no operating point with those nodes free, by any solver or with nodesets on
+# them; with them held by .ic in the operating point of a transient of 1 fs they found it, with the
+# reference and the ring where the decks without the control have them. The nodes are released after the
+# operating point and stay put. Holding rb as well, the inverted run, made the matrix singular at ff.
+BANK_GATE_NOTE = "* band gates held open for the operating point: the ring stands still"
+BANK_GATE_LEVELS = {"enb": 0.0, "en": 1.0}
+BANKS = ("xbank1", "xbank2", "xbank3")
+BAND_BITS = 8
+
+
+def hold_bank_gates(text, vdd):
+    """The operating-point deck text with the band banks' gate control held at its levels for a stopped ring
+    and each switch gate at its band line's level, if the deck's analysis is an op, its ring stands still at
+    time zero and it holds the DCO (as Xdco, or inside Xtop); otherwise the text unchanged. vdd is the supply
+    (V), a number or its text."""
+    analysis = re.search(r"(?m)^op$", text)
+    run = re.search(r"(?m)^Vl_ring_run s_ring_run vss PWL\(0 (\S+)[ )]", text)
+    if analysis is None or run is None or float(run.group(1)) != 0.0:
+        return text
+    if re.search(r"(?m)^Xtop ", text):
+        scope = "xtop.xdco."
+    elif re.search(r"(?m)^Xdco ", text):
+        scope = "xdco."
+    else:
+        return text
+    if vdd is None:
+        raise SimulationError("hold_bank_gates: no supply given for a deck with the DCO")
+    level = float(vdd)
+    held = {node: share * level for node, share in BANK_GATE_LEVELS.items()}
+    for bit in range(BAND_BITS):
+        line = re.search(rf"(?m)^Vl_band{bit} s_band{bit} vss PWL\(0 ([0-9.eE+-]+)[ )]", text)
+        if line is None:
+            raise SimulationError(f"hold_bank_gates: no level at time zero for band line {bit}")
+        held[f"g{bit}"] = float(line.group(1))
+    lines = [BANK_GATE_NOTE] + [f".ic v({scope}{bank}.{node})={value:.6g}" for bank in BANKS
+                                for node, value in held.items()]
+    text = re.sub(r"(?m)^op$", "tran 1f 1f", text)
+    return re.sub(r"(?m)^\.control$", "\n".join(lines) + "\n.control", text, count=1)
+
+
 def solve_operating_point(folder, op_name, op_text, values, op_options, initial):
     """Run the operating-point deck with each solver in turn until one converges, and then, for a
-    deck with the divider, with each of its two nodesets. Returns the solver that converged."""
+    deck with the divider, with each of its two nodesets; a deck whose ring stands still has its band
+    gates held (hold_bank_gates) in every attempt. Returns the solver that converged."""
     attempts = [(options, "") for options in op_options]
     if values.get("DIV2_NODESET_TRY") and "@DIV2_NODESET@" in op_text:
         attempts += [(options, nodeset) for nodeset in values["DIV2_NODESET_TRY"] for options in op_options]
     for attempt, (options, nodeset) in enumerate(attempts):
         op_values = dict(values, OPTIONS=options, INITIAL=initial, DIV2_NODESET=nodeset)
-        (folder / f"{op_name}.sp").write_text(spice.fill(op_text, op_values))
-        say(f"# run {op_name} starts" + (" from the divider's nodeset" if nodeset else ""))
+        text = hold_bank_gates(spice.fill(op_text, op_values), values.get("VDD"))
+        (folder / f"{op_name}.sp").write_text(text)
+        say(f"# run {op_name} starts" + (" from the divider's nodeset" if nodeset else "")
+            + (" with the band gates held open" if BANK_GATE_NOTE in text else ""))
         try:
             spice.run_ngspice(folder / f"{op_name}.sp", folder)
             return options
@@ -478,7 +525,7 @@ def operating_point(corner, folder, name, text, values, scope):
     """
     op_name = f"{name}_op"
     op_text = re.sub(r"(?ms)^\.control$.*?^\.endc$", f".control\nop\nwrite {op_name}.raw\n.endc", text)
-    solve_operating_point(folder, op_name, op_text, values, (STEPPED_OP_OPTIONS,), "")
+    solve_operating_point(folder, op_name, op_text, values, (STEPPED_OP_OPTIONS, OP_OPTIONS, SOURCE_OP_OPTIONS), "")
     point = {node: value[0] for node, value in spice.read_raw(folder / f"{op_name}.raw").items()}
     check_bias(point, bias_windows(values["HEADER"], values["NETLIST"], folder.parent), scope, f"{op_name} at {corner}")
     pins = {node: value for node, value in point.items() if "#" not in node and not node.startswith("i(")}

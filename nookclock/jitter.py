@@ -534,7 +534,7 @@ def shared_bias(device):
 
 
 def deck_values(setup, lines, probes, control):
-    return {"HEADER": setup.header, "NETLIST": setup.netlist, "ROOT": ROOT, "CORNER": setup.corner,
+    return {"HEADER": setup.header, "NETLIST": setup.netlist, "ROOT": ROOT, "CORNER": setup.corner, "VDD": f"{setup.vdd:.6g}",
             "DIV2_NODESET": "", "DIV2_NODESET_TRY": deck.div2_nodesets(setup.vdd), "OPTIONS": KICK_OPTIONS, "LINES": lines, "PROBES": probes, "CONTROL": control}
 
 

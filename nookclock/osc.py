@@ -35,8 +35,10 @@ SETTLE_STEP = "100p"
 # start-up drift: the first 20 ns at the slowest band with the fine code in mid-range
 DRIFT_CODES = (255, 256, 8)
 DRIFT_LENGTH = 20e-9
-DRIFT_EARLY = (2.0e-9, 4.0e-9)
-DRIFT_LATE = (18.0e-9, 20.0e-9)
+# 4 ns windows hold five periods or more of the slowest code: at ss band 255 runs at 0.71 ns, and a 2 ns
+# window held one whole period in a run whose first edge came late
+DRIFT_EARLY = (2.0e-9, 6.0e-9)
+DRIFT_LATE = (16.0e-9, 20.0e-9)
 
 # Code windows (band, fine, prop units, settling periods, measured periods). The prop unit is read right
 # after the drift run at its codes, where the bias has settled, because a prop step at fine 511 moves the

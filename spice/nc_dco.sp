@@ -9,10 +9,11 @@
 * ring
 Xring vdd vss run vbp n1 n2 n3 nc_ring
 
-* band banks, one on each ring node
-Xbank1 n1 vdd vss band[7] band[6] band[5] band[4] band[3] band[2] band[1] band[0] nc_band_bank
-Xbank2 n2 vdd vss band[7] band[6] band[5] band[4] band[3] band[2] band[1] band[0] nc_band_bank
-Xbank3 n3 vdd vss band[7] band[6] band[5] band[4] band[3] band[2] band[1] band[0] nc_band_bank
+* band banks, one on each ring node, each with the input of the node's stage as prev; run holds their
+* band gates open while the ring is stopped
+Xbank1 n1 vdd vss band[7] band[6] band[5] band[4] band[3] band[2] band[1] band[0] run n3 nc_band_bank
+Xbank2 n2 vdd vss band[7] band[6] band[5] band[4] band[3] band[2] band[1] band[0] run n1 nc_band_bank
+Xbank3 n3 vdd vss band[7] band[6] band[5] band[4] band[3] band[2] band[1] band[0] run n2 nc_band_bank
 
 * fine and proportional load on n2, driven from n1
 Xfine vdd vss n1 n2

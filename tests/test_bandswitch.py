@@ -130,7 +130,7 @@ def test_kick_per_unit_takes_the_worst_shortfall_for_each_unit_turned_on():
 
 # schedule
 
-def test_schedule_alternates_the_codes_with_a_quarter_cycle_walk():
+def test_schedule_alternates_the_codes_with_a_fifth_of_a_cycle_walk():
     law = bandswitch.band_law(law_table()[0])
     codes = bandswitch.ratio_codes(law)
     steps = [(17, 18), (21, 22)]
@@ -144,11 +144,11 @@ def test_schedule_alternates_the_codes_with_a_quarter_cycle_walk():
         hold = switch.until - switch.time + bandswitch.LINE_EDGE / 2
         periods = hold / law.period(switch.after.band, switch.after.fine)
         assert periods == pytest.approx(bandswitch.HOLD_PERIODS + bandswitch.HOLD_FRACTION, rel=1e-9)
-    # the same direction comes back a quarter cycle later in the ring's phase
+    # the same direction comes back a fifth of a cycle later in the ring's phase
     walk = [(b.time - a.time) for a, b in zip(first[0::2], first[2::2])]
     for gap in walk:
         periods = 2 * (bandswitch.HOLD_PERIODS + bandswitch.HOLD_FRACTION)
-        assert (periods % 1) == pytest.approx(0.25, abs=1e-9)
+        assert (periods % 1) == pytest.approx(0.2, abs=1e-9)
         assert gap > 0
     assert switches[bandswitch.SWITCHES].before == codes[21]
 
@@ -211,6 +211,21 @@ def test_phase_gaps():
     assert min(bandswitch.phase_gaps([0.98, 0.01])) == pytest.approx(0.03)
     with pytest.raises(MeasureError):
         bandswitch.phase_gaps([0.3])
+
+
+def test_distinct_phases_counts_groups_round_the_cycle():
+    assert bandswitch.distinct_phases([0.0, 0.2, 0.4, 0.6, 0.8]) == 5
+    # a return of a quarter lands the fifth change on the first
+    assert bandswitch.distinct_phases([0.1, 0.35, 0.6, 0.85, 0.1]) == 4
+    assert bandswitch.distinct_phases([0.1, 0.1, 0.6, 0.85, 0.35]) == 4
+    # a return near a third of a cycle: three groups, as a walk of a quarter met on a law 0.5% off
+    assert bandswitch.distinct_phases([0.19, 0.53, 0.88, 0.20, 0.54]) == 3
+    assert bandswitch.distinct_phases([0.54, 0.20, 0.88, 0.53, 0.19]) == 3
+    # neighbours across the wrap share a group
+    assert bandswitch.distinct_phases([0.99, 0.005, 0.5]) == 2
+    assert bandswitch.distinct_phases([0.3, 0.3, 0.3, 0.3]) == 1
+    with pytest.raises(MeasureError):
+        bandswitch.distinct_phases([0.3])
 
 
 def synthetic(share_at=None):

@@ -1,4 +1,5 @@
 import ast
+import re
 from pathlib import Path
 
 import numpy as np
@@ -197,3 +198,44 @@ def test_operating_point_without_the_divider_stops_after_its_solvers(tmp_path, m
     with pytest.raises(SimulationError):
         deck.solve_operating_point(tmp_path, "x_op", "@OPTIONS@ @INITIAL@\n", values, ("SOLVER1 a",), "")
     assert len(calls) == 1
+
+
+BAND_LINES = "".join(f"Vl_band{bit} s_band{bit} vss PWL(0 {0.7 if bit in (6, 1) else 0} 1e-9 0.7 1.02e-9 0)\n"
+                     for bit in range(8)).replace("Vl_band3 s_band3 vss PWL(0 0 1e-9 0.7 1.02e-9 0)", "Vl_band3 s_band3 vss PWL(0 0)")
+STOPPED = """* deck
+Vl_ring_run s_ring_run vss PWL(0 0 1e-10 0 1.2e-10 0.7)
+""" + BAND_LINES + """Xdco vdd vss ring_run vbp vbn nc_dco
+.control
+op
+write x_op.raw
+.endc
+"""
+
+
+def test_hold_bank_gates_holds_each_bank_open_while_the_ring_stands_still():
+    text = deck.hold_bank_gates(STOPPED, "0.7")
+    assert "\ntran 1f 1f\n" in text and "\nop\n" not in text
+    held = dict(re.findall(r"(?m)^\.ic v\((\S+)\)=(\S+)$", text))
+    assert len(held) == 3 * (2 + 8)
+    for bank in ("xbank1", "xbank2", "xbank3"):
+        assert float(held[f"xdco.{bank}.en"]) == pytest.approx(0.7)
+        assert float(held[f"xdco.{bank}.enb"]) == 0.0
+        # each switch gate at its line's level at time zero, not at its later level
+        assert [float(held[f"xdco.{bank}.g{bit}"]) for bit in range(8)] == [0, 0.7, 0, 0, 0, 0, 0.7, 0]
+    assert text.index(".ic") < text.index(".control")
+    # in the whole top the DCO sits inside Xtop
+    top = deck.hold_bank_gates(STOPPED.replace("Xdco vdd", "Xtop vdd"), 0.735)
+    assert "v(xtop.xdco.xbank2.g6)=0.7" in top and "v(xtop.xdco.xbank2.enb)=0" in top
+
+
+def test_hold_bank_gates_leaves_a_running_ring_a_transient_and_a_deck_without_the_dco():
+    running = STOPPED.replace("PWL(0 0 1e-10 0", "PWL(0 0.7 1e-10 0.7")
+    assert deck.hold_bank_gates(running, "0.7") == running
+    forced = STOPPED.replace("\nop\n", "\ntran 1f 1f\n")
+    assert deck.hold_bank_gates(forced, "0.7") == forced
+    plain = STOPPED.replace("Xdco vdd", "Xref vdd")
+    assert deck.hold_bank_gates(plain, "0.7") == plain
+    with pytest.raises(SimulationError):
+        deck.hold_bank_gates(STOPPED, None)
+    with pytest.raises(SimulationError):
+        deck.hold_bank_gates(STOPPED.replace("Vl_band5 s_band5 vss PWL(0 0", "Vl_band5 s_band5 vss PWL(x"), "0.7")

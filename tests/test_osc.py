@@ -233,7 +233,7 @@ def test_vbp_change_between_the_drift_windows():
     vectors = {"time": time, "vbp": 0.300 + 0.002 * (time > 10e-9)}
     assert osc.vbp_change(vectors, 0.0) == pytest.approx(2.0, abs=1e-9)
     vectors["vbp"] = 0.300 - 1e5 * time
-    assert osc.vbp_change(vectors, 0.0) == pytest.approx(-1.6, abs=2e-3)
+    assert osc.vbp_change(vectors, 0.0) == pytest.approx(-1.4, abs=2e-3)
 
 
 def test_vbp_change_of_a_short_run_fails():

@@ -19,10 +19,11 @@ pre-layout design on predictive models.
 
 The three-stage ring runs at N times the reference (4.0 to 6.0 GHz). A switched capacitor bank on each ring
 node sets the band, current-biased loads set the fine code, and a proportional code kicks the frequency for one
-reference cycle after each decision. A band bit turned on with the ring running grounds the bottom plate of a
-capacitor that sat at its node's voltage, so the capacitor draws its charge from the ring node at once and the
-ring's phase jumps by up to about 14 ps in that cycle. A ratio step whose band jump crosses a carry into bit 6
-therefore gives a tile clock cycle under the specification's 97% on transistors (band switch bench below). A StrongARM latch samples the divided clock at every reference edge and
+reference cycle after each decision. Each bank takes every band bit to its switches through a transmission gate that
+is open only while its node is low and the input of its stage is still high, so a capacitor turns on or off while
+both its plates sit near vss and takes no charge from the ring: a ratio step across a band carry keeps the ring's
+phase, and its shortest tile clock cycle stays above the specification's 97% on transistors (band switch bench
+below). A StrongARM latch samples the divided clock at every reference edge and
 says whether it came early. The logic integrates those decisions into the fine code through a sigma-delta,
 and steps down a ladder of gears (acquisition, intermediate, tracking) as the integrator settles.
 
@@ -89,13 +90,13 @@ top's CPU per simulated ns against a DCO-alone deck run at the end (top_cost_rat
 
 The band switch bench (`python -m nookclock.bandswitch`, the `band_switch` bench of signoff) runs the DCO with
 nc_iref, the MMD's input stage on the feedback tap, and nc_div2 and nc_clkbuf into 100 fF, with every code line
-driven through 1 kOhm with 20 ps edges. A first run measures the period at bands 32, 128 and 224 and the fine step at
-band 32, which places every ratio N = 16 to 24 on a band and fine code. For each of band bits 5, 6 and 7, the
-adjacent ratio step that carries into it and turns the most band weight on is then run with the ring going: its
-two code sets take turns eight times, each held for 9 1/12 DCO periods, so each direction meets the ring at four
-phases a sixth of a cycle or so apart. The bench reads every tile clock cycle from the one that holds a change to
-the end of its hold, and prints the shortest against the shorter of the settled periods before and after
-(`min_cycle_pct`, row `band_switch_min_cycle`, limit 97%).
+driven through 1 kOhm with 20 ps edges. A first run measures the period at every 16th band from 8 to 248 and the
+fine step at band 40, which places every ratio N = 16 to 24 on a band and fine code. For each of band bits 5, 6
+and 7, the adjacent ratio step that carries into it and turns the most band weight on is then run with the ring
+going: its two code sets take turns ten times, each held for 9 1/10 DCO periods, so each direction meets the ring
+at five phases a fifth of a cycle apart, and the run fails unless four of them are distinct. The bench reads every
+tile clock cycle from the one that holds a change to the end of its hold, and prints the shortest against the
+shorter of the settled periods before and after (`min_cycle_pct`, row `band_switch_min_cycle`, limit 97%).
 
 ## Model and logic benches
 
@@ -123,9 +124,10 @@ Every figure below comes from the schematic netlists (no layout is drawn on this
 loop model fitted to them, as its source says. The loop figures come from `signoff sim signoff/nookclock.toml
 loop --corner C` (the fits from runs `c2_loop_tt`, `c2_loop_ss` on the sources before the logic's last changes,
 the settling, transistor-run, comparison and CPU figures from runs `snap5_loop_tt`, `snap1_loop_ss` and
-`snap6_loop_ff` on this revision's loop bench, logic and blocks),
+`snap6_loop_ff` on the loop bench, logic and blocks before the gated band banks; hand run `loop9_tt` on this revision
+below the table),
 the model
-figures from `python -m nookclock.modelbench --corner C` on this revision with the band kick (hand runs `model8_tt`, `model8_ss`, `model8_ff`, machine shared with seven other runs), the band switch figures from `python -m nookclock.bandswitch` (hand runs `bs8_*`) and the logic
+figures from `python -m nookclock.modelbench --corner C` on this revision (hand runs `model9_tt`, `model9_ss`, `model9_ff`, machine shared with seven other runs), the band switch figures from `python -m nookclock.bandswitch` (hand runs `bs9_*`) and the logic
 figures from `python -m nookclock.logicbench` on this revision (run `logic4`). The block figures come from `signoff sim ... BENCH --corner C` and the benches' own hand runs,
 as named.
 
@@ -142,27 +144,27 @@ as named.
 | Model against transistors, prop part and fine part (tt, ss, ff; limit 20%) | 6.8 and 1.2%, 2.8 and 4.0%, 7.6 and 0.9%; planted sign swaps at tt 189.5% (prop) and 140.6% (fine), on the earlier settled prop fit | `snap*_loop_*`, hand runs `fault_prop`, `fault_fine` |
 | Whole top, CPU per simulated ns, ring running, and against the DCO-alone deck of the same run (tt, ss, ff) | 15.3, 13.2, 21.0 CPU s; 1.74, 2.59, 2.38 | `snap*_loop_*`, machine shared with five other runs |
 | Loop bench CPU (tt, ss, ff; fits, settling, hand-over, transistor run) | 1404, 1396, 1831 s; at ff 312, 242, 60, 1190 s | `snap*_loop_*`, machine shared with five other runs |
-| Cold start with band search to lock, worst of N = 16 to 24 and four seeds a ratio (tt, ss, ff; limit 2 us) | 3.99, 3.96, 2.26 us by the ±10 ps rule | model, `model8_*` |
-| Relock after a ratio step, worst of 16 (tt, ss, ff; limit 0.4 us) | 1.60, 0.56, 1.38 us, with the band kick | model, `model8_*` |
-| Tracking bandwidth at the reset setting, kick 3 and shift 4 (tt, ss, ff; limit 2 to 10 MHz) | 5.54, 7.21, 5.93 MHz from a 1 ps stimulus over eight seeds | model, `model8_*` |
-| Random jitter 1 to 125 MHz at 3.0 GHz, ss (limit 5 ps), an estimate from impulse sensitivity and device noise | 2.37 ps rms (tt 2.77, ff 1.93), the noise estimated in the bench at each corner | model, `model8_*` |
-| Loss-of-lock false alarms in 1 ms of tracking (tt, ss, ff) | 0, 0, 0 | model, `model8_*` |
-| Model bench CPU (tt, ss, ff; budget 720 s) | 795, 697, 1169 s, the noise estimate and the band kick's switch run (86, 67, 185 s) at every corner | `model8_*`, machine shared with seven other runs |
+| Cold start with band search to lock, worst of N = 16 to 24 and four seeds a ratio (tt, ss, ff; limit 2 us) | 3.99, 3.97, 3.84 us by the ±10 ps rule | model, `model9_*` |
+| Relock after a ratio step, worst of 16 (tt, ss, ff; limit 0.4 us) | 0.97, 1.47, 1.38 us | model, `model9_*` |
+| Tracking bandwidth at the reset setting, kick 3 and shift 4 (tt, ss, ff; limit 2 to 10 MHz) | 5.48, 6.21, 5.90 MHz from a 1 ps stimulus over eight seeds | model, `model9_*` |
+| Random jitter 1 to 125 MHz at 3.0 GHz, ss (limit 5 ps), an estimate from impulse sensitivity and device noise | 2.95 ps rms (tt 3.20, ff 2.08), the noise estimated in the bench at each corner | model, `model9_*` |
+| Loss-of-lock false alarms in 1 ms of tracking (tt, ss, ff) | 0, 0, 0 | model, `model9_*` |
+| Model bench CPU (tt, ss, ff; budget 720 s) | 1278, 1105, 1649 s, the block fits 689, 564 and 922 s of them | `model9_*`, machine shared with seven other runs |
 | Logic reset test: unknown output bits | 0 | Icarus, `c2_logic` |
 | Logic bench: failed checks | 0 of 180 in 13 cases | RTL around the model, `logic4` |
-| Shortest output cycle during a ratio step (tt, ss, ff; limit 97%) | 96.32, 96.98, 96.91%, with the band kick of 287.5, 590.0 and 117.5 fs a unit of band weight turned on | model, `model8_*` |
+| Shortest output cycle during a ratio step (tt, ss, ff; limit 97%) | 99.07, 98.68, 99.17%, with the band kick of 1.6, 101.3 and 1.7 fs a unit of band weight turned on | model, `model9_*` |
 | Tracking across two re-banks while the DCO drifts 2.4 to 2.9% (tt, ss, ff) | no loss of lock, restart or unlocked cycle | model, `snap*_model_*` |
 | Tracking across one fine DAC step of 0.1 and of 4 mean steps at the lock code, 20,000 cycles each (tt, ss, ff) | no loss of lock, restart or unlocked cycle | model, `snap*_model_*` |
-| Shortest tile clock cycle while a carrying ratio step's codes change with the ring running, worst of four phases each way (tt, ss, ff; limit 97%) | 95.93, 96.04, 93.87%: a ratio step across a band carry fails the limit on transistors | band switch bench, `bs8_*` |
-| Band cover, overlap, largest band step (tt, ss, ff) | 2.21 to 9.63 GHz, 702%, 0.92%; 1.35 to 7.08 GHz, 663%, 1.21%; 3.65 to 12.33 GHz, 844%, 0.54% | `signoff sim ... osc --corner C`, start-up from a supply ramp |
+| Shortest tile clock cycle while a carrying ratio step's codes change with the ring running, worst of five phases each way (tt, ss, ff; limit 97%) | 99.94, 98.64, 99.96% | band switch bench, `bs9_*` |
+| Band cover, overlap, largest band step (tt, ss, ff) | 2.22 to 9.70 GHz, 765%, 1.04%; 1.36 to 7.12 GHz, 767%, 1.35%; 3.66 to 12.42 GHz, 718%, 0.64% | osc bench hand runs `osc_tt`, `osc_ss`, `osc_ff`, start-up from a supply ramp |
 | Fine DAC worst step, share of the mean step (tt, ss, ff) | 0.77, 0.70, 0.79 | dac bench, `signoff sim ... dac` |
 | Detector offset, worst of 32 seeds, fb loaded by the slip counter's buffer (tt, ss, ff; limit 3 ps) | 1.40, 2.33, 0.96 ps | pd bench hand runs `pd_load_tt`, `_ss`, `_ff` |
-| Reference bias error after dip, ramp and low-supply enable; settling (tt, ss, ff) | 0.000%; 30.3, 50.8, 18.1 ns | iref bench, `signoff sim ... iref` |
+| Reference bias error after dip, ramp and low-supply enable; settling (tt, ss, ff) | 0.000%; 30.2, 50.7, 18.0 ns | iref bench hand runs `iref9_*` |
 | MMD restart spread of the first fb edge (tt, ss, ff) | 0.002 ps at tt with fb's slip load; 0.049, 0.020 ps at ss and ff before it | `signoff sim ... mmd_restart`, tt run `mmd_restart_tt` |
 | Duty cycle error, worst of nominal and 32 seeds at 2.0 and 3.0 GHz (tt, ss, ff; limit 1.5%) | 0.28, 0.42, 0.25% | `signoff sim ... duty --corner C`, runs `duty_tt`, `_ss`, `_ff` |
 | nc_div2 with its clock held low and high for 2 us, worst node from a rail (tt, ss, ff) | 0.0, 0.3, 0.0 mV | the same duty runs |
-| Power at 3.0 GHz in lock codes, tt (limit 12 mW) | 1.62 mW: DCO 1.22, clock buffer 0.24, iref 0.083, div2 0.039, MMD 0.036, fb's slip buffer 0.001, detector and reference buffer 0.003 | `signoff sim ... power --corner tt`, run `power_tt` |
-| DCO phase noise at 1 MHz, 6.0 GHz, and detector timing noise (ss, tt, ff), an estimate from impulse sensitivity and device noise | -79.6, -81.1, -83.4 dBc/Hz; 0.299, 0.207, 0.156 ps rms | model bench, `sim2_model_*` |
+| Power at 3.0 GHz in lock codes, tt (limit 12 mW) | 1.67 mW: DCO 1.27, clock buffer 0.24, iref 0.083, div2 0.039, MMD 0.036, fb's slip buffer 0.001, detector and reference buffer 0.003 | power bench hand run `power9_tt` |
+| DCO phase noise at 1 MHz, 6.0 GHz, and detector timing noise (ss, tt, ff), an estimate from impulse sensitivity and device noise | -79.3, -81.1, -83.1 dBc/Hz; 0.299, 0.207, 0.156 ps rms | model bench, `model9_*` |
 
 The block benches' rows at the two crossings of the specification's ranges, the slow process at -40 C and
 the fast process at 125 C and 0.665 V, are in `doc/crossings.md`, which `make crossings` writes from its runs.
@@ -177,8 +179,12 @@ agreement of 6.8, 4.0 and 7.6%, the whole top at 13.2, 10.3 and 16.5 CPU s per s
 times the DCO-alone deck), and 1175, 1047 and 1472 CPU s for the bench. The model bench took 627, 564 and 873 CPU s,
 and every block row met at every corner.
 
-The rows that are not met yet, with their best figures, stand in `signoff/pending`: the shortest tile cycle of a
-ratio step across a band carry, on transistors and in the model that carries its kick, cold start and relock in
-the model, the flow rows, and the loop bench's CPU. Cold start
+On this revision's gated band banks the loop bench at tt (hand run `loop9_tt`, machine shared with seven other
+runs) locked with a limit cycle of 0.93 ps (noiseless) and model agreement of 3.7%, the whole top at 25.8 CPU s per
+simulated ns, 1.80 times the DCO-alone deck, and took 2298 CPU s. The banks' gate control toggles with the ring: the whole top's CPU per simulated ns went
+from 15.3 to 25.8 CPU s at tt (runs `snap5_loop_tt` and `loop9_tt`).
+
+The rows that are not met yet, with their best figures, stand in `signoff/pending`: cold start and relock in
+the model, the flow rows, and the CPU of the loop, model and band switch benches and of a whole CI run. Cold start
 and relock fail on the tracking gear's wander under the estimated DCO noise, not on the acquisition
 (doc/notes/model-settling-attempts.md).

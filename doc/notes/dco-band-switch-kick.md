@@ -1,11 +1,11 @@
-# Band carries that kick the ring's phase
+# Band carries that kicked the ring's phase
 
 ## What was seen
 
-The band switch bench changes the codes of an adjacent ratio step back and forth while the ring runs,
-four times each way at four distinct ring phases, and reads every tile clock cycle around each change. Every
-carry that a ratio step crosses gives tile cycles short of both settled periods (hand runs bs8_tt, bs8_ss and
-bs8_ff, schematic):
+The band switch bench changes the codes of an adjacent ratio step back and forth while the ring runs, at
+several ring phases each way, and reads every tile clock cycle around each change. With the bank whose band
+bits drove their switches straight from the code lines, every carry that a ratio step crosses gave tile
+cycles short of both settled periods (hand runs bs8_tt, bs8_ss and bs8_ff, schematic):
 
 | Corner | Step, codes (band/fine), carry | Shortest cycle, share of the shorter settled period |
 |---|---|---|
@@ -15,50 +15,76 @@ bs8_ff, schematic):
 | ff | 16 and 17, 18 and 19, 23 and 24, into bits 5, 6 and 7 | 93.87% (23 and 24, 122/235 to 131/274) |
 | ff, 125 C, 0.665 V | three steps | 96.43% (signoff sim --at) |
 
-The short cycle is a phase jump of 10 to 25 ps in the cycle that holds the change, after which the ring
-runs at its new period. The model's DCO changed its period at once with no jump, so its shortest cycle read
-98.7 to 99.1%.
+The short cycle was a phase jump of 10 to 25 ps in the cycle that held the change, after which the ring ran at
+its new period.
 
 ## Cause
 
-An off capacitor has its bottom plate tied to the ring node by its PMOS, so it carries no charge. When its
-bit turns on, the NMOS grounds the plate, and the capacitor takes C times the node's voltage at that moment
-from the node. Bit 6 holds 68.7 fF on each node and bits 0 to 5 hold 67.5 fF together, against a node of
-a few hundred femtofarads, so the node jumps by a tenth of the supply or more and the ring's next edge
-comes early or late by up to 14 ps, by the phase at which the band line changed. A bit turned off joins
-a grounded plate to the node and moves it by the plate's own parasitic alone.
+An off capacitor has its bottom plate tied to the ring node by its PMOS, so it carries no charge. When its bit
+turned on, the NMOS grounded the plate, and the capacitor took C times the node's voltage at that moment from
+the node. Bit 6 holds 68 fF on each node and bits 0 to 5 hold 67.5 fF together, against a node of a few
+hundred femtofarads, so the node jumped by a tenth of the supply or more and the ring's next edge came early or
+late by up to 14 ps, by the phase at which the band line changed. A bit turned off joins a grounded plate to the
+node and moves it by the plate's own parasitic alone.
+
+## Fix
+
+Each bank now takes every band bit to its switches through a transmission gate that is open only while its
+node is low and the input of its stage (prev: n3 for n1, n1 for n2, n2 for n3) is still high, or while run is
+low. prev falls a sixth of a cycle before the node rises, so the gate shuts one gate delay after that, with the
+node still low, and a capacitor turns on or off only while both its plates sit near vss. An NMOS with its gate
+on the plate holds an off bit's switch gate at vss while the transmission gate is shut: an off plate follows
+the node, so the keeper conducts in the node's high phase, when the node's swing would lift the floating gate,
+and an on plate sits at vss and leaves it off. The keepers' gates add about 0.07 fF to each off plate, which
+widened the carry steps at ss to 1.53% of f against the 1.5% of the tuning plan, so bits 5, 6 and 7 are
+trimmed by 4, 9 and 19 times 0.07 fF (34.02, 68.07 and 135.87 fF).
+
+Figures of the fixed bank (schematic, hand runs on this revision):
+
+| | tt | ss | ff |
+|---|---|---|---|
+| band switch bench, shortest tile cycle (bs9_*) | 99.94% | 98.64% | 99.96% |
+| model bench, band kick fitted, fs a unit turned on (model9_*) | 1.6 | 101.3 | 1.7 |
+| model bench, shortest cycle of a ratio step (model9_*) | 99.07% | 98.68% | 99.17% |
+| osc bench, largest band step (osc_*) | 1.04% | 1.35% | 0.64% |
 
 ## Attempts
 
-1. A first-order lag on each band gate (20 fF and a resistor to make 0.15, 0.3 or 0.6 ns, in every bank)
-   made it worse: 89.2, 84.3 and 88.6% on codes 63 and 64 at fine 256 at tt (hand runs tt_rc150,
-   tt_rc300 and tt_rc600, read by a first version of the bench's measurement, which gave 94.8% for the bank
-   without the lag, hand run tt_63_64). The light gates of bits 0 to 5 cross the switching point before the
-   heavy gate of bit 6, so for a cycle or two the bank is lighter than either code, and a plate between a
-   half-on PMOS and a half-on NMOS loads the node less than in either state. A lag only works as
-   make-before-break spread over many cycles, which puts the old and the new capacitors on the ring together
-   and costs hundreds of picoseconds of phase on a carry.
-2. Each bank took every band bit through a transmission gate open only while its own node was low or
-   ring_run was low (a 2-fin NAND of the node and ring_run with an inverter, gates of 1 to 16 fins), so a
-   capacitor switched only while both its plates sat near vss. On transistors this met the row: 99.84% at
-   tt, 99.16% at ss (hand runs bs5_tt and bs5_ss) and 99.35% at ff, 125 C and 0.665 V (signoff sim --at),
-   with the osc rows held (band step 0.95, 1.20 and 0.55%), the loop locked at tt, ss and ff with model
-   agreement of 7.0, 7.9 and 5.7%, and 1.654 mW at tt. It was left out for two faults. At ff the DCO decks
-   lost their operating points: the loop bench's deck with the whole MMD and the model bench's DCO fit
-   found theirs only with the reference's clean-enable bias and a divider state as nodesets, and the
-   noise estimate's ring deck found none with any solver or nodeset tried, so the model bench stopped (hand
-   run model3_ff). The same deck without the bank's gate control, and with the gates but a fixed control,
-   failed as well, so the fault lies in the operating point's sensitivity and not in one device. And the
-   model's relock at ss went from 0.33 us to 1.05 us (1.23 us with the band kick at zero and 1.58 us on a
-   second seed, hand runs model_ss, model_ss_nokick and model_ss_seed2), by the tracking gear's wander
-   after steps that reach tracking; the relock row was already missed at tt.
+1. A first-order lag on each band gate (20 fF and a resistor to make 0.15, 0.3 or 0.6 ns, in every bank) made
+   it worse: 89.2, 84.3 and 88.6% on codes 63 and 64 at fine 256 at tt (hand runs tt_rc150, tt_rc300 and
+   tt_rc600, against 94.8% without the lag in hand run tt_63_64). The light gates of bits 0 to 5 cross the
+   switching point before the heavy gate of bit 6, so for a cycle or two the bank is lighter than either code.
+2. Transmission gates open while the node was low or run was low, from a NAND of the node and run and two
+   inverters, with the switch gates floating while shut: 99.84% at tt and 99.16% at ss in an earlier run
+   (bs5_tt, bs5_ss), but the DCO decks at ff found no operating point, and the model's relock at ss read 1.05
+   us against 0.33 us. Rebuilt on this revision it read 98.29% at tt (hand run bs_tt of the NAND gating): its
+   gates shut two gate delays after the node had risen, so a line change late in the window still switched a
+   capacitor on a high node.
+3. The window from prev as above, with the switch gates floating while shut: 99.83% at tt and 99.16% at ss, but
+   the node's swing pumped an off bit's floating gate to 0.22 V at ff, which turned its switch on in part. The
+   period then settled over 0.5 ns after a band change (1968 ppm within a window at ff, against 146 to 168 ppm
+   before), the noise estimate read the band switches at -60 dBc/Hz at 1 MHz at ss, so a cold start ended off
+   frequency, and at tt the estimate's doubled kicks departed 9.2% from linear. A keeper of two inverters on
+   bits 3 to 7, with bits 0 to 2 straight from their lines, read 97.11% at ss: bits 0 and 1 turned off a window
+   before bits 3 to 5, and the code between was faster than both. A PMOS pass gate alone, without the NMOS
+   half, left a falling gate a threshold above vss, where its switch stayed half on (a 458 ps cycle against
+   406 ps at ss after band 128 to 127).
 
-## What stands
+## Operating points
 
-The bank is unchanged and the row `band_switch_min_cycle` stays open. The model bench now fits a band kick
-from the bench's switch run of one carrying step at its corner (the largest cycle shortfall for each unit of
-band weight turned on), and the model brings the DCO's next edge that much earlier at every band change, so
-the model's `min_cycle_pct` carries what the transistors do and misses the 97% limit as well. Next: the gated
-bank of attempt 2 with a divider and a reference whose states are defined by design (open items
-`div2-op-nodeset` and `iref-disabled-nodes`), so that its operating points hold, and the ss relock traced to
-its cause.
+With the gate control free, the operating point of the DCO decks at ff and -40 C, where the ring stands still,
+failed with every solver and with nodesets on the control (Newton, gmin and source stepping, ngspice's own
+transient op). Each deck whose ring stands still at time zero now finds it as the operating point of a
+transient of 1 fs with enb, en and every switch gate held by .ic at the levels that run low sets
+(deck.hold_bank_gates); they are released at once and stay put. Holding rb as well made the matrix singular.
+The reference and the ring sit where the decks without the control have them (vbp 331.3 mV at ff).
+
+## Relock and cold start
+
+The model's relock and cold start are open rows that the change must not worsen. With each bank's fitted
+parameters, the worst of the 16 steps and of the 36 cold starts were read for seeds 1, 11, 21 and 31 (hand runs
+model9_*, model_old_*, seeds_new_*, seeds_old_*). Relock reads 0.26 to 1.57 us on the gated banks and 0.25 to
+1.60 us on the bank before, over the same seeds and corners. At ff the worst cold start reads 3.43 to 3.84 us
+on the gated banks and 2.26 to 3.97 us before, with medians of 1.49 to 1.56 and 1.48 to 1.53 us: the single
+figure of 2.26 us at seed 1 was the low end of the tracking gear's wander, and four seeds do not tell the two
+banks apart. The bank before was run on the revision before this change.
