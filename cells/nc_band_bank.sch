@@ -179,7 +179,7 @@ C {lab_pin.sym} 1700 290 0 0 {name=l201 lab=band[0]}
 C {lab_pin.sym} 1660 320 0 0 {name=l202 lab=en}
 C {lab_pin.sym} 1700 350 0 0 {name=l203 lab=g0}
 C {lab_pin.sym} 1700 320 0 0 {name=l204 lab=vss}
-T {1 fin: 2 fins of switch gate set in a tenth of a half period} 1750 355 0 0 0.15 0.15 {}
+T {1 fin for 2 fins of switch gate, about one for every 9 and at least one, as the switches scale} 1750 355 0 0 0.15 0.15 {}
 C {nc_pfet.sym} 2100 320 0 0 {name=Ntp0 model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 2120 290 0 0 {name=l205 lab=band[0]}
 C {lab_pin.sym} 2080 320 0 0 {name=l206 lab=enb}
@@ -191,7 +191,7 @@ C {lab_pin.sym} 1700 450 0 0 {name=l209 lab=band[1]}
 C {lab_pin.sym} 1660 480 0 0 {name=l210 lab=en}
 C {lab_pin.sym} 1700 510 0 0 {name=l211 lab=g1}
 C {lab_pin.sym} 1700 480 0 0 {name=l212 lab=vss}
-T {1 fin: 3 fins of switch gate set in a tenth of a half period} 1750 515 0 0 0.15 0.15 {}
+T {1 fin for 3 fins of switch gate, about one for every 9 and at least one, as the switches scale} 1750 515 0 0 0.15 0.15 {}
 C {nc_pfet.sym} 2100 480 0 0 {name=Ntp1 model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 2120 450 0 0 {name=l213 lab=band[1]}
 C {lab_pin.sym} 2080 480 0 0 {name=l214 lab=enb}
@@ -203,7 +203,7 @@ C {lab_pin.sym} 1700 610 0 0 {name=l217 lab=band[2]}
 C {lab_pin.sym} 1660 640 0 0 {name=l218 lab=en}
 C {lab_pin.sym} 1700 670 0 0 {name=l219 lab=g2}
 C {lab_pin.sym} 1700 640 0 0 {name=l220 lab=vss}
-T {1 fin: 5 fins of switch gate set in a tenth of a half period} 1750 675 0 0 0.15 0.15 {}
+T {1 fin for 5 fins of switch gate, about one for every 9 and at least one, as the switches scale} 1750 675 0 0 0.15 0.15 {}
 C {nc_pfet.sym} 2100 640 0 0 {name=Ntp2 model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 2120 610 0 0 {name=l221 lab=band[2]}
 C {lab_pin.sym} 2080 640 0 0 {name=l222 lab=enb}
@@ -215,7 +215,7 @@ C {lab_pin.sym} 1700 770 0 0 {name=l225 lab=band[3]}
 C {lab_pin.sym} 1660 800 0 0 {name=l226 lab=en}
 C {lab_pin.sym} 1700 830 0 0 {name=l227 lab=g3}
 C {lab_pin.sym} 1700 800 0 0 {name=l228 lab=vss}
-T {1 fin: 9 fins of switch gate set in a tenth of a half period} 1750 835 0 0 0.15 0.15 {}
+T {1 fin for 9 fins of switch gate, about one for every 9 and at least one, as the switches scale} 1750 835 0 0 0.15 0.15 {}
 C {nc_pfet.sym} 2100 800 0 0 {name=Ntp3 model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 2120 770 0 0 {name=l229 lab=band[3]}
 C {lab_pin.sym} 2080 800 0 0 {name=l230 lab=enb}
@@ -227,7 +227,7 @@ C {lab_pin.sym} 1700 930 0 0 {name=l233 lab=band[4]}
 C {lab_pin.sym} 1660 960 0 0 {name=l234 lab=en}
 C {lab_pin.sym} 1700 990 0 0 {name=l235 lab=g4}
 C {lab_pin.sym} 1700 960 0 0 {name=l236 lab=vss}
-T {2 fins: 18 fins of switch gate set in a tenth of a half period} 1750 995 0 0 0.15 0.15 {}
+T {2 fins for 18 fins of switch gate, about one for every 9 and at least one, as the switches scale} 1750 995 0 0 0.15 0.15 {}
 C {nc_pfet.sym} 2100 960 0 0 {name=Ntp4 model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 2120 930 0 0 {name=l237 lab=band[4]}
 C {lab_pin.sym} 2080 960 0 0 {name=l238 lab=enb}
@@ -239,7 +239,7 @@ C {lab_pin.sym} 1700 1090 0 0 {name=l241 lab=band[5]}
 C {lab_pin.sym} 1660 1120 0 0 {name=l242 lab=en}
 C {lab_pin.sym} 1700 1150 0 0 {name=l243 lab=g5}
 C {lab_pin.sym} 1700 1120 0 0 {name=l244 lab=vss}
-T {4 fins: 36 fins of switch gate set in a tenth of a half period} 1750 1155 0 0 0.15 0.15 {}
+T {4 fins for 36 fins of switch gate, about one for every 9 and at least one, as the switches scale} 1750 1155 0 0 0.15 0.15 {}
 C {nc_pfet.sym} 2100 1120 0 0 {name=Ntp5 model=pmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 2120 1090 0 0 {name=l245 lab=band[5]}
 C {lab_pin.sym} 2080 1120 0 0 {name=l246 lab=enb}
@@ -251,7 +251,7 @@ C {lab_pin.sym} 1700 1250 0 0 {name=l249 lab=band[6]}
 C {lab_pin.sym} 1660 1280 0 0 {name=l250 lab=en}
 C {lab_pin.sym} 1700 1310 0 0 {name=l251 lab=g6}
 C {lab_pin.sym} 1700 1280 0 0 {name=l252 lab=vss}
-T {8 fins: 72 fins of switch gate set in a tenth of a half period} 1750 1315 0 0 0.15 0.15 {}
+T {8 fins for 72 fins of switch gate, about one for every 9 and at least one, as the switches scale} 1750 1315 0 0 0.15 0.15 {}
 C {nc_pfet.sym} 2100 1280 0 0 {name=Ntp6 model=pmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 2120 1250 0 0 {name=l253 lab=band[6]}
 C {lab_pin.sym} 2080 1280 0 0 {name=l254 lab=enb}
@@ -263,14 +263,14 @@ C {lab_pin.sym} 1700 1410 0 0 {name=l257 lab=band[7]}
 C {lab_pin.sym} 1660 1440 0 0 {name=l258 lab=en}
 C {lab_pin.sym} 1700 1470 0 0 {name=l259 lab=g7}
 C {lab_pin.sym} 1700 1440 0 0 {name=l260 lab=vss}
-T {16 fins: 144 fins of switch gate set in a tenth of a half period} 1750 1475 0 0 0.15 0.15 {}
+T {16 fins for 144 fins of switch gate, about one for every 9 and at least one, as the switches scale} 1750 1475 0 0 0.15 0.15 {}
 C {nc_pfet.sym} 2100 1440 0 0 {name=Ntp7 model=pmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 2120 1410 0 0 {name=l261 lab=band[7]}
 C {lab_pin.sym} 2080 1440 0 0 {name=l262 lab=enb}
 C {lab_pin.sym} 2120 1470 0 0 {name=l263 lab=g7}
 C {lab_pin.sym} 2120 1440 0 0 {name=l264 lab=vdd}
 T {passes a rising bit while the node is low} 2170 1475 0 0 0.15 0.15 {}
-T {Gate control: en high while the node is low and prev high, a sixth of a cycle before the node rises, or while run is low} 0 1640 0 0 0.25 0.25 {}
+T {Gate control: en high while the node is low and prev is still high (prev falls a sixth of a cycle before the node rises), or while run is low} 0 1640 0 0 0.25 0.25 {}
 C {nc_pfet.sym} 0 1760 0 0 {name=Nxp model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 20 1730 0 0 {name=l301 lab=vdd}
 C {lab_pin.sym} -20 1760 0 0 {name=l302 lab=node}
