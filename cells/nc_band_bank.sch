@@ -391,3 +391,47 @@ C {lab_pin.sym} 2500 1440 0 0 {name=l630 lab=b7}
 C {lab_pin.sym} 2540 1470 0 0 {name=l631 lab=vss}
 C {lab_pin.sym} 2540 1440 0 0 {name=l632 lab=vss}
 T {1 fin: the off plate follows the node, so this holds g7 at vss while the node is high; an on plate sits at vss and leaves it off} 2590 1475 0 0 0.15 0.15 {}
+T {Wire loads of the local nets of the transmission gates and the gate control} 0 2420 0 0 0.25 0.25 {}
+C {nc_cap.sym} 0 2560 0 0 {name=Cwl0 value=\{0.15f*cfac\}}
+C {lab_pin.sym} 0 2530 0 0 {name=l700 lab=g0}
+C {lab_pin.sym} 0 2590 0 0 {name=l701 lab=vss}
+T {local net} 70 2595 0 0 0.15 0.15 {}
+C {nc_cap.sym} 300 2560 0 0 {name=Cwl1 value=\{0.15f*cfac\}}
+C {lab_pin.sym} 300 2530 0 0 {name=l702 lab=g1}
+C {lab_pin.sym} 300 2590 0 0 {name=l703 lab=vss}
+C {nc_cap.sym} 600 2560 0 0 {name=Cwl2 value=\{0.15f*cfac\}}
+C {lab_pin.sym} 600 2530 0 0 {name=l704 lab=g2}
+C {lab_pin.sym} 600 2590 0 0 {name=l705 lab=vss}
+C {nc_cap.sym} 900 2560 0 0 {name=Cwl3 value=\{0.15f*cfac\}}
+C {lab_pin.sym} 900 2530 0 0 {name=l706 lab=g3}
+C {lab_pin.sym} 900 2590 0 0 {name=l707 lab=vss}
+C {nc_cap.sym} 1200 2560 0 0 {name=Cwl4 value=\{0.15f*cfac\}}
+C {lab_pin.sym} 1200 2530 0 0 {name=l708 lab=g4}
+C {lab_pin.sym} 1200 2590 0 0 {name=l709 lab=vss}
+C {nc_cap.sym} 1500 2560 0 0 {name=Cwl5 value=\{0.15f*cfac\}}
+C {lab_pin.sym} 1500 2530 0 0 {name=l710 lab=g5}
+C {lab_pin.sym} 1500 2590 0 0 {name=l711 lab=vss}
+C {nc_cap.sym} 1800 2560 0 0 {name=Cwl6 value=\{0.15f*cfac\}}
+C {lab_pin.sym} 1800 2530 0 0 {name=l712 lab=g6}
+C {lab_pin.sym} 1800 2590 0 0 {name=l713 lab=vss}
+C {nc_cap.sym} 0 2760 0 0 {name=Cwl7 value=\{0.15f*cfac\}}
+C {lab_pin.sym} 0 2730 0 0 {name=l714 lab=g7}
+C {lab_pin.sym} 0 2790 0 0 {name=l715 lab=vss}
+C {nc_cap.sym} 300 2760 0 0 {name=Cwl8 value=\{0.15f*cfac\}}
+C {lab_pin.sym} 300 2730 0 0 {name=l716 lab=x}
+C {lab_pin.sym} 300 2790 0 0 {name=l717 lab=vss}
+C {nc_cap.sym} 600 2760 0 0 {name=Cwl9 value=\{0.15f*cfac\}}
+C {lab_pin.sym} 600 2730 0 0 {name=l718 lab=rb}
+C {lab_pin.sym} 600 2790 0 0 {name=l719 lab=vss}
+C {nc_cap.sym} 900 2760 0 0 {name=Cwl10 value=\{0.15f*cfac\}}
+C {lab_pin.sym} 900 2730 0 0 {name=l720 lab=ay}
+C {lab_pin.sym} 900 2790 0 0 {name=l721 lab=vss}
+C {nc_cap.sym} 1200 2760 0 0 {name=Cwl11 value=\{0.15f*cfac\}}
+C {lab_pin.sym} 1200 2730 0 0 {name=l722 lab=az}
+C {lab_pin.sym} 1200 2790 0 0 {name=l723 lab=vss}
+C {nc_cap.sym} 1500 2760 0 0 {name=Cwl12 value=\{0.15f*cfac\}}
+C {lab_pin.sym} 1500 2730 0 0 {name=l724 lab=enb}
+C {lab_pin.sym} 1500 2790 0 0 {name=l725 lab=vss}
+C {nc_cap.sym} 1800 2760 0 0 {name=Cwl13 value=\{0.15f*cfac\}}
+C {lab_pin.sym} 1800 2730 0 0 {name=l726 lab=en}
+C {lab_pin.sym} 1800 2790 0 0 {name=l727 lab=vss}

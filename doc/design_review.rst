@@ -407,8 +407,7 @@ small recurrences, a timing run of the model and a sweep of one device.
      - Open with F9.
    * - H6
      - serious
-     - A band bit turned on while the ring runs drew its capacitor's charge from the node at once: a ratio
-       step's tile cycle of 96.2% at tt.
-     - Each bank's bits pass transmission gates open only while its node is low, shut before it rises;
-       plate keepers hold off gates (doc/notes/dco-band-switch-kick.md).
-     - ``band_switch_min_cycle``, and the model's fitted band kick.
+     - A band bit switched while the ring runs drew charge from the node: 96.2% at tt.
+     - Bits pass gates open in the node's low phase; a late change still fails at ss -40 C (96.82%, open;
+       doc/notes/dco-band-switch-kick.md).
+     - ``band_switch_min_cycle``, ``band_phase_min_cycle*``, the model's band kick.

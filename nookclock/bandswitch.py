@@ -1,7 +1,9 @@
 """Band switch bench at one corner: the codes of adjacent ratio steps changed while the ring runs, and the
-shortest tile clock cycle around each change."""
+shortest tile clock cycle around each change. With --sweep, the band phase bench: the codes of the fastest of
+those steps changed with each code edge placed across the ring's cycle."""
 
 import math
+import re
 import sys
 from dataclasses import dataclass
 
@@ -52,6 +54,35 @@ LEAST_CYCLES = 4
 # Each direction must meet the ring at four distinct phases or more, apart by at least this share of a cycle.
 PHASES = 4
 LEAST_PHASE_GAP = 0.02
+
+# Phase sweep: the codes of the fastest crossing step (the fastest ring, the shortest bank windows) change with
+# each code edge placed at a chosen phase of the ring's cycle, a delay after a rising edge of clk_fb, at every
+# PHASE_STEP of the cycle in each direction, and once more. The first edge comes FIRST_HOLD after the ring's
+# start, each next one about PHASE_SPACING ring periods after the last, whatever the cycles between them do;
+# every tile cycle after the first edge is held to the shorter of the settled periods, read over the last
+# PHASE_SETTLED tile cycles before the first edge and at the end of the run. The delays take the ring period
+# from the band law.
+PHASE_STEP = 0.02
+PHASE_SPACING = 3
+PHASE_SETTLED = 4
+# an edge's measured phase must lie this close to its target moved by the median miss of all edges (the
+# trigger's adc_bridge sees clk_fb at a time step after its crossing, some 4 ps at ss), and in each direction
+# no two neighbouring phases may lie further apart than PHASE_GAP (shares of a cycle)
+PHASE_TOLERANCE = 0.015
+PHASE_GAP = 0.03
+# the trigger's digital stages each take TRIGGER_STAGE; the line's edge is LINE_EDGE long
+TRIGGER_STAGE = 1e-13
+TRIGGER_OVERHEAD = 3 * TRIGGER_STAGE + LINE_EDGE / 2
+
+# A deck whose operating point no solver finds (the band switch decks at ss and -40 C) starts from a supply
+# ramp of RAMP_UP with the reference enabled, and its ring starts at RAMP_START, after the reference's settling
+# (iref_settle allows 64 ns).
+RAMP_UP = 2e-9
+RAMP_START = 70e-9
+
+
+class NoOperatingPoint(SimulationError):
+    """No solver found a deck's operating point."""
 
 
 # band law and the ratio steps' codes
@@ -299,77 +330,335 @@ def fit_kick(bench, law, name="switch_fit", held=None):
 # runs
 
 def law_run(bench):
+    """The band law and the start of the ring in the bench's decks: DCO_START after an operating point, or
+    RAMP_START after a supply ramp where no solver finds the law deck's operating point."""
     windows = law_windows()
-    stop = DCO_START + sum(window[0] for window in windows)
-    vectors, cpu = dco_run(bench, "switch_law", windows, stop, "clk_fb")
-    rows = law_rows(deck.crossings(vectors, "clk_fb", bench.vdd / 2, "rise"), windows)
+    length = sum(window[0] for window in windows)
+    try:
+        start = DCO_START
+        vectors, cpu = dco_run(bench, "switch_law", windows, start + length, "clk_fb")
+    except NoOperatingPoint as fault:
+        say(f"# switch_law: no operating point ({fault}); every run of the bench starts from a supply ramp")
+        start = RAMP_START
+        vectors, cpu = dco_run(bench, "switch_law", windows, start + length, "clk_fb", start=start)
+    rows = law_rows(deck.crossings(vectors, "clk_fb", bench.vdd / 2, "rise"), windows, start)
     say("# switch_law: " + ", ".join(f"band {band} fine {fine} {period * 1e12:.2f} ps" for band, fine, _, period in rows)
         + f", {cpu:.0f} CPU s")
-    return band_law(rows)
+    return band_law(rows), start
 
 
-def dco_run(bench, name, windows, stop, saved, held=None):
-    """The DCO deck with its loads through the code windows from DCO_START, saving the named vectors. The ring
-    stands still at the codes held (by default the first window's) for the operating point."""
+def dco_run(bench, name, windows, stop, saved, held=None, start=DCO_START, trigger=None):
+    """The DCO deck with its loads through the code windows from start, saving the named vectors. The ring
+    stands still at the codes held (by default the first window's) before start. From an operating point
+    when start is DCO_START, else from a supply ramp (ramp_deck). trigger is (codes after, trigger lines,
+    {file name: text} written into the run's folder): every line whose level differs between the first
+    window's codes and those is moved by the trigger's switch sw instead of by the windows. Returns the vectors
+    and the run's CPU seconds."""
     folder = bench.run_folder(name)
     first = windows[0][2] if held is None else held
     held = Codes(first.band, first.fine, first.units, ring_run=0, realign=1)
-    changes, _, end = deck.window_schedule(windows, DCO_START, held)
+    changes, _, end = deck.window_schedule(windows, start, held)
     if abs(end - stop) > 1e-15:
         raise SimulationError(f"{name}: the windows do not end at the schedule's stop")
     cpu = spice.child_cpu_seconds()
     values = deck.common_values(bench, name, stop, [deck.REF_T0])
-    values.update({"LINES": deck.line_sources(changes, bench.vdd), "SAVE": f"save {saved}", "MMD": deck.MMD_INPUT,
+    lines = deck.line_sources(changes, bench.vdd)
+    if trigger is not None:
+        lines = switched_lines(lines, windows[0][2], trigger[0], bench.vdd) + "\n" + trigger[1]
+        for file, content in trigger[2].items():
+            (folder / file).write_text(content)
+    values.update({"LINES": lines, "SAVE": f"save {saved}", "MMD": deck.MMD_INPUT,
                    "WRITE": f"write {name}.raw {saved}", "OPTIONS": OPTIONS, "MAX_STEP": MAX_STEP})
-    # Newton and gmin stepping first, as in the loop's DCO fits: source stepping alone found no operating
-    # point for the switch deck at ff
-    vectors, _, _ = deck.run_deck(folder, name, "band.sp", values, bias="",
-                                  op_options=(deck.OP_OPTIONS, deck.SOURCE_OP_OPTIONS))
+    if start == DCO_START:
+        # Newton and gmin stepping first, as in the loop's DCO fits: source stepping alone found no operating
+        # point for the switch deck at ff
+        try:
+            vectors, _, _ = deck.run_deck(folder, name, "band.sp", values, bias="",
+                                          op_options=(deck.OP_OPTIONS, deck.SOURCE_OP_OPTIONS))
+        except SimulationError as fault:
+            if (folder / f"{name}.ic").exists():
+                raise
+            raise NoOperatingPoint(f"{name}: {fault}") from fault
+    else:
+        vectors = ramp_run(folder, name, values)
     spice.check_reached(vectors, stop, name)
     return vectors, spice.child_cpu_seconds() - cpu
 
 
-def switch_run(bench, windows, stop, name="switch", held=None):
-    return dco_run(bench, name, windows, stop, "tile_clk clk_fb", held)
+def ramp_deck(text):
+    """The deck text started from a supply ramp: vdd and every code line rise from 0 V over RAMP_UP and the
+    transient starts with every node at 0 V (uic)."""
+    text, count = re.subn(r"(?m)^Vdd vdd 0 \{vdd\}$", f"Vdd vdd 0 PWL(0 0 {RAMP_UP:.6e} {{vdd}})", text)
+    if count != 1:
+        raise SimulationError("ramp_deck: no supply source 'Vdd vdd 0 {vdd}' in the deck")
+
+    def rise(match):
+        level, rest = match.group(2), match.group(3)
+        later = re.match(r"\s*([0-9.eE+-]+)", rest)
+        if later and float(later.group(1)) <= RAMP_UP:
+            raise SimulationError(f"ramp_deck: line {match.group(1)} changes during the supply ramp")
+        return f"{match.group(1)} PWL(0 0 {RAMP_UP:.6e} {level}{rest})"
+
+    text, lines = re.subn(r"(?m)^(Vl_\S+ \S+ vss) PWL\(0 ([0-9.eE+-]+)([^)]*)\)", rise, text)
+    if lines == 0:
+        raise SimulationError("ramp_deck: no code lines")
+    text, runs = re.subn(r"(?m)^(tran \S+ \S+ \S+ \S+)$", r"\1 uic", text)
+    if runs != 1:
+        raise SimulationError("ramp_deck: no transient line to start with uic")
+    return text
+
+
+def ramp_run(folder, name, values):
+    """The DCO deck filled with values and started from a supply ramp; its vectors."""
+    text = spice.fill((deck.BENCH / "band.sp").read_text(),
+                      dict(values, INITIAL="* started from a supply ramp, every node at 0 V"))
+    path = folder / f"{name}.sp"
+    path.write_text(ramp_deck(text))
+    say(f"# run {name} starts from a supply ramp")
+    deck.run_split(path, folder)
+    return spice.read_raw(folder / f"{name}.raw")
+
+
+def switched_lines(lines, before, after, vdd):
+    """Line sources with each line whose level differs between the codes before and after moved by the
+    trigger's switch sw (0 to 1): a source in series with its 1 kohm steps it by the change's size."""
+    old, new = before.levels(), after.levels()
+    out = lines
+    for name in deck.LINES:
+        step = new[name] - old[name]
+        if step == 0:
+            continue
+        out, count = re.subn(rf"(?m)^Rl_{name} s_{name} {name} ", f"Bt_{name} t_{name} s_{name} "
+                             f"V={step * vdd:.6g}*V(sw)\nRl_{name} t_{name} {name} ", out)
+        if count != 1:
+            raise SimulationError(f"switched_lines: no source resistor for line {name}")
+    return out
+
+
+def switch_run(bench, windows, stop, name="switch", held=None, start=DCO_START):
+    return dco_run(bench, name, windows, stop, "tile_clk clk_fb", held, start)
+
+
+# phase sweep
+
+@dataclass(frozen=True)
+class Placed:
+    """One change of the phase sweep: codes before and after and the target phase (share of a ring cycle after a
+    rising edge of clk_fb)."""
+    before: Codes
+    after: Codes
+    target: float
+
+    @property
+    def label(self):
+        return f"{self.before.band}/{self.before.fine} -> {self.after.band}/{self.after.fine}"
+
+
+def circular_distance(first, second):
+    """Distance between two phases round the cycle (shares of a cycle, 0 to 0.5)."""
+    gap = abs((float(first) - float(second)) % 1.0)
+    return min(gap, 1.0 - gap)
+
+
+def placements(first, second, step=PHASE_STEP):
+    """The sweep's changes: at each phase k * step, a change from first to second and one back; then one more
+    to second at half a step, so that the run ends at second."""
+    count = int(round(1.0 / step))
+    if count < 2 or abs(count * step - 1.0) > 1e-9:
+        raise MeasureError(f"placements: a step of {step} does not divide the cycle")
+    placed = []
+    for k in range(count):
+        placed += [Placed(first, second, k * step), Placed(second, first, k * step)]
+    placed.append(Placed(first, second, step / 2))
+    return placed
+
+
+def trigger_plan(start, periods, placed, hold=FIRST_HOLD, spacing=PHASE_SPACING, settled=PHASE_SETTLED):
+    """Arming times and delays of the changes: the first armed hold after start, each next one spacing times
+    the longer ring period later; each change's edge comes its delay after the first rising edge of clk_fb
+    after its arming, so that with the trigger's overhead it lands at its target phase of the period of the
+    codes before it. The run ends settled + 3 tile cycles of the longer period after the last edge. periods
+    maps a band code to its ring period. Returns arms, delays and the stop time."""
+    longest = max(periods.values())
+    arms, delays = [], []
+    for index, change in enumerate(placed):
+        period = periods[change.before.band]
+        arms.append(start + hold + index * spacing * longest)
+        delays.append(max(((change.target - TRIGGER_OVERHEAD / period) % 1.0) * period, TRIGGER_STAGE))
+    return arms, delays, arms[-1] + 2 * longest + 2 * (settled + 3) * longest
+
+
+def trigger_text(arms, delays, vdd, source="phase_arms.txt"):
+    """XSPICE lines of the bench's trigger (ideal, in the bench only) and the arming file: each change's flop
+    takes its arming line on a rising edge of clk_fb and its delay passes it on; the XOR of all of them is the
+    switch sw (0 to 1 V, LINE_EDGE edges), which moves the changing code lines."""
+    count = len(arms)
+    if count == 0 or len(delays) != count or any(b <= a for a, b in zip(arms, arms[1:])):
+        raise SimulationError("trigger_text: arming times must rise, one delay each")
+    stage = f"{TRIGGER_STAGE:.3e}"
+    lines = ["* bench trigger: code edges placed at a delay after a rising edge of clk_fb",
+             "Aph_clk [clk_fb] [ph_clk] ph_adc",
+             f".model ph_adc adc_bridge(in_low={vdd / 2 - 1e-3:.6g} in_high={vdd / 2 + 1e-3:.6g} "
+             f"rise_delay={stage} fall_delay={stage})",
+             "Aph_arm [" + " ".join(f"ph_arm{k}" for k in range(count)) + "] ph_src",
+             f'.model ph_src d_source(input_file="{source}")',
+             f".model ph_dff d_dff(clk_delay={stage} set_delay={stage} reset_delay={stage} rise_delay={stage} "
+             f"fall_delay={stage})"]
+    for k, delay in enumerate(delays):
+        lines += [f"Aph_ff{k} ph_arm{k} ph_clk NULL NULL ph_q{k} NULL ph_dff",
+                  f"Aph_dl{k} ph_q{k} ph_d{k} ph_dl{k}",
+                  f".model ph_dl{k} d_buffer(rise_delay={delay:.6e} fall_delay={stage})"]
+    lines += ["Aph_x [" + " ".join(f"ph_d{k}" for k in range(count)) + "] ph_tog ph_xor",
+              f".model ph_xor d_xor(rise_delay={stage} fall_delay={stage})",
+              "Aph_dac [ph_tog] [sw] ph_dac",
+              f".model ph_dac dac_bridge(out_low=0 out_high=1 t_rise={LINE_EDGE:.3e} t_fall={LINE_EDGE:.3e})",
+              "Rph_sw sw 0 1g"]
+    rows = ["0 " + " ".join(["0s"] * count)]
+    for k, arm in enumerate(arms):
+        rows.append(f"{arm:.9e} " + " ".join(["1s"] * (k + 1) + ["0s"] * (count - k - 1)))
+    return "\n".join(lines), "\n".join(rows) + "\n"
+
+
+def switch_edges(time, sw, count):
+    """Times at which the trigger's switch crosses half way, both ways, which must number count."""
+    edges = np.sort(np.concatenate((measure.crossings(time, sw, 0.5, "rise"), measure.crossings(time, sw, 0.5, "fall"))))
+    if edges.size != count:
+        raise MeasureError(f"switch_edges: {edges.size} code edges, the plan has {count}")
+    return edges
+
+
+def evaluate_sweep(tile_edges, dco_edges, edges, placed, settled=PHASE_SETTLED):
+    """One record a change: (change, measured phase, share %, cycles), the cycles being the tile cycles that end
+    after its edge and by the next one (the last change's, to the end), with the settled tile periods before
+    the first change and at the end. Each measured phase must lie within PHASE_TOLERANCE of its target moved by
+    the median of all the changes' misses (the trigger's own delay), and in each direction the phases must
+    cover the cycle with no gap over PHASE_GAP."""
+    tile_edges = np.asarray(tile_edges, dtype=float)
+    if len(edges) != len(placed) or len(edges) < 2:
+        raise MeasureError(f"evaluate_sweep: {len(edges)} edges for {len(placed)} changes")
+    first = settled_period(tile_edges, edges[0], settled)
+    last = tile_edges[tile_edges > edges[-1]]
+    if last.size < settled + 2:
+        raise MeasureError(f"evaluate_sweep: {last.size} tile edges after the last change, need {settled + 2}")
+    final = measure.mean_period(last[-(settled + 1):])
+    records = []
+    bounds = list(edges[1:]) + [tile_edges[-1]]
+    # each edge's phase after the last rising edge of clk_fb, in ring periods of the codes before it (half the
+    # settled tile period): the cycles just before an edge may carry the last change's kick
+    ring = {placed[0].before.band: first / 2, placed[0].after.band: final / 2}
+    dco_edges = np.asarray(dco_edges, dtype=float)
+    phases = []
+    for edge, change in zip(edges, placed):
+        before = dco_edges[dco_edges < edge]
+        if before.size == 0 or change.before.band not in ring:
+            raise MeasureError(f"evaluate_sweep: no clk_fb edge before the change at {edge:.6g} s, or codes "
+                               f"{change.label} other than the first change's")
+        phases.append(float((edge - before[-1]) / ring[change.before.band] % 1.0))
+    misses = [(phase - change.target + 0.5) % 1.0 - 0.5 for phase, change in zip(phases, placed)]
+    common = float(np.median(misses))
+    for index, (change, phase) in enumerate(zip(placed, phases)):
+        if abs(misses[index] - common) > PHASE_TOLERANCE:
+            raise MeasureError(f"evaluate_sweep: change {index} ({change.label}) came at phase {phase:.3f}, "
+                               f"aimed at {change.target:.3f}, against {common:+.3f} for the changes' median")
+        cycles = switch_cycles(tile_edges, edges[index], bounds[index], 1)
+        records.append((change, phase, float(cycles.min() / min(first, final) * 100), cycles))
+    for way in dict.fromkeys((change.before.band, change.after.band) for change in placed):
+        phases = [phase for change, phase, _, _ in records if (change.before.band, change.after.band) == way]
+        widest = float(np.max(phase_gaps(phases)))
+        if widest > PHASE_GAP:
+            raise MeasureError(f"evaluate_sweep: the changes {way[0]} -> {way[1]} leave a gap of {widest:.3f} "
+                               "of a cycle")
+    return records, first, final
+
+
+def fastest_step(steps):
+    """The crossing step with the highest ratio: the fastest ring, whose windows are the shortest."""
+    if not steps:
+        raise MeasureError("fastest_step: no steps")
+    return max(steps, key=lambda pair: pair[1])
+
+
+def phase_sweep(bench, law, codes, steps, start=DCO_START):
+    """The phase sweep run of the fastest crossing step. Returns the records and the lines to print."""
+    low, high = fastest_step(steps)
+    first, second = codes[low], codes[high]
+    periods = {code.band: law.period(code.band, code.fine) for code in (first, second)}
+    placed = placements(first, second)
+    arms, delays, stop = trigger_plan(start, periods, placed)
+    text, rows = trigger_text(arms, delays, bench.vdd)
+    vectors, cpu = dco_run(bench, "phase_sweep", [(stop - start, 0.0, first)], stop, "tile_clk clk_fb sw",
+                           start=start, trigger=(second, text, {"phase_arms.txt": rows}))
+    half = bench.vdd / 2
+    tile = deck.crossings(vectors, "tile_clk", half, "rise")
+    dco = deck.crossings(vectors, "clk_fb", half, "rise")
+    edges = switch_edges(vectors["time"], vectors["sw"], len(placed))
+    records, settled_first, settled_final = evaluate_sweep(tile, dco, edges, placed)
+    lines = [f"# phase_sweep: N {low}<->{high} ({first.band}/{first.fine} and {second.band}/{second.fine}), "
+             f"{len(records)} changes at every {PHASE_STEP} of a ring cycle, settled tile periods "
+             f"{settled_first * 1e12:.2f} and {settled_final * 1e12:.2f} ps, {(stop - start) * 1e9:.2f} ns, "
+             f"{cpu:.0f} CPU s, {cpu / ((stop - start) * 1e9):.2f} CPU s a simulated ns of the running ring"]
+    for change, phase, share, cycles in records:
+        lines.append(f"# {change.label} at phase {phase:.3f} (aimed {change.target:.3f}): cycles "
+                     + " ".join(f"{value * 1e12:.1f}" for value in cycles) + f" ps, shortest {share:.2f}%")
+    return records, lines
 
 
 def main(argv=None):
-    arguments = spice.bench_arguments("nookclock.bandswitch", argv)
+    import argparse
+    extra = argparse.ArgumentParser(add_help=False)
+    extra.add_argument("--sweep", action="store_true",
+                       help="the phase sweep (the band_phase bench) in place of the switch run")
+    known, rest = extra.parse_known_args(sys.argv[1:] if argv is None else argv)
+    arguments = spice.bench_arguments("nookclock.bandswitch", rest)
     cpu_start = spice.child_cpu_seconds()
+    title = "band phase bench" if known.sweep else "band switch bench"
     try:
         run = spice.bench_setup(arguments)
         bench = Bench(run.corner, run.vdd, run.folder, run.header, run.netlist)
-        say(f"# band switch bench at corner {bench.corner}, vdd {bench.vdd} V, in {bench.folder}")
-        law = law_run(bench)
+        say(f"# {title} at corner {bench.corner}, vdd {bench.vdd} V, {run.temp:g} C, in {bench.folder}")
+        law, start = law_run(bench)
         codes = ratio_codes(law)
         say("# ratio codes from the band law (band/fine): "
             + ", ".join(f"N={ratio} {code.band}/{code.fine}" for ratio, code in codes.items()))
         steps = crossing_steps(codes)
         say("# steps that carry into band bit 5, 6 or 7, the one that turns the most on for each bit: "
             + ", ".join(f"{low}<->{high} ({codes[low].band} and {codes[high].band})" for low, high in steps))
-        # The switch run's operating point holds the law run's first codes, whose operating point was found:
-        # at ff one with band 234 held found none.
-        windows, switches, stop = schedule(law, codes, steps)
-        vectors, cpu = switch_run(bench, windows, stop, held=law_windows()[0][2])
-        half = bench.vdd / 2
-        tile = deck.crossings(vectors, "tile_clk", half, "rise")
-        dco = deck.crossings(vectors, "clk_fb", half, "rise")
-        records = evaluate(tile, dco, switches)
-        say(f"# switch run: {stop * 1e9:.2f} ns, {cpu:.0f} CPU s, {cpu / (stop * 1e9):.2f} CPU s a simulated ns")
+        if known.sweep:
+            placed, sweep_lines = phase_sweep(bench, law, codes, steps, start)
+        else:
+            # The switch run's operating point holds the law run's first codes, whose operating point was
+            # found: at ff one with band 234 held found none.
+            windows, switches, stop = schedule(law, codes, steps, start)
+            vectors, cpu = switch_run(bench, windows, stop, held=law_windows()[0][2], start=start)
+            half = bench.vdd / 2
+            tile = deck.crossings(vectors, "tile_clk", half, "rise")
+            dco = deck.crossings(vectors, "clk_fb", half, "rise")
+            records = evaluate(tile, dco, switches)
+            say(f"# switch run: {stop * 1e9:.2f} ns, {cpu:.0f} CPU s, {cpu / ((stop - start) * 1e9):.2f} CPU s a "
+                "simulated ns of the running ring")
     except DesignFailure as failure:
-        return spice.stopped(f"band switch bench: {failure}", cpu_start)
+        return spice.stopped(f"{title}: {failure}", cpu_start)
     except (SimulationError, MeasureError, OSError, KeyError, ValueError) as fault:
-        return spice.stopped(f"band switch bench stopped: {fault}", cpu_start)
+        return spice.stopped(f"{title} stopped: {fault}", cpu_start)
 
-    for switch, share, old, new, cycles, phase in records:
-        say(f"# N {switch.step[0]}<->{switch.step[1]}, {switch.label} at {switch.time * 1e9:.3f} ns, ring phase "
-            f"{phase:.2f}: settled {old * 1e12:.2f} then {new * 1e12:.2f} ps, cycles "
-            + " ".join(f"{value * 1e12:.1f}" for value in cycles) + f" ps, shortest {share:.2f}%")
-    worst = min(records, key=lambda record: record[1])
-    say(f"# min_cycle_pct: shortest tile clock cycle against the shorter settled period, worst of {len(records)} "
-        f"changes, here {worst[0].label} at ring phase {worst[5]:.2f}")
-    say(f"min_cycle_pct = {worst[1]:.3f}")
-    say(f"changes = {len(records)}")
+    if known.sweep:
+        for line in sweep_lines:
+            say(line)
+        late = min(placed, key=lambda record: record[2])
+        say(f"# phase_min_cycle_pct: shortest tile clock cycle against the shorter settled period, from the first "
+            f"of {len(placed)} changes on, here after {late[0].label} at phase {late[1]:.3f}")
+        say(f"phase_min_cycle_pct = {late[2]:.3f}")
+        say(f"phase_changes = {len(placed)}")
+    else:
+        for switch, share, old, new, cycles, phase in records:
+            say(f"# N {switch.step[0]}<->{switch.step[1]}, {switch.label} at {switch.time * 1e9:.3f} ns, ring phase "
+                f"{phase:.2f}: settled {old * 1e12:.2f} then {new * 1e12:.2f} ps, cycles "
+                + " ".join(f"{value * 1e12:.1f}" for value in cycles) + f" ps, shortest {share:.2f}%")
+        worst = min(records, key=lambda record: record[1])
+        say(f"# min_cycle_pct: shortest tile clock cycle against the shorter settled period, worst of {len(records)} "
+            f"changes, here {worst[0].label} at ring phase {worst[5]:.2f}")
+        say(f"min_cycle_pct = {worst[1]:.3f}")
+        say(f"changes = {len(records)}")
     spice.say_cpu(cpu_start)
     return 0
 

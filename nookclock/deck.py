@@ -206,18 +206,20 @@ def common_values(bench, name, stop, ref_edges, first_width=REF_PERIOD / 2):
 # and -40 C the DCO decks found no operating point with those nodes free, by any solver or with nodesets on
 # them; with them held by .ic in the operating point of a transient of 1 fs they found it, with the
 # reference and the ring where the decks without the control have them. The nodes are released after the
-# operating point and stay put. Holding rb as well, the inverted run, made the matrix singular at ff.
+# operating point and stay put. With a wire load on each of the banks' local nets no solver found the model's
+# DCO deck at ff with rb free either; holding rb, the inverted run, at vdd found it. Before those loads holding rb
+# made the matrix singular at ff, so the solvers try each attempt with rb held first and then free.
 BANK_GATE_NOTE = "* band gates held open for the operating point: the ring stands still"
 BANK_GATE_LEVELS = {"enb": 0.0, "en": 1.0}
 BANKS = ("xbank1", "xbank2", "xbank3")
 BAND_BITS = 8
 
 
-def hold_bank_gates(text, vdd):
+def hold_bank_gates(text, vdd, hold_run=False):
     """The operating-point deck text with the band banks' gate control held at its levels for a stopped ring
     and each switch gate at its band line's level, if the deck's analysis is an op, its ring stands still at
-    time zero and it holds the DCO (as Xdco, or inside Xtop); otherwise the text unchanged. vdd is the supply
-    (V), a number or its text."""
+    time zero and it holds the DCO (as Xdco, or inside Xtop); otherwise the text unchanged. hold_run holds
+    each bank's rb (run inverted) at vdd too. vdd is the supply (V), a number or its text."""
     analysis = re.search(r"(?m)^op$", text)
     run = re.search(r"(?m)^Vl_ring_run s_ring_run vss PWL\(0 (\S+)[ )]", text)
     if analysis is None or run is None or float(run.group(1)) != 0.0:
@@ -232,6 +234,8 @@ def hold_bank_gates(text, vdd):
         raise SimulationError("hold_bank_gates: no supply given for a deck with the DCO")
     level = float(vdd)
     held = {node: share * level for node, share in BANK_GATE_LEVELS.items()}
+    if hold_run:
+        held["rb"] = level
     for bit in range(BAND_BITS):
         line = re.search(rf"(?m)^Vl_band{bit} s_band{bit} vss PWL\(0 ([0-9.eE+-]+)[ )]", text)
         if line is None:
@@ -246,16 +250,23 @@ def hold_bank_gates(text, vdd):
 def solve_operating_point(folder, op_name, op_text, values, op_options, initial):
     """Run the operating-point deck with each solver in turn until one converges, and then, for a
     deck with the divider, with each of its two nodesets; a deck whose ring stands still has its band
-    gates held (hold_bank_gates) in every attempt. Returns the solver that converged."""
+    gates held (hold_bank_gates) in every attempt, first with rb held as well and then with it free. Returns
+    the solver that converged."""
     attempts = [(options, "") for options in op_options]
     if values.get("DIV2_NODESET_TRY") and "@DIV2_NODESET@" in op_text:
         attempts += [(options, nodeset) for nodeset in values["DIV2_NODESET_TRY"] for options in op_options]
-    for attempt, (options, nodeset) in enumerate(attempts):
+    attempts = [(options, nodeset, True) for options, nodeset in attempts] + \
+               [(options, nodeset, False) for options, nodeset in attempts]
+    for attempt, (options, nodeset, hold_run) in enumerate(attempts):
         op_values = dict(values, OPTIONS=options, INITIAL=initial, DIV2_NODESET=nodeset)
-        text = hold_bank_gates(spice.fill(op_text, op_values), values.get("VDD"))
+        full = spice.fill(op_text, op_values)
+        text = hold_bank_gates(full, values.get("VDD"), hold_run)
+        if hold_run and text == hold_bank_gates(full, values.get("VDD")):
+            continue
         (folder / f"{op_name}.sp").write_text(text)
         say(f"# run {op_name} starts" + (" from the divider's nodeset" if nodeset else "")
-            + (" with the band gates held open" if BANK_GATE_NOTE in text else ""))
+            + (" with the band gates held open" if BANK_GATE_NOTE in text else "")
+            + (" and rb held" if hold_run else ""))
         try:
             spice.run_ngspice(folder / f"{op_name}.sp", folder)
             return options

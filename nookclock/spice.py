@@ -61,14 +61,16 @@ def child_cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def corner_header(corner, seed=1):
-    """The corner's header in the form signoff writes: models, temperature, parameters and seed."""
+def corner_header(corner, seed=1, temp=None):
+    """The corner's header in the form signoff writes: models, temperature (the corner's, or temp in C),
+    parameters and seed."""
     if corner not in CORNERS:
         raise SimulationError(f"unknown corner {corner!r}")
     entry = CORNERS[corner]
+    temp = entry["temp"] if temp is None else temp
     return (f"* corner {corner}\n"
             f".include {MODEL_DIR / entry['models']}\n"
-            f".temp {entry['temp']}\n"
+            f".temp {temp:g}\n"
             f".param vdd={entry['vdd']} rfac={entry['rfac']} cfac={entry['cfac']}\n"
             f".option seed={seed}\n")
 
@@ -263,6 +265,7 @@ def bench_arguments(prog, argv=None):
     parser.add_argument("--out", help="run folder for a hand run")
     parser.add_argument("--netlists", default=str(ROOT / "build" / "netlist"),
                         help="folder of the leaf-cell netlists for a hand run")
+    parser.add_argument("--temp", type=float, help="temperature (C) of a hand run in place of the corner's")
     return parser.parse_args(argv)
 
 
@@ -280,7 +283,8 @@ def bench_setup(arguments, cells=None, fresh=False):
         shutil.rmtree(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.sp"
-    header.write_text(corner_header(arguments.corner))
+    temp = getattr(arguments, "temp", None)
+    header.write_text(corner_header(arguments.corner, temp=temp))
     if cells is None:
         netlists = sorted(Path(arguments.netlists).glob("*.spice"))
         if not netlists:
@@ -295,7 +299,7 @@ def bench_setup(arguments, cells=None, fresh=False):
     write_spiceinit(folder)
     os.environ["SPICE_USERINIT_DIR"] = str(folder)
     entry = CORNERS[arguments.corner]
-    return Setup(arguments.corner, entry["vdd"], entry["temp"], folder, header, netlist)
+    return Setup(arguments.corner, entry["vdd"], entry["temp"] if temp is None else temp, folder, header, netlist)
 
 
 def line_sources(schedule, vdd, lines, edge=20e-12):

@@ -286,3 +286,144 @@ def test_evaluate_fails_when_a_direction_meets_one_phase():
     with pytest.raises(MeasureError):
         bandswitch.evaluate(tile, dco, clustered)
     assert law.fine_lsb > 0
+
+
+# phase sweep
+
+def test_circular_distance_wraps_round_the_cycle():
+    assert bandswitch.circular_distance(0.98, 0.03) == pytest.approx(0.05)
+    assert bandswitch.circular_distance(0.03, 0.98) == pytest.approx(0.05)
+    assert bandswitch.circular_distance(0.2, 0.7) == pytest.approx(0.5)
+    assert bandswitch.circular_distance(0.25, 0.35) == pytest.approx(0.1)
+
+
+def test_placements_cover_the_cycle_both_ways_and_end_at_the_second_codes():
+    slow, fast = Codes(65, 231), Codes(58, 279)
+    placed = bandswitch.placements(slow, fast, step=0.25)
+    assert [(p.before.band, p.target) for p in placed] == [(65, 0.0), (58, 0.0), (65, 0.25), (58, 0.25), (65, 0.5),
+                                                           (58, 0.5), (65, 0.75), (58, 0.75), (65, 0.125)]
+    assert placed[-1].after == fast and all(p.after != p.before for p in placed)
+    assert len(bandswitch.placements(slow, fast)) == 101
+    with pytest.raises(MeasureError):
+        bandswitch.placements(slow, fast, step=0.3)
+
+
+def test_trigger_plan_delays_reach_the_target_after_the_overhead():
+    slow, fast = Codes(65, 231), Codes(58, 279)
+    periods = {65: 200e-12, 58: 180e-12}
+    placed = [bandswitch.Placed(slow, fast, 0.5), bandswitch.Placed(fast, slow, 0.25)]
+    arms, delays, stop = bandswitch.trigger_plan(1e-9, periods, placed, hold=1e-9, spacing=6, settled=4)
+    assert arms == pytest.approx([2e-9, 2e-9 + 6 * 200e-12])
+    assert delays[0] + bandswitch.TRIGGER_OVERHEAD == pytest.approx(0.5 * 200e-12)
+    # the second change starts from the faster codes, so its delay is a share of their period
+    assert delays[1] + bandswitch.TRIGGER_OVERHEAD == pytest.approx(0.25 * 180e-12)
+    assert stop == pytest.approx(arms[-1] + 2 * 200e-12 + 2 * 7 * 200e-12)
+
+
+def test_trigger_text_arms_one_change_a_row_and_fails_on_falling_arms():
+    text, rows = bandswitch.trigger_text([2e-9, 3e-9], [50e-12, 70e-12], 0.7)
+    assert "rise_delay=5.000000e-11" in text and "rise_delay=7.000000e-11" in text
+    assert "[ph_d0 ph_d1] ph_tog" in text and "in_low=0.349" in text
+    assert rows.splitlines() == ["0 0s 0s", "2.000000000e-09 1s 0s", "3.000000000e-09 1s 1s"]
+    with pytest.raises(Exception):
+        bandswitch.trigger_text([3e-9, 2e-9], [50e-12, 70e-12], 0.7)
+    with pytest.raises(Exception):
+        bandswitch.trigger_text([2e-9, 3e-9], [50e-12], 0.7)
+
+
+def test_switched_lines_move_only_the_lines_that_change():
+    from nookclock import deck
+    slow, fast = Codes(65, 231), Codes(58, 279)
+    lines = deck.line_sources([(0.0, slow)], 0.7)
+    out = bandswitch.switched_lines(lines, slow, fast, 0.7)
+    # band 65 = 1000001 and 58 = 0111010: bit 6 falls, bit 5 rises, bit 0 falls
+    assert "Bt_band6 t_band6 s_band6 V=-0.7*V(sw)" in out
+    assert "Bt_band5 t_band5 s_band5 V=0.7*V(sw)" in out
+    assert "Bt_band7" not in out and "Rl_band7 s_band7 band7" in out
+    assert "Rl_band6 t_band6 band6" in out
+    with pytest.raises(Exception):
+        bandswitch.switched_lines(lines.replace("Rl_band6 s_band6", "Rl_x s_band6"), slow, fast, 0.7)
+
+
+def test_ramp_deck_starts_supply_and_lines_from_zero():
+    text = ("Vdd vdd 0 {vdd}\nVl_band3 s_band3 vss PWL(0 0.7 1e-07 0.7 1.2e-07 0)\n"
+            "Vl_ring_run s_ring_run vss PWL(0 0)\ntran 1p 2e-07 0 5p\n")
+    out = bandswitch.ramp_deck(text)
+    assert f"Vdd vdd 0 PWL(0 0 {bandswitch.RAMP_UP:.6e} {{vdd}})" in out
+    assert f"PWL(0 0 {bandswitch.RAMP_UP:.6e} 0.7 1e-07 0.7 1.2e-07 0)" in out
+    assert out.rstrip().endswith("tran 1p 2e-07 0 5p uic")
+    with pytest.raises(Exception):
+        bandswitch.ramp_deck(text.replace("1e-07 0.7", "1e-09 0.7"))
+    with pytest.raises(Exception):
+        bandswitch.ramp_deck(text.replace("Vdd vdd 0 {vdd}", "Vdd vdd 0 0.7"))
+
+
+def sweep_case(shortest_at=None, factor=0.96, count=9):
+    """Tile edges of a ring at 180 ps (tile 360 ps) and code edges 1.1 ns apart, each a quarter of a ring cycle
+    further on; the tile cycle after change shortest_at is shortened to factor."""
+    start = 1e-9
+    times = list(train([360e-12] * 60, start))
+    dco = np.arange(start, times[-1], 180e-12)
+    edges = np.asarray([dco[12 + 6 * k] + (k // 2 % 4) * 0.25 * 180e-12 + 1e-12 for k in range(count)])
+    if shortest_at is not None:
+        index = int(np.searchsorted(times, edges[shortest_at]))
+        times = times[:index + 1] + [t - (1 - factor) * 360e-12 for t in times[index + 1:]]
+    return np.asarray(times), dco, edges
+
+
+def sweep_changes(count=9):
+    slow, fast = Codes(65, 231), Codes(58, 279)
+    placed = []
+    for k in range(count):
+        before, after = (slow, fast) if k % 2 == 0 else (fast, slow)
+        placed.append(bandswitch.Placed(before, after, (k // 2 % 4) * 0.25 + 1e-12 / 180e-12))
+    return placed
+
+
+def test_evaluate_sweep_finds_the_short_cycle_after_its_change():
+    times, dco, edges = sweep_case(shortest_at=2)
+    placed = sweep_changes()
+    original = bandswitch.PHASE_GAP
+    bandswitch.PHASE_GAP = 0.3
+    try:
+        records, first, final = bandswitch.evaluate_sweep(times, dco, edges, placed, settled=3)
+    finally:
+        bandswitch.PHASE_GAP = original
+    shares = [record[2] for record in records]
+    assert len(records) == 9 and first == pytest.approx(360e-12) and final == pytest.approx(360e-12)
+    assert shares[2] == pytest.approx(96.0, abs=1e-6) and min(shares[:2] + shares[3:]) == pytest.approx(100.0)
+
+
+def test_evaluate_sweep_fails_on_a_misplaced_edge_a_missing_one_or_a_gap():
+    times, dco, edges = sweep_case()
+    placed = sweep_changes()
+    original = bandswitch.PHASE_GAP
+    bandswitch.PHASE_GAP = 0.3
+    try:
+        wrong = list(placed)
+        wrong[1] = bandswitch.Placed(placed[1].before, placed[1].after, (placed[1].target + 0.1) % 1)
+        with pytest.raises(MeasureError):
+            bandswitch.evaluate_sweep(times, dco, edges, wrong, settled=3)
+        # a miss that every edge shares is the trigger's own delay, and passes
+        moved = [bandswitch.Placed(p.before, p.after, (p.target - 0.03) % 1) for p in placed]
+        assert len(bandswitch.evaluate_sweep(times, dco, edges, moved, settled=3)[0]) == 9
+        with pytest.raises(MeasureError):
+            bandswitch.evaluate_sweep(times, dco, edges[:8], placed, settled=3)
+    finally:
+        bandswitch.PHASE_GAP = original
+    # four phases a quarter apart leave gaps of 0.25, over the bench's PHASE_GAP
+    with pytest.raises(MeasureError):
+        bandswitch.evaluate_sweep(times, dco, edges, placed, settled=3)
+
+
+def test_switch_edges_count_both_ways():
+    time = np.linspace(0, 10e-9, 10001)
+    sw = ((time > 2e-9) & (time < 5e-9)).astype(float)
+    assert bandswitch.switch_edges(time, sw, 2) == pytest.approx([2e-9, 5e-9], abs=2e-12)
+    with pytest.raises(MeasureError):
+        bandswitch.switch_edges(time, sw, 3)
+
+
+def test_fastest_step_takes_the_highest_ratio():
+    assert bandswitch.fastest_step([(17, 18), (22, 23)]) == (22, 23)
+    assert bandswitch.fastest_step([(22, 23), (17, 18)]) == (22, 23)

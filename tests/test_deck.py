@@ -223,6 +223,11 @@ def test_hold_bank_gates_holds_each_bank_open_while_the_ring_stands_still():
         # each switch gate at its line's level at time zero, not at its later level
         assert [float(held[f"xdco.{bank}.g{bit}"]) for bit in range(8)] == [0, 0.7, 0, 0, 0, 0, 0.7, 0]
     assert text.index(".ic") < text.index(".control")
+    assert not any(node.endswith(".rb") for node in held)
+    # rb, the inverted run, is held at vdd only when asked
+    run = dict(re.findall(r"(?m)^\.ic v\((\S+)\)=(\S+)$", deck.hold_bank_gates(STOPPED, "0.7", hold_run=True)))
+    assert [float(run[f"xdco.{bank}.rb"]) for bank in ("xbank1", "xbank2", "xbank3")] == [0.7] * 3
+    assert len(run) == len(held) + 3
     # in the whole top the DCO sits inside Xtop
     top = deck.hold_bank_gates(STOPPED.replace("Xdco vdd", "Xtop vdd"), 0.735)
     assert "v(xtop.xdco.xbank2.g6)=0.7" in top and "v(xtop.xdco.xbank2.enb)=0" in top

@@ -21,9 +21,10 @@ The three-stage ring runs at N times the reference (4.0 to 6.0 GHz). A switched 
 node sets the band, current-biased loads set the fine code, and a proportional code kicks the frequency for one
 reference cycle after each decision. Each bank takes every band bit to its switches through a transmission gate that
 is open only while its node is low and the input of its stage is still high, so a capacitor turns on or off while
-both its plates sit near vss and takes no charge from the ring: a ratio step across a band carry keeps the ring's
-phase, and its shortest tile clock cycle stays above the specification's 97% on transistors (band switch bench
-below). A StrongARM latch samples the divided clock at every reference edge and
+both its plates sit near vss and takes no charge from the ring. A band change that reaches a bank late in its
+window is passed only in part, and the capacitor then draws charge as the node rises: at the slow process and
+-40 C such a change gives a tile clock cycle under the specification's 97% on transistors (96.82% in the band phase
+bench's sweep below, an open row); at tt and ss the same sweep reads 99.27 and 98.10%, and at ff it stops on a time step too small after 71 of its 101 changes (an open row). A StrongARM latch samples the divided clock at every reference edge and
 says whether it came early. The logic integrates those decisions into the fine code through a sigma-delta,
 and steps down a ladder of gears (acquisition, intermediate, tracking) as the integrator settles.
 
@@ -98,6 +99,19 @@ at five phases a fifth of a cycle apart, and the run fails unless four of them a
 tile clock cycle from the one that holds a change to the end of its hold, and prints the shortest against the
 shorter of the settled periods before and after (`min_cycle_pct`, row `band_switch_min_cycle`, limit 97%).
 
+The band phase bench (`python -m nookclock.bandswitch --sweep`, the `band_phase` bench of signoff) runs the same
+band law and then a phase sweep of the crossing step of the highest ratio (the fastest ring, whose bank windows
+are the shortest), with each code edge placed by a trigger in the bench: an edge comes a set delay after a rising edge of
+clk_fb, at every 0.02 of a ring cycle in each direction, one change about three ring periods after the last.
+Every tile clock cycle from the first change on is held to the shorter of the settled periods at the start and
+the end of the run (`phase_min_cycle_pct`, rows `band_phase_min_cycle` at tt, ss and ff and
+`band_phase_min_cycle_cold` at the slow process and -40 C, limit 97%); the bench fails if an edge lands more than
+0.015 of a cycle from its aim, past the edges' common delay, or leaves a gap over 0.03 in either direction.
+Where no solver finds the law run's operating point (ss at -40 C), every run of either bench starts from a 2 ns
+supply ramp with the reference enabled and the ring started at 70 ns. The hand runs `bs11_*` ran the switch run
+and the sweep one after the other in one bench, before the two were split; each split bench runs the same code
+for its part, and the split benches were not run by hand.
+
 ## Model and logic benches
 
 The model bench (`python -m nookclock.modelbench`, the `model` bench of signoff) fits the loop model of
@@ -124,12 +138,14 @@ Every figure below comes from the schematic netlists (no layout is drawn on this
 loop model fitted to them, as its source says. The loop figures come from `signoff sim signoff/nookclock.toml
 loop --corner C` (the fits from runs `c2_loop_tt`, `c2_loop_ss` on the sources before the logic's last changes,
 the settling, transistor-run, comparison and CPU figures from runs `snap5_loop_tt`, `snap1_loop_ss` and
-`snap6_loop_ff` on the loop bench, logic and blocks before the gated band banks; hand run `loop9_tt` on this revision
+`snap6_loop_ff` on the loop bench, logic and blocks before the gated band banks; hand run `loop9_tt` on the gated banks
 below the table),
 the model
-figures from `python -m nookclock.modelbench --corner C` on this revision (hand runs `model9_tt`, `model9_ss`, `model9_ff`, machine shared with seven other runs), the band switch figures from `python -m nookclock.bandswitch` (hand runs `bs9_*`) and the logic
+figures from `python -m nookclock.modelbench --corner C` on this revision (hand runs `model10_tt`, `model10_ss`, `model10_ff`, machine shared with up to eleven other runs), the band switch figures from `python -m nookclock.bandswitch --corner C` (hand runs `bs11_*`, `bs11_ss40` with `--temp -40`) and the logic
 figures from `python -m nookclock.logicbench` on this revision (run `logic4`). The block figures come from `signoff sim ... BENCH --corner C` and the benches' own hand runs,
-as named.
+as named. The wire loads of nc_band_bank's local nets (the switch gates and the gate control) came after the
+loop, osc, iref, power and duty runs named here, which were not run again on them; the model and band switch
+figures are on them.
 
 | Figure | Value | Source |
 |---|---|---|
@@ -144,18 +160,19 @@ as named.
 | Model against transistors, prop part and fine part (tt, ss, ff; limit 20%) | 6.8 and 1.2%, 2.8 and 4.0%, 7.6 and 0.9%; planted sign swaps at tt 189.5% (prop) and 140.6% (fine), on the earlier settled prop fit | `snap*_loop_*`, hand runs `fault_prop`, `fault_fine` |
 | Whole top, CPU per simulated ns, ring running, and against the DCO-alone deck of the same run (tt, ss, ff) | 15.3, 13.2, 21.0 CPU s; 1.74, 2.59, 2.38 | `snap*_loop_*`, machine shared with five other runs |
 | Loop bench CPU (tt, ss, ff; fits, settling, hand-over, transistor run) | 1404, 1396, 1831 s; at ff 312, 242, 60, 1190 s | `snap*_loop_*`, machine shared with five other runs |
-| Cold start with band search to lock, worst of N = 16 to 24 and four seeds a ratio (tt, ss, ff; limit 2 us) | 3.99, 3.97, 3.84 us by the ±10 ps rule | model, `model9_*` |
-| Relock after a ratio step, worst of 16 (tt, ss, ff; limit 0.4 us) | 0.97, 1.47, 1.38 us | model, `model9_*` |
-| Tracking bandwidth at the reset setting, kick 3 and shift 4 (tt, ss, ff; limit 2 to 10 MHz) | 5.48, 6.21, 5.90 MHz from a 1 ps stimulus over eight seeds | model, `model9_*` |
-| Random jitter 1 to 125 MHz at 3.0 GHz, ss (limit 5 ps), an estimate from impulse sensitivity and device noise | 2.95 ps rms (tt 3.20, ff 2.08), the noise estimated in the bench at each corner | model, `model9_*` |
-| Loss-of-lock false alarms in 1 ms of tracking (tt, ss, ff) | 0, 0, 0 | model, `model9_*` |
-| Model bench CPU (tt, ss, ff; budget 720 s) | 1278, 1105, 1649 s, the block fits 689, 564 and 922 s of them | `model9_*`, machine shared with seven other runs |
+| Cold start with band search to lock, worst of N = 16 to 24 and four seeds a ratio (tt, ss, ff; limit 2 us) | 3.99, 3.96, 3.06 us by the ±10 ps rule | model, `model10_*` |
+| Relock after a ratio step, worst of 16 (tt, ss, ff; limit 0.4 us) | 1.06, 1.31, 1.45 us | model, `model10_*` |
+| Tracking bandwidth at the reset setting, kick 3 and shift 4 (tt, ss, ff; limit 2 to 10 MHz) | 5.38, 5.96, 6.02 MHz from a 1 ps stimulus over eight seeds | model, `model10_*` |
+| Random jitter 1 to 125 MHz at 3.0 GHz, ss (limit 5 ps), an estimate from impulse sensitivity and device noise | 2.98 ps rms (tt 3.10, ff 2.01), the noise estimated in the bench at each corner | model, `model10_*` |
+| Loss-of-lock false alarms in 1 ms of tracking (tt, ss, ff) | 0, 0, 0 | model, `model10_*` |
+| Model bench CPU (tt, ss, ff; budget 720 s) | 1389, 1224, 1985 s, the block fits 741, 640 and 1087 s of them | `model10_*`, machine shared with up to eleven other runs |
 | Logic reset test: unknown output bits | 0 | Icarus, `c2_logic` |
 | Logic bench: failed checks | 0 of 180 in 13 cases | RTL around the model, `logic4` |
-| Shortest output cycle during a ratio step (tt, ss, ff; limit 97%) | 99.07, 98.68, 99.17%, with the band kick of 1.6, 101.3 and 1.7 fs a unit of band weight turned on | model, `model9_*` |
+| Shortest output cycle during a ratio step (tt, ss, ff; limit 97%) | 98.95, 98.65, 99.14%, with the band kick of 16.8, 15.1 and 1.5 fs a unit of band weight turned on | model, `model10_*` |
 | Tracking across two re-banks while the DCO drifts 2.4 to 2.9% (tt, ss, ff) | no loss of lock, restart or unlocked cycle | model, `snap*_model_*` |
 | Tracking across one fine DAC step of 0.1 and of 4 mean steps at the lock code, 20,000 cycles each (tt, ss, ff) | no loss of lock, restart or unlocked cycle | model, `snap*_model_*` |
-| Shortest tile clock cycle while a carrying ratio step's codes change with the ring running, worst of five phases each way (tt, ss, ff; limit 97%) | 99.94, 98.64, 99.96% | band switch bench, `bs9_*` |
+| Shortest tile clock cycle while a carrying ratio step's codes change with the ring running, worst of five phases each way (tt, ss, ff; limit 97%) | 99.82, 99.88, 99.97% | band switch bench, `bs11_*` (ff from its switch run's waveforms through the bench's own `evaluate`, the run having stopped later in its sweep) |
+| Shortest tile clock cycle in the phase sweep, the fastest crossing step's codes changed at every 0.02 of a ring cycle both ways (tt, ss, ff, ss at -40 C; limit 97%) | 99.27, 98.10%; at ff the run stops after 71 of 101 changes, which read 99.91% or more against the band law's period; 96.82% (unmet) | band phase bench's sweep, `bs11_*` |
 | Band cover, overlap, largest band step (tt, ss, ff) | 2.22 to 9.70 GHz, 765%, 1.04%; 1.36 to 7.12 GHz, 767%, 1.35%; 3.66 to 12.42 GHz, 718%, 0.64% | osc bench hand runs `osc_tt`, `osc_ss`, `osc_ff`, start-up from a supply ramp |
 | Fine DAC worst step, share of the mean step (tt, ss, ff) | 0.77, 0.70, 0.79 | dac bench, `signoff sim ... dac` |
 | Detector offset, worst of 32 seeds, fb loaded by the slip counter's buffer (tt, ss, ff; limit 3 ps) | 1.40, 2.33, 0.96 ps | pd bench hand runs `pd_load_tt`, `_ss`, `_ff` |
@@ -164,7 +181,7 @@ as named.
 | Duty cycle error, worst of nominal and 32 seeds at 2.0 and 3.0 GHz (tt, ss, ff; limit 1.5%) | 0.28, 0.42, 0.25% | `signoff sim ... duty --corner C`, runs `duty_tt`, `_ss`, `_ff` |
 | nc_div2 with its clock held low and high for 2 us, worst node from a rail (tt, ss, ff) | 0.0, 0.3, 0.0 mV | the same duty runs |
 | Power at 3.0 GHz in lock codes, tt (limit 12 mW) | 1.67 mW: DCO 1.27, clock buffer 0.24, iref 0.083, div2 0.039, MMD 0.036, fb's slip buffer 0.001, detector and reference buffer 0.003 | power bench hand run `power9_tt` |
-| DCO phase noise at 1 MHz, 6.0 GHz, and detector timing noise (ss, tt, ff), an estimate from impulse sensitivity and device noise | -79.3, -81.1, -83.1 dBc/Hz; 0.299, 0.207, 0.156 ps rms | model bench, `model9_*` |
+| DCO phase noise at 1 MHz, 6.0 GHz, and detector timing noise (ss, tt, ff), an estimate from impulse sensitivity and device noise | -79.3, -81.1, -83.1 dBc/Hz; 0.299, 0.207, 0.156 ps rms | model bench, `model10_*` |
 
 The block benches' rows at the two crossings of the specification's ranges, the slow process at -40 C and
 the fast process at 125 C and 0.665 V, are in `doc/crossings.md`, which `make crossings` writes from its runs.
@@ -179,12 +196,12 @@ agreement of 6.8, 4.0 and 7.6%, the whole top at 13.2, 10.3 and 16.5 CPU s per s
 times the DCO-alone deck), and 1175, 1047 and 1472 CPU s for the bench. The model bench took 627, 564 and 873 CPU s,
 and every block row met at every corner.
 
-On this revision's gated band banks the loop bench at tt (hand run `loop9_tt`, machine shared with seven other
+On the gated band banks, before their local nets' wire loads, the loop bench at tt (hand run `loop9_tt`, machine shared with seven other
 runs) locked with a limit cycle of 0.93 ps (noiseless) and model agreement of 3.7%, the whole top at 25.8 CPU s per
 simulated ns, 1.80 times the DCO-alone deck, and took 2298 CPU s. The banks' gate control toggles with the ring: the whole top's CPU per simulated ns went
 from 15.3 to 25.8 CPU s at tt (runs `snap5_loop_tt` and `loop9_tt`).
 
 The rows that are not met yet, with their best figures, stand in `signoff/pending`: cold start and relock in
-the model, the flow rows, and the CPU of the loop, model and band switch benches and of a whole CI run. Cold start
+the model, the band phase bench's sweep at the slow process and -40 C and at ff, the flow rows, and the CPU of the loop, model and band switch benches and of a whole CI run. Cold start
 and relock fail on the tracking gear's wander under the estimated DCO noise, not on the acquisition
 (doc/notes/model-settling-attempts.md).

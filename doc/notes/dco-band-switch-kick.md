@@ -77,7 +77,10 @@ failed with every solver and with nodesets on the control (Newton, gmin and sour
 transient op). Each deck whose ring stands still at time zero now finds it as the operating point of a
 transient of 1 fs with enb, en and every switch gate held by .ic at the levels that run low sets
 (deck.hold_bank_gates); they are released at once and stay put. Holding rb as well made the matrix singular.
-The reference and the ring sit where the decks without the control have them (vbp 331.3 mV at ff).
+The reference and the ring sit where the decks without the control have them (vbp 331.3 mV at ff). Once the
+banks' local nets carried their wire loads, the model's DCO deck at ff found no operating point with rb free
+(six attempts, hand run model10_ff's first start) and found it with rb held at vdd, so every attempt now runs
+with rb held first and then free.
 
 ## Relock and cold start
 
@@ -88,3 +91,42 @@ model9_*, model_old_*, seeds_new_*, seeds_old_*). Relock reads 0.26 to 1.57 us o
 on the gated banks and 2.26 to 3.97 us before, with medians of 1.49 to 1.56 and 1.48 to 1.53 us: the single
 figure of 2.26 us at seed 1 was the low end of the tracking gear's wander, and four seeds do not tell the two
 banks apart. The bank before was run on the revision before this change.
+
+## A change late in a bank's window (open)
+
+The transmission gates close at a time set by the ring, and the band code reaches them at a time set by the
+logic. A code edge that lands in the last part of a bank's window is passed only in part: the gates shut with
+the switch gates between the rails, the node then rises with a bit's switch NMOS and plate PMOS both partly on,
+and the capacitor draws charge from the node. The next window finishes the change. At the slow process, 0.665 V
+and -40 C a change 31 to 32 at fine 256 (the whole analog top from a supply ramp, band pins through 1 kOhm)
+gave 95.96% with its code edge at 0.73 of a cycle after a rising edge of clk_out, against 99.58% or more at the
+other phases run; the failing span was about 0.03 of a cycle wide, which the band switch bench's five phases a
+fifth of a cycle apart step over.
+
+The band phase bench's sweep shows it (row `band_phase_min_cycle_cold`): the codes of the fastest
+crossing step change at every 0.02 of a ring cycle in each direction, each code edge placed by a trigger on
+clk_fb. On the bank before the local nets' wire loads, the sweep at ss and -40 C read 96.95% (hand run
+q_ss40_old, step 23 and 24, bands 35 and 31, edge at 0.127 of a cycle, the tile cycle after it 321.6 ps against
+331.7 ps). With 0.15 fF on each of the bank's local nets (the switch gates, x, rb, ay, az, enb and en) the sweep
+reads 99.27% at tt, 98.10% at ss and 96.82% at ss and -40 C (hand runs bs11_tt, bs11_ss and bs11_ss40; at -40 C the tile cycle after an edge at 0.122 of a cycle of codes 35/242 to 31/249 is
+321.3 ps against 331.8 ps). At ff the sweep stops on a time step too small at its 72nd code edge (bs11_ff), with
+trap or gear integration, reltol 1e-4 or a moved trigger (the last only moved the stop to a later change), and
+the 71 changes before it read 99.91% or more; that stop is not traced. Over seeds 1, 11, 21 and 31 the model's worst relock moved from 1.57, 1.48 and 1.38 us
+to 1.57, 1.59 and 1.45 us at tt, ss and ff with the wire loads, and the worst cold start from 3.84 to 3.46 us at
+ff (hand runs model10_*, seeds10_*), each under a tenth worse.
+
+Attempt 5, a band code synchroniser (not in the product): a master-slave register a bit, the master open in
+bank 3's window and regenerating from its end, the slave open in bank 1's window, so that the banks' code
+changed only as bank 1's window opened (96 devices, each local net with its wire load). Most changes met the
+limit, but code edges in a span about 0.05 of a cycle wide (0.78 to 0.83 of a cycle at ss and -40 C, 0.83 to
+0.87 at tt; the master's closing was not probed in these runs) gave cycles that only a code faster than both
+can give: a master that closes on a moving code catches some bits old and some new, so for a cycle the banks
+take a code that mixes the two, and the
+shortest tile cycle read 76.54% at tt (hand run q_tt_new, step 22 and 23) and 80.03% at ss and -40 C (q_ss40_new).
+A register a bit cannot take a multi-bit code in one decision. A repair must check the captured code against
+the lines before the banks take it (one XNOR a bit and an AND of eight, about 80 more devices, blocking the
+slave for a cycle when they differ), or take a load strobe that the logic raises a reference cycle after it
+writes the band, through a one-bit synchroniser. The first would raise the DCO decks' device count by about
+40% in all, and the loop bench at ff, at 49% of its time-out in CPU on the gated banks, would pass its time-out;
+the second changes the logic, the model and every bench's lines. Neither is built, so the miss stands at the
+figures below.
